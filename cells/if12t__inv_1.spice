@@ -1,0 +1,6 @@
+* if12t__inv_1: inverter, Y = !A, 1x drive
+* Widths (w=) are written by `python3 -m idealfold.sizing`; do not edit by hand.
+.subckt if12t__inv_1 A VGND VNB VPB VPWR Y
+XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
+XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
+.ends if12t__inv_1

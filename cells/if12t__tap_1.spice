@@ -1,0 +1,4 @@
+* if12t__tap_1: well/substrate tap: ports only, no devices
+* Widths (w=) are written by `python3 -m idealfold.sizing`; do not edit by hand.
+.subckt if12t__tap_1 VGND VNB VPB VPWR
+.ends if12t__tap_1

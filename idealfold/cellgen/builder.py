@@ -1,0 +1,133 @@
+"""Assemble one logic cell from its netlist."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..geometry.shapes import Cell, Rect
+from ..netlist.model import NetlistError, Subckt
+from ..placement import common_order, fold, place_columns
+from ..placement.columns import Placement
+from ..routing import Terminal, route_cell
+from ..routing.router import RoutingError
+from ..tech import template as T
+from .frame import add_frame, add_power_labels
+
+RAILS = {"n": "VGND", "p": "VPWR"}
+
+
+@dataclass
+class BuildOptions:
+    """Variants used by the damage tests; the defaults build the real cell."""
+    swap_pins: tuple[str, str] | None = None   # exchange two input pin labels/pads
+    drop_route_of: str | None = None           # leave one net's in-cell routing out
+    extra: dict = field(default_factory=dict)
+
+
+def _row_y(kind: str, w: int) -> tuple[int, int]:
+    return (T.N_Y0, T.N_Y0 + w) if kind == "n" else (T.P_Y1 - w, T.P_Y1)
+
+
+def _contacts(cell: Cell, pl: Placement, terminals: list[Terminal]) -> None:
+    pitch = T.CONT + 170  # licon.1 + licon.2
+    for c in pl.contacts:
+        y0, y1 = _row_y(c.kind, c.w)
+        lo, hi = y0 + 60, y1 - 60             # licon.5c enclosure along the column
+        # keep the li1 strap li.3 clear of the poly-contact pads in the band
+        if c.kind == "n":
+            hi = min(hi, T.PAD_LO - T.PAD_H // 2 - 170 - 80)
+        else:
+            lo = max(lo, T.PAD_HI + T.PAD_H // 2 + 170 + 80)
+        n = max(1, (hi - lo - T.CONT) // pitch + 1)
+        span = T.CONT + (n - 1) * pitch
+        start = lo + ((hi - lo - span) // 2) // 5 * 5
+        for k in range(n):
+            cy = start + k * pitch
+            cell.add("licon1", c.x - 85, cy, c.x + 85, cy + T.CONT, c.net)
+        sy0, sy1 = start - 80, start + span + 80     # li.5 enclosure along the column
+        if c.net == RAILS[c.kind]:
+            if c.kind == "n":
+                sy0 = -T.RAIL_LI_HALF
+            else:
+                sy1 = T.HEIGHT + T.RAIL_LI_HALF
+            cell.add("li1", c.x - 85, sy0, c.x + 85, sy1, c.net)
+        else:
+            strap = cell.add("li1", c.x - 85, sy0, c.x + 85, sy1, c.net)
+            terminals.append(Terminal(c.net, strap))
+
+
+def _gates(cell: Cell, pl: Placement, terminals: list[Terminal], pins: dict) -> None:
+    cols = pl.columns
+    groups: list[list] = []
+    for c in cols:
+        if groups and groups[-1][-1].gate == c.gate and c.x - groups[-1][-1].x == T.SITE_W:
+            groups[-1].append(c)
+        else:
+            groups.append([c])
+    for gi, grp in enumerate(groups):
+        py = T.PAD_LO if gi % 2 == 0 else T.PAD_HI
+        net = grp[0].gate
+        for c in grp:
+            y0 = T.N_Y0 - 130 if c.n is not None else py - T.PAD_H // 2
+            y1 = T.P_Y1 + 130 if c.p is not None else py + T.PAD_H // 2
+            cell.add("poly", c.x - T.GATE_L // 2, y0, c.x + T.GATE_L // 2, y1, net)
+        x0, x1 = grp[0].x, grp[-1].x
+        cell.add("poly", x0 - T.PAD_W // 2, py - T.PAD_H // 2, x1 + T.PAD_W // 2,
+                 py + T.PAD_H // 2, net)
+        cx = grp[(len(grp) - 1) // 2].x
+        cell.add("licon1", cx - 85, py - 85, cx + 85, py + 85, net)
+        pad = cell.add("li1", cx - 85, py - T.PAD_H // 2, cx + 85, py + T.PAD_H // 2, net)
+        terminals.append(Terminal(net, pad))
+        pins.setdefault(net, pad)
+
+
+def _diffusion(cell: Cell, pl: Placement) -> None:
+    for d in pl.diffs:
+        y0, y1 = _row_y(d.kind, d.w)
+        cell.add("diff", d.x0, y0, d.x1, y1)
+
+
+def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
+    opts = opts or BuildOptions()
+    if not sub.devices:
+        raise NetlistError(sub.path, sub.line, f"{sub.name} has no devices; "
+                           "tap and fill cells have their own generators")
+    fingers = fold(sub, {"n": T.N_MAX, "p": T.P_MAX})
+    pl = place_columns(common_order(fingers))
+    cell = Cell(sub.name, width=pl.width, height=T.HEIGHT)
+    add_frame(cell, with_npc=True)
+    _diffusion(cell, pl)
+    terminals: list[Terminal] = []
+    pins: dict[str, Rect] = {}
+    _contacts(cell, pl, terminals)
+    _gates(cell, pl, terminals, pins)
+    routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
+    try:
+        cell.rects += route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT)
+    except RoutingError as e:
+        if opts.extra.get("debug"):
+            cell.rects += e.partial
+            return cell
+        raise NetlistError(sub.path, sub.line, f"{sub.name}: {e}") from None
+    # output pins: the li1 strap of the net nearest the middle of the cell
+    for port in sub.outputs:
+        straps = [t.shape for t in terminals if t.net == port]
+        if not straps:
+            raise NetlistError(sub.path, sub.line, f"output {port} reaches no diffusion contact")
+        pins[port] = max(straps, key=lambda r: (r.height, -abs(r.x0 - pl.width // 2)))
+    missing = [p for p in sub.inputs if p not in pins]
+    if missing:
+        raise NetlistError(sub.path, sub.line, f"input port(s) {missing} drive no gate")
+    names = {p: p for p in pins}
+    if opts.swap_pins:
+        a, b = opts.swap_pins
+        names[a], names[b] = b, a
+    for net, shape in pins.items():
+        if net in sub.ports:
+            add_pin(cell, "li1", shape, names[net])
+    add_power_labels(cell)
+    return cell
+
+
+def add_pin(cell: Cell, layer: str, shape: Rect, name: str) -> None:
+    cell.add(layer + ".pin", shape.x0, shape.y0, shape.x1, shape.y1, name)
+    cell.label(layer, (shape.x0 + shape.x1) // 2, (shape.y0 + shape.y1) // 2, name)

@@ -1,0 +1,39 @@
+"""Generate one cell from its netlist file into build folders (whole files or none)."""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..geometry.shapes import Cell
+from ..netlist import read_subckt
+from ..writers import write_gds, write_mag
+from .builder import BuildOptions, build_cell
+from .special import build_special
+
+
+@dataclass
+class Generated:
+    name: str
+    gds: Path
+    mag: Path
+    width_nm: int
+    height_nm: int
+    seconds: float
+
+
+def make_cell(netlist: str | Path, opts: BuildOptions | None = None) -> Cell:
+    sub = read_subckt(netlist)
+    return build_cell(sub, opts) if sub.devices else build_special(sub)
+
+
+def generate(netlist: str | Path, out_dir: str | Path, opts: BuildOptions | None = None,
+             name: str | None = None) -> Generated:
+    t0 = time.perf_counter()
+    cell = make_cell(netlist, opts)
+    if name:
+        cell.name = name
+    out = Path(out_dir)
+    gds = write_gds(cell, out / "gds" / f"{cell.name}.gds")
+    mag = write_mag(cell, out / "mag" / f"{cell.name}.mag", timestamp=0)
+    return Generated(cell.name, gds, mag, cell.width, cell.height, time.perf_counter() - t0)

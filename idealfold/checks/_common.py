@@ -1,0 +1,147 @@
+"""Shared helpers: kit paths, tool runner, GDS sanity checks, result types."""
+from __future__ import annotations
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+KIT = PDK_ROOT / "sky130A"
+MAGICRC = KIT / "libs.tech/magic/sky130A.magicrc"
+KLAYOUT_DECK = KIT / "libs.tech/klayout/drc/sky130A_mr.drc"
+NETGEN_SETUP = KIT / "libs.tech/netgen/sky130A_setup.tcl"
+SPICE_LIB = KIT / "libs.tech/combined/sky130.lib.spice"
+
+
+class CheckError(RuntimeError):
+    """A tool failed or its output could not be trusted: never a pass."""
+
+
+@dataclass
+class DrcResult:
+    total: int
+    by_rule: dict[str, int] = field(default_factory=dict)
+
+    @property
+    def clean(self) -> bool:
+        return self.total == 0
+
+
+def run_tool(cmd: list[str], cwd: Path, timeout: int = 600) -> str:
+    """Run a tool, return stdout+stderr; raise CheckError on non-zero exit or timeout."""
+    try:
+        p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True,
+                           timeout=timeout, stdin=subprocess.DEVNULL)
+    except subprocess.TimeoutExpired as e:
+        raise CheckError(f"{cmd[0]} timed out after {timeout}s") from e
+    out = p.stdout + p.stderr
+    if p.returncode != 0:
+        raise CheckError(f"{cmd[0]} exited {p.returncode}:\n{out[-3000:]}")
+    return out
+
+
+def run_magic(script: str, cwd: Path, timeout: int = 600) -> str:
+    """Run a Tcl script in batch Magic (sky130A tech) with cwd as working dir."""
+    cwd = Path(cwd)
+    tcl = cwd / "run.tcl"
+    tcl.write_text(script.rstrip() + "\nquit -noprompt\n")
+    out = run_tool(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
+                   cwd, timeout)
+    (cwd / "magic.log").write_text(out)
+    return out
+
+
+def magic_gds_errors(log: str) -> list[str]:
+    """GDS read problems Magic reports but does not fail on."""
+    return [l for l in log.splitlines()
+            if l.startswith("Error while reading") or "Unknown layer" in l]
+
+
+def tcl_str(s: str | Path) -> str:
+    """Brace-quote a value for Tcl (paths, cell names)."""
+    s = str(s)
+    if any(c in s for c in "{}\\\n"):
+        raise ValueError(f"unsafe for Tcl: {s!r}")
+    return "{" + s + "}"
+
+
+def check_gds_top(gds_path: str | Path, top_cell: str) -> None:
+    """Raise CheckError unless the GDS exists and top_cell has geometry (incl. children)."""
+    import gdstk
+    p = Path(gds_path)
+    if not p.is_file() or p.stat().st_size == 0:
+        raise CheckError(f"GDS missing or empty: {p}")
+    lib = gdstk.read_gds(str(p))
+    cells = {c.name: c for c in lib.cells}
+    if top_cell not in cells:
+        raise CheckError(f"top cell {top_cell!r} not in {p} (has {sorted(cells)[:10]})")
+    if not cells[top_cell].get_polygons():
+        raise CheckError(f"top cell {top_cell!r} in {p} has no geometry")
+
+
+def magic_load_script(gds_path: str | Path, top_cell: str) -> str:
+    """Tcl: read GDS, load top, fail loudly (IDF_ERROR) if the cell is absent or empty."""
+    return f"""
+gds read {tcl_str(Path(gds_path).resolve())}
+if {{[lsearch -exact [cellname list allcells] {tcl_str(top_cell)}] < 0}} {{
+    puts "IDF_ERROR no cell {top_cell}"
+    quit -noprompt
+}}
+load {tcl_str(top_cell)}
+select top cell
+set bb [box values]
+if {{[lindex $bb 0] >= [lindex $bb 2] || [lindex $bb 1] >= [lindex $bb 3]}} {{
+    puts "IDF_ERROR empty cell {top_cell}"
+    quit -noprompt
+}}
+"""
+
+
+def check_magic_log(log: str, strict_gds: bool = True) -> None:
+    for line in log.splitlines():
+        if line.startswith("IDF_ERROR"):
+            raise CheckError(line[len("IDF_ERROR "):])
+    if strict_gds:
+        errs = magic_gds_errors(log)
+        if errs:
+            raise CheckError("Magic GDS read errors:\n" + "\n".join(errs[:10]))
+
+
+def spice_lines(text: str) -> list[str]:
+    """SPICE text with '+' continuation lines joined and comments dropped."""
+    out: list[str] = []
+    for raw in text.splitlines():
+        s = raw.strip()
+        if not s or s.startswith("*"):
+            continue
+        if s.startswith("+") and out:
+            out[-1] += " " + s[1:].strip()
+        else:
+            out.append(s)
+    return out
+
+
+def subckt_body(text: str, cell: str) -> tuple[list[str], list[str]]:
+    """(port names, body lines) of `.subckt cell`; CheckError if absent."""
+    lines = spice_lines(text)
+    for i, l in enumerate(lines):
+        tok = l.split()
+        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1] == cell:
+            ports = [t for t in tok[2:] if "=" not in t]
+            body = []
+            for b in lines[i + 1:]:
+                if b.split()[0].lower() == ".ends":
+                    return ports, body
+                body.append(b)
+            raise CheckError(f".subckt {cell} has no .ends")
+    raise CheckError(f"no .subckt {cell}")
+
+
+def cli(main) -> int:
+    """Run a module's main(); a CheckError prints ERROR and exits 2 (never 0)."""
+    try:
+        return main()
+    except CheckError as e:
+        print(f"ERROR: {e}", file=__import__("sys").stderr)
+        return 2

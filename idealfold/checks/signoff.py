@@ -1,0 +1,671 @@
+"""Library sign-off: DRC, LVS, functional and delay checks of every generated cell.
+
+    python3 -m idealfold.checks.signoff --build build --cells cells -j 8 \\
+        [--only CELL ...] [--report reports/signoff.md]
+
+Per cell (one process-pool task each):
+  gen     the GDS exists and the build log has no error for it (a cell that failed to
+          generate, or a stale GDS left from an earlier build, is a FAIL)
+  drc     Magic DRC and KLayout DRC of `tap | cell | tap` (tap = if12t__tap_1): 0 each
+  lvs     Magic extraction + netgen against tests/cases/schematics/<cell>.spice.
+          Tap and fill cells have no devices, and netgen does not compare a cell
+          without devices ("Not checked"); for them the .ext is read instead: no
+          devices, the schematic's ports all present, and the nets as designed
+          (tap: VPWR=VPB and VGND=VNB, tied by the taps; fill: four separate nets).
+  pex     Magic C + coupling extraction
+  func    ngspice DC, every input vector, tt and ss, against the switch-level truth
+          table (idealfold.views.function); 'z' must follow the 1 MOhm pull, 'x' is
+          not checked (as idealfold.checks.sim does). conb_1 (no inputs): the one
+          vector is the DC test HI >= 0.9 VDD, LO <= 0.1 VDD.
+  delay   tPLH/tPHL at tt and ss, slew 53 ps (20-80 %), load 9.5 fF, for every
+          input->output arc and EVERY side-input assignment that sensitises it
+          (both ends driven, 0 <-> 1, from the truth table). An input that
+          sensitises its output on no single-input toggle (the C-element) is
+          timed with the smallest group of inputs switched together
+          (arc name "A+B+C->Y"). Worst tPLH and tPHL per corner are reported.
+Tap and fill: gen, DRC and LVS only (no logic to simulate).
+
+Once for the library: a two-row abutment array of all generated logic cells
+(taps at the row ends, upper row mirrored) through both DRCs.
+
+Every stage that raises counts as a failure (ERROR), never as a pass.
+Exit status: 0 all pass, 1 something failed, 2 bad arguments.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import os
+import re
+import sys
+import tempfile
+import time
+import traceback
+from concurrent.futures import ProcessPoolExecutor, as_completed
+from pathlib import Path
+
+SITE_UM = 0.46
+TAP = "if12t__tap_1"
+SLEW_PS = 53.0
+LOAD_FF = 9.5
+CORNERS = ("tt", "ss")
+ARRAY_TOP = "if12t_signoff_array"
+
+# stages of a cell, in report order
+STAGES = ("gen", "magic_drc", "klayout_drc", "lvs", "pex",
+          "func_tt", "func_ss", "delay_tt", "delay_ss")
+
+
+class StageFail(Exception):
+    """A check ran and found a problem (not a tool error); data goes to the report."""
+
+    def __init__(self, msg: str, **data):
+        super().__init__(msg)
+        self.data = data
+
+
+def kind_of(cell: str) -> str:
+    if "__tap" in cell:
+        return "tap"
+    if "__fill" in cell:
+        return "fill"
+    return "logic"
+
+
+# --------------------------------------------------------------- arcs
+
+def _row_value(table, assign: dict, out: str) -> str:
+    bits = "".join(str(assign[i]) for i in table.inputs)
+    return table[bits][out]
+
+
+def find_arcs(table) -> tuple[list[dict], list[str]]:
+    """Delay arcs from the truth table.
+
+    For each (input, output): every assignment of the other inputs for which the
+    output is driven at both input values and differs. If none exists but the
+    output depends on the input, the smallest group of inputs switched together
+    (in phase) that does so. Returns (arcs, notes); an arc is
+    {"pin": I, "group": [I, ...], "out": O, "side": {input: 0|1}}."""
+    arcs, notes, seen = [], [], set()
+    ins = list(table.inputs)
+    for out in table.outputs:
+        for pin in ins:
+            others = [i for i in ins if i != pin]
+            depends = False
+            for side_bits in itertools.product((0, 1), repeat=len(others)):
+                side = dict(zip(others, side_bits))
+                if _row_value(table, {**side, pin: 0}, out) != \
+                        _row_value(table, {**side, pin: 1}, out):
+                    depends = True
+            if not depends:
+                continue
+            found = []
+            for size in range(1, len(ins) + 1):
+                for mates in itertools.combinations(others, size - 1):
+                    group = [pin, *mates]
+                    rest = [i for i in ins if i not in group]
+                    for side_bits in itertools.product((0, 1), repeat=len(rest)):
+                        side = dict(zip(rest, side_bits))
+                        v0 = _row_value(table, {**side, **{g: 0 for g in group}}, out)
+                        v1 = _row_value(table, {**side, **{g: 1 for g in group}}, out)
+                        if {v0, v1} == {"0", "1"}:
+                            found.append({"pin": pin, "group": group, "out": out,
+                                          "side": side})
+                if found:
+                    break
+            if not found:
+                notes.append(f"{pin}->{out}: output depends on {pin} but no "
+                             "input toggle drives it 0<->1: not timed")
+            elif len(found[0]["group"]) > 1:
+                notes.append(f"{pin}->{out}: no single-input arc; timed with "
+                             f"{'+'.join(found[0]['group'])} switched together")
+            for a in found:  # A+B+C and B+A+C are one arc
+                key = (frozenset(a["group"]), a["out"], tuple(sorted(a["side"].items())))
+                if key not in seen:
+                    seen.add(key)
+                    arcs.append(a)
+    return arcs, notes
+
+
+def arc_name(a: dict) -> str:
+    side = ",".join(f"{k}={v}" for k, v in a["side"].items())
+    return f"{'+'.join(a['group'])}->{a['out']}" + (f" [{side}]" if side else "")
+
+
+def wrapper_netlist(pex_text: str, cell: str, arcs: list[dict], top: str) -> str:
+    """The pex netlist plus a subckt `top` holding one cell instance per arc variant:
+    port T<k> drives the arc's input group, Y<k> is its output, side inputs are tied
+    to VPWR/VGND inside. Lets sim.delays time every variant in one ngspice run."""
+    from ._common import subckt_body
+    from .sim import POWER
+    ports, _ = subckt_body(pex_text, cell)
+    lines = [f".subckt {top} " + " ".join(
+        [f"T{k}" for k in range(len(arcs))] + [f"Y{k}" for k in range(len(arcs))]
+        + sorted(POWER))]
+    for k, a in enumerate(arcs):
+        conn = []
+        for p in ports:
+            if p in POWER:
+                conn.append(p)
+            elif p in a["group"]:
+                conn.append(f"T{k}")
+            elif p in a["side"]:
+                conn.append("VPWR" if a["side"][p] else "VGND")
+            elif p == a["out"]:
+                conn.append(f"Y{k}")
+            else:  # another output of a multi-output cell: left open
+                conn.append(f"nc{k}_{p}")
+        lines.append(f"X{k} " + " ".join(conn) + f" {cell}")
+    lines.append(f".ends {top}")
+    return pex_text.rstrip() + "\n\n" + "\n".join(lines) + "\n"
+
+
+CHUNK = 3  # variants per ngspice run: a run holds CHUNK**2 cell instances
+
+
+def _time_chunk(pex_text: str, cell: str, arcs: list[dict], corner: str, wrap: Path) -> dict:
+    from .sim import delays
+    top = wrap.stem
+    wrap.write_text(wrapper_netlist(pex_text, cell, arcs, top))
+    n = len(arcs)
+    sim_arcs = [(f"T{k}", f"Y{k}", {f"T{j}": 0 for j in range(n) if j != k})
+                for k in range(n)]
+    got = delays(wrap, top, sim_arcs, corner=corner, slew_ps=SLEW_PS, load_ff=LOAD_FF,
+                 outputs=[f"Y{k}" for k in range(n)])
+    return {arc_name(a): got[f"T{k}->Y{k}"] for k, a in enumerate(arcs)}
+
+
+def time_arcs(pex: Path, cell: str, arcs: list[dict], corner: str, workdir: Path) -> dict:
+    """Time every arc variant at one corner with sim.delays: variants in chunks of
+    CHUNK (one ngspice run each, run concurrently). Returns
+    {"arcs": {name: {tplh_ps, tphl_ps}}, "tplh_ps": worst, "tphl_ps": worst},
+    plus "error" if some variant's output did not switch both ways."""
+    from concurrent.futures import ThreadPoolExecutor
+    text = pex.read_text()
+    chunks = [arcs[i:i + CHUNK] for i in range(0, len(arcs), CHUNK)]
+    with ThreadPoolExecutor(max_workers=len(chunks)) as tp:
+        parts = list(tp.map(lambda ic: _time_chunk(
+            text, cell, ic[1], corner, workdir / f"{cell}__arcs{ic[0]}_{corner}.spice"),
+            enumerate(chunks)))
+    res, dead = {}, []
+    for part in parts:
+        for name, d in part.items():
+            res[name] = {"tplh_ps": d["tplh_ps"], "tphl_ps": d["tphl_ps"]}
+            if d["tplh_ps"] is None or d["tphl_ps"] is None:
+                dead.append(name)
+    if len(res) != len(arcs):
+        raise RuntimeError(f"{len(arcs)} arcs but {len(res)} results")
+    out = {"arcs": res,
+           "tplh_ps": max((v["tplh_ps"] or 0) for v in res.values()),
+           "tphl_ps": max((v["tphl_ps"] or 0) for v in res.values())}
+    if dead:
+        out["error"] = f"output did not switch both ways on {dead}"
+    return out
+
+
+# --------------------------------------------------------------- device-less LVS
+
+_EXT_DEV = re.compile(r"^(device|fet|dev)\b")
+
+
+def port_only_lvs(gds: Path, cell: str, schematic: Path, workdir: Path) -> dict:
+    """LVS of a tap/fill cell from Magic's .ext (netgen does not compare cells
+    without devices). Checks: no devices in layout or schematic; every schematic
+    port is a port of the layout; nets grouped as designed."""
+    from ._common import (CheckError, check_gds_top, check_magic_log, magic_load_script,
+                          run_magic, subckt_body)
+    check_gds_top(gds, cell)
+    sch_ports, sch_body = subckt_body(schematic.read_text(), cell)
+    if sch_body:
+        raise CheckError(f"schematic of {cell} has elements; expected a port-only subckt")
+    d = Path(tempfile.mkdtemp(prefix="idf_ext0_", dir=workdir)).resolve()
+    log = run_magic(magic_load_script(gds.resolve(), cell) + "extract no all\nextract all\n", d)
+    check_magic_log(log)
+    ext = d / f"{cell}.ext"
+    if not ext.is_file() or ext.stat().st_size == 0:
+        raise CheckError(f"Magic wrote no {ext.name}")
+    text = ext.read_text()
+    ports, nodes, devices = set(), {}, []
+    parent: dict[str, str] = {}
+
+    def find(x):
+        while parent.setdefault(x, x) != x:
+            x = parent[x]
+        return x
+    for line in text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == "port":
+            ports.add(tok[1].strip('"'))
+        elif tok[0] in ("node", "substrate"):
+            find(tok[1].strip('"'))
+        elif tok[0] == "equiv":
+            a, b = find(tok[1].strip('"')), find(tok[2].strip('"'))
+            parent[a] = b
+        elif _EXT_DEV.match(tok[0]):
+            devices.append(line)
+    groups: dict[str, set] = {}
+    for name in list(parent):
+        groups.setdefault(find(name), set()).add(name)
+    got = sorted(sorted(g) for g in groups.values())
+    want = ([["VGND", "VNB"], ["VPB", "VPWR"]] if kind_of(cell) == "tap"
+            else [["VGND"], ["VNB"], ["VPB"], ["VPWR"]])
+    problems = []
+    if devices:
+        problems.append(f"layout has {len(devices)} devices: {devices[:3]}")
+    missing = [p for p in sch_ports if p not in ports
+               and not any(p in g for g in groups.values())]
+    if missing:
+        problems.append(f"schematic ports missing in layout: {missing}")
+    extra = sorted(ports - set(sch_ports))
+    if extra:
+        problems.append(f"layout ports not in schematic: {extra}")
+    if got != want:
+        problems.append(f"nets {got}, expected {want}")
+    return {"match": not problems, "details": problems, "nets": got}
+
+
+# --------------------------------------------------------------- one cell
+
+def _gen_errors(build_log: Path | None) -> dict[str, str]:
+    """{cell: error line} from the build log (`idealfold build` output)."""
+    errs = {}
+    if build_log and build_log.is_file():
+        for line in build_log.read_text(errors="replace").splitlines():
+            m = re.search(r"error: .*?(if12t__\w+)\.spice:\d+: (.*)$", line)
+            if m:
+                errs[m.group(1)] = m.group(2)
+    return errs
+
+
+def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str,
+               build_log: str | None = None, kl_threads: int = 1) -> dict:
+    """All stages of one cell. Never raises: a stage that raises is an ERROR."""
+    from .arrays import boundary, tap_cell_tap
+    from .extract import extract_pex
+    from .klayout_drc import klayout_drc
+    from .lvs import lvs_gds
+    from .magic_drc import magic_drc
+    from .sim import functional
+    import gdstk
+
+    t_cell = time.perf_counter()
+    # absolute: extract.py runs Magic with cwd = a folder under workdir
+    build, work = Path(build).resolve(), (Path(work) / cell).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    gds = build / "gds" / f"{cell}.gds"
+    tap_gds = build / "gds" / f"{TAP}.gds"
+    kind = kind_of(cell)
+    r: dict = {"cell": cell, "kind": kind, "stages": {}, "times": {}, "notes": []}
+
+    def stage(name, fn):
+        t0 = time.perf_counter()
+        try:
+            val = fn()
+            r["stages"][name] = {"status": "PASS", **(val or {})}
+        except StageFail as e:
+            r["stages"][name] = {"status": "FAIL", "error": str(e), **e.data}
+        except Exception as e:  # noqa: BLE001 - any failure to run is a failure
+            r["stages"][name] = {"status": "ERROR",
+                                 "error": f"{type(e).__name__}: {e}"[:3000],
+                                 "trace": traceback.format_exc()[-2000:]}
+        r["times"][name] = round(time.perf_counter() - t0, 2)
+        return r["stages"][name]["status"] == "PASS"
+
+    def skip(name, why):
+        r["stages"][name] = {"status": "NOT RUN", "error": why}
+
+    def gen():
+        err = _gen_errors(Path(build_log) if build_log else None).get(cell)
+        if err:
+            raise StageFail(f"generation failed: {err}"
+                            + (" (stale GDS present)" if gds.exists() else ""))
+        if not gds.is_file():
+            raise StageFail(f"not generated: {gds} missing")
+        lib = gdstk.read_gds(str(gds))
+        top = {c.name: c for c in lib.cells}.get(cell)
+        if top is None:
+            raise StageFail(f"{gds} has no cell {cell}")
+        x0, y0, x1, y1 = boundary(top)
+        w, h = x1 - x0, y1 - y0
+        sites = w / SITE_UM
+        if abs(sites - round(sites)) > 1e-6:
+            raise StageFail(f"width {w:.3f} um is not a whole number of sites")
+        r["sites"], r["width_um"], r["height_um"] = round(sites), round(w, 3), round(h, 3)
+        r["area_um2"] = round(w * h, 4)
+        return {}
+
+    if not stage("gen", gen):
+        for s in STAGES[1:]:
+            skip(s, "no layout")
+        r["time_s"] = round(time.perf_counter() - t_cell, 1)
+        return _verdict(r)
+
+    ttc = work / f"{cell}_ttc.gds"
+    ttc_top = f"{cell}_ttc"
+
+    made: list[Path] = []
+
+    def ttc_gds():  # written fresh once per run, never reused from an old run
+        if not made:
+            if not tap_gds.is_file():
+                raise StageFail(f"tap cell {tap_gds} missing (tap_1 not generated)")
+            made.append(tap_cell_tap(gds, cell, tap_gds, TAP, ttc, ttc_top))
+        return made[0]
+
+    def drc(fn):
+        def run():
+            res = fn(ttc_gds(), ttc_top)
+            out = {"count": res.total, "by_rule": res.by_rule}
+            if res.total:
+                raise StageFail(f"{res.total} violations: " + ", ".join(
+                    f"{k} ({v})" for k, v in sorted(res.by_rule.items())), **out)
+            return out
+        return run
+    stage("magic_drc", drc(magic_drc))
+    stage("klayout_drc", drc(lambda g, t: klayout_drc(g, t, threads=kl_threads)))
+    sch = Path(schematics) / f"{cell}.spice"
+
+    def lvs_stage():
+        if not sch.is_file():
+            raise StageFail(f"no schematic {sch}")
+        if kind != "logic":
+            res = port_only_lvs(gds, cell, sch, work)
+            if not res["match"]:
+                raise StageFail("; ".join(res["details"]))
+            return {"method": "ext (no devices)", "nets": res["nets"]}
+        res = lvs_gds(gds, cell, sch, work / "lvs")
+        if not res.match:
+            raise StageFail("; ".join(res.details)[:3000])
+        return {"method": "netgen"}
+    stage("lvs", lvs_stage)
+
+    if kind != "logic":
+        for s in STAGES[4:]:
+            r["stages"][s] = {"status": "n/a"}
+        r["notes"].append(f"{kind}: no devices, DRC and LVS only")
+        r["time_s"] = round(time.perf_counter() - t_cell, 1)
+        return _verdict(r)
+
+    from ..views.function import truth_table
+    table = truth_table(Path(cells_dir) / f"{cell}.spice")
+    pex_path: list[Path] = []
+
+    def pex():
+        pex_path.append(extract_pex(gds, cell, work / "pex"))
+        return {"netlist": str(pex_path[0])}
+    if not stage("pex", pex):
+        for s in STAGES[5:]:
+            skip(s, "no parasitic netlist")
+        r["time_s"] = round(time.perf_counter() - t_cell, 1)
+        return _verdict(r)
+
+    def truth(vec):
+        return table["".join(str(vec[i]) for i in table.inputs)]
+
+    for corner in CORNERS:
+        def func(corner=corner):
+            res = functional(pex_path[0], cell, list(table.inputs), list(table.outputs),
+                             truth, corner)
+            out = {"checked": res.checked, "vectors": 2 ** len(table.inputs)}
+            if not res.ok:
+                raise StageFail(f"{len(res.mismatches)} mismatches, e.g. "
+                                + json.dumps(res.mismatches[:3]))
+            return out
+        stage(f"func_{corner}", func)
+    if not table.inputs:
+        r["notes"].append("no inputs: functional = DC check of the tie outputs "
+                          + ", ".join(f"{o}={table[''][o]}" for o in table.outputs))
+        for corner in CORNERS:
+            r["stages"][f"delay_{corner}"] = {"status": "n/a"}
+        r["time_s"] = round(time.perf_counter() - t_cell, 1)
+        return _verdict(r)
+
+    arcs, notes = find_arcs(table)
+    r["notes"] += notes
+    if not arcs:
+        for corner in CORNERS:
+            skip(f"delay_{corner}", "no sensitisable arc")
+    else:
+        for corner in CORNERS:
+            def dly(corner=corner):
+                res = time_arcs(pex_path[0], cell, arcs, corner, work)
+                if "error" in res:
+                    raise StageFail(res["error"] + " " + json.dumps(res["arcs"]))
+                return res
+            stage(f"delay_{corner}", dly)
+    r["time_s"] = round(time.perf_counter() - t_cell, 1)
+    return _verdict(r)
+
+
+def _verdict(r: dict) -> dict:
+    bad = [s for s, v in r["stages"].items() if v["status"] not in ("PASS", "n/a")]
+    r["result"] = "FAIL" if bad else "PASS"
+    r["failed_stages"] = bad
+    return r
+
+
+# --------------------------------------------------------------- library array
+
+def check_array(cells: list[str], build: str, work: str, kl_threads: int = 2) -> dict:
+    from .arrays import abut_array
+    from .klayout_drc import klayout_drc
+    from .magic_drc import magic_drc
+    t0 = time.perf_counter()
+    build = Path(build)
+    r: dict = {"cells": cells, "stages": {}, "times": {}}
+    try:
+        out = Path(work).resolve() / f"{ARRAY_TOP}.gds"
+        abut_array([(build / "gds" / f"{c}.gds", c) for c in cells],
+                   build / "gds" / f"{TAP}.gds", TAP, out, ARRAY_TOP)
+        r["gds"] = str(out)
+    except Exception as e:  # noqa: BLE001
+        r["stages"]["array"] = {"status": "ERROR", "error": f"{type(e).__name__}: {e}"}
+        r["result"] = "FAIL"
+        return r
+    for name, fn in (("magic_drc", magic_drc),
+                     ("klayout_drc", lambda g, t: klayout_drc(g, t, threads=kl_threads))):
+        t1 = time.perf_counter()
+        try:
+            res = fn(out, ARRAY_TOP)
+            r["stages"][name] = {"status": "PASS" if res.clean else "FAIL",
+                                 "count": res.total, "by_rule": res.by_rule}
+        except Exception as e:  # noqa: BLE001
+            r["stages"][name] = {"status": "ERROR", "error": f"{type(e).__name__}: {e}"}
+        r["times"][name] = round(time.perf_counter() - t1, 2)
+    r["result"] = "PASS" if all(v["status"] == "PASS" for v in r["stages"].values()) \
+        else "FAIL"
+    r["time_s"] = round(time.perf_counter() - t0, 1)
+    return r
+
+
+# --------------------------------------------------------------- report
+
+def _cell_txt(r: dict, stage: str) -> str:
+    v = r["stages"].get(stage, {"status": "NOT RUN"})
+    st = v["status"]
+    if stage in ("magic_drc", "klayout_drc"):
+        if "count" in v:
+            return str(v["count"])
+        if st == "FAIL" and (m := re.match(r"(\d+) violations", v.get("error", ""))):
+            return f"**{m.group(1)}**"
+    if st == "PASS" and stage.startswith("func") and "checked" in v:
+        return f"PASS ({v['vectors']})"
+    return st if st in ("PASS", "n/a") else f"**{st}**"
+
+
+def _ps(r: dict, stage: str, key: str) -> str:
+    v = r["stages"].get(stage, {})
+    if v.get("status") == "n/a":
+        return "n/a"
+    x = v.get(key)
+    return f"{x:.1f}" if isinstance(x, (int, float)) else "-"
+
+
+def render(results: list[dict], array: dict | None, meta: dict) -> str:
+    head = ["cell", "sites", "area um²", "Magic DRC", "KLayout DRC", "LVS", "func tt",
+            "func ss", "tPLH tt", "tPHL tt", "tPLH ss", "tPHL ss", "time s", "result"]
+    lines = [f"# Sign-off: library if12t", "",
+             f"Generated by `python3 -m idealfold.checks.signoff` on {meta['date']}; "
+             f"{meta['passed']}/{meta['total']} cells pass"
+             + (f", library array {array['result']}" if array else "") + ".", "",
+             "DRC columns: violation count of `tap | cell | tap` (Magic `drc(full)`, "
+             "KLayout `sky130A_mr.drc` feol+beol+offgrid). func: ngspice DC on every "
+             "input vector (count) vs the switch-level truth table. Delays in ps, worst "
+             f"over all arcs and sensitising side inputs, slew {SLEW_PS:g} ps (20-80 %), "
+             f"load {LOAD_FF:g} fF; tt = 25 C 1.80 V, ss = 100 C 1.60 V "
+             "(libs.tech/combined/sky130.lib.spice). Tap/fill: DRC + LVS only.", "",
+             "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for r in results:
+        row = [r["cell"].replace("if12t__", ""), str(r.get("sites", "-")),
+               f"{r['area_um2']:.2f}" if "area_um2" in r else "-",
+               _cell_txt(r, "magic_drc"), _cell_txt(r, "klayout_drc"), _cell_txt(r, "lvs"),
+               _cell_txt(r, "func_tt"), _cell_txt(r, "func_ss"),
+               _ps(r, "delay_tt", "tplh_ps"), _ps(r, "delay_tt", "tphl_ps"),
+               _ps(r, "delay_ss", "tplh_ps"), _ps(r, "delay_ss", "tphl_ps"),
+               f"{r.get('time_s', 0):.1f}",
+               "PASS" if r["result"] == "PASS" else "**FAIL**"]
+        lines.append("| " + " | ".join(row) + " |")
+    if array:
+        lines += ["", "## Library abutment array", "",
+                  f"{len(array['cells'])} logic cells in a row with a tap at each end, "
+                  "second row mirrored (shared VPWR): "
+                  + ", ".join(c.replace("if12t__", "") for c in array["cells"]) + ".", ""]
+        for s, v in array["stages"].items():
+            lines.append(f"- {s}: {v['status']}"
+                         + (f", {v['count']} violations" if "count" in v else "")
+                         + (f" {v['by_rule']}" if v.get("by_rule") else "")
+                         + (f": {v['error'][:500]}" if v.get("error") else ""))
+    fails = [r for r in results if r["result"] != "PASS"]
+    if fails:
+        lines += ["", "## Failures", ""]
+        for r in fails:
+            for s in r["failed_stages"]:
+                v = r["stages"][s]
+                if v["status"] == "NOT RUN" and s != "gen":
+                    continue
+                err = v.get("error", "").replace("\n", " ")
+                lines.append(f"- {r['cell']} {s}: {v['status']}: {err[:600]}")
+            notrun = [s for s in r["failed_stages"] if r["stages"][s]["status"] == "NOT RUN"]
+            if notrun:
+                lines.append(f"- {r['cell']}: not run: {', '.join(notrun)}")
+    notes = [(r["cell"], n) for r in results for n in r.get("notes", [])]
+    if notes:
+        lines += ["", "## Notes", ""] + [f"- {c}: {n}" for c, n in notes]
+    lines += ["", "## Timing", ""] + [f"- {k}: {v:.1f} s" for k, v in meta["timing"].items()]
+    return "\n".join(lines) + "\n"
+
+
+# --------------------------------------------------------------- main
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--build", default="build", help="folder with gds/ (default build)")
+    ap.add_argument("--cells", default="cells", help="folder of cell netlists")
+    ap.add_argument("--schematics", default="tests/cases/schematics")
+    ap.add_argument("--build-log", default=None,
+                    help="output of `idealfold build` (default BUILD/build.log if present)")
+    ap.add_argument("--work", default=None, help="scratch folder (default BUILD/signoff)")
+    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("--only", nargs="+", metavar="CELL")
+    ap.add_argument("--no-array", action="store_true", help="skip the library array")
+    ap.add_argument("--report", default="reports/signoff.md")
+    a = ap.parse_args(argv)
+
+    t_all = time.perf_counter()
+    cells_dir = Path(a.cells)
+    names = sorted(p.stem for p in cells_dir.glob("*.spice"))
+    if not names:
+        print(f"error: no *.spice in {cells_dir}", file=sys.stderr)
+        return 2
+    if a.only:
+        want = [c if c.startswith("if12t__") else f"if12t__{c}" for c in a.only]
+        unknown = [c for c in want if c not in names]
+        if unknown:
+            print(f"error: unknown cells {unknown}", file=sys.stderr)
+            return 2
+        names = want
+    build = Path(a.build)
+    log = a.build_log or (str(build / "build.log") if (build / "build.log").is_file() else None)
+    work = Path(a.work or build / "signoff")
+    work.mkdir(parents=True, exist_ok=True)
+
+    # the library array: every logic cell of the library that has a GDS
+    array_cells = []
+    if not a.no_array and not a.only:
+        gen_err = _gen_errors(Path(log) if log else None)
+        all_names = sorted(p.stem for p in cells_dir.glob("*.spice"))
+        array_cells = [c for c in all_names if kind_of(c) == "logic"
+                       and (build / "gds" / f"{c}.gds").is_file() and c not in gen_err]
+
+    results: dict[str, dict] = {}
+    array = None
+    print(f"signoff: {len(names)} cells, {a.jobs} jobs, work {work}", flush=True)
+    with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as pool:
+        futs = {}
+        if array_cells:
+            futs[pool.submit(check_array, array_cells, str(build), str(work),
+                             2 if a.jobs > 1 else 1)] = "__array__"
+        for c in names:
+            futs[pool.submit(check_cell, c, str(build), str(cells_dir), a.schematics,
+                             str(work), log, 1)] = c
+        done = 0
+        for f in as_completed(futs):
+            c = futs[f]
+            try:
+                res = f.result()
+            except Exception as e:  # noqa: BLE001 - a crashed worker is a failure
+                res = {"cell": c, "kind": kind_of(c), "result": "FAIL",
+                       "failed_stages": ["worker"], "times": {}, "notes": [],
+                       "stages": {"worker": {"status": "ERROR",
+                                             "error": f"{type(e).__name__}: {e}"}}}
+            if c == "__array__":
+                array = res
+                print(f"  array of {len(array_cells)} cells: {res['result']} "
+                      + " ".join(f"{s}={v.get('count', v['status'])}"
+                                 for s, v in res["stages"].items()), flush=True)
+                continue
+            done += 1
+            results[c] = res
+            why = "" if res["result"] == "PASS" else " (" + ", ".join(
+                f"{s}: {res['stages'][s]['status']}" for s in res["failed_stages"]
+                if res["stages"][s]["status"] != "NOT RUN") + ")"
+            print(f"  [{done}/{len(names)}] {c}: {res['result']}{why} "
+                  f"{res.get('time_s', 0):.1f} s", flush=True)
+
+    ordered = [results[c] for c in names]
+    timing: dict[str, float] = {}
+    for r in ordered:
+        for s, t in r.get("times", {}).items():
+            timing[s] = timing.get(s, 0.0) + t
+    for s, t in (array or {}).get("times", {}).items():
+        timing[f"array_{s}"] = t
+    timing = {f"{k} (sum over cells)" if not k.startswith("array") else k: round(v, 1)
+              for k, v in timing.items()}
+    timing["signoff wall"] = round(time.perf_counter() - t_all, 1)
+    passed = sum(r["result"] == "PASS" for r in ordered)
+    meta = {"date": time.strftime("%Y-%m-%d %H:%M"), "passed": passed,
+            "total": len(ordered), "timing": timing, "jobs": a.jobs,
+            "slew_ps": SLEW_PS, "load_ff": LOAD_FF}
+    rep = Path(a.report)
+    rep.parent.mkdir(parents=True, exist_ok=True)
+    rep.write_text(render(ordered, array, meta))
+    rep.with_suffix(".json").write_text(json.dumps(
+        {"meta": meta, "cells": ordered, "array": array}, indent=1, default=str))
+    for k, v in timing.items():
+        print(f"timing: {k} {v:.1f} s")
+    ok = passed == len(ordered) and (array is None or array["result"] == "PASS")
+    if not a.only and not a.no_array and array is None:
+        ok = False
+        print("signoff: no library array was checked (no logic cell generated)")
+    print(f"signoff: {passed}/{len(ordered)} cells pass"
+          + (f", array {array['result']}" if array else "")
+          + f" -> {rep} ({'PASS' if ok else 'FAIL'})")
+    return 0 if ok else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

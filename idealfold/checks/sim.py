@@ -1,0 +1,302 @@
+"""ngspice simulation of a Magic parasitic (pex) netlist with the kit models.
+
+Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>`
+(the combined library, used for every run). The models set scale=1u, so device
+geometry must be plain micrometres (w=1 is 1 um); netlists carrying SI units
+(w=1u, w=1e-06) are rewritten to micrometres, and every W/L is checked sane.
+
+Each call is ONE ngspice process: the cell is instantiated once per test
+(vector, arc) in one deck, so the ~4 s model load is paid once.
+
+Supplies: VPWR, VPB = VDD; VGND, VNB = 0. Port order is read from the .subckt line.
+
+functional(): DC operating point for every input vector. Each vector is
+simulated twice, with the output pulled through `pull_ohm` (1 MOhm) to 0
+and to VDD: a driven output must stay >= 0.9 VDD ('1') or <= 0.1 VDD ('0')
+under both pulls; a 'z' output must follow the pull; 'x' is not checked.
+
+delays(): one transient; each arc gets its own instance. The arc's input
+rises then falls with a linear ramp whose 20%-80% time is slew_ps (full
+0-100% ramp = slew_ps / 0.6), side inputs are held at the given values, and
+the output drives load_ff to ground. tPLH / tPHL = output 50% crossing
+(rising / falling) minus the latest input 50% crossing before it.
+"""
+from __future__ import annotations
+
+import argparse
+import itertools
+import json
+import re
+import sys
+import tempfile
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import Callable
+
+from ._common import cli, SPICE_LIB, CheckError, run_tool, spice_lines, subckt_body
+
+CORNERS = {  # name: (model section, temperature C, VDD V)
+    "tt": ("tt", 25.0, 1.80),
+    "ss": ("ss", 100.0, 1.60),
+    "ff": ("ff", -40.0, 1.95),
+}
+POWER = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}  # 1 = VDD, 0 = ground
+_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+       "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+_GEOM = {"w": 1, "l": 1, "pd": 1, "ps": 1, "ad": 2, "as": 2}  # power of length
+_OUT = re.compile(r"^IDF (\S+)[ \t]*(\S*)[ \t]*$", re.M)  # empty value = failed measure
+
+
+def _num(s: str) -> tuple[float, bool]:
+    """(value, had_unit_suffix)."""
+    m = _NUM.match(s)
+    if not m:
+        raise CheckError(f"cannot read number {s!r}")
+    v = float(m.group(1))
+    return (v * _SI[m.group(2).lower()], True) if m.group(2) else (v, False)
+
+
+def normalise_netlist(text: str) -> tuple[str, list[tuple[float, float]]]:
+    """Rewrite transistor geometry to plain um (for scale=1u); return (text, [(w, l)])."""
+    out, sizes = [], []
+    for line in spice_lines(text):
+        tok = line.split()
+        if tok[0][0] in "Xx" and any(t.startswith("sky130_fd_pr__") for t in tok):
+            new = []
+            for t in tok:
+                k, _, v = t.partition("=")
+                if v and k.lower() in _GEOM:
+                    val, unit = _num(v)
+                    p = _GEOM[k.lower()]
+                    # SI value (suffix, or metres-sized) -> micrometres
+                    if unit or (k.lower() in ("w", "l") and val < 1e-3):
+                        val = val / (1e-6 ** p)
+                    t = f"{k}={val:.6g}"
+                new.append(t)
+            kv = {t.split("=")[0].lower(): float(t.split("=")[1]) for t in new if "=" in t}
+            if "w" not in kv or "l" not in kv:
+                raise CheckError(f"device without w/l: {line}")
+            nf = kv.get("nf", 1)
+            if not (0.1 <= kv["w"] / nf <= 100 and 0.1 <= kv["l"] <= 20):
+                raise CheckError(f"insane device size (um) w={kv['w']} l={kv['l']}: {line}")
+            sizes.append((kv["w"], kv["l"]))
+            line = " ".join(new)
+        out.append(line)
+    if not sizes:
+        raise CheckError("netlist has no sky130_fd_pr__ transistors")
+    return "\n".join(out) + "\n", sizes
+
+
+@dataclass
+class SimResult:
+    ok: bool
+    corner: str
+    checked: int = 0
+    mismatches: list[dict] = field(default_factory=list)
+    levels: list[dict] = field(default_factory=list)  # per vector: inputs, V(out) per pull
+
+
+def _prepare(pex_spice, cell, inputs, outputs):
+    text = Path(pex_spice).read_text()
+    ports, _ = subckt_body(text, cell)
+    norm, _ = normalise_netlist(text)
+    known = set(POWER) | set(inputs) | set(outputs)
+    extra = [p for p in ports if p not in known]
+    # all four supplies must be ports: a body left internal would float
+    missing = [p for p in list(POWER) + list(inputs) + list(outputs) if p not in ports]
+    if extra or missing:
+        raise CheckError(f"ports {ports}: unhandled {extra}, not found {missing}")
+    return ports, norm
+
+
+def _header(corner: str, netlist: str) -> str:
+    section, temp, vdd = CORNERS[corner]
+    return (f"* idealfold sim {corner}\n.lib {SPICE_LIB} {section}\n.temp {temp}\n"
+            f".param vdd={vdd}\n{netlist}\nVDD vdd 0 {vdd}\n")
+
+
+def _run_ngspice(deck: str, expect: list[str], timeout: int = 600) -> dict[str, float | None]:
+    """Run deck in batch mode; return {name: value} from 'IDF name value' lines.
+    Every expected name must appear (value may be None for a failed measure)."""
+    with tempfile.TemporaryDirectory(prefix="idf_sim_") as tmp:
+        t = Path(tmp)
+        # as the kit's spinit: HSPICE compatibility, skip model checks
+        (t / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        (t / "deck.spice").write_text(deck)
+        log = run_tool(["ngspice", "-b", "deck.spice"], t, timeout)
+    got: dict[str, float | None] = {}
+    for name, val in _OUT.findall(log):
+        try:
+            got[name] = float(val) if val else None
+        except ValueError:
+            raise CheckError(f"ngspice printed {name} = {val!r}") from None
+    lost = [n for n in expect if n not in got]
+    if lost:
+        raise CheckError(f"ngspice gave no value for {lost[:5]}:\n{log[-3000:]}")
+    return got
+
+
+def _inst(name: str, ports: list[str], conn: dict[str, str], cell: str) -> str:
+    return f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}\n"
+
+
+def functional(pex_spice: str | Path, cell: str, inputs: list[str], outputs: list[str],
+               truth: Callable[[dict], dict], corner: str = "tt",
+               pull_ohm: float = 1e6) -> SimResult:
+    """Check every input vector. truth gets {pin: 0|1} and returns {out: '0'|'1'|'z'|'x'}."""
+    ports, norm = _prepare(pex_spice, cell, inputs, outputs)
+    vdd = CORNERS[corner][2]
+    deck = _header(corner, norm) + "VPU pu 0 {vdd}\nVPD pd 0 0\n"
+    vectors = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+    names = []
+    for i, vec in enumerate(vectors):
+        for pull, rail in (("d", "pd"), ("u", "pu")):
+            conn = {p: ("vdd" if v else "0") for p, v in POWER.items()}
+            conn.update({p: ("vdd" if vec[p] else "0") for p in inputs})
+            for o in outputs:
+                node = f"o{i}{pull}_{o}".lower()
+                conn[o] = node
+                deck += f"R{node} {node} {rail} {pull_ohm}\n"
+                names.append(node)
+            deck += _inst(f"{i}{pull}", ports, conn, cell)
+    deck += ".control\nop\n" + "".join(
+        f"let idf_{n} = v({n})\necho IDF {n} $&idf_{n}\n" for n in names) + ".endc\n.end\n"
+    got = _run_ngspice(deck, names)
+    res = SimResult(True, corner)
+    hi, lo = 0.9 * vdd, 0.1 * vdd
+    for i, vec in enumerate(vectors):
+        want = {k: (v if isinstance(v, str) else str(int(v)))
+                for k, v in truth(dict(vec)).items()}
+        lev = {"inputs": vec}
+        for o in outputs:
+            vd, vu = got[f"o{i}d_{o}".lower()], got[f"o{i}u_{o}".lower()]
+            lev[o] = (vd, vu)
+            w = want.get(o, "x").lower()
+            if vd is None or vu is None:
+                raise CheckError(f"no DC value for {o} at {vec}")
+            ok = {"1": vd >= hi and vu >= hi, "0": vd <= lo and vu <= lo,
+                  "z": vd <= lo and vu >= hi, "x": True}.get(w)
+            if ok is None:
+                raise CheckError(f"truth gave {w!r} for {o}; use '0', '1', 'z' or 'x'")
+            if w != "x":
+                res.checked += 1
+            if not ok:
+                res.ok = False
+                res.mismatches.append({"inputs": vec, "output": o, "want": w,
+                                       "v_pulled_down": vd, "v_pulled_up": vu})
+        res.levels.append(lev)
+    if res.checked == 0:
+        raise CheckError("no output value was checked (all 'x')")
+    return res
+
+
+def _pwl_pulse(t_rise: float, t_fall: float, ramp: float) -> str:
+    return (f"PWL(0 0 {t_rise:.4g} 0 {t_rise + ramp:.4g} {{vdd}} "
+            f"{t_fall:.4g} {{vdd}} {t_fall + ramp:.4g} 0)")
+
+
+def delays(pex_spice: str | Path, cell: str, arcs: list, corner: str = "tt",
+           slew_ps: float = 53, load_ff: float = 9.5, period_ns: float = 5.0,
+           outputs: list[str] | None = None) -> dict:
+    """arcs: [(input, output, {side_input: 0|1})]. Returns
+    {"inA->outY": {"tplh_ps": float|None, "tphl_ps": float|None}, ...}.
+    outputs: every output port of the cell (default: the arcs' outputs);
+    unlisted non-power ports must be side or arc inputs."""
+    outs = sorted(set(outputs or [a[1] for a in arcs]))
+    ins = sorted({a[0] for a in arcs} | {k for a in arcs for k in a[2]})
+    ports, norm = _prepare(pex_spice, cell, ins, outs)
+    ramp = slew_ps * 1e-12 / 0.6
+    t_rise, t_fall = 1e-9, 1e-9 + period_ns * 1e-9
+    tstop = t_fall + period_ns * 1e-9
+    deck, meas, names = _header(corner, norm), [], []
+    for i, (pin, out, side) in enumerate(arcs):
+        conn = {p: ("vdd" if v else "0") for p, v in POWER.items()}
+        for p in ports:
+            if p not in conn:
+                conn[p] = f"a{i}_{p}".lower() if p in outs else None
+        for p in ports:
+            if p in outs or p in POWER:
+                continue
+            if p == pin:
+                deck += f"VA{i} a{i}_in 0 {_pwl_pulse(t_rise, t_fall, ramp)}\n"
+                conn[p] = f"a{i}_in"
+            elif p in side:
+                conn[p] = "vdd" if side[p] else "0"
+            else:
+                raise CheckError(f"arc {pin}->{out}: side input {p} not given")
+        on = f"a{i}_{out}".lower()
+        deck += f"CL{i} {on} 0 {load_ff}f\n" + _inst(f"a{i}", ports, conn, cell)
+        half = "{vdd/2}"
+        for tag, sig, edge in (("ir", f"a{i}_in", "rise"), ("if", f"a{i}_in", "fall"),
+                               ("or", on, "rise"), ("of", on, "fall")):
+            n = f"t{tag}{i}"
+            meas.append(f"meas tran {n} when v({sig})={CORNERS[corner][2] / 2} {edge}=1\n"
+                        f"echo IDF {n} $&{n}\n")
+            names.append(n)
+    step = min(ramp / 10, 2e-12)
+    deck += (f".control\nset noaskquit\ntran {step:.3g} {tstop:.4g}\n" + "".join(meas)
+             + ".endc\n.end\n")
+    got = _run_ngspice(deck, names)
+    res = {}
+    for i, (pin, out, side) in enumerate(arcs):
+        t = {k: got[f"t{k}{i}"] for k in ("ir", "if", "or", "of")}
+        t = {k: (v if v is not None and v > 0 else None) for k, v in t.items()}
+        edges = [v for v in (t["ir"], t["if"]) if v is not None]
+
+        def delay(to):
+            if to is None:
+                return None
+            before = [e for e in edges if e < to]
+            return (to - max(before)) * 1e12 if before else None
+        res[f"{pin}->{out}"] = {"tplh_ps": delay(t["or"]), "tphl_ps": delay(t["of"]),
+                                "side": side}
+    return res
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("pex_spice")
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    f = sub.add_parser("functional", help="truth as a Python expression per output")
+    f.add_argument("--inputs", required=True, help="A,B")
+    f.add_argument("--out", action="append", required=True,
+                   help="Y=not (A and B)  (Python expression of 0/1 inputs; "
+                        "may return '0','1','z','x' or a bool/int)")
+    d = sub.add_parser("delays")
+    d.add_argument("--arc", action="append", required=True,
+                   help="A:Y or A:Y:B=1,C=0  (input:output:side inputs)")
+    d.add_argument("--slew-ps", type=float, default=53)
+    d.add_argument("--load-ff", type=float, default=9.5)
+    a = ap.parse_args(argv)
+    if a.cmd == "functional":
+        ins = a.inputs.split(",")
+        exprs = dict(o.split("=", 1) for o in a.out)
+
+        def truth(v):
+            r = {}
+            for o, e in exprs.items():
+                x = eval(e, {}, dict(v))  # noqa: S307 (command-line convenience)
+                r[o] = x if isinstance(x, str) else str(int(bool(x)))
+            return r
+        r = functional(a.pex_spice, a.cell, ins, list(exprs), truth, a.corner)
+        for m in r.mismatches:
+            print("MISMATCH", m)
+        print(f"{r.corner}: {r.checked} output values checked,",
+              "PASS" if r.ok else f"FAIL ({len(r.mismatches)})")
+        return 0 if r.ok else 1
+    arcs = []
+    for s in a.arc:
+        parts = s.split(":")
+        side = {k: int(v) for k, v in (kv.split("=") for kv in parts[2].split(","))} \
+            if len(parts) > 2 and parts[2] else {}
+        arcs.append((parts[0], parts[1], side))
+    print(json.dumps(delays(a.pex_spice, a.cell, arcs, a.corner, a.slew_ps, a.load_ff),
+                     indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(cli(main))

@@ -1,0 +1,60 @@
+"""Fold devices wider than the row allows into parallel fingers.
+
+Every finger of one device has the same drain, gate and source; fingers
+alternate orientation in the chain so that they share diffusion.  For each
+gate net the P and N rows get the same number of fingers, so that one poly
+column serves both rows.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass
+
+from ..geometry.shapes import GRID_NM
+from ..netlist.model import Device, NetlistError, Subckt
+
+
+@dataclass(frozen=True)
+class Finger:
+    device: str
+    kind: str      # 'n' or 'p'
+    gate: str
+    a: str         # one diffusion terminal (drain)
+    b: str         # the other (source)
+    w: int         # nm
+    index: int     # finger number within the device
+
+
+def _split(total_nm: int, n: int) -> list[int]:
+    """n widths on the 5 nm grid summing to total, as equal as the grid allows."""
+    units = total_nm // GRID_NM
+    base, extra = divmod(units, n)
+    return [(base + (1 if i < extra else 0)) * GRID_NM for i in range(n)]
+
+
+def fold(sub: Subckt, max_w: dict[str, int], min_w: int = 420) -> list[Finger]:
+    """Fingers for every device; max_w maps 'n'/'p' to the finger limit in nm."""
+    need: dict[Device, int] = {}
+    for d in sub.devices:
+        w = round(d.w * 1000)
+        n = max(1, math.ceil(w / max_w[d.kind]))
+        if w / n < min_w:
+            raise NetlistError(sub.path, d.line, f"device {d.name} cannot be folded: w={d.w}")
+        need[d] = n
+    # equal finger counts per gate net across the two rows
+    for gate in {d.gate for d in sub.devices}:
+        rows = {k: [d for d in sub.devices if d.gate == gate and d.kind == k] for k in "np"}
+        if not rows["n"] or not rows["p"]:
+            continue
+        target = max(sum(need[d] for d in rows[k]) for k in "np")
+        for k in "np":
+            while sum(need[d] for d in rows[k]) < target:
+                widest = max(rows[k], key=lambda d: d.w / need[d])
+                if round(widest.w * 1000) / (need[widest] + 1) < min_w:
+                    break  # cannot split further; rows will differ for this gate
+                need[widest] += 1
+    fingers = []
+    for d in sub.devices:
+        for i, w in enumerate(_split(round(d.w * 1000), need[d])):
+            fingers.append(Finger(d.name, d.kind, d.gate, d.drain, d.source, w, i))
+    return fingers

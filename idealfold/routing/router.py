@@ -1,0 +1,257 @@
+"""A grid maze router (A*) on li1 and met1, checked against real geometry.
+
+Grid: x every 0.23 um (gate and contact columns), y every 0.085 um.  A move
+is accepted only if the shapes it adds keep li.3 / m1.2 / ct.2 spacing to
+every shape of another net (and ct.2 between mcons of its own net).
+So the routes are DRC-correct by construction, not by a track model.
+"""
+from __future__ import annotations
+
+import heapq
+import itertools
+from dataclasses import dataclass
+
+from ..geometry.shapes import Rect
+from .cleanup import close_notches
+from ..tech.sky130 import rule
+from ..tech import template as T
+
+LI, M1 = "li1", "met1"
+X_STEP, Y_STEP = T.HALF, 85
+LI_HALF = round(rule("li.1") * 1000) // 2            # 85
+M1_HALF = round(rule("m1.1") * 1000) // 2            # 70
+MCON_HALF = round(rule("ct.1") * 1000) // 2          # 85
+# met1 pad over mcon: ct.1 + 2 * m1.5 square (also meets m1.4 and m1.6 area)
+M1_PAD_HALF = MCON_HALF + round(rule("m1.5") * 1000)  # 145
+SPACING = {LI: round(rule("li.3") * 1000), M1: round(rule("m1.2") * 1000),
+           "mcon": round(rule("ct.2") * 1000)}
+COST = {LI: 2, M1: 1, "via": 500}
+
+
+class RoutingError(RuntimeError):
+    def __init__(self, msg, partial=None):
+        super().__init__(msg)
+        self.partial = partial or []  # shapes routed before the failure (debugging)
+
+
+@dataclass
+class Terminal:
+    net: str
+    shape: Rect   # li1 shape the route may land on
+
+
+def _conflicts(shape: Rect, o: Rect, net: str) -> bool:
+    """Does `o` break the spacing rule against `shape` drawn for `net`?"""
+    if o.net == net and (shape.layer != "mcon" or o.bbox == shape.bbox or shape.touches(o)):
+        return False  # own net: merges (mcons of one net still keep ct.2)
+    return shape.distance(o) < SPACING[shape.layer]
+
+
+class _Obstacles:
+    """Fixed shapes (checked once per shape and cached) plus this attempt's routes."""
+
+    def __init__(self, rects, cache: dict | None = None):
+        self.fixed = {LI: [], M1: [], "mcon": []}
+        for r in rects:
+            if r.layer in self.fixed:
+                self.fixed[r.layer].append(r)
+        self.routed = {LI: [], M1: [], "mcon": []}
+        self.cache = {} if cache is None else cache
+
+    def add(self, rects):
+        for r in rects:
+            self.routed[r.layer].append(r)
+
+    def _fixed_ok(self, shape: Rect, net: str) -> bool:
+        key = (shape.layer, shape.bbox, net)
+        ok = self.cache.get(key)
+        if ok is None:
+            ok = not any(_conflicts(shape, o, net) for o in self.fixed[shape.layer])
+            self.cache[key] = ok
+        return ok
+
+    def clear(self, shape: Rect, net: str) -> bool:
+        if not self._fixed_ok(shape, net):
+            return False
+        return not any(_conflicts(shape, o, net) for o in self.routed[shape.layer])
+
+
+def _wire(layer, x0, y0, x1, y1, net):
+    h = LI_HALF if layer == LI else M1_HALF
+    return Rect(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h, net)
+
+
+def _via(x, y, net):
+    return [Rect("mcon", x - MCON_HALF, y - MCON_HALF, x + MCON_HALF, y + MCON_HALF, net),
+            Rect(M1, x - M1_PAD_HALF, y - M1_PAD_HALF, x + M1_PAD_HALF, y + M1_PAD_HALF, net),
+            Rect(LI, x - LI_HALF, y - LI_HALF, x + LI_HALF, y + LI_HALF, net)]
+
+
+def _terminal_nodes(t: Terminal, xs, ys):
+    s = t.shape
+    return {(LI, x, y) for x in xs if s.x0 + LI_HALF <= x <= s.x1 - LI_HALF
+            for y in ys if s.y0 + LI_HALF <= y <= s.y1 - LI_HALF}
+
+
+def _move_shapes(a, b, net):
+    (la, xa, ya), (lb, xb, yb) = a, b
+    if la != lb:
+        return _via(xa, ya, net)
+    return [_wire(la, xa, ya, xb, yb, net)]
+
+
+def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None):
+    xi = {x: i for i, x in enumerate(xs)}
+    yi = {y: i for i, y in enumerate(ys)}
+    tx = [t[1] for t in targets]
+    ty = [t[2] for t in targets]
+
+    def h(n):
+        return min(abs(n[1] - x) + abs(n[2] - y) for x, y in zip(tx, ty))
+
+    counter = itertools.count()
+    openq = [(h(s), next(counter), 0, s) for s in sorted(sources)]
+    heapq.heapify(openq)
+    came = {s: None for s in sources}
+    gbest = {s: 0 for s in sources}
+    cache = {}
+    while openq:
+        _, _, g, n = heapq.heappop(openq)
+        if g > gbest.get(n, 1 << 60):
+            continue
+        if n in targets:
+            path = [n]
+            while came[path[-1]] is not None:
+                path.append(came[path[-1]])
+            return path[::-1]
+        layer, x, y = n
+        i, j = xi[x], yi[y]
+        nbrs = []
+        if i > 0:
+            nbrs.append((layer, xs[i - 1], y))
+        if i + 1 < len(xs):
+            nbrs.append((layer, xs[i + 1], y))
+        if j > 0:
+            nbrs.append((layer, x, ys[j - 1]))
+        if j + 1 < len(ys):
+            nbrs.append((layer, x, ys[j + 1]))
+        nbrs.append((M1 if layer == LI else LI, x, y))
+        for m in nbrs:
+            key = (n, m) if n < m else (m, n)
+            ok = cache.get(key)
+            if ok is None:
+                ok = all(obst.clear(s, net) for s in _move_shapes(n, m, net))
+                cache[key] = ok
+            if not ok:
+                continue
+            if m[0] != layer:
+                step = COST["via"]
+            else:
+                step = COST[layer] * (abs(m[1] - x) + abs(m[2] - y))
+                if y_pref is not None and m[1] != x:   # steer horizontal runs to a band
+                    step += abs(m[2] - y_pref) // 2
+            g2 = g + step
+            if g2 < gbest.get(m, 1 << 60):
+                gbest[m] = g2
+                came[m] = n
+                heapq.heappush(openq, (g2 + h(m), next(counter), g2, m))
+    return None
+
+
+def _route_net(net, terms, obst, xs, ys, y_pref=None):
+    node_sets = [_terminal_nodes(t, xs, ys) for t in terms]
+    for t, ns in zip(terms, node_sets):
+        if not ns:
+            raise RoutingError(f"terminal of {net} at {t.shape.bbox} has no grid node")
+    tree = set(node_sets[0])
+    pending = list(range(1, len(terms)))
+    added: list[Rect] = []
+    while pending:
+        targets = set().union(*(node_sets[k] for k in pending))
+        path = _astar(tree, targets, obst, net, xs, ys, y_pref)
+        if path is None:
+            return None
+        shapes = []
+        for a, b in zip(path, path[1:]):
+            shapes += _move_shapes(a, b, net)
+        obst.add(shapes)
+        added += shapes
+        tree |= set(path)
+        end = path[-1]
+        for k in list(pending):
+            if end in node_sets[k]:
+                tree |= node_sets[k]
+                pending.remove(k)
+    return added
+
+
+def _classify(terms: list[Terminal]) -> tuple[int, int, int | None]:
+    """(class, span, preferred height): row-local nets first, inner before outer."""
+    regions = set()
+    for t in terms:
+        cy = (t.shape.y0 + t.shape.y1) // 2
+        regions.add("n" if cy < T.PAD_LO - T.PAD_H // 2 else
+                    "p" if cy > T.PAD_HI + T.PAD_H // 2 else "g")
+    xs = [(t.shape.x0 + t.shape.x1) // 2 for t in terms]
+    span = max(xs) - min(xs)
+    if regions == {"n"}:
+        return 0, span, 0
+    if regions == {"p"}:
+        return 0, span, T.HEIGHT
+    if regions == {"g"}:
+        return 1, span, (T.PAD_LO + T.PAD_HI) // 2
+    return 2, span, None
+
+
+def _attempts(nets: dict, todo: list[str], height: int, limit: int):
+    """Net orders, each with a preferred height per net, tried in turn.
+
+    First the channel-routing order: nets confined to one diffusion row, the
+    innermost first and pulled toward their rail (so that tracks stack like
+    the left-edge algorithm), then nets on gate pads only, then nets that
+    cross between the rows.  Then other orders and preferences.
+    """
+    info = {n: _classify(nets[n]) for n in todo}
+    smart = sorted(todo, key=lambda n: (info[n][0], info[n][1], n))
+    yield smart, {n: info[n][2] for n in smart}
+    yield smart, {n: None for n in smart}
+    prefs = [None, 600, T.HEIGHT // 2, height - 600, 1100, height - 1100]
+    orders = list(itertools.islice(itertools.permutations(smart), 120))
+    k = 2
+    for round_ in range(len(prefs)):
+        for order in orders:
+            if k >= limit:
+                return
+            k += 1
+            yield order, {n: (info[n][2] if round_ == 0 else prefs[(i + round_) % len(prefs)])
+                          for i, n in enumerate(order)}
+
+
+def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height: int,
+               tries: int = 400) -> list[Rect]:
+    """Route every net with two or more terminals; returns the added shapes."""
+    xs = list(range(X_STEP, width - X_STEP + 1, X_STEP))
+    ys = list(range(Y_STEP * 2, height - Y_STEP * 2 + 1, Y_STEP))
+    nets: dict[str, list[Terminal]] = {}
+    for t in terminals:
+        nets.setdefault(t.net, []).append(t)
+    todo = sorted((n for n in nets if len(nets[n]) > 1),
+                  key=lambda n: (-len(nets[n]), n))
+    if not todo:
+        return []
+    failed_last, partial = None, []
+    cache: dict = {}
+    for order, pref in _attempts(nets, todo, height, tries):
+        obst = _Obstacles(fixed, cache)
+        out, failed = [], None
+        for net in order:
+            shapes = _route_net(net, nets[net], obst, xs, ys, pref[net])
+            if shapes is None:
+                failed = net
+                break
+            out += shapes
+        if failed is None:
+            return out + close_notches(list(fixed) + out, SPACING)
+        if failed_last is None or len(out) > len(partial):
+            failed_last, partial = failed, out
+    raise RoutingError(f"cannot route net {failed_last}", partial)

@@ -1,0 +1,1 @@
+"""Functional views of the if12t cells (switch-level tables, Verilog)."""

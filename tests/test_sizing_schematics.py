@@ -1,0 +1,87 @@
+"""The hand-written LVS schematics (tests/cases/schematics) match the sized
+cell netlists: netgen LVS with the kit's setup, judged from out.json."""
+import json
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from idealfold.sizing.sizer import CELLS  # noqa: E402
+from idealfold.sizing.spice import parse  # noqa: E402
+
+SCH = REPO / "tests" / "cases" / "schematics"
+SETUP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+NAMES = sorted(p.name for p in CELLS.glob("if12t__*.spice"))
+
+
+def test_schematic_for_every_cell():
+    assert sorted(p.name for p in SCH.glob("*.spice")) == NAMES
+
+
+def _signature(sub):
+    # multiset of (type, gate, {d, s}, w) with internal net names abstracted away
+    ports = set(sub.ports)
+    def n(x):
+        return x if x in ports else "*"
+    return sorted((d.kind, n(d.gate), tuple(sorted((n(d.drain), n(d.source)))), d.w, d.l)
+                  for d in sub.devices)
+
+
+@pytest.mark.parametrize("name", NAMES)
+def test_schematic_same_devices(name):
+    a, b = parse(CELLS / name), parse(SCH / name)
+    assert a.name == b.name and a.ports == b.ports
+    assert _signature(a) == _signature(b)
+    assert [d.name for d in a.devices] != [d.name for d in b.devices] or not a.devices
+
+
+def lvs(lay, sch, cell, tmp):
+    out = tmp / f"{cell}.txt"
+    r = subprocess.run(["netgen", "-batch", "lvs", f"{lay} {cell}", f"{sch} {cell}",
+                        str(SETUP), str(out), "-json"],
+                       cwd=tmp, capture_output=True, text=True, timeout=120)
+    js = out.with_suffix(".json")
+    assert js.exists(), r.stdout[-2000:] + r.stderr[-2000:]
+    problems = []
+    for c in json.loads(js.read_text()):
+        if "name" not in c:
+            continue
+        for k in ("badnets", "badelements", "properties"):
+            if c.get(k):
+                problems.append(f"{k}: {c[k]}")
+        for k in ("devices", "nets"):
+            if k in c and c[k][0] != c[k][1]:
+                problems.append(f"{k} differ: {c[k]}")
+        if "pins" in c and sorted(c["pins"][0]) != sorted(c["pins"][1]):
+            problems.append(f"pins differ: {c['pins']}")
+    text = out.read_text()
+    empty = not parse(lay).devices and not parse(sch).devices
+    if empty:  # netgen does not compare cells without elements; pins must agree
+        if "Cell pin lists are equivalent" not in text:
+            problems.append("pins not equivalent")
+    elif "Circuits match uniquely" not in text:
+        problems.append("no unique match")
+    return problems
+
+
+NETGEN = shutil.which("netgen") and SETUP.exists()
+
+
+@pytest.mark.skipif(not NETGEN, reason="netgen or kit setup missing")
+@pytest.mark.parametrize("name", NAMES)
+def test_netgen_lvs(name, tmp_path):
+    cell = name[:-len(".spice")]
+    assert lvs(CELLS / name, SCH / name, cell, tmp_path) == []
+
+
+@pytest.mark.skipif(not NETGEN, reason="netgen or kit setup missing")
+def test_netgen_catches_wrong_width(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text((SCH / "if12t__nand2_1.spice").read_text().replace("w=1.00", "w=0.90", 1))
+    assert lvs(CELLS / "if12t__nand2_1.spice", bad, "if12t__nand2_1", tmp_path)

@@ -1,0 +1,97 @@
+# idealfold.checks: sign-off checks
+
+Each module has one function that returns a result (or raises `CheckError`), and can be run from
+the command line (`python3 -m idealfold.checks.<module> -h`). On the command line, exit 0 means
+clean, 1 means violations or a mismatch, and 2 means the check could not run (`ERROR: ...`).
+Every run works in its own temporary folder. A check passes only on counts and files that it
+has parsed and verified itself. A missing or empty top cell, a tool error, a missing report
+or netlist, or a missing measurement raises `CheckError`. None of these can pass as clean.
+
+| module | API | time (kit cell) |
+| --- | --- | --- |
+| `magic_drc` | `magic_drc(gds, top) -> DrcResult(total, by_rule)` | ~1.3 s |
+| `klayout_drc` | `klayout_drc(gds, top, threads=2) -> DrcResult` | ~4 s |
+| `extract` | `extract_lvs(gds, top, workdir) -> Path`, `extract_pex(gds, top, workdir) -> Path` | ~0.5 s |
+| `lvs` | `lvs(layout_spice, schematic_spice, cell) -> LvsResult(match, details, report)`, `lvs_gds(gds, cell, schematic, workdir=None)` | ~0.4 s (netgen), ~0.8 s with extraction |
+| `sim` | `functional(pex, cell, inputs, outputs, truth, corner="tt", pull_ohm=1e6) -> SimResult`, `delays(pex, cell, arcs, corner="tt", slew_ps=53, load_ff=9.5, period_ns=5) -> dict` | ~4 s a call (model load) |
+| `arrays` | `tap_cell_tap(cell_gds, cell, tap_gds, tap, out_gds, top)`, `abut_array([(gds, cell), ...], tap_gds, tap, out_gds, top)` | < 0.3 s |
+
+Notes:
+- Magic DRC uses style `drc(full)` with the box grown 1 um. A lone cell with no taps
+  reports nwell.4, LU.2 and LU.3. These errors are real, and they go away in `tap_cell_tap`.
+  The GDS is read in strict mode: if Magic reports an unknown layer
+  ("Error while reading cell ... Unknown layer/datatype"), the check raises an error.
+- KLayout DRC: the check runs the kit's `sky130A_mr.drc` with `feol=1 beol=1 offgrid=1`, and
+  with `top_cell=<top>` (the deck's `$top_cell`). It also checks that the report names that
+  top cell and that it holds the deck's full set of rule categories.
+- LVS: netgen gets copies of both netlists with a `.spice` extension, because it picks the
+  netlist reader by extension. The verdict comes from netgen's JSON. The check fails on
+  badnets, badelements or properties, on differing device, net or pin counts, and on
+  `(no matching pin)` entries. It also fails if the text report says "do not match",
+  "Property errors" or "failed pin matching".
+- Simulation uses `libs.tech/combined/sky130.lib.spice` for every run.
+  - The corners are tt (25 C, 1.80 V) and ss (100 C, 1.60 V). ff (-40 C, 1.95 V) is also
+    available.
+  - Magic's ngspice output writes w/l in plain um (w=1), which is correct with the models'
+    `scale=1u`. SI values such as `w=1u` or `1e-06` are converted to um. Every W/L must be
+    in the range 0.1 to 100 (W) and 0.1 to 20 (L) um.
+  - `functional` solves one DC operating point for all vectors. Each vector is simulated
+    twice, with the output pulled to 0 and to VDD through 1 MOhm. A '1' must stay at or
+    above 0.9 VDD under both pulls, and a '0' at or below 0.1 VDD. A 'z' must follow the
+    pull, and 'x' is not checked. At 100 kOhm, a good ebufn_1 failed at ss (it reached only
+    0.886 VDD), so the pull is 1 MOhm.
+  - The cell must have all four supply ports (VPWR, VPB, VGND, VNB).
+  - `delays`: the input ramp is linear, and its 20-80 % time is `slew_ps` (so the 0-100 %
+    ramp is slew_ps/0.6), as in the kit's Liberty. The output drives `load_ff` to ground.
+    Each delay is measured from the input's 50 % crossing to the output's 50 % crossing.
+    tPLH is the output's rise and tPHL its fall. Each one is timed from the latest input
+    edge before it, so the check does not need to know whether the arc is inverting.
+  - All arcs run in one transient, with one instance of the cell for each arc. A value
+    of `None` means the output did not switch. This happens on tri-state enable arcs,
+    which have no pull.
+
+## Body pins VNB / VPB of a tapless cell (by experiment, magic 8.3.629)
+
+The experiment used kit `sky130_fd_sc_hd__inv_1`, read from the kit's GDS. Its body labels
+were removed and redrawn in several ways. Each version was extracted with
+`extract all; ext2spice lvs` and compared by netgen against a schematic that has ports
+`A VGND VNB VPB VPWR Y`, nfet body VNB and pfet body VPB. The cases are encoded in
+`tests/test_checks_lvs.py::test_body_pin_labels`.
+
+How Magic reads these layers from GDS (cifinput in `sky130A.tech`):
+- `pwell` is never read as drawn: 64/44 is an unknown layer to Magic, and reading it gives
+  "Error while reading cell ... Unknown layer/datatype 64/44". Magic derives pwell from
+  diff/tap outside nwell, plus 64/59 (SUBTXT) and 122/16 (SUBPIN) shapes.
+- `labels SUBPIN port` / `labels WELLPIN port`: a text on **122/16** (pwell pin) or
+  **64/16** (nwell pin) becomes a port. Text on a layer that only names nets (**64/59**
+  pwell label, **64/5** nwell label) also becomes a port when it sits over a 122/16 or
+  64/16 pin shape.
+- A text on 64/59 or 64/5 with no pin shape under it only names the net. The subckt then
+  lacks the VNB/VPB ports, and LVS fails with `(no matching pin)`.
+
+Results:
+
+| what was drawn | extracted subckt ports | LVS |
+| --- | --- | --- |
+| kit style: text VNB on 64/59 + box on 122/16; text VPB on 64/5 + box on 64/16 | VNB VPB VGND VPWR A Y | match |
+| text VNB on 122/16, text VPB on 64/16 (no boxes) | VNB VPB ... | match |
+| box on 122/16 / 64/16 + text on 64/59 / 64/5 | VNB VPB ... | match |
+| text only on 64/59 and 64/5 | VGND VPWR A Y (bodies named VNB/VPB, but not ports) | **mismatch** |
+| nothing | bodies VSUBS and `w_n38_261#` | **mismatch** |
+| VPB pin text placed outside nwell | VPB port floating; pfet body `w_n38_261#` | **mismatch** |
+| 64/44 drawn pwell | Magic read error | check raises an error |
+
+**What the generator must draw** (this matches the kit's cells):
+- **VPB**: nwell drawn **64/20** over the pfets. Put a text "VPB" on **64/5** at a point
+  inside the nwell, and under it a 0.17 x 0.17 um box on **64/16** (nwell pin), also
+  inside the nwell. The kit puts it on the VPWR rail, at x = 0.23, y = cell height. A text
+  "VPB" on 64/16 alone also works.
+- **VNB**: a text "VNB" on **64/59** and, under it, a 0.17 x 0.17 um box on **122/16**
+  (pwell pin). Both go on the VGND rail, outside the nwell (the kit uses x = 0.23, y = 0).
+  A text "VNB" on 122/16 alone also works. Draw no pwell shape: **do not use 64/44**.
+  - Magic attaches the VNB pin label to the substrate node wherever the label is. A test
+    with the label inside the nwell still matched, so LVS cannot check where the VNB
+    label is placed. Put it on the VGND rail anyway.
+- In the pex netlist, VNB and VPB then appear as ports. `sim.py` requires them.
+- In an array (taps, `arrays.abut_array`), VNB is the substrate (VSUBS), tied to VGND
+  by the taps, and VPB is tied to VPWR.
