@@ -11,6 +11,8 @@ from ..writers import write_gds, write_mag
 from .builder import BuildOptions, build_cell
 from .special import build_special
 
+MAG_TIMESTAMP = 1767225600  # fixed (2026-01-01) so that .mag output is reproducible
+
 
 @dataclass
 class Generated:
@@ -35,5 +37,5 @@ def generate(netlist: str | Path, out_dir: str | Path, opts: BuildOptions | None
         cell.name = name
     out = Path(out_dir)
     gds = write_gds(cell, out / "gds" / f"{cell.name}.gds")
-    mag = write_mag(cell, out / "mag" / f"{cell.name}.mag", timestamp=0)
+    mag = write_mag(cell, out / "mag" / f"{cell.name}.mag", timestamp=MAG_TIMESTAMP)
     return Generated(cell.name, gds, mag, cell.width, cell.height, time.perf_counter() - t0)

@@ -450,16 +450,40 @@ def _verdict(r: dict) -> dict:
 
 # --------------------------------------------------------------- library array
 
+TAP_SEGMENT_UM = 20.0  # logic between two taps; LU.2/LU.3 want a tap within 15 um
+
+
+def array_row(cells: list[str], build: Path) -> list[str]:
+    """The cells in order with a tap inserted wherever the logic since the last tap
+    would exceed TAP_SEGMENT_UM (abut_array adds the taps at the row ends)."""
+    import gdstk
+    from .arrays import boundary
+    row, run = [], 0.0
+    for c in cells:
+        lib = gdstk.read_gds(str(build / "gds" / f"{c}.gds"))
+        x0, _, x1, _ = boundary({k.name: k for k in lib.cells}[c])
+        if row and run + (x1 - x0) > TAP_SEGMENT_UM:
+            row.append(TAP)
+            run = 0.0
+        row.append(c)
+        run += x1 - x0
+    return row
+
+
 def check_array(cells: list[str], build: str, work: str, kl_threads: int = 2) -> dict:
+    """Two-row abutment array of all the logic cells (upper row mirrored), taps at the
+    row ends and every TAP_SEGMENT_UM, through Magic and KLayout DRC."""
     from .arrays import abut_array
     from .klayout_drc import klayout_drc
     from .magic_drc import magic_drc
     t0 = time.perf_counter()
-    build = Path(build)
+    build = Path(build).resolve()
     r: dict = {"cells": cells, "stages": {}, "times": {}}
     try:
+        row = array_row(cells, build)
+        r["row"] = row
         out = Path(work).resolve() / f"{ARRAY_TOP}.gds"
-        abut_array([(build / "gds" / f"{c}.gds", c) for c in cells],
+        abut_array([(build / "gds" / f"{c}.gds", c) for c in row],
                    build / "gds" / f"{TAP}.gds", TAP, out, ARRAY_TOP)
         r["gds"] = str(out)
     except Exception as e:  # noqa: BLE001
@@ -531,9 +555,13 @@ def render(results: list[dict], array: dict | None, meta: dict) -> str:
         lines.append("| " + " | ".join(row) + " |")
     if array:
         lines += ["", "## Library abutment array", "",
-                  f"{len(array['cells'])} logic cells in a row with a tap at each end, "
-                  "second row mirrored (shared VPWR): "
-                  + ", ".join(c.replace("if12t__", "") for c in array["cells"]) + ".", ""]
+                  f"{len(array['cells'])} logic cells, two rows, the upper one mirrored "
+                  "(shared VPWR), taps at the row ends and wherever the logic since the "
+                  f"last tap would exceed {TAP_SEGMENT_UM:g} um (LU.2/LU.3 want a tap "
+                  "within 15 um; with taps at the row ends only, Magic reports LU.2 and "
+                  "LU.3 on a long row, as it should). Row: "
+                  + " ".join(c.replace("if12t__", "") for c in array.get("row", array["cells"]))
+                  + ".", ""]
         for s, v in array["stages"].items():
             lines.append(f"- {s}: {v['status']}"
                          + (f", {v['count']} violations" if "count" in v else "")

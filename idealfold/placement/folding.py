@@ -32,12 +32,19 @@ def _split(total_nm: int, n: int) -> list[int]:
     return [(base + (1 if i < extra else 0)) * GRID_NM for i in range(n)]
 
 
+MAX_FINGERS = 16  # a device needing more does not fit a cell row, even folded
+
+
 def fold(sub: Subckt, max_w: dict[str, int], min_w: int = 420) -> list[Finger]:
     """Fingers for every device; max_w maps 'n'/'p' to the finger limit in nm."""
     need: dict[Device, int] = {}
     for d in sub.devices:
         w = round(d.w * 1000)
         n = max(1, math.ceil(w / max_w[d.kind]))
+        if n > MAX_FINGERS:
+            raise NetlistError(sub.path, d.line, f"device {d.name} (w={d.w}) does not fit even "
+                               f"folded: it needs {n} fingers of at most "
+                               f"{max_w[d.kind] / 1000} um, limit {MAX_FINGERS}")
         if w / n < min_w:
             raise NetlistError(sub.path, d.line, f"device {d.name} cannot be folded: w={d.w}")
         need[d] = n

@@ -44,7 +44,7 @@ def _to_gdstk(cell: Cell, done: dict) -> gdstk.Cell:
 
 
 def write_gds(cell: Cell, path: str | Path, extra: list[Cell] | None = None) -> Path:
-    lib = gdstk.Library("if12t", unit=1e-6, precision=5e-9)
+    lib = gdstk.Library("if12t", unit=1e-6, precision=1e-9)
     done: dict = {}
     top = _to_gdstk(cell, done)
     for c in extra or []:

@@ -1,0 +1,149 @@
+"""Generator: diffusion sharing, folding, template, determinism, .mag round trip."""
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from functools import lru_cache
+
+from idealfold.cellgen.generate import generate
+from idealfold.cellgen.generate import make_cell as _make_cell
+from idealfold.netlist import read_subckt
+from idealfold.placement import common_order, fold, place_columns
+from idealfold.tech import template as T
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+
+
+@lru_cache(maxsize=None)
+def make_cell(path):
+    return _make_cell(path)
+
+
+def _components(rects):
+    """Number of connected groups of touching rectangles."""
+    parent = list(range(len(rects)))
+
+    def find(i):
+        while parent[i] != i:
+            parent[i] = parent[parent[i]]
+            i = parent[i]
+        return i
+    for i, a in enumerate(rects):
+        for j in range(i + 1, len(rects)):
+            if a.touches(rects[j]):
+                parent[find(i)] = find(j)
+    return len({find(i) for i in range(len(rects))})
+
+
+def _rows(cell):
+    diff = cell.on("diff")
+    return ([r for r in diff if r.y1 <= T.NWELL_Y0], [r for r in diff if r.y0 >= T.NWELL_Y0])
+
+
+@pytest.mark.parametrize("name", ["inv_1", "nand2_1", "nor2_1", "nand3_1", "mullerc3_1"])
+def test_euler_path_shares_diffusion(name):
+    """Series/parallel cells with an Euler path get one unbroken diffusion per row."""
+    n, p = _rows(make_cell(CELLS / f"if12t__{name}.spice"))
+    assert _components(n) == 1 and _components(p) == 1
+
+
+def test_break_only_where_no_path():
+    """aoi21 folds P into 2 fingers and keeps N whole: the order still shares diffusion."""
+    sub = read_subckt(CELLS / "if12t__aoi21_1.spice")
+    order = common_order(fold(sub, {"n": T.N_MAX, "p": T.P_MAX}))
+    breaks = sum(1 for _, sp, sn in order[1:] for s in (sp, sn) if s is not None and not s.shares_left)
+    assert breaks == 0
+
+
+def test_folding_respects_row_limits():
+    sub = read_subckt(CELLS / "if12t__inv_4.spice")
+    fingers = fold(sub, {"n": T.N_MAX, "p": T.P_MAX})
+    p = [f for f in fingers if f.kind == "p"]
+    n = [f for f in fingers if f.kind == "n"]
+    assert sum(f.w for f in p) == 5040 and all(f.w <= T.P_MAX for f in p) and len(p) == 4
+    assert sum(f.w for f in n) == 2000 and all(f.w <= T.N_MAX for f in n)
+    pl = place_columns(common_order(fingers))
+    assert len(pl.columns) == 4
+
+
+@pytest.mark.parametrize("path", sorted(CELLS.glob("*.spice")), ids=lambda p: p.stem)
+def test_template(path):
+    cell = make_cell(path)
+    assert cell.height == T.HEIGHT == 4080
+    assert cell.width % T.SITE_W == 0
+    bound = cell.on("areaid_sc")
+    assert len(bound) == 1 and bound[0].bbox == (0, 0, cell.width, cell.height)
+    rails = {r.net: r for r in cell.on("met1") if r.x0 == 0 and r.x1 == cell.width and r.height == 480}
+    assert rails["VGND"].y0 == -240 and rails["VPWR"].y1 == T.HEIGHT + 240
+    assert not cell.on("tap") or "tap_1" in path.stem      # no taps in logic cells
+    sub = read_subckt(path)
+    pins = {r.net for r in cell.rects if r.layer == "li1.pin"}
+    assert pins == set(sub.inputs) | set(sub.outputs)       # signal pins on li1
+    for r in cell.rects:
+        assert all(v % 5 == 0 for v in r.bbox)
+
+
+def test_inv_1_is_three_sites():
+    assert make_cell(CELLS / "if12t__inv_1.spice").width == 3 * T.SITE_W
+
+
+def test_generation_is_deterministic(tmp_path):
+    a = generate(CELLS / "if12t__aoi21_1.spice", tmp_path / "a")
+    b = generate(CELLS / "if12t__aoi21_1.spice", tmp_path / "b")
+    assert a.gds.read_bytes() == b.gds.read_bytes()
+    assert a.mag.read_bytes() == b.mag.read_bytes()
+
+
+XOR = r'''
+import sys, klayout.db as db
+a, b, top = sys.argv[1:4]
+la, lb = db.Layout(), db.Layout(); la.read(a); lb.read(b)
+bad = 0
+for l, d in [(64,20),(65,20),(65,44),(66,20),(66,44),(67,20),(67,44),(68,20)]:
+    ra = db.Region(la.cell(top).begin_shapes_rec(la.layer(l, d)))
+    rb = db.Region(lb.cell(top).begin_shapes_rec(lb.layer(l, d))).transformed(db.ICplxTrans(lb.dbu / la.dbu))
+    if ra.is_empty() and rb.is_empty() and (l, d) != (65, 44):
+        raise SystemExit(f"layer {l}/{d} empty on both sides")
+    n = (ra ^ rb).area()
+    print(f"{l}/{d} xor {n}")
+    bad += n > 0
+print("DIFF" if bad else "EQUAL")
+'''
+
+
+def _mag_to_gds(mag: Path, top: str, out: Path):
+    rc = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/magic/sky130A.magicrc"
+    script = mag.parent / "m2g.tcl"
+    script.write_text(f"load {top}\ngds write {out}\nquit -noprompt\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rc, str(script)], cwd=mag.parent,
+                   capture_output=True, text=True, timeout=120, stdin=subprocess.DEVNULL)
+    assert out.exists(), "Magic wrote no GDS from our .mag"
+
+
+def _xor(a: Path, b: Path, top: str) -> str:
+    r = subprocess.run(["/usr/bin/python3", "-c", XOR, str(a), str(b), top],
+                       capture_output=True, text=True, timeout=120)
+    assert r.returncode == 0, r.stderr
+    return r.stdout
+
+
+def test_mag_writer_round_trip(tmp_path):
+    """Magic reads our .mag and writes the same drawn geometry as our GDS."""
+    g = generate(CELLS / "if12t__nand2_1.spice", tmp_path)
+    out = tmp_path / "from_mag.gds"
+    _mag_to_gds(g.mag, g.name, out)
+    assert _xor(g.gds, out, g.name).strip().endswith("EQUAL")
+
+
+def test_mag_round_trip_catches_a_damaged_mag(tmp_path):
+    g = generate(CELLS / "if12t__nand2_1.spice", tmp_path)
+    lines = g.mag.read_text().splitlines()
+    i = lines.index("<< metal1 >>")
+    del lines[i + 1]                                   # drop one metal1 rectangle
+    g.mag.write_text("\n".join(lines) + "\n")
+    out = tmp_path / "from_mag.gds"
+    _mag_to_gds(g.mag, g.name, out)
+    assert _xor(g.gds, out, g.name).strip().endswith("DIFF")
