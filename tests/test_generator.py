@@ -147,3 +147,39 @@ def test_mag_round_trip_catches_a_damaged_mag(tmp_path):
     out = tmp_path / "from_mag.gds"
     _mag_to_gds(g.mag, g.name, out)
     assert _xor(g.gds, out, g.name).strip().endswith("DIFF")
+
+
+def test_fill_keeps_wells_and_implants_continuous():
+    """fill_1 carries nwell and both implants at the logic cells' heights, edge to edge."""
+    fill = make_cell(CELLS / "if12t__fill_1.spice")
+    inv = make_cell(CELLS / "if12t__inv_1.spice")
+    for layer in ("nwell", "nsdm", "psdm"):
+        f = [(r.y0, r.y1) for r in fill.on(layer) if r.x0 == 0 and r.x1 == fill.width]
+        i = [(r.y0, r.y1) for r in inv.on(layer) if r.x0 == 0 and r.x1 == inv.width]
+        assert f and f == i, layer
+    assert not fill.on("diff") and not fill.on("poly")
+
+
+def test_tap_ties_wells_to_rails():
+    tap = make_cell(CELLS / "if12t__tap_1.spice")
+    taps = sorted(tap.on("tap"), key=lambda r: r.y0)
+    assert [r.net for r in taps] == ["VGND", "VPWR"]
+    nw = [r for r in tap.on("nwell")]
+    assert any(r.y0 <= taps[1].y0 - 180 and r.y1 >= taps[1].y1 + 180 for r in nw)
+    assert taps[0].y1 + 130 <= min(r.y0 for r in nw)          # difftap.11
+    # each tap reaches its rail through li1
+    li = tap.on("li1")
+    assert any(r.net == "VGND" and r.y0 < 0 and r.y1 > taps[0].y0 for r in li)
+    assert any(r.net == "VPWR" and r.y1 > tap.height and r.y0 < taps[1].y1 for r in li)
+
+
+def test_notch_filling():
+    from idealfold.geometry.shapes import Rect
+    from idealfold.routing.cleanup import close_notches
+    a = Rect("li1", 0, 0, 170, 500, "n")
+    b = Rect("li1", 230, 300, 400, 800, "n")      # 0.06 gap beside a: a notch
+    c = Rect("li1", 0, 0, 400, 170, "n")
+    added = close_notches([a, b, c], {"li1": 170, "met1": 140})
+    assert any(r.touches(a) and r.touches(b) for r in added)
+    other = Rect("li1", 230, 300, 400, 800, "m")  # another net: not ours to fill
+    assert close_notches([a, other], {"li1": 170, "met1": 140}) == []

@@ -282,8 +282,10 @@ def _gen_errors(build_log: Path | None) -> dict[str, str]:
 
 
 def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str,
-               build_log: str | None = None, kl_threads: int = 1) -> dict:
-    """All stages of one cell. Never raises: a stage that raises is an ERROR."""
+               build_log: str | None = None, kl_threads: int = 1,
+               stages: set[str] | None = None) -> dict:
+    """All stages of one cell (or only `stages`; the others are SKIPPED, which is
+    not a pass). Never raises: a stage that raises is an ERROR."""
     from .arrays import boundary, tap_cell_tap
     from .extract import extract_pex
     from .klayout_drc import klayout_drc
@@ -302,6 +304,9 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
     r: dict = {"cell": cell, "kind": kind, "stages": {}, "times": {}, "notes": []}
 
     def stage(name, fn):
+        if stages is not None and name not in stages:
+            r["stages"][name] = {"status": "SKIPPED"}
+            return True
         t0 = time.perf_counter()
         try:
             val = fn()

@@ -1,0 +1,87 @@
+"""Not a kit cell: our cells equal no kit cell; copies of a kit cell (straight, shifted,
+mirrored) are caught; a copy with one met1 shape moved is not equal."""
+import subprocess
+import sys
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from idealfold.checks._kit import kit_cell_gds
+from idealfold.checks.kit_xor import kit_xor, std_cell_libs
+
+HD = "sky130_fd_sc_hd"
+INV = "sky130_fd_sc_hd__inv_1"
+ROOT = Path(__file__).resolve().parents[1]
+
+pytestmark = pytest.mark.skipif(HD not in std_cell_libs(), reason="no sky130_fd_sc_hd kit")
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("build")
+    subprocess.run([sys.executable, "-m", "idealfold", "build", "--cells", str(ROOT / "cells"),
+                    "-o", str(out)], check=True, capture_output=True, cwd=ROOT)
+    return out
+
+
+def _copy(tmp: Path, name: str, shift=(0.0, 0.0), mirror_y=False, nudge_met1=False) -> Path:
+    """Kit inv_1 flattened, renamed `name`, optionally mirrored/shifted/damaged."""
+    src = kit_cell_gds(INV, tmp / "src.gds")
+    lib = gdstk.read_gds(str(src))
+    polys = lib[INV].get_polygons()  # met1 is drawn as paths in the kit: all as polygons
+    cell = gdstk.Cell(name)
+    if nudge_met1:
+        m1 = [p for p in polys if (p.layer, p.datatype) == (68, 20)]
+        m1[0].translate(0, 0.005)
+    for p in polys:
+        if mirror_y:
+            p.mirror((0, 0), (0, 1))
+        p.translate(*shift)
+        cell.add(p)
+    out = gdstk.Library(unit=lib.unit, precision=lib.precision)
+    out.add(cell)
+    g = tmp / "gds" / f"{name}.gds"
+    g.parent.mkdir(exist_ok=True)
+    out.write_gds(str(g))
+    return g
+
+
+def test_our_cells_are_not_kit_cells(built):
+    gds = sorted((built / "gds").glob("*.gds"))
+    assert len(gds) == len(list((ROOT / "cells").glob("*.spice")))
+    r = kit_xor(gds, [HD])
+    assert r["our_cells"] == len(gds)
+    assert r["libs"][HD]["kit_cells"] > 400
+    assert r["pairs"] == r["our_cells"] * r["libs"][HD]["kit_cells"]
+    assert r["equal"] == []
+
+
+@pytest.mark.parametrize("kw", [{}, {"shift": (3.21, -1.7)},
+                                {"mirror_y": True, "shift": (5.0, 0.0)}],
+                         ids=["straight", "shifted", "mirrored"])
+def test_kit_copy_is_caught(tmp_path, kw):
+    g = _copy(tmp_path, "if12t__inv_1", **kw)
+    r = kit_xor([g], [HD])
+    assert r["our_cells"] == 1
+    assert INV in {e["kit"] for e in r["equal"]}, r["equal"]
+    assert r["pairs_xored"] >= 1
+
+
+def test_damaged_copy_is_not_equal(tmp_path):
+    g = _copy(tmp_path, "if12t__inv_1", nudge_met1=True)
+    assert kit_xor([g], [HD])["equal"] == []
+
+
+def test_cli_exit_codes(tmp_path, built):
+    _copy(tmp_path, "if12t__inv_1", shift=(1.0, 1.0))
+    cmd = [sys.executable, "-m", "idealfold.checks.kit_xor", "--lib", HD, "--build"]
+    bad = subprocess.run(cmd + [str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
+    assert bad.returncode == 1, bad.stdout + bad.stderr
+    assert f"EQUAL: if12t__inv_1 == {HD}/{INV}" in bad.stdout
+    good = subprocess.run(cmd + [str(built)], capture_output=True, text=True, cwd=ROOT)
+    assert good.returncode == 0, good.stdout + good.stderr
+    assert "0 equal pairs" in good.stdout
+    empty = subprocess.run(cmd + [str(tmp_path / "nothing")], capture_output=True, text=True,
+                           cwd=ROOT)
+    assert empty.returncode == 2

@@ -1,0 +1,249 @@
+"""Sign-off driver (idealfold.checks.signoff): a clean run on freshly generated cells,
+and damaged layouts that the SAME sign-off code must catch.
+
+Every damage test runs `signoff.check_cell` (the function the sign-off pool runs
+for each cell) on a build folder holding the damaged cell, and prints one line
+`DAMAGE <what> -> caught by <check>`.
+"""
+import json
+import shutil
+from pathlib import Path
+
+import gdstk
+import pytest
+
+from idealfold.cellgen.builder import BuildOptions
+from idealfold.cellgen.generate import generate
+from idealfold.checks import signoff
+from idealfold.views.function import truth_table
+
+ROOT = Path(__file__).resolve().parents[1]
+CELLS = ROOT / "cells"
+SCHEMATICS = ROOT / "tests/cases/schematics"
+TAP = "if12t__tap_1"
+NAND2 = "if12t__nand2_1"
+AOI21 = "if12t__aoi21_1"
+INV = "if12t__inv_1"
+
+
+def _gen(cell: str, build: Path, opts: BuildOptions | None = None) -> Path:
+    return generate(CELLS / f"{cell}.spice", build, opts).gds
+
+
+def _check(cell: str, build: Path, stages: set | None = None) -> dict:
+    return signoff.check_cell(cell, str(build), str(CELLS), str(SCHEMATICS),
+                              str(build / "work"), stages=stages)
+
+
+def _say(capsys, line: str) -> None:
+    with capsys.disabled():
+        print("\n" + line)
+
+
+@pytest.fixture(scope="module")
+def clean_build(tmp_path_factory):
+    """tap_1, inv_1, nand2_1, aoi21_1 generated through the API into a fresh folder."""
+    b = tmp_path_factory.mktemp("build")
+    for c in (TAP, INV, NAND2, AOI21):
+        _gen(c, b)
+    return b
+
+
+def _damaged_build(clean: Path, tmp: Path, cell: str) -> Path:
+    """A build folder with the tap and a copy of cell's GDS (to be edited)."""
+    (tmp / "gds").mkdir(parents=True)
+    for c in (TAP, cell):
+        shutil.copy(clean / "gds" / f"{c}.gds", tmp / "gds" / f"{c}.gds")
+    return tmp
+
+
+def _edit(gds: Path, cell: str, fn) -> None:
+    lib = gdstk.read_gds(str(gds))
+    top = {c.name: c for c in lib.cells}[cell]
+    fn(top)
+    lib.write_gds(str(gds))
+
+
+# ------------------------------------------------------------------ clean sign-off
+
+def test_signoff_clean_cells(clean_build, tmp_path):
+    """The command line on two fresh cells (and the tap): every stage PASS, exit 0."""
+    rep = tmp_path / "signoff.md"
+    rc = signoff.main(["--build", str(clean_build), "--cells", str(CELLS),
+                       "--schematics", str(SCHEMATICS), "--work", str(tmp_path / "w"),
+                       "-j", "3", "--only", "inv_1", "nand2_1", "tap_1",
+                       "--report", str(rep)])
+    data = json.loads(rep.with_suffix(".json").read_text())
+    bad = {r["cell"]: {s: v for s, v in r["stages"].items() if v["status"] != "PASS"}
+           for r in data["cells"] if r["result"] != "PASS"}
+    assert rc == 0 and not bad, bad
+    by = {r["cell"]: r for r in data["cells"]}
+    for c in (INV, NAND2):
+        st = by[c]["stages"]
+        assert st["magic_drc"]["count"] == 0 and st["klayout_drc"]["count"] == 0
+        assert st["func_tt"]["checked"] == st["func_ss"]["checked"] == 2 ** (1 + (c == NAND2))
+        for corner in ("tt", "ss"):
+            assert 5 < st[f"delay_{corner}"]["tplh_ps"] < 1000
+            assert 5 < st[f"delay_{corner}"]["tphl_ps"] < 1000
+        # ss is slower than tt
+        assert st["delay_ss"]["tphl_ps"] > st["delay_tt"]["tphl_ps"]
+    assert by[TAP]["stages"]["lvs"]["nets"] == [["VGND", "VNB"], ["VPB", "VPWR"]]
+    assert "| nand2_1 | 4 |" in rep.read_text()
+
+
+def test_signoff_array_clean(clean_build, tmp_path):
+    r = signoff.check_array([INV, NAND2, AOI21], str(clean_build), str(tmp_path))
+    assert r["result"] == "PASS", r
+    assert r["stages"]["magic_drc"]["count"] == 0 and r["stages"]["klayout_drc"]["count"] == 0
+
+
+def test_missing_cell_is_fail_not_crash(clean_build, tmp_path):
+    r = _check("if12t__nor2_1", clean_build)  # not generated in clean_build
+    assert r["result"] == "FAIL" and r["stages"]["gen"]["status"] == "FAIL"
+    # a build log naming the cell as failed makes an existing (stale) GDS a FAIL too
+    log = tmp_path / "build.log"
+    log.write_text(f"[3/4] error: cells/{NAND2}.spice:3: {NAND2}: cannot route net Y\n")
+    r = signoff.check_cell(NAND2, str(clean_build), str(CELLS), str(SCHEMATICS),
+                           str(tmp_path / "w"), build_log=str(log), stages={"gen"})
+    assert r["result"] == "FAIL" and "stale" in r["stages"]["gen"]["error"]
+
+
+def test_error_is_never_a_pass(clean_build, tmp_path):
+    """A stage whose tool cannot run is ERROR, and the cell FAILs."""
+    b = _damaged_build(clean_build, tmp_path, INV)
+    (b / "gds" / f"{INV}.gds").write_bytes(b"not a gds")
+    r = _check(INV, b)
+    assert r["result"] == "FAIL" and r["stages"]["gen"]["status"] == "ERROR"
+
+
+def test_find_arcs():
+    arcs, notes = signoff.find_arcs(truth_table(CELLS / f"{NAND2}.spice"))
+    assert sorted(signoff.arc_name(a) for a in arcs) == ["A->Y [B=1]", "B->Y [A=1]"]
+    arcs, _ = signoff.find_arcs(truth_table(CELLS / f"{AOI21}.spice"))
+    # B1 -> Y is sensitised by three side assignments (A1 & A2 = 0)
+    assert sum(a["pin"] == "B1" for a in arcs) == 3
+    # the C-element has no single-input arc: A, B and C switched together
+    arcs, notes = signoff.find_arcs(truth_table(CELLS / "if12t__mullerc3_1.spice"))
+    assert {tuple(sorted(a["group"])) for a in arcs if a["pin"] == "A"} == {("A", "B", "C")}
+    assert notes
+
+
+# ------------------------------------------------------------------ damage: DRC
+
+def _spacing_cut(top: gdstk.Cell, layer: tuple, space: float, w: float, h: float) -> tuple:
+    """Add a w x h rect on layer at space/2 from one shape and >= space + 0.05 from
+    every other shape of that layer, inside the cell boundary. Returns its box."""
+    bx0, by0, bx1, by1 = signoff_boundary(top)
+    polys = [p for p in top.polygons if (p.layer, p.datatype) == layer]
+    gap, clear = space / 2, space + 0.05
+    for i, target in enumerate(polys):
+        (x0, y0), (x1, y1) = target.bounding_box()
+        others = polys[:i] + polys[i + 1:]
+        cands = []
+        for t in range(0, 40):
+            d = t * 0.05
+            cands += [(x1 + gap, y0 + d, x1 + gap + w, y0 + d + h),      # right
+                      (x0 - gap - w, y0 + d, x0 - gap, y0 + d + h),      # left
+                      (x0 + d, y1 + gap, x0 + d + w, y1 + gap + h),      # above
+                      (x0 + d, y0 - gap - h, x0 + d + w, y0 - gap)]      # below
+        for c in cands:
+            if not (bx0 + 0.3 <= c[0] and c[2] <= bx1 - 0.3 and by0 <= c[1] and c[3] <= by1):
+                continue
+            r = gdstk.rectangle(c[:2], c[2:])
+            if gdstk.boolean(gdstk.offset(r, clear), others, "and"):
+                continue
+            if gdstk.boolean(r, [target], "and"):
+                continue
+            r.layer, r.datatype = layer
+            top.add(r)
+            return c
+    raise AssertionError(f"no place for a spacing cut on {layer}")
+
+
+def signoff_boundary(top):
+    from idealfold.checks.arrays import boundary
+    return boundary(top)
+
+
+@pytest.mark.parametrize("layer,space,size,magic_rule,klayout_rule", [
+    ((67, 20), 0.17, (0.17, 0.40), "li.3", "li.3"),
+    ((68, 20), 0.14, (0.20, 0.60), "met1.2", "m1.2"),
+])
+def test_damage_spacing(clean_build, tmp_path, capsys, layer, space, size,
+                        magic_rule, klayout_rule):
+    b = _damaged_build(clean_build, tmp_path, NAND2)
+    box = []
+    _edit(b / "gds" / f"{NAND2}.gds", NAND2,
+          lambda top: box.append(_spacing_cut(top, layer, space, *size)))
+    r = _check(NAND2, b, {"gen", "magic_drc", "klayout_drc"})
+    m, k = r["stages"]["magic_drc"], r["stages"]["klayout_drc"]
+    assert m["status"] == "FAIL" and m["count"] > 0, m
+    assert k["status"] == "FAIL" and k["count"] > 0, k
+    assert any(magic_rule in rule for rule in m["by_rule"]), m["by_rule"]
+    assert any(rule == klayout_rule for rule in k["by_rule"]), k["by_rule"]
+    assert r["result"] == "FAIL"
+    _say(capsys, f"DAMAGE {layer[0]}/{layer[1]} spacing cut {space / 2:.3f} um at "
+         f"{tuple(round(v, 3) for v in box[0])} in nand2_1 -> caught by magic_drc "
+         f"{m['by_rule']} and klayout_drc {k['by_rule']}")
+
+
+# ------------------------------------------------------------------ damage: LVS
+
+def test_lvs_control(clean_build):
+    r = _check(NAND2, clean_build, {"gen", "lvs"})
+    assert r["stages"]["lvs"]["status"] == "PASS", r["stages"]["lvs"]
+
+
+def test_damage_dropped_route(clean_build, tmp_path, capsys):
+    """nand2_1 with the in-cell routing of output Y (two pfet drains + nfet drain) left out."""
+    b = tmp_path / "b"
+    _gen(TAP, b)
+    _gen(NAND2, b, BuildOptions(drop_route_of="Y"))
+    clean = gdstk.read_gds(str(clean_build / "gds" / f"{NAND2}.gds")).cells[0]
+    dmg = gdstk.read_gds(str(b / "gds" / f"{NAND2}.gds")).cells[0]
+    assert len(dmg.polygons) < len(clean.polygons)  # the option removed something
+    r = _check(NAND2, b, {"gen", "lvs"})
+    assert r["stages"]["lvs"]["status"] == "FAIL", r["stages"]["lvs"]
+    assert r["result"] == "FAIL"
+    _say(capsys, "DAMAGE nand2_1 drop_route_of=Y -> caught by lvs: "
+         + r["stages"]["lvs"]["error"][:160])
+
+
+def test_damage_removed_licon(clean_build, tmp_path, capsys):
+    """Remove the only licon of input A's poly pad (A's li1 pin no longer reaches its gate)."""
+    b = _damaged_build(clean_build, tmp_path, NAND2)
+    removed = []
+
+    def cut(top):
+        lab = next(l for l in top.labels if l.text == "A" and l.layer == 67)
+        pad = next(p for p in top.polygons if (p.layer, p.datatype) == (67, 20)
+                   and p.contain(lab.origin))
+        licons = [p for p in top.polygons if (p.layer, p.datatype) == (66, 44)
+                  and gdstk.boolean(p, [pad], "and")]
+        assert len(licons) == 1, "A's pad should have exactly one licon"
+        top.remove(licons[0])
+        removed.append(licons[0].bounding_box())
+    _edit(b / "gds" / f"{NAND2}.gds", NAND2, cut)
+    r = _check(NAND2, b, {"gen", "lvs"})
+    assert r["stages"]["lvs"]["status"] == "FAIL", r["stages"]["lvs"]
+    _say(capsys, f"DAMAGE nand2_1 licon of A removed at {removed[0]} -> caught by lvs: "
+         + r["stages"]["lvs"]["error"][:160])
+
+
+# ------------------------------------------------------------------ damage: simulation
+
+def test_sim_control(clean_build):
+    r = _check(AOI21, clean_build, {"gen", "pex", "func_tt"})
+    assert r["stages"]["func_tt"]["status"] == "PASS", r["stages"]["func_tt"]
+
+
+def test_damage_swapped_pins(clean_build, tmp_path, capsys):
+    b = tmp_path / "b"
+    _gen(TAP, b)
+    _gen(AOI21, b, BuildOptions(swap_pins=("A1", "B1")))
+    r = _check(AOI21, b, {"gen", "pex", "func_tt"})
+    f = r["stages"]["func_tt"]
+    assert f["status"] == "FAIL", f
+    assert r["result"] == "FAIL"
+    _say(capsys, "DAMAGE aoi21_1 pins A1/B1 swapped -> caught by func_tt: "
+         + f["error"].split(",")[0])
