@@ -8,8 +8,8 @@ XMP_CLK p_clk CLK VPWR VPB sky130_fd_pr__pfet_01v8 w=5.04 l=0.15
 XMP_A p_a A p_clk VPB sky130_fd_pr__pfet_01v8 w=5.04 l=0.15
 XMP_B p_b B p_a VPB sky130_fd_pr__pfet_01v8 w=5.04 l=0.15
 XMP_C Y C p_b VPB sky130_fd_pr__pfet_01v8 w=5.04 l=0.15
-XMN_CLKB n_clk CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
-XMN_A n_a A n_clk VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
-XMN_B n_b B n_a VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
-XMN_C Y C n_b VNB sky130_fd_pr__nfet_01v8 w=2.00 l=0.15
+XMN_CLKB n_clk CLKB VGND VNB sky130_fd_pr__nfet_01v8 w=1.56 l=0.15
+XMN_A n_a A n_clk VNB sky130_fd_pr__nfet_01v8 w=1.56 l=0.15
+XMN_B n_b B n_a VNB sky130_fd_pr__nfet_01v8 w=1.56 l=0.15
+XMN_C Y C n_b VNB sky130_fd_pr__nfet_01v8 w=1.56 l=0.15
 .ends if12t__mullerc3_1

@@ -1,9 +1,9 @@
 * if12t__nand3_1: Y = !(A&B&C)
 * Widths (w=) are written by `python3 -m idealfold.sizing`; do not edit by hand.
 .subckt if12t__nand3_1 A B C VGND VNB VPB VPWR Y
-XMN_A Y A n_ab VNB sky130_fd_pr__nfet_01v8 w=1.50 l=0.15
-XMN_B n_ab B n_bc VNB sky130_fd_pr__nfet_01v8 w=1.50 l=0.15
-XMN_C n_bc C VGND VNB sky130_fd_pr__nfet_01v8 w=1.50 l=0.15
+XMN_A Y A n_ab VNB sky130_fd_pr__nfet_01v8 w=0.93 l=0.15
+XMN_B n_ab B n_bc VNB sky130_fd_pr__nfet_01v8 w=0.93 l=0.15
+XMN_C n_bc C VGND VNB sky130_fd_pr__nfet_01v8 w=0.93 l=0.15
 XMP_A Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMP_B Y B VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XMP_C Y C VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15

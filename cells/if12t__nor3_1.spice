@@ -4,7 +4,7 @@
 XMN_A Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 XMN_B Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 XMN_C Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-XMP_A p_ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=3.78 l=0.15
-XMP_B p_bc B p_ab VPB sky130_fd_pr__pfet_01v8 w=3.78 l=0.15
-XMP_C Y C p_bc VPB sky130_fd_pr__pfet_01v8 w=3.78 l=0.15
+XMP_A p_ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=3.00 l=0.15
+XMP_B p_bc B p_ab VPB sky130_fd_pr__pfet_01v8 w=3.00 l=0.15
+XMP_C Y C p_bc VPB sky130_fd_pr__pfet_01v8 w=3.00 l=0.15
 .ends if12t__nor3_1

@@ -5,7 +5,8 @@ from dataclasses import dataclass, field
 
 from ..geometry.shapes import Cell, Rect
 from ..netlist.model import NetlistError, Subckt
-from ..placement import common_order, fold, place_columns
+from ..placement import fold
+from ..placement.candidates import candidates
 from ..placement.columns import Placement
 from ..routing import Terminal, route_cell
 from ..routing.router import RoutingError
@@ -86,13 +87,8 @@ def _diffusion(cell: Cell, pl: Placement) -> None:
         cell.add("diff", d.x0, y0, d.x1, y1)
 
 
-def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
-    opts = opts or BuildOptions()
-    if not sub.devices:
-        raise NetlistError(sub.path, sub.line, f"{sub.name} has no devices; "
-                           "tap and fill cells have their own generators")
-    fingers = fold(sub, {"n": T.N_MAX, "p": T.P_MAX})
-    pl = place_columns(common_order(fingers))
+def _draw(sub: Subckt, pl: Placement):
+    """Frame, diffusion, contacts and gates of one placement (before routing)."""
     cell = Cell(sub.name, width=pl.width, height=T.HEIGHT)
     add_frame(cell, with_npc=True)
     _diffusion(cell, pl)
@@ -100,14 +96,29 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     pins: dict[str, Rect] = {}
     _contacts(cell, pl, terminals)
     _gates(cell, pl, terminals, pins)
-    routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
-    try:
-        cell.rects += route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT)
-    except RoutingError as e:
+    return cell, terminals, pins
+
+
+def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
+    opts = opts or BuildOptions()
+    if not sub.devices:
+        raise NetlistError(sub.path, sub.line, f"{sub.name} has no devices; "
+                           "tap and fill cells have their own generators")
+    fingers = fold(sub, {"n": T.N_MAX, "p": T.P_MAX})
+    failure = None
+    for pl in candidates(fingers):
+        cell, terminals, pins = _draw(sub, pl)
+        routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
+        try:
+            cell.rects += route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT)
+            break
+        except RoutingError as e:
+            failure = failure or e
+    else:
         if opts.extra.get("debug"):
-            cell.rects += e.partial
+            cell.rects += failure.partial
             return cell
-        raise NetlistError(sub.path, sub.line, f"{sub.name}: {e}") from None
+        raise NetlistError(sub.path, sub.line, f"{sub.name}: {failure}") from None
     # output pins: the li1 strap of the net nearest the middle of the cell
     for port in sub.outputs:
         straps = [t.shape for t in terminals if t.net == port]

@@ -27,12 +27,28 @@ class Slot:
     shares_left: bool  # diffusion continues from the previous finger of this row
 
 
+def _label_rank(fingers, variant: int) -> dict:
+    labels = sorted({f.gate for f in fingers})
+    if variant % 2:
+        labels.reverse()
+    k = variant // 2
+    if k and labels:
+        k %= len(labels)
+        labels = labels[k:] + labels[:k]
+    return {g: i for i, g in enumerate(labels)}
+
+
 def _key(f: Finger):
     return (f.gate, tuple(sorted((f.a, f.b))), f.w)
 
 
-def common_order(fingers: list[Finger]) -> list[tuple[str, Slot | None, Slot | None]]:
-    """Columns as (gate, P slot, N slot); a row without that gate gets None."""
+def common_order(fingers: list[Finger], variant: int = 0) -> list[tuple[str, Slot | None, Slot | None]]:
+    """Columns as (gate, P slot, N slot); a row without that gate gets None.
+
+    `variant` changes the order in which equal-cost choices are tried, which
+    yields other optimal orders (the router may prefer one of them).
+    """
+    rank = _label_rank(fingers, variant)
     pools = {k: {} for k in "pn"}
     for f in fingers:
         pools[f.kind].setdefault(_key(f), []).append(f)
@@ -48,7 +64,7 @@ def common_order(fingers: list[Finger]) -> list[tuple[str, Slot | None, Slot | N
         if not labels:
             return 0, ()
         result = None
-        for g in sorted(labels):
+        for g in sorted(labels, key=rank.get):
             for optp in _options("p", g, remp, curp, lastwp):
                 for optn in _options("n", g, remn, curn, lastwn):
                     (cp, rp, np_, wp, sp), (cn, rn, nn, wn, sn) = optp, optn

@@ -41,6 +41,10 @@ def fold(sub: Subckt, max_w: dict[str, int], min_w: int = 420) -> list[Finger]:
     for d in sub.devices:
         w = round(d.w * 1000)
         n = max(1, math.ceil(w / max_w[d.kind]))
+        for extra in range(3):          # prefer equal fingers on the grid (no width steps)
+            if w % ((n + extra) * GRID_NM) == 0 and w / (n + extra) >= min_w:
+                n += extra
+                break
         if n > MAX_FINGERS:
             raise NetlistError(sub.path, d.line, f"device {d.name} (w={d.w}) does not fit even "
                                f"folded: it needs {n} fingers of at most "
@@ -56,10 +60,11 @@ def fold(sub: Subckt, max_w: dict[str, int], min_w: int = 420) -> list[Finger]:
         target = max(sum(need[d] for d in rows[k]) for k in "np")
         for k in "np":
             while sum(need[d] for d in rows[k]) < target:
-                widest = max(rows[k], key=lambda d: d.w / need[d])
-                if round(widest.w * 1000) / (need[widest] + 1) < min_w:
-                    break  # cannot split further; rows will differ for this gate
-                need[widest] += 1
+                ok = [d for d in rows[k] if round(d.w * 1000) / (need[d] + 1) >= min_w
+                      and round(d.w * 1000) % ((need[d] + 1) * GRID_NM) == 0]
+                if not ok:
+                    break  # no equal split left; the row gets a hole under this gate
+                need[max(ok, key=lambda d: d.w / need[d])] += 1
     fingers = []
     for d in sub.devices:
         for i, w in enumerate(_split(round(d.w * 1000), need[d])):

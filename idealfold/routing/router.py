@@ -47,20 +47,29 @@ def _conflicts(shape: Rect, o: Rect, net: str) -> bool:
     return shape.distance(o) < SPACING[shape.layer]
 
 
+BIN = 920  # x bucket of the routed-shape index (nm)
+
+
 class _Obstacles:
-    """Fixed shapes (checked once per shape and cached) plus this attempt's routes."""
+    """Fixed shapes (checked once per shape and cached) plus this attempt's routes,
+    the routes indexed by x bucket."""
 
     def __init__(self, rects, cache: dict | None = None):
         self.fixed = {LI: [], M1: [], "mcon": []}
         for r in rects:
             if r.layer in self.fixed:
                 self.fixed[r.layer].append(r)
-        self.routed = {LI: [], M1: [], "mcon": []}
+        self.routed: dict[tuple[str, int], list[Rect]] = {}
         self.cache = {} if cache is None else cache
+
+    @staticmethod
+    def _bins(r: Rect, margin: int = 0):
+        return range((r.x0 - margin) // BIN, (r.x1 + margin) // BIN + 1)
 
     def add(self, rects):
         for r in rects:
-            self.routed[r.layer].append(r)
+            for b in self._bins(r):
+                self.routed.setdefault((r.layer, b), []).append(r)
 
     def _fixed_ok(self, shape: Rect, net: str) -> bool:
         key = (shape.layer, shape.bbox, net)
@@ -73,7 +82,13 @@ class _Obstacles:
     def clear(self, shape: Rect, net: str) -> bool:
         if not self._fixed_ok(shape, net):
             return False
-        return not any(_conflicts(shape, o, net) for o in self.routed[shape.layer])
+        sp = SPACING[shape.layer]
+        for b in self._bins(shape, sp):
+            for o in self.routed.get((shape.layer, b), ()):
+                if o.net != net or shape.layer == "mcon":
+                    if _conflicts(shape, o, net):
+                        return False
+        return True
 
 
 def _wire(layer, x0, y0, x1, y1, net):
@@ -158,6 +173,25 @@ def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None):
     return None
 
 
+def _path_shapes(path, net) -> list[Rect]:
+    """Shapes of a path, straight runs on one layer merged into one wire."""
+    shapes, i = [], 0
+    while i < len(path) - 1:
+        a, b = path[i], path[i + 1]
+        if a[0] != b[0]:
+            shapes += _via(a[1], a[2], net)
+            i += 1
+            continue
+        j = i + 1
+        horiz = a[2] == b[2]
+        while j + 1 < len(path) and path[j + 1][0] == a[0] and \
+                ((path[j + 1][2] == a[2]) if horiz else (path[j + 1][1] == a[1])):
+            j += 1
+        shapes.append(_wire(a[0], a[1], a[2], path[j][1], path[j][2], net))
+        i = j
+    return shapes
+
+
 def _route_net(net, terms, obst, xs, ys, y_pref=None):
     node_sets = [_terminal_nodes(t, xs, ys) for t in terms]
     for t, ns in zip(terms, node_sets):
@@ -171,9 +205,7 @@ def _route_net(net, terms, obst, xs, ys, y_pref=None):
         path = _astar(tree, targets, obst, net, xs, ys, y_pref)
         if path is None:
             return None
-        shapes = []
-        for a, b in zip(path, path[1:]):
-            shapes += _move_shapes(a, b, net)
+        shapes = _path_shapes(path, net)
         obst.add(shapes)
         added += shapes
         tree |= set(path)
@@ -228,7 +260,7 @@ def _attempts(nets: dict, todo: list[str], height: int, limit: int):
 
 
 def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height: int,
-               tries: int = 400) -> list[Rect]:
+               tries: int = 10) -> list[Rect]:
     """Route every net with two or more terminals; returns the added shapes."""
     xs = list(range(X_STEP, width - X_STEP + 1, X_STEP))
     ys = list(range(Y_STEP * 2, height - Y_STEP * 2 + 1, Y_STEP))

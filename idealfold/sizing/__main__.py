@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from .sizer import CELLS, check, run
+from .sizer import CELLS, apply, check, run
 
 
 def main(argv=None):
@@ -11,6 +11,9 @@ def main(argv=None):
     ap.add_argument("--check", action="store_true",
                     help="fail if cells/*.spice differ from what the sizer would "
                          "write with the ratio recorded in SIZING.md (no ngspice)")
+    ap.add_argument("--apply", action="store_true",
+                    help="rewrite cells/*.spice from the factors recorded in SIZING.md "
+                         "(no ngspice), e.g. after a change of the rounding rule")
     ap.add_argument("--cells", type=Path, default=CELLS, help="cells directory")
     a = ap.parse_args(argv)
     if a.check:
@@ -19,6 +22,10 @@ def main(argv=None):
             print("MISMATCH:", e)
         print("sizing check:", "FAIL" if errs else "OK")
         return 1 if errs else 0
+    if a.apply:
+        for line in apply(a.cells):
+            print(line)
+        return 0
     run(a.cells)
     return 0
 

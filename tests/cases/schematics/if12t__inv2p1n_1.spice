@@ -2,6 +2,6 @@
 * 2P1N inverter: two series pfets (A at VPWR, B at Y), one nfet (C)
 .SUBCKT if12t__inv2p1n_1 A B C VGND VNB VPB VPWR Y
 Xn VGND C Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50
-Xpb mid B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
-Xpa VPWR A mid VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
+Xpb mid B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.20
+Xpa VPWR A mid VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.20
 .ENDS

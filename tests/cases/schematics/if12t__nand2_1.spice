@@ -2,6 +2,6 @@
 .SUBCKT if12t__nand2_1 A B VGND VNB VPB VPWR Y
 Xp2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
 Xp1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
-Xn2 VGND B s1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.00
-Xn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.00
+Xn2 VGND B s1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.73
+Xn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.73
 .ENDS

@@ -5,8 +5,8 @@ Xpc1 VPWR C1 Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
 Xpb1 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
 Xpa2 sa A2 Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
 Xpa1 VPWR A1 sa VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
-Xna2 VGND A2 m1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.50
-Xna1 VGND A1 m1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.50
-Xnb1 m1 B1 m2 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.50
-Xnc1 m2 C1 Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.50
+Xna2 VGND A2 m1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.04
+Xna1 VGND A1 m1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.04
+Xnb1 m1 B1 m2 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.04
+Xnc1 m2 C1 Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.04
 .ENDS

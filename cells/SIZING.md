@@ -1,13 +1,17 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing`; `python3 -m idealfold.sizing --check`
-verifies that cells/*.spice hold exactly the widths below for the recorded ratio.
+Written by `python3 -m idealfold.sizing` (ngspice; last run 124 s);
+`python3 -m idealfold.sizing --check` recomputes every width from the Record
+below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
-## Unit inverter balance (ngspice)
+Conditions of every simulation: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt`
+(combined library), sky130_fd_pr__nfet_01v8 / sky130_fd_pr__pfet_01v8, l = 0.15 um,
+25 C, VDD = 1.8 V, ideal input ramp with 53 ps
+20-80 % slew, load 9.5 fF, delays at 50 %.
 
-- Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt` (combined library), sky130_fd_pr__nfet_01v8 / sky130_fd_pr__pfet_01v8, l = 0.15 um
-- 25 C, VDD = 1.8 V, ideal input ramp with 53 ps 20-80 % slew, load 9.5 fF, delays at 50 %
-- Wn = 0.50 um; Wp swept 0.50..2.00 um in 0.01 um steps, all 151 inverters in one ngspice transient
+## 1. Unit inverter balance
+
+- Wn = 0.50 um; Wp swept 0.50..2.00 um in 0.01 um steps, all 151 inverters in one ngspice transient (w and l only, no diffusion)
 - Chosen: Wp = 1.26 um, the swept width with the smallest |tPLH - tPHL|
 
 | Wp (um) | P/N | tPLH (ps) | tPHL (ps) | skew (ps) |
@@ -34,6 +38,70 @@ verifies that cells/*.spice hold exactly the widths below for the recorded ratio
 | 1.35 | 2.70 | 65.62 | 68.74 | -3.13 |
 | 1.36 | 2.72 | 65.32 | 68.77 | -3.46 |
 
+## 2. Stack multipliers
+
+A k-high stack of m x unit devices (the others held on) plus one unit device
+of the other type on the switching input, 9.5 fF load; nfet stacks timed on
+tPHL, pfet stacks on tPLH, against the unit inverter in the same run. "m top /
+bottom input": the m (swept 1.0 .. k + 1.5 in 0.1 steps, interpolated) at
+which the stack matches the inverter when the input at the output end / at the
+rail end switches ("> x": not reached in the sweep). The recorded m is
+min(k, worst of the two): the rail-end input is always the slower one (it also
+has to discharge or charge the stack's internal nodes), and pfet stacks do not
+match the inverter there even at or well above the linear factor, so m is
+capped at k: a stack is narrowed where ngspice allows it, never widened. This
+and the next section add layout-like diffusion to every device (contacted
+end: ad = 0.28 um x W; shared internal node: ad = 0.155 um x W).
+
+| type | depth | m top input | m bottom input | m recorded | inverter (ps) | stack at m, top (ps) | stack at m, bottom (ps) |
+|---|---|---|---|---|---|---|---|
+| nfet | 1 | 1.00 | 1.00 | 1.00 | 70.86 | 70.86 | 70.86 |
+| nfet | 2 | 1.56 | 1.65 | 1.65 | 70.86 | 67.41 | 70.38 |
+| nfet | 3 | 2.06 | 2.51 | 2.51 | 70.86 | 60.80 | 70.68 |
+| nfet | 4 | 2.48 | 3.98 | 3.98 | 70.86 | 50.39 | 70.86 |
+| pfet | 1 | 1.00 | 1.00 | 1.00 | 70.79 | 70.79 | 70.79 |
+| pfet | 2 | 2.10 | 2.77 | 2.00 (capped) | 70.79 | 72.97 | 84.23 |
+| pfet | 3 | 2.94 | > 4.5 | 3.00 (capped) | 70.79 | 69.82 | 101.11 |
+| pfet | 4 | 3.37 | > 5.5 | 4.00 (capped) | 70.79 | 62.71 | 120.35 |
+
+## 3. Per-cell balance
+
+Each logic cell's sized netlist is timed on all its arcs (every input, or the
+smallest in-phase input group where no single input toggles the output, to
+every output, with every sensitising side-input assignment from the
+switch-level truth table). Ratio = worst tPLH / worst tPHL. Outside
+1 +- 0.02 the stronger network is scaled down by one factor (pull-up for a
+ratio below 1, pull-down above; the weaker network is not touched, so it only
+gets faster) to the variant closest to 1.0 (crossing interpolated from
+s = 1, 0.85, 0.70, 0.55, 0.40, 0.25, then s in 0.01 steps around it). inv_N and buf_N are not balanced (unit inverter x
+drive) and only timed. "per pin": worst tPLH / worst tPHL of each input over
+its side assignments; "per arc": each arc with its own side assignment.
+
+| cell | arcs | ratio at s=1 | network scaled | s_n | s_p | worst tPLH (ps) | worst tPHL (ps) | ratio | per pin | per arc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| if12t__aoi211_1 | 8 | 0.884 | p | 1.00 | 0.90 | 124.2 | 124.9 | 0.994 | 0.95..1.03 | 0.81..1.03 |
+| if12t__aoi21_1 | 5 | 1.012 | none | 1.00 | 1.00 | 97.8 | 96.7 | 1.012 | 0.97..1.03 | 0.78..1.03 |
+| if12t__aoi22_1 | 12 | 0.952 | p | 1.00 | 0.95 | 117.7 | 116.9 | 1.006 | 0.97..1.20 | 0.78..1.20 |
+| if12t__buf_2 | 1 | 0.960 | (drive cell) | 1.00 | 1.00 | 86.1 | 89.7 | 0.960 | 0.96..0.96 | 0.96..0.96 |
+| if12t__buf_4 | 1 | 0.929 | (drive cell) | 1.00 | 1.00 | 71.2 | 76.6 | 0.929 | 0.93..0.93 | 0.93..0.93 |
+| if12t__inv1p2n_1 | 2 | 1.140 | n | 0.87 | 1.00 | 78.6 | 78.6 | 1.000 | 0.96..1.00 | 0.96..1.00 |
+| if12t__inv2p1n_1 | 2 | 0.887 | p | 1.00 | 0.87 | 91.2 | 91.1 | 1.002 | 1.00..1.05 | 1.00..1.05 |
+| if12t__inv_1 | 1 | 0.999 | (drive cell) | 1.00 | 1.00 | 70.8 | 70.9 | 0.999 | 1.00..1.00 | 1.00..1.00 |
+| if12t__inv_2 | 1 | 1.048 | (drive cell) | 1.00 | 1.00 | 49.8 | 47.6 | 1.048 | 1.05..1.05 | 1.05..1.05 |
+| if12t__inv_4 | 1 | 1.102 | (drive cell) | 1.00 | 1.00 | 38.7 | 35.1 | 1.102 | 1.10..1.10 | 1.10..1.10 |
+| if12t__mullerc3_1 | 3 | 1.205 | n | 0.79 | 1.00 | 110.4 | 110.9 | 0.995 | 0.99..1.01 | 0.99..1.01 |
+| if12t__nand2_1 | 2 | 1.129 | n | 0.88 | 1.00 | 81.2 | 81.0 | 1.002 | 0.96..1.00 | 0.96..1.00 |
+| if12t__nand3_1 | 3 | 1.345 | n | 0.74 | 1.00 | 94.0 | 94.1 | 0.999 | 0.95..1.00 | 0.95..1.00 |
+| if12t__nand4_1 | 4 | 1.782 | n | 0.57 | 1.00 | 109.0 | 109.0 | 1.000 | 0.95..1.00 | 0.95..1.00 |
+| if12t__nor2_1 | 2 | 0.892 | p | 1.00 | 0.88 | 92.6 | 93.0 | 0.996 | 1.00..1.04 | 1.00..1.04 |
+| if12t__nor3_1 | 3 | 0.778 | p | 1.00 | 0.79 | 119.7 | 119.9 | 0.998 | 1.00..1.05 | 1.00..1.05 |
+| if12t__oai211_1 | 8 | 1.225 | n | 0.83 | 1.00 | 113.0 | 113.0 | 1.000 | 0.84..1.06 | 0.84..1.19 |
+| if12t__oai21_1 | 5 | 1.012 | none | 1.00 | 1.00 | 98.5 | 97.4 | 1.012 | 0.87..1.07 | 0.87..1.24 |
+| if12t__oai22_1 | 12 | 0.901 | p | 1.00 | 0.91 | 117.2 | 117.7 | 0.996 | 0.91..1.02 | 0.91..1.42 |
+
+Notes:
+- none
+
 ## Record
 
 ```
@@ -42,120 +110,158 @@ wn_unit_um = 0.50
 wp_unit_um = 1.26
 tplh_ps = 68.55
 tphl_ps = 68.48
+m_n_1 = 1.00
+m_n_2 = 1.65
+m_n_3 = 2.51
+m_n_4 = 3.98
+m_p_1 = 1.00
+m_p_2 = 2.00
+m_p_3 = 3.00
+m_p_4 = 4.00
+scale_n_if12t__aoi211_1 = 1.00
+scale_p_if12t__aoi211_1 = 0.90
+scale_n_if12t__aoi21_1 = 1.00
+scale_p_if12t__aoi21_1 = 1.00
+scale_n_if12t__aoi22_1 = 1.00
+scale_p_if12t__aoi22_1 = 0.95
+scale_n_if12t__inv1p2n_1 = 0.87
+scale_p_if12t__inv1p2n_1 = 1.00
+scale_n_if12t__inv2p1n_1 = 1.00
+scale_p_if12t__inv2p1n_1 = 0.87
+scale_n_if12t__mullerc3_1 = 0.79
+scale_p_if12t__mullerc3_1 = 1.00
+scale_n_if12t__nand2_1 = 0.88
+scale_p_if12t__nand2_1 = 1.00
+scale_n_if12t__nand3_1 = 0.74
+scale_p_if12t__nand3_1 = 1.00
+scale_n_if12t__nand4_1 = 0.57
+scale_p_if12t__nand4_1 = 1.00
+scale_n_if12t__nor2_1 = 1.00
+scale_p_if12t__nor2_1 = 0.88
+scale_n_if12t__nor3_1 = 1.00
+scale_p_if12t__nor3_1 = 0.79
+scale_n_if12t__oai211_1 = 0.83
+scale_p_if12t__oai211_1 = 1.00
+scale_n_if12t__oai21_1 = 1.00
+scale_p_if12t__oai21_1 = 1.00
+scale_n_if12t__oai22_1 = 1.00
+scale_p_if12t__oai22_1 = 0.91
 ```
 
 ## Rule
 
-W = unit x stack depth x drive. unit = 0.50 um (nfet), 1.26 um (pfet).
-Stack depth = devices in series on the longest rail-to-node path through the
-device, from a series-parallel reduction of the cell's pull-up and pull-down
-networks. Drive = N for the stage driving an output of a `_N` cell, max(1, N // 2)
-for internal stages (first stage of buf_N). Wide devices stay single cards; the
-layout generator folds them into fingers.
+W = max(0.42 um, round(unit x m(type, depth) x drive x scale(cell, type), 0.01 um)).
+unit = 0.50 um (nfet), 1.26 um (pfet). Stack depth = devices in series
+on the longest rail-to-node path through the device, from a series-parallel
+reduction of the cell's pull-up and pull-down networks; m from section 2.
+Drive = N for the stage driving an output of a `_N` cell, max(1, N // 2) for
+internal stages (first stage of buf_N). scale from section 3 (1 for cells
+without a record: drive cells, conb, tap, fill). Wide devices stay single
+cards; the layout generator folds them into fingers.
 
 ## Sizes
 
-| cell | device | type | stack depth | drive | W (um) |
-|---|---|---|---|---|---|
-| if12t__aoi211_1 | XMN_A1 | nfet | 2 | 1 | 1.00 |
-| if12t__aoi211_1 | XMN_A2 | nfet | 2 | 1 | 1.00 |
-| if12t__aoi211_1 | XMN_B1 | nfet | 1 | 1 | 0.50 |
-| if12t__aoi211_1 | XMN_C1 | nfet | 1 | 1 | 0.50 |
-| if12t__aoi211_1 | XMP_A1 | pfet | 3 | 1 | 3.78 |
-| if12t__aoi211_1 | XMP_A2 | pfet | 3 | 1 | 3.78 |
-| if12t__aoi211_1 | XMP_B1 | pfet | 3 | 1 | 3.78 |
-| if12t__aoi211_1 | XMP_C1 | pfet | 3 | 1 | 3.78 |
-| if12t__aoi21_1 | XMN_A1 | nfet | 2 | 1 | 1.00 |
-| if12t__aoi21_1 | XMN_A2 | nfet | 2 | 1 | 1.00 |
-| if12t__aoi21_1 | XMN_B1 | nfet | 1 | 1 | 0.50 |
-| if12t__aoi21_1 | XMP_A1 | pfet | 2 | 1 | 2.52 |
-| if12t__aoi21_1 | XMP_A2 | pfet | 2 | 1 | 2.52 |
-| if12t__aoi21_1 | XMP_B1 | pfet | 2 | 1 | 2.52 |
-| if12t__aoi22_1 | XMN_A1 | nfet | 2 | 1 | 1.00 |
-| if12t__aoi22_1 | XMN_A2 | nfet | 2 | 1 | 1.00 |
-| if12t__aoi22_1 | XMN_B1 | nfet | 2 | 1 | 1.00 |
-| if12t__aoi22_1 | XMN_B2 | nfet | 2 | 1 | 1.00 |
-| if12t__aoi22_1 | XMP_A1 | pfet | 2 | 1 | 2.52 |
-| if12t__aoi22_1 | XMP_A2 | pfet | 2 | 1 | 2.52 |
-| if12t__aoi22_1 | XMP_B1 | pfet | 2 | 1 | 2.52 |
-| if12t__aoi22_1 | XMP_B2 | pfet | 2 | 1 | 2.52 |
-| if12t__buf_2 | XMN_STG1 | nfet | 1 | 1 | 0.50 |
-| if12t__buf_2 | XMP_STG1 | pfet | 1 | 1 | 1.26 |
-| if12t__buf_2 | XMN_STG2 | nfet | 1 | 2 | 1.00 |
-| if12t__buf_2 | XMP_STG2 | pfet | 1 | 2 | 2.52 |
-| if12t__buf_4 | XMN_STG1 | nfet | 1 | 2 | 1.00 |
-| if12t__buf_4 | XMP_STG1 | pfet | 1 | 2 | 2.52 |
-| if12t__buf_4 | XMN_STG2 | nfet | 1 | 4 | 2.00 |
-| if12t__buf_4 | XMP_STG2 | pfet | 1 | 4 | 5.04 |
-| if12t__conb_1 | XMP_HI | pfet | 1 | 1 | 1.26 |
-| if12t__conb_1 | XMN_LO | nfet | 1 | 1 | 0.50 |
-| if12t__inv1p2n_1 | XMP_A | pfet | 1 | 1 | 1.26 |
-| if12t__inv1p2n_1 | XMN_B | nfet | 2 | 1 | 1.00 |
-| if12t__inv1p2n_1 | XMN_C | nfet | 2 | 1 | 1.00 |
-| if12t__inv2p1n_1 | XMP_A | pfet | 2 | 1 | 2.52 |
-| if12t__inv2p1n_1 | XMP_B | pfet | 2 | 1 | 2.52 |
-| if12t__inv2p1n_1 | XMN_C | nfet | 1 | 1 | 0.50 |
-| if12t__inv_1 | XMN | nfet | 1 | 1 | 0.50 |
-| if12t__inv_1 | XMP | pfet | 1 | 1 | 1.26 |
-| if12t__inv_2 | XMN | nfet | 1 | 2 | 1.00 |
-| if12t__inv_2 | XMP | pfet | 1 | 2 | 2.52 |
-| if12t__inv_4 | XMN | nfet | 1 | 4 | 2.00 |
-| if12t__inv_4 | XMP | pfet | 1 | 4 | 5.04 |
-| if12t__mullerc3_1 | XMP_CLK | pfet | 4 | 1 | 5.04 |
-| if12t__mullerc3_1 | XMP_A | pfet | 4 | 1 | 5.04 |
-| if12t__mullerc3_1 | XMP_B | pfet | 4 | 1 | 5.04 |
-| if12t__mullerc3_1 | XMP_C | pfet | 4 | 1 | 5.04 |
-| if12t__mullerc3_1 | XMN_CLKB | nfet | 4 | 1 | 2.00 |
-| if12t__mullerc3_1 | XMN_A | nfet | 4 | 1 | 2.00 |
-| if12t__mullerc3_1 | XMN_B | nfet | 4 | 1 | 2.00 |
-| if12t__mullerc3_1 | XMN_C | nfet | 4 | 1 | 2.00 |
-| if12t__nand2_1 | XMN_A | nfet | 2 | 1 | 1.00 |
-| if12t__nand2_1 | XMN_B | nfet | 2 | 1 | 1.00 |
-| if12t__nand2_1 | XMP_A | pfet | 1 | 1 | 1.26 |
-| if12t__nand2_1 | XMP_B | pfet | 1 | 1 | 1.26 |
-| if12t__nand3_1 | XMN_A | nfet | 3 | 1 | 1.50 |
-| if12t__nand3_1 | XMN_B | nfet | 3 | 1 | 1.50 |
-| if12t__nand3_1 | XMN_C | nfet | 3 | 1 | 1.50 |
-| if12t__nand3_1 | XMP_A | pfet | 1 | 1 | 1.26 |
-| if12t__nand3_1 | XMP_B | pfet | 1 | 1 | 1.26 |
-| if12t__nand3_1 | XMP_C | pfet | 1 | 1 | 1.26 |
-| if12t__nand4_1 | XMN_A | nfet | 4 | 1 | 2.00 |
-| if12t__nand4_1 | XMN_B | nfet | 4 | 1 | 2.00 |
-| if12t__nand4_1 | XMN_C | nfet | 4 | 1 | 2.00 |
-| if12t__nand4_1 | XMN_D | nfet | 4 | 1 | 2.00 |
-| if12t__nand4_1 | XMP_A | pfet | 1 | 1 | 1.26 |
-| if12t__nand4_1 | XMP_B | pfet | 1 | 1 | 1.26 |
-| if12t__nand4_1 | XMP_C | pfet | 1 | 1 | 1.26 |
-| if12t__nand4_1 | XMP_D | pfet | 1 | 1 | 1.26 |
-| if12t__nor2_1 | XMN_A | nfet | 1 | 1 | 0.50 |
-| if12t__nor2_1 | XMN_B | nfet | 1 | 1 | 0.50 |
-| if12t__nor2_1 | XMP_A | pfet | 2 | 1 | 2.52 |
-| if12t__nor2_1 | XMP_B | pfet | 2 | 1 | 2.52 |
-| if12t__nor3_1 | XMN_A | nfet | 1 | 1 | 0.50 |
-| if12t__nor3_1 | XMN_B | nfet | 1 | 1 | 0.50 |
-| if12t__nor3_1 | XMN_C | nfet | 1 | 1 | 0.50 |
-| if12t__nor3_1 | XMP_A | pfet | 3 | 1 | 3.78 |
-| if12t__nor3_1 | XMP_B | pfet | 3 | 1 | 3.78 |
-| if12t__nor3_1 | XMP_C | pfet | 3 | 1 | 3.78 |
-| if12t__oai211_1 | XMN_C1 | nfet | 3 | 1 | 1.50 |
-| if12t__oai211_1 | XMN_B1 | nfet | 3 | 1 | 1.50 |
-| if12t__oai211_1 | XMN_A1 | nfet | 3 | 1 | 1.50 |
-| if12t__oai211_1 | XMN_A2 | nfet | 3 | 1 | 1.50 |
-| if12t__oai211_1 | XMP_A1 | pfet | 2 | 1 | 2.52 |
-| if12t__oai211_1 | XMP_A2 | pfet | 2 | 1 | 2.52 |
-| if12t__oai211_1 | XMP_B1 | pfet | 1 | 1 | 1.26 |
-| if12t__oai211_1 | XMP_C1 | pfet | 1 | 1 | 1.26 |
-| if12t__oai21_1 | XMN_B1 | nfet | 2 | 1 | 1.00 |
-| if12t__oai21_1 | XMN_A1 | nfet | 2 | 1 | 1.00 |
-| if12t__oai21_1 | XMN_A2 | nfet | 2 | 1 | 1.00 |
-| if12t__oai21_1 | XMP_A1 | pfet | 2 | 1 | 2.52 |
-| if12t__oai21_1 | XMP_A2 | pfet | 2 | 1 | 2.52 |
-| if12t__oai21_1 | XMP_B1 | pfet | 1 | 1 | 1.26 |
-| if12t__oai22_1 | XMN_A1 | nfet | 2 | 1 | 1.00 |
-| if12t__oai22_1 | XMN_A2 | nfet | 2 | 1 | 1.00 |
-| if12t__oai22_1 | XMN_B1 | nfet | 2 | 1 | 1.00 |
-| if12t__oai22_1 | XMN_B2 | nfet | 2 | 1 | 1.00 |
-| if12t__oai22_1 | XMP_A1 | pfet | 2 | 1 | 2.52 |
-| if12t__oai22_1 | XMP_A2 | pfet | 2 | 1 | 2.52 |
-| if12t__oai22_1 | XMP_B1 | pfet | 2 | 1 | 2.52 |
-| if12t__oai22_1 | XMP_B2 | pfet | 2 | 1 | 2.52 |
+| cell | device | type | stack depth | m | drive | scale | W (um) |
+|---|---|---|---|---|---|---|---|
+| if12t__aoi211_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__aoi211_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__aoi211_1 | XMN_B1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__aoi211_1 | XMN_C1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__aoi211_1 | XMP_A1 | pfet | 3 | 3.00 | 1 | 0.90 | 3.39 |
+| if12t__aoi211_1 | XMP_A2 | pfet | 3 | 3.00 | 1 | 0.90 | 3.39 |
+| if12t__aoi211_1 | XMP_B1 | pfet | 3 | 3.00 | 1 | 0.90 | 3.39 |
+| if12t__aoi211_1 | XMP_C1 | pfet | 3 | 3.00 | 1 | 0.90 | 3.39 |
+| if12t__aoi21_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__aoi21_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__aoi21_1 | XMN_B1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__aoi21_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__aoi21_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__aoi21_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__aoi22_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__aoi22_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__aoi22_1 | XMN_B1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__aoi22_1 | XMN_B2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__aoi22_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 0.95 | 2.40 |
+| if12t__aoi22_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.95 | 2.40 |
+| if12t__aoi22_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.95 | 2.40 |
+| if12t__aoi22_1 | XMP_B2 | pfet | 2 | 2.00 | 1 | 0.95 | 2.40 |
+| if12t__buf_2 | XMN_STG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__buf_2 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__buf_2 | XMN_STG2 | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
+| if12t__buf_2 | XMP_STG2 | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
+| if12t__buf_4 | XMN_STG1 | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
+| if12t__buf_4 | XMP_STG1 | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
+| if12t__buf_4 | XMN_STG2 | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
+| if12t__buf_4 | XMP_STG2 | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__conb_1 | XMP_HI | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__conb_1 | XMN_LO | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__inv1p2n_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__inv1p2n_1 | XMN_B | nfet | 2 | 1.65 | 1 | 0.87 | 0.72 |
+| if12t__inv1p2n_1 | XMN_C | nfet | 2 | 1.65 | 1 | 0.87 | 0.72 |
+| if12t__inv2p1n_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
+| if12t__inv2p1n_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
+| if12t__inv2p1n_1 | XMN_C | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__inv_1 | XMN | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__inv_1 | XMP | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__inv_2 | XMN | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
+| if12t__inv_2 | XMP | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
+| if12t__inv_4 | XMN | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
+| if12t__inv_4 | XMP | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__mullerc3_1 | XMP_CLK | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
+| if12t__mullerc3_1 | XMP_A | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
+| if12t__mullerc3_1 | XMP_B | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
+| if12t__mullerc3_1 | XMP_C | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
+| if12t__mullerc3_1 | XMN_CLKB | nfet | 4 | 3.98 | 1 | 0.79 | 1.56 |
+| if12t__mullerc3_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.79 | 1.56 |
+| if12t__mullerc3_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.79 | 1.56 |
+| if12t__mullerc3_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.79 | 1.56 |
+| if12t__nand2_1 | XMN_A | nfet | 2 | 1.65 | 1 | 0.88 | 0.73 |
+| if12t__nand2_1 | XMN_B | nfet | 2 | 1.65 | 1 | 0.88 | 0.73 |
+| if12t__nand2_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand2_1 | XMP_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand3_1 | XMN_A | nfet | 3 | 2.51 | 1 | 0.74 | 0.93 |
+| if12t__nand3_1 | XMN_B | nfet | 3 | 2.51 | 1 | 0.74 | 0.93 |
+| if12t__nand3_1 | XMN_C | nfet | 3 | 2.51 | 1 | 0.74 | 0.93 |
+| if12t__nand3_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand3_1 | XMP_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand3_1 | XMP_C | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand4_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.57 | 1.12 |
+| if12t__nand4_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.57 | 1.12 |
+| if12t__nand4_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.57 | 1.12 |
+| if12t__nand4_1 | XMN_D | nfet | 4 | 3.98 | 1 | 0.57 | 1.12 |
+| if12t__nand4_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand4_1 | XMP_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand4_1 | XMP_C | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand4_1 | XMP_D | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nor2_1 | XMN_A | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__nor2_1 | XMN_B | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__nor2_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.88 | 2.22 |
+| if12t__nor2_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.88 | 2.22 |
+| if12t__nor3_1 | XMN_A | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__nor3_1 | XMN_B | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__nor3_1 | XMN_C | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__nor3_1 | XMP_A | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
+| if12t__nor3_1 | XMP_B | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
+| if12t__nor3_1 | XMP_C | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
+| if12t__oai211_1 | XMN_C1 | nfet | 3 | 2.51 | 1 | 0.83 | 1.04 |
+| if12t__oai211_1 | XMN_B1 | nfet | 3 | 2.51 | 1 | 0.83 | 1.04 |
+| if12t__oai211_1 | XMN_A1 | nfet | 3 | 2.51 | 1 | 0.83 | 1.04 |
+| if12t__oai211_1 | XMN_A2 | nfet | 3 | 2.51 | 1 | 0.83 | 1.04 |
+| if12t__oai211_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__oai211_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__oai211_1 | XMP_B1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__oai211_1 | XMP_C1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__oai21_1 | XMN_B1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__oai21_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__oai21_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__oai21_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__oai21_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__oai21_1 | XMP_B1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__oai22_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__oai22_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__oai22_1 | XMN_B1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__oai22_1 | XMN_B2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t__oai22_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 0.91 | 2.28 |
+| if12t__oai22_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.91 | 2.28 |
+| if12t__oai22_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.91 | 2.28 |
+| if12t__oai22_1 | XMP_B2 | pfet | 2 | 2.00 | 1 | 0.91 | 2.28 |
