@@ -3,6 +3,6 @@
 .subckt if12t__nor2_1 A B VGND VNB VPB VPWR Y
 XMN_A Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
 XMN_B Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-XMP_A p_ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.22 l=0.15
-XMP_B Y B p_ab VPB sky130_fd_pr__pfet_01v8 w=2.22 l=0.15
+XMP_A p_ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.20 l=0.15
+XMP_B Y B p_ab VPB sky130_fd_pr__pfet_01v8 w=2.20 l=0.15
 .ends if12t__nor2_1

@@ -1,4 +1,6 @@
-"""Sizing: stack depths from topology, width rule, --check, recorded balance."""
+"""Sizing: stack depths from topology, width rule (unit x stack multiplier x
+drive x per-cell balance scale), --check, recorded balance."""
+import math
 import re
 import shutil
 import subprocess
@@ -11,8 +13,11 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from idealfold.sizing import measure  # noqa: E402
-from idealfold.sizing.sizer import (CELLS, WN_UNIT, check, pfet_unit,  # noqa: E402
-                                    read_record, size_cell)
+from idealfold.tech import template as T  # noqa: E402
+from idealfold.sizing import cellsim  # noqa: E402
+from idealfold.sizing.sizer import (CELLS, W_MIN, WN_UNIT, check, is_drive_cell,  # noqa: E402
+                                    pfet_unit, read_record, read_rule, size_cell)
+from idealfold.sizing.stacks import StackFactor, _crossing  # noqa: E402
 from idealfold.sizing.spice import parse, parse_text, rewrite_widths  # noqa: E402
 from idealfold.sizing.topology import stack_depths  # noqa: E402
 
@@ -97,22 +102,119 @@ X5 m2 e VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=0.15
         stack_depths(parse_text(text))
 
 
+def _md_table(title):
+    """Rows of the markdown table that follows a '## title' heading."""
+    text = (CELLS / "SIZING.md").read_text()
+    sec = text.split(f"## {title}", 1)[1].split("\n## ", 1)[0]
+    return [[c.strip() for c in ln.strip().strip("|").split("|")]
+            for ln in sec.splitlines() if ln.startswith("| ") and not ln.startswith("| ---")][1:]
+
+
 def test_width_rule():
-    ratio = read_record(CELLS / "SIZING.md")["ratio"]
-    wp = pfet_unit(ratio)
+    """Every committed width is unit x m(type, depth) x drive x scale(cell, type),
+    with the factors read from the SIZING.md record (recomputed here on its own)."""
+    rec = read_record(CELLS / "SIZING.md")
+    unit = {"n": WN_UNIT, "p": pfet_unit(rec["ratio"])}
+    depth_of = {}
     for name in ALL:
         sub = cell(name)
-        got = {s.device: s.w for s in size_cell(sub, ratio)}
-        have = {d.name: d.w for d in sub.devices}
-        assert got == have, name
-    s = {x.device: x for x in size_cell(cell("nand3_1"), ratio)}
-    assert s["XMN_A"].w == 1.50 and s["XMP_A"].w == wp
-    s = {x.device: x for x in size_cell(cell("buf_4"), ratio)}
+        depth_of.update({(sub.name, k): v for k, v in stack_depths(sub).items()})
+        n = int(name.rsplit("_", 1)[1])
+        outs = set(sub.outputs)
+        for d in sub.devices:
+            m = rec[f"m_{d.kind}_{depth_of[(sub.name, d.name)]}"]
+            s = rec.get(f"scale_{d.kind}_{sub.name}", 1.0)
+            drive = n if d.drain in outs or d.source in outs else max(1, n // 2)
+            want = max(W_MIN, round(unit[d.kind] * m * drive * s + 1e-9, 2))
+            # a device the row folds into n fingers is a multiple of n x 0.01 um
+            limit = (T.N_MAX if d.kind == "n" else T.P_MAX) / 1000
+            n_f = math.ceil(want / limit - 1e-9)
+            if n_f > 1:
+                want = round(round(want / (n_f * 0.01)) * n_f * 0.01, 2)
+                if want / n_f > limit + 1e-9:
+                    want = round(want - n_f * 0.01, 2)
+                assert round(d.w * 100) % n_f == 0
+            assert d.w == want, (name, d.name, d.w, want)
+    rule = read_rule(CELLS / "SIZING.md")
+    for name in ALL:
+        sub = cell(name)
+        got = {s.device: s.w for s in size_cell(sub, rule)}
+        assert got == {d.name: d.w for d in sub.devices}, name
+    # the recorded factors really are applied (not all 1 / linear)
+    s = {x.device: x for x in size_cell(cell("nand3_1"), rule)}
+    assert s["XMN_A"].m == rec["m_n_3"] and s["XMN_A"].scale == rec["scale_n_if12t__nand3_1"]
+    assert s["XMN_A"].w == round(WN_UNIT * rec["m_n_3"] * rec["scale_n_if12t__nand3_1"] + 1e-9, 2)
+    assert s["XMN_A"].w != 1.50
+    s = {x.device: x for x in size_cell(cell("aoi21_1"), rule)}
+    assert s["XMN_A1"].w == round(WN_UNIT * rec["m_n_2"] * rec["scale_n_if12t__aoi21_1"] + 1e-9, 2)
+    assert s["XMN_B1"].w == max(W_MIN, round(WN_UNIT * rec["scale_n_if12t__aoi21_1"] + 1e-9, 2))
+    # drive cells: multiples of the unit inverter, never balanced
+    wp = pfet_unit(rec["ratio"])
+    s = {x.device: x for x in size_cell(cell("buf_4"), rule)}
     assert s["XMN_STG2"].w == 4 * WN_UNIT and s["XMN_STG1"].w == 2 * WN_UNIT
-    assert s["XMP_STG2"].w == round(4 * wp, 2)
-    s = {x.device: x for x in size_cell(cell("inv_2"), ratio)}
+    assert s["XMP_STG2"].w == round(4 * wp, 2) and s["XMP_STG1"].w == round(2 * wp, 2)
+    s = {x.device: x for x in size_cell(cell("inv_2"), rule)}
     assert s["XMN"].w == 1.00 and s["XMN"].mult == 2
+    s = {x.device: x for x in size_cell(cell("inv_4"), rule)}
+    assert s["XMP"].w == round(4 * wp, 2)
+    for name in ("inv_1", "inv_2", "inv_4", "buf_2", "buf_4"):
+        assert is_drive_cell(f"if12t__{name}")
+        assert f"scale_n_if12t__{name}" not in rec
+    assert not is_drive_cell("if12t__nand2_1")
+    assert all(d.w >= W_MIN for name in ALL for d in cell(name).devices)
     assert cell("tap_1").devices == [] and cell("fill_1").devices == []
+
+
+def test_recorded_stack_factors():
+    rec = read_record(CELLS / "SIZING.md")
+    for kind in "np":
+        assert rec[f"m_{kind}_1"] == 1.0
+        ms = [rec[f"m_{kind}_{k}"] for k in (1, 2, 3, 4)]
+        assert ms == sorted(ms)                       # deeper stacks are wider
+        assert all(1.0 <= m <= k for m, k in zip(ms, (1, 2, 3, 4)))  # never above linear
+    assert rec["m_n_4"] < 4 or rec["m_n_2"] < 2       # ngspice narrowed some stack
+    rows = _md_table("2. Stack multipliers")
+    assert len(rows) == 8
+    for r in rows:
+        kind, depth = r[0][0], int(r[1])
+        assert float(r[4].split()[0]) == rec[f"m_{kind}_{depth}"]
+
+
+def test_recorded_cell_balance():
+    """Balance record: one network scaled per cell, and the table shows every
+    balanced cell within 0.9..1.1 at schematic level."""
+    rec = read_record(CELLS / "SIZING.md")
+    rule = read_rule(CELLS / "SIZING.md")
+    for c, sc in rule.scale.items():
+        assert set(sc) == {"n", "p"}, c
+        assert min(sc.values()) == 1.0 or max(sc.values()) == 1.0, c
+        assert all(0.05 <= v <= 2.0 for v in sc.values()), c
+    rows = {r[0]: r for r in _md_table("3. Per-cell balance")}
+    logic = [n for n in ALL if n not in ("conb_1", "tap_1", "fill_1")]
+    assert sorted(rows) == sorted(f"if12t__{n}" for n in logic)
+    for name, r in rows.items():
+        ratio = float(r[8])
+        if not is_drive_cell(name):
+            assert 0.9 <= ratio <= 1.1, (name, ratio)
+            assert float(r[4]) == rec[f"scale_n_{name}"] and float(r[5]) == rec[f"scale_p_{name}"]
+        else:
+            assert 0.8 <= ratio <= 1.25, (name, ratio)
+
+
+def test_stack_crossing_and_cap():
+    assert _crossing([1.0, 1.5, 2.0], [100.0, 80.0, 60.0], 70.0) == pytest.approx(1.75)
+    assert _crossing([1.0, 1.5], [100.0, 90.0], 70.0) is None
+    f = StackFactor("p", 3, 3.0, 2.94, None)
+    assert f.capped and f.m_worst is None
+    f = StackFactor("n", 2, 1.65, 1.56, 1.65)
+    assert not f.capped and f.m_worst == 1.65
+
+
+def test_width_floor():
+    from idealfold.sizing.sizer import Rule
+    rule = Rule(2.52, scale={"if12t__nor2_1": {"n": 0.5, "p": 1.0}})
+    s = {x.device: x.w for x in size_cell(cell("nor2_1"), rule)}
+    assert s["XMN_A"] == W_MIN          # 0.25 um clipped to the 0.42 um floor
 
 
 def test_conventions():
@@ -128,7 +230,7 @@ def test_conventions():
             assert d.l == 0.15
 
 
-def test_recorded_balance():
+def test_recorded_unit_balance():
     rec = read_record(CELLS / "SIZING.md")
     assert rec["wp_unit_um"] == pfet_unit(rec["ratio"])
     assert rec["wn_unit_um"] == WN_UNIT
@@ -161,17 +263,42 @@ def test_check_fails_on_modified_copy(tmp_path):
     shutil.copytree(CELLS, dst)
     assert _cli("--check", "--cells", str(dst)).returncode == 0
     f = dst / "if12t__nor3_1.spice"
-    f.write_text(f.read_text().replace("w=3.78", "w=3.70", 1))
+    f.write_text(re.sub(r"(XMP_A .*? w=)([0-9.]+)", lambda m: m.group(1) + "3.70",
+                        f.read_text(), count=1))
     r = _cli("--check", "--cells", str(dst))
     assert r.returncode != 0 and "nor3_1" in r.stdout
 
 
-def test_check_fails_on_other_ratio(tmp_path):
+def _edit_record(tmp_path, key, value):
     dst = tmp_path / "cells"
     shutil.copytree(CELLS, dst)
     md = dst / "SIZING.md"
-    md.write_text(re.sub(r"^ratio = .*$", "ratio = 2.00", md.read_text(), flags=re.M))
-    assert check(dst)
+    text, n = re.subn(rf"^{key} = .*$", f"{key} = {value}", md.read_text(), flags=re.M)
+    assert n == 1, key
+    md.write_text(text)
+    return dst
+
+
+def test_check_fails_on_other_ratio(tmp_path):
+    assert check(_edit_record(tmp_path, "ratio", "2.00"))
+
+
+def test_check_fails_on_other_stack_factor(tmp_path):
+    errs = check(_edit_record(tmp_path, "m_n_2", "2.00"))
+    assert any("aoi21_1" in e for e in errs)
+
+
+def test_check_fails_on_other_cell_scale(tmp_path):
+    errs = check(_edit_record(tmp_path, "scale_n_if12t__nand4_1", "1.00"))
+    assert any("nand4_1" in e for e in errs) and not any("nand3_1" in e for e in errs)
+
+
+def test_check_fails_without_stack_factors(tmp_path):
+    dst = tmp_path / "cells"
+    shutil.copytree(CELLS, dst)
+    md = dst / "SIZING.md"
+    md.write_text(re.sub(r"^m_p_3 = .*\n", "", md.read_text(), flags=re.M))
+    assert any("m_p_3" in e for e in check(dst))
 
 
 @pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
@@ -185,3 +312,20 @@ def test_recorded_delays_reproduce():
     # balance: the neighbours have larger skew on opposite sides
     assert lo.skew > 0 > hi.skew
     assert abs(mid.skew) <= min(abs(lo.skew), abs(hi.skew))
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not on PATH")
+def test_cell_balance_reproduces():
+    """nand4_1 and nor3_1 as committed: one ngspice run gives the recorded ratios."""
+    rows = {r[0]: r for r in _md_table("3. Per-cell balance")}
+    batches, meta = [], []
+    for name in ("nand4_1", "nor3_1"):
+        sub = cell(name)
+        arcs = cellsim.cell_arcs(sub)
+        st, probes = cellsim.cell_probes(sub, name.replace("_", ""), {}, arcs)
+        batches.append((probes, [st]))
+        meta.append(sub.name)
+    for name, got in zip(meta, cellsim.run_batches(batches)):
+        ratio = max(x[0] for x in got) / max(x[1] for x in got)
+        assert abs(ratio - float(rows[name][8])) < 0.002, (name, ratio)
+        assert 0.9 <= ratio <= 1.1

@@ -1,6 +1,6 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing` (ngspice; last run 124 s);
+Written by `python3 -m idealfold.sizing` (ngspice; last run 105 s);
 `python3 -m idealfold.sizing --check` recomputes every width from the Record
 below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
@@ -79,25 +79,25 @@ its side assignments; "per arc": each arc with its own side assignment.
 
 | cell | arcs | ratio at s=1 | network scaled | s_n | s_p | worst tPLH (ps) | worst tPHL (ps) | ratio | per pin | per arc |
 |---|---|---|---|---|---|---|---|---|---|---|
-| if12t__aoi211_1 | 8 | 0.884 | p | 1.00 | 0.90 | 124.2 | 124.9 | 0.994 | 0.95..1.03 | 0.81..1.03 |
+| if12t__aoi211_1 | 8 | 0.884 | p | 1.00 | 0.90 | 124.4 | 124.7 | 0.997 | 0.95..1.03 | 0.81..1.03 |
 | if12t__aoi21_1 | 5 | 1.012 | none | 1.00 | 1.00 | 97.8 | 96.7 | 1.012 | 0.97..1.03 | 0.78..1.03 |
-| if12t__aoi22_1 | 12 | 0.952 | p | 1.00 | 0.95 | 117.7 | 116.9 | 1.006 | 0.97..1.20 | 0.78..1.20 |
+| if12t__aoi22_1 | 12 | 0.952 | p | 1.00 | 0.95 | 117.4 | 117.1 | 1.002 | 0.96..1.20 | 0.77..1.20 |
 | if12t__buf_2 | 1 | 0.960 | (drive cell) | 1.00 | 1.00 | 86.1 | 89.7 | 0.960 | 0.96..0.96 | 0.96..0.96 |
 | if12t__buf_4 | 1 | 0.929 | (drive cell) | 1.00 | 1.00 | 71.2 | 76.6 | 0.929 | 0.93..0.93 | 0.93..0.93 |
 | if12t__inv1p2n_1 | 2 | 1.140 | n | 0.87 | 1.00 | 78.6 | 78.6 | 1.000 | 0.96..1.00 | 0.96..1.00 |
-| if12t__inv2p1n_1 | 2 | 0.887 | p | 1.00 | 0.87 | 91.2 | 91.1 | 1.002 | 1.00..1.05 | 1.00..1.05 |
+| if12t__inv2p1n_1 | 2 | 0.887 | p | 1.00 | 0.87 | 91.0 | 91.2 | 0.998 | 1.00..1.04 | 1.00..1.04 |
 | if12t__inv_1 | 1 | 0.999 | (drive cell) | 1.00 | 1.00 | 70.8 | 70.9 | 0.999 | 1.00..1.00 | 1.00..1.00 |
 | if12t__inv_2 | 1 | 1.048 | (drive cell) | 1.00 | 1.00 | 49.8 | 47.6 | 1.048 | 1.05..1.05 | 1.05..1.05 |
 | if12t__inv_4 | 1 | 1.102 | (drive cell) | 1.00 | 1.00 | 38.7 | 35.1 | 1.102 | 1.10..1.10 | 1.10..1.10 |
-| if12t__mullerc3_1 | 3 | 1.205 | n | 0.79 | 1.00 | 110.4 | 110.9 | 0.995 | 0.99..1.01 | 0.99..1.01 |
+| if12t__mullerc3_1 | 3 | 1.209 | n | 0.78 | 1.00 | 110.3 | 111.4 | 0.990 | 0.99..1.01 | 0.99..1.01 |
 | if12t__nand2_1 | 2 | 1.129 | n | 0.88 | 1.00 | 81.2 | 81.0 | 1.002 | 0.96..1.00 | 0.96..1.00 |
 | if12t__nand3_1 | 3 | 1.345 | n | 0.74 | 1.00 | 94.0 | 94.1 | 0.999 | 0.95..1.00 | 0.95..1.00 |
-| if12t__nand4_1 | 4 | 1.782 | n | 0.57 | 1.00 | 109.0 | 109.0 | 1.000 | 0.95..1.00 | 0.95..1.00 |
-| if12t__nor2_1 | 2 | 0.892 | p | 1.00 | 0.88 | 92.6 | 93.0 | 0.996 | 1.00..1.04 | 1.00..1.04 |
-| if12t__nor3_1 | 3 | 0.778 | p | 1.00 | 0.79 | 119.7 | 119.9 | 0.998 | 1.00..1.05 | 1.00..1.05 |
-| if12t__oai211_1 | 8 | 1.225 | n | 0.83 | 1.00 | 113.0 | 113.0 | 1.000 | 0.84..1.06 | 0.84..1.19 |
+| if12t__nand4_1 | 4 | 1.791 | n | 0.56 | 1.00 | 108.7 | 109.7 | 0.991 | 0.94..0.99 | 0.94..0.99 |
+| if12t__nor2_1 | 2 | 0.892 | p | 1.00 | 0.87 | 93.1 | 92.7 | 1.004 | 1.00..1.05 | 1.00..1.05 |
+| if12t__nor3_1 | 3 | 0.778 | p | 1.00 | 0.79 | 119.5 | 120.0 | 0.995 | 1.00..1.05 | 1.00..1.05 |
+| if12t__oai211_1 | 8 | 1.225 | n | 0.82 | 1.00 | 113.0 | 113.0 | 1.000 | 0.84..1.06 | 0.84..1.19 |
 | if12t__oai21_1 | 5 | 1.012 | none | 1.00 | 1.00 | 98.5 | 97.4 | 1.012 | 0.87..1.07 | 0.87..1.24 |
-| if12t__oai22_1 | 12 | 0.901 | p | 1.00 | 0.91 | 117.2 | 117.7 | 0.996 | 0.91..1.02 | 0.91..1.42 |
+| if12t__oai22_1 | 12 | 0.901 | p | 1.00 | 0.90 | 117.5 | 117.5 | 1.000 | 0.91..1.03 | 0.91..1.43 |
 
 Notes:
 - none
@@ -128,24 +128,24 @@ scale_n_if12t__inv1p2n_1 = 0.87
 scale_p_if12t__inv1p2n_1 = 1.00
 scale_n_if12t__inv2p1n_1 = 1.00
 scale_p_if12t__inv2p1n_1 = 0.87
-scale_n_if12t__mullerc3_1 = 0.79
+scale_n_if12t__mullerc3_1 = 0.78
 scale_p_if12t__mullerc3_1 = 1.00
 scale_n_if12t__nand2_1 = 0.88
 scale_p_if12t__nand2_1 = 1.00
 scale_n_if12t__nand3_1 = 0.74
 scale_p_if12t__nand3_1 = 1.00
-scale_n_if12t__nand4_1 = 0.57
+scale_n_if12t__nand4_1 = 0.56
 scale_p_if12t__nand4_1 = 1.00
 scale_n_if12t__nor2_1 = 1.00
-scale_p_if12t__nor2_1 = 0.88
+scale_p_if12t__nor2_1 = 0.87
 scale_n_if12t__nor3_1 = 1.00
 scale_p_if12t__nor3_1 = 0.79
-scale_n_if12t__oai211_1 = 0.83
+scale_n_if12t__oai211_1 = 0.82
 scale_p_if12t__oai211_1 = 1.00
 scale_n_if12t__oai21_1 = 1.00
 scale_p_if12t__oai21_1 = 1.00
 scale_n_if12t__oai22_1 = 1.00
-scale_p_if12t__oai22_1 = 0.91
+scale_p_if12t__oai22_1 = 0.90
 ```
 
 ## Rule
@@ -211,10 +211,10 @@ cards; the layout generator folds them into fingers.
 | if12t__mullerc3_1 | XMP_A | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
 | if12t__mullerc3_1 | XMP_B | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
 | if12t__mullerc3_1 | XMP_C | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
-| if12t__mullerc3_1 | XMN_CLKB | nfet | 4 | 3.98 | 1 | 0.79 | 1.56 |
-| if12t__mullerc3_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.79 | 1.56 |
-| if12t__mullerc3_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.79 | 1.56 |
-| if12t__mullerc3_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.79 | 1.56 |
+| if12t__mullerc3_1 | XMN_CLKB | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
+| if12t__mullerc3_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
+| if12t__mullerc3_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
+| if12t__mullerc3_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
 | if12t__nand2_1 | XMN_A | nfet | 2 | 1.65 | 1 | 0.88 | 0.73 |
 | if12t__nand2_1 | XMN_B | nfet | 2 | 1.65 | 1 | 0.88 | 0.73 |
 | if12t__nand2_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
@@ -225,28 +225,28 @@ cards; the layout generator folds them into fingers.
 | if12t__nand3_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand3_1 | XMP_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand3_1 | XMP_C | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
-| if12t__nand4_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.57 | 1.12 |
-| if12t__nand4_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.57 | 1.12 |
-| if12t__nand4_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.57 | 1.12 |
-| if12t__nand4_1 | XMN_D | nfet | 4 | 3.98 | 1 | 0.57 | 1.12 |
+| if12t__nand4_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.56 | 1.12 |
+| if12t__nand4_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.56 | 1.12 |
+| if12t__nand4_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.56 | 1.12 |
+| if12t__nand4_1 | XMN_D | nfet | 4 | 3.98 | 1 | 0.56 | 1.12 |
 | if12t__nand4_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand4_1 | XMP_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand4_1 | XMP_C | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand4_1 | XMP_D | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nor2_1 | XMN_A | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor2_1 | XMN_B | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
-| if12t__nor2_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.88 | 2.22 |
-| if12t__nor2_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.88 | 2.22 |
+| if12t__nor2_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
+| if12t__nor2_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
 | if12t__nor3_1 | XMN_A | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor3_1 | XMN_B | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor3_1 | XMN_C | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor3_1 | XMP_A | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
 | if12t__nor3_1 | XMP_B | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
 | if12t__nor3_1 | XMP_C | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
-| if12t__oai211_1 | XMN_C1 | nfet | 3 | 2.51 | 1 | 0.83 | 1.04 |
-| if12t__oai211_1 | XMN_B1 | nfet | 3 | 2.51 | 1 | 0.83 | 1.04 |
-| if12t__oai211_1 | XMN_A1 | nfet | 3 | 2.51 | 1 | 0.83 | 1.04 |
-| if12t__oai211_1 | XMN_A2 | nfet | 3 | 2.51 | 1 | 0.83 | 1.04 |
+| if12t__oai211_1 | XMN_C1 | nfet | 3 | 2.51 | 1 | 0.82 | 1.04 |
+| if12t__oai211_1 | XMN_B1 | nfet | 3 | 2.51 | 1 | 0.82 | 1.04 |
+| if12t__oai211_1 | XMN_A1 | nfet | 3 | 2.51 | 1 | 0.82 | 1.04 |
+| if12t__oai211_1 | XMN_A2 | nfet | 3 | 2.51 | 1 | 0.82 | 1.04 |
 | if12t__oai211_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
 | if12t__oai211_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
 | if12t__oai211_1 | XMP_B1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
@@ -261,7 +261,7 @@ cards; the layout generator folds them into fingers.
 | if12t__oai22_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
 | if12t__oai22_1 | XMN_B1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
 | if12t__oai22_1 | XMN_B2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__oai22_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 0.91 | 2.28 |
-| if12t__oai22_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.91 | 2.28 |
-| if12t__oai22_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.91 | 2.28 |
-| if12t__oai22_1 | XMP_B2 | pfet | 2 | 2.00 | 1 | 0.91 | 2.28 |
+| if12t__oai22_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
+| if12t__oai22_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
+| if12t__oai22_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
+| if12t__oai22_1 | XMP_B2 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
