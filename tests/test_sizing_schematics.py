@@ -2,6 +2,7 @@
 cell netlists: netgen LVS with the kit's setup, judged from out.json."""
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -83,5 +84,9 @@ def test_netgen_lvs(name, tmp_path):
 @pytest.mark.skipif(not NETGEN, reason="netgen or kit setup missing")
 def test_netgen_catches_wrong_width(tmp_path):
     bad = tmp_path / "bad.spice"
-    bad.write_text((SCH / "if12t__nand2_1.spice").read_text().replace("w=1.00", "w=0.90", 1))
+    text = (SCH / "if12t__nand2_1.spice").read_text()
+    bad_text, n = re.subn(r"(nfet_01v8 .*?w=)([0-9.]+)",
+                          lambda m: m.group(1) + f"{float(m.group(2)) - 0.10:.2f}", text, count=1)
+    assert n == 1
+    bad.write_text(bad_text)
     assert lvs(CELLS / "if12t__nand2_1.spice", bad, "if12t__nand2_1", tmp_path)

@@ -99,6 +99,17 @@ def _draw(sub: Subckt, pl: Placement):
     return cell, terminals, pins
 
 
+def _pin_access(sub: Subckt, pins: dict) -> list[Rect]:
+    """Keep-outs (not drawn) over each input pin: other nets' met1 stays m1.2 clear
+    of a 0.29 x 0.33 um landing, so a block router can drop an mcon on the pin."""
+    out = []
+    for net, pad in pins.items():
+        if net in sub.inputs:
+            cx = (pad.x0 + pad.x1) // 2
+            out.append(Rect("met1", cx - 145, pad.y0, cx + 145, pad.y1, net))
+    return out
+
+
 def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     opts = opts or BuildOptions()
     if not sub.devices:
@@ -110,7 +121,8 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
         cell, terminals, pins = _draw(sub, pl)
         routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
         try:
-            cell.rects += route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT)
+            fixed = cell.rects + _pin_access(sub, pins)
+            cell.rects += route_cell(fixed, routed_terms, pl.width, T.HEIGHT)
             break
         except RoutingError as e:
             failure = failure or e

@@ -634,6 +634,8 @@ def main(argv: list[str] | None = None) -> int:
         array_cells = [c for c in all_names if kind_of(c) == "logic"
                        and (build / "gds" / f"{c}.gds").is_file() and c not in gen_err]
 
+    # ngspice evaluates models with OpenMP threads; the pool already fills the cores
+    os.environ.setdefault("OMP_NUM_THREADS", "1")
     results: dict[str, dict] = {}
     array = None
     print(f"signoff: {len(names)} cells, {a.jobs} jobs, work {work}", flush=True)

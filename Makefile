@@ -1,0 +1,81 @@
+# idealfold: SKY130 standard-cell layout synthesiser (library if12t).
+#   make        venv + tools check + generate every cell (build/gds, build/mag)
+#   make test   pytest, then the library sign-off (reports/signoff.md)
+#   make check  the sign-off alone
+# Tools are used where they lie: magic, netgen, klayout, ngspice on PATH, the kit in
+# $(PDK_ROOT)/sky130A (PDK_ROOT defaults to /opt/pdk).
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DEFAULT_GOAL := all
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+PYTHON ?= python3
+VENV ?= .venv
+PY := $(VENV)/bin/python
+JOBS ?= $(shell nproc 2>/dev/null || echo 2)
+BUILD ?= build
+REPORT ?= reports/signoff.md
+
+NETLISTS := $(wildcard cells/*.spice)
+# everything the generator is made of (the checks do not change the layout)
+GEN_SOURCES := $(shell find idealfold -name '*.py' -not -path 'idealfold/checks/*')
+
+# timing: `$(call t0)` ... `$(call tdone,stage)` inside one recipe line
+t0 = t0=$$(date +%s.%N)
+tdone = echo "timing: $(1) $$(awk "BEGIN{printf \"%.1f\", $$(date +%s.%N) - $$t0}") s"
+
+.PHONY: all setup tools cells check pytest test clean distclean
+
+all: cells
+
+setup: $(VENV)/.done tools
+
+$(VENV)/.done: requirements.txt pyproject.toml
+	@$(call t0); \
+	$(PYTHON) -m venv $(VENV); \
+	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt; \
+	$(PY) -m pip install -q --disable-pip-version-check --no-deps -e .; \
+	touch $@; $(call tdone,setup)
+
+tools:
+	@for t in magic netgen klayout ngspice; do \
+	  command -v $$t >/dev/null || { echo "error: $$t not on PATH" >&2; exit 1; }; done
+	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || \
+	  { echo "error: no kit at $(PDK_ROOT)/sky130A (set PDK_ROOT)" >&2; exit 1; }
+
+# Generate every cell. The log records cells that failed to generate; this rule
+# itself succeeds so that the sign-off can report them as FAIL. `make cells`
+# then exits non-zero if any cell failed.
+$(BUILD)/build.log: $(NETLISTS) $(GEN_SOURCES) $(VENV)/.done | tools
+	@mkdir -p $(BUILD); rm -rf $(BUILD)/gds $(BUILD)/mag; $(call t0); \
+	rc=0; $(PY) -m idealfold build --cells cells -o $(BUILD) -j $(JOBS) > $@.tmp 2>&1 || rc=$$?; \
+	echo "exit $$rc" >> $@.tmp; mv $@.tmp $@; \
+	grep -E 'error|timing' $@ || true; $(call tdone,cells)
+
+cells: $(BUILD)/build.log
+	@ls $(BUILD)/gds/*.gds | wc -l | xargs printf '%s GDS files in $(BUILD)/gds\n'
+	@grep -q '^exit 0$$' $< || { echo "cells: some cells failed to generate (see $<)" >&2; exit 1; }
+
+check: $(BUILD)/build.log
+	@$(call t0); rc=0; \
+	$(PY) -m idealfold.checks.signoff --build $(BUILD) --cells cells -j $(JOBS) \
+	  --build-log $(BUILD)/build.log --report $(REPORT) || rc=$$?; \
+	$(call tdone,check); exit $$rc
+
+pytest: setup
+	@$(call t0); rc=0; $(PY) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
+	$(call tdone,pytest); exit $$rc
+
+# pytest, then the sign-off; both run even if the first fails, and both must pass
+test: setup
+	@$(call t0); rc=0; \
+	$(MAKE) --no-print-directory pytest || rc=1; \
+	$(MAKE) --no-print-directory check || rc=1; \
+	$(call tdone,test); exit $$rc
+
+clean:
+	rm -rf $(BUILD)/gds $(BUILD)/mag $(BUILD)/signoff $(BUILD)/build.log
+
+distclean: clean
+	rm -rf $(VENV) *.egg-info

@@ -1,0 +1,107 @@
+# idealfold
+
+A standard-cell layout synthesiser for SkyWater SKY130. It reads a cell's transistor
+netlist (a SPICE `.subckt` in `cells/`) and writes the cell's layout as GDS and as a Magic
+`.mag`. The cells form the library **if12t**: 4.08 um tall (12 li1 tracks), 0.46 um sites,
+cell boundary on `areaid.sc` (GDS 81/4). The library has inverters, buffers, NAND/NOR,
+AOI/OAI, a tie cell (conb), a tap and a filler, 1P2N/2P1N inverters, and a clocked Muller
+C-element.
+
+## Two commands
+
+    make          # .venv (requirements.txt + this package), tools check, generate all cells
+    make test     # pytest, then the library sign-off -> reports/signoff.md
+
+Other targets:
+
+- `make cells` generates every cell into `build/gds/<cell>.gds` and `build/mag/<cell>.mag`.
+  The log is `build/build.log`. The target exits non-zero if any cell failed to generate.
+- `make check` runs only the sign-off.
+- `make clean` and `make distclean` remove the generated files (distclean also removes the venv).
+
+`make` variables: `JOBS` (default `nproc`), `PDK_ROOT` (default `/opt/pdk`), `PYTHON`
+(default `python3`), `BUILD`, `REPORT`. CI runs `.ci/run`, which is `make test` on a
+clean clone with no stdin and prints the total time. Each stage prints a line
+`timing: <stage> <seconds> s`.
+
+Without make:
+
+    python3 -m idealfold build --cells cells -o build -j 8
+    python3 -m idealfold generate cells/if12t__nand2_1.spice -o build
+    python3 -m idealfold.checks.signoff --build build --cells cells -j 8 [--only nand2_1 ...] \
+        [--report reports/signoff.md]
+
+## Sign-off (`idealfold.checks.signoff`)
+
+Each cell is one task in a process pool. These are the checks for each cell:
+
+1. **Generation**: the GDS exists, and the build log has no error for the cell. A cell
+   that failed to generate is a FAIL. A stale GDS from an earlier build is also a FAIL.
+2. **DRC** of `tap | cell | tap`, with Magic (`drc(full)`) and with KLayout (the kit's
+   `sky130A_mr.drc`, with feol, beol and offgrid). Both counts must be 0.
+3. **LVS**: Magic extraction, then netgen against `tests/cases/schematics/<cell>.spice`.
+   The verdict comes from netgen's JSON. Tap and fill have no devices, and netgen does not
+   compare a cell without devices. For these two cells, the check reads Magic's `.ext`
+   instead. The layout must have no devices and must have every schematic port. The
+   nets must be as designed. In the tap, VPWR=VPB and VGND=VNB. In the fill, the four
+   nets are separate.
+4. **Parasitic extraction** (Magic, C and coupling capacitance), then **ngspice**. The
+   model library is `libs.tech/combined/sky130.lib.spice`. The corners are tt (25 C,
+   1.80 V) and ss (100 C, 1.60 V).
+   - *Functional*: every input vector is checked against the switch-level truth table
+     (`idealfold.views.function`). A 'z' output must follow a 1 MOhm pull, and an 'x'
+     output is not checked. conb_1 has no inputs, so this check is the DC test
+     HI >= 0.9 VDD, LO <= 0.1 VDD.
+   - *Delays*: tPLH and tPHL for each input->output arc, with a 53 ps (20-80 %) slew and
+     a 9.5 fF load. The check times every side-input assignment that sensitises the arc,
+     found from the truth table. Some inputs switch no output on their own: the
+     C-element, and the 1P2N and 2P1N inverters. These are timed with the smallest group
+     of inputs switched together, and the report lists them. For each corner, the
+     report gives the worst tPLH and the worst tPHL.
+   - Tap and fill get DRC and LVS only.
+5. **Library array**, run once: all the generated logic cells in two rows, with the upper
+   row mirrored. Taps sit at the row ends, and more taps go in so that no stretch of
+   logic is longer than 20 um (LU.2/LU.3). The array goes through both DRCs.
+
+The output is `reports/signoff.md`, a table with these columns: cell, sites, area, both
+DRC counts, LVS, functional tt/ss, the four delays, and check time. It also lists failures
+with their rule names and counts, notes and timings. `reports/signoff.json` is written
+beside it. The exit status is non-zero if any cell or the array fails. A check that cannot
+run (a tool error, a missing file) is an ERROR, and an ERROR is a failure.
+`tests/test_signoff.py` checks the sign-off on freshly generated cells and on damaged
+copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped input pins.
+
+## Package layout (one folder per stage)
+
+| folder | stage |
+| --- | --- |
+| `idealfold/netlist` | read a cell's `.subckt` transistor netlist |
+| `idealfold/sizing` | transistor widths (ngspice-balanced P/N), written into `cells/*.spice` (`cells/SIZING.md`) |
+| `idealfold/placement` | folding, a common Euler gate order for both rows, x positions |
+| `idealfold/routing` | connect each net's li1 terminals inside the cell on li1 and met1 |
+| `idealfold/geometry` | rectangles on the 5 nm grid, cells, instances, labels |
+| `idealfold/writers` | GDS writer and Magic `.mag` writer |
+| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models |
+| `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
+| `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap and fill |
+| `idealfold/tech` | SKY130 layers, design rules, the cell template |
+
+`cells/` holds the netlists. `tests/` holds pytest, and `tests/cases/schematics/` holds
+the hand-written LVS schematics. `build/` is the generated output and is not committed.
+`reports/` holds the sign-off report.
+
+## Tools (versions measured on this machine)
+
+| tool | version | used for |
+| --- | --- | --- |
+| magic | 8.3.629 | DRC `drc(full)`, LVS and parasitic extraction |
+| netgen | 1.5.321 | LVS (kit `sky130A_setup.tcl`) |
+| KLayout | 0.30.8 | DRC (kit `sky130A_mr.drc`) |
+| ngspice | ngspice-45 | functional and delay simulation |
+| Python | 3.11.7 | everything else |
+| gdstk | 1.0.2 | **GDS file writer only** (plus reading GDS in checks and tests); all geometry is our own |
+| pytest | 9.2.0 | tests |
+
+The kit is sky130A in `$PDK_ROOT` (default `/opt/pdk`). The tools are used where they are
+installed (on `PATH`). `make` installs only the Python packages from `requirements.txt`
+into `.venv`.
