@@ -90,6 +90,39 @@ copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped in
 the hand-written LVS schematics. `build/` is the generated output and is not committed.
 `reports/` holds the sign-off report.
 
+## How a cell is made (the template and the stages)
+
+- **Template** (`idealfold/tech/template.py`, every number derived from a named rule in
+  `idealfold/tech/sky130.py`): 4.08 um rows (12 tracks of 0.34 um), met1 rails 0.48 um
+  wide on both edges with li1 rails and mcons under them, nfets from y = 0.28 um (widest
+  finger 1.00 um), pfets down from y = 3.80 um (widest finger 1.385 um), and between them
+  a band with two staggered rows of poly contacts (adjacent gates are 0.46 um apart, so
+  their 0.27 um poly pads must sit in different rows to keep poly.2). nwell from y = 1.90
+  um, nsdm/psdm as full-width stripes, npc over the contact band, boundary on areaid.sc.
+- **SITE** `if12t_site`, 0.46 x 4.08 um, kept at the starting width. Gates sit on the
+  0.23 um column grid, contacted gate pitch 0.46 um. A chain end needs 0.355 um of
+  diffusion past its gate plus half of difftap.3 to the cell edge, so the first gate is at
+  0.69 um and a cell with n gate columns is n + 2 sites wide.
+- **Placement**: devices wider than the row are folded into equal fingers (the sizer
+  rounds widths so that they divide); one gate order walks both rows (an Euler path found
+  by dynamic programming, cost in sites: a diffusion break costs 2, a width step 1); a
+  gate missing in one row leaves a hole there and that row's diffusion runs on. Orders
+  of equal width are ranked by channel density and tried in turn.
+- **Routing**: an A* maze router on li1 and met1 (x every 0.23 um, y every 0.085 um) that
+  accepts a move only if every shape it adds keeps li.3 / m1.2 / ct.2 to all other nets,
+  so routes are DRC-correct by construction; same-net notches are filled afterwards. Each
+  input pin keeps a 0.29 x 0.33 um met1 landing clear so a block router can reach it.
+- **Taps**: logic cells have none. `tap_1` ties the nwell to VPWR (n-tap) and the
+  substrate to VGND (p-tap). The kit's latch-up rules (Magic LU.2/LU.3) require every
+  diffusion within 15 um of a tap of the right kind, so taps must be at most 30 um apart
+  in a row (15 um each way); the block flow places them every 13 um in a checkerboard,
+  and the sign-off array puts one at least every 20 um.
+- **Width cost of balance**: pfets are sized for equal rise and fall (P/N 2.52 for the
+  unit inverter) and stacks are scaled by depth, so a 2-deep pfet stack is 2 x 1.26 um and
+  must fold into two fingers. That is why the x1 cells with deep pfet stacks are wider
+  than their sky130_fd_sc_hd counterparts (see the closing notes and reports for the
+  per-cell width and the delay it buys).
+
 ## Tools (versions measured on this machine)
 
 | tool | version | used for |
