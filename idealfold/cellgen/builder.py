@@ -96,18 +96,18 @@ def _draw(sub: Subckt, pl: Placement):
     pins: dict[str, Rect] = {}
     _contacts(cell, pl, terminals)
     _gates(cell, pl, terminals, pins)
+    _pin_access(cell, sub, pins)
     return cell, terminals, pins
 
 
-def _pin_access(sub: Subckt, pins: dict) -> list[Rect]:
-    """Keep-outs (not drawn) over each input pin: other nets' met1 stays m1.2 clear
-    of a 0.29 x 0.33 um landing, so a block router can drop an mcon on the pin."""
-    out = []
+def _pin_access(cell: Cell, sub: Subckt, pins: dict) -> None:
+    """Every input pin also gets an mcon and a met1 pad (0.29 x 0.33 um) over its li1
+    pad, so that a block router reaches it from met1/met2 without an escape on li1."""
     for net, pad in pins.items():
         if net in sub.inputs:
-            cx = (pad.x0 + pad.x1) // 2
-            out.append(Rect("met1", cx - 145, pad.y0, cx + 145, pad.y1, net))
-    return out
+            cx, cy = (pad.x0 + pad.x1) // 2, (pad.y0 + pad.y1) // 2
+            cell.add("mcon", cx - 85, cy - 85, cx + 85, cy + 85, net)
+            cell.add("met1", cx - 145, pad.y0, cx + 145, pad.y1, net)
 
 
 def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
@@ -121,8 +121,7 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
         cell, terminals, pins = _draw(sub, pl)
         routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
         try:
-            fixed = cell.rects + _pin_access(sub, pins)
-            cell.rects += route_cell(fixed, routed_terms, pl.width, T.HEIGHT)
+            cell.rects += route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT)
             break
         except RoutingError as e:
             failure = failure or e
@@ -147,6 +146,10 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     for net, shape in pins.items():
         if net in sub.ports:
             add_pin(cell, "li1", shape, names[net])
+            if net in sub.inputs:
+                m1 = [r for r in cell.on("met1") if r.net == net and r.x0 <= shape.x0
+                      and r.x1 >= shape.x1 and r.y0 == shape.y0 and r.y1 == shape.y1]
+                add_pin(cell, "met1", m1[0], names[net])
     add_power_labels(cell)
     return cell
 

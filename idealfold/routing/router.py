@@ -42,8 +42,8 @@ class Terminal:
 
 def _conflicts(shape: Rect, o: Rect, net: str) -> bool:
     """Does `o` break the spacing rule against `shape` drawn for `net`?"""
-    if o.net == net and (shape.layer != "mcon" or o.bbox == shape.bbox or shape.touches(o)):
-        return False  # own net: merges (mcons of one net still keep ct.2)
+    if o.net == net and (shape.layer != "mcon" or o.bbox == shape.bbox):
+        return False  # own net: merges (mcons of one net are the same cut or keep ct.2)
     return shape.distance(o) < SPACING[shape.layer]
 
 
