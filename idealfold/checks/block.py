@@ -1,0 +1,512 @@
+"""Place and route a test block with the if12t library (ORFS) and sign it off.
+
+Steps (each timed, each judged from output it parsed itself):
+  flow    ORFS (make -f $FLOW_HOME/Makefile) on tests/cases/block/config.mk with
+          the platform in platform/; LEF + Liberty from lib/ (or --lib-dir)
+  report  OpenROAD on 6_final.odb: cell usage (every library cell must appear),
+          area, utilisation, and the power-aware netlist (write_verilog
+          -include_pwr_gnd) for LVS
+  sta     OpenSTA at tt and ss (Liberty of each corner, 6_final.spef): worst
+          setup slack against the virtual clock
+  drc     Magic drc(full) and the kit's KLayout deck on the merged GDS
+  lvs     Magic extraction (`extract no all` first) against the routed netlist
+          turned into SPICE with the cells' subckts (cells/*.spice), netgen
+  sim     Icarus: routed netlist (our Verilog cell models) against the
+          behavioural reference on random and directed vectors
+
+    python3 -m idealfold.checks.block [--lib-dir DIR] [--work DIR] [--skip-flow]
+
+Exit 0: everything clean; 1: a check failed; 2: a step could not run.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field, asdict
+from pathlib import Path
+
+from ._common import CheckError, DrcResult, cli, run_tool, spice_lines
+from .extract import extract_lvs
+from .klayout_drc import klayout_drc
+from .lvs import lvs
+from .magic_drc import magic_drc
+
+REPO = Path(__file__).resolve().parents[2]
+CASE = REPO / "tests" / "cases" / "block"
+PLATFORM = REPO / "platform"
+CELLS = REPO / "cells"
+TOP = "if12t_block"
+REF_TOP = "if12t_block_ref"
+LIB_FILES = ("if12t.lef", "if12t__tt_025C_1v80.lib", "if12t__ss_100C_1v60.lib")
+
+
+@dataclass
+class BlockResult:
+    lib_dir: str = ""
+    cells: dict = field(default_factory=dict)        # master -> count (all library cells)
+    missing_cells: list = field(default_factory=list)
+    instances: int = 0
+    std_cell_area: float = 0.0      # um^2, all placed instances (incl. tap, fill)
+    logic_area: float = 0.0         # um^2, instances other than tap and fill
+    logic_util: float = 0.0         # % of the core area
+    design_area: float = 0.0        # um^2 as OpenROAD's report_design_area
+    utilisation: float = 0.0        # % of the core area (report_design_area)
+    core_area: float = 0.0
+    core_box: tuple = ()            # um (x0, y0, x1, y1)
+    die: tuple = ()
+    slack: dict = field(default_factory=dict)       # corner -> worst setup slack, ns
+    tns: dict = field(default_factory=dict)
+    paths: dict = field(default_factory=dict)       # corner -> report text
+    magic_drc: dict = field(default_factory=dict)
+    klayout_drc: dict = field(default_factory=dict)
+    lvs_match: bool = False
+    lvs_details: list = field(default_factory=list)
+    sim_vectors: int = 0
+    sim_mismatches: int = -1
+    times: dict = field(default_factory=dict)
+    failures: list = field(default_factory=list)
+
+    @property
+    def clean(self) -> bool:
+        return not self.failures
+
+
+def library_cells() -> list[str]:
+    return sorted(p.stem for p in CELLS.glob("if12t__*.spice"))
+
+
+# ----------------------------------------------------------------------------- flow
+def flow_dirs(work: Path) -> dict:
+    base = f"if12t/{TOP}/base"
+    w = work / "work"
+    return {k: w / k / base for k in ("results", "logs", "reports", "objects")}
+
+
+def check_inputs(lib_dir: Path) -> None:
+    missing = [f for f in LIB_FILES if not (lib_dir / f).is_file()]
+    if missing:
+        raise CheckError(f"library views missing in {lib_dir}: {missing}")
+    gds = REPO / "build" / "gds"
+    nogds = [c for c in library_cells() if not (gds / f"{c}.gds").is_file()]
+    if nogds:
+        raise CheckError(f"cell GDS missing in {gds} (run `python3 -m idealfold build -o build`): "
+                         f"{nogds}")
+    lef = (lib_dir / "if12t.lef").read_text()
+    nolef = [c for c in library_cells() if not re.search(rf"^MACRO {c}\s*$", lef, re.M)]
+    if nolef:
+        raise CheckError(f"cells missing from {lib_dir / 'if12t.lef'}: {nolef}")
+    for f in ("FLOW_HOME", "PDK_ROOT"):
+        if not os.environ.get(f):
+            raise CheckError(f"${f} is not set")
+
+
+def run_flow(lib_dir: Path, work: Path, extra: list[str] | None = None,
+             timeout: int = 3600) -> Path:
+    """ORFS from RTL to 6_final.{odb,gds}; returns the results folder."""
+    d = flow_dirs(work)
+    if (work / "work").exists():
+        shutil.rmtree(work / "work")
+    work.mkdir(parents=True, exist_ok=True)
+    cmd = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
+           f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={work / 'work'}",
+           f"NUM_CORES={os.cpu_count() or 1}", f"IF12T_LIB_DIR={lib_dir}"] + (extra or [])
+    log = work / "flow.log"
+    with open(log, "w") as fh:
+        try:
+            p = subprocess.run(cmd, cwd=work, stdout=fh, stderr=subprocess.STDOUT,
+                               stdin=subprocess.DEVNULL, timeout=timeout)
+        except subprocess.TimeoutExpired as e:
+            raise CheckError(f"ORFS timed out after {timeout}s (log {log})") from e
+    if p.returncode != 0:
+        tail = log.read_text().splitlines()[-25:]
+        errs = [l for l in log.read_text().splitlines() if "[ERROR" in l][:10]
+        raise CheckError(f"ORFS failed (exit {p.returncode}), log {log}:\n"
+                         + "\n".join(errs or tail))
+    for f in ("6_final.odb", "6_final.gds", "6_final.v", "6_final.sdc"):
+        if not (d["results"] / f).is_file():
+            raise CheckError(f"ORFS finished without {d['results'] / f}")
+    return d["results"]
+
+
+# --------------------------------------------------------------------------- report
+_REPORT_TCL = """
+read_db {odb}
+set block [ord::get_db_block]
+foreach inst [$block getInsts] {{
+    set m [$inst getMaster]
+    puts "IDF_INST [$m getName] [expr {{[$m getWidth] * [$m getHeight]}}]"
+}}
+set dbu [$block getDefUnits]
+set die [$block getDieArea]
+puts "IDF_DIE [expr {{[$die xMax] / double($dbu)}}] [expr {{[$die yMax] / double($dbu)}}]"
+set core [$block getCoreArea]
+puts "IDF_CORE [expr {{([$core xMax] - [$core xMin]) * ([$core yMax] - [$core yMin]) / double($dbu) / $dbu}}]"
+puts "IDF_COREBOX [expr {{[$core xMin] / double($dbu)}}] [expr {{[$core yMin] / double($dbu)}}] [expr {{[$core xMax] / double($dbu)}}] [expr {{[$core yMax] / double($dbu)}}]"
+puts "IDF_DBU $dbu"
+report_design_area
+write_verilog -include_pwr_gnd {pwr_v}
+puts "IDF_DONE"
+"""
+
+
+def post_route_report(results: Path, out: Path, res: BlockResult) -> Path:
+    out.mkdir(parents=True, exist_ok=True)
+    pwr_v = out / f"{TOP}_pwr.v"
+    tcl = out / "report.tcl"
+    tcl.write_text(_REPORT_TCL.format(odb=results / "6_final.odb", pwr_v=pwr_v))
+    log = run_tool(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], out)
+    (out / "report.log").write_text(log)
+    if "IDF_DONE" not in log or not pwr_v.is_file():
+        raise CheckError("OpenROAD report did not finish:\n" + log[-2000:])
+    dbu = int(re.search(r"^IDF_DBU (\d+)", log, re.M).group(1))
+    counts: dict[str, int] = {}
+    area = logic = 0
+    for m in re.finditer(r"^IDF_INST (\S+) (\d+)", log, re.M):
+        counts[m.group(1)] = counts.get(m.group(1), 0) + 1
+        area += int(m.group(2))
+        if not re.search(r"__(tap|fill)_\d+$", m.group(1)):
+            logic += int(m.group(2))
+    res.instances = sum(counts.values())
+    res.std_cell_area = area / dbu / dbu
+    res.logic_area = logic / dbu / dbu
+    res.cells = {c: counts.get(c, 0) for c in library_cells()}
+    res.cells.update({c: n for c, n in counts.items() if c not in res.cells})
+    res.missing_cells = [c for c in library_cells() if not counts.get(c)]
+    m = re.search(r"^IDF_DIE (\S+) (\S+)", log, re.M)
+    res.die = (float(m.group(1)), float(m.group(2)))
+    res.core_area = float(re.search(r"^IDF_CORE (\S+)", log, re.M).group(1))
+    res.core_box = tuple(float(v) for v in
+                         re.search(r"^IDF_COREBOX (.+)$", log, re.M).group(1).split())
+    m = re.search(r"Design area ([\d.]+) um\^2 ([\d.]+)% utilization", log)
+    if not m:
+        raise CheckError("no 'Design area' line from report_design_area")
+    res.design_area, res.utilisation = float(m.group(1)), float(m.group(2))
+    res.logic_util = 100.0 * res.logic_area / res.core_area
+    return pwr_v
+
+
+def check_gds_scale(gds: Path, die: tuple, core: tuple) -> None:
+    """The merged GDS must span (most of) the core, where the rows' rails run,
+    and stay inside the die: def2stream silently scales the cells against the
+    routing when the cell GDS and the KLayout tech differ in database unit."""
+    import gdstk
+    lib = gdstk.read_gds(str(gds))
+    tops = [c for c in lib.cells if c.name == TOP]
+    if not tops:
+        raise CheckError(f"no cell {TOP} in {gds}")
+    (x0, y0), (x1, y1) = tops[0].bounding_box()
+    tol = 0.5
+    inside = x0 >= -tol and y0 >= -tol and x1 <= die[0] + tol and y1 <= die[1] + tol
+    # the last row may stop short of the core's top edge: 90 % is enough to
+    # catch a scale factor (5 nm vs 1 nm units make it 5)
+    covers = (x1 - x0) >= 0.9 * (core[2] - core[0]) and (y1 - y0) >= 0.9 * (core[3] - core[1])
+    if not (inside and covers):
+        raise CheckError(f"merged GDS spans ({x0:.2f}, {y0:.2f})-({x1:.2f}, {y1:.2f}) um; "
+                         f"die {die[0]:.2f} x {die[1]:.2f}, core {core}: database unit mix-up?")
+
+
+# ------------------------------------------------------------------------------ STA
+def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult) -> None:
+    """One OpenSTA run per corner (its Liberty, the routed netlist, 6_final.sdc,
+    6_final.spef): worst setup slack, TNS and the critical path."""
+    spef = results / "6_final.spef"
+    if not spef.is_file():
+        raise CheckError(f"no {spef}: the flow extracted no parasitics (RCX_RULES)")
+    corners = {"tt": lib_dir / "if12t__tt_025C_1v80.lib",
+               "ss": lib_dir / "if12t__ss_100C_1v60.lib"}
+    for c, lib in corners.items():
+        tcl = out / f"sta_{c}.tcl"
+        tcl.write_text("\n".join([
+            f"read_liberty {{{lib}}}",
+            f"read_verilog {{{results / '6_final.v'}}}", f"link_design {TOP}",
+            f"read_sdc {{{results / '6_final.sdc'}}}", f"read_spef {{{spef}}}",
+            'puts "IDF_WS [sta::format_time [sta::worst_slack_cmd max] 4]"',
+            "report_tns -max -digits 4",
+            'puts "IDF_PATH_BEGIN"',
+            "report_checks -path_delay max -format full_clock_expanded "
+            "-fields {slew cap input_pins} -digits 3",
+            'puts "IDF_PATH_END"',
+            "report_check_types -max_slew -max_capacitance -violators",
+            'puts "IDF_DONE"', "exit"]) + "\n")
+        log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], out)
+        (out / f"sta_{c}.log").write_text(log)
+        if "IDF_DONE" not in log:
+            raise CheckError(f"OpenSTA ({c}) did not finish:\n" + log[-2000:])
+        m = re.search(r"^IDF_WS (\S+)", log, re.M)
+        if not m:
+            raise CheckError(f"no worst slack for corner {c}:\n{log[-1500:]}")
+        res.slack[c] = float(m.group(1))
+        m = re.search(r"^tns (?:max )?(\S+)", log, re.M)
+        res.tns[c] = float(m.group(1)) if m else float("nan")
+        m = re.search(r"^IDF_PATH_BEGIN\n(.*?)^IDF_PATH_END", log, re.M | re.S)
+        res.paths[c] = m.group(1).strip() if m else ""
+        if "No paths found" in res.paths[c] or not res.paths[c]:
+            raise CheckError(f"STA {c}: no constrained path (SDC / virtual clock?)")
+        warn = [l for l in log.splitlines() if l.startswith(("Warning", "Error"))]
+        if warn:
+            res.failures.append(f"sta {c}: " + "; ".join(warn[:3]))
+
+
+# ------------------------------------------------------------------------------ LVS
+_INST = re.compile(r"^\s*(\S+)\s+(\S+)\s*\((.*?)\);", re.M | re.S)
+_CONN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+
+
+def _vname(n: str) -> str:
+    n = n.strip()
+    if n.startswith("\\"):
+        n = n[1:].split()[0]
+    return n.replace(" ", "")
+
+
+def verilog_to_spice(verilog: Path, out: Path) -> Path:
+    """The flat power-aware netlist from OpenROAD as one SPICE subckt, preceded
+    by the cell subckts from cells/*.spice (port order read from each .subckt).
+    Instances of cells without devices (tap, fill) are left out: Magic extracts
+    nothing for them either (their supply connections are in the layout)."""
+    text = verilog.read_text()
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", "", text)
+    m = re.search(rf"module\s+{TOP}\s*\((.*?)\);(.*?)endmodule", text, re.S)
+    if not m:
+        raise CheckError(f"no module {TOP} in {verilog}")
+    body = m.group(2)
+    ports: list[str] = []
+    for d in re.finditer(r"^\s*(input|output|inout)\s+(\[(\d+):(\d+)\]\s*)?([^;]+);", body, re.M):
+        names = [_vname(x) for x in d.group(5).split(",")]
+        for n in names:
+            if d.group(2):
+                hi, lo = int(d.group(3)), int(d.group(4))
+                step = -1 if hi >= lo else 1
+                ports += [f"{n}[{i}]" for i in range(hi, lo + step, step)]
+            else:
+                ports.append(n)
+    subckts: dict[str, list[str]] = {}
+    empty: set[str] = set()   # tap and fill: no devices, Magic extracts nothing
+    lib = []
+    for f in sorted(CELLS.glob("if12t__*.spice")):
+        t = f.read_text()
+        lib.append(t)
+        cur = None
+        for l in spice_lines(t):
+            tok = l.split()
+            if tok[0].lower() == ".subckt":
+                cur = tok[1]
+                subckts[cur] = [x for x in tok[2:] if "=" not in x]
+                empty.add(cur)
+            elif tok[0].lower() == ".ends":
+                cur = None
+            elif cur:
+                empty.discard(cur)
+    decl = re.compile(r"^\s*(input|output|inout|wire|reg|supply0|supply1)\b[^;]*;", re.M)
+    insts = []
+    for im in _INST.finditer(decl.sub("", body)):
+        master, name, conns = im.group(1), _vname(im.group(2)), im.group(3)
+        if master in ("assign", "module"):
+            continue
+        if master not in subckts:
+            raise CheckError(f"instance {name} of {master}: no subckt in cells/")
+        pins = {p: _vname(n) for p, n in _CONN.findall(conns)}
+        if master in empty:
+            continue
+        nets = []
+        for p in subckts[master]:
+            if p not in pins or not pins[p]:
+                raise CheckError(f"{name} ({master}): pin {p} unconnected in {verilog}")
+            nets.append(pins[p])
+        insts.append(f"X{name} {' '.join(nets)} {master}")
+    if re.search(r"^\s*assign\b", body, re.M):
+        raise CheckError(f"{verilog} has assign statements: cannot be compared by LVS")
+    if not insts:
+        raise CheckError(f"no instances in {verilog}")
+    out.write_text("* schematic of the routed block: cell subckts + flat netlist\n"
+                   + "\n".join(lib) + f"\n.subckt {TOP} {' '.join(ports)}\n"
+                   + "\n".join(insts) + f"\n.ends {TOP}\n")
+    return out
+
+
+# ------------------------------------------------------------------------------ sim
+def simulate(netlist: Path, out: Path, vectors: int = 20000, seed: int = 1) -> tuple[int, int]:
+    """Icarus: routed netlist + our cell models vs the behavioural reference.
+    Returns (vectors, mismatches)."""
+    from idealfold.views.verilog import write_verilog
+    models = out / "models"
+    paths = write_verilog(models)
+    lib_v = [p for p in paths if p.name == "if12t.v"][0]
+    tb = out / "tb_block.v"
+    tb.write_text(f"""`timescale 1ns/1ps
+module tb;
+  reg [7:0] a, b, d; reg [2:0] op; reg [12:0] cw;
+  wire [7:0] y0, y1, dec0, dec1; wire c0, c1, z0, z1, s0, s1, e0, e1;
+  wire [12:0] enc0, enc1; wire [3:0] m0, m1;
+  {TOP} dut (.a(a), .b(b), .op(op), .y(y0), .carry(c0), .zero(z0), .d(d), .enc(enc0),
+             .cw(cw), .dec(dec0), .sec(s0), .ded(e0), .mix(m0));
+  {REF_TOP} golden (.a(a), .b(b), .op(op), .y(y1), .carry(c1), .zero(z1), .d(d), .enc(enc1),
+             .cw(cw), .dec(dec1), .sec(s1), .ded(e1), .mix(m1));
+  integer i, n, bad, seed, j, k;
+  task check; begin
+    #5; n = n + 1;
+    if ({{y0, c0, z0, enc0, dec0, s0, e0, m0}} !== {{y1, c1, z1, enc1, dec1, s1, e1, m1}}) begin
+      bad = bad + 1;
+      if (bad <= 10) $display("MISMATCH a=%h b=%h op=%0d d=%h cw=%h: gate %h %b %b %h %h %b %b %h ref %h %b %b %h %h %b %b %h",
+        a, b, op, d, cw, y0, c0, z0, enc0, dec0, s0, e0, m0, y1, c1, z1, enc1, dec1, s1, e1, m1);
+    end
+  end endtask
+  initial begin
+    n = 0; bad = 0; seed = {seed};
+    // random vectors: every third code word is a valid encoding of d, with
+    // 0, 1 or 2 bits flipped
+    for (i = 0; i < {vectors}; i = i + 1) begin
+      a = $random(seed); b = $random(seed); op = $random(seed); d = $random(seed);
+      cw = $random(seed);
+      #1;
+      if (i % 3 == 0) begin
+        cw = enc1;
+        j = {{$random(seed)}} % 14; k = {{$random(seed)}} % 14;
+        if (j < 13) cw[j] = ~cw[j];
+        if (k < 13 && k != j) cw[k] = ~cw[k];
+      end
+      check;
+    end
+    // directed: every op on corner operands; every data byte with each
+    // single-bit error
+    for (i = 0; i < 8; i = i + 1) begin
+      op = i;
+      a = 8'h00; b = 8'h00; check; a = 8'hff; b = 8'h01; check;
+      a = 8'h80; b = 8'hff; check; a = 8'h55; b = 8'haa; check;
+    end
+    for (i = 0; i < 256; i = i + 1) begin
+      d = i; #1; cw = enc1; check;
+      for (j = 0; j < 13; j = j + 1) begin cw = enc1 ^ (13'd1 << j); check; end
+    end
+    $display("IDF_SIM vectors %0d mismatches %0d", n, bad);
+    $finish;
+  end
+endmodule
+""")
+    sim = out / "tb_block.vvp"
+    run_tool(["iverilog", "-g2012", "-o", str(sim), str(tb), str(netlist),
+              str(CASE / "secded_alu_ref.v"), str(lib_v)], out)
+    log = run_tool(["vvp", "-n", str(sim)], out, timeout=1200)
+    (out / "sim.log").write_text(log)
+    m = re.search(r"IDF_SIM vectors (\d+) mismatches (\d+)", log)
+    if not m:
+        raise CheckError("simulation printed no result:\n" + log[-2000:])
+    return int(m.group(1)), int(m.group(2))
+
+
+# ------------------------------------------------------------------------------ all
+def _timed(res: BlockResult, step: str, fn, *a, **kw):
+    t0 = time.monotonic()
+    try:
+        return fn(*a, **kw)
+    finally:
+        res.times[step] = round(time.monotonic() - t0, 1)
+        print(f"timing: {step} {res.times[step]:.1f} s", flush=True)
+
+
+def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: bool = False,
+              vectors: int = 20000, flow_args: list[str] | None = None) -> BlockResult:
+    lib_dir = Path(lib_dir or REPO / "lib").resolve()
+    work = Path(work or REPO / "build" / "block").resolve()
+    res = BlockResult(lib_dir=str(lib_dir))
+    check_inputs(lib_dir)
+    if skip_flow:
+        results = flow_dirs(work)["results"]
+        if not (results / "6_final.gds").is_file():
+            raise CheckError(f"--skip-flow: no {results / '6_final.gds'}")
+    else:
+        results = _timed(res, "flow", run_flow, lib_dir, work, flow_args)
+    out = work / "signoff"
+    if out.exists():
+        shutil.rmtree(out)
+    out.mkdir(parents=True)
+    pwr_v = _timed(res, "report", post_route_report, results, out, res)
+    if res.missing_cells:
+        res.failures.append(f"cells not in the routed block: {res.missing_cells}")
+    _timed(res, "sta", sta, results, lib_dir, out, res)
+    for c, s in res.slack.items():
+        if s < 0:
+            res.failures.append(f"sta {c}: worst slack {s:.3f} ns")
+    gds = results / "6_final.gds"
+    check_gds_scale(gds, res.die, res.core_box)
+    md: DrcResult = _timed(res, "magic_drc", magic_drc, gds, TOP)
+    res.magic_drc = {"total": md.total, "by_rule": md.by_rule}
+    if md.total:
+        res.failures.append(f"Magic DRC: {md.total} errors")
+    kd: DrcResult = _timed(res, "klayout_drc", klayout_drc, gds, TOP, os.cpu_count() or 2)
+    res.klayout_drc = {"total": kd.total, "by_rule": kd.by_rule}
+    if kd.total:
+        res.failures.append(f"KLayout DRC: {kd.total} errors")
+
+    def _lvs():
+        lay = extract_lvs(gds, TOP, out / "lvs")
+        sch = verilog_to_spice(pwr_v, out / "lvs" / f"{TOP}_sch.spice")
+        return lvs(lay, sch, TOP)
+    lr = _timed(res, "lvs", _lvs)
+    (out / "lvs" / "netgen_tail.txt").write_text(lr.report)
+    res.lvs_match, res.lvs_details = lr.match, lr.details
+    if not lr.match:
+        res.failures.append("LVS mismatch: " + "; ".join(lr.details[:3]))
+    res.sim_vectors, res.sim_mismatches = _timed(
+        res, "sim", simulate, results / "6_final.v", out / "sim", vectors)
+    if res.sim_mismatches or not res.sim_vectors:
+        res.failures.append(f"simulation: {res.sim_mismatches} mismatches "
+                            f"in {res.sim_vectors} vectors")
+    (work / "summary.json").write_text(json.dumps(asdict(res), indent=1, default=str))
+    return res
+
+
+def summary(res: BlockResult) -> str:
+    L = [f"block {TOP}  (library views: {res.lib_dir})"]
+    if res.die:
+        L.append(f"  die {res.die[0]:.2f} x {res.die[1]:.2f} um, core {res.core_area:.1f} um^2, "
+                 f"design area {res.design_area:.1f} um^2, utilisation {res.utilisation:.1f} % "
+                 f"(OpenROAD); logic cells {res.logic_area:.1f} um^2 = {res.logic_util:.1f} % "
+                 f"of the core; {res.instances} instances")
+        L.append("  cell usage:")
+        for c, n in res.cells.items():
+            L.append(f"    {c:22s} {n:5d}" + ("   <-- MISSING" if c in res.missing_cells else ""))
+    for c, s in res.slack.items():
+        L.append(f"  timing {c}: worst slack {s:+.3f} ns, TNS {res.tns.get(c, 0):.3f} ns")
+    if res.magic_drc:
+        L.append(f"  Magic DRC (full): {res.magic_drc['total']} errors "
+                 + (str(res.magic_drc['by_rule']) if res.magic_drc['total'] else ""))
+    if res.klayout_drc:
+        L.append(f"  KLayout DRC (kit deck): {res.klayout_drc['total']} errors "
+                 + (str(res.klayout_drc['by_rule']) if res.klayout_drc['total'] else ""))
+    if res.times.get("lvs") is not None:
+        L.append(f"  LVS (Magic + netgen): {'MATCH' if res.lvs_match else 'MISMATCH'}")
+        L += [f"    {d}" for d in res.lvs_details[:10]]
+    if res.sim_mismatches >= 0:
+        L.append(f"  gate-level sim: {res.sim_vectors} vectors, {res.sim_mismatches} mismatches")
+    L.append("  times: " + ", ".join(f"{k} {v:.1f} s" for k, v in res.times.items()))
+    L.append("BLOCK " + ("CLEAN" if res.clean else "FAIL: " + " | ".join(res.failures)))
+    return "\n".join(L)
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--lib-dir", type=Path, default=None,
+                    help="folder with if12t.lef and the two Liberty files (default lib/)")
+    ap.add_argument("--work", type=Path, default=None, help="default build/block")
+    ap.add_argument("--skip-flow", action="store_true", help="reuse the last ORFS run")
+    ap.add_argument("--vectors", type=int, default=20000)
+    ap.add_argument("--flow-arg", action="append", default=[],
+                    help="extra VAR=value for the ORFS make (repeatable)")
+    a = ap.parse_args(argv)
+    res = run_block(a.lib_dir, a.work, a.skip_flow, a.vectors, a.flow_arg)
+    print(summary(res))
+    for c, p in res.paths.items():
+        print(f"\n---- critical path, corner {c} ----\n{p}")
+    return 0 if res.clean else 1
+
+
+if __name__ == "__main__":
+    sys.exit(cli(main))

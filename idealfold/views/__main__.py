@@ -1,0 +1,296 @@
+"""Command line for the library views: `python3 -m idealfold.views <command>`.
+
+  lef         library LEF from build/gds (default -o lib/if12t.lef); --check: regenerate
+              into a temp dir, fail on any difference from -o, and check the pins
+  lef-check   check a LEF's pins against the GDS (pin shapes on their labelled nets)
+  liberty     characterise and write one corner (--corner tt|ss) or both (--corner all,
+              -o is then a folder); --check: regenerate into a temp dir, compare with -o
+  datasheets  docs/datasheets/*.md from lib/*.lib and the kit's Liberty; --check
+  all         lef + liberty (both corners) + datasheets; --check compares everything
+              with lib/ and docs/datasheets/, checks the LEF pins and reads both Liberty
+              files in OpenSTA
+  sta         read Liberty files in OpenSTA, fail on any warning
+  interp      re-simulate one arc per cell between table points, compare with the table
+  bench       characterise both corners and print the time (nothing written)
+
+Exit status: 0 clean, 1 differences or violations, 2 could not run.
+"""
+from __future__ import annotations
+
+import argparse
+import difflib
+import os
+import shutil
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+from ..checks._common import CheckError
+from .liberty import LIB_NAMES
+
+
+def _compare(new: Path, old: Path) -> list:
+    """Differences between two files or two folders (of files), as text lines."""
+    out = []
+    if new.is_dir():
+        names = sorted({p.name for p in new.iterdir()} | ({p.name for p in old.iterdir()}
+                                                         if old.is_dir() else set()))
+        for n in names:
+            out += _compare(new / n, old / n)
+        return out
+    if not old.is_file():
+        return [f"missing committed file {old}"]
+    if not new.is_file():
+        return [f"{old} is not generated any more"]
+    a, b = old.read_text().splitlines(), new.read_text().splitlines()
+    if a != b or old.read_bytes() != new.read_bytes():
+        diff = list(difflib.unified_diff(a, b, str(old), "regenerated", n=0, lineterm=""))
+        out.append(f"{old} differs ({len(diff)} diff lines):")
+        out += ["    " + l for l in diff[:20]]
+    return out
+
+
+def _report(diffs: list, what: str) -> int:
+    for d in diffs:
+        print(d)
+    if diffs:
+        print(f"FAIL: {what} differ from the committed files")
+        return 1
+    print(f"OK: {what} identical to the committed files")
+    return 0
+
+
+def do_lef(a, out: Path) -> Path:
+    from .lef import write_lef
+    return write_lef(a.build, out, a.cells, jobs=a.jobs)
+
+
+def do_liberty(a, corners: list, out_dir: Path | None = None, out_file: Path | None = None):
+    from .characterize import characterize_library
+    from .liberty import liberty_text
+    t = time.perf_counter()
+    res = characterize_library(a.build, a.cells, corners, a.jobs, log=print)
+    print(f"timing: characterised {len(corners)} corner(s) in {time.perf_counter() - t:.1f} s "
+          f"({a.jobs} jobs)")
+    paths = []
+    for c in corners:
+        p = out_file if out_file is not None else out_dir / f"{LIB_NAMES[c]}.lib"
+        p.parent.mkdir(parents=True, exist_ok=True)
+        tmp = p.with_name(p.name + ".tmp")
+        tmp.write_text(liberty_text(res[c], c))
+        tmp.replace(p)
+        paths.append(p)
+    return paths
+
+
+def cmd_lef(a) -> int:
+    from .lef import check_lef
+    out = Path(a.out)
+    if not a.check:
+        print(do_lef(a, out))
+        errs = check_lef(out, Path(a.build, "gds"))
+    else:
+        with tempfile.TemporaryDirectory(prefix="idf_lef_") as tmp:
+            new = do_lef(a, Path(tmp) / out.name)
+            rc = _report(_compare(new, out), "LEF")
+            errs = check_lef(out, Path(a.build, "gds")) if out.is_file() else []
+            if rc:
+                return rc
+    for e in errs:
+        print("FAIL", e)
+    print("LEF pin check:", "clean" if not errs else f"{len(errs)} errors")
+    return 1 if errs else 0
+
+
+def cmd_lef_check(a) -> int:
+    from .lef import check_lef
+    errs = check_lef(a.lef, Path(a.build, "gds"))
+    for e in errs:
+        print("FAIL", e)
+    print("LEF pin check:", "clean" if not errs else f"{len(errs)} errors")
+    return 1 if errs else 0
+
+
+def cmd_liberty(a) -> int:
+    corners = ["tt", "ss"] if a.corner == "all" else [a.corner]
+    out = Path(a.out) if a.out else (Path("lib") if a.corner == "all"
+                                     else Path("lib") / f"{LIB_NAMES[a.corner]}.lib")
+    if not a.check:
+        if a.corner == "all":
+            paths = do_liberty(a, corners, out_dir=out)
+        else:
+            paths = do_liberty(a, corners, out_file=out)
+        for p in paths:
+            print(p)
+        return 0
+    with tempfile.TemporaryDirectory(prefix="idf_lib_") as tmp:
+        if a.corner == "all":
+            do_liberty(a, corners, out_dir=Path(tmp))
+            diffs = []
+            for c in corners:
+                n = f"{LIB_NAMES[c]}.lib"
+                diffs += _compare(Path(tmp) / n, out / n)
+        else:
+            new = do_liberty(a, corners, out_file=Path(tmp) / out.name)[0]
+            diffs = _compare(new, out)
+        return _report(diffs, "Liberty files")
+
+
+def cmd_datasheets(a) -> int:
+    from .datasheet import write_datasheets
+    out = Path(a.out)
+    if not a.check:
+        for p in write_datasheets(a.lib_dir, out, a.cells):
+            print(p)
+        return 0
+    with tempfile.TemporaryDirectory(prefix="idf_ds_") as tmp:
+        write_datasheets(a.lib_dir, Path(tmp), a.cells)
+        return _report(_compare(Path(tmp), out), "datasheets")
+
+
+def cmd_all(a) -> int:
+    from .datasheet import write_datasheets
+    from .lef import check_lef
+    from .liberty import sta_check
+    lib, docs = Path(a.lib_dir), Path(a.docs)
+    t = time.perf_counter()
+    with tempfile.TemporaryDirectory(prefix="idf_views_") as tmp:
+        tmp = Path(tmp)
+        target_lib = tmp / "lib" if a.check else lib
+        target_docs = tmp / "docs" if a.check else docs
+        target_lib.mkdir(parents=True, exist_ok=True)
+        lef = do_lef(a, target_lib / "if12t.lef")
+        libs = do_liberty(a, ["tt", "ss"], out_dir=target_lib)
+        write_datasheets(target_lib, target_docs, a.cells)
+        errs = check_lef(lef, Path(a.build, "gds"))
+        for e in errs:
+            print("FAIL", e)
+        print("LEF pin check:", "clean" if not errs else f"{len(errs)} errors")
+        try:
+            sta_check(libs)
+            print("OpenSTA read both Liberty files with no warnings")
+            sta_ok = True
+        except RuntimeError as e:
+            print("FAIL", e)
+            sta_ok = False
+        rc = 0
+        if a.check:
+            diffs = []
+            for p in [lef] + libs:
+                diffs += _compare(p, lib / p.name)
+            diffs += _compare(target_docs, docs)
+            rc = _report(diffs, "lib/ and docs/datasheets/")
+    print(f"timing: views in {time.perf_counter() - t:.1f} s ({a.jobs} jobs)")
+    return 1 if (rc or errs or not sta_ok) else 0
+
+
+def cmd_sta(a) -> int:
+    from .liberty import sta_check
+    try:
+        out = sta_check(a.lib)
+    except RuntimeError as e:
+        print("FAIL", e)
+        return 1
+    n = [l for l in out.splitlines() if l.startswith("IDF_CELLS")]
+    print(f"OpenSTA read {len(a.lib)} Liberty file(s) with no warnings"
+          + (f" ({n[0].split()[1]} cells)" if n else ""))
+    return 0
+
+
+def cmd_interp(a) -> int:
+    from .characterize import check_interpolation
+    rows, fails = check_interpolation(a.lib, a.build, a.cells, a.corner, a.jobs, a.tol)
+    print(f"{'cell':20} {'arc':10} {'table':18} {'sim ns':>9} {'lib ns':>9} {'err':>7}")
+    for r in rows:
+        err = "" if r[3] is None or r[4] is None else f"{100 * (r[4] - r[3]) / r[3]:+.1f}%"
+        print(f"{r[0]:20} {r[1]:10} {r[2]:18} "
+              f"{'-' if r[3] is None else format(r[3], '9.4f')} "
+              f"{'-' if r[4] is None else format(r[4], '9.4f')} {err:>7}"
+              + ("  FAIL" if r in fails else ""))
+    print(f"interpolation check ({a.corner}, tolerance {100 * a.tol:.0f} %): "
+          + ("clean" if not fails else f"{len(fails)} failures"))
+    return 1 if fails else 0
+
+
+def cmd_bench(a) -> int:
+    import resource
+    from .characterize import characterize_library
+    t = time.perf_counter()
+    r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    res = characterize_library(a.build, a.cells, ["tt", "ss"], a.jobs, log=lambda *_: None)
+    dt = time.perf_counter() - t
+    r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
+    n = sum(len(v) for v in res.values())
+    cpus = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    load = os.getloadavg()[0] if hasattr(os, "getloadavg") else float("nan")
+    print(f"timing: characterised {n} cell corners (tt + ss) in {dt:.1f} s wall, "
+          f"{cpu:.1f} s CPU (workers and ngspice), {a.jobs} jobs on {cpus} CPUs, "
+          f"load average {load:.1f}")
+    return 0
+
+
+def main(argv=None) -> int:
+    jobs = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else (os.cpu_count() or 2)
+    ap = argparse.ArgumentParser(prog="python3 -m idealfold.views",
+                                 description=__doc__.splitlines()[0],
+                                 formatter_class=argparse.RawDescriptionHelpFormatter,
+                                 epilog="\n".join(__doc__.splitlines()[2:]))
+    sub = ap.add_subparsers(dest="cmd", required=True)
+
+    def common(p, build=True):
+        if build:
+            p.add_argument("--build", default="build", help="folder with gds/ (default build)")
+        p.add_argument("--cells", default="cells", help="cell netlists (default cells)")
+        p.add_argument("-j", "--jobs", type=int, default=jobs)
+
+    p = sub.add_parser("lef")
+    common(p)
+    p.add_argument("-o", "--out", default="lib/if12t.lef")
+    p.add_argument("--check", action="store_true")
+    p.set_defaults(func=cmd_lef)
+    p = sub.add_parser("lef-check")
+    common(p)
+    p.add_argument("--lef", default="lib/if12t.lef")
+    p.set_defaults(func=cmd_lef_check)
+    p = sub.add_parser("liberty")
+    common(p)
+    p.add_argument("--corner", default="all", choices=["tt", "ss", "all"])
+    p.add_argument("-o", "--out", help="file (one corner) or folder (all); default lib/")
+    p.add_argument("--check", action="store_true")
+    p.set_defaults(func=cmd_liberty)
+    p = sub.add_parser("datasheets")
+    common(p, build=False)
+    p.add_argument("--lib-dir", default="lib")
+    p.add_argument("-o", "--out", default="docs/datasheets")
+    p.add_argument("--check", action="store_true")
+    p.set_defaults(func=cmd_datasheets)
+    p = sub.add_parser("all")
+    common(p)
+    p.add_argument("--lib-dir", default="lib")
+    p.add_argument("--docs", default="docs/datasheets")
+    p.add_argument("--check", action="store_true")
+    p.set_defaults(func=cmd_all)
+    p = sub.add_parser("sta")
+    p.add_argument("lib", nargs="+")
+    p.set_defaults(func=cmd_sta)
+    p = sub.add_parser("interp")
+    common(p)
+    p.add_argument("--lib", required=True)
+    p.add_argument("--corner", default="tt", choices=["tt", "ss"])
+    p.add_argument("--tol", type=float, default=0.10)
+    p.set_defaults(func=cmd_interp)
+    p = sub.add_parser("bench")
+    common(p)
+    p.set_defaults(func=cmd_bench)
+    a = ap.parse_args(argv)
+    try:
+        return a.func(a)
+    except (CheckError, RuntimeError, ValueError, OSError) as e:
+        print(f"ERROR: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

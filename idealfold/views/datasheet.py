@@ -1,0 +1,354 @@
+"""Datasheets: docs/datasheets/<cell>.md and a README.md summary, from our Liberty
+files (lib/if12t__tt_025C_1v80.lib, lib/if12t__ss_100C_1v60.lib) beside the matching
+sky130_fd_sc_hd cell in the kit's Liberty at the same corner.
+
+Every figure is read from a Liberty table at one stated point (SLEW_NS, LOAD_PF),
+by bilinear interpolation in both libraries alike. Nothing is simulated here,
+and the text holds no dates, so the same Liberty files give the same pages.
+"""
+from __future__ import annotations
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+from .liberty import Group, bilinear, cell_block, kit_cell, parse, table, LIB_NAMES
+
+SLEW_NS = 0.0531329     # index_1[2] of the kit's tables (53 ps, 20-80 %)
+LOAD_PF = 0.0095206     # index_2[3] of sky130_fd_sc_hd__inv_1 (9.5 fF)
+BOUND = 1.10            # worst edge of every arc <= 1.10 x the kit cell's worst edge
+KIT_ROW = 2.72
+OUR_ROW = 4.08
+VDD = {"tt": 1.80, "ss": 1.60}
+
+BOUND_TEXT = f"""\
+**Bound.** For every timing arc, at both corners, at a {SLEW_NS * 1000:.1f} ps input
+transition and a {LOAD_PF * 1000:.2f} fF load, the slower of our two edges must be at most
+{BOUND:.2f} x the slower edge of the same arc of the matching sky130_fd_sc_hd cell:
+max(tPLH, tPHL) <= {BOUND:.2f} x max(tPLH_kit, tPHL_kit).
+
+Why this bound. Our cells are balanced: every pfet is 2.52 x its nfet (the ratio that
+makes the unit inverter's tPLH equal its tPHL) and every device is widened by the depth
+of its series stack, on a 4.08 um (12-track) row with ordinary-threshold pfets. The kit's
+hd cells are minimum-size on a 2.72 um row with high-threshold pfets, so their rising
+edges are two to four times slower than their falling ones. Balancing moves delay from one
+edge to the other: we are slower than the kit on some falling edges (NOR and AOI
+pull-downs, which the kit sizes up) and much faster on every rising edge. A path through
+inverting gates alternates edges, and STA is limited by the slower edge of each arc, so
+the fair comparison is the worse edge against the kit's worse edge, not edge against edge.
+The 10 % margin covers the characterisation itself: we simulate with the kit's combined
+model library (libs.tech/combined/sky130.lib.spice), while the kit's tables come from
+another flow and model set; on this project's tools the kit's two ngspice model libraries
+alone give delays about 10 % apart on the same netlist. Leakage is
+not bounded: ordinary-threshold pfets leak one to two orders of magnitude more than the
+kit's hvt pfets, which is the price of the faster rising edges; it is reported as is.
+"""
+
+
+def _lib_cells(text: str) -> list:
+    return re.findall(r'\bcell\s*\(\s*"([^"]+)"\s*\)', text)
+
+
+def _at(g: Group | None, kind: str):
+    if g is None:
+        return None
+    t = g.sub(kind)
+    return bilinear(*table(t[0]), SLEW_NS, LOAD_PF) if t else None
+
+
+def _timing(pin: Group, related: str, ttype: str):
+    for t in pin.sub("timing"):
+        if t.attrs.get("related_pin") == related and t.attrs.get("timing_type",
+                                                                  "combinational") == ttype:
+            return t
+    return None
+
+
+def _power(pin: Group, related: str):
+    for p in pin.sub("internal_power"):
+        if p.attrs.get("related_pin") == related:
+            return p
+    return None
+
+
+def cell_figures(c: Group, kit: Group | None, corner: str) -> dict:
+    """Figures of one cell (ours and kit's) at the stated point, ns/fF/fJ/nW."""
+    f = {"area": float(c.attrs["area"]), "leak": float(c.attrs.get("cell_leakage_power", 0)),
+         "leak_max": max([float(l.attrs["value"]) for l in c.sub("leakage_power")] or
+                         [float(c.attrs.get("cell_leakage_power", 0))]),
+         "pins": [], "arcs": []}
+    if kit is not None:
+        f["kit_area"] = float(kit.attrs["area"])
+        f["kit_leak"] = float(kit.attrs.get("cell_leakage_power", 0))
+    for pin in c.sub("pin"):
+        name = pin.args[0]
+        d = pin.attrs["direction"]
+        kp = kit.sub("pin", name) if kit is not None else []
+        kp = kp[0] if kp else None
+        f["pins"].append({"name": name, "dir": d,
+                          "cap": float(pin.attrs["capacitance"]) * 1000 if d == "input" else None,
+                          "kit_cap": float(kp.attrs["capacitance"]) * 1000
+                          if kp is not None and "capacitance" in kp.attrs else None,
+                          "function": pin.attrs.get("function"),
+                          "three_state": pin.attrs.get("three_state")})
+        for t in pin.sub("timing"):
+            rp, tt = t.attrs["related_pin"], t.attrs.get("timing_type", "combinational")
+            kt = _timing(kp, rp, tt) if kp is not None else None
+            pw, kpw = _power(pin, rp), (_power(kp, rp) if kp is not None else None)
+            a = {"pin": rp, "out": name, "type": tt,
+                 "tplh": _at(t, "cell_rise"), "tphl": _at(t, "cell_fall"),
+                 "tr": _at(t, "rise_transition"), "tf": _at(t, "fall_transition"),
+                 "e": None, "kit": None}
+            if pw is not None:
+                er, ef = _at(pw, "rise_power"), _at(pw, "fall_power")
+                a["e"] = sum(v for v in (er, ef) if v is not None)
+            if kt is not None:
+                a["kit"] = {"tplh": _at(kt, "cell_rise"), "tphl": _at(kt, "cell_fall")}
+                if kpw is not None:
+                    a["kit"]["e"] = (_at(kpw, "rise_power") or 0) + (_at(kpw, "fall_power") or 0)
+            if tt != "three_state_disable":
+                f["arcs"].append(a)
+    return f
+
+
+def _worst(a: dict):
+    v = [x for x in (a.get("tplh"), a.get("tphl")) if x is not None]
+    return max(v) if v else None
+
+
+def verdict(fig: dict) -> tuple[str, float | None]:
+    """('pass'|'fail'|'no match', worst ratio over arcs)."""
+    ratios = []
+    for a in fig["arcs"]:
+        if a["kit"] is None:
+            continue
+        ours, kit = _worst(a), _worst(a["kit"])
+        if ours is None or not kit:
+            continue
+        ratios.append(ours / kit)
+    if not ratios:
+        return "no match", None
+    r = max(ratios)
+    return ("pass" if r <= BOUND else "fail"), r
+
+
+def _ps(v) -> str:
+    return "-" if v is None else f"{v * 1000:.1f}"
+
+
+def _ff(v) -> str:
+    return "-" if v is None else f"{v:.2f}"
+
+
+def _fj(v) -> str:
+    return "-" if v is None else f"{v * 1000:.2f}"
+
+
+def _desc(cells_dir: Path, name: str) -> str:
+    f = cells_dir / f"{name}.spice"
+    if not f.is_file():
+        return ""
+    lines = []
+    for l in f.read_text().splitlines():
+        if not l.startswith("*"):
+            break
+        s = l[1:].strip()
+        if s.startswith("Widths (w=)"):
+            break
+        lines.append(s)
+    text = " ".join(lines)
+    return text.split(":", 1)[1].strip() if text.startswith(name + ":") else text
+
+
+def datasheet(name: str, figs: dict, kit_name: str | None, desc: str) -> str:
+    tt, ss = figs["tt"], figs["ss"]
+    L = [f"# {name}", ""]
+    if desc:
+        L += [desc, ""]
+    outs = [p for p in tt["pins"] if p["dir"] == "output"]
+    for p in outs:
+        if p["function"] is not None:
+            L.append(f"- Function: `{p['name']} = {p['function']}`")
+        if p["three_state"]:
+            L.append(f"- High impedance when: `{p['three_state']}`")
+    if not outs:
+        L.append("- No signal pins: power, ground and body pins only (no function).")
+    width = tt["area"] / OUR_ROW
+    L.append(f"- Size: {width:.2f} x {OUR_ROW:.2f} um ({round(width / 0.46)} sites), "
+             f"area {tt['area']:.2f} um^2")
+    if kit_name:
+        kw = tt["kit_area"] / KIT_ROW
+        L.append(f"- Kit cell: `{kit_name}`, {kw:.2f} x {KIT_ROW:.2f} um, "
+                 f"area {tt['kit_area']:.2f} um^2")
+    elif "__tap" in name or "__fill" in name:
+        k = "tapvpwrvgnd_1" if "__tap" in name else "fill_1"
+        L.append(f"- Kit cell: `sky130_fd_sc_hd__{k}` (0.46 x 2.72 um) has no Liberty entry, "
+                 "so there is nothing to compare with and no bound applies.")
+    else:
+        L.append("- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so "
+                 "there is nothing to compare with and no bound applies.")
+    L.append("")
+    ins = [p for p in tt["pins"] if p["dir"] == "input"]
+    if ins or outs:
+        L += ["## Pins", "", "| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |",
+              "|---|---|---|---|---|"]
+        ssp = {p["name"]: p for p in ss["pins"]}
+        for p in tt["pins"]:
+            L.append(f"| {p['name']} | {p['dir']} | {_ff(p['cap'])} | "
+                     f"{_ff(ssp[p['name']]['cap'])} | {_ff(p['kit_cap'])} |")
+        L.append("| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |")
+        L.append("")
+    if tt["arcs"]:
+        L += ["## Delays after extraction",
+              "",
+              f"Input transition {SLEW_NS * 1000:.1f} ps (20-80 %), load {LOAD_PF * 1000:.2f} fF; "
+              "50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). "
+              "tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's "
+              "slower edge.", ""]
+        for corner, fig in (("tt", tt), ("ss", ss)):
+            L += [f"**{corner}** ({'25 C, 1.80 V' if corner == 'tt' else '100 C, 1.60 V'})", "",
+                  "| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |",
+                  "|---|---|---|---|---|---|---|---|---|---|"]
+            for a in fig["arcs"]:
+                k = a["kit"] or {}
+                r, ok = "-", "-"
+                if a["kit"] and _worst(a) is not None and _worst(k):
+                    rv = _worst(a) / _worst(k)
+                    r, ok = f"{rv:.2f}", "pass" if rv <= BOUND else "FAIL"
+                L.append(f"| {a['pin']} -> {a['out']} | {a['type']} | {_ps(a['tplh'])} | "
+                         f"{_ps(a['tphl'])} | {_ps(a['tr'])} | {_ps(a['tf'])} | "
+                         f"{_ps(k.get('tplh'))} | {_ps(k.get('tphl'))} | {r} | {ok} |")
+            L.append("")
+        L += ["## Energy and leakage", "",
+              "Internal energy of one rising plus one falling output edge at the point above, "
+              "in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; "
+              "the load itself adds C_load VDD^2 per cycle: "
+              f"{LOAD_PF * 1.8 ** 2 * 1000:.2f} fJ at tt, {LOAD_PF * 1.6 ** 2 * 1000:.2f} fJ at ss).",
+              "", "| arc | tt | kit tt | ss | kit ss |", "|---|---|---|---|---|"]
+        ssa = {(a["pin"], a["type"]): a for a in ss["arcs"]}
+        for a in tt["arcs"]:
+            b = ssa.get((a["pin"], a["type"]), {})
+            one = "" if a["tplh"] is not None and a["tphl"] is not None else ", one edge"
+            L.append(f"| {a['pin']} -> {a['out']} ({a['type']}{one}) | {_fj(a['e'])} | "
+                     f"{_fj((a['kit'] or {}).get('e'))} | {_fj(b.get('e'))} | "
+                     f"{_fj((b.get('kit') or {}).get('e'))} |")
+        L.append("")
+    else:
+        L += ["## Leakage", ""]
+    L += ["| leakage (nW) | tt | ss |", "|---|---|---|",
+          f"| ours, mean over input states | {tt['leak']:.4g} | {ss['leak']:.4g} |",
+          f"| ours, largest state | {tt['leak_max']:.4g} | {ss['leak_max']:.4g} |"]
+    if kit_name:
+        L.append(f"| kit, mean | {tt['kit_leak']:.4g} | {ss['kit_leak']:.4g} |")
+    L.append("")
+    v, r = figs["verdict"]
+    if v == "no match":
+        L += ["## Bound", "", "No matching kit cell: not judged.", ""]
+    elif v == "no arcs":
+        L += ["## Bound", "", "No timing arcs: not judged.", ""]
+    else:
+        L += ["## Bound", "", f"Worst ratio over arcs and corners: {r:.2f} "
+              f"(bound {BOUND:.2f}): **{v}**.", ""]
+    L += ["Bound and method: see [README.md](README.md).", ""]
+    return "\n".join(L)
+
+
+def write_datasheets(lib_dir: str | Path, out_dir: str | Path,
+                     cells_dir: str | Path = "cells") -> list:
+    from .characterize import kit_name as _kit
+    lib_dir, out_dir, cells_dir = Path(lib_dir), Path(out_dir), Path(cells_dir)
+    texts = {c: (lib_dir / f"{LIB_NAMES[c]}.lib").read_text() for c in ("tt", "ss")}
+    names = _lib_cells(texts["tt"])
+    if sorted(names) != sorted(_lib_cells(texts["ss"])):
+        raise ValueError("tt and ss libraries hold different cells")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    rows, written = [], []
+    for name in sorted(names):
+        kn = _kit(name)
+        figs = {}
+        for corner in ("tt", "ss"):
+            c = parse(cell_block(texts[corner], name))
+            k = kit_cell(kn, corner) if kn else None
+            figs[corner] = cell_figures(c, k, corner)
+        vs = [verdict(figs[c]) for c in ("tt", "ss")]
+        if vs[0][0] == "no match":
+            figs["verdict"] = ("no match", None)
+        else:
+            worst = max(r for _, r in vs)
+            figs["verdict"] = ("pass" if worst <= BOUND else "fail", worst)
+        if kn and not figs["tt"]["arcs"]:
+            figs["verdict"] = ("no arcs", None)
+        p = out_dir / f"{name}.md"
+        p.write_text(datasheet(name, figs, kn, _desc(cells_dir, name)))
+        written.append(p)
+        rows.append((name, kn, figs, vs))
+    readme = out_dir / "README.md"
+    readme.write_text(summary(rows))
+    return written + [readme]
+
+
+def _cell_worst(fig, which):
+    vals = [a[which] for a in fig["arcs"] if a.get(which) is not None]
+    return max(vals) if vals else None
+
+
+def _kit_worst(fig, which):
+    vals = [a["kit"][which] for a in fig["arcs"] if a["kit"] and a["kit"].get(which) is not None]
+    return max(vals) if vals else None
+
+
+def summary(rows) -> str:
+    L = ["# if12t datasheets", "",
+         "Generated by `python3 -m idealfold.views datasheets` from lib/*.lib (do not edit).",
+         "Delays are after Magic extraction (C and coupling C), simulated with ngspice and the "
+         "kit's combined model library; the kit figures are from "
+         "sky130_fd_sc_hd__tt_025C_1v80.lib and __ss_100C_1v60.lib.", "",
+         f"All figures at a {SLEW_NS * 1000:.1f} ps input transition and a {LOAD_PF * 1000:.2f} fF "
+         "load. Delays in ps: the worst arc of the cell for each edge. Energy: internal energy "
+         "of one output cycle (rise + fall) of the first arc, fJ. Leakage: mean over input "
+         "states, nW.", "", BOUND_TEXT,
+         "| cell | kit cell | width um (kit) | tt tPLH / tPHL | kit tt | ss tPLH / tPHL | kit ss "
+         "| ratio tt / ss | energy tt (kit) fJ | leakage tt (kit) nW | bound |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for name, kn, figs, vs in rows:
+        tt, ss = figs["tt"], figs["ss"]
+        w = f"{tt['area'] / OUR_ROW:.2f}"
+        if kn:
+            w += f" ({tt['kit_area'] / KIT_ROW:.2f})"
+        d = lambda f, k=False: (f"{_ps((_kit_worst if k else _cell_worst)(f, 'tplh'))} / "
+                                f"{_ps((_kit_worst if k else _cell_worst)(f, 'tphl'))}")
+        e = tt["arcs"][0]["e"] if tt["arcs"] else None
+        ke = (tt["arcs"][0]["kit"] or {}).get("e") if tt["arcs"] else None
+        ratio = " / ".join("-" if r is None else f"{r:.2f}" for _, r in vs)
+        v = figs["verdict"][0]
+        v = {"pass": "pass", "fail": "**FAIL**", "no match": "no kit match",
+             "no arcs": "n/a (no arcs)"}[v]
+        has = bool(tt["arcs"])
+        L.append(f"| [{name}]({name}.md) | {kn or 'none'} | {w} | "
+                 f"{d(tt) if has else '-'} | {d(tt, True) if has and kn else '-'} | "
+                 f"{d(ss) if has else '-'} | {d(ss, True) if has and kn else '-'} | "
+                 f"{ratio if has and kn else '-'} | {_fj(e)}"
+                 f"{' (' + _fj(ke) + ')' if ke is not None else ''} | {tt['leak']:.4g}"
+                 f"{' (' + format(tt['kit_leak'], '.4g') + ')' if kn else ''} | {v} |")
+    L += ["",
+          "No kit match: inv2p1n_1, inv1p2n_1 (split-network inverters) and mullerc3_1 (clocked "
+          "C-element) have no sky130_fd_sc_hd counterpart; their figures are ours only. "
+          "tap_1 and fill_1 have no timing; the kit's Liberty has no tap or fill cell. "
+          "conb_1 has no timing arcs (constant outputs).", ""]
+    return "\n".join(L)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--lib-dir", default="lib")
+    ap.add_argument("--cells", default="cells")
+    ap.add_argument("-o", "--out", default="docs/datasheets")
+    a = ap.parse_args(argv)
+    for p in write_datasheets(a.lib_dir, a.out, a.cells):
+        print(p)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,87 @@
+# ORFS platform for the if12t library (idealfold, SKY130, 4.08 um rows).
+# Used with PLATFORM_DIR pointing at this folder (see tests/cases/block/config.mk).
+# Nothing here is written into $(FLOW_HOME); kit files are read in place.
+
+export PROCESS = 130
+
+IF12T_REPO    := $(abspath $(PLATFORM_DIR)/..)
+# The library views (LEF + Liberty) made by idealfold; IF12T_LIB_DIR may be
+# overridden (e.g. to a provisional copy) but defaults to the repo's lib/.
+export IF12T_LIB_DIR ?= $(IF12T_REPO)/lib
+# Cell GDS from `python3 -m idealfold build -o build`
+export IF12T_GDS_DIR ?= $(IF12T_REPO)/build/gds
+
+#-----------------------------------------------------
+# Tech/Libs
+#-----------------------------------------------------
+# The kit's technology LEF (sky130_fd_sc_hd), read in place.  Its file name
+# differs from our cell LEF (OpenROAD names a LEF library by its file).
+export TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
+export SC_LEF    = $(IF12T_LIB_DIR)/if12t.lef
+
+# tt drives synthesis and the flow; ss is a second STA corner.
+export TT_LIB_FILES = $(IF12T_LIB_DIR)/if12t__tt_025C_1v80.lib
+export SS_LIB_FILES = $(IF12T_LIB_DIR)/if12t__ss_100C_1v60.lib
+export LIB_FILES    = $(TT_LIB_FILES) $(ADDITIONAL_LIBS)
+export CORNERS      ?= tt ss
+export GDS_FILES    = $(sort $(wildcard $(IF12T_GDS_DIR)/if12t__*.gds)) $(ADDITIONAL_GDS)
+
+# Tap and fill are physical only; the three special inverters (2P1N, 1P2N,
+# clocked Muller C) are tri-state/contention cells with no Liberty function:
+# only ever instantiated by hand, never chosen by the resizer.
+export DONT_USE_CELLS += if12t__tap_1 if12t__fill_1 \
+    if12t__inv2p1n_1 if12t__inv1p2n_1 if12t__mullerc3_1
+
+export FILL_CELLS ?= if12t__fill_1
+
+#-----------------------------------------------------
+# Yosys
+#-----------------------------------------------------
+export TIEHI_CELL_AND_PORT = if12t__conb_1 HI
+export TIELO_CELL_AND_PORT = if12t__conb_1 LO
+export MIN_BUF_CELL_AND_PORTS = if12t__buf_2 A X
+export ABC_DRIVER_CELL = if12t__buf_2
+export ABC_LOAD_IN_FF = 5
+# No adders, latches or flip-flops in this library.
+export ADDER_MAP_FILE ?=
+
+#-----------------------------------------------------
+# Floorplan
+#-----------------------------------------------------
+export PLACE_SITE = if12t_site
+export IO_PLACER_H ?= met3
+export IO_PLACER_V ?= met2
+export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
+
+# Well taps: tap_1 every TAP_DISTANCE um, checkerboard (see tapcell.tcl for
+# the latch-up argument, Magic LU.2/LU.3: every diffusion within 15 um of a tap).
+export TAP_CELL_NAME = if12t__tap_1
+export TAPCELL_TCL ?= $(PLATFORM_DIR)/tapcell.tcl
+export TAP_DISTANCE ?= 13
+
+export MACRO_PLACE_HALO ?= 40 40
+
+#-----------------------------------------------------
+# Place
+#-----------------------------------------------------
+export PLACE_DENSITY ?= 0.60
+
+#-----------------------------------------------------
+# Route
+#-----------------------------------------------------
+export MIN_ROUTING_LAYER ?= met1
+export MIN_CLK_ROUTING_LAYER ?= met3
+export MAX_ROUTING_LAYER ?= met5
+export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
+export SET_RC_TCL ?= $(PLATFORM_DIR)/setRC.tcl
+# OpenRCX rules of the sky130hd platform (same tech LEF and metal stack), read
+# in place: the final report then writes 6_final.spef for sign-off STA.
+export RCX_RULES ?= $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
+
+# KLayout tech (LEF/DEF layer map for the GDS merge); layer colours are the
+# kit's sky130A.lyp, read in place.
+export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/if12t.lyt
+
+export PWR_NETS_VOLTAGES ?= VDD 1.8
+export GND_NETS_VOLTAGES ?= VSS 0.0
+export IR_DROP_LAYER ?= met1

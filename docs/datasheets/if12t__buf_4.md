@@ -1,0 +1,51 @@
+# if12t__buf_4
+
+buffer, X = A; two inverter stages, output stage 4x drive
+
+- Function: `X = A`
+- Size: 3.68 x 4.08 um (8 sites), area 15.01 um^2
+- Kit cell: `sky130_fd_sc_hd__buf_4`, 2.76 x 2.72 um, area 7.51 um^2
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 5.37 | 5.29 | 2.40 |
+| X | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 81.0 | 84.6 | 26.7 | 23.3 | 110.1 | 140.7 | 0.60 | pass |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 114.5 | 112.6 | 37.1 | 34.2 | 191.9 | 242.6 | 0.47 | pass |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> X (combinational) | 60.10 | 48.76 | 48.89 | 41.03 |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 1.634 | 8.544 |
+| ours, largest state | 2.176 | 11.39 |
+| kit, mean | 0.004805 | 6.94 |
+
+## Bound
+
+Worst ratio over arcs and corners: 0.60 (bound 1.10): **pass**.
+
+Bound and method: see [README.md](README.md).

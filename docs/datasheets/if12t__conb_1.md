@@ -1,0 +1,30 @@
+# if12t__conb_1
+
+constant tie cell: HI = 1, LO = 0. Cross-coupled tie: the pfet pulling HI to VPWR is gated by LO and the nfet pulling LO to VGND is gated by HI, so no gate is wired to a rail (the kit uses poly resistors instead).
+
+- Function: `HI = 1`
+- Function: `LO = 0`
+- Size: 1.84 x 4.08 um (4 sites), area 7.51 um^2
+- Kit cell: `sky130_fd_sc_hd__conb_1`, 1.38 x 2.72 um, area 3.75 um^2
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| HI | output | - | - | - |
+| LO | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Leakage
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | -3.122e-09 | 2.776e-09 |
+| ours, largest state | -3.122e-09 | 2.776e-09 |
+| kit, mean | 0.00324 | 0.003033 |
+
+## Bound
+
+No timing arcs: not judged.
+
+Bound and method: see [README.md](README.md).

@@ -1,0 +1,59 @@
+# if12t__inv1p2n_1
+
+1P2N inverter (Jiang et al., Electronics 2018): pull-up = pfet A, pull-down = nfets B,C in series.
+
+- Function: `Y = !A`
+- High impedance when: `!(!A|(B&C))`
+- Size: 2.30 x 4.08 um (5 sites), area 9.38 um^2
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 2.00 | 2.00 | - |
+| B | input | 1.55 | 1.52 | - |
+| C | input | 1.34 | 1.31 | - |
+| Y | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 77.7 | - | 73.4 | - | - | - | - | - |
+| B -> Y | three_state_enable | - | 81.0 | - | 72.7 | - | - | - | - |
+| C -> Y | three_state_enable | - | 83.9 | - | 72.8 | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 95.1 | - | 94.4 | - | - | - | - | - |
+| B -> Y | three_state_enable | - | 124.3 | - | 121.2 | - | - | - | - |
+| C -> Y | three_state_enable | - | 131.1 | - | 121.0 | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> Y (combinational, one edge) | 26.66 | - | 21.39 | - |
+| B -> Y (three_state_enable, one edge) | -15.03 | - | -11.87 | - |
+| C -> Y (three_state_enable, one edge) | -15.02 | - | -11.87 | - |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 0.08162 | 0.4147 |
+| ours, largest state | 0.5423 | 2.844 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).

@@ -1,0 +1,51 @@
+# if12t__inv_1
+
+inverter, Y = !A, 1x drive
+
+- Function: `Y = !A`
+- Size: 1.38 x 4.08 um (3 sites), area 5.63 um^2
+- Kit cell: `sky130_fd_sc_hd__inv_1`, 1.38 x 2.72 um, area 3.75 um^2
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 2.72 | 2.67 | 2.30 |
+| Y | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 73.5 | 73.6 | 71.7 | 63.0 | 90.3 | 61.6 | 0.81 | pass |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 89.9 | 108.2 | 91.8 | 100.7 | 127.8 | 102.5 | 0.85 | pass |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> Y (combinational) | 7.02 | 5.79 | 5.99 | 5.29 |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 0.2728 | 1.425 |
+| ours, largest state | 0.5423 | 2.844 |
+| kit, mean | 0.005327 | 4.026 |
+
+## Bound
+
+Worst ratio over arcs and corners: 0.85 (bound 1.10): **pass**.
+
+Bound and method: see [README.md](README.md).

@@ -1,0 +1,51 @@
+# if12t__inv_4
+
+inverter, Y = !A, 4x drive
+
+- Function: `Y = !A`
+- Size: 2.76 x 4.08 um (6 sites), area 11.26 um^2
+- Kit cell: `sky130_fd_sc_hd__inv_4`, 2.30 x 2.72 um, area 6.26 um^2
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 9.95 | 9.78 | 9.00 |
+| Y | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 37.8 | 36.1 | 28.7 | 22.4 | 55.5 | 33.6 | 0.68 | pass |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 45.4 | 49.6 | 32.8 | 28.6 | 77.4 | 53.9 | 0.64 | pass |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> Y (combinational) | 17.01 | 16.49 | 14.60 | 15.28 |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 1.088 | 5.695 |
+| ours, largest state | 2.169 | 11.38 |
+| kit, mean | 0.004463 | 6.1 |
+
+## Bound
+
+Worst ratio over arcs and corners: 0.68 (bound 1.10): **pass**.
+
+Bound and method: see [README.md](README.md).

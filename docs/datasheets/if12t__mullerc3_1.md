@@ -1,0 +1,67 @@
+# if12t__mullerc3_1
+
+clocked three-input Muller C-element, inverting (Jiang et al., Electronics 2018): pfets CLK,A,B,C in series VPWR->Y, nfets CLKB,A,B,C in series VGND->Y. With complementary clocks it drives Y = !A while CLK=0, CLKB=1 and A=B=C and is high impedance otherwise (the full switch-level table is in idealfold.views).
+
+- Function: `Y = !A`
+- High impedance when: `!((!A&!B&!C&!CLK)|(A&B&C&CLKB))`
+- Size: 9.66 x 4.08 um (21 sites), area 39.41 um^2
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 9.21 | 9.05 | - |
+| B | input | 9.68 | 9.56 | - |
+| C | input | 10.04 | 9.89 | - |
+| CLK | input | 6.67 | 6.62 | - |
+| CLKB | input | 2.58 | 2.47 | - |
+| Y | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 113.5 | 102.5 | 122.3 | 85.2 | - | - | - | - |
+| B -> Y | combinational | 102.5 | 106.8 | 117.6 | 92.1 | - | - | - | - |
+| C -> Y | combinational | 84.6 | 113.3 | 108.0 | 87.2 | - | - | - | - |
+| CLK -> Y | three_state_enable | 116.0 | - | 127.5 | - | - | - | - | - |
+| CLKB -> Y | three_state_enable | - | 101.8 | - | 85.3 | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 143.0 | 172.6 | 170.8 | 148.4 | - | - | - | - |
+| B -> Y | combinational | 129.0 | 180.6 | 157.9 | 158.6 | - | - | - | - |
+| C -> Y | combinational | 105.9 | 190.5 | 146.1 | 152.7 | - | - | - | - |
+| CLK -> Y | three_state_enable | 144.8 | - | 202.1 | - | - | - | - | - |
+| CLKB -> Y | three_state_enable | - | 171.9 | - | 148.3 | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> Y (combinational) | 48.98 | - | 40.28 | - |
+| B -> Y (combinational) | 41.30 | - | 32.70 | - |
+| C -> Y (combinational) | 33.46 | - | 26.44 | - |
+| CLK -> Y (three_state_enable, one edge) | 91.59 | - | 74.26 | - |
+| CLKB -> Y (three_state_enable, one edge) | -15.43 | - | -12.32 | - |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 0.009127 | 0.04796 |
+| ours, largest state | 0.02221 | 0.427 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).

@@ -1,0 +1,55 @@
+# if12t__nand2_1
+
+Y = !(A&B)
+
+- Function: `Y = !(A&B)`
+- Size: 1.84 x 4.08 um (4 sites), area 7.51 um^2
+- Kit cell: `sky130_fd_sc_hd__nand2_1`, 1.38 x 2.72 um, area 3.75 um^2
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 3.12 | 3.06 | 2.31 |
+| B | input | 3.01 | 2.95 | 2.32 |
+| Y | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 76.9 | 79.4 | 74.9 | 72.7 | 99.5 | 81.8 | 0.80 | pass |
+| B -> Y | combinational | 82.8 | 82.6 | 80.3 | 72.7 | 106.6 | 85.4 | 0.78 | pass |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 94.6 | 122.0 | 96.3 | 121.0 | 149.3 | 168.6 | 0.72 | pass |
+| B -> Y | combinational | 101.9 | 129.1 | 103.1 | 121.5 | 159.3 | 177.7 | 0.73 | pass |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> Y (combinational) | 9.16 | 6.09 | 7.80 | 5.39 |
+| B -> Y (combinational) | 12.08 | 9.33 | 10.10 | 7.70 |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 0.275 | 1.43 |
+| ours, largest state | 1.085 | 5.689 |
+| kit, mean | 0.002118 | 2.268 |
+
+## Bound
+
+Worst ratio over arcs and corners: 0.80 (bound 1.10): **pass**.
+
+Bound and method: see [README.md](README.md).
