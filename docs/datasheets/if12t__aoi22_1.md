@@ -10,10 +10,10 @@ Y = !((A1&A2)|(B1&B2))
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A1 | input | 4.74 | 4.68 | 2.36 |
-| A2 | input | 5.41 | 5.35 | 2.38 |
-| B1 | input | 4.82 | 4.74 | 2.34 |
-| B2 | input | 5.09 | 5.03 | 2.32 |
+| A1 | input | 4.73 | 4.65 | 2.36 |
+| A2 | input | 5.39 | 5.32 | 2.38 |
+| B1 | input | 4.80 | 4.72 | 2.34 |
+| B2 | input | 5.08 | 5.00 | 2.32 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -25,19 +25,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 93.4 | 119.5 | 83.8 | 100.9 | 262.7 | 109.7 | 0.45 | pass |
+| A1 -> Y | combinational | 93.4 | 119.4 | 83.8 | 101.1 | 262.7 | 109.7 | 0.45 | pass |
 | A2 -> Y | combinational | 101.6 | 125.6 | 90.0 | 101.0 | 272.7 | 113.7 | 0.46 | pass |
-| B1 -> Y | combinational | 73.0 | 84.1 | 72.7 | 74.8 | 231.5 | 93.2 | 0.36 | pass |
+| B1 -> Y | combinational | 73.0 | 84.1 | 72.8 | 74.9 | 231.5 | 93.2 | 0.36 | pass |
 | B2 -> Y | combinational | 78.8 | 87.8 | 77.4 | 74.8 | 247.0 | 97.2 | 0.36 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 119.6 | 191.7 | 111.1 | 171.1 | 416.8 | 233.8 | 0.46 | pass |
-| A2 -> Y | combinational | 130.3 | 204.1 | 119.3 | 171.0 | 435.6 | 243.2 | 0.47 | pass |
-| B1 -> Y | combinational | 91.7 | 130.5 | 96.0 | 125.4 | 369.6 | 193.3 | 0.35 | pass |
-| B2 -> Y | combinational | 99.2 | 138.5 | 102.2 | 125.3 | 393.9 | 202.5 | 0.35 | pass |
+| A1 -> Y | combinational | 119.6 | 191.6 | 111.3 | 171.2 | 416.8 | 233.8 | 0.46 | pass |
+| A2 -> Y | combinational | 130.3 | 204.1 | 119.6 | 171.3 | 435.6 | 243.2 | 0.47 | pass |
+| B1 -> Y | combinational | 91.6 | 130.5 | 96.1 | 125.4 | 369.6 | 193.3 | 0.35 | pass |
+| B2 -> Y | combinational | 99.2 | 138.5 | 102.3 | 125.7 | 393.9 | 202.5 | 0.35 | pass |
 
 ## Energy and leakage
 
@@ -45,10 +45,10 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A1 -> Y (combinational) | 36.84 | 19.81 | 31.17 | 16.73 |
-| A2 -> Y (combinational) | 41.42 | 23.11 | 34.92 | 19.11 |
-| B1 -> Y (combinational) | 18.35 | 14.16 | 15.55 | 11.90 |
-| B2 -> Y (combinational) | 21.85 | 17.48 | 18.36 | 14.29 |
+| A1 -> Y (combinational) | 36.84 | 19.81 | 31.18 | 16.73 |
+| A2 -> Y (combinational) | 41.43 | 23.11 | 34.94 | 19.11 |
+| B1 -> Y (combinational) | 18.36 | 14.16 | 15.57 | 11.90 |
+| B2 -> Y (combinational) | 21.86 | 17.48 | 18.36 | 14.29 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

@@ -10,7 +10,7 @@ buffer, X = A; two inverter stages, output stage 2x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 2.92 | 2.90 | 1.73 |
+| A | input | 2.93 | 2.89 | 1.73 |
 | X | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -22,13 +22,13 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 99.9 | 105.8 | 42.5 | 39.4 | 118.6 | 135.8 | 0.78 | pass |
+| A -> X | combinational | 99.9 | 105.8 | 42.4 | 39.4 | 118.6 | 135.8 | 0.78 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 142.0 | 146.1 | 57.6 | 60.5 | 201.9 | 249.4 | 0.59 | pass |
+| A -> X | combinational | 141.9 | 146.1 | 57.6 | 60.5 | 201.9 | 249.4 | 0.59 | pass |
 
 ## Energy and leakage
 
@@ -36,7 +36,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> X (combinational) | 34.78 | 27.22 | 28.33 | 22.80 |
+| A -> X (combinational) | 34.78 | 27.22 | 28.34 | 22.80 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

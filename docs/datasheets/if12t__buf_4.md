@@ -10,7 +10,7 @@ buffer, X = A; two inverter stages, output stage 4x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 5.37 | 5.29 | 2.40 |
+| A | input | 5.38 | 5.31 | 2.40 |
 | X | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -22,13 +22,13 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 81.0 | 84.6 | 26.7 | 23.3 | 110.1 | 140.7 | 0.60 | pass |
+| A -> X | combinational | 80.9 | 84.6 | 26.7 | 23.3 | 110.1 | 140.7 | 0.60 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 114.5 | 112.6 | 37.1 | 34.2 | 191.9 | 242.6 | 0.47 | pass |
+| A -> X | combinational | 114.4 | 112.6 | 37.1 | 34.3 | 191.9 | 242.6 | 0.47 | pass |
 
 ## Energy and leakage
 
@@ -36,7 +36,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> X (combinational) | 60.10 | 48.76 | 48.89 | 41.03 |
+| A -> X (combinational) | 60.17 | 48.76 | 48.92 | 41.03 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

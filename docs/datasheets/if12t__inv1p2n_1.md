@@ -11,9 +11,9 @@
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 2.00 | 2.00 | - |
-| B | input | 1.55 | 1.52 | - |
-| C | input | 1.34 | 1.31 | - |
+| A | input | 1.99 | 1.99 | - |
+| B | input | 1.55 | 1.51 | - |
+| C | input | 1.33 | 1.30 | - |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -27,15 +27,15 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 |---|---|---|---|---|---|---|---|---|---|
 | A -> Y | combinational | 77.7 | - | 73.4 | - | - | - | - | - |
 | B -> Y | three_state_enable | - | 81.0 | - | 72.7 | - | - | - | - |
-| C -> Y | three_state_enable | - | 83.9 | - | 72.8 | - | - | - | - |
+| C -> Y | three_state_enable | - | 83.9 | - | 72.7 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 95.1 | - | 94.4 | - | - | - | - | - |
-| B -> Y | three_state_enable | - | 124.3 | - | 121.2 | - | - | - | - |
-| C -> Y | three_state_enable | - | 131.1 | - | 121.0 | - | - | - | - |
+| A -> Y | combinational | 95.2 | - | 94.7 | - | - | - | - | - |
+| B -> Y | three_state_enable | - | 124.3 | - | 121.4 | - | - | - | - |
+| C -> Y | three_state_enable | - | 131.1 | - | 121.1 | - | - | - | - |
 
 ## Energy and leakage
 
@@ -43,7 +43,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational, one edge) | 26.66 | - | 21.39 | - |
+| A -> Y (combinational, one edge) | 26.65 | - | 21.40 | - |
 | B -> Y (three_state_enable, one edge) | -15.03 | - | -11.87 | - |
 | C -> Y (three_state_enable, one edge) | -15.02 | - | -11.87 | - |
 

@@ -11,9 +11,9 @@
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 3.40 | 3.42 | - |
-| B | input | 3.11 | 3.12 | - |
-| C | input | 1.29 | 1.27 | - |
+| A | input | 3.39 | 3.40 | - |
+| B | input | 3.10 | 3.11 | - |
+| C | input | 1.29 | 1.26 | - |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -25,7 +25,7 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | three_state_enable | 98.5 | - | 90.2 | - | - | - | - | - |
+| A -> Y | three_state_enable | 98.6 | - | 90.3 | - | - | - | - | - |
 | B -> Y | three_state_enable | 84.5 | - | 90.0 | - | - | - | - | - |
 | C -> Y | combinational | - | 80.9 | - | 65.1 | - | - | - | - |
 
@@ -33,9 +33,9 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | three_state_enable | 125.4 | - | 119.1 | - | - | - | - | - |
-| B -> Y | three_state_enable | 106.5 | - | 119.0 | - | - | - | - | - |
-| C -> Y | combinational | - | 119.6 | - | 104.1 | - | - | - | - |
+| A -> Y | three_state_enable | 125.3 | - | 119.5 | - | - | - | - | - |
+| B -> Y | three_state_enable | 106.5 | - | 119.1 | - | - | - | - | - |
+| C -> Y | combinational | - | 119.6 | - | 104.3 | - | - | - | - |
 
 ## Energy and leakage
 
@@ -43,7 +43,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (three_state_enable, one edge) | 38.52 | - | 31.19 | - |
+| A -> Y (three_state_enable, one edge) | 38.51 | - | 31.20 | - |
 | B -> Y (three_state_enable, one edge) | 28.59 | - | 22.97 | - |
 | C -> Y (combinational, one edge) | -14.50 | - | -11.46 | - |
 

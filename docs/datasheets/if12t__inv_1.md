@@ -10,7 +10,7 @@ inverter, Y = !A, 1x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 2.72 | 2.67 | 2.30 |
+| A | input | 2.72 | 2.69 | 2.30 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -22,13 +22,13 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 73.5 | 73.6 | 71.7 | 63.0 | 90.3 | 61.6 | 0.81 | pass |
+| A -> Y | combinational | 73.5 | 73.6 | 71.9 | 63.1 | 90.3 | 61.6 | 0.81 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 89.9 | 108.2 | 91.8 | 100.7 | 127.8 | 102.5 | 0.85 | pass |
+| A -> Y | combinational | 90.0 | 108.1 | 92.3 | 100.7 | 127.8 | 102.5 | 0.85 | pass |
 
 ## Energy and leakage
 
@@ -36,7 +36,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational) | 7.02 | 5.79 | 5.99 | 5.29 |
+| A -> Y (combinational) | 7.03 | 5.79 | 6.00 | 5.29 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

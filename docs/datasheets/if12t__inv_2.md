@@ -10,7 +10,7 @@ inverter, Y = !A, 2x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 5.23 | 5.18 | 4.46 |
+| A | input | 5.21 | 5.15 | 4.46 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -22,13 +22,13 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 50.0 | 49.9 | 41.0 | 35.4 | 65.5 | 42.3 | 0.76 | pass |
+| A -> Y | combinational | 50.0 | 49.9 | 41.3 | 35.5 | 65.5 | 42.3 | 0.76 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 60.0 | 70.8 | 50.1 | 53.1 | 93.5 | 68.3 | 0.76 | pass |
+| A -> Y | combinational | 60.0 | 70.8 | 50.1 | 53.2 | 93.5 | 68.3 | 0.76 | pass |
 
 ## Energy and leakage
 
@@ -36,7 +36,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational) | 9.70 | 8.26 | 8.34 | 7.54 |
+| A -> Y (combinational) | 9.71 | 8.26 | 8.35 | 7.54 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

@@ -10,7 +10,7 @@ inverter, Y = !A, 4x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 9.95 | 9.78 | 9.00 |
+| A | input | 9.97 | 9.84 | 9.00 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -22,13 +22,13 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 37.8 | 36.1 | 28.7 | 22.4 | 55.5 | 33.6 | 0.68 | pass |
+| A -> Y | combinational | 37.8 | 36.1 | 28.8 | 22.5 | 55.5 | 33.6 | 0.68 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 45.4 | 49.6 | 32.8 | 28.6 | 77.4 | 53.9 | 0.64 | pass |
+| A -> Y | combinational | 45.3 | 49.6 | 33.0 | 28.7 | 77.4 | 53.9 | 0.64 | pass |
 
 ## Energy and leakage
 
@@ -36,7 +36,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational) | 17.01 | 16.49 | 14.60 | 15.28 |
+| A -> Y (combinational) | 17.06 | 16.49 | 14.62 | 15.28 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

@@ -11,11 +11,11 @@ clocked three-input Muller C-element, inverting (Jiang et al., Electronics 2018)
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 9.21 | 9.05 | - |
-| B | input | 9.68 | 9.56 | - |
-| C | input | 10.04 | 9.89 | - |
-| CLK | input | 6.67 | 6.62 | - |
-| CLKB | input | 2.58 | 2.47 | - |
+| A | input | 9.20 | 9.04 | - |
+| B | input | 9.68 | 9.55 | - |
+| C | input | 10.03 | 9.89 | - |
+| CLK | input | 6.57 | 6.63 | - |
+| CLKB | input | 2.54 | 2.48 | - |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -27,21 +27,21 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 113.5 | 102.5 | 122.3 | 85.2 | - | - | - | - |
-| B -> Y | combinational | 102.5 | 106.8 | 117.6 | 92.1 | - | - | - | - |
-| C -> Y | combinational | 84.6 | 113.3 | 108.0 | 87.2 | - | - | - | - |
-| CLK -> Y | three_state_enable | 116.0 | - | 127.5 | - | - | - | - | - |
-| CLKB -> Y | three_state_enable | - | 101.8 | - | 85.3 | - | - | - | - |
+| A -> Y | combinational | 113.5 | 102.5 | 122.5 | 85.4 | - | - | - | - |
+| B -> Y | combinational | 102.5 | 106.8 | 117.7 | 92.2 | - | - | - | - |
+| C -> Y | combinational | 84.7 | 113.3 | 108.0 | 87.3 | - | - | - | - |
+| CLK -> Y | three_state_enable | 116.0 | - | 127.6 | - | - | - | - | - |
+| CLKB -> Y | three_state_enable | - | 101.7 | - | 85.3 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 143.0 | 172.6 | 170.8 | 148.4 | - | - | - | - |
-| B -> Y | combinational | 129.0 | 180.6 | 157.9 | 158.6 | - | - | - | - |
-| C -> Y | combinational | 105.9 | 190.5 | 146.1 | 152.7 | - | - | - | - |
-| CLK -> Y | three_state_enable | 144.8 | - | 202.1 | - | - | - | - | - |
-| CLKB -> Y | three_state_enable | - | 171.9 | - | 148.3 | - | - | - | - |
+| A -> Y | combinational | 143.1 | 172.6 | 171.2 | 148.4 | - | - | - | - |
+| B -> Y | combinational | 129.0 | 180.6 | 158.0 | 158.8 | - | - | - | - |
+| C -> Y | combinational | 105.9 | 190.5 | 146.2 | 152.9 | - | - | - | - |
+| CLK -> Y | three_state_enable | 144.8 | - | 202.2 | - | - | - | - | - |
+| CLKB -> Y | three_state_enable | - | 171.9 | - | 148.4 | - | - | - | - |
 
 ## Energy and leakage
 
@@ -49,11 +49,11 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational) | 48.98 | - | 40.28 | - |
-| B -> Y (combinational) | 41.30 | - | 32.70 | - |
-| C -> Y (combinational) | 33.46 | - | 26.44 | - |
+| A -> Y (combinational) | 48.98 | - | 40.27 | - |
+| B -> Y (combinational) | 41.30 | - | 32.69 | - |
+| C -> Y (combinational) | 33.45 | - | 26.43 | - |
 | CLK -> Y (three_state_enable, one edge) | 91.59 | - | 74.26 | - |
-| CLKB -> Y (three_state_enable, one edge) | -15.43 | - | -12.32 | - |
+| CLKB -> Y (three_state_enable, one edge) | -15.44 | - | -12.32 | - |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

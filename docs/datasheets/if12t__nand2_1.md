@@ -10,8 +10,8 @@ Y = !(A&B)
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 3.12 | 3.06 | 2.31 |
-| B | input | 3.01 | 2.95 | 2.32 |
+| A | input | 3.11 | 3.06 | 2.31 |
+| B | input | 3.00 | 2.95 | 2.32 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -23,15 +23,15 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 76.9 | 79.4 | 74.9 | 72.7 | 99.5 | 81.8 | 0.80 | pass |
-| B -> Y | combinational | 82.8 | 82.6 | 80.3 | 72.7 | 106.6 | 85.4 | 0.78 | pass |
+| A -> Y | combinational | 76.9 | 79.5 | 74.9 | 72.6 | 99.5 | 81.8 | 0.80 | pass |
+| B -> Y | combinational | 82.8 | 82.6 | 80.4 | 72.9 | 106.6 | 85.4 | 0.78 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 94.6 | 122.0 | 96.3 | 121.0 | 149.3 | 168.6 | 0.72 | pass |
-| B -> Y | combinational | 101.9 | 129.1 | 103.1 | 121.5 | 159.3 | 177.7 | 0.73 | pass |
+| A -> Y | combinational | 94.6 | 121.9 | 96.5 | 121.4 | 149.3 | 168.6 | 0.72 | pass |
+| B -> Y | combinational | 101.9 | 129.1 | 103.2 | 121.1 | 159.3 | 177.7 | 0.73 | pass |
 
 ## Energy and leakage
 
@@ -39,8 +39,8 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational) | 9.16 | 6.09 | 7.80 | 5.39 |
-| B -> Y (combinational) | 12.08 | 9.33 | 10.10 | 7.70 |
+| A -> Y (combinational) | 9.18 | 6.09 | 7.80 | 5.39 |
+| B -> Y (combinational) | 12.09 | 9.33 | 10.10 | 7.70 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

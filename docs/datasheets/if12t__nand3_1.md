@@ -10,9 +10,9 @@ Y = !(A&B&C)
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 3.39 | 3.34 | 2.30 |
-| B | input | 3.33 | 3.28 | 2.40 |
-| C | input | 3.24 | 3.19 | 2.35 |
+| A | input | 3.39 | 3.33 | 2.30 |
+| B | input | 3.33 | 3.27 | 2.40 |
+| C | input | 3.25 | 3.19 | 2.35 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -24,17 +24,17 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 82.0 | 86.5 | 81.1 | 85.6 | 110.9 | 108.8 | 0.78 | pass |
-| B -> Y | combinational | 90.1 | 94.1 | 88.3 | 85.7 | 126.0 | 117.0 | 0.75 | pass |
-| C -> Y | combinational | 96.6 | 96.9 | 95.0 | 85.7 | 122.8 | 120.1 | 0.79 | pass |
+| A -> Y | combinational | 82.0 | 86.4 | 81.3 | 85.6 | 110.9 | 108.8 | 0.78 | pass |
+| B -> Y | combinational | 90.1 | 94.0 | 88.3 | 85.8 | 126.0 | 117.0 | 0.75 | pass |
+| C -> Y | combinational | 96.6 | 96.9 | 95.4 | 85.6 | 122.8 | 120.1 | 0.79 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 101.6 | 138.1 | 105.1 | 146.9 | 167.0 | 246.5 | 0.56 | pass |
-| B -> Y | combinational | 111.8 | 152.9 | 113.6 | 146.8 | 193.5 | 267.5 | 0.57 | pass |
-| C -> Y | combinational | 119.5 | 159.3 | 122.0 | 147.0 | 184.5 | 275.4 | 0.58 | pass |
+| A -> Y | combinational | 101.6 | 138.1 | 105.2 | 146.7 | 167.0 | 246.5 | 0.56 | pass |
+| B -> Y | combinational | 111.8 | 152.9 | 113.7 | 147.2 | 193.5 | 267.5 | 0.57 | pass |
+| C -> Y | combinational | 119.4 | 159.2 | 122.1 | 146.9 | 184.5 | 275.4 | 0.58 | pass |
 
 ## Energy and leakage
 
@@ -42,9 +42,9 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational) | 12.89 | 8.90 | 10.94 | 7.75 |
-| B -> Y (combinational) | 16.82 | 12.32 | 14.07 | 10.54 |
-| C -> Y (combinational) | 20.35 | 14.91 | 16.84 | 12.08 |
+| A -> Y (combinational) | 12.90 | 8.90 | 10.94 | 7.75 |
+| B -> Y (combinational) | 16.83 | 12.32 | 14.08 | 10.54 |
+| C -> Y (combinational) | 20.36 | 14.91 | 16.84 | 12.08 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

@@ -10,8 +10,8 @@ Y = !(A|B)
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 4.32 | 4.27 | 2.37 |
-| B | input | 4.17 | 4.12 | 2.35 |
+| A | input | 4.33 | 4.29 | 2.37 |
+| B | input | 4.18 | 4.13 | 2.35 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -23,15 +23,15 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 96.7 | 95.4 | 91.7 | 79.4 | 182.5 | 65.7 | 0.53 | pass |
-| B -> Y | combinational | 84.1 | 79.8 | 91.5 | 66.0 | 167.3 | 61.4 | 0.50 | pass |
+| A -> Y | combinational | 96.6 | 95.3 | 91.9 | 79.4 | 182.5 | 65.7 | 0.53 | pass |
+| B -> Y | combinational | 84.1 | 79.8 | 91.6 | 66.0 | 167.3 | 61.4 | 0.50 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 123.6 | 144.5 | 121.1 | 127.8 | 299.4 | 111.9 | 0.48 | pass |
-| B -> Y | combinational | 106.6 | 118.4 | 120.8 | 105.5 | 274.7 | 103.2 | 0.43 | pass |
+| A -> Y | combinational | 123.6 | 144.5 | 121.3 | 128.1 | 299.4 | 111.9 | 0.48 | pass |
+| B -> Y | combinational | 106.7 | 118.6 | 121.0 | 105.7 | 274.7 | 103.2 | 0.43 | pass |
 
 ## Energy and leakage
 
@@ -39,8 +39,8 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational) | 18.35 | 10.61 | 15.51 | 8.97 |
-| B -> Y (combinational) | 10.20 | 6.39 | 8.64 | 5.69 |
+| A -> Y (combinational) | 18.36 | 10.61 | 15.52 | 8.97 |
+| B -> Y (combinational) | 10.22 | 6.39 | 8.65 | 5.69 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|

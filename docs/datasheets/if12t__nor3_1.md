@@ -10,9 +10,9 @@ Y = !(A|B|C)
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A | input | 5.08 | 5.03 | 2.44 |
-| B | input | 5.10 | 5.05 | 2.38 |
-| C | input | 5.29 | 5.23 | 2.32 |
+| A | input | 5.06 | 5.03 | 2.44 |
+| B | input | 5.08 | 5.05 | 2.38 |
+| C | input | 5.27 | 5.23 | 2.32 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -24,17 +24,17 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 132.3 | 129.2 | 126.6 | 113.6 | 312.5 | 72.1 | 0.42 | pass |
-| B -> Y | combinational | 123.4 | 114.9 | 126.5 | 95.0 | 299.8 | 68.5 | 0.41 | pass |
-| C -> Y | combinational | 96.3 | 91.1 | 124.0 | 76.5 | 263.2 | 65.2 | 0.37 | pass |
+| A -> Y | combinational | 132.3 | 129.1 | 126.7 | 113.6 | 312.5 | 72.1 | 0.42 | pass |
+| B -> Y | combinational | 123.4 | 114.8 | 126.6 | 95.2 | 299.8 | 68.5 | 0.41 | pass |
+| C -> Y | combinational | 96.2 | 91.0 | 124.1 | 76.6 | 263.2 | 65.2 | 0.37 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 175.2 | 202.4 | 170.9 | 184.7 | 536.4 | 123.1 | 0.38 | pass |
-| B -> Y | combinational | 162.7 | 177.2 | 171.0 | 155.0 | 512.0 | 114.7 | 0.35 | pass |
-| C -> Y | combinational | 125.5 | 137.7 | 168.5 | 124.0 | 452.1 | 108.7 | 0.30 | pass |
+| A -> Y | combinational | 175.2 | 202.3 | 171.3 | 184.9 | 536.4 | 123.1 | 0.38 | pass |
+| B -> Y | combinational | 162.8 | 177.2 | 170.9 | 155.1 | 512.0 | 114.7 | 0.35 | pass |
+| C -> Y | combinational | 125.4 | 137.7 | 168.6 | 124.2 | 452.1 | 108.7 | 0.30 | pass |
 
 ## Energy and leakage
 
@@ -42,8 +42,8 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A -> Y (combinational) | 39.52 | 16.23 | 33.50 | 13.70 |
-| B -> Y (combinational) | 29.48 | 13.26 | 25.05 | 11.11 |
+| A -> Y (combinational) | 39.51 | 16.23 | 33.50 | 13.70 |
+| B -> Y (combinational) | 29.47 | 13.26 | 25.05 | 11.11 |
 | C -> Y (combinational) | 17.62 | 8.85 | 15.06 | 7.61 |
 
 | leakage (nW) | tt | ss |

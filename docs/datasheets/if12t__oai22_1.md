@@ -10,10 +10,10 @@ Y = !((A1|A2)&(B1|B2))
 
 | pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
 |---|---|---|---|---|
-| A1 | input | 5.01 | 4.96 | 2.33 |
-| A2 | input | 5.41 | 5.35 | 2.34 |
-| B1 | input | 4.55 | 4.50 | 2.43 |
-| B2 | input | 4.56 | 4.51 | 2.36 |
+| A1 | input | 5.01 | 4.93 | 2.33 |
+| A2 | input | 5.41 | 5.32 | 2.34 |
+| B1 | input | 4.55 | 4.48 | 2.43 |
+| B2 | input | 4.56 | 4.48 | 2.36 |
 | Y | output | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
 
@@ -25,19 +25,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 109.1 | 100.7 | 106.6 | 89.4 | 250.3 | 117.9 | 0.44 | pass |
-| A2 -> Y | combinational | 96.4 | 85.6 | 106.1 | 75.5 | 234.7 | 106.5 | 0.41 | pass |
-| B1 -> Y | combinational | 122.5 | 109.1 | 118.4 | 88.8 | 219.1 | 108.5 | 0.56 | pass |
-| B2 -> Y | combinational | 110.0 | 94.4 | 118.2 | 75.5 | 201.9 | 95.2 | 0.54 | pass |
+| A1 -> Y | combinational | 109.1 | 100.7 | 106.8 | 89.4 | 250.3 | 117.9 | 0.44 | pass |
+| A2 -> Y | combinational | 96.4 | 85.6 | 106.2 | 75.5 | 234.7 | 106.5 | 0.41 | pass |
+| B1 -> Y | combinational | 122.4 | 109.0 | 118.4 | 88.7 | 219.1 | 108.5 | 0.56 | pass |
+| B2 -> Y | combinational | 110.0 | 94.3 | 118.4 | 75.6 | 201.9 | 95.2 | 0.54 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 140.9 | 159.0 | 141.8 | 150.5 | 416.1 | 242.6 | 0.38 | pass |
-| A2 -> Y | combinational | 123.9 | 132.6 | 141.3 | 126.5 | 390.9 | 215.8 | 0.34 | pass |
-| B1 -> Y | combinational | 158.4 | 174.4 | 157.1 | 149.4 | 358.6 | 222.0 | 0.49 | pass |
-| B2 -> Y | combinational | 141.7 | 148.7 | 157.0 | 126.5 | 332.5 | 192.1 | 0.45 | pass |
+| A1 -> Y | combinational | 141.0 | 158.9 | 141.7 | 150.6 | 416.1 | 242.6 | 0.38 | pass |
+| A2 -> Y | combinational | 123.8 | 132.6 | 141.6 | 126.7 | 390.9 | 215.8 | 0.34 | pass |
+| B1 -> Y | combinational | 158.4 | 174.3 | 157.5 | 149.6 | 358.6 | 222.0 | 0.49 | pass |
+| B2 -> Y | combinational | 141.7 | 148.7 | 156.9 | 126.7 | 332.5 | 192.1 | 0.45 | pass |
 
 ## Energy and leakage
 
@@ -45,10 +45,10 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss |
 |---|---|---|---|---|
-| A1 -> Y (combinational) | 28.13 | 20.31 | 23.69 | 16.65 |
-| A2 -> Y (combinational) | 19.37 | 16.91 | 16.32 | 13.83 |
-| B1 -> Y (combinational) | 33.50 | 12.82 | 28.08 | 9.44 |
-| B2 -> Y (combinational) | 25.24 | 9.20 | 21.13 | 8.16 |
+| A1 -> Y (combinational) | 28.14 | 20.31 | 23.69 | 16.65 |
+| A2 -> Y (combinational) | 19.38 | 16.91 | 16.33 | 13.83 |
+| B1 -> Y (combinational) | 33.49 | 12.82 | 28.08 | 9.44 |
+| B2 -> Y (combinational) | 25.24 | 9.20 | 21.14 | 8.16 |
 
 | leakage (nW) | tt | ss |
 |---|---|---|
