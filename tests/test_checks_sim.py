@@ -4,7 +4,8 @@ import pytest
 from idealfold.checks._common import CheckError
 from idealfold.checks._kit import kit_cell_gds
 from idealfold.checks.extract import extract_pex
-from idealfold.checks.sim import delays, functional, normalise_netlist
+from idealfold.checks import sim
+from idealfold.checks.sim import delays, functional, normalise_netlist, simulate
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
 EBUFN = "sky130_fd_sc_hd__ebufn_1"
@@ -54,6 +55,35 @@ def test_delays_nand2(pex):
     assert ss["A->Y"]["tplh_ps"] > tt["A->Y"]["tplh_ps"]
 
 
+def test_delays_group_arc(pex):
+    """An input group switched together (as the sign-off times the C-element)."""
+    d = delays(pex[NAND], NAND, [(["A", "B"], "Y", {}), ("A+B", "Y", {})], "tt")
+    arc = d["A+B->Y"]
+    assert 10 < arc["tplh_ps"] < 300 and 10 < arc["tphl_ps"] < 300, d
+
+
+def test_simulate_one_process(pex, monkeypatch):
+    """functional + every arc in ONE ngspice run, same answers as the separate calls."""
+    runs = []
+    real = sim._run_ngspice
+    monkeypatch.setattr(sim, "_run_ngspice", lambda deck, names, *a: runs.append(1)
+                        or real(deck, names, *a))
+    arcs = [("A1", "Y", {"A2": 1, "B1": 0}), ("A2", "Y", {"A1": 1, "B1": 0}),
+            ("B1", "Y", {"A1": 0, "A2": 0}), ("B1", "Y", {"A1": 1, "A2": 0})]
+    got = simulate(pex[A21OI], A21OI, ["A1", "A2", "B1"], ["Y"], a21oi, arcs, "ss")
+    assert len(runs) == 1
+    assert got["functional"].ok and got["functional"].checked == 8
+    assert len(got["delays"]) == 4  # two B1 arcs, both kept
+    f = functional(pex[A21OI], A21OI, ["A1", "A2", "B1"], ["Y"], a21oi, "ss")
+    assert [v for lv in f.levels for v in lv["Y"]] == pytest.approx(
+        [v for lv in got["functional"].levels for v in lv["Y"]], abs=1e-6)
+    sep = delays(pex[A21OI], A21OI, arcs[:2], "ss")
+    for d in got["delays"][:2]:
+        s = sep[f"{d['pin']}->Y"]
+        assert d["tplh_ps"] == pytest.approx(s["tplh_ps"], rel=0.02)
+        assert d["tphl_ps"] == pytest.approx(s["tphl_ps"], rel=0.02)
+
+
 def test_normalise_units():
     net = (".subckt c A VGND\nX0 A A VGND VGND sky130_fd_pr__nfet_01v8 "
            "w=0.65u l=1.5e-07 ad=0.169p as=0.169 pd=1.82u ps=1.82\n.ends\n")
@@ -62,3 +92,16 @@ def test_normalise_units():
     assert "ad=0.169 " in text and "pd=1.82 " in text
     with pytest.raises(CheckError):
         normalise_netlist(net.replace("w=0.65u", "w=650"))
+
+
+def test_ngspice_single_thread(monkeypatch):
+    """ngspice defaults to 2 OpenMP threads (OMP_NUM_THREADS is ignored); under a
+    process pool on every core that made each run ~20x slower. Keep it at one."""
+    seen = {}
+
+    def fake(cmd, cwd, timeout=600):
+        seen["init"] = (cwd / ".spiceinit").read_text()
+        return "IDF x 1\n"
+    monkeypatch.setattr(sim, "run_tool", fake)
+    assert sim._run_ngspice("* deck\n.end\n", ["x"]) == {"x": 1.0}
+    assert "set num_threads=1" in seen["init"].splitlines()

@@ -128,6 +128,31 @@ def test_find_arcs():
     assert notes
 
 
+def test_sim_one_ngspice_per_corner(clean_build, monkeypatch):
+    """check_cell runs functional + all delay arcs of a corner in ONE ngspice process,
+    and still checks every vector and times every sensitising side assignment."""
+    from idealfold.checks import sim
+    runs = []
+    real = sim._run_ngspice
+    monkeypatch.setattr(sim, "_run_ngspice", lambda deck, names, *a: runs.append(deck)
+                        or real(deck, names, *a))
+    r = _check(AOI21, clean_build, {"gen", "pex", "func_tt", "func_ss",
+                                    "delay_tt", "delay_ss"})
+    bad = {s: v for s, v in r["stages"].items() if v["status"] not in ("PASS", "SKIPPED")}
+    assert not bad, bad
+    assert len(runs) == 2  # tt and ss
+    st = r["stages"]
+    arcs, _ = signoff.find_arcs(truth_table(CELLS / f"{AOI21}.spice"))
+    for corner in ("tt", "ss"):
+        assert st[f"func_{corner}"]["checked"] == 8
+        d = st[f"delay_{corner}"]
+        assert sorted(d["arcs"]) == sorted(signoff.arc_name(a) for a in arcs)
+        assert d["tplh_ps"] == max(v["tplh_ps"] for v in d["arcs"].values())
+        assert d["tphl_ps"] == max(v["tphl_ps"] for v in d["arcs"].values())
+    assert st["delay_ss"]["tphl_ps"] > st["delay_tt"]["tphl_ps"]
+    assert "sim_tt" in r["times"] and "sim_ss" in r["times"]
+
+
 # ------------------------------------------------------------------ damage: DRC
 
 def _spacing_cut(top: gdstk.Cell, layer: tuple, space: float, w: float, h: float) -> tuple:

@@ -38,7 +38,10 @@ def verify_netlist(path: Path, top_cell: str) -> None:
 
 def _extract(gds_path, top_cell, workdir, commands: str, suffix: str) -> Path:
     check_gds_top(gds_path, top_cell)
-    workdir = Path(workdir)
+    # absolute: Magic runs with cwd = the scratch folder, so a relative workdir (and
+    # the relative `ext2spice -o` path built from it) would resolve under itself
+    gds_path = Path(gds_path).resolve()
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     final = workdir / f"{top_cell}{suffix}"
     with tempfile.TemporaryDirectory(prefix="idf_ext_", dir=workdir) as tmp:

@@ -23,6 +23,10 @@ Per cell (one process-pool task each):
           sensitises its output on no single-input toggle (the C-element) is
           timed with the smallest group of inputs switched together
           (arc name "A+B+C->Y"). Worst tPLH and tPHL per corner are reported.
+  sim     func and delay of one corner run in ONE ngspice process (sim.simulate:
+          `op` per vector via alter, then one transient with one cell instance per
+          arc variant), so the ~4 s model load is paid once per cell and corner;
+          the time is reported as sim_tt / sim_ss.
 Tap and fill: gen, DRC and LVS only (no logic to simulate).
 
 Once for the library: a two-row abutment array of all generated logic cells
@@ -134,74 +138,37 @@ def arc_name(a: dict) -> str:
     return f"{'+'.join(a['group'])}->{a['out']}" + (f" [{side}]" if side else "")
 
 
-def wrapper_netlist(pex_text: str, cell: str, arcs: list[dict], top: str) -> str:
-    """The pex netlist plus a subckt `top` holding one cell instance per arc variant:
-    port T<k> drives the arc's input group, Y<k> is its output, side inputs are tied
-    to VPWR/VGND inside. Lets sim.delays time every variant in one ngspice run."""
-    from ._common import subckt_body
-    from .sim import POWER
-    ports, _ = subckt_body(pex_text, cell)
-    lines = [f".subckt {top} " + " ".join(
-        [f"T{k}" for k in range(len(arcs))] + [f"Y{k}" for k in range(len(arcs))]
-        + sorted(POWER))]
-    for k, a in enumerate(arcs):
-        conn = []
-        for p in ports:
-            if p in POWER:
-                conn.append(p)
-            elif p in a["group"]:
-                conn.append(f"T{k}")
-            elif p in a["side"]:
-                conn.append("VPWR" if a["side"][p] else "VGND")
-            elif p == a["out"]:
-                conn.append(f"Y{k}")
-            else:  # another output of a multi-output cell: left open
-                conn.append(f"nc{k}_{p}")
-        lines.append(f"X{k} " + " ".join(conn) + f" {cell}")
-    lines.append(f".ends {top}")
-    return pex_text.rstrip() + "\n\n" + "\n".join(lines) + "\n"
+def sim_corner(pex: Path, cell: str, table, arcs: list[dict], corner: str,
+               func: bool = True, delay: bool = True) -> dict:
+    """Functional check (every vector, both pulls) and the delay of every arc variant
+    of one cell at one corner, in ONE ngspice process (sim.simulate). Returns
+    {"functional": SimResult | None, "delay": {"arcs": {name: {tplh_ps, tphl_ps}},
+    "tplh_ps": worst, "tphl_ps": worst[, "error"]} | None}; "error" if some variant's
+    output did not switch both ways."""
+    from .sim import simulate
 
-
-CHUNK = 3  # variants per ngspice run: a run holds CHUNK**2 cell instances
-
-
-def _time_chunk(pex_text: str, cell: str, arcs: list[dict], corner: str, wrap: Path) -> dict:
-    from .sim import delays
-    top = wrap.stem
-    wrap.write_text(wrapper_netlist(pex_text, cell, arcs, top))
-    n = len(arcs)
-    sim_arcs = [(f"T{k}", f"Y{k}", {f"T{j}": 0 for j in range(n) if j != k})
-                for k in range(n)]
-    got = delays(wrap, top, sim_arcs, corner=corner, slew_ps=SLEW_PS, load_ff=LOAD_FF,
-                 outputs=[f"Y{k}" for k in range(n)])
-    return {arc_name(a): got[f"T{k}->Y{k}"] for k, a in enumerate(arcs)}
-
-
-def time_arcs(pex: Path, cell: str, arcs: list[dict], corner: str, workdir: Path) -> dict:
-    """Time every arc variant at one corner with sim.delays: variants in chunks of
-    CHUNK (one ngspice run each, run concurrently). Returns
-    {"arcs": {name: {tplh_ps, tphl_ps}}, "tplh_ps": worst, "tphl_ps": worst},
-    plus "error" if some variant's output did not switch both ways."""
-    from concurrent.futures import ThreadPoolExecutor
-    text = pex.read_text()
-    chunks = [arcs[i:i + CHUNK] for i in range(0, len(arcs), CHUNK)]
-    with ThreadPoolExecutor(max_workers=len(chunks)) as tp:
-        parts = list(tp.map(lambda ic: _time_chunk(
-            text, cell, ic[1], corner, workdir / f"{cell}__arcs{ic[0]}_{corner}.spice"),
-            enumerate(chunks)))
-    res, dead = {}, []
-    for part in parts:
-        for name, d in part.items():
+    def truth(vec):
+        return table["".join(str(vec[i]) for i in table.inputs)]
+    sim_arcs = [(a["group"], a["out"], a["side"]) for a in arcs] if delay else []
+    got = simulate(pex, cell, list(table.inputs), list(table.outputs),
+                   truth if func else None, sim_arcs, corner,
+                   slew_ps=SLEW_PS, load_ff=LOAD_FF)
+    out = {"functional": got["functional"], "delay": None}
+    if sim_arcs:
+        if len(got["delays"]) != len(arcs):
+            raise RuntimeError(f"{len(arcs)} arcs but {len(got['delays'])} results")
+        res, dead = {}, []
+        for a, d in zip(arcs, got["delays"]):
+            name = arc_name(a)
             res[name] = {"tplh_ps": d["tplh_ps"], "tphl_ps": d["tphl_ps"]}
             if d["tplh_ps"] is None or d["tphl_ps"] is None:
                 dead.append(name)
-    if len(res) != len(arcs):
-        raise RuntimeError(f"{len(arcs)} arcs but {len(res)} results")
-    out = {"arcs": res,
-           "tplh_ps": max((v["tplh_ps"] or 0) for v in res.values()),
-           "tphl_ps": max((v["tphl_ps"] or 0) for v in res.values())}
-    if dead:
-        out["error"] = f"output did not switch both ways on {dead}"
+        dl = {"arcs": res,
+              "tplh_ps": max((v["tplh_ps"] or 0) for v in res.values()),
+              "tphl_ps": max((v["tphl_ps"] or 0) for v in res.values())}
+        if dead:
+            dl["error"] = f"output did not switch both ways on {dead}"
+        out["delay"] = dl
     return out
 
 
@@ -291,7 +258,6 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
     from .klayout_drc import klayout_drc
     from .lvs import lvs_gds
     from .magic_drc import magic_drc
-    from .sim import functional
     import gdstk
 
     t_cell = time.perf_counter()
@@ -303,7 +269,7 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
     kind = kind_of(cell)
     r: dict = {"cell": cell, "kind": kind, "stages": {}, "times": {}, "notes": []}
 
-    def stage(name, fn):
+    def stage(name, fn, timed=True):
         if stages is not None and name not in stages:
             r["stages"][name] = {"status": "SKIPPED"}
             return True
@@ -317,7 +283,8 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
             r["stages"][name] = {"status": "ERROR",
                                  "error": f"{type(e).__name__}: {e}"[:3000],
                                  "trace": traceback.format_exc()[-2000:]}
-        r["times"][name] = round(time.perf_counter() - t0, 2)
+        if timed:
+            r["times"][name] = round(time.perf_counter() - t0, 2)
         return r["stages"][name]["status"] == "PASS"
 
     def skip(name, why):
@@ -408,40 +375,52 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
         r["time_s"] = round(time.perf_counter() - t_cell, 1)
         return _verdict(r)
 
-    def truth(vec):
-        return table["".join(str(vec[i]) for i in table.inputs)]
+    arcs, notes = find_arcs(table) if table.inputs else ([], [])
+    r["notes"] += notes
+    if not table.inputs:
+        r["notes"].append("no inputs: functional = DC check of the tie outputs "
+                          + ", ".join(f"{o}={table[''][o]}" for o in table.outputs))
+    elif not arcs:
+        for corner in CORNERS:
+            skip(f"delay_{corner}", "no sensitisable arc")
 
+    # one ngspice process per corner: every vector (both pulls) and every arc variant
     for corner in CORNERS:
-        def func(corner=corner):
-            res = functional(pex_path[0], cell, list(table.inputs), list(table.outputs),
-                             truth, corner)
+        fname, dname = f"func_{corner}", f"delay_{corner}"
+        do_func = stages is None or fname in stages
+        do_delay = bool(arcs) and (stages is None or dname in stages)
+        sim: dict = {}
+        t0 = time.perf_counter()
+        if do_func or do_delay:
+            try:
+                sim.update(sim_corner(pex_path[0], cell, table, arcs, corner,
+                                      func=do_func, delay=do_delay))
+            except Exception as e:  # noqa: BLE001 - reported by both stages below
+                sim["exc"] = e
+            r["times"][f"sim_{corner}"] = round(time.perf_counter() - t0, 2)
+
+        def func(sim=sim):
+            if "exc" in sim:
+                raise sim["exc"]
+            res = sim["functional"]
             out = {"checked": res.checked, "vectors": 2 ** len(table.inputs)}
             if not res.ok:
                 raise StageFail(f"{len(res.mismatches)} mismatches, e.g. "
                                 + json.dumps(res.mismatches[:3]))
             return out
-        stage(f"func_{corner}", func)
-    if not table.inputs:
-        r["notes"].append("no inputs: functional = DC check of the tie outputs "
-                          + ", ".join(f"{o}={table[''][o]}" for o in table.outputs))
-        for corner in CORNERS:
-            r["stages"][f"delay_{corner}"] = {"status": "n/a"}
-        r["time_s"] = round(time.perf_counter() - t_cell, 1)
-        return _verdict(r)
 
-    arcs, notes = find_arcs(table)
-    r["notes"] += notes
-    if not arcs:
-        for corner in CORNERS:
-            skip(f"delay_{corner}", "no sensitisable arc")
-    else:
-        for corner in CORNERS:
-            def dly(corner=corner):
-                res = time_arcs(pex_path[0], cell, arcs, corner, work)
-                if "error" in res:
-                    raise StageFail(res["error"] + " " + json.dumps(res["arcs"]))
-                return res
-            stage(f"delay_{corner}", dly)
+        def dly(sim=sim):
+            if "exc" in sim:
+                raise sim["exc"]
+            res = sim["delay"]
+            if "error" in res:
+                raise StageFail(res["error"] + " " + json.dumps(res["arcs"]))
+            return res
+        stage(fname, func, timed=False)
+        if not table.inputs:
+            r["stages"][dname] = {"status": "n/a"}
+        elif arcs:
+            stage(dname, dly, timed=False)
     r["time_s"] = round(time.perf_counter() - t_cell, 1)
     return _verdict(r)
 
@@ -634,7 +613,8 @@ def main(argv: list[str] | None = None) -> int:
         array_cells = [c for c in all_names if kind_of(c) == "logic"
                        and (build / "gds" / f"{c}.gds").is_file() and c not in gen_err]
 
-    # ngspice evaluates models with OpenMP threads; the pool already fills the cores
+    # the pool already fills the cores: one OpenMP thread per tool (ngspice itself
+    # ignores this and is set to one thread by sim.py's .spiceinit)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     results: dict[str, dict] = {}
     array = None
@@ -644,7 +624,8 @@ def main(argv: list[str] | None = None) -> int:
         if array_cells:
             futs[pool.submit(check_array, array_cells, str(build), str(work),
                              2 if a.jobs > 1 else 1)] = "__array__"
-        for c in names:
+        # biggest cells (most vectors and arcs) first, so no long one is left for last
+        for c in sorted(names, key=lambda c: -(cells_dir / f"{c}.spice").stat().st_size):
             futs[pool.submit(check_cell, c, str(build), str(cells_dir), a.schematics,
                              str(work), log, 1)] = c
         done = 0

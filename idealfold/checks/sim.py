@@ -5,19 +5,27 @@ Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>`
 geometry must be plain micrometres (w=1 is 1 um); netlists carrying SI units
 (w=1u, w=1e-06) are rewritten to micrometres, and every W/L is checked sane.
 
-Each call is ONE ngspice process: the cell is instantiated once per test
-(vector, arc) in one deck, so the ~4 s model load is paid once.
+Each call is ONE ngspice process, so the ~4 s model load is paid once per call.
+simulate() runs the functional check and every delay arc of a cell at one
+corner in one process (`op` per vector, then one `tran`); functional() and
+delays() are the same code with only one part.
 
 Supplies: VPWR, VPB = VDD; VGND, VNB = 0. Port order is read from the .subckt line.
 
-functional(): DC operating point for every input vector. Each vector is
-simulated twice, with the output pulled through `pull_ohm` (1 MOhm) to 0
-and to VDD: a driven output must stay >= 0.9 VDD ('1') or <= 0.1 VDD ('0')
-under both pulls; a 'z' output must follow the pull; 'x' is not checked.
+functional(): DC operating point for every input vector. Two instances of the
+cell, the output pulled through `pull_ohm` (1 MOhm) to 0 and to VDD; their
+inputs are sources, and the control block sets each vector in turn (`alter`)
+and solves `op`. A driven output must stay >= 0.9 VDD ('1') or <= 0.1 VDD
+('0') under both pulls; a 'z' output must follow the pull; 'x' is not checked.
 
-delays(): one transient; each arc gets its own instance. The arc's input
-rises then falls with a linear ramp whose 20%-80% time is slew_ps (full
-0-100% ramp = slew_ps / 0.6), side inputs are held at the given values, and
+The old plot is destroyed before each `op`, and the input levels of every
+solution are read back and compared with the vector, so a failed `op` can never
+pass on a stale solution.
+
+delays(): one transient; each arc gets its own instance. The arc's input (one
+pin, or a group of pins switched together, "A+B") rises then falls with a
+linear ramp whose 20%-80% time is slew_ps (full 0-100% ramp = slew_ps / 0.6),
+side inputs are held at the given values, and
 the output drives load_ff to ground. tPLH / tPHL = output 50% crossing
 (rising / falling) minus the latest input 50% crossing before it.
 """
@@ -121,8 +129,12 @@ def _run_ngspice(deck: str, expect: list[str], timeout: int = 600) -> dict[str, 
     Every expected name must appear (value may be None for a failed measure)."""
     with tempfile.TemporaryDirectory(prefix="idf_sim_") as tmp:
         t = Path(tmp)
-        # as the kit's spinit: HSPICE compatibility, skip model checks
-        (t / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
+        # as the kit's spinit: HSPICE compatibility, skip model checks. One thread:
+        # ngspice starts num_threads=2 OpenMP threads by default (OMP_NUM_THREADS is
+        # ignored); with a process pool on every core their spin-waits oversubscribe
+        # the cores, and a 5 s run took 96 s (two runs on 2 cores).
+        (t / ".spiceinit").write_text(
+            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
         (t / "deck.spice").write_text(deck)
         log = run_tool(["ngspice", "-b", "deck.spice"], t, timeout)
     got: dict[str, float | None] = {}
@@ -141,31 +153,56 @@ def _inst(name: str, ports: list[str], conn: dict[str, str], cell: str) -> str:
     return f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}\n"
 
 
-def functional(pex_spice: str | Path, cell: str, inputs: list[str], outputs: list[str],
-               truth: Callable[[dict], dict], corner: str = "tt",
-               pull_ohm: float = 1e6) -> SimResult:
-    """Check every input vector. truth gets {pin: 0|1} and returns {out: '0'|'1'|'z'|'x'}."""
-    ports, norm = _prepare(pex_spice, cell, inputs, outputs)
-    vdd = CORNERS[corner][2]
-    deck = _header(corner, norm) + "VPU pu 0 {vdd}\nVPD pd 0 0\n"
-    vectors = [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
-    names = []
-    for i, vec in enumerate(vectors):
-        for pull, rail in (("d", "pd"), ("u", "pu")):
-            conn = {p: ("vdd" if v else "0") for p, v in POWER.items()}
-            conn.update({p: ("vdd" if vec[p] else "0") for p in inputs})
+# ------------------------------------------------------------------ deck parts
+# functional() and delays() are built from the same parts as simulate(), which puts
+# both into ONE deck and ONE ngspice process (op, then tran): the model load is
+# paid once per (cell, corner), whatever the number of vectors and arcs.
+
+def _vectors(inputs: list[str]) -> list[dict]:
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def _func_part(ports, cell, inputs, outputs, pull_ohm, vdd) -> tuple[str, str, list[str]]:
+    """Two instances (output pulled down 'd' and up 'u') with the inputs on sources;
+    the control block sets each vector in turn (alter) and solves its operating point.
+    Returns (netlist, control lines, names o<i><pull>_<out>)."""
+    deck = "VPU pu 0 {vdd}\nVPD pd 0 0\n"
+    deck += "".join(f"VF_{p} f_{p} 0 0\n".lower() for p in inputs)
+    for pull, rail in (("d", "pd"), ("u", "pu")):
+        conn = {p: ("vdd" if v else "0") for p, v in POWER.items()}
+        conn.update({p: f"f_{p}".lower() for p in inputs})
+        for o in outputs:
+            node = f"f{pull}_{o}".lower()
+            conn[o] = node
+            deck += f"R{node} {node} {rail} {pull_ohm}\n"
+        deck += _inst(f"f{pull}", ports, conn, cell)
+    ctl, names = "", []
+    for i, vec in enumerate(_vectors(inputs)):
+        ctl += "".join(f"alter vf_{p} dc = {vdd if v else 0}\n".lower() for p, v in vec.items())
+        ctl += "destroy all\nop\n"
+        for p in inputs:
+            n = f"i{i}_{p}".lower()
+            ctl += f"let idf_{n} = v(f_{p.lower()})\necho IDF {n} $&idf_{n}\n"
+            names.append(n)
+        for pull in "du":
             for o in outputs:
-                node = f"o{i}{pull}_{o}".lower()
-                conn[o] = node
-                deck += f"R{node} {node} {rail} {pull_ohm}\n"
-                names.append(node)
-            deck += _inst(f"{i}{pull}", ports, conn, cell)
-    deck += ".control\nop\n" + "".join(
-        f"let idf_{n} = v({n})\necho IDF {n} $&idf_{n}\n" for n in names) + ".endc\n.end\n"
-    got = _run_ngspice(deck, names)
+                n = f"o{i}{pull}_{o}".lower()
+                node = f"f{pull}_{o}".lower()
+                ctl += f"let idf_{n} = v({node})\necho IDF {n} $&idf_{n}\n"
+                names.append(n)
+    return deck, ctl, names
+
+
+def _func_eval(got, inputs, outputs, truth, corner) -> SimResult:
+    vdd = CORNERS[corner][2]
     res = SimResult(True, corner)
     hi, lo = 0.9 * vdd, 0.1 * vdd
-    for i, vec in enumerate(vectors):
+    for i, vec in enumerate(_vectors(inputs)):
+        for p, v in vec.items():  # the solution really is this vector's
+            got_v = got[f"i{i}_{p}".lower()]
+            if got_v is None or abs(got_v - (vdd if v else 0.0)) > 1e-6:
+                raise CheckError(f"operating point of vector {vec} not solved "
+                                 f"(V({p}) = {got_v})")
         want = {k: (v if isinstance(v, str) else str(int(v)))
                 for k, v in truth(dict(vec)).items()}
         lev = {"inputs": vec}
@@ -196,30 +233,34 @@ def _pwl_pulse(t_rise: float, t_fall: float, ramp: float) -> str:
             f"{t_fall:.4g} {{vdd}} {t_fall + ramp:.4g} 0)")
 
 
-def delays(pex_spice: str | Path, cell: str, arcs: list, corner: str = "tt",
-           slew_ps: float = 53, load_ff: float = 9.5, period_ns: float = 5.0,
-           outputs: list[str] | None = None) -> dict:
-    """arcs: [(input, output, {side_input: 0|1})]. Returns
-    {"inA->outY": {"tplh_ps": float|None, "tphl_ps": float|None}, ...}.
-    outputs: every output port of the cell (default: the arcs' outputs);
-    unlisted non-power ports must be side or arc inputs."""
-    outs = sorted(set(outputs or [a[1] for a in arcs]))
-    ins = sorted({a[0] for a in arcs} | {k for a in arcs for k in a[2]})
-    ports, norm = _prepare(pex_spice, cell, ins, outs)
+def _arc_pins(pin) -> tuple[str, ...]:
+    """An arc's input: one pin name, or a group switched together ("A+B", [A, B])."""
+    if isinstance(pin, str):
+        return tuple(pin.split("+"))
+    return tuple(pin)
+
+
+def _arc_inputs(arcs: list) -> list[str]:
+    return sorted({p for a in arcs for p in _arc_pins(a[0])} | {k for a in arcs for k in a[2]})
+
+
+def _delay_part(ports, cell, arcs, outs, corner, slew_ps, load_ff, period_ns):
+    """One instance per arc; returns (netlist, control lines, measure names, tstop, step)."""
     ramp = slew_ps * 1e-12 / 0.6
     t_rise, t_fall = 1e-9, 1e-9 + period_ns * 1e-9
     tstop = t_fall + period_ns * 1e-9
-    deck, meas, names = _header(corner, norm), [], []
+    deck, meas, names = "", [], []
     for i, (pin, out, side) in enumerate(arcs):
+        group = _arc_pins(pin)
         conn = {p: ("vdd" if v else "0") for p, v in POWER.items()}
         for p in ports:
             if p not in conn:
                 conn[p] = f"a{i}_{p}".lower() if p in outs else None
+        deck += f"VA{i} a{i}_in 0 {_pwl_pulse(t_rise, t_fall, ramp)}\n"
         for p in ports:
             if p in outs or p in POWER:
                 continue
-            if p == pin:
-                deck += f"VA{i} a{i}_in 0 {_pwl_pulse(t_rise, t_fall, ramp)}\n"
+            if p in group:
                 conn[p] = f"a{i}_in"
             elif p in side:
                 conn[p] = "vdd" if side[p] else "0"
@@ -227,7 +268,6 @@ def delays(pex_spice: str | Path, cell: str, arcs: list, corner: str = "tt",
                 raise CheckError(f"arc {pin}->{out}: side input {p} not given")
         on = f"a{i}_{out}".lower()
         deck += f"CL{i} {on} 0 {load_ff}f\n" + _inst(f"a{i}", ports, conn, cell)
-        half = "{vdd/2}"
         for tag, sig, edge in (("ir", f"a{i}_in", "rise"), ("if", f"a{i}_in", "fall"),
                                ("or", on, "rise"), ("of", on, "fall")):
             n = f"t{tag}{i}"
@@ -235,10 +275,11 @@ def delays(pex_spice: str | Path, cell: str, arcs: list, corner: str = "tt",
                         f"echo IDF {n} $&{n}\n")
             names.append(n)
     step = min(ramp / 10, 2e-12)
-    deck += (f".control\nset noaskquit\ntran {step:.3g} {tstop:.4g}\n" + "".join(meas)
-             + ".endc\n.end\n")
-    got = _run_ngspice(deck, names)
-    res = {}
+    return deck, meas, names, tstop, step
+
+
+def _delay_eval(got, arcs) -> list[dict]:
+    res = []
     for i, (pin, out, side) in enumerate(arcs):
         t = {k: got[f"t{k}{i}"] for k in ("ir", "if", "or", "of")}
         t = {k: (v if v is not None and v > 0 else None) for k, v in t.items()}
@@ -249,9 +290,65 @@ def delays(pex_spice: str | Path, cell: str, arcs: list, corner: str = "tt",
                 return None
             before = [e for e in edges if e < to]
             return (to - max(before)) * 1e12 if before else None
-        res[f"{pin}->{out}"] = {"tplh_ps": delay(t["or"]), "tphl_ps": delay(t["of"]),
-                                "side": side}
+        res.append({"pin": "+".join(_arc_pins(pin)), "out": out, "side": side,
+                    "tplh_ps": delay(t["or"]), "tphl_ps": delay(t["of"])})
     return res
+
+
+def simulate(pex_spice: str | Path, cell: str, inputs: list[str], outputs: list[str],
+             truth: Callable[[dict], dict] | None = None, arcs: list | None = None,
+             corner: str = "tt", pull_ohm: float = 1e6, slew_ps: float = 53,
+             load_ff: float = 9.5, period_ns: float = 5.0) -> dict:
+    """functional (if truth) and delays (if arcs) of one cell at one corner, in ONE
+    ngspice process: `op` for every vector x pull, then one transient for every arc.
+    inputs/outputs: every non-power port of the cell. arcs: [(input, output, side)],
+    input a pin or a group switched together ("A+B" or [A, B]).
+    Returns {"functional": SimResult | None, "delays": [{pin, out, side, tplh_ps,
+    tphl_ps}, ...] in arc order}."""
+    if truth is None and not arcs:
+        raise CheckError("nothing to simulate")
+    ports, norm = _prepare(pex_spice, cell, inputs, outputs)
+    deck, ctl, names = _header(corner, norm), ".control\nset noaskquit\n", []
+    if truth is not None:
+        part, fctl, fn = _func_part(ports, cell, inputs, outputs, pull_ohm,
+                                    CORNERS[corner][2])
+        deck += part
+        ctl += fctl
+        names += fn
+    if arcs:
+        part, meas, dn, tstop, step = _delay_part(ports, cell, arcs, outputs, corner,
+                                                  slew_ps, load_ff, period_ns)
+        deck += part
+        names += dn
+        ctl += f"tran {step:.3g} {tstop:.4g}\n" + "".join(meas)
+    got = _run_ngspice(deck + ctl + ".endc\n.end\n", names)
+    return {"functional": _func_eval(got, inputs, outputs, truth, corner)
+            if truth is not None else None,
+            "delays": _delay_eval(got, arcs) if arcs else []}
+
+
+def functional(pex_spice: str | Path, cell: str, inputs: list[str], outputs: list[str],
+               truth: Callable[[dict], dict], corner: str = "tt",
+               pull_ohm: float = 1e6) -> SimResult:
+    """Check every input vector. truth gets {pin: 0|1} and returns {out: '0'|'1'|'z'|'x'}."""
+    return simulate(pex_spice, cell, inputs, outputs, truth, None, corner,
+                    pull_ohm)["functional"]
+
+
+def delays(pex_spice: str | Path, cell: str, arcs: list, corner: str = "tt",
+           slew_ps: float = 53, load_ff: float = 9.5, period_ns: float = 5.0,
+           outputs: list[str] | None = None) -> dict:
+    """arcs: [(input, output, {side_input: 0|1})]; input may be a group switched
+    together ("A+B" or [A, B]). Returns
+    {"inA->outY": {"tplh_ps": float|None, "tphl_ps": float|None, "side": {...}}, ...}
+    (two arcs with the same input and output: the later one wins; use simulate()
+    for a per-arc list). outputs: every output port of the cell (default: the
+    arcs' outputs); unlisted non-power ports must be side or arc inputs."""
+    outs = sorted(set(outputs or [a[1] for a in arcs]))
+    got = simulate(pex_spice, cell, _arc_inputs(arcs), outs, None, arcs, corner,
+                   slew_ps=slew_ps, load_ff=load_ff, period_ns=period_ns)["delays"]
+    return {f"{d['pin']}->{d['out']}": {"tplh_ps": d["tplh_ps"], "tphl_ps": d["tphl_ps"],
+                                        "side": d["side"]} for d in got}
 
 
 def main(argv: list[str] | None = None) -> int:
