@@ -52,8 +52,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from ..checks._common import CheckError, SPICE_LIB, subckt_body
-from ..checks._common import run_tool
-from ..checks.sim import CORNERS as SIM_CORNERS, normalise_netlist, _OUT
+from ..checks.sim import CORNERS as SIM_CORNERS, normalise_netlist, _run_ngspice
 from .function import fmt, load, truth_table, function as switch_function
 
 CORNER_INFO = {k: SIM_CORNERS[k] for k in ("tt", "ss")}
@@ -294,25 +293,8 @@ def _pin_arcs(ins, col, p, o, is_data, stims) -> list:
 # ------------------------------------------------------------------ deck
 
 def run_ngspice(deck: str, expect: list, timeout: int = 1800) -> dict:
-    """Run a deck in batch mode, ONE thread (the pool gives the parallelism; ngspice's
-    OpenMP default is 2 threads); {name: value or None} from 'IDF name value' lines."""
-    with tempfile.TemporaryDirectory(prefix="idf_char_sim_") as tmp:
-        t = Path(tmp)
-        # as the kit's spinit: HSPICE compatibility, skip model checks
-        (t / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n"
-                                      "set num_threads=1\n")
-        (t / "deck.spice").write_text(deck)
-        log = run_tool(["ngspice", "-b", "deck.spice"], t, timeout)
-    got = {}
-    for name, val in _OUT.findall(log):
-        try:
-            got[name] = float(val) if val else None
-        except ValueError:
-            raise CheckError(f"ngspice printed {name} = {val!r}") from None
-    lost = [n for n in expect if n not in got]
-    if lost:
-        raise CheckError(f"ngspice gave no value for {lost[:5]}:\n{log[-3000:]}")
-    return got
+    """One single-threaded ngspice batch run; the sign-off's runner (checks.sim)."""
+    return _run_ngspice(deck, expect, timeout)
 
 
 def canonical_pex(text: str) -> str:
