@@ -1,7 +1,13 @@
 # idealfold: SKY130 standard-cell layout synthesiser (library if12t).
 #   make        venv + tools check + generate every cell (build/gds, build/mag)
-#   make test   pytest, then the library sign-off (reports/signoff.md)
-#   make check  the sign-off alone
+#   make test   every stage below, each with a timing line, then the total:
+#     pytest       unit tests, damaged copies, kit XOR (pytest -m "not slow")
+#     check        the library sign-off (reports/signoff.md)
+#     views-check  LEF, Liberty (tt, ss) and datasheets regenerated and compared
+#                  with lib/ and docs/; LEF pin check; OpenSTA read; one arc per
+#                  cell re-simulated between table points (10 %)
+#     block        the proof block through ORFS: DRC, LVS, STA, gate-level sim
+#   make views  regenerate lib/ and docs/datasheets/ from build/
 # Tools are used where they lie: magic, netgen, klayout, ngspice on PATH, the kit in
 # $(PDK_ROOT)/sky130A (PDK_ROOT defaults to /opt/pdk).
 SHELL := bash
@@ -25,7 +31,7 @@ GEN_SOURCES := $(shell find idealfold -name '*.py' -not -path 'idealfold/checks/
 t0 = t0=$$(date +%s.%N)
 tdone = echo "timing: $(1) $$(awk "BEGIN{printf \"%.1f\", $$(date +%s.%N) - $$t0}") s"
 
-.PHONY: all setup tools cells check pytest test clean distclean
+.PHONY: all setup tools cells check pytest views views-check block test clean distclean
 
 all: cells
 
@@ -64,18 +70,39 @@ check: $(BUILD)/build.log
 	$(call tdone,check); exit $$rc
 
 pytest: setup
-	@$(call t0); rc=0; $(PY) -m pytest -q -p no:cacheprovider tests || rc=$$?; \
+	@$(call t0); rc=0; $(PY) -m pytest -q -p no:cacheprovider -m "not slow" tests || rc=$$?; \
 	$(call tdone,pytest); exit $$rc
 
-# pytest, then the sign-off; both run even if the first fails, and both must pass
+LIBS := lib/if12t__tt_025C_1v80.lib lib/if12t__ss_100C_1v60.lib
+
+views: $(BUILD)/build.log
+	@$(call t0); $(PY) -m idealfold.views all --build $(BUILD) -j $(JOBS); $(call tdone,views)
+
+views-check: $(BUILD)/build.log
+	@$(call t0); rc=0; \
+	$(PY) -m idealfold.views all --check --build $(BUILD) -j $(JOBS) || rc=1; \
+	$(PY) -m idealfold.views interp --build $(BUILD) -j $(JOBS) --corner tt \
+	  --lib lib/if12t__tt_025C_1v80.lib || rc=1; \
+	$(PY) -m idealfold.views interp --build $(BUILD) -j $(JOBS) --corner ss \
+	  --lib lib/if12t__ss_100C_1v60.lib || rc=1; \
+	$(call tdone,views-check); exit $$rc
+
+block: $(BUILD)/build.log
+	@$(call t0); rc=0; \
+	$(PY) -m idealfold.checks.block --work $(BUILD)/block || rc=$$?; \
+	$(call tdone,block); exit $$rc
+
+# every stage runs even if an earlier one fails; all must pass
 test: setup
 	@$(call t0); rc=0; \
 	$(MAKE) --no-print-directory pytest || rc=1; \
 	$(MAKE) --no-print-directory check || rc=1; \
+	$(MAKE) --no-print-directory views-check || rc=1; \
+	$(MAKE) --no-print-directory block || rc=1; \
 	$(call tdone,test); exit $$rc
 
 clean:
-	rm -rf $(BUILD)/gds $(BUILD)/mag $(BUILD)/signoff $(BUILD)/build.log
+	rm -rf $(BUILD)/gds $(BUILD)/mag $(BUILD)/signoff $(BUILD)/block $(BUILD)/build.log
 
 distclean: clean
 	rm -rf $(VENV) *.egg-info

@@ -272,3 +272,38 @@ def test_damage_swapped_pins(clean_build, tmp_path, capsys):
     assert r["result"] == "FAIL"
     _say(capsys, "DAMAGE aoi21_1 pins A1/B1 swapped -> caught by func_tt: "
          + f["error"].split(",")[0])
+
+
+# ------------------------------------------------------------------ planted fault: LVS
+
+def test_damage_cut_jumper(tmp_path, capsys):
+    """oai211_1 built with one li1 jumper left out (planted by the generator on
+    request; the first net with a li1 jumper, A1, joining its n and p gates): LVS
+    must fail."""
+    oai = "if12t__oai211_1"
+    b = tmp_path / "b"
+    _gen(TAP, b)
+    _gen(oai, b, BuildOptions(cut_jumper="auto"))
+    ctl = tmp_path / "ctl"
+    _gen(TAP, ctl)
+    _gen(oai, ctl)
+    assert _check(oai, ctl, {"gen", "lvs"})["stages"]["lvs"]["status"] == "PASS"
+    r = _check(oai, b, {"gen", "lvs"})
+    lv = r["stages"]["lvs"]
+    assert lv["status"] == "FAIL", lv
+    assert r["result"] == "FAIL"
+    _say(capsys, "DAMAGE oai211_1 one li1 jumper removed (planted) -> caught by lvs: "
+         + lv["error"][:160])
+
+
+def test_damage_inner_node_cut(tmp_path, capsys):
+    """oai211_1 with the in-cell routing of inner node n_b (between the A1/A2 and B1
+    nfets) left out: the node is cut into pieces and LVS must fail."""
+    oai = "if12t__oai211_1"
+    b = tmp_path / "b"
+    _gen(TAP, b)
+    _gen(oai, b, BuildOptions(drop_route_of="n_b"))
+    r = _check(oai, b, {"gen", "lvs"})
+    lv = r["stages"]["lvs"]
+    assert lv["status"] == "FAIL", lv
+    _say(capsys, "DAMAGE oai211_1 inner node n_b cut -> caught by lvs: " + lv["error"][:160])

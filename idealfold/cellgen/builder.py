@@ -21,6 +21,8 @@ class BuildOptions:
     """Variants used by the damage tests; the defaults build the real cell."""
     swap_pins: tuple[str, str] | None = None   # exchange two input pin labels/pads
     drop_route_of: str | None = None           # leave one net's in-cell routing out
+    cut_jumper: str | None = None              # remove one li1 jumper of this net;
+                                               # "auto": of the first net that has one
     extra: dict = field(default_factory=dict)
 
 
@@ -121,7 +123,10 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
         cell, terminals, pins = _draw(sub, pl)
         routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
         try:
-            cell.rects += route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT)
+            routed = route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT)
+            if opts.cut_jumper:
+                routed = _cut_jumper(sub, routed, opts.cut_jumper)
+            cell.rects += routed
             break
         except RoutingError as e:
             failure = failure or e
@@ -152,6 +157,22 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
                 add_pin(cell, "met1", m1[0], names[net])
     add_power_labels(cell)
     return cell
+
+
+def _cut_jumper(sub: Subckt, routed: list, which: str) -> list:
+    """Damage variant: drop one li1 jumper (a routed li1 run, not just the landing
+    under an mcon) of net `which`, or of the first net that has one ("auto")."""
+    vias = {(r.x0, r.y0, r.x1, r.y1) for r in routed if r.layer == "mcon"}
+    runs = [r for r in routed if r.layer == "li1" and r.net
+            and (r.x0, r.y0, r.x1, r.y1) not in vias]
+    nets = sorted({r.net for r in runs})
+    net = nets[0] if which == "auto" and nets else which
+    mine = [r for r in runs if r.net == net]
+    if not mine:
+        raise NetlistError(sub.path, sub.line, f"cut_jumper: net {which!r} has no li1 "
+                           f"jumper (nets with one: {nets})")
+    cut = max(mine, key=lambda r: (r.x1 - r.x0) * (r.y1 - r.y0))
+    return [r for r in routed if r is not cut]
 
 
 def add_pin(cell: Cell, layer: str, shape: Rect, name: str) -> None:

@@ -332,13 +332,60 @@ def verilog_to_spice(verilog: Path, out: Path) -> Path:
 
 
 # ------------------------------------------------------------------------------ sim
-def simulate(netlist: Path, out: Path, vectors: int = 20000, seed: int = 1) -> tuple[int, int]:
+def extracted_model(gds: Path, cell: str, work: Path, corner: str = "tt") -> str:
+    """A Verilog model of the cell as its layout behaves: Magic extraction with
+    parasitics, then ngspice on every input vector (checks.sim, both output pulls).
+    Each output value is read off the simulated levels ('x' if neither rail), so
+    a fault in the layout reaches a block simulation that uses this model."""
+    from idealfold.views.function import truth_table
+    from .extract import extract_pex
+    from .sim import CORNERS, functional
+    table = truth_table(CELLS / f"{cell}.spice")
+    pex = extract_pex(gds, cell, work)
+    res = functional(pex, cell, list(table.inputs), list(table.outputs),
+                     lambda v: table["".join(str(v[i]) for i in table.inputs)], corner)
+    vdd = CORNERS[corner][2]
+    hi, lo = 0.9 * vdd, 0.1 * vdd
+    ins, outs = list(table.inputs), list(table.outputs)
+    lines = [f"// {cell}: model read off ngspice on the extracted layout ({corner})",
+             f"module {cell} (" + ", ".join(ins + outs) + ");"]
+    lines += [f"  input {i};" for i in ins] + [f"  output reg {o};" for o in outs]
+    lines.append("  always @* case ({" + ", ".join(ins) + "})")
+    for lev in res.levels:
+        bits = "".join(str(lev["inputs"][i]) for i in ins)
+        vals = []
+        for o in outs:
+            vd, vu = lev[o]
+            v = ("1" if vd >= hi and vu >= hi else "0" if vd <= lo and vu <= lo
+                 else "z" if vd <= lo and vu >= hi else "x")
+            vals.append(f"{o} = 1'b{v};")
+        lines.append(f"    {len(ins)}'b{bits}: begin " + " ".join(vals) + " end")
+    lines.append("    default: begin " + " ".join(f"{o} = 1'bx;" for o in outs) + " end")
+    lines += ["  endcase", "endmodule", ""]
+    return "\n".join(lines)
+
+
+def _replace_module(lib_text: str, cell: str, model: str) -> str:
+    pat = re.compile(rf"^module {cell} \(.*?^endmodule\n", re.S | re.M)
+    if not pat.search(lib_text):
+        raise CheckError(f"no module {cell} in the cell models")
+    return pat.sub(lambda _: model, lib_text, count=1)
+
+
+def simulate(netlist: Path, out: Path, vectors: int = 20000, seed: int = 1,
+             models: dict | None = None) -> tuple[int, int]:
     """Icarus: routed netlist + our cell models vs the behavioural reference.
-    Returns (vectors, mismatches)."""
+    models: {cell: Verilog text} to use in place of a cell's functional model
+    (extracted_model). Returns (vectors, mismatches)."""
     from idealfold.views.verilog import write_verilog
-    models = out / "models"
-    paths = write_verilog(models)
+    paths = write_verilog(out / "models")
     lib_v = [p for p in paths if p.name == "if12t.v"][0]
+    if models:
+        text = lib_v.read_text()
+        for cell, m in models.items():
+            text = _replace_module(text, cell, m)
+        lib_v = out / "models" / "if12t_with_extracted.v"
+        lib_v.write_text(text)
     tb = out / "tb_block.v"
     tb.write_text(f"""`timescale 1ns/1ps
 module tb;

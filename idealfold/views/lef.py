@@ -1,9 +1,9 @@
 """Library LEF of the if12t cells, written from their GDS, and a LEF-vs-GDS pin check.
 
 Writer (`write_lef`): one file with the SITE and every MACRO.
-- Signal pins: every li1 label (67/5) names a pin. Its PORT is the whole net the
-  label sits on: all li1 shapes connected to it (through mcon and met1 too) and the
-  met1 shapes of that net. The cell netlist (cells/<cell>.spice) gives the direction.
+- Signal pins: every li1 label (67/5) names a pin. Its PORT is the net the label
+  sits on: its met1 shapes where the net has a met1 pad (the li1 of that net then
+  goes to OBS), else all its li1 shapes. The cell netlist (cells/<cell>.spice) gives the direction.
   Outputs that can be high impedance (truth table holds 'z') are OUTPUT TRISTATE.
 - VPWR / VGND: the met1 rails (the met1 shapes connected to the 68/5 label),
   USE POWER / GROUND, SHAPE ABUTMENT.
@@ -297,14 +297,14 @@ def build_macro(gds: str | Path, cells_dir: str | Path, top: str | None = None) 
         if p not in by_label:
             raise LefError(f"{lay.name}: pin {p} has no label on li1/met1")
         root = next(iter(by_label[p]))
-        shapes = []
-        for layer in ("li1", "met1"):
-            rs = net_rects(layer, root)
-            used[layer] |= {i for i, _ in enumerate(layers[layer]) if comp[(layer, i)] == root}
-            if rs:
-                shapes.append((layer, slabs(rs)))
-        if not shapes or shapes[0][0] != "li1":
+        if not net_rects("li1", root):
             raise LefError(f"{lay.name}: pin {p} has no li1 shape")
+        # A pin with a met1 pad is offered on met1 only: the router lands on the
+        # pad without a via of its own, and the pin's li1 goes to OBS. A router
+        # mcon dropped on our li1 beside the pad's mcon would break ct.1 / li.3.
+        layer = "met1" if net_rects("met1", root) else "li1"
+        used[layer] |= {i for i, _ in enumerate(layers[layer]) if comp[(layer, i)] == root}
+        shapes = [(layer, slabs(net_rects(layer, root)))]
         if p in ins:
             poly = net_rects("poly", root)
             gate = _area(_intersect(poly, lay.rects.get("diff", [])))

@@ -1,0 +1,76 @@
+"""Datasheets: regenerated pages equal the committed ones; the bound verdict logic."""
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from idealfold.views.datasheet import BOUND, verdict, write_datasheets  # noqa: E402
+
+LIB = REPO / "lib"
+DOCS = REPO / "docs" / "datasheets"
+NO_MATCH = ("inv2p1n_1", "inv1p2n_1", "mullerc3_1")
+
+
+@pytest.fixture(scope="module")
+def pages(tmp_path_factory):
+    if not (LIB / "if12t__tt_025C_1v80.lib").is_file():
+        pytest.skip("lib/*.lib not written yet")
+    out = tmp_path_factory.mktemp("ds")
+    write_datasheets(LIB, out, REPO / "cells")
+    return out
+
+
+def test_committed_pages_are_current(pages):
+    if not DOCS.is_dir():
+        pytest.skip("docs/datasheets not written yet")
+    new = sorted(p.name for p in pages.iterdir())
+    assert new == sorted(p.name for p in DOCS.iterdir())
+    for n in new:
+        assert (pages / n).read_bytes() == (DOCS / n).read_bytes(), n
+
+
+def test_deterministic(pages, tmp_path):
+    write_datasheets(LIB, tmp_path, REPO / "cells")
+    for p in pages.iterdir():
+        assert p.read_bytes() == (tmp_path / p.name).read_bytes()
+
+
+def test_summary_rows(pages):
+    text = (pages / "README.md").read_text()
+    assert "**Bound.**" in text and f"{BOUND:.2f} x" in text
+    rows = [l for l in text.splitlines() if l.startswith("| [if12t__")]
+    assert len(rows) == 22
+    for c in NO_MATCH:
+        (row,) = [r for r in rows if f"[if12t__{c}]" in r]
+        assert "no kit match" in row and "| none |" in row
+    (inv,) = [r for r in rows if "[if12t__inv_1]" in r]
+    assert "sky130_fd_sc_hd__inv_1" in inv and ("pass" in inv or "FAIL" in inv)
+
+
+def test_cell_page(pages):
+    t = (pages / "if12t__nand2_1.md").read_text()
+    for s in ("Function: `Y = !(A&B)`", "sky130_fd_sc_hd__nand2_1", "## Pins",
+              "## Delays after extraction", "**tt**", "**ss**", "## Energy and leakage",
+              "## Bound"):
+        assert s in t
+    m = (pages / "if12t__mullerc3_1.md").read_text()
+    assert "High impedance when" in m and "no bound applies" in m
+
+
+def _fig(ours, kit):
+    return {"arcs": [{"tplh": o[0], "tphl": o[1], "kit": None if k is None else
+                      {"tplh": k[0], "tphl": k[1]}} for o, k in zip(ours, kit)]}
+
+
+def test_verdict():
+    # balanced cell, slower fall than the kit but faster worst edge: pass
+    assert verdict(_fig([(0.10, 0.10)], [(0.20, 0.06)])) == ("pass", pytest.approx(0.5))
+    # worst edge 1.2 x the kit's worst edge: fail
+    v, r = verdict(_fig([(0.10, 0.12)], [(0.10, 0.08)]))
+    assert v == "fail" and r == pytest.approx(1.2)
+    # the worst arc decides
+    assert verdict(_fig([(0.1, 0.1), (0.3, 0.1)], [(0.2, 0.1), (0.2, 0.1)]))[0] == "fail"
+    assert verdict(_fig([(0.1, 0.1)], [None]))[0] == "no match"

@@ -10,13 +10,24 @@ C-element.
 ## Two commands
 
     make          # .venv (requirements.txt + this package), tools check, generate all cells
-    make test     # pytest, then the library sign-off -> reports/signoff.md
+    make test     # every check: pytest, sign-off, views, proof block (see below)
+
+`make test` runs four stages, each even if an earlier one failed, each printing
+`timing: <stage> <s> s`, then `timing: test`:
+
+| stage | what it proves |
+| --- | --- |
+| `pytest` | unit tests; every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
+| `check` | the cell sign-off below -> `reports/signoff.md` |
+| `views-check` | LEF, Liberty (tt, ss) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; OpenSTA reads both Liberty files without a warning; one arc per cell re-simulated between table points must be within 10 % of the table's interpolation, at tt and ss |
+| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt and ss, gate-level simulation against the RTL |
 
 Other targets:
 
 - `make cells` generates every cell into `build/gds/<cell>.gds` and `build/mag/<cell>.mag`.
   The log is `build/build.log`. The target exits non-zero if any cell failed to generate.
-- `make check` runs only the sign-off.
+- `make check` runs only the sign-off; `make views-check` and `make block` one stage each.
+- `make views` regenerates `lib/` (LEF, Liberty) and `docs/datasheets/` from `build/`.
 - `make clean` and `make distclean` remove the generated files (distclean also removes the venv).
 
 `make` variables: `JOBS` (default `nproc`), `PDK_ROOT` (default `/opt/pdk`), `PYTHON`
@@ -134,6 +145,12 @@ the hand-written LVS schematics. `build/` is the generated output and is not com
 | Python | 3.11.7 | everything else |
 | gdstk | 1.0.2 | **GDS file writer only** (plus reading GDS in checks and tests); all geometry is our own |
 | pytest | 9.2.0 | tests |
+| OpenROAD | 26Q2 | the proof block (floorplan to route), reading our LEF |
+| OpenROAD-flow-scripts | in `$FLOW_HOME` (/opt/orfs/flow) | the flow's Makefile and scripts, run with our `platform/` |
+| Yosys | 0.69 | synthesis of the proof block (abc with our Liberty) |
+| OpenSTA (`sta`) | 3.1.0 | reading the Liberty files; block timing at tt and ss |
+| Icarus Verilog | 13.0 | gate-level simulation of the block with our Verilog models |
+| GNU Make | 4.4.1 | the two commands |
 
 The kit is sky130A in `$PDK_ROOT` (default `/opt/pdk`). The tools are used where they are
 installed (on `PATH`). `make` installs only the Python packages from `requirements.txt`

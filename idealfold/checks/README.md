@@ -13,8 +13,11 @@ or netlist, or a missing measurement raises `CheckError`. None of these can pass
 | `klayout_drc` | `klayout_drc(gds, top, threads=2) -> DrcResult` | ~4 s |
 | `extract` | `extract_lvs(gds, top, workdir) -> Path`, `extract_pex(gds, top, workdir) -> Path` | ~0.5 s |
 | `lvs` | `lvs(layout_spice, schematic_spice, cell) -> LvsResult(match, details, report)`, `lvs_gds(gds, cell, schematic, workdir=None)` | ~0.4 s (netgen), ~0.8 s with extraction |
-| `sim` | `functional(pex, cell, inputs, outputs, truth, corner="tt", pull_ohm=1e6) -> SimResult`, `delays(pex, cell, arcs, corner="tt", slew_ps=53, load_ff=9.5, period_ns=5) -> dict` | ~4 s a call (model load) |
+| `sim` | `simulate(pex, cell, inputs, outputs, truth=None, arcs=None, corner="tt", ...) -> {"functional", "delays"}` (one ngspice process: `op` per vector, then one transient for all arcs); `functional(...)` and `delays(...)` are its two halves | ~2-4 s a cell (model load once) |
 | `arrays` | `tap_cell_tap(cell_gds, cell, tap_gds, tap, out_gds, top)`, `abut_array([(gds, cell), ...], tap_gds, tap, out_gds, top)` | < 0.3 s |
+| `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None) -> dict`; `main` runs every cell in a pool and writes reports/signoff.md | ~150 s the library on 2 cores |
+| `kit_xor` | `kit_xor(our_gds, kit_gds_files) -> {"equal": [...], ...}`: diff, poly, li1, met1 XOR, one KLayout process per kit library | ~1 min (hd, 446 cells) |
+| `block` | `run_block(lib_dir, work) -> BlockResult`; `extracted_model(gds, cell, work)`: a Verilog model read off ngspice on the extracted layout, for a block simulation with a faulty cell | minutes (ORFS) |
 
 Notes:
 - Magic DRC uses style `drc(full)` with the box grown 1 um. A lone cell with no taps
