@@ -202,6 +202,9 @@ def test_committed_content():
             i1, i2, rows = table(tim.one(k))
             assert len(i1) == 7 and len(i2) == 7 and len(rows) == 7
         assert len(inv.sub("leakage_power")) == 2
+        for c in cells.values():   # no negative leakage anywhere
+            assert float(c.attrs.get("cell_leakage_power", 0)) >= 0, c.args
+            assert all(float(l.attrs["value"]) >= 0 for l in c.sub("leakage_power")), c.args
         assert inv.one("pin", "Y").sub("internal_power")
 
 

@@ -58,6 +58,7 @@ from .function import fmt, load, truth_table, function as switch_function
 CORNER_INFO = {k: SIM_CORNERS[k] for k in ("tt", "ss")}
 MODEL_NOTE = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 POWER = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}
+LEAK_FLOOR_A = 1e-15   # |I(VPWR)| below this is solver residue, not leakage
 FAST_RAMP = 20e-12          # 0-100 % ramp of the stimulus steps that are not measured
 PULL_OHM = 10e3             # disable-arc pull to the other rail
 TMAX = 50e-12              # largest transient time step (s)
@@ -485,7 +486,9 @@ def characterize_cell(netlist: str | Path, pex: str | Path | None, corner: str,
         v = got[f"lk{n}"]
         if v is None:
             raise CheckError(f"{info['name']}: no leakage value for {bits}")
-        res["leakage"][bits] = v * vdd * 1e9   # nW
+        # below 1 fA the operating point carries only solver residue (ngspice's
+        # abstol is 1 pA): such a current, of either sign, is leakage 0
+        res["leakage"][bits] = 0.0 if abs(v) < LEAK_FLOOR_A else v * vdd * 1e9   # nW
     return res
 
 

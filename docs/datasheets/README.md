@@ -33,7 +33,7 @@ kit's hvt pfets, which is the price of the faster rising edges; it is reported a
 | [if12t__aoi22_1](if12t__aoi22_1.md) | sky130_fd_sc_hd__a22oi_1 | 4.60 (2.76) | 101.6 / 125.6 | 272.7 / 113.7 | 130.3 / 204.1 | 435.6 / 243.2 | 0.46 / 0.47 | 36.84 (19.81) | 0.5661 (0.002576) | pass |
 | [if12t__buf_2](if12t__buf_2.md) | sky130_fd_sc_hd__buf_2 | 2.30 (1.84) | 99.9 / 105.8 | 118.6 / 135.8 | 141.9 / 146.1 | 201.9 / 249.4 | 0.78 / 0.59 | 34.78 (27.22) | 0.8184 (0.003934) | pass |
 | [if12t__buf_4](if12t__buf_4.md) | sky130_fd_sc_hd__buf_4 | 3.68 (2.76) | 80.9 / 84.6 | 110.1 / 140.7 | 114.4 / 112.6 | 191.9 / 242.6 | 0.60 / 0.47 | 60.17 (48.76) | 1.634 (0.004805) | pass |
-| [if12t__conb_1](if12t__conb_1.md) | sky130_fd_sc_hd__conb_1 | 1.84 (1.38) | - | - | - | - | - | - | -3.122e-09 (0.00324) | n/a (no arcs) |
+| [if12t__conb_1](if12t__conb_1.md) | sky130_fd_sc_hd__conb_1 | 1.84 (1.38) | - | - | - | - | - | - | 0 (0.00324) | n/a (no arcs) |
 | [if12t__fill_1](if12t__fill_1.md) | none | 0.46 | - | - | - | - | - | - | 0 | no kit match |
 | [if12t__inv1p2n_1](if12t__inv1p2n_1.md) | none | 2.30 | 77.7 / 83.9 | - | 95.2 / 131.1 | - | - | 26.65 | 0.08162 | no kit match |
 | [if12t__inv2p1n_1](if12t__inv2p1n_1.md) | none | 3.22 | 98.6 / 80.9 | - | 125.3 / 119.6 | - | - | 38.51 | 0.2133 | no kit match |

@@ -19,8 +19,8 @@ constant tie cell: HI = 1, LO = 0. Cross-coupled tie: the pfet pulling HI to VPW
 
 | leakage (nW) | tt | ss |
 |---|---|---|
-| ours, mean over input states | -3.122e-09 | 2.776e-09 |
-| ours, largest state | -3.122e-09 | 2.776e-09 |
+| ours, mean over input states | 0 | 0 |
+| ours, largest state | 0 | 0 |
 | kit, mean | 0.00324 | 0.003033 |
 
 ## Bound
