@@ -34,8 +34,8 @@ def depths_by_gate(name):
     return {(x.kind, x.gate): d[x.name] for x in sub.devices}
 
 
-def test_all_22_cells_present():
-    assert len(ALL) == 22
+def test_all_24_cells_present():
+    assert len(ALL) == 24
     for n in ("inv2p1n_1", "inv1p2n_1", "mullerc3_1", "conb_1", "tap_1", "fill_1"):
         assert n in ALL
 
@@ -157,7 +157,10 @@ def test_width_rule():
     assert s["XMN"].w == 1.00 and s["XMN"].mult == 2
     s = {x.device: x for x in size_cell(cell("inv_4"), rule)}
     assert s["XMP"].w == round(4 * wp, 2)
-    for name in ("inv_1", "inv_2", "inv_4", "buf_2", "buf_4"):
+    s = {x.device: x for x in size_cell(cell("buf_8"), rule)}
+    assert s["XMN_STG2"].w == 8 * WN_UNIT and s["XMN_STG1"].w == 4 * WN_UNIT
+    assert s["XMP_STG2"].w == round(8 * wp, 2) and s["XMP_STG1"].w == round(4 * wp, 2)
+    for name in ("inv_1", "inv_2", "inv_4", "inv_8", "buf_2", "buf_4", "buf_8"):
         assert is_drive_cell(f"if12t__{name}")
         assert f"scale_n_if12t__{name}" not in rec
     assert not is_drive_cell("if12t__nand2_1")

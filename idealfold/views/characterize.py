@@ -67,7 +67,8 @@ SPICE_OPTIONS = "trtol=0.5 reltol=1e-4"   # tighter than default: delays within 
 CAP_SLEW_INDEX = 2          # pin capacitance: measured at index_1[2] (53 ps)...
 CAP_LOAD_INDEX = 0          # ... and the smallest load
 KIT_MATCH = {
-    "inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "buf_2": "buf_2", "buf_4": "buf_4",
+    "inv_1": "inv_1", "inv_2": "inv_2", "inv_4": "inv_4", "inv_8": "inv_8",
+    "buf_2": "buf_2", "buf_4": "buf_4", "buf_8": "buf_8",
     "nand2_1": "nand2_1", "nand3_1": "nand3_1", "nand4_1": "nand4_1",
     "nor2_1": "nor2_1", "nor3_1": "nor3_1",
     "aoi21_1": "a21oi_1", "aoi22_1": "a22oi_1", "aoi211_1": "a211oi_1",

@@ -1,0 +1,9 @@
+* LVS reference schematic, hand-written (independent of cells/*.spice)
+.SUBCKT if12t__buf_8 A VGND VNB VPB VPWR X
+* output stage
+Xout_pu VPWR nb X VPB sky130_fd_pr__pfet_01v8 l=0.15 w=10.08
+Xout_pd VGND nb X VNB sky130_fd_pr__nfet_01v8 l=0.15 w=4.00
+* input stage
+Xin_pu VPWR A nb VPB sky130_fd_pr__pfet_01v8 l=0.15 w=5.04
+Xin_pd VGND A nb VNB sky130_fd_pr__nfet_01v8 l=0.15 w=2.00
+.ENDS

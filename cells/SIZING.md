@@ -1,6 +1,6 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing` (ngspice; last run 105 s);
+Written by `python3 -m idealfold.sizing` (ngspice; last run 141 s);
 `python3 -m idealfold.sizing --check` recomputes every width from the Record
 below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
@@ -84,11 +84,13 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__aoi22_1 | 12 | 0.952 | p | 1.00 | 0.95 | 117.4 | 117.1 | 1.002 | 0.96..1.20 | 0.77..1.20 |
 | if12t__buf_2 | 1 | 0.960 | (drive cell) | 1.00 | 1.00 | 86.1 | 89.7 | 0.960 | 0.96..0.96 | 0.96..0.96 |
 | if12t__buf_4 | 1 | 0.929 | (drive cell) | 1.00 | 1.00 | 71.2 | 76.6 | 0.929 | 0.93..0.93 | 0.93..0.93 |
+| if12t__buf_8 | 1 | 0.914 | (drive cell) | 1.00 | 1.00 | 63.1 | 69.1 | 0.914 | 0.91..0.91 | 0.91..0.91 |
 | if12t__inv1p2n_1 | 2 | 1.140 | n | 0.87 | 1.00 | 78.6 | 78.6 | 1.000 | 0.96..1.00 | 0.96..1.00 |
 | if12t__inv2p1n_1 | 2 | 0.887 | p | 1.00 | 0.87 | 91.0 | 91.2 | 0.998 | 1.00..1.04 | 1.00..1.04 |
 | if12t__inv_1 | 1 | 0.999 | (drive cell) | 1.00 | 1.00 | 70.8 | 70.9 | 0.999 | 1.00..1.00 | 1.00..1.00 |
 | if12t__inv_2 | 1 | 1.048 | (drive cell) | 1.00 | 1.00 | 49.8 | 47.6 | 1.048 | 1.05..1.05 | 1.05..1.05 |
 | if12t__inv_4 | 1 | 1.102 | (drive cell) | 1.00 | 1.00 | 38.7 | 35.1 | 1.102 | 1.10..1.10 | 1.10..1.10 |
+| if12t__inv_8 | 1 | 1.151 | (drive cell) | 1.00 | 1.00 | 31.2 | 27.1 | 1.151 | 1.15..1.15 | 1.15..1.15 |
 | if12t__mullerc3_1 | 3 | 1.209 | n | 0.78 | 1.00 | 110.3 | 111.4 | 0.990 | 0.99..1.01 | 0.99..1.01 |
 | if12t__nand2_1 | 2 | 1.129 | n | 0.88 | 1.00 | 81.2 | 81.0 | 1.002 | 0.96..1.00 | 0.96..1.00 |
 | if12t__nand3_1 | 3 | 1.345 | n | 0.74 | 1.00 | 94.0 | 94.1 | 0.999 | 0.95..1.00 | 0.95..1.00 |
@@ -193,6 +195,10 @@ cards; the layout generator folds them into fingers.
 | if12t__buf_4 | XMP_STG1 | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
 | if12t__buf_4 | XMN_STG2 | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
 | if12t__buf_4 | XMP_STG2 | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__buf_8 | XMN_STG1 | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
+| if12t__buf_8 | XMP_STG1 | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__buf_8 | XMN_STG2 | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
+| if12t__buf_8 | XMP_STG2 | pfet | 1 | 1.00 | 8 | 1.00 | 10.08 |
 | if12t__conb_1 | XMP_HI | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__conb_1 | XMN_LO | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__inv1p2n_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
@@ -207,6 +213,8 @@ cards; the layout generator folds them into fingers.
 | if12t__inv_2 | XMP | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
 | if12t__inv_4 | XMN | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
 | if12t__inv_4 | XMP | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__inv_8 | XMN | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
+| if12t__inv_8 | XMP | pfet | 1 | 1.00 | 8 | 1.00 | 10.08 |
 | if12t__mullerc3_1 | XMP_CLK | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
 | if12t__mullerc3_1 | XMP_A | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
 | if12t__mullerc3_1 | XMP_B | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |

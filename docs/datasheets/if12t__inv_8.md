@@ -1,0 +1,51 @@
+# if12t__inv_8
+
+inverter, Y = !A, 8x drive (multi-finger)
+
+- Function: `Y = !A`
+- Size: 4.60 x 4.08 um (10 sites), area 18.77 um^2
+- Kit cell: `sky130_fd_sc_hd__inv_8`, 4.14 x 2.72 um, area 11.26 um^2
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 19.82 | 19.60 | 17.65 |
+| Y | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 31.0 | 29.9 | 23.0 | 18.0 | 49.4 | 28.0 | 0.63 | pass |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 37.7 | 41.9 | 25.7 | 21.4 | 67.3 | 45.9 | 0.62 | pass |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> Y (combinational) | 33.40 | 32.15 | 28.42 | 29.50 |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 2.178 | 11.4 |
+| ours, largest state | 4.338 | 22.75 |
+| kit, mean | 0.00605 | 9.547 |
+
+## Bound
+
+Worst ratio over arcs and corners: 0.63 (bound 1.10): **pass**.
+
+Bound and method: see [README.md](README.md).
