@@ -51,6 +51,7 @@ export ADDER_MAP_FILE ?=
 export PLACE_SITE = if12t_site
 export IO_PLACER_H ?= met3
 export IO_PLACER_V ?= met2
+export PRE_IO_PLACEMENT_TCL ?= $(PLATFORM_DIR)/io_pins.tcl
 export PDN_TCL ?= $(PLATFORM_DIR)/pdn.tcl
 
 # Well taps: tap_1 every TAP_DISTANCE um, checkerboard (see tapcell.tcl for

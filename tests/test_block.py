@@ -45,11 +45,12 @@ def test_platform_files():
                 "TIEHI_CELL_AND_PORT", "TIELO_CELL_AND_PORT", "MIN_BUF_CELL_AND_PORTS",
                 "ABC_DRIVER_CELL", "ABC_LOAD_IN_FF", "PDN_TCL", "SET_RC_TCL",
                 "MIN_ROUTING_LAYER", "MAX_ROUTING_LAYER", "IO_PLACER_H", "IO_PLACER_V",
-                "KLAYOUT_TECH_FILE", "TAPCELL_TCL", "TAP_CELL_NAME", "FILL_CELLS"):
+                "KLAYOUT_TECH_FILE", "TAPCELL_TCL", "TAP_CELL_NAME", "FILL_CELLS",
+                "PRE_IO_PLACEMENT_TCL"):
         assert re.search(rf"^export {var}\b", cfg, re.M), var
     # the tech LEF and the cell LEF must have different file names
     assert "sky130_fd_sc_hd.tlef" in cfg and "if12t.lef" in cfg
-    for f in ("pdn.tcl", "tapcell.tcl", "setRC.tcl", "fastroute.tcl", "if12t.lyt"):
+    for f in ("pdn.tcl", "tapcell.tcl", "setRC.tcl", "fastroute.tcl", "io_pins.tcl", "if12t.lyt"):
         assert (REPO / "platform" / f).is_file(), f
     # latch-up: the checkerboard leaves a diffusion at most TAP_DISTANCE from a
     # tap in its own row; Magic LU.2/LU.3 want < 15 um with room for cell widths

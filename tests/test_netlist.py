@@ -12,7 +12,7 @@ BAD = ROOT / "tests" / "cases" / "bad"
 
 def test_every_cell_netlist_parses():
     cells = sorted((ROOT / "cells").glob("*.spice"))
-    assert len(cells) == 24
+    assert len(cells) == 30
     for p in cells:
         sub = read_subckt(p)
         assert sub.name == p.stem

@@ -34,8 +34,8 @@ def depths_by_gate(name):
     return {(x.kind, x.gate): d[x.name] for x in sub.devices}
 
 
-def test_all_24_cells_present():
-    assert len(ALL) == 24
+def test_all_30_cells_present():
+    assert len(ALL) == 30
     for n in ("inv2p1n_1", "inv1p2n_1", "mullerc3_1", "conb_1", "tap_1", "fill_1"):
         assert n in ALL
 
@@ -110,6 +110,22 @@ def _md_table(title):
             for ln in sec.splitlines() if ln.startswith("| ") and not ln.startswith("| ---")][1:]
 
 
+def _drives_output(sub, dev) -> bool:
+    """dev's channel-connected group (through non-rail nodes) reaches an output:
+    every device of a series stack that drives an output is output stage."""
+    rails = {"VPWR", "VGND", "VPB", "VNB"}
+    seen, todo = set(), [n for n in (dev.drain, dev.source) if n not in rails]
+    while todo:
+        node = todo.pop()
+        if node in seen:
+            continue
+        seen.add(node)
+        for d in sub.devices:
+            if node in (d.drain, d.source):
+                todo += [n for n in (d.drain, d.source) if n not in rails and n not in seen]
+    return bool(seen & set(sub.outputs))
+
+
 def test_width_rule():
     """Every committed width is unit x m(type, depth) x drive x scale(cell, type),
     with the factors read from the SIZING.md record (recomputed here on its own)."""
@@ -124,7 +140,7 @@ def test_width_rule():
         for d in sub.devices:
             m = rec[f"m_{d.kind}_{depth_of[(sub.name, d.name)]}"]
             s = rec.get(f"scale_{d.kind}_{sub.name}", 1.0)
-            drive = n if d.drain in outs or d.source in outs else max(1, n // 2)
+            drive = n if _drives_output(sub, d) else max(1, n // 2)
             want = max(W_MIN, round(unit[d.kind] * m * drive * s + 1e-9, 2))
             # a device the row folds into n fingers is a multiple of n x 0.01 um
             limit = (T.N_MAX if d.kind == "n" else T.P_MAX) / 1000

@@ -1,4 +1,4 @@
-"""Switch-level truth tables of all 24 cells and the generated Verilog."""
+"""Switch-level truth tables of all 30 cells and the generated Verilog."""
 import itertools
 import shutil
 import subprocess
@@ -27,6 +27,8 @@ COMB = {
     "inv_8": (["A"], lambda A: not A),
     "buf_8": (["A"], lambda A: A),
     "nand2_1": (["A", "B"], lambda A, B: not (A and B)),
+    **{f"nand2_{d}": (["A", "B"], lambda A, B: not (A and B)) for d in (2, 4, 8)},
+    **{f"nor2_{d}": (["A", "B"], lambda A, B: not (A or B)) for d in (2, 4, 8)},
     "nand3_1": (["A", "B", "C"], lambda A, B, C: not (A and B and C)),
     "nand4_1": (["A", "B", "C", "D"], lambda A, B, C, D: not (A and B and C and D)),
     "nor2_1": (["A", "B"], lambda A, B: not (A or B)),
@@ -93,7 +95,7 @@ def test_conb_tap_fill():
 
 
 def test_cell_count():
-    assert len(COMB) + len(TRI) + 3 == 24 == len(list(CELLS.glob("if12t__*.spice")))
+    assert len(COMB) + len(TRI) + 3 == 30 == len(list(CELLS.glob("if12t__*.spice")))
 
 
 def test_mullerc3_complementary_clocks():
@@ -166,7 +168,7 @@ def _tb(sub, table):
 @pytest.mark.parametrize("power", [False, True])
 def test_verilog_matches_truth_table(tmp_path, power):
     files = write_verilog(tmp_path / "verilog")
-    assert len(files) == 25
+    assert len(files) == 31
     for f in sorted(CELLS.glob("if12t__*.spice")):
         sub = load(f)
         table = truth_table(sub)

@@ -71,6 +71,8 @@ KIT_MATCH = {
     "buf_2": "buf_2", "buf_4": "buf_4", "buf_8": "buf_8",
     "nand2_1": "nand2_1", "nand3_1": "nand3_1", "nand4_1": "nand4_1",
     "nor2_1": "nor2_1", "nor3_1": "nor3_1",
+    "nand2_2": "nand2_2", "nand2_4": "nand2_4", "nand2_8": "nand2_8",
+    "nor2_2": "nor2_2", "nor2_4": "nor2_4", "nor2_8": "nor2_8",
     "aoi21_1": "a21oi_1", "aoi22_1": "a22oi_1", "aoi211_1": "a211oi_1",
     "oai21_1": "o21ai_1", "oai22_1": "o22ai_1", "oai211_1": "o211ai_1",
     "conb_1": "conb_1",

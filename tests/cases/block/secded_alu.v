@@ -75,7 +75,7 @@ module if12t_block (
 
     // ---------------- library sampler ----------------
     wire n1, n2, n3, r1, r2, x1, x2, x3, o1, o2, o3;
-    wire i1, i2, i4, i8, b2, b4, b8, s1, s2, s3, hi, lo;
+    wire i1, i2, i4, i8, b2, b4, b8, t1, t2, t3, t4, t5, t6, s1, s2, s3, hi, lo;
     if12t__nand2_1   u_lib_nand2   (.A(a[0]), .B(b[0]), .Y(n1));
     if12t__nand3_1   u_lib_nand3   (.A(a[1]), .B(b[1]), .C(n1), .Y(n2));
     if12t__nand4_1   u_lib_nand4   (.A(a[2]), .B(b[2]), .C(n2), .D(a[3]), .Y(n3));
@@ -94,7 +94,13 @@ module if12t_block (
     if12t__buf_2     u_lib_buf2    (.A(i8), .X(b2));
     if12t__buf_4     u_lib_buf4    (.A(b2), .X(b4));
     if12t__buf_8     u_lib_buf8    (.A(b4), .X(b8));
-    if12t__inv2p1n_1 u_lib_inv2p1n (.A(b8), .B(b8), .C(b8), .Y(s1));
+    if12t__nand2_2   u_lib_nand2_2 (.A(b8), .B(a[3]), .Y(t1));
+    if12t__nor2_2    u_lib_nor2_2  (.A(t1), .B(b[4]), .Y(t2));
+    if12t__nand2_4   u_lib_nand2_4 (.A(t2), .B(a[5]), .Y(t3));
+    if12t__nor2_4    u_lib_nor2_4  (.A(t3), .B(b[6]), .Y(t4));
+    if12t__nand2_8   u_lib_nand2_8 (.A(t4), .B(a[7]), .Y(t5));
+    if12t__nor2_8    u_lib_nor2_8  (.A(t5), .B(b[0]), .Y(t6));
+    if12t__inv2p1n_1 u_lib_inv2p1n (.A(t6), .B(t6), .C(t6), .Y(s1));
     if12t__inv1p2n_1 u_lib_inv1p2n (.A(s1), .B(s1), .C(s1), .Y(s2));
     if12t__conb_1    u_lib_conb    (.HI(hi), .LO(lo));
     if12t__mullerc3_1 u_lib_mullerc3 (.A(s2), .B(s2), .C(s2), .CLK(lo), .CLKB(hi), .Y(s3));

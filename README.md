@@ -4,7 +4,7 @@ A standard-cell layout synthesiser for SkyWater SKY130. It reads a cell's transi
 netlist (a SPICE `.subckt` in `cells/`) and writes the cell's layout as GDS and as a Magic
 `.mag`. The cells form the library **if12t**: 4.08 um tall (12 li1 tracks), 0.46 um sites,
 cell boundary on `areaid.sc` (GDS 81/4). The library has inverters (1x, 2x, 4x, 8x),
-buffers (2x, 4x, 8x; the 8x drives as multi-finger devices), NAND/NOR,
+buffers (2x, 4x, 8x; the 8x drives as multi-finger devices), NAND/NOR (nand2 and nor2 also at 2x, 4x, 8x),
 AOI/OAI, a tie cell (conb), a tap and a filler, 1P2N/2P1N inverters, and a clocked Muller
 C-element.
 

@@ -1,6 +1,6 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing` (ngspice; last run 141 s);
+Written by `python3 -m idealfold.sizing` (ngspice; last run 130 s);
 `python3 -m idealfold.sizing --check` recomputes every width from the Record
 below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
@@ -93,9 +93,15 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__inv_8 | 1 | 1.151 | (drive cell) | 1.00 | 1.00 | 31.2 | 27.1 | 1.151 | 1.15..1.15 | 1.15..1.15 |
 | if12t__mullerc3_1 | 3 | 1.209 | n | 0.78 | 1.00 | 110.3 | 111.4 | 0.990 | 0.99..1.01 | 0.99..1.01 |
 | if12t__nand2_1 | 2 | 1.129 | n | 0.88 | 1.00 | 81.2 | 81.0 | 1.002 | 0.96..1.00 | 0.96..1.00 |
+| if12t__nand2_2 | 2 | 1.196 | n | 0.79 | 1.00 | 58.8 | 58.8 | 1.000 | 0.95..1.00 | 0.95..1.00 |
+| if12t__nand2_4 | 2 | 1.254 | n | 0.72 | 1.00 | 47.2 | 47.2 | 1.000 | 0.95..1.00 | 0.95..1.00 |
+| if12t__nand2_8 | 2 | 1.329 | n | 0.65 | 1.00 | 40.6 | 40.7 | 0.997 | 0.92..1.00 | 0.92..1.00 |
 | if12t__nand3_1 | 3 | 1.345 | n | 0.74 | 1.00 | 94.0 | 94.1 | 0.999 | 0.95..1.00 | 0.95..1.00 |
 | if12t__nand4_1 | 4 | 1.791 | n | 0.56 | 1.00 | 108.7 | 109.7 | 0.991 | 0.94..0.99 | 0.94..0.99 |
 | if12t__nor2_1 | 2 | 0.892 | p | 1.00 | 0.87 | 93.1 | 92.7 | 1.004 | 1.00..1.05 | 1.00..1.05 |
+| if12t__nor2_2 | 2 | 0.900 | p | 1.00 | 0.88 | 66.9 | 67.1 | 0.998 | 1.00..1.05 | 1.00..1.05 |
+| if12t__nor2_4 | 2 | 0.906 | p | 1.00 | 0.87 | 54.3 | 54.1 | 1.005 | 1.00..1.06 | 1.00..1.06 |
+| if12t__nor2_8 | 2 | 0.916 | p | 1.00 | 0.88 | 48.0 | 47.8 | 1.003 | 1.00..1.07 | 1.00..1.07 |
 | if12t__nor3_1 | 3 | 0.778 | p | 1.00 | 0.79 | 119.5 | 120.0 | 0.995 | 1.00..1.05 | 1.00..1.05 |
 | if12t__oai211_1 | 8 | 1.225 | n | 0.82 | 1.00 | 113.0 | 113.0 | 1.000 | 0.84..1.06 | 0.84..1.19 |
 | if12t__oai21_1 | 5 | 1.012 | none | 1.00 | 1.00 | 98.5 | 97.4 | 1.012 | 0.87..1.07 | 0.87..1.24 |
@@ -134,12 +140,24 @@ scale_n_if12t__mullerc3_1 = 0.78
 scale_p_if12t__mullerc3_1 = 1.00
 scale_n_if12t__nand2_1 = 0.88
 scale_p_if12t__nand2_1 = 1.00
+scale_n_if12t__nand2_2 = 0.79
+scale_p_if12t__nand2_2 = 1.00
+scale_n_if12t__nand2_4 = 0.72
+scale_p_if12t__nand2_4 = 1.00
+scale_n_if12t__nand2_8 = 0.65
+scale_p_if12t__nand2_8 = 1.00
 scale_n_if12t__nand3_1 = 0.74
 scale_p_if12t__nand3_1 = 1.00
 scale_n_if12t__nand4_1 = 0.56
 scale_p_if12t__nand4_1 = 1.00
 scale_n_if12t__nor2_1 = 1.00
 scale_p_if12t__nor2_1 = 0.87
+scale_n_if12t__nor2_2 = 1.00
+scale_p_if12t__nor2_2 = 0.88
+scale_n_if12t__nor2_4 = 1.00
+scale_p_if12t__nor2_4 = 0.87
+scale_n_if12t__nor2_8 = 1.00
+scale_p_if12t__nor2_8 = 0.88
 scale_n_if12t__nor3_1 = 1.00
 scale_p_if12t__nor3_1 = 0.79
 scale_n_if12t__oai211_1 = 0.82
@@ -227,6 +245,18 @@ cards; the layout generator folds them into fingers.
 | if12t__nand2_1 | XMN_B | nfet | 2 | 1.65 | 1 | 0.88 | 0.73 |
 | if12t__nand2_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand2_1 | XMP_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__nand2_2 | XMN_A | nfet | 2 | 1.65 | 2 | 0.79 | 1.30 |
+| if12t__nand2_2 | XMN_B | nfet | 2 | 1.65 | 2 | 0.79 | 1.30 |
+| if12t__nand2_2 | XMP_A | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
+| if12t__nand2_2 | XMP_B | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
+| if12t__nand2_4 | XMN_A | nfet | 2 | 1.65 | 4 | 0.72 | 2.37 |
+| if12t__nand2_4 | XMN_B | nfet | 2 | 1.65 | 4 | 0.72 | 2.37 |
+| if12t__nand2_4 | XMP_A | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__nand2_4 | XMP_B | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__nand2_8 | XMN_A | nfet | 2 | 1.65 | 8 | 0.65 | 4.30 |
+| if12t__nand2_8 | XMN_B | nfet | 2 | 1.65 | 8 | 0.65 | 4.30 |
+| if12t__nand2_8 | XMP_A | pfet | 1 | 1.00 | 8 | 1.00 | 10.08 |
+| if12t__nand2_8 | XMP_B | pfet | 1 | 1.00 | 8 | 1.00 | 10.08 |
 | if12t__nand3_1 | XMN_A | nfet | 3 | 2.51 | 1 | 0.74 | 0.93 |
 | if12t__nand3_1 | XMN_B | nfet | 3 | 2.51 | 1 | 0.74 | 0.93 |
 | if12t__nand3_1 | XMN_C | nfet | 3 | 2.51 | 1 | 0.74 | 0.93 |
@@ -245,6 +275,18 @@ cards; the layout generator folds them into fingers.
 | if12t__nor2_1 | XMN_B | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor2_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
 | if12t__nor2_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
+| if12t__nor2_2 | XMN_A | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
+| if12t__nor2_2 | XMN_B | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
+| if12t__nor2_2 | XMP_A | pfet | 2 | 2.00 | 2 | 0.88 | 4.44 |
+| if12t__nor2_2 | XMP_B | pfet | 2 | 2.00 | 2 | 0.88 | 4.44 |
+| if12t__nor2_4 | XMN_A | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
+| if12t__nor2_4 | XMN_B | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
+| if12t__nor2_4 | XMP_A | pfet | 2 | 2.00 | 4 | 0.87 | 8.75 |
+| if12t__nor2_4 | XMP_B | pfet | 2 | 2.00 | 4 | 0.87 | 8.75 |
+| if12t__nor2_8 | XMN_A | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
+| if12t__nor2_8 | XMN_B | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
+| if12t__nor2_8 | XMP_A | pfet | 2 | 2.00 | 8 | 0.88 | 17.68 |
+| if12t__nor2_8 | XMP_B | pfet | 2 | 2.00 | 8 | 0.88 | 17.68 |
 | if12t__nor3_1 | XMN_A | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor3_1 | XMN_B | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor3_1 | XMN_C | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
