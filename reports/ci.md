@@ -1,4 +1,4 @@
-# CI run on 2 cores (clean clone of the commit that added inv_8 and buf_8)
+# CI run on 2 cores (clean clone of the commit with 30 cells)
 
 Command: `git clone /work/main /tmp/ciclone && cd /tmp/ciclone && CI=true taskset -c 0,1 bash .ci/run`
 (2026-12-16, the 8-core machine limited to 2 cores; `make` then picks `JOBS=2` from `nproc`).
@@ -6,14 +6,14 @@ Exit 0.
 
 | stage | s |
 |---|---|
-| setup (venv) | 12.0 |
-| pytest (265 passed, 6 slow deselected) | 223.5 |
-| cells (24 cells, 2 jobs) | 11.2 |
-| check (sign-off, 24/24 PASS, array PASS) | 227.5 |
-| views-check (LEF, Liberty tt+ss, datasheets regenerated and equal; interpolation tt and ss clean, 160 table values, worst -6.0 % inv_8 cell_rise tt) | 379.2 |
-| of which characterisation, 2 corners | 256.1 |
-| block (ORFS flow 178.8, DRC, LVS, STA, sim) | 204.7 |
-| **total** | **1058** |
+| setup (venv) | 15.3 |
+| pytest (295 passed, 6 slow deselected) | 258.7 |
+| cells (30 cells, 2 jobs) | 13.2 |
+| check (sign-off, 30/30 PASS, array PASS) | 285.2 |
+| views-check (LEF, Liberty tt+ss, datasheets regenerated and equal; interpolation tt and ss clean, 208 table values, worst -6.0 % inv_8 cell_rise tt) | 424.2 |
+| of which characterisation, 2 corners | 292.2 |
+| block (ORFS flow 170.6, DRC, LVS, STA, sim) | 193.8 |
+| **total** | **1191** |
 
 ## Damaged copies (each line as printed by CI)
 
@@ -31,6 +31,6 @@ Exit 0.
 | Liberty tt: inv_1 cell_fall[4][4] halved | re-simulation check (table 0.1315 ns vs ngspice 0.1647 ns) and regeneration check (file differs) |
 | kit inv_1 copied as our cell (straight, shifted, mirrored) | kit XOR: equal to sky130_fd_sc_hd__inv_1 |
 
-Kit XOR: 24 cells x sky130_fd_sc_hd (446 cells, the only standard-cell library under
-$PDK_ROOT/sky130A/libs.ref) = 10704 pairs, all 10704 XORed on diff/poly/li1/met1 in 8
+Kit XOR: 30 cells x sky130_fd_sc_hd (446 cells, the only standard-cell library under
+$PDK_ROOT/sky130A/libs.ref) = 13380 pairs, all 13380 XORed on diff/poly/li1/met1 in 8
 orientations; equal: 0.
