@@ -339,13 +339,12 @@ def extracted_model(gds: Path, cell: str, work: Path, corner: str = "tt") -> str
     a fault in the layout reaches a block simulation that uses this model."""
     from idealfold.views.function import truth_table
     from .extract import extract_pex
-    from .sim import CORNERS, functional
+    from .sim import CORNERS, functional, read_level
     table = truth_table(CELLS / f"{cell}.spice")
     pex = extract_pex(gds, cell, work)
     res = functional(pex, cell, list(table.inputs), list(table.outputs),
                      lambda v: table["".join(str(v[i]) for i in table.inputs)], corner)
     vdd = CORNERS[corner][2]
-    hi, lo = 0.9 * vdd, 0.1 * vdd
     ins, outs = list(table.inputs), list(table.outputs)
     lines = [f"// {cell}: model read off ngspice on the extracted layout ({corner})",
              f"module {cell} (" + ", ".join(ins + outs) + ");"]
@@ -353,12 +352,7 @@ def extracted_model(gds: Path, cell: str, work: Path, corner: str = "tt") -> str
     lines.append("  always @* case ({" + ", ".join(ins) + "})")
     for lev in res.levels:
         bits = "".join(str(lev["inputs"][i]) for i in ins)
-        vals = []
-        for o in outs:
-            vd, vu = lev[o]
-            v = ("1" if vd >= hi and vu >= hi else "0" if vd <= lo and vu <= lo
-                 else "z" if vd <= lo and vu >= hi else "x")
-            vals.append(f"{o} = 1'b{v};")
+        vals = [f"{o} = 1'b{read_level(*lev[o], vdd)};" for o in outs]
         lines.append(f"    {len(ins)}'b{bits}: begin " + " ".join(vals) + " end")
     lines.append("    default: begin " + " ".join(f"{o} = 1'bx;" for o in outs) + " end")
     lines += ["  endcase", "endmodule", ""]

@@ -193,10 +193,20 @@ def _func_part(ports, cell, inputs, outputs, pull_ohm, vdd) -> tuple[str, str, l
     return deck, ctl, names
 
 
+def read_level(vd: float, vu: float, vdd: float) -> str:
+    """An output's value from its voltages pulled down (vd) and up (vu): '1' / '0'
+    if both are within 10 % of that rail, 'z' if each follows its pull, else 'x'."""
+    hi, lo = 0.9 * vdd, 0.1 * vdd
+    if vd >= hi and vu >= hi:
+        return "1"
+    if vd <= lo and vu <= lo:
+        return "0"
+    return "z" if vd <= lo and vu >= hi else "x"
+
+
 def _func_eval(got, inputs, outputs, truth, corner) -> SimResult:
     vdd = CORNERS[corner][2]
     res = SimResult(True, corner)
-    hi, lo = 0.9 * vdd, 0.1 * vdd
     for i, vec in enumerate(_vectors(inputs)):
         for p, v in vec.items():  # the solution really is this vector's
             got_v = got[f"i{i}_{p}".lower()]
@@ -212,10 +222,9 @@ def _func_eval(got, inputs, outputs, truth, corner) -> SimResult:
             w = want.get(o, "x").lower()
             if vd is None or vu is None:
                 raise CheckError(f"no DC value for {o} at {vec}")
-            ok = {"1": vd >= hi and vu >= hi, "0": vd <= lo and vu <= lo,
-                  "z": vd <= lo and vu >= hi, "x": True}.get(w)
-            if ok is None:
+            if w not in ("0", "1", "z", "x"):
                 raise CheckError(f"truth gave {w!r} for {o}; use '0', '1', 'z' or 'x'")
+            ok = w == "x" or read_level(vd, vu, vdd) == w
             if w != "x":
                 res.checked += 1
             if not ok:
