@@ -11,6 +11,7 @@ from ..placement.columns import Placement
 from ..routing import Terminal, route_cell
 from ..routing.router import RoutingError
 from ..tech import template as T
+from ..tech.sky130 import rule
 from .frame import add_frame, add_power_labels
 
 RAILS = {"n": "VGND", "p": "VPWR"}
@@ -58,29 +59,76 @@ def _contacts(cell: Cell, pl: Placement, terminals: list[Terminal]) -> None:
             terminals.append(Terminal(c.net, strap))
 
 
-def _gates(cell: Cell, pl: Placement, terminals: list[Terminal], pins: dict) -> None:
-    cols = pl.columns
-    groups: list[list] = []
+@dataclass
+class _Pad:
+    """One gate contact: a poly bar over the columns of a gate group (or one half
+    of a split column) at pad row y, its licon at column x `at`."""
+    net: str
+    y: int
+    cols: list
+    half: str | None = None     # 'n' / 'p' for a half of a split column
+    trim: list = field(default_factory=lambda: [0, 0])   # bar ends pulled in (nm)
+
+    @property
+    def span(self):
+        return (self.cols[0].x - T.PAD_W // 2 + self.trim[0],
+                self.cols[-1].x + T.PAD_W // 2 - self.trim[1])
+
+
+POLY_SP = T.nm(rule("poly.2"))
+
+
+def _pad_plan(cols) -> list[_Pad]:
+    """Gate pads: runs of same-gate columns share one pad; pads alternate between
+    the two pad rows; a split column has its n half's pad low and its p half's
+    high.  A pad beside a split column's pad in the same row is pulled in at
+    that end (its licon moves with it) to keep poly.2."""
+    pads: list[_Pad] = []
+    row = 0
     for c in cols:
-        if groups and groups[-1][-1].gate == c.gate and c.x - groups[-1][-1].x == T.SITE_W:
-            groups[-1].append(c)
-        else:
-            groups.append([c])
-    for gi, grp in enumerate(groups):
-        py = T.PAD_LO if gi % 2 == 0 else T.PAD_HI
-        net = grp[0].gate
-        for c in grp:
-            y0 = T.N_Y0 - 130 if c.n is not None else py - T.PAD_H // 2
-            y1 = T.P_Y1 + 130 if c.p is not None else py + T.PAD_H // 2
+        if c.split:
+            pads.append(_Pad(c.gate_of("n"), T.PAD_LO, [c], "n"))
+            pads.append(_Pad(c.gate_of("p"), T.PAD_HI, [c], "p"))
+            continue
+        prev = next((p for p in reversed(pads) if p.half is None), None)
+        last = pads[-1] if pads else None
+        if last is prev and prev is not None and prev.net == c.gate \
+                and c.x - prev.cols[-1].x == T.SITE_W:
+            prev.cols.append(c)
+            continue
+        pads.append(_Pad(c.gate, T.PAD_LO if row % 2 == 0 else T.PAD_HI, [c]))
+        row += 1
+    for a in pads:
+        for b in pads:
+            if a is b or a.y != b.y or a.span[1] > b.span[0]:
+                continue
+            short = POLY_SP - (b.span[0] - a.span[1])
+            if short <= 0:
+                continue
+            if a.half is None and b.half is None:
+                raise AssertionError(f"gate pads of {a.net} and {b.net} too close")
+            mover, end = (a, 1) if a.half is None else (b, 0)
+            if mover.trim[end]:
+                raise AssertionError(f"gate pad of {mover.net} squeezed from both sides")
+            mover.trim[end] = short
+    return pads
+
+
+def _gates(cell: Cell, pl: Placement, terminals: list[Terminal], pins: dict) -> None:
+    for pad in _pad_plan(pl.columns):
+        py, net = pad.y, pad.net
+        for c in pad.cols:
+            y0 = T.N_Y0 - 130 if c.n is not None and pad.half != "p" else py - T.PAD_H // 2
+            y1 = T.P_Y1 + 130 if c.p is not None and pad.half != "n" else py + T.PAD_H // 2
             cell.add("poly", c.x - T.GATE_L // 2, y0, c.x + T.GATE_L // 2, y1, net)
-        x0, x1 = grp[0].x, grp[-1].x
-        cell.add("poly", x0 - T.PAD_W // 2, py - T.PAD_H // 2, x1 + T.PAD_W // 2,
-                 py + T.PAD_H // 2, net)
-        cx = grp[(len(grp) - 1) // 2].x
+        x0, x1 = pad.span
+        cell.add("poly", x0, py - T.PAD_H // 2, x1, py + T.PAD_H // 2, net)
+        cx = pad.cols[(len(pad.cols) - 1) // 2].x
+        cx = min(max(cx, x0 + T.PAD_W // 2), x1 - T.PAD_W // 2)   # licon.8 in a trimmed bar
         cell.add("licon1", cx - 85, py - 85, cx + 85, py + 85, net)
-        pad = cell.add("li1", cx - 85, py - T.PAD_H // 2, cx + 85, py + T.PAD_H // 2, net)
-        terminals.append(Terminal(net, pad))
-        pins.setdefault(net, pad)
+        li = cell.add("li1", cx - 85, py - T.PAD_H // 2, cx + 85, py + T.PAD_H // 2, net)
+        terminals.append(Terminal(net, li))
+        pins.setdefault(net, li)
 
 
 def _diffusion(cell: Cell, pl: Placement) -> None:
@@ -98,18 +146,21 @@ def _draw(sub: Subckt, pl: Placement):
     pins: dict[str, Rect] = {}
     _contacts(cell, pl, terminals)
     _gates(cell, pl, terminals, pins)
-    _pin_access(cell, sub, pins)
-    return cell, terminals, pins
+    landings = _pin_access(cell, sub, pins)
+    return cell, terminals, pins, landings
 
 
-def _pin_access(cell: Cell, sub: Subckt, pins: dict) -> None:
-    """Every input pin also gets an mcon and a met1 pad (0.29 x 0.33 um) over its li1
-    pad, so that a block router reaches it from met1/met2 without an escape on li1."""
+def _pin_access(cell: Cell, sub: Subckt, pins: dict) -> dict:
+    """Every input pin on a gate pad also gets an mcon and a met1 pad (0.29 x 0.33 um)
+    over its li1 pad, so that a block router reaches it from met1/met2 without an
+    escape on li1.  Returns {net: met1 pad}."""
+    landings = {}
     for net, pad in pins.items():
         if net in sub.inputs:
             cx, cy = (pad.x0 + pad.x1) // 2, (pad.y0 + pad.y1) // 2
             cell.add("mcon", cx - 85, cy - 85, cx + 85, cy + 85, net)
-            cell.add("met1", cx - 145, pad.y0, cx + 145, pad.y1, net)
+            landings[net] = cell.add("met1", cx - 145, pad.y0, cx + 145, pad.y1, net)
+    return landings
 
 
 def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
@@ -119,31 +170,32 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
                            "tap and fill cells have their own generators")
     fingers = fold(sub, {"n": T.N_MAX, "p": T.P_MAX})
     failure = None
-    for pl in candidates(fingers):
-        cell, terminals, pins = _draw(sub, pl)
+    # every placement routed net by net first (cheap); negotiation only if none routes so
+    tries = [(pl, neg) for neg in (False, True) for pl in candidates(fingers)]
+    for pl, negotiate in tries:
+        cell, terminals, pins, landings = _draw(sub, pl)
         routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
         try:
-            routed = route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT)
+            routed = route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT, negotiate)
             if opts.cut_jumper:
                 routed = _cut_jumper(sub, routed, opts.cut_jumper)
             cell.rects += routed
             break
         except RoutingError as e:
-            failure = failure or e
+            failure = e if negotiate or failure is None else failure
     else:
         if opts.extra.get("debug"):
             cell.rects += failure.partial
             return cell
         raise NetlistError(sub.path, sub.line, f"{sub.name}: {failure}") from None
-    # output pins: the li1 strap of the net nearest the middle of the cell
-    for port in sub.outputs:
+    # outputs, and inputs without a gate pad (pass-gate data inputs): the tallest
+    # li1 strap of the net, nearest the middle of the cell
+    for port in sub.outputs + [p for p in sub.inputs if p not in pins]:
         straps = [t.shape for t in terminals if t.net == port]
         if not straps:
-            raise NetlistError(sub.path, sub.line, f"output {port} reaches no diffusion contact")
+            raise NetlistError(sub.path, sub.line, f"port {port} reaches no gate and no "
+                               "diffusion contact")
         pins[port] = max(straps, key=lambda r: (r.height, -abs(r.x0 - pl.width // 2)))
-    missing = [p for p in sub.inputs if p not in pins]
-    if missing:
-        raise NetlistError(sub.path, sub.line, f"input port(s) {missing} drive no gate")
     names = {p: p for p in pins}
     if opts.swap_pins:
         a, b = opts.swap_pins
@@ -151,10 +203,8 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     for net, shape in pins.items():
         if net in sub.ports:
             add_pin(cell, "li1", shape, names[net])
-            if net in sub.inputs:
-                m1 = [r for r in cell.on("met1") if r.net == net and r.x0 <= shape.x0
-                      and r.x1 >= shape.x1 and r.y0 == shape.y0 and r.y1 == shape.y1]
-                add_pin(cell, "met1", m1[0], names[net])
+            if net in landings:
+                add_pin(cell, "met1", landings[net], names[net])
     add_power_labels(cell)
     return cell
 

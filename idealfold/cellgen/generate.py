@@ -25,6 +25,10 @@ class Generated:
 
 
 def make_cell(netlist: str | Path, opts: BuildOptions | None = None) -> Cell:
+    from ..compose import is_composed
+    if is_composed(netlist):
+        from ..compose.assemble import build_composed
+        return build_composed(netlist)
     sub = read_subckt(netlist)
     return build_cell(sub, opts) if sub.devices else build_special(sub)
 

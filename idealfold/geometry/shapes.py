@@ -85,6 +85,16 @@ class Instance:
     x: int = 0
     y: int = 0
     mirror_x: bool = False  # MX: y -> -y before translation
+    mirror_y: bool = False  # MY: x -> -x before translation
+    name: str = ""
+
+    def place(self, r: Rect) -> Rect:
+        """A rectangle of the instance's cell in the parent's coordinates."""
+        if self.mirror_x:
+            r = Rect(r.layer, r.x0, -r.y1, r.x1, -r.y0, r.net)
+        if self.mirror_y:
+            r = Rect(r.layer, -r.x1, r.y0, -r.x0, r.y1, r.net)
+        return r.moved(self.x, self.y)
 
 
 @dataclass
@@ -111,8 +121,5 @@ class Cell:
         """All rectangles of this cell and its instances, in this cell's coordinates."""
         out = list(self.rects)
         for inst in self.instances:
-            for r in inst.cell.flat_rects():
-                if inst.mirror_x:
-                    r = Rect(r.layer, r.x0, -r.y1, r.x1, -r.y0, r.net)
-                out.append(r.moved(inst.x, inst.y))
+            out += [inst.place(r) for r in inst.cell.flat_rects()]
         return out

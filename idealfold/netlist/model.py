@@ -45,13 +45,20 @@ class Subckt:
             s |= {d.drain, d.gate, d.source, d.body}
         return s
 
+    def _directions(self) -> tuple:
+        from .switch import port_directions
+        key = (tuple(self.ports), len(self.devices))
+        if getattr(self, "_dir_key", None) != key:
+            self._dir_key, self._dir = key, port_directions(self.ports, self.devices)
+        return self._dir
+
     @property
     def inputs(self) -> list[str]:
-        """Ports that drive gates only (never a diffusion terminal)."""
-        diff = {t for d in self.devices for t in (d.drain, d.source)}
-        return [p for p in self.ports if p not in POWER_PORTS and p not in diff]
+        """Signal ports the cell does not drive: gate inputs, and pass-gate data inputs
+        (decided by the switch-level model, idealfold.netlist.switch)."""
+        return self._directions()[0]
 
     @property
     def outputs(self) -> list[str]:
-        diff = {t for d in self.devices for t in (d.drain, d.source)}
-        return [p for p in self.ports if p not in POWER_PORTS and p in diff]
+        """Signal ports the cell drives from a rail under some input assignment."""
+        return self._directions()[1]

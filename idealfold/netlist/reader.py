@@ -134,7 +134,7 @@ def _validate(sub: Subckt) -> None:
     for p in sub.ports:
         if p not in sub.nets - set() or not any(p in (d.drain, d.gate, d.source, d.body)
                                                   for d in sub.devices):
-            if sub.devices and p not in ("VNB", "VPB"):
+            if sub.devices and p not in POWER_PORTS:   # rails are drawn in every cell
                 raise NetlistError(path, sub.line, f"port {p} connects to no device")
 
 

@@ -10,9 +10,18 @@ from .euler import Slot
 @dataclass
 class Column:
     x: int
-    gate: str
+    gate: str | None      # None for a split column (a different gate in each row)
     p: Slot | None
     n: Slot | None
+
+    @property
+    def split(self) -> bool:
+        return self.gate is None
+
+    def gate_of(self, kind: str) -> str:
+        """Gate net of this column's finger in row `kind`, or of the column."""
+        s = self.p if kind == "p" else self.n
+        return s.finger.gate if s is not None else self.gate
 
 
 @dataclass
@@ -61,6 +70,12 @@ def place_columns(order) -> Placement:
                 if s is not None and last[k] is not None:
                     lx, ls = last[k]
                     x = max(x, lx + _gap_sites(ls, s) * T.SITE_W)
+            # split columns use both pad rows: not side by side, and no single
+            # column squeezed between two (euler.split_gap)
+            if gate is None and cols[-1].split:
+                x = max(x, cols[-1].x + 2 * T.SITE_W)
+            if gate is None and i > 1 and cols[-2].split and not cols[-1].split:
+                x = max(x, cols[-2].x + 3 * T.SITE_W)
         cols.append(Column(x, gate, sp, sn))
         for k, s in (("p", sp), ("n", sn)):
             if s is not None:

@@ -1,9 +1,22 @@
-"""A grid maze router (A*) on li1 and met1, checked against real geometry.
+"""A grid maze router (A*) on li1 and met1 with negotiated congestion, checked
+against real geometry.
 
-Grid: x every 0.23 um (gate and contact columns), y every 0.085 um.  A move
-is accepted only if the shapes it adds keep li.3 / m1.2 / ct.2 spacing to
-every shape of another net (and ct.2 between mcons of its own net).
-So the routes are DRC-correct by construction, not by a track model.
+Grid: x every 0.23 um (gate and contact columns), y every 0.085 um.  A move adds
+real shapes (wire, or mcon with its met1 and li1 landings); it is legal when
+those shapes keep li.3 / m1.2 / ct.2 to every shape of another net (and ct.2
+between mcons of its own net), so finished routes are DRC-correct by
+construction, not by a track model.
+
+Nets are routed one after another, every earlier route a hard obstacle (the
+channel order of _classify).  A net that finds no way around the earlier routes
+(typical of pass-gate cells, whose signals cross between the rows through
+diffusion) is routed again with the other nets' routes made passable at a
+price, and the nets its new route conflicts with are ripped up and queued to
+be routed again (rip-up and reroute).  The price of crossing a net grows with
+the number of times that net has been ripped up, so that the search does not
+chase its tail; it ends when every net is routed without conflict, or after
+RIPUP_LIMIT rip-ups per net.  Shapes of the cell itself (contacts, gates,
+rails, pins) stay hard obstacles.
 """
 from __future__ import annotations
 
@@ -26,7 +39,10 @@ M1_PAD_HALF = MCON_HALF + round(rule("m1.5") * 1000)  # 145
 SPACING = {LI: round(rule("li.3") * 1000), M1: round(rule("m1.2") * 1000),
            "mcon": round(rule("ct.2") * 1000)}
 COST = {LI: 2, M1: 1, "via": 500}
-
+# rip-up and reroute: crossing a routed net costs RIPUP_PRICE (a 2.5 um li1
+# detour) times (1 + the times that net was ripped up) squared
+RIPUP_PRICE = 10000
+RIPUP_LIMIT = 8
 
 class RoutingError(RuntimeError):
     def __init__(self, msg, partial=None):
@@ -37,22 +53,28 @@ class RoutingError(RuntimeError):
 @dataclass
 class Terminal:
     net: str
-    shape: Rect   # li1 shape the route may land on
+    shape: Rect                 # li1 (or met1) shape the route may land on
+    also: Rect | None = None    # a second landing of the same pin (its met1 pad)
 
 
 def _conflicts(shape: Rect, o: Rect, net: str) -> bool:
     """Does `o` break the spacing rule against `shape` drawn for `net`?"""
     if o.net == net and (shape.layer != "mcon" or o.bbox == shape.bbox):
         return False  # own net: merges (mcons of one net are the same cut or keep ct.2)
-    return shape.distance(o) < SPACING[shape.layer]
+    sp = SPACING[shape.layer]
+    dx = max(o.x0 - shape.x1, shape.x0 - o.x1, 0)
+    if dx >= sp:
+        return False
+    dy = max(o.y0 - shape.y1, shape.y0 - o.y1, 0)
+    return dy < sp and dx * dx + dy * dy < sp * sp   # Euclidean, as Rect.distance
 
 
 BIN = 920  # x bucket of the routed-shape index (nm)
 
 
 class _Obstacles:
-    """Fixed shapes (checked once per shape and cached) plus this attempt's routes,
-    the routes indexed by x bucket."""
+    """Fixed shapes (checked once per shape and cached) plus the routed shapes,
+    indexed by x bucket."""
 
     def __init__(self, rects, cache: dict | None = None):
         self.fixed = {LI: [], M1: [], "mcon": []}
@@ -71,6 +93,15 @@ class _Obstacles:
             for b in self._bins(r):
                 self.routed.setdefault((r.layer, b), []).append(r)
 
+    def remove(self, rects):
+        for r in rects:
+            for b in self._bins(r):
+                bucket = self.routed[(r.layer, b)]
+                for i, o in enumerate(bucket):
+                    if o is r:
+                        del bucket[i]
+                        break
+
     def _fixed_ok(self, shape: Rect, net: str) -> bool:
         key = (shape.layer, shape.bbox, net)
         ok = self.cache.get(key)
@@ -79,16 +110,30 @@ class _Obstacles:
             self.cache[key] = ok
         return ok
 
-    def clear(self, shape: Rect, net: str) -> bool:
-        if not self._fixed_ok(shape, net):
-            return False
+    def others(self, shape: Rect, net: str):
+        """Routed shapes that break spacing to `shape` drawn for `net`."""
         sp = SPACING[shape.layer]
+        seen = set()
         for b in self._bins(shape, sp):
             for o in self.routed.get((shape.layer, b), ()):
-                if o.net != net or shape.layer == "mcon":
-                    if _conflicts(shape, o, net):
-                        return False
-        return True
+                if id(o) not in seen and (o.net != net or shape.layer == "mcon") \
+                        and _conflicts(shape, o, net):
+                    seen.add(id(o))
+                    yield o
+
+    def cost(self, shape: Rect, net: str, price) -> float | None:
+        """None if `shape` is illegal whatever the other routes do (a fixed shape, or
+        an own-net mcon too close), or if it conflicts with a routed shape while
+        `price` is None; else the sum of price(other net) over the routed shapes
+        it conflicts with."""
+        if not self._fixed_ok(shape, net):
+            return None
+        total = 0
+        for o in self.others(shape, net):
+            if o.net == net or price is None:
+                return None
+            total += price(o.net)
+        return total
 
 
 def _wire(layer, x0, y0, x1, y1, net):
@@ -103,9 +148,15 @@ def _via(x, y, net):
 
 
 def _terminal_nodes(t: Terminal, xs, ys):
-    s = t.shape
-    return {(LI, x, y) for x in xs if s.x0 + LI_HALF <= x <= s.x1 - LI_HALF
-            for y in ys if s.y0 + LI_HALF <= y <= s.y1 - LI_HALF}
+    out = set()
+    for s in (t.shape, t.also):
+        if s is None:
+            continue
+        layer = s.layer.split(".")[0]
+        h = LI_HALF if layer == LI else M1_HALF
+        out |= {(layer, x, y) for x in xs if s.x0 + h <= x <= s.x1 - h
+                for y in ys if s.y0 + h <= y <= s.y1 - h}
+    return out
 
 
 def _move_shapes(a, b, net):
@@ -115,7 +166,10 @@ def _move_shapes(a, b, net):
     return [_wire(la, xa, ya, xb, yb, net)]
 
 
-def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None):
+def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=None):
+    """Cheapest path from the tree `sources` to any node of `targets`.  With
+    price None every conflict with another net's route is forbidden; otherwise a
+    conflicting shape costs price(that net)."""
     xi = {x: i for i, x in enumerate(xs)}
     yi = {y: i for i, y in enumerate(ys)}
     tx = [t[1] for t in targets]
@@ -153,11 +207,17 @@ def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None):
         nbrs.append((M1 if layer == LI else LI, x, y))
         for m in nbrs:
             key = (n, m) if n < m else (m, n)
-            ok = cache.get(key)
-            if ok is None:
-                ok = all(obst.clear(s, net) for s in _move_shapes(n, m, net))
-                cache[key] = ok
-            if not ok:
+            extra = cache.get(key, -1)
+            if extra == -1:
+                extra = 0
+                for sh in _move_shapes(n, m, net):
+                    c = obst.cost(sh, net, price)
+                    if c is None:
+                        extra = None
+                        break
+                    extra += c
+                cache[key] = extra
+            if extra is None:
                 continue
             if m[0] != layer:
                 step = COST["via"]
@@ -165,7 +225,7 @@ def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None):
                 step = COST[layer] * (abs(m[1] - x) + abs(m[2] - y))
                 if y_pref is not None and m[1] != x:   # steer horizontal runs to a band
                     step += abs(m[2] - y_pref) // 2
-            g2 = g + step
+            g2 = g + step + extra
             if g2 < gbest.get(m, 1 << 60):
                 gbest[m] = g2
                 came[m] = n
@@ -192,29 +252,35 @@ def _path_shapes(path, net) -> list[Rect]:
     return shapes
 
 
-def _route_net(net, terms, obst, xs, ys, y_pref=None):
+@dataclass
+class _Route:
+    shapes: list      # merged wires and vias, as drawn
+
+
+def _route_net(net, terms, obst, xs, ys, y_pref=None, price=None):
     node_sets = [_terminal_nodes(t, xs, ys) for t in terms]
     for t, ns in zip(terms, node_sets):
         if not ns:
             raise RoutingError(f"terminal of {net} at {t.shape.bbox} has no grid node")
     tree = set(node_sets[0])
     pending = list(range(1, len(terms)))
-    added: list[Rect] = []
+    route = _Route([])
     while pending:
         targets = set().union(*(node_sets[k] for k in pending))
-        path = _astar(tree, targets, obst, net, xs, ys, y_pref)
+        path = _astar(tree, targets, obst, net, xs, ys, y_pref, price)
         if path is None:
+            obst.remove(route.shapes)
             return None
         shapes = _path_shapes(path, net)
         obst.add(shapes)
-        added += shapes
+        route.shapes += shapes
         tree |= set(path)
         end = path[-1]
         for k in list(pending):
             if end in node_sets[k]:
                 tree |= node_sets[k]
                 pending.remove(k)
-    return added
+    return route
 
 
 def _classify(terms: list[Terminal]) -> tuple[int, int, int | None]:
@@ -235,55 +301,54 @@ def _classify(terms: list[Terminal]) -> tuple[int, int, int | None]:
     return 2, span, None
 
 
-def _attempts(nets: dict, todo: list[str], height: int, limit: int):
-    """Net orders, each with a preferred height per net, tried in turn.
-
-    First the channel-routing order: nets confined to one diffusion row, the
-    innermost first and pulled toward their rail (so that tracks stack like
-    the left-edge algorithm), then nets on gate pads only, then nets that
-    cross between the rows.  Then other orders and preferences.
-    """
-    info = {n: _classify(nets[n]) for n in todo}
-    smart = sorted(todo, key=lambda n: (info[n][0], info[n][1], n))
-    yield smart, {n: info[n][2] for n in smart}
-    yield smart, {n: None for n in smart}
-    prefs = [None, 600, T.HEIGHT // 2, height - 600, 1100, height - 1100]
-    orders = list(itertools.islice(itertools.permutations(smart), 120))
-    k = 2
-    for round_ in range(len(prefs)):
-        for order in orders:
-            if k >= limit:
-                return
-            k += 1
-            yield order, {n: (info[n][2] if round_ == 0 else prefs[(i + round_) % len(prefs)])
-                          for i, n in enumerate(order)}
-
-
 def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height: int,
-               tries: int = 10) -> list[Rect]:
-    """Route every net with two or more terminals; returns the added shapes."""
+               negotiate: bool = True) -> list[Rect]:
+    """Route every net with two or more terminals; returns the added shapes.
+
+    Order: the channel order (nets confined to one diffusion row, innermost
+    first and pulled toward their rail, then nets on gate pads only, then nets
+    that cross between the rows).  A net blocked by earlier routes rips them up
+    (see the module docstring), unless `negotiate` is False: then a RoutingError
+    is raised at once."""
     xs = list(range(X_STEP, width - X_STEP + 1, X_STEP))
     ys = list(range(Y_STEP * 2, height - Y_STEP * 2 + 1, Y_STEP))
     nets: dict[str, list[Terminal]] = {}
     for t in terminals:
         nets.setdefault(t.net, []).append(t)
-    todo = sorted((n for n in nets if len(nets[n]) > 1),
-                  key=lambda n: (-len(nets[n]), n))
+    todo = [n for n in nets if len(nets[n]) > 1]
     if not todo:
         return []
-    failed_last, partial = None, []
-    cache: dict = {}
-    for order, pref in _attempts(nets, todo, height, tries):
-        obst = _Obstacles(fixed, cache)
-        out, failed = [], None
-        for net in order:
-            shapes = _route_net(net, nets[net], obst, xs, ys, pref[net])
-            if shapes is None:
-                failed = net
-                break
-            out += shapes
-        if failed is None:
-            return out + close_notches(list(fixed) + out, SPACING)
-        if failed_last is None or len(out) > len(partial):
-            failed_last, partial = failed, out
-    raise RoutingError(f"cannot route net {failed_last}", partial)
+    info = {n: _classify(nets[n]) for n in todo}
+    queue = sorted(todo, key=lambda n: (info[n][0], info[n][1], n))
+    order = list(queue)
+    obst = _Obstacles(fixed)
+    routes: dict[str, _Route] = {}
+    ripped = {n: 0 for n in todo}
+
+    def price(other):
+        return RIPUP_PRICE * (1 + ripped[other]) ** 2
+
+    def partial():
+        return [sh for x in routes.values() for sh in x.shapes]
+
+    while queue:
+        net = queue.pop(0)
+        r = _route_net(net, nets[net], obst, xs, ys, info[net][2])
+        if r is None:
+            if not negotiate:
+                raise RoutingError(f"cannot route net {net} around the others", partial())
+            r = _route_net(net, nets[net], obst, xs, ys, info[net][2], price)
+            if r is None:
+                raise RoutingError(f"cannot route net {net}: its terminals are walled in "
+                                   "by the cell's own shapes", partial())
+            victims = sorted({o.net for sh in r.shapes for o in obst.others(sh, net)} - {net})
+            for v in victims:
+                ripped[v] += 1
+                if ripped[v] > RIPUP_LIMIT:
+                    raise RoutingError(f"cannot route net {net} without ripping up {v} "
+                                       f"more than {RIPUP_LIMIT} times", partial())
+                obst.remove(routes.pop(v).shapes)
+                queue.append(v)
+        routes[net] = r
+    out = [sh for n in order for sh in routes[n].shapes]
+    return out + close_notches(list(fixed) + out, SPACING)

@@ -54,23 +54,21 @@ class Subckt:
     def signal_ports(self) -> list:
         return [p for p in self.ports if p not in RAILS]
 
-    def _driven(self) -> set:
-        nets = set()
-        for d in self.devices:
-            nets.add(d.drain)
-            nets.add(d.source)
-        return nets
+    def _directions(self) -> tuple:
+        from idealfold.netlist.switch import port_directions
+        key = (tuple(self.ports), len(self.devices))
+        if getattr(self, "_dir_key", None) != key:
+            self._dir_key, self._dir = key, port_directions(self.ports, self.devices)
+        return self._dir
 
     @property
     def outputs(self) -> list:
-        """Ports connected to a transistor channel (and not rails)."""
-        driven = self._driven()
-        return [p for p in self.signal_ports if p in driven]
+        """Signal ports that the cell drives (switch-level; idealfold.netlist.switch)."""
+        return self._directions()[1]
 
     @property
     def inputs(self) -> list:
-        driven = self._driven()
-        return [p for p in self.signal_ports if p not in driven]
+        return self._directions()[0]
 
 
 def _logical_lines(text: str):

@@ -27,9 +27,16 @@ class Edge:
 
 
 def _terminals(sub: Subckt) -> set:
-    """Nets that must survive reduction: rails, ports and gate nets."""
+    """Nets that must survive reduction: rails, ports, gate nets, and stage outputs
+    (nets on both an nfet and a pfet channel, e.g. a keeper's output that only a
+    transmission gate reads)."""
     t = set(RAILS) | set(sub.ports)
     t |= {d.gate for d in sub.devices}
+    kinds = {}
+    for d in sub.devices:
+        for n in (d.drain, d.source):
+            kinds.setdefault(n, set()).add(d.kind)
+    t |= {n for n, k in kinds.items() if len(k) == 2}
     return t
 
 
@@ -91,7 +98,9 @@ def _reduce(edges: list, terminals: set) -> list:
 
 def networks(sub: Subckt, with_expr: bool = False) -> list:
     """Reduced networks as (kind, rail, node, {device: depth}) tuples
-    (with a fifth element, the conduction expression, if with_expr)."""
+    (with a fifth element, the conduction expression, if with_expr).
+    Pass devices between two driven nets come as (kind, None, None, {device: depth})
+    (not with with_expr: they are not part of a rail-to-node function)."""
     terms = _terminals(sub)
     out = []
     for kind, rail in (("n", GROUND), ("p", POWER)):
@@ -102,11 +111,19 @@ def networks(sub: Subckt, with_expr: bool = False) -> list:
         red = _reduce(edges, terms)
         for e in red:
             if rail not in (e.a, e.b):
-                raise ValueError(
-                    f"{sub.name}: {kind}-network edge {e.a}-{e.b} "
-                    f"({sorted(e.depth)}) is not series-parallel to {rail}")
-            node = e.b if e.a == rail else e.a
-            item = (kind, rail, node, dict(e.depth))
+                # a pass device (transmission gate, pass transistor) joins two nets
+                # that are ports, gate inputs or stage outputs; an edge between
+                # internal stack nodes is a bridge that is not series-parallel
+                if not all(x in terms for x in (e.a, e.b)):
+                    raise ValueError(
+                        f"{sub.name}: {kind}-network edge {e.a}-{e.b} "
+                        f"({sorted(e.depth)}) is not series-parallel to {rail}")
+                if with_expr:
+                    continue
+                item = (kind, None, None, dict(e.depth))
+            else:
+                node = e.b if e.a == rail else e.a
+                item = (kind, rail, node, dict(e.depth))
             out.append(item + (e.expr,) if with_expr else item)
     return out
 
@@ -123,7 +140,7 @@ def stack_depths(sub: Subckt) -> dict:
 
 
 def driven_node(sub: Subckt) -> dict:
-    """device name -> the (non-rail) node its network drives."""
+    """device name -> the (non-rail) node its network drives (None: a pass device)."""
     res = {}
     for _kind, _rail, node, depth in networks(sub):
         for k in depth:

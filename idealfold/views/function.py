@@ -1,18 +1,9 @@
-"""Switch-level evaluation of a transistor netlist.
+"""Switch-level truth tables and Liberty-style functions of a transistor netlist.
 
-Each transistor is a switch: an nfet conducts when its gate is 1, a pfet when
-its gate is 0; an unknown gate ('x' or 'z') makes it "maybe" conducting.
-A node's value is decided by the fixed nets (rails, inputs) it reaches through
-conducting channels:
-
-  '1' / '0'  only VPWR / only VGND is reachable (and no other through "maybe" switches)
-  'x'        both rails are reachable (contention) or a maybe-path leads to the other value
-  'z'        nothing is reachable (high impedance)
-
-Internal nets are relaxed to a fixed point.  Nets that stay unknown because
-they feed back on themselves (the cross-coupled tie in conb_1) are resolved by
-trying every 0/1 assumption and keeping those where each assumed net is driven
-strongly to its assumed value; a unique such state is taken.
+The switch-level solver is idealfold.netlist.switch (shared with the netlist
+stage, which decides port directions with it): a node is '1'/'0' when only
+VPWR/VGND reaches it through conducting channels, 'x' on contention or doubt,
+'z' when nothing reaches it; feedback loops are resolved by consistent guesses.
 """
 from __future__ import annotations
 
@@ -21,92 +12,28 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from idealfold.sizing.spice import GROUND, POWER, RAILS, Subckt, parse, parse_text
+from idealfold.netlist.switch import RAIL_VALUES, evaluate_devices  # noqa: F401
+from idealfold.sizing.spice import Subckt, parse, parse_text
 from idealfold.sizing.topology import networks
-
-RAIL_VALUES = {"VPWR": "1", "VPB": "1", "VGND": "0", "VNB": "0"}
 
 
 def load(cell) -> Subckt:
-    """A Subckt from a Subckt, a path, or netlist text."""
-    if isinstance(cell, Subckt):
+    """A Subckt from a Subckt, a path, or netlist text; a composed cell's netlist
+    (pieces) is flattened to its transistors."""
+    if not isinstance(cell, (str, Path)):
         return cell
     s = str(cell)
     if "\n" in s or s.lstrip().lower().startswith(".subckt"):
         return parse_text(s)
+    from idealfold.compose import is_composed, read_composed
+    if is_composed(s):
+        return read_composed(s).flat()
     return parse(Path(s))
-
-
-def _conducts(kind, g):
-    if g in ("x", "z"):
-        return "maybe"
-    on = (g == "1") if kind == "n" else (g == "0")
-    return "on" if on else "off"
-
-
-def _solve(sub: Subckt, fixed: dict, gates: dict) -> dict:
-    """Value of every non-fixed channel net, given the gate values."""
-    adj = {}
-    for d in sub.devices:
-        c = _conducts(d.kind, gates.get(d.gate, "x"))
-        if c == "off":
-            continue
-        for a, b in ((d.drain, d.source), (d.source, d.drain)):
-            adj.setdefault(a, []).append((b, c))
-    nets = {n for d in sub.devices for n in (d.drain, d.source)} - set(fixed)
-    res = {}
-    for n in nets:
-        strong, weak = set(), set()
-        for want, bag in (("on", strong), (None, weak)):
-            seen, stack = {n}, [n]
-            while stack:
-                u = stack.pop()
-                for v, c in adj.get(u, ()):
-                    if want and c != want:
-                        continue
-                    if v in fixed:
-                        bag.add(fixed[v])
-                        continue
-                    if v not in seen:
-                        seen.add(v)
-                        stack.append(v)
-        if not weak:
-            res[n] = "z"
-        elif len(strong) == 1 and weak == strong and strong <= {"0", "1"}:
-            res[n] = next(iter(strong))
-        else:
-            res[n] = "x"
-    return res
 
 
 def evaluate(sub: Subckt, vector: dict) -> dict:
     """Values of all channel nets for one input vector {input: '0'/'1'}."""
-    fixed = {r: RAIL_VALUES[r] for r in RAILS}
-    fixed.update(vector)
-    vals = {}
-    for _ in range(len(sub.devices) + 2):
-        new = _solve(sub, fixed, {**vals, **fixed})
-        if new == vals:
-            break
-        vals = new
-    # feedback nets that stayed unknown: try 0/1 assumptions
-    gate_nets = {d.gate for d in sub.devices}
-    loose = sorted(n for n, v in vals.items() if v == "x" and n in gate_nets)
-    if loose:
-        states = []
-        for bits in itertools.product("01", repeat=len(loose)):
-            guess = dict(zip(loose, bits))
-            got = vals
-            for _ in range(len(sub.devices) + 2):
-                new = _solve(sub, fixed, {**got, **guess, **fixed})
-                if new == got:
-                    break
-                got = new
-            if all(got[n] == guess[n] for n in loose):
-                states.append(got)
-        if len(states) == 1:
-            vals = states[0]
-    return vals
+    return evaluate_devices(sub.devices, vector)
 
 
 @dataclass
@@ -276,8 +203,11 @@ def function(subckt) -> dict:
         cand = None
         if out in pd:
             cand = fmt(_simplify(_subst(("not", pd[out]), env)))
-            if any(eval_expr(cand, dict(zip(table.inputs, b))) != o[out]
-                   for b, o in table.rows):
+            try:
+                if any(eval_expr(cand, dict(zip(table.inputs, b))) != o[out]
+                       for b, o in table.rows):
+                    cand = None
+            except KeyError:    # an internal node reached through pass devices
                 cand = None
         res[out] = cand or fmt(_simplify(condition(table, out, "1")))
     return res

@@ -4,6 +4,7 @@ from __future__ import annotations
 from pathlib import Path
 
 import datetime
+import math
 
 import gdstk
 
@@ -38,7 +39,10 @@ def _to_gdstk(cell: Cell, done: dict) -> gdstk.Cell:
         g.add(gdstk.Label(lb.text, (lb.x / 1000, lb.y / 1000), layer=layer, texttype=dt))
     for inst in cell.instances:
         sub = _to_gdstk(inst.cell, done)
-        g.add(gdstk.Reference(sub, (inst.x / 1000, inst.y / 1000), x_reflection=inst.mirror_x))
+        # MY is MX followed by a half turn
+        g.add(gdstk.Reference(sub, (inst.x / 1000, inst.y / 1000),
+                              rotation=math.pi if inst.mirror_y else 0,
+                              x_reflection=inst.mirror_x != inst.mirror_y))
     done[cell.name] = g
     return g
 

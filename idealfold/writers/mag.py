@@ -105,7 +105,8 @@ def write_mag(cell: Cell, path: str | Path, timestamp: int | None = None) -> Pat
         else:
             box = (lb.x, lb.y, lb.x, lb.y)
         lines.append(f"rlabel {mtype} {' '.join(str(v // UNIT) for v in box)} 0 {lb.text}")
-        lines.append(f"port {k} nsew")
+        if lb.pin:
+            lines.append(f"port {k} nsew")
     lines.append("<< properties >>")
     lines.append(f"string FIXED_BBOX 0 0 {cell.width // UNIT} {cell.height // UNIT}")
     lines.append("<< end >>")

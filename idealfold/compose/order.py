@@ -1,0 +1,74 @@
+"""Order and orientation of the pieces in the row: the shortest joining wires.
+
+Cost of an arrangement: the sum over the nets that join pieces of the span
+(largest minus smallest x) of their pins, the half-perimeter length of a
+one-row net.  Up to EXHAUSTIVE pieces every order is tried (with each piece
+as drawn or mirrored); above that, a greedy order improved by moving single
+pieces and flipping them until no move shortens the wires.
+"""
+from __future__ import annotations
+
+import itertools
+from dataclasses import dataclass
+
+EXHAUSTIVE = 6
+
+
+@dataclass(frozen=True)
+class Block:
+    """A piece as the orderer sees it: its width and where its pins are."""
+    name: str
+    width: int
+    pins: tuple          # ((composed net, x from the piece's left edge), ...)
+
+
+def _xs(blocks, order, flips):
+    """{net: [pin x]} for pieces in `order`, mirrored where `flips`."""
+    out, x = {}, 0
+    for i, f in zip(order, flips):
+        b = blocks[i]
+        for net, px in b.pins:
+            out.setdefault(net, []).append(x + (b.width - px if f else px))
+        x += b.width
+    return out
+
+
+def wire_cost(blocks, order, flips) -> int:
+    return sum(max(v) - min(v) for v in _xs(blocks, order, flips).values() if len(v) > 1)
+
+
+def arrange(blocks: list[Block]) -> tuple[list[int], list[bool]]:
+    """(order of block indices, mirrored?) with the least wire cost; ties go to the
+    given order, unmirrored."""
+    n = len(blocks)
+    if n <= EXHAUSTIVE:
+        best = None
+        for order in itertools.permutations(range(n)):
+            for flips in itertools.product((False, True), repeat=n):
+                c = wire_cost(blocks, order, flips)
+                if best is None or c < best[0]:
+                    best = (c, list(order), list(flips))
+        return best[1], best[2]
+    order, flips = list(range(n)), [False] * n
+    cost = wire_cost(blocks, order, flips)
+    improved = True
+    while improved:
+        improved = False
+        for i in range(n):                     # move one piece elsewhere
+            for j in range(n):
+                if i == j:
+                    continue
+                o2 = order[:]
+                o2.insert(j, o2.pop(i))
+                f2 = flips[:]
+                f2.insert(j, f2.pop(i))
+                c = wire_cost(blocks, o2, f2)
+                if c < cost:
+                    order, flips, cost, improved = o2, f2, c, True
+        for i in range(n):                     # mirror one piece
+            f2 = flips[:]
+            f2[i] = not f2[i]
+            c = wire_cost(blocks, order, f2)
+            if c < cost:
+                flips, cost, improved = f2, c, True
+    return order, flips
