@@ -28,6 +28,8 @@ Per cell (one process-pool task each):
           arc variant), so the ~4 s model load is paid once per cell and corner;
           the time is reported as sim_tt / sim_ss.
 Tap and fill: gen, DRC and LVS only (no logic to simulate).
+Latches and flip-flops (idealfold.views.seqmodel.spec_for): func and delay come
+from the sign-off sequence of idealfold.checks.seqsim instead of a truth table.
 
 Once for the library: a two-row abutment array of all generated logic cells
 (taps at the row ends, upper row mirrored) through both DRCs.
@@ -363,7 +365,9 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
         return _verdict(r)
 
     from ..views.function import truth_table
-    table = truth_table(Path(cells_dir) / f"{cell}.spice")
+    from ..views.seqmodel import spec_for
+    seq = spec_for(cell)   # a latch or flip-flop: its sequence instead of a truth table
+    table = truth_table(Path(cells_dir) / f"{cell}.spice") if seq is None else None
     pex_path: list[Path] = []
 
     def pex():
@@ -372,6 +376,12 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
     if not stage("pex", pex):
         for s in STAGES[5:]:
             skip(s, "no parasitic netlist")
+        r["time_s"] = round(time.perf_counter() - t_cell, 1)
+        return _verdict(r)
+
+    if seq is not None:
+        from .seqsim import signoff_stages
+        signoff_stages(pex_path[0], cell, seq, CORNERS, stage, r, StageFail)
         r["time_s"] = round(time.perf_counter() - t_cell, 1)
         return _verdict(r)
 

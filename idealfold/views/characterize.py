@@ -464,6 +464,10 @@ def build_deck(info: dict, pex: Path, corner: str, i1: list, i2: list, factor: f
 
 def characterize_cell(netlist: str | Path, pex: str | Path | None, corner: str,
                       width_um: float, height_um: float = 4.08) -> dict:
+    from .seqmodel import spec_for
+    if spec_for(Path(netlist).stem) is not None:   # latch or flip-flop
+        from .sequential import characterize_seq
+        return characterize_seq(pex, spec_for(Path(netlist).stem), corner, width_um, height_um)
     info = analyse(netlist)
     i1, i2 = kit_indices(info["name"], bool(info["three_state"]))
     _, _, vdd = CORNER_INFO[corner]
@@ -691,6 +695,11 @@ def _mid(xs, k):
 
 def _interp_job(args):
     netlist, pex, corner, lib_cell_text, k1, k2 = args
+    from .seqmodel import spec_for
+    if spec_for(Path(netlist).stem) is not None:   # latch or flip-flop
+        from .seqcheck import check_seq_tables
+        rows, _ = check_seq_tables(lib_cell_text, pex, Path(netlist).stem, corner, k=(k1, k2))
+        return [r + ("sequential",) for r in rows]
     from .liberty import bilinear, parse, table
     info = analyse(netlist)
     lc = parse(lib_cell_text)
@@ -760,8 +769,11 @@ def check_interpolation(lib: str | Path, build: str | Path, cells_dir: str | Pat
                 for r in rs]
     fails = []
     for r in rows:
-        if r[5] is not None or r[3] is None or r[4] is None:
+        if len(r) > 6:   # a latch's or flip-flop's row, judged by seqcheck.check_seq_tables
+            if r[5] is not None:
+                fails.append(r[:6])
+        elif r[5] is not None or r[3] is None or r[4] is None:
             fails.append(r)
         elif abs(r[4] - r[3]) > tol * abs(r[3]):
             fails.append(r)
-    return rows, fails
+    return [r[:6] for r in rows], fails

@@ -28,6 +28,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..checks._common import KIT
+from .sequential import SEQ_TEMPLATES, is_sequential, seq_cell_text
 
 KIT_LIB = KIT / "libs.ref/sky130_fd_sc_hd/lib"
 KIT_LIBS = {"tt": KIT_LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib",
@@ -266,8 +267,7 @@ def _header(corner: str, results: dict) -> list:
         f'        index_1 ("{i7}");',
         f'        index_2 ("{i7}");',
         '    }',
-        '',
-    ]
+    ] + (SEQ_TEMPLATES if any(is_sequential(r) for r in results) else []) + ['']
 
 
 PG_PINS = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
@@ -280,6 +280,8 @@ def _when(bits: str, pins: list) -> str:
 
 def cell_text(r: dict) -> list:
     """Liberty lines of one characterised cell (a dict from characterize)."""
+    if is_sequential(r):   # latch or flip-flop (idealfold.views.sequential)
+        return seq_cell_text(r)
     I = "    "
     INDEX_1 = r["index_1"]
     L = [f'{I}cell ("{r["name"]}") {{']

@@ -33,6 +33,10 @@ def _vstr(liberty: str) -> str:
 
 def module_text(cell) -> str:
     sub = load(cell)
+    from .seqmodel import spec_for
+    if spec_for(sub.name) is not None:   # latch or flip-flop: from its Liberty group
+        from .seqverilog import seq_module_text
+        return seq_module_text(spec_for(sub.name))
     table = truth_table(sub)
     funcs = function(sub)
     ports = [f"    input  wire {i}," for i in sub.inputs]

@@ -1,0 +1,226 @@
+"""Checks of a sequential cell's Liberty text against ngspice on the cell's netlist.
+
+    check_seq_tables(lib_text, netlist, cell, corner) -> (rows, failures)
+        = judge(lib_text, cell, resimulate(lib_text, netlist, cell, corner)).
+        Re-simulates between table points and compares with the tables' bilinear
+        interpolation (as STA tools read them):
+        - the clock arc (rising_edge): cell_rise/fall and rise/fall_transition at
+          the midpoint of index_1[3..4] x index_2[3..4] (as the combinational
+          interpolation check), within TOL of the simulated value;
+        - every setup, hold, recovery, removal and min_pulse_width table at two
+          off-grid points near opposite corners of its index range: related pin
+          transition NEAR of the way into its first interval and constrained pin
+          transition NEAR of the way back from the end of its last one, then the
+          other way round (the kit's 0.01/0.5/1.5: 0.0149/1.49 and 1.49/0.0149),
+          found again by the same bisection as the characterisation; within
+          max(TOL x |sim|, ABS_TOL_NS) (a constraint may be near 0 ns, where a
+          relative error says nothing). Why there: the values are large at these
+          corners (a table off by a factor shows), a transposed table shows, and
+          bilinear interpolation is nearly exact so close to the grid (its error
+          scales with f (1 - f): 0.01 x 0.99 is 4 % of the error at a cell's
+          centre). At the centres of the kit's coarse 3 x 3 grid it is not: on
+          tc_dlxtp_1 and tc_dfrtp_1 at tt the tables miss the simulated
+          constraint by up to 89 ps there (both signs), which no tolerance that
+          still catches a factor of 2 would pass.
+        A row is (cell, arc, table, simulated ns, Liberty ns, error or None).
+    check_liberty_function(lib_text, netlist, cell, corner) -> SeqResult
+        Plays the cell's latch/ff group and Q function as written in the Liberty
+        (not as the spec says) against the sign-off sequence on the netlist
+        (idealfold.checks.seqsim): a wrong clocked_on phase, a swapped
+        clear/preset or a missing enable is a failed event.
+"""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..checks._common import CheckError
+from ..checks.sim import CORNERS
+from .seqmodel import SeqModel, group_from_liberty, spec_for
+from .sequential import (ITEMS_PER_DECK, PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist,
+                         _problems, _solve_constraints, arc_stims, build_arc_deck, merge,
+                         run_ngspice, split)
+
+TOL = 0.10
+ABS_TOL_NS = 0.020
+NEAR = 0.01    # how far into the end intervals of a constraint index it is checked
+
+
+def _cell(lib_text: str, cell: str):
+    from .liberty import cell_block, parse
+    block = cell_block(lib_text, cell)
+    if block is None:
+        raise CheckError(f"{cell} is not in the Liberty text")
+    return parse(block)
+
+
+def _mid(xs, k):
+    return (xs[k] + xs[k + 1]) / 2
+
+
+def check_liberty_function(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None):
+    from ..checks.seqsim import seqsim
+    spec = spec or spec_for(cell)
+    if spec is None:
+        raise CheckError(f"{cell}: not a known sequential cell; give a SeqSpec")
+    lc = _cell(lib_text, cell)
+    pins = sorted(p.args[0] for p in lc.sub("pin") if p.attrs.get("direction") == "input")
+    if pins != spec.inputs:
+        raise CheckError(f"{cell}: Liberty input pins {pins}, cell inputs {spec.inputs}")
+    clocks = sorted(p.args[0] for p in lc.sub("pin") if p.attrs.get("clock") == "true")
+    if clocks != [spec.clock]:
+        raise CheckError(f"{cell}: Liberty clock pins {clocks}, cell clock {spec.clock}")
+    group = group_from_liberty(lc, spec.out)
+    return seqsim(netlist, cell, spec, corner, group=group)
+
+
+def _near(xs, end: int):
+    """An off-grid transition NEAR of the way into the first (end 0) or back from
+    the end of the last (end 1) interval of an index."""
+    return xs[0] + NEAR * (xs[1] - xs[0]) if end == 0 else xs[-1] - NEAR * (xs[-1] - xs[-2])
+
+
+def _points(lc, spec, k: tuple) -> list:
+    """Where the Liberty is checked: [(kind, key, table name, x1, x2)], kind "arc"
+    (the clock arc, key = edge) or "constraint" (key = ttype:pin:edge)."""
+    from .liberty import table
+    out = lc.one("pin", spec.out)
+    clk = [t for t in out.sub("timing") if t.attrs.get("related_pin") == spec.clock
+           and t.attrs.get("timing_type") == "rising_edge"]
+    if len(clk) != 1:
+        raise CheckError(f"{spec.name}: {len(clk)} rising_edge arcs from {spec.clock}")
+    i1, i2, _ = table(clk[0].sub("cell_rise")[0])
+    x1, x2 = _mid(i1, k[0]), _mid(i2, k[1])
+    pts = [("arc", edge, name, x1, x2) for edge in ("rise", "fall")
+           for name in (f"cell_{edge}", f"{edge}_transition")]
+    for pin in lc.sub("pin"):
+        for t in pin.sub("timing"):
+            ttype = t.attrs.get("timing_type", "")
+            if not ttype.startswith(("setup", "hold", "recovery", "removal", "min_pulse")):
+                continue
+            for edge in ("rise_constraint", "fall_constraint"):
+                for g in t.sub(edge):
+                    ti1, ti2, _ = table(g)
+                    for end in (0, 1):
+                        rs = _near(ti1, end)
+                        cs = rs if ttype == "min_pulse_width" else _near(ti2, 1 - end)
+                        pts.append(("constraint",
+                                    f"{ttype}:{pin.args[0]}:{edge.split('_')[0]}", edge, rs, cs))
+    if len(pts) == 4:
+        raise CheckError(f"{spec.name}: no constraint table in the Liberty text")
+    return pts
+
+
+def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
+               k: tuple = (3, 3), jobs: int = 1) -> list:
+    """Simulated values (ns) at the check points of the cell's Liberty tables:
+    [(kind, key, table name, x1, x2, value)]. The constraint searches run in decks
+    of ITEMS_PER_DECK, `jobs` ngspice processes at a time."""
+    spec = spec or spec_for(cell)
+    if spec is None:
+        raise CheckError(f"{cell}: not a known sequential cell; give a SeqSpec")
+    lc = _cell(lib_text, cell)
+    model = SeqModel(spec.group())
+    ports, norm = _netlist(netlist, cell, spec)
+    _, _, vdd = CORNERS[corner]
+    pts = _points(lc, spec, k)
+    _, _, _, x1, x2 = pts[0]
+    stims = [s for s in arc_stims(spec, model) if s.arc and s.arc.startswith(spec.clock + ":")]
+    deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims, corner,
+                                                [x1], [x2])
+    got, bad = _collect_arcs(spec, stims, run_ngspice(deck, names), plan, windows, vdd,
+                             [x1], [x2], need_caps=False)
+    if bad:
+        raise CheckError(f"{cell} {corner}: {bad[:2]}")
+    arc = got["arcs"][0]
+    sims = [arc["delay" if name.startswith("cell") else "slew"][key][0][0]
+            for _, key, name, _, _ in pts[:4]]
+    problems = {p.key: p for p in _problems(spec, model)}
+    items = []
+    for _, key, _, rs, cs in pts[4:]:
+        if key not in problems:
+            raise CheckError(f"{cell}: Liberty has {key}, the cell has no such constraint")
+        p = problems[key]
+        if p.ttype == "min_pulse_width":
+            r = rs / 0.6 + 0.001
+            p = Problem(**{**p.__dict__, "lo": r, "hi": r + PULSE_EXTRA_NS})
+        items.append((p, rs, cs))
+    load = _load_of(lc, spec)
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        parts = split(items, -(-len(items) // ITEMS_PER_DECK))
+        sims += merge(list(ex.map(lambda part: _solve_constraints(
+            norm, ports, cell, spec, part, corner, load), parts)), len(items))
+    return [pt + (v,) for pt, v in zip(pts, sims)]
+
+
+def judge(lib_text: str, cell: str, sims: list, tol: float = TOL,
+          abs_tol_ns: float = ABS_TOL_NS) -> tuple[list, list]:
+    """(rows, failures) of the Liberty's tables against simulated values (resimulate)."""
+    from .liberty import bilinear, table
+    lc = _cell(lib_text, cell)
+    groups = {}
+    for pin in lc.sub("pin"):
+        for t in pin.sub("timing"):
+            for g in t.groups:
+                ttype = t.attrs.get("timing_type", "")
+                if ttype == "rising_edge":
+                    groups[("arc", g.kind)] = g
+                else:
+                    groups[(f"{ttype}:{pin.args[0]}:{g.kind.split('_')[0]}", g.kind)] = g
+    rows = []
+    for kind, key, name, x1, x2, sim in sims:
+        g = groups.get(("arc", name) if kind == "arc" else (key, name))
+        if g is None:
+            raise CheckError(f"{cell}: no {name} table for {key} in the Liberty text")
+        lib = bilinear(*table(g), x1, x2)
+        err = None
+        if kind == "arc":
+            if abs(lib - sim) > tol * abs(sim):
+                err = f"{100 * (lib - sim) / sim:+.1f} % (tolerance {100 * tol:.0f} %)"
+            rows.append((cell, f"clock->Q {key}", name, sim, lib, err))
+            continue
+        lim = max(tol * abs(sim), abs_tol_ns)
+        if abs(lib - sim) > lim:
+            err = f"{1000 * (lib - sim):+.1f} ps (tolerance {1000 * lim:.1f} ps)"
+        rows.append((cell, f"{key} at {x1:.4g}/{x2:.4g} ns", name, sim, lib, err))
+    return rows, [r for r in rows if r[5] is not None]
+
+
+def check_seq_tables(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
+                     k: tuple = (3, 3), jobs: int = 1) -> tuple[list, list]:
+    return judge(lib_text, cell, resimulate(lib_text, netlist, cell, corner, spec, k, jobs))
+
+
+def _load_of(lc, spec) -> float:
+    """The load of the constraint runs: index_2[CONSTRAINT_LOAD_INDEX] of the clock arc."""
+    from .liberty import table
+    from .sequential import CONSTRAINT_LOAD_INDEX
+    out = lc.one("pin", spec.out)
+    t = [t for t in out.sub("timing") if t.attrs.get("timing_type") == "rising_edge"][0]
+    return table(t.sub("cell_rise")[0])[1][CONSTRAINT_LOAD_INDEX]
+
+
+def main(argv=None) -> int:
+    import argparse
+    import sys
+    ap = argparse.ArgumentParser(description="check a sequential cell's Liberty against ngspice")
+    ap.add_argument("lib")
+    ap.add_argument("netlist")
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    a = ap.parse_args(argv)
+    text = Path(a.lib).read_text()
+    r = check_liberty_function(text, a.netlist, a.cell, a.corner)
+    print(f"Liberty group vs simulation: {'PASS' if r.ok else 'FAIL'} "
+          f"({r.checked} judgements, {len(r.failures)} failures)")
+    rows, fails = check_seq_tables(text, a.netlist, a.cell, a.corner)
+    for row in rows:
+        print(f"{row[1]:32} {row[2]:16} sim {row[3]:9.4f} lib {row[4]:9.4f} "
+              + (f"FAIL {row[5]}" if row[5] else "ok"))
+    ok = r.ok and not fails
+    print("PASS" if ok else "FAIL")
+    sys.exit(0 if ok else 1)
+
+
+if __name__ == "__main__":
+    main()

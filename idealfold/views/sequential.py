@@ -1,0 +1,958 @@
+"""Liberty characterisation of the sequential cells (latches and flip-flops) with
+ngspice on their parasitic (or schematic) netlists.
+
+    characterize_seq(netlist, spec, corner, width_um) -> result dict
+    seq_cell_text(result) -> Liberty lines of the cell (latch/ff group, arcs,
+                             constraints, power, leakage)
+
+What the cell does comes from idealfold.views.seqmodel (SeqSpec, SeqModel): the
+stimuli below are written as input events, and the model says what Q must do.
+
+Indices. Delay, transition and power tables use the index_1 (input transition,
+ns) and index_2 (load, pF) of the matching kit cell's CLK->Q table in the kit's
+tt Liberty (dlxtp_1 for the latches, dfxtp_1/dfrtp_1/dfstp_1/edfxtp_1 for the
+flip-flops); constraint tables use that cell's vio_3_3_1 indices (related pin
+transition x constrained pin transition) and min_pulse_width its
+constraint_3_0_1 index, as the kit does.
+
+Deck 1 (arcs, one ngspice process): one cell instance per (stimulus, slew), the
+seven loads `alter`ed, one transient each (as idealfold.views.characterize):
+  - ff:    CLK->Q rise and fall (rising_edge, non_unate); RESET_B->Q fall (clear)
+           and SET_B->Q rise (preset);
+  - latch: GATE->Q rise and fall (rising_edge: the opening edge), D->Q rise and
+           fall while open (combinational, positive_unate);
+  - output internal power for each of these arcs: VPWR energy over the window minus
+    C_load VDD^2 / 2 (the convention of idealfold.views.characterize);
+  - input pin internal power (power_inputs_1) with Q still (simulated at the
+    smallest load only; elsewhere these instances are held still): the clock pin both
+    edges (mean over a stored 0 and 1, D equal to Q), D (and DE) toggling with
+    the clock/enable closed for a latch, clock low for a flip-flop (master
+    open), RESET_B/SET_B both edges with Q already at the forced value;
+  - input capacitance: charge drawn by the pin over its edges at index_1[2]
+    and the smallest load, / VDD;
+  - leakage of every reachable (inputs, Q) state: one instance per state brought
+    there by fast edges, then a transient with Gear integration, I(VPWR) at its
+    end (trapezoidal integration rings at the uA level there; Gear gives the
+    operating-point current to all printed digits; checked on tc_dlxtp_1).
+Deck 2.. (constraints; split into `chunks` decks run in parallel): one instance per
+(problem, slew pair); every problem is a number x (setup, hold, recovery or
+removal offset, or pulse width) with the cell passing for x above the
+constraint; ngspice itself bisects all of them at once in its control block
+(BISECT_STEPS transients after one at x = hi and one at x = lo), so the model
+load is paid once per deck. Criterion (the kit's 10 % degradation):
+  - where the ideal outcome changes Q: Q crosses 50 % no later than
+    t_ref + 1.1 x the reference delay (measured at x = hi, from the event that
+    changes Q: the clock edge for a flip-flop, D for a latch's setup, the
+    opening clock edge for a pulse) and ends within 10 % of VDD of its new rail;
+  - where it keeps Q (latch hold, removal, DE setup to 0, DE hold to 1): V(Q)
+    stays within 10 % of VDD of its rail for the whole run.
+Setup: the constrained pin's 50 % point x before the clock's (positive:
+before); hold: x after. Recovery/removal: the same for the release (rise) of
+RESET_B/SET_B. min_pulse_width: 50 %-to-50 % width of a full-swing pulse (it is
+searched from the full ramp, slew/0.6, upwards: a shorter pulse does not reach the
+rails, as in the kit's tables, where it is the floor). Resolution: the bracket
+[lo, hi] halved BISECT_STEPS times (about 0.7 ps); the value written is the
+passing end.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..checks._common import CheckError, subckt_body
+from ..checks.seqsim import pwl_text
+from ..checks.sim import CORNERS, _header, normalise_netlist
+from .characterize import (FAST_RAMP, LEAK_FLOOR_A, SPICE_OPTIONS, TMAX, canonical_pex,
+                           run_ngspice, window)
+from .seqmodel import SeqModel, SeqSpec, spec_for
+
+KIT_SEQ = {"dlxtp": "dlxtp_1", "hldut": "dlxtp_1", "hldutsq": "dlxtp_1",
+           "dfxtp": "dfxtp_1", "dfrtp": "dfrtp_1", "dfstp": "dfstp_1", "edfxtp": "edfxtp_1"}
+POWER_CONN = {"VPB": "vdd", "VGND": "0", "VNB": "0"}
+PRE_NS = (0.2, 0.8, 1.4, 2.0)      # times of the fast set-up edges before a test
+T_ARC_NS = 1.6                     # first test edge of the arc deck: this plus the
+                                   # settling window of a fast edge at the load
+T0_NS = 9.0                        # test clock edge of the constraint deck
+X_RANGE_NS = (-2.5, 3.0)           # setup/hold/recovery/removal bracket
+PULSE_EXTRA_NS = 2.0               # pulse width bracket: [full ramp, full ramp + this]
+SETTLE_NS = 3.5                    # after the last constraint event: Q settles
+STEADY_FROM_NS = 3.0               # steady criterion watched from here to the end
+ITEMS_PER_DECK = 10                # a deck's time step follows all its instances' edges:
+                                   # small decks cost less in all (tc_dlxtp_1: 1 deck 37 s, 4 decks 26 s)
+BISECT_STEPS = 12                  # bracket 5.5 ns -> 1.3 ps
+CONSTRAINT_OPTIONS = SPICE_OPTIONS
+CONSTRAINT_TMAX = 200e-12           # largest time step of the constraint runs (s): 25 ps gave the same values within 2 ps
+DEGRADE = 1.10                     # 10 % push-out
+CAP_SLEW_INDEX, CAP_LOAD_INDEX = 2, 0
+CONSTRAINT_LOAD_INDEX = 2          # load of the constraint runs: index_2[2]
+
+
+def short(name: str) -> str:
+    return name.split("__", 1)[1] if "__" in name else name
+
+
+def kit_seq_indices(spec: SeqSpec) -> dict:
+    """{"delay": (index_1, index_2), "constraint": (i1, i2), "pulse": i1} from the
+    kit cell that matches the spec (by name, else dfxtp_1 / dlxtp_1)."""
+    from .liberty import kit_cell, table
+    base = short(spec.name).removeprefix("tc_").rsplit("_", 1)[0]
+    k = KIT_SEQ.get(base, "dlxtp_1" if spec.kind == "latch" else "dfxtp_1")
+    kc = kit_cell(f"sky130_fd_sc_hd__{k}", "tt")
+    out = {}
+    for pin in kc.sub("pin"):
+        for t in pin.sub("timing"):
+            tt = t.attrs.get("timing_type")
+            if tt == "rising_edge" and "delay" not in out:
+                i1, i2, _ = table(t.sub("cell_rise")[0])
+                out["delay"] = (i1, i2)
+            elif tt and tt.startswith("setup") and "constraint" not in out:
+                i1, i2, _ = table(t.sub("rise_constraint")[0])
+                out["constraint"] = (i1, i2)
+            elif tt == "min_pulse_width" and "pulse" not in out:
+                g = (t.sub("rise_constraint") or t.sub("fall_constraint"))[0]
+                out["pulse"] = table(g)[0]
+    if set(out) != {"delay", "constraint", "pulse"}:
+        raise CheckError(f"kit cell {k}: found only {sorted(out)} tables")
+    return out
+
+
+# ------------------------------------------------------------------ the netlist
+
+def _netlist(netlist, cell: str, spec: SeqSpec):
+    text = canonical_pex(Path(netlist).read_text())
+    ports, _ = subckt_body(text, cell)
+    norm, _ = normalise_netlist(text)
+    want = set(spec.inputs) | {spec.out, "VPWR", "VPB", "VGND", "VNB"}
+    if set(ports) != want:
+        raise CheckError(f"{cell}: ports {ports} differ from {sorted(want)}")
+    return ports, norm
+
+
+def _inst(name: str, ports: list, conn: dict, cell: str) -> str:
+    return f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}"
+
+
+def _setq(spec: SeqSpec, q: int) -> tuple[dict, list]:
+    """(start values, fast events [(t_ns, pin, v)]) that leave Q = q with the
+    clock low (enable closed) and the asynchronous pins released."""
+    start = {**spec.inactive(), spec.data: q}
+    if spec.kind == "latch":
+        start[spec.clock] = 1
+        return start, [(PRE_NS[0], spec.clock, 0)]
+    return start, [(PRE_NS[0], spec.clock, 1), (PRE_NS[1], spec.clock, 0)]
+
+
+# ------------------------------------------------------------------ deck 1: arcs
+
+@dataclass
+class Stim:
+    key: str
+    start: dict
+    pre: list                       # [(t_ns, pin, value)], fast edges
+    tests: list                     # [(pin, value)] at the swept slew, one per window
+    arc: str | None = None          # Liberty arc the first test edge times (or None)
+    wants: list = field(default_factory=list)   # Q after each test edge (model)
+    q_before: list = field(default_factory=list)
+
+
+def arc_stims(spec: SeqSpec, model: SeqModel) -> list[Stim]:
+    C, D = spec.clock, spec.data
+    st = []
+    for q in (0, 1):   # clock (opening) edge that changes Q from q to 1 - q
+        start, pre = _setq(spec, q)
+        pre = pre + [(PRE_NS[2], D, 1 - q)]
+        st.append(Stim(f"ck{1 - q}", start, pre, [(C, 1)], f"{C}:{'rise' if q == 0 else 'fall'}"))
+    for q in (0, 1):   # clock pin power with Q still
+        start, pre = _setq(spec, q)
+        st.append(Stim(f"cks{q}", start, pre, [(C, 1), (C, 0)]))
+    if spec.kind == "latch":   # D->Q while open
+        start, pre = _setq(spec, 0)
+        st.append(Stim("dq", {**start}, pre + [(PRE_NS[2], C, 1)], [(D, 1), (D, 0)],
+                       f"{D}:both"))
+    start, pre = _setq(spec, 0)   # D pin power with Q still: closed latch / CLK low
+    st.append(Stim("ds", start, pre, [(D, 1), (D, 0)]))
+    if spec.enable:
+        st.append(Stim("es", start, pre, [(spec.enable, 0), (spec.enable, 1)]))
+    for pin, forced in ((spec.clear, 0), (spec.preset, 1)):
+        if not pin:
+            continue
+        start, pre = _setq(spec, 1 - forced)
+        st.append(Stim(f"as{pin}", start, pre + [(PRE_NS[2], D, 1 - forced)], [(pin, 0)],
+                       f"{pin}:{'fall' if forced == 0 else 'rise'}"))
+        start, pre = _setq(spec, forced)
+        st.append(Stim(f"aq{pin}", start, pre + [(PRE_NS[2], D, forced)], [(pin, 0), (pin, 1)]))
+    for s in st:   # what Q does, from the model
+        q = model.final(s.start, [(p, v) for _, p, v in sorted(s.pre)])
+        vals = dict(s.start)
+        for _, p, v in sorted(s.pre):
+            vals[p] = v
+        s.wants, s.q_before = [], []
+        for p, v in s.tests:
+            prev = dict(vals)
+            vals[p] = v
+            s.q_before.append(q)
+            q = model.step(q, prev, vals)
+            s.wants.append(q)
+        if "x" in s.wants + s.q_before:
+            raise CheckError(f"{spec.name}: stimulus {s.key} leaves Q unknown")
+        if s.arc and s.wants[0] == s.q_before[0]:
+            raise CheckError(f"{spec.name}: stimulus {s.key} does not switch Q")
+    return st
+
+
+def leakage_states(spec: SeqSpec, model: SeqModel) -> list[tuple[dict, list, str]]:
+    """[(start, fast events, when)] for every reachable (inputs, Q) state: Q is
+    set first, then the clock, then D/DE, then the asynchronous pins."""
+    out, seen = [], set()
+    ins = spec.inputs
+    order = [spec.clock] + [p for p in (spec.data, spec.enable) if p] + spec.asyncs
+    for q in (0, 1):
+        for bits in range(2 ** len(ins)):
+            target = {p: (bits >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)}
+            start, pre = _setq(spec, q)
+            vals, t, events = dict(start), PRE_NS[2], list(pre)
+            for _, p, v in pre:
+                vals[p] = v
+            for p in order:
+                if vals[p] != target[p]:
+                    events.append((t, p, target[p]))
+                    vals[p] = target[p]
+                    t += 0.4
+            if model.final(start, [(p, v) for _, p, v in events]) != str(q):
+                continue
+            when = "&".join((p if target[p] else "!" + p) for p in ins) + \
+                f"&{spec.out if q else '!' + spec.out}"
+            if when not in seen:
+                seen.add(when)
+                out.append((start, events, when))
+    return out
+
+
+def _edges_of(start: dict, pre: list, tests: list, t0: float, gap: float, ramp: float):
+    """{pin: [(t50_s, ramp_s, value)]} of fast pre-edges and test edges."""
+    edges = {p: [] for p in start}
+    for t, p, v in pre:
+        edges[p].append((t * 1e-9, FAST_RAMP, v))
+    for e, (p, v) in enumerate(tests):
+        edges[p].append((t0 + e * gap + ramp / 2, ramp, v))
+    return edges
+
+
+def build_arc_deck(norm, ports, cell, spec, stims, corner, i1, i2, factor=1.0):
+    """One instance per stimulus; for every (slew, load) the sources and the load are
+    `alter`ed and one short transient runs them all (their edges aligned)."""
+    _, _, vdd = CORNERS[corner]
+    L = [_header(corner, norm), f".option {SPICE_OPTIONS}"]
+    names, plan, windows = [], [], {}
+    for j, s in enumerate(stims):
+        conn = {**POWER_CONN, "VPWR": f"p{j}", spec.out: f"o{j}"}
+        for p in spec.inputs:
+            conn[p] = f"i{j}_{p.lower()}"
+            L.append(f"Vi{j}_{p.lower()} {conn[p]} 0 PWL(0 0 1 0)")
+        L += [f"CL{j} o{j} 0 {i2[0]}p", f"Vm{j} vdd p{j} 0", _inst(f"c{j}", ports, conn, cell),
+              f".save v(o{j}) i(vm{j}) " + " ".join(f"i(vi{j}_{p.lower()})" for p in spec.inputs)]
+    ctrl = ["set noaskquit"]
+    for k, slew in enumerate(i1):
+        ramp = slew * 1e-9 / 0.6
+        for li, load in enumerate(i2):
+            gap = window(corner, slew, load, 1, factor)
+            t0 = T_ARC_NS * 1e-9 + window(corner, i1[0], load, 1, factor)
+            windows[(k, li)] = gap
+            tstop = 0.0
+            live = [s.arc is not None or li == CAP_LOAD_INDEX for s in stims]
+            for j, s in enumerate(stims):
+                edges = _edges_of(s.start, s.pre, s.tests, t0, gap, ramp)
+                for p in spec.inputs:   # pin-power stimuli idle (still) but at one load
+                    pts = pwl_text(s.start[p], edges[p], vdd) if live[j] else \
+                        f"0 {vdd * s.start[p]} 1 {vdd * s.start[p]}"
+                    ctrl.append(f"alter @vi{j}_{p.lower()}[pwl] = [ {pts} ]")
+                ctrl.append(f"alter CL{j} = {load * 1e-12:.6g}")
+                tstop = max(tstop, t0 + len(s.tests) * gap)
+            ctrl.append(f"tran 1e-12 {tstop:.6g} 0 {min(gap / 20, TMAX):.3g}")
+            for j, s in enumerate(stims):
+                if not live[j]:
+                    continue
+                for e, (p, v) in enumerate(s.tests):
+                    ts = t0 + e * gap
+                    m = f"a{li}_{k}_{j}_{e}"
+                    ms = [(f"{m}e", f"integ i(vm{j}) from={ts:.6g} to={ts + gap:.6g}"),
+                          (f"{m}v", f"find v(o{j}) at={ts:.6g}"),
+                          (f"{m}f", f"find v(o{j}) at={ts + gap - 2e-12:.6g}")]
+                    if s.wants[e] != s.q_before[e]:
+                        d = "rise" if s.wants[e] == "1" else "fall"
+                        ms += [(f"{m}{n}", f"when v(o{j})={f * vdd:.6g} {d}=1 td={ts:.6g}")
+                               for n, f in (("d", 0.5), ("a", 0.2), ("b", 0.8))]
+                    if li == CAP_LOAD_INDEX and k == CAP_SLEW_INDEX:
+                        ms.append((f"{m}q", f"integ i(vi{j}_{p.lower()}) from={ts:.6g} "
+                                            f"to={ts + gap:.6g}"))
+                    for nm, sp in ms:
+                        ctrl += [f"meas tran {nm} {sp}", f"echo IDF {nm} $&{nm}"]
+                        names.append(nm)
+                    plan.append((li, k, j, e, ts, ramp))
+            ctrl.append("destroy all")
+    return "\n".join(L + [".control"] + ctrl + [".endc", ".end"]) + "\n", names, plan, windows
+
+
+def build_leak_deck(norm, ports, cell, spec, states, corner):
+    """One instance per state, brought there by fast edges; then Gear integration
+    and I(VPWR) at the end of the quiet run (see the module text)."""
+    _, _, vdd = CORNERS[corner]
+    L = [_header(corner, norm), f".option {SPICE_OPTIONS} method=gear"]
+    last = max((t for _, ev, _ in states for t, _, _ in ev), default=0.0)
+    tstop = (last + 10.0) * 1e-9
+    names = []
+    ctrl = ["set noaskquit", f"tran 1e-12 {tstop:.6g} 0 {TMAX:.3g}"]
+    for n, (start, events, _) in enumerate(states):
+        conn = {**POWER_CONN, "VPWR": f"pl{n}", spec.out: f"lo{n}"}
+        edges = {p: [] for p in spec.inputs}
+        for t, p, v in events:
+            edges[p].append((t * 1e-9, FAST_RAMP, v))
+        for p in spec.inputs:
+            conn[p] = f"l{n}_{p.lower()}"
+            L.append(f"Vl{n}_{p.lower()} {conn[p]} 0 PWL({pwl_text(start[p], edges[p], vdd)})")
+        L += [f"Vlk{n} vdd pl{n} 0", _inst(f"lk{n}", ports, conn, cell),
+              f".save i(vlk{n}) v(lo{n})"]
+        for nm, what in ((f"lk{n}", f"i(vlk{n})"), (f"lq{n}", f"v(lo{n})")):
+            ctrl += [f"meas tran {nm} find {what} at={tstop - 1e-12:.6g}",
+                     f"echo IDF {nm} $&{nm}"]
+            names.append(nm)
+    return "\n".join(L + [".control"] + ctrl + [".endc", ".end"]) + "\n", names
+
+
+def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
+                  need_caps: bool = True) -> tuple[dict, list]:
+    n1, n2 = len(i1), len(i2)
+
+    def grid():
+        return [[None] * n2 for _ in range(n1)]
+    tabs: dict = {}       # (j, e) -> {"delay", "slew", "power"}
+    pin_e: dict = {}      # (pin, edge) -> [[energy per slew]] (Q still, load 0 only)
+    caps: dict = {}
+    bad = []
+    for li, k, j, e, ts, ramp in plan:
+        s = stims[j]
+        m = f"a{li}_{k}_{j}_{e}"
+        p, v = s.tests[e]
+        energy, v0, fin = got[f"{m}e"], got[f"{m}v"], got[f"{m}f"]
+        gap = windows[(k, li)]
+        if None in (energy, v0, fin):
+            bad.append(f"{s.key} slew {k} load {li}: missing measure")
+            continue
+        want, before = s.wants[e], s.q_before[e]
+        rail = vdd if want == "1" else 0.0
+        if abs(v0 - (vdd if before == "1" else 0.0)) > 0.1 * vdd:
+            raise CheckError(f"{spec.name}: {s.key} edge {e} starts with Q at {v0:.3f} V, "
+                             f"want {before}")
+        if abs(fin - rail) > 0.02 * vdd:
+            bad.append(f"{s.key} slew {k} load {li}: Q ends at {fin:.3f} V, want {want}")
+            continue
+        q = got.get(f"{m}q")
+        if q is not None:
+            caps.setdefault(p, {"rise": [], "fall": []})["rise" if v else "fall"].append(
+                abs(q) / vdd * 1e12)
+        e_pj = energy * vdd * 1e12
+        if want == before:
+            if li == 0:
+                pin_e.setdefault((p, "rise" if v else "fall"), {}).setdefault(k, []).append(e_pj)
+            continue
+        t50, t20, t80 = got[f"{m}d"], got[f"{m}a"], got[f"{m}b"]
+        if None in (t50, t20, t80) or max(t50, t20, t80) > ts + gap:
+            bad.append(f"{s.key} slew {k} load {li}: Q does not switch in its window")
+            continue
+        slot = tabs.setdefault((j, e), {"delay": grid(), "slew": grid(), "power": grid()})
+        slot["delay"][k][li] = (t50 - ts - ramp / 2) * 1e9
+        slot["slew"][k][li] = abs(t80 - t20) * 1e9
+        slot["power"][k][li] = e_pj - 0.5 * i2[li] * vdd * vdd
+    if bad:
+        return {}, bad
+    arcs = []
+    for j, s in enumerate(stims):
+        if not s.arc:
+            continue
+        pin, _ = s.arc.split(":")
+        a = {"pin": pin, "delay": {}, "slew": {}, "power": {}}
+        for e in range(len(s.tests)):
+            if (j, e) not in tabs:
+                continue
+            edge = "rise" if s.wants[e] == "1" else "fall"
+            for kk in ("delay", "slew", "power"):
+                a[kk][edge] = tabs[(j, e)][kk]
+        if pin == spec.clock:
+            a["type"], a["sense"] = "rising_edge", "non_unate"
+        elif pin == spec.data:
+            a["type"], a["sense"] = "combinational", "positive_unate"
+        elif pin == spec.clear:
+            a["type"], a["sense"] = "clear", "positive_unate"
+        else:
+            a["type"], a["sense"] = "preset", "negative_unate"
+        prev = next((x for x in arcs if x["pin"] == pin), None)
+        if prev:
+            for kk in ("delay", "slew", "power"):
+                prev[kk].update(a[kk])
+        else:
+            arcs.append(a)
+    for a in arcs:
+        for kk in ("delay", "slew", "power"):
+            for edge, g in a[kk].items():
+                if any(x is None for row in g for x in row):
+                    return {}, [f"{a['pin']} {kk} {edge}: missing table values"]
+    pin_power = {}
+    for (p, edge), per in pin_e.items():
+        if len(per) != n1:
+            return {}, [f"pin power {p} {edge}: {len(per)} of {n1} slews"]
+        pin_power.setdefault(p, {})[edge] = [sum(per[k]) / len(per[k]) for k in range(n1)]
+    pin_cap = {}
+    for p in spec.inputs:
+        c = caps.get(p)
+        if not need_caps:
+            continue
+        if not c or not (c["rise"] or c["fall"]):
+            raise CheckError(f"{spec.name}: pin {p} has no measured edge")
+        r = sum(c["rise"]) / len(c["rise"]) if c["rise"] else None
+        f = sum(c["fall"]) / len(c["fall"]) if c["fall"] else None
+        pin_cap[p] = (r if r is not None else f, f if f is not None else r)
+    return {"arcs": arcs, "pin_power": pin_power, "pin_cap": pin_cap}, []
+
+
+def _collect_leak(spec, states, got, vdd) -> dict:
+    leak = {}
+    for n, (_, _, when) in enumerate(states):
+        i, vq = got[f"lk{n}"], got[f"lq{n}"]
+        if i is None or vq is None:
+            raise CheckError(f"{spec.name}: no leakage value for {when}")
+        want_q = not when.endswith("!" + spec.out)
+        if abs(vq - (vdd if want_q else 0.0)) > 0.1 * vdd:
+            raise CheckError(f"{spec.name}: leakage state {when} holds Q at {vq:.3f} V")
+        leak[when] = 0.0 if abs(i) < LEAK_FLOOR_A else i * vdd * 1e9   # nW
+    return leak
+
+
+# ------------------------------------------------------------------ deck 2: constraints
+
+@dataclass
+class Problem:
+    """A constraint search: the cell passes for x >= the constraint."""
+    key: str                 # e.g. setup_rising:D:rise
+    ttype: str               # setup_rising, hold_falling, recovery_rising, min_pulse_width ...
+    pin: str                 # constrained pin (min_pulse_width: the pulsed pin)
+    edge: str                # rise_constraint / fall_constraint
+    related: str             # related (clock) pin
+    start: dict
+    pre: list                # [(t_ns, pin, v)] fast edges
+    tests: list              # [(pin, v, a_ns, b, slew role "rel"|"con")]: t50 = a + b x
+    lo: float = X_RANGE_NS[0]
+    hi: float = X_RANGE_NS[1]
+    floor: bool = False      # pulse width: passing at lo gives lo
+    # filled from the model
+    q0: str = ""
+    q1: str = ""
+    ref: int = -1            # index into tests of the event that changes Q (delay criterion)
+
+
+def _problems(spec: SeqSpec, model: SeqModel) -> list[Problem]:
+    C, D, T = spec.clock, spec.data, T0_NS
+    P = []
+    latch = spec.kind == "latch"
+    tedge = "falling" if latch else "rising"
+    clk_test = 0 if latch else 1
+
+    def base(q, statics):
+        start, pre = _setq(spec, q)
+        if latch:    # stay open: the closing edge is the test
+            pre = []
+        vals, t = dict(start), PRE_NS[2]
+        for p, v in statics.items():
+            if vals[p] != v:
+                pre.append((t, p, v))
+                vals[p] = v
+                t += 0.3
+        return start, pre
+
+    for con_edge, (a, b) in (("rise", (0, 1)), ("fall", (1, 0))):
+        # setup: D goes a -> b x before the test edge; Q ends b
+        start, pre = base(a, {D: a})
+        P.append(Problem(f"setup_{tedge}:{D}:{con_edge}", f"setup_{tedge}", D,
+                         f"{con_edge}_constraint", C, start, pre,
+                         [(D, b, T, -1, "con"), (C, clk_test, T, 0, "rel")]))
+        # hold: D has the value a at the edge and goes to b x after it
+        q = a if latch else b
+        start, pre = base(q, {D: a})
+        P.append(Problem(f"hold_{tedge}:{D}:{con_edge}", f"hold_{tedge}", D,
+                         f"{con_edge}_constraint", C, start, pre,
+                         [(C, clk_test, T, 0, "rel"), (D, b, T, 1, "con")]))
+    if spec.enable:
+        E = spec.enable
+        for con_edge, (a, b) in (("rise", (0, 1)), ("fall", (1, 0))):
+            start, pre = base(0, {D: 1, E: a})
+            P.append(Problem(f"setup_rising:{E}:{con_edge}", "setup_rising", E,
+                             f"{con_edge}_constraint", C, start, pre,
+                             [(E, b, T, -1, "con"), (C, 1, T, 0, "rel")]))
+            P.append(Problem(f"hold_rising:{E}:{con_edge}", "hold_rising", E,
+                             f"{con_edge}_constraint", C, start, pre,
+                             [(C, 1, T, 0, "rel"), (E, b, T, 1, "con")]))
+    for pin, forced in ((spec.clear, 0), (spec.preset, 1)):
+        if not pin:
+            continue
+        start, pre = base(forced, {D: 1 - forced, pin: 0})
+        P.append(Problem(f"recovery_rising:{pin}:rise", "recovery_rising", pin,
+                         "rise_constraint", C, start, pre,
+                         [(pin, 1, T, -1, "con"), (C, 1, T, 0, "rel")]))
+        P.append(Problem(f"removal_rising:{pin}:rise", "removal_rising", pin,
+                         "rise_constraint", C, start, pre,
+                         [(C, 1, T, 0, "rel"), (pin, 1, T, 1, "con")]))
+    # minimum pulse widths: full swing pulses, searched from the full ramp up
+    if latch:
+        start, pre = _setq(spec, 0)
+        pre = pre + [(PRE_NS[2], D, 1)]
+        P.append(Problem(f"min_pulse_width:{C}:rise", "min_pulse_width", C,
+                         "rise_constraint", C, start, pre,
+                         [(C, 1, T, 0, "rel"), (C, 0, T, 1, "rel")], floor=True))
+    else:
+        start, pre = base(0, {D: 1})
+        P.append(Problem(f"min_pulse_width:{C}:rise", "min_pulse_width", C,
+                         "rise_constraint", C, start, pre,
+                         [(C, 1, T, 0, "rel"), (C, 0, T, 1, "rel")], floor=True))
+        start, pre = base(0, {D: 0})
+        pre = pre + [(PRE_NS[3], C, 1), (PRE_NS[3] + 0.5, D, 1)]
+        P.append(Problem(f"min_pulse_width:{C}:fall", "min_pulse_width", C,
+                         "fall_constraint", C, start, pre,
+                         [(C, 0, T, -1, "rel"), (C, 1, T, 0, "rel")], floor=True))
+        for pin, forced in ((spec.clear, 0), (spec.preset, 1)):
+            if not pin:
+                continue
+            start, pre = base(1 - forced, {D: 1 - forced})
+            P.append(Problem(f"min_pulse_width:{pin}:fall", "min_pulse_width", pin,
+                             "fall_constraint", pin, start, pre,
+                             [(pin, 0, T, 0, "rel"), (pin, 1, T, 1, "rel")], floor=True))
+    for p in P:
+        _ideal(spec, model, p)
+    return P
+
+
+def _ideal(spec, model, p: Problem):
+    """Q before the test events and after them (events in their order at x = hi),
+    and the event that changes Q."""
+    q0 = model.final(p.start, [(pin, v) for _, pin, v in sorted(p.pre)])
+    vals = dict(p.start)
+    for _, pin, v in sorted(p.pre):
+        vals[pin] = v
+    order = sorted(range(len(p.tests)), key=lambda i: p.tests[i][2] + p.tests[i][3] * p.hi)
+    q, ref = q0, -1
+    for i in order:
+        pin, v = p.tests[i][0], p.tests[i][1]
+        prev = dict(vals)
+        vals[pin] = v
+        nq = model.step(q, prev, vals)
+        if nq != q:
+            ref = i
+        q = nq
+    if "x" in (q0, q):
+        raise CheckError(f"{spec.name}: {p.key}: Q unknown in the ideal outcome")
+    p.q0, p.q1, p.ref = q0, q, ref
+
+
+def _times(p: Problem, x: float, ramps: dict) -> dict:
+    """{pin: [(t50_s, ramp_s, v)]} at offset x (ns)."""
+    edges = {pin: [] for pin in p.start}
+    for t, pin, v in p.pre:
+        edges[pin].append((t * 1e-9, FAST_RAMP, v))
+    for pin, v, a, b, role in p.tests:
+        edges[pin].append(((a + b * x) * 1e-9, ramps[role], v))
+    return edges
+
+
+def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
+    """items: [(Problem, rel slew ns, con slew ns)]. Returns (deck, names, tstop)."""
+    _, _, vdd = CORNERS[corner]
+    L = [_header(corner, norm), f".option {CONSTRAINT_OPTIONS}"]
+    tstop = 0.0
+    for i, (p, rs, cs) in enumerate(items):
+        ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
+        for x in (p.lo, p.hi):   # edges in order over the whole bracket
+            _ = {pin: pwl_text(p.start[pin], e, vdd) for pin, e in _times(p, x, ramps).items()}
+            last = max(a + b * x for _, _, a, b, _ in p.tests)
+            tstop = max(tstop, (last + SETTLE_NS) * 1e-9 + max(ramps.values()))
+        conn = {**POWER_CONN, "VPWR": "vdd", spec.out: f"q{i}"}
+        for pin in spec.inputs:
+            conn[pin] = f"n{i}_{pin.lower()}"
+            L.append(f"V{i}_{pin.lower()} {conn[pin]} 0 "
+                     f"PWL({pwl_text(p.start[pin], _times(p, p.hi, ramps)[pin], vdd)})")
+        L += [f"CL{i} q{i} 0 {load_pf}p", _inst(f"k{i}", ports, conn, cell),
+              f".save v(q{i})"]
+    tstep = f"tran 1e-12 {tstop:.6g} 0 {CONSTRAINT_TMAX:.3g}"
+    names = []
+
+    def alter(i, p, rs, cs, xv):
+        """control lines: PWL of problem i at x = vector xv (ns)."""
+        ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
+        out = []
+        for pin in spec.inputs:
+            pts = [f"0 {vdd if p.start[pin] else 0}"]
+            cur = p.start[pin]
+            evs = [((t * 1e-9, 0.0), FAST_RAMP, v) for t, pp, v in p.pre if pp == pin]
+            evs += [((a * 1e-9, b * 1e-9), ramps[role], v)
+                    for pp, v, a, b, role in p.tests if pp == pin]
+            evs.sort(key=lambda e: e[0][0] + e[0][1] * p.hi)
+            if not any(b for (_, b), _, _ in evs):
+                continue   # this pin's edges do not move with x
+            for n, ((a, b), r, v) in enumerate(evs):
+                for side, sgn, val in (("s", -1, cur), ("e", 1, v)):
+                    nm = f"t{i}{pin.lower()}{n}{side}"
+                    out.append(f"let {nm} = {a + sgn * r / 2:.9g} + {b:.6g}*{xv}")
+                    pts.append(f"$&{nm} {vdd if val else 0}")
+                cur = v
+            out.append(f"alter @v{i}_{pin.lower()}[pwl] = [ {' '.join(pts)} ]")
+        return out
+
+    def judge(i, p, rs, cs, xv):
+        """control lines: measure problem i and set pass{i} (1/0)."""
+        ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
+        end = tstop - 2e-12
+        if p.q0 != p.q1:
+            pin, v, a, b, role = p.tests[p.ref]
+            rail_hi = p.q1 == "1"
+            return [f"let tm{i} = {a * 1e-9:.9g} + {b * 1e-9:.6g}*{xv} + {DEGRADE}*$ref{i}",
+                    f"meas tran vm{i} find v(q{i}) at=$&tm{i}",
+                    f"meas tran ve{i} find v(q{i}) at={end:.6g}",
+                    f"let pass{i} = (vm{i} {'gt' if rail_hi else 'lt'} {vdd / 2:.6g}) and "
+                    f"(ve{i} {'gt' if rail_hi else 'lt'} "
+                    f"{(0.9 if rail_hi else 0.1) * vdd:.6g})"]
+        hi = p.q1 == "1"
+        return [f"meas tran vx{i} {'min' if hi else 'max'} v(q{i}) "
+                f"from={STEADY_FROM_NS * 1e-9:.6g} to={end:.6g}",
+                f"let pass{i} = vx{i} {'gt' if hi else 'lt'} {(0.9 if hi else 0.1) * vdd:.6g}"]
+
+    ctl = ["set noaskquit"]
+    # x = hi: the reference delays, and the cell must pass
+    for i, (p, rs, cs) in enumerate(items):
+        ctl += [f"let x{i} = {p.hi:.6g}"] + alter(i, p, rs, cs, f"x{i}")
+    ctl.append(tstep)
+    for i, (p, rs, cs) in enumerate(items):
+        if p.q0 != p.q1:
+            pin, v, a, b, role = p.tests[p.ref]
+            t50 = (a + b * p.hi) * 1e-9
+            r = {"rel": rs, "con": cs}[role] * 1e-9 / 0.6
+            d = "rise" if p.q1 == "1" else "fall"
+            ctl += [f"let tr{i} = 1",
+                    f"meas tran tr{i} when v(q{i})={vdd / 2:.6g} {d}=1 td={t50 - r / 2:.6g}",
+                    f"let rf{i} = tr{i} - {t50:.9g}", f"set ref{i} = \"$&rf{i}\"",
+                    f"echo IDF ref{i} $&rf{i}"]
+            names.append(f"ref{i}")
+        ctl += judge(i, p, rs, cs, f"x{i}") + [f"echo IDF hi{i} $&pass{i}"]
+        names.append(f"hi{i}")
+    ctl.append("destroy all")
+    # x = lo: must fail (a pulse width passing there is at its floor)
+    for i, (p, rs, cs) in enumerate(items):
+        ctl += [f"let x{i} = {p.lo:.6g}"] + alter(i, p, rs, cs, f"x{i}")
+    ctl.append(tstep)
+    for i, (p, rs, cs) in enumerate(items):
+        ctl += judge(i, p, rs, cs, f"x{i}") + [f"echo IDF lo{i} $&pass{i}"]
+        names.append(f"lo{i}")
+    ctl.append("destroy all")
+    # bisection of all problems at once
+    for i, (p, rs, cs) in enumerate(items):
+        ctl += [f"set xlo{i} = {p.lo:.6g}", f"set xhi{i} = {p.hi:.6g}"]
+    ctl.append(f"repeat {BISECT_STEPS}")
+    for i, (p, rs, cs) in enumerate(items):
+        ctl += [f"let x{i} = ($xlo{i} + $xhi{i}) / 2"] + alter(i, p, rs, cs, f"x{i}")
+    ctl.append(tstep)
+    for i, (p, rs, cs) in enumerate(items):
+        ctl += judge(i, p, rs, cs, f"x{i}")
+        ctl += [f"if pass{i}", f"set xhi{i} = \"$&x{i}\"", "else", f"set xlo{i} = \"$&x{i}\"",
+                "end"]
+    ctl += ["destroy all", "end"]
+    for i in range(len(items)):
+        ctl += [f"echo IDF xhi{i} $xhi{i}", f"echo IDF xlo{i} $xlo{i}"]
+        names += [f"xhi{i}", f"xlo{i}"]
+    return "\n".join(L + [".control"] + ctl + [".endc", ".end"]) + "\n", names
+
+
+def _solve_constraints(norm, ports, cell, spec, items, corner, load_pf) -> list:
+    deck, names = build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf)
+    got = run_ngspice(deck, names)
+    out = []
+    for i, (p, rs, cs) in enumerate(items):
+        hi_ok, lo_ok = got[f"hi{i}"], got[f"lo{i}"]
+        if p.q0 != p.q1:
+            ref = got[f"ref{i}"]
+            if ref is None or not 0 < ref < SETTLE_NS * 1e-9:
+                raise CheckError(f"{cell} {corner} {p.key} (slews {rs}, {cs}): Q does not "
+                                 f"switch at x = {p.hi} ns (reference delay {ref})")
+        if hi_ok != 1:
+            raise CheckError(f"{cell} {corner} {p.key} (slews {rs}, {cs}): fails at "
+                             f"x = {p.hi} ns, the easy end")
+        if lo_ok == 1:
+            if not p.floor:
+                raise CheckError(f"{cell} {corner} {p.key} (slews {rs}, {cs}): passes at "
+                                 f"x = {p.lo} ns: bracket too small")
+            out.append(p.lo)
+            continue
+        xh = got[f"xhi{i}"]
+        if xh is None:
+            raise CheckError(f"{cell} {p.key}: no bisection result")
+        out.append(xh)
+    return out
+
+
+def constraint_items(spec, model, ci1, ci2, pi1, only=None):
+    """[(Problem, rel slew, con slew, (table key, row, col))] for all table points."""
+    items = []
+    for p in _problems(spec, model):
+        if only and p.key not in only:
+            continue
+        if p.ttype == "min_pulse_width":
+            for k, rs in enumerate(pi1):
+                r = rs / 0.6 + 0.001   # the two ramps may not touch
+                q = Problem(**{**p.__dict__, "lo": r, "hi": r + PULSE_EXTRA_NS})
+                items.append((q, rs, rs, (p.key, k, None)))
+        else:
+            for k, rs in enumerate(ci1):
+                for m, cs in enumerate(ci2):
+                    items.append((p, rs, cs, (p.key, k, m)))
+    return items
+
+
+def split(items: list, chunks: int) -> list:
+    """items dealt into `chunks` decks (interleaved, so each gets every kind)."""
+    chunks = max(1, min(chunks, len(items)))
+    return [items[c::chunks] for c in range(chunks)]
+
+
+def merge(parts_vals: list, n: int) -> list:
+    """The inverse of split for the values of the parts."""
+    chunks, vals = len(parts_vals), [None] * n
+    for c, part in enumerate(parts_vals):
+        for k, v in enumerate(part):
+            vals[c + k * chunks] = v
+    return vals
+
+
+# ------------------------------------------------------------------ one cell
+
+def characterize_seq(netlist, spec: SeqSpec | None = None, corner: str = "tt",
+                     width_um: float = 0.0, height_um: float = 4.08, cell: str | None = None,
+                     chunks: int | None = None, jobs: int = 1,
+                     indices: dict | None = None) -> dict:
+    """Characterise a sequential cell at one corner. netlist: its pex (or schematic)
+    .subckt; spec: default spec_for(cell). The arc deck and `chunks` constraint
+    decks (default: one per ITEMS_PER_DECK searches) run as separate ngspice
+    processes, `jobs` of them at a time."""
+    t_all = time.perf_counter()
+    cell = cell or (spec.name if spec else Path(netlist).stem)
+    spec = spec or spec_for(cell)
+    if spec is None:
+        raise CheckError(f"{cell}: not a known sequential cell; give a SeqSpec")
+    model = SeqModel(spec.group())
+    idx = indices or kit_seq_indices(spec)
+    i1, i2 = idx["delay"]
+    ci1, ci2 = idx["constraint"]
+    pi1 = idx["pulse"]
+    _, _, vdd = CORNERS[corner]
+    ports, norm = _netlist(netlist, cell, spec)
+    stims = arc_stims(spec, model)
+    states = leakage_states(spec, model)
+    items = constraint_items(spec, model, ci1, ci2, pi1)
+    load_pf = i2[CONSTRAINT_LOAD_INDEX]
+    res = {"name": cell, "seq": spec.group(), "kind": spec.kind, "clock": spec.clock,
+           "inputs": spec.inputs, "outputs": [spec.out], "corner": corner,
+           "area": round(width_um * height_um, 4), "width": width_um,
+           "index_1": i1, "index_2": i2, "cindex_1": ci1, "cindex_2": ci2, "pindex": pi1,
+           "constraint_load_pf": load_pf, "times": {}}
+
+    def arcs_job():
+        t = time.perf_counter()
+        factor = 1.0
+        for _ in range(3):
+            deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims,
+                                                        corner, i1, i2, factor)
+            got = run_ngspice(deck, names)
+            out, bad = _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2)
+            if not bad:
+                res["times"]["arcs_s"] = round(time.perf_counter() - t, 1)
+                return out
+            factor *= 2
+        raise CheckError(f"{cell} {corner}: {bad[:3]}")
+
+    def cons_job(part):
+        t = time.perf_counter()
+        v = _solve_constraints(norm, ports, cell, spec, [(p, rs, cs) for p, rs, cs, _ in part],
+                               corner, load_pf)
+        res["times"].setdefault("constraint_decks_s", []).append(
+            round(time.perf_counter() - t, 1))
+        return v
+    def leak_job():
+        t = time.perf_counter()
+        deck, names = build_leak_deck(norm, ports, cell, spec, states, corner)
+        leak = _collect_leak(spec, states, run_ngspice(deck, names), vdd)
+        res["times"]["leakage_s"] = round(time.perf_counter() - t, 1)
+        return leak
+    parts = split(items, chunks or -(-len(items) // ITEMS_PER_DECK))
+    with ThreadPoolExecutor(max(1, jobs)) as ex:
+        fa = ex.submit(arcs_job)
+        fl = ex.submit(leak_job)
+        fcs = [ex.submit(cons_job, part) for part in parts]
+        arcs = fa.result()
+        arcs["leakage"] = fl.result()
+        vals = merge([f.result() for f in fcs], len(items))
+    res.update(arcs)
+    cons: dict = {}
+    for (p, rs, cs, (key, k, m)), v in zip(items, vals):
+        ent = cons.setdefault(key, {"type": p.ttype, "pin": p.pin, "related": p.related,
+                                    "edge": p.edge, "values": {}})
+        if m is None:
+            ent["values"].setdefault(0, {})[k] = v * 1.0
+        else:
+            ent["values"].setdefault(k, {})[m] = v
+    res["constraints"] = {}
+    for key, ent in cons.items():
+        rows = [[ent["values"][k][m] for m in sorted(ent["values"][k])]
+                for k in sorted(ent["values"])]
+        res["constraints"][key] = {**{x: ent[x] for x in ("type", "pin", "related", "edge")},
+                                   "values": rows}
+    res["times"]["total_s"] = round(time.perf_counter() - t_all, 1)
+    return res
+
+
+# ------------------------------------------------------------------ Liberty text
+
+def _merge_constraints(r: dict) -> dict:
+    """{(pin, type, related): {edge: table}} from the per-problem tables."""
+    out: dict = {}
+    for key in sorted(r["constraints"]):
+        c = r["constraints"][key]
+        out.setdefault((c["pin"], c["type"], c["related"]), {})[c["edge"]] = c["values"]
+    return out
+
+
+def seq_cell_text(r: dict) -> list:
+    """Liberty lines of a characterised sequential cell, in the layout of
+    idealfold.views.liberty.cell_text."""
+    from .liberty import PG_PINS, _f, _g, _table
+    I = "    "
+    i1, i2 = r["index_1"], r["index_2"]
+    g = r["seq"]
+    L = [f'{I}cell ("{r["name"]}") {{', f'{I * 2}area : {r["area"]:.4f};',
+         f'{I * 2}cell_footprint : "{r["name"].rsplit("_", 1)[0]}";']
+    leak = r["leakage"]
+    L.append(f'{I * 2}cell_leakage_power : {_g(sum(leak.values()) / len(leak))};')
+    for when in sorted(leak):
+        L += [f'{I * 2}leakage_power () {{', f'{I * 3}value : {_g(leak[when])};',
+              f'{I * 3}when : "{when}";', f'{I * 2}}}']
+    L.append(f'{I * 2}{g["kind"]} ("IQ", "IQ_N") {{')
+    for k in ("clocked_on", "next_state", "enable", "data_in", "clear", "preset",
+              "clear_preset_var1", "clear_preset_var2"):
+        if k in g:
+            v = g[k]
+            L.append(f'{I * 3}{k} : ' + (v if k.startswith("clear_preset") else f'"{v}"') + ";")
+    L.append(f'{I * 2}}}')
+    for name, kind, bias in PG_PINS:
+        L += [f'{I * 2}pg_pin ("{name}") {{', f'{I * 3}pg_type : "{kind}";',
+              f'{I * 3}voltage_name : "{name}";',
+              f'{I * 3}related_bias_pin : "{bias}";' if bias
+              else f'{I * 3}physical_connection : "device_layer";', f'{I * 2}}}']
+    cons = _merge_constraints(r)
+    for p in r["inputs"]:
+        c = r["pin_cap"][p]
+        L += [f'{I * 2}pin ("{p}") {{', f'{I * 3}direction : "input";']
+        if p == r["clock"]:
+            L.append(f'{I * 3}clock : "true";')
+        L += [f'{I * 3}capacitance : {_f((c[0] + c[1]) / 2)};',
+              f'{I * 3}rise_capacitance : {_f(c[0])};', f'{I * 3}fall_capacitance : {_f(c[1])};',
+              f'{I * 3}max_transition : 1.5;', f'{I * 3}related_ground_pin : "VGND";',
+              f'{I * 3}related_power_pin : "VPWR";']
+        pw = r["pin_power"].get(p)
+        if pw:
+            L.append(f'{I * 3}internal_power () {{')
+            for edge in ("fall", "rise"):
+                if edge in pw:
+                    L += _table(f"{edge}_power", "power_inputs_1", i1, [], [pw[edge]], I * 4)
+            L.append(f'{I * 3}}}')
+        for (pin, ttype, rel), tabs in sorted(cons.items()):
+            if pin != p:
+                continue
+            L += [f'{I * 3}timing () {{', f'{I * 4}related_pin : "{rel}";']
+            if ttype == "min_pulse_width":
+                L.append(f'{I * 4}related_output_pin : "{r["outputs"][0]}";')
+            L.append(f'{I * 4}timing_type : "{ttype}";')
+            for edge in ("fall_constraint", "rise_constraint"):
+                if edge not in tabs:
+                    continue
+                if ttype == "min_pulse_width":
+                    L += _table(edge, "constraint_3_0_1", r["pindex"], [], tabs[edge], I * 4)
+                else:
+                    L += _table(edge, "vio_3_3_1", r["cindex_1"], r["cindex_2"], tabs[edge],
+                                I * 4)
+            L.append(f'{I * 3}}}')
+        L.append(f'{I * 2}}}')
+    o = r["outputs"][0]
+    L += [f'{I * 2}pin ("{o}") {{', f'{I * 3}direction : "output";',
+          f'{I * 3}function : "IQ";', f'{I * 3}max_capacitance : {_f(i2[-1])};',
+          f'{I * 3}related_ground_pin : "VGND";', f'{I * 3}related_power_pin : "VPWR";']
+    for arc in r["arcs"]:
+        L += [f'{I * 3}internal_power () {{', f'{I * 4}related_pin : "{arc["pin"]}";']
+        for edge in ("fall", "rise"):
+            if edge in arc["power"]:
+                L += _table(f"{edge}_power", "power_outputs_1", i1, i2, arc["power"][edge],
+                            I * 4)
+        L.append(f'{I * 3}}}')
+    for arc in r["arcs"]:
+        L += [f'{I * 3}timing () {{', f'{I * 4}related_pin : "{arc["pin"]}";',
+              f'{I * 4}timing_sense : "{arc["sense"]}";',
+              f'{I * 4}timing_type : "{arc["type"]}";']
+        for edge in ("fall", "rise"):
+            if edge in arc["delay"]:
+                L += _table(f"cell_{edge}", "del_1_7_7", i1, i2, arc["delay"][edge], I * 4)
+                L += _table(f"{edge}_transition", "del_1_7_7", i1, i2, arc["slew"][edge], I * 4)
+        L.append(f'{I * 3}}}')
+    L += [f'{I * 2}}}', f'{I}}}']
+    return L
+
+
+SEQ_TEMPLATES = [
+    '    lu_table_template ("vio_3_3_1") {',
+    '        variable_1 : related_pin_transition;',
+    '        variable_2 : constrained_pin_transition;',
+    '        index_1 ("1, 2, 3");',
+    '        index_2 ("1, 2, 3");',
+    '    }',
+    '    lu_table_template ("constraint_3_0_1") {',
+    '        variable_1 : related_pin_transition;',
+    '        index_1 ("1, 2, 3");',
+    '    }',
+    '    power_lut_template ("power_inputs_1") {',
+    '        variable_1 : input_transition_time;',
+    '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
+    '    }',
+]
+
+
+def is_sequential(r: dict) -> bool:
+    return "seq" in r
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="characterise one sequential cell; print JSON")
+    ap.add_argument("netlist", help="pex or schematic netlist")
+    ap.add_argument("cell")
+    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--width", type=float, default=0.0, help="cell width (um)")
+    ap.add_argument("--chunks", type=int, help="constraint decks (default: one per "
+                    f"{ITEMS_PER_DECK} searches)")
+    ap.add_argument("-j", "--jobs", type=int, default=2, help="ngspice processes at a time")
+    ap.add_argument("--json")
+    a = ap.parse_args(argv)
+    r = characterize_seq(a.netlist, None, a.corner, a.width, cell=a.cell, chunks=a.chunks,
+                         jobs=a.jobs)
+    if a.json:
+        Path(a.json).write_text(json.dumps(r, indent=1))
+    print(f"timing: {a.cell} {a.corner} {r['times']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
