@@ -9,9 +9,7 @@ if they were parasitic netlists. The characterisation here uses reduced indices
 (REDUCED) to keep CI short; the full kit indices are timed by hand (see the
 report of the sequential views)."""
 import re
-import shutil
 import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -19,7 +17,7 @@ import pytest
 
 from idealfold.checks._common import CheckError
 from idealfold.checks.seqsim import seqsim, sequences, signoff_stages
-from idealfold.views.liberty import (cell_block, liberty_text, parse, sta_check, table)
+from idealfold.views.liberty import cell_block, liberty_text, parse, sta_check
 from idealfold.views.seqcheck import check_liberty_function, judge, resimulate
 from idealfold.views.seqmodel import SeqModel, SeqSpec, parse_expr, eval_expr, spec_for
 from idealfold.views.sequential import characterize_seq
@@ -140,7 +138,7 @@ def test_seqsim_clean(seqruns, capsys):
         assert r.checked >= 30
         clk = spec_for(c).clock
         assert all(0 < v < 1000 for v in r.delays.values()), r.delays
-        assert f"{clk}->Q rise" in r.delays or f"D->Q rise" in r.delays
+        assert f"{clk}->Q rise" in r.delays or "D->Q rise" in r.delays
     tt, ss = seqruns[("tc_dfrtp_1", "tt")], seqruns[("tc_dfrtp_1", "ss")]
     assert ss.delays["CLK->Q rise"] > tt.delays["CLK->Q rise"]
     say(capsys, "seqsim: " + "; ".join(f"{c} {k}: " + ", ".join(
@@ -323,17 +321,22 @@ def test_tables_resimulated(libtext, capsys):
 
 
 def test_liberty_group_against_simulation(libtext, capsys):
-    for c in ("tc_dfrtp_1", "tc_dlxtp_1"):
-        r = check_liberty_function(libtext, SEQ / f"{c}.spice", c, "tt")
-        assert r.ok, r.failures[:3]
-    for cell, a, b, what in (
-            ("tc_dfrtp_1", 'clocked_on : "CLK"', 'clocked_on : "!CLK"', "clocked_on !CLK"),
-            ("tc_dfrtp_1", 'clear : "!RESET_B"', 'preset : "!RESET_B"', "clear written as preset"),
-            ("tc_dlxtp_1", 'enable : "GATE"', 'enable : "!GATE"', "enable !GATE")):
+    damages = (("tc_dfrtp_1", 'clocked_on : "CLK"', 'clocked_on : "!CLK"', "clocked_on !CLK"),
+               ("tc_dfrtp_1", 'clear : "!RESET_B"', 'preset : "!RESET_B"',
+                "clear written as preset"),
+               ("tc_dlxtp_1", 'enable : "GATE"', 'enable : "!GATE"', "enable !GATE"))
+    runs = [(c, libtext, "good") for c in ("tc_dfrtp_1", "tc_dlxtp_1")]
+    for cell, a, b, what in damages:
         block = cell_block(libtext, cell)
         assert a in block
-        bad = libtext.replace(block, block.replace(a, b))
-        r = check_liberty_function(bad, SEQ / f"{cell}.spice", cell, "tt")
+        runs.append((cell, libtext.replace(block, block.replace(a, b)), what))
+    with ThreadPoolExecutor(2) as ex:
+        res = list(ex.map(lambda r: check_liberty_function(r[1], SEQ / f"{r[0]}.spice", r[0],
+                                                           "tt"), runs))
+    for (cell, _, what), r in zip(runs, res):
+        if what == "good":
+            assert r.ok, r.failures[:3]
+            continue
         assert not r.ok, what
         say(capsys, f"DAMAGE Liberty {cell} {what} -> caught by the Liberty group vs "
                     f"simulation check: {len(r.failures)} events, first "

@@ -203,7 +203,7 @@ def cmd_interp(a) -> int:
     rows, fails = check_interpolation(a.lib, a.build, a.cells, a.corner, a.jobs, a.tol)
     print(f"{'cell':20} {'arc':10} {'table':18} {'sim ns':>9} {'lib ns':>9} {'err':>7}")
     for r in rows:
-        err = "" if r[3] is None or r[4] is None else f"{100 * (r[4] - r[3]) / r[3]:+.1f}%"
+        err = "" if not r[3] or r[4] is None else f"{100 * (r[4] - r[3]) / r[3]:+.1f}%"
         print(f"{r[0]:20} {r[1]:10} {r[2]:18} "
               f"{'-' if r[3] is None else format(r[3], '9.4f')} "
               f"{'-' if r[4] is None else format(r[4], '9.4f')} {err:>7}"

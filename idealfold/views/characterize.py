@@ -697,9 +697,9 @@ def _interp_job(args):
     netlist, pex, corner, lib_cell_text, k1, k2 = args
     from .seqmodel import spec_for
     if spec_for(Path(netlist).stem) is not None:   # latch or flip-flop
-        from .seqcheck import check_seq_tables
-        rows, _ = check_seq_tables(lib_cell_text, pex, Path(netlist).stem, corner, k=(k1, k2))
-        return [r + ("sequential",) for r in rows]
+        from .seqcheck import check_seq_rows
+        return [r + ("sequential",) for r in check_seq_rows(lib_cell_text, pex,
+                                                            Path(netlist).stem, corner, (k1, k2))]
     from .liberty import bilinear, parse, table
     info = analyse(netlist)
     lc = parse(lib_cell_text)

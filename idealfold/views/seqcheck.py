@@ -191,6 +191,18 @@ def check_seq_tables(lib_text: str, netlist, cell: str, corner: str = "tt", spec
     return judge(lib_text, cell, resimulate(lib_text, netlist, cell, corner, spec, k, jobs))
 
 
+def check_seq_rows(lib_text: str, netlist, cell: str, corner: str, k: tuple = (3, 3)) -> list:
+    """Both checks of one cell as rows (cell, what, table, sim, lib, error or None),
+    for the views' interpolation check: the tables re-simulated, then one row for
+    the Liberty group played against the sign-off sequence."""
+    rows, _ = check_seq_tables(lib_text, netlist, cell, corner, k=k)
+    r = check_liberty_function(lib_text, netlist, cell, corner)
+    rows.append((cell, "latch/ff group and Q function", "sequence", None, None,
+                 None if r.ok else f"{len(r.failures)} events differ, first "
+                                   f"'{r.failures[0]['note']}'"))
+    return rows
+
+
 def _load_of(lc, spec) -> float:
     """The load of the constraint runs: index_2[CONSTRAINT_LOAD_INDEX] of the clock arc."""
     from .liberty import table
@@ -208,12 +220,14 @@ def main(argv=None) -> int:
     ap.add_argument("netlist")
     ap.add_argument("cell")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("-k", type=int, default=3, help="clock arc checked between index k and k+1")
+    ap.add_argument("-j", "--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     text = Path(a.lib).read_text()
     r = check_liberty_function(text, a.netlist, a.cell, a.corner)
     print(f"Liberty group vs simulation: {'PASS' if r.ok else 'FAIL'} "
           f"({r.checked} judgements, {len(r.failures)} failures)")
-    rows, fails = check_seq_tables(text, a.netlist, a.cell, a.corner)
+    rows, fails = check_seq_tables(text, a.netlist, a.cell, a.corner, k=(a.k, a.k), jobs=a.jobs)
     for row in rows:
         print(f"{row[1]:32} {row[2]:16} sim {row[3]:9.4f} lib {row[4]:9.4f} "
               + (f"FAIL {row[5]}" if row[5] else "ok"))

@@ -34,12 +34,13 @@ seven loads `alter`ed, one transient each (as idealfold.views.characterize):
     there by fast edges, then a transient with Gear integration, I(VPWR) at its
     end (trapezoidal integration rings at the uA level there; Gear gives the
     operating-point current to all printed digits; checked on tc_dlxtp_1).
-Deck 2.. (constraints; split into `chunks` decks run in parallel): one instance per
-(problem, slew pair); every problem is a number x (setup, hold, recovery or
-removal offset, or pulse width) with the cell passing for x above the
-constraint; ngspice itself bisects all of them at once in its control block
-(BISECT_STEPS transients after one at x = hi and one at x = lo), so the model
-load is paid once per deck. Criterion (the kit's 10 % degradation):
+Deck 2.. (constraints; one deck per ITEMS_PER_DECK searches, the decks in parallel):
+one instance per (problem, slew pair), Q loaded with index_2[CONSTRAINT_LOAD_INDEX];
+every problem is a number x (setup, hold, recovery or removal offset, or pulse
+width) with the cell passing for x above the constraint; ngspice itself bisects
+all of them at once in its control block (BISECT_STEPS transients after one at
+x = hi and one at x = lo, which must pass and fail), so the model load is paid
+once per deck. Criterion (the kit's violation_delay_degrade_pct 10):
   - where the ideal outcome changes Q: Q crosses 50 % no later than
     t_ref + 1.1 x the reference delay (measured at x = hi, from the event that
     changes Q: the clock edge for a flip-flop, D for a latch's setup, the
@@ -51,8 +52,14 @@ before); hold: x after. Recovery/removal: the same for the release (rise) of
 RESET_B/SET_B. min_pulse_width: 50 %-to-50 % width of a full-swing pulse (it is
 searched from the full ramp, slew/0.6, upwards: a shorter pulse does not reach the
 rails, as in the kit's tables, where it is the floor). Resolution: the bracket
-[lo, hi] halved BISECT_STEPS times (about 0.7 ps); the value written is the
-passing end.
+X_RANGE_NS (5.5 ns) halved BISECT_STEPS times, 1.3 ps; the value written is the
+passing end. The solver options are those of the arc deck (SPICE_OPTIONS): with
+ngspice's default reltol a decision point was stepped over in 200 ps steps and the
+results changed with the other instances of the deck (checked: with these options
+one search gives the same value alone and in decks of 3 and 9); the largest step
+(CONSTRAINT_TMAX 200 ps against 25 ps) changed no value by more than 2 ps.
+Scans of x at 10-25 ps steps (setup and hold of tc_dfrtp_1, setup of tc_dlxtp_1)
+found one pass/fail boundary each, at the bisected value.
 """
 from __future__ import annotations
 
@@ -82,11 +89,11 @@ X_RANGE_NS = (-2.5, 3.0)           # setup/hold/recovery/removal bracket
 PULSE_EXTRA_NS = 2.0               # pulse width bracket: [full ramp, full ramp + this]
 SETTLE_NS = 3.5                    # after the last constraint event: Q settles
 STEADY_FROM_NS = 3.0               # steady criterion watched from here to the end
-ITEMS_PER_DECK = 10                # a deck's time step follows all its instances' edges:
-                                   # small decks cost less in all (tc_dlxtp_1: 1 deck 37 s, 4 decks 26 s)
+ITEMS_PER_DECK = 5                 # a deck's time step follows all its instances' edges, so
+                                   # small decks cost less in all: tc_dfrtp_1 tt, CPU per search
+                                   # 2.7 s in decks of 3, 2.2 s of 5, 2.6 s of 10
 BISECT_STEPS = 12                  # bracket 5.5 ns -> 1.3 ps
-CONSTRAINT_OPTIONS = SPICE_OPTIONS
-CONSTRAINT_TMAX = 200e-12           # largest time step of the constraint runs (s): 25 ps gave the same values within 2 ps
+CONSTRAINT_TMAX = 200e-12          # largest time step of the constraint runs (s)
 DEGRADE = 1.10                     # 10 % push-out
 CAP_SLEW_INDEX, CAP_LOAD_INDEX = 2, 0
 CONSTRAINT_LOAD_INDEX = 2          # load of the constraint runs: index_2[2]
@@ -569,12 +576,13 @@ def _times(p: Problem, x: float, ramps: dict) -> dict:
 def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
     """items: [(Problem, rel slew ns, con slew ns)]. Returns (deck, names, tstop)."""
     _, _, vdd = CORNERS[corner]
-    L = [_header(corner, norm), f".option {CONSTRAINT_OPTIONS}"]
+    L = [_header(corner, norm), f".option {SPICE_OPTIONS}"]
     tstop = 0.0
     for i, (p, rs, cs) in enumerate(items):
         ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
-        for x in (p.lo, p.hi):   # edges in order over the whole bracket
-            _ = {pin: pwl_text(p.start[pin], e, vdd) for pin, e in _times(p, x, ramps).items()}
+        for x in (p.lo, p.hi):   # edges in order over the whole bracket (else raises)
+            for pin, e in _times(p, x, ramps).items():
+                pwl_text(p.start[pin], e, vdd)
             last = max(a + b * x for _, _, a, b, _ in p.tests)
             tstop = max(tstop, (last + SETTLE_NS) * 1e-9 + max(ramps.values()))
         conn = {**POWER_CONN, "VPWR": "vdd", spec.out: f"q{i}"}
@@ -609,9 +617,8 @@ def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
             out.append(f"alter @v{i}_{pin.lower()}[pwl] = [ {' '.join(pts)} ]")
         return out
 
-    def judge(i, p, rs, cs, xv):
+    def judge(i, p, xv):
         """control lines: measure problem i and set pass{i} (1/0)."""
-        ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
         end = tstop - 2e-12
         if p.q0 != p.q1:
             pin, v, a, b, role = p.tests[p.ref]
@@ -643,7 +650,7 @@ def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
                     f"let rf{i} = tr{i} - {t50:.9g}", f"set ref{i} = \"$&rf{i}\"",
                     f"echo IDF ref{i} $&rf{i}"]
             names.append(f"ref{i}")
-        ctl += judge(i, p, rs, cs, f"x{i}") + [f"echo IDF hi{i} $&pass{i}"]
+        ctl += judge(i, p, f"x{i}") + [f"echo IDF hi{i} $&pass{i}"]
         names.append(f"hi{i}")
     ctl.append("destroy all")
     # x = lo: must fail (a pulse width passing there is at its floor)
@@ -651,7 +658,7 @@ def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
         ctl += [f"let x{i} = {p.lo:.6g}"] + alter(i, p, rs, cs, f"x{i}")
     ctl.append(tstep)
     for i, (p, rs, cs) in enumerate(items):
-        ctl += judge(i, p, rs, cs, f"x{i}") + [f"echo IDF lo{i} $&pass{i}"]
+        ctl += judge(i, p, f"x{i}") + [f"echo IDF lo{i} $&pass{i}"]
         names.append(f"lo{i}")
     ctl.append("destroy all")
     # bisection of all problems at once
@@ -662,7 +669,7 @@ def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
         ctl += [f"let x{i} = ($xlo{i} + $xhi{i}) / 2"] + alter(i, p, rs, cs, f"x{i}")
     ctl.append(tstep)
     for i, (p, rs, cs) in enumerate(items):
-        ctl += judge(i, p, rs, cs, f"x{i}")
+        ctl += judge(i, p, f"x{i}")
         ctl += [f"if pass{i}", f"set xhi{i} = \"$&x{i}\"", "else", f"set xlo{i} = \"$&x{i}\"",
                 "end"]
     ctl += ["destroy all", "end"]

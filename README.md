@@ -70,6 +70,10 @@ Each cell is one task in a process pool. These are the checks for each cell:
      C-element, and the 1P2N and 2P1N inverters. These are timed with the smallest group
      of inputs switched together, and the report lists them. For each corner, the
      report gives the worst tPLH and the worst tPHL.
+   - Latches and flip-flops (the names `idealfold.views.seqmodel.spec_for` knows: dlxtp,
+     hldut, hldutsq, dfxtp, dfrtp, dfstp, edfxtp) have no truth table: their func and
+     delay columns come from the sign-off sequence of `idealfold.checks.seqsim` (events
+     judged; worst CLK/D/RESET_B/SET_B->Q rise and fall).
    - Tap and fill get DRC and LVS only.
 5. **Library array**, run once: all the generated logic cells in two rows, with the upper
    row mirrored. Taps sit at the row ends, and more taps go in so that no stretch of
@@ -93,7 +97,7 @@ copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped in
 | `idealfold/routing` | connect each net's li1 terminals inside the cell on li1 and met1 |
 | `idealfold/geometry` | rectangles on the 5 nm grid, cells, instances, labels |
 | `idealfold/writers` | GDS writer and Magic `.mag` writer |
-| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models |
+| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
 | `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap and fill |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |
