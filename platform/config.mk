@@ -29,10 +29,15 @@ export GDS_FILES    = $(sort $(wildcard $(IF12T_GDS_DIR)/if12t__*.gds)) $(ADDITI
 # Tap and fill are physical only; the three special inverters (2P1N, 1P2N,
 # clocked Muller C) are tri-state/contention cells with no Liberty function:
 # only ever instantiated by hand, never chosen by the resizer.
-export DONT_USE_CELLS += if12t__tap_1 if12t__fill_1 \
-    if12t__inv2p1n_1 if12t__inv1p2n_1 if12t__mullerc3_1
+# The antenna diode (if12t__diode_2, LEF CLASS CORE ANTENNACELL, pin DIODE) is
+# not dont-use: OpenROAD's repair_antennas (global route, detailed route) takes
+# the library's ANTENNACELL master by itself; it has no Liberty function, so
+# synthesis and the resizer never pick it.
+export DONT_USE_CELLS += if12t__tap_1 if12t__fill_1 if12t__fill_2 if12t__fill_4 \
+    if12t__fill_8 if12t__inv2p1n_1 if12t__inv1p2n_1 if12t__mullerc3_1
 
-export FILL_CELLS ?= if12t__fill_1
+# Fillers, widest first is OpenROAD's choice; every width the library has.
+export FILL_CELLS ?= if12t__fill_1 if12t__fill_2 if12t__fill_4 if12t__fill_8
 
 #-----------------------------------------------------
 # Yosys
@@ -42,7 +47,16 @@ export TIELO_CELL_AND_PORT = if12t__conb_1 LO
 export MIN_BUF_CELL_AND_PORTS = if12t__buf_2 A X
 export ABC_DRIVER_CELL = if12t__buf_2
 export ABC_LOAD_IN_FF = 5
-# No adders, latches or flip-flops in this library.
+# Flip-flops: ORFS's synth.tcl maps $_DFF_* with `dfflibmap` on LIB_FILES (no
+# DFF_LIB_FILE or DFF_MAP_FILE needed): the Liberty `ff` groups of if12t__dfxtp_*
+# (plain), if12t__dfrtp_* (clear, RESET_B), if12t__dfstp_* (preset, SET_B) and
+# if12t__edfxtp_1 (enable) are what it matches.
+# Latches: $_DLATCH_P_/$_DLATCH_N_ onto if12t__dlxtp_1 (cells_latch.v). That cell
+# comes with the HLDUT work (seed 000, Figure 1 latch); until it is in the
+# Liberty this stays off, and a design with a latch stops in synthesis.
+#export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
+# No clock gate (dlclkp) and no full/half adder cell in this library: no
+# CLKGATE_MAP_FILE, and ADDER_MAP_FILE stays empty (Yosys maps adders to gates).
 export ADDER_MAP_FILE ?=
 
 #-----------------------------------------------------
@@ -68,6 +82,18 @@ export MACRO_PLACE_HALO ?= 40 40
 export PLACE_DENSITY ?= 0.60
 
 #-----------------------------------------------------
+# CTS and hold repair
+#-----------------------------------------------------
+# Clock tree from the balanced clock buffers only (CTS_BUF_LIST is what this
+# ORFS passes to clock_tree_synthesis -buf_list; older ORFS read CTS_BUF_CELL).
+export CTS_BUF_LIST ?= if12t__clkbuf_1 if12t__clkbuf_2 if12t__clkbuf_4 if12t__clkbuf_8
+export CTS_BUF_CELL ?= if12t__clkbuf_4
+# Hold repair: this ORFS has no HOLD_BUF_CELL variable; OpenROAD's repair_timing
+# -hold picks its buffer from the library's buffers, if12t__dlygate4sd3_1 (0.6 ns
+# at tt) among them. The variable is set for flows that read it.
+export HOLD_BUF_CELL ?= if12t__dlygate4sd3_1
+
+#-----------------------------------------------------
 # Route
 #-----------------------------------------------------
 export MIN_ROUTING_LAYER ?= met1
@@ -82,6 +108,15 @@ export RCX_RULES ?= $(FLOW_HOME)/platforms/sky130hd/rcx_patterns.rules
 # KLayout tech (LEF/DEF layer map for the GDS merge); layer colours are the
 # kit's sky130A.lyp, read in place.
 export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/if12t.lyt
+
+# `make drc`: the kit's KLayout deck (sky130A_mr.drc, read in place) through a
+# wrapper that maps ORFS's in_gds/report_file to the deck's input/report and turns
+# on its FEOL, BEOL and off-grid checks (the deck checks nothing without them).
+export KLAYOUT_DRC_FILE ?= $(PLATFORM_DIR)/drc/if12t_kit.drc
+
+# `make lvs` and write_cdl: the cells' CDL (hand-written LVS schematics, one
+# subckt per cell, written by `python3 -m idealfold.platform cdl`).
+export CDL_FILE ?= $(PLATFORM_DIR)/cdl/if12t.cdl
 
 export PWR_NETS_VOLTAGES ?= VDD 1.8
 export GND_NETS_VOLTAGES ?= VSS 0.0

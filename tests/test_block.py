@@ -59,11 +59,13 @@ def test_platform_files():
 
 
 def test_every_library_cell_is_instantiated_or_mappable():
-    """Cells Yosys never picks are instantiated by hand in the RTL."""
+    """Cells Yosys never picks are instantiated by hand in the RTL; the flow places
+    the tap and the fillers."""
     rtl = (B.CASE / "secded_alu.v").read_text()
     hand = set(re.findall(r"^\s*(if12t__\w+)\s+u_lib_\w+", rtl, re.M))
     cells = set(B.library_cells())
-    assert cells - hand <= {"if12t__tap_1", "if12t__fill_1"}, cells - hand
+    placed = {c for c in cells if re.search(r"__(tap|fill)_\d+$", c)}
+    assert cells - hand <= placed, cells - hand
 
 
 @pytest.mark.skipif(not IVERILOG, reason="iverilog not on PATH")

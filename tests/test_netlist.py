@@ -12,7 +12,7 @@ BAD = ROOT / "tests" / "cases" / "bad"
 
 def test_every_cell_netlist_parses():
     cells = sorted((ROOT / "cells").glob("*.spice"))
-    assert len(cells) == 30
+    assert len(cells) == 42
     for p in cells:
         sub = read_subckt(p)
         assert sub.name == p.stem
@@ -50,3 +50,13 @@ def test_unreadable_file(tmp_path):
     with pytest.raises(NetlistError) as e:
         read_subckt(tmp_path / "absent.spice")
     assert "cannot read" in str(e.value)
+
+
+def test_subckt_cards_names_file_and_line():
+    from idealfold.netlist.reader import subckt_cards
+    name, ports, cards = subckt_cards(".subckt c A Q\nXa A Q p\n+ w=1\n.ends\n", "f.sp", "x")
+    assert (name, ports) == ("c", ["A", "Q"]) and cards == [(2, ["Xa", "A", "Q", "p", "w=1"])]
+    with pytest.raises(NetlistError, match=r"f\.sp:2: unsupported card 'R1'"):
+        subckt_cards(".subckt c A\nR1 A 0 1k\n.ends\n", "f.sp", "x")
+    with pytest.raises(NetlistError, match=r"f\.sp:1: no \.subckt"):
+        subckt_cards("Xa A Q p\n", "f.sp", "x")

@@ -15,8 +15,9 @@ sys.path.insert(0, str(REPO))
 from idealfold.sizing import measure  # noqa: E402
 from idealfold.tech import template as T  # noqa: E402
 from idealfold.sizing import cellsim  # noqa: E402
-from idealfold.sizing.sizer import (CELLS, W_MIN, WN_UNIT, check, is_drive_cell,  # noqa: E402
-                                    pfet_unit, read_record, read_rule, size_cell)
+from idealfold.sizing.sizer import (CELLS, W_MIN, WN_UNIT, check, is_balanced,  # noqa: E402
+                                    is_delay_cell, is_drive_cell, pfet_unit, read_record,
+                                    read_rule, size_cell, width)
 from idealfold.sizing.stacks import StackFactor, _crossing  # noqa: E402
 from idealfold.sizing.spice import parse, parse_text, rewrite_widths  # noqa: E402
 from idealfold.sizing.topology import stack_depths  # noqa: E402
@@ -34,9 +35,10 @@ def depths_by_gate(name):
     return {(x.kind, x.gate): d[x.name] for x in sub.devices}
 
 
-def test_all_30_cells_present():
-    assert len(ALL) == 30
-    for n in ("inv2p1n_1", "inv1p2n_1", "mullerc3_1", "conb_1", "tap_1", "fill_1"):
+def test_all_42_cells_present():
+    assert len(ALL) == 42
+    for n in ("inv2p1n_1", "inv1p2n_1", "mullerc3_1", "conb_1", "tap_1", "fill_1",
+              "clkbuf_8", "clkinv_4", "dlygate4sd3_1", "diode_2", "fill_8"):
         assert n in ALL
 
 
@@ -140,8 +142,12 @@ def test_width_rule():
         for d in sub.devices:
             m = rec[f"m_{d.kind}_{depth_of[(sub.name, d.name)]}"]
             s = rec.get(f"scale_{d.kind}_{sub.name}", 1.0)
+            if re.search(r"__clk(buf|inv)_", sub.name) and not _drives_output(sub, d):
+                s = 1.0          # clock buffers: the first stage stays the unit inverter
             drive = n if _drives_output(sub, d) else max(1, n // 2)
             want = max(W_MIN, round(unit[d.kind] * m * drive * s + 1e-9, 2))
+            if "__dlygate" in sub.name and depth_of[(sub.name, d.name)] > 1:
+                want = W_MIN     # the delay cell's weak stages
             # a device the row folds into n fingers is a multiple of n x 0.01 um
             limit = (T.N_MAX if d.kind == "n" else T.P_MAX) / 1000
             n_f = math.ceil(want / limit - 1e-9)
@@ -177,11 +183,28 @@ def test_width_rule():
     assert s["XMN_STG2"].w == 8 * WN_UNIT and s["XMN_STG1"].w == 4 * WN_UNIT
     assert s["XMP_STG2"].w == round(8 * wp, 2) and s["XMP_STG1"].w == round(4 * wp, 2)
     for name in ("inv_1", "inv_2", "inv_4", "inv_8", "buf_2", "buf_4", "buf_8"):
-        assert is_drive_cell(f"if12t__{name}")
+        assert is_drive_cell(f"if12t__{name}") and not is_balanced(f"if12t__{name}")
         assert f"scale_n_if12t__{name}" not in rec
-    assert not is_drive_cell("if12t__nand2_1")
+    assert not is_drive_cell("if12t__nand2_1") and is_balanced("if12t__nand2_1")
+    # clock cells: drive cells (unit inverter x drive) that are balanced; in clkbuf_N
+    # only the output stage carries the scale
+    for name in ("clkinv_1", "clkinv_2", "clkinv_4", "clkbuf_1", "clkbuf_2", "clkbuf_4",
+                 "clkbuf_8"):
+        assert is_drive_cell(f"if12t__{name}") and is_balanced(f"if12t__{name}")
+        assert f"scale_p_if12t__{name}" in rec
+    s = {x.device: x for x in size_cell(cell("clkbuf_8"), rule)}
+    assert s["XMN_STG1"].w == 4 * WN_UNIT and s["XMP_STG1"].w == round(4 * wp, 2)
+    assert s["XMN_STG2"].w == 8 * WN_UNIT
+    assert s["XMP_STG2"].w == width(wp, 1.0, 8, rec["scale_p_if12t__clkbuf_8"], "p")
+    assert s["XMP_STG2"].w < round(8 * wp, 2)          # trimmed for equal edges
+    # delay cell: the weak stages at the width floor, the end inverters unit
+    s = {x.device: x for x in size_cell(cell("dlygate4sd3_1"), rule)}
+    assert is_delay_cell("if12t__dlygate4sd3_1") and not is_balanced("if12t__dlygate4sd3_1")
+    assert all(x.w == W_MIN for k, x in s.items() if "STG2" in k or "STG3" in k)
+    assert s["XMN_STG1"].w == WN_UNIT and s["XMP_STG4"].w == wp
     assert all(d.w >= W_MIN for name in ALL for d in cell(name).devices)
-    assert cell("tap_1").devices == [] and cell("fill_1").devices == []
+    for n in ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8", "diode_2"):
+        assert cell(n).devices == []
 
 
 def test_recorded_stack_factors():
@@ -209,11 +232,12 @@ def test_recorded_cell_balance():
         assert min(sc.values()) == 1.0 or max(sc.values()) == 1.0, c
         assert all(0.05 <= v <= 2.0 for v in sc.values()), c
     rows = {r[0]: r for r in _md_table("3. Per-cell balance")}
-    logic = [n for n in ALL if n not in ("conb_1", "tap_1", "fill_1")]
+    logic = [n for n in ALL if cell(n).devices and n != "conb_1"
+             and not is_delay_cell(f"if12t__{n}")]
     assert sorted(rows) == sorted(f"if12t__{n}" for n in logic)
     for name, r in rows.items():
         ratio = float(r[8])
-        if not is_drive_cell(name):
+        if is_balanced(name):
             assert 0.9 <= ratio <= 1.1, (name, ratio)
             assert float(r[4]) == rec[f"scale_n_{name}"] and float(r[5]) == rec[f"scale_p_{name}"]
         else:

@@ -18,11 +18,16 @@ from idealfold.sizing.spice import parse  # noqa: E402
 
 SCH = REPO / "tests" / "cases" / "schematics"
 SETUP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-NAMES = sorted(p.name for p in CELLS.glob("if12t__*.spice"))
+ALL_NAMES = sorted(p.name for p in CELLS.glob("if12t__*.spice"))
+# the antenna diode: its one device (a diode, not a fet) is drawn by its generator
+# and is only in the schematic; it is compared with the layout (test_seqcells)
+NAMES = [n for n in ALL_NAMES if n != "if12t__diode_2.spice"]
+# flip-flops: composed cells, compared flattened (test_seqcells)
+COMPOSED = sorted(p.name for p in (CELLS / "composed").glob("if12t__*.spice"))
 
 
 def test_schematic_for_every_cell():
-    assert sorted(p.name for p in SCH.glob("*.spice")) == NAMES
+    assert sorted(p.name for p in SCH.glob("*.spice")) == sorted(ALL_NAMES + COMPOSED)
 
 
 def _signature(sub):

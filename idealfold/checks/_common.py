@@ -14,6 +14,15 @@ NETGEN_SETUP = KIT / "libs.tech/netgen/sky130A_setup.tcl"
 SPICE_LIB = KIT / "libs.tech/combined/sky130.lib.spice"
 
 
+def usable_cores() -> int:
+    """The cores this process may run on (CPU affinity, as `nproc`), not the host's
+    count (os.cpu_count): under taskset or a CI quota they differ."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:          # no sched_getaffinity (not Linux)
+        return os.cpu_count() or 1
+
+
 class CheckError(RuntimeError):
     """A tool failed or its output could not be trusted: never a pass."""
 

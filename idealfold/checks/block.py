@@ -31,7 +31,8 @@ import time
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
-from ._common import CheckError, DrcResult, cli, run_tool, spice_lines
+from ._common import (CheckError, DrcResult, cli, run_tool, spice_lines, subckt_body,
+                      usable_cores)
 from .extract import extract_lvs
 from .klayout_drc import klayout_drc
 from .lvs import lvs
@@ -41,6 +42,7 @@ REPO = Path(__file__).resolve().parents[2]
 CASE = REPO / "tests" / "cases" / "block"
 PLATFORM = REPO / "platform"
 CELLS = REPO / "cells"
+SCHEMATICS = REPO / "tests" / "cases" / "schematics"
 TOP = "if12t_block"
 REF_TOP = "if12t_block_ref"
 LIB_FILES = ("if12t.lef", "if12t__tt_025C_1v80.lib", "if12t__ss_100C_1v60.lib")
@@ -115,7 +117,7 @@ def run_flow(lib_dir: Path, work: Path, extra: list[str] | None = None,
     work.mkdir(parents=True, exist_ok=True)
     cmd = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
            f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={work / 'work'}",
-           f"NUM_CORES={os.cpu_count() or 1}", f"IF12T_LIB_DIR={lib_dir}"] + (extra or [])
+           f"NUM_CORES={usable_cores()}", f"IF12T_LIB_DIR={lib_dir}"] + (extra or [])
     log = work / "flow.log"
     with open(log, "w") as fh:
         try:
@@ -292,6 +294,12 @@ def verilog_to_spice(verilog: Path, out: Path) -> Path:
     lib = []
     for f in sorted(CELLS.glob("if12t__*.spice")):
         t = f.read_text()
+        # the antenna diode's device is drawn by its generator, not listed in
+        # cells/: its subckt comes from its LVS schematic
+        sch = SCHEMATICS / f.name
+        if sch.is_file() and not subckt_body(t, f.stem)[1] and subckt_body(
+                sch.read_text(), f.stem)[1]:
+            t = sch.read_text()
         lib.append(t)
         cur = None
         for l in spice_lines(t):
@@ -481,7 +489,7 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
     res.magic_drc = {"total": md.total, "by_rule": md.by_rule}
     if md.total:
         res.failures.append(f"Magic DRC: {md.total} errors")
-    kd: DrcResult = _timed(res, "klayout_drc", klayout_drc, gds, TOP, os.cpu_count() or 2)
+    kd: DrcResult = _timed(res, "klayout_drc", klayout_drc, gds, TOP, usable_cores())
     res.klayout_drc = {"total": kd.total, "by_rule": kd.by_rule}
     if kd.total:
         res.failures.append(f"KLayout DRC: {kd.total} errors")

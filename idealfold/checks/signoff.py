@@ -7,11 +7,13 @@ Per cell (one process-pool task each):
   gen     the GDS exists and the build log has no error for it (a cell that failed to
           generate, or a stale GDS left from an earlier build, is a FAIL)
   drc     Magic DRC and KLayout DRC of `tap | cell | tap` (tap = if12t__tap_1): 0 each
-  lvs     Magic extraction + netgen against tests/cases/schematics/<cell>.spice.
-          Tap and fill cells have no devices, and netgen does not compare a cell
-          without devices ("Not checked"); for them the .ext is read instead: no
-          devices, the schematic's ports all present, and the nets as designed
-          (tap: VPWR=VPB and VGND=VNB, tied by the taps; fill: four separate nets).
+  lvs     Magic extraction + netgen against tests/cases/schematics/<cell>.spice
+          (the antenna diode too: one sky130_fd_pr__diode_pw2nd_05v5, area and
+          perimeter compared by netgen). Tap and fill cells have no devices, and
+          netgen does not compare a cell without devices ("Not checked"); for them
+          the .ext is read instead: no devices, the schematic's ports all present,
+          and the nets as designed (tap: VPWR=VPB and VGND=VNB, tied by the taps;
+          fill: four separate nets).
   pex     Magic C + coupling extraction
   func    ngspice DC, every input vector, tt and ss, against the switch-level truth
           table (idealfold.views.function); 'z' must follow the 1 MOhm pull, 'x' is
@@ -27,10 +29,10 @@ Per cell (one process-pool task each):
           `op` per vector via alter, then one transient with one cell instance per
           arc variant), so the ~4 s model load is paid once per cell and corner;
           the time is reported as sim_tt / sim_ss.
-Tap and fill: gen, DRC and LVS only (no logic to simulate).
+Tap, fill and diode: gen, DRC and LVS only (no logic to simulate).
 
-Once for the library: a two-row abutment array of all generated logic cells
-(taps at the row ends, upper row mirrored) through both DRCs.
+Once for the library: a two-row abutment array of all generated logic, fill and
+diode cells (taps at the row ends, upper row mirrored) through both DRCs.
 
 Every stage that raises counts as a failure (ERROR), never as a pass.
 Exit status: 0 all pass, 1 something failed, 2 bad arguments.
@@ -46,6 +48,8 @@ import sys
 import tempfile
 import time
 import traceback
+
+from ._common import usable_cores
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
@@ -74,7 +78,13 @@ def kind_of(cell: str) -> str:
         return "tap"
     if "__fill" in cell:
         return "fill"
+    if "__diode" in cell:
+        return "diode"
     return "logic"
+
+
+# kinds without logic: DRC and LVS only
+PHYSICAL = ("tap", "fill", "diode")
 
 
 # --------------------------------------------------------------- arcs
@@ -344,7 +354,7 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
     def lvs_stage():
         if not sch.is_file():
             raise StageFail(f"no schematic {sch}")
-        if kind != "logic":
+        if kind in ("tap", "fill"):
             res = port_only_lvs(gds, cell, sch, work)
             if not res["match"]:
                 raise StageFail("; ".join(res["details"]))
@@ -355,10 +365,10 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
         return {"method": "netgen"}
     stage("lvs", lvs_stage)
 
-    if kind != "logic":
+    if kind in PHYSICAL:
         for s in STAGES[4:]:
             r["stages"][s] = {"status": "n/a"}
-        r["notes"].append(f"{kind}: no devices, DRC and LVS only")
+        r["notes"].append(f"{kind}: no logic, DRC and LVS only")
         r["time_s"] = round(time.perf_counter() - t_cell, 1)
         return _verdict(r)
 
@@ -525,7 +535,7 @@ def render(results: list[dict], array: dict | None, meta: dict) -> str:
              "input vector (count) vs the switch-level truth table. Delays in ps, worst "
              f"over all arcs and sensitising side inputs, slew {SLEW_PS:g} ps (20-80 %), "
              f"load {LOAD_FF:g} fF; tt = 25 C 1.80 V, ss = 100 C 1.60 V "
-             "(libs.tech/combined/sky130.lib.spice). Tap/fill: DRC + LVS only.", "",
+             "(libs.tech/combined/sky130.lib.spice). Tap/fill/diode: DRC + LVS only.", "",
              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in results:
         row = [r["cell"].replace("if12t__", ""), str(r.get("sites", "-")),
@@ -539,7 +549,7 @@ def render(results: list[dict], array: dict | None, meta: dict) -> str:
         lines.append("| " + " | ".join(row) + " |")
     if array:
         lines += ["", "## Library abutment array", "",
-                  f"{len(array['cells'])} logic cells, two rows, the upper one mirrored "
+                  f"{len(array['cells'])} logic, fill and diode cells, two rows, the upper one mirrored "
                   "(shared VPWR), taps at the row ends and wherever the logic since the "
                   f"last tap would exceed {TAP_SEGMENT_UM:g} um (LU.2/LU.3 want a tap "
                   "within 15 um; with taps at the row ends only, Magic reports LU.2 and "
@@ -581,7 +591,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build-log", default=None,
                     help="output of `idealfold build` (default BUILD/build.log if present)")
     ap.add_argument("--work", default=None, help="scratch folder (default BUILD/signoff)")
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", "--jobs", type=int, default=usable_cores())
     ap.add_argument("--only", nargs="+", metavar="CELL")
     ap.add_argument("--no-array", action="store_true", help="skip the library array")
     ap.add_argument("--report", default="reports/signoff.md")
@@ -605,12 +615,13 @@ def main(argv: list[str] | None = None) -> int:
     work = Path(a.work or build / "signoff")
     work.mkdir(parents=True, exist_ok=True)
 
-    # the library array: every logic cell of the library that has a GDS
+    # the library array: every logic, fill and diode cell that has a GDS (the taps
+    # are put in by the array itself)
     array_cells = []
     if not a.no_array and not a.only:
         gen_err = _gen_errors(Path(log) if log else None)
         all_names = sorted(p.stem for p in cells_dir.glob("*.spice"))
-        array_cells = [c for c in all_names if kind_of(c) == "logic"
+        array_cells = [c for c in all_names if kind_of(c) != "tap"
                        and (build / "gds" / f"{c}.gds").is_file() and c not in gen_err]
 
     # the pool already fills the cores: one OpenMP thread per tool (ngspice itself

@@ -35,6 +35,30 @@ def _logical_lines(text: str):
         yield start, cur
 
 
+def subckt_cards(text: str, path: str = "<string>", heads: str = "xm") -> tuple:
+    """(name, ports, [(line number, tokens)]) of the one .subckt in text: its cards
+    whose first letter is in heads; any other card is a NetlistError."""
+    name, ports, cards = None, [], []
+    try:
+        lines = list(_logical_lines(text))
+    except ValueError as e:
+        raise NetlistError(path, e.args[0][0], e.args[0][1]) from None
+    for no, line in lines:
+        tok = line.split()
+        head = tok[0].lower()
+        if head == ".subckt":
+            name, ports = tok[1], tok[2:]
+        elif head == ".ends":
+            continue
+        elif head[0] in heads:
+            cards.append((no, tok))
+        else:
+            raise NetlistError(path, no, f"unsupported card {tok[0]!r}")
+    if name is None:
+        raise NetlistError(path, 1, "no .subckt found")
+    return name, ports, cards
+
+
 def _number(path, no, key, text) -> float:
     m = _NUM.match(text)
     if not m:

@@ -11,7 +11,14 @@ W = max(0.42, round(unit(kind) x m(kind, depth) x drive x scale(cell, kind), 2))
          pull-down (n) network; at most one of the two differs from 1 unless
          the balance pass had to enlarge the weaker side (balance.py).  The
          drive cells inv_N and buf_N are not balanced: they are the unit
-         inverter times their drive (scale 1).
+         inverter times their drive (scale 1).  The clock drive cells
+         clkinv_N and clkbuf_N are sized like them and then balanced (equal
+         rise and fall: low skew between a clock's edges); in clkbuf_N the
+         scale applies to the output stage only (the first stage keeps the
+         unit P/N, so one factor trims one stage's edges).
+  delay cells (dlygate*): the devices of their weak stages (stack depth > 1)
+         are W_MIN, neither stack-compensated nor balanced: the stacks' series
+         resistance is the delay.
 Every factor is recorded in SIZING.md; `--check` recomputes the widths from
 the record without ngspice.  Widths above the finger limit stay one device:
 the layout generator folds.
@@ -50,8 +57,24 @@ def drive(sub: Subckt) -> int:
 
 
 def is_drive_cell(name: str) -> bool:
-    """inv_N and buf_N: unit-inverter multiples, never balanced."""
-    return re.search(r"__(inv|buf)_\d+$", name) is not None
+    """inv_N, buf_N, clkinv_N, clkbuf_N: unit-inverter multiples of their drive."""
+    return re.search(r"__(clk)?(inv|buf)_\d+$", name) is not None
+
+
+def is_clock_cell(name: str) -> bool:
+    """clkinv_N and clkbuf_N: drive cells that are balanced for equal edges."""
+    return re.search(r"__clk(inv|buf)_\d+$", name) is not None
+
+
+def is_delay_cell(name: str) -> bool:
+    """dlygate*: weak stages of minimum-width stacks (see size_cell)."""
+    return re.search(r"__dlygate\w*_\d+$", name) is not None
+
+
+def is_balanced(name: str) -> bool:
+    """The balance pass scales a network of every logic cell except the plain
+    drive cells (inv_N, buf_N) and the delay cells."""
+    return (is_clock_cell(name) or not is_drive_cell(name)) and not is_delay_cell(name)
 
 
 @dataclass
@@ -105,6 +128,7 @@ def size_cell(sub: Subckt, rule: Rule, scale: tuple = None) -> list:
     nodes = driven_node(sub)
     n = drive(sub)
     outs = set(sub.outputs)
+    weak = is_delay_cell(sub.name)
     res = []
     for d in sub.devices:
         mult = n if nodes[d.name] in outs else max(1, n // 2)
@@ -113,7 +137,12 @@ def size_cell(sub: Subckt, rule: Rule, scale: tuple = None) -> list:
             s = scale[0] if d.kind == "n" else scale[1]
         else:
             s = rule.scale_of(sub.name, d.kind)
+        if is_clock_cell(sub.name) and nodes[d.name] not in outs:
+            s = 1.0          # a clock buffer's first stage stays the unit inverter
         m = rule.mult(d.kind, k)
+        if weak and k > 1:   # a delay stage: minimum width, whatever its depth
+            res.append(Size(sub.name, d.name, d.kind, k, 0.0, 1, 1.0, W_MIN))
+            continue
         res.append(Size(sub.name, d.name, d.kind, k, m, mult, s,
                         width(rule.unit(d.kind), m, mult, s, d.kind)))
     return res
@@ -204,7 +233,7 @@ def balance_table(bal: dict) -> str:
         t = b.final
         pins = t.pin_ratios().values()
         arcs = t.arc_ratios()
-        net = b.side or ("(drive cell)" if not b.balanced else "none")
+        net = b.side or ("none" if b.balanced else "(drive cell)")
         rows.append(f"| {n} | {len(t.arcs)} | {b.start.ratio:.3f} | {net} | "
                     f"{t.s[0]:.2f} | {t.s[1]:.2f} | {t.tplh * 1e12:.1f} | "
                     f"{t.tphl * 1e12:.1f} | {t.ratio:.3f} | "
@@ -269,7 +298,10 @@ switch-level truth table). Ratio = worst tPLH / worst tPHL. Outside
 ratio below 1, pull-down above; the weaker network is not touched, so it only
 gets faster) to the variant closest to 1.0 (crossing interpolated from
 s = 1, 0.85, 0.70, 0.55, 0.40, 0.25, then s in 0.01 steps around it). inv_N and buf_N are not balanced (unit inverter x
-drive) and only timed. "per pin": worst tPLH / worst tPHL of each input over
+drive) and only timed; clkinv_N and clkbuf_N start from the same widths and are
+balanced (low skew between a clock's edges; in clkbuf_N only the output stage is
+scaled); delay cells are not timed here (their delay exceeds this transient; the
+sign-off times them). "per pin": worst tPLH / worst tPHL of each input over
 its side assignments; "per arc": each arc with its own side assignment.
 
 {balance_table(bal)}
@@ -290,8 +322,9 @@ unit = {WN_UNIT:.2f} um (nfet), {wp:.2f} um (pfet). Stack depth = devices in ser
 on the longest rail-to-node path through the device, from a series-parallel
 reduction of the cell's pull-up and pull-down networks; m from section 2.
 Drive = N for the stage driving an output of a `_N` cell, max(1, N // 2) for
-internal stages (first stage of buf_N). scale from section 3 (1 for cells
-without a record: drive cells, conb, tap, fill). Wide devices stay single
+internal stages (first stage of buf_N, clkbuf_N). scale from section 3 (1 for cells
+without a record: drive cells, conb, tap, fill). Delay cells (dlygate*): every
+device of stack depth > 1 (the weak stages) is {W_MIN} um (m shown as 0.00). Wide devices stay single
 cards; the layout generator folds them into fingers.
 
 ## Sizes
@@ -352,7 +385,10 @@ def run(cells_dir: Path = CELLS, log=print) -> Rule:
     def widths_of(sub, s):
         return {x.device: x.w for x in size_cell(sub, rule, s)}
 
-    bal = balance.balance(subs, is_drive_cell, widths_of,
+    # delay cells are sized by rule, not timed here: their ~0.6 ns delay does not fit
+    # the sizer's transient window (cellsim.T_FALL); the sign-off times them
+    bal = balance.balance([s for s in subs if not is_delay_cell(s.name)],
+                          lambda n: not is_balanced(n), widths_of,
                           log=lambda s: log(f"[{time.time() - t0:5.1f} s] {s}"))
     rule.scale = {n: {"n": b.scale[0], "p": b.scale[1]}
                   for n, b in bal.items() if b.balanced}

@@ -33,6 +33,8 @@ LAYERS = {
     "nsdm": Layer("nsdm", (93, 44), None),
     "psdm": Layer("psdm", (94, 20), None),
     "areaid_sc": Layer("areaid.sc", (81, 4), None),
+    # marks a diffusion as a diode (Magic: diff & nsdm & areaid.diode = ndiode)
+    "areaid_diode": Layer("areaid.diode", (81, 23), None),
 }
 
 # name: (value um, description).  Names are the kit's rule names.

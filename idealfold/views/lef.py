@@ -12,7 +12,8 @@ Writer (`write_lef`): one file with the SITE and every MACRO.
   (the kit's body-pin convention; the tech LEF has both masterslice layers).
 - OBS: every other li1 and met1 shape.
 - ANTENNAGATEAREA (inputs): poly-over-diff area of the poly connected to the pin;
-  ANTENNADIFFAREA (outputs): source/drain area (diff minus poly) contacted by the net.
+  ANTENNADIFFAREA (outputs, and the pin of an antenna diode cell, CLASS CORE
+  ANTENNACELL): diffusion area (diff minus poly) contacted by the net.
 - Rectangles are the union of the drawn shapes, cut into horizontal slabs and
   merged vertically: no overlaps, sorted, in um with 3 decimals. Same GDS in,
   same bytes out.
@@ -270,6 +271,8 @@ def macro_class(name: str) -> str:
         return "CORE WELLTAP"
     if "__fill" in name:
         return "CORE SPACER"
+    if "__diode" in name:
+        return "CORE ANTENNACELL"
     return "CORE"   # conb_1 too: one cell with both HI and LO, as the kit's conb_1
 
 
@@ -305,7 +308,10 @@ def build_macro(gds: str | Path, cells_dir: str | Path, top: str | None = None) 
         layer = "met1" if net_rects("met1", root) else "li1"
         used[layer] |= {i for i, _ in enumerate(layers[layer]) if comp[(layer, i)] == root}
         shapes = [(layer, slabs(net_rects(layer, root)))]
-        if p in ins:
+        if p in ins and macro_class(lay.name) == "CORE ANTENNACELL":
+            ant = ("ANTENNADIFFAREA", _area(net_rects("sd", root)))
+            direction = "INPUT"
+        elif p in ins:
             poly = net_rects("poly", root)
             gate = _area(_intersect(poly, lay.rects.get("diff", [])))
             ant = ("ANTENNAGATEAREA", gate)

@@ -40,6 +40,12 @@ def module_text(cell) -> str:
     ports += [f"    input  wire {p}," for p in RAILS]
     ports.append("`endif")
     ports += [f"    output wire {o}," for o in sub.outputs]
+    if sub.inputs and not sub.outputs:
+        # an input-only cell (the antenna diode): without USE_POWER_PINS its last
+        # input ends the list, so the power pins bring their own leading comma
+        k = len(sub.inputs)
+        ports[k - 1] = ports[k - 1].rstrip(",")
+        ports[k + 1] = "    , " + ports[k + 1].lstrip()
     # the last real port must not end in a comma
     for i in range(len(ports) - 1, -1, -1):
         if not ports[i].startswith("`"):

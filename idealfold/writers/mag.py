@@ -19,6 +19,8 @@ UNIT = 5  # nm per Magic unit under magscale 1 2
 
 def _active_type(here: set[str]) -> str | None:
     n = "nsdm" in here
+    if "diff" in here and "areaid_diode" in here and n and "poly" not in here:
+        return "ndiodec" if "licon1" in here else "ndiode"
     if "licon1" in here:
         if "poly" in here and "diff" not in here:
             return "polycont"
@@ -38,7 +40,7 @@ def _active_type(here: set[str]) -> str | None:
 
 
 def _li_type(here: set[str], active: str | None) -> str | None:
-    if active in ("ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont"):
+    if active in ("ndiffc", "pdiffc", "polycont", "nsubdiffcont", "psubdiffcont", "ndiodec"):
         return active
     if "mcon" in here:
         return "viali"

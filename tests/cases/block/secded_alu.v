@@ -76,6 +76,7 @@ module if12t_block (
     // ---------------- library sampler ----------------
     wire n1, n2, n3, r1, r2, x1, x2, x3, o1, o2, o3;
     wire i1, i2, i4, i8, b2, b4, b8, t1, t2, t3, t4, t5, t6, s1, s2, s3, hi, lo;
+    wire k1, k2, k3, k4, k5, k6, k7, dl;
     if12t__nand2_1   u_lib_nand2   (.A(a[0]), .B(b[0]), .Y(n1));
     if12t__nand3_1   u_lib_nand3   (.A(a[1]), .B(b[1]), .C(n1), .Y(n2));
     if12t__nand4_1   u_lib_nand4   (.A(a[2]), .B(b[2]), .C(n2), .D(a[3]), .Y(n3));
@@ -94,7 +95,16 @@ module if12t_block (
     if12t__buf_2     u_lib_buf2    (.A(i8), .X(b2));
     if12t__buf_4     u_lib_buf4    (.A(b2), .X(b4));
     if12t__buf_8     u_lib_buf8    (.A(b4), .X(b8));
-    if12t__nand2_2   u_lib_nand2_2 (.A(b8), .B(a[3]), .Y(t1));
+    if12t__clkbuf_1 u_lib_clkbuf1 (.A(b8), .X(k1));
+    if12t__clkinv_1 u_lib_clkinv1 (.A(k1), .Y(k2));
+    if12t__clkbuf_2 u_lib_clkbuf2 (.A(k2), .X(k3));
+    if12t__clkinv_2 u_lib_clkinv2 (.A(k3), .Y(k4));
+    if12t__clkbuf_4 u_lib_clkbuf4 (.A(k4), .X(k5));
+    if12t__clkinv_4 u_lib_clkinv4 (.A(k5), .Y(k6));
+    if12t__clkbuf_8 u_lib_clkbuf8 (.A(k6), .X(k7));
+    if12t__dlygate4sd3_1 u_lib_dlygate (.A(k7), .X(dl));
+    if12t__diode_2   u_lib_diode   (.DIODE(dl));
+    if12t__nand2_2   u_lib_nand2_2 (.A(dl), .B(a[3]), .Y(t1));
     if12t__nor2_2    u_lib_nor2_2  (.A(t1), .B(b[4]), .Y(t2));
     if12t__nand2_4   u_lib_nand2_4 (.A(t2), .B(a[5]), .Y(t3));
     if12t__nor2_4    u_lib_nor2_4  (.A(t3), .B(b[6]), .Y(t4));

@@ -70,8 +70,9 @@ module if12t_block_ref (
     wire o1 = ~((x3 | a[2]) & b[3]);
     wire o2 = ~((o1 | a[4]) & b[5] & a[6]);
     wire o3 = ~((o2 | b[7]) & (a[1] | b[2]));
-    // inv_1, inv_2, inv_4, inv_8 (4 inversions), buf_2, buf_4, buf_8: o3
-    wire t1 = ~(o3 & a[3]);
+    // inv_1, inv_2, inv_4, inv_8 (4 inversions), buf_2, buf_4, buf_8: o3; then
+    // clkbuf_1/2/4/8, clkinv_1/2/4 (3 inversions) and the delay cell: ~o3
+    wire t1 = ~(~o3 & a[3]);
     wire t2 = ~(t1 | b[4]);
     wire t3 = ~(t2 & a[5]);
     wire t4 = ~(t3 | b[6]);

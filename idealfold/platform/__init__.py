@@ -1,0 +1,1 @@
+"""Files the ORFS platform (platform/) takes from the library: the cells' CDL."""

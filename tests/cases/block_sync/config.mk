@@ -1,0 +1,24 @@
+# ORFS design config: if12t_sync (UART TX/RX + two 16-byte FIFOs + two CRC-16
+# engines, ~366 flip-flops with asynchronous reset/set and a block-wide enable) on
+# the if12t platform in <repo>/platform: the synchronous proof block (issue 11).
+#   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<repo>/tests/cases/block_sync/config.mk \
+#        WORK_HOME=<repo>/build/block_sync/work NUM_CORES=$(nproc)
+# Needs the flip-flops (if12t__dfrtp_*, dfstp_*, edfxtp_1), clock buffers and the
+# delay cell in lib/ (LEF and Liberty); synthesis maps flip-flops through the
+# Liberty (dfflibmap), CTS builds the tree from platform CTS_BUF_LIST.
+BLOCK_SYNC_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
+
+export DESIGN_NAME     = if12t_sync
+export DESIGN_NICKNAME = if12t_sync
+export PLATFORM        = if12t
+export PLATFORM_DIR    = $(abspath $(BLOCK_SYNC_DIR)/../../../platform)
+
+export VERILOG_FILES = $(BLOCK_SYNC_DIR)/uart_crc.v
+export SDC_FILE      = $(BLOCK_SYNC_DIR)/constraint.sdc
+
+export CORE_UTILIZATION = 40
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.60
+# The FIFO arrays are registers, not a macro: let Yosys flatten them to flops.
+export SYNTH_MEMORY_MAX_BITS = 4096

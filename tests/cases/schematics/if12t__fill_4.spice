@@ -1,0 +1,3 @@
+* LVS reference schematic: filler, 4 sites, no devices
+.SUBCKT if12t__fill_4 VGND VNB VPB VPWR
+.ENDS

@@ -5,8 +5,13 @@ netlist (a SPICE `.subckt` in `cells/`) and writes the cell's layout as GDS and 
 `.mag`. The cells form the library **if12t**: 4.08 um tall (12 li1 tracks), 0.46 um sites,
 cell boundary on `areaid.sc` (GDS 81/4). The library has inverters (1x, 2x, 4x, 8x),
 buffers (2x, 4x, 8x; the 8x drives as multi-finger devices), NAND/NOR (nand2 and nor2 also at 2x, 4x, 8x),
-AOI/OAI, a tie cell (conb), a tap and a filler, 1P2N/2P1N inverters, and a clocked Muller
-C-element.
+AOI/OAI, clock buffers (clkbuf 1x-8x) and clock inverters (clkinv 1x-4x) balanced for equal
+rise and fall, a hold delay cell (dlygate4sd3_1), a tie cell (conb), a tap, fillers of 1, 2,
+4 and 8 sites, an antenna diode (diode_2), 1P2N/2P1N inverters, and a clocked Muller
+C-element. The flip-flops (dfxtp, dfrtp, dfstp, edfxtp) exist as composed netlists in
+`cells/composed/` built from the pieces in `cells/pieces/`; their layouts come with the
+composition stage (see `shared_notes/COMPOSED_CELLS.md`), and `tests/seqbench.py`
+simulates them at schematic level.
 
 ## Two commands
 
@@ -52,8 +57,11 @@ Each cell is one task in a process pool. These are the checks for each cell:
 2. **DRC** of `tap | cell | tap`, with Magic (`drc(full)`) and with KLayout (the kit's
    `sky130A_mr.drc`, with feol, beol and offgrid). Both counts must be 0.
 3. **LVS**: Magic extraction, then netgen against `tests/cases/schematics/<cell>.spice`.
-   The verdict comes from netgen's JSON. Tap and fill have no devices, and netgen does not
-   compare a cell without devices. For these two cells, the check reads Magic's `.ext`
+   The verdict comes from netgen's JSON. The antenna diode is compared the same way: Magic
+   extracts its n+ diffusion (diff, nsdm and areaid.diode outside the nwell) as
+   `sky130_fd_pr__diode_pw2nd_05v5`, and netgen compares it with the schematic's diode,
+   area and perimeter included. Tap and fill have no devices, and netgen does not
+   compare a cell without devices. For these cells, the check reads Magic's `.ext`
    instead. The layout must have no devices and must have every schematic port. The
    nets must be as designed. In the tap, VPWR=VPB and VGND=VNB. In the fill, the four
    nets are separate.
@@ -70,8 +78,8 @@ Each cell is one task in a process pool. These are the checks for each cell:
      C-element, and the 1P2N and 2P1N inverters. These are timed with the smallest group
      of inputs switched together, and the report lists them. For each corner, the
      report gives the worst tPLH and the worst tPHL.
-   - Tap and fill get DRC and LVS only.
-5. **Library array**, run once: all the generated logic cells in two rows, with the upper
+   - Tap, fill and diode get DRC and LVS only.
+5. **Library array**, run once: all the generated logic, fill and diode cells in two rows, with the upper
    row mirrored. Taps sit at the row ends, and more taps go in so that no stretch of
    logic is longer than 20 um (LU.2/LU.3). The array goes through both DRCs.
 
@@ -95,11 +103,16 @@ copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped in
 | `idealfold/writers` | GDS writer and Magic `.mag` writer |
 | `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models |
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
-| `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap and fill |
+| `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode |
+| `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`) |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |
 
-`cells/` holds the netlists. `tests/` holds pytest, and `tests/cases/schematics/` holds
-the hand-written LVS schematics. `build/` is the generated output and is not committed.
+`cells/` holds the netlists (`cells/composed/` the flip-flops as piece instances,
+`cells/pieces/` their pieces). `tests/` holds pytest, and `tests/cases/schematics/` holds
+the hand-written LVS schematics (flat, also for the flip-flops). `tests/cases/block/` is the
+combinational proof block, `tests/cases/block_sync/` the synchronous one (UART + FIFOs +
+CRC, RTL, behavioural reference, testbench, ORFS config; its flow runs once the
+flip-flops have layouts and views). `build/` is the generated output and is not committed.
 `reports/` holds the sign-off report.
 
 ## How a cell is made (the template and the stages)

@@ -1,6 +1,6 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing` (ngspice; last run 130 s);
+Written by `python3 -m idealfold.sizing` (ngspice; last run 84 s);
 `python3 -m idealfold.sizing --check` recomputes every width from the Record
 below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
@@ -74,7 +74,10 @@ switch-level truth table). Ratio = worst tPLH / worst tPHL. Outside
 ratio below 1, pull-down above; the weaker network is not touched, so it only
 gets faster) to the variant closest to 1.0 (crossing interpolated from
 s = 1, 0.85, 0.70, 0.55, 0.40, 0.25, then s in 0.01 steps around it). inv_N and buf_N are not balanced (unit inverter x
-drive) and only timed. "per pin": worst tPLH / worst tPHL of each input over
+drive) and only timed; clkinv_N and clkbuf_N start from the same widths and are
+balanced (low skew between a clock's edges; in clkbuf_N only the output stage is
+scaled); delay cells are not timed here (their delay exceeds this transient; the
+sign-off times them). "per pin": worst tPLH / worst tPHL of each input over
 its side assignments; "per arc": each arc with its own side assignment.
 
 | cell | arcs | ratio at s=1 | network scaled | s_n | s_p | worst tPLH (ps) | worst tPHL (ps) | ratio | per pin | per arc |
@@ -85,6 +88,13 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__buf_2 | 1 | 0.960 | (drive cell) | 1.00 | 1.00 | 86.1 | 89.7 | 0.960 | 0.96..0.96 | 0.96..0.96 |
 | if12t__buf_4 | 1 | 0.929 | (drive cell) | 1.00 | 1.00 | 71.2 | 76.6 | 0.929 | 0.93..0.93 | 0.93..0.93 |
 | if12t__buf_8 | 1 | 0.914 | (drive cell) | 1.00 | 1.00 | 63.1 | 69.1 | 0.914 | 0.91..0.91 | 0.91..0.91 |
+| if12t__clkbuf_1 | 1 | 0.949 | p | 1.00 | 0.91 | 96.8 | 96.7 | 1.001 | 1.00..1.00 | 1.00..1.00 |
+| if12t__clkbuf_2 | 1 | 0.960 | p | 1.00 | 0.90 | 87.0 | 87.2 | 0.997 | 1.00..1.00 | 1.00..1.00 |
+| if12t__clkbuf_4 | 1 | 0.929 | p | 1.00 | 0.79 | 71.6 | 71.6 | 1.001 | 1.00..1.00 | 1.00..1.00 |
+| if12t__clkbuf_8 | 1 | 0.914 | p | 1.00 | 0.71 | 62.3 | 62.3 | 1.000 | 1.00..1.00 | 1.00..1.00 |
+| if12t__clkinv_1 | 1 | 0.999 | none | 1.00 | 1.00 | 70.8 | 70.9 | 0.999 | 1.00..1.00 | 1.00..1.00 |
+| if12t__clkinv_2 | 1 | 1.048 | n | 0.93 | 1.00 | 49.7 | 49.5 | 1.003 | 1.00..1.00 | 1.00..1.00 |
+| if12t__clkinv_4 | 1 | 1.102 | n | 0.85 | 1.00 | 38.3 | 38.4 | 0.998 | 1.00..1.00 | 1.00..1.00 |
 | if12t__inv1p2n_1 | 2 | 1.140 | n | 0.87 | 1.00 | 78.6 | 78.6 | 1.000 | 0.96..1.00 | 0.96..1.00 |
 | if12t__inv2p1n_1 | 2 | 0.887 | p | 1.00 | 0.87 | 91.0 | 91.2 | 0.998 | 1.00..1.04 | 1.00..1.04 |
 | if12t__inv_1 | 1 | 0.999 | (drive cell) | 1.00 | 1.00 | 70.8 | 70.9 | 0.999 | 1.00..1.00 | 1.00..1.00 |
@@ -132,6 +142,20 @@ scale_n_if12t__aoi21_1 = 1.00
 scale_p_if12t__aoi21_1 = 1.00
 scale_n_if12t__aoi22_1 = 1.00
 scale_p_if12t__aoi22_1 = 0.95
+scale_n_if12t__clkbuf_1 = 1.00
+scale_p_if12t__clkbuf_1 = 0.91
+scale_n_if12t__clkbuf_2 = 1.00
+scale_p_if12t__clkbuf_2 = 0.90
+scale_n_if12t__clkbuf_4 = 1.00
+scale_p_if12t__clkbuf_4 = 0.79
+scale_n_if12t__clkbuf_8 = 1.00
+scale_p_if12t__clkbuf_8 = 0.71
+scale_n_if12t__clkinv_1 = 1.00
+scale_p_if12t__clkinv_1 = 1.00
+scale_n_if12t__clkinv_2 = 0.93
+scale_p_if12t__clkinv_2 = 1.00
+scale_n_if12t__clkinv_4 = 0.85
+scale_p_if12t__clkinv_4 = 1.00
 scale_n_if12t__inv1p2n_1 = 0.87
 scale_p_if12t__inv1p2n_1 = 1.00
 scale_n_if12t__inv2p1n_1 = 1.00
@@ -175,8 +199,9 @@ unit = 0.50 um (nfet), 1.26 um (pfet). Stack depth = devices in series
 on the longest rail-to-node path through the device, from a series-parallel
 reduction of the cell's pull-up and pull-down networks; m from section 2.
 Drive = N for the stage driving an output of a `_N` cell, max(1, N // 2) for
-internal stages (first stage of buf_N). scale from section 3 (1 for cells
-without a record: drive cells, conb, tap, fill). Wide devices stay single
+internal stages (first stage of buf_N, clkbuf_N). scale from section 3 (1 for cells
+without a record: drive cells, conb, tap, fill). Delay cells (dlygate*): every
+device of stack depth > 1 (the weak stages) is 0.42 um (m shown as 0.00). Wide devices stay single
 cards; the layout generator folds them into fingers.
 
 ## Sizes
@@ -217,8 +242,46 @@ cards; the layout generator folds them into fingers.
 | if12t__buf_8 | XMP_STG1 | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
 | if12t__buf_8 | XMN_STG2 | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
 | if12t__buf_8 | XMP_STG2 | pfet | 1 | 1.00 | 8 | 1.00 | 10.08 |
+| if12t__clkbuf_1 | XMN_STG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__clkbuf_1 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__clkbuf_1 | XMN_STG2 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__clkbuf_1 | XMP_STG2 | pfet | 1 | 1.00 | 1 | 0.91 | 1.15 |
+| if12t__clkbuf_2 | XMN_STG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__clkbuf_2 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__clkbuf_2 | XMN_STG2 | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
+| if12t__clkbuf_2 | XMP_STG2 | pfet | 1 | 1.00 | 2 | 0.90 | 2.28 |
+| if12t__clkbuf_4 | XMN_STG1 | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
+| if12t__clkbuf_4 | XMP_STG1 | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
+| if12t__clkbuf_4 | XMN_STG2 | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
+| if12t__clkbuf_4 | XMP_STG2 | pfet | 1 | 1.00 | 4 | 0.79 | 3.99 |
+| if12t__clkbuf_8 | XMN_STG1 | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
+| if12t__clkbuf_8 | XMP_STG1 | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__clkbuf_8 | XMN_STG2 | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
+| if12t__clkbuf_8 | XMP_STG2 | pfet | 1 | 1.00 | 8 | 0.71 | 7.14 |
+| if12t__clkinv_1 | XMN | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__clkinv_1 | XMP | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__clkinv_2 | XMN | nfet | 1 | 1.00 | 2 | 0.93 | 0.93 |
+| if12t__clkinv_2 | XMP | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
+| if12t__clkinv_4 | XMN | nfet | 1 | 1.00 | 4 | 0.85 | 1.70 |
+| if12t__clkinv_4 | XMP | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
 | if12t__conb_1 | XMP_HI | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__conb_1 | XMN_LO | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlygate4sd3_1 | XMN_STG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlygate4sd3_1 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__dlygate4sd3_1 | XMN_STG2_1 | nfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMN_STG2_2 | nfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMN_STG2_3 | nfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMP_STG2_1 | pfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMP_STG2_2 | pfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMP_STG2_3 | pfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMN_STG3_1 | nfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMN_STG3_2 | nfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMN_STG3_3 | nfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMP_STG3_1 | pfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMP_STG3_2 | pfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMP_STG3_3 | pfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
+| if12t__dlygate4sd3_1 | XMN_STG4 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlygate4sd3_1 | XMP_STG4 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__inv1p2n_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__inv1p2n_1 | XMN_B | nfet | 2 | 1.65 | 1 | 0.87 | 0.72 |
 | if12t__inv1p2n_1 | XMN_C | nfet | 2 | 1.65 | 1 | 0.87 | 0.72 |

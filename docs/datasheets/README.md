@@ -34,8 +34,20 @@ kit's hvt pfets, which is the price of the faster rising edges; it is reported a
 | [if12t__buf_2](if12t__buf_2.md) | sky130_fd_sc_hd__buf_2 | 2.30 (1.84) | 99.9 / 105.8 | 118.6 / 135.8 | 141.9 / 146.1 | 201.9 / 249.4 | 0.78 / 0.59 | 34.78 (27.22) | 0.8184 (0.003934) | pass |
 | [if12t__buf_4](if12t__buf_4.md) | sky130_fd_sc_hd__buf_4 | 3.68 (2.76) | 80.9 / 84.6 | 110.1 / 140.7 | 114.4 / 112.6 | 191.9 / 242.6 | 0.60 / 0.47 | 60.17 (48.76) | 1.634 (0.004805) | pass |
 | [if12t__buf_8](if12t__buf_8.md) | sky130_fd_sc_hd__buf_8 | 6.44 (5.52) | 70.8 / 77.7 | 89.9 / 119.3 | 97.5 / 102.5 | 150.9 / 200.1 | 0.65 / 0.51 | 118.39 (103.40) | 3.266 (0.00742) | pass |
+| [if12t__clkbuf_1](if12t__clkbuf_1.md) | none | 2.30 | 112.8 / 112.9 | - | 155.0 / 160.8 | - | - | 23.22 | 0.5373 | no kit match |
+| [if12t__clkbuf_2](if12t__clkbuf_2.md) | none | 2.76 | 101.6 / 104.0 | - | 144.0 / 143.5 | - | - | 33.69 | 0.8004 | no kit match |
+| [if12t__clkbuf_4](if12t__clkbuf_4.md) | none | 3.68 | 81.4 / 79.3 | - | 114.4 / 105.2 | - | - | 54.66 | 1.378 | no kit match |
+| [if12t__clkbuf_8](if12t__clkbuf_8.md) | none | 5.98 | 69.9 / 69.9 | - | 95.7 / 91.6 | - | - | 100.04 | 2.692 | no kit match |
+| [if12t__clkinv_1](if12t__clkinv_1.md) | none | 1.38 | 73.5 / 73.6 | - | 90.0 / 108.1 | - | - | 7.03 | 0.2728 | no kit match |
+| [if12t__clkinv_2](if12t__clkinv_2.md) | none | 1.84 | 50.2 / 52.1 | - | 59.8 / 75.4 | - | - | 9.62 | 0.5456 | no kit match |
+| [if12t__clkinv_4](if12t__clkinv_4.md) | none | 2.76 | 38.3 / 40.2 | - | 45.5 / 54.0 | - | - | 16.46 | 1.088 | no kit match |
 | [if12t__conb_1](if12t__conb_1.md) | sky130_fd_sc_hd__conb_1 | 1.84 (1.38) | - | - | - | - | - | - | 0 (0.00324) | n/a (no arcs) |
+| [if12t__diode_2](if12t__diode_2.md) | none | 0.92 | - | - | - | - | - | - | 0 | no kit match |
+| [if12t__dlygate4sd3_1](if12t__dlygate4sd3_1.md) | none | 5.52 | 704.4 / 619.3 | - | 1100.5 / 978.4 | - | - | 69.40 | 0.5503 | no kit match |
 | [if12t__fill_1](if12t__fill_1.md) | none | 0.46 | - | - | - | - | - | - | 0 | no kit match |
+| [if12t__fill_2](if12t__fill_2.md) | none | 0.92 | - | - | - | - | - | - | 0 | no kit match |
+| [if12t__fill_4](if12t__fill_4.md) | none | 1.84 | - | - | - | - | - | - | 0 | no kit match |
+| [if12t__fill_8](if12t__fill_8.md) | none | 3.68 | - | - | - | - | - | - | 0 | no kit match |
 | [if12t__inv1p2n_1](if12t__inv1p2n_1.md) | none | 2.30 | 77.7 / 83.9 | - | 95.2 / 131.1 | - | - | 26.65 | 0.08162 | no kit match |
 | [if12t__inv2p1n_1](if12t__inv2p1n_1.md) | none | 3.22 | 98.6 / 80.9 | - | 125.3 / 119.6 | - | - | 38.51 | 0.2133 | no kit match |
 | [if12t__inv_1](if12t__inv_1.md) | sky130_fd_sc_hd__inv_1 | 1.38 (1.38) | 73.5 / 73.6 | 90.3 / 61.6 | 90.0 / 108.1 | 127.8 / 102.5 | 0.81 / 0.85 | 7.03 (5.79) | 0.2728 (0.005327) | pass |

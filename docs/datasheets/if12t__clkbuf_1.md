@@ -1,0 +1,50 @@
+# if12t__clkbuf_1
+
+clock buffer, X = A; two inverter stages, output stage 1x drive, pull-up/pull-down balanced by the sizer for equal rise and fall (low edge skew)
+
+- Function: `X = A`
+- Size: 2.30 x 4.08 um (5 sites), area 9.38 um^2
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 2.83 | 2.80 | - |
+| X | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 112.8 | 112.9 | 79.8 | 65.1 | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 155.0 | 160.8 | 103.3 | 103.2 | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> X (combinational) | 23.22 | - | 19.09 | - |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 0.5373 | 2.842 |
+| ours, largest state | 0.5456 | 2.85 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).

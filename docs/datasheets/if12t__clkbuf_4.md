@@ -1,0 +1,50 @@
+# if12t__clkbuf_4
+
+clock buffer, X = A; two inverter stages, output stage 4x drive, pull-up/pull-down balanced by the sizer for equal rise and fall (low edge skew)
+
+- Function: `X = A`
+- Size: 3.68 x 4.08 um (8 sites), area 15.01 um^2
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 5.25 | 5.21 | - |
+| X | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 81.4 | 79.3 | 30.6 | 22.7 | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 114.4 | 105.2 | 41.8 | 33.4 | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> X (combinational) | 54.66 | - | 44.59 | - |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 1.378 | 7.143 |
+| ours, largest state | 1.665 | 8.584 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).

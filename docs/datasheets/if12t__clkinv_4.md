@@ -1,0 +1,50 @@
+# if12t__clkinv_4
+
+clock inverter, Y = !A, 4x drive, pull-up/pull-down balanced by the sizer for equal rise and fall (low edge skew)
+
+- Function: `Y = !A`
+- Size: 2.76 x 4.08 um (6 sites), area 11.26 um^2
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
+|---|---|---|---|---|
+| A | input | 9.53 | 9.39 | - |
+| Y | output | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 38.3 | 40.2 | 28.1 | 24.5 | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 45.5 | 54.0 | 32.0 | 32.4 | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+
+| arc | tt | kit tt | ss | kit ss |
+|---|---|---|---|---|
+| A -> Y (combinational) | 16.46 | - | 14.18 | - |
+
+| leakage (nW) | tt | ss |
+|---|---|---|
+| ours, mean over input states | 1.088 | 5.696 |
+| ours, largest state | 2.169 | 11.38 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).
