@@ -173,7 +173,7 @@ def test_inv1_matches_committed(inv1):
 def test_committed_read_by_opensta():
     committed()
     out = sta_check([TT, SS])
-    assert "IDF_CELLS 60" in out
+    assert "IDF_CELLS 84" in out
 
 
 def test_committed_content():
@@ -184,7 +184,7 @@ def test_committed_content():
         assert "libs.tech/combined/sky130.lib.spice" in text
         lib = parse(text)
         cells = {c.args[0]: c for c in lib.sub("cell")}
-        assert len(cells) == 30
+        assert len(cells) == 42
         for name in ("if12t__tap_1", "if12t__fill_1"):
             assert not cells[name].sub("pin") and len(cells[name].sub("pg_pin")) == 4
         conb = cells["if12t__conb_1"]
@@ -209,7 +209,7 @@ def test_committed_content():
 
 
 def test_abc_reads_function_cells():
-    """abc maps with the 17 cells that have a function and no three_state."""
+    """abc maps with the 33 cells that have a function and no three_state."""
     committed()
     if not shutil.which("yosys-abc"):
         pytest.skip("no yosys-abc")
@@ -217,7 +217,7 @@ def test_abc_reads_function_cells():
                        capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
     m = re.search(r"has (\d+) cells", out)
-    assert m and int(m.group(1)) == 25, out[:2000]
+    assert m and int(m.group(1)) == 33, out[:2000]
     for c in ("aoi211_1", "oai22_1", "nand4_1", "conb_1"):
         assert f"if12t__{c}" in out
     for c in ("mullerc3_1", "inv2p1n_1"):

@@ -307,3 +307,36 @@ def test_diode_pin_capacitance(tmp_path):
     ch = pin_caps(info, half, "tt", 0.0531329)["DIODE"]
     assert ch[0] < 0.8 * c[0], (ch, c)
     print(f"DAMAGE diode area halved -> pin capacitance {ch[0]*1e3:.2f} fF vs {c[0]*1e3:.2f} fF")
+
+
+@need("magic")
+def test_diode_mag_round_trip(tmp_path):
+    """The .mag writer's ndiode/ndiodec types: Magic reads our .mag and writes the
+    same drawn geometry as our GDS, areaid.diode (81/23) included."""
+    import gdstk
+    from test_generator import _mag_to_gds
+    g = generate(CELLS / "if12t__diode_2.spice", tmp_path)
+    out = tmp_path / "from_mag.gds"
+    _mag_to_gds(g.mag, g.name, out)
+
+    def layers(path):
+        c = [x for x in gdstk.read_gds(str(path)).cells if x.name == g.name][0]
+        got = {}
+        for p in c.flatten().polygons:
+            got.setdefault((p.layer, p.datatype), []).append(p)
+        return got
+    a, b = layers(g.gds), layers(out)
+    for ld in ((64, 20), (65, 20), (66, 44), (67, 20), (67, 44), (68, 20), (81, 23)):
+        assert a.get(ld), ld
+        xor = gdstk.boolean(a[ld], b.get(ld, []), "xor", precision=1e-4)
+        assert sum(p.area() for p in xor) < 1e-6, ld
+    assert round(sum(p.area() for p in a[(81, 23)]), 4) == round(0.385 * 1.28, 4)
+    # damaged .mag: the diode drawn as plain n-diffusion (no areaid.diode from Magic)
+    t = g.mag.read_text().replace("<< ndiodec >>", "<< ndiffc >>").replace(
+        "<< ndiode >>", "<< ndiff >>")
+    assert t != g.mag.read_text()
+    g.mag.write_text(t)
+    bad = tmp_path / "bad_from_mag.gds"
+    _mag_to_gds(g.mag, g.name, bad)
+    assert not layers(bad).get((81, 23))
+    print("DAMAGE diode .mag as plain ndiff -> caught by the areaid.diode comparison")

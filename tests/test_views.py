@@ -1,4 +1,4 @@
-"""Switch-level truth tables of all 30 cells and the generated Verilog."""
+"""Switch-level truth tables of all 42 cells and the generated Verilog."""
 import itertools
 import shutil
 import subprocess
@@ -26,6 +26,14 @@ COMB = {
     "buf_4": (["A"], lambda A: A),
     "inv_8": (["A"], lambda A: not A),
     "buf_8": (["A"], lambda A: A),
+    "clkinv_1": (["A"], lambda A: not A),
+    "clkinv_2": (["A"], lambda A: not A),
+    "clkinv_4": (["A"], lambda A: not A),
+    "clkbuf_1": (["A"], lambda A: A),
+    "clkbuf_2": (["A"], lambda A: A),
+    "clkbuf_4": (["A"], lambda A: A),
+    "clkbuf_8": (["A"], lambda A: A),
+    "dlygate4sd3_1": (["A"], lambda A: A),
     "nand2_1": (["A", "B"], lambda A, B: not (A and B)),
     **{f"nand2_{d}": (["A", "B"], lambda A, B: not (A and B)) for d in (2, 4, 8)},
     **{f"nor2_{d}": (["A", "B"], lambda A, B: not (A or B)) for d in (2, 4, 8)},
@@ -89,13 +97,18 @@ def test_conb_tap_fill():
     assert t.inputs == [] and t.outputs == ["HI", "LO"]
     assert t.rows == [("", {"HI": "1", "LO": "0"})]
     assert function(path("conb_1")) == {"HI": "1", "LO": "0"}
-    for n in ("tap_1", "fill_1"):
+    for n in ("tap_1", "fill_1", "fill_2", "fill_4", "fill_8"):
         t = truth_table(path(n))
         assert t.inputs == [] and t.outputs == [] and load(path(n)).devices == []
+    t = truth_table(path("diode_2"))          # an input, no output, no transistor
+    assert t.inputs == ["DIODE"] and t.outputs == [] and load(path("diode_2")).devices == []
+
+
+PHYSICAL = ("conb_1", "tap_1", "fill_1", "fill_2", "fill_4", "fill_8", "diode_2")
 
 
 def test_cell_count():
-    assert len(COMB) + len(TRI) + 3 == 30 == len(list(CELLS.glob("if12t__*.spice")))
+    assert len(COMB) + len(TRI) + len(PHYSICAL) == 42 == len(list(CELLS.glob("if12t__*.spice")))
 
 
 def test_mullerc3_complementary_clocks():
@@ -168,7 +181,7 @@ def _tb(sub, table):
 @pytest.mark.parametrize("power", [False, True])
 def test_verilog_matches_truth_table(tmp_path, power):
     files = write_verilog(tmp_path / "verilog")
-    assert len(files) == 31
+    assert len(files) == 43
     for f in sorted(CELLS.glob("if12t__*.spice")):
         sub = load(f)
         table = truth_table(sub)

@@ -214,9 +214,12 @@ def check_gds_scale(gds: Path, die: tuple, core: tuple) -> None:
 
 
 # ------------------------------------------------------------------------------ STA
-def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult) -> None:
+def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
+        netlist: Path | None = None) -> None:
     """One OpenSTA run per corner (its Liberty, the routed netlist, 6_final.sdc,
-    6_final.spef): worst setup slack, TNS and the critical path."""
+    6_final.spef): worst setup slack, TNS and the critical path. netlist: the
+    power-aware netlist of the report step, which holds every instance; 6_final.v
+    leaves out the antenna diodes (physical cells) that 6_final.spef loads nets with."""
     spef = results / "6_final.spef"
     if not spef.is_file():
         raise CheckError(f"no {spef}: the flow extracted no parasitics (RCX_RULES)")
@@ -226,7 +229,7 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult) -> None:
         tcl = out / f"sta_{c}.tcl"
         tcl.write_text("\n".join([
             f"read_liberty {{{lib}}}",
-            f"read_verilog {{{results / '6_final.v'}}}", f"link_design {TOP}",
+            f"read_verilog {{{netlist or results / '6_final.v'}}}", f"link_design {TOP}",
             f"read_sdc {{{results / '6_final.sdc'}}}", f"read_spef {{{spef}}}",
             'puts "IDF_WS [sta::format_time [sta::worst_slack_cmd max] 4]"',
             "report_tns -max -digits 4",
@@ -479,7 +482,7 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
     pwr_v = _timed(res, "report", post_route_report, results, out, res)
     if res.missing_cells:
         res.failures.append(f"cells not in the routed block: {res.missing_cells}")
-    _timed(res, "sta", sta, results, lib_dir, out, res)
+    _timed(res, "sta", sta, results, lib_dir, out, res, pwr_v)
     for c, s in res.slack.items():
         if s < 0:
             res.failures.append(f"sta {c}: worst slack {s:.3f} ns")

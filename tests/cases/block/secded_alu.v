@@ -103,6 +103,8 @@ module if12t_block (
     if12t__clkinv_4 u_lib_clkinv4 (.A(k5), .Y(k6));
     if12t__clkbuf_8 u_lib_clkbuf8 (.A(k6), .X(k7));
     if12t__dlygate4sd3_1 u_lib_dlygate (.A(k7), .X(dl));
+    // no output: Yosys would drop it as unused without the keep attribute
+    (* keep *)
     if12t__diode_2   u_lib_diode   (.DIODE(dl));
     if12t__nand2_2   u_lib_nand2_2 (.A(dl), .B(a[3]), .Y(t1));
     if12t__nor2_2    u_lib_nor2_2  (.A(t1), .B(b[4]), .Y(t2));
