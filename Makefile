@@ -1,27 +1,37 @@
 # idealfold: SKY130 standard-cell layout synthesiser (library if12t).
 #   make        venv + tools check + generate every cell (build/gds, build/mag)
-#   make test   every stage below, each with a timing line, then the total:
-#     pytest       unit tests, damaged copies, kit XOR (pytest -m "not slow")
-#     check        the library sign-off (reports/signoff.md)
+#   make tools  check that every tool and folder `make test` needs is there
+#   make test   tools, cells, then every stage below, each with a timing line, then the total:
+#     pytest       unit tests, damaged copies, kit XOR, on the cells built by `make cells`
+#                  (JOBS processes, pytest-xdist; under CI=true a skip is a failure)
+#     check        the library sign-off into build/reports/signoff.md, compared with
+#                  the committed reports/signoff.md (all but dates and run times)
 #     views-check  LEF, Liberty (tt, ss) and datasheets regenerated and compared
 #                  with lib/ and docs/; LEF pin check; OpenSTA read; one arc per
 #                  cell re-simulated between table points (10 %)
 #     block        the proof block through ORFS: DRC, LVS, STA, gate-level sim
 #   make views  regenerate lib/ and docs/datasheets/ from build/
-# Tools are used where they lie: magic, netgen, klayout, ngspice on PATH, the kit in
-# $(PDK_ROOT)/sky130A (PDK_ROOT defaults to /opt/pdk).
+#   make reports  regenerate reports/signoff.md (the committed sign-off report)
+# Tools are used where they lie: on PATH, the kit in $(PDK_ROOT)/sky130A (PDK_ROOT
+# defaults to /opt/pdk), OpenROAD-flow-scripts in $(FLOW_HOME) (default /opt/orfs/flow).
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DEFAULT_GOAL := all
 
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
 PYTHON ?= python3
 VENV ?= .venv
 PY := $(VENV)/bin/python
 JOBS ?= $(shell nproc 2>/dev/null || echo 2)
 BUILD ?= build
-REPORT ?= reports/signoff.md
+REPORT ?= $(BUILD)/reports/signoff.md
+COMMITTED_REPORT := reports/signoff.md
+# every program `make test` runs (yosys-abc: the Liberty test maps with abc; vvp runs
+# what iverilog compiles; git: .ci/run checks that the run left tracked files alone)
+TOOLS := magic netgen klayout ngspice yosys yosys-abc sta openroad iverilog vvp git
 
 NETLISTS := $(wildcard cells/*.spice)
 # everything the generator is made of (the checks do not change the layout)
@@ -31,7 +41,7 @@ GEN_SOURCES := $(shell find idealfold -name '*.py' -not -path 'idealfold/checks/
 t0 = t0=$$(date +%s.%N)
 tdone = echo "timing: $(1) $$(awk "BEGIN{printf \"%.1f\", $$(date +%s.%N) - $$t0}") s"
 
-.PHONY: all setup tools cells check pytest views views-check block test clean distclean
+.PHONY: all setup tools cells check reports pytest views views-check block test clean distclean
 
 all: cells
 
@@ -44,11 +54,17 @@ $(VENV)/.done: requirements.txt pyproject.toml
 	$(PY) -m pip install -q --disable-pip-version-check --no-deps -e .; \
 	touch $@; $(call tdone,setup)
 
+# all missing things at once, each with how to set it
 tools:
-	@for t in magic netgen klayout ngspice; do \
-	  command -v $$t >/dev/null || { echo "error: $$t not on PATH" >&2; exit 1; }; done
-	@test -d "$(PDK_ROOT)/sky130A/libs.tech" || \
-	  { echo "error: no kit at $(PDK_ROOT)/sky130A (set PDK_ROOT)" >&2; exit 1; }
+	@miss=(); \
+	for t in $(PYTHON) $(TOOLS); do command -v $$t >/dev/null || \
+	  miss+=("$$t: not on PATH (install it, or add the folder that holds it to PATH)"); done; \
+	test -d "$(PDK_ROOT)/sky130A/libs.tech" || miss+=("the kit: no $(PDK_ROOT)/sky130A/libs.tech \
+	(set PDK_ROOT to the folder that holds sky130A: make PDK_ROOT=/opt/pdk ...)"); \
+	test -f "$(FLOW_HOME)/Makefile" || miss+=("OpenROAD-flow-scripts: no $(FLOW_HOME)/Makefile \
+	(set FLOW_HOME to ORFS's flow/ folder: make FLOW_HOME=/opt/orfs/flow ...)"); \
+	if [ $${#miss[@]} -gt 0 ]; then printf 'tools: missing %s\n' "$${miss[@]}" >&2; exit 1; fi; \
+	echo "tools: $(TOOLS), kit $(PDK_ROOT)/sky130A, ORFS $(FLOW_HOME): all there"
 
 # Generate every cell. The log records cells that failed to generate; this rule
 # itself succeeds so that the sign-off can report them as FAIL. `make cells`
@@ -63,14 +79,23 @@ cells: $(BUILD)/build.log
 	@ls $(BUILD)/gds/*.gds | wc -l | xargs printf '%s GDS files in $(BUILD)/gds\n'
 	@grep -q '^exit 0$$' $< || { echo "cells: some cells failed to generate (see $<)" >&2; exit 1; }
 
+SIGNOFF = $(PY) -m idealfold.checks.signoff --build $(BUILD) --cells cells -j $(JOBS) \
+	  --build-log $(BUILD)/build.log
+
+# the sign-off writes into build/; its verdicts, counts, sites, areas and delays
+# must equal the committed report's (`make reports` rewrites that one)
 check: $(BUILD)/build.log
 	@$(call t0); rc=0; \
-	$(PY) -m idealfold.checks.signoff --build $(BUILD) --cells cells -j $(JOBS) \
-	  --build-log $(BUILD)/build.log --report $(REPORT) || rc=$$?; \
+	$(SIGNOFF) --report $(REPORT) --compare $(COMMITTED_REPORT) || rc=$$?; \
 	$(call tdone,check); exit $$rc
 
-pytest: setup
-	@$(call t0); rc=0; $(PY) -m pytest -q -p no:cacheprovider -m "not slow" tests || rc=$$?; \
+reports: $(BUILD)/build.log
+	@$(call t0); $(SIGNOFF) --report $(COMMITTED_REPORT); $(call tdone,reports)
+
+# on the cells of `make cells` (IDEALFOLD_BUILD), one pytest-xdist worker per job
+pytest: setup $(BUILD)/build.log
+	@$(call t0); rc=0; IDEALFOLD_BUILD=$(BUILD) $(PY) -m pytest -q -p no:cacheprovider \
+	  -n $(JOBS) tests || rc=$$?; \
 	$(call tdone,pytest); exit $$rc
 
 LIBS := lib/if12t__tt_025C_1v80.lib lib/if12t__ss_100C_1v60.lib
@@ -93,7 +118,7 @@ block: $(BUILD)/build.log
 	$(call tdone,block); exit $$rc
 
 # every stage runs even if an earlier one fails; all must pass
-test: setup
+test: tools setup
 	@$(call t0); rc=0; \
 	$(MAKE) --no-print-directory pytest || rc=1; \
 	$(MAKE) --no-print-directory check || rc=1; \

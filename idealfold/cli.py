@@ -52,7 +52,7 @@ def cmd_build(a) -> int:
 
 
 def main(argv=None) -> int:
-    import os
+    from .checks._common import usable_cores
     p = argparse.ArgumentParser(prog="idealfold", description="SKY130 standard-cell layout "
                                 "synthesiser: transistor netlist in, GDS and Magic .mag out.")
     sub = p.add_subparsers(dest="cmd", required=True)
@@ -63,7 +63,7 @@ def main(argv=None) -> int:
     b = sub.add_parser("build", help="generate every cell of a folder of netlists, in parallel")
     b.add_argument("--cells", default="cells")
     b.add_argument("-o", "--out", default="build")
-    b.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    b.add_argument("-j", "--jobs", type=int, default=usable_cores())
     b.set_defaults(func=cmd_build)
     a = p.parse_args(argv)
     return a.func(a)

@@ -1,12 +1,12 @@
-"""The if12t test block (tests/cases/block) through ORFS and sign-off.
+"""The if12t test block (tests/cases/block): the parts that need no flow.
 
-Fast tests: the design against its reference (RTL + our cell models), the
-platform files, the netlist-to-SPICE conversion used by the block LVS.
-Slow tests (marker `slow`, a CI stage of their own: `pytest -m slow
-tests/test_block.py`, or IDEALFOLD_SLOW=1): the full flow with lib/ views, then
-DRC, LVS, STA and gate-level simulation of the routed block, via
-idealfold.checks.block (a few minutes).  Without `-m slow` (or the variable)
-they are skipped, so a plain `pytest tests` stays fast.
+The design against its reference (RTL + our cell models), the platform files, the
+netlist-to-SPICE conversion used by the block LVS, the verdicts of the block check.
+The routed block itself (ORFS, DRC, LVS, STA, gate-level sim) is the `block` stage of
+`make test` (python3 -m idealfold.checks.block), which fails on every problem these
+tests used to assert on a routed run: a library cell not in the block, any DRC error,
+an LVS mismatch, a corner without a slack or with a negative one, a simulation
+mismatch or fewer vectors than asked for.
 """
 from __future__ import annotations
 
@@ -14,6 +14,7 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -22,23 +23,9 @@ from idealfold.checks import block as B
 from idealfold.checks._common import CheckError
 
 REPO = B.REPO
-
-# Register the `slow` marker from this module (no conftest, no ini change): it
-# must be known before the decorators below are evaluated, else pytest warns
-# PytestUnknownMarkWarning (and --strict-markers would fail collection).
-_cfg = getattr(pytest.mark, "_config", None)
-if _cfg is not None:
-    _cfg.addinivalue_line("markers", "slow: the routed block through ORFS and sign-off "
-                          "(minutes); run with `pytest -m slow` or IDEALFOLD_SLOW=1")
-LIB = REPO / "lib"
-LIB_MISSING = [f for f in B.LIB_FILES if not (LIB / f).is_file()]
 IVERILOG = shutil.which("iverilog") and shutil.which("vvp")
-FLOW = os.environ.get("FLOW_HOME") and shutil.which("openroad") and shutil.which("yosys") \
-    and shutil.which("magic") and shutil.which("netgen") and shutil.which("klayout") \
-    and shutil.which("sta")
 
 
-# ------------------------------------------------------------------------ fast
 def test_platform_files():
     cfg = (REPO / "platform" / "config.mk").read_text()
     for var in ("TECH_LEF", "SC_LEF", "LIB_FILES", "GDS_FILES", "PLACE_SITE",
@@ -99,7 +86,7 @@ def aoi21_variants(tmp_path_factory):
 @pytest.mark.skipif(not (IVERILOG and shutil.which("magic") and shutil.which("ngspice")),
                     reason="iverilog, magic or ngspice not on PATH")
 @pytest.mark.parametrize("variant", ["good", "swapped"])
-def test_block_sim_with_extracted_aoi21(aoi21_variants, tmp_path, capsys, variant):
+def test_block_sim_with_extracted_aoi21(aoi21_variants, tmp_path, say, variant):
     """The block simulated with aoi21_1's model read off its extracted layout:
     clean for the real cell, mismatches for the planted swap (whatever LVS says)."""
     cell = "if12t__aoi21_1"
@@ -111,9 +98,8 @@ def test_block_sim_with_extracted_aoi21(aoi21_variants, tmp_path, capsys, varian
         assert bad == 0
     else:
         assert bad > 0
-        with capsys.disabled():
-            print(f"\nDAMAGE aoi21_1 pins A1/B1 swapped (planted) -> caught by block "
-                  f"gate-level sim with the extracted cell: {bad} of {n} vectors mismatch")
+        say(f"DAMAGE aoi21_1 pins A1/B1 swapped (planted) -> caught by block "
+            f"gate-level sim with the extracted cell: {bad} of {n} vectors mismatch")
 
 
 NETLIST = """module if12t_block (VDD, VSS, a, y);
@@ -154,59 +140,38 @@ def test_result_fails_on_any_problem():
     assert not r.clean and "FAIL" in B.summary(r)
 
 
-# ------------------------------------------------------------------------ slow
-def _slow_selected(config) -> bool:
-    expr = config.getoption("-m") or ""
-    return os.environ.get("IDEALFOLD_SLOW") == "1" or (
-        "slow" in expr and "not slow" not in expr)
+def test_sim_failure():
+    assert B.sim_failure(23616, 0, 20000) is None
+    assert "3 mismatches" in B.sim_failure(23616, 3, 20000)
+    # a testbench that stopped early (or checked nothing) is a failure
+    assert B.sim_failure(6000, 0, 20000)
+    assert B.sim_failure(0, 0, 20000)
 
 
-@pytest.fixture(scope="module")
-def routed(request):
-    if not _slow_selected(request.config):
-        pytest.skip("slow: run with `pytest -m slow` or IDEALFOLD_SLOW=1")
-    if not FLOW:
-        pytest.skip("ORFS / OpenROAD / Magic / netgen / KLayout / OpenSTA not available")
-    if LIB_MISSING:
-        pytest.skip(f"library views missing in {LIB}: {LIB_MISSING} "
-                    "(python3 -m idealfold.views ...)")
-    work = REPO / "build" / "block"
-    res = B.run_block(REPO / "lib", work)
-    print(B.summary(res))
-    return res
-
-
-@pytest.mark.slow
-def test_block_every_cell_used(routed):
-    assert not routed.missing_cells
-    assert all(routed.cells[c] > 0 for c in B.library_cells())
-
-
-@pytest.mark.slow
-def test_block_drc_clean(routed):
-    assert routed.magic_drc["total"] == 0, routed.magic_drc
-    assert routed.klayout_drc["total"] == 0, routed.klayout_drc
-
-
-@pytest.mark.slow
-def test_block_lvs(routed):
-    assert routed.lvs_match, routed.lvs_details
-
-
-@pytest.mark.slow
-def test_block_timing(routed):
-    assert set(routed.slack) == {"tt", "ss"}
-    assert min(routed.slack.values()) >= 0, routed.slack
-
-
-@pytest.mark.slow
-def test_block_gate_level_sim(routed):
-    assert routed.sim_vectors > 6000 and routed.sim_mismatches == 0
-
-
-@pytest.mark.slow
-def test_block_clean(routed):
-    assert routed.clean, routed.failures
+def test_flow_gets_the_usable_cores(tmp_path):
+    """ORFS gets NUM_CORES from the CPU affinity (as `nproc`), not the host's count:
+    under `taskset -c 0` that is 1 on any host."""
+    if not shutil.which("taskset"):
+        pytest.fail("taskset (util-linux) not on PATH")
+    code = (
+        "import subprocess, sys\n"
+        "from pathlib import Path\n"
+        "from idealfold.checks import block as B\n"
+        "seen = []\n"
+        "def fake(cmd, **kw):\n"
+        "    seen.append(cmd)\n"
+        "    return subprocess.CompletedProcess(cmd, 1)\n"
+        "B.subprocess.run = fake\n"
+        "try:\n"
+        f"    B.run_flow(Path({str(tmp_path)!r}), Path({str(tmp_path / 'w')!r}))\n"
+        "except B.CheckError:\n"
+        "    pass\n"
+        "print([a for a in seen[0] if a.startswith('NUM_CORES=')][0])\n")
+    env = dict(os.environ, FLOW_HOME=os.environ.get("FLOW_HOME", "/nonexistent"))
+    p = subprocess.run(["taskset", "-c", "0", sys.executable, "-c", code], env=env,
+                       capture_output=True, text=True, cwd=REPO)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip() == "NUM_CORES=1", p.stdout
 
 
 def test_gds_scale_check(tmp_path):

@@ -18,11 +18,8 @@ pytestmark = pytest.mark.skipif(HD not in std_cell_libs(), reason="no sky130_fd_
 
 
 @pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    out = tmp_path_factory.mktemp("build")
-    subprocess.run([sys.executable, "-m", "idealfold", "build", "--cells", str(ROOT / "cells"),
-                    "-o", str(out)], check=True, capture_output=True, cwd=ROOT)
-    return out
+def built(library_build):
+    return library_build
 
 
 def _copy(tmp: Path, name: str, shift=(0.0, 0.0), mirror_y=False, nudge_met1=False) -> Path:
@@ -47,7 +44,7 @@ def _copy(tmp: Path, name: str, shift=(0.0, 0.0), mirror_y=False, nudge_met1=Fal
     return g
 
 
-def test_our_cells_are_not_kit_cells(built, capsys):
+def test_our_cells_are_not_kit_cells(built, say):
     """Against every standard-cell library under $PDK_ROOT/sky130A/libs.ref."""
     gds = sorted((built / "gds").glob("*.gds"))
     assert len(gds) == len(list((ROOT / "cells").glob("*.spice")))
@@ -58,25 +55,23 @@ def test_our_cells_are_not_kit_cells(built, capsys):
     assert r["pairs"] == r["our_cells"] * sum(v["kit_cells"] for v in r["libs"].values())
     assert r["pairs_xored"] == r["pairs"]
     assert r["equal"] == []
-    with capsys.disabled():
-        print(f"\nKIT XOR: {r['our_cells']} cells x "
-              + ", ".join(f"{k} ({v['kit_cells']} cells)" for k, v in r["libs"].items())
-              + f" = {r['pairs']} pairs, {r['pairs_xored']} XORed on diff/poly/li1/met1 in 8 orientations; "
-              f"equal: {len(r['equal'])}")
+    say(f"KIT XOR: {r['our_cells']} cells x "
+        + ", ".join(f"{k} ({v['kit_cells']} cells)" for k, v in r["libs"].items())
+        + f" = {r['pairs']} pairs, {r['pairs_xored']} XORed on diff/poly/li1/met1 in 8 orientations; "
+        f"equal: {len(r['equal'])}")
 
 
 @pytest.mark.parametrize("kw", [{}, {"shift": (3.21, -1.7)},
                                 {"mirror_y": True, "shift": (5.0, 0.0)}],
                          ids=["straight", "shifted", "mirrored"])
-def test_kit_copy_is_caught(tmp_path, kw, capsys):
+def test_kit_copy_is_caught(tmp_path, kw, say):
     g = _copy(tmp_path, "if12t__inv_1", **kw)
     r = kit_xor([g], [HD])
     assert r["our_cells"] == 1
     assert INV in {e["kit"] for e in r["equal"]}, r["equal"]
     assert r["pairs_xored"] >= 1
-    with capsys.disabled():
-        print(f"\nDAMAGE kit inv_1 copied as our cell {kw or ''} -> caught by kit XOR: "
-              f"equal to {sorted({e['kit'] for e in r['equal']})}")
+    say(f"DAMAGE kit inv_1 copied as our cell {kw or ''} -> caught by kit XOR: "
+        f"equal to {sorted({e['kit'] for e in r['equal']})}")
 
 
 def test_damaged_copy_is_not_equal(tmp_path):

@@ -1,5 +1,6 @@
 """Library LEF: structure, determinism, and the pin-vs-GDS check (clean and damaged)."""
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +10,6 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from idealfold.cellgen.generate import generate  # noqa: E402
 from idealfold.views.lef import check_lef, read_lef, slabs, write_lef  # noqa: E402
 
 CELLS = REPO / "cells"
@@ -17,10 +17,12 @@ SOME = ["inv_1", "nand2_1", "conb_1", "tap_1", "fill_1", "mullerc3_1", "buf_2"]
 
 
 @pytest.fixture(scope="module")
-def build(tmp_path_factory):
+def build(tmp_path_factory, library_build):
+    """SOME cells of the library build, in a folder of their own (the LEF lands there)."""
     out = tmp_path_factory.mktemp("build")
+    (out / "gds").mkdir()
     for c in SOME:
-        generate(CELLS / f"if12t__{c}.spice", out)
+        shutil.copy(library_build / "gds" / f"if12t__{c}.gds", out / "gds")
     return out
 
 
@@ -98,13 +100,12 @@ def _move_rect(text, cell, pin, dx_um):
     return text.replace(body, body.replace(old, old[:old.rindex("RECT")] + new, 1), 1)
 
 
-def test_check_fails_on_moved_pin(build, lef, tmp_path, capsys):
+def test_check_fails_on_moved_pin(build, lef, tmp_path, say):
     bad = tmp_path / "bad.lef"
     bad.write_text(_move_rect(lef.read_text(), "if12t__inv_1", "A", 0.46))
     errs = check_lef(bad, build / "gds")
     assert errs and any("if12t__inv_1/A" in e and "not on net A" in e for e in errs), errs
-    with capsys.disabled():
-        print(f"\nDAMAGE LEF inv_1 pin A moved 0.46 um -> caught by the LEF check: {errs[0]}")
+    say(f"DAMAGE LEF inv_1 pin A moved 0.46 um -> caught by the LEF check: {errs[0]}")
 
 
 def test_check_fails_on_pin_on_other_net(build, lef, tmp_path):
@@ -158,13 +159,9 @@ def test_openroad_reads(lef):
     assert f"created {len(SOME)} library cells" in out, out
 
 
-def test_committed_lef_pins_on_nets():
-    """lib/if12t.lef against a fresh build of every cell (generator is deterministic)."""
+def test_committed_lef_pins_on_nets(library_build):
+    """lib/if12t.lef against the build of every cell (generator is deterministic)."""
     lef = REPO / "lib" / "if12t.lef"
     if not lef.is_file():
         pytest.skip("lib/if12t.lef not written yet")
-    import tempfile
-    with tempfile.TemporaryDirectory() as tmp:
-        subprocess.run([sys.executable, "-m", "idealfold", "build", "--cells", str(CELLS),
-                        "-o", tmp], check=True, cwd=REPO, capture_output=True)
-        assert check_lef(lef, Path(tmp) / "gds") == []
+    assert check_lef(lef, library_build / "gds") == []

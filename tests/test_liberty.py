@@ -251,7 +251,7 @@ def _halve(text, cell, kind, i, j):
     return text.replace(block, block.replace(m.group(0), new, 1), 1)
 
 
-def test_interpolation_fails_on_halved_value(small_build, tmp_path, capsys):
+def test_interpolation_fails_on_halved_value(small_build, tmp_path, say):
     """inv_1 cell_fall[4][4] (a corner of the cell the check lands in) halved."""
     committed()
     bad = tmp_path / "bad.lib"
@@ -259,12 +259,11 @@ def test_interpolation_fails_on_halved_value(small_build, tmp_path, capsys):
     rows, fails = check_interpolation(bad, small_build, CELLS, "tt", jobs=2)
     assert [(f[0], f[2]) for f in fails] == [("if12t__inv_1", "cell_fall")], fails
     f = fails[0]
-    with capsys.disabled():
-        print(f"\nDAMAGE Liberty tt inv_1 cell_fall[4][4] halved -> caught by the "
-              f"re-simulation check: table {f[4]:.4f} ns vs ngspice {f[3]:.4f} ns")
+    say(f"DAMAGE Liberty tt inv_1 cell_fall[4][4] halved -> caught by the "
+        f"re-simulation check: table {f[4]:.4f} ns vs ngspice {f[3]:.4f} ns")
 
 
-def test_regeneration_check_fails_on_halved_value(tmp_path, capsys):
+def test_regeneration_check_fails_on_halved_value(tmp_path, say):
     """The same damaged file against the regenerated one (views all --check compares
     the fresh files with the committed ones through _compare)."""
     from idealfold.views.__main__ import _compare
@@ -273,6 +272,5 @@ def test_regeneration_check_fails_on_halved_value(tmp_path, capsys):
     bad.write_text(_halve(TT.read_text(), "if12t__inv_1", "cell_fall", 4, 4))
     diffs = _compare(TT, bad)
     assert diffs and "differs" in diffs[0], diffs
-    with capsys.disabled():
-        print(f"\nDAMAGE Liberty tt inv_1 cell_fall[4][4] halved -> caught by the "
-              f"regeneration check: {diffs[0]}")
+    say(f"DAMAGE Liberty tt inv_1 cell_fall[4][4] halved -> caught by the "
+        f"regeneration check: {diffs[0]}")

@@ -3,9 +3,10 @@ and damaged layouts that the SAME sign-off code must catch.
 
 Every damage test runs `signoff.check_cell` (the function the sign-off pool runs
 for each cell) on a build folder holding the damaged cell, and prints one line
-`DAMAGE <what> -> caught by <check>`.
+`DAMAGE <what> -> caught by <check>` (conftest's `say`).
 """
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -33,11 +34,6 @@ def _gen(cell: str, build: Path, opts: BuildOptions | None = None) -> Path:
 def _check(cell: str, build: Path, stages: set | None = None) -> dict:
     return signoff.check_cell(cell, str(build), str(CELLS), str(SCHEMATICS),
                               str(build / "work"), stages=stages)
-
-
-def _say(capsys, line: str) -> None:
-    with capsys.disabled():
-        print("\n" + line)
 
 
 @pytest.fixture(scope="module")
@@ -194,7 +190,7 @@ def signoff_boundary(top):
     ((67, 20), 0.17, (0.17, 0.40), "li.3", "li.3"),
     ((68, 20), 0.14, (0.20, 0.60), "met1.2", "m1.2"),
 ])
-def test_damage_spacing(clean_build, tmp_path, capsys, layer, space, size,
+def test_damage_spacing(clean_build, tmp_path, say, layer, space, size,
                         magic_rule, klayout_rule):
     b = _damaged_build(clean_build, tmp_path, NAND2)
     box = []
@@ -207,7 +203,7 @@ def test_damage_spacing(clean_build, tmp_path, capsys, layer, space, size,
     assert any(magic_rule in rule for rule in m["by_rule"]), m["by_rule"]
     assert any(rule == klayout_rule for rule in k["by_rule"]), k["by_rule"]
     assert r["result"] == "FAIL"
-    _say(capsys, f"DAMAGE {layer[0]}/{layer[1]} spacing cut {space / 2:.3f} um at "
+    say(f"DAMAGE {layer[0]}/{layer[1]} spacing cut {space / 2:.3f} um at "
          f"{tuple(round(v, 3) for v in box[0])} in nand2_1 -> caught by magic_drc "
          f"{m['by_rule']} and klayout_drc {k['by_rule']}")
 
@@ -219,7 +215,7 @@ def test_lvs_control(clean_build):
     assert r["stages"]["lvs"]["status"] == "PASS", r["stages"]["lvs"]
 
 
-def test_damage_dropped_route(clean_build, tmp_path, capsys):
+def test_damage_dropped_route(clean_build, tmp_path, say):
     """nand2_1 with the in-cell routing of output Y (two pfet drains + nfet drain) left out."""
     b = tmp_path / "b"
     _gen(TAP, b)
@@ -230,11 +226,11 @@ def test_damage_dropped_route(clean_build, tmp_path, capsys):
     r = _check(NAND2, b, {"gen", "lvs"})
     assert r["stages"]["lvs"]["status"] == "FAIL", r["stages"]["lvs"]
     assert r["result"] == "FAIL"
-    _say(capsys, "DAMAGE nand2_1 drop_route_of=Y -> caught by lvs: "
+    say("DAMAGE nand2_1 drop_route_of=Y -> caught by lvs: "
          + r["stages"]["lvs"]["error"][:160])
 
 
-def test_damage_removed_licon(clean_build, tmp_path, capsys):
+def test_damage_removed_licon(clean_build, tmp_path, say):
     """Remove the only licon of input A's poly pad (A's li1 pin no longer reaches its gate)."""
     b = _damaged_build(clean_build, tmp_path, NAND2)
     removed = []
@@ -251,7 +247,7 @@ def test_damage_removed_licon(clean_build, tmp_path, capsys):
     _edit(b / "gds" / f"{NAND2}.gds", NAND2, cut)
     r = _check(NAND2, b, {"gen", "lvs"})
     assert r["stages"]["lvs"]["status"] == "FAIL", r["stages"]["lvs"]
-    _say(capsys, f"DAMAGE nand2_1 licon of A removed at {removed[0]} -> caught by lvs: "
+    say(f"DAMAGE nand2_1 licon of A removed at {removed[0]} -> caught by lvs: "
          + r["stages"]["lvs"]["error"][:160])
 
 
@@ -262,7 +258,7 @@ def test_sim_control(clean_build):
     assert r["stages"]["func_tt"]["status"] == "PASS", r["stages"]["func_tt"]
 
 
-def test_damage_swapped_pins(clean_build, tmp_path, capsys):
+def test_damage_swapped_pins(clean_build, tmp_path, say):
     b = tmp_path / "b"
     _gen(TAP, b)
     _gen(AOI21, b, BuildOptions(swap_pins=("A1", "B1")))
@@ -270,13 +266,13 @@ def test_damage_swapped_pins(clean_build, tmp_path, capsys):
     f = r["stages"]["func_tt"]
     assert f["status"] == "FAIL", f
     assert r["result"] == "FAIL"
-    _say(capsys, "DAMAGE aoi21_1 pins A1/B1 swapped -> caught by func_tt: "
+    say("DAMAGE aoi21_1 pins A1/B1 swapped -> caught by func_tt: "
          + f["error"].split(",")[0])
 
 
 # ------------------------------------------------------------------ planted fault: LVS
 
-def test_damage_cut_jumper(tmp_path, capsys):
+def test_damage_cut_jumper(tmp_path, say):
     """oai211_1 built with one li1 jumper left out (planted by the generator on
     request; the first net with a li1 jumper, A1, joining its n and p gates): LVS
     must fail."""
@@ -292,11 +288,11 @@ def test_damage_cut_jumper(tmp_path, capsys):
     lv = r["stages"]["lvs"]
     assert lv["status"] == "FAIL", lv
     assert r["result"] == "FAIL"
-    _say(capsys, "DAMAGE oai211_1 one li1 jumper removed (planted) -> caught by lvs: "
+    say("DAMAGE oai211_1 one li1 jumper removed (planted) -> caught by lvs: "
          + lv["error"][:160])
 
 
-def test_damage_inner_node_cut(tmp_path, capsys):
+def test_damage_inner_node_cut(tmp_path, say):
     """oai211_1 with the in-cell routing of inner node n_b (between the A1/A2 and B1
     nfets) left out: the node is cut into pieces and LVS must fail."""
     oai = "if12t__oai211_1"
@@ -306,4 +302,33 @@ def test_damage_inner_node_cut(tmp_path, capsys):
     r = _check(oai, b, {"gen", "lvs"})
     lv = r["stages"]["lvs"]
     assert lv["status"] == "FAIL", lv
-    _say(capsys, "DAMAGE oai211_1 inner node n_b cut -> caught by lvs: " + lv["error"][:160])
+    say("DAMAGE oai211_1 inner node n_b cut -> caught by lvs: " + lv["error"][:160])
+
+
+# ------------------------------------------------------- committed report comparison
+
+def test_report_compare_ignores_run_times_only(tmp_path, say):
+    """`make check` writes build/reports/signoff.md and compares it with the committed
+    reports/signoff.md: the date, the time column and the Timing section may differ,
+    nothing else."""
+    committed = ROOT / "reports" / "signoff.md"
+    text = committed.read_text()
+    rerun = re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d;", " on 2099-01-02 03:04;", text)
+    rerun = re.sub(r"\| [\d.]+ \| (PASS|\*\*FAIL\*\*) \|$", r"| 99.9 | \1 |", rerun, flags=re.M)
+    rerun = rerun.replace("- signoff wall:", "- signoff wall: 1.0 s\n- was:")
+    assert rerun != text
+    new = tmp_path / "signoff.md"
+    new.write_text(rerun)
+    assert signoff.compare_reports(new, committed) == []
+    row = next(l for l in rerun.splitlines() if l.startswith("| nand2_1 |"))
+    cols = row.split(" | ")
+    for what, i, bad in (("tPLH tt", 8, "1.0"), ("sites", 1, "5"), ("Magic DRC", 3, "2"),
+                         ("LVS", 5, "**FAIL**")):
+        damaged = cols[:i] + [bad] + cols[i + 1:]
+        new.write_text(rerun.replace(row, " | ".join(damaged)))
+        diffs = signoff.compare_reports(new, committed)
+        assert diffs and "differs" in diffs[0], (what, diffs)
+        got = next(d.strip() for d in diffs if d.strip().startswith("+|"))
+        say(f"DAMAGE nand2_1 {what} {cols[i]} -> {bad} in the sign-off report -> caught by "
+            f"the committed-report comparison: {got[:70]}")
+    assert signoff.compare_reports(new, tmp_path / "none.md")

@@ -28,6 +28,33 @@ class DrcResult:
         return self.total == 0
 
 
+def usable_cores() -> int:
+    """The cores this process may run on (its CPU affinity, as `nproc` counts them),
+    not the host's count: under `taskset -c 0,1` on an 8-core host this is 2."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:      # no affinity call on this OS
+        return os.cpu_count() or 1
+
+
+# ngspice start-up for every batch run: as the kit's spinit (HSPICE compatibility, no
+# model checks), and one thread: ngspice starts num_threads=2 OpenMP threads by default
+# (OMP_NUM_THREADS is ignored); with other runs on the cores their spin-waits
+# oversubscribe them (a 2.5 s sizing sweep took 41 s beside one other process).
+NGSPICE_INIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+
+def run_ngspice(deck: str, timeout: int = 600) -> str:
+    """`ngspice -b` on deck in a fresh folder holding NGSPICE_INIT as .spiceinit;
+    returns stdout+stderr (CheckError on a non-zero exit or a timeout)."""
+    import tempfile
+    with tempfile.TemporaryDirectory(prefix="idf_ngspice_") as tmp:
+        t = Path(tmp)
+        (t / ".spiceinit").write_text(NGSPICE_INIT)
+        (t / "deck.spice").write_text(deck)
+        return run_tool(["ngspice", "-b", "deck.spice"], t, timeout)
+
+
 def run_tool(cmd: list[str], cwd: Path, timeout: int = 600) -> str:
     """Run a tool, return stdout+stderr; raise CheckError on non-zero exit or timeout."""
     try:

@@ -31,7 +31,7 @@ import time
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
-from ._common import CheckError, DrcResult, cli, run_tool, spice_lines
+from ._common import CheckError, DrcResult, cli, run_tool, spice_lines, usable_cores
 from .extract import extract_lvs
 from .klayout_drc import klayout_drc
 from .lvs import lvs
@@ -115,7 +115,7 @@ def run_flow(lib_dir: Path, work: Path, extra: list[str] | None = None,
     work.mkdir(parents=True, exist_ok=True)
     cmd = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
            f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={work / 'work'}",
-           f"NUM_CORES={os.cpu_count() or 1}", f"IF12T_LIB_DIR={lib_dir}"] + (extra or [])
+           f"NUM_CORES={usable_cores()}", f"IF12T_LIB_DIR={lib_dir}"] + (extra or [])
     log = work / "flow.log"
     with open(log, "w") as fh:
         try:
@@ -442,6 +442,14 @@ endmodule
     return int(m.group(1)), int(m.group(2))
 
 
+def sim_failure(n: int, bad: int, vectors: int) -> str | None:
+    """Why a block simulation fails: a mismatch, or fewer vectors checked than the
+    random ones asked for (the directed ones come on top)."""
+    if bad or n < max(1, vectors):
+        return f"simulation: {bad} mismatches in {n} vectors ({vectors} random asked for)"
+    return None
+
+
 # ------------------------------------------------------------------------------ all
 def _timed(res: BlockResult, step: str, fn, *a, **kw):
     t0 = time.monotonic()
@@ -481,7 +489,7 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
     res.magic_drc = {"total": md.total, "by_rule": md.by_rule}
     if md.total:
         res.failures.append(f"Magic DRC: {md.total} errors")
-    kd: DrcResult = _timed(res, "klayout_drc", klayout_drc, gds, TOP, os.cpu_count() or 2)
+    kd: DrcResult = _timed(res, "klayout_drc", klayout_drc, gds, TOP, usable_cores())
     res.klayout_drc = {"total": kd.total, "by_rule": kd.by_rule}
     if kd.total:
         res.failures.append(f"KLayout DRC: {kd.total} errors")
@@ -497,9 +505,9 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
         res.failures.append("LVS mismatch: " + "; ".join(lr.details[:3]))
     res.sim_vectors, res.sim_mismatches = _timed(
         res, "sim", simulate, results / "6_final.v", out / "sim", vectors)
-    if res.sim_mismatches or not res.sim_vectors:
-        res.failures.append(f"simulation: {res.sim_mismatches} mismatches "
-                            f"in {res.sim_vectors} vectors")
+    why = sim_failure(res.sim_vectors, res.sim_mismatches, vectors)
+    if why:
+        res.failures.append(why)
     (work / "summary.json").write_text(json.dumps(asdict(res), indent=1, default=str))
     return res
 

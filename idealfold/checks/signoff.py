@@ -1,7 +1,8 @@
 """Library sign-off: DRC, LVS, functional and delay checks of every generated cell.
 
     python3 -m idealfold.checks.signoff --build build --cells cells -j 8 \\
-        [--only CELL ...] [--report reports/signoff.md]
+        [--only CELL ...] [--report build/reports/signoff.md] \\
+        [--compare reports/signoff.md]
 
 Per cell (one process-pool task each):
   gen     the GDS exists and the build log has no error for it (a cell that failed to
@@ -38,6 +39,7 @@ Exit status: 0 all pass, 1 something failed, 2 bad arguments.
 from __future__ import annotations
 
 import argparse
+import difflib
 import itertools
 import json
 import os
@@ -48,6 +50,8 @@ import time
 import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
+
+from ._common import usable_cores
 
 SITE_UM = 0.46
 TAP = "if12t__tap_1"
@@ -571,6 +575,36 @@ def render(results: list[dict], array: dict | None, meta: dict) -> str:
     return "\n".join(lines) + "\n"
 
 
+def report_facts(text: str) -> list[str]:
+    """The lines of a sign-off report that a rerun must reproduce: verdicts, counts,
+    sites, areas, delays, the array and the notes; not the date, the `time s` column
+    or the Timing section (run times)."""
+    out, drop = [], None
+    for line in text.splitlines():
+        if line.startswith("## Timing"):
+            break
+        line = re.sub(r" on \d{4}-\d\d-\d\d \d\d:\d\d;", " on <date>;", line)
+        if line.startswith("| cell |"):
+            drop = [c.strip() for c in line.split("|")].index("time s")
+        if drop is not None and line.startswith("|"):
+            cols = line.split("|")
+            line = "|".join(cols[:drop] + cols[drop + 1:])
+        out.append(line)
+    return out
+
+
+def compare_reports(new: Path, committed: Path) -> list[str]:
+    """Differences in report_facts between a fresh report and the committed one."""
+    if not committed.is_file():
+        return [f"missing committed report {committed}"]
+    a, b = report_facts(committed.read_text()), report_facts(new.read_text())
+    if a == b:
+        return []
+    diff = list(difflib.unified_diff(a, b, str(committed), str(new), n=0, lineterm=""))
+    return [f"{committed} differs from {new} ({len(diff)} diff lines; `make reports` "
+            "rewrites it):"] + ["    " + l for l in diff[:40]]
+
+
 # --------------------------------------------------------------- main
 
 def main(argv: list[str] | None = None) -> int:
@@ -581,10 +615,12 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build-log", default=None,
                     help="output of `idealfold build` (default BUILD/build.log if present)")
     ap.add_argument("--work", default=None, help="scratch folder (default BUILD/signoff)")
-    ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
+    ap.add_argument("-j", "--jobs", type=int, default=usable_cores())
     ap.add_argument("--only", nargs="+", metavar="CELL")
     ap.add_argument("--no-array", action="store_true", help="skip the library array")
-    ap.add_argument("--report", default="reports/signoff.md")
+    ap.add_argument("--report", default="build/reports/signoff.md")
+    ap.add_argument("--compare", metavar="COMMITTED", default=None,
+                    help="fail unless the new report matches this one (report_facts)")
     a = ap.parse_args(argv)
 
     t_all = time.perf_counter()
@@ -674,6 +710,11 @@ def main(argv: list[str] | None = None) -> int:
     for k, v in timing.items():
         print(f"timing: {k} {v:.1f} s")
     ok = passed == len(ordered) and (array is None or array["result"] == "PASS")
+    if a.compare:
+        diffs = compare_reports(rep, Path(a.compare))
+        print("\n".join(diffs) if diffs else
+              f"signoff: {rep} equals {a.compare} (verdicts, counts, sites, area, delays)")
+        ok = ok and not diffs
     if not a.only and not a.no_array and array is None:
         ok = False
         print("signoff: no library array was checked (no logic cell generated)")

@@ -17,11 +17,10 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
-from pathlib import Path
+
+from idealfold.checks._common import run_ngspice
 
 from . import measure
 from .spice import RAILS, Subckt
@@ -97,12 +96,7 @@ def run_probes(probes: list, subckts: list = (), title="idealfold sizing") -> li
                   f".meas tran r{i} when v({p.node})={half} rise=1",
                   f".meas tran f{i} when v({p.node})={half} fall=1"]
     lines += [f".tran 1p {T_STOP:.6e}", ".end", ""]
-    with tempfile.TemporaryDirectory() as td:
-        f = Path(td) / "deck.spice"
-        f.write_text("\n".join(lines))
-        r = subprocess.run(["ngspice", "-b", str(f)], capture_output=True, text=True,
-                           cwd=td, timeout=1800)
-    text = r.stdout + r.stderr
+    text = run_ngspice("\n".join(lines), timeout=1800)
     vals = {m.group(1): float(m.group(2)) for m in
             re.finditer(r"^\s*([rf]\d+)\s*=\s*([-+0-9.eE]+)", text, re.M)}
     if not vals:

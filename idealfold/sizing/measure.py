@@ -9,10 +9,10 @@ from __future__ import annotations
 
 import os
 import re
-import subprocess
-import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+from idealfold.checks._common import run_ngspice
 
 # Conditions (also written to SIZING.md)
 CORNER = "tt"
@@ -78,13 +78,7 @@ def build_deck(wn: float, wps: list) -> str:
 def sweep(wn: float, wps: list | None = None) -> list:
     """Run ngspice once and return a Point per candidate width."""
     wps = wps or _grid(WP_MIN, WP_MAX, WP_STEP)
-    deck = build_deck(wn, wps)
-    with tempfile.TemporaryDirectory() as td:
-        p = Path(td) / "sweep.spice"
-        p.write_text(deck)
-        r = subprocess.run(["ngspice", "-b", str(p)], capture_output=True,
-                           text=True, cwd=td, timeout=600)
-    text = r.stdout + r.stderr
+    text = run_ngspice(build_deck(wn, wps), timeout=600)
     vals = {}
     for m in re.finditer(r"^\s*(tp[lh]{2}\d+)\s*=\s*([-+0-9.eE]+)", text, re.M):
         vals[m.group(1)] = float(m.group(2))

@@ -11,37 +11,70 @@ C-element.
 ## Two commands
 
     make          # .venv (requirements.txt + this package), tools check, generate all cells
-    make test     # every check: pytest, sign-off, views, proof block (see below)
+    make test     # tools check, cells, then every check: pytest, sign-off, views, proof block
 
-`make test` runs four stages, each even if an earlier one failed, each printing
-`timing: <stage> <s> s`, then `timing: test`:
+A newcomer needs, before the first `make`: Python 3.10 or newer with its `venv` module,
+GNU make and bash, git, the programs in the tools table below on `PATH`, the SkyWater
+kit in `$PDK_ROOT/sky130A` and OpenROAD-flow-scripts in `$FLOW_HOME`. `make tools` checks
+all of them at once and names each missing one with how to set it; `make` and `make test`
+run it first. `make` then creates `.venv` and installs the Python packages of
+`requirements.txt` into it (gdstk, pytest, pytest-xdist); nothing else is installed.
+Run Python through the venv (`.venv/bin/python`, or `source .venv/bin/activate` first):
+the system `python3` has neither gdstk nor this package.
 
-| stage | what it proves |
-| --- | --- |
-| `pytest` | unit tests; every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
-| `check` | the cell sign-off below -> `reports/signoff.md` |
-| `views-check` | LEF, Liberty (tt, ss) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; OpenSTA reads both Liberty files without a warning; one arc per cell re-simulated between table points must be within 10 % of the table's interpolation, at tt and ss |
-| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt and ss, gate-level simulation against the RTL |
+`make test` runs the `cells` stage and then four stages, each even if an earlier one
+failed, each printing `timing: <stage> <s> s`, then `timing: test`. Times measured on a
+clean clone limited to 2 cores (`taskset -c 0,1`, so `JOBS=2`), see the closing CI figures:
+
+| stage | what it proves | s on 2 cores |
+| --- | --- | --- |
+| `setup` | `.venv` made and filled (first run only) | @setup@ |
+| `cells` | every cell generated into `build/` | @cells@ |
+| `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) | @pytest@ |
+| `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times (verdicts, DRC counts, sites, areas, delays, array, notes) | @check@ |
+| `views-check` | LEF, Liberty (tt, ss) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; OpenSTA reads both Liberty files without a warning; one arc per cell re-simulated between table points must be within 10 % of the table's interpolation, at tt and ss | @views@ |
+| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt and ss (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) | @block@ |
+| total | `timing: total` of `.ci/run` | @total@ |
+
+Under CI (`CI=true`) nothing is skipped: `tests/conftest.py` loads `tests/_ci_rules.py`,
+which turns every skipped test (a missing tool, view or file) into a failure and
+refuses `-m`, `-k` and `--deselect`. Outside CI a test whose tool is missing is skipped.
 
 Other targets:
 
+- `make tools` checks the programs, the kit and ORFS (see above).
 - `make cells` generates every cell into `build/gds/<cell>.gds` and `build/mag/<cell>.mag`.
   The log is `build/build.log`. The target exits non-zero if any cell failed to generate.
-- `make check` runs only the sign-off; `make views-check` and `make block` one stage each.
+- `make check` runs only the sign-off; `make pytest`, `make views-check` and `make block`
+  one stage each.
+- `make reports` reruns the sign-off into the committed `reports/signoff.md` (after a
+  change that moves a verdict, a count, an area or a delay; commit the new report).
 - `make views` regenerates `lib/` (LEF, Liberty) and `docs/datasheets/` from `build/`.
 - `make clean` and `make distclean` remove the generated files (distclean also removes the venv).
 
-`make` variables: `JOBS` (default `nproc`), `PDK_ROOT` (default `/opt/pdk`), `PYTHON`
-(default `python3`), `BUILD`, `REPORT`. CI runs `.ci/run`, which is `make test` on a
-clean clone with no stdin and prints the total time. Each stage prints a line
-`timing: <stage> <seconds> s`.
+`make` variables: `JOBS` (default `nproc`, the cores this process may use), `PDK_ROOT`
+(default `/opt/pdk`), `FLOW_HOME` (default `/opt/orfs/flow`), `PYTHON` (default
+`python3`, only to make the venv), `BUILD` (default `build`), `REPORT` (default
+`build/reports/signoff.md`). A `make test` leaves every tracked file as it was.
 
-Without make:
+CI runs `.ci/run`: `make test` on a clean clone with no stdin; then it fails if the run
+changed the checkout (`git status`), prints `GAPS.md` (the one list of figures not yet
+met) and fails if a release tag (`v*`) is on HEAD while `GAPS.md` holds a row; last it
+prints `timing: total`. Measure it as CI sees it with
+`git clone . /tmp/c && cd /tmp/c && CI=true taskset -c 0,1 bash .ci/run`.
 
-    python3 -m idealfold build --cells cells -o build -j 8
-    python3 -m idealfold generate cells/if12t__nand2_1.spice -o build
-    python3 -m idealfold.checks.signoff --build build --cells cells -j 8 [--only nand2_1 ...] \
-        [--report reports/signoff.md]
+Without make (after `make setup`; `-j` defaults to the usable cores):
+
+    .venv/bin/python -m idealfold build --cells cells -o build -j 2
+    .venv/bin/python -m idealfold generate cells/if12t__nand2_1.spice -o build
+    .venv/bin/python -m idealfold.checks.signoff --build build --cells cells -j 2 \
+        [--only nand2_1 ...] [--report build/reports/signoff.md] [--compare reports/signoff.md]
+    IDEALFOLD_BUILD=build .venv/bin/python -m pytest -n 2 tests     # or one file: tests/test_lef.py
+    .venv/bin/python -m idealfold.views all --check --build build
+    .venv/bin/python -m idealfold.checks.block --work build/block
+
+Without `IDEALFOLD_BUILD`, the tests that need every cell generate them once into a
+temporary folder.
 
 ## Sign-off (`idealfold.checks.signoff`)
 
@@ -75,9 +108,10 @@ Each cell is one task in a process pool. These are the checks for each cell:
    row mirrored. Taps sit at the row ends, and more taps go in so that no stretch of
    logic is longer than 20 um (LU.2/LU.3). The array goes through both DRCs.
 
-The output is `reports/signoff.md`, a table with these columns: cell, sites, area, both
+The output is `build/reports/signoff.md` (`--report`; `make reports` writes the committed
+`reports/signoff.md`), a table with these columns: cell, sites, area, both
 DRC counts, LVS, functional tt/ss, the four delays, and check time. It also lists failures
-with their rule names and counts, notes and timings. `reports/signoff.json` is written
+with their rule names and counts, notes and timings. `signoff.json` is written
 beside it. The exit status is non-zero if any cell or the array fails. A check that cannot
 run (a tool error, a missing file) is an ERROR, and an ERROR is a failure.
 `tests/test_signoff.py` checks the sign-off on freshly generated cells and on damaged
@@ -145,14 +179,21 @@ the hand-written LVS schematics. `build/` is the generated output and is not com
 | ngspice | ngspice-45 | functional and delay simulation |
 | Python | 3.11.7 | everything else |
 | gdstk | 1.0.2 | **GDS file writer only** (plus reading GDS in checks and tests); all geometry is our own |
-| pytest | 9.2.0 | tests |
+| pytest, pytest-xdist | 9.2.0, 3.8.0 | tests, in `JOBS` processes |
 | OpenROAD | 26Q2 | the proof block (floorplan to route), reading our LEF |
 | OpenROAD-flow-scripts | in `$FLOW_HOME` (/opt/orfs/flow) | the flow's Makefile and scripts, run with our `platform/` |
-| Yosys | 0.69 | synthesis of the proof block (abc with our Liberty) |
+| Yosys (`yosys`, `yosys-abc`) | 0.69 | synthesis of the proof block (abc with our Liberty) |
 | OpenSTA (`sta`) | 3.1.0 | reading the Liberty files; block timing at tt and ss |
-| Icarus Verilog | 13.0 | gate-level simulation of the block with our Verilog models |
+| Icarus Verilog (`iverilog`, `vvp`) | 13.0 | gate-level simulation of the block with our Verilog models |
 | GNU Make | 4.4.1 | the two commands |
+| git | | `.ci/run`: the run must leave the checkout unchanged; release tags |
 
-The kit is sky130A in `$PDK_ROOT` (default `/opt/pdk`). The tools are used where they are
+The kit is sky130A in `$PDK_ROOT` (default `/opt/pdk`): the checks read its Magic,
+netgen and KLayout set-ups and decks (`libs.tech/`), its ngspice models
+(`libs.tech/combined/sky130.lib.spice`) and its `sky130_fd_sc_hd` library (`libs.ref/`:
+tech LEF for the block, Liberty for the datasheets, GDS for the kit XOR).
+`$FLOW_HOME` (default `/opt/orfs/flow`) is the `flow/` folder of
+OpenROAD-flow-scripts: the block stage runs `make -f $FLOW_HOME/Makefile` with our
+`platform/` and writes only into `build/block`. The tools are used where they are
 installed (on `PATH`). `make` installs only the Python packages from `requirements.txt`
 into `.venv`.

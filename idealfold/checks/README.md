@@ -15,7 +15,7 @@ or netlist, or a missing measurement raises `CheckError`. None of these can pass
 | `lvs` | `lvs(layout_spice, schematic_spice, cell) -> LvsResult(match, details, report)`, `lvs_gds(gds, cell, schematic, workdir=None)` | ~0.4 s (netgen), ~0.8 s with extraction |
 | `sim` | `simulate(pex, cell, inputs, outputs, truth=None, arcs=None, corner="tt", ...) -> {"functional", "delays"}` (one ngspice process: `op` per vector, then one transient for all arcs); `functional(...)` and `delays(...)` are its two halves | ~2-4 s a cell (model load once) |
 | `arrays` | `tap_cell_tap(cell_gds, cell, tap_gds, tap, out_gds, top)`, `abut_array([(gds, cell), ...], tap_gds, tap, out_gds, top)` | < 0.3 s |
-| `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None) -> dict`; `main` runs every cell in a pool and writes reports/signoff.md | ~150 s the library on 2 cores |
+| `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None) -> dict`; `main` runs every cell in a pool and writes build/reports/signoff.md (`--compare reports/signoff.md`: fail unless the verdicts, counts, sites, areas and delays equal the committed report) | ~150 s the library on 2 cores |
 | `kit_xor` | `kit_xor(our_gds, kit_gds_files) -> {"equal": [...], ...}`: diff, poly, li1, met1 XOR, one KLayout process per kit library | ~1 min (hd, 446 cells) |
 | `block` | `run_block(lib_dir, work) -> BlockResult`; `extracted_model(gds, cell, work)`: a Verilog model read off ngspice on the extracted layout, for a block simulation with a faulty cell | minutes (ORFS) |
 
