@@ -23,18 +23,20 @@ Run Python through the venv (`.venv/bin/python`, or `source .venv/bin/activate` 
 the system `python3` has neither gdstk nor this package.
 
 `make test` runs the `cells` stage and then four stages, each even if an earlier one
-failed, each printing `timing: <stage> <s> s`, then `timing: test`. Times measured on a
-clean clone limited to 2 cores (`taskset -c 0,1`, so `JOBS=2`), see the closing CI figures:
+failed, each printing `timing: <stage> <s> s`, then `timing: test`. Times in seconds on a
+clean clone limited to 2 cores (`taskset -c 0,1`, so `JOBS=2`; `reports/ci.md`): "quiet"
+on an idle 8-core host (the CI run before the pytest stage was sped up), "shared" with
+other jobs on the host (mean load 10 on 8 cores), this version:
 
-| stage | what it proves | s on 2 cores |
-| --- | --- | --- |
-| `setup` | `.venv` made and filled (first run only) | @setup@ |
-| `cells` | every cell generated into `build/` | @cells@ |
-| `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) | @pytest@ |
-| `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times (verdicts, DRC counts, sites, areas, delays, array, notes) | @check@ |
-| `views-check` | LEF, Liberty (tt, ss) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; OpenSTA reads both Liberty files without a warning; one arc per cell re-simulated between table points must be within 10 % of the table's interpolation, at tt and ss | @views@ |
-| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt and ss (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) | @block@ |
-| total | `timing: total` of `.ci/run` | @total@ |
+| stage | what it proves | quiet | shared |
+| --- | --- | --- | --- |
+| `setup` | `.venv` made and filled (first run only) | 15 | 22 |
+| `cells` | every cell generated into `build/` | 13 | 22 |
+| `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) | 259 | 229 |
+| `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times (verdicts, DRC counts, sites, areas, delays, array, notes) | 285 | 613 |
+| `views-check` | LEF, Liberty (tt, ss) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; OpenSTA reads both Liberty files without a warning; one arc per cell re-simulated between table points must be within 10 % of the table's interpolation, at tt and ss | 424 | 1119 |
+| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt and ss (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) | 194 | 317 |
+| total | `timing: total` of `.ci/run` | 1191 | 2321 |
 
 Under CI (`CI=true`) nothing is skipped: `tests/conftest.py` loads `tests/_ci_rules.py`,
 which turns every skipped test (a missing tool, view or file) into a failure and

@@ -1,19 +1,31 @@
-# CI run on 2 cores (clean clone of the commit with 30 cells)
+# CI runs on 2 cores (clean clone, 30 cells)
 
-Command: `git clone /work/main /tmp/ciclone && cd /tmp/ciclone && CI=true taskset -c 0,1 bash .ci/run`
-(2026-12-16, the 8-core machine limited to 2 cores; `make` then picks `JOBS=2` from `nproc`).
-Exit 0.
+Command: `git clone <worktree> /tmp/ci-infra-clone && cd /tmp/ci-infra-clone && CI=true taskset -c 0,1 bash .ci/run`
+(`make` picks `JOBS=2` from `nproc`). Both runs exit 0; 309 tests passed, none skipped or
+deselected; the sign-off report equals the committed one; the checkout unchanged; GAPS.md
+printed (1 row).
 
-| stage | s |
-|---|---|
-| setup (venv) | 15.3 |
-| pytest (295 passed, 6 slow deselected) | 258.7 |
-| cells (30 cells, 2 jobs) | 13.2 |
-| check (sign-off, 30/30 PASS, array PASS) | 285.2 |
-| views-check (LEF, Liberty tt+ss, datasheets regenerated and equal; interpolation tt and ss clean, 208 table values, worst -6.0 % inv_8 cell_rise tt) | 424.2 |
-| of which characterisation, 2 corners | 292.2 |
-| block (ORFS flow 170.6, DRC, LVS, STA, sim) | 193.8 |
-| **total** | **1191** |
+The host was shared with other jobs during both runs (1-minute load average 6 to 17 on 8
+cores; mean 10.2 over run 2), which slowed every stage, the untouched ones too (ORFS
+flow 171 s before). "before" is the run of commit 8f2cc1f on the idle host.
+
+| stage | before (idle host) | run 1 (load ~12) | run 2 (load ~10) |
+|---|---|---|---|
+| setup (venv) | 15.3 | 30.6 | 21.6 |
+| cells (30 cells, 2 jobs) | 13.2 | 29.2 | 22.4 |
+| pytest | 258.7 (295 passed, 6 slow deselected) | 371.9 (309 passed) | 228.6 (309 passed) |
+| check (sign-off 30/30 PASS, array PASS, equal to the committed report) | 285.2 | 911.6 | 612.8 |
+| views-check (regenerated files equal; interpolation tt and ss clean) | 424.2 | 1507.1 | 1118.9 |
+| of which characterisation, 2 corners | 292.2 | 763.4 | 732.1 |
+| block (BLOCK CLEAN: DRC 0/0, LVS match, slack tt +9.189 ns, ss +7.744 ns, 23616 vectors 0 mismatches) | 193.8 | 910.6 (flow 853.8) | 316.7 (flow 279.7) |
+| **total** | **1191** | **3762** | **2321** |
+
+The pytest stage, the same host minutes apart (load ~8.5): the old stage (serial, `-m "not
+slow"`) 532.7 s wall, 477 s CPU; the new one (2 workers, on the cells of `make cells`)
+467.5 s wall, 440 s CPU. What went: sizing's ngspice ran with its default two OpenMP
+threads, whose spin-waits cost 40 s per run beside any other process (tests/test_sizing.py
+66 s -> 8 s, the same figures to 0.05 ps); two full library builds in the tests
+(kit XOR, committed LEF pins) and a third of 7 cells (LEF tests) now read `build/`.
 
 ## Damaged copies (each line as printed by CI)
 
@@ -30,6 +42,10 @@ Exit 0.
 | LEF: inv_1 pin A moved 0.46 um | LEF check: met1 RECT not on net A |
 | Liberty tt: inv_1 cell_fall[4][4] halved | re-simulation check (table 0.1315 ns vs ngspice 0.1647 ns) and regeneration check (file differs) |
 | kit inv_1 copied as our cell (straight, shifted, mirrored) | kit XOR: equal to sky130_fd_sc_hd__inv_1 |
+| nand2_1 tPLH tt, sites, Magic DRC count, LVS verdict changed in the sign-off report | committed-report comparison (`make check`) |
+| release tag v1.0 on HEAD with a row in GAPS.md | .ci/run (.ci/gaps.py): exit 1 |
+| a run that rewrites a tracked file or leaves a stray one | .ci/run: the run changed the checkout |
+| tools off PATH, PDK_ROOT and FLOW_HOME wrong | make tools: each named with how to set it |
 
 Kit XOR: 30 cells x sky130_fd_sc_hd (446 cells, the only standard-cell library under
 $PDK_ROOT/sky130A/libs.ref) = 13380 pairs, all 13380 XORed on diff/poly/li1/met1 in 8
