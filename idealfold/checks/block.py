@@ -453,6 +453,14 @@ endmodule
     return int(m.group(1)), int(m.group(2))
 
 
+def sim_failure(n: int, bad: int, vectors: int) -> str | None:
+    """Why a block simulation fails: a mismatch, or fewer vectors checked than the
+    random ones asked for (the directed ones come on top)."""
+    if bad or n < max(1, vectors):
+        return f"simulation: {bad} mismatches in {n} vectors ({vectors} random asked for)"
+    return None
+
+
 # ------------------------------------------------------------------------------ all
 def _timed(res: BlockResult, step: str, fn, *a, **kw):
     t0 = time.monotonic()
@@ -508,9 +516,9 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
         res.failures.append("LVS mismatch: " + "; ".join(lr.details[:3]))
     res.sim_vectors, res.sim_mismatches = _timed(
         res, "sim", simulate, results / "6_final.v", out / "sim", vectors)
-    if res.sim_mismatches or not res.sim_vectors:
-        res.failures.append(f"simulation: {res.sim_mismatches} mismatches "
-                            f"in {res.sim_vectors} vectors")
+    why = sim_failure(res.sim_vectors, res.sim_mismatches, vectors)
+    if why:
+        res.failures.append(why)
     (work / "summary.json").write_text(json.dumps(asdict(res), indent=1, default=str))
     return res
 
