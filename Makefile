@@ -3,9 +3,11 @@
 #   make test   every stage below, each with a timing line, then the total:
 #     pytest       unit tests, damaged copies, kit XOR (pytest -m "not slow")
 #     check        the library sign-off (reports/signoff.md)
-#     views-check  LEF, Liberty (tt, ss) and datasheets regenerated and compared
-#                  with lib/ and docs/; LEF pin check; OpenSTA read; one arc per
-#                  cell re-simulated between table points (10 %)
+#     views-check  LEF, Liberty (tt, ss, ff) and datasheets regenerated and compared
+#                  with lib/ and docs/; LEF pin check; Liberty lint (OpenSTA, Yosys,
+#                  units, pg_pins, tables); accuracy gate: every arc re-simulated
+#                  between table points on every state (10 %). The simulations are
+#                  the sign-off's (kept in build/sim), so after `check` this is quick
 #     block        the proof block through ORFS: DRC, LVS, STA, gate-level sim
 #   make views  regenerate lib/ and docs/datasheets/ from build/
 # Tools are used where they lie: magic, netgen, klayout, ngspice on PATH, the kit in
@@ -73,7 +75,7 @@ pytest: setup
 	@$(call t0); rc=0; $(PY) -m pytest -q -p no:cacheprovider -m "not slow" tests || rc=$$?; \
 	$(call tdone,pytest); exit $$rc
 
-LIBS := lib/if12t__tt_025C_1v80.lib lib/if12t__ss_100C_1v60.lib
+LIBS := lib/if12t__tt_025C_1v80.lib lib/if12t__ss_100C_1v60.lib lib/if12t__ff_n40C_1v95.lib
 
 views: $(BUILD)/build.log
 	@$(call t0); $(PY) -m idealfold.views all --build $(BUILD) -j $(JOBS); $(call tdone,views)
@@ -81,10 +83,6 @@ views: $(BUILD)/build.log
 views-check: $(BUILD)/build.log
 	@$(call t0); rc=0; \
 	$(PY) -m idealfold.views all --check --build $(BUILD) -j $(JOBS) || rc=1; \
-	$(PY) -m idealfold.views interp --build $(BUILD) -j $(JOBS) --corner tt \
-	  --lib lib/if12t__tt_025C_1v80.lib || rc=1; \
-	$(PY) -m idealfold.views interp --build $(BUILD) -j $(JOBS) --corner ss \
-	  --lib lib/if12t__ss_100C_1v60.lib || rc=1; \
 	$(call tdone,views-check); exit $$rc
 
 block: $(BUILD)/build.log
@@ -102,7 +100,8 @@ test: setup
 	$(call tdone,test); exit $$rc
 
 clean:
-	rm -rf $(BUILD)/gds $(BUILD)/mag $(BUILD)/signoff $(BUILD)/block $(BUILD)/build.log
+	rm -rf $(BUILD)/gds $(BUILD)/mag $(BUILD)/signoff $(BUILD)/block $(BUILD)/build.log \
+	  $(BUILD)/pex $(BUILD)/sim
 
 distclean: clean
 	rm -rf $(VENV) *.egg-info

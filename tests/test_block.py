@@ -195,8 +195,9 @@ def test_block_lvs(routed):
 
 @pytest.mark.slow
 def test_block_timing(routed):
-    assert set(routed.slack) == {"tt", "ss"}
+    assert set(routed.slack) == set(routed.hold) == {"tt", "ss", "ff"}
     assert min(routed.slack.values()) >= 0, routed.slack
+    assert min(routed.hold.values()) >= 0, routed.hold
 
 
 @pytest.mark.slow

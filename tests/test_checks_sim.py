@@ -4,7 +4,7 @@ import pytest
 from idealfold.checks._common import CheckError
 from idealfold.checks._kit import kit_cell_gds
 from idealfold.checks.extract import extract_pex
-from idealfold.checks import sim
+from idealfold.checks import bench
 from idealfold.checks.sim import delays, functional, normalise_netlist, simulate
 
 A21OI = "sky130_fd_sc_hd__a21oi_1"
@@ -65,8 +65,8 @@ def test_delays_group_arc(pex):
 def test_simulate_one_process(pex, monkeypatch):
     """functional + every arc in ONE ngspice run, same answers as the separate calls."""
     runs = []
-    real = sim._run_ngspice
-    monkeypatch.setattr(sim, "_run_ngspice", lambda deck, names, *a: runs.append(1)
+    real = bench.run_ngspice
+    monkeypatch.setattr(bench, "run_ngspice", lambda deck, names, *a: runs.append(1)
                         or real(deck, names, *a))
     arcs = [("A1", "Y", {"A2": 1, "B1": 0}), ("A2", "Y", {"A1": 1, "B1": 0}),
             ("B1", "Y", {"A1": 0, "A2": 0}), ("B1", "Y", {"A1": 1, "A2": 0})]
@@ -102,6 +102,45 @@ def test_ngspice_single_thread(monkeypatch):
     def fake(cmd, cwd, timeout=600):
         seen["init"] = (cwd / ".spiceinit").read_text()
         return "IDF x 1\n"
-    monkeypatch.setattr(sim, "run_tool", fake)
-    assert sim._run_ngspice("* deck\n.end\n", ["x"]) == {"x": 1.0}
+    monkeypatch.setattr(bench, "run_tool", fake)
+    assert bench.run_ngspice("* deck\n.end\n", ["x"]) == {"x": 1.0}
     assert "set num_threads=1" in seen["init"].splitlines()
+
+
+def test_ngspice_cache(tmp_path, monkeypatch):
+    """A deck simulated before is read from the cache (the sign-off's numbers serve the
+    characterisation); a different deck is simulated."""
+    calls = []
+
+    def fake(cmd, cwd, timeout=600):
+        calls.append((cwd / "deck.spice").read_text())
+        return "IDF x 1\n"
+    monkeypatch.setattr(bench, "run_tool", fake)
+    deck = "* deck\n.end\n"
+    assert bench.run_ngspice(deck, ["x"], cache=tmp_path) == {"x": 1.0}
+    assert bench.run_ngspice(deck, ["x"], cache=tmp_path) == {"x": 1.0}
+    assert len(calls) == 1
+    bench.run_ngspice(deck.replace("deck", "other deck"), ["x"], cache=tmp_path)
+    assert len(calls) == 2
+    # a cached run that lacks a name now expected is simulated again
+    monkeypatch.setattr(bench, "run_tool", lambda *a, **k: calls.append(1) or "IDF x 1\nIDF y 2\n")
+    assert bench.run_ngspice(deck, ["x", "y"], cache=tmp_path)["y"] == 2.0
+    assert len(calls) == 3
+
+
+def test_shared_pex_follows_the_gds(tmp_path, monkeypatch):
+    """BUILD/pex holds one extraction per layout; a changed GDS is extracted again."""
+    import gdstk
+    from idealfold.checks import extract
+    from idealfold.checks._kit import kit_cell_gds
+    g = kit_cell_gds(NAND, tmp_path / "nand.gds")
+    runs = []
+    real = extract.run_magic
+    monkeypatch.setattr(extract, "run_magic", lambda *a, **k: runs.append(1) or real(*a, **k))
+    p = extract.shared_pex(g, NAND, tmp_path / "b")
+    assert p == tmp_path / "b" / "pex" / f"{NAND}.pex.spice"
+    assert extract.shared_pex(g, NAND, tmp_path / "b") == p and len(runs) == 1
+    lib = gdstk.read_gds(str(g))
+    lib.name = "changed"               # other bytes, same cell
+    lib.write_gds(str(g))
+    assert extract.shared_pex(g, NAND, tmp_path / "b") == p and len(runs) == 2

@@ -53,7 +53,8 @@ def test_summary_rows(pages):
 def test_cell_page(pages):
     t = (pages / "if12t__nand2_1.md").read_text()
     for s in ("Function: `Y = !(A&B)`", "sky130_fd_sc_hd__nand2_1", "## Pins",
-              "## Delays after extraction", "**tt**", "**ss**", "## Energy and leakage",
+              "## Delays after extraction", "**tt**", "**ss**", "**ff**", "## Energy and leakage",
+              "Input pin internal energy",
               "## Bound"):
         assert s in t
     m = (pages / "if12t__mullerc3_1.md").read_text()

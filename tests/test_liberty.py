@@ -1,5 +1,6 @@
-"""Liberty: arcs from the truth tables, a real characterisation, OpenSTA and abc reading
-the committed files, determinism, and the interpolation check (clean and damaged)."""
+"""Liberty: arcs and their states from the truth tables, real characterisations, the
+state-dependent (`when`) arcs, input power, OpenSTA and abc reading the committed files,
+determinism, the Liberty lint and the accuracy gate (clean and on damaged copies)."""
 import re
 import shutil
 import subprocess
@@ -12,21 +13,24 @@ REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
 from idealfold.cellgen.generate import generate  # noqa: E402
-from idealfold.checks.extract import extract_pex  # noqa: E402
+from idealfold.checks.extract import shared_pex  # noqa: E402
+from idealfold.views.accuracy import rows as accuracy_rows  # noqa: E402
 from idealfold.views.characterize import (analyse, characterize_cell,  # noqa: E402
-                                          check_interpolation, kit_indices)
+                                          kit_indices, table_index)
 from idealfold.views.liberty import (bilinear, cell_block, liberty_text, parse,  # noqa: E402
-                                     sta_check, sta_read, table)
+                                     sta_check, table)
+from idealfold.views.lint import lint, structure  # noqa: E402
 
 CELLS = REPO / "cells"
 LIB = REPO / "lib"
 TT = LIB / "if12t__tt_025C_1v80.lib"
 SS = LIB / "if12t__ss_100C_1v60.lib"
+FF = LIB / "if12t__ff_n40C_1v95.lib"
 needs_sta = pytest.mark.skipif(not shutil.which("sta"), reason="no OpenSTA")
 
 
 def committed():
-    if not (TT.is_file() and SS.is_file()):
+    if not (TT.is_file() and SS.is_file() and FF.is_file()):
         pytest.skip("lib/*.lib not written yet")
 
 
@@ -42,8 +46,8 @@ def test_combinational_arcs():
     assert {(x["pin"], x["type"], x["sense"]) for x in a["arcs"]} == {
         ("A1", "combinational", "negative_unate"), ("A2", "combinational", "negative_unate"),
         ("B1", "combinational", "negative_unate")}
-    # both edges of an arc share one stimulus: the pin toggles with the sides held
-    st = a["stims"][a["arcs"][0]["edges"]["rise"][0]]
+    # both edges of an arc state share one stimulus: the pin toggles, the sides held
+    st = a["stims"][a["arcs"][0]["states"][0]["edges"]["rise"][0]]
     assert [e[2] for e in st["events"]] == ["main", "main"]
     b = analyse(CELLS / "if12t__buf_2.spice")
     assert b["function"] == {"X": "A"} and b["arcs"][0]["sense"] == "positive_unate"
@@ -56,12 +60,12 @@ def test_mullerc3_three_state():
     got = arcs("mullerc3_1")
     for p in "ABC":
         assert got[(p, "combinational")]["sense"] == "negative_unate"
-        assert set(got[(p, "combinational")]["edges"]) == {"rise", "fall"}
+        assert got[(p, "combinational")]["edges"] == {"rise", "fall"}
     assert got[("CLK", "three_state_enable")]["sense"] == "negative_unate"
-    assert set(got[("CLK", "three_state_enable")]["edges"]) == {"rise"}
-    assert set(got[("CLK", "three_state_disable")]["edges"]) == {"fall"}   # 1 -> Z
+    assert got[("CLK", "three_state_enable")]["edges"] == {"rise"}
+    assert got[("CLK", "three_state_disable")]["edges"] == {"fall"}   # 1 -> Z
     assert got[("CLKB", "three_state_enable")]["sense"] == "positive_unate"
-    assert set(got[("CLKB", "three_state_disable")]["edges"]) == {"rise"}  # 0 -> Z
+    assert got[("CLKB", "three_state_disable")]["edges"] == {"rise"}  # 0 -> Z
     assert ("CLK", "combinational") not in got
 
 
@@ -91,8 +95,39 @@ def test_split_inverters():
     assert a["function"] == {"Y": "!C"} and a["three_state"] == {"Y": "!((!A&!B)|C)"}
     assert "011" in a["states"] and "001" not in a["states"]   # contention state left out
     got = arcs("inv2p1n_1")
-    assert set(got[("C", "combinational")]["edges"]) == {"fall"}
+    assert got[("C", "combinational")]["edges"] == {"fall"}
     assert ("A", "three_state_enable") in got and ("A", "three_state_disable") in got
+
+
+def test_every_sensitising_state_is_an_arc_state():
+    """oai211_1 C1 -> Y is sensitised by (A1|A2)&B1: three side states, each a `when`
+    arc; the single-state arcs get no `when`."""
+    got = arcs("oai211_1")
+    c1 = got[("C1", "combinational")]
+    assert [s["side"] for s in c1["states"]] == ["011", "101", "111"]   # A1 A2 B1
+    assert [s["when"] for s in c1["states"]] == ["!A1&A2&B1", "A1&!A2&B1", "A1&A2&B1"]
+    assert all(set(s["edges"]) == {"rise", "fall"} for s in c1["states"])
+    (a1,) = got[("A1", "combinational")]["states"]
+    assert a1["when"] is None and a1["side"] == "011"
+    from idealfold.views.arcs import sdf_cond
+    assert sdf_cond("101", ["A1", "A2", "B1"]) == "A1==1'b1 && A2==1'b0 && B1==1'b1"
+    # the sign-off times the same side states
+    from idealfold.checks.signoff import find_arcs
+    from idealfold.views.function import truth_table
+    so, _ = find_arcs(truth_table(CELLS / "if12t__oai211_1.spice"))
+    assert sorted("".join(str(a["side"][p]) for p in ("A1", "A2", "B1"))
+                  for a in so if a["pin"] == "C1") == ["011", "101", "111"]
+
+
+def test_input_power_stimuli():
+    """One pin toggle per input that holds the output (the kit's multi-input cells carry
+    input internal power; its inverters and buffers do not)."""
+    p = analyse(CELLS / "if12t__nand2_1.spice")["power_stims"]
+    assert [(s["pin"], s["v0"]) for s in p] == [("A", "00"), ("B", "00")]
+    assert analyse(CELLS / "if12t__inv_1.spice")["power_stims"] == []
+    assert analyse(CELLS / "if12t__buf_2.spice")["power_stims"] == []
+    assert analyse(CELLS / "if12t__mullerc3_1.spice")["power_stims"] == []   # 'z' outputs
+    assert len(analyse(CELLS / "if12t__oai211_1.spice")["power_stims"]) == 4
 
 
 def test_conb_and_tap():
@@ -110,6 +145,13 @@ def test_kit_indices():
     assert abs(t2[0] - 0.0027599) < 1e-7
 
 
+def test_table_index_keeps_the_kit_points():
+    i1, i2 = table_index("if12t__inv_1")
+    k1, k2 = kit_indices("if12t__inv_1")
+    assert set(k1) <= set(i1) and set(k2) <= set(i2) and len(i1) > len(k1)
+    assert i1 == sorted(i1) and i1[2] == k1[2]   # pin capacitance point unchanged
+
+
 def test_bilinear():
     i1, i2, rows = [0, 1], [0, 2], [[0, 2], [10, 12]]
     assert bilinear(i1, i2, rows, 0.5, 1) == pytest.approx(6)
@@ -118,27 +160,73 @@ def test_bilinear():
 
 # ------------------------------------------------------------- one real characterisation
 
+def _char(tmp_path_factory, cell):
+    d = tmp_path_factory.mktemp(cell)
+    g = generate(CELLS / f"if12t__{cell}.spice", d)
+    pex = shared_pex(g.gds, f"if12t__{cell}", d)
+    return characterize_cell(CELLS / f"if12t__{cell}.spice", pex, "tt", g.width_nm / 1000)
+
+
 @pytest.fixture(scope="module")
 def inv1(tmp_path_factory):
-    d = tmp_path_factory.mktemp("inv1")
-    g = generate(CELLS / "if12t__inv_1.spice", d)
-    pex = extract_pex(g.gds, "if12t__inv_1", d)
-    return characterize_cell(CELLS / "if12t__inv_1.spice", pex, "tt", g.width_nm / 1000)
+    return _char(tmp_path_factory, "inv_1")
+
+
+@pytest.fixture(scope="module")
+def oai21(tmp_path_factory):
+    """oai21_1 at tt: B1 -> Y has three states (A1|A2)."""
+    return _char(tmp_path_factory, "oai21_1")
 
 
 def test_inv1_tables(inv1):
     (arc,) = inv1["arcs"]
     assert arc["type"] == "combinational" and arc["sense"] == "negative_unate"
+    n1, n2 = len(inv1["index_1"]), len(inv1["index_2"])
     for k in ("delay", "slew"):
         for e in ("rise", "fall"):
             g = arc[k][e]
-            assert len(g) == 7 and all(len(r) == 7 for r in g)
+            assert len(g) == n1 and all(len(r) == n2 for r in g)
             assert all(v > 0 for r in g for v in r)
             for r in g:   # more load, more delay
                 assert all(b > a for a, b in zip(r, r[1:]))
     c = inv1["pin_cap"]["A"]
     assert 0.0015 < c[0] < 0.005 and 0.0015 < c[1] < 0.005   # pF
     assert set(inv1["leakage"]) == {"0", "1"} and all(v > 0 for v in inv1["leakage"].values())
+    assert inv1["pin_power"] == {}
+
+
+def test_default_arc_is_the_worst_state(oai21):
+    (b1,) = [a for a in oai21["arcs"] if a["pin"] == "B1"]
+    assert [s["when"] for s in b1["states"]] == ["!A1&A2", "A1&!A2", "A1&A2"]
+    for k in ("delay", "slew", "power"):
+        for e in ("rise", "fall"):
+            grids = [s[k][e] for s in b1["states"]]
+            assert b1[k][e] == [[max(g[i][j] for g in grids) for j in range(len(grids[0][0]))]
+                                for i in range(len(grids[0]))]
+    # the first state in binary order (what the Liberty used to carry) is not the worst
+    first, worst = b1["states"][0]["delay"]["fall"], b1["delay"]["fall"]
+    assert any(w > f * 1.05 for rw, rf in zip(worst, first) for w, f in zip(rw, rf))
+
+
+def test_input_power(oai21):
+    n1 = len(oai21["index_1"])
+    assert sorted(oai21["pin_power"]) == ["A1", "A2", "B1"]
+    for p in oai21["pin_power"].values():
+        assert len(p["rise"]) == len(p["fall"]) == n1
+        # energy from VPWR of an edge that does not switch the output: small, both signs
+        assert all(abs(v) < 0.02 for v in p["rise"] + p["fall"])   # pJ
+
+
+@needs_sta
+def test_when_arcs_written_and_read(oai21, tmp_path):
+    text = liberty_text([oai21], "tt")
+    assert text.count('when : "A1&!A2";') == 1
+    assert "sdf_cond : \"A1==1'b1 && A2==1'b0\";" in text
+    assert 'fall_power ("power_inputs_' in text
+    p = tmp_path / "oai21.lib"
+    p.write_text(text)
+    sta_check([p])
+    assert structure([p]) == []
 
 
 @needs_sta
@@ -174,11 +262,13 @@ def test_committed_read_by_opensta():
     committed()
     out = sta_check([TT, SS])
     assert "IDF_CELLS 60" in out
+    assert "IDF_CELLS 90" in sta_check([TT, SS, FF])
 
 
 def test_committed_content():
     committed()
-    for path, corner, v, t in ((TT, "tt", "1.80", "25.0"), (SS, "ss", "1.60", "100.0")):
+    for path, corner, v, t in ((TT, "tt", "1.80", "25.0"), (SS, "ss", "1.60", "100.0"),
+                               (FF, "ff", "1.95", "-40.0")):
         text = path.read_text()
         assert f"nom_voltage : {v};" in text and f"nom_temperature : {t};" in text
         assert "libs.tech/combined/sky130.lib.spice" in text
@@ -198,14 +288,21 @@ def test_committed_content():
         inv = cells["if12t__inv_1"]
         assert inv.one("pin", "Y").attrs["function"] == "!A"
         tim = inv.one("pin", "Y").one("timing")
+        n1, n2 = (len(x) for x in table_index("if12t__inv_1"))
         for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             i1, i2, rows = table(tim.one(k))
-            assert len(i1) == 7 and len(i2) == 7 and len(rows) == 7
+            assert len(i1) == n1 and len(i2) == n2 and len(rows) == n1
         assert len(inv.sub("leakage_power")) == 2
         for c in cells.values():   # no negative leakage anywhere
             assert float(c.attrs.get("cell_leakage_power", 0)) >= 0, c.args
             assert all(float(l.attrs["value"]) >= 0 for l in c.sub("leakage_power")), c.args
         assert inv.one("pin", "Y").sub("internal_power")
+        assert not inv.one("pin", "A").sub("internal_power")   # as the kit's inverters
+        oai = cells["if12t__oai211_1"]
+        assert oai.one("pin", "C1").sub("internal_power")
+        whens = [t.attrs.get("when") for t in oai.one("pin", "Y").sub("timing")
+                 if t.attrs["related_pin"] == "C1"]
+        assert whens == [None, "!A1&A2&B1", "A1&!A2&B1", "A1&A2&B1"]
 
 
 def test_abc_reads_function_cells():
@@ -224,55 +321,171 @@ def test_abc_reads_function_cells():
         assert f"if12t__{c}" not in out
 
 
-# ------------------------------------------------------------- interpolation check
+# ------------------------------------------------------------- damaged copies
 
-@pytest.fixture(scope="module")
-def small_build(tmp_path_factory):
-    d = tmp_path_factory.mktemp("ib")
-    for c in ("inv_1", "nand2_1"):
-        generate(CELLS / f"if12t__{c}.spice", d)
-    return d
+def _group_span(text: str, start: int) -> int:
+    """Index just past the group whose '{' is at or after start."""
+    i, depth = text.index("{", start), 0
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[i], 0)
+        i += 1
+        if depth == 0:
+            return i
 
 
-def test_interpolation_clean(small_build):
+def _timing(text: str, cell: str, pin: str, when: str | None = None) -> tuple[int, int]:
+    """(start, end) of the timing group of pin (default or `when`) in cell."""
+    c0 = text.index(f'cell ("{cell}")')
+    c1 = _group_span(text, c0)
+    for m in re.finditer(r"timing \(\) \{", text[c0:c1]):
+        a = c0 + m.start()
+        b = _group_span(text, a)
+        g = text[a:b]
+        if f'related_pin : "{pin}";' in g and (f'when : "{when}";' in g if when
+                                               else "when :" not in g):
+            return a, b
+    raise KeyError((cell, pin, when))
+
+
+def _edit_table(text, cell, pin, kind, fn, when=None):
+    """Apply fn(rows) -> rows to one table of one timing group."""
+    a, b = _timing(text, cell, pin, when)
+    g = text[a:b]
+    m = re.search(rf"{kind} \(\"[^\"]+\"\) \{{.*?values\((.*?)\);", g, re.S)
+    rows = [[float(v) for v in r.split(",")] for r in re.findall(r'"([^"]*)"', m.group(1))]
+    new = ", \\\n".join('"' + ", ".join(f"{v:.7f}" for v in r) + '"' for r in fn(rows))
+    g = g[:m.start(1)] + new + g[m.end(1):]
+    return text[:a] + g + text[b:]
+
+
+def _around(r, x1, x2):
+    """The four table points around (x1, x2): the ones interpolation reads."""
+    i1, i2 = r["index_1"], r["index_2"]
+    a = max(k for k in range(len(i1) - 1) if i1[k] <= x1)
+    b = max(k for k in range(len(i2) - 1) if i2[k] <= x2)
+    return [(a, b), (a, b + 1), (a + 1, b), (a + 1, b + 1)]
+
+
+def test_accuracy_gate_clean(oai21):
     committed()
-    rows, fails = check_interpolation(TT, small_build, CELLS, "tt", jobs=2)
-    assert len(rows) == 8 and fails == []
+    rs = accuracy_rows(TT.read_text(), [oai21])
+    assert rs and not [r for r in rs if r.failed()], [r for r in rs if r.failed()]
+    # the default arc and every `when` arc of B1, delays and transitions, both edges
+    assert len([r for r in rs if r.arc == "B1->Y"]) == 4 * 4
 
 
-def _halve(text, cell, kind, i, j):
-    block = cell_block(text, cell)
-    m = re.search(rf"{kind} \(\"del_1_7_7\"\) \{{.*?values\((.*?)\);", block, re.S)
-    rows = re.findall(r'"([^"]*)"', m.group(1))
-    vals = [[float(v) for v in r.split(",")] for r in rows]
-    vals[i][j] /= 2
-    new = m.group(0).replace(m.group(1), ", \\\n".join(
-        '"' + ", ".join(f"{v:.7f}" for v in r) + '"' for r in vals))
-    return text.replace(block, block.replace(m.group(0), new, 1), 1)
-
-
-def test_interpolation_fails_on_halved_value(small_build, tmp_path, capsys):
-    """inv_1 cell_fall[4][4] (a corner of the cell the check lands in) halved."""
+@pytest.mark.parametrize("where", ["around the point", "whole table"])
+def test_accuracy_gate_catches_optimistic_table(oai21, where, tmp_path, capsys):
+    """B1 -> Y cell_fall of the default arc made 20 % faster: the four values the gate's
+    point reads, or the whole table (then still a well-formed, monotonic table that
+    only the re-simulation can find wrong)."""
     committed()
-    bad = tmp_path / "bad.lib"
-    bad.write_text(_halve(TT.read_text(), "if12t__inv_1", "cell_fall", 4, 4))
-    rows, fails = check_interpolation(bad, small_build, CELLS, "tt", jobs=2)
-    assert [(f[0], f[2]) for f in fails] == [("if12t__inv_1", "cell_fall")], fails
-    f = fails[0]
+    pts = _around(oai21, *oai21["accuracy_points"][0])
+
+    def faster(rows):
+        return [[v * 0.8 if (i, j) in pts or where == "whole table" else v
+                 for j, v in enumerate(r)] for i, r in enumerate(rows)]
+    bad = _edit_table(TT.read_text(), "if12t__oai21_1", "B1", "cell_fall", faster)
+    fails = [r for r in accuracy_rows(bad, [oai21]) if r.failed()]
+    assert [(f.arc, f.when, f.table) for f in fails] == [("B1->Y", "", "cell_fall")], fails
+    if where == "whole table":
+        assert structure([_write(tmp_path, bad)]) == []
     with capsys.disabled():
-        print(f"\nDAMAGE Liberty tt inv_1 cell_fall[4][4] halved -> caught by the "
-              f"re-simulation check: table {f[4]:.4f} ns vs ngspice {f[3]:.4f} ns")
+        print(f"\nDAMAGE Liberty tt oai21_1 B1->Y cell_fall 20 % optimistic ({where}) "
+              f"-> caught by the accuracy gate: table {fails[0].lib:.4f} ns vs "
+              f"ngspice {fails[0].sim:.4f} ns ({100 * fails[0].err:+.1f} %)")
 
 
-def test_regeneration_check_fails_on_halved_value(tmp_path, capsys):
-    """The same damaged file against the regenerated one (views all --check compares
+def test_accuracy_gate_catches_missing_when_arc(oai21, capsys):
+    committed()
+    text = TT.read_text()
+    a, b = _timing(text, "if12t__oai21_1", "B1", "A1&!A2")
+    fails = [r for r in accuracy_rows(text[:a] + text[b:], [oai21]) if r.failed()]
+    assert fails and {(f.when, f.problem) for f in fails} == {
+        ("A1&!A2", "no `when : A1&!A2` timing group")}, fails
+    with capsys.disabled():
+        print(f"\nDAMAGE Liberty tt oai21_1 `when : A1&!A2` arc of B1 removed -> caught by "
+              f"the accuracy gate ({len(fails)} rows: {fails[0].problem})")
+
+
+def _write(tmp_path, text, name="if12t__tt_025C_1v80.lib"):
+    p = tmp_path / name
+    p.write_text(text)
+    return p
+
+
+def test_lint_committed_clean():
+    committed()
+    assert lint([TT, SS, FF]) == []
+
+
+def _in_cell(text: str, cell: str, old: str, new: str) -> str:
+    """text with the first `old` inside cell's group replaced."""
+    block = cell_block(text, cell)
+    return text.replace(block, block.replace(old, new, 1), 1)
+
+
+def _neg(rows):
+    rows[0][0] = -0.01
+    return rows
+
+
+def _nonmono(rows):
+    rows[3][2], rows[3][3] = rows[3][3], rows[3][2]
+    return rows
+
+
+DAMAGES = {
+    "negative delay": lambda t: _edit_table(t, "if12t__nand2_1", "A", "cell_fall", _neg),
+    "non-monotonic transition row": lambda t: _edit_table(
+        t, "if12t__nor2_1", "B", "rise_transition", _nonmono),
+    "missing pg_pin": lambda t: t.replace(
+        'pg_pin ("VNB") {\n            pg_type : "pwell";\n            voltage_name : "VNB";\n'
+        '            physical_connection : "device_layer";\n        }\n', "", 1),
+    "time unit 1ps": lambda t: t.replace('time_unit : "1ns";', 'time_unit : "1ps";'),
+    "voltage_map VPWR 1.2": lambda t: re.sub(r'voltage_map \("VPWR", [\d.]+\);',
+                                             'voltage_map ("VPWR", 1.20);', t),
+    "related_power_pin VPB": lambda t: t.replace('related_power_pin : "VPWR";',
+                                                 'related_power_pin : "VPB";', 1),
+    "when without sdf_cond": lambda t: re.sub(r'\n\s*sdf_cond : "[^"]*";', "", t, count=1),
+    "when on the arc's own pin": lambda t: _in_cell(t, "if12t__oai211_1",
+                                                    'when : "!A1&A2&B1";',
+                                                    'when : "!A1&A2&B1&C1";'),
+    "leakage when on an unknown pin": lambda t: _in_cell(t, "if12t__oai21_1",
+                                                         'when : "!A1&A2&B1";',
+                                                         'when : "!A1&A2&B1&C1";'),
+    "function on an unknown pin": lambda t: _in_cell(t, "if12t__nand2_1",
+                                                     'function : "!(A&B)";',
+                                                     'function : "!(A&Q)";'),
+    "unknown timing_sense": lambda t: t.replace('"negative_unate"', '"negative_unat"', 1),
+}
+
+
+@needs_sta
+@pytest.mark.parametrize("what", sorted(DAMAGES))
+def test_lint_catches_damage(what, tmp_path, capsys):
+    committed()
+    text = TT.read_text()
+    bad = DAMAGES[what](text)
+    assert bad != text, what
+    probs = lint([_write(tmp_path, bad), SS, FF])
+    assert probs, what
+    if what == "function on an unknown pin":   # Yosys' abc refuses the library
+        assert any(": yosys" in p for p in probs), probs
+    with capsys.disabled():
+        print(f"\nDAMAGE Liberty tt {what} -> caught by the Liberty lint: {probs[0][:150]}")
+
+
+def test_regeneration_check_fails_on_changed_value(tmp_path, capsys):
+    """A changed table value against the regenerated file (views all --check compares
     the fresh files with the committed ones through _compare)."""
     from idealfold.views.__main__ import _compare
     committed()
     bad = tmp_path / TT.name
-    bad.write_text(_halve(TT.read_text(), "if12t__inv_1", "cell_fall", 4, 4))
+    bad.write_text(_edit_table(TT.read_text(), "if12t__inv_1", "A", "cell_fall",
+                               lambda r: [[v / 2 for v in row] for row in r]))
     diffs = _compare(TT, bad)
     assert diffs and "differs" in diffs[0], diffs
     with capsys.disabled():
-        print(f"\nDAMAGE Liberty tt inv_1 cell_fall[4][4] halved -> caught by the "
+        print(f"\nDAMAGE Liberty tt inv_1 cell_fall halved -> caught by the "
               f"regeneration check: {diffs[0]}")

@@ -66,13 +66,21 @@ def _edit(gds: Path, cell: str, fn) -> None:
 
 # ------------------------------------------------------------------ clean sign-off
 
-def test_signoff_clean_cells(clean_build, tmp_path):
-    """The command line on two fresh cells (and the tap): every stage PASS, exit 0."""
-    rep = tmp_path / "signoff.md"
+@pytest.fixture(scope="module")
+def signed_off(clean_build, tmp_path_factory):
+    """The command line on two fresh cells (and the tap), on the shared bench."""
+    tmp = tmp_path_factory.mktemp("so")
+    rep = tmp / "signoff.md"
     rc = signoff.main(["--build", str(clean_build), "--cells", str(CELLS),
-                       "--schematics", str(SCHEMATICS), "--work", str(tmp_path / "w"),
+                       "--schematics", str(SCHEMATICS), "--work", str(tmp / "w"),
                        "-j", "3", "--only", "inv_1", "nand2_1", "tap_1",
                        "--report", str(rep)])
+    return rc, rep
+
+
+def test_signoff_clean_cells(signed_off):
+    """Every stage PASS, exit 0."""
+    rc, rep = signed_off
     data = json.loads(rep.with_suffix(".json").read_text())
     bad = {r["cell"]: {s: v for s, v in r["stages"].items() if v["status"] != "PASS"}
            for r in data["cells"] if r["result"] != "PASS"}
@@ -81,14 +89,33 @@ def test_signoff_clean_cells(clean_build, tmp_path):
     for c in (INV, NAND2):
         st = by[c]["stages"]
         assert st["magic_drc"]["count"] == 0 and st["klayout_drc"]["count"] == 0
-        assert st["func_tt"]["checked"] == st["func_ss"]["checked"] == 2 ** (1 + (c == NAND2))
-        for corner in ("tt", "ss"):
+        assert (st["func_tt"]["checked"] == st["func_ss"]["checked"] == st["func_ff"]["checked"]
+                == 2 ** (1 + (c == NAND2)))
+        for corner in ("tt", "ss", "ff"):
             assert 5 < st[f"delay_{corner}"]["tplh_ps"] < 1000
             assert 5 < st[f"delay_{corner}"]["tphl_ps"] < 1000
-        # ss is slower than tt
-        assert st["delay_ss"]["tphl_ps"] > st["delay_tt"]["tphl_ps"]
+        # ss is slower than tt, ff faster
+        assert st["delay_ss"]["tphl_ps"] > st["delay_tt"]["tphl_ps"] > st["delay_ff"]["tphl_ps"]
     assert by[TAP]["stages"]["lvs"]["nets"] == [["VGND", "VNB"], ["VPB", "VPWR"]]
     assert "| nand2_1 | 4 |" in rep.read_text()
+
+
+def test_signoff_shares_its_simulations_with_the_views(clean_build, signed_off,
+                                                       monkeypatch):
+    """After the sign-off, the characterisation of the same cells builds the same decks,
+    finds their numbers in BUILD/sim and runs no ngspice (nor Magic: the parasitic
+    netlists are the sign-off's, in BUILD/pex)."""
+    from idealfold.checks import bench, extract
+    from idealfold.views import characterize
+    runs = []
+    monkeypatch.setattr(bench, "run_tool", lambda *a, **k: runs.append(a) or "")
+    monkeypatch.setattr(extract, "run_magic", lambda *a, **k: runs.append(a) or "")
+    assert (clean_build / "pex" / f"{NAND2}.pex.spice").is_file()
+    res = {c: [characterize.characterize_cell(
+        CELLS / f"{n}.spice", clean_build / "pex" / f"{n}.pex.spice", c, 1.0,
+        cache=clean_build / "sim") for n in (INV, NAND2)] for c in ("tt", "ss", "ff")}
+    assert runs == []
+    assert all(r["arcs"] and r["corner"] == c for c, rs in res.items() for r in rs)
 
 
 def test_signoff_array_clean(clean_build, tmp_path):
@@ -131,26 +158,26 @@ def test_find_arcs():
 def test_sim_one_ngspice_per_corner(clean_build, monkeypatch):
     """check_cell runs functional + all delay arcs of a corner in ONE ngspice process,
     and still checks every vector and times every sensitising side assignment."""
-    from idealfold.checks import sim
+    from idealfold.checks import bench
     runs = []
-    real = sim._run_ngspice
-    monkeypatch.setattr(sim, "_run_ngspice", lambda deck, names, *a: runs.append(deck)
+    real = bench.run_ngspice
+    monkeypatch.setattr(bench, "run_ngspice", lambda deck, names, *a: runs.append(deck)
                         or real(deck, names, *a))
-    r = _check(AOI21, clean_build, {"gen", "pex", "func_tt", "func_ss",
-                                    "delay_tt", "delay_ss"})
+    r = _check(AOI21, clean_build, {"gen", "pex", "func_tt", "func_ss", "func_ff",
+                                    "delay_tt", "delay_ss", "delay_ff"})
     bad = {s: v for s, v in r["stages"].items() if v["status"] not in ("PASS", "SKIPPED")}
     assert not bad, bad
-    assert len(runs) == 2  # tt and ss
+    assert len(runs) == 3  # tt, ss and ff
     st = r["stages"]
     arcs, _ = signoff.find_arcs(truth_table(CELLS / f"{AOI21}.spice"))
-    for corner in ("tt", "ss"):
+    for corner in ("tt", "ss", "ff"):
         assert st[f"func_{corner}"]["checked"] == 8
         d = st[f"delay_{corner}"]
         assert sorted(d["arcs"]) == sorted(signoff.arc_name(a) for a in arcs)
         assert d["tplh_ps"] == max(v["tplh_ps"] for v in d["arcs"].values())
         assert d["tphl_ps"] == max(v["tphl_ps"] for v in d["arcs"].values())
-    assert st["delay_ss"]["tphl_ps"] > st["delay_tt"]["tphl_ps"]
-    assert "sim_tt" in r["times"] and "sim_ss" in r["times"]
+    assert st["delay_ss"]["tphl_ps"] > st["delay_tt"]["tphl_ps"] > st["delay_ff"]["tphl_ps"]
+    assert "sim_tt" in r["times"] and "sim_ss" in r["times"] and "sim_ff" in r["times"]
 
 
 # ------------------------------------------------------------------ damage: DRC

@@ -6,8 +6,8 @@ Steps (each timed, each judged from output it parsed itself):
   report  OpenROAD on 6_final.odb: cell usage (every library cell must appear),
           area, utilisation, and the power-aware netlist (write_verilog
           -include_pwr_gnd) for LVS
-  sta     OpenSTA at tt and ss (Liberty of each corner, 6_final.spef): worst
-          setup slack against the virtual clock
+  sta     OpenSTA at tt, ss and ff (Liberty of each corner, 6_final.spef): worst
+          setup and hold slack against the virtual clock
   drc     Magic drc(full) and the kit's KLayout deck on the merged GDS
   lvs     Magic extraction (`extract no all` first) against the routed netlist
           turned into SPICE with the cells' subckts (cells/*.spice), netgen
@@ -43,7 +43,8 @@ PLATFORM = REPO / "platform"
 CELLS = REPO / "cells"
 TOP = "if12t_block"
 REF_TOP = "if12t_block_ref"
-LIB_FILES = ("if12t.lef", "if12t__tt_025C_1v80.lib", "if12t__ss_100C_1v60.lib")
+LIB_FILES = ("if12t.lef", "if12t__tt_025C_1v80.lib", "if12t__ss_100C_1v60.lib",
+             "if12t__ff_n40C_1v95.lib")
 
 
 @dataclass
@@ -61,6 +62,7 @@ class BlockResult:
     core_box: tuple = ()            # um (x0, y0, x1, y1)
     die: tuple = ()
     slack: dict = field(default_factory=dict)       # corner -> worst setup slack, ns
+    hold: dict = field(default_factory=dict)        # corner -> worst hold slack, ns
     tns: dict = field(default_factory=dict)
     paths: dict = field(default_factory=dict)       # corner -> report text
     magic_drc: dict = field(default_factory=dict)
@@ -214,12 +216,13 @@ def check_gds_scale(gds: Path, die: tuple, core: tuple) -> None:
 # ------------------------------------------------------------------------------ STA
 def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult) -> None:
     """One OpenSTA run per corner (its Liberty, the routed netlist, 6_final.sdc,
-    6_final.spef): worst setup slack, TNS and the critical path."""
+    6_final.spef): worst setup and hold slack, TNS and the critical path."""
     spef = results / "6_final.spef"
     if not spef.is_file():
         raise CheckError(f"no {spef}: the flow extracted no parasitics (RCX_RULES)")
     corners = {"tt": lib_dir / "if12t__tt_025C_1v80.lib",
-               "ss": lib_dir / "if12t__ss_100C_1v60.lib"}
+               "ss": lib_dir / "if12t__ss_100C_1v60.lib",
+               "ff": lib_dir / "if12t__ff_n40C_1v95.lib"}
     for c, lib in corners.items():
         tcl = out / f"sta_{c}.tcl"
         tcl.write_text("\n".join([
@@ -227,6 +230,7 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult) -> None:
             f"read_verilog {{{results / '6_final.v'}}}", f"link_design {TOP}",
             f"read_sdc {{{results / '6_final.sdc'}}}", f"read_spef {{{spef}}}",
             'puts "IDF_WS [sta::format_time [sta::worst_slack_cmd max] 4]"',
+            'puts "IDF_WH [sta::format_time [sta::worst_slack_cmd min] 4]"',
             "report_tns -max -digits 4",
             'puts "IDF_PATH_BEGIN"',
             "report_checks -path_delay max -format full_clock_expanded "
@@ -242,6 +246,10 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult) -> None:
         if not m:
             raise CheckError(f"no worst slack for corner {c}:\n{log[-1500:]}")
         res.slack[c] = float(m.group(1))
+        m = re.search(r"^IDF_WH (\S+)", log, re.M)
+        if not m:
+            raise CheckError(f"no worst hold slack for corner {c}:\n{log[-1500:]}")
+        res.hold[c] = float(m.group(1))
         m = re.search(r"^tns (?:max )?(\S+)", log, re.M)
         res.tns[c] = float(m.group(1)) if m else float("nan")
         m = re.search(r"^IDF_PATH_BEGIN\n(.*?)^IDF_PATH_END", log, re.M | re.S)
@@ -475,6 +483,9 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
     for c, s in res.slack.items():
         if s < 0:
             res.failures.append(f"sta {c}: worst slack {s:.3f} ns")
+    for c, s in res.hold.items():
+        if s < 0:
+            res.failures.append(f"sta {c}: worst hold slack {s:.3f} ns")
     gds = results / "6_final.gds"
     check_gds_scale(gds, res.die, res.core_box)
     md: DrcResult = _timed(res, "magic_drc", magic_drc, gds, TOP)
@@ -515,7 +526,8 @@ def summary(res: BlockResult) -> str:
         for c, n in res.cells.items():
             L.append(f"    {c:22s} {n:5d}" + ("   <-- MISSING" if c in res.missing_cells else ""))
     for c, s in res.slack.items():
-        L.append(f"  timing {c}: worst slack {s:+.3f} ns, TNS {res.tns.get(c, 0):.3f} ns")
+        L.append(f"  timing {c}: worst setup slack {s:+.3f} ns, TNS {res.tns.get(c, 0):.3f} ns, "
+                 f"worst hold slack {res.hold.get(c, float('nan')):+.3f} ns")
     if res.magic_drc:
         L.append(f"  Magic DRC (full): {res.magic_drc['total']} errors "
                  + (str(res.magic_drc['by_rule']) if res.magic_drc['total'] else ""))
@@ -535,7 +547,7 @@ def summary(res: BlockResult) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--lib-dir", type=Path, default=None,
-                    help="folder with if12t.lef and the two Liberty files (default lib/)")
+                    help="folder with if12t.lef and the three Liberty files (default lib/)")
     ap.add_argument("--work", type=Path, default=None, help="default build/block")
     ap.add_argument("--skip-flow", action="store_true", help="reuse the last ORFS run")
     ap.add_argument("--vectors", type=int, default=20000)

@@ -69,6 +69,26 @@ def extract_pex(gds_path: str | Path, top_cell: str, workdir: str | Path) -> Pat
         "ext2spice cthresh 0"]), ".pex.spice")
 
 
+def shared_pex(gds_path: str | Path, top_cell: str, build: str | Path) -> Path:
+    """build/pex/TOP.pex.spice, extracted once per layout and shared by the sign-off and
+    the characterisation; extracted again when the GDS changed (its SHA-256 is kept in
+    build/pex/TOP.gds.sha256)."""
+    import hashlib
+    from ..writers.atomic import atomic_write
+    gds_path = Path(gds_path).resolve()
+    d = Path(build).resolve() / "pex"
+    out, tag = d / f"{top_cell}.pex.spice", d / f"{top_cell}.gds.sha256"
+    h = hashlib.sha256(gds_path.read_bytes()).hexdigest()
+    if out.is_file() and tag.is_file() and tag.read_text().strip() == h:
+        verify_netlist(out, top_cell)
+        return out
+    tag.unlink(missing_ok=True)
+    p = extract_pex(gds_path, top_cell, d)
+    with atomic_write(tag) as tmp:
+        tmp.write_text(h + "\n")
+    return p
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("gds")

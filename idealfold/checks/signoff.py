@@ -12,12 +12,13 @@ Per cell (one process-pool task each):
           without devices ("Not checked"); for them the .ext is read instead: no
           devices, the schematic's ports all present, and the nets as designed
           (tap: VPWR=VPB and VGND=VNB, tied by the taps; fill: four separate nets).
-  pex     Magic C + coupling extraction
-  func    ngspice DC, every input vector, tt and ss, against the switch-level truth
+  pex     Magic C + coupling extraction into BUILD/pex (extract.shared_pex), the netlist
+          the characterisation reads too
+  func    ngspice DC, every input vector, tt, ss and ff, against the switch-level truth
           table (idealfold.views.function); 'z' must follow the 1 MOhm pull, 'x' is
           not checked (as idealfold.checks.sim does). conb_1 (no inputs): the one
           vector is the DC test HI >= 0.9 VDD, LO <= 0.1 VDD.
-  delay   tPLH/tPHL at tt and ss, slew 53 ps (20-80 %), load 9.5 fF, for every
+  delay   tPLH/tPHL at tt, ss and ff, slew 53 ps (20-80 %), load 9.5 fF, for every
           input->output arc and EVERY side-input assignment that sensitises it
           (both ends driven, 0 <-> 1, from the truth table). An input that
           sensitises its output on no single-input toggle (the C-element) is
@@ -26,7 +27,10 @@ Per cell (one process-pool task each):
   sim     func and delay of one corner run in ONE ngspice process (sim.simulate:
           `op` per vector via alter, then one transient with one cell instance per
           arc variant), so the ~4 s model load is paid once per cell and corner;
-          the time is reported as sim_tt / sim_ss.
+          the time is reported as sim_tt / sim_ss / sim_ff. The command line runs it
+          on the cell's shared bench (idealfold.views.cellbench): the same process also
+          characterises the cell, and the numbers are kept in BUILD/sim, where
+          `make views` finds them (one simulation per cell and corner for both).
 Tap and fill: gen, DRC and LVS only (no logic to simulate).
 
 Once for the library: a two-row abutment array of all generated logic cells
@@ -53,12 +57,12 @@ SITE_UM = 0.46
 TAP = "if12t__tap_1"
 SLEW_PS = 53.0
 LOAD_FF = 9.5
-CORNERS = ("tt", "ss")
+CORNERS = ("tt", "ss", "ff")
 ARRAY_TOP = "if12t_signoff_array"
 
 # stages of a cell, in report order
 STAGES = ("gen", "magic_drc", "klayout_drc", "lvs", "pex",
-          "func_tt", "func_ss", "delay_tt", "delay_ss")
+          "func_tt", "func_ss", "func_ff", "delay_tt", "delay_ss", "delay_ff")
 
 
 class StageFail(Exception):
@@ -139,20 +143,27 @@ def arc_name(a: dict) -> str:
 
 
 def sim_corner(pex: Path, cell: str, table, arcs: list[dict], corner: str,
-               func: bool = True, delay: bool = True) -> dict:
+               func: bool = True, delay: bool = True, shared: tuple | None = None) -> dict:
     """Functional check (every vector, both pulls) and the delay of every arc variant
-    of one cell at one corner, in ONE ngspice process (sim.simulate). Returns
-    {"functional": SimResult | None, "delay": {"arcs": {name: {tplh_ps, tphl_ps}},
-    "tplh_ps": worst, "tphl_ps": worst[, "error"]} | None}; "error" if some variant's
-    output did not switch both ways."""
+    of one cell at one corner, in ONE ngspice process (sim.simulate). With shared =
+    (netlist, cache folder), that process is the cell's shared bench
+    (idealfold.views.cellbench: the characterisation runs in it too, and its numbers
+    are kept in the cache for `make views`); func and delay are then both done.
+    Returns {"functional": SimResult | None, "delay": {"arcs": {name: {tplh_ps,
+    tphl_ps}}, "tplh_ps": worst, "tphl_ps": worst[, "error"]} | None}; "error" if some
+    variant's output did not switch both ways."""
     from .sim import simulate
 
     def truth(vec):
         return table["".join(str(vec[i]) for i in table.inputs)]
     sim_arcs = [(a["group"], a["out"], a["side"]) for a in arcs] if delay else []
-    got = simulate(pex, cell, list(table.inputs), list(table.outputs),
-                   truth if func else None, sim_arcs, corner,
-                   slew_ps=SLEW_PS, load_ff=LOAD_FF)
+    if shared is not None:
+        from ..views.cellbench import run_cell
+        got = run_cell(shared[0], pex, corner, shared[1], characterise=False)["signoff"]
+    else:
+        got = simulate(pex, cell, list(table.inputs), list(table.outputs),
+                       truth if func else None, sim_arcs, corner,
+                       slew_ps=SLEW_PS, load_ff=LOAD_FF)
     out = {"functional": got["functional"], "delay": None}
     if sim_arcs:
         if len(got["delays"]) != len(arcs):
@@ -250,11 +261,15 @@ def _gen_errors(build_log: Path | None) -> dict[str, str]:
 
 def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str,
                build_log: str | None = None, kl_threads: int = 1,
-               stages: set[str] | None = None) -> dict:
+               stages: set[str] | None = None, shared: bool = False,
+               corners: tuple = CORNERS) -> dict:
     """All stages of one cell (or only `stages`; the others are SKIPPED, which is
-    not a pass). Never raises: a stage that raises is an ERROR."""
+    not a pass), simulated at `corners`. Never raises: a stage that raises is an
+    ERROR. The parasitic netlist goes to BUILD/pex (extract.shared_pex). shared:
+    simulate on the cell's shared bench, which also characterises it (see
+    sim_corner), numbers kept in BUILD/sim."""
     from .arrays import boundary, tap_cell_tap
-    from .extract import extract_pex
+    from .extract import shared_pex
     from .klayout_drc import klayout_drc
     from .lvs import lvs_gds
     from .magic_drc import magic_drc
@@ -367,7 +382,7 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
     pex_path: list[Path] = []
 
     def pex():
-        pex_path.append(extract_pex(gds, cell, work / "pex"))
+        pex_path.append(shared_pex(gds, cell, build))
         return {"netlist": str(pex_path[0])}
     if not stage("pex", pex):
         for s in STAGES[5:]:
@@ -381,11 +396,11 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
         r["notes"].append("no inputs: functional = DC check of the tie outputs "
                           + ", ".join(f"{o}={table[''][o]}" for o in table.outputs))
     elif not arcs:
-        for corner in CORNERS:
+        for corner in corners:
             skip(f"delay_{corner}", "no sensitisable arc")
 
     # one ngspice process per corner: every vector (both pulls) and every arc variant
-    for corner in CORNERS:
+    for corner in corners:
         fname, dname = f"func_{corner}", f"delay_{corner}"
         do_func = stages is None or fname in stages
         do_delay = bool(arcs) and (stages is None or dname in stages)
@@ -393,8 +408,10 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
         t0 = time.perf_counter()
         if do_func or do_delay:
             try:
+                share = ((str(Path(cells_dir) / f"{cell}.spice"), str(build / "sim"))
+                         if shared and do_func else None)
                 sim.update(sim_corner(pex_path[0], cell, table, arcs, corner,
-                                      func=do_func, delay=do_delay))
+                                      func=do_func, delay=do_delay, shared=share))
             except Exception as e:  # noqa: BLE001 - reported by both stages below
                 sim["exc"] = e
             r["times"][f"sim_{corner}"] = round(time.perf_counter() - t0, 2)
@@ -423,6 +440,19 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
             stage(dname, dly, timed=False)
     r["time_s"] = round(time.perf_counter() - t_cell, 1)
     return _verdict(r)
+
+
+def _merge_corner(r: dict, part: dict, corner: str) -> None:
+    """Put one corner's simulation stages (a check_cell run with only them) into r."""
+    for s in (f"func_{corner}", f"delay_{corner}"):
+        if s in part["stages"]:
+            r["stages"][s] = part["stages"][s]
+    if part["stages"].get("pex", {}).get("status") not in (None, "PASS"):
+        r["stages"][f"func_{corner}"] = part["stages"]["pex"]
+    for k, v in part["times"].items():
+        if k.startswith("sim_"):
+            r["times"][k] = v
+    r["time_s"] = round(r.get("time_s", 0) + part.get("time_s", 0), 1)
 
 
 def _verdict(r: dict) -> dict:
@@ -515,7 +545,8 @@ def _ps(r: dict, stage: str, key: str) -> str:
 
 def render(results: list[dict], array: dict | None, meta: dict) -> str:
     head = ["cell", "sites", "area um²", "Magic DRC", "KLayout DRC", "LVS", "func tt",
-            "func ss", "tPLH tt", "tPHL tt", "tPLH ss", "tPHL ss", "time s", "result"]
+            "func ss", "func ff", "tPLH tt", "tPHL tt", "tPLH ss", "tPHL ss", "tPLH ff",
+            "tPHL ff", "time s", "result"]
     lines = [f"# Sign-off: library if12t", "",
              f"Generated by `python3 -m idealfold.checks.signoff` on {meta['date']}; "
              f"{meta['passed']}/{meta['total']} cells pass"
@@ -524,16 +555,17 @@ def render(results: list[dict], array: dict | None, meta: dict) -> str:
              "KLayout `sky130A_mr.drc` feol+beol+offgrid). func: ngspice DC on every "
              "input vector (count) vs the switch-level truth table. Delays in ps, worst "
              f"over all arcs and sensitising side inputs, slew {SLEW_PS:g} ps (20-80 %), "
-             f"load {LOAD_FF:g} fF; tt = 25 C 1.80 V, ss = 100 C 1.60 V "
+             f"load {LOAD_FF:g} fF; tt = 25 C 1.80 V, ss = 100 C 1.60 V, ff = -40 C 1.95 V "
              "(libs.tech/combined/sky130.lib.spice). Tap/fill: DRC + LVS only.", "",
              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in results:
         row = [r["cell"].replace("if12t__", ""), str(r.get("sites", "-")),
                f"{r['area_um2']:.2f}" if "area_um2" in r else "-",
                _cell_txt(r, "magic_drc"), _cell_txt(r, "klayout_drc"), _cell_txt(r, "lvs"),
-               _cell_txt(r, "func_tt"), _cell_txt(r, "func_ss"),
+               _cell_txt(r, "func_tt"), _cell_txt(r, "func_ss"), _cell_txt(r, "func_ff"),
                _ps(r, "delay_tt", "tplh_ps"), _ps(r, "delay_tt", "tphl_ps"),
                _ps(r, "delay_ss", "tplh_ps"), _ps(r, "delay_ss", "tphl_ps"),
+               _ps(r, "delay_ff", "tplh_ps"), _ps(r, "delay_ff", "tphl_ps"),
                f"{r.get('time_s', 0):.1f}",
                "PASS" if r["result"] == "PASS" else "**FAIL**"]
         lines.append("| " + " | ".join(row) + " |")
@@ -584,6 +616,9 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--only", nargs="+", metavar="CELL")
     ap.add_argument("--no-array", action="store_true", help="skip the library array")
+    ap.add_argument("--no-share", action="store_true",
+                    help="simulate the sign-off alone, not on the bench it shares with "
+                         "the characterisation (see sim_corner)")
     ap.add_argument("--report", default="reports/signoff.md")
     a = ap.parse_args(argv)
 
@@ -617,8 +652,12 @@ def main(argv: list[str] | None = None) -> int:
     # ignores this and is set to one thread by sim.py's .spiceinit)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     results: dict[str, dict] = {}
+    left: dict[str, int] = {}
     array = None
     print(f"signoff: {len(names)} cells, {a.jobs} jobs, work {work}", flush=True)
+    # first DRC, LVS and extraction of every cell; then each (cell, corner) simulation
+    # as its own task, so that one big cell's three corners run side by side
+    base = {"gen", "magic_drc", "klayout_drc", "lvs", "pex"}
     with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as pool:
         futs = {}
         if array_cells:
@@ -627,25 +666,49 @@ def main(argv: list[str] | None = None) -> int:
         # biggest cells (most vectors and arcs) first, so no long one is left for last
         for c in sorted(names, key=lambda c: -(cells_dir / f"{c}.spice").stat().st_size):
             futs[pool.submit(check_cell, c, str(build), str(cells_dir), a.schematics,
-                             str(work), log, 1)] = c
-        done = 0
-        for f in as_completed(futs):
-            c = futs[f]
+                             str(work), log, 1, base)] = c
+        done, pending = 0, set(futs)
+        while pending:
+            f = next(as_completed(pending))
+            pending.discard(f)
+            key = futs[f]
             try:
                 res = f.result()
             except Exception as e:  # noqa: BLE001 - a crashed worker is a failure
+                c = key[0] if isinstance(key, tuple) else key
                 res = {"cell": c, "kind": kind_of(c), "result": "FAIL",
                        "failed_stages": ["worker"], "times": {}, "notes": [],
                        "stages": {"worker": {"status": "ERROR",
                                              "error": f"{type(e).__name__}: {e}"}}}
-            if c == "__array__":
+            if key == "__array__":
                 array = res
                 print(f"  array of {len(array_cells)} cells: {res['result']} "
                       + " ".join(f"{s}={v.get('count', v['status'])}"
                                  for s, v in res["stages"].items()), flush=True)
                 continue
+            if isinstance(key, tuple):       # one corner's simulation of a cell
+                _merge_corner(results[key[0]], res, key[1])
+                left[key[0]] -= 1
+                if left[key[0]]:
+                    continue
+                res = _verdict(results[key[0]])
+            else:
+                results[key] = res
+                sims = [k for k in CORNERS
+                        if res["stages"].get(f"func_{k}", {}).get("status") == "SKIPPED"]
+                if res["stages"].get("pex", {}).get("status") == "PASS" and sims:
+                    left[key] = len(sims)
+                    for k in sims:
+                        g = pool.submit(check_cell, key, str(build), str(cells_dir),
+                                        a.schematics, str(work), log, 1,
+                                        {"pex", f"func_{k}", f"delay_{k}"}, not a.no_share,
+                                        (k,))
+                        futs[g] = (key, k)
+                        pending.add(g)
+                    continue
+                res = _verdict(res)
+            c = res["cell"]
             done += 1
-            results[c] = res
             why = "" if res["result"] == "PASS" else " (" + ", ".join(
                 f"{s}: {res['stages'][s]['status']}" for s in res["failed_stages"]
                 if res["stages"][s]["status"] != "NOT RUN") + ")"

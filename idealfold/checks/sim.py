@@ -5,18 +5,20 @@ Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>`
 geometry must be plain micrometres (w=1 is 1 um); netlists carrying SI units
 (w=1u, w=1e-06) are rewritten to micrometres, and every W/L is checked sane.
 
-Each call is ONE ngspice process, so the ~4 s model load is paid once per call.
-simulate() runs the functional check and every delay arc of a cell at one
-corner in one process (`op` per vector, then one `tran`); functional() and
-delays() are the same code with only one part.
+Each call is ONE ngspice process on a bench of cell instances (idealfold.checks.bench),
+so the ~5 s model load is paid once per call. simulate() runs the functional check
+and every delay arc of a cell at one corner in one process (`op` per group of
+vectors, then one `tran`); functional() and delays() are the same code with only one
+part. With bench=..., simulate() only adds its analyses to a bench that other
+analyses share (the sign-off and the characterisation: idealfold.views.cellbench).
 
 Supplies: VPWR, VPB = VDD; VGND, VNB = 0. Port order is read from the .subckt line.
 
 functional(): DC operating point for every input vector. Two instances of the
-cell, the output pulled through `pull_ohm` (1 MOhm) to 0 and to VDD; their
-inputs are sources, and the control block sets each vector in turn (`alter`)
-and solves `op`. A driven output must stay >= 0.9 VDD ('1') or <= 0.1 VDD
-('0') under both pulls; a 'z' output must follow the pull; 'x' is not checked.
+cell per vector, the output pulled through `pull_ohm` (1 MOhm) to 0 and to VDD;
+their inputs are sources, and the control block sets as many vectors as the bench
+has instance pairs (`alter`) and solves one `op` for them. A driven output must
+stay >= 0.9 VDD ('1') or <= 0.1 VDD ('0') under both pulls; a 'z' output must follow the pull; 'x' is not checked.
 
 The old plot is destroyed before each `op`, and the input levels of every
 solution are read back and compared with the vector, so a failed `op` can never
@@ -34,66 +36,13 @@ from __future__ import annotations
 import argparse
 import itertools
 import json
-import re
 import sys
-import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from ._common import cli, SPICE_LIB, CheckError, run_tool, spice_lines, subckt_body
-
-CORNERS = {  # name: (model section, temperature C, VDD V)
-    "tt": ("tt", 25.0, 1.80),
-    "ss": ("ss", 100.0, 1.60),
-    "ff": ("ff", -40.0, 1.95),
-}
-POWER = {"VPWR": 1, "VPB": 1, "VGND": 0, "VNB": 0}  # 1 = VDD, 0 = ground
-_SI = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-       "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-_NUM = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
-_GEOM = {"w": 1, "l": 1, "pd": 1, "ps": 1, "ad": 2, "as": 2}  # power of length
-_OUT = re.compile(r"^IDF (\S+)[ \t]*(\S*)[ \t]*$", re.M)  # empty value = failed measure
-
-
-def _num(s: str) -> tuple[float, bool]:
-    """(value, had_unit_suffix)."""
-    m = _NUM.match(s)
-    if not m:
-        raise CheckError(f"cannot read number {s!r}")
-    v = float(m.group(1))
-    return (v * _SI[m.group(2).lower()], True) if m.group(2) else (v, False)
-
-
-def normalise_netlist(text: str) -> tuple[str, list[tuple[float, float]]]:
-    """Rewrite transistor geometry to plain um (for scale=1u); return (text, [(w, l)])."""
-    out, sizes = [], []
-    for line in spice_lines(text):
-        tok = line.split()
-        if tok[0][0] in "Xx" and any(t.startswith("sky130_fd_pr__") for t in tok):
-            new = []
-            for t in tok:
-                k, _, v = t.partition("=")
-                if v and k.lower() in _GEOM:
-                    val, unit = _num(v)
-                    p = _GEOM[k.lower()]
-                    # SI value (suffix, or metres-sized) -> micrometres
-                    if unit or (k.lower() in ("w", "l") and val < 1e-3):
-                        val = val / (1e-6 ** p)
-                    t = f"{k}={val:.6g}"
-                new.append(t)
-            kv = {t.split("=")[0].lower(): float(t.split("=")[1]) for t in new if "=" in t}
-            if "w" not in kv or "l" not in kv:
-                raise CheckError(f"device without w/l: {line}")
-            nf = kv.get("nf", 1)
-            if not (0.1 <= kv["w"] / nf <= 100 and 0.1 <= kv["l"] <= 20):
-                raise CheckError(f"insane device size (um) w={kv['w']} l={kv['l']}: {line}")
-            sizes.append((kv["w"], kv["l"]))
-            line = " ".join(new)
-        out.append(line)
-    if not sizes:
-        raise CheckError("netlist has no sky130_fd_pr__ transistors")
-    return "\n".join(out) + "\n", sizes
+from ._common import cli, CheckError
+from .bench import Bench, CORNERS, POWER, Slot, normalise_netlist  # noqa: F401 (re-exported)
 
 
 @dataclass
@@ -105,92 +54,31 @@ class SimResult:
     levels: list[dict] = field(default_factory=list)  # per vector: inputs, V(out) per pull
 
 
-def _prepare(pex_spice, cell, inputs, outputs):
-    text = Path(pex_spice).read_text()
-    ports, _ = subckt_body(text, cell)
-    norm, _ = normalise_netlist(text)
-    known = set(POWER) | set(inputs) | set(outputs)
-    extra = [p for p in ports if p not in known]
-    # all four supplies must be ports: a body left internal would float
-    missing = [p for p in list(POWER) + list(inputs) + list(outputs) if p not in ports]
-    if extra or missing:
-        raise CheckError(f"ports {ports}: unhandled {extra}, not found {missing}")
-    return ports, norm
-
-
-def _header(corner: str, netlist: str) -> str:
-    section, temp, vdd = CORNERS[corner]
-    return (f"* idealfold sim {corner}\n.lib {SPICE_LIB} {section}\n.temp {temp}\n"
-            f".param vdd={vdd}\n{netlist}\nVDD vdd 0 {vdd}\n")
-
-
-def _run_ngspice(deck: str, expect: list[str], timeout: int = 600) -> dict[str, float | None]:
-    """Run deck in batch mode; return {name: value} from 'IDF name value' lines.
-    Every expected name must appear (value may be None for a failed measure)."""
-    with tempfile.TemporaryDirectory(prefix="idf_sim_") as tmp:
-        t = Path(tmp)
-        # as the kit's spinit: HSPICE compatibility, skip model checks. One thread:
-        # ngspice starts num_threads=2 OpenMP threads by default (OMP_NUM_THREADS is
-        # ignored); with a process pool on every core their spin-waits oversubscribe
-        # the cores, and a 5 s run took 96 s (two runs on 2 cores).
-        (t / ".spiceinit").write_text(
-            "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        (t / "deck.spice").write_text(deck)
-        log = run_tool(["ngspice", "-b", "deck.spice"], t, timeout)
-    got: dict[str, float | None] = {}
-    for name, val in _OUT.findall(log):
-        try:
-            got[name] = float(val) if val else None
-        except ValueError:
-            raise CheckError(f"ngspice printed {name} = {val!r}") from None
-    lost = [n for n in expect if n not in got]
-    if lost:
-        raise CheckError(f"ngspice gave no value for {lost[:5]}:\n{log[-3000:]}")
-    return got
-
-
-def _inst(name: str, ports: list[str], conn: dict[str, str], cell: str) -> str:
-    return f"X{name} " + " ".join(conn[p] for p in ports) + f" {cell}\n"
-
-
-# ------------------------------------------------------------------ deck parts
-# functional() and delays() are built from the same parts as simulate(), which puts
-# both into ONE deck and ONE ngspice process (op, then tran): the model load is
-# paid once per (cell, corner), whatever the number of vectors and arcs.
-
 def _vectors(inputs: list[str]) -> list[dict]:
     return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
 
 
-def _func_part(ports, cell, inputs, outputs, pull_ohm, vdd) -> tuple[str, str, list[str]]:
-    """Two instances (output pulled down 'd' and up 'u') with the inputs on sources;
-    the control block sets each vector in turn (alter) and solves its operating point.
-    Returns (netlist, control lines, names o<i><pull>_<out>)."""
-    deck = "VPU pu 0 {vdd}\nVPD pd 0 0\n"
-    deck += "".join(f"VF_{p} f_{p} 0 0\n".lower() for p in inputs)
-    for pull, rail in (("d", "pd"), ("u", "pu")):
-        conn = {p: ("vdd" if v else "0") for p, v in POWER.items()}
-        conn.update({p: f"f_{p}".lower() for p in inputs})
-        for o in outputs:
-            node = f"f{pull}_{o}".lower()
-            conn[o] = node
-            deck += f"R{node} {node} {rail} {pull_ohm}\n"
-        deck += _inst(f"f{pull}", ports, conn, cell)
-    ctl, names = "", []
-    for i, vec in enumerate(_vectors(inputs)):
-        ctl += "".join(f"alter vf_{p} dc = {vdd if v else 0}\n".lower() for p, v in vec.items())
-        ctl += "destroy all\nop\n"
-        for p in inputs:
-            n = f"i{i}_{p}".lower()
-            ctl += f"let idf_{n} = v(f_{p.lower()})\necho IDF {n} $&idf_{n}\n"
-            names.append(n)
-        for pull in "du":
-            for o in outputs:
-                n = f"o{i}{pull}_{o}".lower()
-                node = f"f{pull}_{o}".lower()
-                ctl += f"let idf_{n} = v({node})\necho IDF {n} $&idf_{n}\n"
-                names.append(n)
-    return deck, ctl, names
+def add_functional(b: Bench, truth: Callable[[dict], dict], pull_ohm: float = 1e6):
+    """Every input vector on the bench, each on two slots (output pulled down 'd' and
+    up 'u' through pull_ohm), as many vectors per `op` as the bench has slot pairs.
+    Returns the evaluator: got -> SimResult."""
+    vecs = _vectors(b.inputs)
+    per = max(1, b.width // 2)
+    for k in range(0, len(vecs), per):
+        slots = []
+        for vec in vecs[k:k + per]:
+            ins = {p: [(0.0, b.vdd if v else 0.0)] for p, v in vec.items()}
+            slots += [Slot(ins, pull={o: (pull_ohm, 0.0) for o in b.outputs}),
+                      Slot(ins, pull={o: (pull_ohm, b.vdd) for o in b.outputs})]
+        b.op(slots)
+        for n, vec in enumerate(vecs[k:k + per]):
+            i = k + n
+            for p in b.inputs:
+                b.let(f"i{i}_{p}".lower(), f"v({b.node_in(2 * n, p)})")
+            for s, pull in enumerate("du"):
+                for o in b.outputs:
+                    b.let(f"o{i}{pull}_{o}".lower(), f"v({b.node_out(2 * n + s, o)})")
+    return lambda got: _func_eval(got, b.inputs, b.outputs, truth, b.corner)
 
 
 def read_level(vd: float, vu: float, vdd: float) -> str:
@@ -237,11 +125,6 @@ def _func_eval(got, inputs, outputs, truth, corner) -> SimResult:
     return res
 
 
-def _pwl_pulse(t_rise: float, t_fall: float, ramp: float) -> str:
-    return (f"PWL(0 0 {t_rise:.4g} 0 {t_rise + ramp:.4g} {{vdd}} "
-            f"{t_fall:.4g} {{vdd}} {t_fall + ramp:.4g} 0)")
-
-
 def _arc_pins(pin) -> tuple[str, ...]:
     """An arc's input: one pin name, or a group switched together ("A+B", [A, B])."""
     if isinstance(pin, str):
@@ -253,38 +136,42 @@ def _arc_inputs(arcs: list) -> list[str]:
     return sorted({p for a in arcs for p in _arc_pins(a[0])} | {k for a in arcs for k in a[2]})
 
 
-def _delay_part(ports, cell, arcs, outs, corner, slew_ps, load_ff, period_ns):
-    """One instance per arc; returns (netlist, control lines, measure names, tstop, step)."""
+TMAX = 50e-12   # largest time step: the edges are resolved by the bench's error control
+                # (reltol 1e-4, trtol 0.5): within 0.3 % of a 2 ps-step run (inv_1,
+                # oai211_1, mullerc3_1, nor2_8 at tt and ss)
+
+
+def add_delays(b: Bench, arcs: list, slew_ps: float = 53, load_ff: float = 9.5,
+               period_ns: float = 5.0):
+    """One transient, one slot per arc: the arc's input (a pin or a group) rises at
+    1 ns and falls period_ns later, the side inputs held, the output on load_ff.
+    Returns the evaluator: got -> [{pin, out, side, tplh_ps, tphl_ps}] in arc order."""
+    if len(arcs) > b.width:
+        raise CheckError(f"{len(arcs)} arcs on a bench of {b.width} slots")
     ramp = slew_ps * 1e-12 / 0.6
     t_rise, t_fall = 1e-9, 1e-9 + period_ns * 1e-9
-    tstop = t_fall + period_ns * 1e-9
-    deck, meas, names = "", [], []
-    for i, (pin, out, side) in enumerate(arcs):
+    pulse = [(0.0, 0.0), (t_rise, 0.0), (t_rise + ramp, b.vdd), (t_fall, b.vdd),
+             (t_fall + ramp, 0.0)]
+    slots = []
+    for pin, out, side in arcs:
         group = _arc_pins(pin)
-        conn = {p: ("vdd" if v else "0") for p, v in POWER.items()}
-        for p in ports:
-            if p not in conn:
-                conn[p] = f"a{i}_{p}".lower() if p in outs else None
-        deck += f"VA{i} a{i}_in 0 {_pwl_pulse(t_rise, t_fall, ramp)}\n"
-        for p in ports:
-            if p in outs or p in POWER:
-                continue
+        ins = {}
+        for p in b.inputs:
             if p in group:
-                conn[p] = f"a{i}_in"
+                ins[p] = pulse
             elif p in side:
-                conn[p] = "vdd" if side[p] else "0"
+                ins[p] = [(0.0, b.vdd if side[p] else 0.0)]
             else:
                 raise CheckError(f"arc {pin}->{out}: side input {p} not given")
-        on = f"a{i}_{out}".lower()
-        deck += f"CL{i} {on} 0 {load_ff}f\n" + _inst(f"a{i}", ports, conn, cell)
-        for tag, sig, edge in (("ir", f"a{i}_in", "rise"), ("if", f"a{i}_in", "fall"),
-                               ("or", on, "rise"), ("of", on, "fall")):
-            n = f"t{tag}{i}"
-            meas.append(f"meas tran {n} when v({sig})={CORNERS[corner][2] / 2} {edge}=1\n"
-                        f"echo IDF {n} $&{n}\n")
-            names.append(n)
-    step = min(ramp / 10, 2e-12)
-    return deck, meas, names, tstop, step
+        slots.append(Slot(ins, load={o: load_ff * 1e-15 for o in b.outputs}))
+    b.tran(slots, t_fall + period_ns * 1e-9, 1e-12, TMAX)
+    for i, (pin, out, side) in enumerate(arcs):
+        sig = b.node_in(i, _arc_pins(pin)[0])
+        on = b.node_out(i, out)
+        for tag, node, edge in (("ir", sig, "rise"), ("if", sig, "fall"),
+                                ("or", on, "rise"), ("of", on, "fall")):
+            b.measure(f"t{tag}{i}", f"when v({node})={b.vdd / 2} {edge}=1")
+    return lambda got: _delay_eval(got, arcs)
 
 
 def _delay_eval(got, arcs) -> list[dict]:
@@ -307,33 +194,28 @@ def _delay_eval(got, arcs) -> list[dict]:
 def simulate(pex_spice: str | Path, cell: str, inputs: list[str], outputs: list[str],
              truth: Callable[[dict], dict] | None = None, arcs: list | None = None,
              corner: str = "tt", pull_ohm: float = 1e6, slew_ps: float = 53,
-             load_ff: float = 9.5, period_ns: float = 5.0) -> dict:
+             load_ff: float = 9.5, period_ns: float = 5.0, bench: Bench | None = None,
+             cache: str | Path | None = None):
     """functional (if truth) and delays (if arcs) of one cell at one corner, in ONE
     ngspice process: `op` for every vector x pull, then one transient for every arc.
     inputs/outputs: every non-power port of the cell. arcs: [(input, output, side)],
     input a pin or a group switched together ("A+B" or [A, B]).
     Returns {"functional": SimResult | None, "delays": [{pin, out, side, tplh_ps,
-    tphl_ps}, ...] in arc order}."""
+    tphl_ps}, ...] in arc order}. With `bench` (a Bench of at least 2 and len(arcs)
+    slots), the analyses are only added to it and a function got -> that dict is
+    returned; the caller runs the bench."""
     if truth is None and not arcs:
         raise CheckError("nothing to simulate")
-    ports, norm = _prepare(pex_spice, cell, inputs, outputs)
-    deck, ctl, names = _header(corner, norm), ".control\nset noaskquit\n", []
-    if truth is not None:
-        part, fctl, fn = _func_part(ports, cell, inputs, outputs, pull_ohm,
-                                    CORNERS[corner][2])
-        deck += part
-        ctl += fctl
-        names += fn
-    if arcs:
-        part, meas, dn, tstop, step = _delay_part(ports, cell, arcs, outputs, corner,
-                                                  slew_ps, load_ff, period_ns)
-        deck += part
-        names += dn
-        ctl += f"tran {step:.3g} {tstop:.4g}\n" + "".join(meas)
-    got = _run_ngspice(deck + ctl + ".endc\n.end\n", names)
-    return {"functional": _func_eval(got, inputs, outputs, truth, corner)
-            if truth is not None else None,
-            "delays": _delay_eval(got, arcs) if arcs else []}
+    b = bench or Bench(pex_spice, cell, inputs, outputs, corner,
+                       width=max(2, len(arcs or [])))
+    ef = add_functional(b, truth, pull_ohm) if truth is not None else None
+    ed = add_delays(b, arcs, slew_ps, load_ff, period_ns) if arcs else None
+
+    def evaluate(got):
+        return {"functional": ef(got) if ef else None, "delays": ed(got) if ed else []}
+    if bench is not None:
+        return evaluate
+    return evaluate(b.run(cache))
 
 
 def functional(pex_spice: str | Path, cell: str, inputs: list[str], outputs: list[str],

@@ -3,15 +3,20 @@
   lef         library LEF from build/gds (default -o lib/if12t.lef); --check: regenerate
               into a temp dir, fail on any difference from -o, and check the pins
   lef-check   check a LEF's pins against the GDS (pin shapes on their labelled nets)
-  liberty     characterise and write one corner (--corner tt|ss) or both (--corner all,
-              -o is then a folder); --check: regenerate into a temp dir, compare with -o
+  liberty     characterise and write one corner (--corner tt|ss|ff) or all three (--corner
+              all, -o is then a folder); --check: regenerate into a temp dir, compare with -o
   datasheets  docs/datasheets/*.md from lib/*.lib and the kit's Liberty; --check
-  all         lef + liberty (both corners) + datasheets; --check compares everything
-              with lib/ and docs/datasheets/, checks the LEF pins and reads both Liberty
-              files in OpenSTA
+  all         lef + liberty (three corners) + datasheets; --check compares everything
+              with lib/ and docs/datasheets/; then the LEF pin check, the Liberty lint and
+              the accuracy gate of the files in lib/
   sta         read Liberty files in OpenSTA, fail on any warning
-  interp      re-simulate one arc per cell between table points, compare with the table
-  bench       characterise both corners and print the time (nothing written)
+  lint        the Liberty lint (idealfold.views.lint): OpenSTA, Yosys, units, pg_pins, tables
+  accuracy    the accuracy gate of one Liberty file (idealfold.views.accuracy): every arc
+              re-simulated between table points, on its worst state and every state
+  bench       characterise the three corners and print the time (nothing written)
+
+Simulated numbers are kept in BUILD/sim (see idealfold.checks.bench): after the
+sign-off, which simulates the same decks, the views read them instead of simulating.
 
 Exit status: 0 clean, 1 differences or violations, 2 could not run.
 """
@@ -27,7 +32,7 @@ import time
 from pathlib import Path
 
 from ..checks._common import CheckError
-from .liberty import LIB_NAMES
+from .liberty import CORNER_ORDER, LIB_NAMES
 
 
 def _compare(new: Path, old: Path) -> list:
@@ -67,21 +72,26 @@ def do_lef(a, out: Path) -> Path:
 
 
 def do_liberty(a, corners: list, out_dir: Path | None = None, out_file: Path | None = None):
+    """Characterise and write; returns ([paths], {corner: results})."""
+    from ..writers.atomic import atomic_write
     from .characterize import characterize_library
     from .liberty import liberty_text
     t = time.perf_counter()
     res = characterize_library(a.build, a.cells, corners, a.jobs, log=print)
     print(f"timing: characterised {len(corners)} corner(s) in {time.perf_counter() - t:.1f} s "
           f"({a.jobs} jobs)")
+    for c in corners:
+        n = sum(r.get("clamped", 0) for r in res[c])
+        up = [x for r in res[c] for x in r.get("raised", [])]
+        print(f"{c}: {n} negative delays written as 0; {len(up)} table values raised to keep "
+              f"rows monotonic in load" + (f" (largest raise {100 * max(up):.1f} %)" if up else ""))
     paths = []
     for c in corners:
         p = out_file if out_file is not None else out_dir / f"{LIB_NAMES[c]}.lib"
-        p.parent.mkdir(parents=True, exist_ok=True)
-        tmp = p.with_name(p.name + ".tmp")
-        tmp.write_text(liberty_text(res[c], c))
-        tmp.replace(p)
+        with atomic_write(p) as tmp:
+            tmp.write_text(liberty_text(res[c], c))
         paths.append(p)
-    return paths
+    return paths, res
 
 
 def cmd_lef(a) -> int:
@@ -113,14 +123,14 @@ def cmd_lef_check(a) -> int:
 
 
 def cmd_liberty(a) -> int:
-    corners = ["tt", "ss"] if a.corner == "all" else [a.corner]
+    corners = list(CORNER_ORDER) if a.corner == "all" else [a.corner]
     out = Path(a.out) if a.out else (Path("lib") if a.corner == "all"
                                      else Path("lib") / f"{LIB_NAMES[a.corner]}.lib")
     if not a.check:
         if a.corner == "all":
-            paths = do_liberty(a, corners, out_dir=out)
+            paths, _ = do_liberty(a, corners, out_dir=out)
         else:
-            paths = do_liberty(a, corners, out_file=out)
+            paths, _ = do_liberty(a, corners, out_file=out)
         for p in paths:
             print(p)
         return 0
@@ -132,7 +142,7 @@ def cmd_liberty(a) -> int:
                 n = f"{LIB_NAMES[c]}.lib"
                 diffs += _compare(Path(tmp) / n, out / n)
         else:
-            new = do_liberty(a, corners, out_file=Path(tmp) / out.name)[0]
+            new = do_liberty(a, corners, out_file=Path(tmp) / out.name)[0][0]
             diffs = _compare(new, out)
         return _report(diffs, "Liberty files")
 
@@ -152,7 +162,6 @@ def cmd_datasheets(a) -> int:
 def cmd_all(a) -> int:
     from .datasheet import write_datasheets
     from .lef import check_lef
-    from .liberty import sta_check
     lib, docs = Path(a.lib_dir), Path(a.docs)
     t = time.perf_counter()
     with tempfile.TemporaryDirectory(prefix="idf_views_") as tmp:
@@ -161,19 +170,12 @@ def cmd_all(a) -> int:
         target_docs = tmp / "docs" if a.check else docs
         target_lib.mkdir(parents=True, exist_ok=True)
         lef = do_lef(a, target_lib / "if12t.lef")
-        libs = do_liberty(a, ["tt", "ss"], out_dir=target_lib)
+        libs, res = do_liberty(a, list(CORNER_ORDER), out_dir=target_lib)
         write_datasheets(target_lib, target_docs, a.cells)
         errs = check_lef(lef, Path(a.build, "gds"))
         for e in errs:
             print("FAIL", e)
         print("LEF pin check:", "clean" if not errs else f"{len(errs)} errors")
-        try:
-            sta_check(libs)
-            print("OpenSTA read both Liberty files with no warnings")
-            sta_ok = True
-        except RuntimeError as e:
-            print("FAIL", e)
-            sta_ok = False
         rc = 0
         if a.check:
             diffs = []
@@ -181,8 +183,38 @@ def cmd_all(a) -> int:
                 diffs += _compare(p, lib / p.name)
             diffs += _compare(target_docs, docs)
             rc = _report(diffs, "lib/ and docs/datasheets/")
+    # the files in lib/ (committed, or just written): lint, then the accuracy gate
+    committed = [lib / f"{LIB_NAMES[c]}.lib" for c in CORNER_ORDER]
+    missing = [p for p in committed if not p.is_file()]
+    lint_rc = _lint(committed) if not missing else 1
+    gate_rc = 0
+    for c, p in zip(CORNER_ORDER, committed):
+        gate_rc |= _gate(p, res[c], c) if p.is_file() else 1
+    for p in missing:
+        print(f"FAIL missing {p}")
     print(f"timing: views in {time.perf_counter() - t:.1f} s ({a.jobs} jobs)")
-    return 1 if (rc or errs or not sta_ok) else 0
+    return 1 if (rc or errs or lint_rc or gate_rc or missing) else 0
+
+
+def _lint(paths: list) -> int:
+    from .lint import lint
+    t = time.perf_counter()
+    probs = lint(paths)
+    for p in probs:
+        print("FAIL", p)
+    print(f"Liberty lint of {len(paths)} files: "
+          + ("clean" if not probs else f"{len(probs)} problems")
+          + f" ({time.perf_counter() - t:.1f} s)")
+    return 1 if probs else 0
+
+
+def _gate(path: Path, results: list, corner: str, states: bool = False) -> int:
+    from .accuracy import report, rows
+    lines, fails = report(rows(path.read_text(), results), corner, states=states)
+    print(f"accuracy gate of {path}:")
+    for l in lines:
+        print(l)
+    return 1 if fails else 0
 
 
 def cmd_sta(a) -> int:
@@ -198,19 +230,14 @@ def cmd_sta(a) -> int:
     return 0
 
 
-def cmd_interp(a) -> int:
-    from .characterize import check_interpolation
-    rows, fails = check_interpolation(a.lib, a.build, a.cells, a.corner, a.jobs, a.tol)
-    print(f"{'cell':20} {'arc':10} {'table':18} {'sim ns':>9} {'lib ns':>9} {'err':>7}")
-    for r in rows:
-        err = "" if r[3] is None or r[4] is None else f"{100 * (r[4] - r[3]) / r[3]:+.1f}%"
-        print(f"{r[0]:20} {r[1]:10} {r[2]:18} "
-              f"{'-' if r[3] is None else format(r[3], '9.4f')} "
-              f"{'-' if r[4] is None else format(r[4], '9.4f')} {err:>7}"
-              + ("  FAIL" if r in fails else ""))
-    print(f"interpolation check ({a.corner}, tolerance {100 * a.tol:.0f} %): "
-          + ("clean" if not fails else f"{len(fails)} failures"))
-    return 1 if fails else 0
+def cmd_lint(a) -> int:
+    return _lint([Path(p) for p in a.lib])
+
+
+def cmd_accuracy(a) -> int:
+    from .characterize import characterize_library
+    res = characterize_library(a.build, a.cells, [a.corner], a.jobs, log=lambda *_: None)
+    return _gate(Path(a.lib), res[a.corner], a.corner, states=a.states)
 
 
 def cmd_bench(a) -> int:
@@ -218,14 +245,15 @@ def cmd_bench(a) -> int:
     from .characterize import characterize_library
     t = time.perf_counter()
     r0 = resource.getrusage(resource.RUSAGE_CHILDREN)
-    res = characterize_library(a.build, a.cells, ["tt", "ss"], a.jobs, log=lambda *_: None)
+    res = characterize_library(a.build, a.cells, list(CORNER_ORDER), a.jobs,
+                               log=lambda *_: None)
     dt = time.perf_counter() - t
     r1 = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (r1.ru_utime - r0.ru_utime) + (r1.ru_stime - r0.ru_stime)
     n = sum(len(v) for v in res.values())
     cpus = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
     load = os.getloadavg()[0] if hasattr(os, "getloadavg") else float("nan")
-    print(f"timing: characterised {n} cell corners (tt + ss) in {dt:.1f} s wall, "
+    print(f"timing: characterised {n} cell corners (tt, ss, ff) in {dt:.1f} s wall, "
           f"{cpu:.1f} s CPU (workers and ngspice), {a.jobs} jobs on {cpus} CPUs, "
           f"load average {load:.1f}")
     return 0
@@ -256,7 +284,7 @@ def main(argv=None) -> int:
     p.set_defaults(func=cmd_lef_check)
     p = sub.add_parser("liberty")
     common(p)
-    p.add_argument("--corner", default="all", choices=["tt", "ss", "all"])
+    p.add_argument("--corner", default="all", choices=list(CORNER_ORDER) + ["all"])
     p.add_argument("-o", "--out", help="file (one corner) or folder (all); default lib/")
     p.add_argument("--check", action="store_true")
     p.set_defaults(func=cmd_liberty)
@@ -275,12 +303,15 @@ def main(argv=None) -> int:
     p = sub.add_parser("sta")
     p.add_argument("lib", nargs="+")
     p.set_defaults(func=cmd_sta)
-    p = sub.add_parser("interp")
+    p = sub.add_parser("lint")
+    p.add_argument("lib", nargs="+")
+    p.set_defaults(func=cmd_lint)
+    p = sub.add_parser("accuracy")
     common(p)
     p.add_argument("--lib", required=True)
-    p.add_argument("--corner", default="tt", choices=["tt", "ss"])
-    p.add_argument("--tol", type=float, default=0.10)
-    p.set_defaults(func=cmd_interp)
+    p.add_argument("--corner", default="tt", choices=list(CORNER_ORDER))
+    p.add_argument("--states", action="store_true", help="print every when-arc row too")
+    p.set_defaults(func=cmd_accuracy)
     p = sub.add_parser("bench")
     common(p)
     p.set_defaults(func=cmd_bench)

@@ -1,6 +1,7 @@
 """Datasheets: docs/datasheets/<cell>.md and a README.md summary, from our Liberty
-files (lib/if12t__tt_025C_1v80.lib, lib/if12t__ss_100C_1v60.lib) beside the matching
-sky130_fd_sc_hd cell in the kit's Liberty at the same corner.
+files (lib/if12t__tt_025C_1v80.lib, __ss_100C_1v60.lib, __ff_n40C_1v95.lib) beside the
+matching sky130_fd_sc_hd cell in the kit's Liberty at the same corner. The arcs are the
+default (worst-state) timing groups; the state-dependent `when` groups are not listed.
 
 Every figure is read from a Liberty table at one stated point (SLEW_NS, LOAD_PF),
 by bilinear interpolation in both libraries alike. Nothing is simulated here,
@@ -13,17 +14,18 @@ import re
 import sys
 from pathlib import Path
 
-from .liberty import Group, bilinear, cell_block, kit_cell, parse, table, LIB_NAMES
+from .liberty import CORNER_ORDER, Group, bilinear, cell_block, kit_cell, parse, table, LIB_NAMES
 
 SLEW_NS = 0.0531329     # index_1[2] of the kit's tables (53 ps, 20-80 %)
 LOAD_PF = 0.0095206     # index_2[3] of sky130_fd_sc_hd__inv_1 (9.5 fF)
 BOUND = 1.10            # worst edge of every arc <= 1.10 x the kit cell's worst edge
 KIT_ROW = 2.72
 OUR_ROW = 4.08
-VDD = {"tt": 1.80, "ss": 1.60}
+VDD = {"tt": 1.80, "ss": 1.60, "ff": 1.95}
+CORNER_TEXT = {"tt": "25 C, 1.80 V", "ss": "100 C, 1.60 V", "ff": "-40 C, 1.95 V"}
 
 BOUND_TEXT = f"""\
-**Bound.** For every timing arc, at both corners, at a {SLEW_NS * 1000:.1f} ps input
+**Bound.** For every timing arc, at every corner (tt, ss, ff), at a {SLEW_NS * 1000:.1f} ps input
 transition and a {LOAD_PF * 1000:.2f} fF load, the slower of our two edges must be at most
 {BOUND:.2f} x the slower edge of the same arc of the matching sky130_fd_sc_hd cell:
 max(tPLH, tPHL) <= {BOUND:.2f} x max(tPLH_kit, tPHL_kit).
@@ -58,10 +60,23 @@ def _at(g: Group | None, kind: str):
 
 
 def _timing(pin: Group, related: str, ttype: str):
+    """The default (unconditioned) timing group of an arc."""
     for t in pin.sub("timing"):
         if t.attrs.get("related_pin") == related and t.attrs.get("timing_type",
-                                                                  "combinational") == ttype:
+                                                                  "combinational") == ttype \
+                and "when" not in t.attrs:
             return t
+    return None
+
+
+def _pin_energy(pin: Group | None):
+    """(rise, fall) input internal energy of an input pin at SLEW_NS, pJ, or None."""
+    if pin is None or pin.attrs.get("direction") != "input":
+        return None
+    for p in pin.sub("internal_power"):
+        r, f = p.sub("rise_power"), p.sub("fall_power")
+        if r and f:
+            return tuple(bilinear(*table(g[0]), SLEW_NS, 0) for g in (r, f))
     return None
 
 
@@ -91,8 +106,11 @@ def cell_figures(c: Group, kit: Group | None, corner: str) -> dict:
                           "kit_cap": float(kp.attrs["capacitance"]) * 1000
                           if kp is not None and "capacitance" in kp.attrs else None,
                           "function": pin.attrs.get("function"),
-                          "three_state": pin.attrs.get("three_state")})
+                          "three_state": pin.attrs.get("three_state"),
+                          "e_in": _pin_energy(pin), "kit_e_in": _pin_energy(kp)})
         for t in pin.sub("timing"):
+            if "when" in t.attrs:   # state-dependent arcs: the default arc is their worst
+                continue
             rp, tt = t.attrs["related_pin"], t.attrs.get("timing_type", "combinational")
             kt = _timing(kp, rp, tt) if kp is not None else None
             pw, kpw = _power(pin, rp), (_power(kp, rp) if kp is not None else None)
@@ -137,6 +155,10 @@ def _ps(v) -> str:
     return "-" if v is None else f"{v * 1000:.1f}"
 
 
+def _rf(v) -> str:
+    return "-" if v is None else f"{v[0] * 1000:.2f} / {v[1] * 1000:.2f}"
+
+
 def _ff(v) -> str:
     return "-" if v is None else f"{v:.2f}"
 
@@ -162,7 +184,7 @@ def _desc(cells_dir: Path, name: str) -> str:
 
 
 def datasheet(name: str, figs: dict, kit_name: str | None, desc: str) -> str:
-    tt, ss = figs["tt"], figs["ss"]
+    tt = figs["tt"]
     L = [f"# {name}", ""]
     if desc:
         L += [desc, ""]
@@ -191,13 +213,14 @@ def datasheet(name: str, figs: dict, kit_name: str | None, desc: str) -> str:
     L.append("")
     ins = [p for p in tt["pins"] if p["dir"] == "input"]
     if ins or outs:
-        L += ["## Pins", "", "| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |",
-              "|---|---|---|---|---|"]
-        ssp = {p["name"]: p for p in ss["pins"]}
+        L += ["## Pins", "", "| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) "
+              "| kit C tt (fF) |", "|---|---|---|---|---|---|"]
+        by = {c: {p["name"]: p for p in figs[c]["pins"]} for c in CORNER_ORDER}
         for p in tt["pins"]:
-            L.append(f"| {p['name']} | {p['dir']} | {_ff(p['cap'])} | "
-                     f"{_ff(ssp[p['name']]['cap'])} | {_ff(p['kit_cap'])} |")
-        L.append("| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |")
+            L.append(f"| {p['name']} | {p['dir']} | "
+                     + " | ".join(_ff(by[c][p["name"]]["cap"]) for c in CORNER_ORDER)
+                     + f" | {_ff(p['kit_cap'])} |")
+        L.append("| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |")
         L.append("")
     if tt["arcs"]:
         L += ["## Delays after extraction",
@@ -206,8 +229,9 @@ def datasheet(name: str, figs: dict, kit_name: str | None, desc: str) -> str:
               "50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). "
               "tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's "
               "slower edge.", ""]
-        for corner, fig in (("tt", tt), ("ss", ss)):
-            L += [f"**{corner}** ({'25 C, 1.80 V' if corner == 'tt' else '100 C, 1.60 V'})", "",
+        for corner in CORNER_ORDER:
+            fig = figs[corner]
+            L += [f"**{corner}** ({CORNER_TEXT[corner]})", "",
                   "| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |",
                   "|---|---|---|---|---|---|---|---|---|---|"]
             for a in fig["arcs"]:
@@ -224,23 +248,41 @@ def datasheet(name: str, figs: dict, kit_name: str | None, desc: str) -> str:
               "Internal energy of one rising plus one falling output edge at the point above, "
               "in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; "
               "the load itself adds C_load VDD^2 per cycle: "
-              f"{LOAD_PF * 1.8 ** 2 * 1000:.2f} fJ at tt, {LOAD_PF * 1.6 ** 2 * 1000:.2f} fJ at ss).",
-              "", "| arc | tt | kit tt | ss | kit ss |", "|---|---|---|---|---|"]
-        ssa = {(a["pin"], a["type"]): a for a in ss["arcs"]}
+              + ", ".join(f"{LOAD_PF * VDD[c] ** 2 * 1000:.2f} fJ at {c}" for c in CORNER_ORDER)
+              + ").", "", "| arc | tt | kit tt | ss | kit ss | ff | kit ff |",
+              "|---|---|---|---|---|---|---|"]
+        arcs = {c: {(a["pin"], a["type"]): a for a in figs[c]["arcs"]} for c in CORNER_ORDER}
         for a in tt["arcs"]:
-            b = ssa.get((a["pin"], a["type"]), {})
             one = "" if a["tplh"] is not None and a["tphl"] is not None else ", one edge"
-            L.append(f"| {a['pin']} -> {a['out']} ({a['type']}{one}) | {_fj(a['e'])} | "
-                     f"{_fj((a['kit'] or {}).get('e'))} | {_fj(b.get('e'))} | "
-                     f"{_fj((b.get('kit') or {}).get('e'))} |")
+            cols = []
+            for c in CORNER_ORDER:
+                b = arcs[c].get((a["pin"], a["type"]), {})
+                cols += [_fj(b.get("e")), _fj((b.get("kit") or {}).get("e"))]
+            L.append(f"| {a['pin']} -> {a['out']} ({a['type']}{one}) | " + " | ".join(cols) + " |")
         L.append("")
+        pw = [p for p in tt["pins"] if p.get("e_in") is not None]
+        if pw:
+            L += ["Input pin internal energy of one rising / one falling edge of the pin that "
+                  "does not switch the output, fJ:", "",
+                  "| pin | tt | kit tt | ss | kit ss | ff | kit ff |",
+                  "|---|---|---|---|---|---|---|"]
+            for p in pw:
+                cols = []
+                for c in CORNER_ORDER:
+                    q = by[c][p["name"]]
+                    cols += [_rf(q.get("e_in")), _rf(q.get("kit_e_in"))]
+                L.append(f"| {p['name']} | " + " | ".join(cols) + " |")
+            L.append("")
     else:
         L += ["## Leakage", ""]
-    L += ["| leakage (nW) | tt | ss |", "|---|---|---|",
-          f"| ours, mean over input states | {tt['leak']:.4g} | {ss['leak']:.4g} |",
-          f"| ours, largest state | {tt['leak_max']:.4g} | {ss['leak_max']:.4g} |"]
+    L += ["| leakage (nW) | tt | ss | ff |", "|---|---|---|---|",
+          "| ours, mean over input states | "
+          + " | ".join(f"{figs[c]['leak']:.4g}" for c in CORNER_ORDER) + " |",
+          "| ours, largest state | "
+          + " | ".join(f"{figs[c]['leak_max']:.4g}" for c in CORNER_ORDER) + " |"]
     if kit_name:
-        L.append(f"| kit, mean | {tt['kit_leak']:.4g} | {ss['kit_leak']:.4g} |")
+        L.append("| kit, mean | " + " | ".join(f"{figs[c]['kit_leak']:.4g}"
+                                              for c in CORNER_ORDER) + " |")
     L.append("")
     v, r = figs["verdict"]
     if v == "no match":
@@ -258,20 +300,20 @@ def write_datasheets(lib_dir: str | Path, out_dir: str | Path,
                      cells_dir: str | Path = "cells") -> list:
     from .characterize import kit_name as _kit
     lib_dir, out_dir, cells_dir = Path(lib_dir), Path(out_dir), Path(cells_dir)
-    texts = {c: (lib_dir / f"{LIB_NAMES[c]}.lib").read_text() for c in ("tt", "ss")}
+    texts = {c: (lib_dir / f"{LIB_NAMES[c]}.lib").read_text() for c in CORNER_ORDER}
     names = _lib_cells(texts["tt"])
-    if sorted(names) != sorted(_lib_cells(texts["ss"])):
-        raise ValueError("tt and ss libraries hold different cells")
+    if any(sorted(names) != sorted(_lib_cells(texts[c])) for c in CORNER_ORDER):
+        raise ValueError("the tt, ss and ff libraries hold different cells")
     out_dir.mkdir(parents=True, exist_ok=True)
     rows, written = [], []
     for name in sorted(names):
         kn = _kit(name)
         figs = {}
-        for corner in ("tt", "ss"):
+        for corner in CORNER_ORDER:
             c = parse(cell_block(texts[corner], name))
             k = kit_cell(kn, corner) if kn else None
             figs[corner] = cell_figures(c, k, corner)
-        vs = [verdict(figs[c]) for c in ("tt", "ss")]
+        vs = [verdict(figs[c]) for c in CORNER_ORDER]
         if vs[0][0] == "no match":
             figs["verdict"] = ("no match", None)
         else:
@@ -303,16 +345,17 @@ def summary(rows) -> str:
          "Generated by `python3 -m idealfold.views datasheets` from lib/*.lib (do not edit).",
          "Delays are after Magic extraction (C and coupling C), simulated with ngspice and the "
          "kit's combined model library; the kit figures are from "
-         "sky130_fd_sc_hd__tt_025C_1v80.lib and __ss_100C_1v60.lib.", "",
+         "sky130_fd_sc_hd__tt_025C_1v80.lib, __ss_100C_1v60.lib and __ff_n40C_1v95.lib.", "",
          f"All figures at a {SLEW_NS * 1000:.1f} ps input transition and a {LOAD_PF * 1000:.2f} fF "
          "load. Delays in ps: the worst arc of the cell for each edge. Energy: internal energy "
          "of one output cycle (rise + fall) of the first arc, fJ. Leakage: mean over input "
          "states, nW.", "", BOUND_TEXT,
          "| cell | kit cell | width um (kit) | tt tPLH / tPHL | kit tt | ss tPLH / tPHL | kit ss "
-         "| ratio tt / ss | energy tt (kit) fJ | leakage tt (kit) nW | bound |",
-         "|---|---|---|---|---|---|---|---|---|---|---|"]
+         "| ff tPLH / tPHL | kit ff | ratio tt / ss / ff | energy tt (kit) fJ "
+         "| leakage tt (kit) nW | bound |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for name, kn, figs, vs in rows:
-        tt, ss = figs["tt"], figs["ss"]
+        tt, ss, ff = figs["tt"], figs["ss"], figs["ff"]
         w = f"{tt['area'] / OUR_ROW:.2f}"
         if kn:
             w += f" ({tt['kit_area'] / KIT_ROW:.2f})"
@@ -328,6 +371,7 @@ def summary(rows) -> str:
         L.append(f"| [{name}]({name}.md) | {kn or 'none'} | {w} | "
                  f"{d(tt) if has else '-'} | {d(tt, True) if has and kn else '-'} | "
                  f"{d(ss) if has else '-'} | {d(ss, True) if has and kn else '-'} | "
+                 f"{d(ff) if has else '-'} | {d(ff, True) if has and kn else '-'} | "
                  f"{ratio if has and kn else '-'} | {_fj(e)}"
                  f"{' (' + _fj(ke) + ')' if ke is not None else ''} | {tt['leak']:.4g}"
                  f"{' (' + format(tt['kit_leak'], '.4g') + ')' if kn else ''} | {v} |")

@@ -28,11 +28,15 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..checks._common import KIT
+from .arcs import sdf_cond, when
 
 KIT_LIB = KIT / "libs.ref/sky130_fd_sc_hd/lib"
 KIT_LIBS = {"tt": KIT_LIB / "sky130_fd_sc_hd__tt_025C_1v80.lib",
-            "ss": KIT_LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib"}
-LIB_NAMES = {"tt": "if12t__tt_025C_1v80", "ss": "if12t__ss_100C_1v60"}
+            "ss": KIT_LIB / "sky130_fd_sc_hd__ss_100C_1v60.lib",
+            "ff": KIT_LIB / "sky130_fd_sc_hd__ff_n40C_1v95.lib"}
+LIB_NAMES = {"tt": "if12t__tt_025C_1v80", "ss": "if12t__ss_100C_1v60",
+             "ff": "if12t__ff_n40C_1v95"}
+CORNER_ORDER = ("tt", "ss", "ff")
 
 
 # ------------------------------------------------------------------ reader
@@ -254,34 +258,39 @@ def _header(corner: str, results: dict) -> list:
         f'    voltage_map ("VPB", {vdd:.2f});',
         '    voltage_map ("VGND", 0.0);',
         '    voltage_map ("VNB", 0.0);',
-        '    lu_table_template ("del_1_7_7") {',
-        '        variable_1 : input_net_transition;',
-        '        variable_2 : total_output_net_capacitance;',
-        f'        index_1 ("{i7}");',
-        f'        index_2 ("{i7}");',
-        '    }',
-        '    power_lut_template ("power_outputs_1") {',
-        '        variable_1 : input_transition_time;',
-        '        variable_2 : total_output_net_capacitance;',
-        f'        index_1 ("{i7}");',
-        f'        index_2 ("{i7}");',
-        '    }',
-        '',
-    ]
+    ] + _templates(results)
+
+
+def _templates(results: list) -> list:
+    """One delay and one output-power template per table size, one input-power template
+    per index_1 length (named by their sizes: del_1_10_7, power_outputs_10_7,
+    power_inputs_10)."""
+    L = []
+    sizes = sorted({(len(r["index_1"]), len(r["index_2"])) for r in results if r["arcs"]})
+    for n1, n2 in sizes:
+        for kind, name, v1 in (("lu_table_template", f"del_1_{n1}_{n2}", "input_net_transition"),
+                               ("power_lut_template", f"power_outputs_{n1}_{n2}",
+                                "input_transition_time")):
+            L += [f'    {kind} ("{name}") {{', f'        variable_1 : {v1};',
+                  '        variable_2 : total_output_net_capacitance;',
+                  f'        index_1 ("{", ".join(str(k) for k in range(1, n1 + 1))}");',
+                  f'        index_2 ("{", ".join(str(k) for k in range(1, n2 + 1))}");', '    }']
+    for n1 in sorted({len(r["index_1"]) for r in results if r.get("pin_power")}):
+        L += [f'    power_lut_template ("power_inputs_{n1}") {{',
+              '        variable_1 : input_transition_time;',
+              f'        index_1 ("{", ".join(str(k) for k in range(1, n1 + 1))}");', '    }']
+    return L + [""]
 
 
 PG_PINS = [("VGND", "primary_ground", "VNB"), ("VNB", "pwell", None),
            ("VPB", "nwell", None), ("VPWR", "primary_power", "VPB")]
 
 
-def _when(bits: str, pins: list) -> str:
-    return "&".join(p if b == "1" else "!" + p for p, b in zip(pins, bits))
-
-
 def cell_text(r: dict) -> list:
     """Liberty lines of one characterised cell (a dict from characterize)."""
     I = "    "
-    INDEX_1 = r["index_1"]
+    i1, i2 = r["index_1"], r["index_2"]
+    del_t, pow_t = f"del_1_{len(i1)}_{len(i2)}", f"power_outputs_{len(i1)}_{len(i2)}"
     L = [f'{I}cell ("{r["name"]}") {{']
     L.append(f'{I * 2}area : {r["area"]:.4f};')
     leak = r["leakage"]  # {bits: nW}
@@ -292,7 +301,7 @@ def cell_text(r: dict) -> list:
         if not r["inputs"]:
             continue
         L += [f'{I * 2}leakage_power () {{', f'{I * 3}value : {_g(leak[bits])};',
-              f'{I * 3}when : "{_when(bits, r["inputs"])}";', f'{I * 2}}}']
+              f'{I * 3}when : "{when(bits, r["inputs"])}";', f'{I * 2}}}']
     for name, kind, bias in PG_PINS:
         L += [f'{I * 2}pg_pin ("{name}") {{', f'{I * 3}pg_type : "{kind}";',
               f'{I * 3}voltage_name : "{name}";']
@@ -306,12 +315,18 @@ def cell_text(r: dict) -> list:
         L += [f'{I * 2}pin ("{p}") {{', f'{I * 3}direction : "input";',
               f'{I * 3}capacitance : {_f((c[0] + c[1]) / 2)};',
               f'{I * 3}rise_capacitance : {_f(c[0])};',
-              f'{I * 3}fall_capacitance : {_f(c[1])};',
-              f'{I * 3}max_transition : 1.5;',
+              f'{I * 3}fall_capacitance : {_f(c[1])};']
+        pw = r.get("pin_power", {}).get(p)
+        if pw:
+            L.append(f'{I * 3}internal_power () {{')
+            for edge in ("fall", "rise"):
+                L += _table(f"{edge}_power", f"power_inputs_{len(i1)}", i1, [], [pw[edge]],
+                            I * 4)
+            L.append(f'{I * 3}}}')
+        L += [f'{I * 3}max_transition : 1.5;',
               f'{I * 3}related_ground_pin : "VGND";',
               f'{I * 3}related_power_pin : "VPWR";', f'{I * 2}}}']
     for o in r["outputs"]:
-        i2 = r["index_2"]
         L += [f'{I * 2}pin ("{o}") {{', f'{I * 3}direction : "output";']
         if r["function"].get(o) is not None:
             L.append(f'{I * 3}function : "{r["function"][o]}";')
@@ -327,29 +342,42 @@ def cell_text(r: dict) -> list:
             L.append(f'{I * 4}related_pin : "{arc["pin"]}";')
             for edge in ("fall", "rise"):
                 if edge in arc["power"]:
-                    L += _table(f"{edge}_power", "power_outputs_1", INDEX_1, i2,
-                                arc["power"][edge], I * 4)
+                    L += _table(f"{edge}_power", pow_t, i1, i2, arc["power"][edge], I * 4)
             L.append(f'{I * 3}}}')
         for arc in r["arcs"]:
             if arc["out"] != o:
                 continue
-            L.append(f'{I * 3}timing () {{')
-            L.append(f'{I * 4}related_pin : "{arc["pin"]}";')
-            L.append(f'{I * 4}timing_sense : "{arc["sense"]}";')
-            L.append(f'{I * 4}timing_type : "{arc["type"]}";')
-            for edge in ("fall", "rise"):
-                if edge not in arc["delay"]:
-                    continue
-                L += _table(f"cell_{edge}", "del_1_7_7", INDEX_1, i2, arc["delay"][edge], I * 4)
-                if arc["type"] == "three_state_disable":
-                    L += [f'{I * 4}{edge}_transition ("scalar") {{',
-                          f'{I * 5}values ("0.0000000");', f'{I * 4}}}']
-                else:
-                    L += _table(f"{edge}_transition", "del_1_7_7", INDEX_1, i2,
-                                arc["slew"][edge], I * 4)
-            L.append(f'{I * 3}}}')
+            others = [q for q in r["inputs"] if q != arc["pin"]]
+            L += timing_group(arc, None, del_t, i1, i2, I * 3)
+            for st in arc.get("states", []):
+                if st["when"]:
+                    L += timing_group(dict(arc, delay=st["delay"], slew=st["slew"]),
+                                      (st["when"], sdf_cond(st["side"], others)),
+                                      del_t, i1, i2, I * 3)
         L.append(f'{I * 2}}}')
     L.append(f'{I}}}')
+    return L
+
+
+def timing_group(arc: dict, cond, template: str, i1, i2, ind: str) -> list:
+    """One `timing ()` group: related pin, sense, type, the optional (when, sdf_cond)
+    of a state, and the delay and transition tables of arc["delay"] / arc["slew"]."""
+    I = "    "
+    L = [f'{ind}timing () {{', f'{ind}{I}related_pin : "{arc["pin"]}";',
+         f'{ind}{I}timing_sense : "{arc["sense"]}";',
+         f'{ind}{I}timing_type : "{arc["type"]}";']
+    if cond:
+        L += [f'{ind}{I}when : "{cond[0]}";', f'{ind}{I}sdf_cond : "{cond[1]}";']
+    for edge in ("fall", "rise"):
+        if edge not in arc["delay"]:
+            continue
+        L += _table(f"cell_{edge}", template, i1, i2, arc["delay"][edge], ind + I)
+        if arc["type"] == "three_state_disable":
+            L += [f'{ind}{I}{edge}_transition ("scalar") {{',
+                  f'{ind}{I * 2}values ("0.0000000");', f'{ind}{I}}}']
+        else:
+            L += _table(f"{edge}_transition", template, i1, i2, arc["slew"][edge], ind + I)
+    L.append(f"{ind}}}")
     return L
 
 

@@ -1,0 +1,148 @@
+"""Accuracy gate: every arc of every cell re-simulated off the table grid, against the
+Liberty file's interpolation.
+
+The characterisation (idealfold.views.characterize) simulates every stimulus also at
+an off-grid (input slew, load) point: the middle of a table cell (`accuracy_points`).
+`rows(lib_text, results)` compares, for every arc of every cell and every edge:
+
+- the default arc's cell_rise/cell_fall and rise/fall_transition, interpolated
+  bilinearly at that point as STA tools do, with the WORST state's simulated value
+  (the default arc must cover every state);
+- each state's `when` arc with that state's own simulated value (a state whose
+  `when` arc is missing from the file is a failure).
+
+The error is (table - simulated) / simulated; a row fails above `tol` (10 %) either
+way. Disable arcs are load-independent by construction (measured at the smallest
+load), so theirs is compared at the point's slew and the smallest load. A disable
+delay falls to 0 as the input slows (a slow input releases the output before its own
+50 % crossing; the characterisation writes no negative delay), so near that point a
+ratio to the simulated value means nothing: a disable row's error is taken relative to
+the arc's delay at the fastest input (the table's first value) instead.
+
+    python3 -m idealfold.views accuracy --lib lib/if12t__tt_025C_1v80.lib --corner tt
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from .liberty import Group, bilinear, cell_block, parse, table
+
+TOL = 0.10
+
+
+@dataclass
+class Row:
+    cell: str
+    arc: str         # "C1->Y" (combinational) or "CLK->Y three_state_enable"
+    when: str        # "" for the default arc
+    table: str       # cell_fall, rise_transition, ...
+    sim: float | None
+    lib: float | None
+    problem: str = ""
+    scale: float | None = None   # the error's denominator, if not the simulated value
+
+    @property
+    def err(self) -> float | None:
+        if self.sim is None or self.lib is None:
+            return None
+        d = self.scale if self.scale is not None else self.sim
+        if d == 0:
+            return 0.0 if self.lib == self.sim else None
+        return (self.lib - self.sim) / d
+
+    def failed(self, tol: float = TOL) -> bool:
+        e = self.err
+        return bool(self.problem) or e is None or abs(e) > tol
+
+
+def _groups(pin: Group, arc: dict) -> dict:
+    """{when or "": timing group} of one arc in a Liberty pin group."""
+    out = {}
+    for t in pin.sub("timing"):
+        if (t.attrs.get("related_pin") == arc["pin"]
+                and t.attrs.get("timing_type", "combinational") == arc["type"]):
+            out.setdefault(t.attrs.get("when", ""), t)
+    return out
+
+
+def cell_rows(lib_text: str, r: dict) -> list:
+    """Rows of one characterised cell (a characterize result) against a library text."""
+    name, out = r["name"], []
+    if not r.get("accuracy"):
+        return out
+    block = cell_block(lib_text, name)
+    if block is None:
+        return [Row(name, "-", "", "-", None, None, "cell missing from the library")]
+    cell = parse(block)
+    (x1, x2), i2 = r["accuracy_points"][0], r["index_2"]
+    for acc in r["accuracy"]:
+        label = f"{acc['pin']}->{acc['out']}" + (
+            "" if acc["type"] == "combinational" else f" {acc['type']}")
+        pins = cell.sub("pin", acc["out"])
+        groups = _groups(pins[0], acc) if pins else {}
+        load = i2[0] if acc["type"] == "three_state_disable" else x2
+        kinds = (("delay", "cell_{}"),) if acc["type"] == "three_state_disable" else (
+            ("delay", "cell_{}"), ("slew", "{}_transition"))
+        for kind, fmt in kinds:
+            edges = sorted({e for st in acc["states"] for e in st[kind]})
+            for edge in edges:
+                tab = fmt.format(edge)
+                sims = [st[kind][edge][0] for st in acc["states"] if edge in st[kind]]
+                worst = None if None in sims else max(sims)
+                scaled = acc["type"] == "three_state_disable"
+                out.append(_row(name, label, "", tab, worst, groups.get(""), x1, load, scaled))
+                for st in acc["states"]:
+                    if st["when"] and edge in st[kind]:
+                        out.append(_row(name, label, st["when"], tab, st[kind][edge][0],
+                                        groups.get(st["when"]), x1, load, scaled))
+    return out
+
+
+def _row(cell, arc, when, tab, sim, group, x1, x2, scaled=False) -> Row:
+    if group is None:
+        return Row(cell, arc, when, tab, sim, None,
+                   f"no {'`when : ' + when + '`' if when else 'default'} timing group")
+    g = group.sub(tab)
+    if not g:
+        return Row(cell, arc, when, tab, sim, None, f"no {tab} table")
+    if sim is None:
+        return Row(cell, arc, when, tab, None, None, "not measured at the point")
+    i1, i2, rows = table(g[0])
+    return Row(cell, arc, when, tab, sim, bilinear(i1, i2, rows, x1, x2),
+               scale=rows[0][0] if scaled else None)
+
+
+def rows(lib_text: str, results: list) -> list:
+    return [row for r in results for row in cell_rows(lib_text, r)]
+
+
+def report(rs: list, corner: str, tol: float = TOL, states: bool = False) -> tuple[list, list]:
+    """(lines to print, failed rows). Every default-arc row is printed (the `when`
+    rows with states=True, and always when they fail), then per cell the largest and
+    the mean |error| of all its rows, and the largest overall."""
+    lines = [f"{'cell':20} {'arc':30} {'table':16} {'sim ns':>9} {'lib ns':>9} {'err':>7}"]
+    fails = [r for r in rs if r.failed(tol)]
+    for r in rs:
+        if r.when and not states and r not in fails:
+            continue
+        err = "" if r.err is None else f"{100 * r.err:+.1f}%"
+        arc = r.arc + (f" [{r.when}]" if r.when else "")
+        lines.append(f"{r.cell:20} {arc:30} {r.table:16} "
+                     f"{'-' if r.sim is None else format(r.sim, '9.4f')} "
+                     f"{'-' if r.lib is None else format(r.lib, '9.4f')} {err:>7}"
+                     + (f"  FAIL {r.problem}" if r in fails else ""))
+    lines.append(f"per cell ({corner}): largest and mean |error| over all arcs, states, "
+                 "tables")
+    by: dict = {}
+    for r in rs:
+        if r.err is not None:
+            by.setdefault(r.cell, []).append(abs(r.err))
+    for c, v in by.items():
+        lines.append(f"  {c:20} max {100 * max(v):5.1f} %  mean {100 * sum(v) / len(v):5.1f} %"
+                     f"  ({len(v)} values)")
+    allv = [x for v in by.values() for x in v]
+    lines.append(f"accuracy gate ({corner}, bound {100 * tol:.0f} %): {len(rs)} values, "
+                 + (f"largest {100 * max(allv):.1f} %, mean {100 * sum(allv) / len(allv):.1f} %"
+                    if allv else "none")
+                 + (": clean" if not fails else f": {len(fails)} FAIL"))
+    return lines, fails

@@ -19,9 +19,9 @@ C-element.
 | stage | what it proves |
 | --- | --- |
 | `pytest` | unit tests; every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
-| `check` | the cell sign-off below -> `reports/signoff.md` |
-| `views-check` | LEF, Liberty (tt, ss) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; OpenSTA reads both Liberty files without a warning; one arc per cell re-simulated between table points must be within 10 % of the table's interpolation, at tt and ss |
-| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt and ss, gate-level simulation against the RTL |
+| `check` | the cell sign-off below -> `reports/signoff.md`; its simulations also characterise every cell (kept in `build/sim`) |
+| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins, no negative or non-monotonic delay/transition table); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated between table points on its worst state (and every `when` state) within 10 % of the table's interpolation, at every corner |
+| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; Magic and KLayout DRC of the merged GDS, LVS, OpenSTA setup and hold at tt, ss and ff, gate-level simulation against the RTL |
 
 Other targets:
 
@@ -57,9 +57,11 @@ Each cell is one task in a process pool. These are the checks for each cell:
    instead. The layout must have no devices and must have every schematic port. The
    nets must be as designed. In the tap, VPWR=VPB and VGND=VNB. In the fill, the four
    nets are separate.
-4. **Parasitic extraction** (Magic, C and coupling capacitance), then **ngspice**. The
-   model library is `libs.tech/combined/sky130.lib.spice`. The corners are tt (25 C,
-   1.80 V) and ss (100 C, 1.60 V).
+4. **Parasitic extraction** (Magic, C and coupling capacitance, into `build/pex`, the
+   netlist the characterisation reads too), then **ngspice**. The model library is
+   `libs.tech/combined/sky130.lib.spice`. The corners are tt (25 C, 1.80 V), ss (100 C,
+   1.60 V) and ff (-40 C, 1.95 V). Each (cell, corner) is one ngspice process on a bench
+   of cell instances that also characterises the cell (`idealfold.views.cellbench`).
    - *Functional*: every input vector is checked against the switch-level truth table
      (`idealfold.views.function`). A 'z' output must follow a 1 MOhm pull, and an 'x'
      output is not checked. conb_1 has no inputs, so this check is the DC test
@@ -76,7 +78,7 @@ Each cell is one task in a process pool. These are the checks for each cell:
    logic is longer than 20 um (LU.2/LU.3). The array goes through both DRCs.
 
 The output is `reports/signoff.md`, a table with these columns: cell, sites, area, both
-DRC counts, LVS, functional tt/ss, the four delays, and check time. It also lists failures
+DRC counts, LVS, functional tt/ss/ff, the six delays, and check time. It also lists failures
 with their rule names and counts, notes and timings. `reports/signoff.json` is written
 beside it. The exit status is non-zero if any cell or the array fails. A check that cannot
 run (a tool error, a missing file) is an ERROR, and an ERROR is a failure.
@@ -93,7 +95,7 @@ copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped in
 | `idealfold/routing` | connect each net's li1 terminals inside the cell on li1 and met1 |
 | `idealfold/geometry` | rectangles on the 5 nm grid, cells, instances, labels |
 | `idealfold/writers` | GDS writer and Magic `.mag` writer |
-| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models |
+| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; arcs and their states (`arcs`), characterisation (`characterize`, on the bench shared with the sign-off: `cellbench`), Liberty, LEF, datasheets, the Liberty lint (`lint`) and the accuracy gate (`accuracy`) |
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
 | `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap and fill |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |

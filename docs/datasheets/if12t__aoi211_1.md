@@ -8,14 +8,14 @@ Y = !((A1&A2)|B1|C1)
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A1 | input | 5.92 | 5.85 | 2.42 |
-| A2 | input | 5.81 | 5.75 | 2.38 |
-| B1 | input | 5.58 | 5.54 | 2.41 |
-| C1 | input | 5.57 | 5.52 | 2.36 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A1 | input | 5.92 | 5.88 | 5.98 | 2.42 |
+| A2 | input | 5.81 | 5.77 | 5.88 | 2.38 |
+| B1 | input | 5.58 | 5.56 | 5.63 | 2.41 |
+| C1 | input | 5.57 | 5.53 | 5.62 | 2.36 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -25,39 +25,57 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 130.6 | 132.4 | 118.2 | 119.6 | 338.9 | 97.6 | 0.39 | pass |
-| A2 -> Y | combinational | 142.9 | 139.1 | 128.7 | 119.8 | 370.2 | 101.7 | 0.39 | pass |
-| B1 -> Y | combinational | 100.3 | 121.1 | 95.0 | 101.2 | 351.1 | 68.1 | 0.35 | pass |
-| C1 -> Y | combinational | 80.5 | 94.6 | 93.4 | 80.6 | 312.7 | 64.9 | 0.30 | pass |
+| A1 -> Y | combinational | 130.6 | 132.5 | 118.0 | 119.6 | 338.9 | 97.6 | 0.39 | pass |
+| A2 -> Y | combinational | 142.9 | 139.2 | 128.6 | 119.7 | 370.2 | 101.7 | 0.39 | pass |
+| B1 -> Y | combinational | 129.9 | 122.8 | 128.4 | 114.6 | 351.1 | 68.1 | 0.37 | pass |
+| C1 -> Y | combinational | 102.8 | 95.5 | 126.3 | 93.6 | 312.7 | 64.9 | 0.33 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 172.8 | 217.1 | 159.4 | 202.1 | 577.9 | 202.6 | 0.38 | pass |
-| A2 -> Y | combinational | 189.5 | 230.6 | 173.4 | 202.4 | 622.9 | 212.1 | 0.37 | pass |
-| B1 -> Y | combinational | 130.6 | 187.7 | 128.1 | 165.2 | 593.8 | 112.7 | 0.32 | pass |
-| C1 -> Y | combinational | 103.7 | 143.8 | 126.5 | 131.0 | 529.9 | 107.8 | 0.27 | pass |
+| A1 -> Y | combinational | 172.8 | 217.3 | 159.2 | 201.9 | 577.9 | 202.6 | 0.38 | pass |
+| A2 -> Y | combinational | 189.5 | 230.7 | 173.2 | 202.2 | 622.9 | 212.1 | 0.37 | pass |
+| B1 -> Y | combinational | 171.5 | 189.9 | 173.1 | 189.3 | 593.8 | 112.7 | 0.32 | pass |
+| C1 -> Y | combinational | 134.4 | 144.7 | 171.2 | 154.0 | 529.9 | 107.8 | 0.27 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A1 -> Y | combinational | 108.9 | 89.6 | 95.8 | 77.8 | 232.6 | 62.5 | 0.47 | pass |
+| A2 -> Y | combinational | 118.7 | 93.2 | 104.2 | 78.0 | 256.9 | 66.2 | 0.46 | pass |
+| B1 -> Y | combinational | 107.6 | 86.1 | 104.1 | 77.5 | 184.6 | 48.4 | 0.58 | pass |
+| C1 -> Y | combinational | 84.9 | 68.2 | 101.2 | 63.6 | 166.5 | 46.1 | 0.51 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A1 -> Y (combinational) | 48.69 | 17.41 | 41.28 | 14.63 |
-| A2 -> Y (combinational) | 53.58 | 20.74 | 45.37 | 17.20 |
-| B1 -> Y (combinational) | 33.19 | 16.26 | 28.18 | 13.37 |
-| C1 -> Y (combinational) | 20.15 | 11.72 | 17.19 | 9.79 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A1 -> Y (combinational) | 48.71 | 17.41 | 41.29 | 14.63 | 54.20 | 19.01 |
+| A2 -> Y (combinational) | 53.60 | 20.74 | 45.38 | 17.20 | 59.73 | 23.13 |
+| B1 -> Y (combinational) | 38.91 | 16.26 | 32.93 | 13.37 | 43.09 | 14.45 |
+| C1 -> Y (combinational) | 25.66 | 11.72 | 21.76 | 9.79 | 28.13 | 9.46 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.4939 | 3.418 |
-| ours, largest state | 1.568 | 9.128 |
-| kit, mean | 0.0009782 | 1.349 |
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A1 | -8.33 / 11.29 | -3.60 / 4.52 | -6.41 / 9.07 | -3.03 / 3.68 | -9.82 / 12.98 | -3.96 / 5.07 |
+| A2 | -10.55 / 10.58 | -4.02 / 4.02 | -8.51 / 8.53 | -3.34 / 3.32 | -12.10 / 12.13 | -4.46 / 4.46 |
+| B1 | -8.28 / 8.44 | -3.74 / 3.90 | -6.41 / 6.80 | -3.00 / 3.22 | -9.80 / 9.93 | -4.19 / 4.30 |
+| C1 | -0.29 / 0.29 | -1.71 / 2.61 | -0.22 / 0.23 | -1.47 / 2.16 | -0.36 / 0.36 | -1.85 / 2.90 |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.4939 | 3.418 | 0.09162 |
+| ours, largest state | 1.568 | 9.128 | 0.3491 |
+| kit, mean | 0.0009782 | 1.349 | 0.003276 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.39 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.58 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

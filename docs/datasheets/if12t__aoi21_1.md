@@ -8,13 +8,13 @@ Y = !((A1&A2)|B1)
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A1 | input | 4.84 | 4.77 | 2.35 |
-| A2 | input | 5.20 | 5.13 | 2.32 |
-| B1 | input | 4.43 | 4.36 | 2.32 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A1 | input | 4.84 | 4.80 | 4.89 | 2.35 |
+| A2 | input | 5.20 | 5.15 | 5.25 | 2.32 |
+| B1 | input | 4.43 | 4.39 | 4.47 | 2.32 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -24,36 +24,52 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 97.7 | 100.1 | 87.3 | 86.1 | 215.7 | 92.1 | 0.46 | pass |
-| A2 -> Y | combinational | 107.5 | 106.0 | 94.9 | 86.1 | 234.2 | 96.4 | 0.46 | pass |
-| B1 -> Y | combinational | 65.4 | 83.6 | 63.6 | 71.3 | 208.7 | 62.5 | 0.40 | pass |
+| A1 -> Y | combinational | 97.7 | 100.3 | 87.0 | 86.1 | 215.7 | 92.1 | 0.46 | pass |
+| A2 -> Y | combinational | 107.6 | 106.1 | 94.9 | 86.2 | 234.2 | 96.4 | 0.46 | pass |
+| B1 -> Y | combinational | 89.0 | 84.9 | 94.4 | 82.2 | 208.7 | 62.5 | 0.43 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 125.6 | 158.9 | 115.5 | 144.8 | 350.9 | 190.4 | 0.45 | pass |
-| A2 -> Y | combinational | 138.5 | 170.8 | 125.5 | 144.9 | 374.7 | 200.1 | 0.46 | pass |
-| B1 -> Y | combinational | 81.2 | 125.2 | 83.0 | 114.7 | 335.9 | 103.3 | 0.37 | pass |
+| A1 -> Y | combinational | 125.6 | 159.1 | 115.4 | 144.9 | 350.9 | 190.4 | 0.45 | pass |
+| A2 -> Y | combinational | 138.6 | 171.0 | 125.4 | 144.7 | 374.7 | 200.1 | 0.46 | pass |
+| B1 -> Y | combinational | 113.1 | 126.8 | 125.0 | 133.6 | 335.9 | 103.3 | 0.38 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A1 -> Y | combinational | 83.4 | 70.0 | 72.3 | 56.6 | 155.1 | 59.0 | 0.54 | pass |
+| A2 -> Y | combinational | 91.5 | 73.3 | 78.9 | 56.6 | 169.8 | 62.8 | 0.54 | pass |
+| B1 -> Y | combinational | 75.5 | 61.4 | 78.4 | 57.1 | 109.3 | 44.1 | 0.69 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A1 -> Y (combinational) | 26.50 | 11.59 | 22.55 | 9.94 |
-| A2 -> Y (combinational) | 31.00 | 15.05 | 26.25 | 12.47 |
-| B1 -> Y (combinational) | 13.23 | 9.95 | 11.23 | 7.72 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A1 -> Y (combinational) | 26.54 | 11.59 | 22.58 | 9.94 | 29.32 | 12.57 |
+| A2 -> Y (combinational) | 31.03 | 15.05 | 26.26 | 12.47 | 34.43 | 16.81 |
+| B1 -> Y (combinational) | 18.15 | 9.95 | 15.24 | 7.72 | 20.10 | 6.41 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.5171 | 3.049 |
-| ours, largest state | 1.085 | 6.501 |
-| kit, mean | 0.001652 | 2.055 |
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A1 | -6.55 / 8.71 | -3.68 / 4.63 | -5.09 / 6.99 | -3.11 / 3.77 | -7.69 / 10.04 | -4.06 / 5.20 |
+| A2 | -8.39 / 8.41 | -4.04 / 4.03 | -6.76 / 6.77 | -3.36 / 3.32 | -9.64 / 9.68 | -4.47 / 4.48 |
+| B1 | -0.19 / 0.19 | -1.73 / 1.89 | -0.14 / 0.15 | -1.50 / 2.19 | -0.23 / 0.23 | -1.87 / 3.09 |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.5171 | 3.049 | 0.1132 |
+| ours, largest state | 1.085 | 6.501 | 0.2549 |
+| kit, mean | 0.001652 | 2.055 | 0.003241 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.46 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.69 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -8,11 +8,11 @@ buffer, X = A; two inverter stages, output stage 2x drive
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 2.93 | 2.89 | 1.73 |
-| X | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 2.93 | 2.89 | 2.96 | 1.73 |
+| X | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -22,30 +22,36 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 99.9 | 105.8 | 42.4 | 39.4 | 118.6 | 135.8 | 0.78 | pass |
+| A -> X | combinational | 100.2 | 106.2 | 42.3 | 39.5 | 118.6 | 135.8 | 0.78 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 141.9 | 146.1 | 57.6 | 60.5 | 201.9 | 249.4 | 0.59 | pass |
+| A -> X | combinational | 142.5 | 146.6 | 57.6 | 60.5 | 201.9 | 249.4 | 0.59 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 77.4 | 84.6 | 35.6 | 29.3 | 82.9 | 93.1 | 0.91 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> X (combinational) | 34.78 | 27.22 | 28.34 | 22.80 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> X (combinational) | 34.88 | 27.22 | 28.42 | 22.80 | 39.76 | 30.02 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.8184 | 4.274 |
-| ours, largest state | 1.088 | 5.694 |
-| kit, mean | 0.003934 | 5.622 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.8184 | 4.274 | 0.1968 |
+| ours, largest state | 1.088 | 5.694 | 0.2587 |
+| kit, mean | 0.003934 | 5.622 | 0.01023 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.78 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.91 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -8,11 +8,11 @@ buffer, X = A; two inverter stages, output stage 4x drive
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 5.38 | 5.31 | 2.40 |
-| X | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 5.38 | 5.31 | 5.43 | 2.40 |
+| X | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -22,30 +22,36 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 80.9 | 84.6 | 26.7 | 23.3 | 110.1 | 140.7 | 0.60 | pass |
+| A -> X | combinational | 81.2 | 85.0 | 26.7 | 23.4 | 110.1 | 140.7 | 0.60 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 114.4 | 112.6 | 37.1 | 34.3 | 191.9 | 242.6 | 0.47 | pass |
+| A -> X | combinational | 115.0 | 113.1 | 37.2 | 34.3 | 191.9 | 242.6 | 0.47 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 62.4 | 70.3 | 22.1 | 18.2 | 76.6 | 98.0 | 0.72 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> X (combinational) | 60.17 | 48.76 | 48.92 | 41.03 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> X (combinational) | 60.27 | 48.76 | 49.07 | 41.03 | 68.96 | 54.50 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 1.634 | 8.544 |
-| ours, largest state | 2.176 | 11.39 |
-| kit, mean | 0.004805 | 6.94 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 1.634 | 8.544 | 0.3899 |
+| ours, largest state | 2.176 | 11.39 | 0.5173 |
+| kit, mean | 0.004805 | 6.94 | 0.01558 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.60 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.72 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

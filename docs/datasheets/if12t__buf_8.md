@@ -8,11 +8,11 @@ buffer, X = A; two inverter stages, output stage 8x drive (multi-finger)
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 10.00 | 9.88 | 7.01 |
-| X | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 10.00 | 9.88 | 10.12 | 7.01 |
+| X | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -30,22 +30,28 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 |---|---|---|---|---|---|---|---|---|---|
 | A -> X | combinational | 97.5 | 102.5 | 26.6 | 25.9 | 150.9 | 200.1 | 0.51 | pass |
 
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 55.4 | 64.1 | 16.0 | 14.1 | 62.4 | 84.8 | 0.76 | pass |
+
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> X (combinational) | 118.39 | 103.40 | 96.15 | 86.41 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> X (combinational) | 118.39 | 103.40 | 96.15 | 86.41 | 135.99 | 116.67 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 3.266 | 17.09 |
-| ours, largest state | 4.345 | 22.77 |
-| kit, mean | 0.00742 | 12.21 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 3.266 | 17.09 | 0.7779 |
+| ours, largest state | 4.345 | 22.77 | 1.027 |
+| kit, mean | 0.00742 | 12.21 | 0.03429 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.65 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.76 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -9,19 +9,19 @@ constant tie cell: HI = 1, LO = 0. Cross-coupled tie: the pfet pulling HI to VPW
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| HI | output | - | - | - |
-| LO | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| HI | output | - | - | - | - |
+| LO | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Leakage
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0 | 0 |
-| ours, largest state | 0 | 0 |
-| kit, mean | 0.00324 | 0.003033 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0 | 0 | 0 |
+| ours, largest state | 0 | 0 | 0 |
+| kit, mean | 0.00324 | 0.003033 | 0.003802 |
 
 ## Bound
 

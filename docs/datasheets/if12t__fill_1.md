@@ -8,10 +8,10 @@ filler: ports only, no devices
 
 ## Leakage
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0 | 0 |
-| ours, largest state | 0 | 0 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0 | 0 | 0 |
+| ours, largest state | 0 | 0 | 0 |
 
 ## Bound
 

@@ -9,13 +9,13 @@
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 1.99 | 1.99 | - |
-| B | input | 1.55 | 1.51 | - |
-| C | input | 1.33 | 1.30 | - |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 2.00 | 1.99 | 2.01 | - |
+| B | input | 1.55 | 1.51 | 1.59 | - |
+| C | input | 1.34 | 1.30 | 1.37 | - |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -25,32 +25,40 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 77.7 | - | 73.4 | - | - | - | - | - |
-| B -> Y | three_state_enable | - | 81.0 | - | 72.7 | - | - | - | - |
-| C -> Y | three_state_enable | - | 83.9 | - | 72.7 | - | - | - | - |
+| A -> Y | combinational | 83.1 | - | 88.7 | - | - | - | - | - |
+| B -> Y | three_state_enable | - | 81.0 | - | 79.7 | - | - | - | - |
+| C -> Y | three_state_enable | - | 84.0 | - | 80.1 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 95.2 | - | 94.7 | - | - | - | - | - |
-| B -> Y | three_state_enable | - | 124.3 | - | 121.4 | - | - | - | - |
-| C -> Y | three_state_enable | - | 131.1 | - | 121.1 | - | - | - | - |
+| A -> Y | combinational | 102.1 | - | 113.1 | - | - | - | - | - |
+| B -> Y | three_state_enable | - | 124.3 | - | 133.9 | - | - | - | - |
+| C -> Y | three_state_enable | - | 131.1 | - | 134.0 | - | - | - | - |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 74.0 | - | 77.1 | - | - | - | - | - |
+| B -> Y | three_state_enable | - | 57.8 | - | 52.3 | - | - | - | - |
+| C -> Y | three_state_enable | - | 59.3 | - | 52.2 | - | - | - | - |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> Y (combinational, one edge) | 26.65 | - | 21.40 | - |
-| B -> Y (three_state_enable, one edge) | -15.03 | - | -11.87 | - |
-| C -> Y (three_state_enable, one edge) | -15.02 | - | -11.87 | - |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> Y (combinational, one edge) | 29.27 | - | 23.55 | - | 33.73 | - |
+| B -> Y (three_state_enable, one edge) | -15.03 | - | -11.87 | - | -17.64 | - |
+| C -> Y (three_state_enable, one edge) | -15.02 | - | -11.87 | - | -17.63 | - |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.08162 | 0.4147 |
-| ours, largest state | 0.5423 | 2.844 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.08162 | 0.4147 | 0.02139 |
+| ours, largest state | 0.5423 | 2.844 | 0.1274 |
 
 ## Bound
 

@@ -9,13 +9,13 @@
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 3.39 | 3.40 | - |
-| B | input | 3.10 | 3.11 | - |
-| C | input | 1.29 | 1.26 | - |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 3.40 | 3.42 | 3.41 | - |
+| B | input | 3.11 | 3.13 | 3.12 | - |
+| C | input | 1.29 | 1.26 | 1.31 | - |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -25,32 +25,40 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | three_state_enable | 98.6 | - | 90.3 | - | - | - | - | - |
-| B -> Y | three_state_enable | 84.5 | - | 90.0 | - | - | - | - | - |
-| C -> Y | combinational | - | 80.9 | - | 65.1 | - | - | - | - |
+| A -> Y | three_state_enable | 98.5 | - | 107.1 | - | - | - | - | - |
+| B -> Y | three_state_enable | 84.5 | - | 107.1 | - | - | - | - | - |
+| C -> Y | combinational | - | 96.4 | - | 76.4 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | three_state_enable | 125.3 | - | 119.5 | - | - | - | - | - |
-| B -> Y | three_state_enable | 106.5 | - | 119.1 | - | - | - | - | - |
-| C -> Y | combinational | - | 119.6 | - | 104.3 | - | - | - | - |
+| A -> Y | three_state_enable | 125.3 | - | 141.6 | - | - | - | - | - |
+| B -> Y | three_state_enable | 106.5 | - | 141.5 | - | - | - | - | - |
+| C -> Y | combinational | - | 145.9 | - | 123.7 | - | - | - | - |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | three_state_enable | 84.7 | - | 89.3 | - | - | - | - | - |
+| B -> Y | three_state_enable | 72.8 | - | 89.2 | - | - | - | - | - |
+| C -> Y | combinational | - | 68.8 | - | 53.1 | - | - | - | - |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> Y (three_state_enable, one edge) | 38.51 | - | 31.20 | - |
-| B -> Y (three_state_enable, one edge) | 28.59 | - | 22.97 | - |
-| C -> Y (combinational, one edge) | -14.50 | - | -11.46 | - |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> Y (three_state_enable, one edge) | 38.51 | - | 31.19 | - | 43.99 | - |
+| B -> Y (three_state_enable, one edge) | 28.59 | - | 22.97 | - | 32.98 | - |
+| C -> Y (combinational, one edge) | -14.50 | - | -11.46 | - | -17.02 | - |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.2133 | 1.36 |
-| ours, largest state | 1.036 | 5.65 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.2133 | 1.36 | 0.04102 |
+| ours, largest state | 1.036 | 5.65 | 0.2275 |
 
 ## Bound
 

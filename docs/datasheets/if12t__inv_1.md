@@ -8,11 +8,11 @@ inverter, Y = !A, 1x drive
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 2.72 | 2.69 | 2.30 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 2.72 | 2.69 | 2.74 | 2.30 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -30,22 +30,28 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 |---|---|---|---|---|---|---|---|---|---|
 | A -> Y | combinational | 90.0 | 108.1 | 92.3 | 100.7 | 127.8 | 102.5 | 0.85 | pass |
 
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 65.7 | 53.9 | 63.9 | 45.8 | 71.7 | 43.0 | 0.92 | pass |
+
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> Y (combinational) | 7.03 | 5.79 | 6.00 | 5.29 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> Y (combinational) | 7.03 | 5.79 | 6.00 | 5.29 | 7.68 | 6.20 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.2728 | 1.425 |
-| ours, largest state | 0.5423 | 2.844 |
-| kit, mean | 0.005327 | 4.026 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.2728 | 1.425 | 0.06562 |
+| ours, largest state | 0.5423 | 2.844 | 0.1274 |
+| kit, mean | 0.005327 | 4.026 | 0.003146 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.85 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.92 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

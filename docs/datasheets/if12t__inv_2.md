@@ -8,11 +8,11 @@ inverter, Y = !A, 2x drive
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 5.21 | 5.15 | 4.46 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 5.21 | 5.15 | 5.28 | 4.46 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -22,30 +22,36 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 50.0 | 49.9 | 41.3 | 35.5 | 65.5 | 42.3 | 0.76 | pass |
+| A -> Y | combinational | 50.3 | 50.2 | 40.7 | 35.0 | 65.5 | 42.3 | 0.77 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 60.0 | 70.8 | 50.1 | 53.2 | 93.5 | 68.3 | 0.76 | pass |
+| A -> Y | combinational | 60.0 | 70.9 | 49.8 | 52.8 | 93.5 | 68.3 | 0.76 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 45.1 | 37.2 | 37.7 | 28.6 | 52.8 | 27.9 | 0.85 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> Y (combinational) | 9.71 | 8.26 | 8.35 | 7.54 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> Y (combinational) | 9.78 | 8.26 | 8.43 | 7.54 | 10.77 | 8.85 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.5456 | 2.849 |
-| ours, largest state | 1.085 | 5.689 |
-| kit, mean | 0.004248 | 4.574 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.5456 | 2.849 | 0.1312 |
+| ours, largest state | 1.085 | 5.689 | 0.2549 |
+| kit, mean | 0.004248 | 4.574 | 0.006236 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.76 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.85 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -8,11 +8,11 @@ inverter, Y = !A, 4x drive
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 9.97 | 9.84 | 9.00 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 9.97 | 9.84 | 10.09 | 9.00 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -22,30 +22,36 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 37.8 | 36.1 | 28.8 | 22.5 | 55.5 | 33.6 | 0.68 | pass |
+| A -> Y | combinational | 38.5 | 36.7 | 28.2 | 22.3 | 55.5 | 33.6 | 0.69 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 45.3 | 49.6 | 33.0 | 28.7 | 77.4 | 53.9 | 0.64 | pass |
+| A -> Y | combinational | 45.7 | 49.7 | 32.3 | 28.2 | 77.4 | 53.9 | 0.64 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 33.7 | 27.2 | 27.1 | 20.2 | 45.2 | 20.5 | 0.74 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> Y (combinational) | 17.06 | 16.49 | 14.62 | 15.28 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> Y (combinational) | 17.10 | 16.49 | 14.73 | 15.28 | 19.19 | 18.53 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 1.088 | 5.695 |
-| ours, largest state | 2.169 | 11.38 |
-| kit, mean | 0.004463 | 6.1 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 1.088 | 5.695 | 0.2587 |
+| ours, largest state | 2.169 | 11.38 | 0.5097 |
+| kit, mean | 0.004463 | 6.1 | 0.01246 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.68 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.74 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

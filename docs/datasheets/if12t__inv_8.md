@@ -8,11 +8,11 @@ inverter, Y = !A, 8x drive (multi-finger)
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 19.82 | 19.60 | 17.65 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 19.82 | 19.60 | 20.00 | 17.65 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -22,30 +22,36 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 31.0 | 29.9 | 23.0 | 18.0 | 49.4 | 28.0 | 0.63 | pass |
+| A -> Y | combinational | 31.3 | 30.2 | 23.0 | 18.1 | 49.4 | 28.0 | 0.63 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 37.7 | 41.9 | 25.7 | 21.4 | 67.3 | 45.9 | 0.62 | pass |
+| A -> Y | combinational | 38.1 | 42.0 | 25.5 | 21.2 | 67.3 | 45.9 | 0.62 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 26.7 | 21.0 | 22.0 | 16.2 | 40.1 | 15.7 | 0.67 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> Y (combinational) | 33.40 | 32.15 | 28.42 | 29.50 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> Y (combinational) | 33.42 | 32.15 | 28.47 | 29.50 | 38.08 | 36.00 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 2.178 | 11.4 |
-| ours, largest state | 4.338 | 22.75 |
-| kit, mean | 0.00605 | 9.547 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 2.178 | 11.4 | 0.5192 |
+| ours, largest state | 4.338 | 22.75 | 1.019 |
+| kit, mean | 0.00605 | 9.547 | 0.02493 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.63 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.67 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -8,12 +8,12 @@ Y = !(A&B)
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 3.11 | 3.06 | 2.31 |
-| B | input | 3.00 | 2.95 | 2.32 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 3.11 | 3.06 | 3.15 | 2.31 |
+| B | input | 3.00 | 2.95 | 3.04 | 2.32 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -24,32 +24,46 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
 | A -> Y | combinational | 76.9 | 79.5 | 74.9 | 72.6 | 99.5 | 81.8 | 0.80 | pass |
-| B -> Y | combinational | 82.8 | 82.6 | 80.4 | 72.9 | 106.6 | 85.4 | 0.78 | pass |
+| B -> Y | combinational | 82.8 | 82.6 | 80.4 | 72.8 | 106.6 | 85.4 | 0.78 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 94.6 | 121.9 | 96.5 | 121.4 | 149.3 | 168.6 | 0.72 | pass |
-| B -> Y | combinational | 101.9 | 129.1 | 103.2 | 121.1 | 159.3 | 177.7 | 0.73 | pass |
+| A -> Y | combinational | 94.6 | 122.0 | 96.5 | 121.4 | 149.3 | 168.6 | 0.72 | pass |
+| B -> Y | combinational | 101.9 | 129.1 | 103.2 | 121.2 | 159.3 | 177.7 | 0.73 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 68.4 | 56.8 | 66.3 | 49.4 | 77.7 | 52.0 | 0.88 | pass |
+| B -> Y | combinational | 73.7 | 58.3 | 71.3 | 48.7 | 83.2 | 55.1 | 0.89 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> Y (combinational) | 9.18 | 6.09 | 7.80 | 5.39 |
-| B -> Y (combinational) | 12.09 | 9.33 | 10.10 | 7.70 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> Y (combinational) | 9.18 | 6.09 | 7.81 | 5.39 | 10.01 | 6.12 |
+| B -> Y (combinational) | 12.10 | 9.33 | 10.10 | 7.70 | 13.45 | 10.27 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.275 | 1.43 |
-| ours, largest state | 1.085 | 5.689 |
-| kit, mean | 0.002118 | 2.268 |
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A | -3.44 / 4.68 | -3.89 / 4.83 | -2.71 / 3.74 | -3.27 / 3.93 | -4.02 / 5.40 | -4.30 / 5.47 |
+| B | -3.93 / 3.96 | -4.13 / 4.13 | -3.17 / 3.19 | -3.42 / 3.42 | -4.52 / 4.54 | -4.58 / 4.58 |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.275 | 1.43 | 0.06804 |
+| ours, largest state | 1.085 | 5.689 | 0.2549 |
+| kit, mean | 0.002118 | 2.268 | 0.003121 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.80 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.89 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -8,12 +8,12 @@ Y = !(A&B)
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 20.28 | 20.07 | 16.93 |
-| B | input | 19.71 | 19.50 | 17.21 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 20.28 | 20.07 | 20.56 | 16.93 |
+| B | input | 19.71 | 19.50 | 19.99 | 17.21 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -23,30 +23,44 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 35.2 | 41.5 | 25.8 | 26.8 | 55.8 | 43.6 | 0.74 | pass |
-| B -> Y | combinational | 41.6 | 46.4 | 27.6 | 24.7 | 67.8 | 48.0 | 0.68 | pass |
+| A -> Y | combinational | 35.4 | 41.6 | 25.7 | 26.7 | 55.8 | 43.6 | 0.75 | pass |
+| B -> Y | combinational | 41.8 | 46.4 | 27.5 | 24.7 | 67.8 | 48.0 | 0.69 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 42.7 | 59.8 | 28.9 | 39.8 | 78.4 | 73.1 | 0.76 | pass |
-| B -> Y | combinational | 49.2 | 69.9 | 32.2 | 39.7 | 96.1 | 85.8 | 0.73 | pass |
+| A -> Y | combinational | 42.8 | 59.8 | 28.7 | 39.7 | 78.4 | 73.1 | 0.76 | pass |
+| B -> Y | combinational | 49.3 | 69.9 | 32.1 | 39.6 | 96.1 | 85.8 | 0.73 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> Y | combinational | 30.4 | 29.7 | 24.6 | 21.7 | 45.6 | 28.6 | 0.67 | pass |
+| B -> Y | combinational | 36.8 | 32.9 | 26.4 | 18.9 | 54.7 | 30.3 | 0.67 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> Y (combinational) | 50.88 | 34.72 | 43.61 | 33.21 |
-| B -> Y (combinational) | 72.99 | 69.60 | 61.76 | 58.61 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> Y (combinational) | 50.94 | 34.72 | 43.67 | 33.21 | 56.67 | 36.98 |
+| B -> Y (combinational) | 73.04 | 69.60 | 61.80 | 58.61 | 81.32 | 77.86 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 2.188 | 11.41 |
-| ours, largest state | 8.676 | 45.51 |
-| kit, mean | 0.004553 | 7.892 |
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A | -24.41 / 35.17 | -26.50 / 36.38 | -18.89 / 28.18 | -22.45 / 29.63 | -28.53 / 40.57 | -28.83 / 40.92 |
+| B | -30.85 / 31.05 | -31.22 / 31.31 | -24.90 / 25.03 | -25.78 / 25.84 | -35.40 / 35.62 | -34.58 / 34.71 |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 2.188 | 11.41 | 0.5314 |
+| ours, largest state | 8.676 | 45.51 | 2.039 |
+| kit, mean | 0.004553 | 7.892 | 0.03356 |
 
 ## Bound
 

@@ -8,13 +8,13 @@ Y = !((A1|A2)&B1)
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A1 | input | 4.99 | 4.91 | 2.33 |
-| A2 | input | 4.77 | 4.69 | 2.46 |
-| B1 | input | 3.25 | 3.18 | 2.00 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A1 | input | 4.99 | 4.93 | 5.04 | 2.33 |
+| A2 | input | 4.77 | 4.70 | 4.82 | 2.46 |
+| B1 | input | 3.24 | 3.19 | 3.29 | 2.00 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -24,36 +24,52 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 107.8 | 105.8 | 98.9 | 81.8 | 214.9 | 103.5 | 0.50 | pass |
-| A2 -> Y | combinational | 95.4 | 89.3 | 98.6 | 67.9 | 202.0 | 89.5 | 0.47 | pass |
-| B1 -> Y | combinational | 81.0 | 74.5 | 81.1 | 68.1 | 133.1 | 96.8 | 0.61 | pass |
+| A1 -> Y | combinational | 107.9 | 105.9 | 98.9 | 81.9 | 214.9 | 103.5 | 0.50 | pass |
+| A2 -> Y | combinational | 95.5 | 89.4 | 98.5 | 67.9 | 202.0 | 89.5 | 0.47 | pass |
+| B1 -> Y | combinational | 81.6 | 92.9 | 102.1 | 81.8 | 133.1 | 96.8 | 0.70 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 138.8 | 169.1 | 131.0 | 137.5 | 353.3 | 211.6 | 0.48 | pass |
-| A2 -> Y | combinational | 122.0 | 140.4 | 130.9 | 113.5 | 333.2 | 181.8 | 0.42 | pass |
-| B1 -> Y | combinational | 100.2 | 113.4 | 104.5 | 113.5 | 220.0 | 194.6 | 0.52 | pass |
+| A1 -> Y | combinational | 138.9 | 169.2 | 130.6 | 137.8 | 353.3 | 211.6 | 0.48 | pass |
+| A2 -> Y | combinational | 122.1 | 140.6 | 130.6 | 113.6 | 333.2 | 181.8 | 0.42 | pass |
+| B1 -> Y | combinational | 101.5 | 145.4 | 133.8 | 137.6 | 220.0 | 194.6 | 0.66 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A1 -> Y | combinational | 91.7 | 73.2 | 82.0 | 53.9 | 153.0 | 66.7 | 0.60 | pass |
+| A2 -> Y | combinational | 80.7 | 62.8 | 81.8 | 45.1 | 144.3 | 58.4 | 0.56 | pass |
+| B1 -> Y | combinational | 72.3 | 65.7 | 89.2 | 54.0 | 98.3 | 48.8 | 0.74 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A1 -> Y (combinational) | 30.26 | 14.45 | 25.53 | 11.92 |
-| A2 -> Y (combinational) | 21.10 | 11.19 | 17.84 | 9.29 |
-| B1 -> Y (combinational) | 12.37 | 8.36 | 10.50 | 7.45 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A1 -> Y (combinational) | 30.29 | 14.45 | 25.55 | 11.92 | 33.57 | 16.17 |
+| A2 -> Y (combinational) | 21.17 | 11.19 | 17.89 | 9.29 | 23.26 | 12.46 |
+| B1 -> Y (combinational) | 22.25 | 8.36 | 18.84 | 7.45 | 24.58 | 4.33 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.3995 | 2.265 |
-| ours, largest state | 1.627 | 8.532 |
-| kit, mean | 0.001047 | 2.221 |
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A1 | -7.81 / 7.84 | -3.97 / 3.99 | -6.29 / 6.32 | -3.31 / 3.30 | -8.96 / 8.99 | -4.39 / 4.40 |
+| A2 | -7.72 / 7.73 | -4.24 / 4.24 | -6.23 / 6.24 | -3.51 / 3.49 | -8.86 / 8.87 | -4.71 / 4.72 |
+| B1 | 0.04 / 4.78 | -1.66 / 3.84 | 0.37 / 3.83 | -1.49 / 3.05 | -0.19 / 5.52 | -1.77 / 4.47 |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.3995 | 2.265 | 0.09077 |
+| ours, largest state | 1.627 | 8.532 | 0.3823 |
+| kit, mean | 0.001047 | 2.221 | 0.002581 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.61 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.74 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -8,14 +8,14 @@ Y = !((A1|A2)&(B1|B2))
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A1 | input | 5.01 | 4.93 | 2.33 |
-| A2 | input | 5.41 | 5.32 | 2.34 |
-| B1 | input | 4.55 | 4.48 | 2.43 |
-| B2 | input | 4.56 | 4.48 | 2.36 |
-| Y | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A1 | input | 5.02 | 4.96 | 5.06 | 2.33 |
+| A2 | input | 5.43 | 5.37 | 5.47 | 2.34 |
+| B1 | input | 4.56 | 4.51 | 4.60 | 2.43 |
+| B2 | input | 4.57 | 4.51 | 4.61 | 2.36 |
+| Y | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -25,39 +25,57 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 109.1 | 100.7 | 106.8 | 89.4 | 250.3 | 117.9 | 0.44 | pass |
-| A2 -> Y | combinational | 96.4 | 85.6 | 106.2 | 75.5 | 234.7 | 106.5 | 0.41 | pass |
-| B1 -> Y | combinational | 122.4 | 109.0 | 118.4 | 88.7 | 219.1 | 108.5 | 0.56 | pass |
-| B2 -> Y | combinational | 110.0 | 94.3 | 118.4 | 75.6 | 201.9 | 95.2 | 0.54 | pass |
+| A1 -> Y | combinational | 109.7 | 118.0 | 127.5 | 101.4 | 250.3 | 117.9 | 0.47 | pass |
+| A2 -> Y | combinational | 97.3 | 103.9 | 129.2 | 88.7 | 234.7 | 106.5 | 0.44 | pass |
+| B1 -> Y | combinational | 127.7 | 127.0 | 141.4 | 101.5 | 219.1 | 108.5 | 0.58 | pass |
+| B2 -> Y | combinational | 115.2 | 112.7 | 142.2 | 89.5 | 201.9 | 95.2 | 0.57 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 141.0 | 158.9 | 141.7 | 150.6 | 416.1 | 242.6 | 0.38 | pass |
-| A2 -> Y | combinational | 123.8 | 132.6 | 141.6 | 126.7 | 390.9 | 215.8 | 0.34 | pass |
-| B1 -> Y | combinational | 158.4 | 174.3 | 157.5 | 149.6 | 358.6 | 222.0 | 0.49 | pass |
-| B2 -> Y | combinational | 141.7 | 148.7 | 156.9 | 126.7 | 332.5 | 192.1 | 0.45 | pass |
+| A1 -> Y | combinational | 142.0 | 188.8 | 171.3 | 171.6 | 416.1 | 242.6 | 0.45 | pass |
+| A2 -> Y | combinational | 125.5 | 164.2 | 173.8 | 149.2 | 390.9 | 215.8 | 0.42 | pass |
+| B1 -> Y | combinational | 165.4 | 205.4 | 189.5 | 171.8 | 358.6 | 222.0 | 0.57 | pass |
+| B2 -> Y | combinational | 148.6 | 180.4 | 190.7 | 150.6 | 332.5 | 192.1 | 0.54 | pass |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A1 -> Y | combinational | 93.5 | 81.7 | 105.6 | 66.4 | 169.2 | 61.0 | 0.55 | pass |
+| A2 -> Y | combinational | 82.5 | 72.9 | 107.0 | 58.2 | 159.4 | 55.7 | 0.52 | pass |
+| B1 -> Y | combinational | 108.5 | 87.0 | 117.3 | 66.4 | 155.2 | 57.4 | 0.70 | pass |
+| B2 -> Y | combinational | 97.4 | 77.9 | 117.9 | 58.8 | 143.1 | 49.3 | 0.68 | pass |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A1 -> Y (combinational) | 28.14 | 20.31 | 23.69 | 16.65 |
-| A2 -> Y (combinational) | 19.38 | 16.91 | 16.33 | 13.83 |
-| B1 -> Y (combinational) | 33.49 | 12.82 | 28.08 | 9.44 |
-| B2 -> Y (combinational) | 25.24 | 9.20 | 21.14 | 8.16 |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A1 -> Y (combinational) | 37.23 | 20.31 | 31.41 | 16.65 | 41.49 | 19.31 |
+| A2 -> Y (combinational) | 28.95 | 16.91 | 24.42 | 13.83 | 32.21 | 15.43 |
+| B1 -> Y (combinational) | 42.57 | 12.82 | 35.82 | 9.44 | 47.65 | 9.25 |
+| B2 -> Y (combinational) | 35.05 | 9.20 | 29.39 | 8.16 | 39.17 | 5.12 |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.5662 | 3.571 |
-| ours, largest state | 2.097 | 11.31 |
-| kit, mean | 0.001308 | 1.875 |
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A1 | -3.78 / 8.19 | -3.96 / 3.98 | -2.84 / 6.56 | -3.29 / 3.27 | -4.42 / 9.43 | -4.38 / 4.39 |
+| A2 | -4.49 / 8.92 | -3.90 / 3.91 | -3.40 / 7.15 | -3.25 / 3.22 | -5.26 / 10.29 | -4.32 / 4.33 |
+| B1 | -7.06 / 7.11 | -1.69 / 5.00 | -5.69 / 5.74 | -1.66 / 4.07 | -8.11 / 8.16 | -1.57 / 5.63 |
+| B2 | -7.15 / 7.20 | -1.31 / 4.70 | -5.77 / 5.80 | -1.32 / 3.82 | -8.21 / 8.26 | -1.13 / 5.27 |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.5662 | 3.571 | 0.1147 |
+| ours, largest state | 2.097 | 11.31 | 0.4689 |
+| kit, mean | 0.001308 | 1.875 | 0.005578 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.56 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.70 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

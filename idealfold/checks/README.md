@@ -11,11 +11,12 @@ or netlist, or a missing measurement raises `CheckError`. None of these can pass
 | --- | --- | --- |
 | `magic_drc` | `magic_drc(gds, top) -> DrcResult(total, by_rule)` | ~1.3 s |
 | `klayout_drc` | `klayout_drc(gds, top, threads=2) -> DrcResult` | ~4 s |
-| `extract` | `extract_lvs(gds, top, workdir) -> Path`, `extract_pex(gds, top, workdir) -> Path` | ~0.5 s |
+| `extract` | `extract_lvs(gds, top, workdir) -> Path`, `extract_pex(gds, top, workdir) -> Path`; `shared_pex(gds, top, build)`: BUILD/pex/TOP.pex.spice, extracted once per layout (sign-off and characterisation) | ~0.5 s |
 | `lvs` | `lvs(layout_spice, schematic_spice, cell) -> LvsResult(match, details, report)`, `lvs_gds(gds, cell, schematic, workdir=None)` | ~0.4 s (netgen), ~0.8 s with extraction |
-| `sim` | `simulate(pex, cell, inputs, outputs, truth=None, arcs=None, corner="tt", ...) -> {"functional", "delays"}` (one ngspice process: `op` per vector, then one transient for all arcs); `functional(...)` and `delays(...)` are its two halves | ~2-4 s a cell (model load once) |
+| `bench` | `Bench(pex, cell, inputs, outputs, corner, width)`: one ngspice deck of `width` cell instances re-programmed (`alter`) before each `op` / `tran`; `run(cache)`; `run_ngspice(deck, names, cache=dir)` keeps each deck's numbers under its hash | model load ~3-5 s |
+| `sim` | `simulate(pex, cell, inputs, outputs, truth=None, arcs=None, corner="tt", ..., bench=None) -> {"functional", "delays"}` (one ngspice process: `op` per group of vectors, then one transient for all arcs; with `bench`, only added to a shared bench); `functional(...)` and `delays(...)` are its two halves | ~2-4 s a cell (model load once) |
 | `arrays` | `tap_cell_tap(cell_gds, cell, tap_gds, tap, out_gds, top)`, `abut_array([(gds, cell), ...], tap_gds, tap, out_gds, top)` | < 0.3 s |
-| `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None) -> dict`; `main` runs every cell in a pool and writes reports/signoff.md | ~150 s the library on 2 cores |
+| `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None, shared=False, corners=CORNERS) -> dict`; `main` runs DRC, LVS and extraction of every cell, then each (cell, corner) simulation, in a pool, on the bench shared with the characterisation (idealfold.views.cellbench), and writes reports/signoff.md | see reports/ci.md |
 | `kit_xor` | `kit_xor(our_gds, kit_gds_files) -> {"equal": [...], ...}`: diff, poly, li1, met1 XOR, one KLayout process per kit library | ~1 min (hd, 446 cells) |
 | `block` | `run_block(lib_dir, work) -> BlockResult`; `extracted_model(gds, cell, work)`: a Verilog model read off ngspice on the extracted layout, for a block simulation with a faulty cell | minutes (ORFS) |
 
@@ -33,8 +34,10 @@ Notes:
   `(no matching pin)` entries. It also fails if the text report says "do not match",
   "Property errors" or "failed pin matching".
 - Simulation uses `libs.tech/combined/sky130.lib.spice` for every run.
-  - The corners are tt (25 C, 1.80 V) and ss (100 C, 1.60 V). ff (-40 C, 1.95 V) is also
-    available.
+  - The corners are tt (25 C, 1.80 V), ss (100 C, 1.60 V) and ff (-40 C, 1.95 V).
+  - Every deck carries `.option trtol=0.5 reltol=1e-4` (bench.SPICE_OPTIONS): on oai211_1
+    (every state and table point, tt) delays within 1.0 % and transitions within 3 % of a
+    run with 1 ps steps; the default tolerances gave 4.5 % and 24 %.
   - Magic's ngspice output writes w/l in plain um (w=1), which is correct with the models'
     `scale=1u`. SI values such as `w=1u` or `1e-06` are converted to um. Every W/L must be
     in the range 0.1 to 100 (W) and 0.1 to 20 (L) um.
@@ -51,7 +54,12 @@ Notes:
     edge before it, so the check does not need to know whether the arc is inverting.
   - All arcs run in one transient, with one instance of the cell for each arc. A value
     of `None` means the output did not switch. This happens on tri-state enable arcs,
-    which have no pull.
+    which have no pull. The largest time step is 50 ps (the error control resolves the
+    edges: within 0.3 % of 2 ps steps on inv_1, oai211_1, mullerc3_1, nor2_8).
+  - An instance idle in an analysis costs as much as a switching one (ngspice evaluates
+    every device at every step: 8 idle oai211_1 instances beside 4 busy ones tripled a
+    run), so a bench has as many instances as its largest analysis needs, and analyses
+    spread their work over them (functional: as many vectors per `op` as instance pairs).
 
 ## Body pins VNB / VPB of a tapless cell (by experiment, magic 8.3.629)
 
