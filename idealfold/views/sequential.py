@@ -877,7 +877,8 @@ def seq_cell_text(r: dict) -> list:
             L.append(f'{I * 3}internal_power () {{')
             for edge in ("fall", "rise"):
                 if edge in pw:
-                    L += _table(f"{edge}_power", "power_inputs_1", i1, [], [pw[edge]], I * 4)
+                    L += _table(f"{edge}_power", f"power_inputs_{len(i1)}", i1, [], [pw[edge]],
+                               I * 4)
             L.append(f'{I * 3}}}')
         for (pin, ttype, rel), tabs in sorted(cons.items()):
             if pin != p:
@@ -904,8 +905,8 @@ def seq_cell_text(r: dict) -> list:
         L += [f'{I * 3}internal_power () {{', f'{I * 4}related_pin : "{arc["pin"]}";']
         for edge in ("fall", "rise"):
             if edge in arc["power"]:
-                L += _table(f"{edge}_power", "power_outputs_1", i1, i2, arc["power"][edge],
-                            I * 4)
+                L += _table(f"{edge}_power", f"power_outputs_{len(i1)}_{len(i2)}", i1, i2,
+                            arc["power"][edge], I * 4)
         L.append(f'{I * 3}}}')
     for arc in r["arcs"]:
         L += [f'{I * 3}timing () {{', f'{I * 4}related_pin : "{arc["pin"]}";',
@@ -913,8 +914,9 @@ def seq_cell_text(r: dict) -> list:
               f'{I * 4}timing_type : "{arc["type"]}";']
         for edge in ("fall", "rise"):
             if edge in arc["delay"]:
-                L += _table(f"cell_{edge}", "del_1_7_7", i1, i2, arc["delay"][edge], I * 4)
-                L += _table(f"{edge}_transition", "del_1_7_7", i1, i2, arc["slew"][edge], I * 4)
+                del_t = f"del_1_{len(i1)}_{len(i2)}"
+                L += _table(f"cell_{edge}", del_t, i1, i2, arc["delay"][edge], I * 4)
+                L += _table(f"{edge}_transition", del_t, i1, i2, arc["slew"][edge], I * 4)
         L.append(f'{I * 3}}}')
     L += [f'{I * 2}}}', f'{I}}}']
     return L
@@ -930,10 +932,6 @@ SEQ_TEMPLATES = [
     '    lu_table_template ("constraint_3_0_1") {',
     '        variable_1 : related_pin_transition;',
     '        index_1 ("1, 2, 3");',
-    '    }',
-    '    power_lut_template ("power_inputs_1") {',
-    '        variable_1 : input_transition_time;',
-    '        index_1 ("1, 2, 3, 4, 5, 6, 7");',
     '    }',
 ]
 

@@ -28,20 +28,17 @@ Run Python through the venv (`.venv/bin/python`, or `source .venv/bin/activate` 
 the system `python3` has neither gdstk nor this package.
 
 `make test` runs the `cells` stage and then four stages, each even if an earlier one
-failed, each printing `timing: <stage> <s> s`, then `timing: test`. Times in seconds on a
-clean clone limited to 2 cores (`taskset -c 0,1`, so `JOBS=2`; `reports/ci.md`): "quiet"
-on an idle 8-core host (the CI run before the pytest stage was sped up), "shared" with
-other jobs on the host (mean load 10 on 8 cores), this version:
+failed, each printing `timing: <stage> <s> s`, then `timing: test`. Run times per stage on
+2 cores are in `reports/ci.md`.
 
-| stage | what it proves | quiet | shared |
-| --- | --- | --- | --- |
-| `setup` | `.venv` made and filled (first run only) | 15 | 22 |
-| `cells` | every cell generated into `build/` | 13 | 22 |
-| `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) | 259 | 229 |
-| `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times (verdicts, DRC counts, sites, areas, delays, array, notes) | 285 | 613 |
-| `views-check` | LEF, Liberty (tt, ss) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; OpenSTA reads both Liberty files without a warning; one arc per cell re-simulated between table points must be within 10 % of the table's interpolation, at tt and ss | 424 | 1119 |
-| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt and ss (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) | 194 | 317 |
-| total | `timing: total` of `.ci/run` | 1191 | 2321 |
+| stage | what it proves |
+| --- | --- |
+| `setup` | `.venv` made and filled (first run only) |
+| `cells` | every cell generated into `build/` |
+| `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
+| `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times; its simulations also characterise every cell (kept in `build/sim`) |
+| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins, no negative or non-monotonic delay/transition table); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated between table points on its worst state (and every `when` state) within 10 % of the table's interpolation, at every corner |
+| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA setup and hold at tt, ss and ff (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) |
 
 Under CI (`CI=true`) nothing is skipped: `tests/conftest.py` loads `tests/_ci_rules.py`,
 which turns every skipped test (a missing tool, view or file) into a failure and
@@ -100,9 +97,11 @@ Each cell is one task in a process pool. These are the checks for each cell:
    instead. The layout must have no devices and must have every schematic port. The
    nets must be as designed. In the tap, VPWR=VPB and VGND=VNB. In the fill, the four
    nets are separate.
-4. **Parasitic extraction** (Magic, C and coupling capacitance), then **ngspice**. The
-   model library is `libs.tech/combined/sky130.lib.spice`. The corners are tt (25 C,
-   1.80 V) and ss (100 C, 1.60 V).
+4. **Parasitic extraction** (Magic, C and coupling capacitance, into `build/pex`, the
+   netlist the characterisation reads too), then **ngspice**. The model library is
+   `libs.tech/combined/sky130.lib.spice`. The corners are tt (25 C, 1.80 V), ss (100 C,
+   1.60 V) and ff (-40 C, 1.95 V). Each (cell, corner) is one ngspice process on a bench
+   of cell instances that also characterises the cell (`idealfold.views.cellbench`).
    - *Functional*: every input vector is checked against the switch-level truth table
      (`idealfold.views.function`). A 'z' output must follow a 1 MOhm pull, and an 'x'
      output is not checked. conb_1 has no inputs, so this check is the DC test
@@ -124,7 +123,7 @@ Each cell is one task in a process pool. These are the checks for each cell:
 
 The output is `build/reports/signoff.md` (`--report`; `make reports` writes the committed
 `reports/signoff.md`), a table with these columns: cell, sites, area, both
-DRC counts, LVS, functional tt/ss, the four delays, and check time. It also lists failures
+DRC counts, LVS, functional tt/ss/ff, the six delays, and check time. It also lists failures
 with their rule names and counts, notes and timings. `signoff.json` is written
 beside it. The exit status is non-zero if any cell or the array fails. A check that cannot
 run (a tool error, a missing file) is an ERROR, and an ERROR is a failure.
@@ -141,7 +140,7 @@ copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped in
 | `idealfold/routing` | connect each net's li1 terminals inside the cell on li1 and met1 |
 | `idealfold/geometry` | rectangles on the 5 nm grid, cells, instances, labels |
 | `idealfold/writers` | GDS writer and Magic `.mag` writer |
-| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
+| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; arcs and their states (`arcs`), characterisation (`characterize`, on the bench shared with the sign-off: `cellbench`), Liberty, LEF, datasheets, the Liberty lint (`lint`) and the accuracy gate (`accuracy`); for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
 | `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode |
 | `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`) |
