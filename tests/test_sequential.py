@@ -43,11 +43,6 @@ DAMAGES = [
 ]
 
 
-def say(capsys, text):
-    with capsys.disabled():
-        print("\n" + text)
-
-
 def damaged(tmp: Path, cell: str, subs: list) -> Path:
     text = (SEQ / f"{cell}.spice").read_text()
     for a, b in subs:
@@ -82,7 +77,7 @@ def test_model():
     assert spec_for("if12t__inv_1") is None
 
 
-def test_verilog_models_in_iverilog(capsys):
+def test_verilog_models_in_iverilog(say):
     specs = [spec_for(c) for c in CELLS + ["if12t__hldut_1", "if12t__dfxtp_1"]]
     specs.append(SeqSpec("tc_both_1", "ff", "CLK", clear="RESET_B", preset="SET_B"))
     for s in specs:
@@ -97,13 +92,13 @@ def test_verilog_models_in_iverilog(capsys):
         assert text != good, what
         bad = check_verilog(ff, text)
         assert bad, what
-        say(capsys, f"DAMAGE Verilog dfrtp model: {what} -> caught by the iverilog "
+        say(f"DAMAGE Verilog dfrtp model: {what} -> caught by the iverilog "
                     f"sequence check: event {bad[0][0]} ({bad[0][1]}): want {bad[0][2]}, "
                     f"got {bad[0][3]}")
     latch = spec_for("tc_dlxtp_1")
     bad = check_verilog(latch, seq_module_text(latch).replace("if (GATE)", "if (!GATE)"))
     assert bad
-    say(capsys, "DAMAGE Verilog latch transparent on GATE=0 -> caught by the iverilog "
+    say("DAMAGE Verilog latch transparent on GATE=0 -> caught by the iverilog "
                 f"sequence check ({len(bad)} events)")
 
 
@@ -132,7 +127,7 @@ def seqruns():
     return dict(zip(jobs, res))
 
 
-def test_seqsim_clean(seqruns, capsys):
+def test_seqsim_clean(seqruns, say):
     for (c, corner), r in seqruns.items():
         assert r.ok, (c, corner, r.failures[:3])
         assert r.checked >= 30
@@ -141,12 +136,12 @@ def test_seqsim_clean(seqruns, capsys):
         assert f"{clk}->Q rise" in r.delays or "D->Q rise" in r.delays
     tt, ss = seqruns[("tc_dfrtp_1", "tt")], seqruns[("tc_dfrtp_1", "ss")]
     assert ss.delays["CLK->Q rise"] > tt.delays["CLK->Q rise"]
-    say(capsys, "seqsim: " + "; ".join(f"{c} {k}: " + ", ".join(
+    say("seqsim: " + "; ".join(f"{c} {k}: " + ", ".join(
         f"{a} {v:.0f} ps" for a, v in sorted(r.delays.items()))
         for (c, k), r in seqruns.items() if c in ("tc_dlxtp_1", "tc_dfrtp_1")))
 
 
-def test_seqsim_damaged(capsys, tmp_path):
+def test_seqsim_damaged(say, tmp_path):
     def run(d):
         cell, subs, what = d
         sub = tmp_path / f"{DAMAGES.index(d)}"
@@ -157,7 +152,7 @@ def test_seqsim_damaged(capsys, tmp_path):
     for (cell, _, what), r in zip(DAMAGES, res):
         assert not r.ok, what
         f = r.failures[0]
-        say(capsys, f"DAMAGE {cell} {what} -> caught by seqsim tt: {len(r.failures)} events, "
+        say(f"DAMAGE {cell} {what} -> caught by seqsim tt: {len(r.failures)} events, "
                     f"first '{f['note']}': {f['problems'][0]}")
 
 
@@ -296,7 +291,7 @@ def _scale_group(group: str, ttype: str, factor: float) -> str:
         group)
 
 
-def test_tables_resimulated(libtext, capsys):
+def test_tables_resimulated(libtext, say):
     """Re-simulation between table points; damaged tables are caught."""
     sims = {c: resimulate(libtext, SEQ / f"{c}.spice", c, "tt", k=(0, 0), jobs=2)
             for c in ("tc_dfrtp_1", "tc_dlxtp_1")}
@@ -315,12 +310,12 @@ def test_tables_resimulated(libtext, capsys):
         bad = _scale(libtext, cell, ttype, factor)
         _, fails = judge(bad, cell, sims[cell])
         assert fails, (cell, ttype, factor)
-        say(capsys, f"DAMAGE Liberty {cell} {ttype} tables x{factor} -> caught by the "
+        say(f"DAMAGE Liberty {cell} {ttype} tables x{factor} -> caught by the "
                     f"re-simulation at an off-grid point: {fails[0][1]} {fails[0][2]}: "
                     f"sim {fails[0][3]:.4f} ns, Liberty {fails[0][4]:.4f} ns ({fails[0][5]})")
 
 
-def test_liberty_group_against_simulation(libtext, capsys):
+def test_liberty_group_against_simulation(libtext, say):
     damages = (("tc_dfrtp_1", 'clocked_on : "CLK"', 'clocked_on : "!CLK"', "clocked_on !CLK"),
                ("tc_dfrtp_1", 'clear : "!RESET_B"', 'preset : "!RESET_B"',
                 "clear written as preset"),
@@ -338,6 +333,6 @@ def test_liberty_group_against_simulation(libtext, capsys):
             assert r.ok, r.failures[:3]
             continue
         assert not r.ok, what
-        say(capsys, f"DAMAGE Liberty {cell} {what} -> caught by the Liberty group vs "
+        say(f"DAMAGE Liberty {cell} {what} -> caught by the Liberty group vs "
                     f"simulation check: {len(r.failures)} events, first "
                     f"'{r.failures[0]['note']}'")
