@@ -24,6 +24,8 @@ class BuildOptions:
     drop_route_of: str | None = None           # leave one net's in-cell routing out
     cut_jumper: str | None = None              # remove one li1 jumper of this net;
                                                # "auto": of the first net that has one
+    landings: bool = True                      # met1 landings on input pins (False
+                                               # for a piece inside a composed cell)
     extra: dict = field(default_factory=dict)
 
 
@@ -31,9 +33,20 @@ def _row_y(kind: str, w: int) -> tuple[int, int]:
     return (T.N_Y0, T.N_Y0 + w) if kind == "n" else (T.P_Y1 - w, T.P_Y1)
 
 
-def _contacts(cell: Cell, pl: Placement, terminals: list[Terminal]) -> None:
-    pitch = T.CONT + 170  # licon.1 + licon.2
+def _needed(pl: Placement, sub: Subckt) -> list:
+    """The diffusion contacts that carry a connection: to a rail, a port, a gate,
+    or another contact of the net.  An inner node of a series stack (one shared
+    diffusion, nothing else on its net) needs no contact at all."""
+    count: dict = {}
     for c in pl.contacts:
+        count[c.net] = count.get(c.net, 0) + 1
+    wired = set(sub.ports) | {d.gate for d in sub.devices}
+    return [c for c in pl.contacts if c.net in wired or count[c.net] > 1]
+
+
+def _contacts(cell: Cell, pl: Placement, terminals: list[Terminal], sub: Subckt) -> None:
+    pitch = T.CONT + 170  # licon.1 + licon.2
+    for c in _needed(pl, sub):
         y0, y1 = _row_y(c.kind, c.w)
         lo, hi = y0 + 60, y1 - 60             # licon.5c enclosure along the column
         # keep the li1 strap li.3 clear of the poly-contact pads in the band
@@ -123,10 +136,12 @@ def _gates(cell: Cell, pl: Placement, terminals: list[Terminal], pins: dict) -> 
             cell.add("poly", c.x - T.GATE_L // 2, y0, c.x + T.GATE_L // 2, y1, net)
         x0, x1 = pad.span
         cell.add("poly", x0, py - T.PAD_H // 2, x1, py + T.PAD_H // 2, net)
-        cx = pad.cols[(len(pad.cols) - 1) // 2].x
-        cx = min(max(cx, x0 + T.PAD_W // 2), x1 - T.PAD_W // 2)   # licon.8 in a trimmed bar
+        col = pad.cols[(len(pad.cols) - 1) // 2].x
+        cx = min(max(col, x0 + T.PAD_W // 2), x1 - T.PAD_W // 2)  # licon.8 in a trimmed bar
         cell.add("licon1", cx - 85, py - 85, cx + 85, py + 85, net)
-        li = cell.add("li1", cx - 85, py - T.PAD_H // 2, cx + 85, py + T.PAD_H // 2, net)
+        # the li1 pad also covers the column, so that a route lands on the grid
+        li = cell.add("li1", min(cx, col) - 85, py - T.PAD_H // 2, max(cx, col) + 85,
+                      py + T.PAD_H // 2, net)
         terminals.append(Terminal(net, li))
         pins.setdefault(net, li)
 
@@ -137,17 +152,16 @@ def _diffusion(cell: Cell, pl: Placement) -> None:
         cell.add("diff", d.x0, y0, d.x1, y1)
 
 
-def _draw(sub: Subckt, pl: Placement):
+def _draw(sub: Subckt, pl: Placement, landings: bool = True):
     """Frame, diffusion, contacts and gates of one placement (before routing)."""
     cell = Cell(sub.name, width=pl.width, height=T.HEIGHT)
     add_frame(cell, with_npc=True)
     _diffusion(cell, pl)
     terminals: list[Terminal] = []
     pins: dict[str, Rect] = {}
-    _contacts(cell, pl, terminals)
+    _contacts(cell, pl, terminals, sub)
     _gates(cell, pl, terminals, pins)
-    landings = _pin_access(cell, sub, pins)
-    return cell, terminals, pins, landings
+    return cell, terminals, pins, (_pin_access(cell, sub, pins) if landings else {})
 
 
 def _pin_access(cell: Cell, sub: Subckt, pins: dict) -> dict:
@@ -173,7 +187,7 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     # every placement routed net by net first (cheap); negotiation only if none routes so
     tries = [(pl, neg) for neg in (False, True) for pl in candidates(fingers)]
     for pl, negotiate in tries:
-        cell, terminals, pins, landings = _draw(sub, pl)
+        cell, terminals, pins, landings = _draw(sub, pl, opts.landings)
         routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
         try:
             routed = route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT, negotiate)

@@ -410,7 +410,8 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
 
     if seq is not None:
         from .seqsim import signoff_stages
-        signoff_stages(pex_path[0], cell, seq, CORNERS, stage, r, StageFail)
+        if pex_path:            # (not when only earlier stages were asked for)
+            signoff_stages(pex_path[0], cell, seq, CORNERS, stage, r, StageFail)
         r["time_s"] = round(time.perf_counter() - t_cell, 1)
         return _verdict(r)
 

@@ -21,10 +21,12 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..cellgen.builder import add_pin, build_cell
+from ..cellgen.builder import BuildOptions, _draw, add_pin, build_cell
 from ..cellgen.frame import add_frame, add_power_labels
 from ..geometry.shapes import Cell, Instance, Rect
 from ..netlist.model import NetlistError, POWER_PORTS
+from ..placement import fold
+from ..placement.candidates import candidates
 from ..routing import Terminal, route_cell
 from ..routing.router import RoutingError
 from ..tech import template as T
@@ -37,22 +39,41 @@ ROUTED = ("li1", "met1", "mcon")
 
 @dataclass
 class Core:
-    cell: Cell                    # the piece without pins, labels and boundary
+    cell: Cell                    # the piece's devices, contacts and gate pads (unrouted)
     pins: dict                    # piece port -> (li1 rect, met1 rect or None)
+    terminals: list               # every li1 contact strap and gate pad, by piece net
 
 
-def _core(piece, owner: str) -> Core:
-    full = build_cell(piece)
-    pins: dict = {}
-    for r in full.rects:
-        base, _, purpose = r.layer.partition(".")
-        if purpose == "pin" and base in ("li1", "met1") and _signal(r.net):
-            li, m1 = pins.get(r.net, (None, None))
-            pins[r.net] = (Rect("li1", r.x0, r.y0, r.x1, r.y1, r.net) if base == "li1" else li,
-                           Rect("met1", r.x0, r.y0, r.x1, r.y1, r.net) if base == "met1" else m1)
+def _core(piece, owner: str, routed: bool) -> Core:
+    """The piece as generated (routed: its own wires drawn, only its ports left to
+    join) or only placed (folding, Euler order, contacts, gate pads; every wire is
+    then drawn by the composed cell).  Either way without met1 landings (no block
+    router reaches a piece's pins; the composed cell lands its own inputs), pins,
+    labels or boundary."""
+    if routed:
+        full = build_cell(piece, BuildOptions(landings=False))
+        pins = {r.net: (Rect("li1", r.x0, r.y0, r.x1, r.y1, r.net), None)
+                for r in full.rects if r.layer == "li1.pin" and _signal(r.net)}
+        terminals = [Terminal(p, li) for p, (li, _) in pins.items()]
+    else:
+        pl = candidates(fold(piece, {"n": T.N_MAX, "p": T.P_MAX}))[0]
+        full, terminals, pads, _ = _draw(piece, pl, landings=False)
+        pins = {}
+        for port in piece.ports:
+            if not _signal(port):
+                continue
+            if port in pads and port in piece.inputs:
+                pins[port] = (pads[port], None)
+                continue
+            straps = [t.shape for t in terminals if t.net == port]
+            if not straps:
+                raise NetlistError(piece.path, piece.line, f"port {port} reaches no gate "
+                                   "and no diffusion contact")
+            pins[port] = (max(straps, key=lambda r: (r.height, -abs(r.x0 - pl.width // 2))),
+                          None)
     keep = [r for r in full.rects if "." not in r.layer and r.layer != "areaid_sc"]
     core = Cell(f"{owner}_{piece.name}", keep, [], [], full.width, full.height)
-    return Core(core, pins)
+    return Core(core, pins, terminals)
 
 
 def _signal(port: str) -> bool:
@@ -80,8 +101,9 @@ def _joining_nets(comp: Composed) -> set:
     return {n for n, k in count.items() if k > 1}
 
 
-def _place(comp: Composed, cores: dict, order, flips, gap: int) -> tuple[Cell, list, dict]:
-    """The row of instances; returns (cell, fixed shapes with composed nets, terminals by net)."""
+def _place(comp: Composed, cores: dict, order, flips, gap: int) -> tuple[Cell, list, dict, dict]:
+    """The row of instances; returns (cell, fixed shapes with composed nets,
+    terminals of every net to route, piece pins by composed net)."""
     x, insts = 0, []
     for i, f in zip(order, flips):
         u = comp.uses[i]
@@ -94,45 +116,55 @@ def _place(comp: Composed, cores: dict, order, flips, gap: int) -> tuple[Cell, l
     add_frame(cell)
     fixed = [r for r in cell.rects if r.layer in ROUTED]
     terms: dict = {}
+    pins: dict = {}
+
+    def placed(inst, r, net):
+        return inst.place(Rect(r.layer, r.x0, r.y0, r.x1, r.y1, net))
+
     for u, inst in insts:
         cell.instances.append(inst)
-        for r in inst.cell.flat_rects():
+        core = cores[u.piece.name]
+        for r in inst.cell.rects:
             if r.layer in ROUTED:
-                fixed.append(inst.place(Rect(r.layer, r.x0, r.y0, r.x1, r.y1,
-                                             r.net and comp.net_of(u, r.net))))
-        for p, (li, m1) in cores[u.piece.name].pins.items():
+                fixed.append(placed(inst, r, r.net and comp.net_of(u, r.net)))
+        for t in core.terminals:
+            net = comp.net_of(u, t.net)
+            terms.setdefault(net, []).append(Terminal(net, placed(inst, t.shape, net)))
+        for p, (li, m1) in core.pins.items():
             net = u.conn[p]
-            terms.setdefault(net, []).append(Terminal(
-                net, inst.place(Rect("li1", li.x0, li.y0, li.x1, li.y1, net)),
-                m1 and inst.place(Rect("met1", m1.x0, m1.y0, m1.x1, m1.y1, net))))
-    return cell, fixed, terms
+            pins.setdefault(net, []).append(Terminal(net, placed(inst, li, net),
+                                                     m1 and placed(inst, m1, net)))
+    return cell, fixed, terms, pins
 
 
 def build_composed(path: str | Path, search: list[Path] | None = None) -> Cell:
     comp = read_composed(path, search)
-    cores: dict = {}
-    for u in comp.uses:
-        if u.piece.name not in cores:
-            try:
-                cores[u.piece.name] = _core(u.piece, comp.name)
-            except NetlistError as e:
-                raise NetlistError(comp.path, u.line, f"piece {u.piece.name}: {e}") from None
-    order, flips = arrange(_blocks(comp, cores))
-    joining = _joining_nets(comp)
     failure = None
-    for gap in ROUTING_GAPS:
-        cell, fixed, terms = _place(comp, cores, order, flips, gap * T.SITE_W)
-        routed_terms = [t for n in sorted(joining) for t in terms[n]]
-        try:
-            cell.rects += route_cell(fixed, routed_terms, cell.width, T.HEIGHT)
-            break
-        except RoutingError as e:
-            failure = e
-    else:
-        raise NetlistError(comp.path, comp.line, f"{comp.name}: joining the pieces: {failure}")
-    _label(comp, cell, terms)
-    add_power_labels(cell)
-    return cell
+    # pieces routed as usual (only the joining nets left), else only placed (every
+    # wire routed at once); each with the pieces abutted, then spread apart
+    for routed in (True, False):
+        cores: dict = {}
+        for u in comp.uses:
+            if u.piece.name not in cores:
+                try:
+                    cores[u.piece.name] = _core(u.piece, comp.name, routed)
+                except NetlistError as e:
+                    raise NetlistError(comp.path, u.line,
+                                       f"piece {u.piece.name}: {e}") from None
+        order, flips = arrange(_blocks(comp, cores))
+        for gap in ROUTING_GAPS:
+            cell, fixed, terms, pins = _place(comp, cores, order, flips, gap * T.SITE_W)
+            routed_terms = [t for n in sorted(terms) for t in terms[n]
+                            if n not in POWER_PORTS]
+            try:
+                cell.rects += route_cell(fixed, routed_terms, cell.width, T.HEIGHT)
+            except RoutingError as e:
+                failure = e
+                continue
+            _label(comp, cell, pins)
+            add_power_labels(cell)
+            return cell
+    raise NetlistError(comp.path, comp.line, f"{comp.name}: routing: {failure}")
 
 
 def _label(comp: Composed, cell: Cell, terms: dict) -> None:

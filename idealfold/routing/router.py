@@ -12,11 +12,14 @@ channel order of _classify).  A net that finds no way around the earlier routes
 (typical of pass-gate cells, whose signals cross between the rows through
 diffusion) is routed again with the other nets' routes made passable at a
 price, and the nets its new route conflicts with are ripped up and queued to
-be routed again (rip-up and reroute).  The price of crossing a net grows with
-the number of times that net has been ripped up, so that the search does not
-chase its tail; it ends when every net is routed without conflict, or after
-RIPUP_LIMIT rip-ups per net.  Shapes of the cell itself (contacts, gates,
-rails, pins) stay hard obstacles.
+be routed again (rip-up and reroute); the price of crossing a net grows with
+the number of times that net has been ripped up.  If that does not settle
+within RIPUP_LIMIT rip-ups a net, every net is negotiated (PathFinder,
+McMurchie and Ebeling 1995): each round all nets are routed again with others
+passable at a present price that grows each round, and the grid nodes where two
+nets still conflict get dearer for everyone (history); the few conflicts that
+negotiation leaves are ripped up once more.  Shapes of the cell itself
+(contacts, gates, rails, pins) always stay hard obstacles.
 """
 from __future__ import annotations
 
@@ -43,6 +46,12 @@ COST = {LI: 2, M1: 1, "via": 500}
 # detour) times (1 + the times that net was ripped up) squared
 RIPUP_PRICE = 10000
 RIPUP_LIMIT = 8
+# negotiated congestion (PathFinder), for what rip-up cannot settle
+NEG_PRESENT = 300
+NEG_GROWTH = 1.5
+NEG_HISTORY = 400
+NEG_ROUNDS = 40
+NEG_STALL = 6
 
 class RoutingError(RuntimeError):
     def __init__(self, msg, partial=None):
@@ -77,10 +86,11 @@ class _Obstacles:
     indexed by x bucket."""
 
     def __init__(self, rects, cache: dict | None = None):
-        self.fixed = {LI: [], M1: [], "mcon": []}
+        self.fixed: dict[tuple[str, int], list[Rect]] = {}
         for r in rects:
-            if r.layer in self.fixed:
-                self.fixed[r.layer].append(r)
+            if r.layer in SPACING:
+                for b in self._bins(r):
+                    self.fixed.setdefault((r.layer, b), []).append(r)
         self.routed: dict[tuple[str, int], list[Rect]] = {}
         self.cache = {} if cache is None else cache
 
@@ -106,7 +116,9 @@ class _Obstacles:
         key = (shape.layer, shape.bbox, net)
         ok = self.cache.get(key)
         if ok is None:
-            ok = not any(_conflicts(shape, o, net) for o in self.fixed[shape.layer])
+            sp = SPACING[shape.layer]
+            ok = not any(_conflicts(shape, o, net) for b in self._bins(shape, sp)
+                         for o in self.fixed.get((shape.layer, b), ()))
             self.cache[key] = ok
         return ok
 
@@ -120,6 +132,17 @@ class _Obstacles:
                         and _conflicts(shape, o, net):
                     seen.add(id(o))
                     yield o
+
+    def move_cost(self, a, b, net: str, price) -> float | None:
+        """None if the move a -> b is illegal (see cost); else the price of the
+        routed shapes of other nets it comes too close to."""
+        total = 0
+        for sh in _move_shapes(a, b, net):
+            c = self.cost(sh, net, price)
+            if c is None:
+                return None
+            total += c
+        return total
 
     def cost(self, shape: Rect, net: str, price) -> float | None:
         """None if `shape` is illegal whatever the other routes do (a fixed shape, or
@@ -166,17 +189,24 @@ def _move_shapes(a, b, net):
     return [_wire(la, xa, ya, xb, yb, net)]
 
 
-def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=None):
+def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=None,
+           history=None):
     """Cheapest path from the tree `sources` to any node of `targets`.  With
     price None every conflict with another net's route is forbidden; otherwise a
     conflicting shape costs price(that net)."""
     xi = {x: i for i, x in enumerate(xs)}
     yi = {y: i for i, y in enumerate(ys)}
-    tx = [t[1] for t in targets]
-    ty = [t[2] for t in targets]
+    # admissible: the distance to the box of the targets (a box per layer and x)
+    boxes = {}
+    for _, x, y in targets:
+        lo, hi = boxes.get(x, (y, y))
+        boxes[x] = (min(lo, y), max(hi, y))
+    boxes = list(boxes.items())
 
     def h(n):
-        return min(abs(n[1] - x) + abs(n[2] - y) for x, y in zip(tx, ty))
+        x, y = n[1], n[2]
+        return min(abs(x - bx) + (lo - y if y < lo else y - hi if y > hi else 0)
+                   for bx, (lo, hi) in boxes)
 
     counter = itertools.count()
     openq = [(h(s), next(counter), 0, s) for s in sorted(sources)]
@@ -209,15 +239,9 @@ def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=N
             key = (n, m) if n < m else (m, n)
             extra = cache.get(key, -1)
             if extra == -1:
-                extra = 0
-                for sh in _move_shapes(n, m, net):
-                    c = obst.cost(sh, net, price)
-                    if c is None:
-                        extra = None
-                        break
-                    extra += c
+                extra = obst.move_cost(n, m, net, price)
                 cache[key] = extra
-            if extra is None:
+            if extra is None or (m[0] != layer and _via_near(came, n, x, y)):
                 continue
             if m[0] != layer:
                 step = COST["via"]
@@ -225,12 +249,31 @@ def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=N
                 step = COST[layer] * (abs(m[1] - x) + abs(m[2] - y))
                 if y_pref is not None and m[1] != x:   # steer horizontal runs to a band
                     step += abs(m[2] - y_pref) // 2
-            g2 = g + step + extra
+            g2 = g + step + extra + (history.get(m, 0) if history else 0)
             if g2 < gbest.get(m, 1 << 60):
                 gbest[m] = g2
                 came[m] = n
                 heapq.heappush(openq, (g2 + h(m), next(counter), g2, m))
     return None
+
+
+VIA_PITCH = 2 * MCON_HALF + SPACING["mcon"]      # mcon centres of one path: ct.1 + ct.2
+
+
+def _via_near(came, n, x, y, steps: int = 6) -> bool:
+    """Does the path that reaches n have a via, other than at (x, y), within
+    VIA_PITCH of (x, y)?  (The obstacles hold only earlier paths, so a path must
+    not put two of its own mcons closer than ct.2.)"""
+    a = n
+    for _ in range(steps):
+        b = came.get(a)
+        if b is None:
+            return False
+        if a[0] != b[0] and (a[1], a[2]) != (x, y) and \
+                max(abs(a[1] - x), abs(a[2] - y)) < VIA_PITCH:
+            return True
+        a = b
+    return False
 
 
 def _path_shapes(path, net) -> list[Rect]:
@@ -257,7 +300,7 @@ class _Route:
     shapes: list      # merged wires and vias, as drawn
 
 
-def _route_net(net, terms, obst, xs, ys, y_pref=None, price=None):
+def _route_net(net, terms, obst, xs, ys, y_pref=None, price=None, history=None):
     node_sets = [_terminal_nodes(t, xs, ys) for t in terms]
     for t, ns in zip(terms, node_sets):
         if not ns:
@@ -267,7 +310,7 @@ def _route_net(net, terms, obst, xs, ys, y_pref=None, price=None):
     route = _Route([])
     while pending:
         targets = set().union(*(node_sets[k] for k in pending))
-        path = _astar(tree, targets, obst, net, xs, ys, y_pref, price)
+        path = _astar(tree, targets, obst, net, xs, ys, y_pref, price, history)
         if path is None:
             obst.remove(route.shapes)
             return None
@@ -301,15 +344,86 @@ def _classify(terms: list[Terminal]) -> tuple[int, int, int | None]:
     return 2, span, None
 
 
+def _negotiate(nets, order, info, obst, xs, ys, routes) -> list:
+    """PathFinder: every round each net is ripped up and routed again with other
+    nets passable at the present price; where two nets still conflict, every grid
+    node of the region holding both shapes gets dearer for all (history).  Stops
+    when no conflict is left or the count has not fallen for NEG_STALL rounds;
+    returns the nets still in conflict (routes are updated in place)."""
+    pres, history = NEG_PRESENT, {}
+    best, stall, left = None, 0, list(order)
+    for _ in range(NEG_ROUNDS):
+        for net in order:
+            if net in routes:
+                obst.remove(routes.pop(net).shapes)
+            r = _route_net(net, nets[net], obst, xs, ys, info[net][2], lambda o: pres, history)
+            if r is None:
+                raise RoutingError(f"cannot route net {net}: its terminals are walled in "
+                                   "by the cell's own shapes")
+            routes[net] = r
+        conflicts = [(sh, o) for n in order for sh in routes[n].shapes
+                     for o in obst.others(sh, n) if o.net != n and n < o.net]
+        left = sorted({a.net for a, _ in conflicts} | {b.net for _, b in conflicts})
+        if not conflicts:
+            return []
+        best, stall = (len(conflicts), 0) if best is None or len(conflicts) < best \
+            else (best, stall + 1)
+        if stall >= NEG_STALL:
+            break
+        for a, b in conflicts:
+            x0, x1 = min(a.x0, b.x0), max(a.x1, b.x1)
+            y0, y1 = min(a.y0, b.y0), max(a.y1, b.y1)
+            layer = a.layer if a.layer != "mcon" else M1
+            for x in xs:
+                if x0 <= x <= x1:
+                    for y in ys:
+                        if y0 <= y <= y1:
+                            history[(layer, x, y)] = history.get((layer, x, y), 0) + NEG_HISTORY
+        pres = int(pres * NEG_GROWTH)
+    return left
+
+
+def _ripup(queue, nets, info, obst, xs, ys, routes, negotiate: bool) -> str | None:
+    """Route the queued nets one by one around the routed ones; a blocked net is
+    routed across others at a price and rips them up (RIPUP_LIMIT times each at
+    most).  Returns None when all are routed, else why not."""
+    ripped = {n: 0 for n in nets}
+
+    def price(other):
+        return RIPUP_PRICE * (1 + ripped[other]) ** 2
+
+    while queue:
+        net = queue.pop(0)
+        r = _route_net(net, nets[net], obst, xs, ys, info[net][2])
+        if r is None:
+            if not negotiate:
+                return f"cannot route net {net} around the others"
+            r = _route_net(net, nets[net], obst, xs, ys, info[net][2], price)
+            if r is None:
+                return f"cannot route net {net}: its terminals are walled in by the cell's own shapes"
+            victims = sorted({o.net for sh in r.shapes for o in obst.others(sh, net)} - {net})
+            for v in victims:
+                ripped[v] += 1
+                if ripped[v] > RIPUP_LIMIT:
+                    routes[net] = r
+                    return (f"cannot route net {net} without ripping up {v} more than "
+                            f"{RIPUP_LIMIT} times")
+                obst.remove(routes.pop(v).shapes)
+                queue.append(v)
+        routes[net] = r
+    return None
+
+
 def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height: int,
                negotiate: bool = True) -> list[Rect]:
     """Route every net with two or more terminals; returns the added shapes.
 
     Order: the channel order (nets confined to one diffusion row, innermost
     first and pulled toward their rail, then nets on gate pads only, then nets
-    that cross between the rows).  A net blocked by earlier routes rips them up
-    (see the module docstring), unless `negotiate` is False: then a RoutingError
-    is raised at once."""
+    that cross between the rows).  A net blocked by earlier routes rips them up;
+    if that does not settle, all nets are negotiated and the few conflicts that
+    negotiation leaves are ripped up once more (see the module docstring).  With
+    `negotiate` False a blocked net raises RoutingError at once."""
     xs = list(range(X_STEP, width - X_STEP + 1, X_STEP))
     ys = list(range(Y_STEP * 2, height - Y_STEP * 2 + 1, Y_STEP))
     nets: dict[str, list[Terminal]] = {}
@@ -318,37 +432,24 @@ def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height:
     todo = [n for n in nets if len(nets[n]) > 1]
     if not todo:
         return []
+    nets = {n: nets[n] for n in todo}
     info = {n: _classify(nets[n]) for n in todo}
-    queue = sorted(todo, key=lambda n: (info[n][0], info[n][1], n))
-    order = list(queue)
+    order = sorted(todo, key=lambda n: (info[n][0], info[n][1], n))
     obst = _Obstacles(fixed)
     routes: dict[str, _Route] = {}
-    ripped = {n: 0 for n in todo}
-
-    def price(other):
-        return RIPUP_PRICE * (1 + ripped[other]) ** 2
 
     def partial():
         return [sh for x in routes.values() for sh in x.shapes]
 
-    while queue:
-        net = queue.pop(0)
-        r = _route_net(net, nets[net], obst, xs, ys, info[net][2])
-        if r is None:
-            if not negotiate:
-                raise RoutingError(f"cannot route net {net} around the others", partial())
-            r = _route_net(net, nets[net], obst, xs, ys, info[net][2], price)
-            if r is None:
-                raise RoutingError(f"cannot route net {net}: its terminals are walled in "
-                                   "by the cell's own shapes", partial())
-            victims = sorted({o.net for sh in r.shapes for o in obst.others(sh, net)} - {net})
-            for v in victims:
-                ripped[v] += 1
-                if ripped[v] > RIPUP_LIMIT:
-                    raise RoutingError(f"cannot route net {net} without ripping up {v} "
-                                       f"more than {RIPUP_LIMIT} times", partial())
-                obst.remove(routes.pop(v).shapes)
-                queue.append(v)
-        routes[net] = r
+    why = _ripup(list(order), nets, info, obst, xs, ys, routes, negotiate)
+    if why and negotiate:
+        left = _negotiate(nets, order, info, obst, xs, ys, routes)
+        for n in left:
+            obst.remove(routes.pop(n).shapes)
+        why = _ripup(left, nets, info, obst, xs, ys, routes, True)
+        if why:
+            why += f" (after negotiation left {left} in conflict)"
+    if why:
+        raise RoutingError(why, partial())
     out = [sh for n in order for sh in routes[n].shapes]
     return out + close_notches(list(fixed) + out, SPACING)
