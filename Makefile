@@ -31,7 +31,7 @@ GEN_SOURCES := $(shell find idealfold -name '*.py' -not -path 'idealfold/checks/
 t0 = t0=$$(date +%s.%N)
 tdone = echo "timing: $(1) $$(awk "BEGIN{printf \"%.1f\", $$(date +%s.%N) - $$t0}") s"
 
-.PHONY: all setup tools cells check pytest views views-check block test clean distclean
+.PHONY: all setup tools cells check pytest views views-check block seu test clean distclean
 
 all: cells
 
@@ -91,6 +91,24 @@ block: $(BUILD)/build.log
 	@$(call t0); rc=0; \
 	$(PY) -m idealfold.checks.block --work $(BUILD)/block || rc=$$?; \
 	$(call tdone,block); exit $$rc
+
+# Soft-error bench (idealfold/seu): every storage node and pair of nodes struck in hold
+# mode, tt/ss at 10 ns, 27 C/100 C after a 100 us hold -> reports/seu.md. dlxtp_1 must
+# be upset (the bench's damage test), hldutsq_1 must hold Q in every case. Netlists:
+# the hand-written schematics until the extracted layouts replace them (CELL=PATH).
+SEU_NETLISTS ?= $(foreach c,dlxtp_1 hldut_1 hldutsq_1,if12t__$(c)=tests/cases/schematics/if12t__$(c).spice)
+SEU_JOBS ?= 2
+SEU_SHORT ?= tt_025C_1v80,ss_100C_1v60
+SEU_LONG ?= tt_027C_1v80,tt_100C_1v80
+SEU_REPORT ?= reports/seu.md
+
+seu: setup
+	@$(call t0); rc=0; \
+	$(PY) -m idealfold.seu $(addprefix --netlist ,$(SEU_NETLISTS)) -j $(SEU_JOBS) \
+	  --short '$(SEU_SHORT)' --long '$(SEU_LONG)' \
+	  --expect if12t__dlxtp_1=upset --expect if12t__hldutsq_1=survive --cost \
+	  --report $(SEU_REPORT) --json $(BUILD)/seu/seu.json || rc=$$?; \
+	$(call tdone,seu); exit $$rc
 
 # every stage runs even if an earlier one fails; all must pass
 test: setup

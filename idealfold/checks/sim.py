@@ -118,10 +118,14 @@ def _prepare(pex_spice, cell, inputs, outputs):
     return ports, norm
 
 
-def _header(corner: str, netlist: str) -> str:
-    section, temp, vdd = CORNERS[corner]
-    return (f"* idealfold sim {corner}\n.lib {SPICE_LIB} {section}\n.temp {temp}\n"
+def header(section: str, temp: float, vdd: float, netlist: str, title: str = "") -> str:
+    """Deck start: kit models (section tt|ss|ff), temperature, node vdd, the netlist."""
+    return (f"* idealfold sim {title or section}\n.lib {SPICE_LIB} {section}\n.temp {temp}\n"
             f".param vdd={vdd}\n{netlist}\nVDD vdd 0 {vdd}\n")
+
+
+def _header(corner: str, netlist: str) -> str:
+    return header(*CORNERS[corner], netlist, corner)
 
 
 def _run_ngspice(deck: str, expect: list[str], timeout: int = 600) -> dict[str, float | None]:
@@ -147,6 +151,9 @@ def _run_ngspice(deck: str, expect: list[str], timeout: int = 600) -> dict[str, 
     if lost:
         raise CheckError(f"ngspice gave no value for {lost[:5]}:\n{log[-3000:]}")
     return got
+
+
+run_ngspice = _run_ngspice  # public name for other stages (idealfold.seu)
 
 
 def _inst(name: str, ports: list[str], conn: dict[str, str], cell: str) -> str:

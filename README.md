@@ -97,6 +97,7 @@ copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped in
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
 | `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap and fill |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |
+| `idealfold/seu` | soft-error bench: current pulses into a latch's storage nodes, alone and in pairs (`make seu` -> reports/seu.md; see `idealfold/seu/README.md`) |
 
 `cells/` holds the netlists. `tests/` holds pytest, and `tests/cases/schematics/` holds
 the hand-written LVS schematics. `build/` is the generated output and is not committed.
