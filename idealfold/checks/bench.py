@@ -147,6 +147,13 @@ def _cache_key(deck: str) -> str:
     return h.hexdigest()
 
 
+def header(section: str, temp: float, vdd: float, netlist: str, title: str = "") -> str:
+    """Deck start: the kit's models (section tt|ss|ff), temperature, node vdd at VDD,
+    the netlist."""
+    return (f"* idealfold {title or section}\n.lib {SPICE_LIB} {section}\n.temp {temp}\n"
+            f".param vdd={vdd}\n{netlist.rstrip()}\nVDD vdd 0 {vdd}\n")
+
+
 def run_ngspice(deck: str, expect: list[str], timeout: int = 1800,
                 cache: str | Path | None = None) -> dict[str, float | None]:
     """Run deck in batch mode (one thread); return {name: value} from 'IDF name value'
@@ -288,10 +295,8 @@ class Bench:
                          + (f" 0 {tmax:.3g}" if tmax else "")]
 
     def deck(self) -> str:
-        section, temp, vdd = CORNERS[self.corner]
-        L = [f"* idealfold bench {self.cell} {self.corner}", f".lib {SPICE_LIB} {section}",
-             f".temp {temp}", f".param vdd={vdd}", self.netlist.rstrip(),
-             f"VDD vdd 0 {vdd}", f".option {SPICE_OPTIONS}"]
+        L = [header(*CORNERS[self.corner], self.netlist, f"bench {self.cell} {self.corner}")
+             .rstrip(), f".option {SPICE_OPTIONS}"]
         for j in range(self.width):
             conn = {"VPWR": f"p{j}", "VPB": "vdd", "VGND": "0", "VNB": "0"}
             for p in self.inputs:

@@ -42,7 +42,8 @@ from pathlib import Path
 from typing import Callable
 
 from ._common import cli, CheckError
-from .bench import Bench, CORNERS, POWER, Slot, normalise_netlist  # noqa: F401 (re-exported)
+from .bench import (Bench, CORNERS, POWER, Slot, header, normalise_netlist,  # noqa: F401
+                    run_ngspice)  # (re-exported: idealfold.seu)
 
 
 @dataclass

@@ -17,3 +17,5 @@ here. A row goes when its figure is met, in the commit that meets it;
 | clock-gate map (`CLKGATE_MAP_FILE`), adder map | mapped where a cell exists | none | no dlclkp, no full/half adder cell in the library |
 | dlygate4sd3_1 area | kit 10.0 um^2 | 22.5 um^2 (12 sites) | the kit's cell uses long-channel devices; this library draws l=0.15 only, the delay comes from 3-high minimum-width stacks; deeper stacks (4-5 high) took the generator 95-140 s a cell |
 | hold buffer selection | HOLD_BUF_CELL honoured | set in platform/config.mk, but this ORFS has no such variable: repair_timing picks its own hold buffer among the library's buffers | ORFS version |
+| `make seu` run time (3 cells x 4 conditions, schematic level) | a few minutes on 2 cores | 9.2 min wall on 2 cores (`taskset -c 0,1`, machine shared with other jobs; 16.5 min CPU); 14-17 min under heavier load | issue 10: 56 cases per cell in one deck; hldutsq_1 (78 devices) dominates. `SEU_LONG=tt_100C_1v80` drops the 27 C hold (~20 %) |
+| SEU bench on the parasitic extraction | hldut_1, dlxtp_1 extracted | schematic level only | issue 10: layouts not built yet; `SEU_NETLISTS=CELL=build/...pex.spice` runs it unchanged |

@@ -145,6 +145,7 @@ copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped in
 | `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode |
 | `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`) |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |
+| `idealfold/seu` | soft-error bench: current pulses into a latch's storage nodes, alone and in pairs (`make seu` -> reports/seu.md; see `idealfold/seu/README.md`) |
 
 `cells/` holds the netlists (`cells/composed/` the flip-flops as piece instances,
 `cells/pieces/` their pieces). `tests/` holds pytest, and `tests/cases/schematics/` holds
