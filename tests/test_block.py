@@ -46,13 +46,17 @@ def test_platform_files():
 
 
 def test_every_library_cell_is_instantiated_or_mappable():
-    """Cells Yosys never picks are instantiated by hand in the RTL; the flow places
-    the tap and the fillers."""
-    rtl = (B.CASE / "secded_alu.v").read_text()
+    """Cells Yosys never picks are instantiated by hand in the RTL of the
+    combinational block, the latches and flip-flops in the synchronous block (which
+    Yosys maps through the Liberty); the flow places the tap and the fillers."""
+    rtl = (B.CASE / "secded_alu.v").read_text() + "".join(
+        p.read_text() for p in (B.CASE.parent / "block_sync").glob("*.v")
+        if not p.name.startswith(("tb_", "uart_crc_ref")))
     hand = set(re.findall(r"^\s*(if12t__\w+)\s+u_lib_\w+", rtl, re.M))
     cells = set(B.library_cells())
     placed = {c for c in cells if re.search(r"__(tap|fill)_\d+$", c)}
-    assert cells - hand <= placed, cells - hand
+    mapped = {c for c in cells if re.search(r"__(dfxtp|dfrtp|dfstp|edfxtp)_\d+$", c)}
+    assert cells - hand <= placed | mapped, cells - hand - placed - mapped
 
 
 @pytest.mark.skipif(not IVERILOG, reason="iverilog not on PATH")

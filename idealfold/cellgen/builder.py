@@ -219,6 +219,10 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
             add_pin(cell, "li1", shape, names[net])
             if net in landings:
                 add_pin(cell, "met1", landings[net], names[net])
+    # internal nets keep their netlist names in the extraction (text, not a pin)
+    for net in sorted({t.net for t in terminals} - set(sub.ports)):
+        r = max((t.shape for t in terminals if t.net == net), key=lambda r: r.height)
+        cell.label("li1", (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2, net, pin=False)
     add_power_labels(cell)
     return cell
 

@@ -210,6 +210,23 @@ class Slot:
     level: dict = field(default_factory=dict)
 
 
+def prepare(pex: str | Path, cell: str, inputs: list, outputs: list) -> tuple[list, str]:
+    """(ports, netlist for ngspice) of a cell's .subckt, whose ports must be exactly the
+    four supplies, the inputs and the outputs (a body left internal would float)."""
+    text = canonical_pex(Path(pex).read_text())
+    ports, _ = subckt_body(text, cell)
+    known = set(POWER) | set(inputs) | set(outputs)
+    missing = [p for p in list(POWER) + list(inputs) + list(outputs) if p not in ports]
+    extra = [p for p in ports if p not in known]
+    if extra or missing:
+        raise CheckError(f"{cell}: ports {ports}: unhandled {extra}, not found {missing}")
+    return ports, normalise_netlist(text)[0]
+
+
+def corner_header(corner: str, netlist: str) -> str:
+    return header(*CORNERS[corner], netlist, corner)
+
+
 class Bench:
     """The deck of one cell at one corner; see the module notes. Build it with
     `analysis(...)` calls, then `run()`; measurement names are the callers' own
@@ -218,14 +235,7 @@ class Bench:
 
     def __init__(self, pex: str | Path, cell: str, inputs: list, outputs: list, corner: str,
                  width: int = 1):
-        text = canonical_pex(Path(pex).read_text())
-        ports, _ = subckt_body(text, cell)
-        known = set(POWER) | set(inputs) | set(outputs)
-        missing = [p for p in list(POWER) + list(inputs) + list(outputs) if p not in ports]
-        extra = [p for p in ports if p not in known]
-        if extra or missing:   # all four supplies must be ports: a body left internal floats
-            raise CheckError(f"{cell}: ports {ports}: unhandled {extra}, not found {missing}")
-        self.netlist, _ = normalise_netlist(text)
+        ports, self.netlist = prepare(pex, cell, inputs, outputs)
         self.cell, self.ports, self.inputs, self.outputs = cell, ports, inputs, outputs
         self.corner = corner
         self.vdd = CORNERS[corner][2]

@@ -50,7 +50,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ._common import CheckError, cli
-from .sim import CORNERS, POWER, _header, _prepare, _run_ngspice
+from .bench import CORNERS, POWER, corner_header, prepare, run_ngspice
 
 SLEW_PS = 53.0
 LOAD_FF = 9.5
@@ -209,7 +209,7 @@ def build_deck(norm: str, ports: list, cell: str, spec, seq: Sequence, plan: lis
         if p not in edges:
             raise CheckError(f"sequence drives {p}, not an input of {spec.name}")
         edges[p].append((t * 1e-9, ramp, v))
-    deck = _header(corner, norm)
+    deck = corner_header(corner, norm)
     conn = {p: ("vdd" if v else "0") for p, v in POWER.items()}
     for p in spec.inputs:
         node = f"s_{p.lower()}"
@@ -300,12 +300,12 @@ def seqsim(netlist: str | Path, cell: str, spec=None, corner: str = "tt",
     spec = spec or spec_for(cell)
     if spec is None:
         raise CheckError(f"{cell}: not a known sequential cell; give a SeqSpec")
-    ports, norm = _prepare(netlist, cell, spec.inputs, [spec.out])
+    ports, norm = prepare(netlist, cell, spec.inputs, [spec.out])
     model = SeqModel(group or spec.group())
     seq = sequences(spec, setup_ns, hold_ns)
     plan = _judge_plan(seq, model)
     deck, names, _ = build_deck(norm, ports, cell, spec, seq, plan, corner, slew_ps, load_ff)
-    got = _run_ngspice(deck, names)
+    got = run_ngspice(deck, names)
     return evaluate(got, plan, spec, corner)
 
 

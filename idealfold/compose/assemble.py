@@ -54,7 +54,11 @@ def _core(piece, owner: str, routed: bool) -> Core:
         full = build_cell(piece, BuildOptions(landings=False))
         pins = {r.net: (Rect("li1", r.x0, r.y0, r.x1, r.y1, r.net), None)
                 for r in full.rects if r.layer == "li1.pin" and _signal(r.net)}
-        terminals = [Terminal(p, li) for p, (li, _) in pins.items()]
+        # a joining route may land on any li1 or met1 shape of the port's net: the
+        # pin rectangle itself may be walled in by the piece's own wires
+        terminals = [Terminal(p, li, tuple(r for r in full.rects if r.net == p and
+                                           r.layer in ("li1", "met1") and r != li))
+                     for p, (li, _) in pins.items()]
     else:
         pl = candidates(fold(piece, {"n": T.N_MAX, "p": T.P_MAX}))[0]
         full, terminals, pads, _ = _draw(piece, pl, landings=False)
@@ -129,11 +133,12 @@ def _place(comp: Composed, cores: dict, order, flips, gap: int) -> tuple[Cell, l
                 fixed.append(placed(inst, r, r.net and comp.net_of(u, r.net)))
         for t in core.terminals:
             net = comp.net_of(u, t.net)
-            terms.setdefault(net, []).append(Terminal(net, placed(inst, t.shape, net)))
+            terms.setdefault(net, []).append(Terminal(
+                net, placed(inst, t.shape, net), tuple(placed(inst, r, net) for r in t.also)))
         for p, (li, m1) in core.pins.items():
             net = u.conn[p]
-            pins.setdefault(net, []).append(Terminal(net, placed(inst, li, net),
-                                                     m1 and placed(inst, m1, net)))
+            pins.setdefault(net, []).append(
+                Terminal(net, placed(inst, li, net), (placed(inst, m1, net),) if m1 else ()))
     return cell, fixed, terms, pins
 
 
@@ -176,14 +181,14 @@ def _label(comp: Composed, cell: Cell, terms: dict) -> None:
             continue
         cands = terms[port]
         if port in outputs:       # the strap of a piece that drives it
-            t = max(cands, key=lambda t: (t.also is None, t.shape.height))
+            t = max(cands, key=lambda t: (not t.also, t.shape.height))
         else:                     # an input with a met1 landing where there is one
-            t = max(cands, key=lambda t: (t.also is not None, t.shape.height))
+            t = max(cands, key=lambda t: (bool(t.also), t.shape.height))
         cell.rects.append(t.shape)
         add_pin(cell, "li1", t.shape, port)
-        if t.also is not None and port not in outputs:
-            cell.rects.append(t.also)
-            add_pin(cell, "met1", t.also, port)
+        if t.also and port not in outputs:
+            cell.rects.append(t.also[0])
+            add_pin(cell, "met1", t.also[0], port)
     for net in sorted(_joining_nets(comp) - set(comp.ports)):
         if "/" in net:
             continue

@@ -46,6 +46,7 @@ COST = {LI: 2, M1: 1, "via": 500}
 # detour) times (1 + the times that net was ripped up) squared
 RIPUP_PRICE = 10000
 RIPUP_LIMIT = 8
+FINAL_RIPUP_LIMIT = 8    # after negotiation
 # negotiated congestion (PathFinder), for what rip-up cannot settle
 NEG_PRESENT = 300
 NEG_GROWTH = 1.5
@@ -63,7 +64,7 @@ class RoutingError(RuntimeError):
 class Terminal:
     net: str
     shape: Rect                 # li1 (or met1) shape the route may land on
-    also: Rect | None = None    # a second landing of the same pin (its met1 pad)
+    also: tuple = ()            # other shapes of the same pin it may land on instead
 
 
 def _conflicts(shape: Rect, o: Rect, net: str) -> bool:
@@ -172,9 +173,7 @@ def _via(x, y, net):
 
 def _terminal_nodes(t: Terminal, xs, ys):
     out = set()
-    for s in (t.shape, t.also):
-        if s is None:
-            continue
+    for s in (t.shape, *t.also):
         layer = s.layer.split(".")[0]
         h = LI_HALF if layer == LI else M1_HALF
         out |= {(layer, x, y) for x in xs if s.x0 + h <= x <= s.x1 - h
@@ -190,7 +189,7 @@ def _move_shapes(a, b, net):
 
 
 def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=None,
-           history=None):
+           history=None, watch_vias: bool = False):
     """Cheapest path from the tree `sources` to any node of `targets`.  With
     price None every conflict with another net's route is forbidden; otherwise a
     conflicting shape costs price(that net)."""
@@ -241,7 +240,7 @@ def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=N
             if extra == -1:
                 extra = obst.move_cost(n, m, net, price)
                 cache[key] = extra
-            if extra is None or (m[0] != layer and _via_near(came, n, x, y)):
+            if extra is None or (watch_vias and m[0] != layer and _via_near(came, n, x, y)):
                 continue
             if m[0] != layer:
                 step = COST["via"]
@@ -260,10 +259,9 @@ def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=N
 VIA_PITCH = 2 * MCON_HALF + SPACING["mcon"]      # mcon centres of one path: ct.1 + ct.2
 
 
-def _via_near(came, n, x, y, steps: int = 6) -> bool:
-    """Does the path that reaches n have a via, other than at (x, y), within
-    VIA_PITCH of (x, y)?  (The obstacles hold only earlier paths, so a path must
-    not put two of its own mcons closer than ct.2.)"""
+def _via_near(came, n, x, y, steps: int = 8) -> bool:
+    """Does the best path to n have a via, other than at (x, y), closer than
+    VIA_PITCH to (x, y)?"""
     a = n
     for _ in range(steps):
         b = came.get(a)
@@ -274,6 +272,20 @@ def _via_near(came, n, x, y, steps: int = 6) -> bool:
             return True
         a = b
     return False
+
+
+def _close_vias(path) -> list:
+    """(x, y) of each via of `path` closer than VIA_PITCH to an earlier via of it:
+    the obstacles hold only earlier paths, so A* cannot see the mcons of the path it
+    is building, and two of them must keep ct.2."""
+    vias, bad = [], []
+    for a, b in zip(path, path[1:]):
+        if a[0] != b[0]:
+            if any(max(abs(a[1] - x), abs(a[2] - y)) < VIA_PITCH and (a[1], a[2]) != (x, y)
+                   for x, y in vias):
+                bad.append((a[1], a[2]))
+            vias.append((a[1], a[2]))
+    return bad
 
 
 def _path_shapes(path, net) -> list[Rect]:
@@ -311,6 +323,9 @@ def _route_net(net, terms, obst, xs, ys, y_pref=None, price=None, history=None):
     while pending:
         targets = set().union(*(node_sets[k] for k in pending))
         path = _astar(tree, targets, obst, net, xs, ys, y_pref, price, history)
+        if path and _close_vias(path):  # two of its own mcons too close: search again,
+            path = _astar(tree, targets, obst, net, xs, ys, y_pref, price, history,
+                          watch_vias=True)  # each via checked against the path so far
         if path is None:
             obst.remove(route.shapes)
             return None
@@ -383,10 +398,11 @@ def _negotiate(nets, order, info, obst, xs, ys, routes) -> list:
     return left
 
 
-def _ripup(queue, nets, info, obst, xs, ys, routes, negotiate: bool) -> str | None:
+def _ripup(queue, nets, info, obst, xs, ys, routes, negotiate: bool,
+           limit: int = RIPUP_LIMIT) -> str | None:
     """Route the queued nets one by one around the routed ones; a blocked net is
-    routed across others at a price and rips them up (RIPUP_LIMIT times each at
-    most).  Returns None when all are routed, else why not."""
+    routed across others at a price and rips them up (`limit` times each at most).
+    Returns None when all are routed, else why not."""
     ripped = {n: 0 for n in nets}
 
     def price(other):
@@ -404,10 +420,10 @@ def _ripup(queue, nets, info, obst, xs, ys, routes, negotiate: bool) -> str | No
             victims = sorted({o.net for sh in r.shapes for o in obst.others(sh, net)} - {net})
             for v in victims:
                 ripped[v] += 1
-                if ripped[v] > RIPUP_LIMIT:
+                if ripped[v] > limit:
                     routes[net] = r
                     return (f"cannot route net {net} without ripping up {v} more than "
-                            f"{RIPUP_LIMIT} times")
+                            f"{limit} times")
                 obst.remove(routes.pop(v).shapes)
                 queue.append(v)
         routes[net] = r
@@ -446,7 +462,7 @@ def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height:
         left = _negotiate(nets, order, info, obst, xs, ys, routes)
         for n in left:
             obst.remove(routes.pop(n).shapes)
-        why = _ripup(left, nets, info, obst, xs, ys, routes, True)
+        why = _ripup(list(left), nets, info, obst, xs, ys, routes, True, FINAL_RIPUP_LIMIT)
         if why:
             why += f" (after negotiation left {left} in conflict)"
     if why:

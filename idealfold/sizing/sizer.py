@@ -71,10 +71,18 @@ def is_delay_cell(name: str) -> bool:
     return re.search(r"__dlygate\w*_\d+$", name) is not None
 
 
+def is_piece(name: str) -> bool:
+    """A piece of a composed cell (cells/pieces/if12t_p__*): sized by the rule, not
+    balanced on its own (its clock inputs come in complementary pairs, which the
+    single-input arcs of the balance pass cannot drive; the composed cell is timed)."""
+    return name.startswith("if12t_p__")
+
+
 def is_balanced(name: str) -> bool:
     """The balance pass scales a network of every logic cell except the plain
-    drive cells (inv_N, buf_N) and the delay cells."""
-    return (is_clock_cell(name) or not is_drive_cell(name)) and not is_delay_cell(name)
+    drive cells (inv_N, buf_N), the delay cells and the pieces."""
+    return (is_clock_cell(name) or not is_drive_cell(name)) and not is_delay_cell(name) \
+        and not is_piece(name)
 
 
 @dataclass
@@ -143,9 +151,17 @@ def size_cell(sub: Subckt, rule: Rule, scale: tuple = None) -> list:
         if weak and k > 1:   # a delay stage: minimum width, whatever its depth
             res.append(Size(sub.name, d.name, d.kind, k, 0.0, 1, 1.0, W_MIN))
             continue
-        res.append(Size(sub.name, d.name, d.kind, k, m, mult, s,
-                        width(rule.unit(d.kind), m, mult, s, d.kind)))
+        w = width(rule.unit(d.kind), m, mult, s, d.kind)
+        if is_piece(sub.name):      # one finger: a composed cell has no room to join
+            w = min(w, finger_limit(d.kind))   # the folded stacks inside its pieces
+        res.append(Size(sub.name, d.name, d.kind, k, m, mult, s, w))
     return res
+
+
+def finger_limit(kind: str) -> float:
+    """The widest single finger of the row, on the 0.01 um step (um)."""
+    from ..tech import template as T
+    return math.floor((T.N_MAX if kind == "n" else T.P_MAX) / 10) / 100
 
 
 def lint(sub: Subckt) -> list:
@@ -161,8 +177,19 @@ def lint(sub: Subckt) -> list:
     return errs
 
 
+FIXED = re.compile(r"^\*\s*sizing:\s*fixed\b", re.M | re.I)
+
+
 def cell_files(cells_dir: Path) -> list:
-    return sorted(Path(cells_dir).glob("*.spice"))
+    """The transistor netlists the sizer owns: library cells and the pieces of
+    composed cells (cells/pieces/), but not a composed cell itself (no transistors of
+    its own) nor a netlist whose header says `* sizing: fixed` (its widths come from
+    elsewhere, e.g. a paper's ratios, and are stated there)."""
+    from ..compose import is_composed
+    files = sorted(Path(cells_dir).glob("*.spice")) + \
+        sorted(Path(cells_dir, "pieces").glob("*.spice"))
+    return [f for f in files if not is_composed(f) and not FIXED.search(f.read_text())]
+
 
 
 def plan(cells_dir: Path, rule: Rule) -> tuple:
@@ -385,9 +412,10 @@ def run(cells_dir: Path = CELLS, log=print) -> Rule:
     def widths_of(sub, s):
         return {x.device: x.w for x in size_cell(sub, rule, s)}
 
-    # delay cells are sized by rule, not timed here: their ~0.6 ns delay does not fit
-    # the sizer's transient window (cellsim.T_FALL); the sign-off times them
-    bal = balance.balance([s for s in subs if not is_delay_cell(s.name)],
+    # delay cells and pieces are sized by rule, not timed here: a delay cell's ~0.6 ns
+    # delay does not fit the sizer's transient window (cellsim.T_FALL), a piece's clock
+    # pins come in pairs (is_piece); the sign-off times the cells
+    bal = balance.balance([s for s in subs if not (is_delay_cell(s.name) or is_piece(s.name))],
                           lambda n: not is_balanced(n), widths_of,
                           log=lambda s: log(f"[{time.time() - t0:5.1f} s] {s}"))
     rule.scale = {n: {"n": b.scale[0], "p": b.scale[1]}

@@ -40,6 +40,8 @@ class Row:
     lib: float | None
     problem: str = ""
     scale: float | None = None   # the error's denominator, if not the simulated value
+    judged: bool = False         # the row carries its own verdict (problem or none):
+                                 # a latch's or flip-flop's table (idealfold.views.seqcheck)
 
     @property
     def err(self) -> float | None:
@@ -51,6 +53,8 @@ class Row:
         return (self.lib - self.sim) / d
 
     def failed(self, tol: float = TOL) -> bool:
+        if self.judged:
+            return bool(self.problem)
         e = self.err
         return bool(self.problem) or e is None or abs(e) > tol
 
@@ -112,8 +116,19 @@ def _row(cell, arc, when, tab, sim, group, x1, x2, scaled=False) -> Row:
                scale=rows[0][0] if scaled else None)
 
 
+def seq_rows(lib_text: str, r: dict) -> list:
+    """Rows of a latch or flip-flop: its clock->Q and constraint tables re-simulated
+    off the grid and its Liberty group played against the sign-off sequence
+    (idealfold.views.seqcheck, which judges each row with its own tolerances)."""
+    from .seqcheck import check_seq_rows
+    return [Row(cell, what, "", tab, sim, lib, err or "", judged=True)
+            for cell, what, tab, sim, lib, err in
+            check_seq_rows(lib_text, r["pex"], r["name"], r["corner"])]
+
+
 def rows(lib_text: str, results: list) -> list:
-    return [row for r in results for row in cell_rows(lib_text, r)]
+    return [row for r in results
+            for row in (seq_rows(lib_text, r) if "seq" in r else cell_rows(lib_text, r))]
 
 
 def report(rs: list, corner: str, tol: float = TOL, states: bool = False) -> tuple[list, list]:

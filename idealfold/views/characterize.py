@@ -49,8 +49,9 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ..checks._common import CheckError
-from ..checks.bench import CORNERS as CORNER_INFO, Bench, Slot
+from ..checks._common import CheckError, subckt_body
+from ..checks.bench import (CORNERS as CORNER_INFO, Bench, Slot, canonical_pex, header,
+                            run_ngspice)
 from .arcs import analyse  # noqa: F401 (re-exported)
 from .function import load
 
@@ -361,8 +362,12 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
             bad.append(f"{st['out']} from {p} {key}: no {edge} crossing in window")
             continue
         if (v0 >= 0.5 * vdd) if rise else (v0 <= 0.5 * vdd):
-            raise CheckError(f"{info['name']}: {st['out']} starts at {v0:.3f} V before its "
-                             f"{edge} from {p} ({key}): held value lost")
+            # the output has not settled from the previous event (a window too short
+            # for a slow cell, e.g. the ~0.7 ns delay cell: run_cell retries with a
+            # longer one) or a held value was lost; still so at 4x the window: an error
+            bad.append(f"{st['out']} starts at {v0:.3f} V before its {edge} from {p} "
+                       f"({key}): not settled or held value lost")
+            continue
         if abs(fin - (vdd if rise else 0.0)) > 0.02 * vdd:
             bad.append(f"{st['out']} from {p} {key}: ends at {fin:.3f} V")
             continue
@@ -488,6 +493,21 @@ def characterize_cell(netlist: str | Path, pex: str | Path | None, corner: str,
                       cache: str | Path | None = None, every_point: bool = False) -> dict:
     """One cell at one corner (the shared bench of idealfold.views.cellbench)."""
     from .cellbench import run_cell
+    from .seqmodel import spec_for
+    spec = spec_for(Path(netlist).stem)
+    if spec is not None:   # latch or flip-flop (idealfold.views.sequential)
+        from .sequential import characterize_seq
+        return characterize_seq(pex, spec, corner, width_um, height_um)
+    if pex is not None and not load(netlist).devices:   # a drawn device: the antenna diode
+        info = analyse(netlist)
+        i1, i2 = table_index(info["name"])
+        return {"name": info["name"], "inputs": info["inputs"], "outputs": [],
+                "function": {}, "three_state": {},
+                "area": round(width_um * height_um, 4), "width": width_um,
+                "index_1": i1, "index_2": i2, "leakage": {"": 0.0},
+                "pin_cap": pin_caps(info, pex, corner, i1[CAP_SLEW_INDEX]),
+                "pin_power": {}, "arcs": [], "accuracy": [], "accuracy_points": [],
+                "kit": kit_name(info["name"]), "corner": corner}
     if pex is None:   # no devices (tap, fill)
         info = analyse(netlist)
         i1, i2 = table_index(info["name"])
@@ -499,6 +519,62 @@ def characterize_cell(netlist: str | Path, pex: str | Path | None, corner: str,
                 "kit": kit_name(info["name"]), "corner": corner}
     return run_cell(netlist, pex, corner, cache, width_um, height_um,
                     every_point=every_point)["char"]
+
+
+def _diode_units(text: str) -> str:
+    """A transistor-free pex netlist for ngspice: Magic writes a diode's area and
+    perimeter as area(um^2) x 1e12 and perim(um) x 1e6 (the kit's extraction rule,
+    right for netgen); the kit's diode subckts take um^2 and um (scale=1u)."""
+    import re
+    from ..checks._common import spice_lines
+    out = []
+    for line in spice_lines(text):
+        tok = line.split()
+        if tok[0][0] in "XxMm" and len(tok) > 3 and "diode" in tok[3]:
+            kv = dict(t.lower().split("=", 1) for t in tok[4:] if "=" in t)
+            if set(kv) != {"area", "perim"}:
+                raise CheckError(f"diode card without area/perim: {line}")
+            line = " ".join(tok[:4]) + (f" area={float(kv['area']) / 1e12:.6g}"
+                                        f" perim={float(kv['perim']) / 1e6:.6g}")
+        elif tok[0][0] in "XxMm":
+            raise CheckError(f"pin_caps: only diodes expected, not {line}")
+        out.append(re.sub(r"\s+", " ", line))
+    return "\n".join(out)
+
+
+def pin_caps(info: dict, pex: str | Path, corner: str, slew_ns: float) -> dict:
+    """{pin: (rise, fall) pF} of a cell's inputs from the charge each draws: the pin
+    ramps 0 -> VDD -> 0 (slew_ns 20-80 %), the other inputs at 0; C = Q / VDD. For
+    a cell with inputs and no arcs (the antenna diode: junction capacitance)."""
+    text = canonical_pex(Path(pex).read_text())
+    cell = info["name"]
+    ports, _ = subckt_body(text, cell)
+    section, temp, vdd = CORNER_INFO[corner]
+    ramp, t1, t2, stop = slew_ns * 1e-9 / 0.6, 0.1e-9, 2e-9, 4e-9
+    L = [header(section, temp, vdd, _diode_units(text), f"pin capacitance {cell} {corner}")]
+    names, ctrl = [], [f"tran 1e-12 {stop:.6g} 0 {TMAX:.3g}"]
+    for k, pin in enumerate(info["inputs"]):
+        conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+        for q in info["inputs"]:
+            conn[q] = f"c{k}_{q.lower()}"
+            wave = (f"PWL(0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd} {t2:.6g} {vdd} "
+                    f"{t2 + ramp:.6g} 0)" if q == pin else "0")
+            L.append(f"Vc{k}_{q.lower()} c{k}_{q.lower()} 0 {wave}")
+        L.append(f"Xc{k} " + " ".join(conn[q] for q in ports) + f" {cell}")
+        src = f"vc{k}_{pin.lower()}"
+        ctrl += [f"meas tran q{k}r integ i({src}) from=0 to={t2:.6g}",
+                 f"meas tran q{k}f integ i({src}) from={t2:.6g} to={stop:.6g}",
+                 f"echo IDF q{k}r $&q{k}r", f"echo IDF q{k}f $&q{k}f"]
+        names += [f"q{k}r", f"q{k}f"]
+    got = run_ngspice("\n".join(L + [".control"] + ctrl + [".endc", ".end"]) + "\n", names)
+    caps = {}
+    for k, pin in enumerate(info["inputs"]):
+        qr, qf = got[f"q{k}r"], got[f"q{k}f"]
+        if qr is None or qf is None:
+            raise CheckError(f"{cell} {corner}: no charge measured on {pin}")
+        # the source current flows into its + node: charge delivered is -integral
+        caps[pin] = (abs(qr) / vdd * 1e12, abs(qf) / vdd * 1e12)
+    return caps
 
 
 # ------------------------------------------------------------------ library
@@ -536,7 +612,10 @@ def characterize_library(build: str | Path, cells_dir: str | Path, corners: list
         net = cells_dir / f"{g.stem}.spice"
         if not net.is_file():
             raise CheckError(f"no netlist {net}")
-        cells.append((g, net, bool(load(net).devices)))
+        sub = load(net)
+        # extracted: every cell with transistors, and one with an input but no
+        # transistors (its device is drawn: the antenna diode)
+        cells.append((g, net, bool(sub.devices or sub.inputs)))
     t0 = time.perf_counter()
     with ProcessPoolExecutor(jobs) as pool:
         pex = dict(zip([g.stem for g, _, d in cells if d],

@@ -73,9 +73,9 @@ from pathlib import Path
 
 from ..checks._common import CheckError, subckt_body
 from ..checks.seqsim import pwl_text
-from ..checks.sim import CORNERS, _header, normalise_netlist
-from .characterize import (FAST_RAMP, LEAK_FLOOR_A, SPICE_OPTIONS, TMAX, canonical_pex,
-                           run_ngspice, window)
+from ..checks.bench import (CORNERS, SPICE_OPTIONS, canonical_pex, corner_header,
+                            normalise_netlist, run_ngspice)
+from .characterize import FAST_RAMP, LEAK_FLOOR_A, TMAX, window
 from .seqmodel import SeqModel, SeqSpec, spec_for
 
 KIT_SEQ = {"dlxtp": "dlxtp_1", "hldut": "dlxtp_1", "hldutsq": "dlxtp_1",
@@ -254,7 +254,7 @@ def build_arc_deck(norm, ports, cell, spec, stims, corner, i1, i2, factor=1.0):
     """One instance per stimulus; for every (slew, load) the sources and the load are
     `alter`ed and one short transient runs them all (their edges aligned)."""
     _, _, vdd = CORNERS[corner]
-    L = [_header(corner, norm), f".option {SPICE_OPTIONS}"]
+    L = [corner_header(corner, norm), f".option {SPICE_OPTIONS}"]
     names, plan, windows = [], [], {}
     for j, s in enumerate(stims):
         conn = {**POWER_CONN, "VPWR": f"p{j}", spec.out: f"o{j}"}
@@ -309,7 +309,7 @@ def build_leak_deck(norm, ports, cell, spec, states, corner):
     """One instance per state, brought there by fast edges; then Gear integration
     and I(VPWR) at the end of the quiet run (see the module text)."""
     _, _, vdd = CORNERS[corner]
-    L = [_header(corner, norm), f".option {SPICE_OPTIONS} method=gear"]
+    L = [corner_header(corner, norm), f".option {SPICE_OPTIONS} method=gear"]
     last = max((t for _, ev, _ in states for t, _, _ in ev), default=0.0)
     tstop = (last + 10.0) * 1e-9
     names = []
@@ -576,7 +576,7 @@ def _times(p: Problem, x: float, ramps: dict) -> dict:
 def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
     """items: [(Problem, rel slew ns, con slew ns)]. Returns (deck, names, tstop)."""
     _, _, vdd = CORNERS[corner]
-    L = [_header(corner, norm), f".option {SPICE_OPTIONS}"]
+    L = [corner_header(corner, norm), f".option {SPICE_OPTIONS}"]
     tstop = 0.0
     for i, (p, rs, cs) in enumerate(items):
         ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
@@ -765,7 +765,8 @@ def characterize_seq(netlist, spec: SeqSpec | None = None, corner: str = "tt",
     states = leakage_states(spec, model)
     items = constraint_items(spec, model, ci1, ci2, pi1)
     load_pf = i2[CONSTRAINT_LOAD_INDEX]
-    res = {"name": cell, "seq": spec.group(), "kind": spec.kind, "clock": spec.clock,
+    res = {"name": cell, "pex": str(netlist), "seq": spec.group(), "kind": spec.kind,
+           "clock": spec.clock,
            "inputs": spec.inputs, "outputs": [spec.out], "corner": corner,
            "area": round(width_um * height_um, 4), "width": width_um,
            "index_1": i1, "index_2": i2, "cindex_1": ci1, "cindex_2": ci2, "pindex": pi1,

@@ -80,6 +80,8 @@ module if12t_block_ref (
     wire t6 = ~(t5 | b[0]);
     // then the three special inverters (3 inversions)
     wire s3 = ~t6;
-    assign mix = {r2, x3, o3, s3};
+    wire m1 = b[2] ? a[1] : s3;
+    wire m2 = ~(a[4] ? b[3] : m1);
+    assign mix = {r2, x3, o3, m2};
 endmodule
 `default_nettype wire

@@ -7,8 +7,8 @@ Xc1n ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50
 Xc2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
 Xc2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50
 * master: clocked inverter D -> ma while CLK=0
-Xm1p VPWR D ma_p VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
-Xm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
+Xm1p VPWR D ma_p VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
+Xm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
 Xm2n ma ckb ma_n VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 Xm1n ma_n D VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 * master: mq = nand(ma, SET_B)
@@ -17,13 +17,13 @@ Xm6p mq SET_B VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
 Xm3n mq ma mr_n VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 Xm6n mr_n SET_B VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 * master: keeper mq -> ma while CLK=1
-Xm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
-Xm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
+Xm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
+Xm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
 Xm5n ma ck mk_n VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 Xm4n mk_n mq VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 * slave: clocked inverter mq -> sa while CLK=1
-Xs1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
-Xs2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
+Xs1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
+Xs2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
 Xs2n sa ck sa_n VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 Xs1n sa_n mq VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 * slave: sq = nand(sa, SET_B)
@@ -32,8 +32,8 @@ Xs6p sq SET_B VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
 Xs3n sq sa sr_n VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 Xs6n sr_n SET_B VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 * slave: keeper sq -> sa while CLK=0
-Xs4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
-Xs5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
+Xs4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
+Xs5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
 Xs5n sa ckb sk_n VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 Xs4n sk_n sq VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
 * output buffer sq -> qb -> Q

@@ -1,6 +1,6 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing` (ngspice; last run 84 s);
+Written by `python3 -m idealfold.sizing` (ngspice; last run 115 s);
 `python3 -m idealfold.sizing --check` recomputes every width from the Record
 below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
@@ -95,6 +95,7 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__clkinv_1 | 1 | 0.999 | none | 1.00 | 1.00 | 70.8 | 70.9 | 0.999 | 1.00..1.00 | 1.00..1.00 |
 | if12t__clkinv_2 | 1 | 1.048 | n | 0.93 | 1.00 | 49.7 | 49.5 | 1.003 | 1.00..1.00 | 1.00..1.00 |
 | if12t__clkinv_4 | 1 | 1.102 | n | 0.85 | 1.00 | 38.3 | 38.4 | 0.998 | 1.00..1.00 | 1.00..1.00 |
+| if12t__dlxtp_1 | 1 | 0.998 | none | 1.00 | 1.00 | 134.3 | 134.6 | 0.998 | 1.00..1.00 | 1.00..1.00 |
 | if12t__inv1p2n_1 | 2 | 1.140 | n | 0.87 | 1.00 | 78.6 | 78.6 | 1.000 | 0.96..1.00 | 0.96..1.00 |
 | if12t__inv2p1n_1 | 2 | 0.887 | p | 1.00 | 0.87 | 91.0 | 91.2 | 0.998 | 1.00..1.04 | 1.00..1.04 |
 | if12t__inv_1 | 1 | 0.999 | (drive cell) | 1.00 | 1.00 | 70.8 | 70.9 | 0.999 | 1.00..1.00 | 1.00..1.00 |
@@ -102,6 +103,8 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__inv_4 | 1 | 1.102 | (drive cell) | 1.00 | 1.00 | 38.7 | 35.1 | 1.102 | 1.10..1.10 | 1.10..1.10 |
 | if12t__inv_8 | 1 | 1.151 | (drive cell) | 1.00 | 1.00 | 31.2 | 27.1 | 1.151 | 1.15..1.15 | 1.15..1.15 |
 | if12t__mullerc3_1 | 3 | 1.209 | n | 0.78 | 1.00 | 110.3 | 111.4 | 0.990 | 0.99..1.01 | 0.99..1.01 |
+| if12t__mux2_1 | 6 | 0.964 | p | 1.00 | 0.83 | 144.9 | 144.9 | 1.000 | 1.00..1.07 | 1.00..1.08 |
+| if12t__mux2i_1 | 6 | 0.998 | none | 1.00 | 1.00 | 116.6 | 116.8 | 0.998 | 0.93..1.00 | 0.93..1.00 |
 | if12t__nand2_1 | 2 | 1.129 | n | 0.88 | 1.00 | 81.2 | 81.0 | 1.002 | 0.96..1.00 | 0.96..1.00 |
 | if12t__nand2_2 | 2 | 1.196 | n | 0.79 | 1.00 | 58.8 | 58.8 | 1.000 | 0.95..1.00 | 0.95..1.00 |
 | if12t__nand2_4 | 2 | 1.254 | n | 0.72 | 1.00 | 47.2 | 47.2 | 1.000 | 0.95..1.00 | 0.95..1.00 |
@@ -118,7 +121,7 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__oai22_1 | 12 | 0.901 | p | 1.00 | 0.90 | 117.5 | 117.5 | 1.000 | 0.91..1.03 | 0.91..1.43 |
 
 Notes:
-- none
+- if12t__mux2_1: some fine variants slowed the weaker side
 
 ## Record
 
@@ -156,12 +159,18 @@ scale_n_if12t__clkinv_2 = 0.93
 scale_p_if12t__clkinv_2 = 1.00
 scale_n_if12t__clkinv_4 = 0.85
 scale_p_if12t__clkinv_4 = 1.00
+scale_n_if12t__dlxtp_1 = 1.00
+scale_p_if12t__dlxtp_1 = 1.00
 scale_n_if12t__inv1p2n_1 = 0.87
 scale_p_if12t__inv1p2n_1 = 1.00
 scale_n_if12t__inv2p1n_1 = 1.00
 scale_p_if12t__inv2p1n_1 = 0.87
 scale_n_if12t__mullerc3_1 = 0.78
 scale_p_if12t__mullerc3_1 = 1.00
+scale_n_if12t__mux2_1 = 1.00
+scale_p_if12t__mux2_1 = 0.83
+scale_n_if12t__mux2i_1 = 1.00
+scale_p_if12t__mux2i_1 = 1.00
 scale_n_if12t__nand2_1 = 0.88
 scale_p_if12t__nand2_1 = 1.00
 scale_n_if12t__nand2_2 = 0.79
@@ -266,6 +275,18 @@ cards; the layout generator folds them into fingers.
 | if12t__clkinv_4 | XMP | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
 | if12t__conb_1 | XMP_HI | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__conb_1 | XMN_LO | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlxtp_1 | XMP_GN | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__dlxtp_1 | XMN_GN | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlxtp_1 | XMN_TG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlxtp_1 | XMP_TG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__dlxtp_1 | XMP_I1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__dlxtp_1 | XMN_I1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlxtp_1 | XMP_I2 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__dlxtp_1 | XMN_I2 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlxtp_1 | XMN_TG2 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__dlxtp_1 | XMP_TG2 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__dlxtp_1 | XMP_Q | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__dlxtp_1 | XMN_Q | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__dlygate4sd3_1 | XMN_STG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__dlygate4sd3_1 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__dlygate4sd3_1 | XMN_STG2_1 | nfet | 3 | 0.00 | 1 | 1.00 | 0.42 |
@@ -304,6 +325,24 @@ cards; the layout generator folds them into fingers.
 | if12t__mullerc3_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
 | if12t__mullerc3_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
 | if12t__mullerc3_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
+| if12t__mux2_1 | XMP_SB | pfet | 1 | 1.00 | 1 | 0.83 | 1.05 |
+| if12t__mux2_1 | XMN_SB | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__mux2_1 | XMN_T0 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__mux2_1 | XMP_T0 | pfet | 1 | 1.00 | 1 | 0.83 | 1.05 |
+| if12t__mux2_1 | XMN_T1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__mux2_1 | XMP_T1 | pfet | 1 | 1.00 | 1 | 0.83 | 1.05 |
+| if12t__mux2_1 | XMP_MB | pfet | 1 | 1.00 | 1 | 0.83 | 1.05 |
+| if12t__mux2_1 | XMN_MB | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__mux2_1 | XMP_X | pfet | 1 | 1.00 | 1 | 0.83 | 1.05 |
+| if12t__mux2_1 | XMN_X | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__mux2i_1 | XMP_SB | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__mux2i_1 | XMN_SB | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__mux2i_1 | XMN_T0 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__mux2i_1 | XMP_T0 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__mux2i_1 | XMN_T1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__mux2i_1 | XMP_T1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__mux2i_1 | XMP_Y | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__mux2i_1 | XMN_Y | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nand2_1 | XMN_A | nfet | 2 | 1.65 | 1 | 0.88 | 0.73 |
 | if12t__nand2_1 | XMN_B | nfet | 2 | 1.65 | 1 | 0.88 | 0.73 |
 | if12t__nand2_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
@@ -378,3 +417,39 @@ cards; the layout generator folds them into fingers.
 | if12t__oai22_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
 | if12t__oai22_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
 | if12t__oai22_1 | XMP_B2 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
+| if12t_p__clkpair | XMN_CKN | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t_p__clkpair | XMP_CKN | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t_p__clkpair | XMN_CKP | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t_p__clkpair | XMP_CKP | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t_p__latch | XMN_IN_D | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latch | XMN_IN_EN | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latch | XMP_IN_D | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__latch | XMP_IN_EN | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__latch | XMN_Q | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t_p__latch | XMP_Q | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t_p__latch | XMN_FB_Q | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latch | XMN_FB_EN | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latch | XMP_FB_Q | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__latch | XMP_FB_EN | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__latchr | XMN_IN_D | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latchr | XMN_IN_EN | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latchr | XMP_IN_D | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__latchr | XMP_IN_EN | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__latchr | XMN_Q_S | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latchr | XMN_Q_RB | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latchr | XMP_Q_S | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t_p__latchr | XMP_Q_RB | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t_p__latchr | XMN_FB_Q | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latchr | XMN_FB_EN | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__latchr | XMP_FB_Q | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__latchr | XMP_FB_EN | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__mux2i | XMN_SN | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t_p__mux2i | XMP_SN | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t_p__mux2i | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__mux2i | XMN_A1_S | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__mux2i | XMP_A1 | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__mux2i | XMP_A1_S | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__mux2i | XMN_A0 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__mux2i | XMN_A0_S | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
+| if12t_p__mux2i | XMP_A0 | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
+| if12t_p__mux2i | XMP_A0_S | pfet | 2 | 2.00 | 1 | 1.00 | 1.38 |
