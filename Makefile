@@ -11,8 +11,10 @@
 #                  units, pg_pins, tables); accuracy gate: every arc re-simulated
 #                  between table points on every state (10 %). The simulations are
 #                  the sign-off's (kept in build/sim), so after `check` this is quick
-#     block        the proof block through ORFS: DRC, LVS, STA, gate-level sim
+#     block        the combinational proof block through ORFS: DRC, LVS, STA, gate-level sim
+#     block-sync   the synchronous proof block (flip-flops, CTS, hold repair): the same
 #   make views  regenerate lib/ and docs/datasheets/ from build/
+#   make pictures  build/png/<cell>.png of every cell (KLayout), linked from its datasheet
 #   make reports  regenerate reports/signoff.md (the committed sign-off report)
 # Tools are used where they lie: on PATH, the kit in $(PDK_ROOT)/sky130A (PDK_ROOT
 # defaults to /opt/pdk), OpenROAD-flow-scripts in $(FLOW_HOME) (default /opt/orfs/flow).
@@ -43,7 +45,8 @@ GEN_SOURCES := $(shell find idealfold -name '*.py' -not -path 'idealfold/checks/
 t0 = t0=$$(date +%s.%N)
 tdone = echo "timing: $(1) $$(awk "BEGIN{printf \"%.1f\", $$(date +%s.%N) - $$t0}") s"
 
-.PHONY: all setup tools cells check reports pytest views views-check block seu test clean distclean
+.PHONY: all setup tools cells check reports pytest views views-check pictures block block-sync seu test \
+	clean distclean
 
 all: cells
 
@@ -92,7 +95,8 @@ check: $(BUILD)/build.log
 	$(call tdone,check); exit $$rc
 
 reports: $(BUILD)/build.log
-	@$(call t0); $(SIGNOFF) --report $(COMMITTED_REPORT); $(call tdone,reports)
+	@$(call t0); $(SIGNOFF) --report $(COMMITTED_REPORT); \
+	$(SEU) --report reports/seu.md; $(call tdone,reports)
 
 # on the cells of `make cells` (IDEALFOLD_BUILD), one pytest-xdist worker per job
 pytest: setup $(BUILD)/build.log
@@ -105,6 +109,10 @@ LIBS := lib/if12t__tt_025C_1v80.lib lib/if12t__ss_100C_1v60.lib lib/if12t__ff_n4
 views: $(BUILD)/build.log
 	@$(call t0); $(PY) -m idealfold.views all --build $(BUILD) -j $(JOBS); $(call tdone,views)
 
+# build/png/<cell>.png (KLayout), linked from each datasheet; not committed
+pictures: $(BUILD)/build.log
+	@$(call t0); $(PY) -m idealfold.views.pictures --build $(BUILD); $(call tdone,pictures)
+
 views-check: $(BUILD)/build.log
 	@$(call t0); rc=0; \
 	$(PY) -m idealfold.views all --check --build $(BUILD) -j $(JOBS) || rc=1; \
@@ -115,22 +123,29 @@ block: $(BUILD)/build.log
 	$(PY) -m idealfold.checks.block --work $(BUILD)/block || rc=$$?; \
 	$(call tdone,block); exit $$rc
 
+block-sync: $(BUILD)/build.log
+	@$(call t0); rc=0; \
+	$(PY) -m idealfold.checks.block --sync --work $(BUILD)/block_sync || rc=$$?; \
+	$(call tdone,block-sync); exit $$rc
+
 # Soft-error bench (idealfold/seu): every storage node and pair of nodes struck in hold
-# mode, tt/ss at 10 ns, 27 C/100 C after a 100 us hold -> reports/seu.md. dlxtp_1 must
-# be upset (the bench's damage test), hldutsq_1 must hold Q in every case. Netlists:
-# the hand-written schematics until the extracted layouts replace them (CELL=PATH).
-SEU_NETLISTS ?= $(foreach c,dlxtp_1 hldut_1 hldutsq_1,if12t__$(c)=tests/cases/schematics/if12t__$(c).spice)
-SEU_JOBS ?= 2
+# mode, tt/ss at 10 ns, 27 C/100 C after a 100 us hold -> build/reports/seu.md, which
+# must equal the committed reports/seu.md (`make reports` rewrites that one). dlxtp_1
+# must be upset (the bench's damage test), hldutsq_1 must hold Q in every case.
+# Netlists: `pex` = the cell's parasitic extraction from build/gds; the HLDUT latches
+# from their hand-written schematics until their layouts exist (GAPS.md).
+SEU_NETLISTS ?= if12t__dlxtp_1=pex \
+	$(foreach c,hldut_1 hldutsq_1,if12t__$(c)=tests/cases/schematics/if12t__$(c).spice)
 SEU_SHORT ?= tt_025C_1v80,ss_100C_1v60
 SEU_LONG ?= tt_027C_1v80,tt_100C_1v80
-SEU_REPORT ?= reports/seu.md
+SEU = $(PY) -m idealfold.seu $(addprefix --netlist ,$(SEU_NETLISTS)) -j $(JOBS) \
+	  --short '$(SEU_SHORT)' --long '$(SEU_LONG)' --build $(BUILD) \
+	  --expect if12t__dlxtp_1=upset --expect if12t__hldutsq_1=survive --cost
 
-seu: setup
+seu: setup $(BUILD)/build.log
 	@$(call t0); rc=0; \
-	$(PY) -m idealfold.seu $(addprefix --netlist ,$(SEU_NETLISTS)) -j $(SEU_JOBS) \
-	  --short '$(SEU_SHORT)' --long '$(SEU_LONG)' \
-	  --expect if12t__dlxtp_1=upset --expect if12t__hldutsq_1=survive --cost \
-	  --report $(SEU_REPORT) --json $(BUILD)/seu/seu.json || rc=$$?; \
+	$(SEU) --report $(BUILD)/reports/seu.md --compare reports/seu.md \
+	  --json $(BUILD)/seu/seu.json || rc=$$?; \
 	$(call tdone,seu); exit $$rc
 
 # every stage runs even if an earlier one fails; all must pass
@@ -140,10 +155,13 @@ test: tools setup
 	$(MAKE) --no-print-directory check || rc=1; \
 	$(MAKE) --no-print-directory views-check || rc=1; \
 	$(MAKE) --no-print-directory block || rc=1; \
+	$(MAKE) --no-print-directory block-sync || rc=1; \
+	$(MAKE) --no-print-directory seu || rc=1; \
 	$(call tdone,test); exit $$rc
 
 clean:
-	rm -rf $(BUILD)/gds $(BUILD)/mag $(BUILD)/signoff $(BUILD)/block $(BUILD)/build.log \
+	rm -rf $(BUILD)/gds $(BUILD)/mag $(BUILD)/signoff $(BUILD)/block $(BUILD)/block_sync \
+	  $(BUILD)/build.log \
 	  $(BUILD)/pex $(BUILD)/sim
 
 distclean: clean

@@ -1,6 +1,6 @@
 * if12t__dfrtp_2: positive-edge D flip-flop with asynchronous active-low reset:
 * RESET_B=0 forces Q=0 at once, in either clock phase, and wins over CLK and D.
-* Composed cell (shared_notes/COMPOSED_CELLS.md). Master and slave are
+* Composed cell (idealfold/compose). Master and slave are
 * if12t_p__latchr stages whose NAND2 forces their output to 1 while RESET_B=0;
 * Q is the slave's output inverted, D enters inverted, so Q = D in normal operation.
 * 2x output inverter (inv_2). 32 transistors.

@@ -1,6 +1,6 @@
 * if12t__dfstp_1: positive-edge D flip-flop with asynchronous active-low set:
 * SET_B=0 forces Q=1 at once, in either clock phase, and wins over CLK and D.
-* Composed cell (shared_notes/COMPOSED_CELLS.md). Master and slave are
+* Composed cell (idealfold/compose). Master and slave are
 * if12t_p__latchr stages whose NAND2 forces their output to 1 while SET_B=0;
 * D enters directly (gate load only) and Q is the slave's output through two
 * inverters, so Q = D in normal operation and Q = 1 when set. 32 transistors.

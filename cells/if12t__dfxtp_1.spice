@@ -1,5 +1,5 @@
 * if12t__dfxtp_1: positive-edge D flip-flop, Q = D sampled on CLK rising. Composed cell
-* (shared_notes/COMPOSED_CELLS.md): pieces from cells/pieces and library cells.
+* (idealfold/compose): pieces from cells/pieces and library cells.
 * Master latch transparent while CLK=0, slave while CLK=1; D is buffered by an inverter
 * so the master sees a gate load only, Q is driven by an inverter from the slave.
 * 28 transistors.

@@ -1,5 +1,5 @@
 * if12t__edfxtp_1: positive-edge D flip-flop with data enable: on CLK rising, Q = D if
-* DE=1, else Q keeps its value. Composed cell (shared_notes/COMPOSED_CELLS.md): an
+* DE=1, else Q keeps its value. Composed cell (idealfold/compose): an
 * inverting 2:1 mux (D when DE=1, Q fed back when DE=0) feeds the dfxtp master-slave
 * pair; Q is the slave's output inverted. 36 transistors.
 .subckt if12t__edfxtp_1 CLK D DE VGND VNB VPB VPWR Q

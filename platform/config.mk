@@ -51,10 +51,9 @@ export ABC_LOAD_IN_FF = 5
 # DFF_LIB_FILE or DFF_MAP_FILE needed): the Liberty `ff` groups of if12t__dfxtp_*
 # (plain), if12t__dfrtp_* (clear, RESET_B), if12t__dfstp_* (preset, SET_B) and
 # if12t__edfxtp_1 (enable) are what it matches.
-# Latches: $_DLATCH_P_/$_DLATCH_N_ onto if12t__dlxtp_1 (cells_latch.v). That cell
-# comes with the HLDUT work (seed 000, Figure 1 latch); until it is in the
-# Liberty this stays off, and a design with a latch stops in synthesis.
-#export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
+# Latches: $_DLATCH_P_/$_DLATCH_N_ onto if12t__dlxtp_1 (cells_latch.v; the
+# Figure 1 latch of seed 000, transmission gates, clock inverter inside).
+export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
 # No clock gate (dlclkp) and no full/half adder cell in this library: no
 # CLKGATE_MAP_FILE, and ADDER_MAP_FILE stays empty (Yosys maps adders to gates).
 export ADDER_MAP_FILE ?=

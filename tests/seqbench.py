@@ -1,4 +1,4 @@
-"""Schematic-level bench of the composed flip-flops (cells/composed, pieces in
+"""Schematic-level bench of the composed flip-flops (cells, pieces in
 cells/pieces): flattening, functional check against a cycle model, CLK->Q, and
 setup/hold by sweep, with ngspice at tt and ss.
 
@@ -37,14 +37,14 @@ from pathlib import Path
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from idealfold.checks.sim import CORNERS, _run_ngspice  # noqa: E402
-from idealfold.checks._common import SPICE_LIB  # noqa: E402
+from idealfold.checks.bench import CORNERS, run_ngspice  # noqa: E402
+from idealfold.checks.models import include_line  # noqa: E402
 from idealfold.sizing.cellsim import device_card  # noqa: E402
 from idealfold.netlist.model import NetlistError  # noqa: E402
 from idealfold.netlist.reader import subckt_cards  # noqa: E402
 from idealfold.sizing.spice import Device, Subckt, parse  # noqa: E402
 
-COMPOSED = REPO / "cells" / "composed"
+COMPOSED = REPO / "cells"
 PIECES = REPO / "cells" / "pieces"
 CELLS = REPO / "cells"
 RAILS = ("VGND", "VNB", "VPB", "VPWR")
@@ -96,7 +96,7 @@ def piece(name: str) -> Subckt:
 
 
 def flatten(cell: str, text: str | None = None) -> tuple[Subckt, set]:
-    """The composed cell (cells/composed/<cell>.spice, or that text) as one flat
+    """The composed cell (cells/<cell>.spice, or that text) as one flat
     transistor Subckt, and the set of nets that are piece ports (contacted in any
     layout)."""
     name, ports, insts = read_composed(COMPOSED / f"{cell}.spice", text)
@@ -153,7 +153,7 @@ def pwl(edges: list[tuple[float, int]], vdd: float, init: int) -> str:
 
 def _header(corner: str) -> list:
     section, temp, vdd = CORNERS[corner]
-    return [f"* idealfold flip-flop bench {corner}", f".lib {SPICE_LIB} {section}",
+    return [f"* idealfold flip-flop bench {corner}", include_line(section),
             f".temp {temp}", f"VDD vdd 0 {vdd}"]
 
 
@@ -272,7 +272,7 @@ def functional(corner: str, seed: int = 11, extra: dict | None = None) -> dict:
         lines += [f"meas tran {name} find v({node}) at={t:.6e}",
                   f'echo "IDF {name} $&{name}"']
     lines += [".endc", ".end", ""]
-    got = _run_ngspice("\n".join(lines), [m[2] for m in meas], timeout=1800)
+    got = run_ngspice("\n".join(lines), [m[2] for m in meas], timeout=1800)
     res = {c: {"checked": 0, "mismatches": []} for c in duts}
     for cell, t, name, _node in meas:
         want = expected(plans[cell], t)
@@ -331,7 +331,7 @@ def _timing_deck(corner: str, cases: list) -> tuple[str, list]:
 
 def _run_cases(corner, cases):
     deck, expect = _timing_deck(corner, cases)
-    got = _run_ngspice(deck, expect, timeout=3600)
+    got = run_ngspice(deck, expect, timeout=3600)
     return [(got[f"cq{i}"], got[f"qe{i}"]) for i in range(len(cases))]
 
 
@@ -429,7 +429,7 @@ def _async(corner: str, cells: list) -> dict:
         ctl += [f"meas tran a{i} trig v(c{i}) val={half} fall=1 "
                 f"targ v(q{i}) val={half} td={FALL1 - 0.8e-9:.6e} cross=1", f'echo "IDF a{i} $&a{i}"']
     lines += [f".tran 5p {T_END:.6e}", ".control", "run"] + ctl + [".endc", ".end", ""]
-    got = _run_ngspice("\n".join(lines), [f"a{i}" for i in range(len(todo))])
+    got = run_ngspice("\n".join(lines), [f"a{i}" for i in range(len(todo))])
     out = {}
     for i, c in enumerate(todo):
         key = "reset_q_ps" if FLOPS[c][1] == "reset" else "set_q_ps"

@@ -55,8 +55,10 @@ def test_every_library_cell_is_instantiated_or_mappable():
     hand = set(re.findall(r"^\s*(if12t__\w+)\s+u_lib_\w+", rtl, re.M))
     cells = set(B.library_cells())
     placed = {c for c in cells if re.search(r"__(tap|fill)_\d+$", c)}
-    mapped = {c for c in cells if re.search(r"__(dfxtp|dfrtp|dfstp|edfxtp)_\d+$", c)}
+    mapped = {c for c in cells if re.search(r"__(dfxtp|dfrtp|dfstp|edfxtp|dlxtp)_\d+$", c)}
     assert cells - hand <= placed | mapped, cells - hand - placed - mapped
+    # the combinational block must place all the others
+    assert set(B.block_cells()) == cells - mapped
 
 
 @pytest.mark.skipif(not IVERILOG, reason="iverilog not on PATH")
@@ -137,6 +139,28 @@ def test_verilog_to_spice_refuses_unconnected_supply(tmp_path):
     v.write_text(NETLIST.replace(".VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD), .Y(y)", ".Y(y)"))
     with pytest.raises(CheckError, match="VGND unconnected"):
         B.verilog_to_spice(v, tmp_path / "n.spice")
+
+
+def test_verilog_to_spice_dangling_output_only(tmp_path):
+    """A CTS dummy load leaves its output open: it gets a net of its own; an open
+    input is still refused."""
+    v = tmp_path / "n.v"
+    load = " if12t__clkbuf_4 clkload0 (.A(y), .VGND(VSS), .VNB(VSS), .VPB(VDD), .VPWR(VDD));\n"
+    v.write_text(NETLIST.replace("endmodule", load + "endmodule"))
+    text = B.verilog_to_spice(v, tmp_path / "n.spice").read_text()
+    assert "Xclkload0 y VGND VNB VPB VPWR clkload0__X__nc if12t__clkbuf_4".replace(
+        "VGND VNB VPB VPWR", "VSS VSS VDD VDD") in text
+    v.write_text(NETLIST.replace("endmodule", load.replace(".A(y), ", "") + "endmodule"))
+    with pytest.raises(CheckError, match="pin A unconnected"):
+        B.verilog_to_spice(v, tmp_path / "n.spice")
+
+
+def test_sync_block_required_cells():
+    """The synchronous block must hold a flip-flop of each kind its RTL has and the
+    clock buffers; one missing kind is reported."""
+    counts = {"if12t__dfrtp_2": 4, "if12t__clkbuf_1": 9, "if12t__dfstp_1": 0}
+    assert B.missing(list(B.SYNC_REQUIRED), counts) == ["if12t__dfstp_*"]
+    assert B.missing(["if12t__nand2_1"], {"if12t__nand2_10": 1}) == ["if12t__nand2_1"]
 
 
 def test_result_fails_on_any_problem():

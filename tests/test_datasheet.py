@@ -42,7 +42,7 @@ def test_summary_rows(pages):
     text = (pages / "README.md").read_text()
     assert "**Bound.**" in text and f"{BOUND:.2f} x" in text
     rows = [l for l in text.splitlines() if l.startswith("| [if12t__")]
-    assert len(rows) == 42
+    assert len(rows) == len(list((REPO / "cells").glob("if12t__*.spice")))
     for c in NO_MATCH:
         (row,) = [r for r in rows if f"[if12t__{c}]" in r]
         assert "no kit match" in row and "| none |" in row

@@ -9,6 +9,7 @@ from functools import lru_cache
 
 from idealfold.cellgen.generate import generate
 from idealfold.cellgen.generate import make_cell as _make_cell
+from idealfold.compose import is_composed, read_composed
 from idealfold.netlist import read_subckt
 from idealfold.placement import common_order, fold, place_columns
 from idealfold.tech import template as T
@@ -79,7 +80,7 @@ def test_template(path):
     rails = {r.net: r for r in cell.on("met1") if r.x0 == 0 and r.x1 == cell.width and r.height == 480}
     assert rails["VGND"].y0 == -240 and rails["VPWR"].y1 == T.HEIGHT + 240
     assert not cell.on("tap") or "tap_1" in path.stem      # no taps in logic cells
-    sub = read_subckt(path)
+    sub = read_composed(path).flat() if is_composed(path) else read_subckt(path)
     pins = {r.net for r in cell.rects if r.layer == "li1.pin"}
     assert pins == set(sub.inputs) | set(sub.outputs)       # signal pins on li1
     for r in cell.rects:

@@ -275,7 +275,7 @@ def test_committed_content():
         assert "libs.tech/combined/sky130.lib.spice" in text
         lib = parse(text)
         cells = {c.args[0]: c for c in lib.sub("cell")}
-        assert len(cells) == 42
+        assert sorted(cells) == sorted(c.stem for c in CELLS.glob("if12t__*.spice"))
         for name in ("if12t__tap_1", "if12t__fill_1"):
             assert not cells[name].sub("pin") and len(cells[name].sub("pg_pin")) == 4
         conb = cells["if12t__conb_1"]
@@ -306,16 +306,30 @@ def test_committed_content():
         assert whens == [None, "!A1&A2&B1", "A1&!A2&B1", "A1&A2&B1"]
 
 
+def _abc_cells(lib) -> set:
+    """Cells abc maps with: an output with a function, no three_state, no ff/latch."""
+    out = set()
+    for c in lib.sub("cell"):
+        if c.sub("ff") or c.sub("latch"):
+            continue
+        outs = [p for p in c.sub("pin") if p.attrs.get("direction") == "output"]
+        if outs and all("function" in p.attrs and "three_state" not in p.attrs for p in outs):
+            out.add(c.args[0])
+    return out
+
+
 def test_abc_reads_function_cells():
-    """abc maps with the 33 cells that have a function and no three_state."""
+    """abc maps with exactly the cells that have a function and no three_state."""
     committed()
     if not shutil.which("yosys-abc"):
         pytest.skip("no yosys-abc")
+    want = _abc_cells(parse(TT.read_text()))
+    assert {"if12t__mux2_1", "if12t__conb_1"} <= want and "if12t__dfxtp_1" not in want
     p = subprocess.run(["yosys-abc", "-c", f"read_lib -v {TT}; print_lib"],
                        capture_output=True, text=True, timeout=120)
     out = p.stdout + p.stderr
     m = re.search(r"has (\d+) cells", out)
-    assert m and int(m.group(1)) == 33, out[:2000]
+    assert m and int(m.group(1)) == len(want), out[:2000]
     for c in ("aoi211_1", "oai22_1", "nand4_1", "conb_1"):
         assert f"if12t__{c}" in out
     for c in ("mullerc3_1", "inv2p1n_1"):

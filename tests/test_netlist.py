@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from idealfold.cellgen.generate import generate
+from idealfold.compose import is_composed
 from idealfold.netlist import NetlistError, read_subckt
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -11,8 +12,10 @@ BAD = ROOT / "tests" / "cases" / "bad"
 
 
 def test_every_cell_netlist_parses():
-    cells = sorted((ROOT / "cells").glob("*.spice"))
-    assert len(cells) == 42
+    """Every transistor netlist parses (the composed flip-flops, piece instances,
+    are read by idealfold.compose: tests/test_compose.py)."""
+    cells = [p for p in sorted((ROOT / "cells").glob("*.spice")) if not is_composed(p)]
+    assert len(cells) == 45
     for p in cells:
         sub = read_subckt(p)
         assert sub.name == p.stem

@@ -19,15 +19,17 @@ import seqbench as SB  # noqa: E402
 from idealfold.cellgen.generate import generate  # noqa: E402
 from idealfold.checks._common import CheckError  # noqa: E402
 from idealfold.checks.lvs import lvs, lvs_gds  # noqa: E402
+from idealfold.compose import is_composed  # noqa: E402
 from idealfold.checks.signoff import port_only_lvs  # noqa: E402
 from idealfold.netlist import read_subckt  # noqa: E402
-from idealfold.sizing.sizer import read_rule, size_cell  # noqa: E402
+from idealfold.sizing.sizer import FIXED, W_MIN, cell_files, read_rule, size_cell  # noqa: E402
+from idealfold.tech import template as T  # noqa: E402
 from idealfold.sizing.spice import parse  # noqa: E402
 
 CELLS = REPO / "cells"
 SCH = REPO / "tests" / "cases" / "schematics"
 SYNC = REPO / "tests" / "cases" / "block_sync"
-COMPOSED = sorted(p.stem for p in (CELLS / "composed").glob("if12t__*.spice"))
+COMPOSED = sorted(p.stem for p in CELLS.glob("if12t__*.spice") if is_composed(p))
 PIECES = sorted((CELLS / "pieces").glob("*.spice"))
 HAVE = {t: shutil.which(t) for t in ("netgen", "ngspice", "iverilog", "magic", "klayout")}
 
@@ -49,12 +51,21 @@ def test_flop_set_complete():
 
 @pytest.mark.parametrize("path", PIECES, ids=[p.stem for p in PIECES])
 def test_piece_rules(path):
-    """A piece is a valid cell netlist (reader: models, bodies, l=0.15, ports),
-    of at most 12 transistors, sized by the sizer's rule (scale 1)."""
+    """A piece is a valid cell netlist (reader: models, bodies, l=0.15, ports). A
+    sized piece has at most 12 transistors, sized by the sizer's rule (scale 1); a
+    `sizing: fixed` piece (the HLDUT pieces: the paper's W/L) is left alone by the
+    sizer, says why, and draws every device as one finger of the template."""
     sub = read_subckt(path)
+    sp = parse(path)
+    if FIXED.search(path.read_text()):
+        assert path not in cell_files(CELLS)
+        assert re.search(r"sizing: fixed\. \S+", path.read_text()), "no reason given"
+        lim = {"n": T.N_MAX / 1000, "p": T.P_MAX / 1000}
+        for d in sub.devices:
+            assert W_MIN <= d.w <= lim[d.kind], (d.name, d.w)
+        return
     assert 0 < len(sub.devices) <= 12
     rule = read_rule(CELLS / "SIZING.md")
-    sp = parse(path)
     want = {s.device: s.w for s in size_cell(sp, rule, (1.0, 1.0))}
     assert {d.name: d.w for d in sp.devices} == want
 
@@ -64,7 +75,7 @@ def test_composed_cells_use_known_pieces():
         flat, _ = SB.flatten(c)
         assert len(flat.devices) in (28, 32, 36), (c, len(flat.devices))
     bad = "XQ SL VGND VNB VPB VPWR Q if12t_p__nosuch\n"
-    text = (CELLS / "composed" / "if12t__dfxtp_1.spice").read_text()
+    text = (CELLS / "if12t__dfxtp_1.spice").read_text()
     with pytest.raises(SB.ComposedError):
         SB.flatten("if12t__dfxtp_1", re.sub(r"XQ .*\n", bad, text))
 
@@ -87,7 +98,7 @@ def test_composed_matches_hand_schematic(tmp_path, cell):
 
 @need("netgen")
 def test_composed_lvs_catches_damage(tmp_path):
-    text = (CELLS / "composed" / "if12t__dfrtp_1.spice").read_text()
+    text = (CELLS / "if12t__dfrtp_1.spice").read_text()
     # the slave latch on the master's clock phase
     bad = text.replace("XS M CLKP CLKN RESET_B", "XS M CLKN CLKP RESET_B")
     assert bad != text
@@ -95,7 +106,7 @@ def test_composed_lvs_catches_damage(tmp_path):
     assert not res.match
     print("DAMAGE dfrtp_1 slave clock phases swapped -> caught by LVS vs flat schematic")
     # the 2x output stage replaced by the 1x one
-    text = (CELLS / "composed" / "if12t__dfxtp_2.spice").read_text()
+    text = (CELLS / "if12t__dfxtp_2.spice").read_text()
     res = _flat_lvs(tmp_path, "if12t__dfxtp_2", text.replace("if12t__inv_2", "if12t__inv_1"))
     assert not res.match
     print("DAMAGE dfxtp_2 output inverter 1x -> caught by LVS (widths)")
@@ -105,7 +116,7 @@ def test_composed_lvs_catches_damage(tmp_path):
 
 def _damaged_flops() -> dict:
     def comp(c):
-        return (CELLS / "composed" / f"{c}.spice").read_text()
+        return (CELLS / f"{c}.spice").read_text()
     return {
         # slave on the master's phase: a pair of latches open together
         "bad_dfxtp_phase": ("if12t__dfxtp_1",
@@ -128,7 +139,7 @@ def test_flops_functional_tt_and_damage():
     three damaged copies in the same run, each with mismatches."""
     bad = _damaged_flops()
     for v in bad.values():
-        assert v[1] != (CELLS / "composed" / f"{v[0]}.spice").read_text()
+        assert v[1] != (CELLS / f"{v[0]}.spice").read_text()
     res = SB.functional("tt", extra=bad)
     for c in SB.FLOPS:
         assert res[c]["checked"] >= 70, (c, res[c]["checked"])

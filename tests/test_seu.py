@@ -157,3 +157,30 @@ def test_broken_hldut_fails_a_double_upset_the_correct_one_survives(tmp_path, ca
               "SEU bench: <S2,S3> D=1 at 1 pC leaves Q wrong 10 ns later "
               f"(V(Q) = {broken[cases[0]].q[(1000, 10e-9)]:.2f} V; correct cell "
               f"{good[cases[0]].q[(1000, 10e-9)]:.2f} V)")
+
+
+def test_report_compare_and_extracted_netlist(tmp_path, capsys):
+    """`make seu`'s form: dlxtp_1 on its extraction (CELL=pex, extracted from BUILD/gds),
+    the report compared with a committed copy; one changed critical charge fails."""
+    from idealfold.cellgen.generate import generate
+    build = tmp_path / "build"
+    generate(CASES.parents[1] / "cells" / "if12t__dlxtp_1.spice", build)
+    args = ["--netlist", "if12t__dlxtp_1=pex", "--build", str(build), "--short",
+            "tt_025C_1v80", "--long", "", "--ladder", "30,300", "--steps", "1",
+            "--report", str(tmp_path / "seu.md")]
+    assert seu_main(args) == 0
+    assert (build / "pex" / "if12t__dlxtp_1.pex.spice").is_file()
+    good = (tmp_path / "seu.md").read_text()
+    assert "build/pex/if12t__dlxtp_1.pex.spice" in good
+    committed = tmp_path / "committed.md"
+    committed.write_text(good)
+    args[-1] = str(tmp_path / "again.md")
+    assert seu_main(args + ["--compare", str(committed)]) == 0
+    row = next(l for l in good.splitlines() if l.startswith("| n1 |"))
+    committed.write_text(good.replace(row, row.replace("| n1 |", "| n1 | 1", 1)))
+    assert seu_main(args + ["--compare", str(committed)]) == 1
+    with pytest.raises(CheckError, match="--compare needs --report"):
+        seu_main(["--netlist", f"if12t__dlxtp_1={DLXTP}", "--compare", str(committed)])
+    with capsys.disabled():
+        print("\nDAMAGE committed reports/seu.md with one critical charge changed -> caught "
+              "by `make seu` (--compare)")

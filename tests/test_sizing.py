@@ -15,14 +15,15 @@ sys.path.insert(0, str(REPO))
 from idealfold.sizing import measure  # noqa: E402
 from idealfold.tech import template as T  # noqa: E402
 from idealfold.sizing import cellsim  # noqa: E402
-from idealfold.sizing.sizer import (CELLS, W_MIN, WN_UNIT, check, is_balanced,  # noqa: E402
-                                    is_delay_cell, is_drive_cell, pfet_unit, read_record,
+from idealfold.sizing.sizer import (CELLS, W_MIN, WN_UNIT, cell_files, check,  # noqa: E402
+                                    is_balanced, is_delay_cell, is_drive_cell, pfet_unit, read_record,
                                     read_rule, size_cell, width)
 from idealfold.sizing.stacks import StackFactor, _crossing  # noqa: E402
 from idealfold.sizing.spice import parse, parse_text, rewrite_widths  # noqa: E402
 from idealfold.sizing.topology import stack_depths  # noqa: E402
 
-ALL = sorted(p.stem.split("__")[1] for p in CELLS.glob("if12t__*.spice"))
+# the library cells the sizer owns (not the composed flip-flops, not the pieces)
+ALL = sorted(p.stem.split("__")[1] for p in cell_files(CELLS) if p.parent == CELLS)
 
 
 def cell(name):
@@ -35,10 +36,15 @@ def depths_by_gate(name):
     return {(x.kind, x.gate): d[x.name] for x in sub.devices}
 
 
-def test_all_42_cells_present():
-    assert len(ALL) == 42
+def test_sized_cells_present():
+    composed = {"dfxtp_1", "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1"}
+    every = {p.stem.split("__")[1] for p in CELLS.glob("if12t__*.spice")}
+    assert every - set(ALL) == composed
+    assert len(ALL) == 45
     for n in ("inv2p1n_1", "inv1p2n_1", "mullerc3_1", "conb_1", "tap_1", "fill_1",
               "clkbuf_8", "clkinv_4", "dlygate4sd3_1", "diode_2", "fill_8"):
+        assert n in ALL
+    for n in ("mux2_1", "mux2i_1", "dlxtp_1"):
         assert n in ALL
 
 

@@ -13,21 +13,27 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
+from idealfold.compose import is_composed  # noqa: E402
 from idealfold.sizing.sizer import CELLS  # noqa: E402
 from idealfold.sizing.spice import parse  # noqa: E402
 
 SCH = REPO / "tests" / "cases" / "schematics"
 SETUP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
 ALL_NAMES = sorted(p.name for p in CELLS.glob("if12t__*.spice"))
+# flip-flops: composed cells (piece instances), compared flattened (test_seqcells)
+COMPOSED = sorted(p.name for p in CELLS.glob("if12t__*.spice") if is_composed(p))
 # the antenna diode: its one device (a diode, not a fet) is drawn by its generator
 # and is only in the schematic; it is compared with the layout (test_seqcells)
-NAMES = [n for n in ALL_NAMES if n != "if12t__diode_2.spice"]
-# flip-flops: composed cells, compared flattened (test_seqcells)
-COMPOSED = sorted(p.name for p in (CELLS / "composed").glob("if12t__*.spice"))
+NAMES = [n for n in ALL_NAMES if n != "if12t__diode_2.spice" and n not in COMPOSED]
 
 
 def test_schematic_for_every_cell():
-    assert sorted(p.name for p in SCH.glob("*.spice")) == sorted(ALL_NAMES + COMPOSED)
+    assert len(COMPOSED) == 6
+    have = {p.name for p in SCH.glob("*.spice")}
+    assert set(ALL_NAMES) <= have
+    # schematics of the soft-error bench's latches that are not library cells yet
+    seu_only = {"if12t__hldut_1.spice", "if12t__hldutsq_1.spice"}
+    assert have - set(ALL_NAMES) <= seu_only
 
 
 def _signature(sub):

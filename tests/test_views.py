@@ -1,4 +1,5 @@
-"""Switch-level truth tables of all 42 cells and the generated Verilog."""
+"""Switch-level truth tables of every combinational cell and the generated Verilog
+(latches and flip-flops: their models come from idealfold.views.seqverilog)."""
 import itertools
 import shutil
 import subprocess
@@ -13,6 +14,7 @@ sys.path.insert(0, str(REPO))
 from idealfold.sizing.sizer import CELLS  # noqa: E402
 from idealfold.views.function import (eval_expr, evaluate, function,  # noqa: E402
                                       load, truth_table)
+from idealfold.views.seqmodel import spec_for  # noqa: E402
 from idealfold.views.verilog import module_text, write_verilog  # noqa: E402
 
 b = int
@@ -51,6 +53,8 @@ COMB = {
                 lambda A1, A2, B1, B2: not ((A1 or A2) and (B1 or B2))),
     "oai211_1": (["A1", "A2", "B1", "C1"],
                  lambda A1, A2, B1, C1: not ((A1 or A2) and B1 and C1)),
+    "mux2_1": (["A0", "A1", "S"], lambda A0, A1, S: A1 if S else A0),
+    "mux2i_1": (["A0", "A1", "S"], lambda A0, A1, S: not (A1 if S else A0)),
 }
 
 
@@ -105,10 +109,14 @@ def test_conb_tap_fill():
 
 
 PHYSICAL = ("conb_1", "tap_1", "fill_1", "fill_2", "fill_4", "fill_8", "diode_2")
+# latches and flip-flops: no truth table
+SEQ = ("dlxtp_1", "dfxtp_1", "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1")
 
 
 def test_cell_count():
-    assert len(COMB) + len(TRI) + len(PHYSICAL) == 42 == len(list(CELLS.glob("if12t__*.spice")))
+    assert len(COMB) + len(TRI) + len(PHYSICAL) + len(SEQ) == 51
+    assert len(list(CELLS.glob("if12t__*.spice"))) == 51
+    assert all(spec_for(f"if12t__{n}") is not None for n in SEQ)
 
 
 def test_mullerc3_complementary_clocks():
@@ -181,8 +189,10 @@ def _tb(sub, table):
 @pytest.mark.parametrize("power", [False, True])
 def test_verilog_matches_truth_table(tmp_path, power):
     files = write_verilog(tmp_path / "verilog")
-    assert len(files) == 43
+    assert len(files) == 52
     for f in sorted(CELLS.glob("if12t__*.spice")):
+        if f.stem.split("__")[1] in SEQ:
+            continue
         sub = load(f)
         table = truth_table(sub)
         tb = tmp_path / f"tb_{sub.name}.v"

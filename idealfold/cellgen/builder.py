@@ -24,8 +24,9 @@ class BuildOptions:
     drop_route_of: str | None = None           # leave one net's in-cell routing out
     cut_jumper: str | None = None              # remove one li1 jumper of this net;
                                                # "auto": of the first net that has one
-    landings: bool = True                      # met1 landings on input pins (False
-                                               # for a piece inside a composed cell)
+    landings: bool | frozenset = True          # met1 landings on input pins: all, none,
+                                               # or these (a piece of a composed cell:
+                                               # the composed cell's inputs only)
     extra: dict = field(default_factory=dict)
 
 
@@ -152,7 +153,7 @@ def _diffusion(cell: Cell, pl: Placement) -> None:
         cell.add("diff", d.x0, y0, d.x1, y1)
 
 
-def _draw(sub: Subckt, pl: Placement, landings: bool = True):
+def _draw(sub: Subckt, pl: Placement, landings: bool | frozenset = True):
     """Frame, diffusion, contacts and gates of one placement (before routing)."""
     cell = Cell(sub.name, width=pl.width, height=T.HEIGHT)
     add_frame(cell, with_npc=True)
@@ -161,16 +162,17 @@ def _draw(sub: Subckt, pl: Placement, landings: bool = True):
     pins: dict[str, Rect] = {}
     _contacts(cell, pl, terminals, sub)
     _gates(cell, pl, terminals, pins)
-    return cell, terminals, pins, (_pin_access(cell, sub, pins) if landings else {})
+    land = set(sub.inputs) if landings is True else set(landings or ())
+    return cell, terminals, pins, _pin_access(cell, pins, land)
 
 
-def _pin_access(cell: Cell, sub: Subckt, pins: dict) -> dict:
-    """Every input pin on a gate pad also gets an mcon and a met1 pad (0.29 x 0.33 um)
-    over its li1 pad, so that a block router reaches it from met1/met2 without an
-    escape on li1.  Returns {net: met1 pad}."""
+def _pin_access(cell: Cell, pins: dict, inputs: set) -> dict:
+    """Every input pin (of `inputs`) on a gate pad also gets an mcon and a met1 pad
+    (0.29 x 0.33 um) over its li1 pad, so that a block router reaches it from met1/met2
+    without an escape on li1.  Returns {net: met1 pad}."""
     landings = {}
     for net, pad in pins.items():
-        if net in sub.inputs:
+        if net in inputs:
             cx, cy = (pad.x0 + pad.x1) // 2, (pad.y0 + pad.y1) // 2
             cell.add("mcon", cx - 85, cy - 85, cx + 85, cy + 85, net)
             landings[net] = cell.add("met1", cx - 145, pad.y0, cx + 145, pad.y1, net)

@@ -15,8 +15,9 @@ own VPWR source Vm<j> (energy, leakage), and per output a load capacitor and a p
 resistor to its own rail source (off: 1e15 Ohm to the output's expected level, i.e.
 no current). VPB = VDD, VGND = VNB = 0.
 
-Models: `.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice <corner>`; the
-models set scale=1u, so device geometry is plain micrometres (netlists carrying SI
+Models: the section <corner> of `$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,
+cut down to the two fets and the diodes (idealfold.checks.models: same numbers, a
+third of the start-up); the models set scale=1u, so device geometry is plain micrometres (netlists carrying SI
 units are rewritten) and every W/L is checked sane. Magic writes coupling capacitors
 in an order that changes from run to run: the netlist is put in canonical order so
 that the same layout always gives the same deck.
@@ -38,6 +39,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ._common import SPICE_LIB, CheckError, run_tool, spice_lines, subckt_body
+from .models import include_line
 
 CORNERS = {  # name: (model section, temperature C, VDD V)
     "tt": ("tt", 25.0, 1.80),
@@ -148,9 +150,9 @@ def _cache_key(deck: str) -> str:
 
 
 def header(section: str, temp: float, vdd: float, netlist: str, title: str = "") -> str:
-    """Deck start: the kit's models (section tt|ss|ff), temperature, node vdd at VDD,
+    """Deck start: the kit's models (section tt|ss|ff, checks.models), temperature, node vdd at VDD,
     the netlist."""
-    return (f"* idealfold {title or section}\n.lib {SPICE_LIB} {section}\n.temp {temp}\n"
+    return (f"* idealfold {title or section}\n{include_line(section, netlist)}\n.temp {temp}\n"
             f".param vdd={vdd}\n{netlist.rstrip()}\nVDD vdd 0 {vdd}\n")
 
 

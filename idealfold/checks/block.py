@@ -3,7 +3,8 @@
 Steps (each timed, each judged from output it parsed itself):
   flow    ORFS (make -f $FLOW_HOME/Makefile) on tests/cases/block/config.mk with
           the platform in platform/; LEF + Liberty from lib/ (or --lib-dir)
-  report  OpenROAD on 6_final.odb: cell usage (every library cell must appear),
+  report  OpenROAD on 6_final.odb: cell usage (every library cell but the latches
+          and flip-flops must appear),
           area, utilisation, and the power-aware netlist (write_verilog
           -include_pwr_gnd) for LVS
   sta     OpenSTA at tt, ss and ff (Liberty of each corner, 6_final.spef): worst
@@ -21,6 +22,8 @@ Exit 0: everything clean; 1: a check failed; 2: a step could not run.
 from __future__ import annotations
 
 import argparse
+import fnmatch
+import functools
 import json
 import os
 import re
@@ -31,6 +34,7 @@ import time
 from dataclasses import dataclass, field, asdict
 from pathlib import Path
 
+from ..compose import is_composed
 from ._common import (CheckError, DrcResult, cli, run_tool, spice_lines, subckt_body,
                       usable_cores)
 from .extract import extract_lvs
@@ -40,11 +44,17 @@ from .magic_drc import magic_drc
 
 REPO = Path(__file__).resolve().parents[2]
 CASE = REPO / "tests" / "cases" / "block"
+SYNC_CASE = REPO / "tests" / "cases" / "block_sync"
 PLATFORM = REPO / "platform"
 CELLS = REPO / "cells"
 SCHEMATICS = REPO / "tests" / "cases" / "schematics"
 TOP = "if12t_block"
 REF_TOP = "if12t_block_ref"
+SYNC_TOP = "if12t_sync"
+# what the synchronous block must hold: the flip-flop kinds its RTL has (registers
+# with asynchronous reset and with asynchronous set; enables become muxes in front
+# of them) and the clock tree's buffers (CTS_BUF_LIST)
+SYNC_REQUIRED = ("if12t__dfrtp_*", "if12t__dfstp_*", "if12t__clkbuf_*")
 LIB_FILES = ("if12t.lef", "if12t__tt_025C_1v80.lib", "if12t__ss_100C_1v60.lib",
              "if12t__ff_n40C_1v95.lib")
 
@@ -52,6 +62,7 @@ LIB_FILES = ("if12t.lef", "if12t__tt_025C_1v80.lib", "if12t__ss_100C_1v60.lib",
 @dataclass
 class BlockResult:
     lib_dir: str = ""
+    top: str = TOP
     cells: dict = field(default_factory=dict)        # master -> count (all library cells)
     missing_cells: list = field(default_factory=list)
     instances: int = 0
@@ -65,6 +76,7 @@ class BlockResult:
     die: tuple = ()
     slack: dict = field(default_factory=dict)       # corner -> worst setup slack, ns
     hold: dict = field(default_factory=dict)        # corner -> worst hold slack, ns
+    skew: dict = field(default_factory=dict)        # corner -> (setup, hold) clock skew, ns
     tns: dict = field(default_factory=dict)
     paths: dict = field(default_factory=dict)       # corner -> report text
     magic_drc: dict = field(default_factory=dict)
@@ -85,9 +97,16 @@ def library_cells() -> list[str]:
     return sorted(p.stem for p in CELLS.glob("if12t__*.spice"))
 
 
+def block_cells() -> list[str]:
+    """The cells this (combinational) block must place: every library cell but the
+    latches and flip-flops, which belong to the synchronous block."""
+    from ..views.seqmodel import spec_for
+    return [c for c in library_cells() if spec_for(c) is None]
+
+
 # ----------------------------------------------------------------------------- flow
-def flow_dirs(work: Path) -> dict:
-    base = f"if12t/{TOP}/base"
+def flow_dirs(work: Path, top: str = TOP) -> dict:
+    base = f"if12t/{top}/base"
     w = work / "work"
     return {k: w / k / base for k in ("results", "logs", "reports", "objects")}
 
@@ -111,14 +130,14 @@ def check_inputs(lib_dir: Path) -> None:
 
 
 def run_flow(lib_dir: Path, work: Path, extra: list[str] | None = None,
-             timeout: int = 3600) -> Path:
+             timeout: int = 3600, case: Path = CASE, top: str = TOP) -> Path:
     """ORFS from RTL to 6_final.{odb,gds}; returns the results folder."""
-    d = flow_dirs(work)
+    d = flow_dirs(work, top)
     if (work / "work").exists():
         shutil.rmtree(work / "work")
     work.mkdir(parents=True, exist_ok=True)
     cmd = ["make", "-f", str(Path(os.environ["FLOW_HOME"]) / "Makefile"),
-           f"DESIGN_CONFIG={CASE / 'config.mk'}", f"WORK_HOME={work / 'work'}",
+           f"DESIGN_CONFIG={case / 'config.mk'}", f"WORK_HOME={work / 'work'}",
            f"NUM_CORES={usable_cores()}", f"IF12T_LIB_DIR={lib_dir}"] + (extra or [])
     log = work / "flow.log"
     with open(log, "w") as fh:
@@ -159,9 +178,12 @@ puts "IDF_DONE"
 """
 
 
-def post_route_report(results: Path, out: Path, res: BlockResult) -> Path:
+def post_route_report(results: Path, out: Path, res: BlockResult, top: str = TOP,
+                      required: list | None = None) -> Path:
+    """required: the cells that must be placed (default block_cells()); a name
+    ending in `_*` is met by any drive of that cell."""
     out.mkdir(parents=True, exist_ok=True)
-    pwr_v = out / f"{TOP}_pwr.v"
+    pwr_v = out / f"{top}_pwr.v"
     tcl = out / "report.tcl"
     tcl.write_text(_REPORT_TCL.format(odb=results / "6_final.odb", pwr_v=pwr_v))
     log = run_tool(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], out)
@@ -181,7 +203,7 @@ def post_route_report(results: Path, out: Path, res: BlockResult) -> Path:
     res.logic_area = logic / dbu / dbu
     res.cells = {c: counts.get(c, 0) for c in library_cells()}
     res.cells.update({c: n for c, n in counts.items() if c not in res.cells})
-    res.missing_cells = [c for c in library_cells() if not counts.get(c)]
+    res.missing_cells = missing(block_cells() if required is None else required, counts)
     m = re.search(r"^IDF_DIE (\S+) (\S+)", log, re.M)
     res.die = (float(m.group(1)), float(m.group(2)))
     res.core_area = float(re.search(r"^IDF_CORE (\S+)", log, re.M).group(1))
@@ -195,15 +217,21 @@ def post_route_report(results: Path, out: Path, res: BlockResult) -> Path:
     return pwr_v
 
 
-def check_gds_scale(gds: Path, die: tuple, core: tuple) -> None:
+def missing(required: list, counts: dict) -> list:
+    """The required cells (`_*`: any drive) with no instance in `counts`."""
+    return [c for c in required
+            if not any(n and fnmatch.fnmatchcase(k, c) for k, n in counts.items())]
+
+
+def check_gds_scale(gds: Path, die: tuple, core: tuple, top: str = TOP) -> None:
     """The merged GDS must span (most of) the core, where the rows' rails run,
     and stay inside the die: def2stream silently scales the cells against the
     routing when the cell GDS and the KLayout tech differ in database unit."""
     import gdstk
     lib = gdstk.read_gds(str(gds))
-    tops = [c for c in lib.cells if c.name == TOP]
+    tops = [c for c in lib.cells if c.name == top]
     if not tops:
-        raise CheckError(f"no cell {TOP} in {gds}")
+        raise CheckError(f"no cell {top} in {gds}")
     (x0, y0), (x1, y1) = tops[0].bounding_box()
     tol = 0.5
     inside = x0 >= -tol and y0 >= -tol and x1 <= die[0] + tol and y1 <= die[1] + tol
@@ -217,7 +245,7 @@ def check_gds_scale(gds: Path, die: tuple, core: tuple) -> None:
 
 # ------------------------------------------------------------------------------ STA
 def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
-        netlist: Path | None = None) -> None:
+        netlist: Path | None = None, top: str = TOP) -> None:
     """One OpenSTA run per corner (its Liberty, the routed netlist, 6_final.sdc,
     6_final.spef): worst setup and hold slack, TNS and the critical path. netlist: the
     power-aware netlist of the report step, which holds every instance; 6_final.v
@@ -232,7 +260,7 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
         tcl = out / f"sta_{c}.tcl"
         tcl.write_text("\n".join([
             f"read_liberty {{{lib}}}",
-            f"read_verilog {{{netlist or results / '6_final.v'}}}", f"link_design {TOP}",
+            f"read_verilog {{{netlist or results / '6_final.v'}}}", f"link_design {top}",
             f"read_sdc {{{results / '6_final.sdc'}}}", f"read_spef {{{spef}}}",
             'puts "IDF_WS [sta::format_time [sta::worst_slack_cmd max] 4]"',
             'puts "IDF_WH [sta::format_time [sta::worst_slack_cmd min] 4]"',
@@ -242,6 +270,7 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
             "-fields {slew cap input_pins} -digits 3",
             'puts "IDF_PATH_END"',
             "report_check_types -max_slew -max_capacitance -violators",
+            "report_clock_skew -setup -digits 3", "report_clock_skew -hold -digits 3",
             'puts "IDF_DONE"', "exit"]) + "\n")
         log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], out)
         (out / f"sta_{c}.log").write_text(log)
@@ -257,6 +286,10 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
         res.hold[c] = float(m.group(1))
         m = re.search(r"^tns (?:max )?(\S+)", log, re.M)
         res.tns[c] = float(m.group(1)) if m else float("nan")
+        # propagated clocks only (the synchronous block); with the clock uncertainty
+        skew = [re.search(rf"^\s*(\S+) {k} skew", log, re.M) for k in ("setup", "hold")]
+        if all(skew):
+            res.skew[c] = tuple(float(m.group(1)) for m in skew)
         m = re.search(r"^IDF_PATH_BEGIN\n(.*?)^IDF_PATH_END", log, re.M | re.S)
         res.paths[c] = m.group(1).strip() if m else ""
         if "No paths found" in res.paths[c] or not res.paths[c]:
@@ -278,7 +311,14 @@ def _vname(n: str) -> str:
     return n.replace(" ", "")
 
 
-def verilog_to_spice(verilog: Path, out: Path) -> Path:
+@functools.lru_cache(maxsize=None)
+def _outputs(master: str) -> frozenset:
+    """Output pins of a library cell, from its netlist (composed cells flattened)."""
+    from ..views.function import load
+    return frozenset(load(CELLS / f"{master}.spice").outputs)
+
+
+def verilog_to_spice(verilog: Path, out: Path, top: str = TOP) -> Path:
     """The flat power-aware netlist from OpenROAD as one SPICE subckt, preceded
     by the cell subckts from cells/*.spice (port order read from each .subckt).
     Instances of cells without devices (tap, fill) are left out: Magic extracts
@@ -286,9 +326,9 @@ def verilog_to_spice(verilog: Path, out: Path) -> Path:
     text = verilog.read_text()
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     text = re.sub(r"//[^\n]*", "", text)
-    m = re.search(rf"module\s+{TOP}\s*\((.*?)\);(.*?)endmodule", text, re.S)
+    m = re.search(rf"module\s+{top}\s*\((.*?)\);(.*?)endmodule", text, re.S)
     if not m:
-        raise CheckError(f"no module {TOP} in {verilog}")
+        raise CheckError(f"no module {top} in {verilog}")
     body = m.group(2)
     ports: list[str] = []
     for d in re.finditer(r"^\s*(input|output|inout)\s+(\[(\d+):(\d+)\]\s*)?([^;]+);", body, re.M):
@@ -306,10 +346,11 @@ def verilog_to_spice(verilog: Path, out: Path) -> Path:
     for f in sorted(CELLS.glob("if12t__*.spice")):
         t = f.read_text()
         # the antenna diode's device is drawn by its generator, not listed in
-        # cells/: its subckt comes from its LVS schematic
+        # cells/, and a composed cell lists piece instances: their subckts come
+        # from their (flat) LVS schematics
         sch = SCHEMATICS / f.name
-        if sch.is_file() and not subckt_body(t, f.stem)[1] and subckt_body(
-                sch.read_text(), f.stem)[1]:
+        if sch.is_file() and (is_composed(f) or not subckt_body(t, f.stem)[1] and
+                              subckt_body(sch.read_text(), f.stem)[1]):
             t = sch.read_text()
         lib.append(t)
         cur = None
@@ -336,17 +377,20 @@ def verilog_to_spice(verilog: Path, out: Path) -> Path:
             continue
         nets = []
         for p in subckts[master]:
-            if p not in pins or not pins[p]:
+            if pins.get(p):
+                nets.append(pins[p])
+            elif p in _outputs(master):   # a dangling output (CTS's dummy clock loads)
+                nets.append(f"{name}__{p}__nc")
+            else:
                 raise CheckError(f"{name} ({master}): pin {p} unconnected in {verilog}")
-            nets.append(pins[p])
         insts.append(f"X{name} {' '.join(nets)} {master}")
     if re.search(r"^\s*assign\b", body, re.M):
         raise CheckError(f"{verilog} has assign statements: cannot be compared by LVS")
     if not insts:
         raise CheckError(f"no instances in {verilog}")
     out.write_text("* schematic of the routed block: cell subckts + flat netlist\n"
-                   + "\n".join(lib) + f"\n.subckt {TOP} {' '.join(ports)}\n"
-                   + "\n".join(insts) + f"\n.ends {TOP}\n")
+                   + "\n".join(lib) + f"\n.subckt {top} {' '.join(ports)}\n"
+                   + "\n".join(insts) + f"\n.ends {top}\n")
     return out
 
 
@@ -450,15 +494,31 @@ module tb;
   end
 endmodule
 """)
-    sim = out / "tb_block.vvp"
-    run_tool(["iverilog", "-g2012", "-o", str(sim), str(tb), str(netlist),
-              str(CASE / "secded_alu_ref.v"), str(lib_v)], out)
-    log = run_tool(["vvp", "-n", str(sim)], out, timeout=1200)
+    return _icarus(out, [tb, netlist, CASE / "secded_alu_ref.v", lib_v], [], "vectors")
+
+
+def _icarus(out: Path, sources: list, flags: list, what: str) -> tuple[int, int]:
+    """Compile and run a testbench that prints `IDF_SIM <what> N mismatches M`
+    (log in out/sim.log); returns (N, M)."""
+    sim = out / "tb.vvp"
+    run_tool(["iverilog", "-g2012", *flags, "-o", str(sim), *map(str, sources)], out)
+    log = run_tool(["vvp", "-n", str(sim)], out, timeout=1800)
     (out / "sim.log").write_text(log)
-    m = re.search(r"IDF_SIM vectors (\d+) mismatches (\d+)", log)
+    m = re.search(rf"IDF_SIM {what} (\d+) mismatches (\d+)", log)
     if not m:
         raise CheckError("simulation printed no result:\n" + log[-2000:])
     return int(m.group(1)), int(m.group(2))
+
+
+def simulate_sync(netlist: Path, out: Path, cycles: int = 40000, seed: int = 1,
+                  ) -> tuple[int, int]:
+    """Icarus: the synchronous block (routed netlist + our cell models, the flip-flops'
+    models from their Liberty groups) against its behavioural reference with a real
+    clock (tests/cases/block_sync/tb_sync.v). Returns (cycles, mismatches)."""
+    from idealfold.views.verilog import write_verilog
+    lib_v = [p for p in write_verilog(out / "models") if p.name == "if12t.v"][0]
+    return _icarus(out, [SYNC_CASE / "tb_sync.v", netlist, SYNC_CASE / "uart_crc_ref.v", lib_v],
+                   [f"-DSEED={seed}", f"-DCYCLES={cycles}"], "cycles")
 
 
 def sim_failure(n: int, bad: int, vectors: int) -> str | None:
@@ -480,25 +540,31 @@ def _timed(res: BlockResult, step: str, fn, *a, **kw):
 
 
 def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: bool = False,
-              vectors: int = 20000, flow_args: list[str] | None = None) -> BlockResult:
+              vectors: int = 20000, flow_args: list[str] | None = None,
+              sync: bool = False) -> BlockResult:
+    """The combinational block (every cell but the latches and flip-flops placed;
+    `vectors` random vectors), or with sync=True the synchronous one (flip-flops
+    mapped by Yosys, clock tree; `vectors` clock cycles)."""
+    case, top = (SYNC_CASE, SYNC_TOP) if sync else (CASE, TOP)
     lib_dir = Path(lib_dir or REPO / "lib").resolve()
-    work = Path(work or REPO / "build" / "block").resolve()
-    res = BlockResult(lib_dir=str(lib_dir))
+    work = Path(work or REPO / "build" / ("block_sync" if sync else "block")).resolve()
+    res = BlockResult(lib_dir=str(lib_dir), top=top)
     check_inputs(lib_dir)
     if skip_flow:
-        results = flow_dirs(work)["results"]
+        results = flow_dirs(work, top)["results"]
         if not (results / "6_final.gds").is_file():
             raise CheckError(f"--skip-flow: no {results / '6_final.gds'}")
     else:
-        results = _timed(res, "flow", run_flow, lib_dir, work, flow_args)
+        results = _timed(res, "flow", run_flow, lib_dir, work, flow_args, case=case, top=top)
     out = work / "signoff"
     if out.exists():
         shutil.rmtree(out)
     out.mkdir(parents=True)
-    pwr_v = _timed(res, "report", post_route_report, results, out, res)
+    required = list(SYNC_REQUIRED) if sync else None
+    pwr_v = _timed(res, "report", post_route_report, results, out, res, top, required)
     if res.missing_cells:
         res.failures.append(f"cells not in the routed block: {res.missing_cells}")
-    _timed(res, "sta", sta, results, lib_dir, out, res, pwr_v)
+    _timed(res, "sta", sta, results, lib_dir, out, res, pwr_v, top)
     for c, s in res.slack.items():
         if s < 0:
             res.failures.append(f"sta {c}: worst slack {s:.3f} ns")
@@ -506,27 +572,31 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
         if s < 0:
             res.failures.append(f"sta {c}: worst hold slack {s:.3f} ns")
     gds = results / "6_final.gds"
-    check_gds_scale(gds, res.die, res.core_box)
-    md: DrcResult = _timed(res, "magic_drc", magic_drc, gds, TOP)
+    check_gds_scale(gds, res.die, res.core_box, top)
+    md: DrcResult = _timed(res, "magic_drc", magic_drc, gds, top)
     res.magic_drc = {"total": md.total, "by_rule": md.by_rule}
     if md.total:
         res.failures.append(f"Magic DRC: {md.total} errors")
-    kd: DrcResult = _timed(res, "klayout_drc", klayout_drc, gds, TOP, usable_cores())
+    kd: DrcResult = _timed(res, "klayout_drc", klayout_drc, gds, top, usable_cores())
     res.klayout_drc = {"total": kd.total, "by_rule": kd.by_rule}
     if kd.total:
         res.failures.append(f"KLayout DRC: {kd.total} errors")
 
     def _lvs():
-        lay = extract_lvs(gds, TOP, out / "lvs")
-        sch = verilog_to_spice(pwr_v, out / "lvs" / f"{TOP}_sch.spice")
-        return lvs(lay, sch, TOP)
+        lay = extract_lvs(gds, top, out / "lvs")
+        sch = verilog_to_spice(pwr_v, out / "lvs" / f"{top}_sch.spice", top)
+        return lvs(lay, sch, top)
     lr = _timed(res, "lvs", _lvs)
     (out / "lvs" / "netgen_tail.txt").write_text(lr.report)
     res.lvs_match, res.lvs_details = lr.match, lr.details
     if not lr.match:
         res.failures.append("LVS mismatch: " + "; ".join(lr.details[:3]))
-    res.sim_vectors, res.sim_mismatches = _timed(
-        res, "sim", simulate, results / "6_final.v", out / "sim", vectors)
+    if sync:
+        res.sim_vectors, res.sim_mismatches = _timed(
+            res, "sim", simulate_sync, results / "6_final.v", out / "sim", vectors)
+    else:
+        res.sim_vectors, res.sim_mismatches = _timed(
+            res, "sim", simulate, results / "6_final.v", out / "sim", vectors)
     why = sim_failure(res.sim_vectors, res.sim_mismatches, vectors)
     if why:
         res.failures.append(why)
@@ -535,7 +605,7 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
 
 
 def summary(res: BlockResult) -> str:
-    L = [f"block {TOP}  (library views: {res.lib_dir})"]
+    L = [f"block {res.top}  (library views: {res.lib_dir})"]
     if res.die:
         L.append(f"  die {res.die[0]:.2f} x {res.die[1]:.2f} um, core {res.core_area:.1f} um^2, "
                  f"design area {res.design_area:.1f} um^2, utilisation {res.utilisation:.1f} % "
@@ -546,7 +616,10 @@ def summary(res: BlockResult) -> str:
             L.append(f"    {c:22s} {n:5d}" + ("   <-- MISSING" if c in res.missing_cells else ""))
     for c, s in res.slack.items():
         L.append(f"  timing {c}: worst setup slack {s:+.3f} ns, TNS {res.tns.get(c, 0):.3f} ns, "
-                 f"worst hold slack {res.hold.get(c, float('nan')):+.3f} ns")
+                 f"worst hold slack {res.hold.get(c, float('nan')):+.3f} ns"
+                 + (f", clock skew setup {res.skew[c][0]:.3f} / hold {res.skew[c][1]:.3f} ns"
+                    " (OpenSTA report_clock_skew, with the clock uncertainty)"
+                    if c in res.skew else ""))
     if res.magic_drc:
         L.append(f"  Magic DRC (full): {res.magic_drc['total']} errors "
                  + (str(res.magic_drc['by_rule']) if res.magic_drc['total'] else ""))
@@ -569,11 +642,16 @@ def main(argv: list[str] | None = None) -> int:
                     help="folder with if12t.lef and the three Liberty files (default lib/)")
     ap.add_argument("--work", type=Path, default=None, help="default build/block")
     ap.add_argument("--skip-flow", action="store_true", help="reuse the last ORFS run")
-    ap.add_argument("--vectors", type=int, default=20000)
+    ap.add_argument("--vectors", type=int, default=None,
+                    help="random vectors (default 20000), or clock cycles with --sync "
+                         "(default 40000)")
+    ap.add_argument("--sync", action="store_true",
+                    help="the synchronous block tests/cases/block_sync")
     ap.add_argument("--flow-arg", action="append", default=[],
                     help="extra VAR=value for the ORFS make (repeatable)")
     a = ap.parse_args(argv)
-    res = run_block(a.lib_dir, a.work, a.skip_flow, a.vectors, a.flow_arg)
+    vectors = a.vectors or (40000 if a.sync else 20000)
+    res = run_block(a.lib_dir, a.work, a.skip_flow, vectors, a.flow_arg, a.sync)
     print(summary(res))
     for c, p in res.paths.items():
         print(f"\n---- critical path, corner {c} ----\n{p}")

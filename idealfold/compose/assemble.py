@@ -44,15 +44,17 @@ class Core:
     terminals: list               # every li1 contact strap and gate pad, by piece net
 
 
-def _core(piece, owner: str, routed: bool) -> Core:
+def _core(piece, owner: str, routed: bool, land: frozenset = frozenset()) -> Core:
     """The piece as generated (routed: its own wires drawn, only its ports left to
     join) or only placed (folding, Euler order, contacts, gate pads; every wire is
-    then drawn by the composed cell).  Either way without met1 landings (no block
-    router reaches a piece's pins; the composed cell lands its own inputs), pins,
-    labels or boundary."""
+    then drawn by the composed cell).  Either way without pins, labels or boundary,
+    and with met1 landings only on the ports of `land` (those that are inputs of the
+    composed cell, which a block router must reach from met1)."""
     if routed:
-        full = build_cell(piece, BuildOptions(landings=False))
-        pins = {r.net: (Rect("li1", r.x0, r.y0, r.x1, r.y1, r.net), None)
+        full = build_cell(piece, BuildOptions(landings=land))
+        m1 = {r.net: Rect("met1", r.x0, r.y0, r.x1, r.y1, r.net)
+              for r in full.rects if r.layer == "met1.pin"}
+        pins = {r.net: (Rect("li1", r.x0, r.y0, r.x1, r.y1, r.net), m1.get(r.net))
                 for r in full.rects if r.layer == "li1.pin" and _signal(r.net)}
         # a joining route may land on any li1 or met1 shape of the port's net: the
         # pin rectangle itself may be walled in by the piece's own wires
@@ -61,13 +63,13 @@ def _core(piece, owner: str, routed: bool) -> Core:
                      for p, (li, _) in pins.items()]
     else:
         pl = candidates(fold(piece, {"n": T.N_MAX, "p": T.P_MAX}))[0]
-        full, terminals, pads, _ = _draw(piece, pl, landings=False)
+        full, terminals, pads, m1 = _draw(piece, pl, landings=land)
         pins = {}
         for port in piece.ports:
             if not _signal(port):
                 continue
             if port in pads and port in piece.inputs:
-                pins[port] = (pads[port], None)
+                pins[port] = (pads[port], m1.get(port))
                 continue
             straps = [t.shape for t in terminals if t.net == port]
             if not straps:
@@ -78,6 +80,14 @@ def _core(piece, owner: str, routed: bool) -> Core:
     keep = [r for r in full.rects if "." not in r.layer and r.layer != "areaid_sc"]
     core = Cell(f"{owner}_{piece.name}", keep, [], [], full.width, full.height)
     return Core(core, pins, terminals)
+
+
+def _landed(comp: Composed, piece: str) -> frozenset:
+    """The ports of `piece` that some use of it connects to an input of the composed
+    cell: they get met1 landings."""
+    inputs = set(comp.flat().inputs)
+    return frozenset(p for u in comp.uses if u.piece.name == piece
+                     for p, n in u.conn.items() if n in inputs and p in u.piece.inputs)
 
 
 def _signal(port: str) -> bool:
@@ -152,7 +162,8 @@ def build_composed(path: str | Path, search: list[Path] | None = None) -> Cell:
         for u in comp.uses:
             if u.piece.name not in cores:
                 try:
-                    cores[u.piece.name] = _core(u.piece, comp.name, routed)
+                    cores[u.piece.name] = _core(u.piece, comp.name, routed,
+                                                _landed(comp, u.piece.name))
                 except NetlistError as e:
                     raise NetlistError(comp.path, u.line,
                                        f"piece {u.piece.name}: {e}") from None

@@ -5,8 +5,8 @@ tests/cases/schematics (flat, transistor level: the same netlists netgen signs
 each cell off against), with a `*.PININFO` line (direction from the cell
 netlist: I, O, or B for supplies) and CDL device cards: `M` cards with unit
 suffixes (W=0.5u L=0.15u) for the fets, a `D` card for the antenna diode
-(area in p = um^2, perimeter in u). Cells are those of cells/*.spice and
-cells/composed/*.spice; a cell without a schematic is an error.
+(area in p = um^2, perimeter in u). Cells are those of cells/*.spice (the composed
+flip-flops too); a cell without a schematic is an error.
 
     python3 -m idealfold.platform cdl [-o platform/cdl/if12t.cdl] [--check]
 """
@@ -75,17 +75,13 @@ def subckt_cdl(path: Path, directions: dict) -> str:
 
 
 def cell_names() -> list:
-    return sorted([p.stem for p in CELLS.glob("if12t__*.spice")]
-                  + [p.stem for p in (CELLS / "composed").glob("if12t__*.spice")])
+    return sorted(p.stem for p in CELLS.glob("if12t__*.spice"))
 
 
 def _directions(cell: str) -> dict:
-    """{port: 'I'|'O'} from the cell netlist (outputs touch a channel)."""
-    from ..sizing.spice import parse
-    f = CELLS / f"{cell}.spice"
-    if not f.is_file():          # a composed cell: its one output is Q
-        return {"Q": "O"}
-    sub = parse(f)
+    """{port: 'I'|'O'} from the cell netlist (a composed cell's flattened)."""
+    from ..views.function import load
+    sub = load(CELLS / f"{cell}.spice")
     return {**{p: "I" for p in sub.inputs}, **{p: "O" for p in sub.outputs}}
 
 

@@ -4,7 +4,12 @@
         [--netlist CELL=PATH ...] [--spec CELL:DATA:CLOCK:OUT:S1,~S2,...] \\
         [--short tt_025C_1v80,ss_100C_1v60] [--long tt_027C_1v80,tt_100C_1v80] \\
         [--ladder 10,30,100,300,1000] [--steps 4] [--tau-rise 50e-12 --tau-fall 164e-12] \\
-        [--expect CELL=survive|upset] [--report reports/seu.md] [--json out.json] [-j 2]
+        [--expect CELL=survive|upset] [--report build/reports/seu.md] \\
+        [--compare reports/seu.md] [--build build] [--json out.json] [-j 2]
+
+PATH `pex` stands for the cell's parasitic extraction (BUILD/pex, made from
+BUILD/gds/CELL.gds if it is not there yet). --compare fails unless the report
+written equals the committed one (the report has no dates or run times).
 
 A cell with a preset (idealfold.seu.cells.PRESETS) needs only --netlist; any other
 needs --spec (its data, clock and output pins and its storage nodes, '~' on the
@@ -66,7 +71,7 @@ def verdict(spec: LatchSpec, jrs: list, expect: str) -> tuple[bool, str]:
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--netlist", action="append", required=True, help="CELL=PATH")
+    ap.add_argument("--netlist", action="append", required=True, help="CELL=PATH, or CELL=pex (its extracted layout)")
     ap.add_argument("--spec", action="append", default=[], help="CELL:DATA:CLOCK:OUT:NODES")
     ap.add_argument("--short", default="tt_025C_1v80,ss_100C_1v60",
                     help="conditions judged 10 ns after the strike")
@@ -83,11 +88,19 @@ def main(argv=None) -> int:
     ap.add_argument("--expect", action="append", default=[], help="CELL=survive|upset")
     ap.add_argument("--cost", action="store_true",
                     help="also measure D->Q delay, power and area of every cell (tt)")
+    ap.add_argument("--build", default="build",
+                    help="with CELL=pex: the parasitic extraction of BUILD/gds/CELL.gds "
+                         "(BUILD/pex, shared with the sign-off)")
     ap.add_argument("--report")
+    ap.add_argument("--compare", metavar="COMMITTED",
+                    help="fail unless the written --report equals this file")
     ap.add_argument("--json")
     ap.add_argument("-j", "--jobs", type=int, default=2)
     a = ap.parse_args(argv)
-    netlists = _pairs(a.netlist, "--netlist")
+    netlists = {c: _extracted(c, a.build) if p == "pex" else p
+                for c, p in _pairs(a.netlist, "--netlist").items()}
+    if a.compare and not a.report:
+        raise CheckError("--compare needs --report")
     expect = _pairs(a.expect, "--expect")
     specs = {s.cell: s for s in map(_spec, a.spec)}
     for cell in netlists:
@@ -137,11 +150,34 @@ def main(argv=None) -> int:
     if a.report:
         report.write(a.report, cells, netlists, a.tau_rise, a.tau_fall, costs)
         print(f"wrote {a.report}")
+    if a.compare:
+        diff = _differs(Path(a.report), Path(a.compare))
+        print(f"seu: {a.report} {'differs from' if diff else 'equals'} {a.compare}"
+              + ("".join(f"\n    {l}" for l in diff[:30]) +
+                 "\n(`make reports` rewrites the committed report)" if diff else ""))
+        rc |= 1 if diff else 0
     if a.json:
         with atomic_write(a.json) as tmp:
             tmp.write_text(json.dumps(_as_json(results), indent=1))
     print(f"seu: {len(jobs)} jobs, {time.time() - t0:.1f} s")
     return rc
+
+
+def _extracted(cell: str, build: str) -> str:
+    """The parasitic netlist of the cell's layout in BUILD (extracted once, shared)."""
+    from idealfold.checks.extract import shared_pex
+    gds = Path(build) / "gds" / f"{cell}.gds"
+    if not gds.is_file():
+        raise CheckError(f"{cell}=pex: no layout {gds} (run `make cells`)")
+    return str(Path(build) / "pex" / shared_pex(gds, cell, build).name)
+
+
+def _differs(new: Path, committed: Path) -> list:
+    import difflib
+    if not committed.is_file():
+        return [f"no committed report {committed}"]
+    a, b = committed.read_text().splitlines(), new.read_text().splitlines()
+    return list(difflib.unified_diff(a, b, str(committed), str(new), n=0, lineterm=""))
 
 
 def _as_json(results) -> list:

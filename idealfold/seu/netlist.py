@@ -91,8 +91,9 @@ def injectable(path: str | Path, cell: str, nodes: list[str]) -> tuple[str, list
     lost = [p for p in SUPPLIES if p not in ports]
     if lost:
         raise CheckError(f"{path}: .subckt {cell} lacks supply ports {lost}")
-    nets = _nets(body) | set(ports)
-    absent = [n for n in nodes if n not in nets]
+    # SPICE node names are case-insensitive (an extraction keeps the layout's N1)
+    nets = {n.lower() for n in _nets(body) | set(ports)}
+    absent = [n for n in nodes if n.lower() not in nets]
     if absent:
         raise CheckError(f"{path}: nodes {absent} are not nets of .subckt {cell} "
                          f"(extraction must keep the storage node labels)")

@@ -497,7 +497,7 @@ def characterize_cell(netlist: str | Path, pex: str | Path | None, corner: str,
     spec = spec_for(Path(netlist).stem)
     if spec is not None:   # latch or flip-flop (idealfold.views.sequential)
         from .sequential import characterize_seq
-        return characterize_seq(pex, spec, corner, width_um, height_um)
+        return characterize_seq(pex, spec, corner, width_um, height_um, cache=cache)
     if pex is not None and not load(netlist).devices:   # a drawn device: the antenna diode
         info = analyse(netlist)
         i1, i2 = table_index(info["name"])

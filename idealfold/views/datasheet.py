@@ -199,6 +199,8 @@ def datasheet(name: str, figs: dict, kit_name: str | None, desc: str) -> str:
     width = tt["area"] / OUR_ROW
     L.append(f"- Size: {width:.2f} x {OUR_ROW:.2f} um ({round(width / 0.46)} sites), "
              f"area {tt['area']:.2f} um^2")
+    L.append(f"- Layout: [picture](../../build/png/{name}.png) (`make pictures` renders "
+             "it from build/gds with KLayout; not committed)")
     if kit_name:
         kw = tt["kit_area"] / KIT_ROW
         L.append(f"- Kit cell: `{kit_name}`, {kw:.2f} x {KIT_ROW:.2f} um, "

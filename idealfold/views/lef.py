@@ -569,7 +569,12 @@ def check_macro(lm: LefMacro, lay: Layout) -> list[str]:
     errs = []
     if lm.size != (lay.width, lay.height):
         errs.append(f"{lm.name}: SIZE {lm.size} but boundary {(lay.width, lay.height)}")
-    labelled = {t for l, t, _, _ in lay.labels if l in ("li1.label", "met1.label")}
+    # a layout pin: a label on a pin shape of its layer (internal nets carry plain
+    # text labels, for extraction, and are no pins)
+    pin_boxes = {l: lay.rects.get(l.replace(".label", ".pin"), [])
+                 for l in ("li1.label", "met1.label")}
+    labelled = {t for l, t, x, y in lay.labels if l in pin_boxes and any(
+        r[0] <= x <= r[2] and r[1] <= y <= r[3] for r in pin_boxes[l])}
     for p in sorted(labelled - set(lm.pins)):
         errs.append(f"{lm.name}: layout pin {p} missing from the LEF")
     for pname, pin in sorted(lm.pins.items()):

@@ -679,9 +679,9 @@ def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
     return "\n".join(L + [".control"] + ctl + [".endc", ".end"]) + "\n", names
 
 
-def _solve_constraints(norm, ports, cell, spec, items, corner, load_pf) -> list:
+def _solve_constraints(norm, ports, cell, spec, items, corner, load_pf, cache=None) -> list:
     deck, names = build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf)
-    got = run_ngspice(deck, names)
+    got = run_ngspice(deck, names, cache=cache)
     out = []
     for i, (p, rs, cs) in enumerate(items):
         hi_ok, lo_ok = got[f"hi{i}"], got[f"lo{i}"]
@@ -744,11 +744,12 @@ def merge(parts_vals: list, n: int) -> list:
 def characterize_seq(netlist, spec: SeqSpec | None = None, corner: str = "tt",
                      width_um: float = 0.0, height_um: float = 4.08, cell: str | None = None,
                      chunks: int | None = None, jobs: int = 1,
-                     indices: dict | None = None) -> dict:
+                     indices: dict | None = None, cache: str | Path | None = None) -> dict:
     """Characterise a sequential cell at one corner. netlist: its pex (or schematic)
     .subckt; spec: default spec_for(cell). The arc deck and `chunks` constraint
     decks (default: one per ITEMS_PER_DECK searches) run as separate ngspice
-    processes, `jobs` of them at a time."""
+    processes, `jobs` of them at a time; cache: a folder of earlier runs' numbers
+    (bench.run_ngspice), so that `make views` and `make views-check` simulate once."""
     t_all = time.perf_counter()
     cell = cell or (spec.name if spec else Path(netlist).stem)
     spec = spec or spec_for(cell)
@@ -778,7 +779,7 @@ def characterize_seq(netlist, spec: SeqSpec | None = None, corner: str = "tt",
         for _ in range(3):
             deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims,
                                                         corner, i1, i2, factor)
-            got = run_ngspice(deck, names)
+            got = run_ngspice(deck, names, cache=cache)
             out, bad = _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2)
             if not bad:
                 res["times"]["arcs_s"] = round(time.perf_counter() - t, 1)
@@ -789,14 +790,14 @@ def characterize_seq(netlist, spec: SeqSpec | None = None, corner: str = "tt",
     def cons_job(part):
         t = time.perf_counter()
         v = _solve_constraints(norm, ports, cell, spec, [(p, rs, cs) for p, rs, cs, _ in part],
-                               corner, load_pf)
+                               corner, load_pf, cache)
         res["times"].setdefault("constraint_decks_s", []).append(
             round(time.perf_counter() - t, 1))
         return v
     def leak_job():
         t = time.perf_counter()
         deck, names = build_leak_deck(norm, ports, cell, spec, states, corner)
-        leak = _collect_leak(spec, states, run_ngspice(deck, names), vdd)
+        leak = _collect_leak(spec, states, run_ngspice(deck, names, cache=cache), vdd)
         res["times"]["leakage_s"] = round(time.perf_counter() - t, 1)
         return leak
     parts = split(items, chunks or -(-len(items) // ITEMS_PER_DECK))

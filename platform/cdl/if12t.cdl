@@ -122,28 +122,28 @@ Mc2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mc2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
 Mdp db D VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mdn db D VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm2n ma ckb ma_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm1n ma_n db VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm3p mq ma VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm6p mq RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm3n mq ma mr_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm6n mr_n RESET_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm5n ma ck mk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm4n mk_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms2n sa ck sa_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms1n sa_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms3p sq sa VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms6p sq RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms3n sq sa sr_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms6n sr_n RESET_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms5n sa ckb sk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms4n sk_n sq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mqp Q sq VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
@@ -158,28 +158,28 @@ Mc2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mc2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
 Mdp db D VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mdn db D VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm2n ma ckb ma_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm1n ma_n db VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm3p mq ma VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm6p mq RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm3n mq ma mr_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm6n mr_n RESET_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm5n ma ck mk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm4n mk_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms2n sa ck sa_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms1n sa_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms3p sq sa VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms6p sq RESET_B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms3n sq sa sr_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms6n sr_n RESET_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms5n sa ckb sk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms4n sk_n sq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mqp Q sq VPWR VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
@@ -192,28 +192,28 @@ Mc1p ckb CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mc1n ckb CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
 Mc2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mc2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mm1p VPWR D ma_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm1p VPWR D ma_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm2n ma ckb ma_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm1n ma_n D VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm3p mq ma VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm6p mq SET_B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm3n mq ma mr_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm6n mr_n SET_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm5n ma ck mk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm4n mk_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms2n sa ck sa_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms1n sa_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms3p sq sa VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms6p sq SET_B VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms3n sq sa sr_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms6n sr_n SET_B VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms5n sa ckb sk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms4n sk_n sq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mo1p qb sq VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
@@ -230,24 +230,24 @@ Mc2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mc2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
 Mdp db D VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mdn db D VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm2n ma ckb ma_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm1n ma_n db VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm3p mq ma VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm3n mq ma VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm5n ma ck mk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm4n mk_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms2n sa ck sa_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms1n sa_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms3p sq sa VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms3n sq sa VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms5n sa ckb sk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms4n sk_n sq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mqp Q sq VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
@@ -262,24 +262,24 @@ Mc2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mc2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
 Mdp db D VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mdn db D VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm2n ma ckb ma_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm1n ma_n db VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm3p mq ma VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm3n mq ma VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm5n ma ck mk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm4n mk_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms2n sa ck sa_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms1n sa_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms3p sq sa VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms3n sq sa VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms5n sa ckb sk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms4n sk_n sq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mqp Q sq VPWR VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
@@ -290,6 +290,22 @@ Mqn Q sq VGND VNB sky130_fd_pr__nfet_01v8 W=1u L=0.15u
 *.PININFO DIODE:I VGND:B VNB:B VPB:B VPWR:B
 Dant VNB DIODE sky130_fd_pr__diode_pw2nd_05v5 area=0.4928p pj=3.33u
 .ENDS if12t__diode_2
+
+.SUBCKT if12t__dlxtp_1 D GATE VGND VNB VPB VPWR Q
+*.PININFO D:I GATE:I VGND:B VNB:B VPB:B VPWR:B Q:O
+MCKI_P gn GATE VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+MCKI_N gn GATE VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+MTG1_N D GATE n1 VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+MTG1_P D gn n1 VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+MI1_P n2 n1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+MI1_N n2 n1 VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+MI2_P n3 n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+MI2_N n3 n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+MTG2_N n3 gn n1 VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+MTG2_P n3 GATE n1 VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+MOUT_P Q n2 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+MOUT_N Q n2 VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+.ENDS if12t__dlxtp_1
 
 .SUBCKT if12t__dlygate4sd3_1 A VGND VNB VPB VPWR X
 *.PININFO A:I VGND:B VNB:B VPB:B VPWR:B X:O
@@ -319,32 +335,32 @@ Mc2p ck ckb VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mc2n ck ckb VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
 Me0p deb DE VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Me0n deb DE VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Me1p VPWR D e1_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Me2p e1_p deb db VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Me1p VPWR D e1_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Me2p e1_p deb db VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Me2n db DE e1_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Me1n e1_n D VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Me3p VPWR Q e3_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Me4p e3_p DE db VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Me3p VPWR Q e3_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Me4p e3_p DE db VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Me4n db deb e3_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Me3n e3_n Q VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm1p VPWR db ma_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm2p ma_p ck ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm2n ma ckb ma_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm1n ma_n db VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm3p mq ma VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Mm3n mq ma VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Mm4p VPWR mq mk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Mm5p mk_p ckb ma VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Mm5n ma ck mk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mm4n mk_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms1p VPWR mq sa_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms2p sa_p ckb sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms2n sa ck sa_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms1n sa_n mq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms3p sq sa VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 Ms3n sq sa VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Ms4p VPWR sq sk_p VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+Ms5p sk_p ck sa VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
 Ms5n sa ckb sk_n VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Ms4n sk_n sq VGND VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 Mqp Q sq VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
@@ -416,6 +432,32 @@ Mp3 u2 B u3 VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
 Mp2 u1 A u2 VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
 Mp1 VPWR CLK u1 VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
 .ENDS if12t__mullerc3_1
+
+.SUBCKT if12t__mux2_1 A0 A1 S VGND VNB VPB VPWR X
+*.PININFO A0:I A1:I S:I VGND:B VNB:B VPB:B VPWR:B X:O
+Msel_pu VPWR S sb VPB sky130_fd_pr__pfet_01v8 W=1.05u L=0.15u
+Msel_pd VGND S sb VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+Mtg0_n m sb A0 VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+Mtg0_p m S A0 VPB sky130_fd_pr__pfet_01v8 W=1.05u L=0.15u
+Mtg1_n m S A1 VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+Mtg1_p m sb A1 VPB sky130_fd_pr__pfet_01v8 W=1.05u L=0.15u
+Mi1_pu VPWR m mb VPB sky130_fd_pr__pfet_01v8 W=1.05u L=0.15u
+Mi1_pd VGND m mb VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+Mi2_pu VPWR mb X VPB sky130_fd_pr__pfet_01v8 W=1.05u L=0.15u
+Mi2_pd VGND mb X VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+.ENDS if12t__mux2_1
+
+.SUBCKT if12t__mux2i_1 A0 A1 S VGND VNB VPB VPWR Y
+*.PININFO A0:I A1:I S:I VGND:B VNB:B VPB:B VPWR:B Y:O
+Msel_pu VPWR S sb VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+Msel_pd VGND S sb VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+Mtg0_n A0 sb m VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+Mtg0_p A0 S m VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+Mtg1_n A1 S m VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+Mtg1_p A1 sb m VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+Mout_pu VPWR m Y VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+Mout_pd VGND m Y VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+.ENDS if12t__mux2i_1
 
 .SUBCKT if12t__nand2_1 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O

@@ -3,7 +3,7 @@
 # the if12t platform in <repo>/platform: the synchronous proof block (issue 11).
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<repo>/tests/cases/block_sync/config.mk \
 #        WORK_HOME=<repo>/build/block_sync/work NUM_CORES=$(nproc)
-# Needs the flip-flops (if12t__dfrtp_*, dfstp_*, edfxtp_1), clock buffers and the
+# Needs the flip-flops (dfrtp, dfstp; enables become muxes), clock buffers and the
 # delay cell in lib/ (LEF and Liberty); synthesis maps flip-flops through the
 # Liberty (dfflibmap), CTS builds the tree from platform CTS_BUF_LIST.
 BLOCK_SYNC_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (flat; independent of cells/composed and
+* LVS reference schematic, hand-written (flat; independent of the composed cells/ netlist and
 * cells/pieces): positive-edge D flip-flop, asynchronous active-low reset.
 .SUBCKT if12t__dfrtp_2 CLK D RESET_B VGND VNB VPB VPWR Q
 * clock phases

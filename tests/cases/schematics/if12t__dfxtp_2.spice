@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (flat; independent of cells/composed and
+* LVS reference schematic, hand-written (flat; independent of the composed cells/ netlist and
 * cells/pieces): positive-edge D flip-flop, C2MOS master-slave.
 .SUBCKT if12t__dfxtp_2 CLK D VGND VNB VPB VPWR Q
 * clock phases: ckb = !CLK, ck = CLK

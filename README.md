@@ -8,10 +8,10 @@ buffers (2x, 4x, 8x; the 8x drives as multi-finger devices), NAND/NOR (nand2 and
 AOI/OAI, clock buffers (clkbuf 1x-8x) and clock inverters (clkinv 1x-4x) balanced for equal
 rise and fall, a hold delay cell (dlygate4sd3_1), a tie cell (conb), a tap, fillers of 1, 2,
 4 and 8 sites, an antenna diode (diode_2), 1P2N/2P1N inverters, and a clocked Muller
-C-element. The flip-flops (dfxtp, dfrtp, dfstp, edfxtp) exist as composed netlists in
-`cells/composed/` built from the pieces in `cells/pieces/`; their layouts come with the
-composition stage (see `shared_notes/COMPOSED_CELLS.md`), and `tests/seqbench.py`
-simulates them at schematic level.
+C-element, a 2:1 multiplexer (mux2_1, mux2i_1) and a positive latch (dlxtp_1) built with
+transmission gates, and the flip-flops dfxtp_1/2, dfrtp_1/2, dfstp_1 and edfxtp_1:
+composed cells (`idealfold/compose`), whose netlists in `cells/` instantiate the pieces of
+`cells/pieces/` and library cells; the layout keeps the pieces as instances.
 
 ## Two commands
 
@@ -27,7 +27,7 @@ run it first. `make` then creates `.venv` and installs the Python packages of
 Run Python through the venv (`.venv/bin/python`, or `source .venv/bin/activate` first):
 the system `python3` has neither gdstk nor this package.
 
-`make test` runs the `cells` stage and then four stages, each even if an earlier one
+`make test` runs the `cells` stage and then six stages, each even if an earlier one
 failed, each printing `timing: <stage> <s> s`, then `timing: test`. Run times per stage on
 2 cores are in `reports/ci.md`.
 
@@ -39,6 +39,8 @@ failed, each printing `timing: <stage> <s> s`, then `timing: test`. Run times pe
 | `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times; its simulations also characterise every cell (kept in `build/sim`) |
 | `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins, no negative or non-monotonic delay/transition table); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated between table points on its worst state (and every `when` state) within 10 % of the table's interpolation, at every corner |
 | `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA setup and hold at tt, ss and ff (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) |
+| `block-sync` | the synchronous proof block `tests/cases/block_sync` (UART + FIFOs + CRC-16, about 370 flip-flops with asynchronous reset and set) through the same flow with clock-tree synthesis and hold repair: the flip-flop kinds of its RTL and the clock buffers placed, Magic and KLayout DRC 0, LVS, setup and hold met at tt, ss and ff (clock skew printed), gate-level simulation of the routed netlist with a real clock against the behavioural reference (40000 cycles, no mismatch) |
+| `seu` | the soft-error bench (`idealfold/seu`) on dlxtp_1's parasitic extraction and the HLDUT latches' schematics -> `build/reports/seu.md`, which must equal the committed `reports/seu.md`; dlxtp_1 must be upset (the bench's damage test) and hldutsq_1 must hold Q in every case |
 
 Under CI (`CI=true`) nothing is skipped: `tests/conftest.py` loads `tests/_ci_rules.py`,
 which turns every skipped test (a missing tool, view or file) into a failure and
@@ -49,10 +51,11 @@ Other targets:
 - `make tools` checks the programs, the kit and ORFS (see above).
 - `make cells` generates every cell into `build/gds/<cell>.gds` and `build/mag/<cell>.mag`.
   The log is `build/build.log`. The target exits non-zero if any cell failed to generate.
-- `make check` runs only the sign-off; `make pytest`, `make views-check` and `make block`
-  one stage each.
-- `make reports` reruns the sign-off into the committed `reports/signoff.md` (after a
-  change that moves a verdict, a count, an area or a delay; commit the new report).
+- `make check` runs only the sign-off; `make pytest`, `make views-check`, `make block`,
+  `make block-sync` and `make seu` one stage each.
+- `make reports` reruns the sign-off and the soft-error bench into the committed
+  `reports/signoff.md` and `reports/seu.md` (after a change that moves a verdict, a
+  count, an area, a delay or a critical charge; commit the new reports).
 - `make views` regenerates `lib/` (LEF, Liberty) and `docs/datasheets/` from `build/`.
 - `make clean` and `make distclean` remove the generated files (distclean also removes the venv).
 
@@ -145,15 +148,14 @@ copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped in
 | `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode |
 | `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`) |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |
-| `idealfold/seu` | soft-error bench: current pulses into a latch's storage nodes, alone and in pairs (`make seu` -> reports/seu.md; see `idealfold/seu/README.md`) |
+| `idealfold/seu` | soft-error bench: current pulses into a latch's storage nodes, alone and in pairs (`make seu` -> build/reports/seu.md, compared with reports/seu.md; see `idealfold/seu/README.md`) |
 
-`cells/` holds the netlists (`cells/composed/` the flip-flops as piece instances,
+`cells/` holds the netlists (the flip-flops as piece instances,
 `cells/pieces/` their pieces). `tests/` holds pytest, and `tests/cases/schematics/` holds
 the hand-written LVS schematics (flat, also for the flip-flops). `tests/cases/block/` is the
 combinational proof block, `tests/cases/block_sync/` the synchronous one (UART + FIFOs +
-CRC, RTL, behavioural reference, testbench, ORFS config; its flow runs once the
-flip-flops have layouts and views). `build/` is the generated output and is not committed.
-`reports/` holds the sign-off report.
+CRC, RTL, behavioural reference, testbench, ORFS config). `build/` is the generated
+output and is not committed. `reports/` holds the sign-off and soft-error reports.
 
 ## How a cell is made (the template and the stages)
 

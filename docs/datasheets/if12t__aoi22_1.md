@@ -4,16 +4,17 @@ Y = !((A1&A2)|(B1&B2))
 
 - Function: `Y = !((A1&A2)|(B1&B2))`
 - Size: 4.60 x 4.08 um (10 sites), area 18.77 um^2
+- Layout: [picture](../../build/png/if12t__aoi22_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__a22oi_1`, 2.76 x 2.72 um, area 7.51 um^2
 
 ## Pins
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 4.74 | 4.68 | 4.77 | 2.36 |
-| A2 | input | 5.40 | 5.34 | 5.44 | 2.38 |
-| B1 | input | 4.81 | 4.75 | 4.85 | 2.34 |
-| B2 | input | 5.09 | 5.03 | 5.13 | 2.32 |
+| A1 | input | 4.72 | 4.67 | 4.77 | 2.36 |
+| A2 | input | 5.39 | 5.34 | 5.43 | 2.38 |
+| B1 | input | 4.80 | 4.74 | 4.85 | 2.34 |
+| B2 | input | 5.07 | 5.02 | 5.12 | 2.32 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,28 +26,28 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 116.4 | 119.6 | 106.9 | 101.6 | 262.7 | 109.7 | 0.46 | pass |
-| A2 -> Y | combinational | 127.1 | 125.8 | 115.1 | 101.6 | 272.7 | 113.7 | 0.47 | pass |
-| B1 -> Y | combinational | 99.6 | 85.2 | 107.8 | 85.1 | 231.5 | 93.2 | 0.43 | pass |
-| B2 -> Y | combinational | 107.8 | 88.9 | 114.7 | 85.1 | 247.0 | 97.2 | 0.44 | pass |
+| A1 -> Y | combinational | 116.2 | 119.5 | 106.6 | 101.4 | 262.7 | 109.7 | 0.45 | pass |
+| A2 -> Y | combinational | 126.8 | 125.5 | 114.8 | 101.5 | 272.7 | 113.7 | 0.46 | pass |
+| B1 -> Y | combinational | 99.4 | 85.2 | 107.6 | 84.9 | 231.5 | 93.2 | 0.43 | pass |
+| B2 -> Y | combinational | 107.4 | 88.6 | 114.5 | 85.0 | 247.0 | 97.2 | 0.43 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 150.5 | 191.8 | 141.9 | 172.1 | 416.8 | 233.8 | 0.46 | pass |
-| A2 -> Y | combinational | 164.8 | 204.2 | 152.1 | 172.1 | 435.6 | 243.2 | 0.47 | pass |
-| B1 -> Y | combinational | 127.9 | 132.0 | 143.5 | 144.0 | 369.6 | 193.3 | 0.36 | pass |
-| B2 -> Y | combinational | 138.5 | 140.0 | 151.9 | 144.1 | 393.9 | 202.5 | 0.36 | pass |
+| A1 -> Y | combinational | 150.3 | 191.7 | 141.6 | 171.7 | 416.8 | 233.8 | 0.46 | pass |
+| A2 -> Y | combinational | 164.4 | 203.9 | 151.8 | 171.9 | 435.6 | 243.2 | 0.47 | pass |
+| B1 -> Y | combinational | 127.6 | 131.9 | 143.2 | 143.8 | 369.6 | 193.3 | 0.36 | pass |
+| B2 -> Y | combinational | 138.1 | 139.6 | 151.4 | 143.8 | 393.9 | 202.5 | 0.35 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A1 -> Y | combinational | 99.0 | 82.6 | 88.9 | 66.3 | 151.5 | 64.5 | 0.65 | pass |
-| A2 -> Y | combinational | 107.7 | 86.1 | 95.7 | 66.3 | 155.9 | 68.0 | 0.69 | pass |
-| B1 -> Y | combinational | 84.2 | 60.9 | 89.2 | 56.3 | 129.6 | 59.2 | 0.65 | pass |
-| B2 -> Y | combinational | 91.0 | 62.9 | 95.1 | 55.9 | 138.0 | 62.5 | 0.66 | pass |
+| A1 -> Y | combinational | 98.8 | 82.5 | 88.7 | 66.2 | 151.5 | 64.5 | 0.65 | pass |
+| A2 -> Y | combinational | 107.5 | 85.9 | 95.5 | 66.3 | 155.9 | 68.0 | 0.69 | pass |
+| B1 -> Y | combinational | 84.0 | 60.8 | 89.0 | 56.2 | 129.6 | 59.2 | 0.65 | pass |
+| B2 -> Y | combinational | 90.7 | 62.7 | 94.9 | 55.9 | 138.0 | 62.5 | 0.66 | pass |
 
 ## Energy and leakage
 
@@ -54,19 +55,19 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A1 -> Y (combinational) | 36.87 | 19.81 | 31.20 | 16.73 | 40.87 | 19.65 |
-| A2 -> Y (combinational) | 41.45 | 23.11 | 34.96 | 19.11 | 46.08 | 23.69 |
-| B1 -> Y (combinational) | 23.30 | 14.16 | 19.57 | 11.90 | 25.74 | 12.25 |
-| B2 -> Y (combinational) | 26.73 | 17.48 | 22.32 | 14.29 | 29.73 | 16.31 |
+| A1 -> Y (combinational) | 36.76 | 19.81 | 31.12 | 16.73 | 40.74 | 19.65 |
+| A2 -> Y (combinational) | 41.34 | 23.11 | 34.87 | 19.11 | 45.95 | 23.69 |
+| B1 -> Y (combinational) | 23.19 | 14.16 | 19.48 | 11.90 | 25.60 | 12.25 |
+| B2 -> Y (combinational) | 26.61 | 17.48 | 22.23 | 14.29 | 29.58 | 16.31 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A1 | -6.20 / 8.37 | -3.89 / 4.70 | -4.78 / 6.72 | -3.29 / 3.83 | -7.29 / 9.65 | -4.28 / 5.30 |
-| A2 | -8.18 / 8.20 | -4.26 / 4.27 | -6.58 / 6.60 | -3.54 / 3.51 | -9.40 / 9.43 | -4.74 / 4.75 |
-| B1 | -6.77 / 8.14 | -3.89 / 4.73 | -5.37 / 6.54 | -3.29 / 3.86 | -7.84 / 9.39 | -4.29 / 5.33 |
-| B2 | -7.60 / 7.61 | -4.08 / 4.08 | -6.13 / 6.14 | -3.39 / 3.36 | -8.72 / 8.75 | -4.53 / 4.52 |
+| A1 | -6.26 / 8.35 | -3.89 / 4.70 | -4.82 / 6.71 | -3.29 / 3.83 | -7.36 / 9.63 | -4.28 / 5.30 |
+| A2 | -8.18 / 8.19 | -4.26 / 4.27 | -6.59 / 6.60 | -3.54 / 3.51 | -9.41 / 9.43 | -4.74 / 4.75 |
+| B1 | -6.87 / 8.11 | -3.89 / 4.73 | -5.44 / 6.52 | -3.29 / 3.86 | -7.97 / 9.34 | -4.29 / 5.33 |
+| B2 | -7.61 / 7.61 | -4.08 / 4.08 | -6.14 / 6.13 | -3.39 / 3.36 | -8.74 / 8.73 | -4.53 / 4.52 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|

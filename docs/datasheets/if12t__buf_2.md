@@ -4,6 +4,7 @@ buffer, X = A; two inverter stages, output stage 2x drive
 
 - Function: `X = A`
 - Size: 2.30 x 4.08 um (5 sites), area 9.38 um^2
+- Layout: [picture](../../build/png/if12t__buf_2.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__buf_2`, 1.84 x 2.72 um, area 5.00 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ buffer, X = A; two inverter stages, output stage 4x drive
 
 - Function: `X = A`
 - Size: 3.68 x 4.08 um (8 sites), area 15.01 um^2
+- Layout: [picture](../../build/png/if12t__buf_4.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__buf_4`, 2.76 x 2.72 um, area 7.51 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ buffer, X = A; two inverter stages, output stage 8x drive (multi-finger)
 
 - Function: `X = A`
 - Size: 6.44 x 4.08 um (14 sites), area 26.28 um^2
+- Layout: [picture](../../build/png/if12t__buf_8.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__buf_8`, 5.52 x 2.72 um, area 15.01 um^2
 
 ## Pins

@@ -4,15 +4,16 @@ clock buffer, X = A; two inverter stages, output stage 8x drive, pull-up/pull-do
 
 - Function: `X = A`
 - Size: 5.98 x 4.08 um (13 sites), area 24.40 um^2
+- Layout: [picture](../../build/png/if12t__clkbuf_8.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 9.99 | 9.86 | - |
-| X | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 9.99 | 9.86 | 10.14 | - |
+| X | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -30,18 +31,24 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 |---|---|---|---|---|---|---|---|---|---|
 | A -> X | combinational | 95.7 | 91.6 | 29.7 | 23.6 | - | - | - | - |
 
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 55.5 | 58.0 | 18.0 | 12.7 | - | - | - | - |
+
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> X (combinational) | 100.04 | - | 81.57 | - |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> X (combinational) | 100.04 | - | 81.57 | - | 114.41 | - |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 2.692 | 14.22 |
-| ours, largest state | 3.198 | 17.02 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 2.692 | 14.22 | 0.6328 |
+| ours, largest state | 3.198 | 17.02 | 0.7368 |
 
 ## Bound
 

@@ -5,6 +5,7 @@ constant tie cell: HI = 1, LO = 0. Cross-coupled tie: the pfet pulling HI to VPW
 - Function: `HI = 1`
 - Function: `LO = 0`
 - Size: 1.84 x 4.08 um (4 sites), area 7.51 um^2
+- Layout: [picture](../../build/png/if12t__conb_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__conb_1`, 1.38 x 2.72 um, area 3.75 um^2
 
 ## Pins

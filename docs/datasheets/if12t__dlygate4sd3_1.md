@@ -4,15 +4,16 @@ hold-fix delay buffer, X = A, four inverting stages: unit inverter, two weak sta
 
 - Function: `X = !(!A&!A&!A)&!(!A&!A&!A)&!(!A&!A&!A)`
 - Size: 5.52 x 4.08 um (12 sites), area 22.52 um^2
+- Layout: [picture](../../build/png/if12t__dlygate4sd3_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
 
 ## Pins
 
-| pin | direction | C tt (fF) | C ss (fF) | kit C tt (fF) |
-|---|---|---|---|---|
-| A | input | 2.94 | 2.88 | - |
-| X | output | - | - | - |
-| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | |
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| A | input | 2.92 | 2.89 | 2.98 | - |
+| X | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Delays after extraction
 
@@ -22,26 +23,32 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 704.4 | 619.3 | 93.7 | 120.0 | - | - | - | - |
+| A -> X | combinational | 703.0 | 618.5 | 93.9 | 120.0 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 1100.5 | 978.4 | 134.0 | 182.4 | - | - | - | - |
+| A -> X | combinational | 1098.0 | 976.7 | 134.1 | 182.5 | - | - | - | - |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 497.9 | 432.8 | 76.3 | 87.7 | - | - | - | - |
 
 ## Energy and leakage
 
-Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss).
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
 
-| arc | tt | kit tt | ss | kit ss |
-|---|---|---|---|---|
-| A -> X (combinational) | 69.40 | - | 55.08 | - |
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| A -> X (combinational) | 69.34 | - | 54.98 | - | 80.81 | - |
 
-| leakage (nW) | tt | ss |
-|---|---|---|
-| ours, mean over input states | 0.5503 | 2.885 |
-| ours, largest state | 0.5503 | 2.885 |
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 0.5503 | 2.885 | 0.135 |
+| ours, largest state | 0.5503 | 2.885 | 0.135 |
 
 ## Bound
 

@@ -5,6 +5,7 @@
 - Function: `Y = !A`
 - High impedance when: `!(!A|(B&C))`
 - Size: 2.30 x 4.08 um (5 sites), area 9.38 um^2
+- Layout: [picture](../../build/png/if12t__inv1p2n_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
 
 ## Pins
@@ -13,7 +14,7 @@
 |---|---|---|---|---|---|
 | A | input | 2.00 | 1.99 | 2.01 | - |
 | B | input | 1.55 | 1.51 | 1.59 | - |
-| C | input | 1.34 | 1.30 | 1.37 | - |
+| C | input | 1.33 | 1.29 | 1.36 | - |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,25 +26,25 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 83.1 | - | 88.7 | - | - | - | - | - |
-| B -> Y | three_state_enable | - | 81.0 | - | 79.7 | - | - | - | - |
-| C -> Y | three_state_enable | - | 84.0 | - | 80.1 | - | - | - | - |
+| A -> Y | combinational | 82.9 | - | 88.4 | - | - | - | - | - |
+| B -> Y | three_state_enable | - | 81.0 | - | 79.9 | - | - | - | - |
+| C -> Y | three_state_enable | - | 83.7 | - | 79.9 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 102.1 | - | 113.1 | - | - | - | - | - |
-| B -> Y | three_state_enable | - | 124.3 | - | 133.9 | - | - | - | - |
-| C -> Y | three_state_enable | - | 131.1 | - | 134.0 | - | - | - | - |
+| A -> Y | combinational | 101.9 | - | 113.3 | - | - | - | - | - |
+| B -> Y | three_state_enable | - | 124.3 | - | 133.6 | - | - | - | - |
+| C -> Y | three_state_enable | - | 130.7 | - | 133.9 | - | - | - | - |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 74.0 | - | 77.1 | - | - | - | - | - |
+| A -> Y | combinational | 73.9 | - | 77.1 | - | - | - | - | - |
 | B -> Y | three_state_enable | - | 57.8 | - | 52.3 | - | - | - | - |
-| C -> Y | three_state_enable | - | 59.3 | - | 52.2 | - | - | - | - |
+| C -> Y | three_state_enable | - | 59.1 | - | 52.2 | - | - | - | - |
 
 ## Energy and leakage
 
@@ -51,9 +52,9 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A -> Y (combinational, one edge) | 29.27 | - | 23.55 | - | 33.73 | - |
+| A -> Y (combinational, one edge) | 29.20 | - | 23.49 | - | 33.65 | - |
 | B -> Y (three_state_enable, one edge) | -15.03 | - | -11.87 | - | -17.64 | - |
-| C -> Y (three_state_enable, one edge) | -15.02 | - | -11.87 | - | -17.63 | - |
+| C -> Y (three_state_enable, one edge) | -15.03 | - | -11.87 | - | -17.64 | - |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|

@@ -5,6 +5,7 @@
 - Function: `Y = !C`
 - High impedance when: `!((!A&!B)|C)`
 - Size: 3.22 x 4.08 um (7 sites), area 13.14 um^2
+- Layout: [picture](../../build/png/if12t__inv2p1n_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
 
 ## Pins

@@ -4,6 +4,7 @@ inverter, Y = !A, 1x drive
 
 - Function: `Y = !A`
 - Size: 1.38 x 4.08 um (3 sites), area 5.63 um^2
+- Layout: [picture](../../build/png/if12t__inv_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__inv_1`, 1.38 x 2.72 um, area 3.75 um^2
 
 ## Pins

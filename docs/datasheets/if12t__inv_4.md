@@ -4,6 +4,7 @@ inverter, Y = !A, 4x drive
 
 - Function: `Y = !A`
 - Size: 2.76 x 4.08 um (6 sites), area 11.26 um^2
+- Layout: [picture](../../build/png/if12t__inv_4.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__inv_4`, 2.30 x 2.72 um, area 6.26 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ inverter, Y = !A, 8x drive (multi-finger)
 
 - Function: `Y = !A`
 - Size: 4.60 x 4.08 um (10 sites), area 18.77 um^2
+- Layout: [picture](../../build/png/if12t__inv_8.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__inv_8`, 4.14 x 2.72 um, area 11.26 um^2
 
 ## Pins

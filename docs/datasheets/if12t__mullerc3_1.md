@@ -5,6 +5,7 @@ clocked three-input Muller C-element, inverting (Jiang et al., Electronics 2018)
 - Function: `Y = !A`
 - High impedance when: `!((!A&!B&!C&!CLK)|(A&B&C&CLKB))`
 - Size: 9.66 x 4.08 um (21 sites), area 39.41 um^2
+- Layout: [picture](../../build/png/if12t__mullerc3_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
 
 ## Pins
@@ -12,7 +13,7 @@ clocked three-input Muller C-element, inverting (Jiang et al., Electronics 2018)
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
 | A | input | 9.55 | 9.40 | 9.69 | - |
-| B | input | 9.94 | 9.82 | 10.09 | - |
+| B | input | 9.94 | 9.82 | 10.08 | - |
 | C | input | 10.20 | 10.06 | 10.36 | - |
 | CLK | input | 6.63 | 6.61 | 6.65 | - |
 | CLKB | input | 2.56 | 2.46 | 2.64 | - |
@@ -47,10 +48,10 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 102.7 | 77.4 | 124.1 | 73.0 | - | - | - | - |
+| A -> Y | combinational | 102.7 | 77.4 | 124.0 | 73.0 | - | - | - | - |
 | B -> Y | combinational | 96.8 | 85.1 | 123.6 | 74.1 | - | - | - | - |
-| C -> Y | combinational | 77.5 | 86.8 | 119.3 | 67.5 | - | - | - | - |
-| CLK -> Y | three_state_enable | 107.9 | - | 122.3 | - | - | - | - | - |
+| C -> Y | combinational | 77.5 | 86.8 | 119.2 | 67.5 | - | - | - | - |
+| CLK -> Y | three_state_enable | 107.9 | - | 122.4 | - | - | - | - | - |
 | CLKB -> Y | three_state_enable | - | 81.7 | - | 66.4 | - | - | - | - |
 
 ## Energy and leakage
@@ -59,7 +60,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A -> Y (combinational) | 52.18 | - | 41.68 | - | 59.56 | - |
+| A -> Y (combinational) | 52.18 | - | 41.68 | - | 59.57 | - |
 | B -> Y (combinational) | 44.99 | - | 34.44 | - | 52.99 | - |
 | C -> Y (combinational) | 35.45 | - | 27.48 | - | 42.48 | - |
 | CLK -> Y (three_state_enable, one edge) | 94.96 | - | 75.72 | - | 109.30 | - |

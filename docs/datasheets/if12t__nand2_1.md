@@ -4,14 +4,15 @@ Y = !(A&B)
 
 - Function: `Y = !(A&B)`
 - Size: 1.84 x 4.08 um (4 sites), area 7.51 um^2
+- Layout: [picture](../../build/png/if12t__nand2_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__nand2_1`, 1.38 x 2.72 um, area 3.75 um^2
 
 ## Pins
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.11 | 3.06 | 3.15 | 2.31 |
-| B | input | 3.00 | 2.95 | 3.04 | 2.32 |
+| A | input | 3.11 | 3.05 | 3.15 | 2.31 |
+| B | input | 3.00 | 2.94 | 3.04 | 2.32 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -23,22 +24,22 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 76.9 | 79.5 | 74.9 | 72.6 | 99.5 | 81.8 | 0.80 | pass |
-| B -> Y | combinational | 82.8 | 82.6 | 80.4 | 72.8 | 106.6 | 85.4 | 0.78 | pass |
+| A -> Y | combinational | 76.8 | 79.5 | 74.8 | 72.6 | 99.5 | 81.8 | 0.80 | pass |
+| B -> Y | combinational | 82.6 | 82.3 | 80.3 | 72.9 | 106.6 | 85.4 | 0.78 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 94.6 | 122.0 | 96.5 | 121.4 | 149.3 | 168.6 | 0.72 | pass |
-| B -> Y | combinational | 101.9 | 129.1 | 103.2 | 121.2 | 159.3 | 177.7 | 0.73 | pass |
+| A -> Y | combinational | 94.5 | 122.0 | 96.3 | 121.4 | 149.3 | 168.6 | 0.72 | pass |
+| B -> Y | combinational | 101.7 | 128.7 | 103.3 | 121.2 | 159.3 | 177.7 | 0.72 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 68.4 | 56.8 | 66.3 | 49.4 | 77.7 | 52.0 | 0.88 | pass |
-| B -> Y | combinational | 73.7 | 58.3 | 71.3 | 48.7 | 83.2 | 55.1 | 0.89 | pass |
+| A -> Y | combinational | 68.3 | 56.8 | 66.2 | 49.4 | 77.7 | 52.0 | 0.88 | pass |
+| B -> Y | combinational | 73.5 | 58.2 | 71.3 | 48.7 | 83.2 | 55.1 | 0.88 | pass |
 
 ## Energy and leakage
 
@@ -46,15 +47,15 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A -> Y (combinational) | 9.18 | 6.09 | 7.81 | 5.39 | 10.01 | 6.12 |
-| B -> Y (combinational) | 12.10 | 9.33 | 10.10 | 7.70 | 13.45 | 10.27 |
+| A -> Y (combinational) | 9.13 | 6.09 | 7.77 | 5.39 | 9.96 | 6.12 |
+| B -> Y (combinational) | 12.04 | 9.33 | 10.06 | 7.70 | 13.38 | 10.27 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A | -3.44 / 4.68 | -3.89 / 4.83 | -2.71 / 3.74 | -3.27 / 3.93 | -4.02 / 5.40 | -4.30 / 5.47 |
-| B | -3.93 / 3.96 | -4.13 / 4.13 | -3.17 / 3.19 | -3.42 / 3.42 | -4.52 / 4.54 | -4.58 / 4.58 |
+| A | -3.55 / 4.65 | -3.89 / 4.83 | -2.78 / 3.73 | -3.27 / 3.93 | -4.15 / 5.37 | -4.30 / 5.47 |
+| B | -3.95 / 3.95 | -4.13 / 4.13 | -3.18 / 3.18 | -3.42 / 3.42 | -4.53 / 4.53 | -4.58 / 4.58 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
@@ -64,6 +65,6 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.89 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.88 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -4,6 +4,7 @@ Y = !(A&B)
 
 - Function: `Y = !(A&B)`
 - Size: 8.28 x 4.08 um (18 sites), area 33.78 um^2
+- Layout: [picture](../../build/png/if12t__nand2_8.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__nand2_8`, 7.36 x 2.72 um, area 20.02 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ Y = !(A&B&C&D)
 
 - Function: `Y = !(A&B&C&D)`
 - Size: 4.60 x 4.08 um (10 sites), area 18.77 um^2
+- Layout: [picture](../../build/png/if12t__nand4_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__nand4_1`, 2.30 x 2.72 um, area 6.26 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ Y = !(A|B)
 
 - Function: `Y = !(A|B)`
 - Size: 2.76 x 4.08 um (6 sites), area 11.26 um^2
+- Layout: [picture](../../build/png/if12t__nor2_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__nor2_1`, 1.38 x 2.72 um, area 3.75 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ Y = !(A|B)
 
 - Function: `Y = !(A|B)`
 - Size: 7.36 x 4.08 um (16 sites), area 30.03 um^2
+- Layout: [picture](../../build/png/if12t__nor2_4.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__nor2_4`, 4.14 x 2.72 um, area 11.26 um^2
 
 ## Pins

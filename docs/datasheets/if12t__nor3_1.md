@@ -4,6 +4,7 @@ Y = !(A|B|C)
 
 - Function: `Y = !(A|B|C)`
 - Size: 5.06 x 4.08 um (11 sites), area 20.64 um^2
+- Layout: [picture](../../build/png/if12t__nor3_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__nor3_1`, 1.84 x 2.72 um, area 5.00 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ Y = !((A1|A2)&B1&C1)
 
 - Function: `Y = !((A1|A2)&B1&C1)`
 - Size: 5.06 x 4.08 um (11 sites), area 20.64 um^2
+- Layout: [picture](../../build/png/if12t__oai211_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__o211ai_1`, 2.76 x 2.72 um, area 7.51 um^2
 
 ## Pins

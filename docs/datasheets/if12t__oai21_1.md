@@ -4,6 +4,7 @@ Y = !((A1|A2)&B1)
 
 - Function: `Y = !((A1|A2)&B1)`
 - Size: 3.22 x 4.08 um (7 sites), area 13.14 um^2
+- Layout: [picture](../../build/png/if12t__oai21_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__o21ai_1`, 1.84 x 2.72 um, area 5.00 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ Y = !((A1|A2)&(B1|B2))
 
 - Function: `Y = !((A1|A2)&(B1|B2))`
 - Size: 4.60 x 4.08 um (10 sites), area 18.77 um^2
+- Layout: [picture](../../build/png/if12t__oai22_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__o22ai_1`, 2.30 x 2.72 um, area 6.26 um^2
 
 ## Pins

@@ -4,6 +4,7 @@ well/substrate tap: ports only, no devices
 
 - No signal pins: power, ground and body pins only (no function).
 - Size: 0.46 x 4.08 um (1 sites), area 1.88 um^2
+- Layout: [picture](../../build/png/if12t__tap_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__tapvpwrvgnd_1` (0.46 x 2.72 um) has no Liberty entry, so there is nothing to compare with and no bound applies.
 
 ## Leakage

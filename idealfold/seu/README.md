@@ -7,12 +7,13 @@ stored 0 and a stored 1, and reports up to which charge the output Q still holds
     python -m idealfold.seu --netlist if12t__hldut_1=PATH [--netlist CELL=PATH ...] \
         [--spec CELL:DATA:CLOCK:OUT:S1,~S2,...] [--short tt_025C_1v80,ss_100C_1v60] \
         [--long tt_027C_1v80,tt_100C_1v80] [--expect CELL=survive|upset] [--cost] \
-        [--report reports/seu.md] [--json build/seu/seu.json] [-j 2]
+        [--report build/reports/seu.md] [--compare reports/seu.md] [--json build/seu/seu.json] [-j 2]
 
-`make seu` runs it on dlxtp_1, hldut_1 and hldutsq_1 (`SEU_NETLISTS` names the
-netlists: the hand-written schematics today, the parasitic extractions when the
-layouts exist; nothing else changes) and fails unless dlxtp_1 is upset and
-hldutsq_1 holds Q in every case.
+`make seu` (a stage of `make test`) runs it on dlxtp_1's parasitic extraction
+(`if12t__dlxtp_1=pex`: build/pex, extracted from build/gds if needed) and on the
+hand-written schematics of hldut_1 and hldutsq_1 (no layouts yet: GAPS.md), writes
+build/reports/seu.md and fails unless it equals the committed reports/seu.md, dlxtp_1
+is upset and hldutsq_1 holds Q in every case. `make reports` rewrites reports/seu.md.
 
 | module | job |
 | --- | --- |

@@ -1,0 +1,95 @@
+# if12t__dfrtp_1
+
+positive-edge D flip-flop with asynchronous active-low reset: RESET_B=0 forces Q=0 at once, in either clock phase, and wins over CLK and D. Composed cell (idealfold/compose). Master and slave are if12t_p__latchr stages whose NAND2 forces their output to 1 while RESET_B=0; Q is the slave's output inverted, D enters inverted, so Q = D in normal operation. 32 transistors.
+
+- Function: `Q = IQ`
+- Size: 16.56 x 4.08 um (36 sites), area 67.56 um^2
+- Layout: [picture](../../build/png/if12t__dfrtp_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| CLK | input | 2.97 | 2.93 | 3.00 | - |
+| D | input | 2.75 | 2.71 | 2.78 | - |
+| RESET_B | input | 7.59 | 7.50 | 7.66 | - |
+| Q | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 330.4 | 359.3 | 78.3 | 70.0 | - | - | - | - |
+| RESET_B -> Q | clear | - | 152.6 | - | 72.8 | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 490.2 | 541.6 | 104.9 | 109.1 | - | - | - | - |
+| RESET_B -> Q | clear | - | 215.0 | - | 113.1 | - | - | - | - |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 245.9 | 264.6 | 66.5 | 50.7 | - | - | - | - |
+| RESET_B -> Q | clear | - | 119.7 | - | 53.0 | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
+
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
+| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
+| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
+| RESET_B -> RESET_B (min_pulse_width, one edge) | - | - | - | - | - | - |
+| CLK -> RESET_B (recovery_rising, one edge) | - | - | - | - | - | - |
+| CLK -> RESET_B (removal_rising, one edge) | - | - | - | - | - | - |
+| CLK -> Q (rising_edge) | 137.06 | - | 110.88 | - | 158.35 | - |
+| RESET_B -> Q (clear, one edge) | 53.51 | - | 43.06 | - | 61.58 | - |
+
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| CLK | 30.22 / 36.80 | - | 24.20 / 29.25 | - | 35.12 / 43.05 | - |
+| D | 44.94 / 47.47 | - | 37.27 / 37.72 | - | 50.26 / 54.97 | - |
+| RESET_B | -10.04 / 10.08 | - | -8.04 / 8.10 | - | -11.60 / 11.60 | - |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 14.55 | 26.37 | 9.244 |
+| ours, largest state | 24.01 | 36.95 | 14.77 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).

@@ -1,0 +1,95 @@
+# if12t__dfrtp_2
+
+positive-edge D flip-flop with asynchronous active-low reset: RESET_B=0 forces Q=0 at once, in either clock phase, and wins over CLK and D. Composed cell (idealfold/compose). Master and slave are if12t_p__latchr stages whose NAND2 forces their output to 1 while RESET_B=0; Q is the slave's output inverted, D enters inverted, so Q = D in normal operation. 2x output inverter (inv_2). 32 transistors.
+
+- Function: `Q = IQ`
+- Size: 17.02 x 4.08 um (37 sites), area 69.44 um^2
+- Layout: [picture](../../build/png/if12t__dfrtp_2.png) (`make pictures` renders it from build/gds with KLayout; not committed)
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| CLK | input | 2.97 | 2.93 | 3.00 | - |
+| D | input | 2.75 | 2.71 | 2.78 | - |
+| RESET_B | input | 7.60 | 7.48 | 7.66 | - |
+| Q | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 314.3 | 345.6 | 49.5 | 44.9 | - | - | - | - |
+| RESET_B -> Q | clear | - | 140.0 | - | 46.4 | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 470.3 | 517.8 | 69.5 | 67.5 | - | - | - | - |
+| RESET_B -> Q | clear | - | 193.2 | - | 69.3 | - | - | - | - |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 230.7 | 256.4 | 40.2 | 34.3 | - | - | - | - |
+| RESET_B -> Q | clear | - | 112.1 | - | 36.0 | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
+
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
+| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
+| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
+| RESET_B -> RESET_B (min_pulse_width, one edge) | - | - | - | - | - | - |
+| CLK -> RESET_B (recovery_rising, one edge) | - | - | - | - | - | - |
+| CLK -> RESET_B (removal_rising, one edge) | - | - | - | - | - | - |
+| CLK -> Q (rising_edge) | 146.16 | - | 118.03 | - | 169.12 | - |
+| RESET_B -> Q (clear, one edge) | 58.06 | - | 46.50 | - | 67.15 | - |
+
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| CLK | 30.22 / 36.80 | - | 24.21 / 29.25 | - | 35.12 / 43.04 | - |
+| D | 44.93 / 47.48 | - | 37.28 / 37.72 | - | 50.25 / 54.95 | - |
+| RESET_B | -10.02 / 10.06 | - | -8.02 / 8.09 | - | -11.57 / 11.58 | - |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 14.91 | 28.27 | 9.317 |
+| ours, largest state | 24.51 | 38.26 | 14.87 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).

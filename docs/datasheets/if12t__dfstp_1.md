@@ -1,0 +1,95 @@
+# if12t__dfstp_1
+
+positive-edge D flip-flop with asynchronous active-low set: SET_B=0 forces Q=1 at once, in either clock phase, and wins over CLK and D. Composed cell (idealfold/compose). Master and slave are if12t_p__latchr stages whose NAND2 forces their output to 1 while SET_B=0; D enters directly (gate load only) and Q is the slave's output through two inverters, so Q = D in normal operation and Q = 1 when set. 32 transistors.
+
+- Function: `Q = IQ`
+- Size: 16.56 x 4.08 um (36 sites), area 67.56 um^2
+- Layout: [picture](../../build/png/if12t__dfstp_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| CLK | input | 2.92 | 2.89 | 2.96 | - |
+| D | input | 3.20 | 3.15 | 3.25 | - |
+| SET_B | input | 7.28 | 7.20 | 7.38 | - |
+| Q | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| SET_B -> SET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> SET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> SET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 391.0 | 363.0 | 72.9 | 65.6 | - | - | - | - |
+| SET_B -> Q | preset | 182.5 | - | 72.8 | - | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| SET_B -> SET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> SET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> SET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 578.5 | 550.3 | 94.9 | 104.1 | - | - | - | - |
+| SET_B -> Q | preset | 249.4 | - | 94.8 | - | - | - | - | - |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| SET_B -> SET_B | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> SET_B | recovery_rising | - | - | - | - | - | - | - | - |
+| CLK -> SET_B | removal_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 295.6 | 262.4 | 63.6 | 46.3 | - | - | - | - |
+| SET_B -> Q | preset | 149.1 | - | 63.6 | - | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
+
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
+| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
+| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
+| SET_B -> SET_B (min_pulse_width, one edge) | - | - | - | - | - | - |
+| CLK -> SET_B (recovery_rising, one edge) | - | - | - | - | - | - |
+| CLK -> SET_B (removal_rising, one edge) | - | - | - | - | - | - |
+| CLK -> Q (rising_edge) | 153.55 | - | 123.74 | - | 176.91 | - |
+| SET_B -> Q (preset, one edge) | 92.30 | - | 73.78 | - | 106.25 | - |
+
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| CLK | 31.12 / 37.73 | - | 24.88 / 29.99 | - | 36.13 / 44.16 | - |
+| D | 28.04 / 40.49 | - | 22.25 / 33.01 | - | 32.68 / 45.62 | - |
+| SET_B | -9.71 / 9.77 | - | -7.78 / 7.85 | - | -11.23 / 11.23 | - |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 12.7 | 25.48 | 9.009 |
+| ours, largest state | 23.62 | 36.97 | 14.79 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).

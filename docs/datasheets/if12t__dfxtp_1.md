@@ -1,0 +1,77 @@
+# if12t__dfxtp_1
+
+positive-edge D flip-flop, Q = D sampled on CLK rising. Composed cell (idealfold/compose): pieces from cells/pieces and library cells. Master latch transparent while CLK=0, slave while CLK=1; D is buffered by an inverter so the master sees a gate load only, Q is driven by an inverter from the slave. 28 transistors.
+
+- Function: `Q = IQ`
+- Size: 14.72 x 4.08 um (32 sites), area 60.06 um^2
+- Layout: [picture](../../build/png/if12t__dfxtp_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
+- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+
+## Pins
+
+| pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
+|---|---|---|---|---|---|
+| CLK | input | 2.96 | 2.92 | 2.99 | - |
+| D | input | 2.75 | 2.71 | 2.78 | - |
+| Q | output | - | - | - | - |
+| VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
+
+## Delays after extraction
+
+Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from the Liberty tables (bilinear interpolation). tPLH: output rising, tPHL: output falling. Ratio: our slower edge / the kit's slower edge.
+
+**tt** (25 C, 1.80 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 306.1 | 347.8 | 77.0 | 69.1 | - | - | - | - |
+
+**ss** (100 C, 1.60 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 453.4 | 523.0 | 102.8 | 107.7 | - | - | - | - |
+
+**ff** (-40 C, 1.95 V)
+
+| arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
+| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
+| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
+| CLK -> Q | rising_edge | 226.9 | 256.8 | 65.9 | 50.1 | - | - | - | - |
+
+## Energy and leakage
+
+Internal energy of one rising plus one falling output edge at the point above, in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; the load itself adds C_load VDD^2 per cycle: 30.85 fJ at tt, 24.37 fJ at ss, 36.20 fJ at ff).
+
+| arc | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
+| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
+| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
+| CLK -> Q (rising_edge) | 128.00 | - | 103.41 | - | 146.18 | - |
+
+Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
+
+| pin | tt | kit tt | ss | kit ss | ff | kit ff |
+|---|---|---|---|---|---|---|
+| CLK | 28.66 / 38.62 | - | 22.99 / 30.65 | - | 33.34 / 45.20 | - |
+| D | 46.89 / 45.27 | - | 38.72 / 35.90 | - | 53.08 / 52.63 | - |
+
+| leakage (nW) | tt | ss | ff |
+|---|---|---|---|
+| ours, mean over input states | 11.1 | 20.4 | 8.861 |
+| ours, largest state | 18.1 | 28.48 | 16.37 |
+
+## Bound
+
+No matching kit cell: not judged.
+
+Bound and method: see [README.md](README.md).
