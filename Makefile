@@ -15,6 +15,7 @@
 #     block-sync   the synchronous proof block (flip-flops, CTS, hold repair): the same
 #   make views  regenerate lib/ and docs/datasheets/ from build/
 #   make pictures  build/png/<cell>.png of every cell (KLayout), linked from its datasheet
+#   make density  reports/density.md: width, bound, area x delay, energy against the kit
 #   make reports  regenerate reports/signoff.md (the committed sign-off report)
 # Tools are used where they lie: on PATH, the kit in $(PDK_ROOT)/sky130A (PDK_ROOT
 # defaults to /opt/pdk), OpenROAD-flow-scripts in $(FLOW_HOME) (default /opt/orfs/flow).
@@ -45,7 +46,8 @@ GEN_SOURCES := $(shell find idealfold -name '*.py' -not -path 'idealfold/checks/
 t0 = t0=$$(date +%s.%N)
 tdone = echo "timing: $(1) $$(awk "BEGIN{printf \"%.1f\", $$(date +%s.%N) - $$t0}") s"
 
-.PHONY: all setup tools cells check reports pytest views views-check pictures block block-sync seu test \
+.PHONY: all setup tools cells check reports pytest views views-check pictures density block \
+	block-sync seu test \
 	clean distclean
 
 all: cells
@@ -113,10 +115,19 @@ views: $(BUILD)/build.log
 pictures: $(BUILD)/build.log
 	@$(call t0); $(PY) -m idealfold.views.pictures --build $(BUILD); $(call tdone,pictures)
 
+# views-check also recomputes reports/density.md from lib/ and holds its goals
 views-check: $(BUILD)/build.log
 	@$(call t0); rc=0; \
 	$(PY) -m idealfold.views all --check --build $(BUILD) -j $(JOBS) || rc=1; \
+	$(DENSITY) --check --gate || rc=1; \
 	$(call tdone,views-check); exit $$rc
+
+# Density against the kit (idealfold/views/density.py): sites, lower bound, width, area,
+# balance, area x delay and energy per cell, from lib/ and cells/ -> reports/density.md
+DENSITY = $(PY) -m idealfold.views.density --lef lib/if12t.lef --lib-dir lib --cells cells \
+	  -o reports/density.md
+density: setup
+	@$(DENSITY)
 
 block: $(BUILD)/build.log
 	@$(call t0); rc=0; \

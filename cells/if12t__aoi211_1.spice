@@ -1,12 +1,12 @@
 * if12t__aoi211_1: Y = !((A1&A2)|B1|C1)
 * Widths (w=) are written by `python3 -m idealfold.sizing`; do not edit by hand.
 .subckt if12t__aoi211_1 A1 A2 B1 C1 VGND VNB VPB VPWR Y
-XMN_A1 Y A1 n_a VNB sky130_fd_pr__nfet_01v8 w=0.83 l=0.15
-XMN_A2 n_a A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.83 l=0.15
-XMN_B1 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-XMN_C1 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
-XMP_A1 p_a A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=3.39 l=0.15
-XMP_A2 p_a A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=3.39 l=0.15
-XMP_B1 p_b B1 p_a VPB sky130_fd_pr__pfet_01v8 w=3.39 l=0.15
-XMP_C1 Y C1 p_b VPB sky130_fd_pr__pfet_01v8 w=3.39 l=0.15
+XMN_A1 Y A1 n_a VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN_A2 n_a A2 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN_B1 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMN_C1 Y C1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMP_A1 p_a A1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP_A2 p_a A2 VPWR VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP_B1 p_b B1 p_a VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
+XMP_C1 Y C1 p_b VPB sky130_fd_pr__pfet_01v8 w=1.70 l=0.15
 .ends if12t__aoi211_1

@@ -3,7 +3,7 @@
 * neither; x (contention) if A=B=0 and C=1.
 * Widths (w=) are written by `python3 -m idealfold.sizing`; do not edit by hand.
 .subckt if12t__inv2p1n_1 A B C VGND VNB VPB VPWR Y
-XMP_A p_ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=2.20 l=0.15
-XMP_B Y B p_ab VPB sky130_fd_pr__pfet_01v8 w=2.20 l=0.15
-XMN_C Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15
+XMP_A p_ab A VPWR VPB sky130_fd_pr__pfet_01v8 w=1.72 l=0.15
+XMP_B Y B p_ab VPB sky130_fd_pr__pfet_01v8 w=1.72 l=0.15
+XMN_C Y C VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 .ends if12t__inv2p1n_1

@@ -164,8 +164,12 @@ def test_gaps_width_figure_is_measured():
     ratios = {c: w / kit[kit_name(c)] for c, w in ours.items() if kit_name(c)}
     assert len(ratios) == 25
     gm = math.exp(sum(map(math.log, ratios.values())) / len(ratios))
-    row = next(l for l in (REPO / "GAPS.md").read_text().splitlines()
-               if l.startswith("| cell width against sky130_fd_sc_hd"))
+    row = next((l for l in (REPO / "GAPS.md").read_text().splitlines()
+                if l.startswith("| cell width against sky130_fd_sc_hd")), None)
+    if row is None:       # met (issue 13): it must stay met
+        from idealfold.views.density import GOAL_GEOMEAN, MAX_RATIO
+        assert gm <= GOAL_GEOMEAN and max(ratios.values()) <= MAX_RATIO, (gm, ratios)
+        return
     goal = float(re.search(r"([\d.]+)x", row.split("|")[2]).group(1))
     assert f"{gm:.2f}x" in row.split("|")[3] and "25 cells" in row, (gm, row)
     assert gm > goal      # met: the row must go

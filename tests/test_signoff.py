@@ -300,10 +300,9 @@ def test_damage_swapped_pins(clean_build, tmp_path, say):
 # ------------------------------------------------------------------ planted fault: LVS
 
 def test_damage_cut_jumper(tmp_path, say):
-    """oai211_1 built with one li1 jumper left out (planted by the generator on
-    request; the first net with a li1 jumper, A1, joining its n and p gates): LVS
-    must fail."""
-    oai = "if12t__oai211_1"
+    """oai22_1 built with one li1 jumper left out (planted by the generator on
+    request: the first net with a li1 jumper): LVS must fail."""
+    oai = "if12t__oai22_1"
     b = tmp_path / "b"
     _gen(TAP, b)
     _gen(oai, b, BuildOptions(cut_jumper="auto"))
@@ -315,7 +314,7 @@ def test_damage_cut_jumper(tmp_path, say):
     lv = r["stages"]["lvs"]
     assert lv["status"] == "FAIL", lv
     assert r["result"] == "FAIL"
-    say("DAMAGE oai211_1 one li1 jumper removed (planted) -> caught by lvs: "
+    say("DAMAGE oai22_1 one li1 jumper removed (planted) -> caught by lvs: "
          + lv["error"][:160])
 
 

@@ -135,8 +135,8 @@ def _drives_output(sub, dev) -> bool:
 
 
 def test_width_rule():
-    """Every committed width is unit x m(type, depth) x drive x scale(cell, type),
-    with the factors read from the SIZING.md record (recomputed here on its own)."""
+    """Every committed width is unit x m(type, depth) x drive x scale(cell, type) x
+    fold(cell) (foldfit), with the factors read from the SIZING.md record (recomputed here on its own)."""
     rec = read_record(CELLS / "SIZING.md")
     unit = {"n": WN_UNIT, "p": pfet_unit(rec["ratio"])}
     depth_of = {}
@@ -147,7 +147,7 @@ def test_width_rule():
         outs = set(sub.outputs)
         for d in sub.devices:
             m = rec[f"m_{d.kind}_{depth_of[(sub.name, d.name)]}"]
-            s = rec.get(f"scale_{d.kind}_{sub.name}", 1.0)
+            s = rec.get(f"scale_{d.kind}_{sub.name}", 1.0) * rec.get(f"fold_{sub.name}", 1.0)
             if re.search(r"__clk(buf|inv)_", sub.name) and not _drives_output(sub, d):
                 s = 1.0          # clock buffers: the first stage stays the unit inverter
             drive = n if _drives_output(sub, d) else max(1, n // 2)
@@ -174,8 +174,11 @@ def test_width_rule():
     assert s["XMN_A"].w == round(WN_UNIT * rec["m_n_3"] * rec["scale_n_if12t__nand3_1"] + 1e-9, 2)
     assert s["XMN_A"].w != 1.50
     s = {x.device: x for x in size_cell(cell("aoi21_1"), rule)}
-    assert s["XMN_A1"].w == round(WN_UNIT * rec["m_n_2"] * rec["scale_n_if12t__aoi21_1"] + 1e-9, 2)
-    assert s["XMN_B1"].w == max(W_MIN, round(WN_UNIT * rec["scale_n_if12t__aoi21_1"] + 1e-9, 2))
+    f = rec["scale_n_if12t__aoi21_1"] * rec.get("fold_if12t__aoi21_1", 1.0)
+    assert s["XMN_A1"].w == max(W_MIN, round(WN_UNIT * rec["m_n_2"] * f + 1e-9, 2))
+    assert s["XMN_B1"].w == max(W_MIN, round(WN_UNIT * f + 1e-9, 2))
+    # fold-aware sizing (foldfit) is applied: aoi21_1's pfets now fit one finger
+    assert rec["fold_if12t__aoi21_1"] < 1 and s["XMP_A1"].w <= T.P_MAX_HI / 1000
     # drive cells: multiples of the unit inverter, never balanced
     wp = pfet_unit(rec["ratio"])
     s = {x.device: x for x in size_cell(cell("buf_4"), rule)}

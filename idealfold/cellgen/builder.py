@@ -7,10 +7,12 @@ from ..geometry.shapes import Cell, Rect
 from ..netlist.model import NetlistError, Subckt
 from ..placement import fold
 from ..placement.candidates import candidates
+from ..placement.split import ranked_splits
 from ..placement.columns import Placement
 from ..routing import Terminal, route_cell
 from ..routing.router import RoutingError
 from ..tech import template as T
+from ..tech.rows import DEFAULT, Rows
 from ..tech.sky130 import rule
 from .frame import add_frame, add_power_labels
 
@@ -27,6 +29,7 @@ class BuildOptions:
     landings: bool | frozenset = True          # met1 landings on input pins: all, none,
                                                # or these (a piece of a composed cell:
                                                # the composed cell's inputs only)
+    split: Rows | None = None                  # row split; None: the narrowest that routes
     extra: dict = field(default_factory=dict)
 
 
@@ -45,16 +48,17 @@ def _needed(pl: Placement, sub: Subckt) -> list:
     return [c for c in pl.contacts if c.net in wired or count[c.net] > 1]
 
 
-def _contacts(cell: Cell, pl: Placement, terminals: list[Terminal], sub: Subckt) -> None:
+def _contacts(cell: Cell, pl: Placement, terminals: list[Terminal], sub: Subckt,
+              rows: Rows) -> None:
     pitch = T.CONT + 170  # licon.1 + licon.2
     for c in _needed(pl, sub):
         y0, y1 = _row_y(c.kind, c.w)
         lo, hi = y0 + 60, y1 - 60             # licon.5c enclosure along the column
         # keep the li1 strap li.3 clear of the poly-contact pads in the band
         if c.kind == "n":
-            hi = min(hi, T.PAD_LO - T.PAD_H // 2 - 170 - 80)
+            hi = min(hi, rows.pad_lo - T.PAD_H // 2 - 170 - 80)
         else:
-            lo = max(lo, T.PAD_HI + T.PAD_H // 2 + 170 + 80)
+            lo = max(lo, rows.pad_hi + T.PAD_H // 2 + 170 + 80)
         n = max(1, (hi - lo - T.CONT) // pitch + 1)
         span = T.CONT + (n - 1) * pitch
         start = lo + ((hi - lo - span) // 2) // 5 * 5
@@ -92,7 +96,7 @@ class _Pad:
 POLY_SP = T.nm(rule("poly.2"))
 
 
-def _pad_plan(cols) -> list[_Pad]:
+def _pad_plan(cols, rows: Rows = DEFAULT) -> list[_Pad]:
     """Gate pads: runs of same-gate columns share one pad; pads alternate between
     the two pad rows; a split column has its n half's pad low and its p half's
     high.  A pad beside a split column's pad in the same row is pulled in at
@@ -101,8 +105,8 @@ def _pad_plan(cols) -> list[_Pad]:
     row = 0
     for c in cols:
         if c.split:
-            pads.append(_Pad(c.gate_of("n"), T.PAD_LO, [c], "n"))
-            pads.append(_Pad(c.gate_of("p"), T.PAD_HI, [c], "p"))
+            pads.append(_Pad(c.gate_of("n"), rows.pad_lo, [c], "n"))
+            pads.append(_Pad(c.gate_of("p"), rows.pad_hi, [c], "p"))
             continue
         prev = next((p for p in reversed(pads) if p.half is None), None)
         last = pads[-1] if pads else None
@@ -110,7 +114,7 @@ def _pad_plan(cols) -> list[_Pad]:
                 and c.x - prev.cols[-1].x == T.SITE_W:
             prev.cols.append(c)
             continue
-        pads.append(_Pad(c.gate, T.PAD_LO if row % 2 == 0 else T.PAD_HI, [c]))
+        pads.append(_Pad(c.gate, rows.pad_lo if row % 2 == 0 else rows.pad_hi, [c]))
         row += 1
     for a in pads:
         for b in pads:
@@ -128,8 +132,9 @@ def _pad_plan(cols) -> list[_Pad]:
     return pads
 
 
-def _gates(cell: Cell, pl: Placement, terminals: list[Terminal], pins: dict) -> None:
-    for pad in _pad_plan(pl.columns):
+def _gates(cell: Cell, pl: Placement, terminals: list[Terminal], pins: dict,
+           rows: Rows) -> None:
+    for pad in _pad_plan(pl.columns, rows):
         py, net = pad.y, pad.net
         for c in pad.cols:
             y0 = T.N_Y0 - 130 if c.n is not None and pad.half != "p" else py - T.PAD_H // 2
@@ -153,15 +158,16 @@ def _diffusion(cell: Cell, pl: Placement) -> None:
         cell.add("diff", d.x0, y0, d.x1, y1)
 
 
-def _draw(sub: Subckt, pl: Placement, landings: bool | frozenset = True):
+def _draw(sub: Subckt, pl: Placement, landings: bool | frozenset = True,
+          rows: Rows = DEFAULT):
     """Frame, diffusion, contacts and gates of one placement (before routing)."""
     cell = Cell(sub.name, width=pl.width, height=T.HEIGHT)
-    add_frame(cell, with_npc=True)
+    add_frame(cell, with_npc=True, npc=rows.npc)
     _diffusion(cell, pl)
     terminals: list[Terminal] = []
     pins: dict[str, Rect] = {}
-    _contacts(cell, pl, terminals, sub)
-    _gates(cell, pl, terminals, pins)
+    _contacts(cell, pl, terminals, sub, rows)
+    _gates(cell, pl, terminals, pins, rows)
     land = set(sub.inputs) if landings is True else set(landings or ())
     return cell, terminals, pins, _pin_access(cell, pins, land)
 
@@ -184,12 +190,14 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     if not sub.devices:
         raise NetlistError(sub.path, sub.line, f"{sub.name} has no devices; "
                            "tap and fill cells have their own generators")
-    fingers = fold(sub, {"n": T.N_MAX, "p": T.P_MAX})
     failure = None
-    # every placement routed net by net first (cheap); negotiation only if none routes so
-    tries = [(pl, neg) for neg in (False, True) for pl in candidates(fingers)]
-    for pl, negotiate in tries:
-        cell, terminals, pins, landings = _draw(sub, pl, opts.landings)
+    # the row splits narrowest first (placement.split); for each, every placement
+    # routed net by net first (cheap), negotiation only if none routes so
+    splits = [r for _, r in ranked_splits(sub)] if opts.split is None else [opts.split]
+    tries = ((rows, pl, neg) for rows in splits for neg in (False, True)
+             for pl in _limited(candidates(fold(sub, rows.limits())), neg and rows != DEFAULT))
+    for rows, pl, negotiate in tries:
+        cell, terminals, pins, landings = _draw(sub, pl, opts.landings, rows)
         routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
         try:
             routed = route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT, negotiate)
@@ -227,6 +235,13 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
         cell.label("li1", (r.x0 + r.x1) // 2, (r.y0 + r.y1) // 2, net, pin=False)
     add_power_labels(cell)
     return cell
+
+
+NEGOTIATE_MOVED = 1   # placements negotiated for a moved split (negotiation is slow)
+
+
+def _limited(pls: list, moved: bool) -> list:
+    return pls[:NEGOTIATE_MOVED] if moved else pls
 
 
 def _cut_jumper(sub: Subckt, routed: list, which: str) -> list:

@@ -5,7 +5,9 @@ from ..geometry.shapes import Cell
 from ..tech import template as T
 
 
-def add_frame(cell: Cell, with_npc: bool = False, implants: bool = True) -> None:
+def add_frame(cell: Cell, with_npc: bool = False, implants: bool = True,
+              npc: tuple[int, int] = (T.NPC_Y0, T.NPC_Y1)) -> None:
+    """npc: its band (rows.Rows.npc); it spans the cell, so neighbours' bands merge."""
     w, h = cell.width, cell.height
     cell.add("areaid_sc", 0, 0, w, h)
     cell.add("met1", 0, -T.RAIL_M1_HALF, w, T.RAIL_M1_HALF, "VGND")
@@ -21,7 +23,7 @@ def add_frame(cell: Cell, with_npc: bool = False, implants: bool = True) -> None
         cell.add("nsdm", 0, 0, w, T.NWELL_Y0)
         cell.add("psdm", 0, T.NWELL_Y0, w, h)
     if with_npc:
-        cell.add("npc", 0, T.NPC_Y0, w, T.NPC_Y1)
+        cell.add("npc", 0, npc[0], w, npc[1])
 
 
 def add_power_labels(cell: Cell) -> None:

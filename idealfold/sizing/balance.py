@@ -76,12 +76,14 @@ class CellBalance:
         return self.final.s if self.final else (1.0, 1.0)
 
 
-def _time(jobs: list, widths_of, log=None) -> list:
-    """jobs: [(sub, arcs, (s_n, s_p))] -> [Timing]; packed into DECKS decks."""
+def _time(jobs: list, widths_of, log=None, load_of=None) -> list:
+    """jobs: [(sub, arcs, (s_n, s_p))] -> [Timing]; packed into DECKS decks.
+    load_of(sub) -> load in fF (default: the sizing load)."""
     items = []
     for k, (sub, arcs, s) in enumerate(jobs):
         tag = f"v{k}"
-        st, probes = cellsim.cell_probes(sub, tag, widths_of(sub, s), arcs)
+        load = load_of(sub) if load_of else cellsim.measure.LOAD_FF
+        st, probes = cellsim.cell_probes(sub, tag, widths_of(sub, s), arcs, load)
         weight = len(probes) * max(1, len(sub.devices))
         items.append((weight, k, st, probes))
     decks = [[0, [], [], []] for _ in range(min(DECKS, max(1, len(items))))]

@@ -70,6 +70,7 @@ class Probe:
     """One timed output: returns tPLH/tPHL (s) measured from the shared ramp."""
     node: str
     lines: list = field(default_factory=list)  # instance cards, load included
+    load_ff: float = measure.LOAD_FF
 
 
 def header(title: str) -> list:
@@ -92,7 +93,7 @@ def run_probes(probes: list, subckts: list = (), title="idealfold sizing") -> li
     lines = header(title) + list(subckts)
     for i, p in enumerate(probes):
         lines += p.lines
-        lines += [f"CL{i} {p.node} 0 {measure.LOAD_FF}f",
+        lines += [f"CL{i} {p.node} 0 {p.load_ff}f",
                   f".meas tran r{i} when v({p.node})={half} rise=1",
                   f".meas tran f{i} when v({p.node})={half} fall=1"]
     lines += [f".tran 1p {T_STOP:.6e}", ".end", ""]
@@ -164,7 +165,8 @@ def arc_label(a: dict) -> str:
     return f"{'+'.join(a['group'])}->{a['out']}" + (f" [{side}]" if side else "")
 
 
-def cell_probes(sub: Subckt, tag: str, widths: dict, arcs: list) -> tuple:
+def cell_probes(sub: Subckt, tag: str, widths: dict, arcs: list,
+                load_ff: float = measure.LOAD_FF) -> tuple:
     """(subckt text, [Probe]): one instance of the variant per arc."""
     name = f"{sub.name}__{tag}"
     probes = []
@@ -183,5 +185,6 @@ def cell_probes(sub: Subckt, tag: str, widths: dict, arcs: list) -> tuple:
                 conn.append(f"y_{tag}_{k}")
             else:
                 conn.append(f"nc_{tag}_{k}_{p}")
-        probes.append(Probe(f"y_{tag}_{k}", [f"X{tag}_{k} " + " ".join(conn) + f" {name}"]))
+        probes.append(Probe(f"y_{tag}_{k}", [f"X{tag}_{k} " + " ".join(conn) + f" {name}"],
+                            load_ff))
     return subckt_text(sub, name, widths), probes

@@ -90,6 +90,7 @@ class Rule:
     ratio: float
     m: dict = field(default_factory=dict)       # (kind, depth) -> multiplier
     scale: dict = field(default_factory=dict)   # cell -> {"n": s, "p": s}
+    fold: dict = field(default_factory=dict)    # cell -> f (foldfit.py), both networks
 
     def unit(self, kind: str) -> float:
         return WN_UNIT if kind == "n" else pfet_unit(self.ratio)
@@ -98,7 +99,7 @@ class Rule:
         return self.m.get((kind, depth), 1.0 if depth == 1 else float(depth))
 
     def scale_of(self, cell: str, kind: str) -> float:
-        return self.scale.get(cell, {}).get(kind, 1.0)
+        return self.scale.get(cell, {}).get(kind, 1.0) * self.fold.get(cell, 1.0)
 
 
 @dataclass
@@ -227,7 +228,9 @@ def record_text(rule: Rule, best) -> str:
             lines.append(f"m_{kind}_{d} = {rule.mult(kind, d):.2f}")
     for cell in sorted(rule.scale):
         for kind in ("n", "p"):
-            lines.append(f"scale_{kind}_{cell} = {rule.scale_of(cell, kind):.2f}")
+            lines.append(f"scale_{kind}_{cell} = {rule.scale.get(cell, {}).get(kind, 1.0):.2f}")
+    for cell in sorted(rule.fold):
+        lines.append(f"fold_{cell} = {rule.fold[cell]:.2f}")
     return "\n".join(lines)
 
 
@@ -268,7 +271,8 @@ def balance_table(bal: dict) -> str:
     return "\n".join(rows)
 
 
-def render_md(rule, best, pts, factors, bal, sizes, seconds) -> str:
+def render_md(rule, best, pts, factors, bal, sizes, seconds, fits=None) -> str:
+    from .foldfit import F_MIN, F_STEP, RATIO, table as fold_table
     from . import balance as B
     from . import cellsim as C
     wp = pfet_unit(rule.ratio)
@@ -336,6 +340,17 @@ its side assignments; "per arc": each arc with its own side assignment.
 Notes:
 {notes}
 
+## 4. Fold-aware sizing (foldfit.py)
+
+For each balanced logic cell but the clock cells, both networks are shrunk by
+one factor f at the points where the generator's placement (placement.split,
+every row split) first gets narrower (f from 1 down to {F_MIN} in {F_STEP} steps),
+and each point is timed as in section 3. Kept: the smallest sites x worst
+delay whose ratio stays within {RATIO[0]}..{RATIO[1]}; else f = 1. A cell named *_N is
+timed at N x the load above (the load its drive is for).
+
+{fold_table(fits or {})}
+
 ## Record
 
 ```
@@ -344,7 +359,7 @@ Notes:
 
 ## Rule
 
-W = max({W_MIN} um, round(unit x m(type, depth) x drive x scale(cell, type), 0.01 um)).
+W = max({W_MIN} um, round(unit x m(type, depth) x drive x scale(cell, type) x f(cell), 0.01 um)).
 unit = {WN_UNIT:.2f} um (nfet), {wp:.2f} um (pfet). Stack depth = devices in series
 on the longest rail-to-node path through the device, from a series-parallel
 reduction of the cell's pull-up and pull-down networks; m from section 2.
@@ -381,6 +396,9 @@ def rule_from_record(rec: dict) -> Rule:
         m = re.match(r"scale_([np])_(\w+)$", k)
         if m:
             rule.scale.setdefault(m.group(2), {})[m.group(1)] = v
+        m = re.match(r"fold_(\w+)$", k)
+        if m:
+            rule.fold[m.group(1)] = v
     return rule
 
 
@@ -420,6 +438,7 @@ def run(cells_dir: Path = CELLS, log=print) -> Rule:
                           log=lambda s: log(f"[{time.time() - t0:5.1f} s] {s}"))
     rule.scale = {n: {"n": b.scale[0], "p": b.scale[1]}
                   for n, b in bal.items() if b.balanced}
+    fits = fold_fit(subs, rule, cells_dir, log=lambda s: log(f"[{time.time() - t0:5.1f} s] {s}"))
     for n in sorted(bal):
         b = bal[n]
         log(f"  {n:22s} ratio {b.start.ratio:.3f} -> {b.final.ratio:.3f} "
@@ -434,9 +453,25 @@ def run(cells_dir: Path = CELLS, log=print) -> Rule:
             log(f"wrote {f}")
     seconds = time.time() - t0
     (Path(cells_dir) / "SIZING.md").write_text(
-        render_md(rule, best, pts, factors, bal, sizes, seconds))
+        render_md(rule, best, pts, factors, bal, sizes, seconds, fits))
     log(f"sizer run time: {seconds:.1f} s")
     return rule
+
+
+def fold_fit(subs: list, rule: Rule, cells_dir: Path, log=print) -> dict:
+    """Section 4: rule.fold from foldfit (ngspice), for the balanced logic cells."""
+    from . import foldfit
+    todo = [s for s in subs if is_balanced(s.name) and not is_clock_cell(s.name)]
+    texts = {s.name: (Path(cells_dir) / f"{s.name}.spice").read_text() for s in todo
+             if (Path(cells_dir) / f"{s.name}.spice").is_file()}
+    todo = [s for s in todo if s.name in texts]
+
+    def widths_of(sub, f):
+        s = (rule.scale_of(sub.name, "n") * f, rule.scale_of(sub.name, "p") * f)
+        return {x.device: x.w for x in size_cell(sub, rule, s)}
+    fits = foldfit.fit(todo, texts, widths_of, drive, log=log)
+    rule.fold = {n: ft.f for n, ft in fits.items() if ft.f != 1.0}
+    return fits
 
 
 def check(cells_dir: Path = CELLS) -> list:

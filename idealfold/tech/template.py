@@ -54,3 +54,15 @@ SD_EXT = GATE_L // 2 + nm(rule("poly.7"))           # gate centre to a step: 0.3
 EDGE_GATE = 3 * HALF                                 # first gate at 0.69 um
 # the chain end must keep half of difftap.3 to the cell edge
 assert EDGE_GATE - DIFF_END >= nm(rule("difftap.3")) / 2
+
+# Per-cell row split (tech/rows.py): the pad band slides between the rows, the
+# wells and implants stay put.  Band height from the n row's top to the p row's
+# bottom (the same licon.14 / licon.14p stand-offs as above), and the height the
+# two rows share.
+BAND = PAD_LO - (N_Y0 + N_MAX) + PAD_DY + (P_MIN_Y0 - PAD_HI)    # 1.135
+DIFF_SPAN = P_Y1 - N_Y0 - BAND                                    # 2.385
+# with NWELL_Y0 fixed: the n row keeps difftap.9 below it, the p row difftap.8 above
+N_MAX_HI = NWELL_Y0 - nm(rule("difftap.9")) - N_Y0                # 1.28
+P_MAX_HI = P_Y1 - NWELL_Y0 - nm(rule("difftap.8"))                # 1.72
+N_MAX_LO = DIFF_SPAN - P_MAX_HI                                   # 0.665
+assert N_MAX_LO <= N_MAX <= N_MAX_HI and P_MAX == DIFF_SPAN - N_MAX

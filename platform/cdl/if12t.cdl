@@ -2,36 +2,36 @@
 * `python3 -m idealfold.platform cdl` from tests/cases/schematics; do not edit.
 .SUBCKT if12t__aoi211_1 A1 A2 B1 C1 VGND VNB VPB VPWR Y
 *.PININFO A1:I A2:I B1:I C1:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mpc1 m2 C1 Y VPB sky130_fd_pr__pfet_01v8 W=3.39u L=0.15u
-Mpb1 m1 B1 m2 VPB sky130_fd_pr__pfet_01v8 W=3.39u L=0.15u
-Mpa2 VPWR A2 m1 VPB sky130_fd_pr__pfet_01v8 W=3.39u L=0.15u
-Mpa1 VPWR A1 m1 VPB sky130_fd_pr__pfet_01v8 W=3.39u L=0.15u
-Mnc1 VGND C1 Y VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mnb1 VGND B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mna2 VGND A2 sa VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mna1 sa A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
+Mpc1 m2 C1 Y VPB sky130_fd_pr__pfet_01v8 W=1.7u L=0.15u
+Mpb1 m1 B1 m2 VPB sky130_fd_pr__pfet_01v8 W=1.7u L=0.15u
+Mpa2 VPWR A2 m1 VPB sky130_fd_pr__pfet_01v8 W=1.7u L=0.15u
+Mpa1 VPWR A1 m1 VPB sky130_fd_pr__pfet_01v8 W=1.7u L=0.15u
+Mnc1 VGND C1 Y VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+Mnb1 VGND B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+Mna2 VGND A2 sa VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+Mna1 sa A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 .ENDS if12t__aoi211_1
 
 .SUBCKT if12t__aoi21_1 A1 A2 B1 VGND VNB VPB VPWR Y
 *.PININFO A1:I A2:I B1:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mpb1 mid B1 Y VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mpa2 VPWR A2 mid VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mpa1 VPWR A1 mid VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mnb1 VGND B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mna2 VGND A2 sa VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mna1 sa A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
+Mpb1 mid B1 Y VPB sky130_fd_pr__pfet_01v8 W=1.29u L=0.15u
+Mpa2 VPWR A2 mid VPB sky130_fd_pr__pfet_01v8 W=1.29u L=0.15u
+Mpa1 VPWR A1 mid VPB sky130_fd_pr__pfet_01v8 W=1.29u L=0.15u
+Mnb1 VGND B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+Mna2 VGND A2 sa VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+Mna1 sa A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
 .ENDS if12t__aoi21_1
 
 .SUBCKT if12t__aoi22_1 A1 A2 B1 B2 VGND VNB VPB VPWR Y
 *.PININFO A1:I A2:I B1:I B2:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mpb2 mid B2 Y VPB sky130_fd_pr__pfet_01v8 W=2.4u L=0.15u
-Mpb1 mid B1 Y VPB sky130_fd_pr__pfet_01v8 W=2.4u L=0.15u
-Mpa2 VPWR A2 mid VPB sky130_fd_pr__pfet_01v8 W=2.4u L=0.15u
-Mpa1 VPWR A1 mid VPB sky130_fd_pr__pfet_01v8 W=2.4u L=0.15u
-Mnb2 VGND B2 sb VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mnb1 sb B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mna2 VGND A2 sa VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
-Mna1 sa A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
+Mpb2 mid B2 Y VPB sky130_fd_pr__pfet_01v8 W=1.72u L=0.15u
+Mpb1 mid B1 Y VPB sky130_fd_pr__pfet_01v8 W=1.72u L=0.15u
+Mpa2 VPWR A2 mid VPB sky130_fd_pr__pfet_01v8 W=1.72u L=0.15u
+Mpa1 VPWR A1 mid VPB sky130_fd_pr__pfet_01v8 W=1.72u L=0.15u
+Mnb2 VGND B2 sb VNB sky130_fd_pr__nfet_01v8 W=0.59u L=0.15u
+Mnb1 sb B1 Y VNB sky130_fd_pr__nfet_01v8 W=0.59u L=0.15u
+Mna2 VGND A2 sa VNB sky130_fd_pr__nfet_01v8 W=0.59u L=0.15u
+Mna1 sa A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.59u L=0.15u
 .ENDS if12t__aoi22_1
 
 .SUBCKT if12t__buf_2 A VGND VNB VPB VPWR X
@@ -392,9 +392,9 @@ Mp VPWR A Y VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
 
 .SUBCKT if12t__inv2p1n_1 A B C VGND VNB VPB VPWR Y
 *.PININFO A:I B:I C:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mn VGND C Y VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mpb mid B Y VPB sky130_fd_pr__pfet_01v8 W=2.2u L=0.15u
-Mpa VPWR A mid VPB sky130_fd_pr__pfet_01v8 W=2.2u L=0.15u
+Mn VGND C Y VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+Mpb mid B Y VPB sky130_fd_pr__pfet_01v8 W=1.72u L=0.15u
+Mpa VPWR A mid VPB sky130_fd_pr__pfet_01v8 W=1.72u L=0.15u
 .ENDS if12t__inv2p1n_1
 
 .SUBCKT if12t__inv_1 A VGND VNB VPB VPWR Y
@@ -423,14 +423,14 @@ Mpd VGND A Y VNB sky130_fd_pr__nfet_01v8 W=4u L=0.15u
 
 .SUBCKT if12t__mullerc3_1 A B C CLK CLKB VGND VNB VPB VPWR Y
 *.PININFO A:I B:I C:I CLK:I CLKB:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mn4 s3 C Y VNB sky130_fd_pr__nfet_01v8 W=1.56u L=0.15u
-Mn3 s2 B s3 VNB sky130_fd_pr__nfet_01v8 W=1.56u L=0.15u
-Mn2 s1 A s2 VNB sky130_fd_pr__nfet_01v8 W=1.56u L=0.15u
-Mn1 VGND CLKB s1 VNB sky130_fd_pr__nfet_01v8 W=1.56u L=0.15u
-Mp4 u3 C Y VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
-Mp3 u2 B u3 VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
-Mp2 u1 A u2 VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
-Mp1 VPWR CLK u1 VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
+Mn4 s3 C Y VNB sky130_fd_pr__nfet_01v8 W=1.06u L=0.15u
+Mn3 s2 B s3 VNB sky130_fd_pr__nfet_01v8 W=1.06u L=0.15u
+Mn2 s1 A s2 VNB sky130_fd_pr__nfet_01v8 W=1.06u L=0.15u
+Mn1 VGND CLKB s1 VNB sky130_fd_pr__nfet_01v8 W=1.06u L=0.15u
+Mp4 u3 C Y VPB sky130_fd_pr__pfet_01v8 W=3.42u L=0.15u
+Mp3 u2 B u3 VPB sky130_fd_pr__pfet_01v8 W=3.42u L=0.15u
+Mp2 u1 A u2 VPB sky130_fd_pr__pfet_01v8 W=3.42u L=0.15u
+Mp1 VPWR CLK u1 VPB sky130_fd_pr__pfet_01v8 W=3.42u L=0.15u
 .ENDS if12t__mullerc3_1
 
 .SUBCKT if12t__mux2_1 A0 A1 S VGND VNB VPB VPWR X
@@ -469,18 +469,18 @@ Mn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 W=0.73u L=0.15u
 
 .SUBCKT if12t__nand2_2 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mp2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mp1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mn2 VGND B s1 VNB sky130_fd_pr__nfet_01v8 W=1.3u L=0.15u
-Mn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 W=1.3u L=0.15u
+Mp2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 W=1.56u L=0.15u
+Mp1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 W=1.56u L=0.15u
+Mn2 VGND B s1 VNB sky130_fd_pr__nfet_01v8 W=0.81u L=0.15u
+Mn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 W=0.81u L=0.15u
 .ENDS if12t__nand2_2
 
 .SUBCKT if12t__nand2_4 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mp2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
-Mp1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 W=5.04u L=0.15u
-Mn2 VGND B s1 VNB sky130_fd_pr__nfet_01v8 W=2.37u L=0.15u
-Mn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 W=2.37u L=0.15u
+Mp2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 W=3.24u L=0.15u
+Mp1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 W=3.24u L=0.15u
+Mn2 VGND B s1 VNB sky130_fd_pr__nfet_01v8 W=1.52u L=0.15u
+Mn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 W=1.52u L=0.15u
 .ENDS if12t__nand2_4
 
 .SUBCKT if12t__nand2_8 A B VGND VNB VPB VPWR Y
@@ -515,10 +515,10 @@ Mn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 W=1.12u L=0.15u
 
 .SUBCKT if12t__nor2_1 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 W=2.2u L=0.15u
-Mp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 W=2.2u L=0.15u
+Mn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+Mn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+Mp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 W=1.72u L=0.15u
+Mp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 W=1.72u L=0.15u
 .ENDS if12t__nor2_1
 
 .SUBCKT if12t__nor2_2 A B VGND VNB VPB VPWR Y
@@ -531,18 +531,18 @@ Mp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 W=4.44u L=0.15u
 
 .SUBCKT if12t__nor2_4 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=2u L=0.15u
-Mn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=2u L=0.15u
-Mp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 W=8.75u L=0.15u
-Mp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 W=8.75u L=0.15u
+Mn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=1.18u L=0.15u
+Mn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=1.18u L=0.15u
+Mp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 W=5.16u L=0.15u
+Mp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 W=5.16u L=0.15u
 .ENDS if12t__nor2_4
 
 .SUBCKT if12t__nor2_8 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=4u L=0.15u
-Mn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=4u L=0.15u
-Mp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 W=17.68u L=0.15u
-Mp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 W=17.68u L=0.15u
+Mn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 W=2.31u L=0.15u
+Mn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 W=2.31u L=0.15u
+Mp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 W=10.32u L=0.15u
+Mp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 W=10.32u L=0.15u
 .ENDS if12t__nor2_8
 
 .SUBCKT if12t__nor3_1 A B C VGND VNB VPB VPWR Y
@@ -557,14 +557,14 @@ Mp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 W=3u L=0.15u
 
 .SUBCKT if12t__oai211_1 A1 A2 B1 C1 VGND VNB VPB VPWR Y
 *.PININFO A1:I A2:I B1:I C1:I VGND:B VNB:B VPB:B VPWR:B Y:O
-Mpc1 VPWR C1 Y VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
-Mpb1 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
-Mpa2 sa A2 Y VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mpa1 VPWR A1 sa VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
-Mna2 VGND A2 m1 VNB sky130_fd_pr__nfet_01v8 W=1.04u L=0.15u
-Mna1 VGND A1 m1 VNB sky130_fd_pr__nfet_01v8 W=1.04u L=0.15u
-Mnb1 m1 B1 m2 VNB sky130_fd_pr__nfet_01v8 W=1.04u L=0.15u
-Mnc1 m2 C1 Y VNB sky130_fd_pr__nfet_01v8 W=1.04u L=0.15u
+Mpc1 VPWR C1 Y VPB sky130_fd_pr__pfet_01v8 W=0.84u L=0.15u
+Mpb1 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8 W=0.84u L=0.15u
+Mpa2 sa A2 Y VPB sky130_fd_pr__pfet_01v8 W=1.68u L=0.15u
+Mpa1 VPWR A1 sa VPB sky130_fd_pr__pfet_01v8 W=1.68u L=0.15u
+Mna2 VGND A2 m1 VNB sky130_fd_pr__nfet_01v8 W=0.69u L=0.15u
+Mna1 VGND A1 m1 VNB sky130_fd_pr__nfet_01v8 W=0.69u L=0.15u
+Mnb1 m1 B1 m2 VNB sky130_fd_pr__nfet_01v8 W=0.69u L=0.15u
+Mnc1 m2 C1 Y VNB sky130_fd_pr__nfet_01v8 W=0.69u L=0.15u
 .ENDS if12t__oai211_1
 
 .SUBCKT if12t__oai21_1 A1 A2 B1 VGND VNB VPB VPWR Y

@@ -1,12 +1,12 @@
 * LVS reference schematic, hand-written (independent of cells/*.spice)
 * Y = !((A1 & A2) | B1 | C1)
 .SUBCKT if12t__aoi211_1 A1 A2 B1 C1 VGND VNB VPB VPWR Y
-Xpc1 m2 C1 Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=3.39
-Xpb1 m1 B1 m2 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=3.39
-Xpa2 VPWR A2 m1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=3.39
-Xpa1 VPWR A1 m1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=3.39
-Xnc1 VGND C1 Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50
-Xnb1 VGND B1 Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50
-Xna2 VGND A2 sa VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
-Xna1 sa A1 Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.83
+Xpc1 m2 C1 Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.70
+Xpb1 m1 B1 m2 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.70
+Xpa2 VPWR A2 m1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.70
+Xpa1 VPWR A1 m1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.70
+Xnc1 VGND C1 Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+Xnb1 VGND B1 Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+Xna2 VGND A2 sa VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+Xna1 sa A1 Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 .ENDS

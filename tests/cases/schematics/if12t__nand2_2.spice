@@ -1,7 +1,7 @@
 * LVS reference schematic, hand-written (independent of cells/*.spice)
 .SUBCKT if12t__nand2_2 A B VGND VNB VPB VPWR Y
-Xp2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
-Xp1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.52
-Xn2 VGND B s1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.30
-Xn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.30
+Xp2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.56
+Xp1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.56
+Xn2 VGND B s1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.81
+Xn1 s1 A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.81
 .ENDS

@@ -1,7 +1,7 @@
 * LVS reference schematic, hand-written (independent of cells/*.spice)
 .SUBCKT if12t__nor2_1 A B VGND VNB VPB VPWR Y
-Xn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50
-Xn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50
-Xp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.20
-Xp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.20
+Xn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+Xn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
+Xp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.72
+Xp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.72
 .ENDS

@@ -1,7 +1,7 @@
 * LVS reference schematic, hand-written (independent of cells/*.spice)
 .SUBCKT if12t__nor2_8 A B VGND VNB VPB VPWR Y
-Xn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=4.00
-Xn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=4.00
-Xp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=17.68
-Xp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=17.68
+Xn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=2.31
+Xn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=2.31
+Xp2 s1 B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=10.32
+Xp1 VPWR A s1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=10.32
 .ENDS

@@ -1,0 +1,156 @@
+"""Issue 13: row split, fold-aware sizing candidates, the density report and its
+bound check (damaged copies must fail it)."""
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+REPO = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(REPO))
+
+from idealfold.cellgen.builder import BuildOptions, build_cell  # noqa: E402
+from idealfold.netlist import read_subckt  # noqa: E402
+from idealfold.placement.split import column_bound, min_fingers, ranked_splits  # noqa: E402
+from idealfold.tech import template as T  # noqa: E402
+from idealfold.tech.rows import DEFAULT, Rows, all_splits  # noqa: E402
+from idealfold.views import density  # noqa: E402
+
+CELLS = REPO / "cells"
+
+
+def test_default_split_is_the_template():
+    assert (DEFAULT.n_max, DEFAULT.p_max) == (T.N_MAX, T.P_MAX)
+    assert (DEFAULT.pad_lo, DEFAULT.pad_hi, DEFAULT.npc) == (T.PAD_LO, T.PAD_HI,
+                                                             (T.NPC_Y0, T.NPC_Y1))
+
+
+def test_split_range_keeps_well_rules():
+    rs = all_splits()
+    assert rs[0].n_max == T.N_MAX_LO and rs[-1].n_max == T.N_MAX_HI
+    for r in rs:
+        # band height constant, rows end at the fixed nwell edge's rule distances
+        assert r.pad_lo - (T.N_Y0 + r.n_max) == T.PAD_LO - (T.N_Y0 + T.N_MAX)
+        assert T.N_Y0 + r.n_max + 340 <= T.NWELL_Y0 <= T.P_Y1 - r.p_max - 180
+    for bad in (T.N_MAX_LO - 5, T.N_MAX_HI + 5, T.N_MAX + 1):
+        with pytest.raises(ValueError):
+            Rows(bad)
+
+
+def test_nand4_split_takes_its_nfets_in_one_finger():
+    sub = read_subckt(CELLS / "if12t__nand4_1.spice")
+    assert min_fingers(sub, DEFAULT)["n"] == 8        # 1.12 um nfets fold at 1.00
+    cols, r = column_bound(sub)
+    assert cols == 4 and r.n_max >= 1120
+    width, best = ranked_splits(sub)[0]
+    assert best.n_max >= 1120 and width == 6 * T.SITE_W
+
+
+def test_moved_split_keeps_wells_and_implants_at_the_edge():
+    sub = read_subckt(CELLS / "if12t__nand4_1.spice")
+    cell = build_cell(sub)
+    by = {}
+    for r in cell.rects:
+        by.setdefault(r.layer, []).append(r)
+    assert [(r.y0, r.x0, r.x1) for r in by["nwell"]] == [(T.NWELL_Y0, 0, cell.width)]
+    assert [(r.y1, r.x0) for r in by["nsdm"]] == [(T.NWELL_Y0, 0)]
+    assert [(r.y0, r.x0) for r in by["psdm"]] == [(T.NWELL_Y0, 0)]
+    npc = by["npc"][0]
+    assert npc.y0 > T.NPC_Y0 and (npc.x0, npc.x1) == (0, cell.width)  # band moved up
+    ndiff = [r for r in by["diff"] if r.y0 == T.N_Y0]
+    assert max(r.y1 for r in ndiff) - T.N_Y0 >= 1120
+    # forcing the default split folds the nfets again: wider
+    assert build_cell(sub, BuildOptions(split=DEFAULT)).width > cell.width
+
+
+def test_fold_fit_finds_a_boundary_without_ngspice():
+    from idealfold.sizing import foldfit, sizer
+    from idealfold.sizing.spice import parse
+    f = CELLS / "if12t__nor2_1.spice"
+    sub, rule = parse(f), sizer.read_rule(CELLS / "SIZING.md")
+    rule.fold = {}
+    foldfit.TEXTS[sub.name] = f.read_text()
+
+    def widths_at(k):
+        s = (rule.scale_of(sub.name, "n") * k, rule.scale_of(sub.name, "p") * k)
+        return {x.device: x.w for x in sizer.size_cell(sub, rule, s)}
+    c = foldfit.candidates(sub, widths_at)
+    assert c[1.0] == 6 and min(c.values()) < 6
+    f_narrow = max(k for k in c if k < 1)
+    # just under the boundary: one step wider folds again
+    assert foldfit.sites(sub, widths_at(round(f_narrow + foldfit.F_STEP, 2))) == c[1.0]
+
+
+# ------------------------------------------------------------- density report
+
+def _rows():
+    return density.rows(REPO / "lib/if12t.lef", REPO / "lib", CELLS)
+
+
+def test_report_is_committed_and_bounds_hold():
+    rs = _rows()
+    assert density.problems(rs) == []
+    text = density.render(rs)
+    assert (REPO / "reports/density.md").read_text() == text
+    m = [r for r in rs if r["kit"]]
+    assert len(m) == 25
+    assert f"**{density.geomean(r['ratio'] for r in m):.3f}x**" in text
+
+
+def test_density_check_cli_passes_on_the_committed_files():
+    assert density.main(["--check"]) == 0
+
+
+def _damaged_lef(tmp_path, cell, sites):
+    text = (REPO / "lib/if12t.lef").read_text()
+    pat = re.compile(rf"(MACRO {cell}\n.*?SIZE )([\d.]+)( BY)", re.S)
+    assert pat.search(text)
+    lef = tmp_path / "if12t.lef"
+    lef.write_text(pat.sub(lambda m: f"{m.group(1)}{sites * 0.46:.3f}{m.group(3)}", text, 1))
+    return lef
+
+
+def test_damaged_width_below_bound_is_caught(tmp_path, say):
+    # a cell claiming fewer sites than its bound: the width is read from the LEF and the
+    # Liberty area must agree with it, so the damage shows up as a stale Liberty
+    lef = _damaged_lef(tmp_path, "if12t__nand4_1", 2)
+    with pytest.raises(ValueError, match="does not match the LEF"):
+        density.rows(lef, REPO / "lib", CELLS)
+    # with a Liberty that agrees (both damaged), the bound check catches it
+    lib = tmp_path / "lib"
+    lib.mkdir()
+    for p in (REPO / "lib").glob("*.lib"):
+        t = p.read_text()
+        shutil.copy(p, lib / p.name)
+    tt = lib / f"{density.LIB_NAMES['tt']}.lib"
+    t = tt.read_text()
+    i = t.index('cell ("if12t__nand4_1")')
+    t = t[:i] + re.sub(r"area : [\d.]+", f"area : {2 * 0.46 * 4.08:.4f}", t[i:], count=1)
+    tt.write_text(t)
+    errs = density.problems(density.rows(lef, lib, CELLS))
+    assert any("nand4_1: 2 sites, below its lower bound" in e for e in errs), errs
+    say("DAMAGE nand4_1 shrunk to 2 sites in the LEF -> caught by density: Liberty "
+        "area mismatch, and (Liberty damaged too) below its lower bound")
+
+
+def test_damaged_netlist_raises_the_bound(tmp_path, say):
+    cells = tmp_path / "cells"
+    shutil.copytree(CELLS, cells)
+    f = cells / "if12t__nor3_1.spice"
+    f.write_text(re.sub(r"(pfet_01v8 w=)[\d.]+", r"\g<1>9.00", f.read_text()))
+    errs = density.problems(density.rows(REPO / "lib/if12t.lef", REPO / "lib", cells))
+    assert any(e.startswith("if12t__nor3_1:") and "below its lower bound" in e
+               for e in errs), errs
+    say("DAMAGE nor3_1 pfets widened to 9 um in cells/ (layout unchanged) -> caught by "
+        "density: sites below the bound")
+
+
+def test_gate_fails_a_cell_above_two(tmp_path, say):
+    rs = _rows()
+    assert density.problems(rs, gate=True) == []
+    r = next(r for r in rs if r["cell"] == "if12t__nor3_1")
+    r["ratio"] = 2.25
+    errs = density.problems(rs, gate=True)
+    assert any("nor3_1: 2.25x" in e for e in errs), errs
+    say("DAMAGE nor3_1 at 2.25x the kit's width -> caught by density --gate")

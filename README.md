@@ -37,7 +37,7 @@ failed, each printing `timing: <stage> <s> s`, then `timing: test`. Run times pe
 | `cells` | every cell generated into `build/` |
 | `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
 | `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times; its simulations also characterise every cell (kept in `build/sim`) |
-| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins, no negative or non-monotonic delay/transition table); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated between table points on its worst state (and every `when` state) within 10 % of the table's interpolation, at every corner |
+| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins, no negative or non-monotonic delay/transition table); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated between table points on its worst state (and every `when` state) within 10 % of the table's interpolation, at every corner; `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
 | `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA setup and hold at tt, ss and ff (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) |
 | `block-sync` | the synchronous proof block `tests/cases/block_sync` (UART + FIFOs + CRC-16, about 370 flip-flops with asynchronous reset and set) through the same flow with clock-tree synthesis and hold repair: the flip-flop kinds of its RTL and the clock buffers placed, Magic and KLayout DRC 0, LVS, setup and hold met at tt, ss and ff (clock skew printed), gate-level simulation of the routed netlist with a real clock against the behavioural reference (40000 cycles, no mismatch) |
 | `seu` | the soft-error bench (`idealfold/seu`) on dlxtp_1's parasitic extraction and the HLDUT latches' schematics -> `build/reports/seu.md`, which must equal the committed `reports/seu.md`; dlxtp_1 must be upset (the bench's damage test) and hldutsq_1 must hold Q in every case |
@@ -186,9 +186,17 @@ output and is not committed. `reports/` holds the sign-off and soft-error report
   and the sign-off array puts one at least every 20 um.
 - **Width cost of balance**: pfets are sized for equal rise and fall (P/N 2.52 for the
   unit inverter) and stacks are scaled by depth, so a 2-deep pfet stack is 2 x 1.26 um and
-  must fold into two fingers. That is why the x1 cells with deep pfet stacks are wider
-  than their sky130_fd_sc_hd counterparts (see the closing notes and reports for the
-  per-cell width and the delay it buys).
+  must fold into two fingers. Two measures keep the width down (issue 13): each cell
+  picks its own split of the row height between n and p diffusion (`tech/rows.py`,
+  `placement/split.py`: the pad band slides, the nwell edge and the implant boundary
+  stay at 1.90 um so every cell still abuts), and fold-aware sizing
+  (`sizing/foldfit.py`) shrinks both networks of a balanced cell to just under a fold
+  boundary where ngspice shows the columns saved are worth more than the delay added
+  (smallest sites x worst delay). `make density` writes `reports/density.md` (per cell:
+  sites, a lower bound, width, area, balance, area x delay and energy against the kit;
+  `reports/density-before.md` is the table before issue 13); `views-check` recomputes
+  it and fails on a difference, a cell below its bound, a geometric-mean width ratio
+  above 1.25 or a cell above 2.0x the kit's width.
 
 ## Tools (versions measured on this machine)
 

@@ -1,6 +1,6 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing` (ngspice; last run 115 s);
+Written by `python3 -m idealfold.sizing` (ngspice; last run 641 s);
 `python3 -m idealfold.sizing --check` recomputes every width from the Record
 below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
@@ -123,6 +123,41 @@ its side assignments; "per arc": each arc with its own side assignment.
 Notes:
 - if12t__mux2_1: some fine variants slowed the weaker side
 
+## 4. Fold-aware sizing (foldfit.py)
+
+For each balanced logic cell but the clock cells, both networks are shrunk by
+one factor f at the points where the generator's placement (placement.split,
+every row split) first gets narrower (f from 1 down to 0.5 in 0.01 steps),
+and each point is timed as in section 3. Kept: the smallest sites x worst
+delay whose ratio stays within 0.88..1.14; else f = 1. A cell named *_N is
+timed at N x the load above (the load its drive is for).
+
+| cell | f | candidates: f (sites, worst delay ps, tPLH/tPHL) | kept |
+|---|---|---|---|
+| if12t__aoi211_1 | 0.50 | 1.00 (14, 124.7, 1.00); 0.51 (10, 184.3, 0.95); 0.50 (6, 182.7, 0.97) | 6 sites |
+| if12t__aoi21_1 | 0.51 | 1.00 (9, 97.8, 1.01); 0.68 (6, 126.9, 0.93); 0.51 (5, 148.7, 0.95) | 5 sites |
+| if12t__aoi22_1 | 0.72 | 1.00 (10, 117.4, 1.00); 0.72 (6, 143.7, 0.94) | 6 sites |
+| if12t__dlxtp_1 | 1.00 | 1.00 (12, 134.6, 1.00) | 12 sites |
+| if12t__inv1p2n_1 | 1.00 | 1.00 (5, 78.6, 1.00) | 5 sites |
+| if12t__inv2p1n_1 | 0.79 | 1.00 (7, 91.2, 1.00); 0.79 (5, 105.2, 1.08) | 5 sites |
+| if12t__mullerc3_1 | 0.68 | 1.00 (21, 111.4, 0.99); 0.68 (12, 134.6, 1.00) | 12 sites |
+| if12t__mux2_1 | 1.00 | 1.00 (11, 144.9, 1.00) | 11 sites |
+| if12t__mux2i_1 | 1.00 | 1.00 (8, 116.8, 1.00) | 8 sites |
+| if12t__nand2_1 | 1.00 | 1.00 (4, 81.2, 1.00) | 4 sites |
+| if12t__nand2_2 | 0.62 | 1.00 (6, 82.4, 0.97); 0.62 (4, 116.0, 0.91) | 4 sites |
+| if12t__nand2_4 | 0.64 | 1.00 (10, 85.0, 0.91); 0.64 (6, 115.2, 0.88) | 6 sites |
+| if12t__nand2_8 | 1.00 | 1.00 (16, 88.5, 0.86); 0.82 (14, 101.4, 0.84); 0.66 (12, 119.1, 0.81) | 16 sites |
+| if12t__nand3_1 | 1.00 | 1.00 (5, 94.1, 1.00) | 5 sites |
+| if12t__nand4_1 | 1.00 | 1.00 (6, 109.7, 0.99) | 6 sites |
+| if12t__nor2_1 | 0.79 | 1.00 (6, 93.1, 1.00); 0.79 (4, 107.5, 1.08) | 4 sites |
+| if12t__nor2_2 | 1.00 | 1.00 (8, 90.7, 1.04) | 8 sites |
+| if12t__nor2_4 | 0.59 | 1.00 (16, 90.0, 1.08); 0.78 (12, 103.1, 1.09); 0.59 (8, 124.2, 1.11) | 8 sites |
+| if12t__nor2_8 | 0.58 | 1.00 (28, 89.8, 1.10); 0.97 (24, 91.2, 1.10); 0.87 (20, 96.4, 1.10); 0.67 (18, 112.5, 1.11); 0.58 (15, 122.9, 1.11) | 15 sites |
+| if12t__nor3_1 | 1.00 | 1.00 (8, 120.0, 1.00); 0.58 (5, 165.7, 1.49) | 8 sites |
+| if12t__oai211_1 | 0.67 | 1.00 (9, 113.0, 1.00); 0.67 (7, 144.4, 0.94) | 7 sites |
+| if12t__oai21_1 | 1.00 | 1.00 (7, 98.5, 1.01); 0.68 (6, 127.0, 0.94) | 7 sites |
+| if12t__oai22_1 | 1.00 | 1.00 (10, 117.5, 1.00) | 10 sites |
+
 ## Record
 
 ```
@@ -199,11 +234,22 @@ scale_n_if12t__oai21_1 = 1.00
 scale_p_if12t__oai21_1 = 1.00
 scale_n_if12t__oai22_1 = 1.00
 scale_p_if12t__oai22_1 = 0.90
+fold_if12t__aoi211_1 = 0.50
+fold_if12t__aoi21_1 = 0.51
+fold_if12t__aoi22_1 = 0.72
+fold_if12t__inv2p1n_1 = 0.79
+fold_if12t__mullerc3_1 = 0.68
+fold_if12t__nand2_2 = 0.62
+fold_if12t__nand2_4 = 0.64
+fold_if12t__nor2_1 = 0.79
+fold_if12t__nor2_4 = 0.59
+fold_if12t__nor2_8 = 0.58
+fold_if12t__oai211_1 = 0.67
 ```
 
 ## Rule
 
-W = max(0.42 um, round(unit x m(type, depth) x drive x scale(cell, type), 0.01 um)).
+W = max(0.42 um, round(unit x m(type, depth) x drive x scale(cell, type) x f(cell), 0.01 um)).
 unit = 0.50 um (nfet), 1.26 um (pfet). Stack depth = devices in series
 on the longest rail-to-node path through the device, from a series-parallel
 reduction of the cell's pull-up and pull-down networks; m from section 2.
@@ -217,28 +263,28 @@ cards; the layout generator folds them into fingers.
 
 | cell | device | type | stack depth | m | drive | scale | W (um) |
 |---|---|---|---|---|---|---|---|
-| if12t__aoi211_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__aoi211_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__aoi211_1 | XMN_B1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
-| if12t__aoi211_1 | XMN_C1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
-| if12t__aoi211_1 | XMP_A1 | pfet | 3 | 3.00 | 1 | 0.90 | 3.39 |
-| if12t__aoi211_1 | XMP_A2 | pfet | 3 | 3.00 | 1 | 0.90 | 3.39 |
-| if12t__aoi211_1 | XMP_B1 | pfet | 3 | 3.00 | 1 | 0.90 | 3.39 |
-| if12t__aoi211_1 | XMP_C1 | pfet | 3 | 3.00 | 1 | 0.90 | 3.39 |
-| if12t__aoi21_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__aoi21_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__aoi21_1 | XMN_B1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
-| if12t__aoi21_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
-| if12t__aoi21_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
-| if12t__aoi21_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
-| if12t__aoi22_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__aoi22_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__aoi22_1 | XMN_B1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__aoi22_1 | XMN_B2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
-| if12t__aoi22_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 0.95 | 2.40 |
-| if12t__aoi22_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.95 | 2.40 |
-| if12t__aoi22_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.95 | 2.40 |
-| if12t__aoi22_1 | XMP_B2 | pfet | 2 | 2.00 | 1 | 0.95 | 2.40 |
+| if12t__aoi211_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 0.50 | 0.42 |
+| if12t__aoi211_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 0.50 | 0.42 |
+| if12t__aoi211_1 | XMN_B1 | nfet | 1 | 1.00 | 1 | 0.50 | 0.42 |
+| if12t__aoi211_1 | XMN_C1 | nfet | 1 | 1.00 | 1 | 0.50 | 0.42 |
+| if12t__aoi211_1 | XMP_A1 | pfet | 3 | 3.00 | 1 | 0.45 | 1.70 |
+| if12t__aoi211_1 | XMP_A2 | pfet | 3 | 3.00 | 1 | 0.45 | 1.70 |
+| if12t__aoi211_1 | XMP_B1 | pfet | 3 | 3.00 | 1 | 0.45 | 1.70 |
+| if12t__aoi211_1 | XMP_C1 | pfet | 3 | 3.00 | 1 | 0.45 | 1.70 |
+| if12t__aoi21_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 0.51 | 0.42 |
+| if12t__aoi21_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 0.51 | 0.42 |
+| if12t__aoi21_1 | XMN_B1 | nfet | 1 | 1.00 | 1 | 0.51 | 0.42 |
+| if12t__aoi21_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 0.51 | 1.29 |
+| if12t__aoi21_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.51 | 1.29 |
+| if12t__aoi21_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.51 | 1.29 |
+| if12t__aoi22_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 0.72 | 0.59 |
+| if12t__aoi22_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 0.72 | 0.59 |
+| if12t__aoi22_1 | XMN_B1 | nfet | 2 | 1.65 | 1 | 0.72 | 0.59 |
+| if12t__aoi22_1 | XMN_B2 | nfet | 2 | 1.65 | 1 | 0.72 | 0.59 |
+| if12t__aoi22_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 0.68 | 1.72 |
+| if12t__aoi22_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.68 | 1.72 |
+| if12t__aoi22_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.68 | 1.72 |
+| if12t__aoi22_1 | XMP_B2 | pfet | 2 | 2.00 | 1 | 0.68 | 1.72 |
 | if12t__buf_2 | XMN_STG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__buf_2 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__buf_2 | XMN_STG2 | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
@@ -306,9 +352,9 @@ cards; the layout generator folds them into fingers.
 | if12t__inv1p2n_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__inv1p2n_1 | XMN_B | nfet | 2 | 1.65 | 1 | 0.87 | 0.72 |
 | if12t__inv1p2n_1 | XMN_C | nfet | 2 | 1.65 | 1 | 0.87 | 0.72 |
-| if12t__inv2p1n_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
-| if12t__inv2p1n_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
-| if12t__inv2p1n_1 | XMN_C | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
+| if12t__inv2p1n_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.69 | 1.72 |
+| if12t__inv2p1n_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.69 | 1.72 |
+| if12t__inv2p1n_1 | XMN_C | nfet | 1 | 1.00 | 1 | 0.79 | 0.42 |
 | if12t__inv_1 | XMN | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__inv_1 | XMP | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__inv_2 | XMN | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
@@ -317,14 +363,14 @@ cards; the layout generator folds them into fingers.
 | if12t__inv_4 | XMP | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
 | if12t__inv_8 | XMN | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
 | if12t__inv_8 | XMP | pfet | 1 | 1.00 | 8 | 1.00 | 10.08 |
-| if12t__mullerc3_1 | XMP_CLK | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
-| if12t__mullerc3_1 | XMP_A | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
-| if12t__mullerc3_1 | XMP_B | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
-| if12t__mullerc3_1 | XMP_C | pfet | 4 | 4.00 | 1 | 1.00 | 5.04 |
-| if12t__mullerc3_1 | XMN_CLKB | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
-| if12t__mullerc3_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
-| if12t__mullerc3_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
-| if12t__mullerc3_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.78 | 1.56 |
+| if12t__mullerc3_1 | XMP_CLK | pfet | 4 | 4.00 | 1 | 0.68 | 3.42 |
+| if12t__mullerc3_1 | XMP_A | pfet | 4 | 4.00 | 1 | 0.68 | 3.42 |
+| if12t__mullerc3_1 | XMP_B | pfet | 4 | 4.00 | 1 | 0.68 | 3.42 |
+| if12t__mullerc3_1 | XMP_C | pfet | 4 | 4.00 | 1 | 0.68 | 3.42 |
+| if12t__mullerc3_1 | XMN_CLKB | nfet | 4 | 3.98 | 1 | 0.53 | 1.06 |
+| if12t__mullerc3_1 | XMN_A | nfet | 4 | 3.98 | 1 | 0.53 | 1.06 |
+| if12t__mullerc3_1 | XMN_B | nfet | 4 | 3.98 | 1 | 0.53 | 1.06 |
+| if12t__mullerc3_1 | XMN_C | nfet | 4 | 3.98 | 1 | 0.53 | 1.06 |
 | if12t__mux2_1 | XMP_SB | pfet | 1 | 1.00 | 1 | 0.83 | 1.05 |
 | if12t__mux2_1 | XMN_SB | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__mux2_1 | XMN_T0 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
@@ -347,14 +393,14 @@ cards; the layout generator folds them into fingers.
 | if12t__nand2_1 | XMN_B | nfet | 2 | 1.65 | 1 | 0.88 | 0.73 |
 | if12t__nand2_1 | XMP_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand2_1 | XMP_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
-| if12t__nand2_2 | XMN_A | nfet | 2 | 1.65 | 2 | 0.79 | 1.30 |
-| if12t__nand2_2 | XMN_B | nfet | 2 | 1.65 | 2 | 0.79 | 1.30 |
-| if12t__nand2_2 | XMP_A | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
-| if12t__nand2_2 | XMP_B | pfet | 1 | 1.00 | 2 | 1.00 | 2.52 |
-| if12t__nand2_4 | XMN_A | nfet | 2 | 1.65 | 4 | 0.72 | 2.37 |
-| if12t__nand2_4 | XMN_B | nfet | 2 | 1.65 | 4 | 0.72 | 2.37 |
-| if12t__nand2_4 | XMP_A | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
-| if12t__nand2_4 | XMP_B | pfet | 1 | 1.00 | 4 | 1.00 | 5.04 |
+| if12t__nand2_2 | XMN_A | nfet | 2 | 1.65 | 2 | 0.49 | 0.81 |
+| if12t__nand2_2 | XMN_B | nfet | 2 | 1.65 | 2 | 0.49 | 0.81 |
+| if12t__nand2_2 | XMP_A | pfet | 1 | 1.00 | 2 | 0.62 | 1.56 |
+| if12t__nand2_2 | XMP_B | pfet | 1 | 1.00 | 2 | 0.62 | 1.56 |
+| if12t__nand2_4 | XMN_A | nfet | 2 | 1.65 | 4 | 0.46 | 1.52 |
+| if12t__nand2_4 | XMN_B | nfet | 2 | 1.65 | 4 | 0.46 | 1.52 |
+| if12t__nand2_4 | XMP_A | pfet | 1 | 1.00 | 4 | 0.64 | 3.24 |
+| if12t__nand2_4 | XMP_B | pfet | 1 | 1.00 | 4 | 0.64 | 3.24 |
 | if12t__nand2_8 | XMN_A | nfet | 2 | 1.65 | 8 | 0.65 | 4.30 |
 | if12t__nand2_8 | XMN_B | nfet | 2 | 1.65 | 8 | 0.65 | 4.30 |
 | if12t__nand2_8 | XMP_A | pfet | 1 | 1.00 | 8 | 1.00 | 10.08 |
@@ -373,36 +419,36 @@ cards; the layout generator folds them into fingers.
 | if12t__nand4_1 | XMP_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand4_1 | XMP_C | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__nand4_1 | XMP_D | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
-| if12t__nor2_1 | XMN_A | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
-| if12t__nor2_1 | XMN_B | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
-| if12t__nor2_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
-| if12t__nor2_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.87 | 2.20 |
+| if12t__nor2_1 | XMN_A | nfet | 1 | 1.00 | 1 | 0.79 | 0.42 |
+| if12t__nor2_1 | XMN_B | nfet | 1 | 1.00 | 1 | 0.79 | 0.42 |
+| if12t__nor2_1 | XMP_A | pfet | 2 | 2.00 | 1 | 0.69 | 1.72 |
+| if12t__nor2_1 | XMP_B | pfet | 2 | 2.00 | 1 | 0.69 | 1.72 |
 | if12t__nor2_2 | XMN_A | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
 | if12t__nor2_2 | XMN_B | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
 | if12t__nor2_2 | XMP_A | pfet | 2 | 2.00 | 2 | 0.88 | 4.44 |
 | if12t__nor2_2 | XMP_B | pfet | 2 | 2.00 | 2 | 0.88 | 4.44 |
-| if12t__nor2_4 | XMN_A | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
-| if12t__nor2_4 | XMN_B | nfet | 1 | 1.00 | 4 | 1.00 | 2.00 |
-| if12t__nor2_4 | XMP_A | pfet | 2 | 2.00 | 4 | 0.87 | 8.75 |
-| if12t__nor2_4 | XMP_B | pfet | 2 | 2.00 | 4 | 0.87 | 8.75 |
-| if12t__nor2_8 | XMN_A | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
-| if12t__nor2_8 | XMN_B | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
-| if12t__nor2_8 | XMP_A | pfet | 2 | 2.00 | 8 | 0.88 | 17.68 |
-| if12t__nor2_8 | XMP_B | pfet | 2 | 2.00 | 8 | 0.88 | 17.68 |
+| if12t__nor2_4 | XMN_A | nfet | 1 | 1.00 | 4 | 0.59 | 1.18 |
+| if12t__nor2_4 | XMN_B | nfet | 1 | 1.00 | 4 | 0.59 | 1.18 |
+| if12t__nor2_4 | XMP_A | pfet | 2 | 2.00 | 4 | 0.51 | 5.16 |
+| if12t__nor2_4 | XMP_B | pfet | 2 | 2.00 | 4 | 0.51 | 5.16 |
+| if12t__nor2_8 | XMN_A | nfet | 1 | 1.00 | 8 | 0.58 | 2.31 |
+| if12t__nor2_8 | XMN_B | nfet | 1 | 1.00 | 8 | 0.58 | 2.31 |
+| if12t__nor2_8 | XMP_A | pfet | 2 | 2.00 | 8 | 0.51 | 10.32 |
+| if12t__nor2_8 | XMP_B | pfet | 2 | 2.00 | 8 | 0.51 | 10.32 |
 | if12t__nor3_1 | XMN_A | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor3_1 | XMN_B | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor3_1 | XMN_C | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__nor3_1 | XMP_A | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
 | if12t__nor3_1 | XMP_B | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
 | if12t__nor3_1 | XMP_C | pfet | 3 | 3.00 | 1 | 0.79 | 3.00 |
-| if12t__oai211_1 | XMN_C1 | nfet | 3 | 2.51 | 1 | 0.82 | 1.04 |
-| if12t__oai211_1 | XMN_B1 | nfet | 3 | 2.51 | 1 | 0.82 | 1.04 |
-| if12t__oai211_1 | XMN_A1 | nfet | 3 | 2.51 | 1 | 0.82 | 1.04 |
-| if12t__oai211_1 | XMN_A2 | nfet | 3 | 2.51 | 1 | 0.82 | 1.04 |
-| if12t__oai211_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
-| if12t__oai211_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
-| if12t__oai211_1 | XMP_B1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
-| if12t__oai211_1 | XMP_C1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__oai211_1 | XMN_C1 | nfet | 3 | 2.51 | 1 | 0.55 | 0.69 |
+| if12t__oai211_1 | XMN_B1 | nfet | 3 | 2.51 | 1 | 0.55 | 0.69 |
+| if12t__oai211_1 | XMN_A1 | nfet | 3 | 2.51 | 1 | 0.55 | 0.69 |
+| if12t__oai211_1 | XMN_A2 | nfet | 3 | 2.51 | 1 | 0.55 | 0.69 |
+| if12t__oai211_1 | XMP_A1 | pfet | 2 | 2.00 | 1 | 0.67 | 1.68 |
+| if12t__oai211_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.67 | 1.68 |
+| if12t__oai211_1 | XMP_B1 | pfet | 1 | 1.00 | 1 | 0.67 | 0.84 |
+| if12t__oai211_1 | XMP_C1 | pfet | 1 | 1.00 | 1 | 0.67 | 0.84 |
 | if12t__oai21_1 | XMN_B1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
 | if12t__oai21_1 | XMN_A1 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |
 | if12t__oai21_1 | XMN_A2 | nfet | 2 | 1.65 | 1 | 1.00 | 0.83 |

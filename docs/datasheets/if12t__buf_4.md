@@ -11,7 +11,7 @@ buffer, X = A; two inverter stages, output stage 4x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.38 | 5.31 | 5.43 | 2.40 |
+| A | input | 5.43 | 5.36 | 5.48 | 2.40 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -23,19 +23,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 81.2 | 85.0 | 26.7 | 23.4 | 110.1 | 140.7 | 0.60 | pass |
+| A -> X | combinational | 82.6 | 88.0 | 27.2 | 25.5 | 110.1 | 140.7 | 0.63 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 115.0 | 113.1 | 37.2 | 34.3 | 191.9 | 242.6 | 0.47 | pass |
+| A -> X | combinational | 117.1 | 119.2 | 38.0 | 38.7 | 191.9 | 242.6 | 0.49 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 62.4 | 70.3 | 22.1 | 18.2 | 76.6 | 98.0 | 0.72 | pass |
+| A -> X | combinational | 63.5 | 71.2 | 22.5 | 19.4 | 76.6 | 98.0 | 0.73 | pass |
 
 ## Energy and leakage
 
@@ -43,16 +43,16 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A -> X (combinational) | 60.27 | 48.76 | 49.07 | 41.03 | 68.96 | 54.50 |
+| A -> X (combinational) | 62.44 | 48.76 | 50.77 | 41.03 | 71.50 | 54.50 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 1.634 | 8.544 | 0.3899 |
+| ours, mean over input states | 1.637 | 8.546 | 0.3937 |
 | ours, largest state | 2.176 | 11.39 | 0.5173 |
 | kit, mean | 0.004805 | 6.94 | 0.01558 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.72 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.73 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

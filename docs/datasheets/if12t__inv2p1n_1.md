@@ -4,7 +4,7 @@
 
 - Function: `Y = !C`
 - High impedance when: `!((!A&!B)|C)`
-- Size: 3.22 x 4.08 um (7 sites), area 13.14 um^2
+- Size: 2.30 x 4.08 um (5 sites), area 9.38 um^2
 - Layout: [picture](../../build/png/if12t__inv2p1n_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
 
@@ -12,9 +12,9 @@
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.40 | 3.42 | 3.41 | - |
-| B | input | 3.11 | 3.13 | 3.12 | - |
-| C | input | 1.29 | 1.26 | 1.31 | - |
+| A | input | 2.29 | 2.30 | 2.29 | - |
+| B | input | 2.29 | 2.29 | 2.29 | - |
+| C | input | 0.99 | 0.97 | 1.01 | - |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -26,25 +26,25 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | three_state_enable | 98.5 | - | 107.1 | - | - | - | - | - |
-| B -> Y | three_state_enable | 84.5 | - | 107.1 | - | - | - | - | - |
-| C -> Y | combinational | - | 96.4 | - | 76.4 | - | - | - | - |
+| A -> Y | three_state_enable | 112.1 | - | 130.3 | - | - | - | - | - |
+| B -> Y | three_state_enable | 99.9 | - | 130.4 | - | - | - | - | - |
+| C -> Y | combinational | - | 102.4 | - | 87.5 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | three_state_enable | 125.3 | - | 141.6 | - | - | - | - | - |
-| B -> Y | three_state_enable | 106.5 | - | 141.5 | - | - | - | - | - |
-| C -> Y | combinational | - | 145.9 | - | 123.7 | - | - | - | - |
+| A -> Y | three_state_enable | 143.3 | - | 171.8 | - | - | - | - | - |
+| B -> Y | three_state_enable | 126.8 | - | 171.6 | - | - | - | - | - |
+| C -> Y | combinational | - | 163.0 | - | 150.1 | - | - | - | - |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | three_state_enable | 84.7 | - | 89.3 | - | - | - | - | - |
-| B -> Y | three_state_enable | 72.8 | - | 89.2 | - | - | - | - | - |
-| C -> Y | combinational | - | 68.8 | - | 53.1 | - | - | - | - |
+| A -> Y | three_state_enable | 94.7 | - | 107.3 | - | - | - | - | - |
+| B -> Y | three_state_enable | 84.3 | - | 107.3 | - | - | - | - | - |
+| C -> Y | combinational | - | 72.5 | - | 59.4 | - | - | - | - |
 
 ## Energy and leakage
 
@@ -52,14 +52,14 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A -> Y (three_state_enable, one edge) | 38.51 | - | 31.19 | - | 43.99 | - |
-| B -> Y (three_state_enable, one edge) | 28.59 | - | 22.97 | - | 32.98 | - |
-| C -> Y (combinational, one edge) | -14.50 | - | -11.46 | - | -17.02 | - |
+| A -> Y (three_state_enable, one edge) | 33.97 | - | 27.49 | - | 38.81 | - |
+| B -> Y (three_state_enable, one edge) | 26.76 | - | 21.50 | - | 30.84 | - |
+| C -> Y (combinational, one edge) | -15.01 | - | -11.86 | - | -17.61 | - |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 0.2133 | 1.36 | 0.04102 |
-| ours, largest state | 1.036 | 5.65 | 0.2275 |
+| ours, mean over input states | 0.1259 | 0.7135 | 0.02979 |
+| ours, largest state | 0.6156 | 2.995 | 0.1652 |
 
 ## Bound
 

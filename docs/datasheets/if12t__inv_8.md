@@ -3,7 +3,7 @@
 inverter, Y = !A, 8x drive (multi-finger)
 
 - Function: `Y = !A`
-- Size: 4.60 x 4.08 um (10 sites), area 18.77 um^2
+- Size: 4.14 x 4.08 um (9 sites), area 16.89 um^2
 - Layout: [picture](../../build/png/if12t__inv_8.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__inv_8`, 4.14 x 2.72 um, area 11.26 um^2
 
@@ -11,7 +11,7 @@ inverter, Y = !A, 8x drive (multi-finger)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 19.82 | 19.60 | 20.00 | 17.65 |
+| A | input | 19.57 | 19.25 | 19.82 | 17.65 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -23,19 +23,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 31.3 | 30.2 | 23.0 | 18.1 | 49.4 | 28.0 | 0.63 | pass |
+| A -> Y | combinational | 31.6 | 30.4 | 23.2 | 18.3 | 49.4 | 28.0 | 0.64 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 38.1 | 42.0 | 25.5 | 21.2 | 67.3 | 45.9 | 0.62 | pass |
+| A -> Y | combinational | 38.4 | 42.3 | 25.5 | 21.5 | 67.3 | 45.9 | 0.63 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 26.7 | 21.0 | 22.0 | 16.2 | 40.1 | 15.7 | 0.67 | pass |
+| A -> Y | combinational | 26.9 | 21.2 | 22.1 | 16.3 | 40.1 | 15.7 | 0.67 | pass |
 
 ## Energy and leakage
 
@@ -43,12 +43,12 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A -> Y (combinational) | 33.42 | 32.15 | 28.47 | 29.50 | 38.08 | 36.00 |
+| A -> Y (combinational) | 34.48 | 32.15 | 29.44 | 29.50 | 39.21 | 36.00 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 2.178 | 11.4 | 0.5192 |
-| ours, largest state | 4.338 | 22.75 | 1.019 |
+| ours, mean over input states | 2.003 | 10.13 | 0.5076 |
+| ours, largest state | 3.989 | 20.21 | 0.9962 |
 | kit, mean | 0.00605 | 9.547 | 0.02493 |
 
 ## Bound

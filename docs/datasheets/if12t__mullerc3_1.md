@@ -4,7 +4,7 @@ clocked three-input Muller C-element, inverting (Jiang et al., Electronics 2018)
 
 - Function: `Y = !A`
 - High impedance when: `!((!A&!B&!C&!CLK)|(A&B&C&CLKB))`
-- Size: 9.66 x 4.08 um (21 sites), area 39.41 um^2
+- Size: 5.52 x 4.08 um (12 sites), area 22.52 um^2
 - Layout: [picture](../../build/png/if12t__mullerc3_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
 
@@ -12,11 +12,11 @@ clocked three-input Muller C-element, inverting (Jiang et al., Electronics 2018)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 9.55 | 9.40 | 9.69 | - |
-| B | input | 9.94 | 9.82 | 10.08 | - |
-| C | input | 10.20 | 10.06 | 10.36 | - |
-| CLK | input | 6.63 | 6.61 | 6.65 | - |
-| CLKB | input | 2.56 | 2.46 | 2.64 | - |
+| A | input | 6.77 | 6.68 | 6.90 | - |
+| B | input | 6.81 | 6.75 | 6.94 | - |
+| C | input | 6.74 | 6.67 | 6.88 | - |
+| CLK | input | 4.30 | 4.30 | 4.34 | - |
+| CLKB | input | 2.01 | 1.94 | 2.08 | - |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -28,31 +28,31 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 120.7 | 118.7 | 156.1 | 111.1 | - | - | - | - |
-| B -> Y | combinational | 111.4 | 128.5 | 155.7 | 111.7 | - | - | - | - |
-| C -> Y | combinational | 89.6 | 130.1 | 149.6 | 105.5 | - | - | - | - |
-| CLK -> Y | three_state_enable | 126.9 | - | 153.8 | - | - | - | - | - |
-| CLKB -> Y | three_state_enable | - | 124.1 | - | 103.1 | - | - | - | - |
+| A -> Y | combinational | 142.8 | 144.4 | 184.8 | 141.6 | - | - | - | - |
+| B -> Y | combinational | 135.7 | 149.1 | 185.1 | 142.6 | - | - | - | - |
+| C -> Y | combinational | 112.5 | 150.0 | 181.2 | 136.1 | - | - | - | - |
+| CLK -> Y | three_state_enable | 145.3 | - | 183.0 | - | - | - | - | - |
+| CLKB -> Y | three_state_enable | - | 150.9 | - | 134.8 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 152.2 | 204.0 | 206.7 | 186.9 | - | - | - | - |
-| B -> Y | combinational | 136.5 | 218.1 | 207.6 | 186.6 | - | - | - | - |
-| C -> Y | combinational | 110.8 | 218.7 | 201.8 | 181.0 | - | - | - | - |
-| CLK -> Y | three_state_enable | 157.8 | - | 207.0 | - | - | - | - | - |
-| CLKB -> Y | three_state_enable | - | 209.2 | - | 177.7 | - | - | - | - |
+| A -> Y | combinational | 179.7 | 246.9 | 245.2 | 238.0 | - | - | - | - |
+| B -> Y | combinational | 167.3 | 252.2 | 245.5 | 239.5 | - | - | - | - |
+| C -> Y | combinational | 140.6 | 252.9 | 242.4 | 233.1 | - | - | - | - |
+| CLK -> Y | three_state_enable | 180.4 | - | 245.1 | - | - | - | - | - |
+| CLKB -> Y | three_state_enable | - | 255.0 | - | 230.6 | - | - | - | - |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 102.7 | 77.4 | 124.0 | 73.0 | - | - | - | - |
-| B -> Y | combinational | 96.8 | 85.1 | 123.6 | 74.1 | - | - | - | - |
-| C -> Y | combinational | 77.5 | 86.8 | 119.2 | 67.5 | - | - | - | - |
-| CLK -> Y | three_state_enable | 107.9 | - | 122.4 | - | - | - | - | - |
-| CLKB -> Y | three_state_enable | - | 81.7 | - | 66.4 | - | - | - | - |
+| A -> Y | combinational | 119.5 | 94.9 | 146.7 | 93.5 | - | - | - | - |
+| B -> Y | combinational | 115.5 | 99.4 | 146.4 | 95.3 | - | - | - | - |
+| C -> Y | combinational | 95.2 | 99.5 | 144.2 | 88.5 | - | - | - | - |
+| CLK -> Y | three_state_enable | 121.9 | - | 145.7 | - | - | - | - | - |
+| CLKB -> Y | three_state_enable | - | 99.7 | - | 88.2 | - | - | - | - |
 
 ## Energy and leakage
 
@@ -60,16 +60,16 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A -> Y (combinational) | 52.18 | - | 41.68 | - | 59.57 | - |
-| B -> Y (combinational) | 44.99 | - | 34.44 | - | 52.99 | - |
-| C -> Y (combinational) | 35.45 | - | 27.48 | - | 42.48 | - |
-| CLK -> Y (three_state_enable, one edge) | 94.96 | - | 75.72 | - | 109.30 | - |
-| CLKB -> Y (three_state_enable, one edge) | -15.58 | - | -12.75 | - | -18.00 | - |
+| A -> Y (combinational) | 35.90 | - | 28.79 | - | 41.02 | - |
+| B -> Y (combinational) | 31.42 | - | 24.16 | - | 37.02 | - |
+| C -> Y (combinational) | 24.75 | - | 19.34 | - | 29.64 | - |
+| CLK -> Y (three_state_enable, one edge) | 69.54 | - | 55.34 | - | 80.22 | - |
+| CLKB -> Y (three_state_enable, one edge) | -15.14 | - | -12.21 | - | -17.63 | - |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 0.009128 | 0.04797 | 0.001373 |
-| ours, largest state | 0.02221 | 0.427 | 0.01141 |
+| ours, mean over input states | 0.005333 | 0.02656 | 0.000961 |
+| ours, largest state | 0.01448 | 0.208 | 0.007607 |
 
 ## Bound
 

@@ -3,7 +3,7 @@
 Y = !(A|B)
 
 - Function: `Y = !(A|B)`
-- Size: 4.60 x 4.08 um (10 sites), area 18.77 um^2
+- Size: 3.68 x 4.08 um (8 sites), area 15.01 um^2
 - Layout: [picture](../../build/png/if12t__nor2_2.png) (`make pictures` renders it from build/gds with KLayout; not committed)
 - Kit cell: `sky130_fd_sc_hd__nor2_2`, 2.30 x 2.72 um, area 6.26 um^2
 
@@ -11,8 +11,8 @@ Y = !(A|B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 8.48 | 8.41 | 8.52 | 4.40 |
-| B | input | 7.90 | 7.81 | 7.94 | 4.44 |
+| A | input | 7.42 | 7.35 | 7.49 | 4.40 |
+| B | input | 7.62 | 7.54 | 7.69 | 4.44 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -24,22 +24,22 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 71.2 | 74.2 | 55.9 | 52.0 | 146.0 | 49.5 | 0.51 | pass |
-| B -> Y | combinational | 58.1 | 58.0 | 56.2 | 39.4 | 122.8 | 45.4 | 0.47 | pass |
+| A -> Y | combinational | 70.0 | 73.2 | 55.2 | 51.7 | 146.0 | 49.5 | 0.50 | pass |
+| B -> Y | combinational | 58.0 | 58.0 | 55.5 | 39.4 | 122.8 | 45.4 | 0.47 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 90.4 | 111.3 | 74.0 | 84.4 | 232.8 | 79.3 | 0.48 | pass |
-| B -> Y | combinational | 72.4 | 84.1 | 73.2 | 62.6 | 197.7 | 71.5 | 0.43 | pass |
+| A -> Y | combinational | 88.6 | 109.6 | 72.8 | 83.9 | 232.8 | 79.3 | 0.47 | pass |
+| B -> Y | combinational | 72.3 | 84.1 | 72.2 | 62.6 | 197.7 | 71.5 | 0.43 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 61.6 | 53.4 | 47.2 | 37.2 | 107.0 | 34.8 | 0.58 | pass |
-| B -> Y | combinational | 50.4 | 42.8 | 48.5 | 30.4 | 90.7 | 31.2 | 0.56 | pass |
+| A -> Y | combinational | 60.1 | 52.7 | 46.1 | 37.0 | 107.0 | 34.8 | 0.56 | pass |
+| B -> Y | combinational | 49.7 | 42.7 | 47.5 | 30.3 | 90.7 | 31.2 | 0.55 | pass |
 
 ## Energy and leakage
 
@@ -47,24 +47,24 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A -> Y (combinational) | 36.30 | 19.94 | 30.78 | 17.22 | 40.28 | 22.29 |
-| B -> Y (combinational) | 19.13 | 11.59 | 16.30 | 8.83 | 21.18 | 11.73 |
+| A -> Y (combinational) | 35.55 | 19.94 | 30.14 | 17.22 | 39.37 | 22.29 |
+| B -> Y (combinational) | 19.04 | 11.59 | 16.31 | 8.83 | 20.90 | 11.73 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| A | -11.15 / 11.30 | -7.58 / 8.36 | -8.71 / 9.09 | -6.15 / 6.54 | -13.12 / 13.23 | -8.44 / 9.07 |
-| B | -0.34 / 0.34 | -3.43 / 4.23 | -0.26 / 0.27 | -2.94 / 4.99 | -0.42 / 0.42 | -3.72 / 5.56 |
+| A | -10.92 / 11.07 | -7.58 / 8.36 | -8.54 / 8.89 | -6.15 / 6.54 | -12.85 / 12.96 | -8.44 / 9.07 |
+| B | -0.29 / 0.29 | -3.43 / 4.23 | -0.22 / 0.23 | -2.94 / 4.99 | -0.36 / 0.36 | -3.72 / 5.56 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 0.7457 | 4.754 | 0.1462 |
-| ours, largest state | 2.079 | 11.3 | 0.4584 |
+| ours, mean over input states | 0.6161 | 3.631 | 0.1388 |
+| ours, largest state | 1.728 | 8.7 | 0.4368 |
 | kit, mean | 0.001923 | 2.693 | 0.006459 |
 
 ## Bound
 
-Worst ratio over arcs and corners: 0.58 (bound 1.10): **pass**.
+Worst ratio over arcs and corners: 0.56 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).
