@@ -75,3 +75,20 @@ def test_verdict():
     # the worst arc decides
     assert verdict(_fig([(0.1, 0.1), (0.3, 0.1)], [(0.2, 0.1), (0.2, 0.1)]))[0] == "fail"
     assert verdict(_fig([(0.1, 0.1)], [None]))[0] == "no match"
+
+
+def test_flip_flop_page_has_constraints_and_clock_energy(pages):
+    """A flip-flop's page gives setup and hold at every corner (numbers, from the
+    Liberty's constraint tables) and its energy per clock cycle with D toggling
+    above the one with D still."""
+    import re
+    text = (pages / "if12t__dfrtp_1.md").read_text()
+    sec = text.split("## Timing constraints", 1)[1].split("##", 1)[0]
+    for kind in ("setup_rising", "hold_rising", "recovery_rising", "removal_rising",
+                 "min_pulse_width"):
+        row = next(l for l in sec.splitlines() if f"| {kind} |" in l)
+        assert len(re.findall(r"-?\d+\.\d", row)) >= 3, row   # a value at each corner
+    m = re.search(r"\| D toggling / D still \| ([\d.]+) / ([\d.]+) \|", text)
+    assert m and float(m.group(1)) > float(m.group(2)) > 0
+    inv = (pages / "if12t__inv_1.md").read_text()
+    assert "## Timing constraints" not in inv and "D toggling" not in inv

@@ -69,6 +69,18 @@ def _timing(pin: Group, related: str, ttype: str):
     return None
 
 
+CONSTRAINTS = ("setup_rising", "setup_falling", "hold_rising", "hold_falling",
+               "recovery_rising", "recovery_falling", "removal_rising", "removal_falling",
+               "min_pulse_width")
+
+
+def _constraint(t: Group | None, kind: str):
+    """A constraint table at SLEW_NS on both pins (the related and the constrained)."""
+    if t is None or not t.sub(kind):
+        return None
+    return bilinear(*table(t.sub(kind)[0]), SLEW_NS, SLEW_NS)
+
+
 def _pin_energy(pin: Group | None):
     """(rise, fall) input internal energy of an input pin at SLEW_NS, pJ, or None."""
     if pin is None or pin.attrs.get("direction") != "input":
@@ -92,7 +104,7 @@ def cell_figures(c: Group, kit: Group | None, corner: str) -> dict:
     f = {"area": float(c.attrs["area"]), "leak": float(c.attrs.get("cell_leakage_power", 0)),
          "leak_max": max([float(l.attrs["value"]) for l in c.sub("leakage_power")] or
                          [float(c.attrs.get("cell_leakage_power", 0))]),
-         "pins": [], "arcs": []}
+         "pins": [], "arcs": [], "constraints": []}
     if kit is not None:
         f["kit_area"] = float(kit.attrs["area"])
         f["kit_leak"] = float(kit.attrs.get("cell_leakage_power", 0))
@@ -113,6 +125,14 @@ def cell_figures(c: Group, kit: Group | None, corner: str) -> dict:
                 continue
             rp, tt = t.attrs["related_pin"], t.attrs.get("timing_type", "combinational")
             kt = _timing(kp, rp, tt) if kp is not None else None
+            if tt in CONSTRAINTS:
+                f["constraints"].append({
+                    "pin": name, "related": rp, "type": tt,
+                    "rise": _constraint(t, "rise_constraint"),
+                    "fall": _constraint(t, "fall_constraint"),
+                    "kit_rise": _constraint(kt, "rise_constraint"),
+                    "kit_fall": _constraint(kt, "fall_constraint")})
+                continue
             pw, kpw = _power(pin, rp), (_power(kp, rp) if kp is not None else None)
             a = {"pin": rp, "out": name, "type": tt,
                  "tplh": _at(t, "cell_rise"), "tphl": _at(t, "cell_fall"),
@@ -127,7 +147,25 @@ def cell_figures(c: Group, kit: Group | None, corner: str) -> dict:
                     a["kit"]["e"] = (_at(kpw, "rise_power") or 0) + (_at(kpw, "fall_power") or 0)
             if tt != "three_state_disable":
                 f["arcs"].append(a)
+    f["clock_energy"] = _clock_energy(c, f)
     return f
+
+
+def _clock_energy(c: Group, f: dict) -> dict | None:
+    """A flip-flop's internal energy per clock cycle (pJ) with D toggling every cycle
+    (the capturing edge switches Q: the mean of the clock->Q arc's two edges; the other
+    clock edge and one D edge switch no output) and with D still (both clock edges,
+    Q still). None for cells without an `ff` group."""
+    ffs = c.sub("ff")
+    if not ffs:
+        return None
+    clk = ffs[0].attrs.get("clocked_on", "").strip('"!() ')
+    pins = {p["name"]: p for p in f["pins"]}
+    arc = next((a for a in f["arcs"] if a["pin"] == clk and a["type"].endswith("_edge")), None)
+    ck, d = pins.get(clk, {}).get("e_in"), pins.get("D", {}).get("e_in")
+    if arc is None or arc["e"] is None or ck is None or d is None:
+        return None
+    return {"toggle": arc["e"] / 2 + ck[1] + sum(d) / 2, "still": sum(ck)}
 
 
 def _worst(a: dict):
@@ -246,6 +284,28 @@ def datasheet(name: str, figs: dict, kit_name: str | None, desc: str) -> str:
                          f"{_ps(a['tphl'])} | {_ps(a['tr'])} | {_ps(a['tf'])} | "
                          f"{_ps(k.get('tplh'))} | {_ps(k.get('tphl'))} | {r} | {ok} |")
             L.append("")
+        if tt["constraints"]:
+            L += ["## Timing constraints", "",
+                  f"Setup, hold, recovery and removal of the constrained pin against the "
+                  f"clock edge, and the minimum pulse width, in ps, read from the Liberty "
+                  f"tables at {SLEW_NS * 1000:.1f} ps on both pins (rise / fall: the "
+                  "constrained pin's edge; for a pulse width, the pulse's polarity). "
+                  "Criterion and method: idealfold/views/sequential.py.", "",
+                  "| pin | related | type | " + " | ".join(
+                      f"{c} rise / fall | kit {c}" for c in CORNER_ORDER) + " |",
+                  "|---|---|---|" + "---|---|" * len(CORNER_ORDER)]
+            cons = {c: {(k["pin"], k["related"], k["type"]): k for k in figs[c]["constraints"]}
+                    for c in CORNER_ORDER}
+            for k in tt["constraints"]:
+                cols = []
+                for c in CORNER_ORDER:
+                    x = cons[c].get((k["pin"], k["related"], k["type"]), {})
+                    cols += [f"{_ps(x.get('rise'))} / {_ps(x.get('fall'))}",
+                             f"{_ps(x.get('kit_rise'))} / {_ps(x.get('kit_fall'))}"
+                             if x.get("kit_rise") is not None else "-"]
+                L.append(f"| {k['pin']} | {k['related']} | {k['type']} | "
+                         + " | ".join(cols) + " |")
+            L.append("")
         L += ["## Energy and leakage", "",
               "Internal energy of one rising plus one falling output edge at the point above, "
               "in fJ (Liberty internal power: energy from VPWR minus C_load VDD^2 / 2 per edge; "
@@ -262,6 +322,15 @@ def datasheet(name: str, figs: dict, kit_name: str | None, desc: str) -> str:
                 cols += [_fj(b.get("e")), _fj((b.get("kit") or {}).get("e"))]
             L.append(f"| {a['pin']} -> {a['out']} ({a['type']}{one}) | " + " | ".join(cols) + " |")
         L.append("")
+        if tt.get("clock_energy"):
+            L += ["Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per "
+                  "output cycle on top): with D toggling every cycle (one clock->Q edge, "
+                  "the other clock edge, one D edge) / with D still (two clock edges):", "",
+                  "| | tt | ss | ff |", "|---|---|---|---|",
+                  "| D toggling / D still | " + " | ".join(
+                      f"{_fj(figs[c]['clock_energy']['toggle'])} / "
+                      f"{_fj(figs[c]['clock_energy']['still'])}" for c in CORNER_ORDER) + " |",
+                  ""]
         pw = [p for p in tt["pins"] if p.get("e_in") is not None]
         if pw:
             L += ["Input pin internal energy of one rising / one falling edge of the pin that "

@@ -42,15 +42,15 @@ kit's hvt pfets, which is the price of the faster rising edges; it is reported a
 | [if12t__clkinv_2](if12t__clkinv_2.md) | none | 1.84 | 50.2 / 52.1 | - | 59.8 / 75.4 | - | 45.1 / 38.8 | - | - | 9.62 | 0.5456 | no kit match |
 | [if12t__clkinv_4](if12t__clkinv_4.md) | none | 2.76 | 38.3 / 40.2 | - | 45.5 / 54.0 | - | 33.5 / 30.1 | - | - | 16.46 | 1.088 | no kit match |
 | [if12t__conb_1](if12t__conb_1.md) | sky130_fd_sc_hd__conb_1 | 1.84 (1.38) | - | - | - | - | - | - | - | - | 0 (0.00324) | n/a (no arcs) |
-| [if12t__dfrtp_1](if12t__dfrtp_1.md) | none | 16.56 | 330.4 / 359.3 | - | 490.2 / 541.6 | - | 245.9 / 264.6 | - | - | - | 14.55 | no kit match |
-| [if12t__dfrtp_2](if12t__dfrtp_2.md) | none | 17.02 | 314.3 / 345.6 | - | 470.3 / 517.8 | - | 230.7 / 256.4 | - | - | - | 14.91 | no kit match |
-| [if12t__dfstp_1](if12t__dfstp_1.md) | none | 16.56 | 391.0 / 363.0 | - | 578.5 / 550.3 | - | 295.6 / 262.4 | - | - | - | 12.7 | no kit match |
-| [if12t__dfxtp_1](if12t__dfxtp_1.md) | none | 14.72 | 306.1 / 347.8 | - | 453.4 / 523.0 | - | 226.9 / 256.8 | - | - | - | 11.1 | no kit match |
-| [if12t__dfxtp_2](if12t__dfxtp_2.md) | none | 15.18 | 297.0 / 337.5 | - | 443.4 / 504.6 | - | 217.1 / 251.1 | - | - | - | 11.38 | no kit match |
+| [if12t__dfrtp_1](if12t__dfrtp_1.md) | none | 16.56 | 330.4 / 359.3 | - | 490.2 / 541.6 | - | 245.9 / 264.6 | - | - | 137.06 | 14.55 | no kit match |
+| [if12t__dfrtp_2](if12t__dfrtp_2.md) | none | 17.02 | 314.3 / 345.6 | - | 470.3 / 517.8 | - | 230.7 / 256.4 | - | - | 146.16 | 14.91 | no kit match |
+| [if12t__dfstp_1](if12t__dfstp_1.md) | none | 16.56 | 391.0 / 363.0 | - | 578.5 / 550.3 | - | 295.6 / 262.4 | - | - | 153.55 | 12.7 | no kit match |
+| [if12t__dfxtp_1](if12t__dfxtp_1.md) | none | 14.72 | 306.1 / 347.8 | - | 453.4 / 523.0 | - | 226.9 / 256.8 | - | - | 128.00 | 11.1 | no kit match |
+| [if12t__dfxtp_2](if12t__dfxtp_2.md) | none | 15.18 | 297.0 / 337.5 | - | 443.4 / 504.6 | - | 217.1 / 251.1 | - | - | 138.66 | 11.38 | no kit match |
 | [if12t__diode_2](if12t__diode_2.md) | none | 0.92 | - | - | - | - | - | - | - | - | 0 | no kit match |
-| [if12t__dlxtp_1](if12t__dlxtp_1.md) | none | 5.52 | 205.7 / 184.4 | - | 301.4 / 272.5 | - | 155.8 / 137.3 | - | - | - | 1.096 | no kit match |
+| [if12t__dlxtp_1](if12t__dlxtp_1.md) | none | 5.52 | 205.7 / 184.4 | - | 301.4 / 272.5 | - | 155.8 / 137.3 | - | - | 47.00 | 1.096 | no kit match |
 | [if12t__dlygate4sd3_1](if12t__dlygate4sd3_1.md) | none | 5.52 | 703.0 / 618.5 | - | 1098.0 / 976.7 | - | 497.9 / 432.8 | - | - | 69.34 | 0.5503 | no kit match |
-| [if12t__edfxtp_1](if12t__edfxtp_1.md) | none | 18.40 | 346.9 / 380.4 | - | 513.9 / 571.5 | - | 258.7 / 281.3 | - | - | - | 16.4 | no kit match |
+| [if12t__edfxtp_1](if12t__edfxtp_1.md) | none | 18.40 | 346.9 / 380.4 | - | 513.9 / 571.5 | - | 258.7 / 281.3 | - | - | 148.30 | 16.4 | no kit match |
 | [if12t__fill_1](if12t__fill_1.md) | none | 0.46 | - | - | - | - | - | - | - | - | 0 | no kit match |
 | [if12t__fill_2](if12t__fill_2.md) | none | 0.92 | - | - | - | - | - | - | - | - | 0 | no kit match |
 | [if12t__fill_4](if12t__fill_4.md) | none | 1.84 | - | - | - | - | - | - | - | - | 0 | no kit match |

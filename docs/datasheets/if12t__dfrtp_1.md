@@ -25,12 +25,6 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 330.4 | 359.3 | 78.3 | 70.0 | - | - | - | - |
 | RESET_B -> Q | clear | - | 152.6 | - | 72.8 | - | - | - | - |
 
@@ -38,12 +32,6 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 490.2 | 541.6 | 104.9 | 109.1 | - | - | - | - |
 | RESET_B -> Q | clear | - | 215.0 | - | 113.1 | - | - | - | - |
 
@@ -51,14 +39,21 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 245.9 | 264.6 | 66.5 | 50.7 | - | - | - | - |
 | RESET_B -> Q | clear | - | 119.7 | - | 53.0 | - | - | - | - |
+
+## Timing constraints
+
+Setup, hold, recovery and removal of the constrained pin against the clock edge, and the minimum pulse width, in ps, read from the Liberty tables at 53.1 ps on both pins (rise / fall: the constrained pin's edge; for a pulse width, the pulse's polarity). Criterion and method: idealfold/views/sequential.py.
+
+| pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
+|---|---|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | 226.7 / 302.4 | - | 311.8 / 405.7 | - | 179.5 / 249.0 | - |
+| D | CLK | hold_rising | -36.6 / -75.3 | - | -50.5 / -114.3 | - | -31.6 / -58.8 | - |
+| D | CLK | setup_rising | 159.0 / 87.0 | - | 232.4 / 132.7 | - | 121.3 / 67.5 | - |
+| RESET_B | RESET_B | min_pulse_width | - / 156.3 | - | - / 188.0 | - | - / 142.1 | - |
+| RESET_B | CLK | recovery_rising | -33.6 / - | - | -14.1 / - | - | -23.3 / - | - |
+| RESET_B | CLK | removal_rising | 125.1 / - | - | 167.7 / - | - | 92.8 / - | - |
 
 ## Energy and leakage
 
@@ -66,14 +61,14 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
-| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
-| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
-| RESET_B -> RESET_B (min_pulse_width, one edge) | - | - | - | - | - | - |
-| CLK -> RESET_B (recovery_rising, one edge) | - | - | - | - | - | - |
-| CLK -> RESET_B (removal_rising, one edge) | - | - | - | - | - | - |
 | CLK -> Q (rising_edge) | 137.06 | - | 110.88 | - | 158.35 | - |
 | RESET_B -> Q (clear, one edge) | 53.51 | - | 43.06 | - | 61.58 | - |
+
+Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| D toggling / D still | 151.53 / 67.02 | 122.19 / 53.46 | 174.84 / 78.17 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 

@@ -25,12 +25,6 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 314.3 | 345.6 | 49.5 | 44.9 | - | - | - | - |
 | RESET_B -> Q | clear | - | 140.0 | - | 46.4 | - | - | - | - |
 
@@ -38,12 +32,6 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 470.3 | 517.8 | 69.5 | 67.5 | - | - | - | - |
 | RESET_B -> Q | clear | - | 193.2 | - | 69.3 | - | - | - | - |
 
@@ -51,14 +39,21 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| RESET_B -> RESET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> RESET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 230.7 | 256.4 | 40.2 | 34.3 | - | - | - | - |
 | RESET_B -> Q | clear | - | 112.1 | - | 36.0 | - | - | - | - |
+
+## Timing constraints
+
+Setup, hold, recovery and removal of the constrained pin against the clock edge, and the minimum pulse width, in ps, read from the Liberty tables at 53.1 ps on both pins (rise / fall: the constrained pin's edge; for a pulse width, the pulse's polarity). Criterion and method: idealfold/views/sequential.py.
+
+| pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
+|---|---|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | 226.3 / 303.3 | - | 311.3 / 406.6 | - | 179.5 / 249.4 | - |
+| D | CLK | hold_rising | -36.6 / -75.3 | - | -50.5 / -114.3 | - | -31.6 / -58.8 | - |
+| D | CLK | setup_rising | 160.3 / 87.0 | - | 233.7 / 132.8 | - | 121.5 / 67.5 | - |
+| RESET_B | RESET_B | min_pulse_width | - / 169.7 | - | - / 204.9 | - | - / 153.2 | - |
+| RESET_B | CLK | recovery_rising | -33.4 / - | - | -13.9 / - | - | -22.9 / - | - |
+| RESET_B | CLK | removal_rising | 125.1 / - | - | 167.7 / - | - | 92.8 / - | - |
 
 ## Energy and leakage
 
@@ -66,14 +61,14 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
-| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
-| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
-| RESET_B -> RESET_B (min_pulse_width, one edge) | - | - | - | - | - | - |
-| CLK -> RESET_B (recovery_rising, one edge) | - | - | - | - | - | - |
-| CLK -> RESET_B (removal_rising, one edge) | - | - | - | - | - | - |
 | CLK -> Q (rising_edge) | 146.16 | - | 118.03 | - | 169.12 | - |
 | RESET_B -> Q (clear, one edge) | 58.06 | - | 46.50 | - | 67.15 | - |
+
+Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| D toggling / D still | 156.09 / 67.02 | 125.76 / 53.46 | 180.20 / 78.16 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 

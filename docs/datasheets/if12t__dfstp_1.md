@@ -25,12 +25,6 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| SET_B -> SET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> SET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> SET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 391.0 | 363.0 | 72.9 | 65.6 | - | - | - | - |
 | SET_B -> Q | preset | 182.5 | - | 72.8 | - | - | - | - | - |
 
@@ -38,12 +32,6 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| SET_B -> SET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> SET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> SET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 578.5 | 550.3 | 94.9 | 104.1 | - | - | - | - |
 | SET_B -> Q | preset | 249.4 | - | 94.8 | - | - | - | - | - |
 
@@ -51,14 +39,21 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| SET_B -> SET_B | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> SET_B | recovery_rising | - | - | - | - | - | - | - | - |
-| CLK -> SET_B | removal_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 295.6 | 262.4 | 63.6 | 46.3 | - | - | - | - |
 | SET_B -> Q | preset | 149.1 | - | 63.6 | - | - | - | - | - |
+
+## Timing constraints
+
+Setup, hold, recovery and removal of the constrained pin against the clock edge, and the minimum pulse width, in ps, read from the Liberty tables at 53.1 ps on both pins (rise / fall: the constrained pin's edge; for a pulse width, the pulse's polarity). Criterion and method: idealfold/views/sequential.py.
+
+| pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
+|---|---|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | 199.1 / 185.7 | - | 270.8 / 231.2 | - | 160.8 / 164.4 | - |
+| D | CLK | hold_rising | -36.8 / -0.9 | - | -64.7 / 13.7 | - | -23.4 / -11.1 | - |
+| D | CLK | setup_rising | 48.7 / 120.4 | - | 82.1 / 163.1 | - | 32.6 / 99.3 | - |
+| SET_B | SET_B | min_pulse_width | - / 156.8 | - | - / 187.1 | - | - / 141.7 | - |
+| SET_B | CLK | recovery_rising | -42.7 / - | - | -56.1 / - | - | -28.6 / - | - |
+| SET_B | CLK | removal_rising | 133.7 / - | - | 197.6 / - | - | 98.7 / - | - |
 
 ## Energy and leakage
 
@@ -66,14 +61,14 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
-| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
-| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
-| SET_B -> SET_B (min_pulse_width, one edge) | - | - | - | - | - | - |
-| CLK -> SET_B (recovery_rising, one edge) | - | - | - | - | - | - |
-| CLK -> SET_B (removal_rising, one edge) | - | - | - | - | - | - |
 | CLK -> Q (rising_edge) | 153.55 | - | 123.74 | - | 176.91 | - |
 | SET_B -> Q (preset, one edge) | 92.30 | - | 73.78 | - | 106.25 | - |
+
+Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| D toggling / D still | 148.77 / 68.85 | 119.49 / 54.87 | 171.76 / 80.29 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 

@@ -24,28 +24,29 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 297.0 | 337.5 | 49.2 | 44.5 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 443.4 | 504.6 | 68.8 | 67.0 | - | - | - | - |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 217.1 | 251.1 | 40.5 | 34.2 | - | - | - | - |
+
+## Timing constraints
+
+Setup, hold, recovery and removal of the constrained pin against the clock edge, and the minimum pulse width, in ps, read from the Liberty tables at 53.1 ps on both pins (rise / fall: the constrained pin's edge; for a pulse width, the pulse's polarity). Criterion and method: idealfold/views/sequential.py.
+
+| pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
+|---|---|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | 212.5 / 308.6 | - | 291.3 / 413.3 | - | 168.8 / 254.3 | - |
+| D | CLK | hold_rising | -36.8 / -75.3 | - | -49.5 / -112.0 | - | -30.5 / -58.8 | - |
+| D | CLK | setup_rising | 165.7 / 88.3 | - | 240.5 / 132.8 | - | 128.1 / 67.9 | - |
 
 ## Energy and leakage
 
@@ -53,10 +54,13 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
-| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
-| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
 | CLK -> Q (rising_edge) | 138.66 | - | 111.82 | - | 158.83 | - |
+
+Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| D toggling / D still | 154.03 / 67.27 | 123.89 / 53.64 | 177.45 / 78.54 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 

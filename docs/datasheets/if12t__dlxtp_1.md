@@ -24,9 +24,6 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| GATE -> D | hold_falling | - | - | - | - | - | - | - | - |
-| GATE -> D | setup_falling | - | - | - | - | - | - | - | - |
-| GATE -> GATE | min_pulse_width | - | - | - | - | - | - | - | - |
 | GATE -> Q | rising_edge | 205.7 | 184.4 | 81.7 | 75.0 | - | - | - | - |
 | D -> Q | combinational | 171.0 | 170.8 | 81.6 | 75.0 | - | - | - | - |
 
@@ -34,9 +31,6 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| GATE -> D | hold_falling | - | - | - | - | - | - | - | - |
-| GATE -> D | setup_falling | - | - | - | - | - | - | - | - |
-| GATE -> GATE | min_pulse_width | - | - | - | - | - | - | - | - |
 | GATE -> Q | rising_edge | 301.4 | 272.5 | 108.7 | 116.8 | - | - | - | - |
 | D -> Q | combinational | 244.5 | 248.8 | 108.5 | 117.0 | - | - | - | - |
 
@@ -44,11 +38,18 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| GATE -> D | hold_falling | - | - | - | - | - | - | - | - |
-| GATE -> D | setup_falling | - | - | - | - | - | - | - | - |
-| GATE -> GATE | min_pulse_width | - | - | - | - | - | - | - | - |
 | GATE -> Q | rising_edge | 155.8 | 137.3 | 70.0 | 54.4 | - | - | - | - |
 | D -> Q | combinational | 132.8 | 130.3 | 70.0 | 54.4 | - | - | - | - |
+
+## Timing constraints
+
+Setup, hold, recovery and removal of the constrained pin against the clock edge, and the minimum pulse width, in ps, read from the Liberty tables at 53.1 ps on both pins (rise / fall: the constrained pin's edge; for a pulse width, the pulse's polarity). Criterion and method: idealfold/views/sequential.py.
+
+| pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
+|---|---|---|---|---|---|---|---|---|
+| D | GATE | hold_falling | -48.1 / -69.3 | - | -78.8 / -102.6 | - | -28.9 / -50.6 | - |
+| D | GATE | setup_falling | 83.6 / 96.7 | - | 130.9 / 133.8 | - | 59.5 / 76.6 | - |
+| GATE | GATE | min_pulse_width | 160.8 / - | - | 219.6 / - | - | 129.6 / - | - |
 
 ## Energy and leakage
 
@@ -56,9 +57,6 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| GATE -> D (hold_falling, one edge) | - | - | - | - | - | - |
-| GATE -> D (setup_falling, one edge) | - | - | - | - | - | - |
-| GATE -> GATE (min_pulse_width, one edge) | - | - | - | - | - | - |
 | GATE -> Q (rising_edge) | 47.00 | - | 38.61 | - | 53.13 | - |
 | D -> Q (combinational) | 54.32 | - | 44.52 | - | 61.57 | - |
 

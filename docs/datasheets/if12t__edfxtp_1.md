@@ -25,34 +25,31 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| CLK -> DE | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> DE | setup_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 346.9 | 380.4 | 97.2 | 87.5 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| CLK -> DE | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> DE | setup_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 513.9 | 571.5 | 129.0 | 136.1 | - | - | - | - |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> CLK | min_pulse_width | - | - | - | - | - | - | - | - |
-| CLK -> D | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> D | setup_rising | - | - | - | - | - | - | - | - |
-| CLK -> DE | hold_rising | - | - | - | - | - | - | - | - |
-| CLK -> DE | setup_rising | - | - | - | - | - | - | - | - |
 | CLK -> Q | rising_edge | 258.7 | 281.3 | 83.8 | 63.5 | - | - | - | - |
+
+## Timing constraints
+
+Setup, hold, recovery and removal of the constrained pin against the clock edge, and the minimum pulse width, in ps, read from the Liberty tables at 53.1 ps on both pins (rise / fall: the constrained pin's edge; for a pulse width, the pulse's polarity). Criterion and method: idealfold/views/sequential.py.
+
+| pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
+|---|---|---|---|---|---|---|---|---|
+| CLK | CLK | min_pulse_width | 224.9 / 310.0 | - | 310.4 / 414.2 | - | 177.7 / 255.7 | - |
+| D | CLK | hold_rising | -65.5 / -170.3 | - | -98.5 / -246.6 | - | -48.9 / -132.7 | - |
+| D | CLK | setup_rising | 193.0 / 185.8 | - | 289.6 / 270.1 | - | 143.5 / 144.0 | - |
+| DE | CLK | hold_rising | -54.4 / -142.4 | - | -78.8 / -202.4 | - | -43.1 / -108.5 | - |
+| DE | CLK | setup_rising | 141.6 / 148.1 | - | 210.4 / 210.9 | - | 108.2 / 113.0 | - |
 
 ## Energy and leakage
 
@@ -60,12 +57,13 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> CLK (min_pulse_width, one edge) | - | - | - | - | - | - |
-| CLK -> D (hold_rising, one edge) | - | - | - | - | - | - |
-| CLK -> D (setup_rising, one edge) | - | - | - | - | - | - |
-| CLK -> DE (hold_rising, one edge) | - | - | - | - | - | - |
-| CLK -> DE (setup_rising, one edge) | - | - | - | - | - | - |
 | CLK -> Q (rising_edge) | 148.30 | - | 120.58 | - | 170.63 | - |
+
+Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
+
+| | tt | ss | ff |
+|---|---|---|---|
+| D toggling / D still | 168.38 / 68.42 | 136.28 / 54.51 | 193.55 / 79.78 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
