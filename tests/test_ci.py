@@ -155,24 +155,22 @@ def _lef_widths(path: Path) -> dict[str, float]:
 
 
 def test_gaps_width_figure_is_measured():
-    """The width row of GAPS.md holds the figure recomputed from the LEFs, with the
-    kit cell the datasheets pair with each of ours (idealfold.views.characterize)."""
-    from idealfold.checks._common import KIT
-    from idealfold.views.characterize import kit_name
-    ours = _lef_widths(REPO / "lib" / "if12t.lef")
-    kit = _lef_widths(KIT / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef")
-    ratios = {c: w / kit[kit_name(c)] for c, w in ours.items() if kit_name(c)}
-    assert len(ratios) == 25
-    gm = math.exp(sum(map(math.log, ratios.values())) / len(ratios))
+    """The width figures recomputed from the LEFs (idealfold.views.density, with the
+    kit cell the datasheets pair with each of ours): over the logic cells of issue 13
+    the goal is met and must stay met; over every pair, GAPS.md holds the figure
+    while it is above the goal."""
+    from idealfold.views.density import GOAL_GEOMEAN, MAX_RATIO, geomean, rows
+    rs = [r for r in rows(REPO / "lib" / "if12t.lef", None, REPO / "cells") if r["kit"]]
+    logic = [r["ratio"] for r in rs if r["logic"]]
+    assert len(logic) == 25 and len(rs) == 43
+    assert geomean(logic) <= GOAL_GEOMEAN and max(r["ratio"] for r in rs) <= MAX_RATIO
+    g_all = geomean(r["ratio"] for r in rs)
     row = next((l for l in (REPO / "GAPS.md").read_text().splitlines()
-                if l.startswith("| cell width against sky130_fd_sc_hd")), None)
-    if row is None:       # met (issue 13): it must stay met
-        from idealfold.views.density import GOAL_GEOMEAN, MAX_RATIO
-        assert gm <= GOAL_GEOMEAN and max(ratios.values()) <= MAX_RATIO, (gm, ratios)
-        return
-    goal = float(re.search(r"([\d.]+)x", row.split("|")[2]).group(1))
-    assert f"{gm:.2f}x" in row.split("|")[3] and "25 cells" in row, (gm, row)
-    assert gm > goal      # met: the row must go
+                if l.startswith("| cell width over every cell paired")), None)
+    if g_all <= GOAL_GEOMEAN:
+        assert row is None, "met: the row must go"
+    else:
+        assert row and f"{g_all:.3f}x" in row.split("|")[3] and "43 pairs" in row, (g_all, row)
 
 
 # ----------------------------------------------------------------- make tools

@@ -94,7 +94,9 @@ def test_report_is_committed_and_bounds_hold():
     text = density.render(rs)
     assert (REPO / "reports/density.md").read_text() == text
     m = [r for r in rs if r["kit"]]
-    assert len(m) == 25
+    logic = [r for r in m if r["logic"]]
+    assert len(logic) == 25 and len(m) == 43
+    assert f"**{density.geomean(r['ratio'] for r in logic):.3f}x**" in text
     assert f"**{density.geomean(r['ratio'] for r in m):.3f}x**" in text
 
 
@@ -154,3 +156,13 @@ def test_gate_fails_a_cell_above_two(tmp_path, say):
     errs = density.problems(rs, gate=True)
     assert any("nor3_1: 2.25x" in e for e in errs), errs
     say("DAMAGE nor3_1 at 2.25x the kit's width -> caught by density --gate")
+
+
+def test_gate_fails_a_logic_geomean_above_goal(say):
+    rs = _rows()
+    for r in rs:
+        if r["kit"] and r["logic"]:
+            r["ratio"] *= 1.06          # 1.19x -> 1.26x, no cell above 2.0x
+    errs = density.problems(rs, gate=True)
+    assert any("geometric mean width ratio of the logic cells" in e for e in errs), errs
+    say("DAMAGE logic cells 6 % wider -> caught by density --gate: " + errs[-1])

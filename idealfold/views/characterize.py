@@ -79,6 +79,12 @@ KIT_MATCH = {
     "oai21_1": "o21ai_1", "oai22_1": "o22ai_1", "oai211_1": "o211ai_1",
     "conb_1": "conb_1",
 }
+# cells of later releases with a kit cell of the same name and pins: their kit
+# counterpart (datasheets, density report); their table indices are not the kit
+# cell's (KIT_MATCH alone gives those), so pairing them changed no Liberty table
+KIT_SAME = ("clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkinv_1", "clkinv_2",
+            "clkinv_4", "dlygate4sd3_1", "mux2_1", "mux2i_1", "dlxtp_1", "dfxtp_1",
+            "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1", "diode_2")
 INDEX_FALLBACK = "inv_1"
 INDEX_TRISTATE = "ebufn_1"
 
@@ -88,7 +94,8 @@ def short(name: str) -> str:
 
 
 def kit_name(cell: str) -> str | None:
-    k = KIT_MATCH.get(short(cell))
+    """The sky130_fd_sc_hd cell of the same function and drive, or None."""
+    k = KIT_MATCH.get(short(cell)) or (short(cell) if short(cell) in KIT_SAME else None)
     return f"sky130_fd_sc_hd__{k}" if k else None
 
 

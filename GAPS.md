@@ -15,4 +15,5 @@ here. A row goes when its figure is met, in the commit that meets it;
 | `make seu` run time (3 cells x 4 conditions; dlxtp_1 extracted, the HLDUT latches schematic) | a few minutes on 2 cores | 9.2 min wall on 2 cores at schematic level (`taskset -c 0,1`, machine shared with other jobs; 16.5 min CPU) | issue 10: 56 cases per cell in one deck; hldutsq_1 (78 devices) dominates. `SEU_LONG=tt_100C_1v80` drops the 27 C hold (~20 %) |
 | SEU bench on the parasitic extraction | hldut_1, dlxtp_1 extracted | dlxtp_1 on its extraction (`make seu`, `SEU_NETLISTS` entry `if12t__dlxtp_1=pex`); hldut_1 and hldutsq_1 on their hand-written schematics | issue 10: no HLDUT layout (row below) |
 | HLDUT latch layouts `if12t__hldut_1`, `if12t__hldutsq_1` (seed 000 Fig. 3 and ours) | composed from pieces, signed off, in LEF/Liberty/Verilog and the proof block | not generated: every partition into pieces tried (3 stages + TG4 + C-element; i135/i246/tgs; 2p1nc x3 + 1p2n x3 + tg x3) leaves 9-13 joining nets in conflict on li1+met1 after negotiation (0-2 site gaps, 53-71 sites) | issue 10: each of S1..S6 drives gates in every inverter, so 8-9 nets cross the middle of the row where about 3 met1 tracks pass; needs planned met1 trunks with li1 crossings in the gaps (router work) |
-| datasheets of the clock, delay, mux, latch and flip-flop cells beside the kit's (`dfxtp_1`, `dfrtp_1`, `clkbuf_*`, `dlygate4sd3_1` ...) | every cell that has a kit counterpart paired (KIT_MATCH) | only the 25 first-release logic cells and conb_1 are paired (ours alone: the flip-flop pages give setup, hold, recovery, removal, pulse width and energy per clock with D toggling and D still, without the kit's figures beside them); by LEF width against the kit cell of the same name the unpaired ones are: dfxtp_1 2.00x (32 vs 16 sites), dfxtp_2 1.94x, dfrtp_1 1.80x, dfrtp_2 1.76x, dfstp_1 1.71x, edfxtp_1 1.67x, clkbuf_1 1.67x, dlygate4sd3_1 1.50x, mux2_1 1.22x, dlxtp_1, mux2i_1, clkinv_1/2 1.00x | issue 11; pairing them changes the clock cells' table indices (re-characterisation) and the width figure of issue 13: 1.255x over all 43 pairs (1.192x over the 25 logic cells) |
+| cell width over every cell paired with a kit cell: geometric mean of our width / the kit cell's width over the 43 pairs (`reports/density.md`, `lib/if12t.lef` against the kit's `sky130_fd_sc_hd.lef`) | <= 1.25x | 1.255x (the 25 logic cells of issue 13: 1.192x; flip-flops dfxtp_1 2.00x, dfxtp_2 1.94x, dfrtp_1 1.80x, dfrtp_2 1.76x, dfstp_1 1.71x, edfxtp_1 1.67x; clkbuf_1 1.67x, dlygate4sd3_1 1.50x) | issues 11/13: the flip-flops are composed from one-finger pieces with routing gaps between them; a flat flip-flop (one Euler chain per latch) or pieces that share diffusion would close most of it |
+| datasheet bound (our slower edge <= 1.10 x the kit cell's, every arc, every corner) for the cells paired since the first release | every paired cell passes | dfxtp_1 1.15, dfxtp_2 1.18, edfxtp_1 1.13 (CLK->Q at ff), dlygate4sd3_1 1.18 (tt) / 1.21 (ff); every other cell passes | issue 11: the flip-flops' CLK->Q runs through the clock pair, the slave latch and the output inverter (306/348 ps at tt, 227/257 ps at ff against the kit's 347/322 and 224/210); the delay cell is slower than the kit's by design (3-high minimum stacks), a bound meant for logic cells |

@@ -5,15 +5,15 @@ positive-edge D flip-flop with asynchronous active-low reset: RESET_B=0 forces Q
 - Function: `Q = IQ`
 - Size: 16.56 x 4.08 um (36 sites), area 67.56 um^2
 - Layout: [picture](../../build/png/if12t__dfrtp_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
-- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+- Kit cell: `sky130_fd_sc_hd__dfrtp_1`, 9.20 x 2.72 um, area 25.02 um^2
 
 ## Pins
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.97 | 2.93 | 3.00 | - |
-| D | input | 2.75 | 2.71 | 2.78 | - |
-| RESET_B | input | 7.59 | 7.50 | 7.66 | - |
+| CLK | input | 2.97 | 2.93 | 3.00 | 1.79 |
+| D | input | 2.75 | 2.71 | 2.78 | 1.98 |
+| RESET_B | input | 7.59 | 7.50 | 7.66 | 3.60 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,22 +25,22 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 330.4 | 359.3 | 78.3 | 70.0 | - | - | - | - |
-| RESET_B -> Q | clear | - | 152.6 | - | 72.8 | - | - | - | - |
+| CLK -> Q | rising_edge | 330.4 | 359.3 | 78.3 | 70.0 | 363.4 | 392.9 | 0.91 | pass |
+| RESET_B -> Q | clear | - | 152.6 | - | 72.8 | - | 238.2 | 0.64 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 490.2 | 541.6 | 104.9 | 109.1 | - | - | - | - |
-| RESET_B -> Q | clear | - | 215.0 | - | 113.1 | - | - | - | - |
+| CLK -> Q | rising_edge | 490.2 | 541.6 | 104.9 | 109.1 | 703.5 | 790.9 | 0.68 | pass |
+| RESET_B -> Q | clear | - | 215.0 | - | 113.1 | - | 475.4 | 0.45 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 245.9 | 264.6 | 66.5 | 50.7 | - | - | - | - |
-| RESET_B -> Q | clear | - | 119.7 | - | 53.0 | - | - | - | - |
+| CLK -> Q | rising_edge | 245.9 | 264.6 | 66.5 | 50.7 | 236.6 | 252.7 | 1.05 | pass |
+| RESET_B -> Q | clear | - | 119.7 | - | 53.0 | - | 158.1 | 0.76 | pass |
 
 ## Timing constraints
 
@@ -48,12 +48,12 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 226.7 / 302.4 | - | 311.8 / 405.7 | - | 179.5 / 249.0 | - |
-| D | CLK | hold_rising | -36.6 / -75.3 | - | -50.5 / -114.3 | - | -31.6 / -58.8 | - |
-| D | CLK | setup_rising | 159.0 / 87.0 | - | 232.4 / 132.7 | - | 121.3 / 67.5 | - |
+| CLK | CLK | min_pulse_width | 226.7 / 302.4 | 214.2 / 265.3 | 311.8 / 405.7 | 392.3 / 528.4 | 179.5 / 249.0 | 141.0 / 163.1 |
+| D | CLK | hold_rising | -36.6 / -75.3 | -35.4 / -47.2 | -50.5 / -114.3 | -75.9 / -95.1 | -31.6 / -58.8 | -20.9 / -37.1 |
+| D | CLK | setup_rising | 159.0 / 87.0 | 60.5 / 116.0 | 232.4 / 132.7 | 131.7 / 274.0 | 121.3 / 67.5 | 35.1 / 78.0 |
 | RESET_B | RESET_B | min_pulse_width | - / 156.3 | - | - / 188.0 | - | - / 142.1 | - |
-| RESET_B | CLK | recovery_rising | -33.6 / - | - | -14.1 / - | - | -23.3 / - | - |
-| RESET_B | CLK | removal_rising | 125.1 / - | - | 167.7 / - | - | 92.8 / - | - |
+| RESET_B | CLK | recovery_rising | -33.6 / - | -230.7 / - | -14.1 / - | -463.2 / - | -23.3 / - | -142.9 / - |
+| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.7 / - | 647.2 / - | 92.8 / - | 205.9 / - |
 
 ## Energy and leakage
 
@@ -61,8 +61,8 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 137.06 | - | 110.88 | - | 158.35 | - |
-| RESET_B -> Q (clear, one edge) | 53.51 | - | 43.06 | - | 61.58 | - |
+| CLK -> Q (rising_edge) | 137.06 | 38.33 | 110.88 | 30.42 | 158.35 | 43.67 |
+| RESET_B -> Q (clear, one edge) | 53.51 | 6.97 | 43.06 | 5.36 | 61.58 | 6.97 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
@@ -74,17 +74,18 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 30.22 / 36.80 | - | 24.20 / 29.25 | - | 35.12 / 43.05 | - |
-| D | 44.94 / 47.47 | - | 37.27 / 37.72 | - | 50.26 / 54.97 | - |
-| RESET_B | -10.04 / 10.08 | - | -8.04 / 8.10 | - | -11.60 / 11.60 | - |
+| CLK | 30.22 / 36.80 | 16.00 / 24.42 | 24.20 / 29.25 | 13.01 / 18.69 | 35.12 / 43.05 | 18.52 / 28.35 |
+| D | 44.94 / 47.47 | -1.06 / 6.00 | 37.27 / 37.72 | -0.78 / 4.59 | 50.26 / 54.97 | -1.33 / 6.96 |
+| RESET_B | -10.04 / 10.08 | -5.68 / 4.82 | -8.04 / 8.10 | -4.10 / 3.62 | -11.60 / 11.60 | -6.69 / 5.69 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
 | ours, mean over input states | 14.55 | 26.37 | 9.244 |
 | ours, largest state | 24.01 | 36.95 | 14.77 |
+| kit, mean | 0.01165 | 18.85 | 0.01398 |
 
 ## Bound
 
-No matching kit cell: not judged.
+Worst ratio over arcs and corners: 1.05 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -5,15 +5,15 @@ positive-edge D flip-flop with asynchronous active-low reset: RESET_B=0 forces Q
 - Function: `Q = IQ`
 - Size: 17.02 x 4.08 um (37 sites), area 69.44 um^2
 - Layout: [picture](../../build/png/if12t__dfrtp_2.png) (`make pictures` renders it from build/gds with KLayout; not committed)
-- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+- Kit cell: `sky130_fd_sc_hd__dfrtp_2`, 9.66 x 2.72 um, area 26.28 um^2
 
 ## Pins
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.97 | 2.93 | 3.00 | - |
-| D | input | 2.75 | 2.71 | 2.78 | - |
-| RESET_B | input | 7.60 | 7.48 | 7.66 | - |
+| CLK | input | 2.97 | 2.93 | 3.00 | 1.80 |
+| D | input | 2.75 | 2.71 | 2.78 | 1.98 |
+| RESET_B | input | 7.60 | 7.48 | 7.66 | 3.60 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,22 +25,22 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 314.3 | 345.6 | 49.5 | 44.9 | - | - | - | - |
-| RESET_B -> Q | clear | - | 140.0 | - | 46.4 | - | - | - | - |
+| CLK -> Q | rising_edge | 314.3 | 345.6 | 49.5 | 44.9 | 364.8 | 408.7 | 0.85 | pass |
+| RESET_B -> Q | clear | - | 140.0 | - | 46.4 | - | 254.0 | 0.55 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 470.3 | 517.8 | 69.5 | 67.5 | - | - | - | - |
-| RESET_B -> Q | clear | - | 193.2 | - | 69.3 | - | - | - | - |
+| CLK -> Q | rising_edge | 470.3 | 517.8 | 69.5 | 67.5 | 719.6 | 834.6 | 0.62 | pass |
+| RESET_B -> Q | clear | - | 193.2 | - | 69.3 | - | 519.9 | 0.37 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 230.7 | 256.4 | 40.2 | 34.3 | - | - | - | - |
-| RESET_B -> Q | clear | - | 112.1 | - | 36.0 | - | - | - | - |
+| CLK -> Q | rising_edge | 230.7 | 256.4 | 40.2 | 34.3 | 233.9 | 260.4 | 0.98 | pass |
+| RESET_B -> Q | clear | - | 112.1 | - | 36.0 | - | 165.4 | 0.68 | pass |
 
 ## Timing constraints
 
@@ -48,12 +48,12 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 226.3 / 303.3 | - | 311.3 / 406.6 | - | 179.5 / 249.4 | - |
-| D | CLK | hold_rising | -36.6 / -75.3 | - | -50.5 / -114.3 | - | -31.6 / -58.8 | - |
-| D | CLK | setup_rising | 160.3 / 87.0 | - | 233.7 / 132.8 | - | 121.5 / 67.5 | - |
+| CLK | CLK | min_pulse_width | 226.3 / 303.3 | 228.2 / 266.3 | 311.3 / 406.6 | 419.9 / 530.0 | 179.5 / 249.4 | 144.0 / 164.1 |
+| D | CLK | hold_rising | -36.6 / -75.3 | -35.2 / -43.6 | -50.5 / -114.3 | -75.8 / -87.6 | -31.6 / -58.8 | -20.8 / -34.3 |
+| D | CLK | setup_rising | 160.3 / 87.0 | 64.2 / 117.2 | 233.7 / 132.8 | 137.1 / 274.1 | 121.5 / 67.5 | 37.8 / 79.2 |
 | RESET_B | RESET_B | min_pulse_width | - / 169.7 | - | - / 204.9 | - | - / 153.2 | - |
-| RESET_B | CLK | recovery_rising | -33.4 / - | - | -13.9 / - | - | -22.9 / - | - |
-| RESET_B | CLK | removal_rising | 125.1 / - | - | 167.7 / - | - | 92.8 / - | - |
+| RESET_B | CLK | recovery_rising | -33.4 / - | -219.3 / - | -13.9 / - | -446.1 / - | -22.9 / - | -131.4 / - |
+| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.7 / - | 647.2 / - | 92.8 / - | 205.9 / - |
 
 ## Energy and leakage
 
@@ -61,8 +61,8 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 146.16 | - | 118.03 | - | 169.12 | - |
-| RESET_B -> Q (clear, one edge) | 58.06 | - | 46.50 | - | 67.15 | - |
+| CLK -> Q (rising_edge) | 146.16 | 46.01 | 118.03 | 36.86 | 169.12 | 52.66 |
+| RESET_B -> Q (clear, one edge) | 58.06 | 9.24 | 46.50 | 7.45 | 67.15 | 10.50 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
@@ -74,17 +74,18 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 30.22 / 36.80 | - | 24.21 / 29.25 | - | 35.12 / 43.04 | - |
-| D | 44.93 / 47.48 | - | 37.28 / 37.72 | - | 50.25 / 54.95 | - |
-| RESET_B | -10.02 / 10.06 | - | -8.02 / 8.09 | - | -11.57 / 11.58 | - |
+| CLK | 30.22 / 36.80 | 16.00 / 24.39 | 24.21 / 29.25 | 13.02 / 18.53 | 35.12 / 43.04 | 18.52 / 28.32 |
+| D | 44.93 / 47.48 | -1.05 / 6.00 | 37.28 / 37.72 | -0.61 / 4.73 | 50.25 / 54.95 | -1.33 / 6.88 |
+| RESET_B | -10.02 / 10.06 | -5.68 / 4.82 | -8.02 / 8.09 | -4.10 / 3.38 | -11.57 / 11.58 | -6.71 / 5.70 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
 | ours, mean over input states | 14.91 | 28.27 | 9.317 |
 | ours, largest state | 24.51 | 38.26 | 14.87 |
+| kit, mean | 0.01066 | 19.52 | 0.0181 |
 
 ## Bound
 
-No matching kit cell: not judged.
+Worst ratio over arcs and corners: 0.98 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

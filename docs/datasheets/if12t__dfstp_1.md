@@ -5,15 +5,15 @@ positive-edge D flip-flop with asynchronous active-low set: SET_B=0 forces Q=1 a
 - Function: `Q = IQ`
 - Size: 16.56 x 4.08 um (36 sites), area 67.56 um^2
 - Layout: [picture](../../build/png/if12t__dfstp_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
-- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+- Kit cell: `sky130_fd_sc_hd__dfstp_1`, 9.66 x 2.72 um, area 26.28 um^2
 
 ## Pins
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.92 | 2.89 | 2.96 | - |
-| D | input | 3.20 | 3.15 | 3.25 | - |
-| SET_B | input | 7.28 | 7.20 | 7.38 | - |
+| CLK | input | 2.92 | 2.89 | 2.96 | 1.78 |
+| D | input | 3.20 | 3.15 | 3.25 | 2.36 |
+| SET_B | input | 7.28 | 7.20 | 7.38 | 3.40 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,22 +25,22 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 391.0 | 363.0 | 72.9 | 65.6 | - | - | - | - |
-| SET_B -> Q | preset | 182.5 | - | 72.8 | - | - | - | - | - |
+| CLK -> Q | rising_edge | 391.0 | 363.0 | 72.9 | 65.6 | 539.7 | 378.1 | 0.72 | pass |
+| SET_B -> Q | preset | 182.5 | - | 72.8 | - | 389.7 | - | 0.47 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 578.5 | 550.3 | 94.9 | 104.1 | - | - | - | - |
-| SET_B -> Q | preset | 249.4 | - | 94.8 | - | - | - | - | - |
+| CLK -> Q | rising_edge | 578.5 | 550.3 | 94.9 | 104.1 | 1128.5 | 745.2 | 0.51 | pass |
+| SET_B -> Q | preset | 249.4 | - | 94.8 | - | 749.8 | - | 0.33 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 295.6 | 262.4 | 63.6 | 46.3 | - | - | - | - |
-| SET_B -> Q | preset | 149.1 | - | 63.6 | - | - | - | - | - |
+| CLK -> Q | rising_edge | 295.6 | 262.4 | 63.6 | 46.3 | 336.9 | 241.5 | 0.88 | pass |
+| SET_B -> Q | preset | 149.1 | - | 63.6 | - | 220.8 | - | 0.68 | pass |
 
 ## Timing constraints
 
@@ -48,12 +48,12 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 199.1 / 185.7 | - | 270.8 / 231.2 | - | 160.8 / 164.4 | - |
-| D | CLK | hold_rising | -36.8 / -0.9 | - | -64.7 / 13.7 | - | -23.4 / -11.1 | - |
-| D | CLK | setup_rising | 48.7 / 120.4 | - | 82.1 / 163.1 | - | 32.6 / 99.3 | - |
+| CLK | CLK | min_pulse_width | 199.1 / 185.7 | 371.5 / 248.2 | 270.8 / 231.2 | 811.8 / 473.3 | 160.8 / 164.4 | 152.1 / 167.1 |
+| D | CLK | hold_rising | -36.8 / -0.9 | -35.5 / -14.5 | -64.7 / 13.7 | -68.1 / -7.9 | -23.4 / -11.1 | -21.4 / -18.0 |
+| D | CLK | setup_rising | 48.7 / 120.4 | 55.3 / 70.1 | 82.1 / 163.1 | 120.2 / 149.0 | 32.6 / 99.3 | 34.0 / 50.2 |
 | SET_B | SET_B | min_pulse_width | - / 156.8 | - | - / 187.1 | - | - / 141.7 | - |
-| SET_B | CLK | recovery_rising | -42.7 / - | - | -56.1 / - | - | -28.6 / - | - |
-| SET_B | CLK | removal_rising | 133.7 / - | - | 197.6 / - | - | 98.7 / - | - |
+| SET_B | CLK | recovery_rising | -42.7 / - | -139.0 / - | -56.1 / - | -265.5 / - | -28.6 / - | -88.8 / - |
+| SET_B | CLK | removal_rising | 133.7 / - | 156.5 / - | 197.6 / - | 299.0 / - | 98.7 / - | 102.5 / - |
 
 ## Energy and leakage
 
@@ -61,8 +61,8 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 153.55 | - | 123.74 | - | 176.91 | - |
-| SET_B -> Q (preset, one edge) | 92.30 | - | 73.78 | - | 106.25 | - |
+| CLK -> Q (rising_edge) | 153.55 | 52.24 | 123.74 | 41.88 | 176.91 | 60.73 |
+| SET_B -> Q (preset, one edge) | 92.30 | 68.98 | 73.78 | 55.06 | 106.25 | 48.86 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
@@ -74,17 +74,18 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 31.12 / 37.73 | - | 24.88 / 29.99 | - | 36.13 / 44.16 | - |
-| D | 28.04 / 40.49 | - | 22.25 / 33.01 | - | 32.68 / 45.62 | - |
-| SET_B | -9.71 / 9.77 | - | -7.78 / 7.85 | - | -11.23 / 11.23 | - |
+| CLK | 31.12 / 37.73 | 17.03 / 23.01 | 24.88 / 29.99 | 13.66 / 17.59 | 36.13 / 44.16 | 19.71 / 26.63 |
+| D | 28.04 / 40.49 | -0.73 / 7.12 | 22.25 / 33.01 | -0.36 / 5.66 | 32.68 / 45.62 | -0.81 / 7.92 |
+| SET_B | -9.71 / 9.77 | 1.13 / 5.24 | -7.78 / 7.85 | 1.04 / 3.80 | -11.23 / 11.23 | 1.32 / 5.99 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
 | ours, mean over input states | 12.7 | 25.48 | 9.009 |
 | ours, largest state | 23.62 | 36.97 | 14.79 |
+| kit, mean | 0.009956 | 20.88 | 0.01834 |
 
 ## Bound
 
-No matching kit cell: not judged.
+Worst ratio over arcs and corners: 0.88 (bound 1.10): **pass**.
 
 Bound and method: see [README.md](README.md).

@@ -5,14 +5,14 @@ positive-edge D flip-flop, Q = D sampled on CLK rising. Composed cell (idealfold
 - Function: `Q = IQ`
 - Size: 14.72 x 4.08 um (32 sites), area 60.06 um^2
 - Layout: [picture](../../build/png/if12t__dfxtp_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
-- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+- Kit cell: `sky130_fd_sc_hd__dfxtp_1`, 7.36 x 2.72 um, area 20.02 um^2
 
 ## Pins
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.96 | 2.92 | 2.99 | - |
-| D | input | 2.75 | 2.71 | 2.78 | - |
+| CLK | input | 2.96 | 2.92 | 2.99 | 1.79 |
+| D | input | 2.75 | 2.71 | 2.78 | 1.68 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -24,19 +24,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 306.1 | 347.8 | 77.0 | 69.1 | - | - | - | - |
+| CLK -> Q | rising_edge | 306.1 | 347.8 | 77.0 | 69.1 | 347.1 | 321.6 | 1.00 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 453.4 | 523.0 | 102.8 | 107.7 | - | - | - | - |
+| CLK -> Q | rising_edge | 453.4 | 523.0 | 102.8 | 107.7 | 688.7 | 615.3 | 0.76 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 226.9 | 256.8 | 65.9 | 50.1 | - | - | - | - |
+| CLK -> Q | rising_edge | 226.9 | 256.8 | 65.9 | 50.1 | 223.5 | 210.3 | 1.15 | FAIL |
 
 ## Timing constraints
 
@@ -44,9 +44,9 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 208.5 / 309.1 | - | 285.5 / 413.7 | - | 165.7 / 254.3 | - |
-| D | CLK | hold_rising | -36.8 / -75.3 | - | -49.5 / -112.0 | - | -30.5 / -58.8 | - |
-| D | CLK | setup_rising | 165.8 / 88.3 | - | 240.7 / 132.8 | - | 128.1 / 67.9 | - |
+| CLK | CLK | min_pulse_width | 208.5 / 309.1 | 227.2 / 263.3 | 285.5 / 413.7 | 440.9 / 518.6 | 165.7 / 254.3 | 140.0 / 162.1 |
+| D | CLK | hold_rising | -36.8 / -75.3 | -31.9 / -55.1 | -49.5 / -112.0 | -70.8 / -102.8 | -30.5 / -58.8 | -18.3 / -45.0 |
+| D | CLK | setup_rising | 165.8 / 88.3 | 54.7 / 112.2 | 240.7 / 132.8 | 126.8 / 266.5 | 128.1 / 67.9 | 30.3 / 75.5 |
 
 ## Energy and leakage
 
@@ -54,7 +54,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 128.00 | - | 103.41 | - | 146.18 | - |
+| CLK -> Q (rising_edge) | 128.00 | 39.66 | 103.41 | 32.26 | 146.18 | 44.60 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
@@ -66,16 +66,17 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 28.66 / 38.62 | - | 22.99 / 30.65 | - | 33.34 / 45.20 | - |
-| D | 46.89 / 45.27 | - | 38.72 / 35.90 | - | 53.08 / 52.63 | - |
+| CLK | 28.66 / 38.62 | 17.41 / 22.34 | 22.99 / 30.65 | 14.12 / 17.28 | 33.34 / 45.20 | 20.14 / 25.90 |
+| D | 46.89 / 45.27 | -0.65 / 5.30 | 38.72 / 35.90 | -0.50 / 4.10 | 53.08 / 52.63 | -0.86 / 6.11 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
 | ours, mean over input states | 11.1 | 20.4 | 8.861 |
 | ours, largest state | 18.1 | 28.48 | 16.37 |
+| kit, mean | 0.008439 | 14.65 | 0.01452 |
 
 ## Bound
 
-No matching kit cell: not judged.
+Worst ratio over arcs and corners: 1.15 (bound 1.10): **fail**.
 
 Bound and method: see [README.md](README.md).

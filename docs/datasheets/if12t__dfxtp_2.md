@@ -5,14 +5,14 @@ positive-edge D flip-flop, Q = D sampled on CLK rising. Composed cell (idealfold
 - Function: `Q = IQ`
 - Size: 15.18 x 4.08 um (33 sites), area 61.93 um^2
 - Layout: [picture](../../build/png/if12t__dfxtp_2.png) (`make pictures` renders it from build/gds with KLayout; not committed)
-- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+- Kit cell: `sky130_fd_sc_hd__dfxtp_2`, 7.82 x 2.72 um, area 21.27 um^2
 
 ## Pins
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.96 | 2.93 | 3.00 | - |
-| D | input | 2.75 | 2.72 | 2.79 | - |
+| CLK | input | 2.96 | 2.93 | 3.00 | 1.79 |
+| D | input | 2.75 | 2.72 | 2.79 | 1.68 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -24,19 +24,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 297.0 | 337.5 | 49.2 | 44.5 | - | - | - | - |
+| CLK -> Q | rising_edge | 297.0 | 337.5 | 49.2 | 44.5 | 333.1 | 323.6 | 1.01 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 443.4 | 504.6 | 68.8 | 67.0 | - | - | - | - |
+| CLK -> Q | rising_edge | 443.4 | 504.6 | 68.8 | 67.0 | 670.9 | 618.7 | 0.75 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 217.1 | 251.1 | 40.5 | 34.2 | - | - | - | - |
+| CLK -> Q | rising_edge | 217.1 | 251.1 | 40.5 | 34.2 | 212.4 | 210.4 | 1.18 | FAIL |
 
 ## Timing constraints
 
@@ -44,9 +44,9 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 212.5 / 308.6 | - | 291.3 / 413.3 | - | 168.8 / 254.3 | - |
-| D | CLK | hold_rising | -36.8 / -75.3 | - | -49.5 / -112.0 | - | -30.5 / -58.8 | - |
-| D | CLK | setup_rising | 165.7 / 88.3 | - | 240.5 / 132.8 | - | 128.1 / 67.9 | - |
+| CLK | CLK | min_pulse_width | 212.5 / 308.6 | 236.2 / 264.3 | 291.3 / 413.3 | 460.4 / 525.1 | 168.8 / 254.3 | 142.0 / 162.1 |
+| D | CLK | hold_rising | -36.8 / -75.3 | -31.8 / -47.6 | -49.5 / -112.0 | -70.7 / -87.9 | -30.5 / -58.8 | -18.3 / -39.8 |
+| D | CLK | setup_rising | 165.7 / 88.3 | 59.6 / 114.5 | 240.5 / 132.8 | 139.5 / 271.9 | 128.1 / 67.9 | 32.9 / 76.7 |
 
 ## Energy and leakage
 
@@ -54,7 +54,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 138.66 | - | 111.82 | - | 158.83 | - |
+| CLK -> Q (rising_edge) | 138.66 | 48.95 | 111.82 | 40.01 | 158.83 | 55.00 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
@@ -66,16 +66,17 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 28.66 / 38.62 | - | 22.99 / 30.65 | - | 33.34 / 45.20 | - |
-| D | 46.89 / 45.28 | - | 38.75 / 35.90 | - | 53.06 / 52.62 | - |
+| CLK | 28.66 / 38.62 | 17.41 / 22.31 | 22.99 / 30.65 | 14.12 / 17.23 | 33.34 / 45.20 | 20.14 / 25.85 |
+| D | 46.89 / 45.28 | -0.66 / 5.30 | 38.75 / 35.90 | -0.44 / 4.09 | 53.06 / 52.62 | -0.86 / 6.11 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
 | ours, mean over input states | 11.38 | 21.83 | 8.934 |
 | ours, largest state | 18.11 | 28.88 | 16.38 |
+| kit, mean | 0.008445 | 15.39 | 0.01763 |
 
 ## Bound
 
-No matching kit cell: not judged.
+Worst ratio over arcs and corners: 1.18 (bound 1.10): **fail**.
 
 Bound and method: see [README.md](README.md).

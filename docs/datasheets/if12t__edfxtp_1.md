@@ -5,15 +5,15 @@ positive-edge D flip-flop with data enable: on CLK rising, Q = D if DE=1, else Q
 - Function: `Q = IQ`
 - Size: 18.40 x 4.08 um (40 sites), area 75.07 um^2
 - Layout: [picture](../../build/png/if12t__edfxtp_1.png) (`make pictures` renders it from build/gds with KLayout; not committed)
-- Kit cell: none. sky130_fd_sc_hd has no cell with this function, so there is nothing to compare with and no bound applies.
+- Kit cell: `sky130_fd_sc_hd__edfxtp_1`, 11.04 x 2.72 um, area 30.03 um^2
 
 ## Pins
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.95 | 2.89 | 2.98 | - |
-| D | input | 3.25 | 3.17 | 3.28 | - |
-| DE | input | 5.87 | 5.78 | 5.91 | - |
+| CLK | input | 2.95 | 2.89 | 2.98 | 1.76 |
+| D | input | 3.25 | 3.17 | 3.28 | 1.80 |
+| DE | input | 5.87 | 5.78 | 5.91 | 3.29 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,19 +25,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 346.9 | 380.4 | 97.2 | 87.5 | - | - | - | - |
+| CLK -> Q | rising_edge | 346.9 | 380.4 | 97.2 | 87.5 | 366.4 | 410.4 | 0.93 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 513.9 | 571.5 | 129.0 | 136.1 | - | - | - | - |
+| CLK -> Q | rising_edge | 513.9 | 571.5 | 129.0 | 136.1 | 699.3 | 882.0 | 0.65 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 258.7 | 281.3 | 83.8 | 63.5 | - | - | - | - |
+| CLK -> Q | rising_edge | 258.7 | 281.3 | 83.8 | 63.5 | 240.7 | 248.3 | 1.13 | FAIL |
 
 ## Timing constraints
 
@@ -45,11 +45,11 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 224.9 / 310.0 | - | 310.4 / 414.2 | - | 177.7 / 255.7 | - |
-| D | CLK | hold_rising | -65.5 / -170.3 | - | -98.5 / -246.6 | - | -48.9 / -132.7 | - |
-| D | CLK | setup_rising | 193.0 / 185.8 | - | 289.6 / 270.1 | - | 143.5 / 144.0 | - |
-| DE | CLK | hold_rising | -54.4 / -142.4 | - | -78.8 / -202.4 | - | -43.1 / -108.5 | - |
-| DE | CLK | setup_rising | 141.6 / 148.1 | - | 210.4 / 210.9 | - | 108.2 / 113.0 | - |
+| CLK | CLK | min_pulse_width | 224.9 / 310.0 | 417.5 / 319.4 | 310.4 / 414.2 | 907.3 / 627.1 | 177.7 / 255.7 | 162.1 / 173.1 |
+| D | CLK | hold_rising | -65.5 / -170.3 | -107.7 / -173.8 | -98.5 / -246.6 | -248.3 / -374.0 | -48.9 / -132.7 | -59.9 / -110.3 |
+| D | CLK | setup_rising | 193.0 / 185.8 | 127.9 / 249.4 | 289.6 / 270.1 | 291.1 / 534.1 | 143.5 / 144.0 | 72.9 / 149.7 |
+| DE | CLK | hold_rising | -54.4 / -142.4 | -120.3 / -171.7 | -78.8 / -202.4 | -458.7 / -356.1 | -43.1 / -108.5 | -68.6 / -147.3 |
+| DE | CLK | setup_rising | 141.6 / 148.1 | 278.1 / 235.4 | 210.4 / 210.9 | 292.2 / 484.4 | 108.2 / 113.0 | 73.8 / 113.5 |
 
 ## Energy and leakage
 
@@ -57,7 +57,7 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 148.30 | - | 120.58 | - | 170.63 | - |
+| CLK -> Q (rising_edge) | 148.30 | 45.53 | 120.58 | 36.38 | 170.63 | 52.76 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
@@ -69,17 +69,18 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 29.63 / 38.79 | - | 23.76 / 30.74 | - | 34.39 / 45.40 | - |
-| D | 48.16 / 62.73 | - | 39.73 / 50.74 | - | 53.80 / 71.87 | - |
-| DE | -2.77 / 21.74 | - | -2.13 / 17.27 | - | -3.18 / 24.64 | - |
+| CLK | 29.63 / 38.79 | 20.00 / 25.31 | 23.76 / 30.74 | 16.09 / 18.79 | 34.39 / 45.40 | 22.82 / 29.32 |
+| D | 48.16 / 62.73 | 3.82 / 9.95 | 39.73 / 50.74 | 3.26 / 7.68 | 53.80 / 71.87 | 4.23 / 10.96 |
+| DE | -2.77 / 21.74 | -0.28 / 10.78 | -2.13 / 17.27 | -0.10 / 8.32 | -3.18 / 24.64 | -0.44 / 12.21 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
 | ours, mean over input states | 16.4 | 27.98 | 12.52 |
 | ours, largest state | 29 | 40.58 | 24.6 |
+| kit, mean | 0.009787 | 18.16 | 0.02544 |
 
 ## Bound
 
-No matching kit cell: not judged.
+Worst ratio over arcs and corners: 1.13 (bound 1.10): **fail**.
 
 Bound and method: see [README.md](README.md).
