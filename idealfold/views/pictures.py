@@ -76,7 +76,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", default="build")
     ap.add_argument("cells", nargs="*", help="cell names (default: every GDS)")
     a = ap.parse_args(argv)
-    cells = [c if c.startswith("if12t__") else f"if12t__{c}" for c in a.cells]
+    cells = [c if "__" in c else f"if12t__{c}" for c in a.cells]
     done = render(a.build, cells or None)
     print(f"pictures: {len(done)} cells -> {Path(a.build) / 'png'}")
     return 0
