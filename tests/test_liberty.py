@@ -500,3 +500,29 @@ def test_regeneration_check_fails_on_changed_value(tmp_path, say):
     assert diffs and "differs" in diffs[0], diffs
     say(f"DAMAGE Liberty tt inv_1 cell_fall halved -> caught by the "
               f"regeneration check: {diffs[0]}")
+
+
+def _fake_seq(lib_text, r, cache=None):
+    """Stands in for a sequential re-simulation (module level: sent to the pool)."""
+    from idealfold.views.accuracy import Row
+    return [Row(r["name"], f"seq {r['corner']}", "", "x", 1.0, 1.0, "", judged=True)]
+
+
+def test_gate_rows_parallel_keeps_order(monkeypatch):
+    """The gate sends each latch's or flip-flop's re-simulation to the process pool
+    (all corners at once) and keeps every corner's rows in cell order; the
+    combinational rows come from the characterisation's own runs."""
+    import idealfold.views.accuracy as A
+    seen = []
+    def fake_cell(lib_text, r):
+        seen.append(r["name"])
+        return [A.Row(r["name"], "comb", "", "x", 1.0, 1.0, "")]
+    monkeypatch.setattr(A, "seq_rows", _fake_seq)
+    monkeypatch.setattr(A, "cell_rows", fake_cell)
+    res = {c: [{"name": "a", "corner": c}, {"name": "ff", "corner": c, "seq": {}},
+               {"name": "z", "corner": c}] for c in ("tt", "ss")}
+    out = A.gate_rows({"tt": "", "ss": ""}, res, jobs=2)
+    for c in ("tt", "ss"):
+        assert [(r.cell, r.arc) for r in out[c]] == [("a", "comb"), ("ff", f"seq {c}"),
+                                                      ("z", "comb")]
+    assert sorted(seen) == ["a", "a", "z", "z"]

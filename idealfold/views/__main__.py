@@ -187,9 +187,15 @@ def cmd_all(a) -> int:
     committed = [lib / f"{LIB_NAMES[c]}.lib" for c in CORNER_ORDER]
     missing = [p for p in committed if not p.is_file()]
     lint_rc = _lint(committed) if not missing else 1
-    gate_rc = 0
-    for c, p in zip(CORNER_ORDER, committed):
-        gate_rc |= _gate(p, res[c], c) if p.is_file() else 1
+    gate_rc = 1 if missing else 0
+    if not missing:
+        from .accuracy import gate_rows
+        t_gate = time.perf_counter()
+        texts = {c: p.read_text() for c, p in zip(CORNER_ORDER, committed)}
+        by_corner = gate_rows(texts, res, a.jobs, Path(a.build).resolve() / "sim")
+        for c, p in zip(CORNER_ORDER, committed):
+            gate_rc |= _gate_report(p, by_corner[c], c)
+        print(f"timing: accuracy gate {time.perf_counter() - t_gate:.1f} s ({a.jobs} jobs)")
     for p in missing:
         print(f"FAIL missing {p}")
     print(f"timing: views in {time.perf_counter() - t:.1f} s ({a.jobs} jobs)")
@@ -208,9 +214,15 @@ def _lint(paths: list) -> int:
     return 1 if probs else 0
 
 
-def _gate(path: Path, results: list, corner: str, states: bool = False) -> int:
-    from .accuracy import report, rows
-    lines, fails = report(rows(path.read_text(), results), corner, states=states)
+def _gate(path: Path, results: list, corner: str, states: bool = False, jobs: int = 1,
+          cache=None) -> int:
+    from .accuracy import rows
+    return _gate_report(path, rows(path.read_text(), results, jobs, cache), corner, states)
+
+
+def _gate_report(path: Path, rs: list, corner: str, states: bool = False) -> int:
+    from .accuracy import report
+    lines, fails = report(rs, corner, states=states)
     print(f"accuracy gate of {path}:")
     for l in lines:
         print(l)
@@ -237,7 +249,8 @@ def cmd_lint(a) -> int:
 def cmd_accuracy(a) -> int:
     from .characterize import characterize_library
     res = characterize_library(a.build, a.cells, [a.corner], a.jobs, log=lambda *_: None)
-    return _gate(Path(a.lib), res[a.corner], a.corner, states=a.states)
+    return _gate(Path(a.lib), res[a.corner], a.corner, states=a.states, jobs=a.jobs,
+                 cache=Path(a.build).resolve() / "sim")
 
 
 def cmd_bench(a) -> int:

@@ -23,6 +23,8 @@ the arc's delay at the fastest input (the table's first value) instead.
 """
 from __future__ import annotations
 
+from concurrent.futures import ProcessPoolExecutor
+
 from dataclasses import dataclass
 
 from .liberty import Group, bilinear, cell_block, parse, table
@@ -116,19 +118,34 @@ def _row(cell, arc, when, tab, sim, group, x1, x2, scaled=False) -> Row:
                scale=rows[0][0] if scaled else None)
 
 
-def seq_rows(lib_text: str, r: dict) -> list:
+def seq_rows(lib_text: str, r: dict, cache=None) -> list:
     """Rows of a latch or flip-flop: its clock->Q and constraint tables re-simulated
     off the grid and its Liberty group played against the sign-off sequence
     (idealfold.views.seqcheck, which judges each row with its own tolerances)."""
     from .seqcheck import check_seq_rows
     return [Row(cell, what, "", tab, sim, lib, err or "", judged=True)
             for cell, what, tab, sim, lib, err in
-            check_seq_rows(lib_text, r["pex"], r["name"], r["corner"])]
+            check_seq_rows(lib_text, r["pex"], r["name"], r["corner"], cache=cache)]
 
 
-def rows(lib_text: str, results: list) -> list:
-    return [row for r in results
-            for row in (seq_rows(lib_text, r) if "seq" in r else cell_rows(lib_text, r))]
+def gate_rows(lib_texts: dict, results: dict, jobs: int = 1, cache=None) -> dict:
+    """{corner: rows} of every cell of every corner. The combinational rows come from
+    the characterisation's own off-grid runs; the latches' and flip-flops'
+    re-simulations, the bulk of the time, run `jobs` processes at a time over all
+    corners (cache: bench.run_ngspice's, so a second gate on the same files is quick)."""
+    seq = [(c, i) for c in results for i, r in enumerate(results[c]) if "seq" in r]
+    with ProcessPoolExecutor(max(1, min(jobs, len(seq) or 1))) as ex:
+        futs = {k: ex.submit(seq_rows, lib_texts[k[0]], results[k[0]][k[1]], cache)
+                for k in seq}
+        return {c: [row for i, r in enumerate(results[c])
+                    for row in (futs[(c, i)].result() if (c, i) in futs
+                                else cell_rows(lib_texts[c], r))]
+                for c in results}
+
+
+def rows(lib_text: str, results: list, jobs: int = 1, cache=None) -> list:
+    """Rows of one Liberty file's cells (gate_rows for one corner)."""
+    return gate_rows({"": lib_text}, {"": results}, jobs, cache)[""]
 
 
 def report(rs: list, corner: str, tol: float = TOL, states: bool = False) -> tuple[list, list]:

@@ -207,11 +207,18 @@ def main(argv=None) -> int:
         if not out.is_file() or out.read_text() != text:
             errs.append(f"{out} differs from the regenerated report")
     else:
-        out.parent.mkdir(parents=True, exist_ok=True)
-        out.write_text(text)
+        from ..writers.atomic import atomic_write
+        with atomic_write(out) as tmp:
+            tmp.write_text(text)
         print(out)
     for e in errs:
         print("density:", e)
+    if a.check and not errs:
+        m = [r for r in rs if r["kit"]]
+        print(f"density: {out} up to date; width against the kit "
+              f"{geomean(r['ratio'] for r in m if r['logic']):.3f}x over the logic cells, "
+              f"{geomean(r['ratio'] for r in m):.3f}x over all {len(m)} pairs, widest "
+              f"{max(r['ratio'] for r in m):.2f}x")
     return 1 if errs else 0
 
 

@@ -112,10 +112,10 @@ def _points(lc, spec, k: tuple) -> list:
 
 
 def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
-               k: tuple = (3, 3), jobs: int = 1) -> list:
+               k: tuple = (3, 3), jobs: int = 1, cache=None) -> list:
     """Simulated values (ns) at the check points of the cell's Liberty tables:
     [(kind, key, table name, x1, x2, value)]. The constraint searches run in decks
-    of ITEMS_PER_DECK, `jobs` ngspice processes at a time."""
+    of ITEMS_PER_DECK, `jobs` ngspice processes at a time; cache: bench.run_ngspice's."""
     spec = spec or spec_for(cell)
     if spec is None:
         raise CheckError(f"{cell}: not a known sequential cell; give a SeqSpec")
@@ -128,8 +128,8 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
     stims = [s for s in arc_stims(spec, model) if s.arc and s.arc.startswith(spec.clock + ":")]
     deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims, corner,
                                                 [x1], [x2])
-    got, bad = _collect_arcs(spec, stims, run_ngspice(deck, names), plan, windows, vdd,
-                             [x1], [x2], need_caps=False)
+    got, bad = _collect_arcs(spec, stims, run_ngspice(deck, names, cache=cache), plan,
+                             windows, vdd, [x1], [x2], need_caps=False)
     if bad:
         raise CheckError(f"{cell} {corner}: {bad[:2]}")
     arc = got["arcs"][0]
@@ -149,7 +149,7 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         parts = split(items, -(-len(items) // ITEMS_PER_DECK))
         sims += merge(list(ex.map(lambda part: _solve_constraints(
-            norm, ports, cell, spec, part, corner, load), parts)), len(items))
+            norm, ports, cell, spec, part, corner, load, cache), parts)), len(items))
     return [pt + (v,) for pt, v in zip(pts, sims)]
 
 
@@ -187,15 +187,17 @@ def judge(lib_text: str, cell: str, sims: list, tol: float = TOL,
 
 
 def check_seq_tables(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
-                     k: tuple = (3, 3), jobs: int = 1) -> tuple[list, list]:
-    return judge(lib_text, cell, resimulate(lib_text, netlist, cell, corner, spec, k, jobs))
+                     k: tuple = (3, 3), jobs: int = 1, cache=None) -> tuple[list, list]:
+    return judge(lib_text, cell, resimulate(lib_text, netlist, cell, corner, spec, k, jobs,
+                                            cache))
 
 
-def check_seq_rows(lib_text: str, netlist, cell: str, corner: str, k: tuple = (3, 3)) -> list:
+def check_seq_rows(lib_text: str, netlist, cell: str, corner: str, k: tuple = (3, 3),
+                   cache=None) -> list:
     """Both checks of one cell as rows (cell, what, table, sim, lib, error or None),
     for the views' interpolation check: the tables re-simulated, then one row for
     the Liberty group played against the sign-off sequence."""
-    rows, _ = check_seq_tables(lib_text, netlist, cell, corner, k=k)
+    rows, _ = check_seq_tables(lib_text, netlist, cell, corner, k=k, cache=cache)
     r = check_liberty_function(lib_text, netlist, cell, corner)
     rows.append((cell, "latch/ff group and Q function", "sequence", None, None,
                  None if r.ok else f"{len(r.failures)} events differ, first "

@@ -56,7 +56,8 @@ X_RANGE_NS (5.5 ns) halved BISECT_STEPS times, 1.3 ps; the value written is the
 passing end. The solver options are those of the arc deck (SPICE_OPTIONS): with
 ngspice's default reltol a decision point was stepped over in 200 ps steps and the
 results changed with the other instances of the deck (checked: with these options
-one search gives the same value alone and in decks of 3 and 9); the largest step
+one search gives the same value alone and in decks of 3 and 9; dfxtp_1's 42 searches
+in decks of 2 and of 5 agree to one bisection step, 1.3 ps, in 6 of 42); the largest step
 (CONSTRAINT_TMAX 200 ps against 25 ps) changed no value by more than 2 ps.
 Scans of x at 10-25 ps steps (setup and hold of tc_dfrtp_1, setup of tc_dlxtp_1)
 found one pass/fail boundary each, at the bisected value.
@@ -89,9 +90,9 @@ X_RANGE_NS = (-2.5, 3.0)           # setup/hold/recovery/removal bracket
 PULSE_EXTRA_NS = 2.0               # pulse width bracket: [full ramp, full ramp + this]
 SETTLE_NS = 3.5                    # after the last constraint event: Q settles
 STEADY_FROM_NS = 3.0               # steady criterion watched from here to the end
-ITEMS_PER_DECK = 5                 # a deck's time step follows all its instances' edges, so
-                                   # small decks cost less in all: tc_dfrtp_1 tt, CPU per search
-                                   # 2.7 s in decks of 3, 2.2 s of 5, 2.6 s of 10
+ITEMS_PER_DECK = 2                 # a deck's time step follows all its instances' edges, so
+                                   # small decks cost less in all: dfxtp_1 tt (42 searches, one
+                                   # core) 99 s in decks of 2, 168 s in decks of 5
 BISECT_STEPS = 12                  # bracket 5.5 ns -> 1.3 ps
 CONSTRAINT_TMAX = 200e-12          # largest time step of the constraint runs (s)
 DEGRADE = 1.10                     # 10 % push-out

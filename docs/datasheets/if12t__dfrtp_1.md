@@ -48,12 +48,12 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 226.7 / 302.4 | 214.2 / 265.3 | 311.8 / 405.7 | 392.3 / 528.4 | 179.5 / 249.0 | 141.0 / 163.1 |
-| D | CLK | hold_rising | -36.6 / -75.3 | -35.4 / -47.2 | -50.5 / -114.3 | -75.9 / -95.1 | -31.6 / -58.8 | -20.9 / -37.1 |
-| D | CLK | setup_rising | 159.0 / 87.0 | 60.5 / 116.0 | 232.4 / 132.7 | 131.7 / 274.0 | 121.3 / 67.5 | 35.1 / 78.0 |
-| RESET_B | RESET_B | min_pulse_width | - / 156.3 | - | - / 188.0 | - | - / 142.1 | - |
-| RESET_B | CLK | recovery_rising | -33.6 / - | -230.7 / - | -14.1 / - | -463.2 / - | -23.3 / - | -142.9 / - |
-| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.7 / - | 647.2 / - | 92.8 / - | 205.9 / - |
+| CLK | CLK | min_pulse_width | 226.7 / 302.4 | 214.2 / 265.3 | 311.8 / 405.7 | 392.3 / 528.4 | 180.0 / 249.0 | 141.0 / 163.1 |
+| D | CLK | hold_rising | -36.7 / -75.3 | -35.4 / -47.2 | -50.5 / -114.4 | -75.9 / -95.1 | -31.6 / -58.8 | -20.9 / -37.1 |
+| D | CLK | setup_rising | 158.9 / 87.0 | 60.5 / 116.0 | 232.4 / 132.7 | 131.7 / 274.0 | 121.3 / 67.5 | 35.1 / 78.0 |
+| RESET_B | RESET_B | min_pulse_width | - / 156.8 | - | - / 188.0 | - | - / 142.1 | - |
+| RESET_B | CLK | recovery_rising | -33.6 / - | -230.7 / - | -14.2 / - | -463.2 / - | -23.3 / - | -142.9 / - |
+| RESET_B | CLK | removal_rising | 125.0 / - | 324.7 / - | 167.6 / - | 647.2 / - | 92.8 / - | 205.9 / - |
 
 ## Energy and leakage
 

@@ -48,12 +48,12 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 226.3 / 303.3 | 228.2 / 266.3 | 311.3 / 406.6 | 419.9 / 530.0 | 179.5 / 249.4 | 144.0 / 164.1 |
-| D | CLK | hold_rising | -36.6 / -75.3 | -35.2 / -43.6 | -50.5 / -114.3 | -75.8 / -87.6 | -31.6 / -58.8 | -20.8 / -34.3 |
-| D | CLK | setup_rising | 160.3 / 87.0 | 64.2 / 117.2 | 233.7 / 132.8 | 137.1 / 274.1 | 121.5 / 67.5 | 37.8 / 79.2 |
+| CLK | CLK | min_pulse_width | 226.3 / 303.3 | 228.2 / 266.3 | 311.3 / 407.1 | 419.9 / 530.0 | 179.5 / 249.4 | 144.0 / 164.1 |
+| D | CLK | hold_rising | -36.7 / -75.3 | -35.2 / -43.6 | -50.6 / -114.4 | -75.8 / -87.6 | -31.6 / -58.8 | -20.8 / -34.3 |
+| D | CLK | setup_rising | 160.2 / 87.0 | 64.2 / 117.2 | 233.7 / 132.8 | 137.1 / 274.1 | 121.5 / 67.5 | 37.8 / 79.2 |
 | RESET_B | RESET_B | min_pulse_width | - / 169.7 | - | - / 204.9 | - | - / 153.2 | - |
-| RESET_B | CLK | recovery_rising | -33.4 / - | -219.3 / - | -13.9 / - | -446.1 / - | -22.9 / - | -131.4 / - |
-| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.7 / - | 647.2 / - | 92.8 / - | 205.9 / - |
+| RESET_B | CLK | recovery_rising | -33.4 / - | -219.3 / - | -14.0 / - | -446.1 / - | -23.0 / - | -131.4 / - |
+| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.6 / - | 647.2 / - | 92.8 / - | 205.9 / - |
 
 ## Energy and leakage
 

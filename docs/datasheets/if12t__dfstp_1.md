@@ -48,11 +48,11 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 199.1 / 185.7 | 371.5 / 248.2 | 270.8 / 231.2 | 811.8 / 473.3 | 160.8 / 164.4 | 152.1 / 167.1 |
-| D | CLK | hold_rising | -36.8 / -0.9 | -35.5 / -14.5 | -64.7 / 13.7 | -68.1 / -7.9 | -23.4 / -11.1 | -21.4 / -18.0 |
-| D | CLK | setup_rising | 48.7 / 120.4 | 55.3 / 70.1 | 82.1 / 163.1 | 120.2 / 149.0 | 32.6 / 99.3 | 34.0 / 50.2 |
+| CLK | CLK | min_pulse_width | 199.1 / 185.3 | 371.5 / 248.2 | 270.8 / 231.2 | 811.8 / 473.3 | 160.8 / 163.9 | 152.1 / 167.1 |
+| D | CLK | hold_rising | -36.8 / -0.9 | -35.5 / -14.5 | -64.9 / 13.7 | -68.1 / -7.9 | -23.4 / -11.2 | -21.4 / -18.0 |
+| D | CLK | setup_rising | 48.7 / 120.4 | 55.3 / 70.1 | 82.2 / 163.0 | 120.2 / 149.0 | 32.6 / 99.3 | 34.0 / 50.2 |
 | SET_B | SET_B | min_pulse_width | - / 156.8 | - | - / 187.1 | - | - / 141.7 | - |
-| SET_B | CLK | recovery_rising | -42.7 / - | -139.0 / - | -56.1 / - | -265.5 / - | -28.6 / - | -88.8 / - |
+| SET_B | CLK | recovery_rising | -41.6 / - | -139.0 / - | -56.1 / - | -265.5 / - | -28.6 / - | -88.8 / - |
 | SET_B | CLK | removal_rising | 133.7 / - | 156.5 / - | 197.6 / - | 299.0 / - | 98.7 / - | 102.5 / - |
 
 ## Energy and leakage

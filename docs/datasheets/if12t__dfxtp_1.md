@@ -44,9 +44,9 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 208.5 / 309.1 | 227.2 / 263.3 | 285.5 / 413.7 | 440.9 / 518.6 | 165.7 / 254.3 | 140.0 / 162.1 |
-| D | CLK | hold_rising | -36.8 / -75.3 | -31.9 / -55.1 | -49.5 / -112.0 | -70.8 / -102.8 | -30.5 / -58.8 | -18.3 / -45.0 |
-| D | CLK | setup_rising | 165.8 / 88.3 | 54.7 / 112.2 | 240.7 / 132.8 | 126.8 / 266.5 | 128.1 / 67.9 | 30.3 / 75.5 |
+| CLK | CLK | min_pulse_width | 208.9 / 309.1 | 227.2 / 263.3 | 285.9 / 413.7 | 440.9 / 518.6 | 165.7 / 254.3 | 140.0 / 162.1 |
+| D | CLK | hold_rising | -35.7 / -75.3 | -31.9 / -55.1 | -49.6 / -112.0 | -70.8 / -102.8 | -29.5 / -58.8 | -18.3 / -45.0 |
+| D | CLK | setup_rising | 165.7 / 88.3 | 54.7 / 112.2 | 240.5 / 132.8 | 126.8 / 266.5 | 128.0 / 67.9 | 30.3 / 75.5 |
 
 ## Energy and leakage
 

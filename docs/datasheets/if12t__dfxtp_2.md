@@ -44,9 +44,9 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 212.5 / 308.6 | 236.2 / 264.3 | 291.3 / 413.3 | 460.4 / 525.1 | 168.8 / 254.3 | 142.0 / 162.1 |
-| D | CLK | hold_rising | -36.8 / -75.3 | -31.8 / -47.6 | -49.5 / -112.0 | -70.7 / -87.9 | -30.5 / -58.8 | -18.3 / -39.8 |
-| D | CLK | setup_rising | 165.7 / 88.3 | 59.6 / 114.5 | 240.5 / 132.8 | 139.5 / 271.9 | 128.1 / 67.9 | 32.9 / 76.7 |
+| CLK | CLK | min_pulse_width | 212.9 / 308.6 | 236.2 / 264.3 | 291.3 / 413.3 | 460.4 / 525.1 | 168.8 / 254.3 | 142.0 / 162.1 |
+| D | CLK | hold_rising | -35.7 / -75.3 | -31.8 / -47.6 | -49.6 / -112.0 | -70.7 / -87.9 | -30.6 / -58.8 | -18.3 / -39.8 |
+| D | CLK | setup_rising | 165.7 / 88.3 | 59.6 / 114.5 | 239.4 / 132.8 | 139.5 / 271.9 | 127.9 / 67.9 | 32.9 / 76.7 |
 
 ## Energy and leakage
 

@@ -47,8 +47,8 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| D | GATE | hold_falling | -48.1 / -69.3 | -182.5 / -24.9 | -78.8 / -102.6 | -400.6 / -55.9 | -28.9 / -50.6 | -105.1 / -14.4 |
-| D | GATE | setup_falling | 83.6 / 96.7 | 194.5 / 36.1 | 130.9 / 133.8 | 431.7 / 80.0 | 59.5 / 76.6 | 111.0 / 22.0 |
+| D | GATE | hold_falling | -48.2 / -69.3 | -182.5 / -24.9 | -78.9 / -102.6 | -400.6 / -55.9 | -28.9 / -50.6 | -105.1 / -14.4 |
+| D | GATE | setup_falling | 83.7 / 96.7 | 194.5 / 36.1 | 130.9 / 133.9 | 431.7 / 80.0 | 59.6 / 76.6 | 111.0 / 22.0 |
 | GATE | GATE | min_pulse_width | 160.8 / - | 235.2 / - | 219.6 / - | 463.6 / - | 129.6 / - | 127.0 / - |
 
 ## Energy and leakage
