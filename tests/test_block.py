@@ -158,8 +158,11 @@ def test_verilog_to_spice_dangling_output_only(tmp_path):
 def test_sync_block_required_cells():
     """The synchronous block must hold a flip-flop of each kind its RTL has and the
     clock buffers; one missing kind is reported."""
-    counts = {"if12t__dfrtp_2": 4, "if12t__clkbuf_1": 9, "if12t__dfstp_1": 0}
-    assert B.missing(list(B.SYNC_REQUIRED), counts) == ["if12t__dfstp_*"]
+    counts = {c: 1 for c in B.SYNC_REQUIRED if "*" not in c}
+    counts.update({"if12t__clkbuf_4": 9, "if12t__dfstp_1": 0})
+    assert B.missing(list(B.SYNC_REQUIRED), counts) == ["if12t__dfstp_1"]
+    seq = {c for c in B.library_cells() if re.search(r"__(df|edf|dl)\w*tp_\d+$", c)}
+    assert seq <= set(B.SYNC_REQUIRED)          # every latch and flip-flop
     assert B.missing(["if12t__nand2_1"], {"if12t__nand2_10": 1}) == ["if12t__nand2_1"]
 
 

@@ -262,10 +262,17 @@ def test_platform_drc_deck(tmp_path):
 # ------------------------------------------------------------------ synchronous block
 
 def _sync_sim(tmp_path, rtl: Path, seed=1, cycles=20000):
+    """The RTL (its instantiated 2x flip-flops simulated with our cell models)
+    against the reference."""
+    from idealfold.views.verilog import write_verilog
+    models = tmp_path / "models"
+    lib_v = models / "if12t.v"
+    if not lib_v.is_file():
+        lib_v = [p for p in write_verilog(models) if p.name == "if12t.v"][0]
     out = tmp_path / f"sim_{rtl.stem}_{seed}"
     subprocess.run(["iverilog", "-g2012", f"-DSEED={seed}", f"-DCYCLES={cycles}", "-o",
-                    str(out), str(SYNC / "tb_sync.v"), str(rtl), str(SYNC / "uart_crc_ref.v")],
-                   check=True, capture_output=True, timeout=300)
+                    str(out), str(SYNC / "tb_sync.v"), str(rtl), str(SYNC / "uart_crc_ref.v"),
+                    str(lib_v)], check=True, capture_output=True, timeout=300)
     log = subprocess.run(["vvp", "-n", str(out)], check=True, capture_output=True,
                          text=True, timeout=600).stdout
     m = re.search(r"IDF_SIM cycles (\d+) mismatches (\d+) bytes_rx (\d+) bytes_tx (\d+)", log)

@@ -22,20 +22,20 @@
 module tb;
     reg clk = 1'b0, rst_n = 1'b0, en = 1'b0, wr_en = 1'b0, rd_en = 1'b0, rx = 1'b1;
     reg [7:0] wr_data = 8'd0;
-    wire tx0, tx1, re0, re1, rf0, rf1, te0, te1, tf0, tf1;
+    wire tx0, tx1, re0, re1, rf0, rf1, te0, te1, tf0, tf1, sm0, sm1;
     wire [7:0] rd0, rd1, fe0, fe1, ov0, ov1;
     wire [15:0] cr0, cr1, ct0, ct1;
     if12t_sync dut (.clk(clk), .rst_n(rst_n), .en(en), .wr_en(wr_en), .wr_data(wr_data),
         .rd_en(rd_en), .rx(rx), .tx(tx0), .rd_data(rd0), .rx_empty(re0), .rx_full(rf0),
         .tx_empty(te0), .tx_full(tf0), .crc_rx(cr0), .crc_tx(ct0), .ferr_cnt(fe0),
-        .ovf_cnt(ov0));
+        .ovf_cnt(ov0), .smp(sm0));
     if12t_sync_ref golden (.clk(clk), .rst_n(rst_n), .en(en), .wr_en(wr_en),
         .wr_data(wr_data), .rd_en(rd_en), .rx(rx), .tx(tx1), .rd_data(rd1),
         .rx_empty(re1), .rx_full(rf1), .tx_empty(te1), .tx_full(tf1), .crc_rx(cr1),
-        .crc_tx(ct1), .ferr_cnt(fe1), .ovf_cnt(ov1));
+        .crc_tx(ct1), .ferr_cnt(fe1), .ovf_cnt(ov1), .smp(sm1));
 
-    wire [68:0] got = {tx0, rd0, re0, rf0, te0, tf0, cr0, ct0, fe0, ov0};
-    wire [68:0] want = {tx1, rd1, re1, rf1, te1, tf1, cr1, ct1, fe1, ov1};
+    wire [69:0] got = {tx0, rd0, re0, rf0, te0, tf0, cr0, ct0, fe0, ov0, sm0};
+    wire [69:0] want = {tx1, rd1, re1, rf1, te1, tf1, cr1, ct1, fe1, ov1, sm1};
 
     always #5 clk = ~clk;
     reg [7:0] ov0_last = 8'd0, fe_last = 8'd0;

@@ -1,7 +1,8 @@
 // if12t_sync: the synchronous proof block of the if12t library. A UART
 // transmitter and receiver (8N1, 4 clocks a bit), a 16-byte FIFO on each side,
 // a CRC-16/CCITT (poly 0x1021, init 0xFFFF) over every byte received and every
-// byte sent, and error counters. About 350 flip-flops, all reset asynchronously
+// byte sent, and error counters, and a sampler of the other storage cells (smp,
+// at the end). About 350 flip-flops, all reset asynchronously
 // by rst_n (the CRC registers and the synchroniser to 1s, the rest to 0); en=0
 // freezes every register (a clock enable on the whole block).
 //
@@ -32,7 +33,8 @@ module if12t_sync (
     output wire [15:0] crc_rx,
     output wire [15:0] crc_tx,
     output wire [7:0]  ferr_cnt,
-    output wire [7:0]  ovf_cnt
+    output wire [7:0]  ovf_cnt,
+    output wire        smp
 );
     // ------------------------------------------------ RX synchroniser
     reg rx_m, rx_s;
@@ -122,6 +124,23 @@ module if12t_sync (
             if (rx_done && !rx_s) ferr_q <= ferr_q + 8'd1;
             if (rx_good && rx_full) ovf_q <= ovf_q + 8'd1;
         end
+
+    // ------------------------------------------------ storage-cell sampler
+    // The line tx delayed through the storage kinds the block above has not: a
+    // register without reset (dfxtp), one with an enable and no reset (edfxtp), a
+    // latch open while clk=0 (dlxtp behind a clock inverter, LATCH_MAP_FILE; open in
+    // the other phase than the registers launch, so STA borrows no time through it),
+    // inferred as a user would write them, and the 2x drives dfxtp_2 and dfrtp_2
+    // instantiated, so that every latch and flip-flop of the library is placed,
+    // routed, timed and simulated here.
+    reg smp1, smp3, smp_l;
+    wire smp2, smp4;
+    always @(posedge clk) smp1 <= tx;
+    if12t__dfxtp_2 u_lib_dfxtp2 (.CLK(clk), .D(smp1), .Q(smp2));
+    always @(posedge clk) if (en) smp3 <= smp2;
+    if12t__dfrtp_2 u_lib_dfrtp2 (.CLK(clk), .D(smp3), .RESET_B(rst_n), .Q(smp4));
+    always @* if (!clk) smp_l = smp4;
+    assign smp = smp_l;
 endmodule
 
 // 16 x 8 FIFO: head on dout, push and pop in the same clock allowed.

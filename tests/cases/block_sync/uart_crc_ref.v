@@ -19,7 +19,8 @@ module if12t_sync_ref (
     output reg  [15:0] crc_rx,
     output reg  [15:0] crc_tx,
     output reg  [7:0]  ferr_cnt,
-    output reg  [7:0]  ovf_cnt
+    output reg  [7:0]  ovf_cnt,
+    output reg         smp
 );
     localparam integer BIT = 4;     // clocks a bit
     localparam integer DEPTH = 16;
@@ -117,5 +118,17 @@ module if12t_sync_ref (
             tq_fill = tq_fill + push_tx - pop_tx;
         end
     end
+
+    // the sampler: tx through four registers (the third takes a new value only
+    // while en=1, the fourth is cleared by rst_n) and a latch open while clk=0
+    reg [3:0] sr;
+    always @(posedge clk) begin
+        sr[0] <= tx; sr[1] <= sr[0];
+        if (en) sr[2] <= sr[1];
+    end
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) sr[3] <= 1'b0;
+        else sr[3] <= sr[2];
+    always @(clk or sr[3]) if (!clk) smp = sr[3];
 endmodule
 `default_nettype wire
