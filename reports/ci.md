@@ -1,4 +1,37 @@
-# CI runs on 2 cores (clean clone, 30 cells)
+# CI runs (newest first)
+
+## 51 cells, three corners, flip-flops, two blocks, soft-error bench (commit 46887f4)
+
+Command: `git clone /work/main /tmp/ci3 && cd /tmp/ci3 && CI=true taskset -c 0,1 bash .ci/run`
+(2 cores, `JOBS=2`). During the setup, cells and pytest stages, a 6-core ORFS run of the
+synchronous block shared the host; after them the host was otherwise idle (load 2).
+The run was stopped at the session's end (21:20, after the block stage); the stages it finished:
+
+| stage | s (2 cores) |
+|---|---|
+| setup (venv) | 24.9 |
+| cells (51 cells, 2 jobs) | 115.7 |
+| pytest (508 passed) | 451.6 |
+| check (sign-off 51/51 PASS, array PASS, equal to the committed report) | 1347.1 |
+| views-check (regenerated lib/ and datasheets identical; lint clean; density up to date) | 3191.1 |
+| of which characterisation, 3 corners | 2724.4 |
+| of which the accuracy gate, 3 corners (2 jobs) | 450.2 |
+| block (BLOCK CLEAN) | 288.9 |
+| block-sync, seu | not reached (8 cores: 506 s and 330 s) |
+| **finished stages** | **5419 s = 90.3 min** |
+
+The same stages on all 8 cores of the host (`CI=true make test` on fd709e5's tree, two
+other heavy jobs running beside it): pytest 188 s, cells 54 s, check 643 s, views-check
+2990 s (characterisation 1563 s; the accuracy gate then ran one process per corner, about
+9 min a corner), block 270 s, block-sync 506 s, seu 330 s (8 jobs), total about 83 min.
+
+What dominates on 2 cores: the latches' and flip-flops' characterisation (21 cell-corners,
+110-500 s of one core each: a clock->Q arc deck of 49 transients and the constraint
+bisections, 14 transients a search) and their re-simulation in the accuracy gate; since
+46887f4 the constraint searches run 2 a deck (dfxtp_1 tt 168 s -> 99 s of one core) and the
+gate's re-simulations run in parallel over all corners (318 s on 6 cores).
+
+## 30 cells on 2 cores (clean clone)
 
 Command: `git clone <worktree> /tmp/ci-infra-clone && cd /tmp/ci-infra-clone && CI=true taskset -c 0,1 bash .ci/run`
 (`make` picks `JOBS=2` from `nproc`). Both runs exit 0; 309 tests passed, none skipped or
