@@ -5,7 +5,7 @@
 Command: `git clone /work/main /tmp/ci3 && cd /tmp/ci3 && CI=true taskset -c 0,1 bash .ci/run`
 (2 cores, `JOBS=2`). During the setup, cells and pytest stages, a 6-core ORFS run of the
 synchronous block shared the host; after them the host was otherwise idle (load 2).
-The run was stopped at the session's end (21:20, after the block stage); the stages it finished:
+The run was stopped at the session's end (21:35, after the block-sync stage); the stages it finished:
 
 | stage | s (2 cores) |
 |---|---|
@@ -17,8 +17,9 @@ The run was stopped at the session's end (21:20, after the block stage); the sta
 | of which characterisation, 3 corners | 2724.4 |
 | of which the accuracy gate, 3 corners (2 jobs) | 450.2 |
 | block (BLOCK CLEAN) | 288.9 |
-| block-sync, seu | not reached (8 cores: 506 s and 330 s) |
-| **finished stages** | **5419 s = 90.3 min** |
+| block-sync (BLOCK CLEAN; ORFS flow 902.2 s) | 1029.6 |
+| seu | not reached (8 cores: 330 s) |
+| **finished stages** | **6449 s = 107.5 min** |
 
 The same stages on all 8 cores of the host (`CI=true make test` on fd709e5's tree, two
 other heavy jobs running beside it): pytest 188 s, cells 54 s, check 643 s, views-check
