@@ -7,7 +7,6 @@
 """
 from __future__ import annotations
 
-import math
 import os
 import re
 import shutil
@@ -146,12 +145,6 @@ def test_ci_fails_a_run_that_changes_the_checkout(tmp_path, say):
     assert p.returncode == 1 and "?? stray.md" in p.stdout, p.stdout
     say("DAMAGE a run that rewrites a tracked file (or leaves a stray one) -> caught by "
         ".ci/run: the run changed the checkout")
-
-
-def _lef_widths(path: Path) -> dict[str, float]:
-    text = path.read_text()
-    return {m.group(1): float(m.group(2))
-            for m in re.finditer(r"^MACRO (\S+)\n.*?^\s*SIZE ([\d.]+) BY", text, re.S | re.M)}
 
 
 def test_gaps_width_figure_is_measured():
