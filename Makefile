@@ -1,7 +1,8 @@
 # idealfold: SKY130 standard-cell layout synthesiser (library if12t).
 #   make        venv + tools check + generate every cell (build/gds, build/mag)
 #   make tools  check that every tool and folder `make test` needs is there
-#   make test   tools, cells, then every stage below, each with a timing line, then the total:
+#   make test   tools, cells, then every stage below (two lanes side by side: see `test`),
+#               each with a timing line, then the total:
 #     pytest       unit tests, damaged copies, kit XOR, on the cells built by `make cells`
 #                  (JOBS processes, pytest-xdist; under CI=true a skip is a failure)
 #     check        the library sign-off into build/reports/signoff.md, compared with
@@ -39,8 +40,10 @@ COMMITTED_REPORT := reports/signoff.md
 TOOLS := magic netgen klayout ngspice yosys yosys-abc sta openroad iverilog vvp git
 
 NETLISTS := $(wildcard cells/*.spice)
-# everything the generator is made of (the checks do not change the layout)
-GEN_SOURCES := $(shell find idealfold -name '*.py' -not -path 'idealfold/checks/*')
+# everything the generator is made of (the checks, views, sizing and soft-error bench do
+# not change the layout)
+GEN_SOURCES := $(wildcard idealfold/*.py) $(shell find $(addprefix idealfold/,cellgen compose \
+	geometry netlist placement routing tech writers) -name '*.py')
 
 # timing: `$(call t0)` ... `$(call tdone,stage)` inside one recipe line
 t0 = t0=$$(date +%s.%N)
@@ -159,15 +162,24 @@ seu: setup $(BUILD)/build.log
 	  --json $(BUILD)/seu/seu.json || rc=$$?; \
 	$(call tdone,seu); exit $$rc
 
-# every stage runs even if an earlier one fails; all must pass
-test: tools setup
-	@$(call t0); rc=0; \
+# every stage runs even if an earlier one fails; all must pass. Two lanes run side by
+# side, as they share no output: the simulation lane (pytest, check, views-check: every
+# core busy) and the flow lane (block, block-sync, seu: ORFS runs most of its steps on
+# one core). The flow lane's output goes to build/logs/flow-lane.log, printed when
+# both lanes are done; each stage prints its own timing line.
+test: tools setup $(BUILD)/build.log
+	@$(call t0); mkdir -p $(BUILD)/logs; \
+	( rc=0; $(MAKE) --no-print-directory block || rc=1; \
+	  $(MAKE) --no-print-directory block-sync || rc=1; \
+	  $(MAKE) --no-print-directory seu || rc=1; exit $$rc ) \
+	  > $(BUILD)/logs/flow-lane.log 2>&1 & lane=$$!; \
+	rc=0; \
 	$(MAKE) --no-print-directory pytest || rc=1; \
 	$(MAKE) --no-print-directory check || rc=1; \
 	$(MAKE) --no-print-directory views-check || rc=1; \
-	$(MAKE) --no-print-directory block || rc=1; \
-	$(MAKE) --no-print-directory block-sync || rc=1; \
-	$(MAKE) --no-print-directory seu || rc=1; \
+	wait $$lane || rc=1; \
+	echo "---- flow lane (block, block-sync, seu), run beside the stages above:"; \
+	cat $(BUILD)/logs/flow-lane.log; \
 	$(call tdone,test); exit $$rc
 
 clean:

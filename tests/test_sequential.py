@@ -336,3 +336,38 @@ def test_liberty_group_against_simulation(libtext, say):
         say(f"DAMAGE Liberty {cell} {what} -> caught by the Liberty group vs "
                     f"simulation check: {len(r.failures)} events, first "
                     f"'{r.failures[0]['note']}'")
+
+
+def test_constraint_search_does_not_depend_on_its_guess(chars):
+    """A search started at a guess (the last Liberty's value) ends on the grid point of
+    the search over the whole bracket: with the right guess, a wrong one (its bracket
+    does not pass and fail: the whole bracket follows) and one off by a few steps."""
+    from idealfold.views import sequential as S
+    cell = "tc_dlxtp_1"
+    spec = spec_for(cell)
+    model = SeqModel(spec.group())
+    ports, norm = S._netlist(SEQ / f"{cell}.spice", cell, spec)
+    ci1, ci2 = REDUCED["constraint"]
+    p, rs, cs, (key, k, m) = S.constraint_items(spec, model, ci1, ci2, REDUCED["pulse"],
+                                                only={"setup_falling:D:rise"})[0]
+    load = REDUCED["delay"][1][S.CONSTRAINT_LOAD_INDEX]
+
+    def solve(guess):
+        return S.solve_constraint(norm, ports, cell, spec, (p, rs, cs), "tt", load,
+                                  guess=guess)
+    cold = solve(None)
+    assert cold == chars[cell]["constraints"][key]["values"][k][m]
+    step = (p.hi - p.lo) / S.GRID
+    for guess in (cold, cold + 0.4, cold - 0.4, cold + 3 * step):
+        assert solve(guess) == cold, guess
+
+
+def test_resimulation_of_a_damaged_table_is_not_led_by_it(libtext):
+    """The gate's searches start at the table's own value: a damaged table must not
+    move what is simulated, so the damage is still caught."""
+    cell = "tc_dlxtp_1"
+    good = resimulate(libtext, SEQ / f"{cell}.spice", cell, "tt", k=(0, 0), jobs=2)
+    bad_text = _scale(libtext, cell, "setup_falling", 0.5)
+    bad = resimulate(bad_text, SEQ / f"{cell}.spice", cell, "tt", k=(0, 0), jobs=2)
+    assert bad == good
+    assert judge(bad_text, cell, bad)[1]

@@ -71,13 +71,15 @@ def do_lef(a, out: Path) -> Path:
     return write_lef(a.build, out, a.cells, jobs=a.jobs)
 
 
-def do_liberty(a, corners: list, out_dir: Path | None = None, out_file: Path | None = None):
-    """Characterise and write; returns ([paths], {corner: results})."""
+def do_liberty(a, corners: list, out_dir: Path | None = None, out_file: Path | None = None,
+               last: Path = Path("lib")):
+    """Characterise and write; returns ([paths], {corner: results}). last: the folder of
+    the last Liberty files, where the constraint searches start."""
     from ..writers.atomic import atomic_write
     from .characterize import characterize_library
     from .liberty import liberty_text
     t = time.perf_counter()
-    res = characterize_library(a.build, a.cells, corners, a.jobs, log=print)
+    res = characterize_library(a.build, a.cells, corners, a.jobs, log=print, lib_dir=last)
     print(f"timing: characterised {len(corners)} corner(s) in {time.perf_counter() - t:.1f} s "
           f"({a.jobs} jobs)")
     for c in corners:
@@ -170,7 +172,7 @@ def cmd_all(a) -> int:
         target_docs = tmp / "docs" if a.check else docs
         target_lib.mkdir(parents=True, exist_ok=True)
         lef = do_lef(a, target_lib / "if12t.lef")
-        libs, res = do_liberty(a, list(CORNER_ORDER), out_dir=target_lib)
+        libs, res = do_liberty(a, list(CORNER_ORDER), out_dir=target_lib, last=lib)
         write_datasheets(target_lib, target_docs, a.cells)
         errs = check_lef(lef, Path(a.build, "gds"))
         for e in errs:

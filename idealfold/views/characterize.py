@@ -497,14 +497,21 @@ def finish(info: dict, got: dict, plan: Plan, corner: str, i1, i2, points,
 
 def characterize_cell(netlist: str | Path, pex: str | Path | None, corner: str,
                       width_um: float, height_um: float = 4.08,
-                      cache: str | Path | None = None, every_point: bool = False) -> dict:
-    """One cell at one corner (the shared bench of idealfold.views.cellbench)."""
+                      cache: str | Path | None = None, every_point: bool = False,
+                      lib_dir: str | Path | None = None) -> dict:
+    """One cell at one corner (the shared bench of idealfold.views.cellbench). lib_dir:
+    the last Liberty files, where a latch's or flip-flop's constraint searches start."""
     from .cellbench import run_cell
     from .seqmodel import spec_for
     spec = spec_for(Path(netlist).stem)
     if spec is not None:   # latch or flip-flop (idealfold.views.sequential)
-        from .sequential import characterize_seq
-        return characterize_seq(pex, spec, corner, width_um, height_um, cache=cache)
+        from .liberty import LIB_NAMES
+        from .sequential import characterize_seq, liberty_constraints
+        last = Path(lib_dir or "", f"{LIB_NAMES[corner]}.lib")
+        guesses = liberty_constraints(last.read_text(), spec.name) \
+            if lib_dir and last.is_file() else None
+        return characterize_seq(pex, spec, corner, width_um, height_um, cache=cache,
+                                guesses=guesses)
     if pex is not None and not load(netlist).devices:   # a drawn device: the antenna diode
         info = analyse(netlist)
         i1, i2 = table_index(info["name"])
@@ -593,9 +600,9 @@ def _cell_width(gds: Path) -> tuple[float, float]:
 
 
 def _char_job(args):
-    netlist, pex, corner, w, h, cache, every = args
+    netlist, pex, corner, w, h, cache, every, lib_dir = args
     t = time.perf_counter()
-    r = characterize_cell(netlist, pex, corner, w, h, cache, every)
+    r = characterize_cell(netlist, pex, corner, w, h, cache, every, lib_dir)
     return r, time.perf_counter() - t
 
 
@@ -606,10 +613,11 @@ def _pex_job(args):
 
 def characterize_library(build: str | Path, cells_dir: str | Path, corners: list,
                          jobs: int = os.cpu_count() or 2, log=print,
-                         every_point: bool = False) -> dict:
+                         every_point: bool = False, lib_dir: str | Path | None = None) -> dict:
     """{corner: [cell results]} for every build/gds/*.gds. Parasitic netlists come from
     build/pex (written by the sign-off; extracted here if missing or stale) and the
-    simulated numbers from build/sim where the same deck ran before."""
+    simulated numbers from build/sim where the same deck ran before; lib_dir: the last
+    Liberty files (characterize_cell)."""
     build, cells_dir = Path(build).resolve(), Path(cells_dir).resolve()
     gds = sorted(Path(build, "gds").glob("*.gds"))
     if not gds:
@@ -633,7 +641,7 @@ def characterize_library(build: str | Path, cells_dir: str | Path, corners: list
             w, h = _cell_width(g)
             for c in corners:
                 tasks.append((str(net), pex.get(g.stem), c, w, h, str(build / "sim"),
-                              every_point))
+                              every_point, lib_dir and str(Path(lib_dir).resolve())))
         tasks.sort(key=lambda t: (-_cost(t[0]), t[0], t[2]))   # biggest decks first
         out = {c: [] for c in corners}
         for r, sec in pool.map(_char_job, tasks):

@@ -37,9 +37,9 @@ from pathlib import Path
 from ..checks._common import CheckError
 from ..checks.sim import CORNERS
 from .seqmodel import SeqModel, group_from_liberty, spec_for
-from .sequential import (ITEMS_PER_DECK, PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist,
-                         _problems, _solve_constraints, arc_stims, build_arc_deck, merge,
-                         run_ngspice, split)
+from .sequential import (PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist, _problems,
+                         arc_stims, build_arc_deck, constraint_groups, run_ngspice,
+                         solve_constraint)
 
 TOL = 0.10
 ABS_TOL_NS = 0.020
@@ -114,8 +114,8 @@ def _points(lc, spec, k: tuple) -> list:
 def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
                k: tuple = (3, 3), jobs: int = 1, cache=None) -> list:
     """Simulated values (ns) at the check points of the cell's Liberty tables:
-    [(kind, key, table name, x1, x2, value)]. The constraint searches run in decks
-    of ITEMS_PER_DECK, `jobs` ngspice processes at a time; cache: bench.run_ngspice's."""
+    [(kind, key, table name, x1, x2, value)]. The constraint searches, one ngspice
+    process each, run `jobs` at a time; cache: bench.run_ngspice's."""
     spec = spec or spec_for(cell)
     if spec is None:
         raise CheckError(f"{cell}: not a known sequential cell; give a SeqSpec")
@@ -135,7 +135,9 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
     arc = got["arcs"][0]
     sims = [arc["delay" if name.startswith("cell") else "slew"][key][0][0]
             for _, key, name, _, _ in pts[:4]]
+    from .liberty import bilinear, table
     problems = {p.key: p for p in _problems(spec, model)}
+    tables = constraint_groups(lc)
     items = []
     for _, key, _, rs, cs in pts[4:]:
         if key not in problems:
@@ -144,12 +146,12 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
         if p.ttype == "min_pulse_width":
             r = rs / 0.6 + 0.001
             p = Problem(**{**p.__dict__, "lo": r, "hi": r + PULSE_EXTRA_NS})
-        items.append((p, rs, cs))
+        # the search starts at the table's own value there (a wrong one costs time only)
+        items.append(((p, rs, cs), bilinear(*table(tables[key]), rs, cs)))
     load = _load_of(lc, spec)
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        parts = split(items, -(-len(items) // ITEMS_PER_DECK))
-        sims += merge(list(ex.map(lambda part: _solve_constraints(
-            norm, ports, cell, spec, part, corner, load, cache), parts)), len(items))
+        sims += list(ex.map(lambda it: solve_constraint(norm, ports, cell, spec, it[0], corner,
+                                                        load, cache, it[1]), items))
     return [pt + (v,) for pt, v in zip(pts, sims)]
 
 

@@ -15,16 +15,16 @@ flip-flops); constraint tables use that cell's vio_3_3_1 indices (related pin
 transition x constrained pin transition) and min_pulse_width its
 constraint_3_0_1 index, as the kit does.
 
-Deck 1 (arcs, one ngspice process): one cell instance per (stimulus, slew), the
-seven loads `alter`ed, one transient each (as idealfold.views.characterize):
+Deck 1 (arcs, one ngspice process): one cell instance per stimulus, the slews and
+loads `alter`ed, one transient each (as idealfold.views.characterize):
   - ff:    CLK->Q rise and fall (rising_edge, non_unate); RESET_B->Q fall (clear)
            and SET_B->Q rise (preset);
   - latch: GATE->Q rise and fall (rising_edge: the opening edge), D->Q rise and
            fall while open (combinational, positive_unate);
   - output internal power for each of these arcs: VPWR energy over the window minus
     C_load VDD^2 / 2 (the convention of idealfold.views.characterize);
-  - input pin internal power (power_inputs_1) with Q still (simulated at the
-    smallest load only; elsewhere these instances are held still): the clock pin both
+  - input pin internal power (power_inputs_1) with Q still (a deck of its own, at
+    the smallest load only: a deck's time step follows all its instances): the clock pin both
     edges (mean over a stored 0 and 1, D equal to Q), D (and DE) toggling with
     the clock/enable closed for a latch, clock low for a flip-flop (master
     open), RESET_B/SET_B both edges with Q already at the forced value;
@@ -34,13 +34,18 @@ seven loads `alter`ed, one transient each (as idealfold.views.characterize):
     there by fast edges, then a transient with Gear integration, I(VPWR) at its
     end (trapezoidal integration rings at the uA level there; Gear gives the
     operating-point current to all printed digits; checked on tc_dlxtp_1).
-Deck 2.. (constraints; one deck per ITEMS_PER_DECK searches, the decks in parallel):
-one instance per (problem, slew pair), Q loaded with index_2[CONSTRAINT_LOAD_INDEX];
-every problem is a number x (setup, hold, recovery or removal offset, or pulse
-width) with the cell passing for x above the constraint; ngspice itself bisects
-all of them at once in its control block (BISECT_STEPS transients after one at
-x = hi and one at x = lo, which must pass and fail), so the model load is paid
-once per deck. Criterion (the kit's violation_delay_degrade_pct 10):
+Decks 3.. (constraints; one ngspice process a search, `jobs` at a time): one instance
+per (problem, slew pair), Q loaded with index_2[CONSTRAINT_LOAD_INDEX]; every problem
+is a number x (setup, hold, recovery or removal offset, or pulse width) with the cell
+passing for x above the constraint, searched on a grid of GRID steps over its bracket
+(X_RANGE_NS). ngspice runs x = hi (the reference delay; must pass), then the ends of
+a bracket (the upper must pass, the lower fail) and bisects it in its control block
+to adjacent grid points. The bracket is the whole grid (14 transients), or, where the
+last Liberty has the value (`guesses`), WARM_STEPS grid steps either side of it
+(7 transients), and the whole grid after all if its ends do not pass and fail: both
+end on the same grid point wherever the verdict changes once over x, so the result
+does not depend on the guess (dfxtp_1 tt, 42 searches: equal; 46.6 s against 29.6 s on
+one core). Criterion (the kit's violation_delay_degrade_pct 10):
   - where the ideal outcome changes Q: Q crosses 50 % no later than
     t_ref + 1.1 x the reference delay (measured at x = hi, from the event that
     changes Q: the clock edge for a flip-flop, D for a latch's setup, the
@@ -52,12 +57,12 @@ before); hold: x after. Recovery/removal: the same for the release (rise) of
 RESET_B/SET_B. min_pulse_width: 50 %-to-50 % width of a full-swing pulse (it is
 searched from the full ramp, slew/0.6, upwards: a shorter pulse does not reach the
 rails, as in the kit's tables, where it is the floor). Resolution: the bracket
-X_RANGE_NS (5.5 ns) halved BISECT_STEPS times, 1.3 ps; the value written is the
-passing end. The solver options are those of the arc deck (SPICE_OPTIONS): with
-ngspice's default reltol a decision point was stepped over in 200 ps steps and the
-results changed with the other instances of the deck (checked: with these options
-one search gives the same value alone and in decks of 3 and 9; dfxtp_1's 42 searches
-in decks of 2 and of 5 agree to one bisection step, 1.3 ps, in 6 of 42); the largest step
+X_RANGE_NS (5.5 ns) in GRID steps, 1.3 ps; the value written is the passing end. The
+solver options are those of the arc deck (SPICE_OPTIONS): with ngspice's default
+reltol a decision point was stepped over in 200 ps steps and the results changed with
+the other instances of the deck (checked: with these options one search gives the same
+value alone and in decks of 3 and 9; dfxtp_1's 42 searches alone and in decks of 2
+differ by one grid step, 1.3 ps, in 6 of 42, by none in the rest); the largest step
 (CONSTRAINT_TMAX 200 ps against 25 ps) changed no value by more than 2 ps.
 Scans of x at 10-25 ps steps (setup and hold of tc_dfrtp_1, setup of tc_dlxtp_1)
 found one pass/fail boundary each, at the bisected value.
@@ -90,10 +95,8 @@ X_RANGE_NS = (-2.5, 3.0)           # setup/hold/recovery/removal bracket
 PULSE_EXTRA_NS = 2.0               # pulse width bracket: [full ramp, full ramp + this]
 SETTLE_NS = 3.5                    # after the last constraint event: Q settles
 STEADY_FROM_NS = 3.0               # steady criterion watched from here to the end
-ITEMS_PER_DECK = 2                 # a deck's time step follows all its instances' edges, so
-                                   # small decks cost less in all: dfxtp_1 tt (42 searches, one
-                                   # core) 99 s in decks of 2, 168 s in decks of 5
-BISECT_STEPS = 12                  # bracket 5.5 ns -> 1.3 ps
+GRID = 2 ** 12                     # search grid: the bracket in 4096 steps (5.5 ns -> 1.3 ps)
+WARM_STEPS = 8                     # a guess's bracket: grid steps either side of it
 CONSTRAINT_TMAX = 200e-12          # largest time step of the constraint runs (s)
 DEGRADE = 1.10                     # 10 % push-out
 CAP_SLEW_INDEX, CAP_LOAD_INDEX = 2, 0
@@ -251,13 +254,16 @@ def _edges_of(start: dict, pre: list, tests: list, t0: float, gap: float, ramp: 
     return edges
 
 
-def build_arc_deck(norm, ports, cell, spec, stims, corner, i1, i2, factor=1.0):
-    """One instance per stimulus; for every (slew, load) the sources and the load are
-    `alter`ed and one short transient runs them all (their edges aligned)."""
+def build_arc_deck(norm, ports, cell, spec, stims, corner, i1, i2, factor=1.0, only=None):
+    """One instance per stimulus (of the indices `only`, default all); for every
+    (slew, load) the sources and the load are `alter`ed and one short transient runs
+    them all (their edges aligned)."""
     _, _, vdd = CORNERS[corner]
     L = [corner_header(corner, norm), f".option {SPICE_OPTIONS}"]
     names, plan, windows = [], [], {}
-    for j, s in enumerate(stims):
+    use = sorted(range(len(stims)) if only is None else only)
+    for j in use:
+        s = stims[j]
         conn = {**POWER_CONN, "VPWR": f"p{j}", spec.out: f"o{j}"}
         for p in spec.inputs:
             conn[p] = f"i{j}_{p.lower()}"
@@ -272,8 +278,9 @@ def build_arc_deck(norm, ports, cell, spec, stims, corner, i1, i2, factor=1.0):
             t0 = T_ARC_NS * 1e-9 + window(corner, i1[0], load, 1, factor)
             windows[(k, li)] = gap
             tstop = 0.0
-            live = [s.arc is not None or li == CAP_LOAD_INDEX for s in stims]
-            for j, s in enumerate(stims):
+            live = {j: stims[j].arc is not None or li == CAP_LOAD_INDEX for j in use}
+            for j in use:
+                s = stims[j]
                 edges = _edges_of(s.start, s.pre, s.tests, t0, gap, ramp)
                 for p in spec.inputs:   # pin-power stimuli idle (still) but at one load
                     pts = pwl_text(s.start[p], edges[p], vdd) if live[j] else \
@@ -282,7 +289,8 @@ def build_arc_deck(norm, ports, cell, spec, stims, corner, i1, i2, factor=1.0):
                 ctrl.append(f"alter CL{j} = {load * 1e-12:.6g}")
                 tstop = max(tstop, t0 + len(s.tests) * gap)
             ctrl.append(f"tran 1e-12 {tstop:.6g} 0 {min(gap / 20, TMAX):.3g}")
-            for j, s in enumerate(stims):
+            for j in use:
+                s = stims[j]
                 if not live[j]:
                     continue
                 for e, (p, v) in enumerate(s.tests):
@@ -574,31 +582,42 @@ def _times(p: Problem, x: float, ramps: dict) -> dict:
     return edges
 
 
-def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
-    """items: [(Problem, rel slew ns, con slew ns)]. Returns (deck, names, tstop)."""
+def grid_x(p: Problem, n: int) -> float:
+    """x (ns) of grid index n of a search: the bracket [lo, hi] in GRID steps."""
+    return p.lo + n * (p.hi - p.lo) / GRID
+
+
+def grid_index(p: Problem, x: float) -> int:
+    """The grid index nearest x (ns), inside the bracket."""
+    return min(GRID, max(0, round((x - p.lo) / (p.hi - p.lo) * GRID)))
+
+
+def build_constraint_deck(norm, ports, cell, spec, item, corner, load_pf,
+                          window: tuple | None = None):
+    """One search, item = (Problem, rel slew ns, con slew ns), as one ngspice process:
+    a run at x = hi (the reference delay; must pass), runs at the ends of the bracket
+    `window` (grid indices (lower, upper); default the whole grid, whose upper end is
+    hi), then its bisection to adjacent grid points. Returns (deck, names)."""
+    p, rs, cs = item
     _, _, vdd = CORNERS[corner]
     L = [corner_header(corner, norm), f".option {SPICE_OPTIONS}"]
+    ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
     tstop = 0.0
-    for i, (p, rs, cs) in enumerate(items):
-        ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
-        for x in (p.lo, p.hi):   # edges in order over the whole bracket (else raises)
-            for pin, e in _times(p, x, ramps).items():
-                pwl_text(p.start[pin], e, vdd)
-            last = max(a + b * x for _, _, a, b, _ in p.tests)
-            tstop = max(tstop, (last + SETTLE_NS) * 1e-9 + max(ramps.values()))
-        conn = {**POWER_CONN, "VPWR": "vdd", spec.out: f"q{i}"}
-        for pin in spec.inputs:
-            conn[pin] = f"n{i}_{pin.lower()}"
-            L.append(f"V{i}_{pin.lower()} {conn[pin]} 0 "
-                     f"PWL({pwl_text(p.start[pin], _times(p, p.hi, ramps)[pin], vdd)})")
-        L += [f"CL{i} q{i} 0 {load_pf}p", _inst(f"k{i}", ports, conn, cell),
-              f".save v(q{i})"]
-    tstep = f"tran 1e-12 {tstop:.6g} 0 {CONSTRAINT_TMAX:.3g}"
-    names = []
+    for x in (p.lo, p.hi):   # edges in order over the whole bracket (else raises)
+        for pin, e in _times(p, x, ramps).items():
+            pwl_text(p.start[pin], e, vdd)
+        last = max(a + b * x for _, _, a, b, _ in p.tests)
+        tstop = max(tstop, (last + SETTLE_NS) * 1e-9 + max(ramps.values()))
+    conn = {**POWER_CONN, "VPWR": "vdd", spec.out: "q"}
+    for pin in spec.inputs:
+        conn[pin] = f"n_{pin.lower()}"
+        L.append(f"V_{pin.lower()} {conn[pin]} 0 "
+                 f"PWL({pwl_text(p.start[pin], _times(p, p.hi, ramps)[pin], vdd)})")
+    L += [f"CL q 0 {load_pf}p", _inst("k", ports, conn, cell), ".save v(q)"]
+    end = tstop - 2e-12
 
-    def alter(i, p, rs, cs, xv):
-        """control lines: PWL of problem i at x = vector xv (ns)."""
-        ramps = {"rel": rs * 1e-9 / 0.6, "con": cs * 1e-9 / 0.6}
+    def alter():
+        """control lines: the PWL sources at x = the vector x (ns)."""
         out = []
         for pin in spec.inputs:
             pts = [f"0 {vdd if p.start[pin] else 0}"]
@@ -611,100 +630,91 @@ def build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf):
                 continue   # this pin's edges do not move with x
             for n, ((a, b), r, v) in enumerate(evs):
                 for side, sgn, val in (("s", -1, cur), ("e", 1, v)):
-                    nm = f"t{i}{pin.lower()}{n}{side}"
-                    out.append(f"let {nm} = {a + sgn * r / 2:.9g} + {b:.6g}*{xv}")
+                    nm = f"t{pin.lower()}{n}{side}"
+                    out.append(f"let {nm} = {a + sgn * r / 2:.9g} + {b:.6g}*x")
                     pts.append(f"$&{nm} {vdd if val else 0}")
                 cur = v
-            out.append(f"alter @v{i}_{pin.lower()}[pwl] = [ {' '.join(pts)} ]")
+            out.append(f"alter @v_{pin.lower()}[pwl] = [ {' '.join(pts)} ]")
         return out
 
-    def judge(i, p, xv):
-        """control lines: measure problem i and set pass{i} (1/0)."""
-        end = tstop - 2e-12
+    def judge():
+        """control lines: measure the run and set ok (1 pass / 0 fail)."""
         if p.q0 != p.q1:
             pin, v, a, b, role = p.tests[p.ref]
             rail_hi = p.q1 == "1"
-            return [f"let tm{i} = {a * 1e-9:.9g} + {b * 1e-9:.6g}*{xv} + {DEGRADE}*$ref{i}",
-                    f"meas tran vm{i} find v(q{i}) at=$&tm{i}",
-                    f"meas tran ve{i} find v(q{i}) at={end:.6g}",
-                    f"let pass{i} = (vm{i} {'gt' if rail_hi else 'lt'} {vdd / 2:.6g}) and "
-                    f"(ve{i} {'gt' if rail_hi else 'lt'} "
-                    f"{(0.9 if rail_hi else 0.1) * vdd:.6g})"]
+            return [f"let tm = {a * 1e-9:.9g} + {b * 1e-9:.6g}*x + {DEGRADE}*$ref",
+                    "meas tran vm find v(q) at=$&tm",
+                    f"meas tran ve find v(q) at={end:.6g}",
+                    f"let ok = (vm {'gt' if rail_hi else 'lt'} {vdd / 2:.6g}) and "
+                    f"(ve {'gt' if rail_hi else 'lt'} {(0.9 if rail_hi else 0.1) * vdd:.6g})"]
         hi = p.q1 == "1"
-        return [f"meas tran vx{i} {'min' if hi else 'max'} v(q{i}) "
+        return [f"meas tran vx {'min' if hi else 'max'} v(q) "
                 f"from={STEADY_FROM_NS * 1e-9:.6g} to={end:.6g}",
-                f"let pass{i} = vx{i} {'gt' if hi else 'lt'} {(0.9 if hi else 0.1) * vdd:.6g}"]
+                f"let ok = vx {'gt' if hi else 'lt'} {(0.9 if hi else 0.1) * vdd:.6g}"]
 
-    ctl = ["set noaskquit"]
-    # x = hi: the reference delays, and the cell must pass
-    for i, (p, rs, cs) in enumerate(items):
-        ctl += [f"let x{i} = {p.hi:.6g}"] + alter(i, p, rs, cs, f"x{i}")
-    ctl.append(tstep)
-    for i, (p, rs, cs) in enumerate(items):
-        if p.q0 != p.q1:
-            pin, v, a, b, role = p.tests[p.ref]
-            t50 = (a + b * p.hi) * 1e-9
-            r = {"rel": rs, "con": cs}[role] * 1e-9 / 0.6
-            d = "rise" if p.q1 == "1" else "fall"
-            ctl += [f"let tr{i} = 1",
-                    f"meas tran tr{i} when v(q{i})={vdd / 2:.6g} {d}=1 td={t50 - r / 2:.6g}",
-                    f"let rf{i} = tr{i} - {t50:.9g}", f"set ref{i} = \"$&rf{i}\"",
-                    f"echo IDF ref{i} $&rf{i}"]
-            names.append(f"ref{i}")
-        ctl += judge(i, p, f"x{i}") + [f"echo IDF hi{i} $&pass{i}"]
-        names.append(f"hi{i}")
-    ctl.append("destroy all")
-    # x = lo: must fail (a pulse width passing there is at its floor)
-    for i, (p, rs, cs) in enumerate(items):
-        ctl += [f"let x{i} = {p.lo:.6g}"] + alter(i, p, rs, cs, f"x{i}")
-    ctl.append(tstep)
-    for i, (p, rs, cs) in enumerate(items):
-        ctl += judge(i, p, f"x{i}") + [f"echo IDF lo{i} $&pass{i}"]
-        names.append(f"lo{i}")
-    ctl.append("destroy all")
-    # bisection of all problems at once
-    for i, (p, rs, cs) in enumerate(items):
-        ctl += [f"set xlo{i} = {p.lo:.6g}", f"set xhi{i} = {p.hi:.6g}"]
-    ctl.append(f"repeat {BISECT_STEPS}")
-    for i, (p, rs, cs) in enumerate(items):
-        ctl += [f"let x{i} = ($xlo{i} + $xhi{i}) / 2"] + alter(i, p, rs, cs, f"x{i}")
-    ctl.append(tstep)
-    for i, (p, rs, cs) in enumerate(items):
-        ctl += judge(i, p, f"x{i}")
-        ctl += [f"if pass{i}", f"set xhi{i} = \"$&x{i}\"", "else", f"set xlo{i} = \"$&x{i}\"",
-                "end"]
-    ctl += ["destroy all", "end"]
-    for i in range(len(items)):
-        ctl += [f"echo IDF xhi{i} $xhi{i}", f"echo IDF xlo{i} $xlo{i}"]
-        names += [f"xhi{i}", f"xlo{i}"]
+    def run(index) -> list:
+        """control lines: simulate at grid index `index` (a number or a vector), judge
+        it into the vector ok."""
+        return [f"let x = {p.lo:.9g} + {index} * {(p.hi - p.lo) / GRID:.9g}"] + alter() + \
+            [f"tran 1e-12 {tstop:.6g} 0 {CONSTRAINT_TMAX:.3g}"] + judge()
+
+    ctl = ["set noaskquit"] + run(GRID)
+    names = ["hi", "pa", "ib"]
+    if p.q0 != p.q1:   # x = hi: the reference delay, measured before the judgement
+        pin, v, a, b, role = p.tests[p.ref]
+        t50 = (a + b * p.hi) * 1e-9
+        d = "rise" if p.q1 == "1" else "fall"
+        ctl[-len(judge()):-len(judge())] = [
+            "let tr = 1", f"meas tran tr when v(q)={vdd / 2:.6g} {d}=1 "
+                          f"td={t50 - ramps[role] / 2:.6g}",
+            f"let rf = tr - {t50:.9g}", "set ref = \"$&rf\"", "echo IDF ref $&rf"]
+        names.append("ref")
+    ctl += ["echo IDF hi $&ok", "destroy all"]
+    # the bracket's ends (the lower must fail, the upper pass), then its bisection
+    ia, ib = (0, GRID) if window is None else window
+    if ib < GRID:
+        ctl += run(ib) + ["echo IDF pb $&ok", "destroy all"]
+        names.append("pb")
+    ctl += run(ia) + ["echo IDF pa $&ok", "destroy all", f"set ia = {ia}", f"set ib = {ib}",
+                      f"repeat {max(0, ib - ia - 1).bit_length()}",
+                      "let m = floor(($ia + $ib) / 2)"] + run("m") + \
+        ["if ok", 'set ib = "$&m"', "else", 'set ia = "$&m"', "end", "destroy all", "end",
+         "echo IDF ib $ib"]
     return "\n".join(L + [".control"] + ctl + [".endc", ".end"]) + "\n", names
 
 
-def _solve_constraints(norm, ports, cell, spec, items, corner, load_pf, cache=None) -> list:
-    deck, names = build_constraint_deck(norm, ports, cell, spec, items, corner, load_pf)
-    got = run_ngspice(deck, names, cache=cache)
-    out = []
-    for i, (p, rs, cs) in enumerate(items):
-        hi_ok, lo_ok = got[f"hi{i}"], got[f"lo{i}"]
-        if p.q0 != p.q1:
-            ref = got[f"ref{i}"]
-            if ref is None or not 0 < ref < SETTLE_NS * 1e-9:
-                raise CheckError(f"{cell} {corner} {p.key} (slews {rs}, {cs}): Q does not "
-                                 f"switch at x = {p.hi} ns (reference delay {ref})")
-        if hi_ok != 1:
-            raise CheckError(f"{cell} {corner} {p.key} (slews {rs}, {cs}): fails at "
-                             f"x = {p.hi} ns, the easy end")
-        if lo_ok == 1:
-            if not p.floor:
-                raise CheckError(f"{cell} {corner} {p.key} (slews {rs}, {cs}): passes at "
-                                 f"x = {p.lo} ns: bracket too small")
-            out.append(p.lo)
-            continue
-        xh = got[f"xhi{i}"]
-        if xh is None:
-            raise CheckError(f"{cell} {p.key}: no bisection result")
-        out.append(xh)
-    return out
+def solve_constraint(norm, ports, cell, spec, item, corner, load_pf, cache=None,
+                     guess: float | None = None, steps: int = WARM_STEPS) -> float:
+    """The constraint (ns) of one search: the passing end of a bracket bisected to
+    adjacent grid points. With a guess (ns), first the bracket `steps` grid steps
+    either side of it, which must pass at its upper end and fail at its lower end;
+    else (or when it does not) the whole bracket [lo, hi] (build_constraint_deck).
+    Both give the same grid point wherever the verdict changes once over x."""
+    p, rs, cs = item
+    what = f"{cell} {corner} {p.key} (slews {rs}, {cs})"
+    if guess is not None:
+        c = grid_index(p, guess)
+        win = (max(0, c - steps), min(GRID, c + steps))
+        got = run_ngspice(*build_constraint_deck(norm, ports, cell, spec, item, corner,
+                                                 load_pf, win), cache=cache)
+        if got["hi"] == 1 and got.get("pb", 1) == 1 and got["pa"] == 0:
+            return grid_x(p, int(got["ib"]))
+    got = run_ngspice(*build_constraint_deck(norm, ports, cell, spec, item, corner, load_pf),
+                      cache=cache)
+    if p.q0 != p.q1:
+        ref = got["ref"]
+        if ref is None or not 0 < ref < SETTLE_NS * 1e-9:
+            raise CheckError(f"{what}: Q does not switch at x = {p.hi} ns "
+                             f"(reference delay {ref})")
+    if got["hi"] != 1:
+        raise CheckError(f"{what}: fails at x = {p.hi} ns, the easy end")
+    if got["pa"] == 1:
+        if not p.floor:
+            raise CheckError(f"{what}: passes at x = {p.lo} ns: bracket too small")
+        return p.lo
+    if got["ib"] is None:
+        raise CheckError(f"{what}: no search result")
+    return grid_x(p, int(got["ib"]))
 
 
 def constraint_items(spec, model, ci1, ci2, pi1, only=None):
@@ -725,32 +735,48 @@ def constraint_items(spec, model, ci1, ci2, pi1, only=None):
     return items
 
 
-def split(items: list, chunks: int) -> list:
-    """items dealt into `chunks` decks (interleaved, so each gets every kind)."""
-    chunks = max(1, min(chunks, len(items)))
-    return [items[c::chunks] for c in range(chunks)]
+def constraint_groups(lc) -> dict:
+    """{problem key (ttype:pin:edge): table group} of a parsed Liberty cell."""
+    out = {}
+    for pin in lc.sub("pin"):
+        for t in pin.sub("timing"):
+            ttype = t.attrs.get("timing_type", "")
+            if ttype.startswith(("setup", "hold", "recovery", "removal", "min_pulse")):
+                for edge in ("rise_constraint", "fall_constraint"):
+                    for g in t.sub(edge):
+                        out[f"{ttype}:{pin.args[0]}:{edge.split('_')[0]}"] = g
+    return out
 
 
-def merge(parts_vals: list, n: int) -> list:
-    """The inverse of split for the values of the parts."""
-    chunks, vals = len(parts_vals), [None] * n
-    for c, part in enumerate(parts_vals):
-        for k, v in enumerate(part):
-            vals[c + k * chunks] = v
-    return vals
+def liberty_constraints(lib_text: str, cell: str) -> dict:
+    """{problem key: table rows} of a cell's constraint tables in a Liberty text ({}
+    when the cell is not in it): the guesses of a new search."""
+    from .liberty import cell_block, parse, table
+    block = cell_block(lib_text, cell)
+    return {k: table(g)[2] for k, g in constraint_groups(parse(block)).items()} if block else {}
+
+
+def _guess(tables: dict, key: str, k: int, m: int | None) -> float | None:
+    rows = tables.get(key)
+    try:
+        return rows[0][k] if m is None else rows[k][m]
+    except (TypeError, IndexError):
+        return None
 
 
 # ------------------------------------------------------------------ one cell
 
 def characterize_seq(netlist, spec: SeqSpec | None = None, corner: str = "tt",
                      width_um: float = 0.0, height_um: float = 4.08, cell: str | None = None,
-                     chunks: int | None = None, jobs: int = 1,
-                     indices: dict | None = None, cache: str | Path | None = None) -> dict:
+                     jobs: int = 1, indices: dict | None = None,
+                     cache: str | Path | None = None, guesses: dict | None = None) -> dict:
     """Characterise a sequential cell at one corner. netlist: its pex (or schematic)
-    .subckt; spec: default spec_for(cell). The arc deck and `chunks` constraint
-    decks (default: one per ITEMS_PER_DECK searches) run as separate ngspice
+    .subckt; spec: default spec_for(cell). The arc deck, the pin-power deck, the
+    leakage deck and one deck per constraint search run as separate ngspice
     processes, `jobs` of them at a time; cache: a folder of earlier runs' numbers
-    (bench.run_ngspice), so that `make views` and `make views-check` simulate once."""
+    (bench.run_ngspice), so that `make views` and `make views-check` simulate once;
+    guesses: {problem key: table rows} (liberty_constraints of the last Liberty)
+    where the searches start (the result does not depend on them)."""
     t_all = time.perf_counter()
     cell = cell or (spec.name if spec else Path(netlist).stem)
     spec = spec or spec_for(cell)
@@ -773,42 +799,53 @@ def characterize_seq(netlist, spec: SeqSpec | None = None, corner: str = "tt",
            "area": round(width_um * height_um, 4), "width": width_um,
            "index_1": i1, "index_2": i2, "cindex_1": ci1, "cindex_2": ci2, "pindex": pi1,
            "constraint_load_pf": load_pf, "times": {}}
+    timed = res["times"]
+    # the arcs at every (slew, load); the pin-power and capacitance stimuli, which do
+    # not switch Q, in a deck of their own at the smallest load (CAP_LOAD_INDEX, 0)
+    arc_ids = {j for j, s in enumerate(stims) if s.arc}
+    decks = ((arc_ids, i2), (set(range(len(stims))) - arc_ids, i2[:1]))
 
-    def arcs_job():
-        t = time.perf_counter()
-        factor = 1.0
+    def arcs_job(factor):
+        got, plan, windows = {}, [], {}
+        for only, loads in decks:
+            deck, names, pl, win = build_arc_deck(norm, ports, cell, spec, stims, corner,
+                                                  i1, loads, factor, only)
+            got.update(run_ngspice(deck, names, cache=cache))
+            plan += pl
+            windows.update(win)
+        return _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2)
+
+    def arcs_run():
+        t, factor = time.perf_counter(), 1.0
         for _ in range(3):
-            deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims,
-                                                        corner, i1, i2, factor)
-            got = run_ngspice(deck, names, cache=cache)
-            out, bad = _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2)
+            out, bad = arcs_job(factor)
             if not bad:
-                res["times"]["arcs_s"] = round(time.perf_counter() - t, 1)
+                timed["arcs_s"] = round(time.perf_counter() - t, 1)
                 return out
             factor *= 2
         raise CheckError(f"{cell} {corner}: {bad[:3]}")
 
-    def cons_job(part):
+    def search(item):
+        p, rs, cs, (key, k, m) = item
         t = time.perf_counter()
-        v = _solve_constraints(norm, ports, cell, spec, [(p, rs, cs) for p, rs, cs, _ in part],
-                               corner, load_pf, cache)
-        res["times"].setdefault("constraint_decks_s", []).append(
-            round(time.perf_counter() - t, 1))
+        v = solve_constraint(norm, ports, cell, spec, (p, rs, cs), corner, load_pf, cache,
+                             _guess(guesses or {}, key, k, m))
+        timed.setdefault("constraint_searches_s", []).append(round(time.perf_counter() - t, 2))
         return v
-    def leak_job():
+
+    def leak():
         t = time.perf_counter()
         deck, names = build_leak_deck(norm, ports, cell, spec, states, corner)
-        leak = _collect_leak(spec, states, run_ngspice(deck, names, cache=cache), vdd)
-        res["times"]["leakage_s"] = round(time.perf_counter() - t, 1)
-        return leak
-    parts = split(items, chunks or -(-len(items) // ITEMS_PER_DECK))
+        out = _collect_leak(spec, states, run_ngspice(deck, names, cache=cache), vdd)
+        timed["leakage_s"] = round(time.perf_counter() - t, 1)
+        return out
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        fa = ex.submit(arcs_job)
-        fl = ex.submit(leak_job)
-        fcs = [ex.submit(cons_job, part) for part in parts]
+        fa = ex.submit(arcs_run)
+        fl = ex.submit(leak)
+        fcs = [ex.submit(search, it) for it in items]
         arcs = fa.result()
         arcs["leakage"] = fl.result()
-        vals = merge([f.result() for f in fcs], len(items))
+        vals = [f.result() for f in fcs]
     res.update(arcs)
     cons: dict = {}
     for (p, rs, cs, (key, k, m)), v in zip(items, vals):
@@ -949,12 +986,10 @@ def main(argv=None) -> int:
     ap.add_argument("cell")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--width", type=float, default=0.0, help="cell width (um)")
-    ap.add_argument("--chunks", type=int, help="constraint decks (default: one per "
-                    f"{ITEMS_PER_DECK} searches)")
     ap.add_argument("-j", "--jobs", type=int, default=2, help="ngspice processes at a time")
     ap.add_argument("--json")
     a = ap.parse_args(argv)
-    r = characterize_seq(a.netlist, None, a.corner, a.width, cell=a.cell, chunks=a.chunks,
+    r = characterize_seq(a.netlist, None, a.corner, a.width, cell=a.cell,
                          jobs=a.jobs)
     if a.json:
         Path(a.json).write_text(json.dumps(r, indent=1))

@@ -28,8 +28,11 @@ Run Python through the venv (`.venv/bin/python`, or `source .venv/bin/activate` 
 the system `python3` has neither gdstk nor this package.
 
 `make test` runs the `cells` stage and then six stages, each even if an earlier one
-failed, each printing `timing: <stage> <s> s`, then `timing: test`. Run times per stage on
-2 cores are in `reports/ci.md`.
+failed, each printing `timing: <stage> <s> s`, then `timing: test`. They run in two lanes
+side by side, which share no output: `pytest`, `check`, `views-check` (simulations that
+keep every core busy) and `block`, `block-sync`, `seu` (OpenROAD-flow-scripts, most of
+whose steps use one core); the second lane's output is kept in `build/logs/flow-lane.log`
+and printed when both are done. Run times per stage on 2 cores are in `reports/ci.md`.
 
 | stage | what it proves |
 | --- | --- |

@@ -13,7 +13,7 @@ positive-edge D flip-flop with asynchronous active-low reset: RESET_B=0 forces Q
 |---|---|---|---|---|---|
 | CLK | input | 2.97 | 2.93 | 3.00 | 1.80 |
 | D | input | 2.75 | 2.71 | 2.78 | 1.98 |
-| RESET_B | input | 7.60 | 7.48 | 7.66 | 3.60 |
+| RESET_B | input | 7.59 | 7.50 | 7.66 | 3.60 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -49,11 +49,11 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
 | CLK | CLK | min_pulse_width | 226.3 / 303.3 | 228.2 / 266.3 | 311.3 / 407.1 | 419.9 / 530.0 | 179.5 / 249.4 | 144.0 / 164.1 |
-| D | CLK | hold_rising | -36.7 / -75.3 | -35.2 / -43.6 | -50.6 / -114.4 | -75.8 / -87.6 | -31.6 / -58.8 | -20.8 / -34.3 |
-| D | CLK | setup_rising | 160.2 / 87.0 | 64.2 / 117.2 | 233.7 / 132.8 | 137.1 / 274.1 | 121.5 / 67.5 | 37.8 / 79.2 |
+| D | CLK | hold_rising | -36.7 / -75.3 | -35.2 / -43.6 | -50.5 / -114.4 | -75.8 / -87.6 | -31.6 / -58.8 | -20.8 / -34.3 |
+| D | CLK | setup_rising | 160.2 / 87.0 | 64.2 / 117.2 | 233.8 / 132.7 | 137.1 / 274.1 | 121.5 / 67.5 | 37.8 / 79.2 |
 | RESET_B | RESET_B | min_pulse_width | - / 169.7 | - | - / 204.9 | - | - / 153.2 | - |
-| RESET_B | CLK | recovery_rising | -33.4 / - | -219.3 / - | -14.0 / - | -446.1 / - | -23.0 / - | -131.4 / - |
-| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.6 / - | 647.2 / - | 92.8 / - | 205.9 / - |
+| RESET_B | CLK | recovery_rising | -33.4 / - | -219.3 / - | -14.0 / - | -446.1 / - | -22.9 / - | -131.4 / - |
+| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.7 / - | 647.2 / - | 92.8 / - | 205.9 / - |
 
 ## Energy and leakage
 
@@ -68,15 +68,15 @@ Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 156.09 / 67.02 | 125.76 / 53.46 | 180.20 / 78.16 |
+| D toggling / D still | 156.10 / 67.03 | 125.77 / 53.46 | 180.24 / 78.18 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 30.22 / 36.80 | 16.00 / 24.39 | 24.21 / 29.25 | 13.02 / 18.53 | 35.12 / 43.04 | 18.52 / 28.32 |
-| D | 44.93 / 47.48 | -1.05 / 6.00 | 37.28 / 37.72 | -0.61 / 4.73 | 50.25 / 54.95 | -1.33 / 6.88 |
-| RESET_B | -10.02 / 10.06 | -5.68 / 4.82 | -8.02 / 8.09 | -4.10 / 3.38 | -11.57 / 11.58 | -6.71 / 5.70 |
+| CLK | 30.22 / 36.80 | 16.00 / 24.39 | 24.21 / 29.26 | 13.02 / 18.53 | 35.12 / 43.06 | 18.52 / 28.32 |
+| D | 44.94 / 47.48 | -1.05 / 6.00 | 37.28 / 37.72 | -0.61 / 4.73 | 50.26 / 54.99 | -1.33 / 6.88 |
+| RESET_B | -10.02 / 10.06 | -5.68 / 4.82 | -8.02 / 8.09 | -4.10 / 3.38 | -11.58 / 11.58 | -6.71 / 5.70 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|

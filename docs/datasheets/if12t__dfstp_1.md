@@ -11,9 +11,9 @@ positive-edge D flip-flop with asynchronous active-low set: SET_B=0 forces Q=1 a
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.92 | 2.89 | 2.96 | 1.78 |
-| D | input | 3.20 | 3.15 | 3.25 | 2.36 |
-| SET_B | input | 7.28 | 7.20 | 7.38 | 3.40 |
+| CLK | input | 2.92 | 2.88 | 2.95 | 1.78 |
+| D | input | 3.19 | 3.14 | 3.23 | 2.36 |
+| SET_B | input | 7.27 | 7.19 | 7.34 | 3.40 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -49,11 +49,11 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
 | CLK | CLK | min_pulse_width | 199.1 / 185.3 | 371.5 / 248.2 | 270.8 / 231.2 | 811.8 / 473.3 | 160.8 / 163.9 | 152.1 / 167.1 |
-| D | CLK | hold_rising | -36.8 / -0.9 | -35.5 / -14.5 | -64.9 / 13.7 | -68.1 / -7.9 | -23.4 / -11.2 | -21.4 / -18.0 |
-| D | CLK | setup_rising | 48.7 / 120.4 | 55.3 / 70.1 | 82.2 / 163.0 | 120.2 / 149.0 | 32.6 / 99.3 | 34.0 / 50.2 |
+| D | CLK | hold_rising | -36.8 / -0.9 | -35.5 / -14.5 | -64.8 / 13.7 | -68.1 / -7.9 | -23.4 / -11.2 | -21.4 / -18.0 |
+| D | CLK | setup_rising | 48.7 / 120.4 | 55.3 / 70.1 | 82.2 / 163.1 | 120.2 / 149.0 | 32.6 / 99.3 | 34.0 / 50.2 |
 | SET_B | SET_B | min_pulse_width | - / 156.8 | - | - / 187.1 | - | - / 141.7 | - |
 | SET_B | CLK | recovery_rising | -41.6 / - | -139.0 / - | -56.1 / - | -265.5 / - | -28.6 / - | -88.8 / - |
-| SET_B | CLK | removal_rising | 133.7 / - | 156.5 / - | 197.6 / - | 299.0 / - | 98.7 / - | 102.5 / - |
+| SET_B | CLK | removal_rising | 133.7 / - | 156.5 / - | 197.5 / - | 299.0 / - | 98.7 / - | 102.5 / - |
 
 ## Energy and leakage
 
@@ -61,22 +61,22 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 153.55 | 52.24 | 123.74 | 41.88 | 176.91 | 60.73 |
+| CLK -> Q (rising_edge) | 153.56 | 52.24 | 123.74 | 41.88 | 176.91 | 60.73 |
 | SET_B -> Q (preset, one edge) | 92.30 | 68.98 | 73.78 | 55.06 | 106.25 | 48.86 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 148.77 / 68.85 | 119.49 / 54.87 | 171.76 / 80.29 |
+| D toggling / D still | 148.78 / 68.85 | 119.49 / 54.87 | 171.75 / 80.28 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 31.12 / 37.73 | 17.03 / 23.01 | 24.88 / 29.99 | 13.66 / 17.59 | 36.13 / 44.16 | 19.71 / 26.63 |
-| D | 28.04 / 40.49 | -0.73 / 7.12 | 22.25 / 33.01 | -0.36 / 5.66 | 32.68 / 45.62 | -0.81 / 7.92 |
-| SET_B | -9.71 / 9.77 | 1.13 / 5.24 | -7.78 / 7.85 | 1.04 / 3.80 | -11.23 / 11.23 | 1.32 / 5.99 |
+| CLK | 31.12 / 37.74 | 17.03 / 23.01 | 24.88 / 29.99 | 13.66 / 17.59 | 36.13 / 44.15 | 19.71 / 26.63 |
+| D | 28.05 / 40.49 | -0.73 / 7.12 | 22.26 / 33.01 | -0.36 / 5.66 | 32.68 / 45.60 | -0.81 / 7.92 |
+| SET_B | -9.72 / 9.76 | 1.13 / 5.24 | -7.77 / 7.85 | 1.04 / 3.80 | -11.22 / 11.22 | 1.32 / 5.99 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|

@@ -45,8 +45,8 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
 | CLK | CLK | min_pulse_width | 208.9 / 309.1 | 227.2 / 263.3 | 285.9 / 413.7 | 440.9 / 518.6 | 165.7 / 254.3 | 140.0 / 162.1 |
-| D | CLK | hold_rising | -35.7 / -75.3 | -31.9 / -55.1 | -49.6 / -112.0 | -70.8 / -102.8 | -29.5 / -58.8 | -18.3 / -45.0 |
-| D | CLK | setup_rising | 165.7 / 88.3 | 54.7 / 112.2 | 240.5 / 132.8 | 126.8 / 266.5 | 128.0 / 67.9 | 30.3 / 75.5 |
+| D | CLK | hold_rising | -36.8 / -75.3 | -31.9 / -55.1 | -49.6 / -112.1 | -70.8 / -102.8 | -29.5 / -58.8 | -18.3 / -45.0 |
+| D | CLK | setup_rising | 165.7 / 87.1 | 54.7 / 112.2 | 240.7 / 132.8 | 126.8 / 266.5 | 126.8 / 67.9 | 30.3 / 75.5 |
 
 ## Energy and leakage
 
@@ -54,20 +54,20 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 128.00 | 39.66 | 103.41 | 32.26 | 146.18 | 44.60 |
+| CLK -> Q (rising_edge) | 128.00 | 39.66 | 103.42 | 32.26 | 146.18 | 44.60 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 148.69 / 67.27 | 119.67 / 53.64 | 171.15 / 78.54 |
+| D toggling / D still | 148.70 / 67.27 | 119.68 / 53.65 | 171.15 / 78.55 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 28.66 / 38.62 | 17.41 / 22.34 | 22.99 / 30.65 | 14.12 / 17.28 | 33.34 / 45.20 | 20.14 / 25.90 |
-| D | 46.89 / 45.27 | -0.65 / 5.30 | 38.72 / 35.90 | -0.50 / 4.10 | 53.08 / 52.63 | -0.86 / 6.11 |
+| CLK | 28.65 / 38.62 | 17.41 / 22.34 | 22.99 / 30.65 | 14.12 / 17.28 | 33.34 / 45.21 | 20.14 / 25.90 |
+| D | 46.89 / 45.27 | -0.65 / 5.30 | 38.74 / 35.90 | -0.50 / 4.10 | 53.08 / 52.63 | -0.86 / 6.11 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|

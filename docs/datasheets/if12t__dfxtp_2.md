@@ -11,8 +11,8 @@ positive-edge D flip-flop, Q = D sampled on CLK rising. Composed cell (idealfold
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.96 | 2.93 | 3.00 | 1.79 |
-| D | input | 2.75 | 2.72 | 2.79 | 1.68 |
+| CLK | input | 2.96 | 2.92 | 2.99 | 1.79 |
+| D | input | 2.75 | 2.70 | 2.78 | 1.68 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -45,8 +45,8 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
 | CLK | CLK | min_pulse_width | 212.9 / 308.6 | 236.2 / 264.3 | 291.3 / 413.3 | 460.4 / 525.1 | 168.8 / 254.3 | 142.0 / 162.1 |
-| D | CLK | hold_rising | -35.7 / -75.3 | -31.8 / -47.6 | -49.6 / -112.0 | -70.7 / -87.9 | -30.6 / -58.8 | -18.3 / -39.8 |
-| D | CLK | setup_rising | 165.7 / 88.3 | 59.6 / 114.5 | 239.4 / 132.8 | 139.5 / 271.9 | 127.9 / 67.9 | 32.9 / 76.7 |
+| D | CLK | hold_rising | -36.8 / -75.3 | -31.8 / -47.6 | -49.6 / -112.1 | -70.7 / -87.9 | -30.6 / -58.8 | -18.3 / -39.8 |
+| D | CLK | setup_rising | 165.6 / 87.2 | 59.6 / 114.5 | 240.5 / 131.7 | 139.5 / 271.9 | 126.8 / 67.9 | 32.9 / 76.7 |
 
 ## Energy and leakage
 
@@ -60,14 +60,14 @@ Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 154.03 / 67.27 | 123.89 / 53.64 | 177.45 / 78.54 |
+| D toggling / D still | 154.02 / 67.26 | 123.87 / 53.64 | 177.46 / 78.54 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 28.66 / 38.62 | 17.41 / 22.31 | 22.99 / 30.65 | 14.12 / 17.23 | 33.34 / 45.20 | 20.14 / 25.85 |
-| D | 46.89 / 45.28 | -0.66 / 5.30 | 38.75 / 35.90 | -0.44 / 4.09 | 53.06 / 52.62 | -0.86 / 6.11 |
+| CLK | 28.65 / 38.61 | 17.41 / 22.31 | 22.99 / 30.65 | 14.12 / 17.23 | 33.34 / 45.20 | 20.14 / 25.85 |
+| D | 46.89 / 45.26 | -0.66 / 5.30 | 38.72 / 35.89 | -0.44 / 4.09 | 53.06 / 52.62 | -0.86 / 6.11 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|

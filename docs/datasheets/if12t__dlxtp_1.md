@@ -11,8 +11,8 @@ positive latch, the traditional latch of Jiang et al. (Electronics 2018, Figure 
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| D | input | 4.86 | 5.01 | 4.70 | 1.77 |
-| GATE | input | 5.50 | 5.42 | 5.57 | 1.75 |
+| D | input | 4.86 | 5.01 | 4.71 | 1.77 |
+| GATE | input | 5.52 | 5.42 | 5.58 | 1.75 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -48,7 +48,7 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
 | D | GATE | hold_falling | -48.2 / -69.3 | -182.5 / -24.9 | -78.9 / -102.6 | -400.6 / -55.9 | -28.9 / -50.6 | -105.1 / -14.4 |
-| D | GATE | setup_falling | 83.7 / 96.7 | 194.5 / 36.1 | 130.9 / 133.9 | 431.7 / 80.0 | 59.6 / 76.6 | 111.0 / 22.0 |
+| D | GATE | setup_falling | 83.7 / 96.7 | 194.5 / 36.1 | 130.9 / 133.9 | 431.7 / 80.0 | 59.5 / 76.6 | 111.0 / 22.0 |
 | GATE | GATE | min_pulse_width | 160.8 / - | 235.2 / - | 219.6 / - | 463.6 / - | 129.6 / - | 127.0 / - |
 
 ## Energy and leakage
@@ -65,7 +65,7 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
 | D | -0.91 / 0.91 | 2.14 / 7.70 | -0.72 / 0.73 | 2.12 / 6.07 | -1.07 / 1.07 | 2.49 / 8.90 |
-| GATE | -3.80 / 17.53 | 9.66 / 16.91 | -2.95 / 14.17 | 8.15 / 13.21 | -4.42 / 20.29 | 11.08 / 19.54 |
+| GATE | -3.77 / 17.54 | 9.66 / 16.91 | -2.93 / 14.18 | 8.15 / 13.21 | -4.40 / 20.30 | 11.08 / 19.54 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
