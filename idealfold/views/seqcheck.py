@@ -37,9 +37,9 @@ from pathlib import Path
 from ..checks._common import CheckError
 from ..checks.sim import CORNERS
 from .seqmodel import SeqModel, group_from_liberty, spec_for
-from .sequential import (PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist, _problems,
-                         arc_stims, build_arc_deck, constraint_groups, run_ngspice,
-                         solve_constraint)
+from .sequential import (GATE_STEPS, PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist,
+                         _problems, arc_stims, build_arc_deck, constraint_groups,
+                         run_ngspice, solve_constraint)
 
 TOL = 0.10
 ABS_TOL_NS = 0.020
@@ -151,7 +151,8 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
     load = _load_of(lc, spec)
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         sims += list(ex.map(lambda it: solve_constraint(norm, ports, cell, spec, it[0], corner,
-                                                        load, cache, it[1]), items))
+                                                        load, cache, it[1], GATE_STEPS),
+                            items))
     return [pt + (v,) for pt, v in zip(pts, sims)]
 
 

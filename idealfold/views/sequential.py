@@ -41,11 +41,13 @@ passing for x above the constraint, searched on a grid of GRID steps over its br
 (X_RANGE_NS). ngspice runs x = hi (the reference delay; must pass), then the ends of
 a bracket (the upper must pass, the lower fail) and bisects it in its control block
 to adjacent grid points. The bracket is the whole grid (14 transients), or, where the
-last Liberty has the value (`guesses`), WARM_STEPS grid steps either side of it
-(7 transients), and the whole grid after all if its ends do not pass and fail: both
-end on the same grid point wherever the verdict changes once over x, so the result
-does not depend on the guess (dfxtp_1 tt, 42 searches: equal; 46.6 s against 29.6 s on
-one core). Criterion (the kit's violation_delay_degrade_pct 10):
+last Liberty has the value (`guesses`), the two grid points at it (passing) and just
+below it (failing): 3 transients when the value holds, the whole grid after it when
+not. Both end on the same grid point wherever the verdict changes once over x, so the
+result does not depend on the guess (dfxtp_1 tt, 42 searches: equal; 46.6 s on one
+core over the whole grid, 29.6 s from brackets of 8 grid steps either side of the
+guess). The accuracy gate's guesses are interpolated, off the grid: GATE_STEPS either
+side. Criterion (the kit's violation_delay_degrade_pct 10):
   - where the ideal outcome changes Q: Q crosses 50 % no later than
     t_ref + 1.1 x the reference delay (measured at x = hi, from the event that
     changes Q: the clock edge for a flip-flop, D for a latch's setup, the
@@ -96,7 +98,8 @@ PULSE_EXTRA_NS = 2.0               # pulse width bracket: [full ramp, full ramp 
 SETTLE_NS = 3.5                    # after the last constraint event: Q settles
 STEADY_FROM_NS = 3.0               # steady criterion watched from here to the end
 GRID = 2 ** 12                     # search grid: the bracket in 4096 steps (5.5 ns -> 1.3 ps)
-WARM_STEPS = 8                     # a guess's bracket: grid steps either side of it
+WARM_STEPS = 0                     # a guess's bracket: grid steps either side of it
+GATE_STEPS = 16                    # the same for an interpolated guess (seqcheck)
 CONSTRAINT_TMAX = 200e-12          # largest time step of the constraint runs (s)
 DEGRADE = 1.10                     # 10 % push-out
 CAP_SLEW_INDEX, CAP_LOAD_INDEX = 2, 0
@@ -686,15 +689,16 @@ def build_constraint_deck(norm, ports, cell, spec, item, corner, load_pf,
 def solve_constraint(norm, ports, cell, spec, item, corner, load_pf, cache=None,
                      guess: float | None = None, steps: int = WARM_STEPS) -> float:
     """The constraint (ns) of one search: the passing end of a bracket bisected to
-    adjacent grid points. With a guess (ns), first the bracket `steps` grid steps
-    either side of it, which must pass at its upper end and fail at its lower end;
+    adjacent grid points. With a guess (ns), first the bracket from `steps` + 1 grid
+    steps below it to `steps` above, which must pass at its upper end and fail at its
+    lower end;
     else (or when it does not) the whole bracket [lo, hi] (build_constraint_deck).
     Both give the same grid point wherever the verdict changes once over x."""
     p, rs, cs = item
     what = f"{cell} {corner} {p.key} (slews {rs}, {cs})"
     if guess is not None:
         c = grid_index(p, guess)
-        win = (max(0, c - steps), min(GRID, c + steps))
+        win = (max(0, c - steps - 1), min(GRID, c + steps))
         got = run_ngspice(*build_constraint_deck(norm, ports, cell, spec, item, corner,
                                                  load_pf, win), cache=cache)
         if got["hi"] == 1 and got.get("pb", 1) == 1 and got["pa"] == 0:
