@@ -284,16 +284,17 @@ def _sync_sim(tmp_path, rtl: Path, seed=1, cycles=20000):
 
 @need("iverilog")
 def test_sync_rtl_matches_reference(tmp_path):
+    # the block stage's 40000 cycles: with 4-byte FIFOs 20000 read only 100 bytes (seed 7)
     for seed in (1, 7):
-        (cyc, bad, nrx, ntx), cover = _sync_sim(tmp_path, SYNC / "uart_crc.v", seed)
-        assert cyc == 20000 and bad == 0 and nrx > 100 and ntx > 100
+        (cyc, bad, nrx, ntx), cover = _sync_sim(tmp_path, SYNC / "uart_crc.v", seed, 40000)
+        assert cyc == 40000 and bad == 0 and nrx > 100 and ntx > 100
         assert all(x > 0 for x in cover), cover     # full FIFOs, errors, resets, en=0
 
 
 @need("iverilog")
 @pytest.mark.parametrize("what,old,new", [
     ("crc polynomial", "16'h1021", "16'h1031"),
-    ("fifo full flag", "assign full = n[4];", "assign full = n[3];"),
+    ("fifo full flag", "assign full = n[2];", "assign full = n[1];"),
     ("start-bit recheck", "rstate <= rx_s ? R_IDLE : R_DATA;", "rstate <= R_DATA;"),
     ("enable on the TX FIFO pop", "assign tx_pop = en && !tbusy", "assign tx_pop = !tbusy"),
 ])

@@ -1,6 +1,7 @@
-# ORFS design config: if12t_sync (UART TX/RX + two 16-byte FIFOs + two CRC-16
-# engines, ~366 flip-flops with asynchronous reset/set and a block-wide enable) on
-# the if12t platform in <repo>/platform: the synchronous proof block (issue 11).
+# ORFS design config: if12t_sync (UART TX/RX + two 4-byte FIFOs + two CRC-16
+# engines, 166 flip-flops, most with asynchronous reset/set and a block-wide enable,
+# and a latch) on the if12t platform in <repo>/platform: the synchronous proof block
+# (issue 11).
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<repo>/tests/cases/block_sync/config.mk \
 #        WORK_HOME=<repo>/build/block_sync/work NUM_CORES=$(nproc)
 # Needs the flip-flops (dfrtp, dfstp; enables become muxes), clock buffers and the

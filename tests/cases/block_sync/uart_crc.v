@@ -1,8 +1,8 @@
 // if12t_sync: the synchronous proof block of the if12t library. A UART
-// transmitter and receiver (8N1, 4 clocks a bit), a 16-byte FIFO on each side,
+// transmitter and receiver (8N1, 4 clocks a bit), a 4-byte FIFO on each side,
 // a CRC-16/CCITT (poly 0x1021, init 0xFFFF) over every byte received and every
 // byte sent, and error counters, and a sampler of the other storage cells (smp,
-// at the end). About 350 flip-flops, all reset asynchronously
+// at the end). About 160 flip-flops, all reset asynchronously
 // by rst_n (the CRC registers and the synchroniser to 1s, the rest to 0); en=0
 // freezes every register (a clock enable on the whole block).
 //
@@ -143,7 +143,7 @@ module if12t_sync (
     assign smp = smp_l;
 endmodule
 
-// 16 x 8 FIFO: head on dout, push and pop in the same clock allowed.
+// 4 x 8 FIFO: head on dout, push and pop in the same clock allowed.
 module if12t_sync_fifo (
     input  wire       clk,
     input  wire       rst_n,
@@ -154,22 +154,22 @@ module if12t_sync_fifo (
     output wire       empty,
     output wire       full
 );
-    reg [7:0] mem [0:15];
-    reg [3:0] wp, rp;
-    reg [4:0] n;
+    reg [7:0] mem [0:3];
+    reg [1:0] wp, rp;
+    reg [2:0] n;
     integer i;
     assign dout = mem[rp];
-    assign empty = (n == 5'd0);
-    assign full = n[4];
+    assign empty = (n == 3'd0);
+    assign full = n[2];
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            wp <= 4'd0; rp <= 4'd0; n <= 5'd0;
-            for (i = 0; i < 16; i = i + 1) mem[i] <= 8'd0;
+            wp <= 2'd0; rp <= 2'd0; n <= 3'd0;
+            for (i = 0; i < 4; i = i + 1) mem[i] <= 8'd0;
         end else begin
-            if (push) begin mem[wp] <= din; wp <= wp + 4'd1; end
-            if (pop) rp <= rp + 4'd1;
-            if (push && !pop) n <= n + 5'd1;
-            else if (pop && !push) n <= n - 5'd1;
+            if (push) begin mem[wp] <= din; wp <= wp + 2'd1; end
+            if (pop) rp <= rp + 2'd1;
+            if (push && !pop) n <= n + 3'd1;
+            else if (pop && !push) n <= n - 3'd1;
         end
 endmodule
 

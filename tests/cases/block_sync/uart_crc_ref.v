@@ -23,7 +23,7 @@ module if12t_sync_ref (
     output reg         smp
 );
     localparam integer BIT = 4;     // clocks a bit
-    localparam integer DEPTH = 16;
+    localparam integer DEPTH = 4;
 
     // queues as arrays with a head index and a fill count
     reg [7:0] rq [0:DEPTH-1];
