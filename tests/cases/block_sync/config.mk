@@ -21,5 +21,10 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
+# ORFS's CTS arguments plus -dont_use_dummy_load: a dummy load is a leaf cell with a
+# floating output, and the detailed router kept a met1 short of the clock net to one
+# (clkload*/Y) until a late full rip-up (48 iterations, 14 of 17 min on 2 cores).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} \
+    -dont_use_dummy_load
 # The FIFO arrays are registers, not a macro: let Yosys flatten them to flops.
 export SYNTH_MEMORY_MAX_BITS = 4096
