@@ -26,5 +26,11 @@ export PLACE_DENSITY = 0.60
 # (clkload*/Y) until a late full rip-up (48 iterations, 14 of 17 min on 2 cores).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} \
     -dont_use_dummy_load
+# ORFS's detailed-route arguments plus -no_pin_access: the router takes the pin access
+# that global route computed and stored in the odb instead of computing it again
+# (90-130 s on 2 cores, set by the ~30 masters in two orientations, not the block's
+# size); 6_final.def is the same either way (checked on this block).
+export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 \
+    -drc_report_iter_step 5 -no_pin_access
 # The FIFO arrays are registers, not a macro: let Yosys flatten them to flops.
 export SYNTH_MEMORY_MAX_BITS = 4096
