@@ -8,7 +8,7 @@ here. A row goes when its figure is met, in the commit that meets it;
 
 | what | goal | measured | issue or reason |
 |---|---|---|---|
-| CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min (limit 60; CI itself stops a run at 120) | 107.5 min for setup, cells, pytest, check, views-check, block and block-sync (24.9 + 115.7 + 451.6 + 1347.1 + 3191.1 + 288.9 + 1029.6 s, reports/ci.md); seu not reached, about 10 min more on 2 cores by the 8-core run: about 118 min in all | issue 12: views-check is 53 min of it: the latches' and flip-flops' characterisation (2724 s: 21 cell-corners, each a clock->Q deck of 49 transients with every stimulus instance in it, and constraint bisections of 14 transients a search) and their accuracy gate (450 s); next: pin-power and capacitance stimuli out of the 49-transient arc deck, a search on the push-out instead of pass/fail bisection |
+| CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min (limit 60; CI itself stops a run at 120) | 107.5 min for setup, cells, pytest, check, views-check, block and block-sync (24.9 + 115.7 + 451.6 + 1347.1 + 3191.1 + 288.9 + 1029.6 s, reports/ci.md); seu not reached, about 10 min more on 2 cores by the 8-core run: about 118 min in all; block-sync alone since 6360ef7 (4-byte FIFOs, no CTS dummy loads, one pin access): 444.3 s on 2 cores of a host at load 12-16, where the stage before it took 1367.7 s | issue 12: views-check is 53 min of it: the latches' and flip-flops' characterisation (2724 s: 21 cell-corners, each a clock->Q deck of 49 transients with every stimulus instance in it, and constraint bisections of 14 transients a search) and their accuracy gate (450 s); next: pin-power and capacitance stimuli out of the 49-transient arc deck, a search on the push-out instead of pass/fail bisection |
 | clock-gate map (`CLKGATE_MAP_FILE`), adder map | mapped where a cell exists | none | no dlclkp, no full/half adder cell in the library |
 | dlygate4sd3_1 area | kit 10.0 um^2 | 22.5 um^2 (12 sites) | the kit's cell uses long-channel devices; this library draws l=0.15 only, the delay comes from 3-high minimum-width stacks; deeper stacks (4-5 high) took the generator 95-140 s a cell |
 | hold buffer selection | HOLD_BUF_CELL honoured | set in platform/config.mk, but this ORFS has no such variable: repair_timing picks its own hold buffer among the library's buffers | ORFS version |

@@ -62,11 +62,13 @@ slave (5/85), enable mux inputs swapped (36/72).
 
 ## Synchronous block (tests/cases/block_sync, RTL vs behavioural reference, iverilog)
 
-UART TX/RX (4 clocks a bit) + two 16 x 8 FIFOs + CRC-16/CCITT on both sides + error
-counters; Yosys generic synthesis: 366 flip-flops (328 async-reset + enable, 34 async-set
-+ enable, 4 without enable). Seeds 1, 2, 3 x 40000 cycles (10 ns clock), 0 mismatches on
-every output every cycle; host bytes read 380 / 506 / 361, written 784 / 845 / 866;
-coverage: RX FIFO full 7898 / 6715 / 6221 cycles, TX FIFO full 9742 / 19492 / 15407, RX
-overflows 173 / 142 / 121, framing errors 29 / 29 / 43, asynchronous resets 17 / 7 / 21,
+UART TX/RX (4 clocks a bit) + two 4 x 8 FIFOs + CRC-16/CCITT on both sides + error
+counters + the sampler; Yosys generic synthesis:
+164 flip-flops (124 async-reset + enable, 34 async-set + enable, 4 async reset or set
+without enable, 1 plain, 1 enable without reset) and a latch, besides the instantiated
+dfxtp_2 and dfrtp_2. Seeds 1, 2, 3 x 40000 cycles (10 ns clock), 0 mismatches on
+every output every cycle; host bytes read 349 / 436 / 317, written 657 / 735 / 659;
+coverage: RX FIFO full 10482 / 10729 / 10881 cycles, TX FIFO full 12421 / 20668 / 16717, RX
+overflows 230 / 227 / 213, framing errors 23 / 29 / 53, asynchronous resets 17 / 7 / 21,
 cycles with en=0 1783 / 1611 / 1708. Damaged RTL caught: CRC polynomial, FIFO full flag, start-bit
 recheck, enable on the TX pop. The ORFS flow of this block waits for the flip-flops' views.
