@@ -1,6 +1,7 @@
-# ORFS design config: if12t_sync (UART TX/RX + two 16-byte FIFOs + two CRC-16
-# engines, ~366 flip-flops with asynchronous reset/set and a block-wide enable) on
-# the if12t platform in <repo>/platform: the synchronous proof block (issue 11).
+# ORFS design config: if12t_sync (UART TX/RX + two 4-byte FIFOs + two CRC-16
+# engines, 166 flip-flops, most with asynchronous reset/set and a block-wide enable,
+# and a latch) on the if12t platform in <repo>/platform: the synchronous proof block
+# (issue 11).
 #   make -f $FLOW_HOME/Makefile DESIGN_CONFIG=<repo>/tests/cases/block_sync/config.mk \
 #        WORK_HOME=<repo>/build/block_sync/work NUM_CORES=$(nproc)
 # Needs the flip-flops (dfrtp, dfstp; enables become muxes), clock buffers and the
@@ -20,5 +21,16 @@ export CORE_UTILIZATION = 40
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
+# ORFS's CTS arguments plus -dont_use_dummy_load: a dummy load is a leaf cell with a
+# floating output, and the detailed router kept a met1 short of the clock net to one
+# (clkload*/Y) until a late full rip-up (48 iterations, 14 of 17 min on 2 cores).
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} \
+    -dont_use_dummy_load
+# ORFS's detailed-route arguments plus -no_pin_access: the router takes the pin access
+# that global route computed and stored in the odb instead of computing it again
+# (90-130 s on 2 cores, set by the ~30 masters in two orientations, not the block's
+# size); 6_final.def is the same either way (checked on this block).
+export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 \
+    -drc_report_iter_step 5 -no_pin_access
 # The FIFO arrays are registers, not a macro: let Yosys flatten them to flops.
 export SYNTH_MEMORY_MAX_BITS = 4096
