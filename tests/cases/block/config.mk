@@ -20,3 +20,10 @@ export PLACE_DENSITY = 0.60
 # Keep the hand-instantiated library sampler (u_lib_*) as written: no resizing,
 # no buffer removal, so every cell of the library stays in the routed block.
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
+
+# ORFS's detailed-route arguments plus -no_pin_access: the router takes the pin access
+# that global route computed and stored in the odb instead of computing it again
+# (about 35 s of the route on 2 cores); 6_final.def is the same either way (checked on
+# this block, as on block_sync).
+export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 \
+    -drc_report_iter_step 5 -no_pin_access
