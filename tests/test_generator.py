@@ -3,6 +3,7 @@ import os
 import subprocess
 from pathlib import Path
 
+import gdstk
 import pytest
 
 from functools import lru_cache
@@ -10,9 +11,11 @@ from functools import lru_cache
 from idealfold.cellgen.generate import generate
 from idealfold.cellgen.generate import make_cell as _make_cell
 from idealfold.compose import is_composed, read_composed
+from idealfold.geometry.shapes import Rect
 from idealfold.netlist import read_subckt
 from idealfold.placement import common_order, fold, place_columns
 from idealfold.tech import template as T
+from idealfold.views.lef import read_layout
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -39,15 +42,14 @@ def _components(rects):
     return len({find(i) for i in range(len(rects))})
 
 
-def _rows(cell):
-    diff = cell.on("diff")
-    return ([r for r in diff if r.y1 <= T.NWELL_Y0], [r for r in diff if r.y0 >= T.NWELL_Y0])
-
-
 @pytest.mark.parametrize("name", ["inv_1", "nand2_1", "nor2_1", "nand3_1", "mullerc3_1"])
-def test_euler_path_shares_diffusion(name):
-    """Series/parallel cells with an Euler path get one unbroken diffusion per row."""
-    n, p = _rows(make_cell(CELLS / f"if12t__{name}.spice"))
+def test_euler_path_shares_diffusion(name, library_build):
+    """Series/parallel cells with an Euler path get one unbroken diffusion per row
+    (read from the cell `make cells` built)."""
+    diff = [Rect("diff", *r) for r in
+            read_layout(library_build / "gds" / f"if12t__{name}.gds").rects["diff"]]
+    n = [r for r in diff if r.y1 <= T.NWELL_Y0]
+    p = [r for r in diff if r.y0 >= T.NWELL_Y0]
     assert _components(n) == 1 and _components(p) == 1
 
 
@@ -70,21 +72,72 @@ def test_folding_respects_row_limits():
     assert len(pl.columns) == 4
 
 
+def template_errors(gds: Path, netlist: Path) -> list[str]:
+    """What the template promises, read back from a built cell's GDS (`make cells`
+    made it with the generator of this commit): 4.08 um high, whole sites, one
+    boundary at the origin, the met1 rails, no taps outside tap_1, a li1 pin for
+    every signal, every coordinate on the 5 nm grid."""
+    lay = read_layout(gds, gds.stem)      # raises unless one boundary (81/4) at (0, 0)
+    errs = []
+    if lay.height != T.HEIGHT or lay.width % T.SITE_W:
+        errs.append(f"boundary {lay.width} x {lay.height} nm: not whole sites x {T.HEIGHT}")
+
+    def holding(layer, x, y):
+        return [r for r in lay.rects.get(layer, []) if r[0] <= x <= r[2] and r[1] <= y <= r[3]]
+    rails = {t: r for l, t, x, y in lay.labels if l == "met1.label"
+             for r in holding("met1", x, y) if r[0] == 0 and r[2] == lay.width and r[3] - r[1] == 480}
+    if rails.get("VGND", (0, 0))[1] != -240 or rails.get("VPWR", (0, 0, 0, 0))[3] != T.HEIGHT + 240:
+        errs.append(f"rails {rails}: want VGND from y -240 and VPWR to y {T.HEIGHT + 240}")
+    lib = gdstk.read_gds(str(gds))
+    cell = next(c for c in lib.cells if c.name == gds.stem).copy("flat").flatten()
+    if "tap_1" not in gds.stem and any((p.layer, p.datatype) == (65, 44) for p in cell.polygons):
+        errs.append("tap (65/44) in a logic cell")
+    sub = read_composed(netlist).flat() if is_composed(netlist) else read_subckt(netlist)
+    pins = {t for l, t, x, y in lay.labels if l == "li1.label" and holding("li1.pin", x, y)}
+    unnamed = [r for r in lay.rects.get("li1.pin", [])
+               if not any(l == "li1.label" and r[0] <= x <= r[2] and r[1] <= y <= r[3]
+                          for l, _, x, y in lay.labels)]
+    if pins != set(sub.inputs) | set(sub.outputs) or unnamed:
+        errs.append(f"li1 pins {sorted(pins)} (unlabelled {unnamed}): want the signals "
+                    f"{sorted(set(sub.inputs) | set(sub.outputs))}")
+    off = [(p.layer, p.datatype, float(x), float(y)) for p in cell.polygons for x, y in p.points * 1000
+           if abs(x - round(x)) > 1e-6 or abs(y - round(y)) > 1e-6 or round(x) % 5 or round(y) % 5]
+    if off:
+        errs.append(f"{len(off)} vertices off the 5 nm grid, e.g. {off[0]}")
+    return errs
+
+
 @pytest.mark.parametrize("path", sorted(CELLS.glob("*.spice")), ids=lambda p: p.stem)
-def test_template(path):
-    cell = make_cell(path)
-    assert cell.height == T.HEIGHT == 4080
-    assert cell.width % T.SITE_W == 0
-    bound = cell.on("areaid_sc")
-    assert len(bound) == 1 and bound[0].bbox == (0, 0, cell.width, cell.height)
-    rails = {r.net: r for r in cell.on("met1") if r.x0 == 0 and r.x1 == cell.width and r.height == 480}
-    assert rails["VGND"].y0 == -240 and rails["VPWR"].y1 == T.HEIGHT + 240
-    assert not cell.on("tap") or "tap_1" in path.stem      # no taps in logic cells
-    sub = read_composed(path).flat() if is_composed(path) else read_subckt(path)
-    pins = {r.net for r in cell.rects if r.layer == "li1.pin"}
-    assert pins == set(sub.inputs) | set(sub.outputs)       # signal pins on li1
-    for r in cell.rects:
-        assert all(v % 5 == 0 for v in r.bbox)
+def test_template(path, library_build):
+    assert template_errors(library_build / "gds" / f"{path.stem}.gds", path) == []
+
+
+def test_template_catches_damaged_cells(library_build, tmp_path, say):
+    """Each promise of test_template broken on a copy of nand2_1's GDS."""
+    name = "if12t__nand2_1"
+    src, net = library_build / "gds" / f"{name}.gds", CELLS / f"{name}.spice"
+
+    def off_grid(c):      # on nsdm, a layer read_layout does not read
+        next(p for p in c.polygons if (p.layer, p.datatype) == (93, 44)).translate(0.002, 0)
+
+    def rail_lost(c):
+        c.remove(*[l for l in c.labels if l.text == "VPWR" and (l.layer, l.texttype) == (68, 5)])
+
+    def pin_unnamed(c):
+        c.remove(*[l for l in c.labels if l.text == "A" and (l.layer, l.texttype) == (67, 5)])
+
+    def tap_added(c):
+        c.add(gdstk.rectangle((0.2, 0.2), (0.5, 0.5), layer=65, datatype=44))
+
+    for damage in (off_grid, rail_lost, pin_unnamed, tap_added):
+        lib = gdstk.read_gds(str(src))
+        damage(next(c for c in lib.cells if c.name == name))
+        out = tmp_path / damage.__name__ / f"{name}.gds"
+        out.parent.mkdir()
+        lib.write_gds(str(out))
+        errs = template_errors(out, net)
+        assert errs, damage.__name__
+        say(f"DAMAGE {name} GDS {damage.__name__} -> caught by test_template: {errs[0][:100]}")
 
 
 def test_inv_1_is_three_sites():
@@ -175,7 +228,6 @@ def test_tap_ties_wells_to_rails():
 
 
 def test_notch_filling():
-    from idealfold.geometry.shapes import Rect
     from idealfold.routing.cleanup import close_notches
     a = Rect("li1", 0, 0, 170, 500, "n")
     b = Rect("li1", 230, 300, 400, 800, "n")      # 0.06 gap beside a: a notch
