@@ -1,4 +1,5 @@
-"""Datasheets: regenerated pages equal the committed ones; the bound verdict logic."""
+"""Datasheets: the committed pages (`make views-check` proves them current) and the
+bound verdict logic."""
 import sys
 from pathlib import Path
 
@@ -7,35 +8,19 @@ import pytest
 REPO = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(REPO))
 
-from idealfold.views.datasheet import BOUND, verdict, write_datasheets  # noqa: E402
+from idealfold.views.datasheet import BOUND, verdict  # noqa: E402
 
-LIB = REPO / "lib"
 DOCS = REPO / "docs" / "datasheets"
 NO_MATCH = ("inv2p1n_1", "inv1p2n_1", "mullerc3_1")
 
 
 @pytest.fixture(scope="module")
-def pages(tmp_path_factory):
-    if not (LIB / "if12t__tt_025C_1v80.lib").is_file():
-        pytest.skip("lib/*.lib not written yet")
-    out = tmp_path_factory.mktemp("ds")
-    write_datasheets(LIB, out, REPO / "cells")
-    return out
-
-
-def test_committed_pages_are_current(pages):
+def pages():
+    """The committed pages: `make views-check` regenerates them from lib/ in another
+    process and fails on any difference, which also shows they are deterministic."""
     if not DOCS.is_dir():
         pytest.skip("docs/datasheets not written yet")
-    new = sorted(p.name for p in pages.iterdir())
-    assert new == sorted(p.name for p in DOCS.iterdir())
-    for n in new:
-        assert (pages / n).read_bytes() == (DOCS / n).read_bytes(), n
-
-
-def test_deterministic(pages, tmp_path):
-    write_datasheets(LIB, tmp_path, REPO / "cells")
-    for p in pages.iterdir():
-        assert p.read_bytes() == (tmp_path / p.name).read_bytes()
+    return DOCS
 
 
 def test_summary_rows(pages):
