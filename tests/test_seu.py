@@ -2,6 +2,7 @@
 finds upsets where they exist: dlxtp_1 IS upset (the damage test of the bench),
 and a broken hldut fails a double upset the correct one survives."""
 import math
+import shutil
 from pathlib import Path
 
 import pytest
@@ -159,12 +160,13 @@ def test_broken_hldut_fails_a_double_upset_the_correct_one_survives(tmp_path, ca
               f"{good[cases[0]].q[(1000, 10e-9)]:.2f} V)")
 
 
-def test_report_compare_and_extracted_netlist(tmp_path, capsys):
-    """`make seu`'s form: dlxtp_1 on its extraction (CELL=pex, extracted from BUILD/gds),
-    the report compared with a committed copy; one changed critical charge fails."""
-    from idealfold.cellgen.generate import generate
+def test_report_compare_and_extracted_netlist(tmp_path, capsys, library_build):
+    """`make seu`'s form: dlxtp_1 on its extraction (CELL=pex, extracted from BUILD/gds:
+    here a copy of the built cell's), the report compared with a committed copy; one
+    changed critical charge fails."""
     build = tmp_path / "build"
-    generate(CASES.parents[1] / "cells" / "if12t__dlxtp_1.spice", build)
+    (build / "gds").mkdir(parents=True)
+    shutil.copy(library_build / "gds" / "if12t__dlxtp_1.gds", build / "gds")
     args = ["--netlist", "if12t__dlxtp_1=pex", "--build", str(build), "--short",
             "tt_025C_1v80", "--long", "", "--ladder", "30,300", "--steps", "1",
             "--report", str(tmp_path / "seu.md")]
