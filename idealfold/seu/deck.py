@@ -145,6 +145,10 @@ def control_part(job: Job, brackets: list | None = None) -> tuple[str, list[str]
     tj = T_STRIKE + job.bisect_judge
     ctl = ".control\nset noaskquit\n"
     for k, _ in enumerate(job.cases):
+        # only the nets measured are kept: with every net saved, the measures of a
+        # 56-case deck took 15-20 s of a 50 s run (the solution is the same)
+        ctl += "save " + " ".join(dict.fromkeys(node_net(job, k, n)
+                                                for n in (sp.output, *sp.nodes))) + "\n"
         lo, hi = brackets[k] if brackets else (job.floor or job.ladder[0] / 4, 0)
         # created before the first transient, in the constant plot, so that they
         # outlive `destroy all` (a vector made after a transient dies with its plot)
