@@ -1,5 +1,6 @@
 """Issue 13: row split, fold-aware sizing candidates, the density report and its
 bound check (damaged copies must fail it)."""
+import copy
 import re
 import shutil
 import sys
@@ -84,13 +85,16 @@ def test_fold_fit_finds_a_boundary_without_ngspice():
 
 # ------------------------------------------------------------- density report
 
-def _rows():
+@pytest.fixture(scope="module")
+def committed_rows():
+    """The rows of the committed lib/ and cells/, read once (about 10 s)."""
     return density.rows(REPO / "lib/if12t.lef", REPO / "lib", CELLS)
 
 
-def test_report_is_committed_and_bounds_hold():
-    rs = _rows()
-    assert density.problems(rs) == []
+def test_report_is_committed_and_bounds_hold(committed_rows):
+    # (the CLI on the same files, `density --check --gate`, is a step of `make views-check`)
+    rs = committed_rows
+    assert density.problems(rs, gate=True) == []
     text = density.render(rs)
     assert (REPO / "reports/density.md").read_text() == text
     m = [r for r in rs if r["kit"]]
@@ -98,10 +102,6 @@ def test_report_is_committed_and_bounds_hold():
     assert len(logic) == 25 and len(m) == 43
     assert f"**{density.geomean(r['ratio'] for r in logic):.3f}x**" in text
     assert f"**{density.geomean(r['ratio'] for r in m):.3f}x**" in text
-
-
-def test_density_check_cli_passes_on_the_committed_files():
-    assert density.main(["--check"]) == 0
 
 
 def _damaged_lef(tmp_path, cell, sites):
@@ -148,9 +148,8 @@ def test_damaged_netlist_raises_the_bound(tmp_path, say):
         "density: sites below the bound")
 
 
-def test_gate_fails_a_cell_above_two(tmp_path, say):
-    rs = _rows()
-    assert density.problems(rs, gate=True) == []
+def test_gate_fails_a_cell_above_two(committed_rows, say):
+    rs = copy.deepcopy(committed_rows)
     r = next(r for r in rs if r["cell"] == "if12t__nor3_1")
     r["ratio"] = 2.25
     errs = density.problems(rs, gate=True)
@@ -158,8 +157,8 @@ def test_gate_fails_a_cell_above_two(tmp_path, say):
     say("DAMAGE nor3_1 at 2.25x the kit's width -> caught by density --gate")
 
 
-def test_gate_fails_a_logic_geomean_above_goal(say):
-    rs = _rows()
+def test_gate_fails_a_logic_geomean_above_goal(committed_rows, say):
+    rs = copy.deepcopy(committed_rows)
     for r in rs:
         if r["kit"] and r["logic"]:
             r["ratio"] *= 1.06          # 1.19x -> 1.26x, no cell above 2.0x
