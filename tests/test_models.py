@@ -3,12 +3,13 @@ and a subset that lost a device is caught."""
 import os
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
 from idealfold.checks._common import SPICE_LIB, CheckError
 from idealfold.checks.bench import SPICEINIT, run_ngspice
-from idealfold.checks.models import DEVICES, subset_path, subset_text
+from idealfold.checks.models import DEVICES, include_line, subset_path, subset_text
 
 if os.environ.get("CI") == "true":
     assert shutil.which("ngspice") and SPICE_LIB.is_file(), "ngspice or the kit missing under CI"
@@ -59,6 +60,9 @@ def test_subset_equals_full_library(corner):
     cut = _run(corner, f".include {subset_path(corner)}")
     assert all(v is not None for v in full.values()), full
     assert cut == full
+    bins = include_line(corner, DECK, bins=True)      # the bins of w 0.5 / 1.26 only
+    assert len(re.findall(r"(?m)^\.model \S+ [np]mos", Path(bins.split()[1]).read_text())) == 2
+    assert _run(corner, bins) == full
     assert "num_threads=1" in SPICEINIT
 
 
@@ -85,3 +89,9 @@ def test_damaged_subset_is_caught(tmp_path):
     with pytest.raises(CheckError):
         _run("tt", f".include {bad}")
     print("DAMAGE model subset without the pfet -> caught by ngspice (no value)")
+    # bins cut to sizes the deck does not use: no bin holds its fets, no number
+    other = {d: {(0.15, 5.0, 1.0)} for d in DEVICES}
+    bad.write_text(subset_text("tt", sizes=other))
+    with pytest.raises(CheckError):
+        _run("tt", f".include {bad}")
+    print("DAMAGE model bins cut to the wrong sizes -> caught by ngspice (no value)")

@@ -149,10 +149,13 @@ def _cache_key(deck: str) -> str:
     return h.hexdigest()
 
 
-def header(section: str, temp: float, vdd: float, netlist: str, title: str = "") -> str:
+def header(section: str, temp: float, vdd: float, netlist: str, title: str = "",
+           bins: bool = False) -> str:
     """Deck start: the kit's models (section tt|ss|ff, checks.models), temperature, node vdd at VDD,
-    the netlist."""
-    return (f"* idealfold {title or section}\n{include_line(section, netlist)}\n.temp {temp}\n"
+    the netlist. bins: the netlist holds every fet of the deck; the models keep only
+    the bins of its sizes (checks.models)."""
+    return (f"* idealfold {title or section}\n{include_line(section, netlist, bins)}\n"
+            f".temp {temp}\n"
             f".param vdd={vdd}\n{netlist.rstrip()}\nVDD vdd 0 {vdd}\n")
 
 

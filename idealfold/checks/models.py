@@ -10,6 +10,13 @@ subcircuits of DEVICES, byte for byte. Nothing is copied into the repository: th
 is written once per kit file (its size and time in the name) under the temporary
 folder. Results equal the full library's to the last printed digit
 (tests/test_models.py compares a bench run both ways).
+
+With `sizes` (opt-in: the caller must pass the whole netlist of the deck), each fet
+keeps only the `.model` bins whose lmin..lmax and wmin..wmax hold one of its sizes
+(w or w/nf, a nanometre of margin, so the bin ngspice picks is always kept). The
+kit's bins sit inside the fet subcircuits, so ngspice copies all of them into every
+instance: a 56-instance bench of an 80-fet latch took 11 s to load and 3.6 GB, and
+20 % longer to simulate, than with its own bins only (the same numbers).
 """
 from __future__ import annotations
 
@@ -45,8 +52,59 @@ def _subckts(path: Path, names: tuple) -> str:
     return "\n".join(out)
 
 
-def subset_text(section: str, lib: Path = SPICE_LIB, devices: tuple = DEVICES) -> str:
-    """The cut-down library of one section (tt, ss, ff) of the kit's combined file."""
+def _bins(subckt: str, sizes: set) -> str:
+    """subckt without the `.model` bins that hold none of sizes ({(l, w, nf)} in um).
+    A bin runs from its `.model` line to the next line that is not a continuation,
+    comment or blank."""
+    def holds(lim, among=sizes):
+        return any(lim["lmin"] - 1e-9 <= l * 1e-6 <= lim["lmax"] + 1e-9 and
+                   any(lim["wmin"] - 1e-9 <= x * 1e-6 <= lim["wmax"] + 1e-9 for x in (w, w / nf))
+                   for l, w, nf in among)
+    def flush():
+        lim = {k.lower(): float(v) for k, v in re.findall(
+            r"\b(lmin|lmax|wmin|wmax)\s*=\s*([-+0-9.eE]+)", "\n".join(block), re.I)}
+        if len(lim) != 4 or holds(lim):
+            out.extend(block)
+        held.update(z for z in sizes if len(lim) == 4 and holds(lim, (z,)))
+    out, block, held = [], None, set()
+    for ln in subckt.splitlines():
+        if block is not None:
+            if not ln.strip() or ln[0] in "+*":
+                block.append(ln)
+                continue
+            flush()
+            block = None
+        if ln.lower().startswith(".model"):
+            block = [ln]
+        else:
+            out.append(ln)
+    if block is not None:
+        flush()
+    return "\n".join(out) if held == set(sizes) else subckt   # a size no bin holds: all
+
+
+def sizes_of(netlist: str) -> dict | None:
+    """{fet: {(l, w, nf)}} of every fet card in netlist (um), None if one is not
+    given in plain numbers."""
+    out: dict = {}
+    for ln in re.sub(r"\n\+", " ", netlist).splitlines():
+        tok = ln.split()
+        fet = next((t for t in tok[1:] if re.fullmatch(r"sky130_fd_pr__[np]fet_\w+", t)), None)
+        if not tok or tok[0][0] not in "Xx" or fet is None:
+            continue
+        kv = {k.lower(): v for k, _, v in (t.partition("=") for t in tok if "=" in t)}
+        try:
+            out.setdefault(fet, set()).add((float(kv["l"]), float(kv["w"]),
+                                            float(kv.get("nf", 1))))
+        except (KeyError, ValueError):
+            return None
+    return out
+
+
+def subset_text(section: str, lib: Path = SPICE_LIB, devices: tuple = DEVICES,
+                sizes: dict | None = None) -> str:
+    """The cut-down library of one section (tt, ss, ff) of the kit's combined file;
+    with sizes ({fet: {(l, w, nf)}}), each fet's bins cut to those sizes."""
     parts = [f"* {lib} section {section}, devices {' '.join(devices)} (idealfold)"]
     for ln in _section(lib, section):
         if ln.lower().startswith(".param"):
@@ -57,7 +115,8 @@ def subset_text(section: str, lib: Path = SPICE_LIB, devices: tuple = DEVICES) -
             raise CheckError(f"{lib} section {section}: unexpected line {ln!r}")
         path = lib.parent / m.group(1)
         if path.name == _FETS:
-            parts.append(_subckts(path, devices))
+            parts += [_bins(_subckts(path, (d,)), sizes[d]) if sizes and d in sizes
+                      else _subckts(path, (d,)) for d in devices]
         elif path.name.startswith(WHOLE):
             parts.append(path.read_text())
     if len(parts) < 5:
@@ -65,15 +124,18 @@ def subset_text(section: str, lib: Path = SPICE_LIB, devices: tuple = DEVICES) -
     return "\n".join(parts) + "\n"
 
 
-def subset_path(section: str, lib: Path = SPICE_LIB, devices: tuple = DEVICES) -> Path:
+def subset_path(section: str, lib: Path = SPICE_LIB, devices: tuple = DEVICES,
+                sizes: dict | None = None) -> Path:
     """The cut-down library of `section`, written on first use (whole or not at all)."""
     st = lib.stat()
-    tag = hashlib.sha256(f"{lib} {st.st_size} {st.st_mtime_ns} {devices}".encode()).hexdigest()
+    cut = sorted((d, sorted(z)) for d, z in sizes.items()) if sizes else None
+    tag = hashlib.sha256(f"{lib} {st.st_size} {st.st_mtime_ns} {devices}"
+                         f"{f' {cut}' if cut else ''}".encode()).hexdigest()
     path = Path(tempfile.gettempdir()) / "idealfold-models" / tag[:16] / f"sky130_{section}.spice"
     if not path.is_file():
         from ..writers.atomic import atomic_write
         with atomic_write(path) as tmp:
-            tmp.write_text(subset_text(section, lib, devices))
+            tmp.write_text(subset_text(section, lib, devices, sizes))
     return path
 
 
@@ -84,6 +146,8 @@ def devices_of(netlist: str) -> tuple:
     return tuple(sorted(named | set(DEVICES)))
 
 
-def include_line(section: str, netlist: str = "") -> str:
-    """`.include` of the cut-down library with the fets `netlist` uses."""
-    return f".include {subset_path(section, devices=devices_of(netlist))}"
+def include_line(section: str, netlist: str = "", bins: bool = False) -> str:
+    """`.include` of the cut-down library with the fets `netlist` uses; bins: netlist
+    holds every fet card of the deck, cut each fet's bins to its sizes."""
+    sizes = sizes_of(netlist) if bins else None
+    return f".include {subset_path(section, devices=devices_of(netlist), sizes=sizes)}"

@@ -88,7 +88,7 @@ def _run_deck(netlist, job: Job, brackets=None) -> dict:
     text, ports = injectable(netlist, job.spec.cell, list(job.spec.nodes))
     ctl, names = deck.control_part(job, brackets)
     src = header(job.section, job.temp, job.vdd, text + deck.netlist_part(job, ports),
-                 f"seu {job.spec.cell} {job.condition}")
+                 f"seu {job.spec.cell} {job.condition}", bins=True)
     got = run_ngspice(src + ctl, names, timeout=3600)
     sp = job.spec
     for k, c in enumerate(job.cases):

@@ -68,7 +68,8 @@ def power_uw(path: str | Path, spec: LatchSpec, corner: str = "tt") -> float:
     ctl = (f".control\nset noaskquit\ntran 10p {t1 + per / 8:.6g} 0 10p\n"
            f"meas tran ivp avg i(vp) from={t0:.6g} to={t1:.6g}\necho IDF ivp $&ivp\n"
            ".endc\n.end\n")
-    got = run_ngspice(header(section, temp, vdd, deck, f"power {spec.cell}") + ctl, ["ivp"])
+    got = run_ngspice(header(section, temp, vdd, deck, f"power {spec.cell}", bins=True) + ctl,
+                      ["ivp"])
     return abs(got["ivp"]) * vdd * 1e6
 
 
