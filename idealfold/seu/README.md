@@ -42,4 +42,7 @@ Method, in short (details in each module's docstring):
   kept short to ~10 ns after the strike by a decaying dummy sine (deck._pace), then
   <= 1 us: the run costs about as much as a short one.
 - Run time: CPU time is about (instances x devices) x (transients); hldutsq_1 (80
-  devices x 56 cases) dominates.
+  devices x 56 cases) dominates. A short window's step sits at its 50 ps bound (about
+  280 points, however few the instances), so fewer instances per deck would not save
+  time steps. Each deck keeps only the model bins of its sizes (`header(..., bins=True)`,
+  idealfold.checks.models) and saves only the nets it measures.
