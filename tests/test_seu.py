@@ -175,12 +175,13 @@ def test_report_compare_and_extracted_netlist(tmp_path, capsys, library_build):
     good = (tmp_path / "seu.md").read_text()
     assert "build/pex/if12t__dlxtp_1.pex.spice" in good
     committed = tmp_path / "committed.md"
-    committed.write_text(good)
     args[-1] = str(tmp_path / "again.md")
-    assert seu_main(args + ["--compare", str(committed)]) == 0
     row = next(l for l in good.splitlines() if l.startswith("| n1 |"))
     committed.write_text(good.replace(row, row.replace("| n1 |", "| n1 | 1", 1)))
     assert seu_main(args + ["--compare", str(committed)]) == 1
+    # the rerun equals the first run, so the changed row alone failed it (a rerun
+    # compared with an equal committed report exits 0: that is `make seu` itself)
+    assert (tmp_path / "again.md").read_text() == good
     with pytest.raises(CheckError, match="--compare needs --report"):
         seu_main(["--netlist", f"if12t__dlxtp_1={DLXTP}", "--compare", str(committed)])
     with capsys.disabled():
