@@ -100,10 +100,12 @@ reports: $(BUILD)/build.log
 	@$(call t0); $(SIGNOFF) --report $(COMMITTED_REPORT); \
 	$(SEU) --report reports/seu.md; $(call tdone,reports)
 
-# on the cells of `make cells` (IDEALFOLD_BUILD), one pytest-xdist worker per job
+# on the cells of `make cells` (IDEALFOLD_BUILD), one pytest-xdist worker per job; a
+# module's tests on one worker (loadscope), so its module fixtures (a characterisation,
+# a sign-off run) are computed once, not once per worker
 pytest: setup $(BUILD)/build.log
 	@$(call t0); rc=0; IDEALFOLD_BUILD=$(BUILD) $(PY) -m pytest -q -p no:cacheprovider \
-	  -n $(JOBS) tests || rc=$$?; \
+	  -n $(JOBS) --dist loadscope tests || rc=$$?; \
 	$(call tdone,pytest); exit $$rc
 
 LIBS := lib/if12t__tt_025C_1v80.lib lib/if12t__ss_100C_1v60.lib lib/if12t__ff_n40C_1v95.lib
