@@ -15,8 +15,8 @@ With `sizes` (opt-in: the caller must pass the whole netlist of the deck), each 
 keeps only the `.model` bins whose lmin..lmax and wmin..wmax hold one of its sizes
 (w or w/nf, a nanometre of margin, so the bin ngspice picks is always kept). The
 kit's bins sit inside the fet subcircuits, so ngspice copies all of them into every
-instance: a 56-instance bench of an 80-fet latch took 11 s to load and 3.6 GB, and
-20 % longer to simulate, than with its own bins only (the same numbers).
+instance: a 56-instance bench of an 80-fet latch took 11 s to load, 3.6 GB and a
+transient 1.5 times as long as with its own bins only (4.5 s, 0.3 GB; the same numbers).
 """
 from __future__ import annotations
 
