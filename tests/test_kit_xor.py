@@ -1,5 +1,6 @@
 """Not a kit cell: our cells equal no kit cell; copies of a kit cell (straight, shifted,
 mirrored) are caught; a copy with one met1 shape moved is not equal."""
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -85,7 +86,11 @@ def test_cli_exit_codes(tmp_path, built):
     bad = subprocess.run(cmd + [str(tmp_path)], capture_output=True, text=True, cwd=ROOT)
     assert bad.returncode == 1, bad.stdout + bad.stderr
     assert f"EQUAL: if12t__inv_1 == {HD}/{INV}" in bad.stdout
-    good = subprocess.run(cmd + [str(built)], capture_output=True, text=True, cwd=ROOT)
+    # exit 0 on one of our cells (the whole library: test_our_cells_are_not_kit_cells)
+    ours = tmp_path / "ours"
+    (ours / "gds").mkdir(parents=True)
+    shutil.copy(built / "gds" / "if12t__inv_1.gds", ours / "gds")
+    good = subprocess.run(cmd + [str(ours)], capture_output=True, text=True, cwd=ROOT)
     assert good.returncode == 0, good.stdout + good.stderr
     assert "0 equal pairs" in good.stdout
     empty = subprocess.run(cmd + [str(tmp_path / "nothing")], capture_output=True, text=True,
