@@ -12,7 +12,7 @@ here. A row goes when its figure is met, in the commit that meets it;
 | clock-gate map (`CLKGATE_MAP_FILE`), adder map | mapped where a cell exists | none | no dlclkp, no full/half adder cell in the library |
 | dlygate4sd3_1 area | kit 10.0 um^2 | 22.5 um^2 (12 sites) | the kit's cell uses long-channel devices; this library draws l=0.15 only, the delay comes from 3-high minimum-width stacks; deeper stacks (4-5 high) took the generator 95-140 s a cell |
 | hold buffer selection | HOLD_BUF_CELL honoured | set in platform/config.mk, but this ORFS has no such variable: repair_timing picks its own hold buffer among the library's buffers | ORFS version |
-| `make seu` run time (3 cells x 4 conditions; dlxtp_1 extracted, the HLDUT latches schematic) | a few minutes on 2 cores | 9.2 min wall on 2 cores at schematic level (`taskset -c 0,1`, machine shared with other jobs; 16.5 min CPU) | issue 10: 56 cases per cell in one deck; hldutsq_1 (78 devices) dominates. `SEU_LONG=tt_100C_1v80` drops the 27 C hold (~20 %) |
+| `make seu` run time (3 cells x 4 conditions; dlxtp_1 extracted, the HLDUT latches schematic) | a few minutes on 2 cores | 152 s wall on 2 cores, 297 s CPU (`taskset -c 2,3`, host load 5-11 from other jobs); the same way before the model bins were cut and only the measured nets saved: 311 s wall, 600 s CPU (an earlier, more loaded run: 9.2 min) | issue 10: 56 cases per cell in one deck; hldutsq_1 (78 devices) dominates; a short window's step sits at its 50 ps bound, so splitting the cases over more decks saves no steps. `SEU_LONG=tt_100C_1v80` drops the 27 C hold (~20 %) |
 | SEU bench on the parasitic extraction | hldut_1, dlxtp_1 extracted | dlxtp_1 on its extraction (`make seu`, `SEU_NETLISTS` entry `if12t__dlxtp_1=pex`); hldut_1 and hldutsq_1 on their hand-written schematics | issue 10: no HLDUT layout (row below) |
 | HLDUT latch layouts `if12t__hldut_1`, `if12t__hldutsq_1` (seed 000 Fig. 3 and ours) | composed from pieces, signed off, in LEF/Liberty/Verilog and the proof block | not generated: every partition into pieces tried (3 stages + TG4 + C-element; i135/i246/tgs; 2p1nc x3 + 1p2n x3 + tg x3) leaves 9-13 joining nets in conflict on li1+met1 after negotiation (0-2 site gaps, 53-71 sites) | issue 10: each of S1..S6 drives gates in every inverter, so 8-9 nets cross the middle of the row where about 3 met1 tracks pass; needs planned met1 trunks with li1 crossings in the gaps (router work) |
 | cell width over every cell paired with a kit cell: geometric mean of our width / the kit cell's width over the 43 pairs (`reports/density.md`, `lib/if12t.lef` against the kit's `sky130_fd_sc_hd.lef`) | <= 1.25x | 1.255x (the 25 logic cells of issue 13: 1.192x; flip-flops dfxtp_1 2.00x, dfxtp_2 1.94x, dfrtp_1 1.80x, dfrtp_2 1.76x, dfstp_1 1.71x, edfxtp_1 1.67x; clkbuf_1 1.67x, dlygate4sd3_1 1.50x) | issues 11/13: the flip-flops are composed from one-finger pieces with routing gaps between them; a flat flip-flop (one Euler chain per latch) or pieces that share diffusion would close most of it |
