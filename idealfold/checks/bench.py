@@ -229,7 +229,8 @@ def prepare(pex: str | Path, cell: str, inputs: list, outputs: list) -> tuple[li
 
 
 def corner_header(corner: str, netlist: str) -> str:
-    return header(*CORNERS[corner], netlist, corner)
+    """header() of a corner; netlist holds every fet of the deck (its bins cut)."""
+    return header(*CORNERS[corner], netlist, corner, bins=True)
 
 
 class Bench:
@@ -310,8 +311,8 @@ class Bench:
                          + (f" 0 {tmax:.3g}" if tmax else "")]
 
     def deck(self) -> str:
-        L = [header(*CORNERS[self.corner], self.netlist, f"bench {self.cell} {self.corner}")
-             .rstrip(), f".option {SPICE_OPTIONS}"]
+        L = [header(*CORNERS[self.corner], self.netlist, f"bench {self.cell} {self.corner}",
+                    bins=True).rstrip(), f".option {SPICE_OPTIONS}"]
         for j in range(self.width):
             conn = {"VPWR": f"p{j}", "VPB": "vdd", "VGND": "0", "VNB": "0"}
             for p in self.inputs:
