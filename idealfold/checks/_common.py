@@ -36,6 +36,14 @@ class DrcResult:
     def clean(self) -> bool:
         return self.total == 0
 
+    @classmethod
+    def count(cls, rules) -> "DrcResult":
+        """One violation per rule name given (an iterable of names)."""
+        by_rule: dict[str, int] = {}
+        for r in rules:
+            by_rule[r] = by_rule.get(r, 0) + 1
+        return cls(sum(by_rule.values()), by_rule)
+
 
 # ngspice start-up for every batch run: as the kit's spinit (HSPICE compatibility, no
 # model checks), and one thread: ngspice starts num_threads=2 OpenMP threads by default

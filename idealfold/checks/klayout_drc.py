@@ -7,6 +7,7 @@ report database, per item <category>.
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 import tempfile
 import xml.etree.ElementTree as ET
@@ -15,8 +16,14 @@ from pathlib import Path
 from ._common import cli, KLAYOUT_DECK, CheckError, DrcResult, check_gds_top, run_tool
 
 
-def parse_lyrdb(path: Path, top_cell: str | None = None) -> DrcResult:
-    """Count items per category; check the report is for top_cell."""
+Box = tuple[float, float, float, float]
+_XY = re.compile(r"(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?),(-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
+
+
+def lyrdb_items(path: Path, top_cell: str | None = None) -> list[tuple[str, str, Box | None]]:
+    """Every item of the report: (category, cell it was reported in, bounding box (um,
+    in that cell's coordinates) of the coordinates in its <values>, None if they hold
+    none). Checks the report is complete and for top_cell."""
     if not path.is_file() or path.stat().st_size == 0:
         raise CheckError(f"KLayout wrote no report {path}")
     root = ET.parse(path).getroot()
@@ -28,14 +35,20 @@ def parse_lyrdb(path: Path, top_cell: str | None = None) -> DrcResult:
         raise CheckError(f"only {ncat} rule categories in {path}: deck did not run fully")
     if top_cell is not None and root.findtext("top-cell") != top_cell:
         raise CheckError(f"report top cell {root.findtext('top-cell')!r} != {top_cell!r}")
-    by_rule: dict[str, int] = {}
+    items = []
     for item in root.find("items").findall("item"):
         cat = (item.findtext("category") or "?").strip().strip("'")
-        by_rule[cat] = by_rule.get(cat, 0) + 1
-    return DrcResult(sum(by_rule.values()), by_rule)
+        pts = [(float(x), float(y)) for v in item.iter("value")
+               for x, y in _XY.findall(v.text or "")]
+        box = (min(p[0] for p in pts), min(p[1] for p in pts),
+               max(p[0] for p in pts), max(p[1] for p in pts)) if pts else None
+        items.append((cat, (item.findtext("cell") or "").strip(), box))
+    return items
 
 
-def klayout_drc(gds_path: str | Path, top_cell: str, threads: int = 2) -> DrcResult:
+def klayout_drc_items(gds_path: str | Path, top_cell: str,
+                      threads: int = 2) -> list[tuple[str, str, Box | None]]:
+    """Run the deck on top_cell; its report's lyrdb_items."""
     check_gds_top(gds_path, top_cell)
     gds = Path(gds_path).resolve()
     with tempfile.TemporaryDirectory(prefix="idf_kdrc_") as tmp:
@@ -46,7 +59,12 @@ def klayout_drc(gds_path: str | Path, top_cell: str, threads: int = 2) -> DrcRes
                         "-rd", "offgrid=1", "-rd", f"thr={threads}"], Path(tmp))
         if "ERROR" in log:
             raise CheckError("KLayout DRC reported an error:\n" + log[-2000:])
-        return parse_lyrdb(report, top_cell)
+        return lyrdb_items(report, top_cell)
+
+
+def klayout_drc(gds_path: str | Path, top_cell: str, threads: int = 2) -> DrcResult:
+    """Items per category (klayout_drc_items)."""
+    return DrcResult.count(cat for cat, _, _ in klayout_drc_items(gds_path, top_cell, threads))
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -16,11 +16,16 @@ from pathlib import Path
 from ._common import (cli, CheckError, DrcResult, check_gds_top, check_magic_log,
                       magic_load_script, run_magic)
 
-_RULE = re.compile(r"^IDF_RULE (\d+)\t(.*)$")
+_BOX = re.compile(r"^IDF_BOX (\S+) (\S+) (\S+) (\S+)\t(.*)$")
 _TOTAL = re.compile(r"^IDF_TOTAL (\d+)$")
+_SCALE = re.compile(r"^IDF_SCALE (\S+)$")
+
+Box = tuple[float, float, float, float]
 
 
-def magic_drc(gds_path: str | Path, top_cell: str) -> DrcResult:
+def magic_drc_boxes(gds_path: str | Path, top_cell: str) -> list[tuple[str, Box]]:
+    """Every error box of `drc listall why` (rule text, (x0, y0, x1, y1) in um in
+    top_cell's coordinates), for the whole top cell grown 1 um."""
     check_gds_top(gds_path, top_cell)
     script = magic_load_script(gds_path, top_cell) + """
 box grow c 1um
@@ -29,27 +34,37 @@ drc check
 drc catchup
 set total 0
 foreach {why boxes} [drc listall why] {
-    set n [llength $boxes]
-    puts "IDF_RULE $n\t[string map {"\\n" " "} $why]"
-    incr total $n
+    set why [string map {"\\n" " "} $why]
+    foreach b $boxes {
+        puts "IDF_BOX [join $b { }]\t$why"
+    }
+    incr total [llength $boxes]
 }
+puts "IDF_SCALE [cif scale out]"
 puts "IDF_TOTAL $total"
 """
     with tempfile.TemporaryDirectory(prefix="idf_mdrc_") as tmp:
         log = run_magic(script, Path(tmp))
     check_magic_log(log)
-    by_rule: dict[str, int] = {}
-    total = None
+    boxes: list[tuple[str, Box]] = []
+    total = scale = None
     for line in log.splitlines():
-        if m := _RULE.match(line):
-            by_rule[m.group(2)] = by_rule.get(m.group(2), 0) + int(m.group(1))
+        if m := _BOX.match(line):
+            boxes.append((m.group(5), tuple(float(v) for v in m.group(1, 2, 3, 4))))
+        elif m := _SCALE.match(line):   # um per unit, printed in single precision
+            scale = round(float(m.group(1)), 9)
         elif m := _TOTAL.match(line):
             total = int(m.group(1))
-    if total is None:
+    if total is None or scale is None:
         raise CheckError("Magic DRC printed no total:\n" + log[-2000:])
-    if total != sum(by_rule.values()):
-        raise CheckError(f"Magic DRC total {total} != sum of rules {by_rule}")
-    return DrcResult(total, by_rule)
+    if total != len(boxes):
+        raise CheckError(f"Magic DRC total {total} != {len(boxes)} boxes read")
+    return [(why, tuple(v * scale for v in b)) for why, b in boxes]
+
+
+def magic_drc(gds_path: str | Path, top_cell: str) -> DrcResult:
+    """Error boxes per rule text (magic_drc_boxes)."""
+    return DrcResult.count(why for why, _ in magic_drc_boxes(gds_path, top_cell))
 
 
 def main(argv: list[str] | None = None) -> int:
