@@ -72,3 +72,41 @@ def test_klayout_clean_and_damaged(kit):
 def test_klayout_errors_on_missing_cell(kit):
     with pytest.raises(CheckError):
         klayout_drc(kit / "inv.gds", "missing_cell")
+
+
+def test_magic_step_is_the_sheets(tmp_path):
+    """sheet_drc puts row i at a multiple of MAGIC_STEP_UM, Magic's DRC step (16 x its
+    halo): measure both as Magic checks (`drc statistics`, squares of the step processed
+    for a cell's bounding box grown by the halo) to the 5 nm grid, on four probe cells."""
+    import re
+    from idealfold.checks._common import run_magic
+    from idealfold.checks.sheet_drc import MAGIC_STEP_UM
+    step, halo, g = MAGIC_STEP_UM, MAGIC_STEP_UM / 16, 0.005
+    probes = {  # name: (li1 squares at these lower-left corners, squares expected)
+        "h_in": ([(50, halo)], 1), "h_out": ([(50, halo - g)], 2),          # y
+        "s_in": ([(0, 0), (step - halo - 0.5, 0)], 4),                       # x
+        "s_out": ([(0, 0), (step - halo - 0.5 + g, 0)], 6)}
+    script = "drc style drc(full)\n"
+    for name, (corners, _) in probes.items():  # one file each: a read cell awaits DRC
+        lib = gdstk.Library(unit=1e-6, precision=1e-9)
+        c = lib.new_cell(name)
+        for x, y in corners:
+            c.add(gdstk.rectangle((x, y), (x + 0.5, y + 0.5), layer=67, datatype=20))
+        lib.write_gds(str(tmp_path / f"{name}.gds"))
+        script += (f"gds read {tmp_path / name}.gds\nload {name}\nselect top cell\n"
+                   "drc check\ndrc catchup\nputs IDF_PROBE\ndrc statistics\n")
+    log = run_magic(script, tmp_path)
+    got = [int(n) for n in re.findall(r"IDF_PROBE\s+Design-rule checker statistics.*?\n"
+                                      r"\s+Squares processed: (\d+)/", log, re.S)]
+    assert got == [want for _, want in probes.values()], (got, log[-1500:])
+
+
+def test_sheet_violation_outside_every_row_is_an_error():
+    """A violation that no single row holds (between rows, or in two) is never dropped."""
+    from idealfold.checks.sheet_drc import ROW_PITCH_UM, _row_of
+    rows = {"a": (0.0, 0.0, 5.0, 4.0), "b": (0.0, ROW_PITCH_UM, 5.0, ROW_PITCH_UM + 4.0)}
+    assert _row_of((1.0, 1.0, 2.0, 2.0), rows) == "a"
+    assert _row_of((1.0, ROW_PITCH_UM + 20.0, 2.0, ROW_PITCH_UM + 21.0), rows) == "b"
+    for box in [(1.0, 100.0, 2.0, 101.0), (1.0, 1.0, 2.0, ROW_PITCH_UM + 1.0)]:
+        with pytest.raises(CheckError):
+            _row_of(box, rows)

@@ -1,6 +1,7 @@
 """Test arrays of cells for DRC/LVS in context (gdstk).
 
 tap_cell_tap(): `tap | cell | tap` in one row.
+tap_cell_tap_sheet(): that row for each of several cells, the rows stacked at a pitch.
 abut_array(): a row of cells with a tap at each end, and a second row
 mirrored (MX) on top of it so the two rows share the VPWR rail at y = height.
 Cells abut at their boundary (areaid.sc, GDS 81/4): widths and the row
@@ -90,14 +91,61 @@ def _library(top: gdstk.Cell, pool: _Cells) -> gdstk.Library:
     return lib
 
 
-def tap_cell_tap(cell_gds: str | Path, cell: str, tap_gds: str | Path, tap: str,
-                 out_gds: str | Path, top_name: str) -> Path:
-    """Write out_gds with top_name = tap | cell | tap."""
+def _tap_cell_tap(cell_gds: str | Path, cell: str, tap_gds: str | Path, tap: str,
+                  top_name: str) -> gdstk.Library:
     pool = _Cells()
     c, t = pool.get(cell_gds, cell), pool.get(tap_gds, tap)
     top = gdstk.Cell(top_name)
     _row(top, [t, c, t], 0.0, False)
-    return _write(_library(top, pool), out_gds)
+    return _library(top, pool)
+
+
+def tap_cell_tap(cell_gds: str | Path, cell: str, tap_gds: str | Path, tap: str,
+                 out_gds: str | Path, top_name: str) -> Path:
+    """Write out_gds with top_name = tap | cell | tap."""
+    return _write(_tap_cell_tap(cell_gds, cell, tap_gds, tap, top_name), out_gds)
+
+
+def _renamed(top: gdstk.Cell, suffix: str) -> gdstk.Cell:
+    """A copy of top and of every cell under it, each named name + suffix."""
+    copies = {c.name: c.copy(c.name + suffix, deep_copy=True)
+              for c in [top] + list(top.dependencies(True))}
+    for c in copies.values():
+        for ref in c.references:
+            ref.cell = copies[ref.cell.name]
+    return copies[top.name]
+
+
+def tap_cell_tap_sheet(cells: list[tuple[str | Path, str]], tap_gds: str | Path, tap: str,
+                       out_gds: str | Path, top_name: str, pitch: float
+                       ) -> tuple[dict[str, tuple[float, float, float, float]], dict[str, str]]:
+    """Write out_gds with top_name holding, for each cell i, the instances of
+    tap_cell_tap's top moved up by i * pitch, so the same hierarchy as there (top ->
+    tap, cell, tap); the cells under row i are copies named `<name>__row<i>`, none
+    shared between rows. Returns ({cell: (x0, y0, x1, y1)}, each row's extent in
+    top_name's coordinates (um); {name in the sheet: cell whose row holds it})."""
+    top = gdstk.Cell(top_name)
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    extents, owner = {}, {}
+    for i, (g, n) in enumerate(cells):
+        row = _renamed(_tap_cell_tap(g, n, tap_gds, tap, f"{n}_ttc").top_level()[0],
+                       f"__row{i}")
+        if n in extents or row.polygons or row.paths or row.labels:
+            raise CheckError(f"row of {n}: named twice, or shapes outside its cells")
+        (x0, y0), (x1, y1) = row.bounding_box()
+        extents[n] = (x0, y0 + i * pitch, x1, y1 + i * pitch)
+        for ref in row.references:
+            ref.origin = (ref.origin[0], ref.origin[1] + i * pitch)
+            top.add(ref)
+        subs = row.dependencies(True)
+        lib.add(*subs)
+        owner.update({c.name: n for c in subs})
+    lib.add(top)
+    names = [c.name for c in lib.cells]
+    if len(set(names)) != len(names):
+        raise CheckError(f"cell names clash in the sheet: {sorted(names)[:10]}")
+    _write(lib, out_gds)
+    return extents, owner
 
 
 def abut_array(cells: list[tuple[str | Path, str]], tap_gds: str | Path, tap: str,
