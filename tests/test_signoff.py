@@ -137,6 +137,10 @@ def test_error_is_never_a_pass(clean_build, tmp_path):
     (b / "gds" / f"{INV}.gds").write_bytes(b"not a gds")
     r = _check(INV, b)
     assert r["result"] == "FAIL" and r["stages"]["gen"]["status"] == "ERROR"
+    # the DRC sheet: an ERROR for the broken cell, the others still checked
+    sheet = signoff.check_sheet([INV, TAP], str(b), str(tmp_path))["stages"]
+    assert {v["status"] for v in sheet[INV].values()} == {"ERROR"}, sheet[INV]
+    assert {v["status"] for v in sheet[TAP].values()} == {"PASS"}, sheet[TAP]
 
 
 def test_find_arcs():
@@ -219,7 +223,11 @@ def signoff_boundary(top):
 ])
 def test_damage_spacing(clean_build, tmp_path, say, layer, space, size,
                         magic_rule, klayout_rule):
+    """Caught by the per-cell DRC (check_cell) and, with the same counts and rules, by
+    the sign-off's one-run-per-tool sheet (check_sheet), in nand2_1's row alone: the
+    clean inv_1 and tap_1 on the same sheet stay at 0."""
     b = _damaged_build(clean_build, tmp_path, NAND2)
+    shutil.copy(clean_build / "gds" / f"{INV}.gds", b / "gds" / f"{INV}.gds")
     box = []
     _edit(b / "gds" / f"{NAND2}.gds", NAND2,
           lambda top: box.append(_spacing_cut(top, layer, space, *size)))
@@ -230,9 +238,42 @@ def test_damage_spacing(clean_build, tmp_path, say, layer, space, size,
     assert any(magic_rule in rule for rule in m["by_rule"]), m["by_rule"]
     assert any(rule == klayout_rule for rule in k["by_rule"]), k["by_rule"]
     assert r["result"] == "FAIL"
+    sheet = signoff.check_sheet([INV, NAND2, TAP], str(b), str(tmp_path))["stages"]
+    for s in ("magic_drc", "klayout_drc"):
+        assert sheet[NAND2][s] == r["stages"][s], (s, sheet[NAND2][s], r["stages"][s])
+        for c in (INV, TAP):
+            assert sheet[c][s] == {"status": "PASS", "count": 0, "by_rule": {}}, (c, s)
     say(f"DAMAGE {layer[0]}/{layer[1]} spacing cut {space / 2:.3f} um at "
          f"{tuple(round(v, 3) for v in box[0])} in nand2_1 -> caught by magic_drc "
-         f"{m['by_rule']} and klayout_drc {k['by_rule']}")
+         f"{m['by_rule']} and klayout_drc {k['by_rule']}, per cell and on the sheet "
+         "(nand2_1's row only)")
+
+
+def test_sheet_row_without_taps(clean_build, tmp_path, say):
+    """Rows far enough apart that no row lends its taps to another: with fill_1 in
+    place of the tap, inv_1's row (fill | inv_1 | fill) shows the tapless cell's
+    nwell.4/LU.2/LU.3 although the tap_1 row of the same sheet has taps, each row with
+    the counts and rules of its own fill | cell | fill."""
+    from idealfold.checks.arrays import tap_cell_tap
+    from idealfold.checks.klayout_drc import klayout_drc
+    from idealfold.checks.magic_drc import magic_drc
+    from idealfold.checks.sheet_drc import sheet_drc
+    fill = "if12t__fill_1"
+    _gen(fill, tmp_path)
+    gds = {c: clean_build / "gds" / f"{c}.gds" for c in (INV, TAP)}
+    got, _ = sheet_drc([(gds[TAP], TAP), (gds[INV], INV)],
+                       tmp_path / "gds" / f"{fill}.gds", fill, tmp_path)
+    for c in (TAP, INV):
+        one = tap_cell_tap(gds[c], c, tmp_path / "gds" / f"{fill}.gds", fill,
+                           tmp_path / f"{c}_fcf.gds", f"{c}_fcf")
+        assert got[c]["magic_drc"] == magic_drc(one, f"{c}_fcf"), c
+        assert got[c]["klayout_drc"] == klayout_drc(one, f"{c}_fcf"), c
+    rules = {r.split("(")[-1].rstrip(")") for r in got[INV]["magic_drc"].by_rule}
+    assert {"nwell.4", "LU.2", "LU.3"} <= rules, got[INV]["magic_drc"].by_rule
+    assert got[TAP]["magic_drc"].total == 0, got[TAP]["magic_drc"].by_rule
+    say(f"DAMAGE inv_1 without taps (fill_1 | inv_1 | fill_1) on a sheet with a tap_1 row "
+        f"-> caught by magic_drc {got[INV]['magic_drc'].by_rule} on the sheet, as per cell; "
+        "the tap_1 row clean")
 
 
 # ------------------------------------------------------------------ damage: LVS

@@ -7,7 +7,10 @@
 Per cell (one process-pool task each):
   gen     the GDS exists and the build log has no error for it (a cell that failed to
           generate, or a stale GDS left from an earlier build, is a FAIL)
-  drc     Magic DRC and KLayout DRC of `tap | cell | tap` (tap = if12t__tap_1): 0 each
+  drc     Magic DRC and KLayout DRC of `tap | cell | tap` (tap = if12t__tap_1): 0 each.
+          The command line runs them for all cells at once (check_sheet): every
+          cell's tap|cell|tap is a row of one sheet, one run of each tool, each
+          violation counted for its row (idealfold.checks.sheet_drc).
   lvs     Magic extraction + netgen against tests/cases/schematics/<cell>.spice
           (the antenna diode too: one sky130_fd_pr__diode_pw2nd_05v5, area and
           perimeter compared by netgen). Tap and fill cells have no devices, and
@@ -264,6 +267,15 @@ def port_only_lvs(gds: Path, cell: str, schematic: Path, workdir: Path) -> dict:
 
 # --------------------------------------------------------------- one cell
 
+def drc_stage(res) -> dict:
+    """The stage entry of a DrcResult: PASS when clean, else FAIL naming the rules."""
+    out = {"count": res.total, "by_rule": res.by_rule}
+    if res.total:
+        return {"status": "FAIL", "error": f"{res.total} violations: " + ", ".join(
+            f"{k} ({v})" for k, v in sorted(res.by_rule.items())), **out}
+    return {"status": "PASS", **out}
+
+
 def _gen_errors(build_log: Path | None) -> dict[str, str]:
     """{cell: error line} from the build log (`idealfold build` output)."""
     errs = {}
@@ -361,12 +373,10 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
 
     def drc(fn):
         def run():
-            res = fn(ttc_gds(), ttc_top)
-            out = {"count": res.total, "by_rule": res.by_rule}
-            if res.total:
-                raise StageFail(f"{res.total} violations: " + ", ".join(
-                    f"{k} ({v})" for k, v in sorted(res.by_rule.items())), **out)
-            return out
+            v = drc_stage(fn(ttc_gds(), ttc_top))
+            if v["status"] != "PASS":
+                raise StageFail(v["error"], count=v["count"], by_rule=v["by_rule"])
+            return v
         return run
     stage("magic_drc", drc(magic_drc))
     stage("klayout_drc", drc(lambda g, t: klayout_drc(g, t, threads=kl_threads)))
@@ -545,6 +555,55 @@ def check_array(cells: list[str], build: str, work: str, kl_threads: int = 2) ->
     return r
 
 
+# --------------------------------------------------------------- per-cell DRC, one run per tool
+
+DRC_STAGES = ("magic_drc", "klayout_drc")
+
+
+def check_sheet(cells: list[str], build: str, work: str, kl_threads: int = 2) -> dict:
+    """check_cell's stages magic_drc and klayout_drc (the DRC of the cell's own
+    tap | cell | tap) for every cell, from ONE Magic and ONE KLayout run on a sheet of
+    all of them (sheet_drc). {"stages": {cell: {stage: entry}}, "times": {step: s}}; a
+    cell whose GDS does not read, or every cell if the sheet cannot run, gets ERROR."""
+    from ._common import check_gds_top
+    from .sheet_drc import sheet_drc
+    build = Path(build).resolve()
+    gds = {c: build / "gds" / f"{c}.gds" for c in cells}
+    r: dict = {"stages": {}, "times": {}}
+    good = []
+    for c in cells:
+        try:
+            check_gds_top(gds[c], c)
+            good.append(c)
+        except Exception as e:  # noqa: BLE001 - its gen stage fails too
+            r["stages"][c] = _drc_errors(f"{type(e).__name__}: {e}")
+    tap_gds = build / "gds" / f"{TAP}.gds"
+    if not tap_gds.is_file():
+        miss = {"status": "FAIL", "error": f"tap cell {tap_gds} missing (tap_1 not generated)"}
+        r["stages"].update({c: {s: miss for s in DRC_STAGES} for c in good})
+        return r
+    try:
+        res, r["times"] = sheet_drc([(gds[c], c) for c in good], tap_gds, TAP, work,
+                                    kl_threads)
+        r["stages"].update({c: {s: drc_stage(res[c][s]) for s in DRC_STAGES} for c in good})
+    except Exception as e:  # noqa: BLE001 - any failure to run is a failure
+        r["stages"].update({c: _drc_errors(f"{type(e).__name__}: {e}") for c in good})
+    return r
+
+
+def _drc_errors(why: str) -> dict:
+    return {s: {"status": "ERROR", "error": why[:3000]} for s in DRC_STAGES}
+
+
+def _merge_drc(r: dict, sheet: dict) -> dict:
+    """Put the cell's DRC stages from check_sheet into its check_cell result r (not
+    when gen did not pass: the DRC was then NOT RUN, as check_cell has it)."""
+    if r["stages"].get("gen", {}).get("status") == "PASS":
+        r["stages"].update(sheet["stages"].get(r["cell"]) or _drc_errors(
+            sheet.get("error", "cell missing from the DRC sheet")))
+    return r
+
+
 # --------------------------------------------------------------- report
 
 def _cell_txt(r: dict, stage: str) -> str:
@@ -697,14 +756,15 @@ def main(argv: list[str] | None = None) -> int:
     work = Path(a.work or build / "signoff")
     work.mkdir(parents=True, exist_ok=True)
 
+    # the cells with a layout to check (a cell that failed to generate FAILs gen)
+    gen_err = _gen_errors(Path(log) if log else None)
+    laid_out = [c for c in names
+                if (build / "gds" / f"{c}.gds").is_file() and c not in gen_err]
     # the library array: every logic, fill and diode cell that has a GDS (the taps
     # are put in by the array itself)
     array_cells = []
     if not a.no_array and not a.only:
-        gen_err = _gen_errors(Path(log) if log else None)
-        all_names = sorted(p.stem for p in cells_dir.glob("*.spice"))
-        array_cells = [c for c in all_names if kind_of(c) != "tap"
-                       and (build / "gds" / f"{c}.gds").is_file() and c not in gen_err]
+        array_cells = [c for c in laid_out if kind_of(c) != "tap"]
 
     # the pool already fills the cores: one OpenMP thread per tool (ngspice itself
     # ignores this and is set to one thread by sim.py's .spiceinit)
@@ -712,12 +772,19 @@ def main(argv: list[str] | None = None) -> int:
     results: dict[str, dict] = {}
     left: dict[str, int] = {}
     array = None
+    # the DRC of every cell in one run per tool (check_sheet); a cell's verdict waits
+    # for it in `held`
+    sheet: dict | None = None if laid_out else {"stages": {}, "times": {}}
+    held: list[dict] = []
     print(f"signoff: {len(names)} cells, {a.jobs} jobs, work {work}", flush=True)
-    # first DRC, LVS and extraction of every cell; then each (cell, corner) simulation
-    # as its own task, so that one big cell's three corners run side by side
-    base = {"gen", "magic_drc", "klayout_drc", "lvs", "pex"}
+    # first the DRC sheet, LVS and extraction of every cell; then each (cell, corner)
+    # simulation as its own task, so that one big cell's three corners run side by side
+    base = {"gen", "lvs", "pex"}
     with ProcessPoolExecutor(max_workers=max(1, a.jobs)) as pool:
         futs = {}
+        if laid_out:
+            futs[pool.submit(check_sheet, laid_out, str(build), str(work),
+                             2 if a.jobs > 1 else 1)] = "__sheet__"
         if array_cells:
             futs[pool.submit(check_array, array_cells, str(build), str(work),
                              2 if a.jobs > 1 else 1)] = "__array__"
@@ -733,23 +800,31 @@ def main(argv: list[str] | None = None) -> int:
             try:
                 res = f.result()
             except Exception as e:  # noqa: BLE001 - a crashed worker is a failure
-                c = key[0] if isinstance(key, tuple) else key
-                res = {"cell": c, "kind": kind_of(c), "result": "FAIL",
-                       "failed_stages": ["worker"], "times": {}, "notes": [],
-                       "stages": {"worker": {"status": "ERROR",
-                                             "error": f"{type(e).__name__}: {e}"}}}
+                if key == "__sheet__":
+                    res = {"stages": {}, "times": {}, "error": f"{type(e).__name__}: {e}"}
+                else:
+                    c = key[0] if isinstance(key, tuple) else key
+                    res = {"cell": c, "kind": kind_of(c), "result": "FAIL",
+                           "failed_stages": ["worker"], "times": {}, "notes": [],
+                           "stages": {"worker": {"status": "ERROR",
+                                                 "error": f"{type(e).__name__}: {e}"}}}
             if key == "__array__":
                 array = res
                 print(f"  array of {len(array_cells)} cells: {res['result']} "
                       + " ".join(f"{s}={v.get('count', v['status'])}"
                                  for s, v in res["stages"].items()), flush=True)
                 continue
-            if isinstance(key, tuple):       # one corner's simulation of a cell
+            if key == "__sheet__":
+                sheet = res
+                print(f"  DRC sheet of {len(laid_out)} cells: " + " ".join(
+                    f"{s} {t:.1f} s" for s, t in res["times"].items())
+                    + (f" {res['error']}" if "error" in res else ""), flush=True)
+            elif isinstance(key, tuple):       # one corner's simulation of a cell
                 _merge_corner(results[key[0]], res, key[1])
                 left[key[0]] -= 1
                 if left[key[0]]:
                     continue
-                res = _verdict(results[key[0]])
+                held.append(results[key[0]])
             else:
                 results[key] = res
                 sims = [k for k in CORNERS
@@ -764,23 +839,30 @@ def main(argv: list[str] | None = None) -> int:
                         futs[g] = (key, k)
                         pending.add(g)
                     continue
-                res = _verdict(res)
-            c = res["cell"]
-            done += 1
-            why = "" if res["result"] == "PASS" else " (" + ", ".join(
-                f"{s}: {res['stages'][s]['status']}" for s in res["failed_stages"]
-                if res["stages"][s]["status"] != "NOT RUN") + ")"
-            print(f"  [{done}/{len(names)}] {c}: {res['result']}{why} "
-                  f"{res.get('time_s', 0):.1f} s", flush=True)
+                held.append(res)
+            if sheet is None:
+                continue
+            for res in held:
+                res = _verdict(_merge_drc(res, sheet))
+                c = res["cell"]
+                done += 1
+                why = "" if res["result"] == "PASS" else " (" + ", ".join(
+                    f"{s}: {res['stages'][s]['status']}" for s in res["failed_stages"]
+                    if res["stages"][s]["status"] != "NOT RUN") + ")"
+                print(f"  [{done}/{len(names)}] {c}: {res['result']}{why} "
+                      f"{res.get('time_s', 0):.1f} s", flush=True)
+            held = []
 
     ordered = [results[c] for c in names]
     timing: dict[str, float] = {}
     for r in ordered:
         for s, t in r.get("times", {}).items():
             timing[s] = timing.get(s, 0.0) + t
+    for s, t in (sheet or {}).get("times", {}).items():
+        timing[f"sheet_{s}"] = t
     for s, t in (array or {}).get("times", {}).items():
         timing[f"array_{s}"] = t
-    timing = {f"{k} (sum over cells)" if not k.startswith("array") else k: round(v, 1)
+    timing = {k if k.startswith(("sheet_", "array_")) else f"{k} (sum over cells)": round(v, 1)
               for k, v in timing.items()}
     timing["signoff wall"] = round(time.perf_counter() - t_all, 1)
     passed = sum(r["result"] == "PASS" for r in ordered)

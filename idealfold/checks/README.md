@@ -9,15 +9,16 @@ or netlist, or a missing measurement raises `CheckError`. None of these can pass
 
 | module | API | time (kit cell) |
 | --- | --- | --- |
-| `magic_drc` | `magic_drc(gds, top) -> DrcResult(total, by_rule)` | ~1.3 s |
-| `klayout_drc` | `klayout_drc(gds, top, threads=2) -> DrcResult` | ~4 s |
+| `magic_drc` | `magic_drc(gds, top) -> DrcResult(total, by_rule)`; `magic_drc_boxes(gds, top) -> [(rule, box um)]` | ~1.3 s |
+| `klayout_drc` | `klayout_drc(gds, top, threads=2) -> DrcResult`; `klayout_drc_items(gds, top, threads=2) -> [(rule, cell, box um in that cell)]` | ~4 s |
 | `extract` | `extract_lvs(gds, top, workdir) -> Path`, `extract_pex(gds, top, workdir) -> Path`; `shared_pex(gds, top, build)`: BUILD/pex/TOP.pex.spice, extracted once per layout (sign-off and characterisation) | ~0.5 s |
 | `lvs` | `lvs(layout_spice, schematic_spice, cell) -> LvsResult(match, details, report)`, `lvs_gds(gds, cell, schematic, workdir=None)` | ~0.4 s (netgen), ~0.8 s with extraction |
 | `bench` | `Bench(pex, cell, inputs, outputs, corner, width)`: one ngspice deck of `width` cell instances re-programmed (`alter`) before each `op` / `tran`; `run(cache)`; `run_ngspice(deck, names, cache=dir)` keeps each deck's numbers under its hash | model load ~3-5 s |
 | `sim` | `simulate(pex, cell, inputs, outputs, truth=None, arcs=None, corner="tt", ..., bench=None) -> {"functional", "delays"}` (one ngspice process: `op` per group of vectors, then one transient for all arcs; with `bench`, only added to a shared bench); `functional(...)` and `delays(...)` are its two halves | ~2-4 s a cell (model load once) |
-| `arrays` | `tap_cell_tap(cell_gds, cell, tap_gds, tap, out_gds, top)`, `abut_array([(gds, cell), ...], tap_gds, tap, out_gds, top)` | < 0.3 s |
+| `arrays` | `tap_cell_tap(cell_gds, cell, tap_gds, tap, out_gds, top)`, `abut_array([(gds, cell), ...], tap_gds, tap, out_gds, top)`, `tap_cell_tap_sheet([(gds, cell), ...], tap_gds, tap, out_gds, top, gap, step)` | < 0.3 s |
 | `seqsim` | `seqsim(netlist, cell, spec=None, corner="tt", group=None) -> SeqResult(ok, failures, delays, events)`: the sign-off sequence of a latch or flip-flop (one transient: transparent/hold, both stored values, capture on the rising edge only, D moving 0.4 ns around the edge, reset/set overriding, enable), judged at 10/90 % VDD before each next event and by "no 50 % crossing" while Q must hold; expected Q from the Liberty group (`idealfold.views.seqmodel`) | ~6 s a cell and corner |
-| `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None, shared=False, corners=CORNERS) -> dict`; `main` runs DRC, LVS and extraction of every cell, then each (cell, corner) simulation, in a pool, on the bench shared with the characterisation (idealfold.views.cellbench), and writes build/reports/signoff.md (`--compare reports/signoff.md`: fail unless the verdicts, counts, sites, areas and delays equal the committed report) | see reports/ci.md |
+| `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None, shared=False, corners=CORNERS) -> dict`; `check_sheet(cells, build, work)`: the DRC stages of all cells from one run per tool (`sheet_drc`); `main` runs that, LVS and extraction of every cell, then each (cell, corner) simulation, in a pool, on the bench shared with the characterisation (idealfold.views.cellbench), and writes build/reports/signoff.md (`--compare reports/signoff.md`: fail unless the verdicts, counts, sites, areas and delays equal the committed report) | see reports/ci.md |
+| `sheet_drc` | `sheet_drc([(gds, cell), ...], tap_gds, tap, work, threads=2) -> ({cell: {"magic_drc": DrcResult, "klayout_drc": DrcResult}}, times)`: what `magic_drc` and `klayout_drc` give on each cell's `tap_cell_tap`, from one run of each tool on a sheet of all of them (`arrays.tap_cell_tap_sheet`: one row per cell, row i at (0, i x 629.12 um), i.e. 2 x Magic's DRC step so that each row meets Magic's check squares as a lone tap|cell|tap at the origin does, at least 50 um between rows, no cell shared between rows); each Magic box and KLayout item is counted for its row, and one that fits no single row is a `CheckError` | ~2-5 s Magic, ~4-8 s KLayout (51 cells) |
 | `kit_xor` | `kit_xor(our_gds, kit_gds_files) -> {"equal": [...], ...}`: diff, poly, li1, met1 XOR, one KLayout process per kit library | ~1 min (hd, 446 cells) |
 | `block` | `run_block(lib_dir, work) -> BlockResult`; `extracted_model(gds, cell, work)`: a Verilog model read off ngspice on the extracted layout, for a block simulation with a faulty cell | minutes (ORFS) |
 
