@@ -30,6 +30,9 @@ class BuildOptions:
                                                # or these (a piece of a composed cell:
                                                # the composed cell's inputs only)
     split: Rows | None = None                  # row split; None: the narrowest that routes
+    layers: tuple | None = None                # wiring layers (None: li1 and met1)
+    placement: Placement | None = None         # only this placement (with split)
+    negotiate: bool = True                     # False: net-by-net routing only (fast)
     extra: dict = field(default_factory=dict)
 
 
@@ -194,13 +197,15 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     # the row splits narrowest first (placement.split); for each, every placement
     # routed net by net first (cheap), negotiation only if none routes so
     splits = [r for _, r in ranked_splits(sub)] if opts.split is None else [opts.split]
-    tries = ((rows, pl, neg) for rows in splits for neg in (False, True)
-             for pl in _limited(candidates(fold(sub, rows.limits())), neg and rows != DEFAULT))
+    tries = ((rows, pl, neg) for rows in splits for neg in (False, True)[:1 + opts.negotiate]
+             for pl in _limited(_placements(sub, rows, opts.placement),
+                                neg and rows != DEFAULT))
     for rows, pl, negotiate in tries:
         cell, terminals, pins, landings = _draw(sub, pl, opts.landings, rows)
         routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
         try:
-            routed = route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT, negotiate)
+            routed = route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT, negotiate,
+                                opts.layers)
             if opts.cut_jumper:
                 routed = _cut_jumper(sub, routed, opts.cut_jumper)
             cell.rects += routed
@@ -238,6 +243,10 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
 
 
 NEGOTIATE_MOVED = 1   # placements negotiated for a moved split (negotiation is slow)
+
+
+def _placements(sub: Subckt, rows: Rows, only: Placement | None) -> list:
+    return [only] if only is not None else candidates(fold(sub, rows.limits()))
 
 
 def _limited(pls: list, moved: bool) -> list:

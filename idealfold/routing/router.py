@@ -94,6 +94,7 @@ class _Obstacles:
                     self.fixed.setdefault((r.layer, b), []).append(r)
         self.routed: dict[tuple[str, int], list[Rect]] = {}
         self.cache = {} if cache is None else cache
+        self.layers = None        # wiring layers allowed (None: li1 and met1)
 
     @staticmethod
     def _bins(r: Rect, margin: int = 0):
@@ -233,7 +234,8 @@ def _astar(sources, targets, obst: _Obstacles, net, xs, ys, y_pref=None, price=N
             nbrs.append((layer, x, ys[j - 1]))
         if j + 1 < len(ys):
             nbrs.append((layer, x, ys[j + 1]))
-        nbrs.append((M1 if layer == LI else LI, x, y))
+        if obst.layers is None or (M1 if layer == LI else LI) in obst.layers:
+            nbrs.append((M1 if layer == LI else LI, x, y))
         for m in nbrs:
             key = (n, m) if n < m else (m, n)
             extra = cache.get(key, -1)
@@ -431,7 +433,7 @@ def _ripup(queue, nets, info, obst, xs, ys, routes, negotiate: bool,
 
 
 def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height: int,
-               negotiate: bool = True) -> list[Rect]:
+               negotiate: bool = True, layers: tuple | None = None) -> list[Rect]:
     """Route every net with two or more terminals; returns the added shapes.
 
     Order: the channel order (nets confined to one diffusion row, innermost
@@ -439,7 +441,9 @@ def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height:
     that cross between the rows).  A net blocked by earlier routes rips them up;
     if that does not settle, all nets are negotiated and the few conflicts that
     negotiation leaves are ripped up once more (see the module docstring).  With
-    `negotiate` False a blocked net raises RoutingError at once."""
+    `negotiate` False a blocked net raises RoutingError at once.  `layers`: the
+    wiring layers allowed (default li1 and met1; ("li1",) leaves met1 free, e.g. for
+    the met1 trunks of a composed cell)."""
     xs = list(range(X_STEP, width - X_STEP + 1, X_STEP))
     ys = list(range(Y_STEP * 2, height - Y_STEP * 2 + 1, Y_STEP))
     nets: dict[str, list[Terminal]] = {}
@@ -452,6 +456,7 @@ def route_cell(fixed: list[Rect], terminals: list[Terminal], width: int, height:
     info = {n: _classify(nets[n]) for n in todo}
     order = sorted(todo, key=lambda n: (info[n][0], info[n][1], n))
     obst = _Obstacles(fixed)
+    obst.layers = layers
     routes: dict[str, _Route] = {}
 
     def partial():
