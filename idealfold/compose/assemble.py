@@ -27,11 +27,13 @@ from ..geometry.shapes import Cell, Instance, Rect
 from ..netlist.model import NetlistError, POWER_PORTS
 from ..placement import fold
 from ..placement.candidates import candidates
+from ..placement.split import ranked_splits
 from ..routing import Terminal, route_cell
 from ..routing.router import RoutingError
 from ..tech import template as T
 from .netlist import Composed, read_composed
-from .order import Block, arrange
+from .order import Block, arrange, density_cost, improve
+from .trunks import Pin, TrunkError, plan_trunks, reach, search_plan
 
 ROUTING_GAPS = (0, 1, 2)     # sites between pieces, tried in turn
 ROUTED = ("li1", "met1", "mcon")
@@ -51,35 +53,43 @@ def _core(piece, owner: str, routed: bool, land: frozenset = frozenset()) -> Cor
     and with met1 landings only on the ports of `land` (those that are inputs of the
     composed cell, which a block router must reach from met1)."""
     if routed:
-        full = build_cell(piece, BuildOptions(landings=land))
-        m1 = {r.net: Rect("met1", r.x0, r.y0, r.x1, r.y1, r.net)
-              for r in full.rects if r.layer == "met1.pin"}
-        pins = {r.net: (Rect("li1", r.x0, r.y0, r.x1, r.y1, r.net), m1.get(r.net))
-                for r in full.rects if r.layer == "li1.pin" and _signal(r.net)}
-        # a joining route may land on any li1 or met1 shape of the port's net: the
-        # pin rectangle itself may be walled in by the piece's own wires
-        terminals = [Terminal(p, li, tuple(r for r in full.rects if r.net == p and
-                                           r.layer in ("li1", "met1") and r != li))
-                     for p, (li, _) in pins.items()]
-    else:
-        pl = candidates(fold(piece, {"n": T.N_MAX, "p": T.P_MAX}))[0]
-        full, terminals, pads, m1 = _draw(piece, pl, landings=land)
-        pins = {}
-        for port in piece.ports:
-            if not _signal(port):
-                continue
-            if port in pads and port in piece.inputs:
-                pins[port] = (pads[port], m1.get(port))
-                continue
-            straps = [t.shape for t in terminals if t.net == port]
-            if not straps:
-                raise NetlistError(piece.path, piece.line, f"port {port} reaches no gate "
-                                   "and no diffusion contact")
-            pins[port] = (max(straps, key=lambda r: (r.height, -abs(r.x0 - pl.width // 2))),
-                          None)
+        return _core_of(piece, owner, build_cell(piece, BuildOptions(landings=land)))
+    pl = candidates(fold(piece, {"n": T.N_MAX, "p": T.P_MAX}))[0]
+    full, terminals, pads, m1 = _draw(piece, pl, landings=land)
+    pins = {}
+    for port in piece.ports:
+        if not _signal(port):
+            continue
+        if port in pads and port in piece.inputs:
+            pins[port] = (pads[port], m1.get(port))
+            continue
+        straps = [t.shape for t in terminals if t.net == port]
+        if not straps:
+            raise NetlistError(piece.path, piece.line, f"port {port} reaches no gate "
+                               "and no diffusion contact")
+        pins[port] = (max(straps, key=lambda r: (r.height, -abs(r.x0 - pl.width // 2))),
+                      None)
+    return Core(_stripped(full, owner, piece.name), pins, terminals)
+
+
+def _core_of(piece, owner: str, full: Cell) -> Core:
+    """A routed piece as a core: its ports' pin shapes are where joining routes land."""
+    m1 = {r.net: Rect("met1", r.x0, r.y0, r.x1, r.y1, r.net)
+          for r in full.rects if r.layer == "met1.pin"}
+    pins = {r.net: (Rect("li1", r.x0, r.y0, r.x1, r.y1, r.net), m1.get(r.net))
+            for r in full.rects if r.layer == "li1.pin" and _signal(r.net)}
+    # a joining route may land on any li1 or met1 shape of the port's net: the
+    # pin rectangle itself may be walled in by the piece's own wires
+    terminals = [Terminal(p, li, tuple(r for r in full.rects if r.net == p and
+                                       r.layer in ("li1", "met1") and r != li))
+                 for p, (li, _) in pins.items()]
+    return Core(_stripped(full, owner, piece.name), pins, terminals)
+
+
+def _stripped(full: Cell, owner: str, name: str) -> Cell:
+    """The layout without pins, labels and boundary, named for the composed cell."""
     keep = [r for r in full.rects if "." not in r.layer and r.layer != "areaid_sc"]
-    core = Cell(f"{owner}_{piece.name}", keep, [], [], full.width, full.height)
-    return Core(core, pins, terminals)
+    return Cell(f"{owner}_{name}", keep, [], [], full.width, full.height)
 
 
 def _landed(comp: Composed, piece: str) -> frozenset:
@@ -152,21 +162,128 @@ def _place(comp: Composed, cores: dict, order, flips, gap: int) -> tuple[Cell, l
     return cell, fixed, terms, pins
 
 
+def _cores(comp: Composed, routed: bool) -> dict:
+    cores: dict = {}
+    for u in comp.uses:
+        if u.piece.name not in cores:
+            try:
+                cores[u.piece.name] = _core(u.piece, comp.name, routed,
+                                            _landed(comp, u.piece.name))
+            except NetlistError as e:
+                raise NetlistError(comp.path, u.line,
+                                   f"piece {u.piece.name}: {e}") from None
+    return cores
+
+
+def _variants(piece, owner: str) -> list[tuple[list, Core]]:
+    """Every placement of a piece (each candidate order at the narrowest row splits)
+    that routes on li1 alone, as (how many tracks each port reaches, fewest first;
+    core).  Routed net by net; negotiated only if no placement routes so."""
+    ranked = ranked_splits(piece)
+    splits = [(rows, candidates(fold(piece, rows.limits())))
+              for w, rows in ranked if w == ranked[0][0]]
+    out = []
+    for negotiate in (False, True):
+        for rows, pls in splits:
+            for pl in pls:
+                try:
+                    full = build_cell(piece, BuildOptions(
+                        landings=frozenset(), layers=("li1",), split=rows, placement=pl,
+                        negotiate=negotiate))
+                except NetlistError:
+                    continue
+                out.append(_scored(piece, owner, full))
+        if out:
+            return out
+    raise NetlistError(piece.path, piece.line, f"{piece.name}: no placement routes "
+                       "on li1 alone")
+
+
+def _scored(piece, owner: str, full: Cell) -> tuple[list, Core]:
+    core = _core_of(piece, owner, full)
+    fixed = [r for r in core.cell.rects if r.layer in ROUTED]
+    score = sorted(len(reach(Pin(p, "", tuple(r for r in fixed if r.net == p and
+                                               r.layer == "li1")), fixed, full.width))
+                   for p in piece.ports if _signal(p))
+    return score, core
+
+
+def _trunk_cores(comp: Composed) -> dict:
+    """Per piece, the placement whose worst-reaching port reaches the most tracks (then
+    the next worst, ...; then the narrowest)."""
+    cores = {}
+    for u in comp.uses:
+        if u.piece.name not in cores:
+            try:
+                vs = _variants(u.piece, comp.name)
+            except NetlistError as e:
+                raise NetlistError(comp.path, u.line, f"piece {u.piece.name}: {e}") from None
+            cores[u.piece.name] = max(vs, key=lambda v: (v[0], -v[1].cell.width))[1]
+    return cores
+
+
+def _trunk_pins(comp: Composed, cell: Cell) -> list[Pin]:
+    """Per instance and port on a joining net, the li1 shapes of that port."""
+    joining = _joining_nets(comp)
+    uses = {u.inst: u for u in comp.uses}
+    out = []
+    for inst in cell.instances:
+        u = uses[inst.name]
+        for port, net in u.conn.items():
+            if net in joining:
+                shapes = tuple(inst.place(Rect(r.layer, r.x0, r.y0, r.x1, r.y1, net))
+                               for r in inst.cell.rects if r.net == port and r.layer == "li1")
+                out.append(Pin(net, inst.name, shapes))
+    return out
+
+
+TRIALS = 200          # arrangements tried for a trunk plan
+TRIAL_STEPS = 2000    # search steps of the plan of one trial arrangement
+
+
+def _trunk_arrangement(comp: Composed, cores: dict) -> tuple[list, list]:
+    """The arrangement with the fewest trunks over one x, then changed a piece at a
+    time (order.improve) until a quick plan search places every net: the score is
+    (nets the search could not place, trunks over one x, wire length)."""
+    blocks = _blocks(comp, cores)
+
+    def score(order, flips):
+        cell, fixed, _, _ = _place(comp, cores, order, flips, 0)
+        plan = search_plan(_trunk_pins(comp, cell), fixed, cell.width, limit=TRIAL_STEPS)
+        return (plan.nets - plan.placed,) + density_cost(blocks, order, flips)
+
+    order, flips = arrange(blocks, density_cost)
+    return improve(order, flips, score, TRIALS, done=lambda s: s[0] == 0)
+
+
+def build_trunked(comp: Composed) -> Cell:
+    """Pieces wired on li1 only, ordered for the fewest trunks over one x, joined by
+    planned met1 trunks (trunks.py); spread apart a site at a time if they do not fit."""
+    cores = _trunk_cores(comp)
+    order, flips = _trunk_arrangement(comp, cores)
+    failure = None
+    for gap in ROUTING_GAPS:
+        cell, fixed, _, pins = _place(comp, cores, order, flips, gap * T.SITE_W)
+        try:
+            cell.rects += plan_trunks(_trunk_pins(comp, cell), fixed, cell.width)
+        except TrunkError as e:
+            failure = f"{e} ({gap} site gaps)"
+            continue
+        _label(comp, cell, pins)
+        add_power_labels(cell)
+        return cell
+    raise NetlistError(comp.path, comp.line, f"{comp.name}: trunks: {failure}")
+
+
 def build_composed(path: str | Path, search: list[Path] | None = None) -> Cell:
     comp = read_composed(path, search)
+    if comp.trunks:
+        return build_trunked(comp)
     failure = None
     # pieces routed as usual (only the joining nets left), else only placed (every
     # wire routed at once); each with the pieces abutted, then spread apart
     for routed in (True, False):
-        cores: dict = {}
-        for u in comp.uses:
-            if u.piece.name not in cores:
-                try:
-                    cores[u.piece.name] = _core(u.piece, comp.name, routed,
-                                                _landed(comp, u.piece.name))
-                except NetlistError as e:
-                    raise NetlistError(comp.path, u.line,
-                                       f"piece {u.piece.name}: {e}") from None
+        cores = _cores(comp, routed)
         order, flips = arrange(_blocks(comp, cores))
         for gap in ROUTING_GAPS:
             cell, fixed, terms, pins = _place(comp, cores, order, flips, gap * T.SITE_W)

@@ -9,9 +9,13 @@ Each piece is a flat transistor netlist found by its subckt name in the
 pieces folder (cells/pieces/<name>.spice) or among the library cells
 (cells/<name>.spice); a piece is generated like any cell.  Connections are by
 position, in the order of the piece's .subckt line.
+
+A header comment `* routing: trunks` asks for the trunk plan (trunks.py): pieces
+wired on li1 only, every joining net one met1 trunk.
 """
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -34,6 +38,7 @@ class Composed:
     uses: list = field(default_factory=list)
     path: str = "<string>"
     line: int = 0
+    trunks: bool = False  # `* routing: trunks`: joining nets on planned met1 trunks
 
     def net_of(self, use: PieceUse, piece_net: str) -> str:
         """The composed net of a piece's net (internal nets get the instance prefix)."""
@@ -53,6 +58,9 @@ class Composed:
     def nets(self) -> set:
         """Nets of the composed level: ports and the nets joining pieces."""
         return {n for u in self.uses for n in u.conn.values()}
+
+
+TRUNKS = re.compile(r"^\*\s*routing:\s*trunks\b", re.M)
 
 
 def _is_device_card(tok: list) -> bool:
@@ -128,6 +136,7 @@ def read_composed(path: str | Path, search: list[Path] | None = None) -> Compose
             raise NetlistError(str(path), no, f"unsupported card {tok[0]!r}")
     if comp is None:
         raise NetlistError(str(path), 1, "no .subckt found")
+    comp.trunks = bool(TRUNKS.search(text))
     if not ended:
         raise NetlistError(str(path), comp.line, f".subckt {comp.name} has no .ends")
     if not comp.uses:
