@@ -13,7 +13,9 @@
 * 230 nm nfet becomes sky130's 0.42 um minimum; L 0.12 -> 0.15.
 *   storage cell + TG1-TG3: n 0.42, p 1.38 (ratio gives 1.46; clamped to the widest
 *   single pfet finger of the if12t template, -5.5 %)
-*   C-element + TG4: n 1.41, p 2.12 (0.77 and 1.16 um x 1.826)
+*   C-element + TG4: n 1.41, p 2.12 (0.77 and 1.16 um x 1.826); the C-element as two
+*   parallel stacks of n 0.705, p 1.06 (the layout's one-finger halves: a folded
+*   four-high stack would need its inner nodes wired)
 *   clock inverter (not sized in the paper): the if12t unit inverter, n 0.50, p 1.26
 .SUBCKT if12t__hldut_1 D CLK VGND VNB VPB VPWR Q
 XCKI_P CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
@@ -48,15 +50,25 @@ XI4_NB I4_d1 S5 VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 XI6_P S6 S5 VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
 XI6_NA S6 S1 I6_d1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 XI6_NB I6_d1 S3 VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
-* clocked three-input Muller C-element: S2, S4, S6 -> Q (drives while CLK=0)
-XMCE_PCLK MCE_u1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.12
-XMCE_P2 MCE_u2 S2 MCE_u1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.12
-XMCE_P4 MCE_u3 S4 MCE_u2 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.12
-XMCE_P6 Q S6 MCE_u3 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=2.12
-XMCE_NCLKB MCE_d1 CLKB VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.41
-XMCE_N2 MCE_d2 S2 MCE_d1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.41
-XMCE_N4 MCE_d3 S4 MCE_d2 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.41
-XMCE_N6 Q S6 MCE_d3 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.41
+* clocked three-input Muller C-element: S2, S4, S6 -> Q (drives while CLK=0), drawn as
+* two equal stacks in parallel (A, B: half widths each, inner nodes not joined; by
+* symmetry the same circuit as one stack of the full widths)
+XMCEA_PCLK MCEA_u1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.06
+XMCEA_P2 MCEA_u2 S2 MCEA_u1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.06
+XMCEA_P4 MCEA_u3 S4 MCEA_u2 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.06
+XMCEA_P6 Q S6 MCEA_u3 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.06
+XMCEA_NCLKB MCEA_d1 CLKB VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.705
+XMCEA_N2 MCEA_d2 S2 MCEA_d1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.705
+XMCEA_N4 MCEA_d3 S4 MCEA_d2 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.705
+XMCEA_N6 Q S6 MCEA_d3 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.705
+XMCEB_PCLK MCEB_u1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.06
+XMCEB_P2 MCEB_u2 S2 MCEB_u1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.06
+XMCEB_P4 MCEB_u3 S4 MCEB_u2 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.06
+XMCEB_P6 Q S6 MCEB_u3 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.06
+XMCEB_NCLKB MCEB_d1 CLKB VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.705
+XMCEB_N2 MCEB_d2 S2 MCEB_d1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.705
+XMCEB_N4 MCEB_d3 S4 MCEB_d2 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.705
+XMCEB_N6 Q S6 MCEB_d3 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.705
 * transmission gates (nfet gate CLK, pfet gate CLKB): TG1-TG3 into the storage cell
 XTG1_N D CLK S1 VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 XTG1_P D CLKB S1 VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.38
