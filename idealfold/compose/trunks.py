@@ -23,6 +23,7 @@ shapes when it is made, so the result is DRC-correct by construction.
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import cached_property
 
 from ..geometry.shapes import Rect
 from ..routing.cleanup import close_notches
@@ -69,6 +70,18 @@ class Option:
     tracks: tuple
     shapes: tuple
     length: int
+
+    @cached_property
+    def bbox(self) -> tuple:
+        return (min(r.x0 for r in self.shapes), min(r.y0 for r in self.shapes),
+                max(r.x1 for r in self.shapes), max(r.y1 for r in self.shapes))
+
+    @cached_property
+    def layers(self) -> dict:
+        out: dict = {}
+        for r in self.shapes:
+            out.setdefault(r.layer, []).append(r)
+        return out
 
 
 def track_ys(height: int = T.HEIGHT) -> list[int]:
@@ -229,19 +242,23 @@ def _gap(pins, group, x) -> int:
     return max(0, min(xs) - x, x - max(xs))
 
 
-def _bbox(o: Option) -> tuple:
-    return (min(r.x0 for r in o.shapes), min(r.y0 for r in o.shapes),
-            max(r.x1 for r in o.shapes), max(r.y1 for r in o.shapes))
-
-
 def _compatible(a: Option, b: Option) -> bool:
     """Do two nets' options keep li.3, ct.2 and m1.2 to each other?"""
     sp = max(SPACING.values())
-    (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = _bbox(a), _bbox(b)
+    (ax0, ay0, ax1, ay1), (bx0, by0, bx1, by1) = a.bbox, b.bbox
     if ax1 + sp <= bx0 or bx1 + sp <= ax0 or ay1 + sp <= by0 or by1 + sp <= ay0:
         return True
-    return not any(ra.layer == rb.layer and _conflicts(ra, rb, a.net)
-                   for ra in a.shapes for rb in b.shapes)
+    for layer, shapes in a.layers.items():
+        others = b.layers.get(layer, ())
+        sp = SPACING[layer]
+        for ra in shapes:
+            for rb in others:
+                if rb.x0 - ra.x1 >= sp or ra.x0 - rb.x1 >= sp or \
+                        rb.y0 - ra.y1 >= sp or ra.y0 - rb.y1 >= sp:
+                    continue
+                if _conflicts(ra, rb, a.net):
+                    return False
+    return True
 
 
 def _own_vias_apart(shapes) -> bool:
