@@ -1,0 +1,6 @@
+* tc_p__inv: an inverter piece for the trunk tests.
+* sizing: fixed.
+.subckt tc_p__inv A VGND VNB VPB VPWR Y
+XN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XP Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends tc_p__inv
