@@ -11,6 +11,11 @@ that join pieces are routed on li1 and met1 over the pieces by the cell router,
 with every piece shape a fixed obstacle; if they do not route, the pieces are
 spread apart by a site at a time (ROUTING_GAPS), which opens vertical channels.
 
+A netlist with `* routing: trunks` takes the other path (build_trunked): pieces
+wired on li1 only, each in the placement whose ports reach the most met1 tracks,
+ordered for the fewest trunks over one x and then changed a piece at a time
+until a plan fits, and joined by planned met1 trunks (trunks.py).
+
 Pins of the composed cell are copies of a piece pin of the same net (an input
 with a met1 landing where there is one); every other named net that joins
 pieces (e.g. the storage nodes S1..S6 of the HLDUT latch) gets an li1 text

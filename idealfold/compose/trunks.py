@@ -1,22 +1,27 @@
 """Planned met1 trunks for the nets that join the pieces of a composed cell.
 
 A channel router for one row whose pieces keep their own wiring on li1: every
-joining net becomes one horizontal met1 trunk on a track, spanning its pins,
-and each piece pin reaches the trunk by an mcon where the track crosses one of
-the pin's li1 shapes (a "drop"), or crosses the pin's column after a short li1
-stub drawn from the pin's shape to the track (only where that stub keeps li.3
-to every other net).
+joining net runs on a horizontal met1 trunk (or two, see below) spanning its
+pins, and each piece pin reaches its trunk by an mcon (a "drop") where the track
+crosses one of the pin's li1 shapes, or after a short li1 stub drawn up or down
+the pin's column to the track, or an elbow (a bar from the pin's shape to a
+column up to 0.46 um aside, then up or down it) - stubs and elbows only where
+they keep li.3 to every other net.
 
-Tracks (track_ys): met1 between the rails, at the 0.34 um pitch around the gate
-pad band so that a track crosses each row of gate pads, and evenly spread below
-it; a drop's met1 pad (mcon + m1.4 / m1.5) keeps m1.2 from the rails on the
-outer tracks.
+Tracks (track_ys): met1 between the rails, at the 0.34 um pitch from the middle
+of the gate pad band (so that a track crosses each row of gate pads), evenly
+spread below it; a drop's met1 pad (mcon + m1.4 across, m1.5 along the trunk)
+keeps m1.2 from the rails on the outer tracks and from a neighbouring trunk.
 
-Planning: for each net and track, each pin takes the drop nearest the middle of
-the net's pins (an option: trunk, drops, stubs); a backtracking search (the nets
-with the fewest options first) gives every net one option so that no two
-options break li.3, ct.2 or m1.2 against each other, which also keeps two
-trunks of one track apart (left-edge / interval colouring with the vertical
+Options of a net: one trunk on a track every pin reaches; a dogleg (the pins
+left of a connector pin on one track, those right of it on another, the
+connector dropping on both: its own li1 joins the trunks); or two trunks side by
+side (pins on the track they reach, a shared pin on both).  Each pin takes its
+drop straight over its own li1 where it can, nearest the middle of its trunk's
+pins.  A backtracking search with forward checking (the net with the fewest
+options that fit the placed ones goes next) gives every net one option so that
+no two break li.3, ct.2 or m1.2 against each other; this also keeps two trunks
+of one track apart (left-edge / interval colouring with the vertical
 constraints of the drops).  Every option is checked against the pieces' own
 shapes when it is made, so the result is DRC-correct by construction.
 """
