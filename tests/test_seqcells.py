@@ -30,6 +30,7 @@ CELLS = REPO / "cells"
 SCH = REPO / "tests" / "cases" / "schematics"
 SYNC = REPO / "tests" / "cases" / "block_sync"
 COMPOSED = sorted(p.stem for p in CELLS.glob("if12t__*.spice") if is_composed(p))
+LATCHES = ["if12t__hldut_1"]      # composed on planned trunks (tests/test_trunks.py)
 PIECES = sorted((CELLS / "pieces").glob("*.spice"))
 HAVE = {t: shutil.which(t) for t in ("netgen", "ngspice", "iverilog", "magic", "klayout")}
 
@@ -44,7 +45,7 @@ def need(*tools):
 # ------------------------------------------------------------------ pieces
 
 def test_flop_set_complete():
-    assert COMPOSED == sorted(SB.FLOPS)
+    assert COMPOSED == sorted(list(SB.FLOPS) + LATCHES)
     for c in COMPOSED:
         assert (SCH / f"{c}.spice").is_file(), c
 
@@ -73,7 +74,8 @@ def test_piece_rules(path):
 def test_composed_cells_use_known_pieces():
     for c in COMPOSED:
         flat, _ = SB.flatten(c)
-        assert len(flat.devices) in (28, 32, 36), (c, len(flat.devices))
+        assert len(flat.devices) in ((44,) if c in LATCHES else (28, 32, 36)), \
+            (c, len(flat.devices))
     bad = "XQ SL VGND VNB VPB VPWR Q if12t_p__nosuch\n"
     text = (CELLS / "if12t__dfxtp_1.spice").read_text()
     with pytest.raises(SB.ComposedError):

@@ -28,11 +28,11 @@ NAMES = [n for n in ALL_NAMES if n != "if12t__diode_2.spice" and n not in COMPOS
 
 
 def test_schematic_for_every_cell():
-    assert len(COMPOSED) == 6
+    assert len(COMPOSED) == 7
     have = {p.name for p in SCH.glob("*.spice")}
     assert set(ALL_NAMES) <= have
     # schematics of the soft-error bench's latches that are not library cells yet
-    seu_only = {"if12t__hldut_1.spice", "if12t__hldutsq_1.spice"}
+    seu_only = {"if12t__hldutsq_1.spice"}
     assert have - set(ALL_NAMES) <= seu_only
 
 
