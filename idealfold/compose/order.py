@@ -42,12 +42,17 @@ def density_cost(blocks, order, flips) -> tuple[int, int]:
     """(most net spans over one x, wire cost): for nets routed as one met1 trunk
     each (trunks.py), the number of tracks the row needs comes first."""
     spans = [(min(v), max(v)) for v in _xs(blocks, order, flips).values() if len(v) > 1]
+    return most_over_one_x(spans), wire_cost(blocks, order, flips)
+
+
+def most_over_one_x(spans) -> int:
+    """How many of the closed intervals (lo, hi) cover one x at most."""
     edges = sorted([(lo, 1) for lo, _ in spans] + [(hi + 1, -1) for _, hi in spans])
     best = cur = 0
     for _, d in edges:
         cur += d
         best = max(best, cur)
-    return best, wire_cost(blocks, order, flips)
+    return best
 
 
 def arrange(blocks: list[Block], cost_of=wire_cost) -> tuple[list[int], list[bool]]:

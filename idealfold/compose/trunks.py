@@ -35,6 +35,7 @@ from ..routing.cleanup import close_notches
 from ..routing.router import RoutingError, SPACING, _conflicts
 from ..tech import template as T
 from ..tech.sky130 import rule
+from .order import most_over_one_x
 
 
 def _nm(name: str) -> int:
@@ -195,9 +196,10 @@ def _trunk(net: str, y: int, group: list, cands: list) -> tuple:
 
 
 def _options(net: str, pins: list[Pin], tracks, fixed: _Fixed, width: int) -> list[Option]:
-    """Every track where every pin has a drop (one trunk), and every dogleg: the
-    pins left of a connector pin on one track, those right of it on another, the
-    connector dropping on both (its own li1 joins the two trunks)."""
+    """Every track where every pin has a drop (one trunk); every dogleg (the pins
+    left of a connector pin on one track, those right of it on another, the
+    connector dropping on both: its own li1 joins the two trunks); every pair of
+    trunks side by side (see below)."""
     cands = [[_candidates(p, y, fixed, width) for y in tracks] for p in pins]
     reach = [{k for k, c in enumerate(cs) if c} for cs in cands]
     out = []
@@ -273,17 +275,11 @@ def _own_vias_apart(shapes) -> bool:
 
 def density(pins: list[Pin]) -> int:
     """Most trunks (pin spans of the nets) over one x."""
-    spans = {}
+    spans: dict = {}
     for p in pins:
         lo, hi = spans.get(p.net, (p.x, p.x))
         spans[p.net] = (min(lo, p.x), max(hi, p.x))
-    edges = sorted([(lo, 1) for lo, hi in spans.values()] +
-                   [(hi + 1, -1) for lo, hi in spans.values()])
-    best = cur = 0
-    for _, d in edges:
-        cur += d
-        best = max(best, cur)
-    return best
+    return most_over_one_x(spans.values())
 
 
 def plan_trunks(pins: list[Pin], fixed_rects: list[Rect], width: int,
