@@ -6,7 +6,8 @@
 * Storage cell: clocked 2P1N inverters I1, I3, I5 (S1, S3, S5), each beside a 1P2N
 * inverter I2, I4, I6 (S2, S4, S6); TG1-TG3 D -> S1, S3, S5; TG4 D -> Q as two halves in
 * parallel; the clocked C-element S2, S4, S6 -> Q as two mirrored stacks; CLKB = !CLK
-* made inside by a unit inverter. 44 transistors.
+* made inside by a unit inverter. 52 transistors (the paper's 44, TG4 and the C-element
+* each drawn as two halves).
 * routing: trunks
 .subckt if12t__hldut_1 D CLK VGND VNB VPB VPWR Q
 XCK CLK VGND VNB VPB VPWR CLKB if12t__inv_1

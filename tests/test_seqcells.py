@@ -74,7 +74,7 @@ def test_piece_rules(path):
 def test_composed_cells_use_known_pieces():
     for c in COMPOSED:
         flat, _ = SB.flatten(c)
-        assert len(flat.devices) in ((44,) if c in LATCHES else (28, 32, 36)), \
+        assert len(flat.devices) in ((52,) if c in LATCHES else (28, 32, 36)), \
             (c, len(flat.devices))
     bad = "XQ SL VGND VNB VPB VPWR Q if12t_p__nosuch\n"
     text = (CELLS / "if12t__dfxtp_1.spice").read_text()

@@ -383,6 +383,60 @@ Mqn Q sq VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
 *.PININFO VGND:B VNB:B VPB:B VPWR:B
 .ENDS if12t__fill_8
 
+.SUBCKT if12t__hldut_1 D CLK VGND VNB VPB VPWR Q
+*.PININFO D:I CLK:I VGND:B VNB:B VPB:B VPWR:B Q:O
+MCKI_P CLKB CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+MCKI_N CLKB CLK VGND VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
+MI1_PCLK I1_u1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI1_PA I1_u2 S4 I1_u1 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI1_PB S1 S6 I1_u2 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI1_N S1 S2 I1_d1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI1_NCLKB I1_d1 CLKB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI3_PCLK I3_u1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI3_PA I3_u2 S2 I3_u1 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI3_PB S3 S6 I3_u2 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI3_N S3 S4 I3_d1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI3_NCLKB I3_d1 CLKB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI5_PCLK I5_u1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI5_PA I5_u2 S2 I5_u1 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI5_PB S5 S4 I5_u2 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI5_N S5 S6 I5_d1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI5_NCLKB I5_d1 CLKB VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI2_P S2 S1 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI2_NA S2 S3 I2_d1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI2_NB I2_d1 S5 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI4_P S4 S3 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI4_NA S4 S1 I4_d1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI4_NB I4_d1 S5 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI6_P S6 S5 VPWR VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MI6_NA S6 S1 I6_d1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MI6_NB I6_d1 S3 VGND VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MMCEA_PCLK MCEA_u1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=1.06u L=0.15u
+MMCEA_P2 MCEA_u2 S2 MCEA_u1 VPB sky130_fd_pr__pfet_01v8 W=1.06u L=0.15u
+MMCEA_P4 MCEA_u3 S4 MCEA_u2 VPB sky130_fd_pr__pfet_01v8 W=1.06u L=0.15u
+MMCEA_P6 Q S6 MCEA_u3 VPB sky130_fd_pr__pfet_01v8 W=1.06u L=0.15u
+MMCEA_NCLKB MCEA_d1 CLKB VGND VNB sky130_fd_pr__nfet_01v8 W=0.705u L=0.15u
+MMCEA_N2 MCEA_d2 S2 MCEA_d1 VNB sky130_fd_pr__nfet_01v8 W=0.705u L=0.15u
+MMCEA_N4 MCEA_d3 S4 MCEA_d2 VNB sky130_fd_pr__nfet_01v8 W=0.705u L=0.15u
+MMCEA_N6 Q S6 MCEA_d3 VNB sky130_fd_pr__nfet_01v8 W=0.705u L=0.15u
+MMCEB_PCLK MCEB_u1 CLK VPWR VPB sky130_fd_pr__pfet_01v8 W=1.06u L=0.15u
+MMCEB_P2 MCEB_u2 S2 MCEB_u1 VPB sky130_fd_pr__pfet_01v8 W=1.06u L=0.15u
+MMCEB_P4 MCEB_u3 S4 MCEB_u2 VPB sky130_fd_pr__pfet_01v8 W=1.06u L=0.15u
+MMCEB_P6 Q S6 MCEB_u3 VPB sky130_fd_pr__pfet_01v8 W=1.06u L=0.15u
+MMCEB_NCLKB MCEB_d1 CLKB VGND VNB sky130_fd_pr__nfet_01v8 W=0.705u L=0.15u
+MMCEB_N2 MCEB_d2 S2 MCEB_d1 VNB sky130_fd_pr__nfet_01v8 W=0.705u L=0.15u
+MMCEB_N4 MCEB_d3 S4 MCEB_d2 VNB sky130_fd_pr__nfet_01v8 W=0.705u L=0.15u
+MMCEB_N6 Q S6 MCEB_d3 VNB sky130_fd_pr__nfet_01v8 W=0.705u L=0.15u
+MTG1_N D CLK S1 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MTG1_P D CLKB S1 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MTG2_N D CLK S3 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MTG2_P D CLKB S3 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MTG3_N D CLK S5 VNB sky130_fd_pr__nfet_01v8 W=0.42u L=0.15u
+MTG3_P D CLKB S5 VPB sky130_fd_pr__pfet_01v8 W=1.38u L=0.15u
+MTG4_N D CLK Q VNB sky130_fd_pr__nfet_01v8 W=1.41u L=0.15u
+MTG4_P D CLKB Q VPB sky130_fd_pr__pfet_01v8 W=2.12u L=0.15u
+.ENDS if12t__hldut_1
+
 .SUBCKT if12t__inv1p2n_1 A B C VGND VNB VPB VPWR Y
 *.PININFO A:I B:I C:I VGND:B VNB:B VPB:B VPWR:B Y:O
 Mnc VGND C mid VNB sky130_fd_pr__nfet_01v8 W=0.72u L=0.15u
