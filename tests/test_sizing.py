@@ -37,7 +37,7 @@ def depths_by_gate(name):
 
 
 def test_sized_cells_present():
-    composed = {"dfxtp_1", "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1"}
+    composed = {"dfxtp_1", "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1", "hldut_1"}
     every = {p.stem.split("__")[1] for p in CELLS.glob("if12t__*.spice")}
     assert every - set(ALL) == composed
     assert len(ALL) == 45
