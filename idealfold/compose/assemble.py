@@ -238,6 +238,9 @@ def _trunk_pins(comp: Composed, cell: Cell) -> list[Pin]:
             if net in joining:
                 shapes = tuple(inst.place(Rect(r.layer, r.x0, r.y0, r.x1, r.y1, net))
                                for r in inst.cell.rects if r.net == port and r.layer == "li1")
+                if not shapes:
+                    raise NetlistError(comp.path, u.line, f"{u.inst}: piece port {port} "
+                                       "has no li1 shape for a trunk to land on")
                 out.append(Pin(net, inst.name, shapes))
     return out
 
