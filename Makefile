@@ -148,10 +148,10 @@ block-sync: $(BUILD)/build.log
 # mode, tt/ss at 10 ns, 27 C/100 C after a 100 us hold -> build/reports/seu.md, which
 # must equal the committed reports/seu.md (`make reports` rewrites that one). dlxtp_1
 # must be upset (the bench's damage test), hldutsq_1 must hold Q in every case.
-# Netlists: `pex` = the cell's parasitic extraction from build/gds; the HLDUT latches
-# from their hand-written schematics until their layouts exist (GAPS.md).
-SEU_NETLISTS ?= if12t__dlxtp_1=pex \
-	$(foreach c,hldut_1 hldutsq_1,if12t__$(c)=tests/cases/schematics/if12t__$(c).spice)
+# Netlists: `pex` = the cell's parasitic extraction from build/gds; hldutsq_1 from its
+# hand-written schematic until its layout exists (GAPS.md).
+SEU_NETLISTS ?= if12t__dlxtp_1=pex if12t__hldut_1=pex \
+	if12t__hldutsq_1=tests/cases/schematics/if12t__hldutsq_1.spice
 SEU_SHORT ?= tt_025C_1v80,ss_100C_1v60
 SEU_LONG ?= tt_027C_1v80,tt_100C_1v80
 SEU = $(PY) -m idealfold.seu $(addprefix --netlist ,$(SEU_NETLISTS)) -j $(JOBS) \

@@ -57,8 +57,11 @@ def test_every_library_cell_is_instantiated_or_mappable():
     placed = {c for c in cells if re.search(r"__(tap|fill)_\d+$", c)}
     mapped = {c for c in cells if re.search(r"__(dfxtp|dfrtp|dfstp|edfxtp|dlxtp)_\d+$", c)}
     assert cells - hand <= placed | mapped, cells - hand - placed - mapped
-    # the combinational block must place all the others
-    assert set(B.block_cells()) == cells - mapped
+    # the combinational block must place all the others (the latches and flip-flops,
+    # mapped or, as hldut_1, instantiated, are the synchronous block's)
+    from idealfold.views.seqmodel import spec_for
+    assert set(B.block_cells()) == {c for c in cells if spec_for(c) is None}
+    assert mapped <= {c for c in cells if spec_for(c) is not None}
 
 
 @pytest.mark.skipif(not IVERILOG, reason="iverilog not on PATH")

@@ -471,6 +471,8 @@ DAMAGES = {
                                                      'function : "!(A&B)";',
                                                      'function : "!(A&Q)";'),
     "unknown timing_sense": lambda t: t.replace('"negative_unate"', '"negative_unat"', 1),
+    "negative leakage of a state": lambda t: re.sub(r"(leakage_power \(\) \{\s*value : )",
+                                                    r"\1-", t, count=1),
 }
 
 

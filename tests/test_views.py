@@ -110,12 +110,12 @@ def test_conb_tap_fill():
 
 PHYSICAL = ("conb_1", "tap_1", "fill_1", "fill_2", "fill_4", "fill_8", "diode_2")
 # latches and flip-flops: no truth table
-SEQ = ("dlxtp_1", "dfxtp_1", "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1")
+SEQ = ("dlxtp_1", "dfxtp_1", "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1", "hldut_1")
 
 
 def test_cell_count():
-    assert len(COMB) + len(TRI) + len(PHYSICAL) + len(SEQ) == 51
-    assert len(list(CELLS.glob("if12t__*.spice"))) == 51
+    assert len(COMB) + len(TRI) + len(PHYSICAL) + len(SEQ) == 52
+    assert len(list(CELLS.glob("if12t__*.spice"))) == 52
     assert all(spec_for(f"if12t__{n}") is not None for n in SEQ)
 
 
@@ -189,7 +189,7 @@ def _tb(sub, table):
 @pytest.mark.parametrize("power", [False, True])
 def test_verilog_matches_truth_table(tmp_path, power):
     files = write_verilog(tmp_path / "verilog")
-    assert len(files) == 52
+    assert len(files) == len(list(CELLS.glob("if12t__*.spice"))) + 1   # and the library file
     for f in sorted(CELLS.glob("if12t__*.spice")):
         if f.stem.split("__")[1] in SEQ:
             continue

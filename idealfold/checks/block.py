@@ -53,9 +53,11 @@ REF_TOP = "if12t_block_ref"
 SYNC_TOP = "if12t_sync"
 # what the synchronous block must hold: every latch and flip-flop of the library
 # (its RTL infers registers with reset, set, enable and none, and a latch, and
-# instantiates the 2x drives: uart_crc.v's sampler) and the clock tree's buffers
+# instantiates the 2x drives and the HLDUT latch: uart_crc.v's sampler) and the clock
+# tree's buffers
 SYNC_REQUIRED = ("if12t__dfrtp_1", "if12t__dfrtp_2", "if12t__dfstp_1", "if12t__dfxtp_1",
-                 "if12t__dfxtp_2", "if12t__edfxtp_1", "if12t__dlxtp_1", "if12t__clkbuf_*")
+                 "if12t__dfxtp_2", "if12t__edfxtp_1", "if12t__dlxtp_1", "if12t__hldut_1",
+                 "if12t__clkbuf_*")
 LIB_FILES = ("if12t.lef", "if12t__tt_025C_1v80.lib", "if12t__ss_100C_1v60.lib",
              "if12t__ff_n40C_1v95.lib")
 

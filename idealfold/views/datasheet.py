@@ -206,6 +206,7 @@ def _fj(v) -> str:
 
 
 def _desc(cells_dir: Path, name: str) -> str:
+    from ..compose.netlist import TRUNKS
     f = cells_dir / f"{name}.spice"
     if not f.is_file():
         return ""
@@ -216,7 +217,8 @@ def _desc(cells_dir: Path, name: str) -> str:
         s = l[1:].strip()
         if s.startswith("Widths (w=)"):
             break
-        lines.append(s)
+        if not TRUNKS.match(l):   # a directive to the composition, not a description
+            lines.append(s)
     text = " ".join(lines)
     return text.split(":", 1)[1].strip() if text.startswith(name + ":") else text
 

@@ -15,7 +15,7 @@ where in it:
   pin's related_power_pin / related_ground_pin names one of them;
 - tables: the index values strictly increasing, the values as many as the indices,
   no negative delay or transition, and every delay and transition row (one input
-  transition) non-decreasing in load;
+  transition) non-decreasing in load; no negative leakage;
 - arcs: a timing group's related_pin is an input of the cell, and its `when` names
   only inputs of the cell (and comes with an `sdf_cond`);
 - the files hold the same cells.
@@ -141,6 +141,12 @@ def _cell(path, c: Group, vmap: dict) -> list:
     for n in pg:
         if n not in PG:
             out.append(_where(path, name) + f" has an unknown pg_pin {n}")
+    leaks = [("cell_leakage_power", c.attrs.get("cell_leakage_power"))] + [
+        (f"leakage_power when {g.attrs.get('when', '')}", g.attrs.get("value"))
+        for g in c.sub("leakage_power")]
+    for what, v in leaks:
+        if v is not None and float(v) < 0:
+            out.append(_where(path, name) + f" negative {what}: {v}")
     pins = {p.args[0]: p for p in c.sub("pin")}
     inputs = {n for n, p in pins.items() if p.attrs.get("direction") == "input"}
     for n, p in pins.items():

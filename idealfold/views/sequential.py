@@ -22,7 +22,8 @@ loads `alter`ed, one transient each (as idealfold.views.characterize):
   - latch: GATE->Q rise and fall (rising_edge: the opening edge), D->Q rise and
            fall while open (combinational, positive_unate);
   - output internal power for each of these arcs: VPWR energy over the window minus
-    C_load VDD^2 / 2 (the convention of idealfold.views.characterize);
+    C_load VDD^2 / 2 (the convention of idealfold.views.characterize); delay and
+    transition rows made non-decreasing in load as the logic cells' (`_monotone`);
   - input pin internal power (power_inputs_1) with Q still (a deck of its own, at
     the smallest load only: a deck's time step follows all its instances): the clock pin both
     edges (mean over a stored 0 and 1, D equal to Q), D (and DE) toggling with
@@ -33,7 +34,10 @@ loads `alter`ed, one transient each (as idealfold.views.characterize):
   - leakage of every reachable (inputs, Q) state: one instance per state brought
     there by fast edges, then a transient with Gear integration, I(VPWR) at its
     end (trapezoidal integration rings at the uA level there; Gear gives the
-    operating-point current to all printed digits; checked on tc_dlxtp_1).
+    operating-point current to all printed digits; checked on tc_dlxtp_1), LEAK_QUIET_S
+    after the last edge: the floating inner nodes of the clocked stages settle over
+    microseconds (dfrtp_1 tt: 6-24 nW 10 ns after, 1.6-3.5 nW after 100 us and 1 ms,
+    within 0.4 %; hldut_1 CLK&!D&!Q -34.9 nW at 10 ns, 0.56 nW at 100 us).
 Decks 3.. (constraints; one ngspice process a search, `jobs` at a time): one instance
 per (problem, slew pair), Q loaded with index_2[CONSTRAINT_LOAD_INDEX]; every problem
 is a number x (setup, hold, recovery or removal offset, or pulse width) with the cell
@@ -83,7 +87,7 @@ from ..checks._common import CheckError, subckt_body
 from ..checks.seqsim import pwl_text
 from ..checks.bench import (CORNERS, SPICE_OPTIONS, canonical_pex, corner_header,
                             normalise_netlist, run_ngspice)
-from .characterize import FAST_RAMP, LEAK_FLOOR_A, TMAX, window
+from .characterize import FAST_RAMP, LEAK_FLOOR_A, TMAX, _monotone, window
 from .seqmodel import SeqModel, SeqSpec, spec_for
 
 KIT_SEQ = {"dlxtp": "dlxtp_1", "hldut": "dlxtp_1", "hldutsq": "dlxtp_1",
@@ -97,6 +101,7 @@ X_RANGE_NS = (-2.5, 3.0)           # setup/hold/recovery/removal bracket
 PULSE_EXTRA_NS = 2.0               # pulse width bracket: [full ramp, full ramp + this]
 SETTLE_NS = 3.5                    # after the last constraint event: Q settles
 STEADY_FROM_NS = 3.0               # steady criterion watched from here to the end
+LEAK_QUIET_S, LEAK_TMAX_S = 1e-3, 1e-5   # leakage: quiet run after the last edge, its step
 GRID = 2 ** 12                     # search grid: the bracket in 4096 steps (5.5 ns -> 1.3 ps)
 WARM_STEPS = 0                     # a guess's bracket: grid steps either side of it
 GATE_STEPS = 16                    # the same for an interpolated guess (seqcheck)
@@ -323,9 +328,9 @@ def build_leak_deck(norm, ports, cell, spec, states, corner):
     _, _, vdd = CORNERS[corner]
     L = [corner_header(corner, norm), f".option {SPICE_OPTIONS} method=gear"]
     last = max((t for _, ev, _ in states for t, _, _ in ev), default=0.0)
-    tstop = (last + 10.0) * 1e-9
+    tstop = last * 1e-9 + LEAK_QUIET_S
     names = []
-    ctrl = ["set noaskquit", f"tran 1e-12 {tstop:.6g} 0 {TMAX:.3g}"]
+    ctrl = ["set noaskquit", f"tran 1e-12 {tstop:.9g} 0 {LEAK_TMAX_S:.3g}"]
     for n, (start, events, _) in enumerate(states):
         conn = {**POWER_CONN, "VPWR": f"pl{n}", spec.out: f"lo{n}"}
         edges = {p: [] for p in spec.inputs}
@@ -337,7 +342,7 @@ def build_leak_deck(norm, ports, cell, spec, states, corner):
         L += [f"Vlk{n} vdd pl{n} 0", _inst(f"lk{n}", ports, conn, cell),
               f".save i(vlk{n}) v(lo{n})"]
         for nm, what in ((f"lk{n}", f"i(vlk{n})"), (f"lq{n}", f"v(lo{n})")):
-            ctrl += [f"meas tran {nm} find {what} at={tstop - 1e-12:.6g}",
+            ctrl += [f"meas tran {nm} find {what} at={tstop - 1e-9:.9g}",
                      f"echo IDF {nm} $&{nm}"]
             names.append(nm)
     return "\n".join(L + [".control"] + ctrl + [".endc", ".end"]) + "\n", names
@@ -415,11 +420,14 @@ def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
                 prev[kk].update(a[kk])
         else:
             arcs.append(a)
+    raised: list = []
     for a in arcs:
         for kk in ("delay", "slew", "power"):
             for edge, g in a[kk].items():
                 if any(x is None for row in g for x in row):
                     return {}, [f"{a['pin']} {kk} {edge}: missing table values"]
+                if kk != "power":   # rows non-decreasing in load, as the logic cells'
+                    a[kk][edge] = _monotone(g, raised)
     pin_power = {}
     for (p, edge), per in pin_e.items():
         if len(per) != n1:
@@ -435,7 +443,7 @@ def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
         r = sum(c["rise"]) / len(c["rise"]) if c["rise"] else None
         f = sum(c["fall"]) / len(c["fall"]) if c["fall"] else None
         pin_cap[p] = (r if r is not None else f, f if f is not None else r)
-    return {"arcs": arcs, "pin_power": pin_power, "pin_cap": pin_cap}, []
+    return {"arcs": arcs, "pin_power": pin_power, "pin_cap": pin_cap, "raised": raised}, []
 
 
 def _collect_leak(spec, states, got, vdd) -> dict:

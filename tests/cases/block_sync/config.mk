@@ -34,3 +34,9 @@ export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -v
     -drc_report_iter_step 5 -no_pin_access
 # The FIFO arrays are registers, not a macro: let Yosys flatten them to flops.
 export SYNTH_MEMORY_MAX_BITS = 4096
+# Taps every 14.26 um (31 sites) instead of the platform's 13: a row then has a tap every
+# 62 sites (28.52 um), room for the 60-site hldut_1 between two (at 13 um, 56 sites, it
+# cannot be placed); the farthest diffusion from a tap along an nwell (platform
+# tapcell.tcl) is then about 14.5 um horizontally and 2.6 um vertically, 14.7 um < 15
+# (LU.2/LU.3), which the block's Magic drc(full) checks.
+export TAP_DISTANCE = 14.26

@@ -130,16 +130,19 @@ module if12t_sync (
     // register without reset (dfxtp), one with an enable and no reset (edfxtp), a
     // latch open while clk=0 (dlxtp behind a clock inverter, LATCH_MAP_FILE; open in
     // the other phase than the registers launch, so STA borrows no time through it),
-    // inferred as a user would write them, and the 2x drives dfxtp_2 and dfrtp_2
+    // inferred as a user would write them, and the 2x drives dfxtp_2 and dfrtp_2 and
+    // the double-upset-tolerant latch hldut_1 (open while clk=1, ahead of the clk=0
+    // latch: the pair passes smp4, which moves only at the rising edge, unchanged)
     // instantiated, so that every latch and flip-flop of the library is placed,
     // routed, timed and simulated here.
     reg smp1, smp3, smp_l;
-    wire smp2, smp4;
+    wire smp2, smp4, smp5;
     always @(posedge clk) smp1 <= tx;
     if12t__dfxtp_2 u_lib_dfxtp2 (.CLK(clk), .D(smp1), .Q(smp2));
     always @(posedge clk) if (en) smp3 <= smp2;
     if12t__dfrtp_2 u_lib_dfrtp2 (.CLK(clk), .D(smp3), .RESET_B(rst_n), .Q(smp4));
-    always @* if (!clk) smp_l = smp4;
+    if12t__hldut_1 u_lib_hldut (.CLK(clk), .D(smp4), .Q(smp5));
+    always @* if (!clk) smp_l = smp5;
     assign smp = smp_l;
 endmodule
 

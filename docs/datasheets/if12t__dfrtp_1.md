@@ -80,8 +80,8 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 14.55 | 26.37 | 9.244 |
-| ours, largest state | 24.01 | 36.95 | 14.77 |
+| ours, mean over input states | 2.352 | 13.07 | 0.5436 |
+| ours, largest state | 3.522 | 18.85 | 0.8283 |
 | kit, mean | 0.01165 | 18.85 | 0.01398 |
 
 ## Bound

@@ -80,8 +80,8 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 14.91 | 28.27 | 9.317 |
-| ours, largest state | 24.51 | 38.26 | 14.87 |
+| ours, mean over input states | 2.714 | 14.96 | 0.6298 |
+| ours, largest state | 4.064 | 21.69 | 0.9558 |
 | kit, mean | 0.01066 | 19.52 | 0.0181 |
 
 ## Bound

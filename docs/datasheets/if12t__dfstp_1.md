@@ -80,8 +80,8 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 12.7 | 25.48 | 9.009 |
-| ours, largest state | 23.62 | 36.97 | 14.79 |
+| ours, mean over input states | 2.262 | 12.59 | 0.523 |
+| ours, largest state | 3.284 | 17.13 | 0.7993 |
 | kit, mean | 0.009956 | 20.88 | 0.01834 |
 
 ## Bound

@@ -71,8 +71,8 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 11.1 | 20.4 | 8.861 |
-| ours, largest state | 18.1 | 28.48 | 16.37 |
+| ours, mean over input states | 2.024 | 11.16 | 0.4742 |
+| ours, largest state | 2.979 | 16 | 0.7009 |
 | kit, mean | 0.008439 | 14.65 | 0.01452 |
 
 ## Bound

@@ -71,8 +71,8 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 11.38 | 21.83 | 8.934 |
-| ours, largest state | 18.11 | 28.88 | 16.38 |
+| ours, mean over input states | 2.296 | 12.59 | 0.5398 |
+| ours, largest state | 3.522 | 18.84 | 0.8283 |
 | kit, mean | 0.008445 | 15.39 | 0.01763 |
 
 ## Bound

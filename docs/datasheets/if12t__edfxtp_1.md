@@ -75,8 +75,8 @@ Input pin internal energy of one rising / one falling edge of the pin that does 
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 16.4 | 27.98 | 12.52 |
-| ours, largest state | 29 | 40.58 | 24.6 |
+| ours, mean over input states | 2.217 | 12.47 | 0.5144 |
+| ours, largest state | 3.771 | 20.59 | 0.8709 |
 | kit, mean | 0.009787 | 18.16 | 0.02544 |
 
 ## Bound
