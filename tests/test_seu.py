@@ -2,6 +2,7 @@
 finds upsets where they exist: dlxtp_1 IS upset (the damage test of the bench),
 and a broken hldut fails a double upset the correct one survives."""
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -36,7 +37,8 @@ def test_strike_sets_are_singles_then_every_pair():
 
 def test_injectable_adds_sources_inside_the_subckt():
     text, ports = injectable(HLDUT, "if12t__hldut_1", ["S1", "S2", "Q"])
-    assert ports == ["D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q"]
+    # in the canonical order of checks.bench.canonical_pex: sorted
+    assert ports == sorted(["D", "CLK", "VGND", "VNB", "VPB", "VPWR", "Q"])
     copy = text[text.index(".subckt if12t__hldut_1__seu"):]
     head = copy.splitlines()[0].split()
     # internal nodes come out as ports to be probed; Q is a port already
@@ -51,9 +53,9 @@ def test_injectable_adds_sources_inside_the_subckt():
 
 def test_injectable_on_extraction_shaped_netlist():
     text, ports = injectable(CASES / "seu/pex_like.spice", "pexlike", ["n1", "n2", "n3", "Q"])
-    assert ports[:4] == ["VGND", "VNB", "VPB", "VPWR"]
+    assert ports == sorted(["VGND", "VNB", "VPB", "VPWR", "D", "GATE", "Q"])
     copy = text[text.index(".subckt pexlike__seu"):]
-    assert "C3 n1 n2 0.05f" in copy and "Gseu_dn_n1 n1 VNB" in copy
+    assert re.search(r"^C\d+ n1 n2 0.05f$", copy, re.M) and "Gseu_dn_n1 n1 VNB" in copy
     assert copy.count("ad=") == 12          # kept as extracted, none added
 
 

@@ -26,6 +26,7 @@ from collections import Counter
 from pathlib import Path
 
 from idealfold.checks._common import CheckError, subckt_body
+from idealfold.checks.bench import canonical_pex
 from idealfold.checks.sim import normalise_netlist
 from idealfold.sizing.cellsim import diffusion
 
@@ -83,7 +84,11 @@ def injectable(path: str | Path, cell: str, nodes: list[str]) -> tuple[str, list
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such netlist")
-    text, _ = normalise_netlist(path.read_text())
+    # canonical order (checks.bench): Magic writes the coupling capacitors in an order
+    # that changes from run to run, and with it the solver's rounding; a slow drift
+    # of Q after a double upset then crossed VDD/2 at 426 ns in one run, 614 ns in
+    # another, of the same layout
+    text, _ = normalise_netlist(canonical_pex(path.read_text()))
     try:
         ports, body = subckt_body(text, cell)
     except CheckError as e:

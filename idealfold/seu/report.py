@@ -123,7 +123,8 @@ def _cost_table(costs: list) -> list[str]:
              "; ".join(f"{k} {d} ps, {p} uW, {a} UST" for k, (d, p, a) in PAPER.items()) +
              f". Ours: tt 25 C 1.80 V; delay with a 53 ps (20-80 %) D slew and 9.5 fF on Q; "
              f"power at {cost.CLK_MHZ:g} MHz clock, 50 % D activity (idealfold/seu/cost.py); "
-             f"area proxy = device count and summed width (schematic level)."]
+             f"area proxy = device count and summed width of the netlist benched (at the top: "
+             f"an extraction or a schematic)."]
     return rows
 
 

@@ -9,9 +9,9 @@ stored 0 and a stored 1, and reports up to which charge the output Q still holds
         [--long tt_027C_1v80,tt_100C_1v80] [--expect CELL=survive|upset] [--cost] \
         [--report build/reports/seu.md] [--compare reports/seu.md] [--json build/seu/seu.json] [-j 2]
 
-`make seu` (a stage of `make test`) runs it on dlxtp_1's parasitic extraction
-(`if12t__dlxtp_1=pex`: build/pex, extracted from build/gds if needed) and on the
-hand-written schematics of hldut_1 and hldutsq_1 (no layouts yet: GAPS.md), writes
+`make seu` (a stage of `make test`) runs it on the parasitic extractions of dlxtp_1
+and hldut_1 (`=pex`: build/pex, extracted from build/gds if needed) and on the
+hand-written schematic of hldutsq_1 (no layout yet: GAPS.md), writes
 build/reports/seu.md and fails unless it equals the committed reports/seu.md, dlxtp_1
 is upset and hldutsq_1 holds Q in every case. `make reports` rewrites reports/seu.md.
 
