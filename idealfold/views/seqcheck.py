@@ -31,14 +31,15 @@
 """
 from __future__ import annotations
 
+import math
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ..checks._common import CheckError
 from ..checks.sim import CORNERS
 from .seqmodel import SeqModel, group_from_liberty, spec_for
-from .sequential import (GATE_STEPS, PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist,
-                         _problems, arc_stims, build_arc_deck, constraint_groups,
+from .sequential import (GATE_WINDOW_NS, GRID, PULSE_EXTRA_NS, Problem, _collect_arcs,
+                         _netlist, _problems, arc_stims, build_arc_deck, constraint_groups,
                          run_ngspice, solve_constraint)
 
 TOL = 0.10
@@ -150,9 +151,9 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
         items.append(((p, rs, cs), bilinear(*table(tables[key]), rs, cs)))
     load = _load_of(lc, spec)
     with ThreadPoolExecutor(max(1, jobs)) as ex:
-        sims += list(ex.map(lambda it: solve_constraint(norm, ports, cell, spec, it[0], corner,
-                                                        load, cache, it[1], GATE_STEPS),
-                            items))
+        sims += list(ex.map(lambda it: solve_constraint(
+            norm, ports, cell, spec, it[0], corner, load, cache, it[1],
+            math.ceil(GATE_WINDOW_NS / ((it[0][0].hi - it[0][0].lo) / GRID))), items))
     return [pt + (v,) for pt, v in zip(pts, sims)]
 
 

@@ -50,8 +50,10 @@ below it (failing): 3 transients when the value holds, the whole grid after it w
 not. Both end on the same grid point wherever the verdict changes once over x, so the
 result does not depend on the guess (dfxtp_1 tt, 42 searches: equal; 46.6 s on one
 core over the whole grid, 29.6 s from brackets of 8 grid steps either side of the
-guess). The accuracy gate's guesses are interpolated, off the grid: GATE_STEPS either
-side. Criterion (the kit's violation_delay_degrade_pct 10):
+guess). The accuracy gate's guesses are interpolated, off the grid: GATE_WINDOW_NS
+either side (the table's bilinear value near its corners was within 1.3 ps of the
+simulated setup/hold/recovery/removal and 7 ps of the pulse widths: dfrtp_1 tt).
+Criterion (the kit's violation_delay_degrade_pct 10):
   - where the ideal outcome changes Q: Q crosses 50 % no later than
     t_ref + 1.1 x the reference delay (measured at x = hi, from the event that
     changes Q: the clock edge for a flip-flop, D for a latch's setup, the
@@ -104,7 +106,7 @@ STEADY_FROM_NS = 3.0               # steady criterion watched from here to the e
 LEAK_QUIET_S, LEAK_TMAX_S = 1e-3, 1e-5   # leakage: quiet run after the last edge, its step
 GRID = 2 ** 12                     # search grid: the bracket in 4096 steps (5.5 ns -> 1.3 ps)
 WARM_STEPS = 0                     # a guess's bracket: grid steps either side of it
-GATE_STEPS = 16                    # the same for an interpolated guess (seqcheck)
+GATE_WINDOW_NS = 0.008             # the same for an interpolated guess (seqcheck), in ns
 CONSTRAINT_TMAX = 200e-12          # largest time step of the constraint runs (s)
 DEGRADE = 1.10                     # 10 % push-out
 CAP_SLEW_INDEX, CAP_LOAD_INDEX = 2, 0
