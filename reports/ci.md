@@ -1,5 +1,60 @@
 # CI runs (newest first)
 
+## 52 cells (hldut_1 added), three corners, two blocks, soft-error bench on two extractions (commit c98d96a)
+
+Command: `git clone /work/main /tmp/ci6 && cd /tmp/ci6 && CI=true taskset -c 0,1 bash .ci/run`
+(2 cores, `JOBS=2`), the host otherwise idle (load 2-4). Exit 0: 524 tests passed, none
+skipped; the sign-off equals the committed report (52/52 PASS, array PASS); lib/ and the
+datasheets regenerated identical; lint and accuracy gate clean; both blocks BLOCK CLEAN;
+`reports/seu.md` regenerated identical; the checkout unchanged; GAPS.md printed (8 rows).
+
+`make test` runs two lanes side by side since a34a025 (see the Makefile): the
+simulation lane (pytest, check, views-check) and the flow lane (block, block-sync, seu).
+
+| stage | lane | s (2 cores) | before (46887f4, reports below) |
+|---|---|---|---|
+| setup (venv) | - | 12.4 | 24.9 |
+| cells (52 cells, 2 jobs) | - | 92.9 | 115.7 (51 cells) |
+| pytest (524 passed) | simulation | 211.4 | 451.6 |
+| check (sign-off 52/52 PASS, array PASS, equal to the committed report) | simulation | 732.0 | 1347.1 |
+| views-check (lib/ and datasheets identical; lint clean; gate clean; density) | simulation | 817.6 | 3191.1 |
+| of which characterisation, 3 corners | | 657.1 | 2724.4 |
+| of which the accuracy gate, 3 corners | | 144.1 | 450.2 |
+| block (BLOCK CLEAN) | flow | 263.4 | 288.9 |
+| block-sync (BLOCK CLEAN) | flow | 461.7 | 1029.6 |
+| seu (equal to the committed report) | flow | 415.2 | not reached |
+| `make test` (both lanes) | | 1761.2 | 6449 for the stages up to block-sync, one after another |
+| **`.ci/run` total** | | **1866 s = 31.1 min** | about 118 min |
+
+The same tree before hldut_1 joined the library (3eb0db0, 51 cells; a CI run on cores 2,3
+began for its last 15 minutes): cells 57.3, pytest 268.9, check 806.3, views-check 701.3
+(characterisation 500.8, gate 186.7), block 364.5, block-sync 579.7, seu 323.3; total
+1846 s = 30.8 min, exit 0.
+
+What made the difference (each measured where its commit says):
+- Constraint searches (a34a025, 0da99f2): one ngspice process a search on a grid of 4096
+  steps over the bracket; where the last Liberty has the value, 3 transients (pass at its
+  grid point, fail one below) instead of 14, the whole grid after them when it does not
+  hold, so the result does not depend on the guess (checked: 42 of 42 equal; views-check on
+  a fresh cache regenerates lib/ identical). The gate's interpolated guesses: 8 ps brackets.
+- Arc decks: the pin-power and capacitance stimuli, which do not switch Q, in a deck of
+  their own at the smallest load (dfxtp_1 tt arcs 22.3 s -> 10.5 s on one core).
+- Model bins cut to the deck's sizes (09d8b23, d865c1c): the kit's bins sit inside the
+  fet subcircuits and were copied into every instance; the same numbers, 10-20 % faster.
+- One Magic and one KLayout run for the sign-off DRC of every cell on a sheet (e2f7a00),
+  each violation attributed to its row: the per-cell DRC went from ~290 s CPU to ~10 s.
+- block_sync: 4-byte FIFOs (166 flip-flops instead of 370), CTS without dummy loads,
+  detailed route reusing global route's pin access (block too).
+- pytest: template checks on the built GDS, committed pages read, `--dist loadscope`.
+- `make seu`: only the measured nets saved, bins cut.
+- The two lanes: ORFS runs most of its steps on one core, beside the simulations.
+
+Where the time goes now (2 cores): the simulation lane is the longer one (1761 s against
+1140 s for the flow lane); in it the sign-off's simulations of the logic cells (their
+characterisation, 10 x 10 tables at three corners, shared with views-check through
+build/sim; mullerc3_1 alone about a third) and the latches' and flip-flops' arc decks
+and leakage runs and the gate's constraint searches.
+
 ## 51 cells, three corners, flip-flops, two blocks, soft-error bench (commit 46887f4)
 
 Command: `git clone /work/main /tmp/ci3 && cd /tmp/ci3 && CI=true taskset -c 0,1 bash .ci/run`
