@@ -498,18 +498,14 @@ def finish(info: dict, got: dict, plan: Plan, corner: str, i1, i2, points,
 def characterize_cell(netlist: str | Path, pex: str | Path | None, corner: str,
                       width_um: float, height_um: float = 4.08,
                       cache: str | Path | None = None, every_point: bool = False,
-                      lib_dir: str | Path | None = None) -> dict:
-    """One cell at one corner (the shared bench of idealfold.views.cellbench). lib_dir:
-    the last Liberty files, where a latch's or flip-flop's constraint searches start."""
+                      guesses: dict | None = None) -> dict:
+    """One cell at one corner (the shared bench of idealfold.views.cellbench). guesses:
+    where a latch's or flip-flop's constraint searches start (sequential.characterize_seq)."""
     from .cellbench import run_cell
     from .seqmodel import spec_for
     spec = spec_for(Path(netlist).stem)
     if spec is not None:   # latch or flip-flop (idealfold.views.sequential)
-        from .liberty import LIB_NAMES
-        from .sequential import characterize_seq, liberty_constraints
-        last = Path(lib_dir or "", f"{LIB_NAMES[corner]}.lib")
-        guesses = liberty_constraints(last.read_text(), spec.name) \
-            if lib_dir and last.is_file() else None
+        from .sequential import characterize_seq
         return characterize_seq(pex, spec, corner, width_um, height_um, cache=cache,
                                 guesses=guesses)
     if pex is not None and not load(netlist).devices:   # a drawn device: the antenna diode
@@ -600,9 +596,9 @@ def _cell_width(gds: Path) -> tuple[float, float]:
 
 
 def _char_job(args):
-    netlist, pex, corner, w, h, cache, every, lib_dir = args
+    netlist, pex, corner, w, h, cache, every, guesses = args
     t = time.perf_counter()
-    r = characterize_cell(netlist, pex, corner, w, h, cache, every, lib_dir)
+    r = characterize_cell(netlist, pex, corner, w, h, cache, every, guesses)
     return r, time.perf_counter() - t
 
 
@@ -617,7 +613,10 @@ def characterize_library(build: str | Path, cells_dir: str | Path, corners: list
     """{corner: [cell results]} for every build/gds/*.gds. Parasitic netlists come from
     build/pex (written by the sign-off; extracted here if missing or stale) and the
     simulated numbers from build/sim where the same deck ran before; lib_dir: the last
-    Liberty files (characterize_cell)."""
+    Liberty files, whose constraint tables are where the searches start."""
+    from .liberty import LIB_NAMES
+    from .seqmodel import spec_for
+    from .sequential import liberty_constraints
     build, cells_dir = Path(build).resolve(), Path(cells_dir).resolve()
     gds = sorted(Path(build, "gds").glob("*.gds"))
     if not gds:
@@ -636,12 +635,19 @@ def characterize_library(build: str | Path, cells_dir: str | Path, corners: list
         pex = dict(zip([g.stem for g, _, d in cells if d],
                        pool.map(_pex_job, [(g, g.stem, build) for g, _, d in cells if d])))
         log(f"parasitic netlists of {len(pex)} cells in {time.perf_counter() - t0:.1f} s")
+        last = {}   # corner -> the last Liberty text
+        for c in corners if lib_dir else ():
+            f = Path(lib_dir, f"{LIB_NAMES[c]}.lib")
+            if f.is_file():
+                last[c] = f.read_text()
         tasks = []
         for g, net, _ in cells:
             w, h = _cell_width(g)
+            seq = spec_for(g.stem) is not None
             for c in corners:
+                guesses = liberty_constraints(last[c], g.stem) if seq and c in last else None
                 tasks.append((str(net), pex.get(g.stem), c, w, h, str(build / "sim"),
-                              every_point, lib_dir and str(Path(lib_dir).resolve())))
+                              every_point, guesses))
         tasks.sort(key=lambda t: (-_cost(t[0]), t[0], t[2]))   # biggest decks first
         out = {c: [] for c in corners}
         for r, sec in pool.map(_char_job, tasks):

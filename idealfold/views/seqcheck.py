@@ -38,9 +38,9 @@ from pathlib import Path
 from ..checks._common import CheckError
 from ..checks.sim import CORNERS
 from .seqmodel import SeqModel, group_from_liberty, spec_for
-from .sequential import (GATE_WINDOW_NS, GRID, PULSE_EXTRA_NS, Problem, _collect_arcs,
-                         _netlist, _problems, arc_stims, build_arc_deck, constraint_groups,
-                         run_ngspice, solve_constraint)
+from .sequential import (GATE_WINDOW_NS, PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist,
+                         _problems, arc_stims, build_arc_deck, constraint_groups,
+                         grid_step, run_ngspice, solve_constraint)
 
 TOL = 0.10
 ABS_TOL_NS = 0.020
@@ -94,19 +94,12 @@ def _points(lc, spec, k: tuple) -> list:
     x1, x2 = _mid(i1, k[0]), _mid(i2, k[1])
     pts = [("arc", edge, name, x1, x2) for edge in ("rise", "fall")
            for name in (f"cell_{edge}", f"{edge}_transition")]
-    for pin in lc.sub("pin"):
-        for t in pin.sub("timing"):
-            ttype = t.attrs.get("timing_type", "")
-            if not ttype.startswith(("setup", "hold", "recovery", "removal", "min_pulse")):
-                continue
-            for edge in ("rise_constraint", "fall_constraint"):
-                for g in t.sub(edge):
-                    ti1, ti2, _ = table(g)
-                    for end in (0, 1):
-                        rs = _near(ti1, end)
-                        cs = rs if ttype == "min_pulse_width" else _near(ti2, 1 - end)
-                        pts.append(("constraint",
-                                    f"{ttype}:{pin.args[0]}:{edge.split('_')[0]}", edge, rs, cs))
+    for key, g in constraint_groups(lc).items():
+        ti1, ti2, _ = table(g)
+        for end in (0, 1):
+            rs = _near(ti1, end)
+            cs = rs if key.startswith("min_pulse_width") else _near(ti2, 1 - end)
+            pts.append(("constraint", key, g.kind, rs, cs))
     if len(pts) == 4:
         raise CheckError(f"{spec.name}: no constraint table in the Liberty text")
     return pts
@@ -117,6 +110,7 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
     """Simulated values (ns) at the check points of the cell's Liberty tables:
     [(kind, key, table name, x1, x2, value)]. The constraint searches, one ngspice
     process each, run `jobs` at a time; cache: bench.run_ngspice's."""
+    from .liberty import bilinear, table
     spec = spec or spec_for(cell)
     if spec is None:
         raise CheckError(f"{cell}: not a known sequential cell; give a SeqSpec")
@@ -136,7 +130,6 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
     arc = got["arcs"][0]
     sims = [arc["delay" if name.startswith("cell") else "slew"][key][0][0]
             for _, key, name, _, _ in pts[:4]]
-    from .liberty import bilinear, table
     problems = {p.key: p for p in _problems(spec, model)}
     tables = constraint_groups(lc)
     items = []
@@ -153,7 +146,7 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
     with ThreadPoolExecutor(max(1, jobs)) as ex:
         sims += list(ex.map(lambda it: solve_constraint(
             norm, ports, cell, spec, it[0], corner, load, cache, it[1],
-            math.ceil(GATE_WINDOW_NS / ((it[0][0].hi - it[0][0].lo) / GRID))), items))
+            math.ceil(GATE_WINDOW_NS / grid_step(it[0][0]))), items))
     return [pt + (v,) for pt, v in zip(pts, sims)]
 
 
@@ -162,18 +155,12 @@ def judge(lib_text: str, cell: str, sims: list, tol: float = TOL,
     """(rows, failures) of the Liberty's tables against simulated values (resimulate)."""
     from .liberty import bilinear, table
     lc = _cell(lib_text, cell)
-    groups = {}
-    for pin in lc.sub("pin"):
-        for t in pin.sub("timing"):
-            for g in t.groups:
-                ttype = t.attrs.get("timing_type", "")
-                if ttype == "rising_edge":
-                    groups[("arc", g.kind)] = g
-                else:
-                    groups[(f"{ttype}:{pin.args[0]}:{g.kind.split('_')[0]}", g.kind)] = g
+    arcs = {g.kind: g for pin in lc.sub("pin") for t in pin.sub("timing")
+            if t.attrs.get("timing_type") == "rising_edge" for g in t.groups}
+    constraints = {(k, g.kind): g for k, g in constraint_groups(lc).items()}
     rows = []
     for kind, key, name, x1, x2, sim in sims:
-        g = groups.get(("arc", name) if kind == "arc" else (key, name))
+        g = arcs.get(name) if kind == "arc" else constraints.get((key, name))
         if g is None:
             raise CheckError(f"{cell}: no {name} table for {key} in the Liberty text")
         lib = bilinear(*table(g), x1, x2)

@@ -595,14 +595,19 @@ def _times(p: Problem, x: float, ramps: dict) -> dict:
     return edges
 
 
+def grid_step(p: Problem) -> float:
+    """ns per grid step of a search: the bracket [lo, hi] in GRID steps."""
+    return (p.hi - p.lo) / GRID
+
+
 def grid_x(p: Problem, n: int) -> float:
-    """x (ns) of grid index n of a search: the bracket [lo, hi] in GRID steps."""
-    return p.lo + n * (p.hi - p.lo) / GRID
+    """x (ns) of grid index n of a search."""
+    return p.lo + n * grid_step(p)
 
 
 def grid_index(p: Problem, x: float) -> int:
     """The grid index nearest x (ns), inside the bracket."""
-    return min(GRID, max(0, round((x - p.lo) / (p.hi - p.lo) * GRID)))
+    return min(GRID, max(0, round((x - p.lo) / grid_step(p))))
 
 
 def build_constraint_deck(norm, ports, cell, spec, item, corner, load_pf,
@@ -665,24 +670,26 @@ def build_constraint_deck(norm, ports, cell, spec, item, corner, load_pf,
                 f"from={STEADY_FROM_NS * 1e-9:.6g} to={end:.6g}",
                 f"let ok = vx {'gt' if hi else 'lt'} {(0.9 if hi else 0.1) * vdd:.6g}"]
 
-    def run(index) -> list:
-        """control lines: simulate at grid index `index` (a number or a vector), judge
-        it into the vector ok."""
-        return [f"let x = {p.lo:.9g} + {index} * {(p.hi - p.lo) / GRID:.9g}"] + alter() + \
-            [f"tran 1e-12 {tstop:.6g} 0 {CONSTRAINT_TMAX:.3g}"] + judge()
+    def simulate(index) -> list:
+        """control lines: the transient at grid index `index` (a number or a vector)."""
+        return [f"let x = {p.lo:.9g} + {index} * {grid_step(p):.9g}"] + alter() + \
+            [f"tran 1e-12 {tstop:.6g} 0 {CONSTRAINT_TMAX:.3g}"]
 
-    ctl = ["set noaskquit"] + run(GRID)
+    def run(index) -> list:
+        """control lines: simulate at `index`, judged into the vector ok."""
+        return simulate(index) + judge()
+
+    ctl = ["set noaskquit"] + simulate(GRID)
     names = ["hi", "pa", "ib"]
     if p.q0 != p.q1:   # x = hi: the reference delay, measured before the judgement
         pin, v, a, b, role = p.tests[p.ref]
         t50 = (a + b * p.hi) * 1e-9
         d = "rise" if p.q1 == "1" else "fall"
-        ctl[-len(judge()):-len(judge())] = [
-            "let tr = 1", f"meas tran tr when v(q)={vdd / 2:.6g} {d}=1 "
-                          f"td={t50 - ramps[role] / 2:.6g}",
-            f"let rf = tr - {t50:.9g}", "set ref = \"$&rf\"", "echo IDF ref $&rf"]
+        ctl += ["let tr = 1", f"meas tran tr when v(q)={vdd / 2:.6g} {d}=1 "
+                              f"td={t50 - ramps[role] / 2:.6g}",
+                f"let rf = tr - {t50:.9g}", "set ref = \"$&rf\"", "echo IDF ref $&rf"]
         names.append("ref")
-    ctl += ["echo IDF hi $&ok", "destroy all"]
+    ctl += judge() + ["echo IDF hi $&ok", "destroy all"]
     # the bracket's ends (the lower must fail, the upper pass), then its bisection
     ia, ib = (0, GRID) if window is None else window
     if ib < GRID:
@@ -701,27 +708,29 @@ def solve_constraint(norm, ports, cell, spec, item, corner, load_pf, cache=None,
     """The constraint (ns) of one search: the passing end of a bracket bisected to
     adjacent grid points. With a guess (ns), first the bracket from `steps` + 1 grid
     steps below it to `steps` above, which must pass at its upper end and fail at its
-    lower end;
-    else (or when it does not) the whole bracket [lo, hi] (build_constraint_deck).
+    lower end; else (or when it does not) the whole bracket [lo, hi] (build_constraint_deck).
     Both give the same grid point wherever the verdict changes once over x."""
     p, rs, cs = item
     what = f"{cell} {corner} {p.key} (slews {rs}, {cs})"
+
+    def search(window=None) -> dict:
+        """One deck's numbers, its run at x = hi checked (every deck has it)."""
+        got = run_ngspice(*build_constraint_deck(norm, ports, cell, spec, item, corner,
+                                                 load_pf, window), cache=cache)
+        if p.q0 != p.q1:
+            ref = got["ref"]
+            if ref is None or not 0 < ref < SETTLE_NS * 1e-9:
+                raise CheckError(f"{what}: Q does not switch at x = {p.hi} ns "
+                                 f"(reference delay {ref})")
+        if got["hi"] != 1:
+            raise CheckError(f"{what}: fails at x = {p.hi} ns, the easy end")
+        return got
     if guess is not None:
         c = grid_index(p, guess)
-        win = (max(0, c - steps - 1), min(GRID, c + steps))
-        got = run_ngspice(*build_constraint_deck(norm, ports, cell, spec, item, corner,
-                                                 load_pf, win), cache=cache)
-        if got["hi"] == 1 and got.get("pb", 1) == 1 and got["pa"] == 0:
+        got = search((max(0, c - steps - 1), min(GRID, c + steps)))
+        if got.get("pb", 1) == 1 and got["pa"] == 0:
             return grid_x(p, int(got["ib"]))
-    got = run_ngspice(*build_constraint_deck(norm, ports, cell, spec, item, corner, load_pf),
-                      cache=cache)
-    if p.q0 != p.q1:
-        ref = got["ref"]
-        if ref is None or not 0 < ref < SETTLE_NS * 1e-9:
-            raise CheckError(f"{what}: Q does not switch at x = {p.hi} ns "
-                             f"(reference delay {ref})")
-    if got["hi"] != 1:
-        raise CheckError(f"{what}: fails at x = {p.hi} ns, the easy end")
+    got = search()
     if got["pa"] == 1:
         if not p.floor:
             raise CheckError(f"{what}: passes at x = {p.lo} ns: bracket too small")
