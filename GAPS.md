@@ -8,7 +8,7 @@ here. A row goes when its figure is met, in the commit that meets it;
 
 | what | goal | measured | issue or reason |
 |---|---|---|---|
-| CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min (limit 60; CI itself stops a run at 120) | 31.1 min (1866 s, c98d96a, exit 0; reports/ci.md): setup 12.4 + cells 92.9 s, then two lanes side by side: pytest 211.4 + check 732.0 + views-check 817.6 s (characterisation 657.1, gate 144.1) beside block 263.4 + block-sync 461.7 + seu 415.2 s; the run before hldut_1 joined (51 cells): 30.8 min | issue 12: the simulation lane is the longer: the logic cells' sign-off simulations (10 x 10 tables at three corners, shared with views-check; mullerc3_1 about a third of them) and the latches' and flip-flops' arc decks, leakage runs and gate searches |
+| CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min (limit 60; CI itself stops a run at 120) | 31.1 min (1866 s, c98d96a, exit 0; reports/ci.md); 35.4 min (2123 s, 30fb5e9, exit 0) for the same simulation decks on the same idle VM, so the run-to-run spread is several minutes. The stages of the first run: setup 12.4 + cells 92.9 s, then two lanes side by side: pytest 211.4 + check 732.0 + views-check 817.6 s (characterisation 657.1, gate 144.1) beside block 263.4 + block-sync 461.7 + seu 415.2 s; the run before hldut_1 joined (51 cells): 30.8 min | issue 12: the simulation lane is the longer: the logic cells' sign-off simulations (10 x 10 tables at three corners, shared with views-check; mullerc3_1 about a third of them) and the latches' and flip-flops' arc decks, leakage runs and gate searches |
 | clock-gate map (`CLKGATE_MAP_FILE`), adder map | mapped where a cell exists | none | no dlclkp, no full/half adder cell in the library |
 | dlygate4sd3_1 area | kit 10.0 um^2 | 22.5 um^2 (12 sites) | the kit's cell uses long-channel devices; this library draws l=0.15 only, the delay comes from 3-high minimum-width stacks; deeper stacks (4-5 high) took the generator 95-140 s a cell |
 | hold buffer selection | HOLD_BUF_CELL honoured | set in platform/config.mk, but this ORFS has no such variable: repair_timing picks its own hold buffer among the library's buffers | ORFS version |

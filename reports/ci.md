@@ -26,6 +26,12 @@ simulation lane (pytest, check, views-check) and the flow lane (block, block-syn
 | `make test` (both lanes) | | 1761.2 | 6449 for the stages up to block-sync, one after another |
 | **`.ci/run` total** | | **1866 s = 31.1 min** | about 118 min |
 
+A second clean-clone run on 30fb5e9 (a refactoring: its 540 constraint decks hash equal to
+c98d96a's), the VM otherwise idle, exit 0: setup 10.3, cells 73.2, pytest 194.5, check 880.1,
+views-check 964.2 (characterisation 761.9, gate 183.8), block 242.4, block-sync 575.8,
+seu 518.1; total 2123 s = 35.4 min. The same work took 14 % longer: the spread between
+runs on this VM.
+
 The same tree before hldut_1 joined the library (3eb0db0, 51 cells; a CI run on cores 2,3
 began for its last 15 minutes): cells 57.3, pytest 268.9, check 806.3, views-check 701.3
 (characterisation 500.8, gate 186.7), block 364.5, block-sync 579.7, seu 323.3; total
