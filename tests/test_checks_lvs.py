@@ -121,3 +121,37 @@ def test_body_pin_labels(kit, tmp_path, name, labels, ok):
     sch.write_text(INV_SCH.format(cell="cellx", wn=0.65))
     r = lvs_gds(g, "cellx", sch)
     assert r.match == ok, r.details
+
+
+# ---- the parasitic netlist of a composed cell: flat, and the same on every run
+
+COMPOSED = "if12t__hldut_1"     # the cell whose hierarchical extraction varied (3 in 16)
+
+
+def test_pex_of_composed_cell_is_flat_and_reproducible(library_build, tmp_path):
+    """hldut_1 extracted six times gives one canonical netlist (hierarchically, 3 of 16
+    runs gave CLKB-VPWR 0.89162f instead of 0.89161f), with no node named through an
+    instance."""
+    from concurrent.futures import ThreadPoolExecutor
+    from idealfold.checks.bench import canonical_pex
+    gds = library_build / "gds" / f"{COMPOSED}.gds"
+    assert gdstk.read_gds(str(gds))[COMPOSED].references, "hldut_1 is no longer composed"
+    with ThreadPoolExecutor(6) as ex:
+        outs = list(ex.map(lambda i: extract_pex(gds, COMPOSED, tmp_path / str(i)).read_text(),
+                           range(6)))
+    assert len({canonical_pex(t) for t in outs}) == 1
+    _, body = subckt_body(outs[0], COMPOSED)
+    assert not any("/" in l.split()[1] for l in body if l[0] in "CX")
+    assert {"S1", "S2", "S3", "S4", "S5", "S6", "CLKB"} <= {
+        n for l in body if l[0] == "C" for n in l.split()[1:3]}
+
+
+def test_pex_without_flatten_is_refused(library_build, tmp_path, monkeypatch, say):
+    """Damage: extraction with the flattening step removed -> verify_flat refuses it."""
+    from idealfold.checks import extract
+    monkeypatch.setattr(extract, "flatten_top", lambda top: "")
+    with pytest.raises(CheckError, match="not flat"):
+        extract.extract_pex(library_build / "gds" / f"{COMPOSED}.gds", COMPOSED, tmp_path)
+    assert not (tmp_path / f"{COMPOSED}.pex.spice").exists()
+    say(f"DAMAGE {COMPOSED} extracted hierarchically (no flatten) -> caught by "
+        "checks.extract.verify_flat")

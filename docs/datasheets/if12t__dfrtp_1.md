@@ -12,8 +12,8 @@ positive-edge D flip-flop with asynchronous active-low reset: RESET_B=0 forces Q
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
 | CLK | input | 2.97 | 2.93 | 3.00 | 1.79 |
-| D | input | 2.75 | 2.71 | 2.78 | 1.98 |
-| RESET_B | input | 7.60 | 7.50 | 7.67 | 3.60 |
+| D | input | 2.75 | 2.70 | 2.78 | 1.98 |
+| RESET_B | input | 7.59 | 7.48 | 7.66 | 3.60 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,8 +25,8 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 330.4 | 359.3 | 78.3 | 70.0 | 363.4 | 392.9 | 0.91 | pass |
-| RESET_B -> Q | clear | - | 152.6 | - | 72.8 | - | 238.2 | 0.64 | pass |
+| CLK -> Q | rising_edge | 330.5 | 359.2 | 78.2 | 69.9 | 363.4 | 392.9 | 0.91 | pass |
+| RESET_B -> Q | clear | - | 152.6 | - | 72.9 | - | 238.2 | 0.64 | pass |
 
 **ss** (100 C, 1.60 V)
 
@@ -39,8 +39,8 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 245.9 | 264.6 | 66.5 | 50.7 | 236.6 | 252.7 | 1.05 | pass |
-| RESET_B -> Q | clear | - | 119.7 | - | 53.0 | - | 158.1 | 0.76 | pass |
+| CLK -> Q | rising_edge | 245.9 | 264.6 | 66.5 | 50.6 | 236.6 | 252.7 | 1.05 | pass |
+| RESET_B -> Q | clear | - | 119.7 | - | 53.1 | - | 158.1 | 0.76 | pass |
 
 ## Timing constraints
 
@@ -48,12 +48,12 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 226.7 / 302.4 | 214.2 / 265.3 | 311.8 / 406.2 | 392.3 / 528.4 | 180.0 / 249.0 | 141.0 / 163.1 |
-| D | CLK | hold_rising | -36.7 / -75.4 | -35.4 / -47.2 | -50.6 / -114.4 | -75.9 / -95.1 | -30.5 / -58.8 | -20.9 / -37.1 |
-| D | CLK | setup_rising | 158.9 / 87.0 | 60.5 / 116.0 | 232.4 / 132.7 | 131.7 / 274.0 | 121.4 / 67.5 | 35.1 / 78.0 |
+| CLK | CLK | min_pulse_width | 226.7 / 300.2 | 214.2 / 265.3 | 311.8 / 402.6 | 392.3 / 528.4 | 180.0 / 247.6 | 141.0 / 163.1 |
+| D | CLK | hold_rising | -35.3 / -74.0 | -35.4 / -47.2 | -47.8 / -111.9 | -75.9 / -95.1 | -30.3 / -57.4 | -20.9 / -37.1 |
+| D | CLK | setup_rising | 155.1 / 85.7 | 60.5 / 116.0 | 227.0 / 130.1 | 131.7 / 274.0 | 118.7 / 66.3 | 35.1 / 78.0 |
 | RESET_B | RESET_B | min_pulse_width | - / 156.3 | - | - / 188.0 | - | - / 142.1 | - |
-| RESET_B | CLK | recovery_rising | -33.6 / - | -230.7 / - | -14.2 / - | -463.2 / - | -23.3 / - | -142.9 / - |
-| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.6 / - | 647.2 / - | 92.8 / - | 205.9 / - |
+| RESET_B | CLK | recovery_rising | -34.9 / - | -230.7 / - | -16.7 / - | -463.2 / - | -23.4 / - | -142.9 / - |
+| RESET_B | CLK | removal_rising | 123.9 / - | 324.7 / - | 169.1 / - | 647.2 / - | 91.6 / - | 205.9 / - |
 
 ## Energy and leakage
 
@@ -61,22 +61,22 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 137.06 | 38.33 | 110.88 | 30.42 | 158.35 | 43.67 |
-| RESET_B -> Q (clear, one edge) | 53.51 | 6.97 | 43.07 | 5.36 | 61.58 | 6.97 |
+| CLK -> Q (rising_edge) | 137.02 | 38.33 | 110.83 | 30.42 | 158.31 | 43.67 |
+| RESET_B -> Q (clear, one edge) | 53.12 | 6.97 | 42.74 | 5.36 | 61.17 | 6.97 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 151.55 / 67.03 | 122.19 / 53.46 | 174.83 / 78.17 |
+| D toggling / D still | 150.85 / 67.01 | 121.59 / 53.45 | 174.12 / 78.16 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 30.22 / 36.80 | 16.00 / 24.42 | 24.21 / 29.25 | 13.01 / 18.69 | 35.12 / 43.05 | 18.52 / 28.35 |
-| D | 44.95 / 47.48 | -1.06 / 6.00 | 37.28 / 37.71 | -0.78 / 4.59 | 50.25 / 54.97 | -1.33 / 6.96 |
-| RESET_B | -10.04 / 10.08 | -5.68 / 4.82 | -8.04 / 8.10 | -4.10 / 3.62 | -11.60 / 11.60 | -6.69 / 5.69 |
+| CLK | 30.22 / 36.79 | 16.00 / 24.42 | 24.21 / 29.24 | 13.01 / 18.69 | 35.12 / 43.04 | 18.52 / 28.35 |
+| D | 43.98 / 47.13 | -1.06 / 6.00 | 36.41 / 37.45 | -0.78 / 4.59 | 49.20 / 54.64 | -1.33 / 6.96 |
+| RESET_B | -10.04 / 10.08 | -5.68 / 4.82 | -8.03 / 8.10 | -4.10 / 3.62 | -11.59 / 11.60 | -6.69 / 5.69 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|

@@ -11,9 +11,9 @@ positive-edge D flip-flop with asynchronous active-low reset: RESET_B=0 forces Q
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.97 | 2.93 | 3.00 | 1.80 |
-| D | input | 2.75 | 2.71 | 2.78 | 1.98 |
-| RESET_B | input | 7.59 | 7.50 | 7.66 | 3.60 |
+| CLK | input | 2.97 | 2.93 | 2.99 | 1.80 |
+| D | input | 2.75 | 2.70 | 2.77 | 1.98 |
+| RESET_B | input | 7.59 | 7.49 | 7.64 | 3.60 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,22 +25,22 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 314.3 | 345.6 | 49.5 | 44.9 | 364.8 | 408.7 | 0.85 | pass |
+| CLK -> Q | rising_edge | 314.3 | 345.5 | 49.5 | 44.9 | 364.8 | 408.7 | 0.85 | pass |
 | RESET_B -> Q | clear | - | 140.0 | - | 46.4 | - | 254.0 | 0.55 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 470.3 | 517.8 | 69.5 | 67.5 | 719.6 | 834.6 | 0.62 | pass |
-| RESET_B -> Q | clear | - | 193.2 | - | 69.3 | - | 519.9 | 0.37 | pass |
+| CLK -> Q | rising_edge | 470.3 | 517.8 | 69.5 | 67.6 | 719.6 | 834.6 | 0.62 | pass |
+| RESET_B -> Q | clear | - | 193.2 | - | 69.2 | - | 519.9 | 0.37 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 230.7 | 256.4 | 40.2 | 34.3 | 233.9 | 260.4 | 0.98 | pass |
-| RESET_B -> Q | clear | - | 112.1 | - | 36.0 | - | 165.4 | 0.68 | pass |
+| RESET_B -> Q | clear | - | 112.1 | - | 35.9 | - | 165.4 | 0.68 | pass |
 
 ## Timing constraints
 
@@ -48,12 +48,12 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 226.3 / 303.3 | 228.2 / 266.3 | 311.3 / 407.1 | 419.9 / 530.0 | 179.5 / 249.4 | 144.0 / 164.1 |
-| D | CLK | hold_rising | -36.7 / -75.3 | -35.2 / -43.6 | -50.5 / -114.4 | -75.8 / -87.6 | -31.6 / -58.8 | -20.8 / -34.3 |
-| D | CLK | setup_rising | 160.2 / 87.0 | 64.2 / 117.2 | 233.8 / 132.7 | 137.1 / 274.1 | 121.5 / 67.5 | 37.8 / 79.2 |
+| CLK | CLK | min_pulse_width | 226.3 / 301.1 | 228.2 / 266.3 | 311.3 / 403.5 | 419.9 / 530.0 | 179.5 / 248.1 | 144.0 / 164.1 |
+| D | CLK | hold_rising | -35.3 / -74.0 | -35.2 / -43.6 | -47.9 / -111.9 | -75.8 / -87.6 | -30.3 / -57.4 | -20.8 / -34.3 |
+| D | CLK | setup_rising | 156.2 / 85.7 | 64.2 / 117.2 | 228.3 / 130.0 | 137.1 / 274.1 | 118.9 / 66.2 | 37.8 / 79.2 |
 | RESET_B | RESET_B | min_pulse_width | - / 169.7 | - | - / 204.9 | - | - / 153.2 | - |
-| RESET_B | CLK | recovery_rising | -33.4 / - | -219.3 / - | -14.0 / - | -446.1 / - | -22.9 / - | -131.4 / - |
-| RESET_B | CLK | removal_rising | 125.1 / - | 324.7 / - | 167.7 / - | 647.2 / - | 92.8 / - | 205.9 / - |
+| RESET_B | CLK | recovery_rising | -33.6 / - | -219.3 / - | -15.4 / - | -446.1 / - | -23.1 / - | -131.4 / - |
+| RESET_B | CLK | removal_rising | 123.9 / - | 324.7 / - | 169.1 / - | 647.2 / - | 91.6 / - | 205.9 / - |
 
 ## Energy and leakage
 
@@ -61,27 +61,27 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 146.16 | 46.01 | 118.03 | 36.86 | 169.12 | 52.66 |
-| RESET_B -> Q (clear, one edge) | 58.06 | 9.24 | 46.50 | 7.45 | 67.15 | 10.50 |
+| CLK -> Q (rising_edge) | 146.11 | 46.01 | 118.00 | 36.86 | 169.07 | 52.66 |
+| RESET_B -> Q (clear, one edge) | 57.66 | 9.24 | 46.17 | 7.45 | 66.75 | 10.50 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 156.10 / 67.03 | 125.77 / 53.46 | 180.24 / 78.18 |
+| D toggling / D still | 155.40 / 67.01 | 125.17 / 53.45 | 179.48 / 78.15 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 30.22 / 36.80 | 16.00 / 24.39 | 24.21 / 29.26 | 13.02 / 18.53 | 35.12 / 43.06 | 18.52 / 28.32 |
-| D | 44.94 / 47.48 | -1.05 / 6.00 | 37.28 / 37.72 | -0.61 / 4.73 | 50.26 / 54.99 | -1.33 / 6.88 |
-| RESET_B | -10.02 / 10.06 | -5.68 / 4.82 | -8.02 / 8.09 | -4.10 / 3.38 | -11.58 / 11.58 | -6.71 / 5.70 |
+| CLK | 30.22 / 36.79 | 16.00 / 24.39 | 24.21 / 29.25 | 13.02 / 18.53 | 35.12 / 43.04 | 18.52 / 28.32 |
+| D | 43.98 / 47.13 | -1.05 / 6.00 | 36.41 / 37.45 | -0.61 / 4.73 | 49.20 / 54.61 | -1.33 / 6.88 |
+| RESET_B | -10.01 / 10.06 | -5.68 / 4.82 | -8.01 / 8.09 | -4.10 / 3.38 | -11.57 / 11.58 | -6.71 / 5.70 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
 | ours, mean over input states | 2.714 | 14.96 | 0.6298 |
-| ours, largest state | 4.064 | 21.69 | 0.9558 |
+| ours, largest state | 4.064 | 21.69 | 0.9557 |
 | kit, mean | 0.01066 | 19.52 | 0.0181 |
 
 ## Bound

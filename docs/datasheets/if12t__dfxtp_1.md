@@ -24,19 +24,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 306.1 | 347.8 | 77.0 | 69.1 | 347.1 | 321.6 | 1.00 | pass |
+| CLK -> Q | rising_edge | 304.7 | 347.0 | 76.8 | 69.2 | 347.1 | 321.6 | 1.00 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 453.4 | 523.0 | 102.8 | 107.7 | 688.7 | 615.3 | 0.76 | pass |
+| CLK -> Q | rising_edge | 451.4 | 521.5 | 102.5 | 107.9 | 688.7 | 615.3 | 0.76 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 226.9 | 256.8 | 65.9 | 50.1 | 223.5 | 210.3 | 1.15 | FAIL |
+| CLK -> Q | rising_edge | 226.0 | 256.3 | 65.9 | 50.1 | 223.5 | 210.3 | 1.15 | FAIL |
 
 ## Timing constraints
 
@@ -44,9 +44,9 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 208.9 / 309.1 | 227.2 / 263.3 | 285.9 / 413.7 | 440.9 / 518.6 | 165.7 / 254.3 | 140.0 / 162.1 |
-| D | CLK | hold_rising | -36.8 / -75.3 | -31.9 / -55.1 | -49.6 / -112.1 | -70.8 / -102.8 | -29.5 / -58.8 | -18.3 / -45.0 |
-| D | CLK | setup_rising | 165.7 / 87.1 | 54.7 / 112.2 | 240.7 / 132.8 | 126.8 / 266.5 | 126.8 / 67.9 | 30.3 / 75.5 |
+| CLK | CLK | min_pulse_width | 208.0 / 306.0 | 227.2 / 263.3 | 284.6 / 409.7 | 440.9 / 518.6 | 165.3 / 252.1 | 140.0 / 162.1 |
+| D | CLK | hold_rising | -34.3 / -72.9 | -31.9 / -55.1 | -46.8 / -109.2 | -70.8 / -102.8 | -28.0 / -57.4 | -18.3 / -45.0 |
+| D | CLK | setup_rising | 161.7 / 85.7 | 54.7 / 112.2 | 234.0 / 128.7 | 126.8 / 266.5 | 124.1 / 66.5 | 30.3 / 75.5 |
 
 ## Energy and leakage
 
@@ -54,24 +54,24 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 128.00 | 39.66 | 103.42 | 32.26 | 146.18 | 44.60 |
+| CLK -> Q (rising_edge) | 127.59 | 39.66 | 103.13 | 32.26 | 145.75 | 44.60 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 148.70 / 67.27 | 119.68 / 53.65 | 171.15 / 78.55 |
+| D toggling / D still | 147.72 / 67.25 | 118.89 / 53.63 | 170.09 / 78.54 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 28.65 / 38.62 | 17.41 / 22.34 | 22.99 / 30.65 | 14.12 / 17.28 | 33.34 / 45.21 | 20.14 / 25.90 |
-| D | 46.89 / 45.27 | -0.65 / 5.30 | 38.74 / 35.90 | -0.50 / 4.10 | 53.08 / 52.63 | -0.86 / 6.11 |
+| CLK | 28.64 / 38.62 | 17.41 / 22.34 | 22.98 / 30.65 | 14.12 / 17.28 | 33.33 / 45.21 | 20.14 / 25.90 |
+| D | 45.40 / 45.21 | -0.65 / 5.30 | 37.46 / 35.89 | -0.50 / 4.10 | 51.40 / 52.62 | -0.86 / 6.11 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 2.024 | 11.16 | 0.4742 |
+| ours, mean over input states | 2.024 | 11.16 | 0.4741 |
 | ours, largest state | 2.979 | 16 | 0.7009 |
 | kit, mean | 0.008439 | 14.65 | 0.01452 |
 

@@ -12,7 +12,7 @@ positive-edge D flip-flop, Q = D sampled on CLK rising. Composed cell (idealfold
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
 | CLK | input | 2.96 | 2.92 | 2.99 | 1.79 |
-| D | input | 2.75 | 2.70 | 2.78 | 1.68 |
+| D | input | 2.75 | 2.71 | 2.78 | 1.68 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -24,19 +24,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 297.0 | 337.5 | 49.2 | 44.5 | 333.1 | 323.6 | 1.01 | pass |
+| CLK -> Q | rising_edge | 295.6 | 336.6 | 49.2 | 44.5 | 333.1 | 323.6 | 1.01 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 443.4 | 504.6 | 68.8 | 67.0 | 670.9 | 618.7 | 0.75 | pass |
+| CLK -> Q | rising_edge | 441.4 | 503.1 | 68.5 | 66.9 | 670.9 | 618.7 | 0.75 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 217.1 | 251.1 | 40.5 | 34.2 | 212.4 | 210.4 | 1.18 | FAIL |
+| CLK -> Q | rising_edge | 216.1 | 250.5 | 40.5 | 34.2 | 212.4 | 210.4 | 1.18 | FAIL |
 
 ## Timing constraints
 
@@ -44,9 +44,9 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 212.9 / 308.6 | 236.2 / 264.3 | 291.3 / 413.3 | 460.4 / 525.1 | 168.8 / 254.3 | 142.0 / 162.1 |
-| D | CLK | hold_rising | -36.8 / -75.3 | -31.8 / -47.6 | -49.6 / -112.1 | -70.7 / -87.9 | -30.6 / -58.8 | -18.3 / -39.8 |
-| D | CLK | setup_rising | 165.6 / 87.2 | 59.6 / 114.5 | 240.5 / 131.7 | 139.5 / 271.9 | 126.8 / 67.9 | 32.9 / 76.7 |
+| CLK | CLK | min_pulse_width | 211.6 / 306.0 | 236.2 / 264.3 | 289.9 / 409.3 | 460.4 / 525.1 | 168.4 / 252.1 | 142.0 / 162.1 |
+| D | CLK | hold_rising | -34.3 / -72.8 | -31.8 / -47.6 | -46.7 / -109.2 | -70.7 / -87.9 | -28.0 / -57.4 | -18.3 / -39.8 |
+| D | CLK | setup_rising | 161.6 / 85.7 | 59.6 / 114.5 | 233.8 / 128.7 | 139.5 / 271.9 | 124.1 / 66.5 | 32.9 / 76.7 |
 
 ## Energy and leakage
 
@@ -54,24 +54,24 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 138.66 | 48.95 | 111.82 | 40.01 | 158.83 | 55.00 |
+| CLK -> Q (rising_edge) | 138.27 | 48.95 | 111.53 | 40.01 | 158.37 | 55.00 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 154.02 / 67.26 | 123.87 / 53.64 | 177.46 / 78.54 |
+| D toggling / D still | 153.06 / 67.26 | 123.09 / 53.63 | 176.38 / 78.53 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 28.65 / 38.61 | 17.41 / 22.31 | 22.99 / 30.65 | 14.12 / 17.23 | 33.34 / 45.20 | 20.14 / 25.85 |
-| D | 46.89 / 45.26 | -0.66 / 5.30 | 38.72 / 35.89 | -0.44 / 4.09 | 53.06 / 52.62 | -0.86 / 6.11 |
+| CLK | 28.64 / 38.62 | 17.41 / 22.31 | 22.98 / 30.65 | 14.12 / 17.23 | 33.33 / 45.20 | 20.14 / 25.85 |
+| D | 45.40 / 45.22 | -0.66 / 5.30 | 37.47 / 35.89 | -0.44 / 4.09 | 51.38 / 52.61 | -0.86 / 6.11 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 2.296 | 12.59 | 0.5398 |
+| ours, mean over input states | 2.296 | 12.59 | 0.5397 |
 | ours, largest state | 3.522 | 18.84 | 0.8283 |
 | kit, mean | 0.008445 | 15.39 | 0.01763 |
 

@@ -11,9 +11,9 @@ positive-edge D flip-flop with data enable: on CLK rising, Q = D if DE=1, else Q
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.94 | 2.91 | 2.97 | 1.76 |
-| D | input | 3.25 | 3.20 | 3.27 | 1.80 |
-| DE | input | 5.88 | 5.84 | 5.88 | 3.29 |
+| CLK | input | 2.93 | 2.90 | 2.98 | 1.76 |
+| D | input | 3.23 | 3.17 | 3.29 | 1.80 |
+| DE | input | 5.84 | 5.78 | 5.92 | 3.29 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -25,19 +25,19 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 347.0 | 380.4 | 97.2 | 87.5 | 366.4 | 410.4 | 0.93 | pass |
+| CLK -> Q | rising_edge | 345.6 | 379.1 | 97.4 | 87.4 | 366.4 | 410.4 | 0.92 | pass |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 513.9 | 571.5 | 129.0 | 136.1 | 699.3 | 882.0 | 0.65 | pass |
+| CLK -> Q | rising_edge | 509.8 | 569.2 | 128.7 | 136.5 | 699.3 | 882.0 | 0.65 | pass |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 258.7 | 281.3 | 83.8 | 63.5 | 240.7 | 248.3 | 1.13 | FAIL |
+| CLK -> Q | rising_edge | 257.3 | 280.5 | 83.7 | 63.5 | 240.7 | 248.3 | 1.13 | FAIL |
 
 ## Timing constraints
 
@@ -45,11 +45,11 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 224.9 / 310.0 | 417.5 / 319.4 | 310.4 / 414.2 | 907.3 / 627.1 | 177.7 / 255.7 | 162.1 / 173.1 |
+| CLK | CLK | min_pulse_width | 223.6 / 309.5 | 417.5 / 319.4 | 307.3 / 413.7 | 907.3 / 627.1 | 176.8 / 255.2 | 162.1 / 173.1 |
 | D | CLK | hold_rising | -65.6 / -170.3 | -107.7 / -173.8 | -98.6 / -246.6 | -248.3 / -374.0 | -48.9 / -132.5 | -59.9 / -110.3 |
-| D | CLK | setup_rising | 193.0 / 185.8 | 127.9 / 249.4 | 289.6 / 270.1 | 291.1 / 534.1 | 143.7 / 144.0 | 72.9 / 149.7 |
-| DE | CLK | hold_rising | -54.5 / -142.5 | -120.3 / -171.7 | -78.9 / -202.4 | -458.7 / -356.1 | -43.1 / -108.5 | -68.6 / -147.3 |
-| DE | CLK | setup_rising | 141.5 / 148.1 | 278.1 / 235.4 | 210.4 / 210.9 | 292.2 / 484.4 | 108.2 / 113.0 | 73.8 / 113.5 |
+| D | CLK | setup_rising | 193.1 / 185.8 | 127.9 / 249.4 | 286.8 / 270.1 | 291.1 / 534.1 | 143.5 / 144.0 | 72.9 / 149.7 |
+| DE | CLK | hold_rising | -54.5 / -138.2 | -120.3 / -171.7 | -78.8 / -208.0 | -458.7 / -356.1 | -43.1 / -108.5 | -68.6 / -147.3 |
+| DE | CLK | setup_rising | 141.7 / 144.0 | 278.1 / 235.4 | 211.9 / 216.5 | 292.2 / 484.4 | 108.3 / 114.1 | 73.8 / 113.5 |
 
 ## Energy and leakage
 
@@ -57,21 +57,21 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 148.27 | 45.53 | 120.59 | 36.38 | 170.63 | 52.76 |
+| CLK -> Q (rising_edge) | 148.54 | 45.53 | 119.52 | 36.38 | 169.86 | 52.76 |
 
 Internal energy per clock cycle, fJ (the load adds C_load VDD^2 per output cycle on top): with D toggling every cycle (one clock->Q edge, the other clock edge, one D edge) / with D still (two clock edges):
 
 | | tt | ss | ff |
 |---|---|---|---|
-| D toggling / D still | 168.39 / 68.41 | 136.27 / 54.50 | 193.54 / 79.78 |
+| D toggling / D still | 168.53 / 68.34 | 135.38 / 54.63 | 193.05 / 79.77 |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | 29.62 / 38.79 | 20.00 / 25.31 | 23.75 / 30.74 | 16.09 / 18.79 | 34.39 / 45.39 | 22.82 / 29.32 |
-| D | 48.15 / 62.77 | 3.82 / 9.95 | 39.76 / 50.71 | 3.26 / 7.68 | 53.80 / 71.87 | 4.23 / 10.96 |
-| DE | -2.76 / 21.74 | -0.28 / 10.78 | -2.14 / 17.27 | -0.10 / 8.32 | -3.17 / 24.65 | -0.44 / 12.21 |
+| CLK | 29.56 / 38.78 | 20.00 / 25.31 | 23.86 / 30.77 | 16.09 / 18.79 | 34.39 / 45.39 | 22.82 / 29.32 |
+| D | 48.24 / 62.73 | 3.82 / 9.95 | 38.97 / 50.74 | 3.26 / 7.68 | 53.58 / 71.90 | 4.23 / 10.96 |
+| DE | -2.76 / 21.02 | -0.28 / 10.78 | -2.12 / 17.89 | -0.10 / 8.32 | -3.17 / 24.65 | -0.44 / 12.21 |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|

@@ -11,8 +11,8 @@ the HLDUT double-upset-tolerant latch of Jiang et al. (Electronics 2018, Figure 
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 21.97 | 21.84 | 22.11 | - |
-| D | input | 42.68 | 44.29 | 41.08 | - |
+| CLK | input | 22.05 | 21.82 | 22.10 | - |
+| D | input | 40.29 | 41.56 | 39.00 | - |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
@@ -24,22 +24,22 @@ Input transition 53.1 ps (20-80 %), load 9.52 fF; 50 % to 50 %, in ps, read from
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 181.1 | 58.1 | 206.2 | 47.1 | - | - | - | - |
-| D -> Q | combinational | 53.4 | 40.8 | 119.9 | 58.4 | - | - | - | - |
+| CLK -> Q | rising_edge | 179.2 | 56.0 | 202.7 | 44.6 | - | - | - | - |
+| D -> Q | combinational | 51.2 | 39.4 | 115.8 | 57.0 | - | - | - | - |
 
 **ss** (100 C, 1.60 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 279.7 | 82.7 | 314.7 | 74.3 | - | - | - | - |
-| D -> Q | combinational | 80.5 | 52.6 | 155.7 | 80.6 | - | - | - | - |
+| CLK -> Q | rising_edge | 276.1 | 78.9 | 309.7 | 69.4 | - | - | - | - |
+| D -> Q | combinational | 76.4 | 50.2 | 149.2 | 77.3 | - | - | - | - |
 
 **ff** (-40 C, 1.95 V)
 
 | arc | type | tPLH | tPHL | rise tr | fall tr | kit tPLH | kit tPHL | ratio | bound |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 126.1 | 43.9 | 148.3 | 35.3 | - | - | - | - |
-| D -> Q | combinational | 39.3 | 33.3 | 103.1 | 47.4 | - | - | - | - |
+| CLK -> Q | rising_edge | 125.0 | 42.5 | 145.9 | 34.0 | - | - | - | - |
+| D -> Q | combinational | 38.1 | 32.2 | 100.2 | 46.9 | - | - | - | - |
 
 ## Timing constraints
 
@@ -47,9 +47,9 @@ Setup, hold, recovery and removal of the constrained pin against the clock edge,
 
 | pin | related | type | tt rise / fall | kit tt | ss rise / fall | kit ss | ff rise / fall | kit ff |
 |---|---|---|---|---|---|---|---|---|
-| CLK | CLK | min_pulse_width | 244.5 / - | - | 347.4 / - | - | 191.1 / - | - |
-| D | CLK | hold_falling | 69.5 / 108.7 | - | 77.5 / 122.6 | - | 68.4 / 104.8 | - |
-| D | CLK | setup_falling | 101.4 / 103.5 | - | 138.7 / 146.3 | - | 81.0 / 82.5 | - |
+| CLK | CLK | min_pulse_width | 244.5 / - | - | 346.9 / - | - | 190.6 / - | - |
+| D | CLK | hold_falling | 72.3 / 113.1 | - | 81.6 / 126.9 | - | 69.8 / 110.2 | - |
+| D | CLK | setup_falling | 101.4 / 103.3 | - | 138.5 / 144.8 | - | 81.0 / 81.3 | - |
 
 ## Energy and leakage
 
@@ -57,20 +57,20 @@ Internal energy of one rising plus one falling output edge at the point above, i
 
 | arc | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK -> Q (rising_edge) | 72.16 | - | 57.98 | - | 83.93 | - |
-| D -> Q (combinational) | 94.77 | - | 77.20 | - | 107.95 | - |
+| CLK -> Q (rising_edge) | 72.02 | - | 57.86 | - | 83.82 | - |
+| D -> Q (combinational) | 94.57 | - | 77.05 | - | 107.76 | - |
 
 Input pin internal energy of one rising / one falling edge of the pin that does not switch the output, fJ:
 
 | pin | tt | kit tt | ss | kit ss | ff | kit ff |
 |---|---|---|---|---|---|---|
-| CLK | -10.78 / 72.49 | - | -8.32 / 57.35 | - | -12.82 / 84.93 | - |
-| D | -3.42 / 3.43 | - | -2.73 / 2.74 | - | -4.04 / 4.04 | - |
+| CLK | -10.82 / 72.48 | - | -8.34 / 57.39 | - | -12.83 / 84.93 | - |
+| D | -3.43 / 3.43 | - | -2.73 / 2.74 | - | -4.05 / 4.04 | - |
 
 | leakage (nW) | tt | ss | ff |
 |---|---|---|---|
-| ours, mean over input states | 1.498 | 8.017 | 0.3749 |
-| ours, largest state | 4.423 | 22.93 | 1.087 |
+| ours, mean over input states | 1.498 | 8.015 | 0.3749 |
+| ours, largest state | 4.423 | 22.92 | 1.086 |
 
 ## Bound
 
