@@ -148,9 +148,9 @@ def test_width_rule():
         for d in sub.devices:
             m = rec[f"m_{d.kind}_{depth_of[(sub.name, d.name)]}"]
             s = rec.get(f"scale_{d.kind}_{sub.name}", 1.0) * rec.get(f"fold_{sub.name}", 1.0)
-            if re.search(r"__clk(buf|inv)_", sub.name) and not _drives_output(sub, d):
-                s = 1.0          # clock buffers: the first stage stays the unit inverter
             drive = n if _drives_output(sub, d) else max(1, n // 2)
+            if re.search(r"__clk(buf|inv)_", sub.name) and drive != n:
+                s = 1.0          # clock buffers: a lower-drive first stage stays unit
             want = max(W_MIN, round(unit[d.kind] * m * drive * s + 1e-9, 2))
             if "__dlygate" in sub.name and depth_of[(sub.name, d.name)] > 1:
                 want = W_MIN     # the delay cell's weak stages
@@ -196,7 +196,8 @@ def test_width_rule():
         assert f"scale_n_if12t__{name}" not in rec
     assert not is_drive_cell("if12t__nand2_1") and is_balanced("if12t__nand2_1")
     # clock cells: drive cells (unit inverter x drive) that are balanced; in clkbuf_N
-    # only the output stage carries the scale
+    # the output stage carries the scale, and so does a first stage of the same drive
+    # (clkbuf_1: one pfet width in the row, no width step)
     for name in ("clkinv_1", "clkinv_2", "clkinv_4", "clkbuf_1", "clkbuf_2", "clkbuf_4",
                  "clkbuf_8"):
         assert is_drive_cell(f"if12t__{name}") and is_balanced(f"if12t__{name}")
@@ -206,6 +207,9 @@ def test_width_rule():
     assert s["XMN_STG2"].w == 8 * WN_UNIT
     assert s["XMP_STG2"].w == width(wp, 1.0, 8, rec["scale_p_if12t__clkbuf_8"], "p")
     assert s["XMP_STG2"].w < round(8 * wp, 2)          # trimmed for equal edges
+    s = {x.device: x for x in size_cell(cell("clkbuf_1"), rule)}
+    assert s["XMP_STG1"].w == s["XMP_STG2"].w == width(
+        wp, 1.0, 1, rec["scale_p_if12t__clkbuf_1"], "p") < wp
     # delay cell: the weak stages at the width floor, the end inverters unit
     s = {x.device: x for x in size_cell(cell("dlygate4sd3_1"), rule)}
     assert is_delay_cell("if12t__dlygate4sd3_1") and not is_balanced("if12t__dlygate4sd3_1")

@@ -14,8 +14,11 @@ W = max(0.42, round(unit(kind) x m(kind, depth) x drive x scale(cell, kind), 2))
          inverter times their drive (scale 1).  The clock drive cells
          clkinv_N and clkbuf_N are sized like them and then balanced (equal
          rise and fall: low skew between a clock's edges); in clkbuf_N the
-         scale applies to the output stage only (the first stage keeps the
-         unit P/N, so one factor trims one stage's edges).
+         scale applies to the output stage and to a first stage of the same
+         drive (clkbuf_1), whose fingers then keep one width (a width step
+         costs a site: clkbuf_1 5 sites -> 4); a first stage of lower drive
+         keeps the unit P/N (scaled with the output stage, clkbuf_2 needed
+         s_p 0.50 and clkbuf_8 could not be balanced).
   delay cells (dlygate*): the devices of their weak stages (stack depth > 1)
          are W_MIN, neither stack-compensated nor balanced: the stacks' series
          resistance is the delay.
@@ -146,8 +149,8 @@ def size_cell(sub: Subckt, rule: Rule, scale: tuple = None) -> list:
             s = scale[0] if d.kind == "n" else scale[1]
         else:
             s = rule.scale_of(sub.name, d.kind)
-        if is_clock_cell(sub.name) and nodes[d.name] not in outs:
-            s = 1.0          # a clock buffer's first stage stays the unit inverter
+        if is_clock_cell(sub.name) and mult != n:
+            s = 1.0          # a clock buffer's lower-drive first stage: unit inverter
         m = rule.mult(d.kind, k)
         if weak and k > 1:   # a delay stage: minimum width, whatever its depth
             res.append(Size(sub.name, d.name, d.kind, k, 0.0, 1, 1.0, W_MIN))
@@ -330,8 +333,9 @@ ratio below 1, pull-down above; the weaker network is not touched, so it only
 gets faster) to the variant closest to 1.0 (crossing interpolated from
 s = 1, 0.85, 0.70, 0.55, 0.40, 0.25, then s in 0.01 steps around it). inv_N and buf_N are not balanced (unit inverter x
 drive) and only timed; clkinv_N and clkbuf_N start from the same widths and are
-balanced (low skew between a clock's edges; in clkbuf_N only the output stage is
-scaled); delay cells are not timed here (their delay exceeds this transient; the
+balanced (low skew between a clock's edges; in clkbuf_N the factor scales the
+output stage and a first stage of the same drive, clkbuf_1's, so that its fingers
+keep one width); delay cells are not timed here (their delay exceeds this transient; the
 sign-off times them). "per pin": worst tPLH / worst tPHL of each input over
 its side assignments; "per arc": each arc with its own side assignment.
 

@@ -60,9 +60,9 @@ Min_pd VGND A nb VNB sky130_fd_pr__nfet_01v8 W=2u L=0.15u
 
 .SUBCKT if12t__clkbuf_1 A VGND VNB VPB VPWR X
 *.PININFO A:I VGND:B VNB:B VPB:B VPWR:B X:O
-Mo_up VPWR mid X VPB sky130_fd_pr__pfet_01v8 W=1.15u L=0.15u
+Mo_up VPWR mid X VPB sky130_fd_pr__pfet_01v8 W=1.08u L=0.15u
 Mo_dn VGND mid X VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
-Mi_up VPWR A mid VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+Mi_up VPWR A mid VPB sky130_fd_pr__pfet_01v8 W=1.08u L=0.15u
 Mi_dn VGND A mid VNB sky130_fd_pr__nfet_01v8 W=0.5u L=0.15u
 .ENDS if12t__clkbuf_1
 

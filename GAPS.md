@@ -14,5 +14,4 @@ here. A row goes when its figure is met, in the commit that meets it;
 | hold buffer selection | HOLD_BUF_CELL honoured | set in platform/config.mk, but this ORFS has no such variable: repair_timing picks its own hold buffer among the library's buffers | ORFS version |
 | `make seu` run time (3 cells x 4 conditions; dlxtp_1 and hldut_1 extracted, hldutsq_1 schematic) | a few minutes on 2 cores | 415.2 s in CI on 2 cores, in the flow lane beside the simulation lane (c98d96a); alone on 4 cores 120.6 s (`JOBS=4`); before hldut_1 was extracted: 152 s wall, 297 s CPU alone on 2 cores | issue 10: 56 cases per cell in one deck; hldutsq_1 (78 devices) and hldut_1's extraction dominate; a short window's step sits at its 50 ps bound, so splitting the cases over more decks saves no steps. `SEU_LONG=tt_100C_1v80` drops the 27 C hold (~20 %) |
 | HLDUT latch layout of our variant `if12t__hldutsq_1` (Q held statically through every double upset) | composed from pieces, signed off, in LEF/Liberty/Verilog, the proof block and `make seu` on its extraction | not generated; its soft-error figures are from its hand-written schematic (`reports/seu.md`). (`if12t__hldut_1`, the paper's latch, is done: 60 sites, 112.6 um^2, DRC 0/0, LVS, seqsim tt/ss/ff, in lib/, the synchronous block and `make seu` on its extraction) | issue 10: hldutsq_1 adds 34 keeper devices and three joining nets into the clocked inverters' inner nodes (not tried; estimate: well over 64 sites), past the 64 sites (29.7 um) a cell may span between the taps of `tap|cell|tap` (LU.2/LU.3), and a tap inside the cell ties VPB/VNB to the rails, which LVS against the 7-port schematic rejects; hldut_1 at 72 sites failed LU.2/LU.3 for that reason before its pieces shared power contacts; in a block it needs taps at least 62 sites apart (block_sync: TAP_DISTANCE 14.26) |
-| cell width over every cell paired with a kit cell: geometric mean of our width / the kit cell's width over the 43 pairs (`reports/density.md`, `lib/if12t.lef` against the kit's `sky130_fd_sc_hd.lef`) | <= 1.25x | 1.255x (the 25 logic cells of issue 13: 1.192x; flip-flops dfxtp_1 2.00x, dfxtp_2 1.94x, dfrtp_1 1.80x, dfrtp_2 1.76x, dfstp_1 1.71x, edfxtp_1 1.67x; clkbuf_1 1.67x, dlygate4sd3_1 1.50x) | issues 11/13: the flip-flops are composed from one-finger pieces with routing gaps between them; a flat flip-flop (one Euler chain per latch) or pieces that share diffusion would close most of it |
 | datasheet bound (our slower edge <= 1.10 x the kit cell's, every arc, every corner) for the cells paired since the first release | every paired cell passes | dfxtp_1 1.15, dfxtp_2 1.18, edfxtp_1 1.13 (CLK->Q at ff), dlygate4sd3_1 1.18 (tt) / 1.21 (ff); every other cell passes | issue 11: the flip-flops' CLK->Q runs through the clock pair, the slave latch and the output inverter (306/348 ps at tt, 227/257 ps at ff against the kit's 347/322 and 224/210); the delay cell is slower than the kit's by design (3-high minimum stacks), a bound meant for logic cells |

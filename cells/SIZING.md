@@ -1,6 +1,6 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing` (ngspice; last run 641 s);
+Written by `python3 -m idealfold.sizing` (ngspice; last run 331 s);
 `python3 -m idealfold.sizing --check` recomputes every width from the Record
 below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
@@ -75,8 +75,9 @@ ratio below 1, pull-down above; the weaker network is not touched, so it only
 gets faster) to the variant closest to 1.0 (crossing interpolated from
 s = 1, 0.85, 0.70, 0.55, 0.40, 0.25, then s in 0.01 steps around it). inv_N and buf_N are not balanced (unit inverter x
 drive) and only timed; clkinv_N and clkbuf_N start from the same widths and are
-balanced (low skew between a clock's edges; in clkbuf_N only the output stage is
-scaled); delay cells are not timed here (their delay exceeds this transient; the
+balanced (low skew between a clock's edges; in clkbuf_N the factor scales the
+output stage and a first stage of the same drive, clkbuf_1's, so that its fingers
+keep one width); delay cells are not timed here (their delay exceeds this transient; the
 sign-off times them). "per pin": worst tPLH / worst tPHL of each input over
 its side assignments; "per arc": each arc with its own side assignment.
 
@@ -88,7 +89,7 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__buf_2 | 1 | 0.960 | (drive cell) | 1.00 | 1.00 | 86.1 | 89.7 | 0.960 | 0.96..0.96 | 0.96..0.96 |
 | if12t__buf_4 | 1 | 0.929 | (drive cell) | 1.00 | 1.00 | 71.2 | 76.6 | 0.929 | 0.93..0.93 | 0.93..0.93 |
 | if12t__buf_8 | 1 | 0.914 | (drive cell) | 1.00 | 1.00 | 63.1 | 69.1 | 0.914 | 0.91..0.91 | 0.91..0.91 |
-| if12t__clkbuf_1 | 1 | 0.949 | p | 1.00 | 0.91 | 96.8 | 96.7 | 1.001 | 1.00..1.00 | 1.00..1.00 |
+| if12t__clkbuf_1 | 1 | 0.949 | p | 1.00 | 0.86 | 98.9 | 98.9 | 0.999 | 1.00..1.00 | 1.00..1.00 |
 | if12t__clkbuf_2 | 1 | 0.960 | p | 1.00 | 0.90 | 87.0 | 87.2 | 0.997 | 1.00..1.00 | 1.00..1.00 |
 | if12t__clkbuf_4 | 1 | 0.929 | p | 1.00 | 0.79 | 71.6 | 71.6 | 1.001 | 1.00..1.00 | 1.00..1.00 |
 | if12t__clkbuf_8 | 1 | 0.914 | p | 1.00 | 0.71 | 62.3 | 62.3 | 1.000 | 1.00..1.00 | 1.00..1.00 |
@@ -121,6 +122,7 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__oai22_1 | 12 | 0.901 | p | 1.00 | 0.90 | 117.5 | 117.5 | 1.000 | 0.91..1.03 | 0.91..1.43 |
 
 Notes:
+- if12t__clkbuf_1: some fine variants slowed the weaker side
 - if12t__mux2_1: some fine variants slowed the weaker side
 
 ## 4. Fold-aware sizing (foldfit.py)
@@ -181,7 +183,7 @@ scale_p_if12t__aoi21_1 = 1.00
 scale_n_if12t__aoi22_1 = 1.00
 scale_p_if12t__aoi22_1 = 0.95
 scale_n_if12t__clkbuf_1 = 1.00
-scale_p_if12t__clkbuf_1 = 0.91
+scale_p_if12t__clkbuf_1 = 0.86
 scale_n_if12t__clkbuf_2 = 1.00
 scale_p_if12t__clkbuf_2 = 0.90
 scale_n_if12t__clkbuf_4 = 1.00
@@ -298,9 +300,9 @@ cards; the layout generator folds them into fingers.
 | if12t__buf_8 | XMN_STG2 | nfet | 1 | 1.00 | 8 | 1.00 | 4.00 |
 | if12t__buf_8 | XMP_STG2 | pfet | 1 | 1.00 | 8 | 1.00 | 10.08 |
 | if12t__clkbuf_1 | XMN_STG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
-| if12t__clkbuf_1 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__clkbuf_1 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 0.86 | 1.08 |
 | if12t__clkbuf_1 | XMN_STG2 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
-| if12t__clkbuf_1 | XMP_STG2 | pfet | 1 | 1.00 | 1 | 0.91 | 1.15 |
+| if12t__clkbuf_1 | XMP_STG2 | pfet | 1 | 1.00 | 1 | 0.86 | 1.08 |
 | if12t__clkbuf_2 | XMN_STG1 | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t__clkbuf_2 | XMP_STG1 | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t__clkbuf_2 | XMN_STG2 | nfet | 1 | 1.00 | 2 | 1.00 | 1.00 |
