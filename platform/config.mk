@@ -19,11 +19,16 @@ export IF12T_GDS_DIR ?= $(IF12T_REPO)/build/gds
 export TECH_LEF ?= $(FLOW_HOME)/platforms/sky130hd/lef/sky130_fd_sc_hd.tlef
 export SC_LEF    = $(IF12T_LIB_DIR)/if12t.lef
 
-# tt drives synthesis and the flow; ss is a second STA corner.
+# tt drives synthesis; OpenROAD reads all three sign-off corners (CORNERS:
+# read_liberty.tcl's define_corners), so its setup and hold repair (repair_timing after
+# CTS and global route) work at tt, ss and ff, where the block's STA judges them. With
+# tt and ss only, hold was repaired where it is slowest and block_sync's ff hold went
+# -0.028 ns after a change of clkbuf_1.
 export TT_LIB_FILES = $(IF12T_LIB_DIR)/if12t__tt_025C_1v80.lib
 export SS_LIB_FILES = $(IF12T_LIB_DIR)/if12t__ss_100C_1v60.lib
+export FF_LIB_FILES = $(IF12T_LIB_DIR)/if12t__ff_n40C_1v95.lib
 export LIB_FILES    = $(TT_LIB_FILES) $(ADDITIONAL_LIBS)
-export CORNERS      ?= tt ss
+export CORNERS      ?= tt ss ff
 export GDS_FILES    = $(sort $(wildcard $(IF12T_GDS_DIR)/if12t__*.gds)) $(ADDITIONAL_GDS)
 
 # Tap and fill are physical only; the three special inverters (2P1N, 1P2N,

@@ -193,8 +193,10 @@ def test_flow_gets_the_usable_cores(tmp_path):
         "import subprocess, sys\n"
         "from pathlib import Path\n"
         "from idealfold.checks import block as B\n"
-        "seen = []\n"
+        "seen, real = [], subprocess.run\n"
         "def fake(cmd, **kw):\n"
+        "    if not any(a.startswith('NUM_CORES=') for a in cmd):\n"
+        "        return real(cmd, **kw)      # the platform's CORNERS, read by make\n"
         "    seen.append(cmd)\n"
         "    return subprocess.CompletedProcess(cmd, 1)\n"
         "B.subprocess.run = fake\n"
@@ -227,3 +229,28 @@ def test_gds_scale_check(tmp_path):
         else:
             with pytest.raises(CheckError, match="database unit"):
                 B.check_gds_scale(p, die, core)
+
+
+def test_flow_repairs_timing_at_every_sta_corner(tmp_path, say):
+    """Both blocks' flows read tt, ss and ff (CORNERS), so OpenROAD repairs setup and
+    hold where the STA judges them. Damage: a platform copy with `CORNERS ?= tt ss`
+    (as before ff joined the flow) -> check_flow_corners refuses it before ORFS runs."""
+    for case in ("block", "block_sync"):
+        cfg = REPO / "tests" / "cases" / case / "config.mk"
+        assert set(B.flow_corners(cfg)) >= set(B.sta_libs(REPO / "lib"))
+        B.check_flow_corners(cfg)
+    plat = tmp_path / "platform"
+    shutil.copytree(REPO / "platform", plat)
+    text = (plat / "config.mk").read_text()
+    assert "export CORNERS      ?= tt ss ff" in text
+    (plat / "config.mk").write_text(text.replace("?= tt ss ff", "?= tt ss"))
+    cfg = tmp_path / "config.mk"
+    cfg.write_text(f"export PLATFORM_DIR = {plat}\nexport DESIGN_NAME = x\n")
+    assert B.flow_corners(cfg) == ["tt", "ss"]
+    with pytest.raises(CheckError, match="would not repair timing at ff"):
+        B.check_flow_corners(cfg)
+    with pytest.raises(CheckError, match="would not repair timing at ff"):
+        B.run_flow(REPO / "lib", tmp_path / "work", case=tmp_path)
+    assert not (tmp_path / "work").exists()
+    say("DAMAGE platform CORNERS without ff (hold repaired at tt/ss only) -> caught by "
+        "checks.block.check_flow_corners before ORFS runs")

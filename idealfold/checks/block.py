@@ -132,9 +132,43 @@ def check_inputs(lib_dir: Path) -> None:
             raise CheckError(f"${f} is not set")
 
 
+def sta_libs(lib_dir: Path) -> dict:
+    """The corners the block is signed off at (STA), with their Liberty files."""
+    return {"tt": lib_dir / "if12t__tt_025C_1v80.lib",
+            "ss": lib_dir / "if12t__ss_100C_1v60.lib",
+            "ff": lib_dir / "if12t__ff_n40C_1v95.lib"}
+
+
+def flow_corners(design_config: Path) -> list[str]:
+    """CORNERS as make evaluates the design config and then its platform's config (the
+    order ORFS reads them in): the corners OpenROAD reads (ORFS read_liberty.tcl) and so
+    repairs setup and hold at."""
+    text = f"include {design_config}\ninclude $(PLATFORM_DIR)/config.mk\nall:\n\t@echo $(CORNERS)\n"
+    p = subprocess.run(["make", "-s", "--no-print-directory", "-f", "-",
+                        f"FLOW_HOME={os.environ.get('FLOW_HOME', '')}"],
+                       input=text, capture_output=True, text=True, timeout=60)
+    if p.returncode != 0:
+        raise CheckError(f"{design_config}: make cannot read it and its platform: "
+                         f"{p.stderr.strip()[-500:]}")
+    return p.stdout.split()
+
+
+def check_flow_corners(design_config: Path) -> None:
+    """CheckError unless the flow repairs timing at every corner the STA judges: with
+    ff missing from CORNERS, hold is repaired at tt and ss only and can fail at ff
+    (block_sync: ff hold -0.028 ns)."""
+    have = flow_corners(design_config)
+    missing = [c for c in sta_libs(Path("lib")) if c not in have]
+    if missing:
+        raise CheckError(f"{design_config}: CORNERS = {' '.join(have) or '(none)'}: the flow "
+                         f"would not repair timing at {' '.join(missing)}, where the block's "
+                         "STA judges it")
+
+
 def run_flow(lib_dir: Path, work: Path, extra: list[str] | None = None,
              timeout: int = 3600, case: Path = CASE, top: str = TOP) -> Path:
     """ORFS from RTL to 6_final.{odb,gds}; returns the results folder."""
+    check_flow_corners(case / "config.mk")
     d = flow_dirs(work, top)
     if (work / "work").exists():
         shutil.rmtree(work / "work")
@@ -256,10 +290,7 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
     spef = results / "6_final.spef"
     if not spef.is_file():
         raise CheckError(f"no {spef}: the flow extracted no parasitics (RCX_RULES)")
-    corners = {"tt": lib_dir / "if12t__tt_025C_1v80.lib",
-               "ss": lib_dir / "if12t__ss_100C_1v60.lib",
-               "ff": lib_dir / "if12t__ff_n40C_1v95.lib"}
-    for c, lib in corners.items():
+    for c, lib in sta_libs(lib_dir).items():
         tcl = out / f"sta_{c}.tcl"
         tcl.write_text("\n".join([
             f"read_liberty {{{lib}}}",
