@@ -399,3 +399,20 @@ def test_report_compare_ignores_run_times_only(tmp_path, say):
         say(f"DAMAGE nand2_1 {what} {cols[i]} -> {bad} in the sign-off report -> caught by "
             f"the committed-report comparison: {got[:70]}")
     assert signoff.compare_reports(new, tmp_path / "none.md")
+
+
+def test_differences_is_the_one_committed_output_comparison(tmp_path):
+    """checks._common.differences, used by the sign-off, views, density and seu
+    comparisons: equal -> []; a changed byte, a changed line, a missing file -> a
+    header naming the committed file and the diff lines, at most `limit`."""
+    from idealfold.checks._common import differences
+    f = tmp_path / "committed.md"
+    f.write_text("a\nb\nc\n")
+    assert differences(f, "a\nb\nc\n", "new") == []
+    assert differences(f, "a\nb\nc", "new")                  # a lost final newline
+    d = differences(f, "a\nB\nc\n", "new", limit=1, hint="; rerun")
+    assert d[0] == f"{f} differs from new (5 diff lines; rerun):" and len(d) == 2
+    assert differences(tmp_path / "none.md", "x", "new") == [
+        f"missing committed file {tmp_path / 'none.md'}"]
+    upper = lambda t: [l.upper() for l in t.splitlines()]   # noqa: E731
+    assert differences(f, "A\nB\nC\n", "new", facts=upper) == []

@@ -180,3 +180,27 @@ def cli(main) -> int:
     except CheckError as e:
         print(f"ERROR: {e}", file=__import__("sys").stderr)
         return 2
+
+
+def differences(committed: Path, new_text: str, new_name: str, facts=None,
+                limit: int = 40, hint: str = "") -> list[str]:
+    """How a regenerated file or report differs from the committed one: [] when equal
+    (byte for byte, or in facts(text) -> lines when given), else a header line and at
+    most `limit` unified-diff lines. One helper for every committed-output check
+    (sign-off and soft-error reports, lib/ and datasheets, density)."""
+    import difflib
+    committed = Path(committed)
+    if not committed.is_file():
+        return [f"missing committed file {committed}"]
+    old = committed.read_bytes().decode()
+    if facts is None:
+        if old == new_text:
+            return []
+        a, b = old.splitlines(), new_text.splitlines()
+    else:
+        a, b = facts(old), facts(new_text)
+        if a == b:
+            return []
+    diff = list(difflib.unified_diff(a, b, str(committed), new_name, n=0, lineterm=""))
+    return ([f"{committed} differs from {new_name} ({len(diff)} diff lines{hint}):"]
+            + ["    " + l for l in diff[:limit]])

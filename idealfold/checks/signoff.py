@@ -50,7 +50,6 @@ Exit status: 0 all pass, 1 something failed, 2 bad arguments.
 from __future__ import annotations
 
 import argparse
-import difflib
 import itertools
 import json
 import os
@@ -59,12 +58,10 @@ import sys
 import tempfile
 import time
 import traceback
-
-from ._common import usable_cores
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from ._common import usable_cores
+from ._common import differences, usable_cores
 
 SITE_UM = 0.46
 TAP = "if12t__tap_1"
@@ -707,14 +704,8 @@ def report_facts(text: str) -> list[str]:
 
 def compare_reports(new: Path, committed: Path) -> list[str]:
     """Differences in report_facts between a fresh report and the committed one."""
-    if not committed.is_file():
-        return [f"missing committed report {committed}"]
-    a, b = report_facts(committed.read_text()), report_facts(new.read_text())
-    if a == b:
-        return []
-    diff = list(difflib.unified_diff(a, b, str(committed), str(new), n=0, lineterm=""))
-    return [f"{committed} differs from {new} ({len(diff)} diff lines; `make reports` "
-            "rewrites it):"] + ["    " + l for l in diff[:40]]
+    return differences(committed, Path(new).read_text(), str(new), facts=report_facts,
+                       hint="; `make reports` rewrites it")
 
 
 # --------------------------------------------------------------- main

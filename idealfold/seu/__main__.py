@@ -26,7 +26,7 @@ import sys
 import time
 from pathlib import Path
 
-from idealfold.checks._common import CheckError, cli
+from idealfold.checks._common import CheckError, cli, differences
 from idealfold.writers.atomic import atomic_write
 from concurrent.futures import ThreadPoolExecutor
 
@@ -151,10 +151,9 @@ def main(argv=None) -> int:
         report.write(a.report, cells, netlists, a.tau_rise, a.tau_fall, costs)
         print(f"wrote {a.report}")
     if a.compare:
-        diff = _differs(Path(a.report), Path(a.compare))
-        print(f"seu: {a.report} {'differs from' if diff else 'equals'} {a.compare}"
-              + ("".join(f"\n    {l}" for l in diff[:30]) +
-                 "\n(`make reports` rewrites the committed report)" if diff else ""))
+        diff = differences(Path(a.compare), Path(a.report).read_text(), a.report, limit=30,
+                           hint="; `make reports` rewrites the committed report")
+        print("\n".join(diff) if diff else f"seu: {a.report} equals {a.compare}")
         rc |= 1 if diff else 0
     if a.json:
         with atomic_write(a.json) as tmp:
@@ -170,14 +169,6 @@ def _extracted(cell: str, build: str) -> str:
     if not gds.is_file():
         raise CheckError(f"{cell}=pex: no layout {gds} (run `make cells`)")
     return str(Path(build) / "pex" / shared_pex(gds, cell, build).name)
-
-
-def _differs(new: Path, committed: Path) -> list:
-    import difflib
-    if not committed.is_file():
-        return [f"no committed report {committed}"]
-    a, b = committed.read_text().splitlines(), new.read_text().splitlines()
-    return list(difflib.unified_diff(a, b, str(committed), str(new), n=0, lineterm=""))
 
 
 def _as_json(results) -> list:

@@ -23,7 +23,6 @@ Exit status: 0 clean, 1 differences or violations, 2 could not run.
 from __future__ import annotations
 
 import argparse
-import difflib
 import os
 import shutil
 import sys
@@ -31,7 +30,7 @@ import tempfile
 import time
 from pathlib import Path
 
-from ..checks._common import CheckError
+from ..checks._common import CheckError, differences
 from .liberty import CORNER_ORDER, LIB_NAMES
 
 
@@ -44,16 +43,10 @@ def _compare(new: Path, old: Path) -> list:
         for n in names:
             out += _compare(new / n, old / n)
         return out
-    if not old.is_file():
-        return [f"missing committed file {old}"]
-    if not new.is_file():
+    if old.is_file() and not new.is_file():
         return [f"{old} is not generated any more"]
-    a, b = old.read_text().splitlines(), new.read_text().splitlines()
-    if a != b or old.read_bytes() != new.read_bytes():
-        diff = list(difflib.unified_diff(a, b, str(old), "regenerated", n=0, lineterm=""))
-        out.append(f"{old} differs ({len(diff)} diff lines):")
-        out += ["    " + l for l in diff[:20]]
-    return out
+    return differences(old, new.read_text() if new.is_file() else "", "regenerated",
+                       limit=20)
 
 
 def _report(diffs: list, what: str) -> int:

@@ -25,7 +25,7 @@ import re
 import sys
 from pathlib import Path
 
-from ..checks._common import KIT
+from ..checks._common import KIT, differences
 from ..compose import is_composed
 from ..netlist import read_subckt
 from ..placement.split import column_bound
@@ -204,8 +204,7 @@ def main(argv=None) -> int:
     errs = problems(rs, a.gate)
     out = Path(a.out)
     if a.check:
-        if not out.is_file() or out.read_text() != text:
-            errs.append(f"{out} differs from the regenerated report")
+        errs += differences(out, text, "the regenerated report", limit=20)
     else:
         from ..writers.atomic import atomic_write
         with atomic_write(out) as tmp:
