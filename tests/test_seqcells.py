@@ -227,7 +227,8 @@ def test_platform_cdl_up_to_date(tmp_path):
 def test_platform_config_names_existing_cells():
     cfg = (REPO / "platform" / "config.mk").read_text()
     active = "\n".join(l.split("#")[0] for l in cfg.splitlines())
-    names = set(re.findall(r"\bif12t__\w+", active)) - {"if12t__tt_025C_1v80", "if12t__ss_100C_1v60"}
+    from idealfold.views.liberty import LIB_NAMES          # the Liberty files' names
+    names = set(re.findall(r"\bif12t__\w+", active)) - set(LIB_NAMES.values())
     have = {p.stem for p in CELLS.glob("if12t__*.spice")}
     assert names <= have, names - have
     for v in ("CTS_BUF_LIST", "FILL_CELLS", "KLAYOUT_DRC_FILE", "CDL_FILE", "HOLD_BUF_CELL"):
