@@ -154,7 +154,7 @@ def test_gaps_width_figure_is_measured():
     from idealfold.views.density import GOAL_GEOMEAN, MAX_RATIO, geomean, rows
     rs = [r for r in rows(REPO / "lib" / "if12t.lef", None, REPO / "cells") if r["kit"]]
     logic = [r["ratio"] for r in rs if r["logic"]]
-    assert len(logic) == 25 and len(rs) == 43
+    assert len(logic) == 25 and len(rs) == 45
     assert geomean(logic) <= GOAL_GEOMEAN and max(r["ratio"] for r in rs) <= MAX_RATIO
     g_all = geomean(r["ratio"] for r in rs)
     row = next((l for l in (REPO / "GAPS.md").read_text().splitlines()
@@ -162,7 +162,7 @@ def test_gaps_width_figure_is_measured():
     if g_all <= GOAL_GEOMEAN:
         assert row is None, "met: the row must go"
     else:
-        assert row and f"{g_all:.3f}x" in row.split("|")[3] and "43 pairs" in row, (g_all, row)
+        assert row and f"{g_all:.3f}x" in row.split("|")[3] and "45 pairs" in row, (g_all, row)
 
 
 # ----------------------------------------------------------------- make tools

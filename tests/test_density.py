@@ -99,7 +99,7 @@ def test_report_is_committed_and_bounds_hold(committed_rows):
     assert (REPO / "reports/density.md").read_text() == text
     m = [r for r in rs if r["kit"]]
     logic = [r for r in m if r["logic"]]
-    assert len(logic) == 25 and len(m) == 43
+    assert len(logic) == 25 and len(m) == 45
     assert f"**{density.geomean(r['ratio'] for r in logic):.3f}x**" in text
     assert f"**{density.geomean(r['ratio'] for r in m):.3f}x**" in text
 

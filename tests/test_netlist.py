@@ -15,7 +15,7 @@ def test_every_cell_netlist_parses():
     """Every transistor netlist parses (the composed flip-flops, piece instances,
     are read by idealfold.compose: tests/test_compose.py)."""
     cells = [p for p in sorted((ROOT / "cells").glob("*.spice")) if not is_composed(p)]
-    assert len(cells) == 45
+    assert len(cells) == 47
     for p in cells:
         sub = read_subckt(p)
         assert sub.name == p.stem

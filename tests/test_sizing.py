@@ -40,7 +40,7 @@ def test_sized_cells_present():
     composed = {"dfxtp_1", "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1", "hldut_1"}
     every = {p.stem.split("__")[1] for p in CELLS.glob("if12t__*.spice")}
     assert every - set(ALL) == composed
-    assert len(ALL) == 45
+    assert len(ALL) == 47
     for n in ("inv2p1n_1", "inv1p2n_1", "mullerc3_1", "conb_1", "tap_1", "fill_1",
               "clkbuf_8", "clkinv_4", "dlygate4sd3_1", "diode_2", "fill_8"):
         assert n in ALL

@@ -55,6 +55,8 @@ COMB = {
                  lambda A1, A2, B1, C1: not ((A1 or A2) and B1 and C1)),
     "mux2_1": (["A0", "A1", "S"], lambda A0, A1, S: A1 if S else A0),
     "mux2i_1": (["A0", "A1", "S"], lambda A0, A1, S: not (A1 if S else A0)),
+    "xor2_1": (["A", "B"], lambda A, B: A != B),
+    "xnor2_1": (["A", "B"], lambda A, B: A == B),
 }
 
 
@@ -114,8 +116,8 @@ SEQ = ("dlxtp_1", "dfxtp_1", "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp
 
 
 def test_cell_count():
-    assert len(COMB) + len(TRI) + len(PHYSICAL) + len(SEQ) == 52
-    assert len(list(CELLS.glob("if12t__*.spice"))) == 52
+    assert len(COMB) + len(TRI) + len(PHYSICAL) + len(SEQ) == 54
+    assert len(list(CELLS.glob("if12t__*.spice"))) == 54
     assert all(spec_for(f"if12t__{n}") is not None for n in SEQ)
 
 

@@ -84,7 +84,8 @@ KIT_MATCH = {
 # cell's (KIT_MATCH alone gives those), so pairing them changed no Liberty table
 KIT_SAME = ("clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkinv_1", "clkinv_2",
             "clkinv_4", "dlygate4sd3_1", "mux2_1", "mux2i_1", "dlxtp_1", "dfxtp_1",
-            "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1", "diode_2")
+            "dfxtp_2", "dfrtp_1", "dfrtp_2", "dfstp_1", "edfxtp_1", "diode_2", "xor2_1",
+            "xnor2_1")
 INDEX_FALLBACK = "inv_1"
 INDEX_TRISTATE = "ebufn_1"
 

@@ -646,3 +646,31 @@ Mna1 mid A1 Y VNB sky130_fd_pr__nfet_01v8 W=0.83u L=0.15u
 .SUBCKT if12t__tap_1 VGND VNB VPB VPWR
 *.PININFO VGND:B VNB:B VPB:B VPWR:B
 .ENDS if12t__tap_1
+
+.SUBCKT if12t__xnor2_1 A B VGND VNB VPB VPWR Y
+*.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
+Mnd_pa VPWR A nand VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+Mnd_pb VPWR B nand VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+Mnd_na nand A sm VNB sky130_fd_pr__nfet_01v8 W=0.74u L=0.15u
+Mnd_nb sm B VGND VNB sky130_fd_pr__nfet_01v8 W=0.74u L=0.15u
+Moa_pa VPWR A pt VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Moa_pb pt B Y VPB sky130_fd_pr__pfet_01v8 W=2.52u L=0.15u
+Moa_pm VPWR nand Y VPB sky130_fd_pr__pfet_01v8 W=1.26u L=0.15u
+Moa_nm VGND nand sb VNB sky130_fd_pr__nfet_01v8 W=0.74u L=0.15u
+Moa_na sb A Y VNB sky130_fd_pr__nfet_01v8 W=0.74u L=0.15u
+Moa_nb sb B Y VNB sky130_fd_pr__nfet_01v8 W=0.74u L=0.15u
+.ENDS if12t__xnor2_1
+
+.SUBCKT if12t__xor2_1 A B VGND VNB VPB VPWR X
+*.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B X:O
+Mnr_pa VPWR A pm VPB sky130_fd_pr__pfet_01v8 W=1.68u L=0.15u
+Mnr_pb pm B nor VPB sky130_fd_pr__pfet_01v8 W=1.68u L=0.15u
+Mnr_na nor A VGND VNB sky130_fd_pr__nfet_01v8 W=0.43u L=0.15u
+Mnr_nb nor B VGND VNB sky130_fd_pr__nfet_01v8 W=0.43u L=0.15u
+Mao_pn VPWR nor pt VPB sky130_fd_pr__pfet_01v8 W=1.68u L=0.15u
+Mao_pa pt A X VPB sky130_fd_pr__pfet_01v8 W=1.68u L=0.15u
+Mao_pb pt B X VPB sky130_fd_pr__pfet_01v8 W=1.68u L=0.15u
+Mao_na X A sn VNB sky130_fd_pr__nfet_01v8 W=0.7u L=0.15u
+Mao_nb sn B VGND VNB sky130_fd_pr__nfet_01v8 W=0.7u L=0.15u
+Mao_nn X nor VGND VNB sky130_fd_pr__nfet_01v8 W=0.43u L=0.15u
+.ENDS if12t__xor2_1

@@ -76,7 +76,7 @@ module if12t_block (
     // ---------------- library sampler ----------------
     wire n1, n2, n3, r1, r2, x1, x2, x3, o1, o2, o3;
     wire i1, i2, i4, i8, b2, b4, b8, t1, t2, t3, t4, t5, t6, s1, s2, s3, hi, lo;
-    wire k1, k2, k3, k4, k5, k6, k7, dl, m1, m2;
+    wire k1, k2, k3, k4, k5, k6, k7, dl, m1, m2, e1, e2;
     if12t__nand2_1   u_lib_nand2   (.A(a[0]), .B(b[0]), .Y(n1));
     if12t__nand3_1   u_lib_nand3   (.A(a[1]), .B(b[1]), .C(n1), .Y(n2));
     if12t__nand4_1   u_lib_nand4   (.A(a[2]), .B(b[2]), .C(n2), .D(a[3]), .Y(n3));
@@ -118,6 +118,8 @@ module if12t_block (
     if12t__mullerc3_1 u_lib_mullerc3 (.A(s2), .B(s2), .C(s2), .CLK(lo), .CLKB(hi), .Y(s3));
     if12t__mux2_1    u_lib_mux2    (.A0(s3), .A1(a[1]), .S(b[2]), .X(m1));
     if12t__mux2i_1   u_lib_mux2i   (.A0(m1), .A1(b[3]), .S(a[4]), .Y(m2));
-    assign mix = {r2, x3, o3, m2};
+    if12t__xor2_1    u_lib_xor2    (.A(m2), .B(a[5]), .X(e1));
+    if12t__xnor2_1   u_lib_xnor2   (.A(e1), .B(b[6]), .Y(e2));
+    assign mix = {r2, x3, o3, e2};
 endmodule
 `default_nettype wire

@@ -82,6 +82,8 @@ module if12t_block_ref (
     wire s3 = ~t6;
     wire m1 = b[2] ? a[1] : s3;
     wire m2 = ~(a[4] ? b[3] : m1);
-    assign mix = {r2, x3, o3, m2};
+    wire e1 = m2 ^ a[5];
+    wire e2 = ~(e1 ^ b[6]);
+    assign mix = {r2, x3, o3, e2};
 endmodule
 `default_nettype wire

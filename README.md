@@ -5,7 +5,8 @@ netlist (a SPICE `.subckt` in `cells/`) and writes the cell's layout as GDS and 
 `.mag`. The cells form the library **if12t**: 4.08 um tall (12 li1 tracks), 0.46 um sites,
 cell boundary on `areaid.sc` (GDS 81/4). The library has inverters (1x, 2x, 4x, 8x),
 buffers (2x, 4x, 8x; the 8x drives as multi-finger devices), NAND/NOR (nand2 and nor2 also at 2x, 4x, 8x),
-AOI/OAI, clock buffers (clkbuf 1x-8x) and clock inverters (clkinv 1x-4x) balanced for equal
+AOI/OAI, XOR and XNOR (xor2_1, xnor2_1: a NOR2 or NAND2 stage and an AOI21 or OAI21 stage
+whose series stack is ordered so that one gate order walks both rows), clock buffers (clkbuf 1x-8x) and clock inverters (clkinv 1x-4x) balanced for equal
 rise and fall, a hold delay cell (dlygate4sd3_1), a tie cell (conb), a tap, fillers of 1, 2,
 4 and 8 sites, an antenna diode (diode_2), 1P2N/2P1N inverters, and a clocked Muller
 C-element, a 2:1 multiplexer (mux2_1, mux2i_1) and a positive latch (dlxtp_1) built with

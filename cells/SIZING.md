@@ -1,6 +1,6 @@
 # if12t sizing
 
-Written by `python3 -m idealfold.sizing` (ngspice; last run 331 s);
+Written by `python3 -m idealfold.sizing` (ngspice; last run 233 s);
 `python3 -m idealfold.sizing --check` recomputes every width from the Record
 below (no ngspice) and verifies that cells/*.spice hold exactly those widths.
 
@@ -120,10 +120,13 @@ its side assignments; "per arc": each arc with its own side assignment.
 | if12t__oai211_1 | 8 | 1.225 | n | 0.82 | 1.00 | 113.0 | 113.0 | 1.000 | 0.84..1.06 | 0.84..1.19 |
 | if12t__oai21_1 | 5 | 1.012 | none | 1.00 | 1.00 | 98.5 | 97.4 | 1.012 | 0.87..1.07 | 0.87..1.24 |
 | if12t__oai22_1 | 12 | 0.901 | p | 1.00 | 0.90 | 117.5 | 117.5 | 1.000 | 0.91..1.03 | 0.91..1.43 |
+| if12t__xnor2_1 | 4 | 1.037 | n | 0.90 | 1.00 | 124.2 | 124.0 | 1.001 | 1.00..1.02 | 0.87..1.02 |
+| if12t__xor2_1 | 4 | 0.936 | p | 1.00 | 0.79 | 164.5 | 164.3 | 1.001 | 0.94..1.00 | 0.94..1.29 |
 
 Notes:
 - if12t__clkbuf_1: some fine variants slowed the weaker side
 - if12t__mux2_1: some fine variants slowed the weaker side
+- if12t__xnor2_1: some fine variants slowed the weaker side
 
 ## 4. Fold-aware sizing (foldfit.py)
 
@@ -136,7 +139,7 @@ timed at N x the load above (the load its drive is for).
 
 | cell | f | candidates: f (sites, worst delay ps, tPLH/tPHL) | kept |
 |---|---|---|---|
-| if12t__aoi211_1 | 0.50 | 1.00 (14, 124.7, 1.00); 0.51 (10, 184.3, 0.95); 0.50 (6, 182.7, 0.97) | 6 sites |
+| if12t__aoi211_1 | 0.50 | 1.00 (14, 124.7, 1.00); 0.51 (10, 184.4, 0.95); 0.50 (6, 182.7, 0.97) | 6 sites |
 | if12t__aoi21_1 | 0.51 | 1.00 (9, 97.8, 1.01); 0.68 (6, 126.9, 0.93); 0.51 (5, 148.7, 0.95) | 5 sites |
 | if12t__aoi22_1 | 0.72 | 1.00 (10, 117.4, 1.00); 0.72 (6, 143.7, 0.94) | 6 sites |
 | if12t__dlxtp_1 | 1.00 | 1.00 (12, 134.6, 1.00) | 12 sites |
@@ -159,6 +162,8 @@ timed at N x the load above (the load its drive is for).
 | if12t__oai211_1 | 0.67 | 1.00 (9, 113.0, 1.00); 0.67 (7, 144.4, 0.94) | 7 sites |
 | if12t__oai21_1 | 1.00 | 1.00 (7, 98.5, 1.01); 0.68 (6, 127.0, 0.94) | 7 sites |
 | if12t__oai22_1 | 1.00 | 1.00 (10, 117.5, 1.00) | 10 sites |
+| if12t__xnor2_1 | 1.00 | 1.00 (9, 124.2, 1.00); 0.68 (8, 151.1, 0.97) | 9 sites |
+| if12t__xor2_1 | 0.85 | 1.00 (13, 164.5, 1.00); 0.85 (8, 174.3, 1.02); 0.51 (7, 207.1, 1.24) | 8 sites |
 
 ## Record
 
@@ -236,6 +241,10 @@ scale_n_if12t__oai21_1 = 1.00
 scale_p_if12t__oai21_1 = 1.00
 scale_n_if12t__oai22_1 = 1.00
 scale_p_if12t__oai22_1 = 0.90
+scale_n_if12t__xnor2_1 = 0.90
+scale_p_if12t__xnor2_1 = 1.00
+scale_n_if12t__xor2_1 = 1.00
+scale_p_if12t__xor2_1 = 0.79
 fold_if12t__aoi211_1 = 0.50
 fold_if12t__aoi21_1 = 0.51
 fold_if12t__aoi22_1 = 0.72
@@ -247,6 +256,7 @@ fold_if12t__nor2_1 = 0.79
 fold_if12t__nor2_4 = 0.59
 fold_if12t__nor2_8 = 0.58
 fold_if12t__oai211_1 = 0.67
+fold_if12t__xor2_1 = 0.85
 ```
 
 ## Rule
@@ -465,6 +475,26 @@ cards; the layout generator folds them into fingers.
 | if12t__oai22_1 | XMP_A2 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
 | if12t__oai22_1 | XMP_B1 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
 | if12t__oai22_1 | XMP_B2 | pfet | 2 | 2.00 | 1 | 0.90 | 2.28 |
+| if12t__xnor2_1 | XMN1_A | nfet | 2 | 1.65 | 1 | 0.90 | 0.74 |
+| if12t__xnor2_1 | XMN1_B | nfet | 2 | 1.65 | 1 | 0.90 | 0.74 |
+| if12t__xnor2_1 | XMP1_A | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__xnor2_1 | XMP1_B | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__xnor2_1 | XMN2_M | nfet | 2 | 1.65 | 1 | 0.90 | 0.74 |
+| if12t__xnor2_1 | XMN2_A | nfet | 2 | 1.65 | 1 | 0.90 | 0.74 |
+| if12t__xnor2_1 | XMN2_B | nfet | 2 | 1.65 | 1 | 0.90 | 0.74 |
+| if12t__xnor2_1 | XMP2_A | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__xnor2_1 | XMP2_B | pfet | 2 | 2.00 | 1 | 1.00 | 2.52 |
+| if12t__xnor2_1 | XMP2_M | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
+| if12t__xor2_1 | XMN1_A | nfet | 1 | 1.00 | 1 | 0.85 | 0.43 |
+| if12t__xor2_1 | XMN1_B | nfet | 1 | 1.00 | 1 | 0.85 | 0.43 |
+| if12t__xor2_1 | XMP1_A | pfet | 2 | 2.00 | 1 | 0.67 | 1.68 |
+| if12t__xor2_1 | XMP1_B | pfet | 2 | 2.00 | 1 | 0.67 | 1.68 |
+| if12t__xor2_1 | XMN2_A | nfet | 2 | 1.65 | 1 | 0.85 | 0.70 |
+| if12t__xor2_1 | XMN2_B | nfet | 2 | 1.65 | 1 | 0.85 | 0.70 |
+| if12t__xor2_1 | XMN2_N | nfet | 1 | 1.00 | 1 | 0.85 | 0.43 |
+| if12t__xor2_1 | XMP2_N | pfet | 2 | 2.00 | 1 | 0.67 | 1.68 |
+| if12t__xor2_1 | XMP2_A | pfet | 2 | 2.00 | 1 | 0.67 | 1.68 |
+| if12t__xor2_1 | XMP2_B | pfet | 2 | 2.00 | 1 | 0.67 | 1.68 |
 | if12t_p__clkpair | XMN_CKN | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |
 | if12t_p__clkpair | XMP_CKN | pfet | 1 | 1.00 | 1 | 1.00 | 1.26 |
 | if12t_p__clkpair | XMN_CKP | nfet | 1 | 1.00 | 1 | 1.00 | 0.50 |

@@ -80,5 +80,7 @@ kit's hvt pfets, which is the price of the faster rising edges; it is reported a
 | [if12t__oai21_1](if12t__oai21_1.md) | sky130_fd_sc_hd__o21ai_1 | 3.22 (1.84) | 107.9 / 105.9 | 214.9 / 103.5 | 138.9 / 169.2 | 353.3 / 211.6 | 91.7 / 73.2 | 153.0 / 66.7 | 0.70 / 0.66 / 0.74 | 30.29 (14.45) | 0.3995 (0.001047) | pass |
 | [if12t__oai22_1](if12t__oai22_1.md) | sky130_fd_sc_hd__o22ai_1 | 4.60 (2.30) | 127.7 / 127.0 | 250.3 / 117.9 | 165.4 / 205.4 | 416.1 / 242.6 | 108.5 / 87.0 | 169.2 / 61.0 | 0.58 / 0.57 / 0.70 | 37.23 (20.31) | 0.5662 (0.001308) | pass |
 | [if12t__tap_1](if12t__tap_1.md) | none | 0.46 | - | - | - | - | - | - | - | - | 0 | no kit match |
+| [if12t__xnor2_1](if12t__xnor2_1.md) | sky130_fd_sc_hd__xnor2_1 | 4.14 (3.22) | 146.9 / 144.8 | 249.1 / 103.7 | 210.9 / 213.0 | 400.2 / 206.6 | 115.1 / 110.8 | 176.4 / 66.3 | 0.64 / 0.57 / 0.70 | 62.91 (26.15) | 0.9352 (0.002065) | pass |
+| [if12t__xor2_1](if12t__xor2_1.md) | sky130_fd_sc_hd__xor2_1 | 3.68 (3.22) | 200.7 / 201.6 | 228.2 / 186.0 | 289.4 / 307.3 | 383.5 / 338.1 | 154.5 / 148.8 | 156.7 / 125.5 | 0.91 / 0.83 / 1.00 | 54.64 (16.91) | 0.592 (0.004278) | pass |
 
 No kit match: inv2p1n_1, inv1p2n_1 (split-network inverters) and mullerc3_1 (clocked C-element) have no sky130_fd_sc_hd counterpart; their figures are ours only. tap_1 and fill_1 have no timing; the kit's Liberty has no tap or fill cell. conb_1 has no timing arcs (constant outputs).
