@@ -231,14 +231,15 @@ def test_gds_scale_check(tmp_path):
                 B.check_gds_scale(p, die, core)
 
 
-def test_flow_repairs_timing_at_every_sta_corner(tmp_path, say):
+def test_flow_config_is_checked_before_the_flow(tmp_path, say):
     """Both blocks' flows read tt, ss and ff (CORNERS), so OpenROAD repairs setup and
-    hold where the STA judges them. Damage: a platform copy with `CORNERS ?= tt ss`
-    (as before ff joined the flow) -> check_flow_corners refuses it before ORFS runs."""
+    hold where the STA judges them, and route without -no_pin_access. Damage: a platform
+    copy with `CORNERS ?= tt ss`, and a design config adding -no_pin_access ->
+    check_flow_config refuses each before ORFS runs."""
     for case in ("block", "block_sync"):
         cfg = REPO / "tests" / "cases" / case / "config.mk"
-        assert set(B.flow_corners(cfg)) >= set(B.sta_libs(REPO / "lib"))
-        B.check_flow_corners(cfg)
+        assert set(B.flow_var(cfg, "CORNERS")) >= set(B.sta_libs(REPO / "lib"))
+        B.check_flow_config(cfg)
     plat = tmp_path / "platform"
     shutil.copytree(REPO / "platform", plat)
     text = (plat / "config.mk").read_text()
@@ -246,11 +247,17 @@ def test_flow_repairs_timing_at_every_sta_corner(tmp_path, say):
     (plat / "config.mk").write_text(text.replace("?= tt ss ff", "?= tt ss"))
     cfg = tmp_path / "config.mk"
     cfg.write_text(f"export PLATFORM_DIR = {plat}\nexport DESIGN_NAME = x\n")
-    assert B.flow_corners(cfg) == ["tt", "ss"]
+    assert B.flow_var(cfg, "CORNERS") == ["tt", "ss"]
     with pytest.raises(CheckError, match="would not repair timing at ff"):
-        B.check_flow_corners(cfg)
+        B.check_flow_config(cfg)
     with pytest.raises(CheckError, match="would not repair timing at ff"):
         B.run_flow(REPO / "lib", tmp_path / "work", case=tmp_path)
     assert not (tmp_path / "work").exists()
     say("DAMAGE platform CORNERS without ff (hold repaired at tt/ss only) -> caught by "
-        "checks.block.check_flow_corners before ORFS runs")
+        "checks.block.check_flow_config before ORFS runs")
+    cfg.write_text(f"include {REPO / 'tests' / 'cases' / 'block_sync' / 'config.mk'}\n"
+                   "export DETAILED_ROUTE_ARGS = -verbose 1 -no_pin_access\n")
+    with pytest.raises(CheckError, match="no_pin_access"):
+        B.check_flow_config(cfg)
+    say("DAMAGE detailed route with -no_pin_access (DRT aborts after a diode insertion) "
+        "-> caught by checks.block.check_flow_config before ORFS runs")

@@ -139,11 +139,11 @@ def sta_libs(lib_dir: Path) -> dict:
             "ff": lib_dir / "if12t__ff_n40C_1v95.lib"}
 
 
-def flow_corners(design_config: Path) -> list[str]:
-    """CORNERS as make evaluates the design config and then its platform's config (the
-    order ORFS reads them in): the corners OpenROAD reads (ORFS read_liberty.tcl) and so
-    repairs setup and hold at."""
-    text = f"include {design_config}\ninclude $(PLATFORM_DIR)/config.mk\nall:\n\t@echo $(CORNERS)\n"
+def flow_var(design_config: Path, name: str) -> list[str]:
+    """A flow variable as make evaluates the design config and then its platform's config
+    (the order ORFS reads them in), split into words."""
+    text = (f"include {design_config}\ninclude $(PLATFORM_DIR)/config.mk\n"
+            f"all:\n\t@echo $({name})\n")
     p = subprocess.run(["make", "-s", "--no-print-directory", "-f", "-",
                         f"FLOW_HOME={os.environ.get('FLOW_HOME', '')}"],
                        input=text, capture_output=True, text=True, timeout=60)
@@ -153,22 +153,30 @@ def flow_corners(design_config: Path) -> list[str]:
     return p.stdout.split()
 
 
-def check_flow_corners(design_config: Path) -> None:
-    """CheckError unless the flow repairs timing at every corner the STA judges: with
-    ff missing from CORNERS, hold is repaired at tt and ss only and can fail at ff
-    (block_sync: ff hold -0.028 ns)."""
-    have = flow_corners(design_config)
+def check_flow_config(design_config: Path) -> None:
+    """CheckError, before ORFS runs, for a flow set-up that can fail the block unseen:
+    - CORNERS (the corners OpenROAD reads and repairs setup and hold at) must hold every
+      corner the STA judges: with ff missing, hold is repaired at tt and ss only
+      (block_sync: ff hold -0.028 ns);
+    - DETAILED_ROUTE_ARGS must not hold -no_pin_access: ORFS routes again with the same
+      arguments after an antenna repair inserts diodes, which then have no pin access
+      (block_sync: DRT aborted)."""
+    have = flow_var(design_config, "CORNERS")
     missing = [c for c in sta_libs(Path("lib")) if c not in have]
     if missing:
         raise CheckError(f"{design_config}: CORNERS = {' '.join(have) or '(none)'}: the flow "
                          f"would not repair timing at {' '.join(missing)}, where the block's "
                          "STA judges it")
+    if "-no_pin_access" in flow_var(design_config, "DETAILED_ROUTE_ARGS"):
+        raise CheckError(f"{design_config}: DETAILED_ROUTE_ARGS has -no_pin_access: the "
+                         "route after an antenna repair would find no pin access for the "
+                         "inserted diodes")
 
 
 def run_flow(lib_dir: Path, work: Path, extra: list[str] | None = None,
              timeout: int = 3600, case: Path = CASE, top: str = TOP) -> Path:
     """ORFS from RTL to 6_final.{odb,gds}; returns the results folder."""
-    check_flow_corners(case / "config.mk")
+    check_flow_config(case / "config.mk")
     d = flow_dirs(work, top)
     if (work / "work").exists():
         shutil.rmtree(work / "work")

@@ -21,9 +21,7 @@ export PLACE_DENSITY = 0.60
 # no buffer removal, so every cell of the library stays in the routed block.
 export PRE_FLOORPLAN_TCL = $(BLOCK_DIR)/dont_touch.tcl
 
-# ORFS's detailed-route arguments plus -no_pin_access: the router takes the pin access
-# that global route computed and stored in the odb instead of computing it again
-# (about 35 s of the route on 2 cores); 6_final.def is the same either way (checked on
-# this block, as on block_sync).
-export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 \
-    -drc_report_iter_step 5 -no_pin_access
+# Detailed route with ORFS's own arguments. Not -no_pin_access (reuse global route's pin
+# access): after an antenna repair inserts a diode, ORFS routes again with the same
+# arguments, and the new diode has no pin access (block_sync, 1 diode: DRT aborted in
+# GuideProcessor::coverPins on an empty frPinAccess table).

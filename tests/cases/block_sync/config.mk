@@ -26,12 +26,10 @@ export PLACE_DENSITY = 0.60
 # (clkload*/Y) until a late full rip-up (48 iterations, 14 of 17 min on 2 cores).
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} \
     -dont_use_dummy_load
-# ORFS's detailed-route arguments plus -no_pin_access: the router takes the pin access
-# that global route computed and stored in the odb instead of computing it again
-# (90-130 s on 2 cores, set by the ~30 masters in two orientations, not the block's
-# size); 6_final.def is the same either way (checked on this block).
-export DETAILED_ROUTE_ARGS = -droute_end_iter $(DETAILED_ROUTE_END_ITERATION) -verbose 1 \
-    -drc_report_iter_step 5 -no_pin_access
+# Detailed route with ORFS's own arguments. Not -no_pin_access (reuse global route's pin
+# access): after an antenna repair inserts a diode, ORFS routes again with the same
+# arguments, and the new diode has no pin access (block_sync, 1 diode: DRT aborted in
+# GuideProcessor::coverPins on an empty frPinAccess table).
 # The FIFO arrays are registers, not a macro: let Yosys flatten them to flops.
 export SYNTH_MEMORY_MAX_BITS = 4096
 # Taps every 14.26 um (31 sites) instead of the platform's 13: a row then has a tap every
