@@ -1,5 +1,48 @@
 # CI runs (newest first)
 
+## 54 cells (xor2_1, xnor2_1), flat parasitic extraction, flow repair at tt/ss/ff, route without -no_pin_access (commit f512d8e)
+
+Two clean-clone runs of f512d8e, each exit 0: 538 tests passed, none skipped; the
+sign-off equals the committed report (54/54 PASS, array PASS); lib/ and the datasheets
+regenerated identical; lint clean; gate clean; both blocks BLOCK CLEAN; seu equal to
+the committed report; the checkout unchanged; GAPS.md printed (7 rows).
+
+| stage | lane | s, 2 cores (`taskset -c 0,1`) | s, 8 cores | 2 cores before (c98d96a) |
+|---|---|---|---|---|
+| setup | - | 14.9 | 15.2 | 12.4 |
+| cells (54 cells) | - | 139.2 | 82.9 | 92.9 (52) |
+| pytest (538 passed) | simulation | 383.6 | 125.0 | 211.4 |
+| check | simulation | 1528.9 | 383.5 | 732.0 |
+| views-check | simulation | 1746.1 | 527.0 | 817.6 |
+| of which characterisation | | 1444.8 | 387.8 | 657.1 |
+| of which the accuracy gate | | 273.9 | 115.5 | 144.1 |
+| block | flow | 451.3 | 408.7 | 263.4 |
+| block-sync | flow | 1118.5 | 570.3 | 461.7 |
+| seu | flow | 823.8 | 211.7 | 415.2 |
+| **`.ci/run` total** | | **3813 s = 63.6 min** | **1290 s = 21.5 min** | 1866 s = 31.1 min |
+
+Commands:
+- 2 cores: `git clone /work/main /tmp/ci2 && cd /tmp/ci2 && CI=true taskset -c 0,1 bash .ci/run`.
+  The host was otherwise idle, except for one single-core characterisation of dfxtp_1
+  (38 s, on core 2) near the end.
+- 8 cores: the same clone, run without taskset.
+
+On 2 cores the run is over the 60-minute limit; the row in GAPS.md says so.
+- The flow lane went from 1140 to 2394 s. block-sync's ORFS steps on 2 cores:
+  global route 3:37 and detailed route 10:22 (1:29 and 4:14 on 8 cores).
+- Two commits make the flow do more:
+  - 90e8f6a: OpenROAD repairs setup and hold at tt, ss and ff. Without ff, block_sync's
+    ff hold was -0.028 ns.
+  - f512d8e: detailed route computes pin access itself. `-no_pin_access` aborted the
+    route after repair_antennas inserted a diode, and ORFS routes once more after such
+    an insertion.
+- The simulation lane shares the two cores with the flow lane for 2394 s, and grew from
+  1761 to 3659 s.
+- The two new cells cost little (their sign-off about 70 CPU-s each). A single-core
+  characterisation of dfxtp_1 at tt, as CI runs it, took 38 s, with 38 of 42 constraint
+  searches holding the committed Liberty's value.
+- How much of the lane's growth is contention alone was not measured.
+
 ## 52 cells (hldut_1 added), three corners, two blocks, soft-error bench on two extractions (commit c98d96a)
 
 Command: `git clone /work/main /tmp/ci6 && cd /tmp/ci6 && CI=true taskset -c 0,1 bash .ci/run`
