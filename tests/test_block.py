@@ -238,7 +238,7 @@ def test_flow_config_is_checked_before_the_flow(tmp_path, say):
     check_flow_config refuses each before ORFS runs."""
     for case in ("block", "block_sync"):
         cfg = REPO / "tests" / "cases" / case / "config.mk"
-        assert set(B.flow_var(cfg, "CORNERS")) >= set(B.sta_libs(REPO / "lib"))
+        assert set(B.flow_vars(cfg, "CORNERS")["CORNERS"]) >= set(B.sta_libs(REPO / "lib"))
         B.check_flow_config(cfg)
     plat = tmp_path / "platform"
     shutil.copytree(REPO / "platform", plat)
@@ -247,7 +247,7 @@ def test_flow_config_is_checked_before_the_flow(tmp_path, say):
     (plat / "config.mk").write_text(text.replace("?= tt ss ff", "?= tt ss"))
     cfg = tmp_path / "config.mk"
     cfg.write_text(f"export PLATFORM_DIR = {plat}\nexport DESIGN_NAME = x\n")
-    assert B.flow_var(cfg, "CORNERS") == ["tt", "ss"]
+    assert B.flow_vars(cfg, "CORNERS")["CORNERS"] == ["tt", "ss"]
     with pytest.raises(CheckError, match="would not repair timing at ff"):
         B.check_flow_config(cfg)
     with pytest.raises(CheckError, match="would not repair timing at ff"):

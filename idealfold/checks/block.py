@@ -41,6 +41,7 @@ from .extract import extract_lvs
 from .klayout_drc import klayout_drc
 from .lvs import lvs
 from .magic_drc import magic_drc
+from ..views.liberty import CORNER_ORDER, LIB_NAMES
 
 REPO = Path(__file__).resolve().parents[2]
 CASE = REPO / "tests" / "cases" / "block"
@@ -58,8 +59,7 @@ SYNC_TOP = "if12t_sync"
 SYNC_REQUIRED = ("if12t__dfrtp_1", "if12t__dfrtp_2", "if12t__dfstp_1", "if12t__dfxtp_1",
                  "if12t__dfxtp_2", "if12t__edfxtp_1", "if12t__dlxtp_1", "if12t__hldut_1",
                  "if12t__clkbuf_*")
-LIB_FILES = ("if12t.lef", "if12t__tt_025C_1v80.lib", "if12t__ss_100C_1v60.lib",
-             "if12t__ff_n40C_1v95.lib")
+LIB_FILES = ("if12t.lef",) + tuple(f"{LIB_NAMES[c]}.lib" for c in CORNER_ORDER)
 
 
 @dataclass
@@ -134,23 +134,25 @@ def check_inputs(lib_dir: Path) -> None:
 
 def sta_libs(lib_dir: Path) -> dict:
     """The corners the block is signed off at (STA), with their Liberty files."""
-    return {"tt": lib_dir / "if12t__tt_025C_1v80.lib",
-            "ss": lib_dir / "if12t__ss_100C_1v60.lib",
-            "ff": lib_dir / "if12t__ff_n40C_1v95.lib"}
+    return {c: lib_dir / f"{LIB_NAMES[c]}.lib" for c in CORNER_ORDER}
 
 
-def flow_var(design_config: Path, name: str) -> list[str]:
-    """A flow variable as make evaluates the design config and then its platform's config
-    (the order ORFS reads them in), split into words."""
-    text = (f"include {design_config}\ninclude $(PLATFORM_DIR)/config.mk\n"
-            f"all:\n\t@echo $({name})\n")
+def flow_vars(design_config: Path, *names: str) -> dict[str, list[str]]:
+    """Flow variables as make evaluates the design config and then its platform's config
+    (the order ORFS reads them in), each split into words; one make run for all."""
+    echo = "".join(f"\t@echo '{n}=' $({n})\n" for n in names)
+    text = f"include {design_config}\ninclude $(PLATFORM_DIR)/config.mk\nall:\n{echo}"
     p = subprocess.run(["make", "-s", "--no-print-directory", "-f", "-",
                         f"FLOW_HOME={os.environ.get('FLOW_HOME', '')}"],
                        input=text, capture_output=True, text=True, timeout=60)
     if p.returncode != 0:
         raise CheckError(f"{design_config}: make cannot read it and its platform: "
                          f"{p.stderr.strip()[-500:]}")
-    return p.stdout.split()
+    got = {l.split()[0][:-1]: l.split()[1:] for l in p.stdout.splitlines()
+           if l.split() and l.split()[0][:-1] in names and l.split()[0].endswith("=")}
+    if set(got) != set(names):
+        raise CheckError(f"{design_config}: make did not print {sorted(set(names) - set(got))}")
+    return got
 
 
 def check_flow_config(design_config: Path) -> None:
@@ -161,13 +163,13 @@ def check_flow_config(design_config: Path) -> None:
     - DETAILED_ROUTE_ARGS must not hold -no_pin_access: ORFS routes again with the same
       arguments after an antenna repair inserts diodes, which then have no pin access
       (block_sync: DRT aborted)."""
-    have = flow_var(design_config, "CORNERS")
-    missing = [c for c in sta_libs(Path("lib")) if c not in have]
+    v = flow_vars(design_config, "CORNERS", "DETAILED_ROUTE_ARGS")
+    missing = [c for c in CORNER_ORDER if c not in v["CORNERS"]]
     if missing:
-        raise CheckError(f"{design_config}: CORNERS = {' '.join(have) or '(none)'}: the flow "
-                         f"would not repair timing at {' '.join(missing)}, where the block's "
-                         "STA judges it")
-    if "-no_pin_access" in flow_var(design_config, "DETAILED_ROUTE_ARGS"):
+        raise CheckError(f"{design_config}: CORNERS = {' '.join(v['CORNERS']) or '(none)'}: "
+                         f"the flow would not repair timing at {' '.join(missing)}, where the "
+                         "block's STA judges it")
+    if "-no_pin_access" in v["DETAILED_ROUTE_ARGS"]:
         raise CheckError(f"{design_config}: DETAILED_ROUTE_ARGS has -no_pin_access: the "
                          "route after an antenna repair would find no pin access for the "
                          "inserted diodes")

@@ -55,7 +55,8 @@ def verify_flat(path: Path, top_cell: str) -> None:
             raise CheckError(f"{path}: parasitic netlist is not flat (node {hier[0]})")
 
 
-def _extract(gds_path, top_cell, workdir, commands: str, suffix: str) -> Path:
+def _extract(gds_path, top_cell, workdir, commands: str, suffix: str,
+             flat: bool = False) -> Path:
     check_gds_top(gds_path, top_cell)
     # absolute: Magic runs with cwd = the scratch folder, so a relative workdir (and
     # the relative `ext2spice -o` path built from it) would resolve under itself
@@ -69,7 +70,7 @@ def _extract(gds_path, top_cell, workdir, commands: str, suffix: str) -> Path:
                         + f"\next2spice -o {tcl_str(out)}\n", Path(tmp))
         check_magic_log(log)
         verify_netlist(out, top_cell)
-        if suffix == PEX_SUFFIX:
+        if flat:
             verify_flat(out, top_cell)
         os.replace(out, final)
     return final
@@ -105,7 +106,8 @@ def _pex_commands(top_cell: str) -> str:
 def extract_pex(gds_path: str | Path, top_cell: str, workdir: str | Path) -> Path:
     """Capacitance + coupling netlist for ngspice -> workdir/TOP.pex.spice, of the cell
     flattened (flatten_top). Not lvs mode: `ext2spice lvs` would set cthresh to infinity."""
-    return _extract(gds_path, top_cell, workdir, _pex_commands(top_cell), PEX_SUFFIX)
+    return _extract(gds_path, top_cell, workdir, _pex_commands(top_cell), PEX_SUFFIX,
+                    flat=True)
 
 
 def shared_pex(gds_path: str | Path, top_cell: str, build: str | Path) -> Path:
