@@ -1,0 +1,13 @@
+# Cases from outside checks
+
+Each folder is a copy of a case that an outside check filed with an issue (the
+project's `shared/cases/<name>`, beside the checkout in CI), committed so that the tests
+that run it have their fixture in the repository. `tests/test_outside_cases.py` fails
+when a copy differs from the `shared/` original (under CI, where `shared/` must be
+there, also when it is missing). The test that runs each case is named in its row.
+
+| case | issue | what it holds | run by |
+|---|---|---|---|
+| c-lvs-ports | 28 | an aoi21_1 LVS schematic with two ports swapped; Xnb1's w and l just past and just inside netgen's 1 % | tests/test_checks_lvs.py |
+| c-negdelay | 24 | ff delays at the slow-input, light-load edge of the tables, simulated outside the project | tests/test_liberty_outside.py |
+| c-pincap | 26 | input capacitance by state, simulated outside the project | tests/test_liberty_outside.py |
