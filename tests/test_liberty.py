@@ -385,8 +385,9 @@ def test_accuracy_gate_clean(oai21):
     committed()
     rs = accuracy_rows(TT.read_text(), [oai21])
     assert rs and not [r for r in rs if r.failed()], [r for r in rs if r.failed()]
-    # the default arc and every `when` arc of B1, delays and transitions, both edges
-    assert len([r for r in rs if r.arc == "B1->Y"]) == 4 * 4
+    # the default arc and every `when` arc of B1, delays and transitions, both edges,
+    # at each of the five points
+    assert len([r for r in rs if r.arc == "B1->Y"]) == 5 * 4 * 4
 
 
 @pytest.mark.parametrize("where", ["around the point", "whole table"])
@@ -408,6 +409,71 @@ def test_accuracy_gate_catches_optimistic_table(oai21, where, tmp_path, say):
     say(f"DAMAGE Liberty tt oai21_1 B1->Y cell_fall 20 % optimistic ({where}) "
               f"-> caught by the accuracy gate: table {fails[0].lib:.4f} ns vs "
               f"ngspice {fails[0].sim:.4f} ns ({100 * fails[0].err:+.1f} %)")
+
+
+def test_accuracy_row_limits_both_sides():
+    """Row.failed: 10 % of the simulated value either way, at least 2 ps; each just past
+    (fails) and just inside (passes), optimistic and pessimistic, and a row that was not
+    compared fails."""
+    from idealfold.views.accuracy import Row
+    row = lambda sim, lib, scale=None: Row("c", "A->Y", "", "cell_fall", sim, lib,
+                                           scale=scale)
+    eps = 1e-7
+    for sim in (0.100, -0.100, 0.0201):
+        lim = 0.1 * abs(sim)
+        for side in (1, -1):
+            assert row(sim, sim + side * (lim + eps)).failed()
+            assert not row(sim, sim + side * (lim - eps)).failed()
+    for sim in (-0.0054, 0.0, 0.0037):      # near 0: the 2 ps floor
+        for side in (1, -1):
+            assert row(sim, sim + side * (0.002 + eps)).failed()
+            assert not row(sim, sim + side * (0.002 - eps)).failed()
+    # a disable row against the table's first value (scale)
+    assert row(-0.4, -0.4 + 0.1 * 0.05 + eps, scale=0.05).failed()
+    assert not row(-0.4, -0.4 + 0.1 * 0.05 - eps, scale=0.05).failed()
+    assert row(0.1, None).failed() and row(None, 0.1).failed()
+
+
+def _corner_row(rs, arc, table_, point):
+    got = [r for r in rs if r.arc == arc and not r.when and r.table == table_
+           and r.point == point]
+    assert len(got) == 1, (arc, table_, point, got)
+    return got[0]
+
+
+@pytest.mark.parametrize("side", ["later", "earlier"])
+@pytest.mark.parametrize("past", [True, False], ids=["just past", "just inside"])
+def test_accuracy_gate_at_the_slow_light_corner(inv1, side, past, say):
+    """inv_1 A->Y cell_fall at tt: the table's value at its slowest input and smallest
+    load moved so that the interpolation at the gate's point in that corner cell lies
+    1 fs past (fails, that row alone) or inside (clean) the gate's limit, later or
+    earlier than simulated (a negative delay written as 0 is the 'later' kind)."""
+    committed()
+    text = TT.read_text()
+    i1, i2 = inv1["index_1"], inv1["index_2"]
+    point = inv1["accuracy_points"][1]
+    assert point[0] > i1[-2] and point[1] < i2[1], point    # the slow, light corner cell
+    r0 = _corner_row(accuracy_rows(text, [inv1]), "A->Y", "cell_fall", point)
+    limit = max(0.1 * abs(r0.sim), 0.002)
+    target = r0.sim + (1 if side == "later" else -1) * (limit + (1e-6 if past else -1e-6))
+    last = len(i1) - 1
+
+    def moved(delta):
+        return lambda rows: [[v + delta if (i, j) == (last, 0) else v
+                              for j, v in enumerate(r)] for i, r in enumerate(rows)]
+    one = _corner_row(accuracy_rows(_edit_table(text, "if12t__inv_1", "A", "cell_fall",
+                                                moved(1e-3)), [inv1]),
+                      "A->Y", "cell_fall", point).lib
+    w = (one - r0.lib) / 1e-3              # the corner value's weight at the point
+    bad = _edit_table(text, "if12t__inv_1", "A", "cell_fall", moved((target - r0.lib) / w))
+    fails = [r for r in accuracy_rows(bad, [inv1]) if r.failed()]
+    if not past:
+        assert not fails, fails
+        return
+    assert [(f.arc, f.table, f.point) for f in fails] == [("A->Y", "cell_fall", point)]
+    say(f"DAMAGE Liberty tt inv_1 A->Y cell_fall at its slowest input and smallest load, "
+        f"{side} by just over the limit -> caught by the accuracy gate's corner point: "
+        f"table {fails[0].lib:.5f} ns vs ngspice {fails[0].sim:.5f} ns")
 
 
 def test_accuracy_gate_catches_missing_when_arc(oai21, say):
@@ -439,6 +505,8 @@ def _in_cell(text: str, cell: str, old: str, new: str) -> str:
 
 
 def _neg(rows):
+    """Row 0 (input transition 0.01 ns) starts at -0.01 ns: before the input's ramp
+    begins (-0.01 / 1.2 = -0.00833 ns)."""
     rows[0][0] = -0.01
     return rows
 
@@ -449,7 +517,10 @@ def _nonmono(rows):
 
 
 DAMAGES = {
-    "negative delay": lambda t: _edit_table(t, "if12t__nand2_1", "A", "cell_fall", _neg),
+    "delay before the input's ramp begins": lambda t: _edit_table(
+        t, "if12t__nand2_1", "A", "cell_fall", _neg),
+    "negative transition": lambda t: _edit_table(t, "if12t__nand2_1", "A", "fall_transition",
+                                                 _neg),
     "non-monotonic transition row": lambda t: _edit_table(
         t, "if12t__nor2_1", "B", "rise_transition", _nonmono),
     "missing pg_pin": lambda t: t.replace(
@@ -474,6 +545,74 @@ DAMAGES = {
     "negative leakage of a state": lambda t: re.sub(r"(leakage_power \(\) \{\s*value : )",
                                                     r"\1-", t, count=1),
 }
+
+
+def _set(k, j, fn):
+    """rows -> rows with rows[k][j] = fn(rows[k]) (the rest as written)."""
+    def edit(rows):
+        rows[k][j] = fn(rows[k])
+        return rows
+    return edit
+
+
+# (cell, pin, table, edit, must fail): each table rule of the lint just past its limit
+# and just inside it, on one table of one cell of the tt file (the rest as committed).
+# The values are written with 7 decimals (1e-7 ns): each case is 3e-7 ns from its limit.
+LAST = 9     # the slowest input of the 10-point index (1.5 ns: floor -1.25 ns)
+EDGE_CASES = {
+    "delay just before the ramp's start, slowest input": (
+        "if12t__inv_2", "A", "cell_fall", _set(LAST, 0, lambda r: -1.5 / 1.2 - 3e-7), True),
+    "delay just after the ramp's start, slowest input": (
+        "if12t__inv_2", "A", "cell_fall", _set(LAST, 0, lambda r: -1.5 / 1.2 + 3e-7), False),
+    "delay just before the ramp's start, fastest input": (
+        "if12t__inv_2", "A", "cell_rise", _set(0, 0, lambda r: -0.01 / 1.2 - 3e-7), True),
+    "delay just after the ramp's start, fastest input": (
+        "if12t__inv_2", "A", "cell_rise", _set(0, 0, lambda r: -0.01 / 1.2 + 3e-7), False),
+    "delay row falling by 1e-7 ns": (
+        "if12t__nor2_1", "B", "cell_rise", _set(4, 5, lambda r: r[4] - 1e-7), True),
+    "delay row flat": ("if12t__nor2_1", "B", "cell_rise", _set(4, 5, lambda r: r[4]), False),
+    "transition row dipping just past 3 %": (
+        "if12t__nor2_1", "B", "rise_transition",
+        _set(4, 5, lambda r: max(r[:5]) * 0.97 - 3e-7), True),
+    "transition row dipping just inside 3 %": (
+        "if12t__nor2_1", "B", "rise_transition",
+        _set(4, 5, lambda r: max(r[:5]) * 0.97 + 3e-7), False),
+    "transition just below 0": (
+        "if12t__inv_2", "A", "fall_transition", _set(0, 0, lambda r: -1e-7), True),
+    "transition 0": ("if12t__inv_2", "A", "fall_transition", _set(0, 0, lambda r: 0.0), False),
+}
+
+
+@pytest.mark.parametrize("case", sorted(EDGE_CASES))
+def test_lint_table_rules_at_their_limits(case, tmp_path, say):
+    """Each table rule of the lint on one value just past its limit (fails, naming that
+    table alone) and just inside it (clean): the delay floor -T / 1.2 at the slowest and
+    the fastest input, delay rows non-decreasing, transition rows within SLEW_DIP,
+    transitions not below 0."""
+    committed()
+    cell, pin, kind, edit, fails = EDGE_CASES[case]
+    text = TT.read_text()
+    bad = _edit_table(text, cell, pin, kind, edit)
+    assert bad != text or not fails, case
+    probs = structure([_write(tmp_path, bad)])
+    if not fails:
+        assert probs == [], (case, probs)
+        return
+    assert len(probs) == 1 and cell in probs[0] and kind in probs[0], (case, probs)
+    say(f"DAMAGE Liberty tt {cell} {kind}: {case} -> caught by the Liberty lint: "
+        f"{probs[0][:140]}")
+
+
+def test_lint_first_dip_both_orders():
+    """first_dip names the value below the largest before it, whichever order the rise
+    and the dip come in; a rising row has none."""
+    from idealfold.views.lint import first_dip
+    assert first_dip([1.0, 2.0, 1.5]) == (2, 2.0)
+    assert first_dip([2.0, 1.5, 3.0]) == (1, 2.0)
+    assert first_dip([1.0, 2.0, 3.0]) is None
+    assert first_dip([1.0, 0.975, 2.0], 0.03) is None
+    assert first_dip([1.0, 0.969, 2.0], 0.03) == (1, 1.0)
+    assert first_dip([-0.06, -0.044, -0.011]) is None      # negative delays, rising
 
 
 @needs_sta

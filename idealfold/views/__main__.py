@@ -75,11 +75,13 @@ def do_liberty(a, corners: list, out_dir: Path | None = None, out_file: Path | N
     res = characterize_library(a.build, a.cells, corners, a.jobs, log=print, lib_dir=last)
     print(f"timing: characterised {len(corners)} corner(s) in {time.perf_counter() - t:.1f} s "
           f"({a.jobs} jobs)")
-    for c in corners:
-        n = sum(r.get("clamped", 0) for r in res[c])
-        up = [x for r in res[c] for x in r.get("raised", [])]
-        print(f"{c}: {n} negative delays written as 0; {len(up)} table values raised to keep "
-              f"rows monotonic in load" + (f" (largest raise {100 * max(up):.1f} %)" if up else ""))
+    for c in corners:   # every value is written as simulated; these are counts only
+        n = sum(r.get("negative", 0) for r in res[c])
+        dip = {r["name"]: r["dips"] for r in res[c] if r.get("dips")}
+        print(f"{c}: {n} negative delays, {sum(dip.values())} delay/transition rows that "
+              "dip as the load grows, all written as simulated"
+              + (" (rows that dip: " + ", ".join(f"{k} {v}" for k, v in dip.items()) + ")"
+                 if dip else ""))
     paths = []
     for c in corners:
         p = out_file if out_file is not None else out_dir / f"{LIB_NAMES[c]}.lib"

@@ -17,14 +17,19 @@ Tables: cell_rise/fall (50 %-50 %), rise/fall_transition (20-80 %; on a held out
 that charge sharing may have moved before the edge, twice the 50 %-to-far-threshold
 time, at every point of that stimulus), internal energy (VPWR energy minus
 C_load VDD^2 / 2, as the kit), input pin capacitance (charge drawn by the input over
-its edges at CAP_SLEW_INDEX and the smallest load, / VDD), input internal power (VPWR
-energy of a pin edge that does not switch the output), leakage per input state.
+its edges at CAP_SLEW_INDEX and the smallest load, / VDD, in every state in which the
+pin switches an output; rise_ and fall_capacitance the greatest of each edge over
+those states, capacitance the greater of the two: `greatest_caps`), input internal
+power (VPWR energy of a pin edge that does not switch the output), leakage per input
+state.
 
 Each arc state gets its own tables; the arc's default tables take, point by point,
 the worst (largest) state of each table separately (delay, transition and energy).
-A delay below 0 (at a slow input edge the output may cross before the input's 50 %,
-as in some of the kit's own tables) is written as 0, and each delay and transition row
-is made non-decreasing in load (`_monotone`); the result counts both.
+Every value is written as simulated. A delay below 0 (at a slow input edge and a
+light load the output crosses 50 % before the input does, as in the kit's own tables)
+stays negative, and a row that dips as the load grows stays as it dipped; the result
+counts both (`negative`, `dips`: information, printed by `make views`; the Liberty
+lint judges the written tables, idealfold.views.lint).
 A three_state_disable delay is measured with a 10 kOhm pull to the other rail at the
 smallest load: input 50 % to the output moving 10 % of VDD; load-independent (a
 constant row), transitions 0, as in the kit's ebufn tables. A slow input releases the
@@ -128,10 +133,14 @@ def table_index(cell: str, tristate: bool = False) -> tuple[list, list]:
 
 
 def accuracy_points(i1: list, i2: list, every: bool = False) -> list:
-    """Off-grid (slew, load) points for the accuracy gate: the middle of the table cell
-    at the upper end of both axes' middle (one point), or of every table cell."""
+    """Off-grid (slew, load) points for the accuracy gate: the middle of a table cell.
+    By default five: the cell at the upper end of both axes' middle, then the four
+    corner cells of the table (slowest input with the smallest and the largest load,
+    fastest input with the smallest and the largest load), so that the gate reaches
+    the table's edges; every=True: every table cell."""
+    a1, b1 = len(i1) - 2, len(i2) - 2
     cells = ([(a, b) for a in range(len(i1) - 1) for b in range(len(i2) - 1)] if every
-             else [(len(i1) // 2, len(i2) // 2)])
+             else [(len(i1) // 2, len(i2) // 2), (a1, 0), (a1, b1), (0, 0), (0, b1)])
     return [(round((i1[a] + i1[a + 1]) / 2, 7), round((i2[b] + i2[b + 1]) / 2, 7))
             for a, b in cells]
 
@@ -279,14 +288,10 @@ def _measure_stim(b: Bench, plan: Plan, key: str, j: int, sid, st: dict, gap: fl
                           f"let {m}t = {m}s {sign} {0.1 * vdd:.6g}"]
             b.measure(f"{m}d", f"when v({out})=$&{m}t cross=1 td={ts:.6g}")
         else:
-            d = "rise" if edge == "rise" else "fall"
-            for nm, spec in ((f"{m}d", f"when v({out})={vdd / 2:.6g} {d}=1 td={ts:.6g}"),
-                             (f"{m}a", f"when v({out})={0.2 * vdd:.6g} {d}=1 td={ts:.6g}"),
-                             (f"{m}b", f"when v({out})={0.8 * vdd:.6g} {d}=1 td={ts:.6g}"),
-                             (f"{m}e", f"integ i({b.vpwr(j)}) from={ts:.6g} "
-                                       f"to={ts + gap:.6g}"),
-                             (f"{m}f", f"find v({out}) at={ts + gap - 2e-12:.6g}"),
-                             (f"{m}v", f"find v({out}) at={ts:.6g}")):
+            for nm, spec in crossings(m, out, vdd, edge, ts) + [
+                    (f"{m}e", f"integ i({b.vpwr(j)}) from={ts:.6g} to={ts + gap:.6g}"),
+                    (f"{m}f", f"find v({out}) at={ts + gap - 2e-12:.6g}"),
+                    (f"{m}v", f"find v({out}) at={ts:.6g}")]:
                 b.measure(nm, spec)
             if caps:
                 b.measure(f"{m}q", f"integ i({b.src_in(j, p)}) from={ts:.6g} "
@@ -294,35 +299,45 @@ def _measure_stim(b: Bench, plan: Plan, key: str, j: int, sid, st: dict, gap: fl
         plan.events.append((key, j, sid, e, kind, m))
 
 
-def _clamp(d: float, seen: list) -> float:
-    """A delay below 0 (the output's move comes before the input's 50 % crossing, at a
-    slow input edge) is written as 0: never earlier than the input for setup, and no
-    negative table for the tools; counted in the result's "clamped"."""
-    if d < 0:
-        seen.append(d)
-        return 0.0
-    return d
+def crossings(m: str, node: str, vdd: float, edge: str, ts: float) -> list:
+    """ngspice measures of an output edge that starts at ts: {m}d its 50 % crossing,
+    {m}a and {m}b its 20 % and 80 % crossings. The far threshold is its first crossing
+    after ts; the near one its LAST crossing between ts and the 50 % crossing: an input
+    edge couples into the output and can push it just past the near threshold before the
+    edge proper (xnor2_1 B->Y fall, A=1, ff, fastest input and smallest load: 1.55 V
+    against 1.56 V at 0.451 ns, back to 1.62 V, then the fall through 1.56 V at 0.490 ns),
+    and the first crossing would time that bump (77 ps against 38 ps)."""
+    d = "rise" if edge == "rise" else "fall"
+    near, far = ("a", "b") if edge == "rise" else ("b", "a")
+    level = {"a": 0.2 * vdd, "b": 0.8 * vdd}
+    return [(f"{m}d", f"when v({node})={vdd / 2:.6g} {d}=1 td={ts:.6g}"),
+            (f"{m}{near}", f"when v({node})={level[near]:.6g} {d}=last from={ts:.6g} "
+                           f"to=$&{m}d"),
+            (f"{m}{far}", f"when v({node})={level[far]:.6g} {d}=1 td={ts:.6g}")]
 
 
-def _monotone(g: list, raised: list) -> list:
-    """Each row (one input slew) made non-decreasing in load by carrying the largest
-    value so far: at slow inputs and the smallest loads a few transitions (and the
-    C-element's held-output edges) dip by up to a few % as the load grows, and STA wants
-    monotonic tables. Values are only raised (pessimistic); each raise is recorded as
-    its relative size in `raised`."""
-    out = []
-    for row in g:
-        if None in row:
-            out.append(row)
-            continue
-        new, top = [], row[0]
-        for v in row:
-            if v < top:
-                raised.append((top - v) / top if top else 0.0)
-            top = max(top, v)
-            new.append(top)
-        out.append(new)
-    return out
+def greatest_caps(c: dict) -> tuple:
+    """(rise, fall) pF of a pin from the charges of its measured edges ({"rise": [..],
+    "fall": [..]}, one value per state and stimulus): the greatest of each edge, the
+    load the pin puts on its driver in its heaviest state (a transparent latch's D
+    drives the storage node through the pass gate: dlxtp_1 7.7 fF against 2.0 fF
+    closed); an edge never measured takes the other's."""
+    r = max(c["rise"]) if c.get("rise") else None
+    f = max(c["fall"]) if c.get("fall") else None
+    if r is None and f is None:
+        raise CheckError("a pin with no measured edge")
+    return (r if r is not None else f, f if f is not None else r)
+
+
+def dips(g: list) -> int:
+    """How many rows of a table (one input slew each) fall somewhere as the load grows
+    (counted, not changed: every value is written as simulated)."""
+    return sum(1 for row in g if None not in row and any(b < a for a, b in zip(row, row[1:])))
+
+
+def negatives(g: list) -> int:
+    """How many values of a table are below 0 (written as simulated)."""
+    return sum(1 for row in g for v in row if v is not None and v < 0)
 
 
 def _grid(n1, n2):
@@ -338,7 +353,6 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
     caps = {}   # pin -> {"rise": [..], "fall": [..]}
     stims = info["stims"]
     power = {}  # pin -> {edge: [per slew]}
-    clamped = []
     for key, j, sid, e, kind, m in plan.events:
         gap = plan.windows[key]
         if kind == "power":
@@ -361,7 +375,7 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
             if t is None or t > ts + gap:
                 bad.append(f"{st['out']} {p} disable {key}: no 10 % move")
                 continue
-            vals[(key, sid, e)] = {"delay": _clamp((t - ts - ramp / 2) * 1e9, clamped)}
+            vals[(key, sid, e)] = {"delay": (t - ts - ramp / 2) * 1e9}
             continue
         t50, t20, t80 = got[f"{m}d"], got[f"{m}a"], got[f"{m}b"]
         fin, energy, v0 = got[f"{m}f"], got[f"{m}e"], got[f"{m}v"]
@@ -394,7 +408,7 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
         else:
             slew_ns = (far - near) * 1e9
         load_ = _point_load(key, i2, points)
-        vals[(key, sid, e)] = {"delay": _clamp((t50 - ts - ramp / 2) * 1e9, clamped),
+        vals[(key, sid, e)] = {"delay": (t50 - ts - ramp / 2) * 1e9,
                                "slew": slew_ns,
                                "power": energy * vdd * 1e12 - 0.5 * load_ * vdd * vdd}
         q = got.get(f"{m}q")
@@ -403,9 +417,8 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
                 abs(q) / vdd * 1e12)
     if bad:
         return {}, bad
-    raised: list = []
     res = {"arcs": [], "pin_cap": {}, "pin_power": power, "accuracy": [],
-           "clamped": len(clamped), "raised": raised}
+           "negative": 0, "dips": 0}
 
     def tables(sid_e, kinds):
         out = {}
@@ -417,7 +430,10 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
                     if v is None and stims[sid_e[0]]["pull"] is not None:
                         v = vals.get((f"t{s}_0", *sid_e))    # disable: load-independent
                     g[s][li] = None if v is None else v.get(k)
-            out[k] = _monotone(g, raised) if k in ("delay", "slew") else g
+            if k in ("delay", "slew"):
+                res["negative"] += negatives(g)
+                res["dips"] += dips(g)
+            out[k] = g
         return out
     for arc in info["arcs"]:
         kinds = ("delay",) if arc["type"] == "three_state_disable" else ("delay", "slew", "power")
@@ -450,9 +466,7 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
         c = caps.get(p)
         if not c:
             raise CheckError(f"{info['name']}: pin {p} has no measured edge (no arc)")
-        r = sum(c["rise"]) / len(c["rise"]) if c["rise"] else None
-        f = sum(c["fall"]) / len(c["fall"]) if c["fall"] else None
-        res["pin_cap"][p] = (r if r is not None else f, f if f is not None else r)
+        res["pin_cap"][p] = greatest_caps(c)
     for p, v in power.items():
         if any(x is None for e in v.values() for x in e):
             return {}, [f"input power of {p}: missing values"]
@@ -479,7 +493,7 @@ def finish(info: dict, got: dict, plan: Plan, corner: str, i1, i2, points,
            "function": info["function"], "three_state": info["three_state"],
            "area": round(width_um * height_um, 4), "width": width_um,
            "index_1": i1, "index_2": i2, "leakage": {}, "pin_cap": {}, "pin_power": {},
-           "arcs": [], "accuracy": [], "accuracy_points": points, "clamped": 0, "raised": [],
+           "arcs": [], "accuracy": [], "accuracy_points": points, "negative": 0, "dips": 0,
            "kit": kit_name(info["name"]), "corner": corner}
     if info["stims"]:
         tabs, bad = collect(info, got, plan, vdd, i1, i2, points)

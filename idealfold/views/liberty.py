@@ -319,7 +319,7 @@ def cell_text(r: dict) -> list:
     for p in r["inputs"]:
         c = r["pin_cap"][p]  # (rise, fall) pF
         L += [f'{I * 2}pin ("{p}") {{', f'{I * 3}direction : "input";',
-              f'{I * 3}capacitance : {_f((c[0] + c[1]) / 2)};',
+              f'{I * 3}capacitance : {_f(max(c))};',
               f'{I * 3}rise_capacitance : {_f(c[0])};',
               f'{I * 3}fall_capacitance : {_f(c[1])};']
         pw = r.get("pin_power", {}).get(p)

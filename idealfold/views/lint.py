@@ -13,9 +13,17 @@ where in it:
   VPB, VGND and VNB at 0; every cell has the pg_pins VGND (primary_ground), VNB
   (pwell), VPB (nwell), VPWR (primary_power) on voltage_map names, and every signal
   pin's related_power_pin / related_ground_pin names one of them;
-- tables: the index values strictly increasing, the values as many as the indices,
-  no negative delay or transition, and every delay and transition row (one input
-  transition) non-decreasing in load; no negative leakage;
+- tables, judged on the values as simulated (the characterisation edits none): the
+  index values strictly increasing, the values as many as the indices; no negative
+  transition; a delay (cell_rise/fall) may be negative (at a slow input and a light load
+  the output crosses 50 % before the input does, as in the kit's own tables) but never
+  earlier than the input's ramp begins: delay >= -T / 1.2 for the row's input transition
+  T (20-80 %, so the full ramp is T / 0.6 and its 50 % point T / 1.2 after its start),
+  and without an input-transition index no negative delay; every delay row (one input
+  transition) non-decreasing in load, and every transition row too, but for dips of at
+  most SLEW_DIP (3 %) below its largest earlier value: the slew measure's numerical
+  error on the shared bench (at the slowest inputs a few rows dip by 0.3-0.5 %; a
+  standalone run of inv_8 at ff, 1.5 ns, has no dip); no negative leakage;
 - arcs: a timing group's related_pin is an input of the cell, and its `when` names
   only inputs of the cell (and comes with an `sdf_cond`);
 - the files hold the same cells.
@@ -38,6 +46,11 @@ UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
 CAP_UNIT = ["1.0000000", "pf"]
 PG = {"VGND": "primary_ground", "VNB": "pwell", "VPB": "nwell", "VPWR": "primary_power"}
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+# how far a transition row may fall below its largest earlier value as the load grows:
+# the slew measure's numerical error on the shared bench (idealfold.checks.bench,
+# SPICE_OPTIONS: slews within 3 % of a 1 ps-step run); a larger dip is a measurement
+# fault (an edge timed on a bump, see characterize.crossings), not the cell
+SLEW_DIP = 0.03
 # a small design for abc: inverting, and-or-invert and or-and-invert logic, a constant
 ABC_DESIGN = """module lint_map(input a, b, c, d, e, output y0, y1, y2, y3, y4, y5);
   assign y0 = ~(a & b);
@@ -118,8 +131,9 @@ def structure(paths: list) -> list:
                 out.append(_where(path, "operating_conditions", oc.args[0])
                            + " temperature differs from nom_temperature")
         cellsets[path] = sorted(c.args[0] for c in lib.sub("cell"))
+        var1 = {g.args[0]: g.attrs.get("variable_1") for g in lib.sub("lu_table_template")}
         for c in lib.sub("cell"):
-            out += _cell(path, c, vmap)
+            out += _cell(path, c, vmap, var1)
     names = list(cellsets.values())
     if names and any(n != names[0] for n in names):
         out.append("the files hold different cells: "
@@ -127,7 +141,7 @@ def structure(paths: list) -> list:
     return out
 
 
-def _cell(path, c: Group, vmap: dict) -> list:
+def _cell(path, c: Group, vmap: dict, var1: dict | None = None) -> list:
     out, name = [], c.args[0]
     pg = {g.args[0]: g for g in c.sub("pg_pin")}
     for n, kind in PG.items():
@@ -169,11 +183,16 @@ def _cell(path, c: Group, vmap: dict) -> list:
                     out.append(_where(path, name, arc) + " has when but no sdf_cond")
             for k in TIMING_TABLES:
                 for g in t.sub(k):
-                    out += _table(path, (name, arc, k), g)
+                    slews = (var1 or {}).get(g.args[0] if g.args else "") == "input_net_transition"
+                    out += _table(path, (name, arc, k), g, delay=k.startswith("cell_"),
+                                  slew_index=slews)
     return out
 
 
-def _table(path, where, g: Group) -> list:
+def _table(path, where, g: Group, delay: bool = False, slew_index: bool = False) -> list:
+    """Problems of one timing table (see the module notes): delay tables (delay=True)
+    may go below 0 down to -T / 1.2 where index_1 is the input transition T
+    (slew_index=True); transitions never below 0; delay rows non-decreasing in load."""
     out = []
     try:
         i1, i2, rows = table(g)
@@ -190,13 +209,31 @@ def _table(path, where, g: Group) -> list:
                    f", indices {shape[0]}x{shape[1]}")
         return out
     for k, r in enumerate(rows):
-        if any(v < 0 for v in r):
-            out.append(_where(path, *where) + f" negative value in row {k}")
-        if any(b < a for a, b in zip(r, r[1:])):
-            j = next(j for j in range(len(r) - 1) if r[j + 1] < r[j])
+        floor = -i1[k] / 1.2 if delay and slew_index else 0.0
+        if any(v < floor for v in r):
+            v = min(r)
+            out.append(_where(path, *where) + (
+                f" delay {v:.7f} in row {k} is earlier than the input ramp's start "
+                f"(-{i1[k]:.7g} / 1.2 = {floor:.7f})" if floor < 0 else
+                f" negative value in row {k}"))
+        dip = first_dip(r, 0.0 if delay else SLEW_DIP)
+        if dip is not None:
+            j, top = dip
             out.append(_where(path, *where) + f" row {k} not monotonic in load "
-                       f"({r[j]:.7f} then {r[j + 1]:.7f})")
+                       f"({top:.7f} then {r[j]:.7f}" + ("" if delay else
+                       f", more than {100 * SLEW_DIP:.0f} % below") + ")")
     return out
+
+
+def first_dip(row: list, rel: float = 0.0):
+    """(index, largest value before it) of the first value of a row that lies more than
+    rel x that largest value below it, or None."""
+    top = None
+    for j, v in enumerate(row):
+        if top is not None and v < top - rel * abs(top):
+            return j, top
+        top = v if top is None else max(top, v)
+    return None
 
 
 def lint(paths: list) -> list:

@@ -5,8 +5,9 @@
         Re-simulates between table points and compares with the tables' bilinear
         interpolation (as STA tools read them):
         - the clock arc (rising_edge): cell_rise/fall and rise/fall_transition at
-          the midpoint of index_1[3..4] x index_2[3..4] (as the combinational
-          interpolation check), within TOL of the simulated value;
+          the midpoint of index_1[3..4] x index_2[3..4] and at the midpoints of the
+          table's four corner cells (`arc_points`, as the combinational accuracy
+          points), within max(TOL x |sim|, 2 ps) of the simulated value;
         - every setup, hold, recovery, removal and min_pulse_width table at two
           off-grid points near opposite corners of its index range: related pin
           transition NEAR of the way into its first interval and constrained pin
@@ -37,6 +38,7 @@ from pathlib import Path
 
 from ..checks._common import CheckError
 from ..checks.sim import CORNERS
+from .accuracy import ABS_NS
 from .seqmodel import SeqModel, group_from_liberty, spec_for
 from .sequential import (GATE_WINDOW_NS, PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist,
                          _problems, arc_stims, build_arc_deck, constraint_groups,
@@ -44,6 +46,7 @@ from .sequential import (GATE_WINDOW_NS, PULSE_EXTRA_NS, Problem, _collect_arcs,
 
 TOL = 0.10
 ABS_TOL_NS = 0.020
+ARC_ABS_NS = ABS_NS   # the clock arc: as the logic cells' (accuracy.ABS_NS, 2 ps)
 NEAR = 0.01    # how far into the end intervals of a constraint index it is checked
 
 
@@ -91,18 +94,27 @@ def _points(lc, spec, k: tuple) -> list:
     if len(clk) != 1:
         raise CheckError(f"{spec.name}: {len(clk)} rising_edge arcs from {spec.clock}")
     i1, i2, _ = table(clk[0].sub("cell_rise")[0])
-    x1, x2 = _mid(i1, k[0]), _mid(i2, k[1])
-    pts = [("arc", edge, name, x1, x2) for edge in ("rise", "fall")
-           for name in (f"cell_{edge}", f"{edge}_transition")]
+    pts = [("arc", edge, name, x1, x2) for x1, x2 in arc_points(i1, i2, k)
+           for edge in ("rise", "fall") for name in (f"cell_{edge}", f"{edge}_transition")]
+    arcs = len(pts)
     for key, g in constraint_groups(lc).items():
         ti1, ti2, _ = table(g)
         for end in (0, 1):
             rs = _near(ti1, end)
             cs = rs if key.startswith("min_pulse_width") else _near(ti2, 1 - end)
             pts.append(("constraint", key, g.kind, rs, cs))
-    if len(pts) == 4:
+    if len(pts) == arcs:
         raise CheckError(f"{spec.name}: no constraint table in the Liberty text")
     return pts
+
+
+def arc_points(i1: list, i2: list, k: tuple) -> list:
+    """Where the clock arc is re-simulated: [(input transition, load)], the middle of
+    the table cell k, then the middles of its four corner cells (fastest and slowest
+    input, smallest and largest load), as the logic cells' accuracy points
+    (characterize.accuracy_points)."""
+    lo1, hi1, lo2, hi2 = _mid(i1, 0), _mid(i1, len(i1) - 2), _mid(i2, 0), _mid(i2, len(i2) - 2)
+    return [(_mid(i1, k[0]), _mid(i2, k[1])), (hi1, lo2), (hi1, hi2), (lo1, lo2), (lo1, hi2)]
 
 
 def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
@@ -119,21 +131,37 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
     ports, norm = _netlist(netlist, cell, spec)
     _, _, vdd = CORNERS[corner]
     pts = _points(lc, spec, k)
-    _, _, _, x1, x2 = pts[0]
+    arc_pts = [p for p in pts if p[0] == "arc"]
     stims = [s for s in arc_stims(spec, model) if s.arc and s.arc.startswith(spec.clock + ":")]
-    deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims, corner,
-                                                [x1], [x2])
-    got, bad = _collect_arcs(spec, stims, run_ngspice(deck, names, cache=cache), plan,
-                             windows, vdd, [x1], [x2], need_caps=False)
-    if bad:
-        raise CheckError(f"{cell} {corner}: {bad[:2]}")
-    arc = got["arcs"][0]
-    sims = [arc["delay" if name.startswith("cell") else "slew"][key][0][0]
-            for _, key, name, _, _ in pts[:4]]
+    where = list(dict.fromkeys((x1, x2) for *_, x1, x2 in arc_pts))
+    corners = where[1:]
+    # one deck for the middle point, one for the four corner points (a deck runs every
+    # slew with every load: the corners' two slews and two loads are exactly those four)
+    decks = [([where[0][0]], [where[0][1]])] + ([(sorted({x for x, _ in corners}),
+                                                  sorted({x for _, x in corners}))]
+                                                if corners else [])
+    at = {}
+    for xs1, xs2 in decks:
+        deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims, corner,
+                                                    xs1, xs2)
+        got, bad = _collect_arcs(spec, stims, run_ngspice(deck, names, cache=cache), plan,
+                                 windows, vdd, xs1, xs2, need_caps=False)
+        if bad:
+            raise CheckError(f"{cell} {corner}: {bad[:2]}")
+        arc = got["arcs"][0]
+        for a, x1 in enumerate(xs1):
+            for b, x2 in enumerate(xs2):
+                at[(x1, x2)] = {kind: {e: g[a][b] for e, g in arc[kind].items()}
+                                for kind in ("delay", "slew")}
+    missing = [(x1, x2) for x1, x2 in where if (x1, x2) not in at]
+    if missing:
+        raise CheckError(f"{cell} {corner}: clock arc not simulated at {missing}")
+    sims = [at[(x1, x2)]["delay" if name.startswith("cell") else "slew"][key]
+            for _, key, name, x1, x2 in arc_pts]
     problems = {p.key: p for p in _problems(spec, model)}
     tables = constraint_groups(lc)
     items = []
-    for _, key, _, rs, cs in pts[4:]:
+    for _, key, _, rs, cs in pts[len(arc_pts):]:
         if key not in problems:
             raise CheckError(f"{cell}: Liberty has {key}, the cell has no such constraint")
         p = problems[key]
@@ -166,9 +194,11 @@ def judge(lib_text: str, cell: str, sims: list, tol: float = TOL,
         lib = bilinear(*table(g), x1, x2)
         err = None
         if kind == "arc":
-            if abs(lib - sim) > tol * abs(sim):
-                err = f"{100 * (lib - sim) / sim:+.1f} % (tolerance {100 * tol:.0f} %)"
-            rows.append((cell, f"clock->Q {key}", name, sim, lib, err))
+            if abs(lib - sim) > max(tol * abs(sim), ARC_ABS_NS):
+                err = (f"{100 * (lib - sim) / sim:+.1f} % (tolerance {100 * tol:.0f} % or "
+                       f"{1000 * ARC_ABS_NS:g} ps)")
+            rows.append((cell, f"clock->Q {key} at {x1:.4g}/{1000 * x2:.3g}fF", name, sim,
+                         lib, err))
             continue
         lim = max(tol * abs(sim), abs_tol_ns)
         if abs(lib - sim) > lim:

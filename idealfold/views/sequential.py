@@ -22,15 +22,17 @@ loads `alter`ed, one transient each (as idealfold.views.characterize):
   - latch: GATE->Q rise and fall (rising_edge: the opening edge), D->Q rise and
            fall while open (combinational, positive_unate);
   - output internal power for each of these arcs: VPWR energy over the window minus
-    C_load VDD^2 / 2 (the convention of idealfold.views.characterize); delay and
-    transition rows made non-decreasing in load as the logic cells' (`_monotone`);
+    C_load VDD^2 / 2 (the convention of idealfold.views.characterize); every delay
+    and transition written as simulated, as the logic cells' (rows that dip as the
+    load grows are counted in `dips`, not changed);
   - input pin internal power (power_inputs_1) with Q still (a deck of its own, at
     the smallest load only: a deck's time step follows all its instances): the clock pin both
     edges (mean over a stored 0 and 1, D equal to Q), D (and DE) toggling with
     the clock/enable closed for a latch, clock low for a flip-flop (master
     open), RESET_B/SET_B both edges with Q already at the forced value;
   - input capacitance: charge drawn by the pin over its edges at index_1[2]
-    and the smallest load, / VDD;
+    and the smallest load, / VDD, the greatest over the stimuli that move the pin
+    (every state: a latch's D open and closed; characterize.greatest_caps);
   - leakage of every reachable (inputs, Q) state: one instance per state brought
     there by fast edges, then a transient with Gear integration, I(VPWR) at its
     end (trapezoidal integration rings at the uA level there; Gear gives the
@@ -89,7 +91,8 @@ from ..checks._common import CheckError, subckt_body
 from ..checks.seqsim import pwl_text
 from ..checks.bench import (CORNERS, SPICE_OPTIONS, canonical_pex, corner_header,
                             normalise_netlist, run_ngspice)
-from .characterize import FAST_RAMP, LEAK_FLOOR_A, TMAX, _monotone, window
+from .characterize import (FAST_RAMP, LEAK_FLOOR_A, TMAX, crossings, dips, greatest_caps,
+                           negatives, window)
 from .seqmodel import SeqModel, SeqSpec, spec_for
 
 KIT_SEQ = {"dlxtp": "dlxtp_1", "hldut": "dlxtp_1", "hldutsq": "dlxtp_1",
@@ -310,9 +313,8 @@ def build_arc_deck(norm, ports, cell, spec, stims, corner, i1, i2, factor=1.0, o
                           (f"{m}v", f"find v(o{j}) at={ts:.6g}"),
                           (f"{m}f", f"find v(o{j}) at={ts + gap - 2e-12:.6g}")]
                     if s.wants[e] != s.q_before[e]:
-                        d = "rise" if s.wants[e] == "1" else "fall"
-                        ms += [(f"{m}{n}", f"when v(o{j})={f * vdd:.6g} {d}=1 td={ts:.6g}")
-                               for n, f in (("d", 0.5), ("a", 0.2), ("b", 0.8))]
+                        ms += crossings(m, f"o{j}", vdd, "rise" if s.wants[e] == "1"
+                                        else "fall", ts)
                     if li == CAP_LOAD_INDEX and k == CAP_SLEW_INDEX:
                         ms.append((f"{m}q", f"integ i(vi{j}_{p.lower()}) from={ts:.6g} "
                                             f"to={ts + gap:.6g}"))
@@ -422,14 +424,15 @@ def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
                 prev[kk].update(a[kk])
         else:
             arcs.append(a)
-    raised: list = []
+    counts = {"negative": 0, "dips": 0}
     for a in arcs:
         for kk in ("delay", "slew", "power"):
             for edge, g in a[kk].items():
                 if any(x is None for row in g for x in row):
                     return {}, [f"{a['pin']} {kk} {edge}: missing table values"]
-                if kk != "power":   # rows non-decreasing in load, as the logic cells'
-                    a[kk][edge] = _monotone(g, raised)
+                if kk != "power":   # counted as the logic cells', written as simulated
+                    counts["negative"] += negatives(g)
+                    counts["dips"] += dips(g)
     pin_power = {}
     for (p, edge), per in pin_e.items():
         if len(per) != n1:
@@ -442,10 +445,8 @@ def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
             continue
         if not c or not (c["rise"] or c["fall"]):
             raise CheckError(f"{spec.name}: pin {p} has no measured edge")
-        r = sum(c["rise"]) / len(c["rise"]) if c["rise"] else None
-        f = sum(c["fall"]) / len(c["fall"]) if c["fall"] else None
-        pin_cap[p] = (r if r is not None else f, f if f is not None else r)
-    return {"arcs": arcs, "pin_power": pin_power, "pin_cap": pin_cap, "raised": raised}, []
+        pin_cap[p] = greatest_caps(c)
+    return {"arcs": arcs, "pin_power": pin_power, "pin_cap": pin_cap, **counts}, []
 
 
 def _collect_leak(spec, states, got, vdd) -> dict:
@@ -931,7 +932,7 @@ def seq_cell_text(r: dict) -> list:
         L += [f'{I * 2}pin ("{p}") {{', f'{I * 3}direction : "input";']
         if p == r["clock"]:
             L.append(f'{I * 3}clock : "true";')
-        L += [f'{I * 3}capacitance : {_f((c[0] + c[1]) / 2)};',
+        L += [f'{I * 3}capacitance : {_f(max(c))};',
               f'{I * 3}rise_capacitance : {_f(c[0])};', f'{I * 3}fall_capacitance : {_f(c[1])};',
               f'{I * 3}max_transition : 1.5;', f'{I * 3}related_ground_pin : "VGND";',
               f'{I * 3}related_power_pin : "VPWR";']

@@ -1,0 +1,198 @@
+"""The committed Liberty files against simulations made outside the project
+(tests/cases/outside/, copies of the cases filed with issues 24 and 26).
+
+- c-negdelay: ff delays at the slow-input, light-load edge of the tables (where the
+  output crosses 50 % before the input: negative delays), simulated with a 1 ps step on
+  the cells' Magic extractions. Each table's value there (bilinear, as STA reads it; the
+  points lie on the grid) must be within 5 % or 2 ps, whichever is larger.
+- c-pincap: input capacitance by state at tt (charge from an ideal ramp source / VDD).
+  A pin's `capacitance` must not lie more than 5 % below the greatest of its states.
+
+The expected values hold for the cells as they were when the outside check simulated
+them: each case names the netlists' SHA-256 (first 16 digits) below, and a test fails
+when a netlist changed, so that the values are made again outside the project.
+"""
+from __future__ import annotations
+
+import hashlib
+import re
+from pathlib import Path
+
+import pytest
+
+from idealfold.views.liberty import bilinear, cell_block, parse, table
+
+REPO = Path(__file__).resolve().parents[1]
+CASES = REPO / "tests" / "cases" / "outside"
+LIB = REPO / "lib"
+FF = LIB / "if12t__ff_n40C_1v95.lib"
+TT = LIB / "if12t__tt_025C_1v80.lib"
+# cells/<cell>.spice as simulated by the outside checks (main cebe752)
+NETLIST_SHA = {
+    "if12t__inv_1": "aa6d8422eaced154", "if12t__inv_2": "d0176870791e626a",
+    "if12t__inv_8": "48174513d56d4a66", "if12t__clkinv_4": "7776629d060440bd",
+    "if12t__nand2_1": "70831f4754d7a077", "if12t__aoi21_1": "e70813c798bebc66",
+    "if12t__dlxtp_1": "22700bc22244bcb8", "if12t__hldut_1": "51c3ad0f44c29942",
+    "if12t__xor2_1": "7cc0e3975a583772", "if12t__mux2_1": "6b45079a59fd3759",
+}
+
+
+def md_rows(path: Path) -> list:
+    """The body rows of the first Markdown table in a file, as lists of cell texts.
+    An unreadable table is an error, never an empty list."""
+    rows, seen = [], False
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith("|"):
+            if seen:
+                break
+            continue
+        cells = [c.strip() for c in line.strip().strip("|").split("|")]
+        if not seen:
+            seen = True
+            width = len(cells)
+            continue
+        if set("".join(cells)) <= set("-: "):
+            continue
+        if len(cells) != width:
+            raise ValueError(f"{path}:{n}: {len(cells)} columns, the header has {width}")
+        rows.append(cells)
+    if not rows:
+        raise ValueError(f"{path}: no table rows")
+    return rows
+
+
+def negdelay_points() -> list:
+    """[(cell, pin, out, side {pin: '0'|'1'}, slew ns, load pF, fall ps, rise ps)]."""
+    out = []
+    for cell, arc, side, slew, load, fall, rise in md_rows(CASES / "c-negdelay" / "README.md"):
+        pin, o = arc.split("->")
+        held = {} if side == "-" else dict(s.split("=") for s in side.split(","))
+        out.append((cell, pin, o, held, float(slew), float(load), float(fall), float(rise)))
+    return out
+
+
+def pincap_points() -> list:
+    """[(cell, pin, held {pin: value}, rise fF, fall fF)]."""
+    out = []
+    for cell, pin, held, c in md_rows(CASES / "c-pincap" / "README.md"):
+        h = {} if held == "-" else dict(s.strip().split("=") for s in held.split(","))
+        r, f = (float(x) for x in c.split("/"))
+        out.append((cell, pin, h, r, f))
+    return out
+
+
+def _cell(lib: Path, name: str):
+    block = cell_block(lib.read_text(), name)
+    assert block is not None, f"{name} is not in {lib.name}"
+    return parse(block)
+
+
+def when_of(held: dict) -> str:
+    """A Liberty `when` for held side inputs ({'B': '1'} -> 'B'), in pin order."""
+    return "&".join(p if v == "1" else f"!{p}" for p, v in sorted(held.items()))
+
+
+def timing_group(cell, pin: str, out: str, held: dict):
+    """The arc's timing group for these side inputs: its `when` group where the cell
+    has one, else the default group (an arc with a single sensitising state)."""
+    groups = [t for t in cell.one("pin", out).sub("timing")
+              if t.attrs.get("related_pin") == pin]
+    w = when_of(held)
+    exact = [t for t in groups if t.attrs.get("when") == w]
+    default = [t for t in groups if "when" not in t.attrs]
+    assert exact or default, f"{cell.args[0]} {pin}->{out}: no timing group"
+    return (exact or default)[0]
+
+
+def within(lib_ps: float, exp_ps: float, rel: float = 0.05, abs_ps: float = 2.0) -> bool:
+    return abs(lib_ps - exp_ps) <= max(rel * abs(exp_ps), abs_ps)
+
+
+def test_outside_netlists_unchanged():
+    cells = {p[0] for p in negdelay_points()} | {p[0] for p in pincap_points()}
+    assert cells <= set(NETLIST_SHA), sorted(cells - set(NETLIST_SHA))
+    changed = [c for c in sorted(cells) if hashlib.sha256(
+        (REPO / "cells" / f"{c}.spice").read_bytes()).hexdigest()[:16] != NETLIST_SHA[c]]
+    assert not changed, (f"{changed}: netlist changed since the outside simulation; the "
+                         "expected values must be made again outside the project")
+
+
+@pytest.mark.parametrize("pt", negdelay_points(), ids=lambda p: f"{p[0]}-{p[4]}-{p[5]}")
+def test_negdelay_ff_table_matches_outside_simulation(pt):
+    cell, pin, out, held, slew, load, fall, rise = pt
+    t = timing_group(_cell(FF, cell), pin, out, held)
+    bad = []
+    for tab, exp in (("cell_fall", fall), ("cell_rise", rise)):
+        v = 1000 * bilinear(*table(t.sub(tab)[0]), slew, load)
+        if not within(v, exp):
+            bad.append(f"{tab} {v:.1f} ps, outside simulation {exp:.1f} ps")
+    assert not bad, f"{cell} {pin}->{out} at {slew} ns, {load} pF: {bad}"
+
+
+def test_within_bounds():
+    """The c-negdelay tolerance (5 % or 2 ps, the larger) just inside and just past,
+    both signs, and a table that wrote 0 for a negative delay."""
+    assert within(-42.7 + 2.134, -42.7) and within(-42.7 - 2.134, -42.7)
+    assert not within(-42.7 + 2.136, -42.7) and not within(-42.7 - 2.136, -42.7)
+    assert within(-6.2 + 1.999, -6.2) and not within(-6.2 + 2.001, -6.2)
+    assert not within(0.0, -22.2)
+
+
+def test_md_rows_refuses_a_garbled_table(tmp_path):
+    p = tmp_path / "README.md"
+    p.write_text("| a | b |\n|---|---|\n| 1 | 2 | 3 |\n")
+    with pytest.raises(ValueError, match="3 columns"):
+        md_rows(p)
+    p.write_text("no table here\n")
+    with pytest.raises(ValueError, match="no table rows"):
+        md_rows(p)
+
+
+def pincap_pins() -> dict:
+    """{(cell, pin): [(held, rise fF, fall fF)]} of c-pincap."""
+    out: dict = {}
+    for cell, pin, held, r, f in pincap_points():
+        out.setdefault((cell, pin), []).append((held, r, f))
+    return out
+
+
+def exhaustive(cell: str, pin: str, states: list) -> bool:
+    """The listed states hold every other input at both levels (so the greatest listed is
+    the greatest there is): inv_1 A, dlxtp_1 D, hldut_1 D, xor2_1 A; not aoi21_1 A1 or
+    mux2_1 A0, whose cases list two of four side-input states."""
+    keys = {tuple(sorted(h)) for h, _, _ in states}
+    if len(keys) != 1:
+        return False
+    n = len(next(iter(keys)))
+    return len({tuple(sorted(h.items())) for h, _, _ in states}) == 2 ** n
+
+
+@pytest.mark.parametrize("key", sorted(pincap_pins()), ids=lambda k: f"{k[0]}-{k[1]}")
+def test_pincap_tt_not_below_greatest_state(key):
+    """capacitance >= 0.95 x the greatest of the pin's states (rise or fall), and
+    rise_/fall_capacitance >= 0.95 x the greatest rise/fall; where the listed states are
+    every state of the other inputs, also <= 1.05 x (a factor of 2 either way, or the
+    least state written for the greatest, fails)."""
+    cell, pin = key
+    states = pincap_pins()[key]
+    p = _cell(TT, cell).one("pin", pin)
+    got = {k: 1000 * float(p.attrs[k]) for k in ("capacitance", "rise_capacitance",
+                                                 "fall_capacitance")}
+    want = {"capacitance": max(max(r, f) for _, r, f in states),
+            "rise_capacitance": max(r for _, r, _ in states),
+            "fall_capacitance": max(f for _, _, f in states)}
+    full = exhaustive(cell, pin, states)
+    bad = [f"{k} {got[k]:.3f} fF, greatest state {want[k]:.3f} fF" for k in want
+           if got[k] < 0.95 * want[k] or (full and got[k] > 1.05 * want[k])]
+    assert not bad, f"{cell} {pin}: {bad}"
+
+
+def test_pincap_rule_both_orders():
+    """greatest_caps takes the greatest whichever order the states come in, and the
+    exhaustive-state rule reads the cases as listed."""
+    from idealfold.views.characterize import greatest_caps
+    assert greatest_caps({"rise": [2.0, 7.7], "fall": [7.7, 2.0]}) == (7.7, 7.7)
+    assert greatest_caps({"rise": [7.7, 2.0], "fall": []}) == (7.7, 7.7)
+    pins = pincap_pins()
+    assert exhaustive("if12t__dlxtp_1", "D", pins[("if12t__dlxtp_1", "D")])
+    assert not exhaustive("if12t__aoi21_1", "A1", pins[("if12t__aoi21_1", "A1")])

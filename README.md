@@ -41,7 +41,7 @@ and printed when both are done. Run times per stage on 2 cores are in `reports/c
 | `cells` | every cell generated into `build/` |
 | `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
 | `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times; its simulations also characterise every cell (kept in `build/sim`) |
-| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins, no negative or non-monotonic delay/transition table); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated between table points on its worst state (and every `when` state) within 10 % of the table's interpolation, at every corner; `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
+| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins; on the tables as simulated (see "Liberty values" below): no transition below 0, no delay earlier than the start of its input ramp (-T / 1.2 for a 20-80 % input transition T), every delay row non-decreasing in load, every transition row too but for dips of at most 3 %); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated at five points between table points, the middle of the table and the middles of its four corner cells (so the slowest and the fastest input with the smallest and the largest load), on its worst state (and every `when` state), within 10 % or 2 ps (the larger) of the table's interpolation, at every corner; a latch's or flip-flop's clock arc at the same five points (`idealfold.views.seqcheck`); `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
 | `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA setup and hold at tt, ss and ff (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) |
 | `block-sync` | the synchronous proof block `tests/cases/block_sync` (UART + 4-byte FIFOs + CRC-16, about 170 flip-flops with asynchronous reset and set) through the same flow with clock-tree synthesis and hold repair (OpenROAD reads the three corners, platform `CORNERS = tt ss ff`, and repairs at each; before ORFS runs, the check refuses a set-up that leaves out a corner its STA judges or routes with `-no_pin_access`, which aborts the route after an antenna diode is inserted): every latch and flip-flop of the library placed (inferred by Yosys as a user writes them, the 2x drives and the HLDUT latch hldut_1 instantiated) and the clock buffers, Magic and KLayout DRC 0, LVS, setup and hold met at tt, ss and ff (clock skew printed), gate-level simulation of the routed netlist with a real clock against the behavioural reference (40000 cycles, no mismatch) |
 | `seu` | the soft-error bench (`idealfold/seu`) on the parasitic extractions of dlxtp_1 and hldut_1 and the schematic of hldutsq_1 -> `build/reports/seu.md`, which must equal the committed `reports/seu.md`; dlxtp_1 must be upset (the bench's damage test) and hldutsq_1 must hold Q in every case |
@@ -136,6 +136,32 @@ beside it. The exit status is non-zero if any cell or the array fails. A check t
 run (a tool error, a missing file) is an ERROR, and an ERROR is a failure.
 `tests/test_signoff.py` checks the sign-off on freshly generated cells and on damaged
 copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped input pins.
+
+## Liberty values
+
+Every delay, transition, energy and capacitance in `lib/` is the value that ngspice gave
+on the cell's Magic extraction (C and coupling C; the kit's combined models); no value is
+changed after the simulation. Two things follow that STA tools see:
+
+- **Negative delays.** At a slow input and a light load the output crosses 50 % before
+  the input does, so the delay is below 0, as in the kit's own tables (sky130_fd_sc_hd
+  ff: inv_2 A->Y cell_fall at 1.5 ns and 0.5 fF is -167.9 ps). They are written so: a hold
+  check at ff on such an arc sees the output move that much earlier. (Until this change
+  they were written as 0 and rows raised to be non-decreasing in load, later than the
+  cells switch, which made hold slack look better than it is.)
+- **Transition rows.** An output edge is timed from the last crossing of its near
+  threshold before its 50 % crossing (`characterize.crossings`): an input edge can
+  couple into the output and push it just past that threshold first (xnor2_1 B->Y
+  fall, A=1, ff, 10 ps input, 0.5 fF: a bump to 1.55 V, 10 mV past 80 %), and timing the
+  bump gave 77 ps for a 38 ps edge. At the slowest inputs a few transition rows dip by
+  0.3-0.5 % as the load grows: the shared bench's numerical error (slews within 3 % of
+  a 1 ps-step run); the lint allows dips up to that 3 % in transition rows only
+  (GAPS.md), none in delay rows.
+
+`tests/test_liberty_outside.py` compares the ff tables with delays simulated outside
+the project at the slow-input, light-load edge (`tests/cases/outside/c-negdelay`, within
+5 % or 2 ps): inv_2, inv_8, clkinv_4 and nand2_1, negative cell_fall and positive
+cell_rise.
 
 ## Package layout (one folder per stage)
 
