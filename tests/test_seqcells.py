@@ -20,7 +20,6 @@ from idealfold.cellgen.generate import generate  # noqa: E402
 from idealfold.checks._common import CheckError  # noqa: E402
 from idealfold.checks.lvs import lvs, lvs_gds  # noqa: E402
 from idealfold.compose import is_composed  # noqa: E402
-from idealfold.checks.signoff import port_only_lvs  # noqa: E402
 from idealfold.netlist import read_subckt  # noqa: E402
 from idealfold.sizing.sizer import FIXED, W_MIN, cell_files, read_rule, size_cell  # noqa: E402
 from idealfold.tech import template as T  # noqa: E402
@@ -87,7 +86,7 @@ def test_composed_cells_use_known_pieces():
 def _flat_lvs(tmp_path, cell, text=None):
     lay = tmp_path / f"{cell}_flat.spice"
     lay.write_text(SB.flat_subckt_text(cell, text=text, diffusion=False) + "\n")
-    return lvs(lay, SCH / f"{cell}.spice", cell)
+    return lvs(lay, SCH / f"{cell}.spice", cell, reference=CELLS / f"{cell}.spice")
 
 
 @need("netgen")
@@ -203,8 +202,8 @@ def test_fill_widths_and_ports(tmp_path, n):
     cell = f"if12t__fill_{n}"
     g = generate(CELLS / f"{cell}.spice", tmp_path)
     assert g.width_nm == n * 460 and g.height_nm == 4080
-    res = port_only_lvs(g.gds, cell, SCH / f"{cell}.spice", tmp_path)
-    assert res["match"], res["details"]
+    res = lvs_gds(g.gds, cell, SCH / f"{cell}.spice", tmp_path)
+    assert res.match and res.method == "ext (no devices)", res.details
 
 
 # ------------------------------------------------------------------ platform

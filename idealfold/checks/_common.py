@@ -23,6 +23,17 @@ def usable_cores() -> int:
         return os.cpu_count() or 1
 
 
+def kind_of(cell: str) -> str:
+    """A library cell's kind from its name: tap, fill, diode or logic."""
+    if "__tap" in cell:
+        return "tap"
+    if "__fill" in cell:
+        return "fill"
+    if "__diode" in cell:
+        return "diode"
+    return "logic"
+
+
 class CheckError(RuntimeError):
     """A tool failed or its output could not be trusted: never a pass."""
 

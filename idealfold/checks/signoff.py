@@ -17,7 +17,8 @@ Per cell (one process-pool task each):
           netgen does not compare a cell without devices ("Not checked"); for them
           the .ext is read instead: no devices, the schematic's ports all present,
           and the nets as designed (tap: VPWR=VPB and VGND=VNB, tied by the taps;
-          fill: four separate nets).
+          fill: four separate nets). Every cell: the schematic's .subckt line must
+          list the ports of CELLS/<cell>.spice in its order (lvs.lvs_gds).
   pex     Magic C + coupling extraction into BUILD/pex (extract.shared_pex), the netlist
           the characterisation reads too
   func    ngspice DC, every input vector, tt, ss and ff, against the switch-level truth
@@ -55,13 +56,12 @@ import json
 import os
 import re
 import sys
-import tempfile
 import time
 import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from ._common import differences, usable_cores
+from ._common import differences, kind_of, usable_cores
 
 SITE_UM = 0.46
 TAP = "if12t__tap_1"
@@ -81,16 +81,6 @@ class StageFail(Exception):
     def __init__(self, msg: str, **data):
         super().__init__(msg)
         self.data = data
-
-
-def kind_of(cell: str) -> str:
-    if "__tap" in cell:
-        return "tap"
-    if "__fill" in cell:
-        return "fill"
-    if "__diode" in cell:
-        return "diode"
-    return "logic"
 
 
 # kinds without logic: DRC and LVS only
@@ -197,69 +187,6 @@ def sim_corner(pex: Path, cell: str, table, arcs: list[dict], corner: str,
             dl["error"] = f"output did not switch both ways on {dead}"
         out["delay"] = dl
     return out
-
-
-# --------------------------------------------------------------- device-less LVS
-
-_EXT_DEV = re.compile(r"^(device|fet|dev)\b")
-
-
-def port_only_lvs(gds: Path, cell: str, schematic: Path, workdir: Path) -> dict:
-    """LVS of a tap/fill cell from Magic's .ext (netgen does not compare cells
-    without devices). Checks: no devices in layout or schematic; every schematic
-    port is a port of the layout; nets grouped as designed."""
-    from ._common import (CheckError, check_gds_top, check_magic_log, magic_load_script,
-                          run_magic, subckt_body)
-    check_gds_top(gds, cell)
-    sch_ports, sch_body = subckt_body(schematic.read_text(), cell)
-    if sch_body:
-        raise CheckError(f"schematic of {cell} has elements; expected a port-only subckt")
-    d = Path(tempfile.mkdtemp(prefix="idf_ext0_", dir=workdir)).resolve()
-    log = run_magic(magic_load_script(gds.resolve(), cell) + "extract no all\nextract all\n", d)
-    check_magic_log(log)
-    ext = d / f"{cell}.ext"
-    if not ext.is_file() or ext.stat().st_size == 0:
-        raise CheckError(f"Magic wrote no {ext.name}")
-    text = ext.read_text()
-    ports, nodes, devices = set(), {}, []
-    parent: dict[str, str] = {}
-
-    def find(x):
-        while parent.setdefault(x, x) != x:
-            x = parent[x]
-        return x
-    for line in text.splitlines():
-        tok = line.split()
-        if not tok:
-            continue
-        if tok[0] == "port":
-            ports.add(tok[1].strip('"'))
-        elif tok[0] in ("node", "substrate"):
-            find(tok[1].strip('"'))
-        elif tok[0] == "equiv":
-            a, b = find(tok[1].strip('"')), find(tok[2].strip('"'))
-            parent[a] = b
-        elif _EXT_DEV.match(tok[0]):
-            devices.append(line)
-    groups: dict[str, set] = {}
-    for name in list(parent):
-        groups.setdefault(find(name), set()).add(name)
-    got = sorted(sorted(g) for g in groups.values())
-    want = ([["VGND", "VNB"], ["VPB", "VPWR"]] if kind_of(cell) == "tap"
-            else [["VGND"], ["VNB"], ["VPB"], ["VPWR"]])
-    problems = []
-    if devices:
-        problems.append(f"layout has {len(devices)} devices: {devices[:3]}")
-    missing = [p for p in sch_ports if p not in ports
-               and not any(p in g for g in groups.values())]
-    if missing:
-        problems.append(f"schematic ports missing in layout: {missing}")
-    extra = sorted(ports - set(sch_ports))
-    if extra:
-        problems.append(f"layout ports not in schematic: {extra}")
-    if got != want:
-        problems.append(f"nets {got}, expected {want}")
-    return {"match": not problems, "details": problems, "nets": got}
 
 
 # --------------------------------------------------------------- one cell
@@ -382,15 +309,11 @@ def check_cell(cell: str, build: str, cells_dir: str, schematics: str, work: str
     def lvs_stage():
         if not sch.is_file():
             raise StageFail(f"no schematic {sch}")
-        if kind in ("tap", "fill"):
-            res = port_only_lvs(gds, cell, sch, work)
-            if not res["match"]:
-                raise StageFail("; ".join(res["details"]))
-            return {"method": "ext (no devices)", "nets": res["nets"]}
-        res = lvs_gds(gds, cell, sch, work / "lvs")
+        # port order against the cell's netlist; tap and fill from the .ext (lvs_gds)
+        res = lvs_gds(gds, cell, sch, work / "lvs", reference=Path(cells_dir) / f"{cell}.spice")
         if not res.match:
             raise StageFail("; ".join(res.details)[:3000])
-        return {"method": "netgen"}
+        return {"method": res.method, **({"nets": res.nets} if res.nets is not None else {})}
     stage("lvs", lvs_stage)
 
     if kind in PHYSICAL:

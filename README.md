@@ -104,6 +104,25 @@ Each cell is one task in a process pool. These are the checks for each cell:
    instead. The layout must have no devices and must have every schematic port. The
    nets must be as designed. In the tap, VPWR=VPB and VGND=VNB. In the fill, the four
    nets are separate.
+   Netgen matches pins by name and passes ports listed in another order, so for every
+   cell (composed flip-flops, tap, fill and diode too) the check also reads the
+   schematic's `.subckt` line and requires the ports of the `.subckt` line of the
+   cell's netlist in `cells/`, in the same order. A cell with no netlist in `cells/`
+   is an error (the command line takes another reference with `--reference`), and so
+   is a `.subckt` line that cannot be read (no ports, a port twice, a parameter, a
+   token that is no net name, no `.ends`, the cell missing or defined twice). The
+   command `python -m idealfold.checks.lvs <gds> <schematic> <cell>` is this check
+   (exit 0 match, 1 mismatch, 2 error). `tests/test_checks_lvs.py` runs it alone on
+   `build/gds/if12t__aoi21_1.gds` with the five schematics of
+   `tests/cases/outside/c-lvs-ports` and requires the verdicts of their README: A1
+   and B1 exchanged in the `.subckt` line FAIL, Xnb1 w +1.19 % and l +1.33 % FAIL
+   (the kit set-up's tolerance is 0.01), w +0.71 % and l +0.8 % PASS; and checks
+   that each file differs from `tests/cases/schematics/if12t__aoi21_1.spice` in that
+   one place only, relative to the cell's real W and L. The same test file makes the
+   same steps downwards from the real values (w -1.19 % and l -1.33 % FAIL, w -0.71 %
+   and l -0.8 % PASS), swaps two ports of dfrtp_1, tap_1, fill_1 and diode_2
+   (FAIL on the port order alone), and feeds garbled and missing schematics and
+   references (an error, exit 2).
 4. **Parasitic extraction** (Magic, C and coupling capacitance, into `build/pex`, the
    netlist the characterisation reads too), then **ngspice**. The model library is
    `libs.tech/combined/sky130.lib.spice`. The corners are tt (25 C, 1.80 V), ss (100 C,

@@ -173,6 +173,10 @@ threads, whose spin-waits cost 40 s per run beside any other process (tests/test
 | met1 spacing cut to 0.070 um in nand2_1 | Magic met1.2 (4), KLayout m1.2 (1) |
 | nand2_1, routing of Y left out | LVS: nets differ 9 vs 8, badnets |
 | nand2_1, the only licon of A removed | LVS: (no matching pin) A |
+| aoi21_1 schematic, A1 and B1 exchanged in the .subckt line (tests/cases/outside/c-lvs-ports) | LVS (`python -m idealfold.checks.lvs`) alone: port order differs from cells/if12t__aoi21_1.spice, exit 1 |
+| aoi21_1 schematic, Xnb1 w +1.19 % and l +1.33 % (c-lvs-ports); w -1.19 % and l -1.33 % (made by the test from the real W/L) | LVS alone: properties (kit set-up tolerance 0.01); the +0.71 %, +0.8 %, -0.71 %, -0.8 % copies must and do pass |
+| dfrtp_1, tap_1, fill_1, diode_2 schematics, first two ports exchanged in the .subckt line | LVS alone: port order (tap and fill judged from the .ext) |
+| aoi21_1 schematic garbled (no ports, a port twice, a parameter, a bad name, a stray `+`, no .ends, no or two .subckt), missing; reference netlist missing | LVS: error, exit 2 |
 | aoi21_1, A1/B1 swapped in the layout | func_tt: 2 mismatches |
 | aoi21_1, A1/B1 swapped (planted), in the block | block gate-level sim with the extracted cell's model: 30 of 5616 vectors mismatch |
 | oai211_1, one li1 jumper removed (planted) | LVS: device counts differ |

@@ -12,7 +12,7 @@ or netlist, or a missing measurement raises `CheckError`. None of these can pass
 | `magic_drc` | `magic_drc(gds, top) -> DrcResult(total, by_rule)`; `magic_drc_boxes(gds, top) -> [(rule, box um)]` | ~1.3 s |
 | `klayout_drc` | `klayout_drc(gds, top, threads=2) -> DrcResult`; `klayout_drc_items(gds, top, threads=2) -> [(rule, cell, box um in that cell)]` | ~4 s |
 | `extract` | `extract_lvs(gds, top, workdir) -> Path`, `extract_pex(gds, top, workdir) -> Path`; `shared_pex(gds, top, build)`: BUILD/pex/TOP.pex.spice, extracted once per layout (sign-off and characterisation) | ~0.5 s |
-| `lvs` | `lvs(layout_spice, schematic_spice, cell) -> LvsResult(match, details, report)`, `lvs_gds(gds, cell, schematic, workdir=None)` | ~0.4 s (netgen), ~0.8 s with extraction |
+| `lvs` | `lvs(layout_spice, schematic_spice, cell, reference=None) -> LvsResult(match, details, report, method, nets, port_order)`, `lvs_gds(gds, cell, schematic, workdir=None, reference=None)` (reference default cells/CELL.spice; tap and fill by `port_only_lvs`), `subckt_ports(netlist, cell)`, `port_order_problems(schematic, cell, reference)` | ~0.4 s (netgen), ~0.8 s with extraction |
 | `bench` | `Bench(pex, cell, inputs, outputs, corner, width)`: one ngspice deck of `width` cell instances re-programmed (`alter`) before each `op` / `tran`; `run(cache)`; `run_ngspice(deck, names, cache=dir)` keeps each deck's numbers under its hash | model load ~3-5 s |
 | `sim` | `simulate(pex, cell, inputs, outputs, truth=None, arcs=None, corner="tt", ..., bench=None) -> {"functional", "delays"}` (one ngspice process: `op` per group of vectors, then one transient for all arcs; with `bench`, only added to a shared bench); `functional(...)` and `delays(...)` are its two halves | ~2-4 s a cell (model load once) |
 | `arrays` | `tap_cell_tap(cell_gds, cell, tap_gds, tap, out_gds, top)`, `abut_array([(gds, cell), ...], tap_gds, tap, out_gds, top)`, `tap_cell_tap_sheet([(gds, cell), ...], tap_gds, tap, out_gds, top, gap, step)` | < 0.3 s |
@@ -35,6 +35,17 @@ Notes:
   badnets, badelements or properties, on differing device, net or pin counts, and on
   `(no matching pin)` entries. It also fails if the text report says "do not match",
   "Property errors" or "failed pin matching".
+  Netgen matches the top cell's pins by name, so it passes a schematic whose `.subckt`
+  line lists the ports in another order. `lvs_gds` and the command line therefore also
+  read the schematic's `.subckt` line strictly (`subckt_ports`: no ports, a port twice,
+  a parameter, a token that is no net name, no `.ends`, the cell missing or twice are a
+  `CheckError`) and fail unless it lists the ports of the `.subckt` line of
+  `cells/CELL.spice` in the same order; a cell without a netlist there is a
+  `CheckError` unless another reference is given (`reference=`, `--reference`).
+  `lvs()` on two netlists checks the order only with `reference=`; without one,
+  `LvsResult.port_order` is "not checked: no reference netlist given" (the proof
+  block's LVS in `block.py` calls it so). Tap and fill (no devices): `lvs_gds` reads
+  Magic's `.ext` instead (`port_only_lvs`), with the same port-order check.
 - Simulation uses `libs.tech/combined/sky130.lib.spice` for every run.
   - The corners are tt (25 C, 1.80 V), ss (100 C, 1.60 V) and ff (-40 C, 1.95 V).
   - Every deck carries `.option trtol=0.5 reltol=1e-4` (bench.SPICE_OPTIONS): on oai211_1
