@@ -86,12 +86,18 @@ def test_simulation_catches_a_wrong_netlist(tmp_path):
 # ------------------------------------------------- planted fault: aoi21_1 A1/B1 swapped
 @pytest.fixture(scope="module")
 def aoi21_variants(tmp_path_factory):
-    """aoi21_1 generated as it is and with the A1 and B1 pins swapped in the layout."""
-    from idealfold.cellgen.builder import BuildOptions
+    """aoi21_1 generated as it is, and a copy of it with the names of pins A1 and B1
+    exchanged (tests/planted.py, a deliberate test bug: labels only)."""
+    import planted
     from idealfold.cellgen.generate import generate
     t = tmp_path_factory.mktemp("aoi21")
-    return {k: generate(B.CELLS / "if12t__aoi21_1.spice", t / k, o).gds
-            for k, o in (("good", None), ("swapped", BuildOptions(swap_pins=("A1", "B1"))))}
+    cell = "if12t__aoi21_1"
+    good = generate(B.CELLS / f"{cell}.spice", t / "good").gds
+    swapped = t / "swapped" / good.name
+    swapped.parent.mkdir()
+    shutil.copy(good, swapped)
+    assert planted.swap_labels(swapped, cell, "A1", "B1") == 4
+    return {"good": good, "swapped": swapped}
 
 
 @pytest.mark.skipif(not (IVERILOG and shutil.which("magic") and shutil.which("ngspice")),

@@ -8,6 +8,7 @@ import pytest
 
 from functools import lru_cache
 
+from _groups import groups
 from idealfold.cellgen.generate import generate
 from idealfold.cellgen.generate import make_cell as _make_cell
 from idealfold.compose import is_composed, read_composed
@@ -28,18 +29,7 @@ def make_cell(path):
 
 def _components(rects):
     """Number of connected groups of touching rectangles."""
-    parent = list(range(len(rects)))
-
-    def find(i):
-        while parent[i] != i:
-            parent[i] = parent[parent[i]]
-            i = parent[i]
-        return i
-    for i, a in enumerate(rects):
-        for j in range(i + 1, len(rects)):
-            if a.touches(rects[j]):
-                parent[find(i)] = find(j)
-    return len({find(i) for i in range(len(rects))})
+    return len(set(groups(len(rects), lambda i, j: rects[i].touches(rects[j]))))
 
 
 @pytest.mark.parametrize("name", ["inv_1", "nand2_1", "nor2_1", "nand3_1", "mullerc3_1"])
@@ -236,3 +226,16 @@ def test_notch_filling():
     assert any(r.touches(a) and r.touches(b) for r in added)
     other = Rect("li1", 230, 300, 400, 800, "m")  # another net: not ours to fill
     assert close_notches([a, other], {"li1": 170, "met1": 140}) == []
+
+
+def test_generator_has_no_fault_option():
+    """The generator builds correct cells only: these options are all it has, each a way
+    of building a correct cell (a composed cell's pieces: landings, split, placement;
+    layers; negotiate). A damaged cell is a copy that a test edits (tests/planted.py)."""
+    import inspect
+    from dataclasses import fields
+    from idealfold.cellgen.builder import BuildOptions
+    assert {f.name for f in fields(BuildOptions)} == {"landings", "split", "layers",
+                                                      "placement", "negotiate"}
+    assert list(inspect.signature(generate).parameters) == ["netlist", "out_dir", "name"]
+    assert list(inspect.signature(_make_cell).parameters) == ["netlist"]

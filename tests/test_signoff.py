@@ -3,17 +3,19 @@ and damaged layouts that the SAME sign-off code must catch.
 
 Every damage test runs `signoff.check_cell` (the function the sign-off pool runs
 for each cell) on a build folder holding the damaged cell, and prints one line
-`DAMAGE <what> -> caught by <check>` (conftest's `say`).
+`DAMAGE <what> -> caught by <check>` (conftest's `say`). The damage is a GDS edit of a
+copy of a correct cell (tests/planted.py, deliberate test bugs); the generator has no
+fault option. A fault made by tests/planted.py says "(planted)" in its <what>, and the
+README names each one (tests/test_damage_names.py).
 """
 import json
 import re
 import shutil
 from pathlib import Path
 
-import gdstk
 import pytest
 
-from idealfold.cellgen.builder import BuildOptions
+import planted
 from idealfold.cellgen.generate import generate
 from idealfold.checks import signoff
 from idealfold.views.function import truth_table
@@ -25,10 +27,12 @@ TAP = "if12t__tap_1"
 NAND2 = "if12t__nand2_1"
 AOI21 = "if12t__aoi21_1"
 INV = "if12t__inv_1"
+OAI211 = "if12t__oai211_1"
+OAI22 = "if12t__oai22_1"
 
 
-def _gen(cell: str, build: Path, opts: BuildOptions | None = None) -> Path:
-    return generate(CELLS / f"{cell}.spice", build, opts).gds
+def _gen(cell: str, build: Path) -> Path:
+    return generate(CELLS / f"{cell}.spice", build).gds
 
 
 def _check(cell: str, build: Path, stages: set | None = None) -> dict:
@@ -38,9 +42,10 @@ def _check(cell: str, build: Path, stages: set | None = None) -> dict:
 
 @pytest.fixture(scope="module")
 def clean_build(tmp_path_factory):
-    """tap_1, inv_1, nand2_1, aoi21_1 generated through the API into a fresh folder."""
+    """tap_1, inv_1, nand2_1, aoi21_1, oai211_1, oai22_1 generated through the API
+    into a fresh folder."""
     b = tmp_path_factory.mktemp("build")
-    for c in (TAP, INV, NAND2, AOI21):
+    for c in (TAP, INV, NAND2, AOI21, OAI211, OAI22):
         _gen(c, b)
     return b
 
@@ -53,11 +58,9 @@ def _damaged_build(clean: Path, tmp: Path, cell: str) -> Path:
     return tmp
 
 
-def _edit(gds: Path, cell: str, fn) -> None:
-    lib = gdstk.read_gds(str(gds))
-    top = {c.name: c for c in lib.cells}[cell]
-    fn(top)
-    lib.write_gds(str(gds))
+def _copy(clean: Path, tmp: Path, cell: str) -> Path:
+    """The GDS of cell's copy in a fresh damaged build (see _damaged_build)."""
+    return _damaged_build(clean, tmp, cell) / "gds" / f"{cell}.gds"
 
 
 # ------------------------------------------------------------------ clean sign-off
@@ -182,55 +185,18 @@ def test_sim_one_ngspice_per_corner(clean_build, monkeypatch):
 
 # ------------------------------------------------------------------ damage: DRC
 
-def _spacing_cut(top: gdstk.Cell, layer: tuple, space: float, w: float, h: float) -> tuple:
-    """Add a w x h rect on layer at space/2 from one shape and >= space + 0.05 from
-    every other shape of that layer, inside the cell boundary. Returns its box."""
-    bx0, by0, bx1, by1 = signoff_boundary(top)
-    polys = [p for p in top.polygons if (p.layer, p.datatype) == layer]
-    gap, clear = space / 2, space + 0.05
-    for i, target in enumerate(polys):
-        (x0, y0), (x1, y1) = target.bounding_box()
-        others = polys[:i] + polys[i + 1:]
-        cands = []
-        for t in range(0, 40):
-            d = t * 0.05
-            cands += [(x1 + gap, y0 + d, x1 + gap + w, y0 + d + h),      # right
-                      (x0 - gap - w, y0 + d, x0 - gap, y0 + d + h),      # left
-                      (x0 + d, y1 + gap, x0 + d + w, y1 + gap + h),      # above
-                      (x0 + d, y0 - gap - h, x0 + d + w, y0 - gap)]      # below
-        for c in cands:
-            if not (bx0 + 0.3 <= c[0] and c[2] <= bx1 - 0.3 and by0 <= c[1] and c[3] <= by1):
-                continue
-            r = gdstk.rectangle(c[:2], c[2:])
-            if gdstk.boolean(gdstk.offset(r, clear), others, "and"):
-                continue
-            if gdstk.boolean(r, [target], "and"):
-                continue
-            r.layer, r.datatype = layer
-            top.add(r)
-            return c
-    raise AssertionError(f"no place for a spacing cut on {layer}")
-
-
-def signoff_boundary(top):
-    from idealfold.checks.arrays import boundary
-    return boundary(top)
-
-
-@pytest.mark.parametrize("layer,space,size,magic_rule,klayout_rule", [
-    ((67, 20), 0.17, (0.17, 0.40), "li.3", "li.3"),
-    ((68, 20), 0.14, (0.20, 0.60), "met1.2", "m1.2"),
+@pytest.mark.parametrize("name,layer,space,size,magic_rule,klayout_rule", [
+    ("li1", (67, 20), 0.17, (0.17, 0.40), "li.3", "li.3"),
+    ("met1", (68, 20), 0.14, (0.20, 0.60), "met1.2", "m1.2"),
 ])
-def test_damage_spacing(clean_build, tmp_path, say, layer, space, size,
+def test_damage_spacing(clean_build, tmp_path, say, name, layer, space, size,
                         magic_rule, klayout_rule):
     """Caught by the per-cell DRC (check_cell) and, with the same counts and rules, by
     the sign-off's one-run-per-tool sheet (check_sheet), in nand2_1's row alone: the
     clean inv_1 and tap_1 on the same sheet stay at 0."""
     b = _damaged_build(clean_build, tmp_path, NAND2)
     shutil.copy(clean_build / "gds" / f"{INV}.gds", b / "gds" / f"{INV}.gds")
-    box = []
-    _edit(b / "gds" / f"{NAND2}.gds", NAND2,
-          lambda top: box.append(_spacing_cut(top, layer, space, *size)))
+    box = planted.spacing_cut(b / "gds" / f"{NAND2}.gds", NAND2, layer, space, *size)
     r = _check(NAND2, b, {"gen", "magic_drc", "klayout_drc"})
     m, k = r["stages"]["magic_drc"], r["stages"]["klayout_drc"]
     assert m["status"] == "FAIL" and m["count"] > 0, m
@@ -243,10 +209,9 @@ def test_damage_spacing(clean_build, tmp_path, say, layer, space, size,
         assert sheet[NAND2][s] == r["stages"][s], (s, sheet[NAND2][s], r["stages"][s])
         for c in (INV, TAP):
             assert sheet[c][s] == {"status": "PASS", "count": 0, "by_rule": {}}, (c, s)
-    say(f"DAMAGE {layer[0]}/{layer[1]} spacing cut {space / 2:.3f} um at "
-         f"{tuple(round(v, 3) for v in box[0])} in nand2_1 -> caught by magic_drc "
-         f"{m['by_rule']} and klayout_drc {k['by_rule']}, per cell and on the sheet "
-         "(nand2_1's row only)")
+    say(f"DAMAGE nand2_1 {name} spacing cut to {space / 2:.3f} um (planted) -> caught by "
+        f"magic_drc {m['by_rule']} and klayout_drc {k['by_rule']}, per cell and on the "
+        f"sheet (nand2_1's row only); the added {name} shape: {box} um")
 
 
 def test_sheet_row_without_taps(clean_build, tmp_path, say):
@@ -284,39 +249,25 @@ def test_lvs_control(clean_build):
 
 
 def test_damage_dropped_route(clean_build, tmp_path, say):
-    """nand2_1 with the in-cell routing of output Y (two pfet drains + nfet drain) left out."""
-    b = tmp_path / "b"
-    _gen(TAP, b)
-    _gen(NAND2, b, BuildOptions(drop_route_of="Y"))
-    clean = gdstk.read_gds(str(clean_build / "gds" / f"{NAND2}.gds")).cells[0]
-    dmg = gdstk.read_gds(str(b / "gds" / f"{NAND2}.gds")).cells[0]
-    assert len(dmg.polygons) < len(clean.polygons)  # the option removed something
-    r = _check(NAND2, b, {"gen", "lvs"})
+    """nand2_1 with the in-cell routing of output Y (joining the two pfet drains and the
+    nfet drain) removed from a copy: only Y's li1 over its contacts stays."""
+    gds = _copy(clean_build, tmp_path, NAND2)
+    cut = planted.drop_route(gds, NAND2, "Y")
+    r = _check(NAND2, gds.parents[1], {"gen", "lvs"})
     assert r["stages"]["lvs"]["status"] == "FAIL", r["stages"]["lvs"]
     assert r["result"] == "FAIL"
-    say("DAMAGE nand2_1 drop_route_of=Y -> caught by lvs: "
-         + r["stages"]["lvs"]["error"][:160])
+    say(f"DAMAGE nand2_1 routing of output Y removed (planted) -> caught by lvs: "
+        f"{r['stages']['lvs']['error'][:160]}; {len(cut)} shapes removed")
 
 
 def test_damage_removed_licon(clean_build, tmp_path, say):
     """Remove the only licon of input A's poly pad (A's li1 pin no longer reaches its gate)."""
-    b = _damaged_build(clean_build, tmp_path, NAND2)
-    removed = []
-
-    def cut(top):
-        lab = next(l for l in top.labels if l.text == "A" and l.layer == 67)
-        pad = next(p for p in top.polygons if (p.layer, p.datatype) == (67, 20)
-                   and p.contain(lab.origin))
-        licons = [p for p in top.polygons if (p.layer, p.datatype) == (66, 44)
-                  and gdstk.boolean(p, [pad], "and")]
-        assert len(licons) == 1, "A's pad should have exactly one licon"
-        top.remove(licons[0])
-        removed.append(licons[0].bounding_box())
-    _edit(b / "gds" / f"{NAND2}.gds", NAND2, cut)
-    r = _check(NAND2, b, {"gen", "lvs"})
+    gds = _copy(clean_build, tmp_path, NAND2)
+    box = planted.remove_pad_licon(gds, NAND2, "A")
+    r = _check(NAND2, gds.parents[1], {"gen", "lvs"})
     assert r["stages"]["lvs"]["status"] == "FAIL", r["stages"]["lvs"]
-    say(f"DAMAGE nand2_1 licon of A removed at {removed[0]} -> caught by lvs: "
-         + r["stages"]["lvs"]["error"][:160])
+    say(f"DAMAGE nand2_1 the licon of pin A removed (planted) -> caught by lvs: "
+        f"{r['stages']['lvs']['error'][:160]}; the licon at {box} um")
 
 
 # ------------------------------------------------------------------ damage: simulation
@@ -327,49 +278,65 @@ def test_sim_control(clean_build):
 
 
 def test_damage_swapped_pins(clean_build, tmp_path, say):
-    b = tmp_path / "b"
-    _gen(TAP, b)
-    _gen(AOI21, b, BuildOptions(swap_pins=("A1", "B1")))
-    r = _check(AOI21, b, {"gen", "pex", "func_tt"})
+    """aoi21_1 with the names of its pins A1 and B1 exchanged on a copy (labels only)."""
+    gds = _copy(clean_build, tmp_path, AOI21)
+    assert planted.swap_labels(gds, AOI21, "A1", "B1") == 4   # li1 and met1 of each
+    r = _check(AOI21, gds.parents[1], {"gen", "pex", "func_tt"})
     f = r["stages"]["func_tt"]
     assert f["status"] == "FAIL", f
     assert r["result"] == "FAIL"
-    say("DAMAGE aoi21_1 pins A1/B1 swapped -> caught by func_tt: "
-         + f["error"].split(",")[0])
+    say("DAMAGE aoi21_1 pins A1/B1 swapped (planted) -> caught by func_tt: "
+        + f["error"].split(",")[0])
 
 
 # ------------------------------------------------------------------ planted fault: LVS
 
-def test_damage_cut_jumper(tmp_path, say):
-    """oai22_1 built with one li1 jumper left out (planted by the generator on
-    request: the first net with a li1 jumper): LVS must fail."""
-    oai = "if12t__oai22_1"
-    b = tmp_path / "b"
-    _gen(TAP, b)
-    _gen(oai, b, BuildOptions(cut_jumper="auto"))
-    ctl = tmp_path / "ctl"
-    _gen(TAP, ctl)
-    _gen(oai, ctl)
-    assert _check(oai, ctl, {"gen", "lvs"})["stages"]["lvs"]["status"] == "PASS"
-    r = _check(oai, b, {"gen", "lvs"})
+@pytest.mark.parametrize("cell", [OAI211, OAI22])
+def test_damage_cut_jumper(clean_build, tmp_path, say, cell):
+    """One li1 jumper removed from a copy (planted.cut_li1_jumper: the li1 shape that,
+    holding no licon, alone joins two contacts at different x; a router's li1 run
+    before an li1 rail): LVS must fail, and passes on the clean cell. oai211_1 routes
+    on met1 and has no li1 run, so its jumper is an li1 rail; oai22_1's is a run."""
+    line = {OAI211: "DAMAGE oai211_1 one li1 jumper removed (planted)",
+            OAI22: "DAMAGE oai22_1 one li1 jumper removed (planted)"}[cell]
+    assert _check(cell, clean_build, {"gen", "lvs"})["stages"]["lvs"]["status"] == "PASS"
+    gds = _copy(clean_build, tmp_path, cell)
+    cut = planted.cut_li1_jumper(gds, cell)
+    r = _check(cell, gds.parents[1], {"gen", "lvs"})
     lv = r["stages"]["lvs"]
-    assert lv["status"] == "FAIL", lv
+    assert lv["status"] == "FAIL", (cut, lv)
     assert r["result"] == "FAIL"
-    say("DAMAGE oai22_1 one li1 jumper removed (planted) -> caught by lvs: "
-         + lv["error"][:160])
+    say(f"{line} -> caught by lvs: {lv['error'][:160]}; the jumper: "
+        f"{'an li1 rail' if cut['rail'] else 'an li1 run'} {cut['box']} um, alone joining "
+        f"the contacts at x {cut['x']} um")
 
 
-def test_damage_inner_node_cut(tmp_path, say):
+def test_damage_inner_node_cut(clean_build, tmp_path, say):
     """oai211_1 with the in-cell routing of inner node n_b (between the A1/A2 and B1
-    nfets) left out: the node is cut into pieces and LVS must fail."""
-    oai = "if12t__oai211_1"
-    b = tmp_path / "b"
-    _gen(TAP, b)
-    _gen(oai, b, BuildOptions(drop_route_of="n_b"))
-    r = _check(oai, b, {"gen", "lvs"})
+    nfets) removed from a copy: the node is cut into pieces and LVS must fail."""
+    gds = _copy(clean_build, tmp_path, OAI211)
+    cut = planted.drop_route(gds, OAI211, "n_b")
+    r = _check(OAI211, gds.parents[1], {"gen", "lvs"})
     lv = r["stages"]["lvs"]
     assert lv["status"] == "FAIL", lv
-    say("DAMAGE oai211_1 inner node n_b cut -> caught by lvs: " + lv["error"][:160])
+    say(f"DAMAGE oai211_1 inner node n_b cut (planted) -> caught by lvs: {lv['error'][:160]}"
+        f"; {len(cut)} shapes removed")
+
+
+def test_damage_li1_over_contact(clean_build, tmp_path, say):
+    """oai211_1 with the li1 over one diffusion contact removed from a copy, no
+    connection lost (planted.cut_li1_over_contact): the DRCs must fail. LVS is run too
+    and its verdict printed; it is not what must catch this."""
+    gds = _copy(clean_build, tmp_path, OAI211)
+    box = planted.cut_li1_over_contact(gds, OAI211)
+    r = _check(OAI211, gds.parents[1], {"gen", "magic_drc", "klayout_drc", "lvs"})
+    m, k = r["stages"]["magic_drc"], r["stages"]["klayout_drc"]
+    assert m["status"] == "FAIL" and m["count"] > 0, m
+    assert k["status"] == "FAIL" and k["count"] > 0, k
+    assert r["result"] == "FAIL"
+    say(f"DAMAGE oai211_1 li1 over a diffusion contact removed (planted) -> caught by "
+        f"magic_drc {m['by_rule']} and klayout_drc {k['by_rule']}; lvs "
+        f"{r['stages']['lvs']['status']}; the li1 at {box} um")
 
 
 # ------------------------------------------------------- committed report comparison
@@ -389,8 +356,11 @@ def test_report_compare_ignores_run_times_only(tmp_path, say):
     assert signoff.compare_reports(new, committed) == []
     row = next(l for l in rerun.splitlines() if l.startswith("| nand2_1 |"))
     cols = row.split(" | ")
-    for what, i, bad in (("tPLH tt", 8, "1.0"), ("sites", 1, "5"), ("Magic DRC", 3, "2"),
-                         ("LVS", 5, "**FAIL**")):
+    header = next(l for l in rerun.splitlines() if l.startswith("| cell |")).split(" | ")
+    assert len(header) == len(cols)
+    for what, bad in (("tPLH tt", "1.0"), ("sites", "5"), ("Magic DRC", "2"),
+                      ("LVS", "**FAIL**")):
+        i = header.index(what)            # the column the line names is the one damaged
         damaged = cols[:i] + [bad] + cols[i + 1:]
         new.write_text(rerun.replace(row, " | ".join(damaged)))
         diffs = signoff.compare_reports(new, committed)

@@ -21,11 +21,10 @@ RAILS = {"n": "VGND", "p": "VPWR"}
 
 @dataclass
 class BuildOptions:
-    """Variants used by the damage tests; the defaults build the real cell."""
-    swap_pins: tuple[str, str] | None = None   # exchange two input pin labels/pads
-    drop_route_of: str | None = None           # leave one net's in-cell routing out
-    cut_jumper: str | None = None              # remove one li1 jumper of this net;
-                                               # "auto": of the first net that has one
+    """How a cell is built: the defaults build a library cell; a composed cell builds
+    its pieces with its own landings, split and placement. Every option gives a
+    correct cell: the generator has no fault option (the damage tests edit copies of
+    built cells, tests/planted.py)."""
     landings: bool | frozenset = True          # met1 landings on input pins: all, none,
                                                # or these (a piece of a composed cell:
                                                # the composed cell's inputs only)
@@ -33,7 +32,6 @@ class BuildOptions:
     layers: tuple | None = None                # wiring layers (None: li1 and met1)
     placement: Placement | None = None         # only this placement (with split)
     negotiate: bool = True                     # False: net-by-net routing only (fast)
-    extra: dict = field(default_factory=dict)
 
 
 def _row_y(kind: str, w: int) -> tuple[int, int]:
@@ -202,20 +200,14 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
                                 neg and rows != DEFAULT))
     for rows, pl, negotiate in tries:
         cell, terminals, pins, landings = _draw(sub, pl, opts.landings, rows)
-        routed_terms = [t for t in terminals if t.net != opts.drop_route_of]
         try:
-            routed = route_cell(cell.rects, routed_terms, pl.width, T.HEIGHT, negotiate,
+            routed = route_cell(cell.rects, terminals, pl.width, T.HEIGHT, negotiate,
                                 opts.layers)
-            if opts.cut_jumper:
-                routed = _cut_jumper(sub, routed, opts.cut_jumper)
             cell.rects += routed
             break
         except RoutingError as e:
             failure = e if negotiate or failure is None else failure
     else:
-        if opts.extra.get("debug"):
-            cell.rects += failure.partial
-            return cell
         raise NetlistError(sub.path, sub.line, f"{sub.name}: {failure}") from None
     # outputs, and inputs without a gate pad (pass-gate data inputs): the tallest
     # li1 strap of the net, nearest the middle of the cell
@@ -225,15 +217,11 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
             raise NetlistError(sub.path, sub.line, f"port {port} reaches no gate and no "
                                "diffusion contact")
         pins[port] = max(straps, key=lambda r: (r.height, -abs(r.x0 - pl.width // 2)))
-    names = {p: p for p in pins}
-    if opts.swap_pins:
-        a, b = opts.swap_pins
-        names[a], names[b] = b, a
     for net, shape in pins.items():
         if net in sub.ports:
-            add_pin(cell, "li1", shape, names[net])
+            add_pin(cell, "li1", shape, net)
             if net in landings:
-                add_pin(cell, "met1", landings[net], names[net])
+                add_pin(cell, "met1", landings[net], net)
     # internal nets keep their netlist names in the extraction (text, not a pin)
     for net in sorted({t.net for t in terminals} - set(sub.ports)):
         r = max((t.shape for t in terminals if t.net == net), key=lambda r: r.height)
@@ -251,22 +239,6 @@ def _placements(sub: Subckt, rows: Rows, only: Placement | None) -> list:
 
 def _limited(pls: list, moved: bool) -> list:
     return pls[:NEGOTIATE_MOVED] if moved else pls
-
-
-def _cut_jumper(sub: Subckt, routed: list, which: str) -> list:
-    """Damage variant: drop one li1 jumper (a routed li1 run, not just the landing
-    under an mcon) of net `which`, or of the first net that has one ("auto")."""
-    vias = {(r.x0, r.y0, r.x1, r.y1) for r in routed if r.layer == "mcon"}
-    runs = [r for r in routed if r.layer == "li1" and r.net
-            and (r.x0, r.y0, r.x1, r.y1) not in vias]
-    nets = sorted({r.net for r in runs})
-    net = nets[0] if which == "auto" and nets else which
-    mine = [r for r in runs if r.net == net]
-    if not mine:
-        raise NetlistError(sub.path, sub.line, f"cut_jumper: net {which!r} has no li1 "
-                           f"jumper (nets with one: {nets})")
-    cut = max(mine, key=lambda r: (r.x1 - r.x0) * (r.y1 - r.y0))
-    return [r for r in routed if r is not cut]
 
 
 def add_pin(cell: Cell, layer: str, shape: Rect, name: str) -> None:

@@ -8,7 +8,7 @@ from pathlib import Path
 from ..geometry.shapes import Cell
 from ..netlist import read_subckt
 from ..writers import write_gds, write_mag
-from .builder import BuildOptions, build_cell
+from .builder import build_cell
 from .special import build_special
 
 MAG_TIMESTAMP = 1767225600  # fixed (2026-01-01) so that .mag output is reproducible
@@ -24,19 +24,18 @@ class Generated:
     seconds: float
 
 
-def make_cell(netlist: str | Path, opts: BuildOptions | None = None) -> Cell:
+def make_cell(netlist: str | Path) -> Cell:
     from ..compose import is_composed
     if is_composed(netlist):
         from ..compose.assemble import build_composed
         return build_composed(netlist)
     sub = read_subckt(netlist)
-    return build_cell(sub, opts) if sub.devices else build_special(sub)
+    return build_cell(sub) if sub.devices else build_special(sub)
 
 
-def generate(netlist: str | Path, out_dir: str | Path, opts: BuildOptions | None = None,
-             name: str | None = None) -> Generated:
+def generate(netlist: str | Path, out_dir: str | Path, name: str | None = None) -> Generated:
     t0 = time.perf_counter()
-    cell = make_cell(netlist, opts)
+    cell = make_cell(netlist)
     if name:
         cell.name = name
     out = Path(out_dir)

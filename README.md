@@ -135,7 +135,32 @@ with their rule names and counts, notes and timings. `signoff.json` is written
 beside it. The exit status is non-zero if any cell or the array fails. A check that cannot
 run (a tool error, a missing file) is an ERROR, and an ERROR is a failure.
 `tests/test_signoff.py` checks the sign-off on freshly generated cells and on damaged
-copies: a li1/met1 spacing cut, a dropped route, a removed licon, and swapped input pins.
+copies. The generator has no fault option: each planted fault is an edit that the test
+makes to a copy of a correct cell's GDS with `tests/planted.py` (deliberate test bugs),
+which picks the shapes by rules read off the layout, not by coordinates. Each test
+prints `DAMAGE <what> -> caught by <check>`; `tests/test_damage_names.py` fails if a
+`DAMAGE <what>` named in this README or in `reports/` is not what a test prints, or if
+a planted fault is missing from this list:
+
+| planted fault (`<what>` of the line) | the edit of the copy | must be caught by |
+| --- | --- | --- |
+| `DAMAGE nand2_1 li1 spacing cut to 0.085 um (planted)` | a 0.17 x 0.40 um li1 rectangle added 0.085 um from one li1 shape, clear of the others | Magic and KLayout DRC (li.3), per cell and on the sign-off's sheet (nand2_1's row only) |
+| `DAMAGE nand2_1 met1 spacing cut to 0.070 um (planted)` | the same on met1 (0.20 x 0.60 um, 0.070 um) | Magic met1.2 and KLayout m1.2, likewise |
+| `DAMAGE nand2_1 routing of output Y removed (planted)` | of Y's conductors, every mcon, met1 and li1 shape that holds no whole licon and is no pin, removed (Y's li1 over its contacts stays) | LVS |
+| `DAMAGE nand2_1 the licon of pin A removed (planted)` | the only licon under A's li1 pad removed | LVS |
+| `DAMAGE aoi21_1 pins A1/B1 swapped (planted)` | the labels A1 and B1 (li1 and met1) exchanged, no shape moved | the functional simulation (func_tt); and in `tests/test_block.py` the proof block's gate-level simulation with aoi21_1's model read off the extracted copy |
+| `DAMAGE oai211_1 one li1 jumper removed (planted)` | the li1 jumper: the li1 shape that holds no whole licon and alone joins two contacts at different x (of several, an li1 run of the router before a rail) | LVS |
+| `DAMAGE oai22_1 one li1 jumper removed (planted)` | the same rule | LVS |
+| `DAMAGE oai211_1 inner node n_b cut (planted)` | n_b's routing removed as Y's in nand2_1 | LVS |
+| `DAMAGE oai211_1 li1 over a diffusion contact removed (planted)` | the lowest li1 strap over a diffusion contact whose removal separates nothing that was joined | Magic and KLayout DRC |
+
+The li1 jumper of oai211_1 (issue 1's planted LVS fault) is a stand-in: the cell's
+in-cell routing is all on met1, so it has no li1 run, and the shape the rule finds
+there is the VPWR li1 rail, the only li1 that joins two of its pfet source contacts. In
+oai22_1 the rule finds an li1 run of the router, between two gate contacts of pin A1.
+Removing li1 over a diffusion contact without losing a connection is caught by both
+DRCs, and LVS passes on that copy. The shapes each test removed and what each check
+reported, with the run that printed them: `reports/ci.md`.
 
 ## Package layout (one folder per stage)
 

@@ -165,26 +165,41 @@ threads, whose spin-waits cost 40 s per run beside any other process (tests/test
 66 s -> 8 s, the same figures to 0.05 ps); two full library builds in the tests
 (kit XOR, committed LEF pins) and a third of 7 cells (LEF tests) now read `build/`.
 
-## Damaged copies (each line as printed by CI)
+## Damaged copies (as the pytest stage prints them)
+
+The first column is the `<what>` of each line `DAMAGE <what> -> caught by <check>`;
+`tests/test_damage_names.py` fails if it is not what a test prints. The planted faults
+(tests/planted.py, "(planted)") are GDS edits of copies of correct cells; the generator
+has no fault option since issue 30. What each check reported, from the run
+`make cells JOBS=2`, then `IDEALFOLD_BUILD=build .venv/bin/python -m pytest -q
+-p no:cacheprovider -n 2 tests/test_signoff.py tests/test_block.py
+tests/test_generator.py tests/test_damage_names.py` and the same on `tests/test_lef.py
+tests/test_liberty.py tests/test_kit_xor.py tests/test_ci.py`, on the tree committed
+with this table (issues 30 and 25):
 
 | damage | caught by |
 |---|---|
-| li1 spacing cut to 0.085 um in nand2_1 | Magic li.3 (3), KLayout li.3 (2) |
-| met1 spacing cut to 0.070 um in nand2_1 | Magic met1.2 (4), KLayout m1.2 (1) |
-| nand2_1, routing of Y left out | LVS: nets differ 9 vs 8, badnets |
-| nand2_1, the only licon of A removed | LVS: (no matching pin) A |
-| aoi21_1, A1/B1 swapped in the layout | func_tt: 2 mismatches |
-| aoi21_1, A1/B1 swapped (planted), in the block | block gate-level sim with the extracted cell's model: 30 of 5616 vectors mismatch |
-| oai211_1, one li1 jumper removed (planted) | LVS: device counts differ |
-| oai211_1, inner node n_b cut | LVS: device counts differ |
-| LEF: inv_1 pin A moved 0.46 um | LEF check: met1 RECT not on net A |
-| Liberty tt: inv_1 cell_fall[4][4] halved | re-simulation check (table 0.1315 ns vs ngspice 0.1647 ns) and regeneration check (file differs) |
-| kit inv_1 copied as our cell (straight, shifted, mirrored) | kit XOR: equal to sky130_fd_sc_hd__inv_1 |
-| nand2_1 tPLH tt, sites, Magic DRC count, LVS verdict changed in the sign-off report | committed-report comparison (`make check`) |
-| release tag v1.0 on HEAD with a row in GAPS.md | .ci/run (.ci/gaps.py): exit 1 |
-| a run that rewrites a tracked file or leaves a stray one | .ci/run: the run changed the checkout |
-| tools off PATH, PDK_ROOT and FLOW_HOME wrong | make tools: each named with how to set it |
+| `DAMAGE nand2_1 li1 spacing cut to 0.085 um (planted)` | Magic li.3 (8) and li.c2 (4), KLayout li.3 (2), per cell and on the sheet (nand2_1's row only); the li1 added at (0.8, 0.17, 0.97, 0.57) um |
+| `DAMAGE nand2_1 met1 spacing cut to 0.070 um (planted)` | Magic met1.2 (4), KLayout m1.2 (1), likewise; the met1 added at (0.8, 0.31, 1.0, 0.91) um |
+| `DAMAGE nand2_1 routing of output Y removed (planted)` | LVS: nets differ 9 vs 8, badnets; 14 shapes removed |
+| `DAMAGE nand2_1 the licon of pin A removed (planted)` | LVS: (no matching pin) A, failed pin matching; the licon at (0.605, 1.47, 0.775, 1.64) um |
+| `DAMAGE aoi21_1 pins A1/B1 swapped (planted)` | func_tt: 2 mismatches; the proof block's gate-level sim with the extracted copy's model: 30 of 5616 vectors mismatch |
+| `DAMAGE oai211_1 one li1 jumper removed (planted)` | LVS: nets differ 13 vs 12, badnets; the jumper: the VPWR li1 rail (0.0, 3.995, 3.22, 4.165) um, alone joining the pfet source contacts at x 0.46 and 2.30 um (oai211_1 routes on met1 and has no li1 run) |
+| `DAMAGE oai22_1 one li1 jumper removed (planted)` | LVS: devices differ (layout 4 nfet, 5 pfet); the jumper: an li1 run (1.985, 1.53, 3.535, 1.7) um, alone joining the gate contacts at x 2.07 (pin A1) and 3.45 um |
+| `DAMAGE oai211_1 inner node n_b cut (planted)` | LVS: nets differ 13 vs 12, badnets; 9 shapes removed |
+| `DAMAGE oai211_1 li1 over a diffusion contact removed (planted)` | Magic li.5 (8), li.6 (4), licon.1 (1); KLayout li.5 (1), li.6 (1); LVS PASS; the li1 strap (0.375, 0.425, 0.545, 0.755) um removed, the mcon's li1 landing still over part of its contact |
+| `DAMAGE inv_1 without taps (fill_1 \| inv_1 \| fill_1) on a sheet with a tap_1 row` | Magic nwell.4 (1), LU.2 (2), LU.3 (2) on the sheet, as per cell; the tap_1 row clean |
+| `DAMAGE LEF inv_1 pin A moved 0.46 um` | LEF check: met1 RECT [1.005, 1.39, 1.295, 1.72] is not on net A |
+| `DAMAGE Liberty tt oai21_1 B1->Y cell_fall 20 % optimistic (around the point)` (and the whole table) | accuracy gate: table 0.1633 ns vs ngspice 0.2062 ns (-20.8 %) |
+| `DAMAGE Liberty tt inv_1 cell_fall halved` | regeneration check: the file differs from the regenerated one |
+| `DAMAGE Liberty tt negative delay` (and 10 more damaged Liberty files) | Liberty lint: if12t__nand2_1/A->Y/cell_fall negative value in row 0 |
+| `DAMAGE kit inv_1 copied as our cell {'shift': (3.21, -1.7)}` (also straight, and mirrored) | kit XOR: equal to sky130_fd_sc_hd__inv_1 |
+| `DAMAGE nand2_1 tPLH tt 82.5` -> 1.0, `DAMAGE nand2_1 sites 4` -> 5, `DAMAGE nand2_1 Magic DRC 0` -> 2, `DAMAGE nand2_1 LVS PASS` -> FAIL in the sign-off report | committed-report comparison (`make check`) |
+| `DAMAGE release tag v1.0 on HEAD with a row in GAPS.md` | .ci/run (.ci/gaps.py): exit 1 |
+| `DAMAGE a run that rewrites a tracked file (or leaves a stray one)` | .ci/run: the run changed the checkout |
+| `DAMAGE magic, netgen, ngspice, yosys, sta, openroad off PATH, PDK_ROOT and FLOW_HOME wrong` | make tools: each named with how to set it |
+| `DAMAGE README naming the planted li1 jumper in oai21_1` | tests/test_damage_names.py: printed by no test, and oai211_1's jumper not named |
 
-Kit XOR: 30 cells x sky130_fd_sc_hd (446 cells, the only standard-cell library under
-$PDK_ROOT/sky130A/libs.ref) = 13380 pairs, all 13380 XORed on diff/poly/li1/met1 in 8
-orientations; equal: 0.
+Kit XOR in the same run: 54 cells x sky130_fd_sc_hd (446 cells, the only standard-cell
+library under $PDK_ROOT/sky130A/libs.ref) = 24084 pairs, all 24084 XORed on
+diff/poly/li1/met1 in 8 orientations; equal: 0.
