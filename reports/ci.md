@@ -170,12 +170,10 @@ threads, whose spin-waits cost 40 s per run beside any other process (tests/test
 The first column is the `<what>` of each line `DAMAGE <what> -> caught by <check>`;
 `tests/test_damage_names.py` fails if it is not what a test prints. The planted faults
 (tests/planted.py, "(planted)") are GDS edits of copies of correct cells; the generator
-has no fault option since issue 30. What each check reported, from the run
-`make cells JOBS=2`, then `IDEALFOLD_BUILD=build .venv/bin/python -m pytest -q
--p no:cacheprovider -n 2 tests/test_signoff.py tests/test_block.py
-tests/test_generator.py tests/test_damage_names.py` and the same on `tests/test_lef.py
-tests/test_liberty.py tests/test_kit_xor.py tests/test_ci.py`, on the tree committed
-with this table (issues 30 and 25):
+has no fault option since issue 30. What each check reported, from the pytest
+stage of commit 5820320: `make cells JOBS=2`, then `CI=true taskset -c 0,1 make pytest
+JOBS=2` in the worktree (550 passed, none skipped, 282.6 s; 70 DAMAGE lines, these
+among them):
 
 | damage | caught by |
 |---|---|
