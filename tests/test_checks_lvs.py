@@ -269,7 +269,7 @@ def test_lvs_ports_case(library_build, say, name, change, verdict):
         assert "LVS MATCH" in out.stdout and not problems, text
         return
     assert problems and all(reason in p for p in problems), text
-    say(f"DAMAGE {AOI} schematic, {change} (c-lvs-ports/{name}) -> caught by "
+    say(f"DAMAGE aoi21_1 schematic, {change} (c-lvs-ports/{name}) -> caught by "
         f"checks.lvs ({reason.split(':')[0]})")
 
 
@@ -292,8 +292,8 @@ def test_lvs_wl_other_side(library_build, tmp_path, say, name, change, verdict):
     assert r.match == (verdict == "PASS"), r.details
     if not r.match:
         assert all("properties" in d or "Property errors" in d for d in r.details), r.details
-        say(f"DAMAGE {AOI} schematic, {dev} {key} {real:g} -> {new:g} ({-100 * rel:+.2f} %) "
-            "-> caught by checks.lvs (properties)")
+        say(f"DAMAGE aoi21_1 schematic, {dev} {key} made {-100 * rel:+.2f} % ({real:g} to "
+            f"{new:g}) -> caught by checks.lvs (properties)")
 
 
 def _swap_ports(text: str, cell: str, i: int, j: int) -> str:
@@ -321,6 +321,12 @@ def test_every_schematic_follows_its_cell_netlist(tmp_path):
 
 # a composed flip-flop, tap and fill (judged from the .ext), the antenna diode
 SWAP_CELLS = ["if12t__dfrtp_1", "if12t__tap_1", "if12t__fill_1", "if12t__diode_2"]
+SWAP_SAY = {   # the names the documents use (tests/test_damage_names.py)
+    "if12t__dfrtp_1": "DAMAGE dfrtp_1 schematic, first two .subckt ports exchanged",
+    "if12t__tap_1": "DAMAGE tap_1 schematic, first two .subckt ports exchanged",
+    "if12t__fill_1": "DAMAGE fill_1 schematic, first two .subckt ports exchanged",
+    "if12t__diode_2": "DAMAGE diode_2 schematic, first two .subckt ports exchanged",
+}
 
 
 @pytest.mark.parametrize("cell", SWAP_CELLS)
@@ -335,8 +341,8 @@ def test_lvs_port_swap_every_kind(library_build, tmp_path, say, cell):
     r = lvs_gds(gds, cell, bad, tmp_path / "bad")
     assert not r.match and len(r.details) == 1 and "port order" in r.details[0], r.details
     ports = subckt_ports(CELLS / f"{cell}.spice", cell)
-    say(f"DAMAGE {cell} schematic, .subckt ports {ports[0]} and {ports[1]} exchanged "
-        f"-> caught by checks.lvs (port order, {ok.method})")
+    say(f"{SWAP_SAY[cell]} ({ports[0]} and {ports[1]}) -> caught by checks.lvs "
+        f"(port order, {ok.method})")
 
 
 def test_lvs_without_reference_says_so(library_build, tmp_path):
@@ -374,7 +380,7 @@ def test_lvs_garbled_schematic_is_an_error(library_build, tmp_path, say, what, e
         lvs_gds(gds, AOI, bad, tmp_path / "lvs")
     out = _lvs_cli(gds, bad, AOI)
     assert out.returncode == 2 and "ERROR:" in out.stderr, out.stdout + out.stderr
-    say(f"DAMAGE {AOI} schematic, {what} -> caught by checks.lvs (error, exit 2)")
+    say(f"DAMAGE aoi21_1 schematic garbled, {what} -> caught by checks.lvs (error, exit 2)")
 
 
 def test_lvs_missing_input_is_an_error(library_build, tmp_path, say):
@@ -393,5 +399,5 @@ def test_lvs_missing_input_is_an_error(library_build, tmp_path, say):
                  [other, "if12t__nosuch"]):
         out = _lvs_cli(gds, *args)
         assert out.returncode == 2 and "ERROR:" in out.stderr, (args, out.stdout, out.stderr)
-    say(f"DAMAGE {AOI} LVS without schematic / without reference netlist -> caught by "
+    say(f"DAMAGE aoi21_1 LVS without schematic / without reference netlist -> caught by "
         "checks.lvs (error, exit 2)")
