@@ -7,8 +7,11 @@ Steps (each timed, each judged from output it parsed itself):
           and flip-flops must appear),
           area, utilisation, and the power-aware netlist (write_verilog
           -include_pwr_gnd) for LVS
-  sta     OpenSTA at tt, ss and ff (Liberty of each corner, 6_final.spef): worst
-          setup and hold slack against the virtual clock
+  rcx     OpenRCX on 6_final.odb with the kit's rules of each RC corner the spec
+          (tests/cases/block_constraints.txt) pairs a library corner with
+  sta     OpenSTA at each corner of the spec (its Liberty, the SPEF of its RC corner):
+          worst setup and hold slack; the slew, capacitance and fanout report judged
+          (stalimits); the SDC as OpenSTA read it compared with the spec (constraints)
   drc     Magic drc(full) and the kit's KLayout deck on the merged GDS
   lvs     Magic extraction (`extract no all` first) against the routed netlist
           turned into SPICE with the cells' subckts (cells/*.spice), netgen
@@ -37,11 +40,12 @@ from pathlib import Path
 from ..compose import is_composed
 from ._common import (CheckError, DrcResult, cli, run_tool, spice_lines, subckt_body,
                       usable_cores)
+from .constraints import compare_platform, compare_sdc, read_spec, sdc_facts, sdc_facts_tcl
 from .extract import extract_lvs
 from .klayout_drc import klayout_drc
 from .lvs import lvs
 from .magic_drc import magic_drc
-from ..views.liberty import CORNER_ORDER, LIB_NAMES
+from .stalimits import LIMITS_TCL, judge_limits, report_text
 
 REPO = Path(__file__).resolve().parents[2]
 CASE = REPO / "tests" / "cases" / "block"
@@ -59,7 +63,6 @@ SYNC_TOP = "if12t_sync"
 SYNC_REQUIRED = ("if12t__dfrtp_1", "if12t__dfrtp_2", "if12t__dfstp_1", "if12t__dfxtp_1",
                  "if12t__dfxtp_2", "if12t__edfxtp_1", "if12t__dlxtp_1", "if12t__hldut_1",
                  "if12t__clkbuf_*")
-LIB_FILES = ("if12t.lef",) + tuple(f"{LIB_NAMES[c]}.lib" for c in CORNER_ORDER)
 
 
 @dataclass
@@ -77,10 +80,13 @@ class BlockResult:
     core_area: float = 0.0
     core_box: tuple = ()            # um (x0, y0, x1, y1)
     die: tuple = ()
+    rc: dict = field(default_factory=dict)          # corner -> RC corner of its SPEF
     slack: dict = field(default_factory=dict)       # corner -> worst setup slack, ns
     hold: dict = field(default_factory=dict)        # corner -> worst hold slack, ns
     skew: dict = field(default_factory=dict)        # corner -> (setup, hold) clock skew, ns
     tns: dict = field(default_factory=dict)
+    limits: dict = field(default_factory=dict)      # corner -> {check: (pin, limit, value,
+                                                    # slack)}, the least slack of each
     paths: dict = field(default_factory=dict)       # corner -> report text
     magic_drc: dict = field(default_factory=dict)
     klayout_drc: dict = field(default_factory=dict)
@@ -115,9 +121,13 @@ def flow_dirs(work: Path, top: str = TOP) -> dict:
 
 
 def check_inputs(lib_dir: Path) -> None:
-    missing = [f for f in LIB_FILES if not (lib_dir / f).is_file()]
+    spec = read_spec()
+    views = [lib_dir / "if12t.lef", *sta_libs(lib_dir, spec).values()]
+    missing = [str(f) for f in views if not f.is_file()]
+    missing += [str(spec.rules_file(rc)) for rc in {rc for _, rc in spec.corners.values()}
+                if not spec.rules_file(rc).is_file()]
     if missing:
-        raise CheckError(f"library views missing in {lib_dir}: {missing}")
+        raise CheckError(f"library views or RC rules missing: {missing}")
     gds = REPO / "build" / "gds"
     nogds = [c for c in library_cells() if not (gds / f"{c}.gds").is_file()]
     if nogds:
@@ -132,9 +142,11 @@ def check_inputs(lib_dir: Path) -> None:
             raise CheckError(f"${f} is not set")
 
 
-def sta_libs(lib_dir: Path) -> dict:
-    """The corners the block is signed off at (STA), with their Liberty files."""
-    return {c: lib_dir / f"{LIB_NAMES[c]}.lib" for c in CORNER_ORDER}
+def sta_libs(lib_dir: Path, spec=None) -> dict:
+    """The corners the block is signed off at (STA, as the spec states them), with
+    their Liberty files."""
+    corners = (spec or read_spec()).corners
+    return {c: lib_dir / f"{lib}.lib" for c, (lib, _) in corners.items()}
 
 
 def flow_vars(design_config: Path, *names: str) -> dict[str, list[str]]:
@@ -162,9 +174,11 @@ def check_flow_config(design_config: Path) -> None:
       (block_sync: ff hold -0.028 ns);
     - DETAILED_ROUTE_ARGS must not hold -no_pin_access: ORFS routes again with the same
       arguments after an antenna repair inserts diodes, which then have no pin access
-      (block_sync: DRT aborted)."""
+      (block_sync: DRT aborted);
+    - the platform must be as the constraint specification states it (constraints.
+      compare_platform: corners, Liberty files, RCX rules, setRC.tcl, no derate)."""
     v = flow_vars(design_config, "CORNERS", "DETAILED_ROUTE_ARGS")
-    missing = [c for c in CORNER_ORDER if c not in v["CORNERS"]]
+    missing = [c for c in sta_libs(REPO / "lib") if c not in v["CORNERS"]]
     if missing:
         raise CheckError(f"{design_config}: CORNERS = {' '.join(v['CORNERS']) or '(none)'}: "
                          f"the flow would not repair timing at {' '.join(missing)}, where the "
@@ -173,6 +187,10 @@ def check_flow_config(design_config: Path) -> None:
         raise CheckError(f"{design_config}: DETAILED_ROUTE_ARGS has -no_pin_access: the "
                          "route after an antenna repair would find no pin access for the "
                          "inserted diodes")
+    diff = compare_platform(read_spec(), design_config)
+    if diff:
+        raise CheckError(f"{design_config}: the platform differs from the constraint "
+                         "specification: " + "; ".join(diff))
 
 
 def run_flow(lib_dir: Path, work: Path, extra: list[str] | None = None,
@@ -291,34 +309,73 @@ def check_gds_scale(gds: Path, die: tuple, core: tuple, top: str = TOP) -> None:
 
 
 # ------------------------------------------------------------------------------ STA
+def rcx_script(odb: Path, rules: Path, spef: Path) -> str:
+    """OpenROAD: OpenRCX on the routed block with one rules file, one SPEF."""
+    return "\n".join([f"read_db {{{odb}}}", "define_process_corner -ext_model_index 0 X",
+                      f"extract_parasitics -ext_model_file {{{rules}}}",
+                      f"write_spef {{{spef}}}", 'puts "IDF_DONE"']) + "\n"
+
+
+def rc_spefs(results: Path, out: Path, spec) -> dict:
+    """One SPEF of 6_final.odb per RC corner the spec pairs a library corner with
+    (the kit's OpenRCX rules of that RC corner): {rc corner: spef}."""
+    spefs = {}
+    for rc in dict.fromkeys(rc for _, rc in spec.corners.values()):
+        spef, tcl = out / f"6_final_{rc}.spef", out / f"rcx_{rc}.tcl"
+        tcl.write_text(rcx_script(results / "6_final.odb", spec.rules_file(rc), spef))
+        log = run_tool(["openroad", "-no_init", "-no_splash", "-exit", str(tcl)], out)
+        (out / f"rcx_{rc}.log").write_text(log)
+        bad = [l for l in log.splitlines() if l.startswith(("[WARNING", "[ERROR"))]
+        if "IDF_DONE" not in log or not spef.is_file() or bad or \
+                not re.search(r"\[INFO RCX-0045\] Extract [1-9]", log):
+            raise CheckError(f"OpenRCX ({rc}, {spec.rules_file(rc)}) gave no clean SPEF:\n"
+                             + "\n".join(bad[:5] or log.splitlines()[-15:]))
+        spefs[rc] = spef
+    return spefs
+
+
+def sta_script(lib: Path, netlist: Path, top: str, sdc: Path, spef: Path,
+               sdc_out: Path) -> str:
+    """OpenSTA at one corner: its Liberty, the routed netlist, the SDC, the SPEF of its
+    RC corner; no derate (the spec: derate none)."""
+    return "\n".join([
+        f"read_liberty {{{lib}}}", f"read_verilog {{{netlist}}}", f"link_design {top}",
+        f"read_sdc {{{sdc}}}", f"read_spef {{{spef}}}", *sdc_facts_tcl(sdc_out),
+        'puts "IDF_WS [sta::format_time [sta::worst_slack_cmd max] 4]"',
+        'puts "IDF_WH [sta::format_time [sta::worst_slack_cmd min] 4]"',
+        "report_tns -max -digits 4",
+        'puts "IDF_PATH_BEGIN"',
+        "report_checks -path_delay max -format full_clock_expanded "
+        "-fields {slew cap input_pins} -digits 3",
+        'puts "IDF_PATH_END"', *LIMITS_TCL,
+        "report_clock_skew -setup -digits 3", "report_clock_skew -hold -digits 3",
+        'puts "IDF_DONE"', "exit"]) + "\n"
+
+
 def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
-        netlist: Path | None = None, top: str = TOP) -> None:
-    """One OpenSTA run per corner (its Liberty, the routed netlist, 6_final.sdc,
-    6_final.spef): worst setup and hold slack, TNS and the critical path. netlist: the
-    power-aware netlist of the report step, which holds every instance; 6_final.v
-    leaves out the antenna diodes (physical cells) that 6_final.spef loads nets with."""
-    spef = results / "6_final.spef"
-    if not spef.is_file():
-        raise CheckError(f"no {spef}: the flow extracted no parasitics (RCX_RULES)")
-    for c, lib in sta_libs(lib_dir).items():
-        tcl = out / f"sta_{c}.tcl"
-        tcl.write_text("\n".join([
-            f"read_liberty {{{lib}}}",
-            f"read_verilog {{{netlist or results / '6_final.v'}}}", f"link_design {top}",
-            f"read_sdc {{{results / '6_final.sdc'}}}", f"read_spef {{{spef}}}",
-            'puts "IDF_WS [sta::format_time [sta::worst_slack_cmd max] 4]"',
-            'puts "IDF_WH [sta::format_time [sta::worst_slack_cmd min] 4]"',
-            "report_tns -max -digits 4",
-            'puts "IDF_PATH_BEGIN"',
-            "report_checks -path_delay max -format full_clock_expanded "
-            "-fields {slew cap input_pins} -digits 3",
-            'puts "IDF_PATH_END"',
-            "report_check_types -max_slew -max_capacitance -violators",
-            "report_clock_skew -setup -digits 3", "report_clock_skew -hold -digits 3",
-            'puts "IDF_DONE"', "exit"]) + "\n")
+        netlist: Path | None = None, top: str = TOP, block: str = "block",
+        spec=None) -> None:
+    """One OpenSTA run per corner of the spec (its Liberty, the routed netlist,
+    6_final.sdc, the SPEF of its RC corner from rc_spefs): worst setup and hold slack,
+    TNS and the critical path; the limit report judged (stalimits.judge_limits); the
+    SDC as OpenSTA read it compared with the spec of `block` (constraints.compare_sdc).
+    netlist: the power-aware netlist of the report step, which holds every instance;
+    6_final.v leaves out the antenna diodes (physical cells) that the SPEF loads nets
+    with. spec: the constraint specification (default: read_spec())."""
+    spec = spec or read_spec()
+    if not (results / "6_final.odb").is_file():
+        raise CheckError(f"no {results / '6_final.odb'} to extract")
+    spefs = rc_spefs(results, out, spec)
+    reports, sdc_diff = {}, {}
+    for c, lib in sta_libs(lib_dir, spec).items():
+        rc = spec.corners[c][1]
+        res.rc[c] = rc
+        tcl, sdc_out = out / f"sta_{c}.tcl", out / f"sta_{c}_sdc.sdc"
+        tcl.write_text(sta_script(lib, netlist or results / "6_final.v", top,
+                                  results / "6_final.sdc", spefs[rc], sdc_out))
         log = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], out)
         (out / f"sta_{c}.log").write_text(log)
-        if "IDF_DONE" not in log:
+        if "IDF_DONE" not in log or not sdc_out.is_file():
             raise CheckError(f"OpenSTA ({c}) did not finish:\n" + log[-2000:])
         m = re.search(r"^IDF_WS (\S+)", log, re.M)
         if not m:
@@ -338,9 +395,18 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
         res.paths[c] = m.group(1).strip() if m else ""
         if "No paths found" in res.paths[c] or not res.paths[c]:
             raise CheckError(f"STA {c}: no constrained path (SDC / virtual clock?)")
+        reports[c] = report_text(log, c)
+        for d in compare_sdc(sdc_facts(log, sdc_out.read_text()), spec, block, routed=True):
+            sdc_diff.setdefault(d, []).append(c)
         warn = [l for l in log.splitlines() if l.startswith(("Warning", "Error"))]
         if warn:
             res.failures.append(f"sta {c}: " + "; ".join(warn[:3]))
+    worst, failures = judge_limits(reports, spec)
+    res.limits = {c: {k: (r.pin, r.limit, r.value, r.slack) for k, r in w.items()}
+                  for c, w in worst.items()}
+    res.failures += failures
+    res.failures += [f"sta {','.join(cs)}: 6_final.sdc differs from the constraint "
+                     f"specification: {d}" for d, cs in sdc_diff.items()]
 
 
 # ------------------------------------------------------------------------------ LVS
@@ -608,7 +674,7 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
     pwr_v = _timed(res, "report", post_route_report, results, out, res, top, required)
     if res.missing_cells:
         res.failures.append(f"cells not in the routed block: {res.missing_cells}")
-    _timed(res, "sta", sta, results, lib_dir, out, res, pwr_v, top)
+    _timed(res, "sta", sta, results, lib_dir, out, res, pwr_v, top, case.name)
     for c, s in res.slack.items():
         if s < 0:
             res.failures.append(f"sta {c}: worst slack {s:.3f} ns")
@@ -659,11 +725,16 @@ def summary(res: BlockResult) -> str:
         for c, n in res.cells.items():
             L.append(f"    {c:22s} {n:5d}" + ("   <-- MISSING" if c in res.missing_cells else ""))
     for c, s in res.slack.items():
-        L.append(f"  timing {c}: worst setup slack {s:+.3f} ns, TNS {res.tns.get(c, 0):.3f} ns, "
+        L.append(f"  timing {c} (RC {res.rc.get(c, '?')}): worst setup slack {s:+.3f} ns, "
+                 f"TNS {res.tns.get(c, 0):.3f} ns, "
                  f"worst hold slack {res.hold.get(c, float('nan')):+.3f} ns"
                  + (f", clock skew setup {res.skew[c][0]:.3f} / hold {res.skew[c][1]:.3f} ns"
                     " (OpenSTA report_clock_skew, with the clock uncertainty)"
                     if c in res.skew else ""))
+    for c, lim in res.limits.items():
+        L.append(f"  limits {c}: " + "; ".join(
+            f"{k} {v:g} at {pin} (limit {lv:g}, slack {sl:+g})"
+            for k, (pin, lv, v, sl) in lim.items()))
     if res.magic_drc:
         L.append(f"  Magic DRC (full): {res.magic_drc['total']} errors "
                  + (str(res.magic_drc['by_rule']) if res.magic_drc['total'] else ""))

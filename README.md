@@ -42,9 +42,29 @@ and printed when both are done. Run times per stage on 2 cores are in `reports/c
 | `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
 | `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times; its simulations also characterise every cell (kept in `build/sim`) |
 | `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins, no negative or non-monotonic delay/transition table); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated between table points on its worst state (and every `when` state) within 10 % of the table's interpolation, at every corner; `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
-| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA setup and hold at tt, ss and ff (no negative slack), gate-level simulation against the RTL (no mismatch, every vector run) |
-| `block-sync` | the synchronous proof block `tests/cases/block_sync` (UART + 4-byte FIFOs + CRC-16, about 170 flip-flops with asynchronous reset and set) through the same flow with clock-tree synthesis and hold repair (OpenROAD reads the three corners, platform `CORNERS = tt ss ff`, and repairs at each; before ORFS runs, the check refuses a set-up that leaves out a corner its STA judges or routes with `-no_pin_access`, which aborts the route after an antenna diode is inserted): every latch and flip-flop of the library placed (inferred by Yosys as a user writes them, the 2x drives and the HLDUT latch hldut_1 instantiated) and the clock buffers, Magic and KLayout DRC 0, LVS, setup and hold met at tt, ss and ff (clock skew printed), gate-level simulation of the routed netlist with a real clock against the behavioural reference (40000 cycles, no mismatch) |
+| `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt, ss and ff, each with the SPEF of its RC corner (tt nom, ss max, ff min; see "Block constraints" below): setup and hold (no negative slack), slew and capacitance limits (no violator at any corner; the report parsed line by line), the routed SDC equal to the constraint specification; gate-level simulation against the RTL (no mismatch, every vector run) |
+| `block-sync` | the synchronous proof block `tests/cases/block_sync` (UART + 4-byte FIFOs + CRC-16, about 170 flip-flops with asynchronous reset and set) through the same flow with clock-tree synthesis and hold repair (OpenROAD reads the three corners, platform `CORNERS = tt ss ff`, and repairs at each; before ORFS runs, the check refuses a set-up that leaves out a corner its STA judges or routes with `-no_pin_access`, which aborts the route after an antenna diode is inserted): every latch and flip-flop of the library placed (inferred by Yosys as a user writes them, the 2x drives and the HLDUT latch hldut_1 instantiated) and the clock buffers, Magic and KLayout DRC 0, LVS, setup and hold met at tt, ss and ff with the RC corner of each, slew and capacitance limits met, the routed SDC (clock propagated) equal to the constraint specification (clock skew printed), gate-level simulation of the routed netlist with a real clock against the behavioural reference (40000 cycles, no mismatch) |
 | `seu` | the soft-error bench (`idealfold/seu`) on the parasitic extractions of dlxtp_1 and hldut_1 and the schematic of hldutsq_1 -> `build/reports/seu.md`, which must equal the committed `reports/seu.md`; dlxtp_1 must be upset (the bench's damage test) and hldutsq_1 must hold Q in every case |
+
+**Block constraints.** `tests/cases/block_constraints.txt` is the one statement of the
+proof blocks' constraints. `block`: virtual clock `vclk`, 20 ns; `block_sync`: clock
+`clk` on its port, 10 ns, 0.1 ns uncertainty, propagated after CTS. Both blocks: input and
+output delays of 20 % of the period (every input but the clock, every output), 0.005 pF on
+every output, every input but the clock driven by `if12t__buf_2` pin X. No derate is
+applied anywhere. The slew limit is 1.5 ns (the Liberty `max_transition`), and the
+capacitance limit is each output pin's Liberty `max_capacitance`; there is no fanout limit.
+The STA pairs tt with nom RC, ss with max and ff with min. `block.py` extracts one SPEF per
+RC corner from `6_final.odb` with OpenRCX and the kit's `calibre` rules
+(`libs.tech/openlane/rules.openrcx.sky130A.{min,nom,max}.calibre`). The kit's OpenLane
+default set, `spef_extractor`, has the same capacitance at min, nom and max, so it is not
+used. The flow itself is not paired. `platform/setRC.tcl` gives one set of layer RC for
+placement, CTS and repair at all three corners, and ORFS's own `6_final.spef` uses the
+sky130hd platform's rules. The effect: OpenROAD repairs ss and ff with typical wire RC.
+A path that this leaves short at ss with max RC (or a hold path at ff with min RC) is
+seen only by the sign-off STA, which then fails the block (GAPS.md).
+`tests/test_block_constraints.py` compares the SDCs (as OpenSTA reads them), the
+platform, the Liberty limits and the block STA runs with the file, and `check_flow_config`
+refuses a platform that differs from it before ORFS runs.
 
 Under CI (`CI=true`) nothing is skipped: `tests/conftest.py` loads `tests/_ci_rules.py`,
 which turns every skipped test (a missing tool, view or file) into a failure and

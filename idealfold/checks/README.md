@@ -20,7 +20,9 @@ or netlist, or a missing measurement raises `CheckError`. None of these can pass
 | `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None, shared=False, corners=CORNERS) -> dict`; `check_sheet(cells, build, work)`: the DRC stages of all cells from one run per tool (`sheet_drc`); `main` runs that, LVS and extraction of every cell, then each (cell, corner) simulation, in a pool, on the bench shared with the characterisation (idealfold.views.cellbench), and writes build/reports/signoff.md (`--compare reports/signoff.md`: fail unless the verdicts, counts, sites, areas and delays equal the committed report) | see reports/ci.md |
 | `sheet_drc` | `sheet_drc([(gds, cell), ...], tap_gds, tap, work, threads=2) -> ({cell: {"magic_drc": DrcResult, "klayout_drc": DrcResult}}, times)`: what `magic_drc` and `klayout_drc` give on each cell's `tap_cell_tap`, from one run of each tool on a sheet of all of them (`arrays.tap_cell_tap_sheet`: one row per cell, row i at (0, i x 629.12 um), i.e. 2 x Magic's DRC step so that each row meets Magic's check squares as a lone tap|cell|tap at the origin does, at least 50 um between rows, no cell shared between rows); each Magic box and KLayout item is counted for its row, and one that fits no single row is a `CheckError` | ~2-5 s Magic, ~4-8 s KLayout (51 cells) |
 | `kit_xor` | `kit_xor(our_gds, kit_gds_files) -> {"equal": [...], ...}`: diff, poly, li1, met1 XOR, one KLayout process per kit library | ~1 min (hd, 446 cells) |
-| `block` | `run_block(lib_dir, work) -> BlockResult`; `extracted_model(gds, cell, work)`: a Verilog model read off ngspice on the extracted layout, for a block simulation with a faulty cell | minutes (ORFS) |
+| `block` | `run_block(lib_dir, work) -> BlockResult`; `extracted_model(gds, cell, work)`: a Verilog model read off ngspice on the extracted layout, for a block simulation with a faulty cell; `rc_spefs(results, out, spec)`: one SPEF per RC corner (OpenRCX, the kit's rules); `sta(...)`: each corner with its RC corner's SPEF, limits judged, routed SDC compared with the spec | minutes (ORFS) |
+| `constraints` | `read_spec(path) -> Spec` (tests/cases/block_constraints.txt, strict); `sdc_as_read(sdc, netlist, top, lib, work) -> SdcFacts` (OpenSTA `write_sdc`, every line read or kept as a difference); `compare_sdc(facts, spec, block, routed)`, `compare_platform(spec, design_config) -> [differences]` | ~0.2 s a block (OpenSTA, Yosys port list) |
+| `stalimits` | `parse_limits(text)`, `judge_limits({corner: report}, spec) -> (worst rows, failures)`: `report_check_types -max_slew -max_capacitance -max_fanout` read line by line (an unparsed line or a missing section is a `CheckError`) | < 0.1 s |
 
 Notes:
 - Magic DRC uses style `drc(full)` with the box grown 1 um. A lone cell with no taps
