@@ -149,7 +149,7 @@ block-sync: $(BUILD)/build.log
 # must equal the committed reports/seu.md (`make reports` rewrites that one). dlxtp_1
 # must be upset (the bench's damage test), hldutsq_1 must hold Q in every case.
 # Netlists: `pex` = the cell's parasitic extraction from build/gds; hldutsq_1 from its
-# hand-written schematic until its layout exists (GAPS.md).
+# schematic (tests/cases/schematics) until its layout exists (GAPS.md).
 SEU_NETLISTS ?= if12t__dlxtp_1=pex if12t__hldut_1=pex \
 	if12t__hldutsq_1=tests/cases/schematics/if12t__hldutsq_1.spice
 SEU_SHORT ?= tt_025C_1v80,ss_100C_1v60

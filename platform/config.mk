@@ -118,7 +118,7 @@ export KLAYOUT_TECH_FILE = $(PLATFORM_DIR)/if12t.lyt
 # on its FEOL, BEOL and off-grid checks (the deck checks nothing without them).
 export KLAYOUT_DRC_FILE ?= $(PLATFORM_DIR)/drc/if12t_kit.drc
 
-# `make lvs` and write_cdl: the cells' CDL (hand-written LVS schematics, one
+# `make lvs` and write_cdl: the cells' CDL (from the LVS schematics, one
 # subckt per cell, written by `python3 -m idealfold.platform cdl`).
 export CDL_FILE ?= $(PLATFORM_DIR)/cdl/if12t.cdl
 

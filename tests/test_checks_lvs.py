@@ -208,9 +208,10 @@ def _lvs_cli(gds, schematic, cell, *extra):
 
 def _one_line_changed(path: Path) -> tuple[str, str]:
     """(old, new): the one line in which path differs from the committed schematic of
-    aoi21_1; fails on any other difference."""
-    a = (SCH / f"{AOI}.spice").read_text().splitlines()
-    b = path.read_text().splitlines()
+    aoi21_1; fails on any other difference (SPICE comment lines, `*`, aside: the
+    outside copies keep the header line of the schematic as it stood then)."""
+    a = [l for l in (SCH / f"{AOI}.spice").read_text().splitlines() if not l.startswith("*")]
+    b = [l for l in path.read_text().splitlines() if not l.startswith("*")]
     changed = [(x, y) for x, y in zip(a, b) if x != y]
     assert len(a) == len(b) and len(changed) == 1, (
         f"{path} must differ from {SCH / (AOI + '.spice')} in one line only "

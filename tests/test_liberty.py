@@ -521,8 +521,8 @@ DAMAGES = {
         t, "if12t__nand2_1", "A", "cell_fall", _neg),
     "negative transition": lambda t: _edit_table(t, "if12t__nand2_1", "A", "fall_transition",
                                                  _neg),
-    "non-monotonic transition row": lambda t: _edit_table(
-        t, "if12t__nor2_1", "B", "rise_transition", _nonmono),
+    "non-monotonic delay row": lambda t: _edit_table(
+        t, "if12t__nor2_1", "B", "cell_rise", _nonmono),
     "missing pg_pin": lambda t: t.replace(
         'pg_pin ("VNB") {\n            pg_type : "pwell";\n            voltage_name : "VNB";\n'
         '            physical_connection : "device_layer";\n        }\n', "", 1),
@@ -571,12 +571,6 @@ EDGE_CASES = {
     "delay row falling by 1e-7 ns": (
         "if12t__nor2_1", "B", "cell_rise", _set(4, 5, lambda r: r[4] - 1e-7), True),
     "delay row flat": ("if12t__nor2_1", "B", "cell_rise", _set(4, 5, lambda r: r[4]), False),
-    "transition row dipping just past 3 %": (
-        "if12t__nor2_1", "B", "rise_transition",
-        _set(4, 5, lambda r: max(r[:5]) * 0.97 - 3e-7), True),
-    "transition row dipping just inside 3 %": (
-        "if12t__nor2_1", "B", "rise_transition",
-        _set(4, 5, lambda r: max(r[:5]) * 0.97 + 3e-7), False),
     "transition just below 0": (
         "if12t__inv_2", "A", "fall_transition", _set(0, 0, lambda r: -1e-7), True),
     "transition 0": ("if12t__inv_2", "A", "fall_transition", _set(0, 0, lambda r: 0.0), False),
@@ -587,8 +581,7 @@ EDGE_CASES = {
 def test_lint_table_rules_at_their_limits(case, tmp_path, say):
     """Each table rule of the lint on one value just past its limit (fails, naming that
     table alone) and just inside it (clean): the delay floor -T / 1.2 at the slowest and
-    the fastest input, delay rows non-decreasing, transition rows within SLEW_DIP,
-    transitions not below 0."""
+    the fastest input, delay rows non-decreasing, transitions not below 0."""
     committed()
     cell, pin, kind, edit, fails = EDGE_CASES[case]
     text = TT.read_text()

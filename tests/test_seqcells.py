@@ -92,7 +92,7 @@ def _flat_lvs(tmp_path, cell, text=None):
 @need("netgen")
 @pytest.mark.parametrize("cell", COMPOSED)
 def test_composed_matches_hand_schematic(tmp_path, cell):
-    """The composed netlist, flattened, against the flat hand-written schematic."""
+    """The composed netlist, flattened, against the flat schematic of tests/cases/schematics."""
     res = _flat_lvs(tmp_path, cell)
     assert res.match, res.details
 

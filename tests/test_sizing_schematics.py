@@ -1,4 +1,4 @@
-"""The hand-written LVS schematics (tests/cases/schematics) match the sized
+"""The LVS schematics (tests/cases/schematics) match the sized
 cell netlists: netgen LVS with the kit's setup, judged from out.json."""
 import json
 import os

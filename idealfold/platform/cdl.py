@@ -1,6 +1,6 @@
 """The library's CDL for ORFS (CDL_FILE: `write_cdl -masters`, `make lvs`).
 
-One subckt per cell, from the hand-written LVS schematics in
+One subckt per cell, from the LVS schematics (written as files of their own) in
 tests/cases/schematics (flat, transistor level: the same netlists netgen signs
 each cell off against), with a `*.PININFO` line (direction from the cell
 netlist: I, O, or B for supplies) and CDL device cards: `M` cards with unit

@@ -12,7 +12,7 @@ which is where a strike's charge goes: an nfet drain at 1 collects electrons
 from the substrate, a pfet drain at 0 collects holes from the n-well (seed 003
 puts its pulse between drain and body the same way).
 
-Devices without ad/as/pd/ps (hand-written schematics) get the layout-like
+Devices without ad/as/pd/ps (schematics, not extractions) get the layout-like
 diffusion estimate of idealfold.sizing.cellsim.diffusion: without it the kit
 models have no junctions, so a struck node has no clamp, no junction
 capacitance and no junction leakage (which decides the 100 us hold).  A net

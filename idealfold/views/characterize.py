@@ -54,9 +54,8 @@ import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from ..checks._common import CheckError, subckt_body
-from ..checks.bench import (CORNERS as CORNER_INFO, Bench, Slot, canonical_pex, header,
-                            run_ngspice)
+from ..checks._common import CheckError
+from ..checks.bench import CORNERS as CORNER_INFO, Bench, Slot
 from .arcs import analyse  # noqa: F401 (re-exported)
 from .function import load
 
@@ -515,7 +514,34 @@ def characterize_cell(netlist: str | Path, pex: str | Path | None, corner: str,
                       cache: str | Path | None = None, every_point: bool = False,
                       guesses: dict | None = None) -> dict:
     """One cell at one corner (the shared bench of idealfold.views.cellbench). guesses:
-    where a latch's or flip-flop's constraint searches start (sequential.characterize_seq)."""
+    where a latch's or flip-flop's constraint searches start (sequential.characterize_seq).
+    The input capacitances take the greater of the stimuli's and of every static state's
+    (with_static_caps)."""
+    r = _characterize(netlist, pex, corner, width_um, height_um, cache, every_point, guesses)
+    return with_static_caps(r, pex, corner, cache)
+
+
+def with_static_caps(r: dict, pex, corner: str, cache=None) -> dict:
+    """r with each input's (rise, fall) capacitance the greater of the characterisation
+    stimuli's (kept as r["pin_cap_stimuli"]) and of the greatest state on the bench of
+    idealfold.views.pincheck (every state of the other inputs held, outputs unloaded;
+    kept as r["pin_cap_states"]). Either bench alone misses loads the other sees: the
+    stimuli never hold dfrtp_1's CLK=0, D=1 while RESET_B rises (8.2 fF against 7.5 at
+    tt), and a static state never opens dlxtp_1's latch on a Q that differs from D
+    (GATE 6.2 fF against 5.7)."""
+    if pex is None or not r.get("inputs"):
+        return r
+    from .pincheck import measure
+    got = measure(pex, r["name"], r["inputs"], corner, cache=cache)
+    states = {p: (max(x[1] for x in got[p]), max(x[2] for x in got[p])) for p in r["inputs"]}
+    stim = dict(r["pin_cap"])
+    return {**r, "pin_cap_stimuli": stim, "pin_cap_states": states,
+            "pin_cap": {p: (max(stim[p][0], states[p][0]), max(stim[p][1], states[p][1]))
+                        for p in r["inputs"]}}
+
+
+def _characterize(netlist, pex, corner: str, width_um: float, height_um: float, cache,
+                  every_point: bool, guesses) -> dict:
     from .cellbench import run_cell
     from .seqmodel import spec_for
     spec = spec_for(Path(netlist).stem)
@@ -570,36 +596,11 @@ def _diode_units(text: str) -> str:
 def pin_caps(info: dict, pex: str | Path, corner: str, slew_ns: float) -> dict:
     """{pin: (rise, fall) pF} of a cell's inputs from the charge each draws: the pin
     ramps 0 -> VDD -> 0 (slew_ns 20-80 %), the other inputs at 0; C = Q / VDD. For
-    a cell with inputs and no arcs (the antenna diode: junction capacitance)."""
-    text = canonical_pex(Path(pex).read_text())
-    cell = info["name"]
-    ports, _ = subckt_body(text, cell)
-    section, temp, vdd = CORNER_INFO[corner]
-    ramp, t1, t2, stop = slew_ns * 1e-9 / 0.6, 0.1e-9, 2e-9, 4e-9
-    L = [header(section, temp, vdd, _diode_units(text), f"pin capacitance {cell} {corner}")]
-    names, ctrl = [], [f"tran 1e-12 {stop:.6g} 0 {TMAX:.3g}"]
-    for k, pin in enumerate(info["inputs"]):
-        conn = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
-        for q in info["inputs"]:
-            conn[q] = f"c{k}_{q.lower()}"
-            wave = (f"PWL(0 0 {t1:.6g} 0 {t1 + ramp:.6g} {vdd} {t2:.6g} {vdd} "
-                    f"{t2 + ramp:.6g} 0)" if q == pin else "0")
-            L.append(f"Vc{k}_{q.lower()} c{k}_{q.lower()} 0 {wave}")
-        L.append(f"Xc{k} " + " ".join(conn[q] for q in ports) + f" {cell}")
-        src = f"vc{k}_{pin.lower()}"
-        ctrl += [f"meas tran q{k}r integ i({src}) from=0 to={t2:.6g}",
-                 f"meas tran q{k}f integ i({src}) from={t2:.6g} to={stop:.6g}",
-                 f"echo IDF q{k}r $&q{k}r", f"echo IDF q{k}f $&q{k}f"]
-        names += [f"q{k}r", f"q{k}f"]
-    got = run_ngspice("\n".join(L + [".control"] + ctrl + [".endc", ".end"]) + "\n", names)
-    caps = {}
-    for k, pin in enumerate(info["inputs"]):
-        qr, qf = got[f"q{k}r"], got[f"q{k}f"]
-        if qr is None or qf is None:
-            raise CheckError(f"{cell} {corner}: no charge measured on {pin}")
-        # the source current flows into its + node: charge delivered is -integral
-        caps[pin] = (abs(qr) / vdd * 1e12, abs(qf) / vdd * 1e12)
-    return caps
+    a cell with inputs and no arcs (the antenna diode: junction capacitance), on the
+    bench of idealfold.views.pincheck."""
+    from .pincheck import measure
+    got = measure(pex, info["name"], info["inputs"], corner, states=False, slew_ns=slew_ns)
+    return {pin: (v[0][1], v[0][2]) for pin, v in got.items()}
 
 
 # ------------------------------------------------------------------ library

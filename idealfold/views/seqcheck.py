@@ -142,10 +142,15 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
                                                 if corners else [])
     at = {}
     for xs1, xs2 in decks:
-        deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims, corner,
-                                                    xs1, xs2)
-        got, bad = _collect_arcs(spec, stims, run_ngspice(deck, names, cache=cache), plan,
-                                 windows, vdd, xs1, xs2, need_caps=False)
+        # windows doubled where Q has not settled in one (twice at most), as the
+        # characterisation does (sequential.characterize_seq)
+        for factor in (1.0, 2.0, 4.0):
+            deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims,
+                                                        corner, xs1, xs2, factor)
+            got, bad = _collect_arcs(spec, stims, run_ngspice(deck, names, cache=cache),
+                                     plan, windows, vdd, xs1, xs2, need_caps=False)
+            if not bad:
+                break
         if bad:
             raise CheckError(f"{cell} {corner}: {bad[:2]}")
         arc = got["arcs"][0]

@@ -11,7 +11,10 @@ stimuli below are written as input events, and the model says what Q must do.
 Indices. Delay, transition and power tables use the index_1 (input transition,
 ns) and index_2 (load, pF) of the matching kit cell's CLK->Q table in the kit's
 tt Liberty (dlxtp_1 for the latches, dfxtp_1/dfrtp_1/dfstp_1/edfxtp_1 for the
-flip-flops); constraint tables use that cell's vio_3_3_1 indices (related pin
+flip-flops), index_1 with the points of characterize.DENSE_SLEW added as the logic
+cells' (without them hldut_1's clock arc at ff missed the interpolation in the
+slowest-input, lightest-load table cell by 10.7 %: 30.0 ps against 33.6 ps);
+constraint tables use that cell's vio_3_3_1 indices (related pin
 transition x constrained pin transition) and min_pulse_width its
 constraint_3_0_1 index, as the kit does.
 
@@ -91,8 +94,8 @@ from ..checks._common import CheckError, subckt_body
 from ..checks.seqsim import pwl_text
 from ..checks.bench import (CORNERS, SPICE_OPTIONS, canonical_pex, corner_header,
                             normalise_netlist, run_ngspice)
-from .characterize import (FAST_RAMP, LEAK_FLOOR_A, TMAX, crossings, dips, greatest_caps,
-                           negatives, window)
+from .characterize import (DENSE_SLEW, FAST_RAMP, LEAK_FLOOR_A, TMAX, _dense, crossings,
+                           dips, greatest_caps, negatives, window)
 from .seqmodel import SeqModel, SeqSpec, spec_for
 
 KIT_SEQ = {"dlxtp": "dlxtp_1", "hldut": "dlxtp_1", "hldutsq": "dlxtp_1",
@@ -133,7 +136,7 @@ def kit_seq_indices(spec: SeqSpec) -> dict:
             tt = t.attrs.get("timing_type")
             if tt == "rising_edge" and "delay" not in out:
                 i1, i2, _ = table(t.sub("cell_rise")[0])
-                out["delay"] = (i1, i2)
+                out["delay"] = (_dense(i1, DENSE_SLEW), i2)
             elif tt and tt.startswith("setup") and "constraint" not in out:
                 i1, i2, _ = table(t.sub("rise_constraint")[0])
                 out["constraint"] = (i1, i2)

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 .SUBCKT if12t__buf_4 A VGND VNB VPB VPWR X
 * output stage
 Xout_pu VPWR nb X VPB sky130_fd_pr__pfet_01v8 l=0.15 w=5.04

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * clock buffer 1x: both stages of one drive share the balance scale (one pfet width)
 .SUBCKT if12t__clkbuf_1 A VGND VNB VPB VPWR X
 * output stage

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * clock buffer 2x: unit-ratio input stage, balanced output stage
 .SUBCKT if12t__clkbuf_2 A VGND VNB VPB VPWR X
 * output stage

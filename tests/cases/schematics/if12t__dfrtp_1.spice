@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (flat; independent of the composed cells/ netlist and
+* LVS reference schematic, written as a file of its own (flat; independent of the composed cells/ netlist and
 * cells/pieces): positive-edge D flip-flop, asynchronous active-low reset.
 .SUBCKT if12t__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
 * clock phases

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (flat; independent of the composed cells/ netlist and
+* LVS reference schematic, written as a file of its own (flat; independent of the composed cells/ netlist and
 * cells/pieces): positive-edge D flip-flop, C2MOS master-slave.
 .SUBCKT if12t__dfxtp_1 CLK D VGND VNB VPB VPWR Q
 * clock phases: ckb = !CLK, ck = CLK

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written: antenna diode, one n+ diffusion diode to the
+* LVS reference schematic, written as a file of its own: antenna diode, one n+ diffusion diode to the
 * substrate (anode VNB, cathode DIODE), drawn 0.385 x 1.28 um.
 * area/perim are written in the units Magic's ext2spice writes for this device
 * (1e12 per um^2 and 1e6 per um: the kit's a=area*1E12 p=perim*1E6 applied to um),

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * if12t__dlxtp_1: the traditional positive latch of seed 000, Figure 1.
 * gn = inverter(GATE); TG1 D<->n1 (nfet gate GATE, pfet gate gn) is on while GATE=1;
 * I1 n1 -> n2, I2 n2 -> n3, TG2 n3<->n1 (nfet gate gn, pfet gate GATE) closes the loop

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * delay buffer: inverter, two weak inverters (3 nfets / 3 pfets in series, 0.42 um),
 * inverter
 .SUBCKT if12t__dlygate4sd3_1 A VGND VNB VPB VPWR X

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (flat; independent of the composed cells/ netlist and
+* LVS reference schematic, written as a file of its own (flat; independent of the composed cells/ netlist and
 * cells/pieces): positive-edge D flip-flop with data enable (DE=0 keeps Q).
 .SUBCKT if12t__edfxtp_1 CLK D DE VGND VNB VPB VPWR Q
 * clock phases

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * if12t__hldut_1: the HLDUT latch of Jiang et al., Electronics 2018 (seed 000, Fig. 3).
 * Transparent while CLK=1 (TG1-TG4 on, I1/I3/I5 and the C-element off), holds while CLK=0.
 * Storage cell: clocked 2P1N inverters I1, I3, I5 (outputs S1, S3, S5; pull-up

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * 1P2N inverter: one pfet (A), two series nfets (B at Y, C at VGND)
 .SUBCKT if12t__inv1p2n_1 A B C VGND VNB VPB VPWR Y
 Xnc VGND C mid VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.72

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * clocked 3-input Muller C-element: VPWR-CLK-A-B-C-Y (pfets), VGND-CLKB-A-B-C-Y (nfets)
 .SUBCKT if12t__mullerc3_1 A B C CLK CLKB VGND VNB VPB VPWR Y
 Xn4 s3 C Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=1.06

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 .SUBCKT if12t__mux2i_1 A0 A1 S VGND VNB VPB VPWR Y
 * select inverter
 Xsel_pu VPWR S sb VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 .SUBCKT if12t__nand2_8 A B VGND VNB VPB VPWR Y
 Xp2 VPWR B Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=10.08
 Xp1 VPWR A Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=10.08

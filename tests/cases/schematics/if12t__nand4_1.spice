@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 .SUBCKT if12t__nand4_1 A B C D VGND VNB VPB VPWR Y
 Xp4 VPWR D Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26
 Xp3 VPWR C Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26

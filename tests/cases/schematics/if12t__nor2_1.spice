@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 .SUBCKT if12t__nor2_1 A B VGND VNB VPB VPWR Y
 Xn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 Xn1 VGND A Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 .SUBCKT if12t__nor3_1 A B C VGND VNB VPB VPWR Y
 Xn3 VGND C Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50
 Xn2 VGND B Y VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.50

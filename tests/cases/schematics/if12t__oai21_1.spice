@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * Y = !((A1 | A2) & B1)
 .SUBCKT if12t__oai21_1 A1 A2 B1 VGND VNB VPB VPWR Y
 Xpb1 VPWR B1 Y VPB sky130_fd_pr__pfet_01v8 l=0.15 w=1.26

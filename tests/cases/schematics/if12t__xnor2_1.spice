@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * Y = !(A ^ B) = !((A | B) & nand), nand = !(A & B)
 .SUBCKT if12t__xnor2_1 A B VGND VNB VPB VPWR Y
 * NAND2: nand = !(A & B)

@@ -1,4 +1,4 @@
-* LVS reference schematic, hand-written (independent of cells/*.spice)
+* LVS reference schematic, written as a file of its own (independent of cells/*.spice)
 * X = A ^ B = !((A & B) | nor), nor = !(A | B)
 .SUBCKT if12t__xor2_1 A B VGND VNB VPB VPWR X
 * NOR2: nor = !(A | B)

@@ -1,5 +1,5 @@
 * A netlist in the shape Magic's ext2spice writes for a parasitic extraction
-* (hand-written test input): device cards with ad/as/pd/ps, parasitic C cards,
+* (a test input written as a file): device cards with ad/as/pd/ps, parasitic C cards,
 * internal nets named only inside the .subckt, a port order of Magic's choosing,
 * and a closing .end.  The devices are those of the dlxtp_1 schematic.
 .subckt pexlike VGND VNB VPB VPWR D GATE Q

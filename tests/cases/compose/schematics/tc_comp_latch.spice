@@ -1,4 +1,4 @@
-* LVS schematic of tc_comp_latch, hand-written (flat)
+* LVS schematic of tc_comp_latch, written as a file of its own (flat)
 .subckt tc_comp_latch D GATE VGND VNB VPB VPWR Q
 XCKP GN GATE VPWR VPB sky130_fd_pr__pfet_01v8 w=1.26 l=0.15
 XCKN GN GATE VGND VNB sky130_fd_pr__nfet_01v8 w=0.50 l=0.15

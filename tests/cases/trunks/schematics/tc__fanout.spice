@@ -1,4 +1,4 @@
-* LVS reference of tests/cases/trunks/tc__fanout.spice, hand-written (flat).
+* LVS reference of tests/cases/trunks/tc__fanout.spice, written as a file of its own (flat).
 .subckt tc__fanout A VGND VNB VPB VPWR Y Z
 XN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 l=0.15 w=0.42
 XP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 l=0.15 w=0.84

@@ -41,7 +41,7 @@ and printed when both are done. Run times per stage on 2 cores are in `reports/c
 | `cells` | every cell generated into `build/` |
 | `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
 | `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times; its simulations also characterise every cell (kept in `build/sim`) |
-| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins; on the tables as simulated (see "Liberty values" below): no transition below 0, no delay earlier than the start of its input ramp (-T / 1.2 for a 20-80 % input transition T), every delay row non-decreasing in load, every transition row too but for dips of at most 3 %); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated at five points between table points, the middle of the table and the middles of its four corner cells (so the slowest and the fastest input with the smallest and the largest load), on its worst state (and every `when` state), within 10 % or 2 ps (the larger) of the table's interpolation, at every corner; a latch's or flip-flop's clock arc at the same five points (`idealfold.views.seqcheck`); `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
+| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins; on the tables as simulated (see "Liberty values" below): no transition below 0, no delay earlier than the start of its input ramp (-T / 1.2 for a 20-80 % input transition T), every delay row non-decreasing in load; transition rows are not judged so, GAPS.md); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated at five points between table points, the middle of the table and the middles of its four corner cells (so the slowest and the fastest input with the smallest and the largest load), on its worst state (and every `when` state), within 10 % or 2 ps (the larger) of the table's interpolation, at every corner; a latch's or flip-flop's clock arc at the same five points (`idealfold.views.seqcheck`); the pin capacitance check (`idealfold.views.pincheck`: every input of every cell in every state of the other inputs, on a bench of its own, against the Liberty's capacitance, rise_ and fall_capacitance, 5 %; see "Liberty values"); `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
 | `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt, ss and ff, each with the SPEF of its RC corner (tt nom, ss max, ff min; see "Block constraints" below): setup and hold (no negative slack), slew and capacitance limits (no violator at any corner; the report parsed line by line), the routed SDC equal to the constraint specification; gate-level simulation against the RTL (no mismatch, every vector run) |
 | `block-sync` | the synchronous proof block `tests/cases/block_sync` (UART + 4-byte FIFOs + CRC-16, about 170 flip-flops with asynchronous reset and set) through the same flow with clock-tree synthesis and hold repair (OpenROAD reads the three corners, platform `CORNERS = tt ss ff`, and repairs at each; before ORFS runs, the check refuses a set-up that leaves out a corner its STA judges or routes with `-no_pin_access`, which aborts the route after an antenna diode is inserted): every latch and flip-flop of the library placed (inferred by Yosys as a user writes them, the 2x drives and the HLDUT latch hldut_1 instantiated) and the clock buffers, Magic and KLayout DRC 0, LVS, setup and hold met at tt, ss and ff with the RC corner of each, slew and capacitance limits met, the routed SDC (clock propagated) equal to the constraint specification (clock skew printed), gate-level simulation of the routed netlist with a real clock against the behavioural reference (40000 cycles, no mismatch) |
 | `seu` | the soft-error bench (`idealfold/seu`) on the parasitic extractions of dlxtp_1 and hldut_1 and the schematic of hldutsq_1 -> `build/reports/seu.md`, which must equal the committed `reports/seu.md`; dlxtp_1 must be upset (the bench's damage test) and hldutsq_1 must hold Q in every case |
@@ -217,15 +217,35 @@ changed after the simulation. Two things follow that STA tools see:
   threshold before its 50 % crossing (`characterize.crossings`): an input edge can
   couple into the output and push it just past that threshold first (xnor2_1 B->Y
   fall, A=1, ff, 10 ps input, 0.5 fF: a bump to 1.55 V, 10 mV past 80 %), and timing the
-  bump gave 77 ps for a 38 ps edge. At the slowest inputs a few transition rows dip by
-  0.3-0.5 % as the load grows: the shared bench's numerical error (slews within 3 % of
-  a 1 ps-step run); the lint allows dips up to that 3 % in transition rows only
-  (GAPS.md), none in delay rows.
+  bump gave 77 ps for a 38 ps edge. As simulated, some transition rows fall as the load
+  grows: mullerc3_1's CLK->Y rise (a held output, timed as twice its 50 %-to-80 % time;
+  up to 29.4 / 33.2 / 29.7 % at tt / ss / ff, at the slowest inputs: the 29.4 and 33.2 %
+  are the "largest raise" the old rows were raised by), hldut_1's D->Q fall (8.6 / 5.1 /
+  16.0 %), and by 0.3-0.5 % at the slowest inputs of nor2_8, clkbuf_8, clkinv_4, inv_8
+  and nor2_2 (the shared bench's numerical error is up to 3 % on a slew against a 1
+  ps-step run). They are written so; the lint
+  no longer asks transition rows to be monotonic (GAPS.md; the kit's own ff library
+  has such rows: fahcon_1 COUT_N dips 16 %). Delay rows are judged: none dips.
+- **Input capacitance.** rise_ and fall_capacitance are the greatest charge / VDD the
+  pin draws on either of two benches, capacitance the greater of the two edges
+  (`characterize.with_static_caps`): the characterisation's stimuli that move the pin
+  (every arc state; for latches and flip-flops the input-power stimuli too), and
+  `idealfold.views.pincheck`'s bench, one instance for every state of the other inputs
+  held, outputs unloaded. Each bench sees loads the other does not: the stimuli never
+  hold dfrtp_1's CLK=0, D=1 while RESET_B rises (8.2 fF against 7.5 fF at tt); no
+  static state opens dlxtp_1 on a stored Q that differs from D (GATE 6.2 fF against
+  5.7 fF). Until this change they were the mean over the stimuli: dlxtp_1 D 4.86 fF,
+  where an open latch draws 7.7 fF. `views-check` runs the pincheck bench again and
+  fails a value more than 5 % below its greatest static state or more than 5 % above
+  the greater of both benches.
 
-`tests/test_liberty_outside.py` compares the ff tables with delays simulated outside
-the project at the slow-input, light-load edge (`tests/cases/outside/c-negdelay`, within
-5 % or 2 ps): inv_2, inv_8, clkinv_4 and nand2_1, negative cell_fall and positive
-cell_rise.
+`tests/test_liberty_outside.py` compares the committed files with simulations made
+outside the project: the ff tables at the slow-input, light-load edge
+(`tests/cases/outside/c-negdelay`, within 5 % or 2 ps: inv_2, inv_8, clkinv_4 and
+nand2_1, negative cell_fall and positive cell_rise), and the tt input capacitances of
+inv_1, aoi21_1, dlxtp_1, hldut_1, xor2_1 and mux2_1 by state (`c-pincap`: not more than
+5 % below the greatest state; where the cases hold every state of the other inputs, not
+more than 5 % above it either).
 
 ## Package layout (one folder per stage)
 
@@ -246,7 +266,7 @@ cell_rise.
 
 `cells/` holds the netlists (the flip-flops as piece instances,
 `cells/pieces/` their pieces). `tests/` holds pytest, and `tests/cases/schematics/` holds
-the hand-written LVS schematics (flat, also for the flip-flops). `tests/cases/block/` is the
+the LVS schematics, each written as a file of its own, independent of `cells/` (flat, also for the flip-flops). `tests/cases/block/` is the
 combinational proof block, `tests/cases/block_sync/` the synchronous one (UART + FIFOs +
 CRC, RTL, behavioural reference, testbench, ORFS config). `build/` is the generated
 output and is not committed. `reports/` holds the sign-off and soft-error reports.

@@ -11,10 +11,10 @@ Y = !((A1&A2)|B1|C1)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 3.03 | 2.98 | 3.04 | 2.42 |
-| A2 | input | 3.03 | 2.97 | 3.03 | 2.38 |
-| B1 | input | 3.12 | 3.07 | 3.13 | 2.41 |
-| C1 | input | 3.16 | 3.11 | 3.17 | 2.36 |
+| A1 | input | 3.05 | 3.01 | 3.07 | 2.42 |
+| A2 | input | 3.03 | 2.99 | 3.06 | 2.38 |
+| B1 | input | 3.13 | 3.08 | 3.15 | 2.41 |
+| C1 | input | 3.17 | 3.11 | 3.18 | 2.36 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

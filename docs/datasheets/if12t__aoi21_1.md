@@ -11,9 +11,9 @@ Y = !((A1&A2)|B1)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 2.62 | 2.58 | 2.63 | 2.35 |
-| A2 | input | 2.65 | 2.62 | 2.67 | 2.32 |
-| B1 | input | 2.71 | 2.67 | 2.73 | 2.32 |
+| A1 | input | 2.63 | 2.58 | 2.66 | 2.35 |
+| A2 | input | 2.66 | 2.63 | 2.69 | 2.32 |
+| B1 | input | 2.72 | 2.68 | 2.75 | 2.32 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,10 +11,10 @@ Y = !((A1&A2)|(B1&B2))
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 3.41 | 3.38 | 3.44 | 2.36 |
-| A2 | input | 3.29 | 3.26 | 3.32 | 2.38 |
-| B1 | input | 3.41 | 3.38 | 3.44 | 2.34 |
-| B2 | input | 3.32 | 3.28 | 3.34 | 2.32 |
+| A1 | input | 3.42 | 3.39 | 3.51 | 2.36 |
+| A2 | input | 3.32 | 3.28 | 3.36 | 2.38 |
+| B1 | input | 3.46 | 3.41 | 3.48 | 2.34 |
+| B2 | input | 3.36 | 3.31 | 3.43 | 2.32 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,7 +11,7 @@ buffer, X = A; two inverter stages, output stage 2x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.93 | 2.89 | 2.96 | 1.73 |
+| A | input | 3.02 | 2.89 | 2.97 | 1.73 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

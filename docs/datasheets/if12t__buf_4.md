@@ -11,7 +11,7 @@ buffer, X = A; two inverter stages, output stage 4x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.43 | 5.36 | 5.48 | 2.40 |
+| A | input | 5.67 | 5.38 | 5.51 | 2.40 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

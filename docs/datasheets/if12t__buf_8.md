@@ -11,7 +11,7 @@ buffer, X = A; two inverter stages, output stage 8x drive (multi-finger)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 10.00 | 9.88 | 10.12 | 7.01 |
+| A | input | 10.04 | 9.91 | 10.45 | 7.01 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

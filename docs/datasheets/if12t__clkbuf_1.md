@@ -11,7 +11,7 @@ clock buffer, X = A; two inverter stages, output stage 1x drive, pull-up/pull-do
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.76 | 2.72 | 2.79 | 2.10 |
+| A | input | 2.80 | 2.72 | 2.79 | 2.10 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

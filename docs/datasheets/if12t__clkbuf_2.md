@@ -11,7 +11,7 @@ clock buffer, X = A; two inverter stages, output stage 2x drive, pull-up/pull-do
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.84 | 2.80 | 2.87 | 2.18 |
+| A | input | 2.94 | 2.80 | 2.88 | 2.18 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,7 +11,7 @@ clock buffer, X = A; two inverter stages, output stage 4x drive, pull-up/pull-do
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.25 | 5.21 | 5.31 | 2.11 |
+| A | input | 5.35 | 5.23 | 5.32 | 2.11 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

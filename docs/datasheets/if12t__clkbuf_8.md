@@ -11,7 +11,7 @@ clock buffer, X = A; two inverter stages, output stage 8x drive, pull-up/pull-do
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 9.99 | 9.86 | 10.14 | 3.92 |
+| A | input | 10.17 | 10.18 | 10.15 | 3.92 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

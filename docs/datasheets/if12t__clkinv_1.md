@@ -11,7 +11,7 @@ clock inverter, Y = !A, 1x drive, pull-up/pull-down balanced by the sizer for eq
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.72 | 2.69 | 2.74 | 3.08 |
+| A | input | 2.75 | 2.69 | 2.79 | 3.08 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,7 +11,7 @@ clock inverter, Y = !A, 2x drive, pull-up/pull-down balanced by the sizer for eq
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.13 | 5.05 | 5.17 | 5.17 |
+| A | input | 5.18 | 5.09 | 5.24 | 5.17 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,7 +11,7 @@ clock inverter, Y = !A, 4x drive, pull-up/pull-down balanced by the sizer for eq
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 9.53 | 9.39 | 9.62 | 10.22 |
+| A | input | 9.65 | 9.51 | 9.76 | 10.22 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,9 +11,9 @@ positive-edge D flip-flop with asynchronous active-low reset: RESET_B=0 forces Q
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.97 | 2.93 | 3.00 | 1.79 |
-| D | input | 2.75 | 2.70 | 2.78 | 1.98 |
-| RESET_B | input | 7.59 | 7.48 | 7.66 | 3.60 |
+| CLK | input | 2.99 | 2.97 | 3.02 | 1.79 |
+| D | input | 2.75 | 2.76 | 2.78 | 1.98 |
+| RESET_B | input | 8.20 | 8.10 | 8.27 | 3.60 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

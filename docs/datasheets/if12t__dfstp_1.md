@@ -11,9 +11,9 @@ positive-edge D flip-flop with asynchronous active-low set: SET_B=0 forces Q=1 a
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.93 | 2.89 | 2.95 | 1.78 |
-| D | input | 3.21 | 3.15 | 3.23 | 2.36 |
-| SET_B | input | 7.30 | 7.20 | 7.35 | 3.40 |
+| CLK | input | 2.94 | 2.89 | 2.96 | 1.78 |
+| D | input | 3.24 | 3.16 | 3.26 | 2.36 |
+| SET_B | input | 7.85 | 7.76 | 7.94 | 3.40 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

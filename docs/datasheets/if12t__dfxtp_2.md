@@ -11,8 +11,8 @@ positive-edge D flip-flop, Q = D sampled on CLK rising. Composed cell (idealfold
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.96 | 2.92 | 2.99 | 1.79 |
-| D | input | 2.75 | 2.71 | 2.78 | 1.68 |
+| CLK | input | 2.97 | 2.93 | 2.99 | 1.79 |
+| D | input | 2.76 | 2.72 | 2.79 | 1.68 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

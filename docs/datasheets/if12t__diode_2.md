@@ -11,7 +11,7 @@ antenna diode, 2 sites. No transistors: the layout generator (idealfold/cellgen/
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| DIODE | input | 0.76 | 0.89 | 0.65 | 0.88 |
+| DIODE | input | 0.77 | 0.89 | 0.65 | 0.88 |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 
 ## Leakage

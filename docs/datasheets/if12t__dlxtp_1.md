@@ -11,8 +11,8 @@ positive latch, the traditional latch of Jiang et al. (Electronics 2018, Figure 
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| D | input | 4.86 | 5.01 | 4.71 | 1.77 |
-| GATE | input | 5.52 | 5.42 | 5.58 | 1.75 |
+| D | input | 7.73 | 7.91 | 7.56 | 1.77 |
+| GATE | input | 6.20 | 6.11 | 6.27 | 1.75 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

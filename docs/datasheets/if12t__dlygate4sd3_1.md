@@ -11,7 +11,7 @@ hold-fix delay buffer, X = A, four inverting stages: unit inverter, two weak sta
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.92 | 2.89 | 2.98 | 1.64 |
+| A | input | 2.95 | 2.92 | 3.00 | 1.64 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,9 +11,9 @@ positive-edge D flip-flop with data enable: on CLK rising, Q = D if DE=1, else Q
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 2.93 | 2.90 | 2.98 | 1.76 |
-| D | input | 3.23 | 3.17 | 3.29 | 1.80 |
-| DE | input | 5.84 | 5.78 | 5.92 | 3.29 |
+| CLK | input | 2.95 | 2.90 | 2.98 | 1.76 |
+| D | input | 3.25 | 3.20 | 3.31 | 1.80 |
+| DE | input | 6.69 | 5.79 | 6.79 | 3.29 |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

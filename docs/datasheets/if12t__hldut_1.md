@@ -11,8 +11,8 @@ the HLDUT double-upset-tolerant latch of Jiang et al. (Electronics 2018, Figure 
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| CLK | input | 22.05 | 21.82 | 22.10 | - |
-| D | input | 40.29 | 41.56 | 39.00 | - |
+| CLK | input | 26.58 | 26.37 | 26.61 | - |
+| D | input | 73.55 | 75.81 | 71.18 | - |
 | Q | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -12,9 +12,9 @@
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.00 | 1.99 | 2.01 | - |
+| A | input | 2.01 | 2.00 | 2.03 | - |
 | B | input | 1.55 | 1.51 | 1.59 | - |
-| C | input | 1.33 | 1.29 | 1.36 | - |
+| C | input | 1.34 | 1.30 | 1.36 | - |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -14,7 +14,7 @@
 |---|---|---|---|---|---|
 | A | input | 2.29 | 2.30 | 2.29 | - |
 | B | input | 2.29 | 2.29 | 2.29 | - |
-| C | input | 0.99 | 0.97 | 1.01 | - |
+| C | input | 1.00 | 0.97 | 1.02 | - |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,7 +11,7 @@ inverter, Y = !A, 1x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 2.72 | 2.69 | 2.74 | 2.30 |
+| A | input | 2.75 | 2.69 | 2.79 | 2.30 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

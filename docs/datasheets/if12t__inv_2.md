@@ -11,7 +11,7 @@ inverter, Y = !A, 2x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.21 | 5.15 | 5.28 | 4.46 |
+| A | input | 5.28 | 5.19 | 5.34 | 4.46 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

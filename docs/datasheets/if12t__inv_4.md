@@ -11,7 +11,7 @@ inverter, Y = !A, 4x drive
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 9.97 | 9.84 | 10.09 | 9.00 |
+| A | input | 10.07 | 9.91 | 10.19 | 9.00 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,7 +11,7 @@ inverter, Y = !A, 8x drive (multi-finger)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 19.57 | 19.25 | 19.82 | 17.65 |
+| A | input | 19.82 | 19.48 | 20.07 | 17.65 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -12,11 +12,11 @@ clocked three-input Muller C-element, inverting (Jiang et al., Electronics 2018)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 6.77 | 6.68 | 6.90 | - |
-| B | input | 6.81 | 6.75 | 6.94 | - |
-| C | input | 6.74 | 6.67 | 6.88 | - |
+| A | input | 7.39 | 7.28 | 7.57 | - |
+| B | input | 7.34 | 7.26 | 7.49 | - |
+| C | input | 7.08 | 7.02 | 7.22 | - |
 | CLK | input | 4.30 | 4.30 | 4.34 | - |
-| CLKB | input | 2.01 | 1.94 | 2.08 | - |
+| CLKB | input | 2.01 | 2.06 | 2.08 | - |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,9 +11,9 @@
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A0 | input | 7.25 | 7.44 | 7.06 | 1.56 |
-| A1 | input | 7.53 | 7.72 | 7.35 | 1.88 |
-| S | input | 5.16 | 5.09 | 5.23 | 3.40 |
+| A0 | input | 7.25 | 7.44 | 7.09 | 1.56 |
+| A1 | input | 7.54 | 7.73 | 7.38 | 1.88 |
+| S | input | 5.79 | 5.71 | 5.84 | 3.40 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

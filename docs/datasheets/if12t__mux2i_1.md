@@ -11,9 +11,9 @@ inverting 2:1 multiplexer, Y = !(S ? A1 : A0); an inverter makes SB, two transmi
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A0 | input | 8.13 | 8.34 | 7.92 | 2.21 |
-| A1 | input | 8.32 | 8.53 | 8.11 | 2.26 |
-| S | input | 5.31 | 5.24 | 5.39 | 4.65 |
+| A0 | input | 8.13 | 8.34 | 7.93 | 2.21 |
+| A1 | input | 8.33 | 8.54 | 8.12 | 2.26 |
+| S | input | 6.32 | 6.22 | 6.35 | 4.65 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

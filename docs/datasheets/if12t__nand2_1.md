@@ -11,8 +11,8 @@ Y = !(A&B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.11 | 3.05 | 3.15 | 2.31 |
-| B | input | 3.00 | 2.94 | 3.04 | 2.32 |
+| A | input | 3.12 | 3.06 | 3.17 | 2.31 |
+| B | input | 3.02 | 2.97 | 3.05 | 2.32 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,8 +11,8 @@ Y = !(A&B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.52 | 3.47 | 3.56 | 4.43 |
-| B | input | 3.40 | 3.35 | 3.44 | 4.42 |
+| A | input | 3.54 | 3.47 | 3.60 | 4.43 |
+| B | input | 3.43 | 3.37 | 3.46 | 4.42 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

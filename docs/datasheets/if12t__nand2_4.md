@@ -11,8 +11,8 @@ Y = !(A&B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 7.10 | 7.00 | 7.19 | 8.54 |
-| B | input | 6.75 | 6.65 | 6.84 | 8.83 |
+| A | input | 7.16 | 7.01 | 7.29 | 8.54 |
+| B | input | 6.81 | 6.70 | 6.86 | 8.83 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

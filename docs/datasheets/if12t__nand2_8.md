@@ -11,8 +11,8 @@ Y = !(A&B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 20.02 | 19.82 | 20.31 | 16.93 |
-| B | input | 19.51 | 19.31 | 19.81 | 17.21 |
+| A | input | 20.48 | 19.87 | 20.45 | 16.93 |
+| B | input | 19.80 | 19.39 | 19.89 | 17.21 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,9 +11,9 @@ Y = !(A&B&C)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.39 | 3.33 | 3.44 | 2.30 |
-| B | input | 3.32 | 3.26 | 3.37 | 2.40 |
-| C | input | 3.24 | 3.18 | 3.29 | 2.35 |
+| A | input | 3.39 | 3.33 | 3.46 | 2.30 |
+| B | input | 3.35 | 3.29 | 3.39 | 2.40 |
+| C | input | 3.27 | 3.21 | 3.32 | 2.35 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

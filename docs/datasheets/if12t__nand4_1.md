@@ -11,10 +11,10 @@ Y = !(A&B&C&D)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.65 | 3.60 | 3.72 | 2.31 |
-| B | input | 3.58 | 3.53 | 3.64 | 2.39 |
-| C | input | 3.52 | 3.47 | 3.58 | 2.35 |
-| D | input | 3.46 | 3.41 | 3.52 | 2.30 |
+| A | input | 3.65 | 3.60 | 3.74 | 2.31 |
+| B | input | 3.60 | 3.56 | 3.67 | 2.39 |
+| C | input | 3.54 | 3.50 | 3.61 | 2.35 |
+| D | input | 3.49 | 3.45 | 3.55 | 2.30 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,8 +11,8 @@ Y = !(A|B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 3.05 | 3.01 | 3.08 | 2.37 |
-| B | input | 3.16 | 3.12 | 3.20 | 2.35 |
+| A | input | 3.08 | 3.04 | 3.11 | 2.37 |
+| B | input | 3.16 | 3.12 | 3.21 | 2.35 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

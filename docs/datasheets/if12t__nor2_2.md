@@ -11,8 +11,8 @@ Y = !(A|B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 7.42 | 7.35 | 7.49 | 4.40 |
-| B | input | 7.62 | 7.54 | 7.69 | 4.44 |
+| A | input | 7.51 | 7.42 | 7.59 | 4.40 |
+| B | input | 7.66 | 7.54 | 7.77 | 4.44 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

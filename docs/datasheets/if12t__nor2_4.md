@@ -11,8 +11,8 @@ Y = !(A|B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 8.45 | 8.37 | 8.54 | 8.73 |
-| B | input | 8.67 | 8.57 | 8.75 | 8.69 |
+| A | input | 8.56 | 8.45 | 8.65 | 8.73 |
+| B | input | 8.71 | 8.57 | 8.85 | 8.69 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,8 +11,8 @@ Y = !(A|B)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 18.16 | 18.00 | 18.38 | 16.98 |
-| B | input | 18.23 | 18.04 | 18.44 | 16.86 |
+| A | input | 18.39 | 18.15 | 18.56 | 16.98 |
+| B | input | 18.32 | 18.05 | 18.58 | 16.86 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,9 +11,9 @@ Y = !(A|B|C)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 4.74 | 4.72 | 4.79 | 2.44 |
-| B | input | 5.17 | 5.14 | 5.21 | 2.38 |
-| C | input | 5.00 | 4.96 | 5.04 | 2.32 |
+| A | input | 4.80 | 4.76 | 4.84 | 2.44 |
+| B | input | 5.17 | 5.15 | 5.22 | 2.38 |
+| C | input | 5.00 | 4.96 | 5.06 | 2.32 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,10 +11,10 @@ Y = !((A1|A2)&B1&C1)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 3.27 | 3.22 | 3.32 | 2.34 |
-| A2 | input | 3.31 | 3.26 | 3.35 | 2.33 |
-| B1 | input | 2.53 | 2.49 | 2.57 | 2.34 |
-| C1 | input | 2.62 | 2.57 | 2.66 | 2.36 |
+| A1 | input | 3.30 | 3.25 | 3.32 | 2.34 |
+| A2 | input | 3.34 | 3.28 | 3.36 | 2.33 |
+| B1 | input | 2.55 | 2.51 | 2.58 | 2.34 |
+| C1 | input | 2.62 | 2.57 | 2.67 | 2.36 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,9 +11,9 @@ Y = !((A1|A2)&B1)
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 4.99 | 4.93 | 5.04 | 2.33 |
-| A2 | input | 4.77 | 4.70 | 4.82 | 2.46 |
-| B1 | input | 3.24 | 3.19 | 3.29 | 2.00 |
+| A1 | input | 5.01 | 4.95 | 5.08 | 2.33 |
+| A2 | input | 4.80 | 4.72 | 4.84 | 2.46 |
+| B1 | input | 3.25 | 3.20 | 3.31 | 2.00 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

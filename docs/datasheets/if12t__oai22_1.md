@@ -11,10 +11,10 @@ Y = !((A1|A2)&(B1|B2))
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A1 | input | 5.02 | 4.96 | 5.06 | 2.33 |
-| A2 | input | 5.43 | 5.37 | 5.47 | 2.34 |
-| B1 | input | 4.56 | 4.51 | 4.60 | 2.43 |
-| B2 | input | 4.57 | 4.51 | 4.61 | 2.36 |
+| A1 | input | 5.05 | 4.99 | 5.10 | 2.33 |
+| A2 | input | 5.47 | 5.41 | 5.51 | 2.34 |
+| B1 | input | 4.59 | 4.53 | 4.62 | 2.43 |
+| B2 | input | 4.60 | 4.53 | 4.63 | 2.36 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,8 +11,8 @@ Y = !(A^B); two stages: M = !(A&B) (NAND2), Y = !((A|B)&M) (OAI21). The OAI21 pu
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 7.39 | 7.33 | 7.42 | 4.51 |
-| B | input | 7.05 | 6.94 | 7.12 | 4.56 |
+| A | input | 7.68 | 7.59 | 7.78 | 4.51 |
+| B | input | 8.04 | 7.94 | 8.10 | 4.56 |
 | Y | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,8 +11,8 @@ X = A^B; two stages: N = !(A|B) (NOR2), X = !((A&B)|N) (AOI21). The AOI21 pull-u
 
 | pin | direction | C tt (fF) | C ss (fF) | C ff (fF) | kit C tt (fF) |
 |---|---|---|---|---|---|
-| A | input | 5.93 | 5.85 | 6.00 | 4.38 |
-| B | input | 6.21 | 6.10 | 6.32 | 4.34 |
+| A | input | 6.75 | 6.66 | 6.81 | 4.38 |
+| B | input | 6.43 | 6.32 | 6.55 | 4.34 |
 | X | output | - | - | - | - |
 | VPWR, VGND, VPB, VNB | power, ground, n-well, p-well | | | | |
 

@@ -11,7 +11,7 @@ stored 0 and a stored 1, and reports up to which charge the output Q still holds
 
 `make seu` (a stage of `make test`) runs it on the parasitic extractions of dlxtp_1
 and hldut_1 (`=pex`: build/pex, extracted from build/gds if needed) and on the
-hand-written schematic of hldutsq_1 (no layout yet: GAPS.md), writes
+schematic of hldutsq_1 (tests/cases/schematics) (no layout yet: GAPS.md), writes
 build/reports/seu.md and fails unless it equals the committed reports/seu.md, dlxtp_1
 is upset and hldutsq_1 holds Q in every case. `make reports` rewrites reports/seu.md.
 
