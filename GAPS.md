@@ -15,3 +15,4 @@ here. A row goes when its figure is met, in the commit that meets it;
 | `make seu` run time (3 cells x 4 conditions; dlxtp_1 and hldut_1 extracted, hldutsq_1 schematic) | a few minutes on 2 cores | 823.8 s in CI on 2 cores, in the flow lane beside the simulation lane (f512d8e); 211.7 s in CI on 8 cores; 196.9 and 274.7 s in two `make reports` runs on 8 cores (12 jobs, other work on the host); before: 415.2 s in CI on 2 cores (c98d96a) | issue 10: 56 cases per cell in one deck; hldutsq_1 (78 devices) and hldut_1's extraction dominate; a short window's step sits at its 50 ps bound, so splitting the cases over more decks saves no steps. `SEU_LONG=tt_100C_1v80` drops the 27 C hold (~20 %) |
 | HLDUT latch layout of our variant `if12t__hldutsq_1` (Q held statically through every double upset) | composed from pieces, signed off, in LEF/Liberty/Verilog, the proof block and `make seu` on its extraction | not generated; its soft-error figures are from its hand-written schematic (`reports/seu.md`). (`if12t__hldut_1`, the paper's latch, is done: 60 sites, 112.6 um^2, DRC 0/0, LVS, seqsim tt/ss/ff, in lib/, the synchronous block and `make seu` on its extraction) | issue 10: hldutsq_1 adds 34 keeper devices and three joining nets into the clocked inverters' inner nodes (not tried; estimate: well over 64 sites), past the 64 sites (29.7 um) a cell may span between the taps of `tap|cell|tap` (LU.2/LU.3), and a tap inside the cell ties VPB/VNB to the rails, which LVS against the 7-port schematic rejects; hldut_1 at 72 sites failed LU.2/LU.3 for that reason before its pieces shared power contacts; in a block it needs taps at least 62 sites apart (block_sync: TAP_DISTANCE 14.26) |
 | datasheet bound (our slower edge <= 1.10 x the kit cell's, every arc, every corner) for the cells paired since the first release | every paired cell passes | dfxtp_1 1.15, dfxtp_2 1.18, edfxtp_1 1.13 (CLK->Q at ff), dlygate4sd3_1 1.18 (tt) / 1.21 (ff); every other cell passes | issue 11: the flip-flops' CLK->Q runs through the clock pair, the slave latch and the output inverter (306/348 ps at tt, 227/257 ps at ff against the kit's 347/322 and 224/210); the delay cell is slower than the kit's by design (3-high minimum stacks), a bound meant for logic cells |
+| pins on li1 tracks | issue 1: "pins on li1 tracks" (12 tracks of 0.34 um: y = 0.17 + 0.34k um; x = 0.23 + 0.46k um, the kit tech LEF's li1 tracks) | `lib/if12t.lef` of 32aa759 (`.venv/bin/python -m idealfold.platform.tracks`): of 748 signal PORT rectangles 737 are met1 and 11 li1; 52 centres lie on a y track, 238 on an x track, 21 on both; 95 input landings show as a RECT of their own: 0 centres on a y track (40 at 1.555 um and 11 at 2.095 um, the template's rows; 24 heights in all), 68 hold a met1 track wire, 94 centres on an x track. Both proof blocks route to these pins (BLOCK CLEAN, f512d8e); what on-track pins would change is not measured | issue 31: an input's pin is its met1 landing over the gate pad (so a block router needs no li1 escape, and no router mcon beside ours breaks ct.1 / li.3), at the pad row's height, which the row split sets (1.22 to 1.835 um, the second row 0.54 um higher: no multiple of 0.34); outputs are the in-cell router's met1 (0.085 um grid). Moving them onto tracks changes the generator and regenerates every cell, the sign-off and lib/ |

@@ -2,8 +2,10 @@
 
 A standard-cell layout synthesiser for SkyWater SKY130. It reads a cell's transistor
 netlist (a SPICE `.subckt` in `cells/`) and writes the cell's layout as GDS and as a Magic
-`.mag`. The cells form the library **if12t**: 4.08 um tall (12 li1 tracks), 0.46 um sites,
-cell boundary on `areaid.sc` (GDS 81/4). The library has inverters (1x, 2x, 4x, 8x),
+`.mag`. The cells form the library **if12t**: 4.08 um tall (12 tracks of 0.34 um, the
+y pitch of li1 and met1 in the kit's tech LEF), 0.46 um sites, cell boundary on `areaid.sc`
+(GDS 81/4). Issue 1 asked for pins on li1 tracks; the signal pins are met1 shapes instead,
+most of them off the tracks (Routing below; a row in `GAPS.md`). The library has inverters (1x, 2x, 4x, 8x),
 buffers (2x, 4x, 8x; the 8x drives as multi-finger devices), NAND/NOR (nand2 and nor2 also at 2x, 4x, 8x),
 AOI/OAI, XOR and XNOR (xor2_1, xnor2_1: a NOR2 or NAND2 stage and an AOI21 or OAI21 stage
 whose series stack is ordered so that one gate order walks both rows), clock buffers (clkbuf 1x-8x) and clock inverters (clkinv 1x-4x) balanced for equal
@@ -182,7 +184,43 @@ output and is not committed. `reports/` holds the sign-off and soft-error report
 - **Routing**: an A* maze router on li1 and met1 (x every 0.23 um, y every 0.085 um) that
   accepts a move only if every shape it adds keeps li.3 / m1.2 / ct.2 to all other nets,
   so routes are DRC-correct by construction; same-net notches are filled afterwards. Each
-  input pin keeps a 0.29 x 0.33 um met1 landing clear so a block router can reach it.
+  input pin on a gate pad gets an mcon and a 0.29 x 0.33 um met1 landing centred on its li1
+  pad, drawn before routing, so the router keeps other nets clear of it and a block router
+  can reach it.
+  - **Pins: met1, not on li1 tracks** (issue 1 asked for "pins on li1 tracks"; issue 31;
+    a row in `GAPS.md`). The LEF offers a signal pin on met1 wherever its net has met1 (an
+    input's landing, and the met1 the router drew on the net, which is every output's
+    pin), the net's li1 going to OBS, and on li1 only where the net has no met1.
+  - Where they sit: a landing at the height of its gate pad (diode_2's at 0.92 um, on its
+    li1 strap), which the cell's row split sets, not a track: the lower pad row is the top
+    of the widest n finger + licon.14 + half a licon (1.555 um in the template, 1.22 to
+    1.835 um over the splits of `tech/rows.py`), the upper one 0.54 um higher (a 0.33 um
+    pad + poly.2), no multiple of 0.34 um, so the two rows cannot both be on tracks. Other
+    met1 is wherever the router drew it (0.085 um y grid, no track model).
+  - Why met1 (comments in `cellgen/builder.py` and `views/lef.py`): on the landing a block
+    router reaches the pin from met1/met2 without an escape on li1, and a router's mcon
+    dropped on our li1 beside the landing's mcon would break ct.1 / li.3. The block flow
+    does not route on li1 at all (`platform/config.mk`: MIN_ROUTING_LAYER met1).
+  - Measured by `.venv/bin/python -m idealfold.platform.tracks` on `lib/if12t.lef` of
+    32aa759, against the tracks of the kit's tech LEF (PITCH, OFFSET): y = 0.17 + 0.34k um
+    (li1, met1), x = 0.23 + 0.46k um (li1, met2), which is what OpenROAD's `make_tracks`
+    laid in a floorplan with the blocks' core origin (4.14, 4.08) um, 9 x 0.46 and 12 x
+    0.34. Of 748 signal PORT rectangles 737 are met1 and 11 li1; 52 centres lie on a y
+    track, 238 on an x track, 21 on both. Of 154 signal pins 152 are met1 and 2 li1
+    (mux2_1/A1, mux2i_1/A1); 121 of the met1 pins hold a 0.14 um met1 wire on a y track
+    inside a shape (31 do not: 30 inputs, 1 output). 95 input landings show as a RECT of
+    their own: 0 centres on a y track (40 at 1.555 um and 11 at 2.095 um, the template's
+    rows; 24 heights in all), 68 hold a met1 track wire, 94 centres on an x track.
+    `tests/test_pin_tracks.py` checks these figures against the LEF.
+  - Effect on routing: both proof blocks route to these pins through OpenROAD, which
+    computes its own access points on them: both BLOCK CLEAN in the CI runs of f512d8e,
+    whose LEF is this one (`reports/ci.md`). Read in the route logs of a test run of
+    cebe752 (same LEF, both blocks' rows from (4.14, 4.08) um): no cell pin without an access point
+    (`#stdCellPinNoAp = 0`, of `#stdCellPinCnt` 1300 in block and 2454 in block_sync), no
+    wire on li1, and block's detailed route from 702 violations to 0 in six passes (then
+    BLOCK CLEAN: DRC 0 and 0, LVS match, 23616 vectors without a mismatch). Not measured:
+    what pins on tracks would change (pin access, route time, wire length, a denser
+    block), and any block but these two.
 - **Taps**: logic cells have none. `tap_1` ties the nwell to VPWR (n-tap) and the
   substrate to VGND (p-tap). The kit's latch-up rules (Magic LU.2/LU.3) require every
   diffusion within 15 um of a tap of the right kind, so taps must be at most 30 um apart
