@@ -18,3 +18,4 @@ here. A row goes when its figure is met, in the commit that meets it;
 | wire RC of the flow's own estimates paired with corners (issue 27) | OpenROAD's placement, CTS and setup/hold repair estimate wires at ss with max RC and at ff with min RC, as the sign-off STA times them | one set at tt, ss and ff: `platform/setRC.tcl` (sky130hd values, no `-corner`); ORFS's own `6_final.spef` from the sky130hd `rcx_patterns.rules`. The sign-off STA is paired (tt nom, ss max, ff min; kit `calibre` OpenRCX rules; `tests/cases/block_constraints.txt`): 684daa4, `make block JOBS=3`: BLOCK CLEAN, ss setup +5.190 ns with max RC (+5.232 with the flow's SPEF at 32aa759), ff +8.764 with min (+8.743); block_sync (`python -m idealfold.checks.block --sync --skip-flow` on the flow of `make block-sync` at 32aa759): BLOCK CLEAN, ff hold +0.024 ns with min RC | the kit gives its RC corners as OpenRCX rules and min/max tech LEFs only, not as `set_layer_rc` values; per-corner layer RC for setRC.tcl is not derived. A path that the single set leaves short fails the block at the sign-off STA; it is not hidden |
 | Liberty transition rows non-decreasing in load (the lint's rule until issue 24, met then only by raising values after the simulation) | every row of every table, as the delay rows | not judged since issue 24: as simulated, mullerc3_1 CLK->Y rise_transition dips by up to 29.4 / 33.2 / 29.7 % at tt / ss / ff (19, 21, 23 rows over its states), hldut_1 D->Q fall_transition by up to 8.6 / 5.1 / 16.0 % (6, 3, 8 rows), and by 0.3-0.5 % at the slowest inputs of nor2_8 (tt), clkbuf_8 (ss), clkinv_4, inv_8 and nor2_2 (ff); every delay row is non-decreasing and the lint judges that (`make views` on the tree of the issue-24 commit, its log's dip counts; percentages read from lib/) | issue 24: raising a value makes hold look better than the cell is, so the values stay as simulated. Not known yet: whether mullerc3_1's dips are the cell or its held-output measure (2 x the 50 %-to-80 % time), and hldut_1's; the 0.3-0.5 % dips are inside the shared bench's numerical error on a slew (3 % against a 1 ps-step run). The kit's own ff library has such rows (fahcon_1 COUT_N: 16 %) |
 | an output's Liberty max_capacitance within its own max_transition (1.5 ns on every pin) | at its max_capacitance, every transition of the pin's tables <= 1.5 ns at every input transition | over 1.5 ns: tt 5 pins (buf_8 X 4.02 ns at its 5.0 pF; hldut_1 Q 1.85; xor2_1 X 1.81; nand2_2 Y 1.65; nand2_4 Y 1.60), ss 21 pins (xor2_1 X 2.32 ns, nand2_2 Y 2.68 ns, inv_1 Y 1.66 ns, ...), ff 3 pins; found by the issue 27 work (block slew limits), read from lib/ with a bilinear lookup at max_capacitance | max_capacitance is written as the table's largest load (the kit's index_2), not as the load at which the pin reaches max_transition. The blocks judge every slew at each corner (no violator), so a block is not passed on it; a design that loads such a pin up to max_capacitance would see a slew past the driven pin's max_transition |
+| pins on li1 tracks | issue 1: "pins on li1 tracks" (12 tracks of 0.34 um: y = 0.17 + 0.34k um; x = 0.23 + 0.46k um, the kit tech LEF's li1 tracks) | `lib/if12t.lef` of 32aa759 (`.venv/bin/python -m idealfold.platform.tracks`): of 748 signal PORT rectangles 737 are met1 and 11 li1; 52 centres lie on a y track, 238 on an x track, 21 on both; 95 input landings show as a RECT of their own: 0 centres on a y track (40 at 1.555 um and 11 at 2.095 um, the template's rows; 24 heights in all), 68 hold a met1 track wire, 94 centres on an x track. Both proof blocks route to these pins (BLOCK CLEAN, f512d8e); what on-track pins would change is not measured | issue 31: an input's pin is its met1 landing over the gate pad (so a block router needs no li1 escape, and no router mcon beside ours breaks ct.1 / li.3), at the pad row's height, which the row split sets (1.22 to 1.835 um, the second row 0.54 um higher: no multiple of 0.34); outputs are the in-cell router's met1 (0.085 um grid). Moving them onto tracks changes the generator and regenerates every cell, the sign-off and lib/ |
