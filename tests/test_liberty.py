@@ -403,7 +403,11 @@ def test_accuracy_gate_catches_optimistic_table(oai21, where, tmp_path, say):
                  for j, v in enumerate(r)] for i, r in enumerate(rows)]
     bad = _edit_table(TT.read_text(), "if12t__oai21_1", "B1", "cell_fall", faster)
     fails = [r for r in accuracy_rows(bad, [oai21]) if r.failed()]
-    assert [(f.arc, f.when, f.table) for f in fails] == [("B1->Y", "", "cell_fall")], fails
+    assert {(f.arc, f.when, f.table) for f in fails} == {("B1->Y", "", "cell_fall")}, fails
+    # around the middle point: that point alone; the whole table: each of the five
+    points = [tuple(p) for p in oai21["accuracy_points"]]
+    assert sorted(f.point for f in fails) == sorted(
+        points if where == "whole table" else points[:1]), fails
     if where == "whole table":
         assert structure([_write(tmp_path, bad)]) == []
     say(f"DAMAGE Liberty tt oai21_1 B1->Y cell_fall 20 % optimistic ({where}) "

@@ -102,18 +102,28 @@ def test_signoff_clean_cells(signed_off):
 def test_signoff_shares_its_simulations_with_the_views(clean_build, signed_off,
                                                        monkeypatch):
     """After the sign-off, the characterisation of the same cells builds the same decks,
-    finds their numbers in BUILD/sim and runs no ngspice (nor Magic: the parasitic
-    netlists are the sign-off's, in BUILD/pex)."""
+    finds their numbers in BUILD/sim and runs no ngspice on them (nor Magic: the
+    parasitic netlists are the sign-off's, in BUILD/pex). The one deck a cell and corner
+    it runs is the pin capacitance bench's (idealfold.views.pincheck), which the
+    sign-off does not simulate (answered here with made-up charges)."""
+    import re
     from idealfold.checks import bench, extract
     from idealfold.views import characterize
-    runs = []
-    monkeypatch.setattr(bench, "run_tool", lambda *a, **k: runs.append(a) or "")
-    monkeypatch.setattr(extract, "run_magic", lambda *a, **k: runs.append(a) or "")
+    runs, magic = [], []
+
+    def fake_ngspice(cmd, cwd, *a, **k):
+        deck = (Path(cwd) / "deck.spice").read_text()
+        runs.append(deck.splitlines()[0])
+        return "\n".join(f"IDF {n} 1e-15" for n in re.findall(r"echo IDF (\S+)", deck))
+    monkeypatch.setattr(bench, "run_tool", fake_ngspice)
+    monkeypatch.setattr(extract, "run_magic", lambda *a, **k: magic.append(a) or "")
     assert (clean_build / "pex" / f"{NAND2}.pex.spice").is_file()
     res = {c: [characterize.characterize_cell(
         CELLS / f"{n}.spice", clean_build / "pex" / f"{n}.pex.spice", c, 1.0,
         cache=clean_build / "sim") for n in (INV, NAND2)] for c in ("tt", "ss", "ff")}
-    assert runs == []
+    assert magic == []
+    assert sorted(runs) == sorted(f"* idealfold pin capacitance {n} {c}"
+                                  for c in ("tt", "ss", "ff") for n in (INV, NAND2)), runs
     assert all(r["arcs"] and r["corner"] == c for c, rs in res.items() for r in rs)
 
 
