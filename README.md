@@ -241,6 +241,10 @@ changed after the simulation. Two things follow that STA tools see:
   fails a value more than 5 % below its greatest static state or more than 5 % above
   the greater of both benches.
 
+The figures in this section were read from `make views` (its log and the files it
+wrote) and `python -m idealfold.views.pincheck --build build` on the tree of commit
+4100590, and from single ngspice runs of xnor2_1's extraction for the bump.
+
 `tests/test_liberty_outside.py` compares the committed files with simulations made
 outside the project: the ff tables at the slow-input, light-load edge
 (`tests/cases/outside/c-negdelay`, within 5 % or 2 ps: inv_2, inv_8, clkinv_4 and
@@ -259,10 +263,10 @@ more than 5 % above it either).
 | `idealfold/routing` | connect each net's li1 terminals inside the cell on li1 and met1 |
 | `idealfold/geometry` | rectangles on the 5 nm grid, cells, instances, labels |
 | `idealfold/writers` | GDS writer and Magic `.mag` writer |
-| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; arcs and their states (`arcs`), characterisation (`characterize`, on the bench shared with the sign-off: `cellbench`), Liberty, LEF, datasheets, the Liberty lint (`lint`) and the accuracy gate (`accuracy`); for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
+| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; arcs and their states (`arcs`), characterisation (`characterize`, on the bench shared with the sign-off: `cellbench`), Liberty, LEF, datasheets, the Liberty lint (`lint`), the accuracy gate (`accuracy`) and the pin capacitance bench and check (`pincheck`); for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
 | `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode |
-| `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`) |
+| `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`); the census of the LEF pins against the routing tracks (`tracks`) |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |
 | `idealfold/seu` | soft-error bench: current pulses into a latch's storage nodes, alone and in pairs (`make seu` -> build/reports/seu.md, compared with reports/seu.md; see `idealfold/seu/README.md`) |
 
