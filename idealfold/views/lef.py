@@ -38,6 +38,7 @@ from pathlib import Path
 
 import gdstk
 
+from ..checks._common import kind_of
 from ..tech import template as T
 
 GDS = {  # name: (layer, datatype)
@@ -266,14 +267,14 @@ def _cell_ports(name: str, cells_dir: Path):
     return sub.inputs, sub.outputs, tri
 
 
+# the LEF CLASS of each kind of cell (checks._common.kind_of); a logic cell is CORE,
+# conb_1 too: one cell with both HI and LO, as the kit's conb_1
+MACRO_CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "diode": "CORE ANTENNACELL",
+               "logic": "CORE"}
+
+
 def macro_class(name: str) -> str:
-    if "__tap" in name:
-        return "CORE WELLTAP"
-    if "__fill" in name:
-        return "CORE SPACER"
-    if "__diode" in name:
-        return "CORE ANTENNACELL"
-    return "CORE"   # conb_1 too: one cell with both HI and LO, as the kit's conb_1
+    return MACRO_CLASS[kind_of(name)]
 
 
 def build_macro(gds: str | Path, cells_dir: str | Path, top: str | None = None) -> Macro:
