@@ -242,28 +242,47 @@ def cut_li1_over_contact(gds: Path, cell: str) -> tuple:
     return edit(gds, cell, fn)
 
 
+def _facing(a: tuple, b: tuple) -> tuple:
+    """(edge-to-edge distance, length over which the facing edges run side by side)
+    of two boxes apart on one axis; (None, 0) if they overlap or lie only corner to
+    corner."""
+    dx, dy = max(b[0] - a[2], a[0] - b[2]), max(b[1] - a[3], a[1] - b[3])
+    if dx > 0 and dy < 0:
+        return dx, min(a[3], b[3]) - max(a[1], b[1])
+    if dy > 0 and dx < 0:
+        return dy, min(a[2], b[2]) - max(a[0], b[0])
+    return None, 0
+
+
 def spacing_cut(gds: Path, cell: str, layer: tuple, space: float, w: float,
-                h: float) -> tuple:
-    """Add a w x h um rectangle on `layer` at space/2 from one shape and at least
+                h: float, gap: float | None = None) -> tuple:
+    """Add a w x h um rectangle on `layer` at `gap` (default space/2) from one shape,
+    facing it edge to edge along at least 0.05 um (not corner to corner), and at least
     space + 0.05 um from every other shape of that layer, inside the cell boundary
-    (0.3 um from its sides). Returns its box (um)."""
+    (0.3 um from its sides). `space` is the layer's spacing rule. Returns its box
+    (um)."""
     def fn(top):
         bx0, by0, bx1, by1 = boundary(top)
         polys = [p for p in top.polygons if (p.layer, p.datatype) == layer]
-        gap, clear = space / 2, space + 0.05
+        g = round(space / 2 if gap is None else gap, 3)
+        clear = space + 0.05
         for i, target in enumerate(polys):
             (x0, y0), (x1, y1) = target.bounding_box()
             others = polys[:i] + polys[i + 1:]
             cands = []
             for t in range(0, 40):
                 d = t * 0.05
-                cands += [(x1 + gap, y0 + d, x1 + gap + w, y0 + d + h),      # right
-                          (x0 - gap - w, y0 + d, x0 - gap, y0 + d + h),      # left
-                          (x0 + d, y1 + gap, x0 + d + w, y1 + gap + h),      # above
-                          (x0 + d, y0 - gap - h, x0 + d + w, y0 - gap)]      # below
+                cands += [(x1 + g, y0 + d, x1 + g + w, y0 + d + h),          # right
+                          (x0 - g - w, y0 + d, x0 - g, y0 + d + h),          # left
+                          (x0 + d, y1 + g, x0 + d + w, y1 + g + h),          # above
+                          (x0 + d, y0 - g - h, x0 + d + w, y0 - g)]          # below
+            cands = [tuple(round(v, 3) for v in c) for c in cands]
             for c in cands:
                 if not (bx0 + 0.3 <= c[0] and c[2] <= bx1 - 0.3 and by0 <= c[1]
                         and c[3] <= by1):
+                    continue
+                dist, run = _facing(tuple(round(v * 1000) for v in c), _box(target))
+                if dist != round(g * 1000) or run < 50:
                     continue
                 r = gdstk.rectangle(c[:2], c[2:])
                 if gdstk.boolean(gdstk.offset(r, clear), others, "and"):

@@ -443,9 +443,10 @@ def routed_sdc(ports, spec, tmp_path_factory):
     return out
 
 
-def _fake_sta(block, routed_sdc, limit_texts, calls):
+def _fake_sta(block, routed_sdc, limit_texts, calls, slacks=None):
     """A stand-in for run_tool: OpenRCX writes a SPEF naming its rules; OpenSTA writes
-    the block's SDC and answers with slacks and the limit report of its corner."""
+    the block's SDC and answers with slacks (slacks: {corner: (setup, hold)} as OpenSTA
+    prints them, default 1.0000 and 0.5000) and the limit report of its corner."""
     def run(cmd, cwd, timeout=600):
         script = Path(cmd[-1]).read_text()
         calls.append((cmd[0], Path(cmd[-1]).name, script))
@@ -458,15 +459,18 @@ def _fake_sta(block, routed_sdc, limit_texts, calls):
         corner = {v[0]: c for c, v in C.read_spec().corners.items()}[lib]
         Path(re.search(r"write_sdc -digits 6 \{(.+?)\}", script).group(1)).write_text(
             routed_sdc[block][0])
-        return "\n".join([routed_sdc[block][1], "IDF_WS 1.0000", "IDF_WH 0.5000",
+        ws, wh = (slacks or {}).get(corner, ("1.0000", "0.5000"))
+        return "\n".join([routed_sdc[block][1], f"IDF_WS {ws}", f"IDF_WH {wh}",
                           "tns max 0.0000", "IDF_PATH_BEGIN", "Startpoint: a", "IDF_PATH_END",
                           L.BEGIN, limit_texts[corner].rstrip("\n"), L.END, "IDF_DONE", ""])
     return run
 
 
-def _run_sta(block, tmp_path, monkeypatch, routed_sdc, limit_texts, spec=None):
+def _run_sta(block, tmp_path, monkeypatch, routed_sdc, limit_texts, spec=None,
+             slacks=None):
     calls: list = []
-    monkeypatch.setattr(B, "run_tool", _fake_sta(block, routed_sdc, limit_texts, calls))
+    monkeypatch.setattr(B, "run_tool", _fake_sta(block, routed_sdc, limit_texts, calls,
+                                                 slacks))
     results = tmp_path / "results"
     results.mkdir(parents=True)
     (results / "6_final.odb").write_text("stand-in")
@@ -545,6 +549,58 @@ def test_block_fails_when_one_corner_fails(kind, tmp_path, monkeypatch, routed_s
         assert not res.clean and "BLOCK FAIL" in B.summary(res)
     say(f"DAMAGE {kind} limit 0.0002 past at one corner (each in turn) -> caught by "
         "checks.block.sta: BLOCK FAIL")
+
+
+@needs_tools
+@pytest.mark.parametrize("kind", ["setup", "hold"])
+def test_slack_at_zero(kind, tmp_path, monkeypatch, routed_sdc, reports, spec, say):
+    """The worst slack as OpenSTA prints it (sta::format_time, 4 digits, ns), judged
+    by checks.block.sta: at one corner alone (tt, ss, ff in turn) -0.0010 ns fails the
+    block naming that corner, and so do -0.0001 and -0.0000 (what format_time prints
+    for a slack between -0.05 ps and 0: measured, -4e-14 s gives -0.0000); 0.0000
+    passes, at one corner and at all three."""
+    inside = {c: r["inside"] for c, r in reports.items()}
+    word = "slack" if kind == "setup" else "hold slack"
+
+    def run(slacks: dict, where: str):
+        pair = {c: (v, "0.5000") if kind == "setup" else ("1.0000", v)
+                for c, v in slacks.items()}
+        res, _, _ = _run_sta("block_sync", tmp_path / where, monkeypatch, routed_sdc,
+                             inside, slacks=pair)
+        return res
+    for bad in spec.corners:
+        for value in ("-0.0010", "-0.0001", "-0.0000", "0.0000"):
+            slacks = {c: value if c == bad else "0.5000" for c in spec.corners}
+            res = run(slacks, f"{bad}{value}")
+            if value == "0.0000":
+                assert res.failures == [] and res.clean, (bad, res.failures)
+            else:
+                assert res.failures == [f"sta {bad}: worst {word} {value} ns"], res.failures
+                assert "BLOCK FAIL" in B.summary(res)
+    res = run({c: "0.0000" for c in spec.corners}, "all0")
+    assert res.failures == [] and res.clean, res.failures
+    say(f"DAMAGE block_sync worst {kind} slack -0.0010 ns at one corner alone (tt, ss, ff "
+        "in turn) -> caught by checks.block.sta: BLOCK FAIL naming that corner; -0.0001 "
+        "and -0.0000 too; 0.0000 passes")
+
+
+@needs_tools
+def test_slack_garbled_fails(tmp_path, monkeypatch, routed_sdc, reports, spec, say):
+    """A worst-slack line missing, not a number, or nan at one corner: never a pass."""
+    inside = {c: r["inside"] for c, r in reports.items()}
+    ok = ("1.0000", "0.5000")
+    for n, (ws, wh) in enumerate((("", "0.5000"), ("1.0000", ""))):
+        with pytest.raises(CheckError, match="no worst (hold )?slack for corner ss"):
+            _run_sta("block", tmp_path / str(n), monkeypatch, routed_sdc, inside,
+                     slacks={"tt": ok, "ss": (ws, wh), "ff": ok})
+    with pytest.raises(ValueError):
+        _run_sta("block", tmp_path / "word", monkeypatch, routed_sdc, inside,
+                 slacks={"tt": ok, "ss": ("slack", "0.5000"), "ff": ok})
+    res, _, _ = _run_sta("block", tmp_path / "nan", monkeypatch, routed_sdc, inside,
+                         slacks={"tt": ok, "ss": ok, "ff": ("1.0000", "nan")})
+    assert res.failures == ["sta ff: worst hold slack nan ns"], res.failures
+    say("DAMAGE block STA worst slack line missing, not a number or nan at one corner -> "
+        "caught by checks.block.sta (CheckError, ValueError, BLOCK FAIL)")
 
 
 @needs_tools

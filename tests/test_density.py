@@ -1,6 +1,7 @@
 """Issue 13: row split, fold-aware sizing candidates, the density report and its
 bound check (damaged copies must fail it)."""
 import copy
+import math
 import re
 import shutil
 import sys
@@ -165,3 +166,87 @@ def test_gate_fails_a_logic_geomean_above_goal(committed_rows, say):
     errs = density.problems(rs, gate=True)
     assert any("geometric mean width ratio of the logic cells" in e for e in errs), errs
     say("DAMAGE logic cells 6 % wider -> caught by density --gate: " + errs[-1])
+
+
+# ------------------------------------------------------------- the gate at its limits
+# The limits as the README states them (not read from density.py, so that a loosened
+# limit fails here): no cell above 2.0x the kit's width, a geometric mean of the logic
+# cells' width ratios of at most 1.25. Widths are changed in copies of lib/if12t.lef
+# (and the tt Liberty's area with them); a LEF width lies on the 0.005 um grid, so one
+# grid step is the least a real cell can be past a limit.
+LIMIT_ONE, LIMIT_MEAN, GRID = 2.0, 1.25, 0.005
+
+
+def _widths_in_copies(tmp_path, widths: dict) -> tuple:
+    """(LEF, lib folder): copies of lib/if12t.lef and the tt Liberty with each cell's
+    width set (um): the LEF's SIZE and the Liberty's area (width x row height)."""
+    lef_text = (REPO / "lib/if12t.lef").read_text()
+    name = f"{density.LIB_NAMES['tt']}.lib"
+    lib_text = (REPO / "lib" / name).read_text()
+    for cell, w in widths.items():
+        pat = re.compile(rf"(MACRO {cell}\n.*?SIZE )([\d.]+)( BY)", re.S)
+        assert pat.search(lef_text), cell
+        lef_text = pat.sub(lambda m: f"{m.group(1)}{w:.12f}{m.group(3)}", lef_text, 1)
+        i = lib_text.index(f'cell ("{cell}")')
+        lib_text = lib_text[:i] + re.sub(r"area : [\d.]+",
+                                         f"area : {w * T.HEIGHT / 1000:.12f}",
+                                         lib_text[i:], count=1)
+    lef, lib = tmp_path / "if12t.lef", tmp_path / "lib"
+    lib.mkdir()
+    lef.write_text(lef_text)
+    (lib / name).write_text(lib_text)
+    return lef, lib
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["one grid step past", "at the limit"])
+def test_gate_one_cell_at_its_limit(committed_rows, tmp_path, say, past):
+    """nor3_1 made exactly 2.0x its kit cell's width (passes), or one 0.005 um LEF grid
+    step wider (fails, that cell alone)."""
+    assert density.MAX_RATIO == LIMIT_ONE
+    r = next(r for r in committed_rows if r["cell"] == "if12t__nor3_1")
+    kit = density.lef_widths(density.KIT_LEF)[r["kit"]]
+    lef, lib = _widths_in_copies(tmp_path, {r["cell"]: LIMIT_ONE * kit + GRID * past})
+    rs = density.rows(lef, lib, CELLS)
+    got = next(x for x in rs if x["cell"] == r["cell"])["ratio"]
+    errs = density.problems(rs, gate=True)
+    if not past:
+        assert got == pytest.approx(LIMIT_ONE, abs=1e-12) and errs == [], (got, errs)
+        return
+    assert got > LIMIT_ONE + 1e-4 and len(errs) == 1 and errs[0].startswith(
+        "if12t__nor3_1: ") and "the kit's width" in errs[0], (got, errs)
+    say(f"DAMAGE nor3_1 one 0.005 um grid step past 2.0x the kit's width ({got:.4f}x) -> "
+        "caught by density --gate (that cell alone); exactly 2.0x passes")
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["one grid step past", "at the limit"])
+def test_gate_geomean_at_its_limit(committed_rows, tmp_path, say, past):
+    """The logic cells' geometric mean width ratio brought to exactly 1.25 (passes) by
+    widening the narrowest cells, each to 1.99x at the most, then one of them one
+    0.005 um LEF grid step wider (fails, the mean alone; no cell past 2.0x)."""
+    assert density.GOAL_GEOMEAN == LIMIT_MEAN
+    logic = [r for r in committed_rows if r["kit"] and r["logic"]]
+    kit = density.lef_widths(density.KIT_LEF)
+    need = len(logic) * math.log(LIMIT_MEAN) - sum(math.log(r["ratio"]) for r in logic)
+    assert need > 0, "the mean is at or past its limit already"
+    widths = {}
+    for r in sorted(logic, key=lambda r: (r["ratio"], r["cell"])):
+        step = min(need, math.log(1.99 / r["ratio"]))
+        widths[r["cell"]] = kit[r["kit"]] * r["ratio"] * math.exp(step)
+        need -= step
+        if need <= 0:
+            break
+    assert need <= 1e-12, need
+    last = r["cell"]
+    widths[last] += GRID * past
+    lef, lib = _widths_in_copies(tmp_path, widths)
+    rs = density.rows(lef, lib, CELLS)
+    mean = density.geomean(x["ratio"] for x in rs if x["kit"] and x["logic"])
+    errs = density.problems(rs, gate=True)
+    if not past:
+        assert mean == pytest.approx(LIMIT_MEAN, abs=1e-12) and errs == [], (mean, errs)
+        return
+    assert mean > LIMIT_MEAN + 1e-6 and len(errs) == 1 and errs[0].startswith(
+        "geometric mean width ratio of the logic cells"), (mean, errs)
+    say(f"DAMAGE logic cells' geometric mean width ratio one 0.005 um grid step past 1.25 "
+        f"({mean:.6f}x; the narrowest cells widened, the last of them by one step more) "
+        "-> caught by density --gate; exactly 1.25 passes")

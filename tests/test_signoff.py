@@ -214,6 +214,61 @@ def test_damage_spacing(clean_build, tmp_path, say, name, layer, space, size,
         f"sheet (nand2_1's row only); the added {name} shape: {box} um")
 
 
+def _kit_spacing(magic_rule: str, klayout_rule: str) -> float:
+    """A spacing rule's value (um) as the kit states it to both DRCs: its Magic tech file
+    (`spacing ... <nm> touching_ok "... (rule)"`) and its KLayout deck
+    (`.space(<um>, euclidian).output("rule"`), which must agree."""
+    from idealfold.checks._common import KIT, KLAYOUT_DECK
+    tech = (KIT / "libs.tech/magic/sky130A.tech").read_text().replace("\\\n", " ")
+    m = re.findall(rf"^\s*spacing\s+\S+\s+\S+\s+(\d+)\s+touching_ok\s+\"[^\"]*"
+                   rf"\({re.escape(magic_rule)}\)\"", tech, re.M)
+    k = re.findall(rf"\.space\(([\d.]+), euclidian\)\.output\(\"{re.escape(klayout_rule)}\"",
+                   KLAYOUT_DECK.read_text())
+    assert len(m) == 1 and len(k) == 1, (magic_rule, m, klayout_rule, k)
+    assert int(m[0]) / 1000 == float(k[0]), (m, k)
+    return float(k[0])
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["one step under", "at the limit"])
+@pytest.mark.parametrize("name,layer,size,magic_rule,klayout_rule", [
+    ("li1", (67, 20), (0.17, 0.40), "li.3", "li.3"),
+    ("met1", (68, 20), (0.20, 0.60), "met1.2", "m1.2"),
+])
+def test_spacing_at_the_limit(clean_build, tmp_path, say, name, layer, size, magic_rule,
+                              klayout_rule, past):
+    """The kit's spacing rule (0.17 um li1, 0.14 um met1; read from its Magic tech file
+    and KLayout deck): a shape added one 5 nm grid step closer than the rule to one
+    shape of nand2_1, facing it edge to edge, fails both DRCs, per cell and on the
+    sheet (nand2_1's row alone); the same shape exactly at the rule passes both.
+    Measured on this kit: Magic and KLayout both report a gap below the rule and
+    neither reports one equal to it."""
+    space = _kit_spacing(magic_rule, klayout_rule)
+    assert space == {"li1": 0.17, "met1": 0.14}[name]       # the rules the README names
+    gap = round(space - 0.005, 3) if past else space
+    b = _damaged_build(clean_build, tmp_path, NAND2)
+    shutil.copy(clean_build / "gds" / f"{INV}.gds", b / "gds" / f"{INV}.gds")
+    box = planted.spacing_cut(b / "gds" / f"{NAND2}.gds", NAND2, layer, space, *size,
+                              gap=gap)
+    r = _check(NAND2, b, {"gen", "magic_drc", "klayout_drc"})
+    sheet = signoff.check_sheet([INV, NAND2, TAP], str(b), str(tmp_path))["stages"]
+    for s in ("magic_drc", "klayout_drc"):
+        assert sheet[NAND2][s] == r["stages"][s], (s, sheet[NAND2][s], r["stages"][s])
+        for c in (INV, TAP):
+            assert sheet[c][s] == {"status": "PASS", "count": 0, "by_rule": {}}, (c, s)
+    m, k = r["stages"]["magic_drc"], r["stages"]["klayout_drc"]
+    if not past:
+        assert m == k == {"status": "PASS", "count": 0, "by_rule": {}}, (m, k)
+        return          # (the cell's result stays FAIL: its other stages were SKIPPED)
+    assert m["status"] == "FAIL" and m["count"] > 0, m
+    assert all(rule.endswith(f"< {space:g}um ({magic_rule})") for rule in m["by_rule"]), m
+    assert k["status"] == "FAIL" and set(k["by_rule"]) == {klayout_rule}, k
+    assert r["result"] == "FAIL"
+    say(f"DAMAGE nand2_1 {name} spacing {gap:.3f} um, one 5 nm step under {klayout_rule} "
+        f"(planted) -> caught by magic_drc {m['by_rule']} and klayout_drc {k['by_rule']}, "
+        f"per cell and on the sheet (nand2_1's row only); at {space:.3f} um both pass; "
+        f"the added {name} shape: {box} um")
+
+
 def test_sheet_row_without_taps(clean_build, tmp_path, say):
     """Rows far enough apart that no row lends its taps to another: with fill_1 in
     place of the tap, inv_1's row (fill | inv_1 | fill) shows the tapless cell's

@@ -28,6 +28,7 @@ import argparse
 import fnmatch
 import functools
 import json
+import math
 import os
 import re
 import shutil
@@ -352,12 +353,22 @@ def sta_script(lib: Path, netlist: Path, top: str, sdc: Path, spef: Path,
         'puts "IDF_DONE"', "exit"]) + "\n"
 
 
+def slack_failures(res: BlockResult) -> list[str]:
+    """One failure per corner whose worst setup or hold slack is not >= 0: 0.0000 passes.
+    The slacks are OpenSTA's 4-digit prints (ns); a slack between -0.05 ps and 0 prints
+    as -0.0000, which is negative too (its sign is kept by float()); nan fails."""
+    neg = lambda s: not s >= 0 or math.copysign(1.0, s) < 0
+    return ([f"sta {c}: worst slack {s:.4f} ns" for c, s in res.slack.items() if neg(s)]
+            + [f"sta {c}: worst hold slack {s:.4f} ns" for c, s in res.hold.items()
+               if neg(s)])
+
+
 def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
         netlist: Path | None = None, top: str = TOP, block: str = "block",
         spec=None) -> None:
     """One OpenSTA run per corner of the spec (its Liberty, the routed netlist,
-    6_final.sdc, the SPEF of its RC corner from rc_spefs): worst setup and hold slack,
-    TNS and the critical path; the limit report judged (stalimits.judge_limits); the
+    6_final.sdc, the SPEF of its RC corner from rc_spefs): worst setup and hold slack
+    (judged: slack_failures), TNS and the critical path; the limit report judged (stalimits.judge_limits); the
     SDC as OpenSTA read it compared with the spec of `block` (constraints.compare_sdc).
     netlist: the power-aware netlist of the report step, which holds every instance;
     6_final.v leaves out the antenna diodes (physical cells) that the SPEF loads nets
@@ -401,6 +412,7 @@ def sta(results: Path, lib_dir: Path, out: Path, res: BlockResult,
         warn = [l for l in log.splitlines() if l.startswith(("Warning", "Error"))]
         if warn:
             res.failures.append(f"sta {c}: " + "; ".join(warn[:3]))
+    res.failures += slack_failures(res)
     worst, failures = judge_limits(reports, spec)
     res.limits = {c: {k: (r.pin, r.limit, r.value, r.slack) for k, r in w.items()}
                   for c, w in worst.items()}
@@ -675,12 +687,6 @@ def run_block(lib_dir: Path | None = None, work: Path | None = None, skip_flow: 
     if res.missing_cells:
         res.failures.append(f"cells not in the routed block: {res.missing_cells}")
     _timed(res, "sta", sta, results, lib_dir, out, res, pwr_v, top, case.name)
-    for c, s in res.slack.items():
-        if s < 0:
-            res.failures.append(f"sta {c}: worst slack {s:.3f} ns")
-    for c, s in res.hold.items():
-        if s < 0:
-            res.failures.append(f"sta {c}: worst hold slack {s:.3f} ns")
     gds = results / "6_final.gds"
     check_gds_scale(gds, res.die, res.core_box, top)
     md: DrcResult = _timed(res, "magic_drc", magic_drc, gds, top)

@@ -16,3 +16,4 @@ here. A row goes when its figure is met, in the commit that meets it;
 | HLDUT latch layout of our variant `if12t__hldutsq_1` (Q held statically through every double upset) | composed from pieces, signed off, in LEF/Liberty/Verilog, the proof block and `make seu` on its extraction | not generated; its soft-error figures are from its hand-written schematic (`reports/seu.md`). (`if12t__hldut_1`, the paper's latch, is done: 60 sites, 112.6 um^2, DRC 0/0, LVS, seqsim tt/ss/ff, in lib/, the synchronous block and `make seu` on its extraction) | issue 10: hldutsq_1 adds 34 keeper devices and three joining nets into the clocked inverters' inner nodes (not tried; estimate: well over 64 sites), past the 64 sites (29.7 um) a cell may span between the taps of `tap|cell|tap` (LU.2/LU.3), and a tap inside the cell ties VPB/VNB to the rails, which LVS against the 7-port schematic rejects; hldut_1 at 72 sites failed LU.2/LU.3 for that reason before its pieces shared power contacts; in a block it needs taps at least 62 sites apart (block_sync: TAP_DISTANCE 14.26) |
 | datasheet bound (our slower edge <= 1.10 x the kit cell's, every arc, every corner) for the cells paired since the first release | every paired cell passes | dfxtp_1 1.15, dfxtp_2 1.18, edfxtp_1 1.13 (CLK->Q at ff), dlygate4sd3_1 1.18 (tt) / 1.21 (ff); every other cell passes | issue 11: the flip-flops' CLK->Q runs through the clock pair, the slave latch and the output inverter (306/348 ps at tt, 227/257 ps at ff against the kit's 347/322 and 224/210); the delay cell is slower than the kit's by design (3-high minimum stacks), a bound meant for logic cells |
 | wire RC of the flow's own estimates paired with corners (issue 27) | OpenROAD's placement, CTS and setup/hold repair estimate wires at ss with max RC and at ff with min RC, as the sign-off STA times them | one set at tt, ss and ff: `platform/setRC.tcl` (sky130hd values, no `-corner`); ORFS's own `6_final.spef` from the sky130hd `rcx_patterns.rules`. The sign-off STA is paired (tt nom, ss max, ff min; kit `calibre` OpenRCX rules; `tests/cases/block_constraints.txt`): 684daa4, `make block JOBS=3`: BLOCK CLEAN, ss setup +5.190 ns with max RC (+5.232 with the flow's SPEF at 32aa759), ff +8.764 with min (+8.743); block_sync (`python -m idealfold.checks.block --sync --skip-flow` on the flow of `make block-sync` at 32aa759): BLOCK CLEAN, ff hold +0.024 ns with min RC | the kit gives its RC corners as OpenRCX rules and min/max tech LEFs only, not as `set_layer_rc` values; per-corner layer RC for setRC.tcl is not derived. A path that the single set leaves short fails the block at the sign-off STA; it is not hidden |
+| limit pair of the datasheet bound (issue 29: a case just past 1.10 x the kit's slower edge that fails, one just inside that passes) | the bound judged as a gate, with its pair | not a gate: the datasheets write each cell's verdict (`**FAIL**` for the four cells of the row above) into `docs/datasheets/`, and `views-check` compares those files byte for byte, so CI passes with FAIL rows standing; no pair is built | the bound is a figure not yet met (the row above), not a check that stops CI; a pair would test a verdict that gates nothing |

@@ -201,6 +201,24 @@ Removing li1 over a diffusion contact without losing a connection is caught by b
 DRCs, and LVS passes on that copy. The shapes each test removed and what each check
 reported, with the run that printed them: `reports/ci.md`.
 
+Each gate also has a case just past its limit, which must fail, and one just inside,
+which must pass (issue 29; `tests/test_signoff.py`, `test_gate_limits.py`,
+`test_density.py`, `test_block_constraints.py`): li1 and met1 spacing one 5 nm step
+under the kit's li.3 0.17 um and m1.2 0.14 um,
+`DAMAGE nand2_1 li1 spacing 0.165 um, one 5 nm step under li.3 (planted)` and
+`DAMAGE nand2_1 met1 spacing 0.135 um, one 5 nm step under m1.2 (planted)`, fail Magic
+and KLayout, per cell and on the sheet, and exactly at the rule both pass (neither tool
+flags a gap equal to the rule); dfrtp_1's tt tables moved 1 fs past and inside the
+re-simulation's limit, above and below the simulated value, at every point checked
+(clock arc within max(10 %, 2 ps), setup, hold, recovery, removal and min pulse width
+within max(10 %, 20 ps)); inv_1's table 1 fs past max(10 %, 2 ps) at tt, ss or ff alone
+fails the accuracy gate at that corner alone; a cell at exactly 2.0x the kit's width and
+a logic geometric mean of exactly 1.25 pass, one 0.005 um LEF step wider fails; a worst
+setup or hold slack of -0.0010, -0.0001 or -0.0000 ns (OpenSTA's print of a slack between
+-0.05 ps and 0) at one corner alone fails the block naming that corner, 0.0000 passes.
+The datasheet bound (1.10 x the kit's slower edge) is not a gate: its FAIL rows stand in
+`docs/datasheets/` while CI passes (GAPS.md).
+
 ## Liberty values
 
 Every delay, transition, energy and capacitance in `lib/` is the value that ngspice gave
