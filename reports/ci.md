@@ -1,5 +1,58 @@
 # CI runs (newest first)
 
+## Liberty values as simulated, LVS port order, planted faults as patches, block constraints, gate limits (commits 4e53c53 and 50cbe89)
+
+Two clean-clone runs on 8 cores, each exit 0, as `git clone /work/main /work/ciN && cd
+/work/ciN && CI=true bash .ci/run` (the clone beside `shared/`, which
+tests/test_outside_cases.py compares its copies with); other work on the host during
+the first. Both: the sign-off equals the committed report (54/54 PASS, array PASS); lib/
+and the datasheets regenerated identical; the Liberty lint clean; the accuracy gate clean
+at its five points a table (3396 values a corner; largest error 8.4 % tt, 17.4 % ss and
+191.8 % ff, the last two on values under 20 ps, inside the 2 ps floor); the pin
+capacitance check clean (945 values); both blocks BLOCK CLEAN; seu equal to the committed
+report; the checkout unchanged; GAPS.md printed (11 and 12 rows).
+
+| stage | 4e53c53, 8 cores | 50cbe89, 8 cores |
+|---|---|---|
+| setup | 14.0 | 16.2 |
+| cells | 57.2 | 70.8 |
+| pytest | 129.6 (690 passed) | 185.2 (715 passed) |
+| check | 289.8 | 273.4 |
+| views-check | 506.6 | 496.0 |
+| of which characterisation | 352.2 | 377.0 |
+| of which the accuracy gate | 114.2 | 91.1 |
+| block | 292.1 | 295.2 |
+| block-sync | 467.6 | 416.6 |
+| seu | 205.7 | 223.7 |
+| **`.ci/run` total** | **1037 s** | **1042 s** |
+
+Block STA as the second run printed it (each corner with the SPEF of its RC corner):
+
+| block | corner (RC) | setup / hold slack ns | worst slew ns (limit 1.5) | worst capacitance pF (limit) |
+|---|---|---|---|---|
+| block | tt (nom) | +7.550 / +8.199 | 0.5909 | 0.0297 (0.0476) |
+| block | ss (max) | +5.140 / +8.298 | 0.8615 | 0.0302 (0.0476) |
+| block | ff (min) | +8.741 / +8.149 | 0.5033 | 0.0287 (0.0476) |
+| block_sync | tt (nom) | +0.000 / +0.099 | 0.7666 | 0.0422 (0.0522) |
+| block_sync | ss (max) | +0.000 / +0.216 | 1.0182 | 0.0428 (0.0522) |
+| block_sync | ff (min) | +0.000 / +0.037 | 0.6618 | 0.0408 (0.0522) |
+
+What the runs check that the earlier ones did not:
+- the Liberty files hold every delay as simulated (negative ones too) and the lint
+  judges them so; the accuracy gate and the latches' and flip-flops' clock-arc check
+  reach the four corner cells of every table; the pin capacitance check (every state of
+  the other inputs on a bench of its own); the outside cases c-negdelay and c-pincap
+  (tests/test_liberty_outside.py) and c-lvs-ports (tests/test_checks_lvs.py);
+- LVS alone refuses a schematic whose .subckt ports are in another order than cells/;
+- planted faults are GDS edits of copies (tests/planted.py), the li1 jumper in
+  oai211_1;
+- the block constraints against tests/cases/block_constraints.txt, slew and capacitance
+  limits judged at each corner, each corner with its RC corner;
+- each gate's limit with a case just past and one just inside (tests/test_gate_limits.py
+  and the files README's Sign-off section names).
+
+The 2-core time of this tree: see the GAPS.md row on CI time.
+
 ## 54 cells (xor2_1, xnor2_1), flat parasitic extraction, flow repair at tt/ss/ff, route without -no_pin_access (commit f512d8e)
 
 Two clean-clone runs of f512d8e, each exit 0: 538 tests passed, none skipped; the
