@@ -26,12 +26,15 @@ def test_row_limits_both_sides():
     e = 1e-6
     sim = 0.0077
     assert R(0.95 * sim - e, sim).failed() and not R(0.95 * sim + e, sim).failed()
-    assert R(1.05 * sim + e, sim).failed() and not R(1.05 * sim - e, sim).failed()
+    assert R(1.05 * sim + e, sim, sim).failed() and not R(1.05 * sim - e, sim, sim).failed()
     top = 0.0085          # the stimuli drew more than any static state
     assert not R(1.05 * top - e, sim, top).failed() and R(1.05 * top + e, sim, top).failed()
     assert R(0.95 * sim - e, sim, top).failed()      # the lower bound stays the state's
-    # top below the static state: the static state is the upper bound too
+    # top below the static state: the static state is the upper bound
     assert R(1.05 * sim + e, sim, 0.5 * sim).failed()
+    assert not R(1.05 * sim - e, sim, 0.5 * sim).failed()
+    # no characterisation results: the upper bound is not judged, the lower one is
+    assert not R(2 * sim, sim).failed() and R(0.5 * sim, sim).failed()
     assert R(None, sim).failed() and R(sim, None).failed()
 
 
@@ -85,12 +88,15 @@ DAMAGES = {   # deliberate test damage to a copy of the committed tt Liberty
 @pytest.mark.parametrize("what", sorted(DAMAGES))
 def test_damaged_liberty_fails(dlxtp, what, say):
     text = TT.read_text()
-    d = {"D": dlxtp["D"]}   # D: the Liberty's value is its greatest static state
-    clean = pincheck.rows(text, DLX, d)
+    d = {"D": dlxtp["D"]}
+    # D's stimuli drew no more than its greatest static state (the Liberty's value, the
+    # greater of both benches, is the static one): the upper bound is that state
+    top = {"D": (max(x[1] for x in d["D"]), max(x[2] for x in d["D"]))}
+    clean = pincheck.rows(text, DLX, d, top)
     assert len(clean) == 3 and not [r for r in clean if r.failed()], clean
     bad = DAMAGES[what](text, dlxtp["D"])
     assert bad != text
-    fails = [r for r in pincheck.rows(bad, DLX, d) if r.failed()]
+    fails = [r for r in pincheck.rows(bad, DLX, d, top) if r.failed()]
     assert fails, what
     assert all(r.pin in ("D", "-") for r in fails), fails
     f = fails[0]
@@ -107,3 +113,11 @@ def test_missing_extraction_is_an_error(tmp_path):
 def test_missing_liberty_is_an_error(library_build, tmp_path):
     with pytest.raises(CheckError, match="no Liberty file"):
         pincheck.check(tmp_path, library_build, REPO / "cells", ["tt"], jobs=1)
+
+
+def test_stimuli_without_the_pin_fail(dlxtp):
+    """The gate's upper bound needs the characterisation's value of every pin: a result
+    without it is a failure of that pin, not a pass."""
+    rows = pincheck.rows(TT.read_text(), DLX, {"D": dlxtp["D"]}, {})
+    assert len(rows) == 3 and all(r.failed() and "no characterisation value" in r.problem
+                                  for r in rows), rows

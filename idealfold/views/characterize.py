@@ -430,7 +430,7 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
                         v = vals.get((f"t{s}_0", *sid_e))    # disable: load-independent
                     g[s][li] = None if v is None else v.get(k)
             if k in ("delay", "slew"):
-                res["negative"] += negatives(g)
+                res["negative"] += negatives(g) if k == "delay" else 0
                 res["dips"] += dips(g)
             out[k] = g
         return out

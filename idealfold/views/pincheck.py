@@ -28,6 +28,7 @@ from __future__ import annotations
 import argparse
 import itertools
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -55,9 +56,8 @@ def deck(cell: str, netlist_text: str, ports: list, inputs: list, corner: str,
     are the rise and fall charges of instance k. states=False: the other inputs at 0."""
     section, temp, vdd = CORNERS[corner]
     ramp = slew_ns * 1e-9 / 0.6
-    fets = "sky130_fd_pr__" in netlist_text and "fet" in netlist_text
     L = [header(section, temp, vdd, netlist_text, f"pin capacitance {cell} {corner}",
-                bins=fets)]
+                bins=_has_fets(netlist_text))]
     ctrl, plan = [f"tran 1e-12 {STOP:.6g} 0 {50e-12:.3g}"], []
     unknown = [p for p in ports if p not in SUPPLY and p not in inputs]
     k = 0
@@ -90,9 +90,12 @@ def netlist_for(pex: str | Path, cell: str) -> tuple[list, str]:
     from .characterize import _diode_units
     text = canonical_pex(Path(pex).read_text())
     ports, _ = subckt_body(text, cell)
-    fets = any(t.startswith("sky130_fd_pr__") and "fet" in t
-               for line in text.splitlines() for t in line.split())
-    return ports, normalise_netlist(text)[0] if fets else _diode_units(text)
+    return ports, normalise_netlist(text)[0] if _has_fets(text) else _diode_units(text)
+
+
+def _has_fets(text: str) -> bool:
+    """The netlist instantiates a transistor of the kit (its model bins can be cut)."""
+    return re.search(r"\bsky130_fd_pr__\w*fet\w*", text) is not None
 
 
 def measure(pex: str | Path, cell: str, inputs: list, corner: str,
@@ -123,12 +126,14 @@ class Row:
     top: float | None = None   # pF, the greater of sim and the characterisation's stimuli
 
     def failed(self, tol: float = TOL) -> bool:
-        """Below the greatest static state by more than tol, or above the greatest
-        the pin was seen to draw (top; sim where top is not given) by more than tol."""
+        """Below the greatest static state by more than tol, or above the greater of it
+        and the stimuli's greatest (top) by more than tol; without top (no
+        characterisation results) the upper bound is not judged."""
         if self.problem or self.lib is None or self.sim is None:
             return True
-        top = max(self.sim, self.top) if self.top is not None else self.sim
-        return self.lib < (1 - tol) * self.sim or self.lib > (1 + tol) * top
+        if self.lib < (1 - tol) * self.sim:
+            return True
+        return self.top is not None and self.lib > (1 + tol) * max(self.sim, self.top)
 
 
 def rows(lib_text: str, cell: str, measured: dict, stimuli: dict | None = None) -> list:

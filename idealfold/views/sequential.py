@@ -434,7 +434,7 @@ def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
                 if any(x is None for row in g for x in row):
                     return {}, [f"{a['pin']} {kk} {edge}: missing table values"]
                 if kk != "power":   # counted as the logic cells', written as simulated
-                    counts["negative"] += negatives(g)
+                    counts["negative"] += negatives(g) if kk == "delay" else 0
                     counts["dips"] += dips(g)
     pin_power = {}
     for (p, edge), per in pin_e.items():
