@@ -121,3 +121,19 @@ def test_stimuli_without_the_pin_fail(dlxtp):
     rows = pincheck.rows(TT.read_text(), DLX, {"D": dlxtp["D"]}, {})
     assert len(rows) == 3 and all(r.failed() and "no characterisation value" in r.problem
                                   for r in rows), rows
+
+
+def test_with_static_caps_takes_the_greater_both_orders(monkeypatch):
+    """The Liberty's capacitance is the greater of the stimuli's and the static states'
+    greatest, whichever bench is larger and in whichever order the states come."""
+    from idealfold.views import characterize
+    monkeypatch.setattr(pincheck, "measure", lambda *a, **k: {
+        "A": [({"B": "0"}, 0.002, 0.003), ({"B": "1"}, 0.004, 0.001)]})
+    for stim, want in (((0.003, 0.002), (0.004, 0.003)),     # the states larger
+                       ((0.005, 0.0035), (0.005, 0.0035)),   # the stimuli larger
+                       ((0.0045, 0.0025), (0.0045, 0.003))):  # one of each
+        r = {"name": "c", "inputs": ["A"], "pin_cap": {"A": stim}}
+        out = characterize.with_static_caps(r, "pex", "tt")
+        assert out["pin_cap"]["A"] == want, (stim, out["pin_cap"])
+        assert out["pin_cap_stimuli"]["A"] == stim
+        assert out["pin_cap_states"]["A"] == (0.004, 0.003)
