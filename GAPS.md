@@ -8,7 +8,7 @@ here. A row goes when its figure is met, in the commit that meets it;
 
 | what | goal | measured | issue or reason |
 |---|---|---|---|
-| CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min (limit 60; CI itself stops a run at 120) | **63.6 min** (3813 s, f512d8e, exit 0; reports/ci.md), over the 60-minute limit: setup 14.9 + cells 139.2 s, then the simulation lane pytest 383.6 + check 1528.9 + views-check 1746.1 s (characterisation 1444.8, gate 273.9) beside the flow lane block 451.3 + block-sync 1118.5 + seu 823.8 s. The same tree on 8 cores: 1290 s. Before (c98d96a, 52 cells): 31.1 min, with check 732.0, views-check 817.6, block-sync 461.7, seu 415.2 s | issue 12: the flow lane more than doubled and shares the two cores with the simulation lane. block-sync's ORFS steps on 2 cores: global route 3:37 and detailed route 10:22 (on 8 cores 1:29 and 4:14). Since f512d8e the router computes pin access itself, twice when an antenna diode goes in after routing: -no_pin_access, which saved that, aborted DRT then. Since 90e8f6a OpenROAD repairs at tt, ss and ff (ff hold failed with tt and ss only). The 2 new cells and the flat extractions add little (xor2_1/xnor2_1 sign-off about 70 CPU-s each). Not measured: how much of the simulation lane's growth is contention alone |
+| CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min (limit 60; CI itself stops a run at 120) | **52.9 min** (3175 s, 50cbe89, exit 0, host otherwise idle; reports/ci.md): setup 15.5 + cells 104.4 s, then the simulation lane pytest 451.2 (715 passed) + check 1485.6 + views-check 1118.3 s (characterisation 853.9, gate 212.7) beside the flow lane block 271.6 + block-sync 816.8 + seu 810.2 s. The same tree on 8 cores: 1042 s. Before (f512d8e): 63.6 min (3813 s), over the limit then | issue 12: the two lanes share the two cores; the check stage (the sign-off's simulations, 1485.6 s) and the characterisation of the latches and flip-flops in views-check are the largest parts. Not measured: how much of the 10.7 min between f512d8e and 50cbe89 is the host (the same work on 8 cores took 1290 and 1042 s) |
 | clock-gate map (`CLKGATE_MAP_FILE`), adder map | mapped where a cell exists | none | no dlclkp, no full/half adder cell in the library |
 | dlygate4sd3_1 area | kit 10.0 um^2 | 22.5 um^2 (12 sites) | the kit's cell uses long-channel devices; this library draws l=0.15 only, the delay comes from 3-high minimum-width stacks; deeper stacks (4-5 high) took the generator 95-140 s a cell |
 | hold buffer selection | HOLD_BUF_CELL honoured | set in platform/config.mk, but this ORFS has no such variable: repair_timing picks its own hold buffer among the library's buffers | ORFS version |

@@ -51,7 +51,12 @@ What the runs check that the earlier ones did not:
 - each gate's limit with a case just past and one just inside (tests/test_gate_limits.py
   and the files README's Sign-off section names).
 
-The 2-core time of this tree: see the GAPS.md row on CI time.
+The same tree (50cbe89) on 2 cores, `git clone /work/main /work/ci3 && cd /work/ci3 &&
+CI=true taskset -c 0,1 bash .ci/run`, the host otherwise idle: exit 0, 715 passed,
+**3175 s = 52.9 min**: setup 15.5, cells 104.4; simulation lane pytest 451.2, check
+1485.6, views-check 1118.3 (characterisation 853.9, gate 212.7); flow lane block 271.6,
+block-sync 816.8, seu 810.2; `make test` 3055.2 s. Both blocks BLOCK CLEAN, GAPS.md
+printed (12 rows).
 
 ## 54 cells (xor2_1, xnor2_1), flat parasitic extraction, flow repair at tt/ss/ff, route without -no_pin_access (commit f512d8e)
 
