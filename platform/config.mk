@@ -33,7 +33,7 @@ export GDS_FILES    = $(sort $(wildcard $(IF12T_GDS_DIR)/if12t__*.gds)) $(ADDITI
 
 # Tap and fill are physical only; the three special inverters (2P1N, 1P2N,
 # clocked Muller C) are tri-state/contention cells with no Liberty function:
-# only ever instantiated by hand, never chosen by the resizer.
+# only ever instantiated by name in the RTL, never chosen by the resizer.
 # The antenna diode (if12t__diode_2, LEF CLASS CORE ANTENNACELL, pin DIODE) is
 # not dont-use: OpenROAD's repair_antennas (global route, detailed route) takes
 # the library's ANTENNACELL master by itself; it has no Liberty function, so
@@ -57,7 +57,8 @@ export ABC_LOAD_IN_FF = 5
 # (plain), if12t__dfrtp_* (clear, RESET_B), if12t__dfstp_* (preset, SET_B) and
 # if12t__edfxtp_1 (enable) are what it matches.
 # Latches: $_DLATCH_P_/$_DLATCH_N_ onto if12t__dlxtp_1 (cells_latch.v; the
-# Figure 1 latch of seed 000, transmission gates, clock inverter inside).
+# Figure 1 latch of A Novel High-Performance Low-Cost Double-Upset Tolerant Latch Design,
+# transmission gates, clock inverter inside).
 export LATCH_MAP_FILE = $(PLATFORM_DIR)/cells_latch.v
 # No clock gate (dlclkp) and no full/half adder cell in this library: no
 # CLKGATE_MAP_FILE, and ADDER_MAP_FILE stays empty (Yosys maps adders to gates).

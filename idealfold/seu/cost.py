@@ -1,5 +1,5 @@
-"""What a latch costs, measured the same way for every cell (the form of seed 000's
-Table 1): D->Q delay (mean of rise and fall, transparent, 53 ps slew, 9.5 fF load,
+"""What a latch costs, measured the same way for every cell (the form of Table 1 in
+section 3 of "A Novel High-Performance Low-Cost Double-Upset Tolerant Latch Design"): D->Q delay (mean of rise and fall, transparent, 53 ps slew, 9.5 fF load,
 idealfold.checks.sim.delays), power at 50 % input activity, and an area proxy
 (transistor count, total width, width in minimum-width units).
 

@@ -9,7 +9,8 @@ the control is an ampere of injected current):
     Gdn_N N   VNB seu_dn_N 0 1   current out of N into the p-body (discharges N)
     Gup_N VPB N   seu_up_N 0 1   current from the n-well into N (charges N)
 which is where a strike's charge goes: an nfet drain at 1 collects electrons
-from the substrate, a pfet drain at 0 collects holes from the n-well (seed 003
+from the substrate, a pfet drain at 0 collects holes from the n-well (section 2 of
+"The SEASONing Tool: A Spice Engine for Adding Soft-errors On Netlists"
 puts its pulse between drain and body the same way).
 
 Devices without ad/as/pd/ps (schematics, not extractions) get the layout-like

@@ -7,14 +7,18 @@ delays equal (EXP(0 1 t0 tau_r t0 tau_f) = exp(-t/tau_f) - exp(-t/tau_r)),
 whose integral is (tau_f - tau_r) V s; each case scales it by an E source of
 gain Q / (tau_f - tau_r), and the G sources in the cell turn 1 V into 1 A.
 
-Time constants (defaults): tau_r = 50 ps, tau_f = 164 ps, the values of seed 000
+Time constants (defaults): tau_r = 50 ps, tau_f = 164 ps, the values of section 2.2
+of "A Novel High-Performance Low-Cost Double-Upset Tolerant Latch Design"
 (and of its refs [7,8,12,17-19]), so that our charges compare with the paper's.
 They are the collection times of a 100-250 nm bulk junction, which is sky130's
 class (130 nm): the funnel/drift part rises in tens of ps and the diffusion
-tail falls in 100-200 ps.  Seed 001 measured 28 nm SET voltage pulses of
+tail falls in 100-200 ps.  Section 4.2 of
+"Investigation of Heavy-Ion Induced Single-Event Transient in 28 nm Bulk Inverter Chain"
+measured 28 nm SET voltage pulses of
 55-155 ps mean width (130-155 ps average per LET) at 0.9 V: a current
-collected over ~200 ps, of the same order; seed 003's 1 ps-edged 8 ps
-trapezoid (100 fC) is a worst case for speed, not a shape.  A faster pulse
+collected over ~200 ps, of the same order; the 1 ps-edged 8 ps trapezoid (100 fC)
+of section 2 of "The SEASONing Tool: A Spice Engine for Adding Soft-errors On Netlists"
+is a worst case for speed, not a shape.  A faster pulse
 gives the feedback less time to fight and lowers the critical charge, so the
 bench takes --tau-rise/--tau-fall and the report states the pair it used.
 

@@ -96,8 +96,10 @@ def _long_table(jr) -> list[str]:
     return rows if n else ["(none: Q held in every case at the cap charge)"]
 
 
-# seed 000, Table 1 (110 nm, 1.5 V): delay ps, power uW, area in unit-size transistors
+# Table 1 (section 3) of PAPER_TITLE (110 nm, 1.5 V): delay ps, power uW, area in unit-size
+# transistors
 PAPER = {"traditional latch": (84.99, 2.91, 49.6), "HLDUT": (29.19, 3.91, 179.3)}
+PAPER_TITLE = '"A Novel High-Performance Low-Cost Double-Upset Tolerant Latch Design"'
 
 
 def _cost_table(costs: list) -> list[str]:
@@ -119,7 +121,8 @@ def _cost_table(costs: list) -> list[str]:
                     f"{rel(d, ref['mean_ps'])}, {rel(c['power_uw'], ref['power_uw'])}, "
                     f"{rel(c['width_um'], ref['width_um'])}, "
                     f"{rel(c.get('dpap'), ref.get('dpap'))} |")
-    rows += ["", "Seed 000's Table 1 (110 nm, 1.5 V; area in unit-size transistors): " +
+    rows += ["", f"Table 1 (section 3) of {PAPER_TITLE} (110 nm, 1.5 V; area in unit-size "
+             "transistors): " +
              "; ".join(f"{k} {d} ps, {p} uW, {a} UST" for k, (d, p, a) in PAPER.items()) +
              f". Ours: tt 25 C 1.80 V; delay with a 53 ps (20-80 %) D slew and 9.5 fF on Q; "
              f"power at {cost.CLK_MHZ:g} MHz clock, 50 % D activity (idealfold/seu/cost.py); "
@@ -152,7 +155,8 @@ def write(path, cells: dict, netlists: dict, tau_r: float, tau_f: float,
           f"Q drives one if12t unit inverter (n {deck.LOAD_WN}, p {deck.LOAD_WP} um).",
           f"- Pulse: double exponential, tau_rise {tau_r * 1e12:g} ps, "
           f"tau_fall {tau_f * 1e12:g} ps "
-          f"(seed 000's values; why: idealfold/seu/pulse.py). Polarity: a node at 1 is "
+          f"(the values of section 2.2 of {PAPER_TITLE}; why: idealfold/seu/pulse.py). "
+          f"Polarity: a node at 1 is "
           f"discharged (current out of it into VNB), a node at 0 is charged (current into it "
           f"from VPB); a pair gets on each node the polarity that upsets that node; both "
           f"nodes of a pair get the same charge at the same time.",
@@ -191,6 +195,7 @@ def write(path, cells: dict, netlists: dict, tau_r: float, tau_f: float,
             L += _long_table(jr)
         L.append("")
     if costs:
-        L += ["## Cost (the form of seed 000's Table 1)", ""] + _cost_table(list(costs)) + [""]
+        L += [f"## Cost (the form of Table 1 in section 3 of {PAPER_TITLE})", ""] + \
+            _cost_table(list(costs)) + [""]
     with atomic_write(path) as tmp:
         tmp.write_text("\n".join(L) + "\n")

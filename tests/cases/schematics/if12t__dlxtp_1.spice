@@ -1,5 +1,6 @@
 * LVS reference schematic, written as a file of its own (independent of cells/*.spice)
-* if12t__dlxtp_1: the traditional positive latch of seed 000, Figure 1.
+* if12t__dlxtp_1: the traditional positive latch of Figure 1 (section 1) of
+* A Novel High-Performance Low-Cost Double-Upset Tolerant Latch Design.
 * gn = inverter(GATE); TG1 D<->n1 (nfet gate GATE, pfet gate gn) is on while GATE=1;
 * I1 n1 -> n2, I2 n2 -> n3, TG2 n3<->n1 (nfet gate gn, pfet gate GATE) closes the loop
 * while GATE=0; output inverter n2 -> Q (Q = D while GATE=1, held while GATE=0).

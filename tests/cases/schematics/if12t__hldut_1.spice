@@ -1,5 +1,6 @@
 * LVS reference schematic, written as a file of its own (independent of cells/*.spice)
-* if12t__hldut_1: the HLDUT latch of Jiang et al., Electronics 2018 (seed 000, Fig. 3).
+* if12t__hldut_1: the HLDUT latch of Figure 3 (section 2.1) of
+* A Novel High-Performance Low-Cost Double-Upset Tolerant Latch Design (Jiang et al., Electronics 2018).
 * Transparent while CLK=1 (TG1-TG4 on, I1/I3/I5 and the C-element off), holds while CLK=0.
 * Storage cell: clocked 2P1N inverters I1, I3, I5 (outputs S1, S3, S5; pull-up
 * P(CLK)-P(a)-P(b) from VPWR, pull-down N(c)-N(CLKB) from the output to VGND) and

@@ -1,5 +1,6 @@
 * LVS reference schematic, written as a file of its own (independent of cells/*.spice)
-* if12t__hldutsq_1: the HLDUT latch of seed 000 (if12t__hldut_1, unchanged, same sizes)
+* if12t__hldutsq_1: the HLDUT latch of Figure 3 (section 2.1) of
+* A Novel High-Performance Low-Cost Double-Upset Tolerant Latch Design (if12t__hldut_1, unchanged, same sizes)
 * plus our own additions so that Q holds STATICALLY through every single and double
 * upset (hldut_1 leaves, after a "type 2" double upset on a stored 1, the one intact
 * pair of storage nodes and Q floating; leakage then turns the whole storage cell and Q

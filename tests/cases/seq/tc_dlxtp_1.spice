@@ -1,5 +1,6 @@
 * tc_dlxtp_1: test schematic for the sequential checks (our own, not a kit cell).
-* Positive transmission-gate latch as in seed 000 Figure 1: Q = D while GATE = 1,
+* Positive transmission-gate latch as in Figure 1 (section 1) of
+* A Novel High-Performance Low-Cost Double-Upset Tolerant Latch Design: Q = D while GATE = 1,
 * held while GATE = 0. gn = !GATE; TG1 D<->n1 (n: GATE, p: gn); I1 n1 -> n2;
 * I2 n2 -> n3; TG2 n3<->n1 (n: gn, p: GATE); output inverter n2 -> Q.
 .subckt tc_dlxtp_1 D GATE Q VGND VNB VPB VPWR
