@@ -58,6 +58,11 @@ CI=true taskset -c 0,1 bash .ci/run`, the host otherwise idle: exit 0, 715 passe
 block-sync 816.8, seu 810.2; `make test` 3055.2 s. Both blocks BLOCK CLEAN, GAPS.md
 printed (12 rows).
 
+The tree after it (4bc179b: the pin capacitance check's upper bound, the reference
+documents cited by title, .gitignore) on 8 cores, the same way: exit 0, 717 passed,
+1282 s (cells 94.2, pytest 214.1, check 393.0, views-check 560.3, block 314.9, block-sync
+478.7, seu 329.6); every check as above, both blocks BLOCK CLEAN.
+
 ## 54 cells (xor2_1, xnor2_1), flat parasitic extraction, flow repair at tt/ss/ff, route without -no_pin_access (commit f512d8e)
 
 Two clean-clone runs of f512d8e, each exit 0: 538 tests passed, none skipped; the
