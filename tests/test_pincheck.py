@@ -137,3 +137,12 @@ def test_with_static_caps_takes_the_greater_both_orders(monkeypatch):
         assert out["pin_cap"]["A"] == want, (stim, out["pin_cap"])
         assert out["pin_cap_stimuli"]["A"] == stim
         assert out["pin_cap_states"]["A"] == (0.004, 0.003)
+
+
+def test_row_text_without_values():
+    """A row without a Liberty or a bench value (a cell missing from the file) still
+    prints, with its FAIL and problem."""
+    r = pincheck.Row("c", "-", "-", None, None, {}, "cell missing from the library")
+    assert r.text().endswith("FAIL cell missing from the library"), r.text()
+    ok = pincheck.Row("c", "A", "capacitance", 0.0077, 0.0077, {"B": "1"}, top=0.0077)
+    assert "lib 7.700 fF  bench 7.700 fF (B=1) +0.0%" in ok.text() and "FAIL" not in ok.text()

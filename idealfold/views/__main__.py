@@ -204,17 +204,12 @@ def _pincheck(a, lib: Path, res: dict) -> int:
     """Every input's capacitance in lib/ against a bench of its own, every state
     (idealfold.views.pincheck), and the characterisation's stimuli (res); the failures
     and a summary line printed."""
-    from .pincheck import TOL, check
+    from .pincheck import check, summary
     t = time.perf_counter()
     rs, fails = check(lib, a.build, a.cells, list(CORNER_ORDER), a.jobs, res)
     for c, r in fails:
-        st = ",".join(f"{k}={v}" for k, v in r.state.items()) or "-"
-        print(f"FAIL pin capacitance {c} {r.cell} {r.pin} {r.attr}: Liberty "
-              + ("-" if r.lib is None else f"{1000 * r.lib:.3f}")
-              + f" fF, bench {1000 * r.sim:.3f} fF ({st}) {r.problem}")
-    print(f"pin capacitance check (bound {100 * TOL:.0f} %): {len(rs)} values, "
-          + ("clean" if not fails else f"{len(fails)} FAIL")
-          + f" ({time.perf_counter() - t:.1f} s)")
+        print("FAIL pin capacitance", c, r.text())
+    print(f"{summary(rs, fails)} ({time.perf_counter() - t:.1f} s)")
     return 1 if fails else 0
 
 

@@ -125,6 +125,17 @@ class Row:
     problem: str = ""
     top: float | None = None   # pF, the greater of sim and the characterisation's stimuli
 
+    def text(self, tol: float = TOL) -> str:
+        """One line: cell, pin, attribute, the Liberty's and the bench's values (fF),
+        the state, the error, and FAIL with the problem where it fails."""
+        fmt = lambda v: "-" if v is None else f"{1000 * v:.3f}"
+        st = ",".join(f"{k}={v}" for k, v in self.state.items()) or "-"
+        err = ("" if self.lib is None or not self.sim
+               else f" {100 * (self.lib - self.sim) / self.sim:+.1f}%")
+        return (f"{self.cell:22} {self.pin:8} {self.attr:17} lib {fmt(self.lib)} fF  bench "
+                f"{fmt(self.sim)} fF ({st}){err}"
+                + (f"  FAIL {self.problem}".rstrip() if self.failed(tol) else ""))
+
     def failed(self, tol: float = TOL) -> bool:
         """Below the greatest static state by more than tol, or above the greater of it
         and the stimuli's greatest (top) by more than tol; without top (no
@@ -165,6 +176,12 @@ def rows(lib_text: str, cell: str, measured: dict, stimuli: dict | None = None) 
             else:
                 out.append(Row(cell, pin, attr, float(attrs[attr]), sim, state, top=top))
     return out
+
+
+def summary(rs: list, fails: list) -> str:
+    """The closing line of a check (check()'s rows and failures)."""
+    return (f"pin capacitance check (bound {100 * TOL:.0f} %): {len(rs)} values, "
+            + ("clean" if not fails else f"{len(fails)} FAIL"))
 
 
 def _job(args):
@@ -236,14 +253,8 @@ def main(argv=None) -> int:
         print(f"ERROR: {e}", file=sys.stderr)
         return 2
     for c, r in rs:
-        st = ",".join(f"{k}={v}" for k, v in r.state.items()) or "-"
-        err = "" if r.lib is None or not r.sim else f"{100 * (r.lib - r.sim) / r.sim:+.1f}%"
-        print(f"{c} {r.cell:22} {r.pin:8} {r.attr:17} lib "
-              f"{'-' if r.lib is None else format(1000 * r.lib, '.3f')} fF  bench "
-              f"{1000 * r.sim:.3f} fF ({st}) {err}" + ("  FAIL " + r.problem
-                                                       if r.failed() else ""))
-    print(f"pin capacitance check: {len(rs)} values, "
-          + ("clean" if not fails else f"{len(fails)} FAIL") + f" (bound {100 * TOL:.0f} %)")
+        print(c, r.text())
+    print(summary(rs, fails))
     return 1 if fails else 0
 
 
