@@ -556,7 +556,7 @@ def _characterize(netlist, pex, corner: str, width_um: float, height_um: float, 
                 "function": {}, "three_state": {},
                 "area": round(width_um * height_um, 4), "width": width_um,
                 "index_1": i1, "index_2": i2, "leakage": {"": 0.0},
-                "pin_cap": pin_caps(info, pex, corner, i1[CAP_SLEW_INDEX]),
+                "pin_cap": pin_caps(info, pex, corner, i1[CAP_SLEW_INDEX], cache),
                 "pin_power": {}, "arcs": [], "accuracy": [], "accuracy_points": [],
                 "kit": kit_name(info["name"]), "corner": corner}
     if pex is None:   # no devices (tap, fill)
@@ -593,13 +593,14 @@ def _diode_units(text: str) -> str:
     return "\n".join(out)
 
 
-def pin_caps(info: dict, pex: str | Path, corner: str, slew_ns: float) -> dict:
+def pin_caps(info: dict, pex: str | Path, corner: str, slew_ns: float, cache=None) -> dict:
     """{pin: (rise, fall) pF} of a cell's inputs from the charge each draws: the pin
     ramps 0 -> VDD -> 0 (slew_ns 20-80 %), the other inputs at 0; C = Q / VDD. For
     a cell with inputs and no arcs (the antenna diode: junction capacitance), on the
     bench of idealfold.views.pincheck."""
     from .pincheck import measure
-    got = measure(pex, info["name"], info["inputs"], corner, states=False, slew_ns=slew_ns)
+    got = measure(pex, info["name"], info["inputs"], corner, states=False, slew_ns=slew_ns,
+                  cache=cache)
     return {pin: (v[0][1], v[0][2]) for pin, v in got.items()}
 
 
