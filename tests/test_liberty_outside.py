@@ -20,6 +20,7 @@ from pathlib import Path
 
 import pytest
 
+from _md import md_rows
 from idealfold.views.liberty import bilinear, cell_block, parse, table
 
 REPO = Path(__file__).resolve().parents[1]
@@ -35,30 +36,6 @@ NETLIST_SHA = {
     "if12t__dlxtp_1": "22700bc22244bcb8", "if12t__hldut_1": "51c3ad0f44c29942",
     "if12t__xor2_1": "7cc0e3975a583772", "if12t__mux2_1": "6b45079a59fd3759",
 }
-
-
-def md_rows(path: Path) -> list:
-    """The body rows of the first Markdown table in a file, as lists of cell texts.
-    An unreadable table is an error, never an empty list."""
-    rows, seen = [], False
-    for n, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.startswith("|"):
-            if seen:
-                break
-            continue
-        cells = [c.strip() for c in line.strip().strip("|").split("|")]
-        if not seen:
-            seen = True
-            width = len(cells)
-            continue
-        if set("".join(cells)) <= set("-: "):
-            continue
-        if len(cells) != width:
-            raise ValueError(f"{path}:{n}: {len(cells)} columns, the header has {width}")
-        rows.append(cells)
-    if not rows:
-        raise ValueError(f"{path}: no table rows")
-    return rows
 
 
 def negdelay_points() -> list:

@@ -1,29 +1,54 @@
-"""Not a kit cell: KLayout XOR of diff/poly/li1/met1 between our cells and every kit std cell.
+"""Not a kit cell: our cells' transistor channels compared with every kit std cell's (KLayout).
 
-A pair (our cell, kit cell) is *equal* when the XORs of diff (65/20), poly (66/20),
-li1 (67/20) and met1 (68/20) are all empty, for some placement of our cell:
+A pair (our cell, kit cell) is a *copy* when their device sets are equal (the XOR
+of the two is empty, exactly: no area tolerance) for some placement of our cell.
+The device set of a cell is, flattened and merged:
 
-* orientations: all 8 (r0, r90, r180, r270, mx, my, and the two diagonal mirrors);
-* placement: the lower-left of the bounding box of the four layers (after the
-  orientation) is moved onto that of the kit cell. This catches a copy at any
-  shift, including an unshifted copy at the kit cell's origin (if two cells are
-  equal at the same origin, their bounding boxes are equal too, so the shift is 0).
+* its transistor channels, diff (65/20) AND poly (66/20): where a gate crosses
+  diffusion, i.e. the outline (width, length, place) of every transistor's channel.
+  The rest of diff and poly, and li1, met1 and everything above, are not compared,
+  so shapes added or removed on li1 or met1, or on diff or poly away from the
+  gates, do not hide a copy. Implants and wells are not compared either (a channel
+  is the same whether the device is n or p, low or high threshold);
+* for a cell with no channel (a tap, a diode, or the kit's conb_1, which holds
+  poly resistors): its diff, tap (65/44) and poly;
+* for a cell with none of those (a fill): its li1 (67/20) and met1 (68/20).
 
-Pre-filter (exact, it cannot hide an equal pair): per layer, the merged area and the
-bounding-box size (w, h; swapped for the 90-degree orientations) are invariant under
-translation, mirroring and rotation, so a pair whose values differ cannot be equal in
-any orientation or placement. Only survivors are XORed.
+Which of the three a cell's set is follows from its layers; two cells whose sets
+are of different kinds are never equal (one of the XORs is not empty). Cells with
+none of the five layers are never counted as equal (nothing to compare). Each of
+our cells is a top cell of one of our GDS files (scaled to the kit's DBU if its
+own differs); each kit cell is a cell of the library GDS; both are flattened.
 
-Each of our cells is flattened per layer; so is each kit cell (every cell in the
-library GDS, with its subcells). Cells with none of the four layers are never
-counted as equal (nothing to compare).
+Not reported, by this criterion: a copy whose channels change (a transistor added,
+removed, widened or moved against the others, by as little as one DBU); a copied
+tap, diode or conb_1 with diff, tap or poly added; a copied fill with li1 or met1
+added.
+
+Placement: all 8 orientations (r0, r90, r180, r270, m0, m45, m90, m135), and the
+lower-left of the device set's bounding box (after the orientation) moved onto that
+of the kit cell's. If two sets are equal up to a shift their bounding boxes are
+equal, so this finds a copy at any shift, an unshifted one included (shift 0).
+
+For each copy found, the XOR areas (dbu^2) of diff, poly, li1 and met1 are reported
+beside it, in the placement (of those that make the device sets equal) where their
+sum is least: they say what else the copy has changed. They do not decide the
+verdict.
+
+Pre-filter (exact: it cannot hide a copy): for each of the six regions (channels,
+diff, tap, poly, li1, met1; the unused ones empty), the area and the bounding-box
+size (w, h; swapped for the 90-degree orientations) are the same under shift,
+mirror and rotation, so a pair whose values differ cannot be equal in that
+orientation. The kit cells are keyed on these values; only a kit cell with our
+cell's key in some orientation is XORed. `--no-filter` XORs every pair in every
+orientation instead (to audit the pre-filter).
 
 One worker process per library (a Python that has `klayout.db`, e.g. /usr/bin/python3),
 running in parallel. The worker is this file run as a script: it imports nothing from
 the package.
 
 CLI: `python3 -m idealfold.checks.kit_xor --build build` (uses build/gds/*.gds);
-exit 0 no equal pair, 1 an equal pair, 2 the check could not run.
+exit 0 no copy, 1 a copy (an `EQUAL:` line each), 2 the check could not run.
 """
 from __future__ import annotations
 
@@ -35,31 +60,49 @@ import sys
 import time
 from pathlib import Path
 
-LAYERS = ((65, 20), (66, 20), (67, 20), (68, 20))
-LAYER_NAMES = ("diff", "poly", "li1", "met1")
+# layers read from every cell; the device set is made of them (see the docstring)
+LAYERS = {"diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "li1": (67, 20),
+          "met1": (68, 20)}
+SET_NAMES = ("channels", "diff", "tap", "poly", "li1", "met1")
+REPORTED = ("diff", "poly", "li1", "met1")     # XOR areas printed beside a copy
+ORIENT = ("r0", "r90", "r180", "r270", "m0", "m45", "m90", "m135")
 
 
 # --------------------------------------------------------------------------- worker
 # (runs under a Python with klayout.db; no package imports)
 
-def _cell_regions(layout, cell, db):
-    """Merged Region per layer (flattened), in the layout's DBU."""
-    regs = []
-    for ln, dt in LAYERS:
+def _cell_regions(layout, cell, db) -> dict:
+    """{layer name: merged Region} (flattened), in the layout's DBU. The shapes are
+    copied into each Region: one made on the layout directly reads it later, and is
+    left empty once the layout is gone."""
+    regs = {}
+    for name, (ln, dt) in LAYERS.items():
         li = layout.find_layer(ln, dt)
-        if li is None:
-            regs.append(db.Region())
-        else:
-            r = db.Region(cell.begin_shapes_rec(li))
-            r.merge()
-            regs.append(r)
+        r = db.Region()
+        if li is not None:
+            r.insert(cell.begin_shapes_rec(li))
+        r.merge()
+        regs[name] = r
     return regs
 
 
-def _sig(regs, swap=False):
-    """Per-layer (area, w, h): invariant under translation/mirror (w, h swap under r90)."""
+def _device_set(regs: dict, db) -> tuple:
+    """The six regions of SET_NAMES: channels alone, else diff/tap/poly, else li1/met1
+    (the regions not used are empty)."""
+    empty = db.Region()
+    ch = regs["diff"] & regs["poly"]
+    ch.merge()
+    if not ch.is_empty():
+        return (ch, empty, empty, empty, empty, empty)
+    if not all(regs[k].is_empty() for k in ("diff", "tap", "poly")):
+        return (empty, regs["diff"], regs["tap"], regs["poly"], empty, empty)
+    return (empty, empty, empty, empty, regs["li1"], regs["met1"])
+
+
+def _key(regions, swap=False) -> tuple:
+    """Per region (area, w, h): the same under shift and mirror (w, h swap under r90)."""
     out = []
-    for r in regs:
+    for r in regions:
         if r.is_empty():
             out.append((0, 0, 0))
             continue
@@ -69,12 +112,52 @@ def _sig(regs, swap=False):
     return tuple(out)
 
 
-def _union_bbox(regs, db):
+def _bbox(regions, db):
     b = db.Box()
-    for r in regs:
+    for r in regions:
         if not r.is_empty():
             b = b + r.bbox()
     return b
+
+
+def _at_origin(regions, db):
+    """(regions moved so that their bounding box starts at 0,0; the box before)."""
+    box = _bbox(regions, db)
+    t = db.Trans(-box.left, -box.bottom)
+    return [r.transformed(t) for r in regions], box
+
+
+def _orient(code: int, db):
+    return db.Trans(code % 4, code >= 4, 0, 0)
+
+
+def _our_cells(gds_files: list[str], kdbu: float, db) -> list:
+    """[(name, regs, [(key, device set moved to 0,0, its bbox before) for each of the
+    8 orientations])], every top cell of each GDS, scaled to the kit's DBU if needed."""
+    our = []
+    for g in gds_files:
+        ly = db.Layout()
+        ly.read(g)
+        scale = ly.dbu / kdbu
+        for top in ly.top_cells():
+            regs = _cell_regions(ly, top, db)
+            if abs(scale - 1) > 1e-12:
+                t = db.ICplxTrans(scale)
+                regs = {k: r.transformed(t) for k, r in regs.items()}
+            if all(r.is_empty() for r in regs.values()):
+                continue
+            dset = _device_set(regs, db)
+            variants = []
+            for code in range(8):
+                rr, box = _at_origin([r.transformed(_orient(code, db)) for r in dset], db)
+                variants.append((_key(dset, swap=code % 2 == 1), rr, box))
+            our.append((top.name, regs, variants))
+    return our
+
+
+def _xor_areas(regs: dict, kregs: dict, trans) -> dict:
+    """XOR area (dbu^2) of each REPORTED layer with our cell placed by `trans`."""
+    return {k: (regs[k].transformed(trans) ^ kregs[k]).area() for k in REPORTED}
 
 
 def _worker(lib_gds: str, ours: list[str], out_json: str, no_filter: bool = False) -> None:
@@ -84,61 +167,49 @@ def _worker(lib_gds: str, ours: list[str], out_json: str, no_filter: bool = Fals
     kit = db.Layout()
     kit.read(lib_gds)
     kdbu = kit.dbu
+    our = _our_cells(ours, kdbu, db)
 
-    # our cells: every top cell of each GDS, scaled to the kit's DBU if needed
-    our = []  # (name, {rot_code: (sig, regs, bbox)})
-    for g in ours:
-        ly = db.Layout()
-        ly.read(g)
-        scale = ly.dbu / kdbu
-        for top in ly.top_cells():
-            regs = _cell_regions(ly, top, db)
-            if abs(scale - 1) > 1e-12:
-                t = db.ICplxTrans(scale)
-                regs = [r.transformed(t) for r in regs]
-            if all(r.is_empty() for r in regs):
-                continue
-            variants = {}
-            for code in range(8):  # r0, r90, r180, r270, m0, m45, m90, m135
-                tr = db.Trans(code % 4, code >= 4, 0, 0)
-                rr = [r.transformed(tr) for r in regs]
-                variants[code] = (_sig(regs, swap=code in (1, 3, 5, 7)), rr,
-                                  _union_bbox(rr, db))
-            our.append((top.name, variants))
-
-    n_kit = compared = xored = 0
-    filtered = 0
-    equal = []
+    kits = []      # (name, regs, device set moved to 0,0, its bbox before)
+    by_key: dict = {}
     for kc in kit.each_cell():
         kregs = _cell_regions(kit, kc, db)
-        if all(r.is_empty() for r in kregs):
+        if all(r.is_empty() for r in kregs.values()):
             continue
-        n_kit += 1
-        ksig = _sig(kregs)
-        kbox = _union_bbox(kregs, db)
-        for name, variants in our:
-            compared += 1
-            hit = None
-            any_pass = False
-            for code, (sig, rr, box) in variants.items():
-                if sig != ksig and not no_filter:
-                    continue
-                any_pass = True
-                xored += 1
-                d = db.Trans(kbox.left - box.left, kbox.bottom - box.bottom)
-                if all((a.transformed(d) ^ b).is_empty() for a, b in zip(rr, kregs)):
-                    hit = (str(db.Trans(code % 4, code >= 4, 0, 0)).split()[0],
-                           [d.disp.x * kdbu, d.disp.y * kdbu])
-                    break
-            if not any_pass:
-                filtered += 1
-            if hit:
-                equal.append({"ours": name, "kit": kc.name, "orient": hit[0],
-                              "shift_um": hit[1]})
-    res = {"lib_gds": lib_gds, "our_cells": len(our), "kit_cells": n_kit,
-           "pairs": compared, "pairs_filtered": filtered, "xors": xored,
-           "pairs_xored": compared - filtered, "equal": equal,
-           "seconds": time.perf_counter() - t0}
+        kset = _device_set(kregs, db)
+        by_key.setdefault(_key(kset), []).append(len(kits))
+        kits.append((kc.name, kregs) + tuple(_at_origin(kset, db)))
+
+    xors = 0
+    xored_pairs = set()
+    equal = []
+    for oi, (name, regs, variants) in enumerate(our):
+        found: dict = {}   # kit index -> [(orientation code, shift)] that make the sets equal
+        for code, (key, rr, box) in enumerate(variants):
+            cands = range(len(kits)) if no_filter else by_key.get(key, ())
+            for ki in cands:
+                kset, kbox = kits[ki][2:]
+                xors += 1
+                xored_pairs.add((oi, ki))
+                if all((a ^ b).is_empty() for a, b in zip(rr, kset)):   # both at 0,0
+                    found.setdefault(ki, []).append(
+                        (code, db.Trans(kbox.left - box.left, kbox.bottom - box.bottom)))
+        for ki, hits in sorted(found.items()):
+            kname, kregs, kset, _ = kits[ki]
+            # of the placements that make the device sets equal, the one in which the
+            # reported layers differ least (a set with symmetries has several)
+            areas = [(_xor_areas(regs, kregs, d * _orient(code, db)), code, d)
+                     for code, d in hits]
+            x, code, d = min(areas, key=lambda a: (sum(a[0].values()), a[1]))
+            equal.append({"ours": name, "kit": kname, "orient": ORIENT[code],
+                          "shift_um": [d.disp.x * kdbu, d.disp.y * kdbu],
+                          "compared": [n for n, r in zip(SET_NAMES, kset)
+                                       if not r.is_empty()],
+                          "xor_dbu2": x})
+    pairs = len(our) * len(kits)
+    res = {"lib_gds": lib_gds, "dbu_um": kdbu, "our_cells": len(our),
+           "kit_cells": len(kits), "pairs": pairs,
+           "pairs_filtered": pairs - len(xored_pairs), "pairs_xored": len(xored_pairs),
+           "xors": xors, "equal": equal, "seconds": time.perf_counter() - t0}
     Path(out_json).write_text(json.dumps(res))
 
 
@@ -176,7 +247,8 @@ def kit_xor(our_gds: list[str | Path], libs: list[str] | None = None,
             timeout: int = 1200, no_filter: bool = False) -> dict:
     """Run one worker per library in parallel; return the per-library results and totals.
 
-    no_filter=True XORs every pair in every orientation (slow; to audit the pre-filter).
+    no_filter=True XORs the device sets of every pair in every orientation (to audit the
+    pre-filter).
     """
     import tempfile
     from ._common import CheckError
@@ -226,7 +298,7 @@ def kit_xor(our_gds: list[str | Path], libs: list[str] | None = None,
         raise CheckError(f"workers read {n_ours} of our cells from {len(our_gds)} GDS")
     for lib, r in results.items():
         if r["kit_cells"] == 0:
-            raise CheckError(f"{lib}: no kit cell with diff/poly/li1/met1 read")
+            raise CheckError(f"{lib}: no kit cell with diff/tap/poly/li1/met1 read")
     return {"libs": results, "our_cells": n_ours.pop(),
             "pairs": sum(r["pairs"] for r in results.values()),
             "pairs_xored": sum(r["pairs_xored"] for r in results.values()),
@@ -235,13 +307,22 @@ def kit_xor(our_gds: list[str | Path], libs: list[str] | None = None,
             "seconds": time.perf_counter() - t0}
 
 
+def equal_line(e: dict) -> str:
+    """One copy: `EQUAL: ours == lib/kit (what was compared, placement; XOR areas)`."""
+    x = ", ".join(f"{k} {v}" for k, v in e["xor_dbu2"].items())
+    return (f"EQUAL: {e['ours']} == {e['lib']}/{e['kit']} ({'+'.join(e['compared'])} "
+            f"equal, {e['orient']}, shift {e['shift_um'][0]:.3f},{e['shift_um'][1]:.3f} um; "
+            f"XOR dbu^2 in that placement: {x})")
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--build", default="build", help="build folder (uses <build>/gds/*.gds)")
     ap.add_argument("--lib", action="append", help="only this library (repeatable)")
     ap.add_argument("--json", help="also write the full result here")
     ap.add_argument("--no-filter", action="store_true",
-                    help="XOR every pair in all 8 orientations (audit the pre-filter)")
+                    help="XOR the device sets of every pair in all 8 orientations "
+                         "(audit the pre-filter)")
     a = ap.parse_args(argv)
     from ._common import CheckError
     gds = sorted((Path(a.build) / "gds").glob("*.gds"))
@@ -251,12 +332,11 @@ def main(argv: list[str] | None = None) -> int:
     print(f"our cells: {r['our_cells']} ({len(gds)} GDS)")
     for lib, lr in sorted(r["libs"].items()):
         print(f"{lib}: {lr['kit_cells']} kit cells, {lr['pairs']} pairs, "
-              f"{lr['pairs_xored']} fully XORed ({lr['xors']} orientation XORs), "
-              f"{len(lr['equal'])} equal, {lr['seconds']:.2f} s")
+              f"{lr['pairs_xored']} past the pre-filter ({lr['xors']} orientation XORs "
+              f"of device sets), {len(lr['equal'])} copies, {lr['seconds']:.2f} s")
     for e in r["equal"]:
-        print(f"EQUAL: {e['ours']} == {e['lib']}/{e['kit']} ({e['orient']}, "
-              f"shift {e['shift_um'][0]:.3f},{e['shift_um'][1]:.3f} um)")
-    print(f"total: {r['pairs']} pairs, {r['pairs_xored']} fully XORed, "
+        print(equal_line(e))
+    print(f"total: {r['pairs']} pairs, {r['pairs_xored']} past the pre-filter, "
           f"{len(r['equal'])} equal pairs, {r['seconds']:.2f} s")
     if a.json:
         Path(a.json).write_text(json.dumps(r, indent=1))

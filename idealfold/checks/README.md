@@ -19,7 +19,7 @@ or netlist, or a missing measurement raises `CheckError`. None of these can pass
 | `seqsim` | `seqsim(netlist, cell, spec=None, corner="tt", group=None) -> SeqResult(ok, failures, delays, events)`: the sign-off sequence of a latch or flip-flop (one transient: transparent/hold, both stored values, capture on the rising edge only, D moving 0.4 ns around the edge, reset/set overriding, enable), judged at 10/90 % VDD before each next event and by "no 50 % crossing" while Q must hold; expected Q from the Liberty group (`idealfold.views.seqmodel`) | ~6 s a cell and corner |
 | `signoff` | `check_cell(cell, build, cells, schematics, work, stages=None, shared=False, corners=CORNERS) -> dict`; `check_sheet(cells, build, work)`: the DRC stages of all cells from one run per tool (`sheet_drc`); `main` runs that, LVS and extraction of every cell, then each (cell, corner) simulation, in a pool, on the bench shared with the characterisation (idealfold.views.cellbench), and writes build/reports/signoff.md (`--compare reports/signoff.md`: fail unless the verdicts, counts, sites, areas and delays equal the committed report) | see reports/ci.md |
 | `sheet_drc` | `sheet_drc([(gds, cell), ...], tap_gds, tap, work, threads=2) -> ({cell: {"magic_drc": DrcResult, "klayout_drc": DrcResult}}, times)`: what `magic_drc` and `klayout_drc` give on each cell's `tap_cell_tap`, from one run of each tool on a sheet of all of them (`arrays.tap_cell_tap_sheet`: one row per cell, row i at (0, i x 629.12 um), i.e. 2 x Magic's DRC step so that each row meets Magic's check squares as a lone tap|cell|tap at the origin does, at least 50 um between rows, no cell shared between rows); each Magic box and KLayout item is counted for its row, and one that fits no single row is a `CheckError` | ~2-5 s Magic, ~4-8 s KLayout (51 cells) |
-| `kit_xor` | `kit_xor(our_gds, kit_gds_files) -> {"equal": [...], ...}`: diff, poly, li1, met1 XOR, one KLayout process per kit library | ~1 min (hd, 446 cells) |
+| `kit_xor` | `kit_xor(our_gds, libs=None, timeout=1200, no_filter=False) -> {"equal": [...], ...}`: a copy of a kit cell is a pair whose transistor channels (diff AND poly) are equal, exactly, in one of the 8 orientations at any shift (a cell without a channel: its diff, tap and poly; a fill: its li1 and met1); li1, met1 and diff or poly away from the gates are not compared, their XOR areas are printed beside each copy (`EQUAL:` line); an exact pre-filter (area and bounding box of each region) picks the pairs to XOR, `no_filter` XORs every pair; one KLayout process per kit library | ~0.4 s, ~12 s with `no_filter` (hd, 446 cells, against our 54) |
 | `block` | `run_block(lib_dir, work) -> BlockResult`; `extracted_model(gds, cell, work)`: a Verilog model read off ngspice on the extracted layout, for a block simulation with a faulty cell; `rc_spefs(results, out, spec)`: one SPEF per RC corner (OpenRCX, the kit's rules); `sta(...)`: each corner with its RC corner's SPEF, limits judged, routed SDC compared with the spec | minutes (ORFS) |
 | `constraints` | `read_spec(path) -> Spec` (tests/cases/block_constraints.txt, strict); `sdc_as_read(sdc, netlist, top, lib, work) -> SdcFacts` (OpenSTA `write_sdc`, every line read or kept as a difference); `compare_sdc(facts, spec, block, routed)`, `compare_platform(spec, design_config) -> [differences]` | ~0.2 s a block (OpenSTA, Yosys port list) |
 | `stalimits` | `parse_limits(text)`, `judge_limits({corner: report}, spec) -> (worst rows, failures)`: `report_check_types -max_slew -max_capacitance -max_fanout` read line by line (an unparsed line or a missing section is a `CheckError`) | < 0.1 s |

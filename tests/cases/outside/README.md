@@ -8,6 +8,7 @@ there, also when it is missing). The test that runs each case is named in its ro
 
 | case | issue | what it holds | run by |
 |---|---|---|---|
+| c-kitcopy | 34 | the kit's inv_1 copied whole and renamed: as it is, with one li1 and with one met1 rectangle added (the README only: the test makes the copies from the kit's GDS) | tests/test_kit_xor.py |
 | c-lvs-ports | 28 | an aoi21_1 LVS schematic with two ports swapped; Xnb1's w and l just past and just inside netgen's 1 % | tests/test_checks_lvs.py |
 | c-negdelay | 24 | ff delays at the slow-input, light-load edge of the tables, simulated outside the project | tests/test_liberty_outside.py |
 | c-pincap | 26 | input capacitance by state, simulated outside the project | tests/test_liberty_outside.py |
