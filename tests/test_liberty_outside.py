@@ -7,6 +7,9 @@
   points lie on the grid) must be within 5 % or 2 ps, whichever is larger.
 - c-pincap: input capacitance by state at tt (charge from an ideal ramp source / VDD).
   A pin's `capacitance` must not lie more than 5 % below the greatest of its states.
+- c-sense: the timing_sense of 72 combinational arcs, from an outside simulation of
+  every sensitising state. The default timing group (no `when`) of each listed arc
+  must carry that sense in all three files; a copy with one sense changed fails.
 
 The expected values hold for the cells as they were when the outside check simulated
 them: each case names the netlists' SHA-256 (first 16 digits) below, and a test fails
@@ -21,12 +24,14 @@ from pathlib import Path
 import pytest
 
 from idealfold.views.liberty import bilinear, cell_block, parse, table
+from test_sense import with_sense
 
 REPO = Path(__file__).resolve().parents[1]
 CASES = REPO / "tests" / "cases" / "outside"
 LIB = REPO / "lib"
 FF = LIB / "if12t__ff_n40C_1v95.lib"
 TT = LIB / "if12t__tt_025C_1v80.lib"
+SS = LIB / "if12t__ss_100C_1v60.lib"
 # cells/<cell>.spice as simulated by the outside checks (main cebe752)
 NETLIST_SHA = {
     "if12t__inv_1": "aa6d8422eaced154", "if12t__inv_2": "d0176870791e626a",
@@ -196,3 +201,89 @@ def test_pincap_rule_both_orders():
     pins = pincap_pins()
     assert exhaustive("if12t__dlxtp_1", "D", pins[("if12t__dlxtp_1", "D")])
     assert not exhaustive("if12t__aoi21_1", "A1", pins[("if12t__aoi21_1", "A1")])
+
+
+# ------------------------------------------------------------- c-sense
+
+SENSES = ("positive_unate", "negative_unate", "non_unate")
+
+
+def sense_rows() -> list:
+    """[(cell, pin, out, states, expected sense)] of c-sense; the table must hold as
+    many arcs and cells as its text says, every sense one of the three."""
+    path = CASES / "c-sense" / "README.md"
+    rows = [(c, p, o, int(n), s) for c, p, o, n, s in md_rows(path)]
+    m = re.search(r"(\d+) arcs of (\d+) cells", path.read_text())
+    assert m, f"{path}: no 'N arcs of M cells' line"
+    arcs_, cells_ = int(m.group(1)), int(m.group(2))
+    assert (len(rows), len({r[0] for r in rows})) == (arcs_, cells_), (len(rows), arcs_)
+    bad = [r for r in rows if r[4] not in SENSES or r[3] < 1]
+    assert not bad, bad
+    return rows
+
+
+def default_senses(lib_text: str, rows: list) -> list:
+    """Mismatches of the default (no `when`) combinational timing group of each listed
+    arc: [(cell, arc, written, expected)]; a cell, pin or group missing, or two default
+    groups, is a mismatch too."""
+    out = []
+    cells = {c.args[0]: c for c in parse(lib_text).sub("cell")}
+    for cell, pin, o, _, want in rows:
+        groups = [] if cell not in cells else [
+            t for p in cells[cell].sub("pin", o) for t in p.sub("timing")
+            if t.attrs.get("related_pin") == pin and "when" not in t.attrs
+            and t.attrs.get("timing_type", "combinational") == "combinational"]
+        got = (groups[0].attrs.get("timing_sense", "no timing_sense") if len(groups) == 1
+               else f"{len(groups)} default groups")
+        if got != want:
+            out.append((cell, f"{pin}->{o}", got, want))
+    return out
+
+
+@pytest.mark.parametrize("lib", [TT, SS, FF], ids=lambda p: p.name)
+def test_sense_default_groups_match_outside_simulation(lib):
+    """c-sense: every listed arc's default group carries the sense the outside
+    simulation shows, in each of the three committed files."""
+    bad = default_senses(lib.read_text(), sense_rows())
+    assert not bad, f"{lib.name}: {len(bad)} arcs differ from c-sense: {bad}"
+
+
+# one default group per case, on different cells: negative -> positive, positive ->
+# negative, unate -> non_unate, non_unate -> unate
+SENSE_FLIPS = {
+    "nand2_1 B->Y negative to positive": ("if12t__nand2_1", "B", "negative_unate",
+                                          "positive_unate"),
+    "buf_2 A->X positive to negative": ("if12t__buf_2", "A", "positive_unate",
+                                        "negative_unate"),
+    "nor3_1 C->Y negative to non_unate": ("if12t__nor3_1", "C", "negative_unate",
+                                          "non_unate"),
+    "xor2_1 B->X non_unate to positive": ("if12t__xor2_1", "B", "non_unate",
+                                          "positive_unate"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SENSE_FLIPS))
+@pytest.mark.parametrize("lib", [TT, SS, FF], ids=lambda p: p.name)
+def test_sense_case_catches_one_flipped_group(case, lib, say):
+    """A copy of a committed file with one listed default group's sense changed fails
+    the c-sense check on that arc alone."""
+    cell, pin, old, new = SENSE_FLIPS[case]
+    bad = default_senses(with_sense(lib.read_text(), cell, pin, "combinational", None,
+                                     old, new), sense_rows())
+    out = {"if12t__buf_2": "X", "if12t__xor2_1": "X"}.get(cell, "Y")
+    assert bad == [(cell, f"{pin}->{out}", new, old)], bad
+    if lib == TT:
+        say(f"DAMAGE Liberty tt one default timing_sense changed ({case}) -> caught by "
+            f"the c-sense case: {bad[0]}")
+
+
+def test_sense_case_refuses_a_missing_group():
+    """A listed arc whose default group is gone (or whose sense attribute is) is a
+    mismatch, not a pass."""
+    text = TT.read_text()
+    block = cell_block(text, "if12t__nand2_1")
+    gone = text.replace(block, block.replace('timing_sense : "negative_unate";', "", 1), 1)
+    assert ("if12t__nand2_1", "A->Y", "no timing_sense", "negative_unate") in \
+        default_senses(gone, sense_rows())
+    assert default_senses(text.replace(block, "", 1), sense_rows())[:1] == [
+        ("if12t__nand2_1", "A->Y", "0 default groups", "negative_unate")]

@@ -7,12 +7,16 @@
               all, -o is then a folder); --check: regenerate into a temp dir, compare with -o
   datasheets  docs/datasheets/*.md from lib/*.lib and the kit's Liberty; --check
   all         lef + liberty (three corners) + datasheets; --check compares everything
-              with lib/ and docs/datasheets/; then the LEF pin check, the Liberty lint and
-              the accuracy gate of the files in lib/
+              with lib/ and docs/datasheets/; then the LEF pin check, the Liberty lint,
+              the accuracy gate, every delay group's timing_sense against the
+              simulations (idealfold.views.sense) and the pin capacitance check of the
+              files in lib/
   sta         read Liberty files in OpenSTA, fail on any warning
-  lint        the Liberty lint (idealfold.views.lint): OpenSTA, Yosys, units, pg_pins, tables
+  lint        the Liberty lint (idealfold.views.lint): OpenSTA, Yosys, units, pg_pins, tables,
+              timing_sense against each cell's function
   accuracy    the accuracy gate of one Liberty file (idealfold.views.accuracy): every arc
-              re-simulated between table points, on its worst state and every state
+              re-simulated between table points, on its worst state and every state;
+              then every timing_sense against the simulations (idealfold.views.sense)
   bench       characterise the three corners and print the time (nothing written)
 
 Simulated numbers are kept in BUILD/sim (see idealfold.checks.bench): after the
@@ -193,6 +197,11 @@ def cmd_all(a) -> int:
         for c, p in zip(CORNER_ORDER, committed):
             gate_rc |= _gate_report(p, by_corner[c], c)
         print(f"timing: accuracy gate {time.perf_counter() - t_gate:.1f} s ({a.jobs} jobs)")
+        t_sense = time.perf_counter()
+        for c, p in zip(CORNER_ORDER, committed):
+            gate_rc |= _sense(p, texts[c], res[c])
+        print(f"timing: timing_sense against the simulation "
+              f"{time.perf_counter() - t_sense:.1f} s")
         gate_rc |= _pincheck(a, lib, res)
     for p in missing:
         print(f"FAIL missing {p}")
@@ -222,7 +231,30 @@ def _lint(paths: list) -> int:
     print(f"Liberty lint of {len(paths)} files: "
           + ("clean" if not probs else f"{len(probs)} problems")
           + f" ({time.perf_counter() - t:.1f} s)")
+    _sense_counts(paths)
     return 1 if probs else 0
+
+
+def _sense_counts(paths: list) -> None:
+    """One line per file: the delay groups whose timing_sense the lint's function term
+    (idealfold.views.sense, part of the lint above, which printed its failures) judged."""
+    from .sense import function_report
+    for p in paths:
+        try:
+            print(function_report(p)[0][-1])
+        except (OSError, ValueError, IndexError, KeyError):
+            pass      # an unreadable file is already a lint problem
+
+
+def _sense(path: Path, text: str, results: list) -> int:
+    """Every delay group's timing_sense in a Liberty text against the senses the
+    characterisation's simulations show (idealfold.views.sense); failures and a count
+    printed."""
+    from .sense import report, sim_rows
+    lines, fails = report(sim_rows(text, results), path)
+    for l in lines:
+        print(l)
+    return 1 if fails else 0
 
 
 def _gate(path: Path, results: list, corner: str, states: bool = False, jobs: int = 1,
@@ -260,8 +292,9 @@ def cmd_lint(a) -> int:
 def cmd_accuracy(a) -> int:
     from .characterize import characterize_library
     res = characterize_library(a.build, a.cells, [a.corner], a.jobs, log=lambda *_: None)
-    return _gate(Path(a.lib), res[a.corner], a.corner, states=a.states, jobs=a.jobs,
-                 cache=Path(a.build).resolve() / "sim")
+    rc = _gate(Path(a.lib), res[a.corner], a.corner, states=a.states, jobs=a.jobs,
+               cache=Path(a.build).resolve() / "sim")
+    return rc | _sense(Path(a.lib), Path(a.lib).read_text(), res[a.corner])
 
 
 def cmd_bench(a) -> int:

@@ -26,9 +26,11 @@ A stimulus is {"out", "pull", "v0", "events": [(pin, new value, kind, edge)]},
 kind "main" (measured delay/transition/energy), "disable" (measured 10 % move) or
 "step" (not measured); a power stimulus ("power_stims") toggles its pin up and down
 with kind "power" (input energy only) and runs on a main stimulus's instance. An arc is
-{"pin", "out", "type", "sense", "edges": {edge}, "states": [{"side", "when",
+{"pin", "out", "type", "sense", "edges": {edge}, "states": [{"side", "when", "sense",
 "edges": {edge: (stimulus, event)}}]}; "side" is the other inputs' bits (in input
-order, the pin left out), "when" the Liberty condition (None for an arc with one state).
+order, the pin left out), "when" the Liberty condition (None for an arc with one state);
+the arc's "sense" covers all its states, a state's "sense" that state alone (the
+sense of its `when` group: S->X of mux2_1 is non_unate, positive_unate when !A0&A1).
 """
 from __future__ import annotations
 
@@ -226,8 +228,10 @@ def _pin_arcs(ins, col, p, o, is_data, stims) -> list:
         arc = {"pin": p, "out": o, "type": typ, "sense": s, "edges": set(edges),
                "states": []}
         for side in sides:
-            st = {"side": side, "when": None, "edges": {}}
             r, f = edges.get("rise", {}).get(side), edges.get("fall", {}).get(side)
+            st = {"side": side, "when": None, "edges": {},
+                  "sense": _state_sense(typ, [(e, c) for e, c in (("rise", r), ("fall", f))
+                                              if c is not None])}
             # one instance for both edges when both are direct toggles of one vector
             if (typ == "combinational" and r and f and len(r[1]) == 1 and len(f[1]) == 1
                     and r[1][0] == f[2] and f[1][0] == r[2]):
@@ -261,6 +265,15 @@ def _pin_arcs(ins, col, p, o, is_data, stims) -> list:
                 st["when"] = when(st["side"], others)
         out.append(arc)
     return out
+
+
+def _state_sense(typ: str, got: list) -> str:
+    """The sense of one side state from its (output edge, candidate) pairs: a data arc
+    is positive where the output moves with the pin, a three-state arc where the pin
+    rises; both ways in one state (not seen in a binary truth table) is non_unate."""
+    pos = {(e == "rise") == c[3] if typ == "combinational" else c[3] for e, c in got}
+    return ("positive_unate" if pos == {True} else "negative_unate" if pos == {False}
+            else "non_unate")
 
 
 def _power_stims(ins, F) -> list:

@@ -25,6 +25,10 @@ state.
 
 Each arc state gets its own tables; the arc's default tables take, point by point,
 the worst (largest) state of each table separately (delay, transition and energy).
+Each state's accuracy record also keeps, for both edges at every accuracy point, the
+pin's new value and the output's voltage at the edge's start and at the end of its
+window (`moves`, a three-state disable: the pin's value alone): the way the output
+moved in simulation, against which idealfold.views.sense judges the timing_sense.
 Every value is written as simulated. A delay below 0 (at a slow input edge and a
 light load the output crosses 50 % before the input does, as in the kit's own tables)
 stays negative, and a row that dips as the load grows stays as it dipped; the result
@@ -374,7 +378,10 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
             if t is None or t > ts + gap:
                 bad.append(f"{st['out']} {p} disable {key}: no 10 % move")
                 continue
-            vals[(key, sid, e)] = {"delay": (t - ts - ramp / 2) * 1e9}
+            # the move: the pin's new value; the output's levels are not kept (the
+            # 10 % move toward the pull is the event)
+            vals[(key, sid, e)] = {"delay": (t - ts - ramp / 2) * 1e9,
+                                   "move": (val, None, None)}
             continue
         t50, t20, t80 = got[f"{m}d"], got[f"{m}a"], got[f"{m}b"]
         fin, energy, v0 = got[f"{m}f"], got[f"{m}e"], got[f"{m}v"]
@@ -409,7 +416,8 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
         load_ = _point_load(key, i2, points)
         vals[(key, sid, e)] = {"delay": (t50 - ts - ramp / 2) * 1e9,
                                "slew": slew_ns,
-                               "power": energy * vdd * 1e12 - 0.5 * load_ * vdd * vdd}
+                               "power": energy * vdd * 1e12 - 0.5 * load_ * vdd * vdd,
+                               "move": (val, v0, fin)}
         q = got.get(f"{m}q")
         if q is not None:
             caps.setdefault(p, {"rise": [], "fall": []})["rise" if val == "1" else "fall"].append(
@@ -434,14 +442,18 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
                 res["dips"] += dips(g)
             out[k] = g
         return out
+
+    def at_points(sid_e, k):   # one value of each accuracy point (None: not measured)
+        return [(vals.get((f"g{n}", *sid_e)) or {}).get(k) for n in range(len(points))]
     for arc in info["arcs"]:
         kinds = ("delay",) if arc["type"] == "three_state_disable" else ("delay", "slew", "power")
         a = {"pin": arc["pin"], "out": arc["out"], "type": arc["type"], "sense": arc["sense"],
              "delay": {}, "slew": {}, "power": {}, "states": []}
         acc = {"pin": arc["pin"], "out": arc["out"], "type": arc["type"], "states": []}
         for st in arc["states"]:
-            s = {"side": st["side"], "when": st["when"], "delay": {}, "slew": {}, "power": {}}
-            sa = {"side": st["side"], "when": st["when"], "delay": {}, "slew": {}}
+            s = {"side": st["side"], "when": st["when"], "sense": st["sense"], "delay": {},
+                 "slew": {}, "power": {}}
+            sa = {"side": st["side"], "when": st["when"], "delay": {}, "slew": {}, "moves": {}}
             for edge, sid_e in sorted(st["edges"].items()):
                 t = tables(sid_e, kinds)
                 for k in kinds:
@@ -450,8 +462,8 @@ def collect(info: dict, got: dict, plan: Plan, vdd: float, i1: list, i2: list,
                     s[k][edge] = t[k]
                 for k in ("delay", "slew"):
                     if k in kinds:
-                        sa[k][edge] = [(vals.get((f"g{n}", *sid_e)) or {}).get(k)
-                                       for n in range(len(points))]
+                        sa[k][edge] = at_points(sid_e, k)
+                sa["moves"][edge] = at_points(sid_e, "move")
             a["states"].append(s)
             acc["states"].append(sa)
         for k in kinds:   # the default arc: the worst state, point by point

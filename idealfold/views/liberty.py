@@ -357,7 +357,8 @@ def cell_text(r: dict) -> list:
             L += timing_group(arc, None, del_t, i1, i2, I * 3)
             for st in arc.get("states", []):
                 if st["when"]:
-                    L += timing_group(dict(arc, delay=st["delay"], slew=st["slew"]),
+                    L += timing_group(dict(arc, delay=st["delay"], slew=st["slew"],
+                                           sense=st["sense"]),
                                       (st["when"], sdf_cond(st["side"], others)),
                                       del_t, i1, i2, I * 3)
         L.append(f'{I * 2}}}')

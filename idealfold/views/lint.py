@@ -27,6 +27,11 @@ where in it:
   no negative leakage;
 - arcs: a timing group's related_pin is an input of the cell, and its `when` names
   only inputs of the cell (and comes with an `sdf_cond`);
+- senses: every delay timing group (default and `when`; logic cells, latches and
+  flip-flops) carries a timing_sense, and it is the one the cell's Boolean description
+  in the file gives (function and three_state, or the ff/latch group) over the states
+  its `when` allows (idealfold.views.sense.function_problems; a sense that cannot be
+  derived is a problem too);
 - the files hold the same cells.
 
     python3 -m idealfold.views.lint lib/*.lib
@@ -41,6 +46,7 @@ import tempfile
 from pathlib import Path
 
 from .liberty import Group, parse, sta_check, table
+from .sense import function_problems
 
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V", "current_unit": "1mA",
          "leakage_power_unit": "1nW", "pulling_resistance_unit": "1kohm"}
@@ -182,7 +188,7 @@ def _cell(path, c: Group, vmap: dict, var1: dict | None = None) -> list:
                     slews = (var1 or {}).get(g.args[0] if g.args else "") == "input_net_transition"
                     out += _table(path, (name, arc, k), g, delay=k.startswith("cell_"),
                                   slew_index=slews)
-    return out
+    return out + function_problems(path, c)
 
 
 def _table(path, where, g: Group, delay: bool = False, slew_index: bool = False) -> list:

@@ -24,6 +24,8 @@ loads `alter`ed, one transient each (as idealfold.views.characterize):
            and SET_B->Q rise (preset);
   - latch: GATE->Q rise and fall (rising_edge: the opening edge), D->Q rise and
            fall while open (combinational, positive_unate);
+  - for each arc, every event's pin value and Q before and after it, at every table
+    point (`moves`: what idealfold.views.sense judges the timing_sense against);
   - output internal power for each of these arcs: VPWR energy over the window minus
     C_load VDD^2 / 2 (the convention of idealfold.views.characterize); every delay
     and transition written as simulated, as the logic cells' (rows that dip as the
@@ -395,7 +397,9 @@ def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
         if None in (t50, t20, t80) or max(t50, t20, t80) > ts + gap:
             bad.append(f"{s.key} slew {k} load {li}: Q does not switch in its window")
             continue
-        slot = tabs.setdefault((j, e), {"delay": grid(), "slew": grid(), "power": grid()})
+        slot = tabs.setdefault((j, e), {"delay": grid(), "slew": grid(), "power": grid(),
+                                        "moves": []})
+        slot["moves"].append((v, v0, fin))   # pin's new value, Q before and after
         slot["delay"][k][li] = (t50 - ts - ramp / 2) * 1e9
         slot["slew"][k][li] = abs(t80 - t20) * 1e9
         slot["power"][k][li] = e_pj - 0.5 * i2[li] * vdd * vdd
@@ -406,13 +410,14 @@ def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
         if not s.arc:
             continue
         pin, _ = s.arc.split(":")
-        a = {"pin": pin, "delay": {}, "slew": {}, "power": {}}
+        a = {"pin": pin, "delay": {}, "slew": {}, "power": {}, "moves": []}
         for e in range(len(s.tests)):
             if (j, e) not in tabs:
                 continue
             edge = "rise" if s.wants[e] == "1" else "fall"
             for kk in ("delay", "slew", "power"):
                 a[kk][edge] = tabs[(j, e)][kk]
+            a["moves"] += tabs[(j, e)]["moves"]
         if pin == spec.clock:
             a["type"], a["sense"] = "rising_edge", "non_unate"
         elif pin == spec.data:
@@ -425,6 +430,7 @@ def _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2,
         if prev:
             for kk in ("delay", "slew", "power"):
                 prev[kk].update(a[kk])
+            prev["moves"] += a["moves"]
         else:
             arcs.append(a)
     counts = {"negative": 0, "dips": 0}

@@ -43,7 +43,7 @@ and printed when both are done. Run times per stage on 2 cores are in `reports/c
 | `cells` | every cell generated into `build/` |
 | `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
 | `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times; its simulations also characterise every cell (kept in `build/sim`) |
-| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins; on the tables as simulated (see "Liberty values" below): no transition below 0, no delay earlier than the start of its input ramp (-T / 1.2 for a 20-80 % input transition T), every delay row non-decreasing in load; transition rows are not judged so, GAPS.md); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated at five points between table points, the middle of the table and the middles of its four corner cells (so the slowest and the fastest input with the smallest and the largest load), on its worst state (and every `when` state), within 10 % or 2 ps (the larger) of the table's interpolation, at every corner; a latch's or flip-flop's clock arc at five such points too, the table cell between index 3 and 4 of both axes and the four corner cells (`idealfold.views.seqcheck`); the pin capacitance check (`idealfold.views.pincheck`: every input of every cell in every state of the other inputs, on a bench of its own, against the Liberty's capacitance, rise_ and fall_capacitance, 5 %; see "Liberty values"); `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
+| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins; on the tables as simulated (see "Liberty values" below): no transition below 0, no delay earlier than the start of its input ramp (-T / 1.2 for a 20-80 % input transition T), every delay row non-decreasing in load; transition rows are not judged so, GAPS.md; every delay timing group's `timing_sense`, default and `when` groups of logic cells, three-state arcs, latches and flip-flops, equal to the sense that the cell's `function` and `three_state`, or its `ff`/`latch` group, in the same file gives (`idealfold.views.sense`); a missing or unknown sense or timing_type, or a group whose sense cannot be derived, fails); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated at five points between table points, the middle of the table and the middles of its four corner cells (so the slowest and the fastest input with the smallest and the largest load), on its worst state (and every `when` state), within 10 % or 2 ps (the larger) of the table's interpolation, at every corner; a latch's or flip-flop's clock arc at five such points too, the table cell between index 3 and 4 of both axes and the four corner cells (`idealfold.views.seqcheck`); the sense check (`idealfold.views.sense`): every delay timing group's `timing_sense` in each file against the way the output moved in the characterisation's simulations at that corner (logic cells: every state of every arc in the runs at the accuracy gate's five points, both pin edges, the output's voltage at the edge and at the end of its window, a move of at least VDD / 2; a three-state arc: the pin edge that enabled or disabled the output; latches and flip-flops: every clock, clear, preset and latch data event of the arc deck at every table point): a `when` group must carry its state's sense, the default group the union of all states (all with the pin: positive_unate, all against: negative_unate, else non_unate), a rising_edge group must be simulated on the rising pin edge; a missing or unknown sense, a group without a simulated arc or state, or an event that cannot be classified fails, naming file, cell, arc, group and both senses; the pin capacitance check (`idealfold.views.pincheck`: every input of every cell in every state of the other inputs, on a bench of its own, against the Liberty's capacitance, rise_ and fall_capacitance, 5 %; see "Liberty values"); `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
 | `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt, ss and ff, each with the SPEF of its RC corner (tt nom, ss max, ff min; see "Block constraints" below): setup and hold (no negative slack), slew and capacitance limits (no violator at any corner; the report parsed line by line), the routed SDC equal to the constraint specification; gate-level simulation against the RTL (no mismatch, every vector run) |
 | `block-sync` | the synchronous proof block `tests/cases/block_sync` (UART + 4-byte FIFOs + CRC-16, about 170 flip-flops with asynchronous reset and set) through the same flow with clock-tree synthesis and hold repair (OpenROAD reads the three corners, platform `CORNERS = tt ss ff`, and repairs at each; before ORFS runs, the check refuses a set-up that leaves out a corner its STA judges or routes with `-no_pin_access`, which aborts the route after an antenna diode is inserted): every latch and flip-flop of the library placed (inferred by Yosys as a user writes them, the 2x drives and the HLDUT latch hldut_1 instantiated) and the clock buffers, Magic and KLayout DRC 0, LVS, setup and hold met at tt, ss and ff with the RC corner of each, slew and capacitance limits met, the routed SDC (clock propagated) equal to the constraint specification (clock skew printed), gate-level simulation of the routed netlist with a real clock against the behavioural reference (40000 cycles, no mismatch) |
 | `seu` | the soft-error bench (`idealfold/seu`) on the parasitic extractions of dlxtp_1 and hldut_1 and the schematic of hldutsq_1 -> `build/reports/seu.md`, which must equal the committed `reports/seu.md`; dlxtp_1 must be upset (the bench's damage test) and hldutsq_1 must hold Q in every case |
@@ -258,6 +258,20 @@ changed after the simulation. Two things follow that STA tools see:
   where an open latch draws 7.7 fF. `views-check` runs the pincheck bench again and
   fails a value more than 5 % below its greatest static state or more than 5 % above
   the greater of both benches.
+- **Timing senses.** A default timing group carries the union of its arc's states
+  (mux2_1 S->X non_unate); each `when` group carries its own state's sense (S->X when
+  `!A0&A1` positive_unate, when `A0&!A1` negative_unate). Until issue 35 the `when`
+  groups of the six non-unate arcs (mux2_1 and mux2i_1 S, xor2_1 and xnor2_1 A and B)
+  were written non_unate, 12 groups a file (the whole difference that `make views`
+  made in `lib/` with the issue-35 change); nothing judged a sense then.
+  `tests/test_sense.py` changes one group's sense in a copy of a committed file
+  (default and `when` groups; negative to positive, positive to negative, to and from
+  non_unate; logic, three-state, latch and flip-flop arcs; in each of the three files):
+  the lint's function term, and the simulation term on real simulations (mux2i_1
+  characterised at tt; the arc deck of dfrtp_1, dfstp_1 and dlxtp_1), fail on that
+  group alone. It also applies the writer fault of issue 35 as a planted patch
+  (`tests/cases/planted/liberty_sense_swap.patch`) to a copy of the package: both
+  terms name every group the patched writer changed.
 
 The figures in this section were read from `make views` (its log and the files it
 wrote) and `python -m idealfold.views.pincheck --build build` on the tree of commit
@@ -266,10 +280,11 @@ wrote) and `python -m idealfold.views.pincheck --build build` on the tree of com
 `tests/test_liberty_outside.py` compares the committed files with simulations made
 outside the project: the ff tables at the slow-input, light-load edge
 (`tests/cases/outside/c-negdelay`, within 5 % or 2 ps: inv_2, inv_8, clkinv_4 and
-nand2_1, negative cell_fall and positive cell_rise), and the tt input capacitances of
+nand2_1, negative cell_fall and positive cell_rise), the tt input capacitances of
 inv_1, aoi21_1, dlxtp_1, hldut_1, xor2_1 and mux2_1 by state (`c-pincap`: not more than
 5 % below the greatest state; where the cases hold every state of the other inputs, not
-more than 5 % above it either).
+more than 5 % above it either), and the `timing_sense` of the default group of 72 arcs
+of 35 logic cells in all three files (`c-sense`; a copy with one sense changed fails).
 
 ## Package layout (one folder per stage)
 
@@ -281,7 +296,7 @@ more than 5 % above it either).
 | `idealfold/routing` | connect each net's li1 terminals inside the cell on li1 and met1 |
 | `idealfold/geometry` | rectangles on the 5 nm grid, cells, instances, labels |
 | `idealfold/writers` | GDS writer and Magic `.mag` writer |
-| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; arcs and their states (`arcs`), characterisation (`characterize`, on the bench shared with the sign-off: `cellbench`), Liberty, LEF, datasheets, the Liberty lint (`lint`), the accuracy gate (`accuracy`) and the pin capacitance bench and check (`pincheck`); for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
+| `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; arcs and their states (`arcs`), characterisation (`characterize`, on the bench shared with the sign-off: `cellbench`), Liberty, LEF, datasheets, the Liberty lint (`lint`), the accuracy gate (`accuracy`), the timing-sense check against the function and the simulations (`sense`) and the pin capacitance bench and check (`pincheck`); for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
 | `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode |
 | `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`); the census of the LEF pins against the routing tracks (`tracks`) |
