@@ -4,10 +4,12 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 from ..geometry.shapes import Cell, Rect
+from ..limits import stops_for
 from ..netlist.model import NetlistError, Subckt
 from ..placement import fold
 from ..placement.candidates import candidates
-from ..placement.split import ranked_splits
+from ..placement.euler import OrderSearch
+from ..placement.split import iter_splits
 from ..placement.columns import Placement
 from ..routing import Terminal, route_cell
 from ..routing.router import RoutingError
@@ -191,24 +193,8 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     if not sub.devices:
         raise NetlistError(sub.path, sub.line, f"{sub.name} has no devices; "
                            "tap and fill cells have their own generators")
-    failure = None
-    # the row splits narrowest first (placement.split); for each, every placement
-    # routed net by net first (cheap), negotiation only if none routes so
-    splits = [r for _, r in ranked_splits(sub)] if opts.split is None else [opts.split]
-    tries = ((rows, pl, neg) for rows in splits for neg in (False, True)[:1 + opts.negotiate]
-             for pl in _limited(_placements(sub, rows, opts.placement),
-                                neg and rows != DEFAULT))
-    for rows, pl, negotiate in tries:
-        cell, terminals, pins, landings = _draw(sub, pl, opts.landings, rows)
-        try:
-            routed = route_cell(cell.rects, terminals, pl.width, T.HEIGHT, negotiate,
-                                opts.layers)
-            cell.rects += routed
-            break
-        except RoutingError as e:
-            failure = e if negotiate or failure is None else failure
-    else:
-        raise NetlistError(sub.path, sub.line, f"{sub.name}: {failure}") from None
+    with stops_for(sub):
+        pl, cell, terminals, pins, landings = _placed_and_routed(sub, opts)
     # outputs, and inputs without a gate pad (pass-gate data inputs): the tallest
     # li1 strap of the net, nearest the middle of the cell
     for port in sub.outputs + [p for p in sub.inputs if p not in pins]:
@@ -230,11 +216,36 @@ def build_cell(sub: Subckt, opts: BuildOptions | None = None) -> Cell:
     return cell
 
 
+def _placed_and_routed(sub: Subckt, opts: BuildOptions) -> tuple:
+    """The first placement that routes: the row splits narrowest first
+    (placement.split, each placed only when reached); for each, every placement
+    routed net by net first (cheap), negotiation only if none routes so.  One
+    gate-order search for the netlist (placement.euler.OrderSearch: its states
+    counted against ORDER_STATES)."""
+    failure = None
+    search = OrderSearch()
+    splits = (r for _, r in iter_splits(sub, search=search)) if opts.split is None \
+        else [opts.split]
+    tries = ((rows, pl, neg) for rows in splits for neg in (False, True)[:1 + opts.negotiate]
+             for pl in _limited(_placements(sub, rows, opts.placement, search),
+                                neg and rows != DEFAULT))
+    for rows, pl, negotiate in tries:
+        cell, terminals, pins, landings = _draw(sub, pl, opts.landings, rows)
+        try:
+            cell.rects += route_cell(cell.rects, terminals, pl.width, T.HEIGHT, negotiate,
+                                     opts.layers)
+            return pl, cell, terminals, pins, landings
+        except RoutingError as e:
+            failure = e if negotiate or failure is None else failure
+    raise NetlistError(sub.path, sub.line, f"{sub.name}: {failure}")
+
+
 NEGOTIATE_MOVED = 1   # placements negotiated for a moved split (negotiation is slow)
 
 
-def _placements(sub: Subckt, rows: Rows, only: Placement | None) -> list:
-    return [only] if only is not None else candidates(fold(sub, rows.limits()))
+def _placements(sub: Subckt, rows: Rows, only: Placement | None,
+                search: OrderSearch | None = None) -> list:
+    return [only] if only is not None else candidates(fold(sub, rows.limits()), search=search)
 
 
 def _limited(pls: list, moved: bool) -> list:

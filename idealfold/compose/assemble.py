@@ -30,8 +30,10 @@ from ..cellgen.builder import BuildOptions, _draw, add_pin, build_cell
 from ..cellgen.frame import add_frame, add_power_labels
 from ..geometry.shapes import Cell, Instance, Rect
 from ..netlist.model import NetlistError, POWER_PORTS
+from ..limits import stops_for
 from ..placement import fold
 from ..placement.candidates import candidates
+from ..placement.euler import OrderSearch
 from ..placement.split import ranked_splits
 from ..routing import Terminal, route_cell
 from ..routing.router import RoutingError
@@ -59,7 +61,8 @@ def _core(piece, owner: str, routed: bool, land: frozenset = frozenset()) -> Cor
     composed cell, which a block router must reach from met1)."""
     if routed:
         return _core_of(piece, owner, build_cell(piece, BuildOptions(landings=land)))
-    pl = candidates(fold(piece, {"n": T.N_MAX, "p": T.P_MAX}))[0]
+    with stops_for(piece):
+        pl = candidates(fold(piece, {"n": T.N_MAX, "p": T.P_MAX}))[0]
     full, terminals, pads, m1 = _draw(piece, pl, landings=land)
     pins = {}
     for port in piece.ports:
@@ -184,9 +187,11 @@ def _variants(piece, owner: str) -> list[tuple[list, Core]]:
     """Every placement of a piece (each candidate order at the narrowest row splits)
     that routes on li1 alone, as (how many tracks each port reaches, fewest first;
     core).  Routed net by net; negotiated only if no placement routes so."""
-    ranked = ranked_splits(piece)
-    splits = [(rows, candidates(fold(piece, rows.limits())))
-              for w, rows in ranked if w == ranked[0][0]]
+    search = OrderSearch()
+    with stops_for(piece):
+        ranked = ranked_splits(piece, search=search)
+        splits = [(rows, candidates(fold(piece, rows.limits()), search=search))
+                  for w, rows in ranked if w == ranked[0][0]]
     out = []
     for negotiate in (False, True):
         for rows, pls in splits:

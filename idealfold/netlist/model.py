@@ -46,10 +46,13 @@ class Subckt:
         return s
 
     def _directions(self) -> tuple:
+        from ..limits import stops_for
         from .switch import port_directions
         key = (tuple(self.ports), len(self.devices))
         if getattr(self, "_dir_key", None) != key:
-            self._dir_key, self._dir = key, port_directions(self.ports, self.devices)
+            with stops_for(self):
+                self._dir = port_directions(self.ports, self.devices)
+            self._dir_key = key
         return self._dir
 
     @property

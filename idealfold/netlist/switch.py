@@ -20,8 +20,11 @@ from __future__ import annotations
 
 import itertools
 
+from ..limits import Count
+
 RAIL_VALUES = {"VPWR": "1", "VPB": "1", "VGND": "0", "VNB": "0"}
 MAX_LOOSE = 12   # feedback nets tried exhaustively (2**12 assumptions)
+DIRECTION_STEPS = 16_384   # relaxations for the port directions of one netlist (README "Limits")
 
 
 def _conducts(kind, g):
@@ -66,8 +69,12 @@ def _solve(devices, fixed: dict, gates: dict) -> dict:
     return res
 
 
-def _relax(devices, fixed: dict, start: dict, guess: dict | None = None) -> dict:
-    """Iterate the channel values to a fixed point; `guess` pins some gate values."""
+def _relax(devices, fixed: dict, start: dict, guess: dict | None = None,
+           count=None) -> dict:
+    """Iterate the channel values to a fixed point; `guess` pins some gate values.
+    `count` (a limits.Count), if given, counts one step."""
+    if count is not None:
+        count.spend()
     vals, guess = start, guess or {}
     for _ in range(len(devices) + 2):
         new = _solve(devices, fixed, {**vals, **guess, **fixed})
@@ -77,11 +84,12 @@ def _relax(devices, fixed: dict, start: dict, guess: dict | None = None) -> dict
     return vals
 
 
-def evaluate_devices(devices, vector: dict) -> dict:
-    """Values of all channel nets for one input vector {input: '0'/'1'}."""
+def evaluate_devices(devices, vector: dict, count=None) -> dict:
+    """Values of all channel nets for one input vector {input: '0'/'1'}; each
+    relaxation is a step of `count` (a limits.Count), if given."""
     fixed = dict(RAIL_VALUES)
     fixed.update(vector)
-    vals = _relax(devices, fixed, {})
+    vals = _relax(devices, fixed, {}, count=count)
     # feedback nets that stayed unknown: try 0/1 assumptions
     gate_nets = {d.gate for d in devices}
     loose = sorted(n for n, v in vals.items() if v == "x" and n in gate_nets)
@@ -89,7 +97,7 @@ def evaluate_devices(devices, vector: dict) -> dict:
         states = []
         for bits in itertools.product("01", repeat=len(loose)):
             guess = dict(zip(loose, bits))
-            got = _relax(devices, fixed, vals, guess)
+            got = _relax(devices, fixed, vals, guess, count)
             if all(got.get(n) == guess[n] for n in loose):
                 states.append(got)
         if len(states) == 1:
@@ -115,7 +123,7 @@ def _reaches_rail(devices, start: str, values: dict, stops: set) -> bool:
     return False
 
 
-def port_directions(ports, devices) -> tuple[list, list]:
+def port_directions(ports, devices, limit: int | None = None) -> tuple[list, list]:
     """(inputs, outputs) among the signal ports, decided by the switch-level model.
 
     A port is an output when, for some assignment of the other signal ports, a
@@ -123,7 +131,12 @@ def port_directions(ports, devices) -> tuple[list, list]:
     port; otherwise it is an input, whatever it touches: a gate (as in static
     CMOS) or only diffusion (the data pin of a transmission gate, the D of a
     latch).  A port that touches no diffusion is an input without evaluation.
+    The assignments grow as 2**(signal ports - 1) a port: past `limit` relaxations
+    in all (default DIRECTION_STEPS), limits.SearchLimit.
     """
+    count = Count(DIRECTION_STEPS if limit is None else limit,
+                  "the port-direction search (netlist.switch)", "relaxations",
+                  "DIRECTION_STEPS")
     signal = [p for p in ports if p not in RAIL_VALUES]
     diff = {t for d in devices for t in (d.drain, d.source)}
     outputs = []
@@ -133,7 +146,7 @@ def port_directions(ports, devices) -> tuple[list, list]:
         others = [q for q in signal if q != p]
         for bits in itertools.product("01", repeat=len(others)):
             vec = dict(zip(others, bits))
-            values = {**RAIL_VALUES, **evaluate_devices(devices, vec), **vec}
+            values = {**RAIL_VALUES, **evaluate_devices(devices, vec, count), **vec}
             if _reaches_rail(devices, p, values, set(others)):
                 outputs.append(p)
                 break

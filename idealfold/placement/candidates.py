@@ -7,7 +7,7 @@ whether the in-cell router succeeds.  The builder tries them in turn.
 from __future__ import annotations
 
 from .columns import Placement, place_columns
-from .euler import common_order
+from .euler import OrderSearch, common_order
 from .folding import Finger
 
 RAILS = {"VPWR", "VGND"}
@@ -27,10 +27,14 @@ def density(pl: Placement) -> int:
     return worst
 
 
-def candidates(fingers: list[Finger], variants: int = 8) -> list[Placement]:
+def candidates(fingers: list[Finger], variants: int = 8,
+               search: OrderSearch | None = None) -> list[Placement]:
+    """Placements of the distinct optimal orders of `variants` variants (one
+    programme, euler.OrderSearch: `search` of the netlist, else one of their own)."""
+    search = search or OrderSearch()
     seen, out = set(), []
     for v in range(variants):
-        order = common_order(fingers, v)
+        order = common_order(fingers, v, search=search)
         sig = tuple((g, sp and (sp.left, sp.right), sn and (sn.left, sn.right)) for g, sp, sn in order)
         if sig in seen:
             continue

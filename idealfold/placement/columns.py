@@ -59,6 +59,13 @@ def _gap_sites(prev: Slot | None, cur: Slot | None) -> int:
     return 1
 
 
+def width_bound(fingers) -> int:
+    """Least width any order of `fingers` can have: each finger takes a column of its
+    row, columns at least a site apart (place_columns), so the fuller row's count."""
+    k = max(sum(f.kind == r for f in fingers) for r in "np")
+    return 2 * T.EDGE_GATE + (k - 1) * T.SITE_W if k else T.SITE_W
+
+
 def place_columns(order) -> Placement:
     cols: list[Column] = []
     last = {"p": None, "n": None}     # (x, slot) of the previous finger in each row

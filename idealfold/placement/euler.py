@@ -16,12 +16,18 @@ so two of them side by side, or one column squeezed between two, cost a site
 (SPLIT_COST; columns.py inserts it).  Among orders of equal width, the one that
 puts more transmission gates' two halves in one column wins (ALIGN_BONUS, a
 hundredth of a site each).
+
+The states grow exponentially with the finger types (fingers differing in gate,
+nets or width): the remaining count of every type is part of a state.  One
+OrderSearch per netlist keeps the table of each folding (every variant and later
+call reads it) and counts the states computed for all its foldings together: past
+ORDER_STATES it stops (limits.SearchLimit), and the builder reports the netlist
+(README "Limits", with measured counts).
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
-from functools import lru_cache
-
+from ..limits import Count
 from .folding import Finger
 
 COLUMN_COST = 1
@@ -72,63 +78,115 @@ def split_gap(prev2: bool, prev1: bool, cur: bool) -> bool:
     return cur and (prev1 or (prev2 and not prev1))
 
 
-def common_order(fingers: list[Finger], variant: int = 0, splits: bool = True) \
-        -> list[tuple[str | None, Slot | None, Slot | None]]:
-    """Columns as (gate, P slot, N slot); a row without that gate gets None; a
-    split column (transmission-gate pair) has gate None and both slots.
+ORDER_STATES = 200_000   # states of the programme for one netlist (README "Limits")
 
-    `variant` changes the order in which equal-cost choices are tried, which
-    yields other optimal orders (the router may prefer one of them).  With
-    `splits` False no split column is used.
-    """
-    pairs = tg_pairs(fingers) if splits else set()
-    labels = [(g, g) for g in {f.gate for f in fingers}] + sorted(pairs)
-    rank = _label_rank(labels, variant)
-    pools = {k: {} for k in "pn"}
-    for f in fingers:
-        pools[f.kind].setdefault(_key(f), []).append(f)
-    types = {k: sorted(pools[k]) for k in "pn"}
 
-    def initial(k):
-        return tuple(len(pools[k][t]) for t in types[k])
+class OrderSearch:
+    """The gate-order programmes of one netlist: one table of state costs per folding
+    (each computed once, then read by every variant and every later call), and one
+    count of the states computed, against `limit` for all of them together."""
 
-    @lru_cache(maxsize=None)
-    def best(remp, remn, curp, curn, lastwp, lastwn, split1, split2):
-        left = {types["p"][i][0] for i, c in enumerate(remp) if c} | \
-               {types["n"][i][0] for i, c in enumerate(remn) if c}
-        if not left:
-            return 0, ()
-        gp_left = {types["p"][i][0] for i, c in enumerate(remp) if c}
-        gn_left = {types["n"][i][0] for i, c in enumerate(remn) if c}
-        result = None
-        for lab in sorted(rank, key=rank.get):
-            gp, gn = lab
+    def __init__(self, limit: int | None = None):
+        self.count = Count(ORDER_STATES if limit is None else limit,
+                           "the gate-order search (placement.euler)", "states",
+                           "ORDER_STATES")
+        self._programmes: dict = {}
+
+    def programme(self, fingers: list[Finger], splits: bool) -> "_Programme":
+        key = (tuple(fingers), splits)
+        if key not in self._programmes:
+            self._programmes[key] = _Programme(fingers, splits, self.count)
+        return self._programmes[key]
+
+
+class _Programme:
+    """The dynamic programme over (remaining fingers per type and row, current
+    diffusion net and width per row, split flags of the last two columns).  cost()
+    fills the table of least costs; path() reads one optimal order from it, trying
+    the choices in the order of a variant's label rank and keeping the first of
+    least cost, which is the order the recursion of that variant finds."""
+
+    def __init__(self, fingers: list[Finger], splits: bool, count: Count):
+        pairs = tg_pairs(fingers) if splits else set()
+        self.labels = [(g, g) for g in {f.gate for f in fingers}] + sorted(pairs)
+        self.pools = {k: {} for k in "pn"}
+        for f in fingers:
+            self.pools[f.kind].setdefault(_key(f), []).append(f)
+        self.types = {k: sorted(self.pools[k]) for k in "pn"}
+        self.by_gate = {k: {} for k in "pn"}     # gate -> type indices, ascending
+        for k in "pn":
+            for i, t in enumerate(self.types[k]):
+                self.by_gate[k].setdefault(t[0], []).append(i)
+        self.start = (tuple(len(self.pools["p"][t]) for t in self.types["p"]),
+                      tuple(len(self.pools["n"][t]) for t in self.types["n"]),
+                      None, None, None, None, False, False)
+        self.table: dict = {}
+        self.count = count
+        self.order = sorted(self.labels)        # any fixed order: the least cost is one
+
+    def _left(self, k: str, rem: tuple) -> set:
+        return {self.types[k][i][0] for i, c in enumerate(rem) if c}
+
+    def choices(self, state, order):
+        """(cost of the column, column, next state) of every column that may come
+        next, in the order of `order` (labels) and of the row options."""
+        remp, remn, curp, curn, lastwp, lastwn, split1, split2 = state
+        gp_left, gn_left = self._left("p", remp), self._left("n", remn)
+        left = gp_left | gn_left
+        for gp, gn in order:
             split = gp != gn
             if split and (gp not in gp_left or gn not in gn_left):
                 continue
             if not split and gp not in left:
                 continue
             extra = SPLIT_COST * SCALE if split_gap(split2, split1, split) else 0
-            for optp in _options("p", gp, remp, curp, lastwp, hole=not split):
-                for optn in _options("n", gn, remn, curn, lastwn, hole=not split):
-                    (cp, rp, np_, wp, sp), (cn, rn, nn, wn, sn) = optp, optn
+            opts_n = self._options("n", gn, remn, curn, lastwn, not split)
+            for cp, rp, np_, wp, sp in self._options("p", gp, remp, curp, lastwp, not split):
+                for cn, rn, nn, wn, sn in opts_n:
                     if sp is None and sn is None:
                         continue
-                    sub_cost, rest = best(rp, rn, np_, nn, wp, wn, split, split1)
-                    total = COLUMN_COST * SCALE + cp + cn + extra + sub_cost
+                    cost = COLUMN_COST * SCALE + cp + cn + extra
                     if split and {sp[1], sp[2]} == {sn[1], sn[2]}:
-                        total -= ALIGN_BONUS
-                    if result is None or total < result[0]:
-                        result = (total, ((None if split else gp, sp, sn),) + rest)
-        return result
+                        cost -= ALIGN_BONUS
+                    yield cost, (None if split else gp, sp, sn), \
+                        (rp, rn, np_, nn, wp, wn, split, split1)
 
-    def _options(k, g, rem, cur, lastw, hole=True):
+    def cost(self, state) -> int:
+        """Least cost of placing every finger left in `state`."""
+        c = self.table.get(state)
+        if c is None:
+            self.count.spend()
+            if not any(state[0]) and not any(state[1]):
+                c = 0
+            else:
+                c = min(step + self.cost(nxt) for step, _, nxt in
+                        self.choices(state, self.order))
+            self.table[state] = c
+        return c
+
+    def path(self, rank: dict) -> list:
+        """The columns of one optimal order, choices tried in `rank` order."""
+        order = sorted(rank, key=rank.get)
+        state, steps = self.start, []
+        self.cost(state)
+        while any(state[0]) or any(state[1]):
+            best = None
+            for step, col, nxt in self.choices(state, order):
+                total = step + self.cost(nxt)
+                if best is None or total < best[0]:
+                    best = (total, col, nxt)
+            steps.append(best[1])
+            state = best[2]
+        return steps
+
+    def _options(self, k, g, rem, cur, lastw, hole=True):
         """(cost, remaining, new current vertex, width, step) for row k at gate g."""
         out = []
-        for i, c in enumerate(rem):
-            t = types[k][i]
-            if not c or t[0] != g:
+        for i in self.by_gate[k].get(g, ()):
+            c = rem[i]
+            if not c:
                 continue
+            t = self.types[k][i]
             r2 = rem[:i] + (c - 1,) + rem[i + 1:]
             a, b = t[1]
             for start, end in ((a, b), (b, a)):
@@ -144,10 +202,23 @@ def common_order(fingers: list[Finger], variant: int = 0, splits: bool = True) \
             out.append((0, rem, cur, lastw, None))  # stops in the band, diffusion runs on
         return out
 
-    p0, n0 = initial("p"), initial("n")
-    cost, steps = best(p0, n0, None, None, None, None, False, False)
+
+def common_order(fingers: list[Finger], variant: int = 0, splits: bool = True,
+                 search: OrderSearch | None = None) \
+        -> list[tuple[str | None, Slot | None, Slot | None]]:
+    """Columns as (gate, P slot, N slot); a row without that gate gets None; a
+    split column (transmission-gate pair) has gate None and both slots.
+
+    `variant` changes the order in which equal-cost choices are tried, which
+    yields other optimal orders (the router may prefer one of them).  With
+    `splits` False no split column is used.  `search` holds the programmes and the
+    state count of one netlist (default: a search of its own); past its limit
+    (ORDER_STATES) the search raises limits.SearchLimit.
+    """
+    prog = (search or OrderSearch()).programme(fingers, splits)
+    steps = prog.path(_label_rank(prog.labels, variant))
     # turn type indices back into concrete fingers
-    left = {k: {t: list(pools[k][t]) for t in types[k]} for k in "pn"}
+    left = {k: {t: list(prog.pools[k][t]) for t in prog.types[k]} for k in "pn"}
     columns = []
     for g, sp, sn in steps:
         slots = []
@@ -156,8 +227,7 @@ def common_order(fingers: list[Finger], variant: int = 0, splits: bool = True) \
                 slots.append(None)
                 continue
             i, start, end, shared = s
-            f = left[k][types[k][i]].pop(0)
+            f = left[k][prog.types[k][i]].pop(0)
             slots.append(Slot(f, start, end, shared))
         columns.append((g, slots[0], slots[1]))
-    best.cache_clear()
     return columns

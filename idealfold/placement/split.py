@@ -3,18 +3,21 @@
 Every split in the allowed range is folded; splits that fold alike are placed
 once; the splits come out narrowest first, then nearest the template's default
 (the least moved band), so the builder can fall back along the list when a
-placement does not route.  column_bound() is the lower bound the density report
-holds every cell to.
+placement does not route.  A folding is placed only when the list reaches it
+(iter_splits): its gate order is the costly search (euler.py), and a folding with
+more fingers is often never needed.  column_bound() is the lower bound the density
+report holds every cell to.
 """
 from __future__ import annotations
 
 import math
+from typing import Iterator
 
 from ..netlist.model import NetlistError, Subckt
 from ..tech.rows import Rows, all_splits
 from .candidates import candidates
-from .euler import common_order
-from .columns import place_columns
+from .euler import OrderSearch, common_order
+from .columns import place_columns, width_bound
 from .folding import fold
 
 
@@ -39,10 +42,20 @@ def column_bound(sub: Subckt) -> tuple[int, Rows]:
     return best[0][0], best[1]
 
 
-def ranked_splits(sub: Subckt, limit: int = 4, tried: int = 6) -> list[tuple[int, Rows]]:
+def ranked_splits(sub: Subckt, limit: int = 4, tried: int = 6,
+                  search: OrderSearch | None = None) -> list[tuple[int, Rows]]:
     """(estimated width nm, split) for up to `limit` distinct foldings, narrowest
     first, each the split nearest the default among those that fold alike.  Only
     the `tried` foldings with the fewest fingers in the fuller row are placed."""
+    return list(iter_splits(sub, limit, tried, search))
+
+
+def iter_splits(sub: Subckt, limit: int = 4, tried: int = 6,
+                search: OrderSearch | None = None) -> Iterator[tuple[int, Rows]]:
+    """ranked_splits one at a time, each placed only when needed: a folding's gate
+    order (the costly search) is found only when its least width (width_bound) could
+    put it before the narrowest folding placed so far, so the order is the one of
+    placing them all.  `search`: the netlist's gate-order search (euler.OrderSearch)."""
     by_fold: dict = {}
     first_error = None
     for r in sorted(all_splits(), key=lambda r: abs(r.shift)):
@@ -56,12 +69,23 @@ def ranked_splits(sub: Subckt, limit: int = 4, tried: int = 6) -> list[tuple[int
             by_fold[sig] = (r, fingers)
     if not by_fold:
         raise first_error
+
     def fuller(item):
         r, fingers = item
         return (max(sum(f.kind == k for f in fingers) for k in "np"), abs(r.shift))
-    scored = []
-    for r, fingers in sorted(by_fold.values(), key=fuller)[:tried]:
-        width = place_columns(common_order(fingers)).width
-        scored.append((width, abs(r.shift), r))
-    scored.sort(key=lambda t: (t[0], t[1]))
-    return [(w, r) for w, _, r in scored[:limit]]
+    search = search or OrderSearch()
+    # key (width, shift, place in the fuller order): the order of the whole list;
+    # until a folding is placed its width is width_bound, a lower bound
+    pending = [((width_bound(f), abs(r.shift), i), r, f)
+               for i, (r, f) in enumerate(sorted(by_fold.values(), key=fuller)[:tried])]
+    placed = []
+    for _ in range(limit):
+        while pending and (not placed or min(pending)[0] < min(placed)[0]):
+            (_, shift, i), r, fingers = pending.pop(pending.index(min(pending)))
+            width = place_columns(common_order(fingers, search=search)).width
+            placed.append(((width, shift, i), r))
+        if not placed:
+            return
+        best = min(placed)
+        placed.remove(best)
+        yield best[0][0], best[1]

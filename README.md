@@ -2,7 +2,9 @@
 
 A standard-cell layout synthesiser for SkyWater SKY130. It reads a cell's transistor
 netlist (a SPICE `.subckt` in `cells/`) and writes the cell's layout as GDS and as a Magic
-`.mag`. The cells form the library **if12t**: 4.08 um tall (12 tracks of 0.34 um, the
+`.mag`, or stops with a message naming the netlist and the limit it reached (the
+searches are bounded by counts; "Limits" below says which netlists it handles and how
+its run time grows). The cells form the library **if12t**: 4.08 um tall (12 tracks of 0.34 um, the
 y pitch of li1 and met1 in the kit's tech LEF), 0.46 um sites, cell boundary on `areaid.sc`
 (GDS 81/4). Issue 1 asked for pins on li1 tracks; the signal pins are met1 shapes instead,
 most of them off the tracks (Routing below; a row in `GAPS.md`). The library has inverters (1x, 2x, 4x, 8x),
@@ -310,7 +312,8 @@ output and is not committed. `reports/` holds the sign-off and soft-error report
   0.69 um and a cell with n gate columns is n + 2 sites wide.
 - **Placement**: devices wider than the row are folded into equal fingers (the sizer
   rounds widths so that they divide); one gate order walks both rows (an Euler path found
-  by dynamic programming, cost in sites: a diffusion break costs 2, a width step 1); a
+  by dynamic programming, cost in sites: a diffusion break costs 2, a width step 1; at
+  most `ORDER_STATES` states, "Limits" below); a
   gate missing in one row leaves a hole there and that row's diffusion runs on. Orders
   of equal width are ranked by channel density and tried in turn.
 - **Routing**: an A* maze router on li1 and met1 (x every 0.23 um, y every 0.085 um) that
@@ -371,6 +374,58 @@ output and is not committed. `reports/` holds the sign-off and soft-error report
   `reports/density-before.md` is the table before issue 13); `views-check` recomputes
   it and fails on a difference, a cell below its bound, a geometric-mean width ratio
   above 1.25 or a cell above 2.0x the kit's width.
+
+## Limits (which netlists the generator handles)
+
+`idealfold generate` writes the layout, or exits with status 2 and one line on stderr,
+`error: <netlist>:<line of .subckt>: <cell>: <search> stopped at its limit of <n> <unit>
+(<constant>, README "Limits")`, and writes nothing (`idealfold build` counts the cell as
+failed, prints the same line and exits 1). Two of the generator's searches grow
+exponentially with the netlist; each counts its steps and stops one step past its limit
+(limits by count, none by seconds):
+
+| search | limit | constant | what grows |
+| --- | --- | --- | --- |
+| gate order (`idealfold/placement/euler.py`): the dynamic programme of the common Euler order, for one netlist over all its row splits (a composed cell: for each piece) | 200000 states | `ORDER_STATES` | exponentially with the finger types (fingers differing in gate, nets or width): a state holds how many fingers of each type are left |
+| port directions (`idealfold/netlist/switch.py`): every assignment of the other signal ports, for each port that touches diffusion, until a rail reaches it | 16384 relaxations | `DIRECTION_STEPS` | as 2^(signal ports - 1) for a port no rail reaches (a pass-gate data input); static CMOS outputs are found at the first assignment |
+
+The other searches were bounded by counts before: at most 6 foldings placed and 4 row
+splits tried (`placement/split.py`), 8 order variants a folding (`placement/candidates.py`),
+and in the router at most `RIPUP_LIMIT` rip-ups a net and `NEG_ROUNDS` rounds of
+negotiation (`routing/router.py`); a composed cell's piece order is exhaustive up to
+`EXHAUSTIVE` = 6 pieces (`compose/order.py`), above that a descent that stops when no
+single move shortens the wires (not counted), and its trunk plan stops at
+`SEARCH_LIMIT` steps (`compose/trunks.py`).
+
+The limits sit far above what the library needs: `python -m idealfold.cellgen.census`
+on every netlist of `cells/` and `cells/pieces/` (`reports/limits.md`) gives at most
+30177 states (dlygate4sd3_1) and 197 relaxations (hldut_1) for a cell of `cells/`,
+150727 states (hldut_i135, a piece no cell uses) and 320 relaxations (hldut_tgs, also
+unused) for a piece: 6.6x and 83x headroom for the cells, 1.3x and 51x for the pieces.
+The trial netlists of `tests/cases/limits/` (written for this table; the stack is the
+deepest series chain of one row, read from the netlist) and the outside case c-fa28 give
+(`tests/test_limits.py` checks every column but the seconds of the `lim__` rows):
+
+| netlist | devices | stack | outputs | gate-order states (largest search / searches) | port-direction relaxations | result | s |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `lim__ao2222` | 18 | 4 | 1 | 7425 / 1 | 1 / 1 | layout | 0.33 |
+| `lim__aoi2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.16 |
+| `lim__fa24` | 24 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 10.01 |
+| `lim__nand5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.04 |
+| `lim__nor5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.03 |
+| `lim__oai2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.16 |
+| `lim__sumh` | 16 | 3 | 1 | 13121 / 1 | 1 / 1 | layout | 0.53 |
+| `lim__sumx` | 20 | 3 | 2 | 105825 / 1 | 2 / 1 | layout | 12.60 |
+| `lim__tgmux4` | 8 | 0 | ? | 5249 / 1 | 16385 / 1 | stops: `DIRECTION_STEPS` | 0.39 |
+| `if12t__fa_1` | 28 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 9.51 |
+
+The states are not a function of the device count: they grow with the fingers that
+differ (sumh, 16 devices of 8 types a row: 13121; aoi2222, 16 devices of 8 types a row
+but fewer nets: 3201; sumx, 20: 105825; fa24, 24: over 200000). A netlist stops at
+`ORDER_STATES` after the states it has computed, about 8 s for fa24 and fa_1 here; a
+netlist that generates spends its time in the search and in routing (sumx: about half
+each). Stack depth and outputs are no limit of their own: nand5 and nor5 (stacks of 5)
+and sumx (2 outputs) generate, fa24 and fa_1 (2 outputs each) stop at `ORDER_STATES`.
 
 ## Tools (versions measured on this machine)
 

@@ -8,6 +8,7 @@ there, also when it is missing). The test that runs each case is named in its ro
 
 | case | issue | what it holds | run by |
 |---|---|---|---|
+| c-fa28 | 38 | a 28-device mirror full adder (COUT, SUM): a layout passing both DRC decks and LVS, or a non-zero exit naming the netlist and a limit of the README, within a minute | tests/test_limits.py |
 | c-lvs-ports | 28 | an aoi21_1 LVS schematic with two ports swapped; Xnb1's w and l just past and just inside netgen's 1 % | tests/test_checks_lvs.py |
 | c-negdelay | 24 | ff delays at the slow-input, light-load edge of the tables, simulated outside the project | tests/test_liberty_outside.py |
 | c-pincap | 26 | input capacitance by state, simulated outside the project | tests/test_liberty_outside.py |
