@@ -380,7 +380,7 @@ output and is not committed. `reports/` holds the sign-off and soft-error report
 `idealfold generate` writes the layout, or exits with status 2 and one line on stderr,
 `error: <netlist>:<line of .subckt>: <cell>: <search> stopped at its limit of <n> <unit>
 (<constant>, README "Limits")`, and writes nothing (`idealfold build` counts the cell as
-failed, prints the same line and exits 1). Two of the generator's searches grow
+failed, prints the line after its `[k/n]` count and exits 1). Two of the generator's searches grow
 exponentially with the netlist; each counts its steps and stops one step past its limit
 (limits by count, none by seconds):
 
@@ -398,34 +398,48 @@ single move shortens the wires (not counted), and its trunk plan stops at
 `SEARCH_LIMIT` steps (`compose/trunks.py`).
 
 The limits sit far above what the library needs: `python -m idealfold.cellgen.census`
-on every netlist of `cells/` and `cells/pieces/` (`reports/limits.md`) gives at most
-30177 states (dlygate4sd3_1) and 197 relaxations (hldut_1) for a cell of `cells/`,
+on every netlist of `cells/` and `cells/pieces/` (`reports/limits.md`, run on 8d89d2e)
+gives at most 30177 states (dlygate4sd3_1) and 197 relaxations (hldut_1) for a cell of `cells/`,
 150727 states (hldut_i135, a piece no cell uses) and 320 relaxations (hldut_tgs, also
 unused) for a piece: 6.6x and 83x headroom for the cells, 1.3x and 51x for the pieces.
-The trial netlists of `tests/cases/limits/` (written for this table; the stack is the
-deepest series chain of one row, read from the netlist) and the outside case c-fa28 give
-(`tests/test_limits.py` checks every column but the seconds of the `lim__` rows):
+The trial netlists of `tests/cases/limits/` (written for this table) and the outside
+case c-fa28 give, with `.venv/bin/python -m idealfold.cellgen.census -j 1
+tests/cases/limits/*.spice tests/cases/outside/c-fa28/if12t__fa_1.spice` on 8d89d2e
+(stack: the most transistors of one row in series from a stage output to a rail;
+outputs `?`: not known within the limit; s: seconds in one process, on this 8-core host
+shared with other jobs, load average about 11; `tests/test_limits.py` checks every
+column but the seconds of the `lim__` rows):
 
 | netlist | devices | stack | outputs | gate-order states (largest search / searches) | port-direction relaxations | result | s |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| `lim__ao2222` | 18 | 4 | 1 | 7425 / 1 | 1 / 1 | layout | 0.33 |
-| `lim__aoi2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.16 |
-| `lim__fa24` | 24 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 10.01 |
-| `lim__nand5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.04 |
-| `lim__nor5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.03 |
-| `lim__oai2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.16 |
-| `lim__sumh` | 16 | 3 | 1 | 13121 / 1 | 1 / 1 | layout | 0.53 |
-| `lim__sumx` | 20 | 3 | 2 | 105825 / 1 | 2 / 1 | layout | 12.60 |
-| `lim__tgmux4` | 8 | 0 | ? | 5249 / 1 | 16385 / 1 | stops: `DIRECTION_STEPS` | 0.39 |
-| `if12t__fa_1` | 28 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 9.51 |
+| `lim__ao2222` | 18 | 4 | 1 | 7425 / 1 | 1 / 1 | layout | 0.24 |
+| `lim__aoi2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.12 |
+| `lim__fa24` | 24 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 6.34 |
+| `lim__nand5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.02 |
+| `lim__nor5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.02 |
+| `lim__oai2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.12 |
+| `lim__sumh` | 16 | 3 | 1 | 13121 / 1 | 1 / 1 | layout | 0.39 |
+| `lim__sumx` | 20 | 3 | 2 | 105825 / 1 | 2 / 1 | layout | 8.76 |
+| `lim__tgmux4` | 8 | 0 | ? | 5249 / 1 | 16385 / 1 | stops: `DIRECTION_STEPS` | 0.33 |
+| `if12t__fa_1` | 28 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 6.06 |
 
 The states are not a function of the device count: they grow with the fingers that
-differ (sumh, 16 devices of 8 types a row: 13121; aoi2222, 16 devices of 8 types a row
-but fewer nets: 3201; sumx, 20: 105825; fa24, 24: over 200000). A netlist stops at
-`ORDER_STATES` after the states it has computed, about 8 s for fa24 and fa_1 here; a
-netlist that generates spends its time in the search and in routing (sumx: about half
-each). Stack depth and outputs are no limit of their own: nand5 and nor5 (stacks of 5)
-and sumx (2 outputs) generate, fa24 and fa_1 (2 outputs each) stop at `ORDER_STATES`.
+differ, by gate, nets or width (sumh and aoi2222, 16 devices each: 13121 and 3201;
+sumx, 20: 105825; fa24 and fa_1, 24 and 28: past 200000); of the trials the 20-device
+sumx is the largest that generates. Composed cells (`idealfold/compose`) search each
+piece alone: hldut_1 has 52 devices, its largest piece search 27599 states. A netlist that
+stops at `ORDER_STATES` does so after computing that many states: `idealfold generate`
+on fa_1 exits 2 after 6.3 to 6.5 s wall in three runs on 8d89d2e (82 MB). A netlist
+that generates spends the rest in routing (sumx: 2.8 s in the gate-order search of its
+first folding, 8.6 s for the whole cell). Stack depth and the number of outputs are no
+limit of their own: nand5 and nor5 (stacks of 5), aoi2222/oai2222 (4) and sumx (2
+outputs) generate; fa24 and fa_1 stop at `ORDER_STATES`. Ports that reach diffusion
+only through pass gates multiply the port-direction search by 2 for each signal port:
+tgmux4 (13 signal ports, 8 devices) stops at `DIRECTION_STEPS`, the library's 2:1
+multiplexers (4) need 17 and 33 relaxations. The seven trial layouts were checked once
+on 8d89d2e as the sign-off checks a cell (`idealfold.checks`: Magic and KLayout DRC of
+tap|cell|tap, Magic extraction and netgen LVS against the trial netlist): DRC 0 and 0,
+LVS match for each; CI checks only that they generate (`tests/test_limits.py`).
 
 ## Tools (versions measured on this machine)
 
