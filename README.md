@@ -285,7 +285,7 @@ more than 5 % above it either).
 | `idealfold/writers` | GDS writer and Magic `.mag` writer |
 | `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; arcs and their states (`arcs`), characterisation (`characterize`, on the bench shared with the sign-off: `cellbench`), Liberty, LEF, datasheets, the Liberty lint (`lint`), the accuracy gate (`accuracy`) and the pin capacitance bench and check (`pincheck`); for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
-| `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode |
+| `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode; `census`: the steps of the bounded searches per netlist ("Limits"; the counts and `SearchLimit` in `idealfold/limits.py`) |
 | `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`); the census of the LEF pins against the routing tracks (`tracks`) |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |
 | `idealfold/seu` | soft-error bench: current pulses into a latch's storage nodes, alone and in pairs (`make seu` -> build/reports/seu.md, compared with reports/seu.md; see `idealfold/seu/README.md`) |
