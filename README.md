@@ -2,7 +2,9 @@
 
 A standard-cell layout synthesiser for SkyWater SKY130. It reads a cell's transistor
 netlist (a SPICE `.subckt` in `cells/`) and writes the cell's layout as GDS and as a Magic
-`.mag`. The cells form the library **if12t**: 4.08 um tall (12 tracks of 0.34 um, the
+`.mag`, or stops with a message naming the netlist and the limit it reached (the
+searches are bounded by counts; "Limits" below says which netlists it handles and how
+its run time grows). The cells form the library **if12t**: 4.08 um tall (12 tracks of 0.34 um, the
 y pitch of li1 and met1 in the kit's tech LEF), 0.46 um sites, cell boundary on `areaid.sc`
 (GDS 81/4). Issue 1 asked for pins on li1 tracks; the signal pins are met1 shapes instead,
 most of them off the tracks (Routing below; a row in `GAPS.md`). The library has inverters (1x, 2x, 4x, 8x),
@@ -298,7 +300,7 @@ of 35 logic cells in all three files (`c-sense`; a copy with one sense changed f
 | `idealfold/writers` | GDS writer and Magic `.mag` writer |
 | `idealfold/views` | switch-level truth tables and Liberty-style functions, Verilog models; arcs and their states (`arcs`), characterisation (`characterize`, on the bench shared with the sign-off: `cellbench`), Liberty, LEF, datasheets, the Liberty lint (`lint`), the accuracy gate (`accuracy`), the timing-sense check against the function and the simulations (`sense`) and the pin capacitance bench and check (`pincheck`); for latches and flip-flops: `seqmodel` (pins, Liberty group, reference model), `sequential` (Liberty characterisation: arcs, bisected setup/hold/recovery/removal/min pulse width), `seqcheck` (tables re-simulated off the grid, Liberty group vs simulation), `seqverilog` (Verilog models, checked in iverilog) |
 | `idealfold/checks` | Magic/KLayout DRC, extraction, netgen LVS, ngspice, test arrays, sign-off (see `idealfold/checks/README.md`) |
-| `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode |
+| `idealfold/cellgen` | netlist -> placement -> geometry -> routing -> labelled cell; tap, fill and antenna diode; `census`: the steps of the bounded searches per netlist ("Limits"; the counts and `SearchLimit` in `idealfold/limits.py`) |
 | `idealfold/platform` | files the ORFS platform takes from the library: the CDL (`platform/cdl/if12t.cdl`); the census of the LEF pins against the routing tracks (`tracks`) |
 | `idealfold/tech` | SKY130 layers, design rules, the cell template |
 | `idealfold/seu` | soft-error bench: current pulses into a latch's storage nodes, alone and in pairs (`make seu` -> build/reports/seu.md, compared with reports/seu.md; see `idealfold/seu/README.md`) |
@@ -325,7 +327,8 @@ output and is not committed. `reports/` holds the sign-off and soft-error report
   0.69 um and a cell with n gate columns is n + 2 sites wide.
 - **Placement**: devices wider than the row are folded into equal fingers (the sizer
   rounds widths so that they divide); one gate order walks both rows (an Euler path found
-  by dynamic programming, cost in sites: a diffusion break costs 2, a width step 1); a
+  by dynamic programming, cost in sites: a diffusion break costs 2, a width step 1; at
+  most `ORDER_STATES` states, "Limits" below); a
   gate missing in one row leaves a hole there and that row's diffusion runs on. Orders
   of equal width are ranked by channel density and tried in turn.
 - **Routing**: an A* maze router on li1 and met1 (x every 0.23 um, y every 0.085 um) that
@@ -386,6 +389,72 @@ output and is not committed. `reports/` holds the sign-off and soft-error report
   `reports/density-before.md` is the table before issue 13); `views-check` recomputes
   it and fails on a difference, a cell below its bound, a geometric-mean width ratio
   above 1.25 or a cell above 2.0x the kit's width.
+
+## Limits (which netlists the generator handles)
+
+`idealfold generate` writes the layout, or exits with status 2 and one line on stderr,
+`error: <netlist>:<line of .subckt>: <cell>: <search> stopped at its limit of <n> <unit>
+(<constant>, README "Limits")`, and writes nothing (`idealfold build` counts the cell as
+failed, prints the line after its `[k/n]` count and exits 1). Two of the generator's searches grow
+exponentially with the netlist; each counts its steps and stops one step past its limit
+(limits by count, none by seconds):
+
+| search | limit | constant | what grows |
+| --- | --- | --- | --- |
+| gate order (`idealfold/placement/euler.py`): the dynamic programme of the common Euler order, for one netlist over all its row splits (a composed cell: for each piece) | 200000 states | `ORDER_STATES` | exponentially with the finger types (fingers differing in gate, nets or width): a state holds how many fingers of each type are left |
+| port directions (`idealfold/netlist/switch.py`): every assignment of the other signal ports, for each port that touches diffusion, until a rail reaches it | 16384 relaxations | `DIRECTION_STEPS` | as 2^(signal ports - 1) for a port no rail reaches (a pass-gate data input); static CMOS outputs are found at the first assignment |
+
+The other searches were bounded by counts before: at most 6 foldings placed and 4 row
+splits tried (`placement/split.py`), 8 order variants a folding (`placement/candidates.py`),
+and in the router at most `RIPUP_LIMIT` rip-ups a net and `NEG_ROUNDS` rounds of
+negotiation (`routing/router.py`); a composed cell's piece order is exhaustive up to
+`EXHAUSTIVE` = 6 pieces (`compose/order.py`), above that a descent that stops when no
+single move shortens the wires (not counted), and its trunk plan stops at
+`SEARCH_LIMIT` steps (`compose/trunks.py`).
+
+The limits sit far above what the library needs: `python -m idealfold.cellgen.census`
+on every netlist of `cells/` and `cells/pieces/` (`reports/limits.md`, run on 8d89d2e)
+gives at most 30177 states (dlygate4sd3_1) and 197 relaxations (hldut_1) for a cell of `cells/`,
+150727 states (hldut_i135, a piece no cell uses) and 320 relaxations (hldut_tgs, also
+unused) for a piece: 6.6x and 83x headroom for the cells, 1.3x and 51x for the pieces.
+The trial netlists of `tests/cases/limits/` (written for this table) and the outside
+case c-fa28 give, with `.venv/bin/python -m idealfold.cellgen.census -j 1
+tests/cases/limits/*.spice tests/cases/outside/c-fa28/if12t__fa_1.spice` on 8d89d2e
+(stack: the most transistors of one row in series from a stage output to a rail;
+outputs `?`: not known within the limit; s: seconds in one process, on this 8-core host
+shared with other jobs, load average about 11; `tests/test_limits.py` checks every
+column but the seconds of the `lim__` rows):
+
+| netlist | devices | stack | outputs | gate-order states (largest search / searches) | port-direction relaxations | result | s |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| `lim__ao2222` | 18 | 4 | 1 | 7425 / 1 | 1 / 1 | layout | 0.24 |
+| `lim__aoi2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.12 |
+| `lim__fa24` | 24 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 6.34 |
+| `lim__nand5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.02 |
+| `lim__nor5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.02 |
+| `lim__oai2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.12 |
+| `lim__sumh` | 16 | 3 | 1 | 13121 / 1 | 1 / 1 | layout | 0.39 |
+| `lim__sumx` | 20 | 3 | 2 | 105825 / 1 | 2 / 1 | layout | 8.76 |
+| `lim__tgmux4` | 8 | 0 | ? | 5249 / 1 | 16385 / 1 | stops: `DIRECTION_STEPS` | 0.33 |
+| `if12t__fa_1` | 28 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 6.06 |
+
+The states are not a function of the device count: they grow with the fingers that
+differ, by gate, nets or width (sumh and aoi2222, 16 devices each: 13121 and 3201;
+sumx, 20: 105825; fa24 and fa_1, 24 and 28: past 200000); of the trials the 20-device
+sumx is the largest that generates. Composed cells (`idealfold/compose`) search each
+piece alone: hldut_1 has 52 devices, its largest piece search 27599 states. A netlist that
+stops at `ORDER_STATES` does so after computing that many states: `idealfold generate`
+on fa_1 exits 2 after 6.3 to 6.5 s wall in three runs on 8d89d2e (82 MB). A netlist
+that generates spends the rest in routing (sumx: 2.8 s in the gate-order search of its
+first folding, 8.6 s for the whole cell). Stack depth and the number of outputs are no
+limit of their own: nand5 and nor5 (stacks of 5), aoi2222/oai2222 (4) and sumx (2
+outputs) generate; fa24 and fa_1 stop at `ORDER_STATES`. Ports that reach diffusion
+only through pass gates multiply the port-direction search by 2 for each signal port:
+tgmux4 (13 signal ports, 8 devices) stops at `DIRECTION_STEPS`, the library's 2:1
+multiplexers (4) need 17 and 33 relaxations. The seven trial layouts were checked once
+on 8d89d2e as the sign-off checks a cell (`idealfold.checks`: Magic and KLayout DRC of
+tap|cell|tap, Magic extraction and netgen LVS against the trial netlist): DRC 0 and 0,
+LVS match for each; CI checks only that they generate (`tests/test_limits.py`).
 
 ## Tools (versions measured on this machine)
 
