@@ -80,6 +80,19 @@ GARBLES = [
     ("RC corner without rules", lambda t: re.sub(r"^rc\s+max .*\n", "", t, flags=re.M)),
     ("a derate", lambda t: t.replace("derate           none", "derate           1.05")),
     ("no corner", lambda t: re.sub(r"^corner .*\n", "", t, flags=re.M)),
+    ("corner conditions missing", lambda t: t.replace("max   ss  100   1.60", "max")),
+    ("corner VDD missing", lambda t: t.replace("max   ss  100   1.60", "max   ss  100")),
+    ("corner temperature a word", lambda t: t.replace("max   ss  100   1.60",
+                                                      "max   ss  hot   1.60")),
+    ("corner section tt, name ss", lambda t: t.replace("max   ss  100   1.60",
+                                                       "max   tt  100   1.60")),
+    ("corner 101 C, name 100C", lambda t: t.replace("max   ss  100   1.60",
+                                                    "max   ss  101   1.60")),
+    ("corner 1.61 V, name 1v60", lambda t: t.replace("max   ss  100   1.60",
+                                                     "max   ss  100   1.61")),
+    ("corner name and conditions ss on tt", lambda t: t.replace(
+        "if12t__ss_100C_1v60  max   ss  100   1.60", "if12t__tt_100C_1v60  max   tt  100   1.60")),
+    ("corner 100.5 C", lambda t: t.replace("max   ss  100   1.60", "max   ss  100.5 1.60")),
 ]
 
 

@@ -1,5 +1,5 @@
 """The committed Liberty files against simulations made outside the project
-(tests/cases/outside/, copies of the cases filed with issues 24 and 26).
+(tests/cases/outside/, copies of the cases filed with issues 24, 26 and 37).
 
 - c-negdelay: ff delays at the slow-input, light-load edge of the tables (where the
   output crosses 50 % before the input: negative delays), simulated with a 1 ps step on
@@ -7,6 +7,12 @@
   points lie on the grid) must be within 5 % or 2 ps, whichever is larger.
 - c-pincap: input capacitance by state at tt (charge from an ideal ramp source / VDD).
   A pin's `capacitance` must not lie more than 5 % below the greatest of its states.
+- c-ssref: ss delays (the kit's `ss` model section, 100 C, 1.60 V) of 12 arcs, both
+  edges, at grid points of each cell's ss tables, on arcs with one sensitising state.
+  The ss Liberty's cell_rise and cell_fall at that exact grid point (no interpolation;
+  a point that is no grid point of the table fails) must be within 5 % or 2 ps,
+  whichever is larger. A slow corner simulated on the `tt` models wrote tables 12.5 to
+  21.9 % below these values.
 
 The expected values hold for the cells as they were when the outside check simulated
 them: each case names the netlists' SHA-256 (first 16 digits) below, and a test fails
@@ -27,6 +33,9 @@ CASES = REPO / "tests" / "cases" / "outside"
 LIB = REPO / "lib"
 FF = LIB / "if12t__ff_n40C_1v95.lib"
 TT = LIB / "if12t__tt_025C_1v80.lib"
+SS = LIB / "if12t__ss_100C_1v60.lib"
+SSREF_HEAD = ["cell", "arc", "side inputs", "input transition ns", "load pF", "cell_rise ps",
+              "cell_fall ps"]
 # cells/<cell>.spice as simulated by the outside checks (main cebe752)
 NETLIST_SHA = {
     "if12t__inv_1": "aa6d8422eaced154", "if12t__inv_2": "d0176870791e626a",
@@ -34,12 +43,16 @@ NETLIST_SHA = {
     "if12t__nand2_1": "70831f4754d7a077", "if12t__aoi21_1": "e70813c798bebc66",
     "if12t__dlxtp_1": "22700bc22244bcb8", "if12t__hldut_1": "51c3ad0f44c29942",
     "if12t__xor2_1": "7cc0e3975a583772", "if12t__mux2_1": "6b45079a59fd3759",
+    # c-ssref names no commit: these are the netlists of 18a8224, where lib/ lies within
+    # 1.1 % of every value, as the case says of the commit it was filed against
+    "if12t__nor3_1": "fc337511e02fe46b", "if12t__buf_4": "6b8d15e759245aee",
+    "if12t__nand4_1": "c871e7ecd2fc38d5", "if12t__nor2_1": "4bd5e99cb6b89dc8",
 }
 
 
-def md_rows(path: Path) -> list:
+def md_rows(path: Path, head: list | None = None) -> list:
     """The body rows of the first Markdown table in a file, as lists of cell texts.
-    An unreadable table is an error, never an empty list."""
+    An unreadable table is an error, never an empty list; head: the header it must have."""
     rows, seen = [], False
     for n, line in enumerate(path.read_text().splitlines(), 1):
         if not line.startswith("|"):
@@ -50,6 +63,8 @@ def md_rows(path: Path) -> list:
         if not seen:
             seen = True
             width = len(cells)
+            if head is not None and cells != head:
+                raise ValueError(f"{path}:{n}: header {cells}, want {head}")
             continue
         if set("".join(cells)) <= set("-: "):
             continue
@@ -69,6 +84,51 @@ def negdelay_points() -> list:
         held = {} if side == "-" else dict(s.split("=") for s in side.split(","))
         out.append((cell, pin, o, held, float(slew), float(load), float(fall), float(rise)))
     return out
+
+
+def ssref_points(path: Path = CASES / "c-ssref" / "README.md") -> list:
+    """[(cell, pin, out, side {pin: '0'|'1'}, slew ns, load pF, rise ps, fall ps)]; a row
+    that cannot be read is an error naming the file and the row."""
+    out = []
+    for row in md_rows(path, SSREF_HEAD):
+        cell, arc, side, *nums = row
+        try:
+            pin, o = arc.split("->")
+            held = {} if side == "-" else dict(s.strip().split("=") for s in side.split(","))
+            slew, load, rise, fall = (float(x) for x in nums)
+        except ValueError as e:
+            raise ValueError(f"{path}: row {row}: {e}") from None
+        if not (cell.startswith("if12t__") and pin and o and slew > 0 and load > 0
+                and all(v in ("0", "1") for v in held.values())):
+            raise ValueError(f"{path}: row {row}: not a cell, arc, side inputs and values")
+        out.append((cell, pin, o, held, slew, load, rise, fall))
+    return out
+
+
+def grid_value(t, kind: str, slew: float, load: float) -> float:
+    """A table's value (ps) at a point that must be one of its grid points."""
+    i1, i2, rows = table(t.sub(kind)[0])
+    a = [k for k, x in enumerate(i1) if abs(x - slew) <= 1e-9 * max(1.0, x)]
+    b = [k for k, x in enumerate(i2) if abs(x - load) <= 1e-9 * max(1.0, x)]
+    assert a and b, f"{kind}: {slew} ns, {load} pF is no grid point ({i1}; {i2})"
+    return 1000 * rows[a[0]][b[0]]
+
+
+def ssref_misses(cell_of, points: list) -> tuple:
+    """([table lines], [misses]) of the c-ssref points against cell_of(name) (a parsed
+    ss Liberty cell)."""
+    lines, bad = [], []
+    for cell, pin, out, held, slew, load, rise, fall in points:
+        t = timing_group(cell_of(cell), pin, out, held)
+        for kind, exp in (("cell_rise", rise), ("cell_fall", fall)):
+            v = grid_value(t, kind, slew, load)
+            ok = within(v, exp)
+            lines.append(f"{cell} {pin}->{out} {slew} ns {load} pF {kind}: outside {exp:.1f} "
+                         f"ps, lib {v:.1f} ps, {100 * (v - exp) / exp:+.2f} %"
+                         + ("" if ok else "  MISS"))
+            if not ok:
+                bad.append(lines[-1])
+    return lines, bad
 
 
 def pincap_points() -> list:
@@ -109,7 +169,8 @@ def within(lib_ps: float, exp_ps: float, rel: float = 0.05, abs_ps: float = 2.0)
 
 
 def test_outside_netlists_unchanged():
-    cells = {p[0] for p in negdelay_points()} | {p[0] for p in pincap_points()}
+    cells = ({p[0] for p in negdelay_points()} | {p[0] for p in pincap_points()}
+             | {p[0] for p in ssref_points()})
     assert cells <= set(NETLIST_SHA), sorted(cells - set(NETLIST_SHA))
     changed = [c for c in sorted(cells) if hashlib.sha256(
         (REPO / "cells" / f"{c}.spice").read_bytes()).hexdigest()[:16] != NETLIST_SHA[c]]
@@ -127,6 +188,90 @@ def test_negdelay_ff_table_matches_outside_simulation(pt):
         if not within(v, exp):
             bad.append(f"{tab} {v:.1f} ps, outside simulation {exp:.1f} ps")
     assert not bad, f"{cell} {pin}->{out} at {slew} ns, {load} pF: {bad}"
+
+
+def test_ssref_ss_table_matches_outside_simulation():
+    """Every c-ssref value (24: 12 points, both edges) within 5 % or 2 ps of the ss
+    Liberty at that grid point; the comparison table is printed."""
+    points = ssref_points()
+    assert len(points) == 12
+    lines, bad = ssref_misses(lambda c: _cell(SS, c), points)
+    print("\n".join(lines))
+    assert not bad, "ss Liberty against c-ssref:\n" + "\n".join(bad)
+
+
+def _scaled(cell, kind: str, factor: float, at=None):
+    """A parsed cell whose `kind` tables are multiplied by factor (every value, or only
+    the grid point at=(slew, load)): the ss tables of a copy, changed in memory."""
+    import copy
+    c = copy.deepcopy(cell)
+    for pin in c.sub("pin"):
+        for t in pin.sub("timing"):
+            for g in t.sub(kind):
+                i1, i2, rows = table(g)
+                new = [[v * factor if at is None or (x1 == at[0] and x2 == at[1]) else v
+                        for x2, v in zip(i2, r)] for x1, r in zip(i1, rows)]
+                g.complex["values"] = [[", ".join(f"{v:.7f}" for v in r) for r in new]]
+    return c
+
+
+def test_ssref_catches_ss_on_typical_models():
+    """The issue's copy: ss tables 12.5 to 21.9 % fast. Every table scaled by 0.875
+    (the least of those) misses all 24 values; by 0.94 (6 % fast) too."""
+    points = ssref_points()
+    for f in (0.875, 0.94):
+        _, bad = ssref_misses(lambda c: _scaled(_scaled(_cell(SS, c), "cell_rise", f),
+                                                "cell_fall", f), points)
+        assert len(bad) == 24, (f, len(bad))
+
+
+@pytest.mark.parametrize("kind", ["cell_rise", "cell_fall"])
+def test_ssref_limit_each_side(kind):
+    """One value of one table moved to just past 5 % (each side) fails alone, the rest
+    pass; just inside passes. Every c-ssref value is above 40 ps, so 5 % (not 2 ps)
+    is the limit here; test_within_bounds steps across the 2 ps term."""
+    points = ssref_points()
+    cell, pin, out, held, slew, load, rise, fall = points[1]        # inv_1, 292.9/338.0 ps
+    exp = rise if kind == "cell_rise" else fall
+    lib = grid_value(timing_group(_cell(SS, cell), pin, out, held), kind, slew, load)
+    for target, n in ((1.0501, 1), (0.9499, 1), (1.0499, 0), (0.9501, 0)):
+        f = target * exp / lib
+        moved = _scaled(_cell(SS, cell), kind, f, at=(slew, load))
+        _, bad = ssref_misses(lambda c: moved if c == cell else _cell(SS, c), points)
+        assert len(bad) == n, (target, bad)
+        assert not n or f"{cell} {pin}->{out} {slew} ns {load} pF {kind}" in bad[0]
+
+
+def test_ssref_point_off_the_grid_fails():
+    """A point that is no grid point of the table is refused, never interpolated."""
+    cell, pin, out, held, slew, load, *_ = ssref_points()[0]
+    t = timing_group(_cell(SS, cell), pin, out, held)
+    with pytest.raises(AssertionError, match="no grid point"):
+        grid_value(t, "cell_rise", slew * 1.01, load)
+    with pytest.raises(AssertionError, match="no grid point"):
+        grid_value(t, "cell_fall", slew, load * 0.99)
+
+
+GARBLED_SSREF = [
+    ("a column missing", lambda t: t.replace("| 73.3 | 87.6 |", "| 73.3 |")),
+    ("a word for a number", lambda t: t.replace("| 73.3 |", "| fast |")),
+    ("an arc without ->", lambda t: t.replace("| B->Y | A=1 | 0.0531329", "| BY | A=1 | 0.0531329")),
+    ("side inputs garbled", lambda t: t.replace("| A=0,B=0 | 0.0531329", "| A0,B=0 | 0.0531329")),
+    ("edges swapped in the header", lambda t: t.replace("cell_rise ps | cell_fall ps",
+                                                        "cell_fall ps | cell_rise ps")),
+    ("no table", lambda t: t.split("| cell |")[0]),
+]
+
+
+@pytest.mark.parametrize("what,garble", GARBLED_SSREF, ids=[g[0] for g in GARBLED_SSREF])
+def test_ssref_garbled_case_fails(tmp_path, what, garble):
+    text = (CASES / "c-ssref" / "README.md").read_text()
+    bad = garble(text)
+    assert bad != text, what
+    p = tmp_path / "README.md"
+    p.write_text(bad)
+    with pytest.raises(ValueError, match=re.escape(str(p))):
+        ssref_points(p)
 
 
 def test_within_bounds():

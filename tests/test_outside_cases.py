@@ -14,7 +14,7 @@ CASES = sorted(p.name for p in COPIES.iterdir() if p.is_dir())
 
 
 def test_every_case_has_a_copy():
-    assert CASES == ["c-lvs-ports", "c-negdelay", "c-pincap"]
+    assert CASES == ["c-lvs-ports", "c-negdelay", "c-pincap", "c-ssref"]
 
 
 @pytest.mark.parametrize("case", CASES)

@@ -1,7 +1,10 @@
 """The proof blocks' constraints (tests/cases/block_constraints.txt) and what must equal them.
 
 - `read_spec(path) -> Spec`: the specification, read strictly (CheckError naming file,
-  line and reason on anything it does not know, a value missing, twice or malformed).
+  line and reason on anything it does not know, a value missing, twice or malformed);
+  its `corner` lines also give each library corner's simulation conditions (model
+  section, temperature, VDD; compared with the code by idealfold.checks.corners).
+- `condition_name(section, temp, vdd)`: the kit's spelling of conditions (ss_100C_1v60).
 - `SDC_FACTS_TCL`: OpenSTA lines that print, after `read_sdc`, the constraints as OpenSTA
   holds them (`write_sdc`) and the design's ports; `sdc_facts(log, sdc_text)` reads them
   back; `compare_sdc(facts, spec, block, routed)` lists every difference from the spec.
@@ -56,6 +59,8 @@ class Spec:
     max_slew: float = 0.0
     max_fanout: int | None = None
     corners: dict = field(default_factory=dict)       # corner -> (Liberty name, RC corner)
+    conditions: dict = field(default_factory=dict)    # corner -> (model section, C, VDD V)
+    where: dict = field(default_factory=dict)         # corner -> "file:line" of its line
     rc_rules: dict = field(default_factory=dict)      # RC corner -> path under $PDK_ROOT
     flow_rcx_rules: str = ""                          # path under $FLOW_HOME
     flow_set_rc: str = ""
@@ -72,6 +77,37 @@ def _number(tok: str, where: str, what: str, integer: bool = False) -> float:
     if v < 0 or not math.isfinite(v):
         raise CheckError(f"{where}: {what} must be a finite number >= 0, not {tok!r}")
     return v
+
+
+def condition_name(section: str, temp: float, vdd: float) -> str:
+    """Conditions as the kit's Liberty names spell them: ss_100C_1v60, ff_n40C_1v95."""
+    t = round(temp)
+    return f"{section}_{f'n{-t:02d}' if t < 0 else f'{t:03d}'}C_{vdd:.2f}".replace(".", "v")
+
+
+def _corner(vals: list, where: str, key: str) -> tuple:
+    """((Liberty name, RC corner), (section, temperature, VDD)) of a `corner` line."""
+    lib, rc, section, temp, vdd = vals
+    if not re.fullmatch(r"[a-z][a-z0-9_]*", section):
+        raise CheckError(f"{where}: corner {key}: model section {section!r} is not a name")
+    if section != key:
+        raise CheckError(f"{where}: corner {key} with model section {section}: a library "
+                         "corner is named for the kit's model section it is simulated on")
+    try:
+        t, v = float(temp), float(vdd)
+    except ValueError:
+        raise CheckError(f"{where}: corner {key}: temperature and VDD must be numbers, not "
+                         f"{temp!r} {vdd!r}") from None
+    if not (math.isfinite(t) and -273.15 < t < 1000 and math.isfinite(v) and 0 < v < 10):
+        raise CheckError(f"{where}: corner {key}: temperature {temp} C, VDD {vdd} V")
+    if t != round(t) or v != round(v, 2):
+        raise CheckError(f"{where}: corner {key}: {temp} C, {vdd} V: the Liberty name spells "
+                         "whole degrees and VDD to 10 mV")
+    name = f"if12t__{condition_name(section, t, v)}"
+    if lib != name:
+        raise CheckError(f"{where}: corner {key}: Liberty name {lib}, but section {section}, "
+                         f"{t:g} C, {v:.2f} V spell {name}")
+    return (lib, rc), (section, t, v)
 
 
 def read_spec(path: Path = SPEC) -> Spec:
@@ -95,11 +131,14 @@ def read_spec(path: Path = SPEC) -> Spec:
         seen[scope, key] = n
         want = {"all": ALL_KEYS, "flow": FLOW_KEYS}.get(scope, BLOCK_KEYS)
         if scope in ("corner", "rc"):
-            nvals = {"corner": 2, "rc": 1}[scope]
+            nvals = {"corner": 5, "rc": 1}[scope]
             if len(vals) != nvals:
                 raise CheckError(f"{where}: {scope} {key} wants {nvals} value(s), got {vals}")
-            (spec.corners if scope == "corner" else spec.rc_rules)[key] = (
-                tuple(vals) if scope == "corner" else vals[0])
+            if scope == "corner":
+                spec.corners[key], spec.conditions[key] = _corner(vals, where, key)
+                spec.where[key] = where
+            else:
+                spec.rc_rules[key] = vals[0]
             continue
         if scope not in ("all", "flow") and not re.fullmatch(r"block\w*", scope):
             raise CheckError(f"{where}: unknown scope {scope!r} (a block folder, all, "

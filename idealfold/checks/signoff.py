@@ -61,7 +61,9 @@ import traceback
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from pathlib import Path
 
-from ._common import differences, kind_of, usable_cores
+from ._common import CheckError, differences, kind_of, usable_cores
+from .bench import CORNERS as BENCH_CORNERS   # name: (model section, C, VDD)
+from .corners import require
 
 SITE_UM = 0.46
 TAP = "if12t__tap_1"
@@ -559,7 +561,9 @@ def render(results: list[dict], array: dict | None, meta: dict) -> str:
              "KLayout `sky130A_mr.drc` feol+beol+offgrid). func: ngspice DC on every "
              "input vector (count) vs the switch-level truth table. Delays in ps, worst "
              f"over all arcs and sensitising side inputs, slew {SLEW_PS:g} ps (20-80 %), "
-             f"load {LOAD_FF:g} fF; tt = 25 C 1.80 V, ss = 100 C 1.60 V, ff = -40 C 1.95 V "
+             f"load {LOAD_FF:g} fF; "
+             + ", ".join(f"{c} = {t:g} C {v:.2f} V" for c, (_, t, v) in BENCH_CORNERS.items())
+             + " "
              "(libs.tech/combined/sky130.lib.spice). Tap/fill/diode: DRC + LVS only.", "",
              "| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for r in results:
@@ -651,6 +655,11 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--compare", metavar="COMMITTED", default=None,
                     help="fail unless the new report matches this one (report_facts)")
     a = ap.parse_args(argv)
+    try:
+        require()       # every corner's conditions as the specification states them
+    except CheckError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
 
     t_all = time.perf_counter()
     cells_dir = Path(a.cells)

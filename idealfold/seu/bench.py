@@ -84,12 +84,18 @@ def _level_ok(v, level, vdd) -> bool:
     return v is not None and (v > vdd / 2) == bool(level)
 
 
-def _run_deck(netlist, job: Job, brackets=None) -> dict:
+def deck_text(netlist, job: Job, brackets=None) -> tuple[str, list]:
+    """(deck, names it echoes) of one job (idealfold.checks.corners reads its conditions)."""
     text, ports = injectable(netlist, job.spec.cell, list(job.spec.nodes))
     ctl, names = deck.control_part(job, brackets)
     src = header(job.section, job.temp, job.vdd, text + deck.netlist_part(job, ports),
                  f"seu {job.spec.cell} {job.condition}", bins=True)
-    got = run_ngspice(src + ctl, names, timeout=3600)
+    return src + ctl, names
+
+
+def _run_deck(netlist, job: Job, brackets=None) -> dict:
+    text, names = deck_text(netlist, job, brackets)
+    got = run_ngspice(text, names, timeout=3600)
     sp = job.spec
     for k, c in enumerate(job.cases):
         for i, n in enumerate(sp.nodes):

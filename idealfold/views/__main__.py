@@ -7,8 +7,9 @@
               all, -o is then a folder); --check: regenerate into a temp dir, compare with -o
   datasheets  docs/datasheets/*.md from lib/*.lib and the kit's Liberty; --check
   all         lef + liberty (three corners) + datasheets; --check compares everything
-              with lib/ and docs/datasheets/; then the LEF pin check, the Liberty lint and
-              the accuracy gate of the files in lib/
+              with lib/ and docs/datasheets/; then the LEF pin check, the Liberty lint, the
+              Liberty headers' corner conditions against the specification
+              (idealfold.checks.corners) and the accuracy gate of the files in lib/
   sta         read Liberty files in OpenSTA, fail on any warning
   lint        the Liberty lint (idealfold.views.lint): OpenSTA, Yosys, units, pg_pins, tables
   accuracy    the accuracy gate of one Liberty file (idealfold.views.accuracy): every arc
@@ -184,6 +185,7 @@ def cmd_all(a) -> int:
     committed = [lib / f"{LIB_NAMES[c]}.lib" for c in CORNER_ORDER]
     missing = [p for p in committed if not p.is_file()]
     lint_rc = _lint(committed) if not missing else 1
+    lint_rc |= _corner_headers(lib) if not missing else 1
     gate_rc = 1 if missing else 0
     if not missing:
         from .accuracy import gate_rows
@@ -211,6 +213,13 @@ def _pincheck(a, lib: Path, res: dict) -> int:
         print("FAIL pin capacitance", c, r.text())
     print(f"{summary(rs, fails)} ({time.perf_counter() - t:.1f} s)")
     return 1 if fails else 0
+
+
+def _corner_headers(lib: Path) -> int:
+    """Each Liberty header's conditions against the specification's corner lines
+    (idealfold.checks.corners)."""
+    from ..checks.corners import liberty_differences, read_spec, report
+    return report(liberty_differences(read_spec(), lib))
 
 
 def _lint(paths: list) -> int:

@@ -631,9 +631,11 @@ def characterize_library(build: str | Path, cells_dir: str | Path, corners: list
     build/pex (written by the sign-off; extracted here if missing or stale) and the
     simulated numbers from build/sim where the same deck ran before; lib_dir: the last
     Liberty files, whose constraint tables are where the searches start."""
+    from ..checks.corners import require
     from .liberty import LIB_NAMES
     from .seqmodel import spec_for
     from .sequential import liberty_constraints
+    require()       # every corner's conditions as the specification states them
     build, cells_dir = Path(build).resolve(), Path(cells_dir).resolve()
     gds = sorted(Path(build, "gds").glob("*.gds"))
     if not gds:

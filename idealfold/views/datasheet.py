@@ -14,6 +14,7 @@ import re
 import sys
 from pathlib import Path
 
+from ..checks.bench import CORNERS
 from .liberty import CORNER_ORDER, Group, bilinear, cell_block, kit_cell, parse, table, LIB_NAMES
 
 SLEW_NS = 0.0531329     # index_1[2] of the kit's tables (53 ps, 20-80 %)
@@ -21,8 +22,9 @@ LOAD_PF = 0.0095206     # index_2[3] of sky130_fd_sc_hd__inv_1 (9.5 fF)
 BOUND = 1.10            # worst edge of every arc <= 1.10 x the kit cell's worst edge
 KIT_ROW = 2.72
 OUR_ROW = 4.08
-VDD = {"tt": 1.80, "ss": 1.60, "ff": 1.95}
-CORNER_TEXT = {"tt": "25 C, 1.80 V", "ss": "100 C, 1.60 V", "ff": "-40 C, 1.95 V"}
+# the bench's corner table (compared with the specification by idealfold.checks.corners)
+VDD = {c: v for c, (_, _, v) in CORNERS.items()}
+CORNER_TEXT = {c: f"{t:g} C, {v:.2f} V" for c, (_, t, v) in CORNERS.items()}
 
 BOUND_TEXT = f"""\
 **Bound.** For every timing arc, at every corner (tt, ss, ff), at a {SLEW_NS * 1000:.1f} ps input

@@ -43,13 +43,14 @@ and printed when both are done. Run times per stage on 2 cores are in `reports/c
 | `cells` | every cell generated into `build/` |
 | `pytest` | unit tests, on the cells of `build/`, `JOBS` processes (pytest-xdist); every damaged copy caught (one `DAMAGE <what> -> caught by <check>` line each, listed at the end under "reported by the tests"); no cell equal to a kit cell (KLayout XOR, one process per kit library) |
 | `check` | the cell sign-off below -> `build/reports/signoff.md`, which must equal the committed `reports/signoff.md` in everything but the date and the run times; its simulations also characterise every cell (kept in `build/sim`) |
-| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/`; the LEF pin check; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins; on the tables as simulated (see "Liberty values" below): no transition below 0, no delay earlier than the start of its input ramp (-T / 1.2 for a 20-80 % input transition T), every delay row non-decreasing in load; transition rows are not judged so, GAPS.md); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated at five points between table points, the middle of the table and the middles of its four corner cells (so the slowest and the fastest input with the smallest and the largest load), on its worst state (and every `when` state), within 10 % or 2 ps (the larger) of the table's interpolation, at every corner; a latch's or flip-flop's clock arc at five such points too, the table cell between index 3 and 4 of both axes and the four corner cells (`idealfold.views.seqcheck`); the pin capacitance check (`idealfold.views.pincheck`: every input of every cell in every state of the other inputs, on a bench of its own, against the Liberty's capacitance, rise_ and fall_capacitance, 5 %; see "Liberty values"); `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
+| `views-check` | LEF, Liberty (tt, ss, ff) and datasheets regenerated from `build/` and compared byte for byte with `lib/` and `docs/datasheets/` (the characterisation first refuses code or decks whose corner conditions differ from `tests/cases/block_constraints.txt`); the LEF pin check; the Liberty headers' corner conditions (library name, models section, nom_temperature, nom_voltage, operating_conditions, voltage_map) against the same file; the Liberty lint (`idealfold.views.lint`: OpenSTA and Yosys read every file without a warning, units, pg_pins; on the tables as simulated (see "Liberty values" below): no transition below 0, no delay earlier than the start of its input ramp (-T / 1.2 for a 20-80 % input transition T), every delay row non-decreasing in load; transition rows are not judged so, GAPS.md); the accuracy gate (`idealfold.views.accuracy`): every arc of every cell re-simulated at five points between table points, the middle of the table and the middles of its four corner cells (so the slowest and the fastest input with the smallest and the largest load), on its worst state (and every `when` state), within 10 % or 2 ps (the larger) of the table's interpolation, at every corner (the same bench as the tables: a corner simulated on the wrong models passes it, which the corner comparison and `tests/test_liberty_outside.py`'s outside simulations at tt, ss and ff are there to catch); a latch's or flip-flop's clock arc at five such points too, the table cell between index 3 and 4 of both axes and the four corner cells (`idealfold.views.seqcheck`); the pin capacitance check (`idealfold.views.pincheck`: every input of every cell in every state of the other inputs, on a bench of its own, against the Liberty's capacitance, rise_ and fall_capacitance, 5 %; see "Liberty values"); `reports/density.md` recomputed from `lib/` (width against the kit's cells, lower bounds, geometric mean <= 1.25x, no cell above 2.0x) |
 | `block` | the proof block `tests/cases/block` through OpenROAD-flow-scripts with `platform/`; every library cell in it, Magic and KLayout DRC of the merged GDS, LVS, OpenSTA at tt, ss and ff, each with the SPEF of its RC corner (tt nom, ss max, ff min; see "Block constraints" below): setup and hold (no negative slack), slew and capacitance limits (no violator at any corner; the report parsed line by line), the routed SDC equal to the constraint specification; gate-level simulation against the RTL (no mismatch, every vector run) |
 | `block-sync` | the synchronous proof block `tests/cases/block_sync` (UART + 4-byte FIFOs + CRC-16, about 170 flip-flops with asynchronous reset and set) through the same flow with clock-tree synthesis and hold repair (OpenROAD reads the three corners, platform `CORNERS = tt ss ff`, and repairs at each; before ORFS runs, the check refuses a set-up that leaves out a corner its STA judges or routes with `-no_pin_access`, which aborts the route after an antenna diode is inserted): every latch and flip-flop of the library placed (inferred by Yosys as a user writes them, the 2x drives and the HLDUT latch hldut_1 instantiated) and the clock buffers, Magic and KLayout DRC 0, LVS, setup and hold met at tt, ss and ff with the RC corner of each, slew and capacitance limits met, the routed SDC (clock propagated) equal to the constraint specification (clock skew printed), gate-level simulation of the routed netlist with a real clock against the behavioural reference (40000 cycles, no mismatch) |
 | `seu` | the soft-error bench (`idealfold/seu`) on the parasitic extractions of dlxtp_1 and hldut_1 and the schematic of hldutsq_1 -> `build/reports/seu.md`, which must equal the committed `reports/seu.md`; dlxtp_1 must be upset (the bench's damage test) and hldutsq_1 must hold Q in every case |
 
 **Block constraints.** `tests/cases/block_constraints.txt` is the one statement of the
-proof blocks' constraints. `block`: virtual clock `vclk`, 20 ns; `block_sync`: clock
+proof blocks' constraints, and of the library corners' simulation conditions (see
+Sign-off, step 4). `block`: virtual clock `vclk`, 20 ns; `block_sync`: clock
 `clk` on its port, 10 ns, 0.1 ns uncertainty, propagated after CTS. Both blocks: input and
 output delays of 20 % of the period (every input but the clock, every output), 0.005 pF on
 every output, every input but the clock driven by `if12t__buf_2` pin X. No derate is
@@ -150,6 +151,17 @@ Each cell is one task in a process pool. These are the checks for each cell:
    `libs.tech/combined/sky130.lib.spice`. The corners are tt (25 C, 1.80 V), ss (100 C,
    1.60 V) and ff (-40 C, 1.95 V). Each (cell, corner) is one ngspice process on a bench
    of cell instances that also characterises the cell (`idealfold.views.cellbench`).
+   Each corner's model section, temperature and VDD are stated once, in the `corner`
+   lines of `tests/cases/block_constraints.txt`; `idealfold.checks.corners` compares
+   them with every corner table of the code (the bench's `CORNERS`, the soft-error
+   bench's conditions, the sizer's, the Liberty file names), with what the deck of each
+   builder really sets (the bench, the pin capacitance bench, seqsim, the sequential
+   characterisation, the sizer: the model section read from the model text it includes,
+   `.temp` and the VDD source) and with the Liberty headers. The sign-off and the
+   characterisation refuse to run on a difference; `tests/test_corners.py` applies issue
+   37's patch (ss on the `tt` model section, `tests/cases/corners/ss_on_tt_models.patch`)
+   to a copy of `idealfold/checks/bench.py` and requires the difference, and moves one
+   term of one corner in copies of each table (`DAMAGE bench corner table ss 101 C`).
    - *Functional*: every input vector is checked against the switch-level truth table
      (`idealfold.views.function`). A 'z' output must follow a 1 MOhm pull, and an 'x'
      output is not checked. conb_1 has no inputs, so this check is the DC test
@@ -269,7 +281,16 @@ outside the project: the ff tables at the slow-input, light-load edge
 nand2_1, negative cell_fall and positive cell_rise), and the tt input capacitances of
 inv_1, aoi21_1, dlxtp_1, hldut_1, xor2_1 and mux2_1 by state (`c-pincap`: not more than
 5 % below the greatest state; where the cases hold every state of the other inputs, not
-more than 5 % above it either).
+more than 5 % above it either), and the ss tables (`c-ssref`: the kit's `ss` section,
+100 C, 1.60 V; 24 delays of inv_1, nand2_1, nor3_1, buf_4, nand4_1 and nor2_1, both
+edges at two grid points each, slow and fast input, light and heavy load): the ss
+Liberty's cell_rise and cell_fall at that exact grid point within 5 % or 2 ps. On the
+lib/ of 18a8224 (which issue 37's change leaves as it was; `pytest
+tests/test_liberty_outside.py`) the largest error is -1.07 % (nor2_1 cell_rise, fast
+input); the case records that ss tables simulated on the `tt` section
+lay 12.5 to 21.9 % below its values. The test also scales the ss tables by 0.875 and
+0.94 (every value then misses) and moves one value to 5.01 % above and below (it
+alone misses) and to 4.99 % (none does).
 
 ## Package layout (one folder per stage)
 

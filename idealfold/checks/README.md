@@ -21,7 +21,8 @@ or netlist, or a missing measurement raises `CheckError`. None of these can pass
 | `sheet_drc` | `sheet_drc([(gds, cell), ...], tap_gds, tap, work, threads=2) -> ({cell: {"magic_drc": DrcResult, "klayout_drc": DrcResult}}, times)`: what `magic_drc` and `klayout_drc` give on each cell's `tap_cell_tap`, from one run of each tool on a sheet of all of them (`arrays.tap_cell_tap_sheet`: one row per cell, row i at (0, i x 629.12 um), i.e. 2 x Magic's DRC step so that each row meets Magic's check squares as a lone tap|cell|tap at the origin does, at least 50 um between rows, no cell shared between rows); each Magic box and KLayout item is counted for its row, and one that fits no single row is a `CheckError` | ~2-5 s Magic, ~4-8 s KLayout (51 cells) |
 | `kit_xor` | `kit_xor(our_gds, kit_gds_files) -> {"equal": [...], ...}`: diff, poly, li1, met1 XOR, one KLayout process per kit library | ~1 min (hd, 446 cells) |
 | `block` | `run_block(lib_dir, work) -> BlockResult`; `extracted_model(gds, cell, work)`: a Verilog model read off ngspice on the extracted layout, for a block simulation with a faulty cell; `rc_spefs(results, out, spec)`: one SPEF per RC corner (OpenRCX, the kit's rules); `sta(...)`: each corner with its RC corner's SPEF, limits judged, routed SDC compared with the spec | minutes (ORFS) |
-| `constraints` | `read_spec(path) -> Spec` (tests/cases/block_constraints.txt, strict); `sdc_as_read(sdc, netlist, top, lib, work) -> SdcFacts` (OpenSTA `write_sdc`, every line read or kept as a difference); `compare_sdc(facts, spec, block, routed)`, `compare_platform(spec, design_config) -> [differences]` | ~0.2 s a block (OpenSTA, Yosys port list) |
+| `constraints` | `read_spec(path) -> Spec` (tests/cases/block_constraints.txt, strict; its `corner` lines: Liberty name, RC corner, model section, temperature, VDD, the name spelling the conditions); `sdc_as_read(sdc, netlist, top, lib, work) -> SdcFacts` (OpenSTA `write_sdc`, every line read or kept as a difference); `compare_sdc(facts, spec, block, routed)`, `compare_platform(spec, design_config) -> [differences]` | ~0.2 s a block (OpenSTA, Yosys port list) |
+| `corners` | `differences(spec, lib_dir=None) -> [text]`: each corner's model section, temperature and VDD in the code's tables (`tables()`), in the deck of every builder (`decks(corner)`, read back by `deck_conditions(text)`: the section from the model text included, `.temp`, the VDD source) and in the Liberty headers (`liberty_differences`) against the spec's `corner` lines; `require()` raises `CheckError` on any (the sign-off and `characterize_library` call it first) | ~0.7 s |
 | `stalimits` | `parse_limits(text)`, `judge_limits({corner: report}, spec) -> (worst rows, failures)`: `report_check_types -max_slew -max_capacitance -max_fanout` read line by line (an unparsed line or a missing section is a `CheckError`) | < 0.1 s |
 
 Notes:
