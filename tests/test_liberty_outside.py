@@ -7,8 +7,8 @@
   points lie on the grid) must be within 5 % or 2 ps, whichever is larger.
 - c-pincap: input capacitance by state at tt (charge from an ideal ramp source / VDD).
   A pin's `capacitance` must not lie more than 5 % below the greatest of its states.
-- c-ssref: ss delays (the kit's `ss` model section, 100 C, 1.60 V) of 12 arcs, both
-  edges, at grid points of each cell's ss tables, on arcs with one sensitising state.
+- c-ssref: ss delays (the kit's `ss` model section, 100 C, 1.60 V) of 6 arcs at 2 grid
+  points each of the cell's ss tables, both edges, on arcs with one sensitising state.
   The ss Liberty's cell_rise and cell_fall at that exact grid point (no interpolation;
   a point that is no grid point of the table fails) must be within 5 % or 2 ps,
   whichever is larger. A slow corner simulated on the `tt` models wrote tables 12.5 to

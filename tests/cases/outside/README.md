@@ -11,4 +11,4 @@ there, also when it is missing). The test that runs each case is named in its ro
 | c-lvs-ports | 28 | an aoi21_1 LVS schematic with two ports swapped; Xnb1's w and l just past and just inside netgen's 1 % | tests/test_checks_lvs.py |
 | c-negdelay | 24 | ff delays at the slow-input, light-load edge of the tables, simulated outside the project | tests/test_liberty_outside.py |
 | c-pincap | 26 | input capacitance by state, simulated outside the project | tests/test_liberty_outside.py |
-| c-ssref | 37 | ss delays (the kit's `ss` models, 100 C, 1.60 V) of 12 arcs, both edges, at grid points of the ss tables, simulated outside the project | tests/test_liberty_outside.py |
+| c-ssref | 37 | ss delays (the kit's `ss` models, 100 C, 1.60 V) of 6 arcs at 2 grid points each of the ss tables, both edges, simulated outside the project | tests/test_liberty_outside.py |
