@@ -4,9 +4,9 @@ from __future__ import annotations
 from pathlib import Path
 
 
-def md_rows(path: Path) -> list:
+def md_rows(path: Path, head: list | None = None) -> list:
     """The body rows of the first Markdown table in a file, as lists of cell texts.
-    An unreadable table is an error, never an empty list."""
+    An unreadable table is an error, never an empty list; head: the header it must have."""
     rows, seen = [], False
     for n, line in enumerate(path.read_text().splitlines(), 1):
         if not line.startswith("|"):
@@ -17,6 +17,8 @@ def md_rows(path: Path) -> list:
         if not seen:
             seen = True
             width = len(cells)
+            if head is not None and cells != head:
+                raise ValueError(f"{path}:{n}: header {cells}, want {head}")
             continue
         if set("".join(cells)) <= set("-: "):
             continue

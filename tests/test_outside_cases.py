@@ -14,7 +14,8 @@ CASES = sorted(p.name for p in COPIES.iterdir() if p.is_dir())
 
 
 def test_every_case_has_a_copy():
-    assert CASES == ["c-fa28", "c-kitcopy", "c-lvs-ports", "c-negdelay", "c-pincap", "c-sense"]
+    assert CASES == ["c-fa28", "c-kitcopy", "c-lvs-ports", "c-negdelay", "c-pincap", "c-sense",
+                     "c-ssref"]
 
 
 @pytest.mark.parametrize("case", CASES)

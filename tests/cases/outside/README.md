@@ -14,3 +14,4 @@ there, also when it is missing). The test that runs each case is named in its ro
 | c-negdelay | 24 | ff delays at the slow-input, light-load edge of the tables, simulated outside the project | tests/test_liberty_outside.py |
 | c-pincap | 26 | input capacitance by state, simulated outside the project | tests/test_liberty_outside.py |
 | c-sense | 35 | the timing_sense of 72 combinational arcs, from an outside simulation of every sensitising state | tests/test_liberty_outside.py |
+| c-ssref | 37 | ss delays (the kit's `ss` models, 100 C, 1.60 V) of 6 arcs at 2 grid points each of the ss tables, both edges, simulated outside the project | tests/test_liberty_outside.py |
