@@ -371,3 +371,16 @@ def test_resimulation_of_a_damaged_table_is_not_led_by_it(libtext):
     bad = resimulate(bad_text, SEQ / f"{cell}.spice", cell, "tt", k=(0, 0), jobs=2)
     assert bad == good
     assert judge(bad_text, cell, bad)[1]
+
+
+def test_window_starts_name_library_cells_and_corners():
+    """sequential.WINDOW_START: each entry a sequential cell of cells/ at a corner of the
+    bench, started at a power of 2 above 1 (the factors the retry doubles through)."""
+    from idealfold.checks.bench import CORNERS
+    from idealfold.views.sequential import WINDOW_START
+    cells = {p.stem for p in (Path(__file__).resolve().parents[1] / "cells").glob("*.spice")}
+    assert WINDOW_START
+    for (cell, corner), f in WINDOW_START.items():
+        assert cell in cells and spec_for(cell) is not None, cell
+        assert corner in CORNERS, corner
+        assert f > 1 and float(f).is_integer() and (int(f) & (int(f) - 1)) == 0, f

@@ -42,7 +42,7 @@ from .accuracy import ABS_NS
 from .seqmodel import SeqModel, group_from_liberty, spec_for
 from .sequential import (GATE_WINDOW_NS, PULSE_EXTRA_NS, Problem, _collect_arcs, _netlist,
                          _problems, arc_stims, build_arc_deck, constraint_groups,
-                         grid_step, run_ngspice, solve_constraint)
+                         WINDOW_START, grid_step, run_ngspice, solve_constraint)
 
 TOL = 0.10
 ABS_TOL_NS = 0.020
@@ -142,9 +142,10 @@ def resimulate(lib_text: str, netlist, cell: str, corner: str = "tt", spec=None,
                                                 if corners else [])
     at = {}
     for xs1, xs2 in decks:
-        # windows doubled where Q has not settled in one (twice at most), as the
-        # characterisation does (sequential.characterize_seq)
-        for factor in (1.0, 2.0, 4.0):
+        # windows doubled where Q has not settled in one (twice at most), from where
+        # the characterisation starts them (sequential.WINDOW_START)
+        start = WINDOW_START.get((cell, corner), 1.0)
+        for factor in (start, 2 * start, 4 * start):
             deck, names, plan, windows = build_arc_deck(norm, ports, cell, spec, stims,
                                                         corner, xs1, xs2, factor)
             got, bad = _collect_arcs(spec, stims, run_ngspice(deck, names, cache=cache),

@@ -119,6 +119,15 @@ CONSTRAINT_TMAX = 200e-12          # largest time step of the constraint runs (s
 DEGRADE = 1.10                     # 10 % push-out
 CAP_SLEW_INDEX, CAP_LOAD_INDEX = 2, 0
 CONSTRAINT_LOAD_INDEX = 2          # load of the constraint runs: index_2[2]
+# Where the arc deck's windows start (window(..., factor)): (cell, corner) -> factor; 1
+# for any other. Each entry is a (cell, corner) whose arc deck at factor 1 left Q short of
+# its rail at some point, so that the characterisation ran it again at factor 2 (the
+# retry below), as seen in `make views` on 57d165b (hldut_1 tt: that first run took 58 s
+# of the cell's 167). Starting at 2 builds the same deck as that retry did, so the same
+# numbers; a start that is still too short doubles again (twice at most), as from 1.
+WINDOW_START = {("if12t__hldut_1", "tt"): 2.0, ("if12t__hldut_1", "ss"): 2.0,
+                ("if12t__hldut_1", "ff"): 2.0, ("if12t__edfxtp_1", "tt"): 2.0,
+                ("if12t__edfxtp_1", "ss"): 2.0, ("if12t__dfstp_1", "tt"): 2.0}
 
 
 def short(name: str) -> str:
@@ -849,7 +858,7 @@ def characterize_seq(netlist, spec: SeqSpec | None = None, corner: str = "tt",
         return _collect_arcs(spec, stims, got, plan, windows, vdd, i1, i2)
 
     def arcs_run():
-        t, factor = time.perf_counter(), 1.0
+        t, factor = time.perf_counter(), WINDOW_START.get((cell, corner), 1.0)
         for _ in range(3):
             out, bad = arcs_job(factor)
             if not bad:
