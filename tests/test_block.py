@@ -267,3 +267,16 @@ def test_flow_config_is_checked_before_the_flow(tmp_path, say):
         B.check_flow_config(cfg)
     say("DAMAGE detailed route with -no_pin_access (DRT aborts after a diode insertion) "
         "-> caught by checks.block.check_flow_config before ORFS runs")
+
+
+def test_openmp_threads_wait_passively():
+    """checks._common sets OMP_WAIT_POLICY=PASSIVE for every tool the package starts
+    (OpenROAD's global placement spun at its barriers), and keeps a caller's own value."""
+    code = "import os, idealfold.checks._common; print(os.environ['OMP_WAIT_POLICY'])"
+    env = {k: v for k, v in os.environ.items() if k != "OMP_WAIT_POLICY"}
+    out = subprocess.run([sys.executable, "-c", code], env=env, capture_output=True,
+                         text=True, check=True).stdout.strip()
+    assert out == "PASSIVE"
+    out = subprocess.run([sys.executable, "-c", code], env={**env, "OMP_WAIT_POLICY": "ACTIVE"},
+                         capture_output=True, text=True, check=True).stdout.strip()
+    assert out == "ACTIVE"

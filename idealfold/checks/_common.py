@@ -13,6 +13,15 @@ KLAYOUT_DECK = KIT / "libs.tech/klayout/drc/sky130A_mr.drc"
 NETGEN_SETUP = KIT / "libs.tech/netgen/sky130A_setup.tcl"
 SPICE_LIB = KIT / "libs.tech/combined/sky130.lib.spice"
 
+# Every tool this package starts inherits this: OpenMP threads (OpenROAD's, through
+# libgomp) sleep at a barrier instead of spinning there. With the default, OpenROAD's
+# global placement of the proof block took 25 s and 114 CPU-s for what passive waiting
+# did in 0.9 s and 0.8 CPU-s (`make block JOBS=2` on 57d165b, 6 cores: the whole stage
+# 487 -> 282 CPU-s, 254 -> 184 s, the same slacks and BLOCK CLEAN); the spinning threads
+# take cores from the simulations that run beside the flow (`make test`'s two lanes).
+# A caller's own OMP_WAIT_POLICY is kept.
+os.environ.setdefault("OMP_WAIT_POLICY", "PASSIVE")
+
 
 def usable_cores() -> int:
     """The cores this process may run on (CPU affinity, as `nproc`), not the host's

@@ -10,7 +10,7 @@ here. A row goes when its figure is met, in the commit that meets it;
 |---|---|---|---|
 | CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min (limit 60; CI itself stops a run at 120) | **52.9 min** (3175 s, 50cbe89, exit 0, host otherwise idle; reports/ci.md): setup 15.5 + cells 104.4 s, then the simulation lane pytest 451.2 (715 passed) + check 1485.6 + views-check 1118.3 s (characterisation 853.9, gate 212.7) beside the flow lane block 271.6 + block-sync 816.8 + seu 810.2 s. The same tree on 8 cores: 1042 s. Before (f512d8e): 63.6 min (3813 s), over the limit then | issue 12: the two lanes share the two cores; the check stage (the sign-off's simulations, 1485.6 s) and the characterisation of the latches and flip-flops in views-check are the largest parts. Not measured: how much of the 10.7 min between f512d8e and 50cbe89 is the host (the same work on 8 cores took 1290 and 1042 s) |
 | clock-gate map (`CLKGATE_MAP_FILE`), adder map | mapped where a cell exists | none | no dlclkp, no full/half adder cell in the library |
-| dlygate4sd3_1 area | kit 10.0 um^2 | 22.5 um^2 (12 sites) | the kit's cell uses long-channel devices; this library draws l=0.15 only, the delay comes from 3-high minimum-width stacks; deeper stacks (4-5 high) took the generator 95-140 s a cell |
+| dlygate4sd3_1 area | kit 10.0 um^2 | 22.5 um^2 (12 sites) | the kit's cell uses long-channel devices; this library draws l=0.15 only, the delay comes from 3-high minimum-width stacks; deeper stacks (4-5 high) took the generator 95-140 s a cell before issue 38 shared its gate-order search between variants (the 5-high nand5 and nor5 trials of `tests/cases/limits` now build in under 1 s: README "Limits"); a delay cell of deeper stacks has not been tried since |
 | hold buffer selection | HOLD_BUF_CELL honoured | set in platform/config.mk, but this ORFS has no such variable: repair_timing picks its own hold buffer among the library's buffers | ORFS version |
 | `make seu` run time (3 cells x 4 conditions; dlxtp_1 and hldut_1 extracted, hldutsq_1 schematic) | a few minutes on 2 cores | 823.8 s in CI on 2 cores, in the flow lane beside the simulation lane (f512d8e); 211.7 s in CI on 8 cores; 196.9 and 274.7 s in two `make reports` runs on 8 cores (12 jobs, other work on the host); before: 415.2 s in CI on 2 cores (c98d96a) | issue 10: 56 cases per cell in one deck; hldutsq_1 (78 devices) and hldut_1's extraction dominate; a short window's step sits at its 50 ps bound, so splitting the cases over more decks saves no steps. `SEU_LONG=tt_100C_1v80` drops the 27 C hold (~20 %) |
 | HLDUT latch layout of our variant `if12t__hldutsq_1` (Q held statically through every double upset) | composed from pieces, signed off, in LEF/Liberty/Verilog, the proof block and `make seu` on its extraction | not generated; its soft-error figures are from its schematic (tests/cases/schematics/if12t__hldutsq_1.spice) (`reports/seu.md`). (`if12t__hldut_1`, the paper's latch, is done: 60 sites, 112.6 um^2, DRC 0/0, LVS, seqsim tt/ss/ff, in lib/, the synchronous block and `make seu` on its extraction) | issue 10: hldutsq_1 adds 34 keeper devices and three joining nets into the clocked inverters' inner nodes (not tried; estimate: well over 64 sites), past the 64 sites (29.7 um) a cell may span between the taps of `tap|cell|tap` (LU.2/LU.3), and a tap inside the cell ties VPB/VNB to the rails, which LVS against the 7-port schematic rejects; hldut_1 at 72 sites failed LU.2/LU.3 for that reason before its pieces shared power contacts; in a block it needs taps at least 62 sites apart (block_sync: TAP_DISTANCE 14.26) |
