@@ -24,7 +24,7 @@ from ..limits import Count
 
 RAIL_VALUES = {"VPWR": "1", "VPB": "1", "VGND": "0", "VNB": "0"}
 MAX_LOOSE = 12   # feedback nets tried exhaustively (2**12 assumptions)
-DIRECTION_STEPS = 16_384   # relaxations for the port directions of one netlist (README "Limits")
+DIRECTION_STEPS = 131_072  # relaxations for the port directions of one netlist (README "Limits")
 
 
 def _conducts(kind, g):

@@ -15,3 +15,4 @@ still gives the README's row for it (all but the seconds).
 | lim__nand5.spice | NAND5: n stack of 5 | 10 |
 | lim__nor5.spice | NOR5: p stack of 5 | 10 |
 | lim__tgmux4.spice | four transmission gates from D0..D3 onto Y, each with its own select pair: 13 signal ports, no rail | 8 |
+| lim__tgmux6.spice | six such transmission gates onto Y: 19 signal ports, no rail | 12 |
