@@ -20,3 +20,4 @@ here. A row goes when its figure is met, in the commit that meets it;
 | an output's Liberty max_capacitance within its own max_transition (1.5 ns on every pin) | at its max_capacitance, every transition of the pin's tables <= 1.5 ns at every input transition | over 1.5 ns: tt 5 pins (buf_8 X 4.02 ns at its 5.0 pF; hldut_1 Q 1.85; xor2_1 X 1.81; nand2_2 Y 1.65; nand2_4 Y 1.60), ss 21 pins (xor2_1 X 2.32 ns, nand2_2 Y 2.68 ns, inv_1 Y 1.66 ns, ...), ff 3 pins; found by the issue 27 work (block slew limits), read from lib/ with a bilinear lookup at max_capacitance | max_capacitance is written as the table's largest load (the kit's index_2), not as the load at which the pin reaches max_transition. The blocks judge every slew at each corner (no violator), so a block is not passed on it; a design that loads such a pin up to max_capacitance would see a slew past the driven pin's max_transition |
 | pins on li1 tracks | issue 1: "pins on li1 tracks" (12 tracks of 0.34 um: y = 0.17 + 0.34k um; x = 0.23 + 0.46k um, the kit tech LEF's li1 tracks) | `lib/if12t.lef` of 32aa759 (`.venv/bin/python -m idealfold.platform.tracks`): of 748 signal PORT rectangles 737 are met1 and 11 li1; 52 centres lie on a y track, 238 on an x track, 21 on both; 95 input landings show as a RECT of their own: 0 centres on a y track (40 at 1.555 um and 11 at 2.095 um, the template's rows; 24 heights in all), 68 hold a met1 track wire, 94 centres on an x track. Both proof blocks route to these pins (BLOCK CLEAN, f512d8e); what on-track pins would change is not measured | issue 31: an input's pin is its met1 landing over the gate pad (so a block router needs no li1 escape, and no router mcon beside ours breaks ct.1 / li.3), at the pad row's height, which the row split sets (1.22 to 1.835 um, the second row 0.54 um higher: no multiple of 0.34); outputs are the in-cell router's met1 (0.085 um grid). Moving them onto tracks changes the generator and regenerates every cell, the sign-off and lib/ |
 | limit pair of the datasheet bound (issue 29: a case just past 1.10 x the kit's slower edge that fails, one just inside that passes) | the bound judged as a gate, with its pair | not a gate: the datasheets write each cell's verdict (`**FAIL**` for the four cells of the row above) into `docs/datasheets/`, and `views-check` compares those files byte for byte, so CI passes with FAIL rows standing; no pair is built | the bound is a figure not yet met (the row above), not a check that stops CI; a pair would test a verdict that gates nothing |
+| layout of a netlist of pass gates only (the trial `tests/cases/limits/lim__tgmux4.spice`: four transmission gates onto Y, no rail) | DRC clean as every library cell, or a refusal naming the netlist | `idealfold generate` writes it (0.8 s); Magic drc(full) on tap\|cell\|tap: 1 (licon.8, poly overlap of a poly contact), KLayout 0, LVS match (73543c2, checked as the sign-off checks a cell) | found by the issue 38 trials once the port-direction limit let tgmux4 through again (it was laid out before issue 38 too); the generator does not run DRC on what it writes, and this case has not been looked into (no library cell is built of pass gates alone) |

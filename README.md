@@ -294,20 +294,20 @@ wrote) and `python -m idealfold.views.pincheck --build build` on the tree of com
 `tests/test_liberty_outside.py` compares the committed files with simulations made
 outside the project: the ff tables at the slow-input, light-load edge
 (`tests/cases/outside/c-negdelay`, within 5 % or 2 ps: inv_2, inv_8, clkinv_4 and
-nand2_1, negative cell_fall and positive cell_rise), the tt input capacitances of
-inv_1, aoi21_1, dlxtp_1, hldut_1, xor2_1 and mux2_1 by state (`c-pincap`: not more than
-5 % below the greatest state; where the cases hold every state of the other inputs, not
-more than 5 % above it either), the `timing_sense` of the default group of 72 arcs
-of 35 logic cells in all three files (`c-sense`; a copy with one sense changed fails),
-and the ss tables (`c-ssref`: the kit's `ss` section, 100 C, 1.60 V; 24 delays of inv_1, nand2_1, nor3_1, buf_4, nand4_1 and nor2_1, both
-edges at two grid points each, slow and fast input, light and heavy load): the ss
-Liberty's cell_rise and cell_fall at that exact grid point within 5 % or 2 ps. On the
-lib/ of 18a8224 (which issues 35 and 37 leave as it was in every ss delay; `pytest
-tests/test_liberty_outside.py`) the largest error is -1.07 % (nor2_1 cell_rise, fast
-input); the case records that ss tables simulated on the `tt` section
-lay 12.5 to 21.9 % below its values. The test also scales the ss tables by 0.875 and
-0.94 (every value then misses) and moves one value to 5.01 % above and below (it
-alone misses) and to 4.99 % (none does).
+nand2_1, negative cell_fall and positive cell_rise), the tt input capacitances of inv_1,
+aoi21_1, dlxtp_1, hldut_1, xor2_1 and mux2_1 by state (`c-pincap`: not more than 5 %
+below the greatest state; where the cases hold every state of the other inputs, not more
+than 5 % above it either), the `timing_sense` of the default group of 72 arcs of 35
+logic cells in all three files (`c-sense`; a copy with one sense changed fails), and the
+ss tables (`c-ssref`: the kit's `ss` section, 100 C, 1.60 V; 24 delays of inv_1,
+nand2_1, nor3_1, buf_4, nand4_1 and nor2_1, both edges at two grid points each, slow and
+fast input, light and heavy load): the ss Liberty's cell_rise and cell_fall at that
+exact grid point within 5 % or 2 ps. On the lib/ of 18a8224 (which issues 35 and 37
+leave as it was in every ss delay; `pytest tests/test_liberty_outside.py`) the largest
+error is -1.07 % (nor2_1 cell_rise, fast input); the case records that ss tables
+simulated on the `tt` section lay 12.5 to 21.9 % below its values. The test also scales
+the ss tables by 0.875 and 0.94 (every value then misses) and moves one value to 5.01 %
+above and below (it alone misses) and to 4.99 % (none does).
 
 ## Package layout (one folder per stage)
 
@@ -423,7 +423,7 @@ exponentially with the netlist; each counts its steps and stops one step past it
 | search | limit | constant | what grows |
 | --- | --- | --- | --- |
 | gate order (`idealfold/placement/euler.py`): the dynamic programme of the common Euler order, for one netlist over all its row splits (a composed cell: for each piece) | 200000 states | `ORDER_STATES` | exponentially with the finger types (fingers differing in gate, nets or width): a state holds how many fingers of each type are left |
-| port directions (`idealfold/netlist/switch.py`): every assignment of the other signal ports, for each port that touches diffusion, until a rail reaches it | 16384 relaxations | `DIRECTION_STEPS` | as 2^(signal ports - 1) for a port no rail reaches (a pass-gate data input); static CMOS outputs are found at the first assignment |
+| port directions (`idealfold/netlist/switch.py`): every assignment of the other signal ports, for each port that touches diffusion, until a rail reaches it | 131072 relaxations | `DIRECTION_STEPS` | as 2^(signal ports - 1) for a port no rail reaches (a pass-gate data input); static CMOS outputs are found at the first assignment |
 
 The other searches were bounded by counts before: at most 6 foldings placed and 4 row
 splits tried (`placement/split.py`), 8 order variants a folding (`placement/candidates.py`),
@@ -437,27 +437,29 @@ The limits sit far above what the library needs: `python -m idealfold.cellgen.ce
 on every netlist of `cells/` and `cells/pieces/` (`reports/limits.md`, run on 8d89d2e)
 gives at most 30177 states (dlygate4sd3_1) and 197 relaxations (hldut_1) for a cell of `cells/`,
 150727 states (hldut_i135, a piece no cell uses) and 320 relaxations (hldut_tgs, also
-unused) for a piece: 6.6x and 83x headroom for the cells, 1.3x and 51x for the pieces.
+unused) for a piece: 6.6x and 665x headroom for the cells, 1.3x and 410x for the pieces
+(`DIRECTION_STEPS` was 16384 until 73543c2; the counts do not depend on it).
 The trial netlists of `tests/cases/limits/` (written for this table) and the outside
 case c-fa28 give, with `.venv/bin/python -m idealfold.cellgen.census -j 1
-tests/cases/limits/*.spice tests/cases/outside/c-fa28/if12t__fa_1.spice` on 8d89d2e
+tests/cases/limits/*.spice tests/cases/outside/c-fa28/if12t__fa_1.spice` on 73543c2
 (stack: the most transistors of one row in series from a stage output to a rail;
 outputs `?`: not known within the limit; s: seconds in one process, on this 8-core host
-shared with other jobs, load average about 11; `tests/test_limits.py` checks every
+shared with other jobs, load average about 3; `tests/test_limits.py` checks every
 column but the seconds of the `lim__` rows):
 
 | netlist | devices | stack | outputs | gate-order states (largest search / searches) | port-direction relaxations | result | s |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| `lim__ao2222` | 18 | 4 | 1 | 7425 / 1 | 1 / 1 | layout | 0.24 |
-| `lim__aoi2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.12 |
-| `lim__fa24` | 24 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 6.34 |
-| `lim__nand5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.02 |
-| `lim__nor5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.02 |
-| `lim__oai2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.12 |
-| `lim__sumh` | 16 | 3 | 1 | 13121 / 1 | 1 / 1 | layout | 0.39 |
-| `lim__sumx` | 20 | 3 | 2 | 105825 / 1 | 2 / 1 | layout | 8.76 |
-| `lim__tgmux4` | 8 | 0 | ? | 5249 / 1 | 16385 / 1 | stops: `DIRECTION_STEPS` | 0.33 |
-| `if12t__fa_1` | 28 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 6.06 |
+| `lim__ao2222` | 18 | 4 | 1 | 7425 / 1 | 1 / 1 | layout | 0.47 |
+| `lim__aoi2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.24 |
+| `lim__fa24` | 24 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 8.36 |
+| `lim__nand5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.05 |
+| `lim__nor5` | 10 | 5 | 1 | 257 / 1 | 1 / 1 | layout | 0.05 |
+| `lim__oai2222` | 16 | 4 | 1 | 3201 / 1 | 1 / 1 | layout | 0.17 |
+| `lim__sumh` | 16 | 3 | 1 | 13121 / 1 | 1 / 1 | layout | 0.58 |
+| `lim__sumx` | 20 | 3 | 2 | 105825 / 1 | 2 / 1 | layout | 11.36 |
+| `lim__tgmux4` | 8 | 0 | 0 | 5249 / 1 | 20480 / 1 | layout | 0.55 |
+| `lim__tgmux6` | 12 | 0 | ? | 150979 / 1 | 131073 / 1 | stops: `DIRECTION_STEPS` | 7.47 |
+| `if12t__fa_1` | 28 | 3 | 2 | 200001 / 1 | 0 / 0 | stops: `ORDER_STATES` | 6.80 |
 
 The states are not a function of the device count: they grow with the fingers that
 differ, by gate, nets or width (sumh and aoi2222, 16 devices each: 13121 and 3201;
@@ -471,11 +473,16 @@ first folding, 8.6 s for the whole cell). Stack depth and the number of outputs 
 limit of their own: nand5 and nor5 (stacks of 5), aoi2222/oai2222 (4) and sumx (2
 outputs) generate; fa24 and fa_1 stop at `ORDER_STATES`. Ports that reach diffusion
 only through pass gates multiply the port-direction search by 2 for each signal port:
-tgmux4 (13 signal ports, 8 devices) stops at `DIRECTION_STEPS`, the library's 2:1
-multiplexers (4) need 17 and 33 relaxations. The seven trial layouts were checked once
-on 8d89d2e as the sign-off checks a cell (`idealfold.checks`: Magic and KLayout DRC of
-tap|cell|tap, Magic extraction and netgen LVS against the trial netlist): DRC 0 and 0,
-LVS match for each; CI checks only that they generate (`tests/test_limits.py`).
+tgmux4 (13 signal ports, 8 devices) needs 20480 relaxations, tgmux6 (19 signal ports, 12
+devices) stops at `DIRECTION_STEPS` (`idealfold generate`: exit 2 after 8.3 s on
+73543c2), the library's 2:1 multiplexers (4) need 17 and 33 relaxations. The seven
+trial layouts of the static gates were checked once on 8d89d2e as the sign-off checks a
+cell (`idealfold.checks`: Magic and KLayout DRC of tap|cell|tap, Magic extraction and
+netgen LVS against the trial netlist): DRC 0 and 0, LVS match for each. tgmux4's
+layout, checked the same way on 73543c2, has one Magic DRC error (licon.8, poly overlap
+of a poly contact), KLayout 0, LVS match: the generator writes a layout it does not
+check, and this one is not clean (GAPS.md). CI checks only that the trials generate or
+stop as the table says (`tests/test_limits.py`).
 
 ## Tools (versions measured on this machine)
 

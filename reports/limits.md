@@ -4,7 +4,8 @@
 on 8d89d2e (seconds: one of two worker processes, on an 8-core host shared with other
 jobs). Each row: the netlist generated in memory; the steps of the largest search of
 each kind against its limit (README "Limits": `ORDER_STATES` = 200000 states,
-`DIRECTION_STEPS` = 16384 relaxations) and how many searches of that kind ran (a
+`DIRECTION_STEPS` = 16384 relaxations on 8d89d2e, 131072 since 73543c2; the counts
+below do not depend on the limit) and how many searches of that kind ran (a
 composed cell: one a piece built, and its flat netlist's directions). Largest: 30177
 states (dlygate4sd3_1) and 197 relaxations (hldut_1) among the cells; 150727 states
 (hldut_i135) and 320 relaxations (hldut_tgs) among the pieces, neither used by a cell.
