@@ -111,10 +111,14 @@ def _seq_kind(row: tuple) -> str:
 
 @pytest.fixture(scope="module")
 def dfrtp_pex(library_build, tmp_path_factory):
-    """(dfrtp_1's extraction from the build, the ngspice cache shared by the fixtures
-    below: a deck run for one is not run again for the other)."""
+    """(dfrtp_1's extraction from the build, the ngspice cache: the build's own, which
+    `make views` and `make views-check` use, so that a deck run here is not run again
+    by the fixtures below nor by the views' accuracy gate after this stage (the gate on
+    dfrtp_1 with the committed Liberty builds the same decks); a cache entry is keyed by
+    the whole deck, see idealfold.checks.bench)."""
     tmp = tmp_path_factory.mktemp("dfrtp")
-    return shared_pex(library_build / "gds" / f"{DFRTP}.gds", DFRTP, tmp), tmp / "sim"
+    return shared_pex(library_build / "gds" / f"{DFRTP}.gds", DFRTP, tmp), \
+        library_build / "sim"
 
 
 @pytest.fixture(scope="module")

@@ -236,8 +236,10 @@ def test_function_term_catches_the_issue_fault(tmp_path, say):
 # ------------------------------------------------------------- one real characterisation
 
 @pytest.fixture(scope="module")
-def mux2i(tmp_path_factory):
-    """mux2i_1 at tt: A0, A1 negative_unate, S non_unate (when groups of both senses)."""
+def mux2i(tmp_path_factory, library_build):
+    """mux2i_1 at tt: A0, A1 negative_unate, S non_unate (when groups of both senses).
+    Simulated through the build's ngspice cache (keyed by the whole deck): the sign-off
+    of `make check` builds the same deck for the same layout and reads it there."""
     from idealfold.cellgen.generate import generate
     from idealfold.checks.extract import shared_pex
     from idealfold.views.characterize import characterize_cell
@@ -245,7 +247,8 @@ def mux2i(tmp_path_factory):
     src = REPO / "cells" / "if12t__mux2i_1.spice"
     g = generate(src, d)
     pex = shared_pex(g.gds, "if12t__mux2i_1", d)
-    return characterize_cell(src, pex, "tt", g.width_nm / 1000)
+    return characterize_cell(src, pex, "tt", g.width_nm / 1000,
+                             cache=library_build / "sim")
 
 
 def mux2i_text() -> str:
