@@ -260,7 +260,8 @@ def inv_corners(library_build, tmp_path_factory):
     pex = shared_pex(gds, INV, tmp)
     res, texts = {}, {}
     for c in CORNER_ORDER:
-        res[c] = characterize_cell(CELLS / f"{INV}.spice", pex, c, x1 - x0)
+        res[c] = characterize_cell(CELLS / f"{INV}.spice", pex, c, x1 - x0,
+                                   cache=library_build / "sim")   # as dfrtp_pex
         text = (LIB / f"{LIB_NAMES[c]}.lib").read_text()
         texts[c] = text.replace(cell_block(text, INV),
                                 cell_block(liberty_text([res[c]], c), INV))

@@ -160,22 +160,26 @@ def test_bilinear():
 
 # ------------------------------------------------------------- one real characterisation
 
-def _char(tmp_path_factory, cell):
+def _char(tmp_path_factory, cell, build):
+    """A fresh layout of the cell characterised at tt, through the build's ngspice cache
+    (keyed by the whole deck: the sign-off of `make check` builds the same deck for the
+    same layout and reads it there)."""
     d = tmp_path_factory.mktemp(cell)
     g = generate(CELLS / f"if12t__{cell}.spice", d)
     pex = shared_pex(g.gds, f"if12t__{cell}", d)
-    return characterize_cell(CELLS / f"if12t__{cell}.spice", pex, "tt", g.width_nm / 1000)
+    return characterize_cell(CELLS / f"if12t__{cell}.spice", pex, "tt", g.width_nm / 1000,
+                             cache=build / "sim")
 
 
 @pytest.fixture(scope="module")
-def inv1(tmp_path_factory):
-    return _char(tmp_path_factory, "inv_1")
+def inv1(tmp_path_factory, library_build):
+    return _char(tmp_path_factory, "inv_1", library_build)
 
 
 @pytest.fixture(scope="module")
-def oai21(tmp_path_factory):
+def oai21(tmp_path_factory, library_build):
     """oai21_1 at tt: B1 -> Y has three states (A1|A2)."""
-    return _char(tmp_path_factory, "oai21_1")
+    return _char(tmp_path_factory, "oai21_1", library_build)
 
 
 def test_inv1_tables(inv1):
