@@ -8,10 +8,13 @@
 #     check        the library sign-off into build/reports/signoff.md, compared with
 #                  the committed reports/signoff.md (all but dates and run times)
 #     views-check  LEF, Liberty (tt, ss, ff) and datasheets regenerated and compared
-#                  with lib/ and docs/; LEF pin check; Liberty lint (OpenSTA, Yosys,
-#                  units, pg_pins, tables); accuracy gate: every arc re-simulated
-#                  between table points on every state (10 %). The simulations are
-#                  the sign-off's (kept in build/sim), so after `check` this is quick
+#                  with lib/ and docs/; LEF pin check; corner conditions; Liberty lint
+#                  (OpenSTA, Yosys, units, pg_pins, tables, timing_sense against the
+#                  function); accuracy gate: every arc re-simulated between table
+#                  points on every state (10 % or 2 ps); timing_sense against the
+#                  simulations; pin capacitance check. The logic cells' simulations
+#                  are the sign-off's (kept in build/sim); the latches and flip-flops
+#                  are characterised here, the largest part of the stage
 #     block        the combinational proof block through ORFS: DRC, LVS, STA, gate-level sim
 #     block-sync   the synchronous proof block (flip-flops, CTS, hold repair): the same
 #   make views  regenerate lib/ and docs/datasheets/ from build/

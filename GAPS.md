@@ -8,7 +8,7 @@ here. A row goes when its figure is met, in the commit that meets it;
 
 | what | goal | measured | issue or reason |
 |---|---|---|---|
-| CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min (limit 60; CI itself stops a run at 120) | **52.9 min** (3175 s, 50cbe89, exit 0, host otherwise idle; reports/ci.md): setup 15.5 + cells 104.4 s, then the simulation lane pytest 451.2 (715 passed) + check 1485.6 + views-check 1118.3 s (characterisation 853.9, gate 212.7) beside the flow lane block 271.6 + block-sync 816.8 + seu 810.2 s. The same tree on 8 cores: 1042 s. Before (f512d8e): 63.6 min (3813 s), over the limit then | issue 12: the two lanes share the two cores; the check stage (the sign-off's simulations, 1485.6 s) and the characterisation of the latches and flip-flops in views-check are the largest parts. Not measured: how much of the 10.7 min between f512d8e and 50cbe89 is the host (the same work on 8 cores took 1290 and 1042 s) |
+| CI time: `CI=true taskset -c 0,1 bash .ci/run` on a clean clone | <= 30 min; the limit 60 min on a 2-core host as slow as issue 36's (its cells stage took 169 s on 2 cores), with room (CI itself stops a run at 120) | **36.9 min** on this host (2213 s, d31a763, exit 0; this host's cells stage 63.1 s): setup 10.7 + cells 63.1 s, then the simulation lane pytest 486.0 (917 passed) + check 915.1 + views-check 737.3 s (characterisation 554.6, gate 146.5) beside the flow lane block 290.2 + block-sync 593.6 + seu 470.4 s; 16e2acb 41.1 min (2466 s) and, before the issue-36 changes, 57d165b 54.3 min (3259 s), both with the cells stage at 86 s (reports/ci.md). On the slow host: 81.7 min for 18a8224 (issue 36); not measured since. Estimate: 24 % off (the gain at equal host speed) gives about 62 min there | issue 36: both cores are 98-100 % busy for all but the first and last minutes (5-s samples), so the time is the work: the sign-off's simulations, the characterisation of the latches and flip-flops (every value regenerated and compared), ORFS on both proof blocks, the soft-error bench and the tests. What was waste is gone (OpenROAD's OpenMP threads spinning at barriers, a thrown-away first run of six sequential arc decks, tests simulating what a later stage simulates again); no check was dropped or shortened. The host's own speed moved the cells stage from 63 to 87 s between runs on the same cores the same day |
 | clock-gate map (`CLKGATE_MAP_FILE`), adder map | mapped where a cell exists | none | no dlclkp, no full/half adder cell in the library |
 | dlygate4sd3_1 area | kit 10.0 um^2 | 22.5 um^2 (12 sites) | the kit's cell uses long-channel devices; this library draws l=0.15 only, the delay comes from 3-high minimum-width stacks; deeper stacks (4-5 high) took the generator 95-140 s a cell before issue 38 shared its gate-order search between variants (the 5-high nand5 and nor5 trials of `tests/cases/limits` now build in under 1 s: README "Limits"); a delay cell of deeper stacks has not been tried since |
 | hold buffer selection | HOLD_BUF_CELL honoured | set in platform/config.mk, but this ORFS has no such variable: repair_timing picks its own hold buffer among the library's buffers | ORFS version |

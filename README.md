@@ -38,6 +38,13 @@ side by side, which share no output: `pytest`, `check`, `views-check` (simulatio
 keep every core busy) and `block`, `block-sync`, `seu` (OpenROAD-flow-scripts, most of
 whose steps use one core); the second lane's output is kept in `build/logs/flow-lane.log`
 and printed when both are done. Run times per stage on 2 cores are in `reports/ci.md`.
+Both cores are busy for all but the first and the last minutes of a 2-core run, so the run
+time is the simulation and flow work itself, and it follows the host's speed: on this
+project's host a clean-clone run of d31a763 took 36.9 min (cells stage 63.1 s), of 16e2acb
+41.1 min (cells stage 86.6 s). On a 2-core host whose cells stage took 169 s, the run of
+18a8224 took 81.7 min (issue 36), past the 60-minute limit; the changes since take 24 % off
+at equal host speed, which would leave about 62 min on that host (an estimate, not a
+run): a host that slow still runs past the limit. GAPS.md's first row holds the figures.
 
 | stage | what it proves |
 | --- | --- |

@@ -1,5 +1,57 @@
 # CI runs (newest first)
 
+## Kit copies, timing senses, corners, generator limits, CI time (issues 34-38; commits 57d165b, 16e2acb, d31a763)
+
+Three clean-clone runs on 2 cores, each `git clone /work/main /work/ciN && cd /work/ciN &&
+HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` (the clone beside `shared/`), every
+other process of the host moved to cores 2-7 with `taskset -a -p -c 2-7` before the run
+(other work ran there: helpers' tests and characterisations during the first, light work
+during the others). Each: exit 0; the sign-off equals the committed report (54/54 PASS,
+array PASS); lib/ and the datasheets regenerated identical; lint, timing senses (191
+groups a file, against the function and against the simulations), accuracy gate (3396
+values a corner, largest 8.4 % tt, 17.4 % ss, 191.8 % ff, the last two on values under
+20 ps), pin capacitance check (945 values) clean; both blocks BLOCK CLEAN; seu equal to
+the committed report; GAPS.md printed. A sampler read cpu0 and cpu1 from /proc/stat every
+5 s: both were 98-100 % busy from the 5th minute until the last 5 minutes of every run.
+
+| stage (s) | 57d165b (issues 34, 35, 38 merged) | 16e2acb (+ issue 37, OpenMP passive, window starts) | d31a763 (+ tests on the build's cache) |
+|---|---|---|---|
+| setup | 12.4 | 16.2 | 10.7 |
+| cells (the host's speed) | 85.8 | 86.6 | 63.1 |
+| pytest | 634.5 (823 passed) | 541.5 (917 passed) | 486.0 (917 passed) |
+| check | 1475.2 | 1045.6 | 915.1 |
+| views-check | 1051.0 | 775.3 | 737.3 |
+| of which characterisation | 790.8 | 574.6 | 554.6 |
+| of which the accuracy gate | 217.1 | 166.0 | 146.5 |
+| block | 378.9 | 337.6 | 290.2 |
+| block-sync | 904.6 | 662.3 | 593.6 |
+| seu | 758.8 | 574.6 | 470.4 |
+| `make test` | 3160.9 | 2362.5 | 2138.5 |
+| **`.ci/run` total** | **3259 s = 54.3 min** | **2466 s = 41.1 min** | **2213 s = 36.9 min** |
+
+What changed the times (issue 36):
+- OpenMP threads wait passively (`idealfold/checks/_common.py` sets `OMP_WAIT_POLICY=PASSIVE`
+  for every tool it starts). OpenROAD's global placement spun at its barriers: on 6 cores,
+  `make block JOBS=2` took 254 s and 487 CPU-s before, 143 s and 224 CPU-s after (the
+  placement steps 25 s -> 0.9 s and 24 s -> 1.7 s), with the same slacks. On 2 cores the
+  spinning threads also took the cores from the simulation lane beside the flow.
+- The latches' and flip-flops' arc decks start where the characterisation's retry ended
+  (`sequential.WINDOW_START`: hldut_1 at tt, ss, ff, edfxtp_1 at tt, ss, dfstp_1 at tt):
+  the first run at the shorter window was thrown away (hldut_1 tt: 58 of 167 s); the
+  decks are the same, lib/ regenerated identical.
+- Tests that simulate what a later stage simulates (the views' gate on dfrtp_1 at three
+  corners; inv_1, oai21_1 and mux2i_1 characterised) read and write the build's
+  simulation cache, which `check` and `views-check` then read.
+- Work added between the first and the second run: the corner check and c-ssref (issue
+  37) with their tests, and the trial lim__tgmux6 (917 tests against 823); the
+  timing-sense check, c-sense, c-kitcopy, c-fa28 and the limit tests are in all three.
+
+57d165b and 16e2acb ran with the host's cells stage at 86 s; d31a763 with it at 63 s, so
+part of its gain over 16e2acb is the host. On a host whose cells stage took 169 s, the
+run of 18a8224 took 4901 s = 81.7 min (issue 36). At equal host speed the changes took
+24 % off (3259 -> 2466 s); the same 24 % off the 81.7 min would give about 62 min there,
+over the 60-minute limit. That is an estimate; no run on such a host was made (GAPS.md).
+
 ## Liberty values as simulated, LVS port order, planted faults as patches, block constraints, gate limits (commits 4e53c53 and 50cbe89)
 
 Two clean-clone runs on 8 cores, each exit 0, as `git clone /work/main /work/ciN && cd
