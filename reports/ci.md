@@ -52,6 +52,12 @@ run of 18a8224 took 4901 s = 81.7 min (issue 36). At equal host speed the change
 24 % off (3259 -> 2466 s); the same 24 % off the 81.7 min would give about 62 min there,
 over the 60-minute limit. That is an estimate; no run on such a host was made (GAPS.md).
 
+The final tree, 9975555, on all 8 cores (`git clone /work/main /work/ci4 && cd /work/ci4 &&
+HOME=$(mktemp -d) CI=true taskset -c 0-7 bash .ci/run`, nothing else running): exit 0, 917
+passed, **627 s**: setup 10.3, cells 38.1; pytest 111.5, check 174.3, views-check 292.6
+beside block 149.9, block-sync 259.2, seu 134.9; the same verdicts as above, the checkout
+unchanged, GAPS.md printed (13 rows). (4bc179b on 8 cores: 1282 s.)
+
 ## Liberty values as simulated, LVS port order, planted faults as patches, block constraints, gate limits (commits 4e53c53 and 50cbe89)
 
 Two clean-clone runs on 8 cores, each exit 0, as `git clone /work/main /work/ciN && cd
