@@ -122,9 +122,11 @@ CONSTRAINT_LOAD_INDEX = 2          # load of the constraint runs: index_2[2]
 # Where the arc deck's windows start (window(..., factor)): (cell, corner) -> factor; 1
 # for any other. Each entry is a (cell, corner) whose arc deck at factor 1 left Q short of
 # its rail at some point, so that the characterisation ran it again at factor 2 (the
-# retry below), as seen in `make views` on 57d165b (hldut_1 tt: that first run took 58 s
-# of the cell's 167). Starting at 2 builds the same deck as that retry did, so the same
-# numbers; a start that is still too short doubles again (twice at most), as from 1.
+# retry below): the factors each arc deck was built with, printed by a run of the
+# characterisation on ddf8656's cells (hldut_1 tt: that first run took 58 s of the
+# cell's 167; the decks are the same up to 57d165b, whose `make views` regenerated lib/
+# identical from them). Starting at 2 builds the same deck as that retry did, so the
+# same numbers; a start that is still too short doubles again (twice at most), as from 1.
 WINDOW_START = {("if12t__hldut_1", "tt"): 2.0, ("if12t__hldut_1", "ss"): 2.0,
                 ("if12t__hldut_1", "ff"): 2.0, ("if12t__edfxtp_1", "tt"): 2.0,
                 ("if12t__edfxtp_1", "ss"): 2.0, ("if12t__dfstp_1", "tt"): 2.0}
